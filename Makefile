@@ -1,0 +1,60 @@
+# Woolatch: 6.4 GHz integer-N LC PLL on IHP SG13G2.
+#   make loop [CORNER=tt|ss|ff]   the whole loop at one corner through the sign-off tool's loop bench
+#   make test                     pytest, then `signoff run signoff/woolatch.toml` (only SIGNOFF FAIL fails it)
+#   make netlist                  xschem leaves in cells/ -> build/netlist/*.spice
+#   make va                       the Verilog-A oscillator -> build/va/vco_fb.osdi (OpenVAF)
+#   make venv                     Python virtual environment in build/venv
+SHELL := /bin/bash
+CORNER ?= tt
+KIT ?= ihp-sg13g2
+CORNERS := tt ss ff
+VENV := build/venv
+PY := $(VENV)/bin/python
+PIP_PACKAGES := numpy scipy control matplotlib pytest
+CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
+NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+XSCHEMRC = $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
+LOOPRUN := build/signoff/woolatch.sim.loop/spec/loop/$(CORNER)
+
+.PHONY: all netlist va venv loop test pytest signoff check-env check-corner
+all: netlist va
+
+check-env:
+	@[ "$(KIT)" = "ihp-sg13g2" ] || { echo "error: kit '$(KIT)' is not Woolatch's: it is built on ihp-sg13g2 only" >&2; exit 2; }
+	@[ -n "$(PDK_ROOT)" ] || { echo "error: PDK_ROOT is not set: point it at the folder holding ihp-sg13g2" >&2; exit 2; }
+	@[ -d "$(PDK_ROOT)/$(KIT)/libs.tech" ] || { echo "error: PDK_ROOT=$(PDK_ROOT) holds no $(KIT) kit" >&2; exit 2; }
+
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: CORNER=$(CORNER) is not one of: $(CORNERS)" >&2; exit 2;; esac
+
+netlist: check-env $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "error: xschem wrote no subckt $* (see build/netlist/$*.log)" >&2; rm -f $@; exit 1; }
+
+va: build/va/vco_fb.osdi
+build/va/%.osdi: va/%.va
+	@mkdir -p build/va
+	openvaf $< -o $@ >build/va/$*.log 2>&1 || { cat build/va/$*.log >&2; exit 1; }
+
+venv: $(VENV)/.done
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q $(PIP_PACKAGES)
+	touch $@
+
+loop: check-corner check-env netlist va venv
+	signoff sim signoff/woolatch.toml loop --corner $(CORNER)
+	@echo "---- the loop bench's own lines ($(LOOPRUN)/command.log):"
+	@grep -E '^[a-z_0-9]+ = ' $(LOOPRUN)/command.log
+
+pytest: check-env netlist va venv
+	$(PY) -m pytest -q tests
+
+signoff: check-env netlist va venv
+	signoff run signoff/woolatch.toml
+
+test: pytest signoff

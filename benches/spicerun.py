@@ -1,0 +1,123 @@
+"""Shared plumbing of Woolatch's command benches.
+
+A bench writes plain ngspice decks into $SIGNOFF_DIR, each starting with the corner's
+header and the cell netlist that signoff hands over ($SIGNOFF_HEADER, $SIGNOFF_NETLIST),
+runs them one ngspice thread each, reads the wrdata files back and prints `name = number`.
+Any failed simulation or unreadable result raises, and the bench exits non-zero.
+"""
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+import threading
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def need_env(name):
+    val = os.environ.get(name)
+    if not val:
+        raise BenchError(f"${name} is not set: run this bench through signoff")
+    return val
+
+
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not pathlib.Path(root, "ihp-sg13g2").is_dir():
+        raise BenchError(f"$PDK_ROOT ({root}) holds no ihp-sg13g2 kit")
+    return pathlib.Path(root, "ihp-sg13g2")
+
+
+def corner():
+    """The corner signoff runs: name, vdd, temperature, seed."""
+    return {
+        "name": need_env("SIGNOFF_CORNER"),
+        "vdd": float(need_env("SIGNOFF_VDD")),
+        "temp": float(need_env("SIGNOFF_TEMP")),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def workdir():
+    d = pathlib.Path(need_env("SIGNOFF_DIR"))
+    d.mkdir(parents=True, exist_ok=True)
+    target = d / ".spiceinit"
+    if not target.exists():
+        # written whole under another name, then renamed: decks started side by side never read half a file
+        tmp = d / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        shutil.copy(kit() / "libs.tech/ngspice/.spiceinit", tmp)
+        os.replace(tmp, target)
+    return d
+
+
+def preamble(stdcells=False, levels=()):
+    """Header, cells, and optional kit standard cells and SPICE levels from spice/."""
+    lines = [f".include {need_env('SIGNOFF_HEADER')}", f".include {need_env('SIGNOFF_NETLIST')}"]
+    if stdcells:
+        lines.append(f".include {kit() / 'libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}")
+    for lvl in levels:
+        lines.append(f".include {ROOT / 'spice' / lvl}")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, name):
+    """Write deck as NAME.cir in the run folder, run ngspice in batch, return the log text."""
+    d = workdir()
+    cir = d / f"{name}.cir"
+    log = d / f"{name}.log"
+    cir.write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit().parent))
+    proc = subprocess.run(["ngspice", "-b", cir.name, "-o", log.name], cwd=d, env=env,
+                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    bad = [ln for ln in text.splitlines()
+           if ln.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in ln.lower()
+           or "timestep too small" in ln.lower()]
+    if proc.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {cir} (exit {proc.returncode}): {' | '.join(bad[:3])}")
+    return text
+
+
+def load(name):
+    """Columns of a wrdata file in the run folder (time and value pairs as ngspice writes them)."""
+    path = pathlib.Path(need_env("SIGNOFF_DIR")) / name
+    if not path.exists():
+        raise BenchError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.size == 0:
+        raise BenchError(f"{path} is empty")
+    return data
+
+
+def meas(log, key):
+    """A `.meas` or `print` result `key = value` from a log; a missing or failed one raises."""
+    for ln in log.splitlines():
+        parts = ln.replace("=", " = ").split()
+        if len(parts) >= 3 and parts[0].lower() == key.lower() and parts[1] == "=":
+            try:
+                return float(parts[2])
+            except ValueError:
+                break
+    raise BenchError(f"measure {key} failed or is missing")
+
+
+def emit(name, value):
+    if value is None or not np.isfinite(value):
+        raise BenchError(f"figure {name} is not a number ({value})")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main(body):
+    """Run a bench body; any BenchError becomes a clear message and exit 1."""
+    try:
+        body()
+    except BenchError as exc:
+        print(f"bench error: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,234 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {vco: NMOS-PMOS cross-coupled LC oscillator for Woolatch, 6.06-6.96 GHz at tt with the 1 nH coil (spice/coil) outside.
+Tank per side: 1/(w^2 * 0.5 nH) = 1.24 pF at 6.4 GHz; coil Q = 10 gives Rp = 400 ohm differential.
+b3..b0 high = capacitor in = lower frequency; vctrl up = less varactor inversion = higher frequency.} -600 -1000 0 0 0.3 0.3 {}
+C {devices/opin.sym} -600 -800 0 0 {name=p1 lab=outp}
+C {devices/opin.sym} -600 -760 0 0 {name=p2 lab=outn}
+C {devices/ipin.sym} -600 -720 0 0 {name=p3 lab=vctrl}
+C {devices/ipin.sym} -600 -680 0 0 {name=p4 lab=b3}
+C {devices/ipin.sym} -600 -640 0 0 {name=p5 lab=b2}
+C {devices/ipin.sym} -600 -600 0 0 {name=p6 lab=b1}
+C {devices/ipin.sym} -600 -560 0 0 {name=p7 lab=b0}
+C {devices/ipin.sym} -600 -520 0 0 {name=p8 lab=ib_vco}
+C {devices/iopin.sym} -600 -480 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -600 -440 0 0 {name=p10 lab=vss}
+
+T {PMOS pair: with the NMOS pair, -R = -2/(gmn+gmp) across the tank; 2 um fingers, minimum L.
+At 1.14 V both pairs and the tail share the headroom, so width buys the start-up current
+(1.8 mA at the ss DC point, net gm 2.7x the tank loss); more width adds tank C that moves with the MOS corner} -60 -830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MP1 l=0.13u w=160u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -730 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 -700 0 0 {name=l2 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 20 -670 0 1 {name=l3 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 20 -700 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -700 0 0 {name=MP2 l=0.13u w=160u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -730 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 -700 0 0 {name=l6 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 320 -670 0 1 {name=l7 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 320 -700 0 1 {name=l8 sig_type=std_logic lab=vdd}
+
+T {NMOS pair: 0.6 of the PMOS width, about equal gm at the DC point (mobility about 2x),
+so the tank common mode sits near vdd/2 (near 0.65 V at tt)} -60 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -450 0 0 {name=MN1 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -480 0 1 {name=l9 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} -20 -450 0 0 {name=l10 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 20 -420 0 1 {name=l11 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 20 -450 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -450 0 0 {name=MN2 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -480 0 1 {name=l13 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 280 -450 0 0 {name=l14 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 320 -420 0 1 {name=l15 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 320 -450 0 1 {name=l16 sig_type=std_logic lab=vss}
+
+T {tail: 80 units of the reference diode, 50 uA x 80 = 4 mA ceiling; the pair's headroom holds the
+running current to 3.4 mA at tt (4.1 mW), the tail in mild triode; L = 0.5 um for less flicker into the tank} 100 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -200 0 0 {name=MT l=0.5u w=4u ng=2 m=80 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 170 -230 0 1 {name=l17 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 130 -200 0 0 {name=l18 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 170 -170 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 170 -200 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {tail capacitor: shorts the 2f tail node so the tail's noise and the pair's 2f current stay out of the tank} 380 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=CT model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 -230 0 1 {name=l21 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 400 -170 0 1 {name=l22 sig_type=std_logic lab=vss}
+
+T {reference diode: takes the 50 uA ib_vco from bias; one unit of the tail (0.5 um L), pin near 0.55 V} -420 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -200 0 0 {name=MB l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -280 -230 0 1 {name=l23 sig_type=std_logic lab=ib_vco}
+C {devices/lab_pin.sym} -320 -200 0 0 {name=l24 sig_type=std_logic lab=ib_vco}
+C {devices/lab_pin.sym} -280 -170 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -280 -200 0 1 {name=l26 sig_type=std_logic lab=vss}
+T {bias filter: 20 kohm and 1.35 pF, a pole at 5.7 MHz, keeps the bias block's noise off the tail gate (no DC flows)} -260 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -100 -200 0 0 {name=RF w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -100 -230 0 1 {name=l27 sig_type=std_logic lab=ib_vco}
+C {devices/lab_pin.sym} -100 -170 0 1 {name=l28 sig_type=std_logic lab=nbias}
+C {sg13g2_pr/cap_cmim.sym} 0 -50 0 0 {name=CF model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -80 0 1 {name=l29 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 0 -20 0 1 {name=l30 sig_type=std_logic lab=vss}
+
+T {varactors: inversion-mode NMOS (rfmode), gate coupled to the tank, channel on vctrl;
+vctrl up lifts the channel and its threshold (body at vss), so less of each cycle is inverted:
+less C, higher f. 68 um x 0.3 um (about 180 fF inverted) sets Kvco near 2 pi 260 MHz/V at 6.4 GHz} 540 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 -700 0 0 {name=MV1 l=0.3u w=68u ng=34 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -730 0 1 {name=l31 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 580 -700 0 0 {name=l32 sig_type=std_logic lab=vg1}
+C {devices/lab_pin.sym} 620 -670 0 1 {name=l33 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 620 -700 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 -450 0 0 {name=MV2 l=0.3u w=68u ng=34 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -480 0 1 {name=l35 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 580 -450 0 0 {name=l36 sig_type=std_logic lab=vg2}
+C {devices/lab_pin.sym} 620 -420 0 1 {name=l37 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 620 -450 0 1 {name=l38 sig_type=std_logic lab=vss}
+
+T {fixed tank capacitor, differential: 37 fF across = 74 fF a side: the trim of band 0 to 6.9 GHz at tt once devices, bank and varactors are counted} 760 -700 0 0 0.2 0.2 {}
+T {varactor gate coupling: 411 fF MIM, about twice the inverted varactor, so the varactor keeps 2/3 of the swing} 680 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 -250 0 0 {name=CC1 model=cap_cmim w=16.5e-6 l=16.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -280 0 1 {name=l201 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 700 -220 0 1 {name=l202 sig_type=std_logic lab=vg1}
+C {sg13g2_pr/cap_cmim.sym} 800 -250 0 0 {name=CC2 model=cap_cmim w=16.5e-6 l=16.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -280 0 1 {name=l203 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 800 -220 0 1 {name=l204 sig_type=std_logic lab=vg2}
+T {varactor gate bias: 21 kohm from vgb, a pole near 14 MHz with the coupling and the varactor, far below 6 GHz} 680 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=RG1 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 700 -130 0 1 {name=l205 sig_type=std_logic lab=vg1}
+C {devices/lab_pin.sym} 700 -70 0 1 {name=l206 sig_type=std_logic lab=vgb}
+C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=RG2 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 -130 0 1 {name=l207 sig_type=std_logic lab=vg2}
+C {devices/lab_pin.sym} 800 -70 0 1 {name=l208 sig_type=std_logic lab=vgb}
+T {gate bias divider: vgb = vdd x 21/(4.3+21) = 0.99 V, which centres the varactor's swing-averaged
+transition on vctrl = 0.6 V; 47 uA} 560 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 100 0 0 {name=RD1 w=0.5e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 70 0 1 {name=l209 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 600 130 0 1 {name=l210 sig_type=std_logic lab=vgb}
+C {sg13g2_pr/rppd.sym} 750 100 0 0 {name=RD2 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 750 70 0 1 {name=l211 sig_type=std_logic lab=vgb}
+C {devices/lab_pin.sym} 750 130 0 1 {name=l212 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 800 -600 0 0 {name=CFX model=cap_cmim w=4.9e-6 l=4.9e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -630 0 1 {name=l39 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 800 -570 0 1 {name=l40 sig_type=std_logic lab=outn}
+
+T {band bit k (k = 0..3, weight 2^k by m): MIM 23.9 fF from each side to the switch, switch between the two,
+so the switch sees only the differential swing; 2 x 20 kohm rppd hold both switch nodes at the inverse bit:
+0 V when on (Vgs = 1.2 V, Ron about 50 ohm at 8 um, Q of the LSB about 40),
+vdd when off (junctions reverse biased, Coff small, the switch cannot turn on at the swing's trough)} 1000 -860 0 0 0.2 0.2 {}
+T {bit 0: 1 x (23.9 fF MIM + 8 um switch)} 1000 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -600 0 0 {name=CA0 model=cap_cmim w=3.94e-6 l=3.94e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -630 0 1 {name=l41 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1000 -570 0 1 {name=l42 sig_type=std_logic lab=na0}
+C {sg13g2_pr/cap_cmim.sym} 1200 -600 0 0 {name=CB0 model=cap_cmim w=3.94e-6 l=3.94e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -630 0 1 {name=l43 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1200 -570 0 1 {name=l44 sig_type=std_logic lab=nb0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=MS0 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -430 0 1 {name=l45 sig_type=std_logic lab=na0}
+C {devices/lab_pin.sym} 1080 -400 0 0 {name=l46 sig_type=std_logic lab=b0}
+C {devices/lab_pin.sym} 1120 -370 0 1 {name=l47 sig_type=std_logic lab=nb0}
+C {devices/lab_pin.sym} 1120 -400 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1000 -200 0 0 {name=RA0 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1000 -230 0 1 {name=l49 sig_type=std_logic lab=na0}
+C {devices/lab_pin.sym} 1000 -170 0 1 {name=l50 sig_type=std_logic lab=bb0}
+C {sg13g2_pr/rppd.sym} 1200 -200 0 0 {name=RB0 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 -230 0 1 {name=l51 sig_type=std_logic lab=nb0}
+C {devices/lab_pin.sym} 1200 -170 0 1 {name=l52 sig_type=std_logic lab=bb0}
+T {inverter for the switch-node bias: minimum, it only charges the rppd nodes} 1000 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MIP0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -30 0 1 {name=l53 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l54 sig_type=std_logic lab=b0}
+C {devices/lab_pin.sym} 1120 30 0 1 {name=l55 sig_type=std_logic lab=bb0}
+C {devices/lab_pin.sym} 1120 0 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 150 0 0 {name=MIN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 120 0 1 {name=l57 sig_type=std_logic lab=bb0}
+C {devices/lab_pin.sym} 1080 150 0 0 {name=l58 sig_type=std_logic lab=b0}
+C {devices/lab_pin.sym} 1120 180 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 150 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {bit 1: 2 x (23.9 fF MIM + 8 um switch)} 1600 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 -600 0 0 {name=CA1 model=cap_cmim w=3.94e-6 l=3.94e-6 m=2 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 -630 0 1 {name=l61 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1600 -570 0 1 {name=l62 sig_type=std_logic lab=na1}
+C {sg13g2_pr/cap_cmim.sym} 1800 -600 0 0 {name=CB1 model=cap_cmim w=3.94e-6 l=3.94e-6 m=2 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -630 0 1 {name=l63 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1800 -570 0 1 {name=l64 sig_type=std_logic lab=nb1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -400 0 0 {name=MS1 l=0.13u w=8u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -430 0 1 {name=l65 sig_type=std_logic lab=na1}
+C {devices/lab_pin.sym} 1680 -400 0 0 {name=l66 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 1720 -370 0 1 {name=l67 sig_type=std_logic lab=nb1}
+C {devices/lab_pin.sym} 1720 -400 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1600 -200 0 0 {name=RA1 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1600 -230 0 1 {name=l69 sig_type=std_logic lab=na1}
+C {devices/lab_pin.sym} 1600 -170 0 1 {name=l70 sig_type=std_logic lab=bb1}
+C {sg13g2_pr/rppd.sym} 1800 -200 0 0 {name=RB1 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1800 -230 0 1 {name=l71 sig_type=std_logic lab=nb1}
+C {devices/lab_pin.sym} 1800 -170 0 1 {name=l72 sig_type=std_logic lab=bb1}
+T {inverter for the switch-node bias: minimum, it only charges the rppd nodes} 1600 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MIP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -30 0 1 {name=l73 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1680 0 0 0 {name=l74 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 1720 30 0 1 {name=l75 sig_type=std_logic lab=bb1}
+C {devices/lab_pin.sym} 1720 0 0 1 {name=l76 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=MIN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 120 0 1 {name=l77 sig_type=std_logic lab=bb1}
+C {devices/lab_pin.sym} 1680 150 0 0 {name=l78 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 1720 180 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 150 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {bit 2: 4 x (23.9 fF MIM + 8 um switch)} 2200 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 -600 0 0 {name=CA2 model=cap_cmim w=3.94e-6 l=3.94e-6 m=4 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 -630 0 1 {name=l81 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 2200 -570 0 1 {name=l82 sig_type=std_logic lab=na2}
+C {sg13g2_pr/cap_cmim.sym} 2400 -600 0 0 {name=CB2 model=cap_cmim w=3.94e-6 l=3.94e-6 m=4 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -630 0 1 {name=l83 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 2400 -570 0 1 {name=l84 sig_type=std_logic lab=nb2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -400 0 0 {name=MS2 l=0.13u w=8u ng=4 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -430 0 1 {name=l85 sig_type=std_logic lab=na2}
+C {devices/lab_pin.sym} 2280 -400 0 0 {name=l86 sig_type=std_logic lab=b2}
+C {devices/lab_pin.sym} 2320 -370 0 1 {name=l87 sig_type=std_logic lab=nb2}
+C {devices/lab_pin.sym} 2320 -400 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 2200 -200 0 0 {name=RA2 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2200 -230 0 1 {name=l89 sig_type=std_logic lab=na2}
+C {devices/lab_pin.sym} 2200 -170 0 1 {name=l90 sig_type=std_logic lab=bb2}
+C {sg13g2_pr/rppd.sym} 2400 -200 0 0 {name=RB2 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 -230 0 1 {name=l91 sig_type=std_logic lab=nb2}
+C {devices/lab_pin.sym} 2400 -170 0 1 {name=l92 sig_type=std_logic lab=bb2}
+T {inverter for the switch-node bias: minimum, it only charges the rppd nodes} 2200 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MIP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -30 0 1 {name=l93 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2280 0 0 0 {name=l94 sig_type=std_logic lab=b2}
+C {devices/lab_pin.sym} 2320 30 0 1 {name=l95 sig_type=std_logic lab=bb2}
+C {devices/lab_pin.sym} 2320 0 0 1 {name=l96 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 150 0 0 {name=MIN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 120 0 1 {name=l97 sig_type=std_logic lab=bb2}
+C {devices/lab_pin.sym} 2280 150 0 0 {name=l98 sig_type=std_logic lab=b2}
+C {devices/lab_pin.sym} 2320 180 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2320 150 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {bit 3: 8 x (23.9 fF MIM + 8 um switch)} 2800 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 -600 0 0 {name=CA3 model=cap_cmim w=3.94e-6 l=3.94e-6 m=8 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 -630 0 1 {name=l101 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 2800 -570 0 1 {name=l102 sig_type=std_logic lab=na3}
+C {sg13g2_pr/cap_cmim.sym} 3000 -600 0 0 {name=CB3 model=cap_cmim w=3.94e-6 l=3.94e-6 m=8 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 -630 0 1 {name=l103 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 3000 -570 0 1 {name=l104 sig_type=std_logic lab=nb3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -400 0 0 {name=MS3 l=0.13u w=8u ng=4 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2920 -430 0 1 {name=l105 sig_type=std_logic lab=na3}
+C {devices/lab_pin.sym} 2880 -400 0 0 {name=l106 sig_type=std_logic lab=b3}
+C {devices/lab_pin.sym} 2920 -370 0 1 {name=l107 sig_type=std_logic lab=nb3}
+C {devices/lab_pin.sym} 2920 -400 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 2800 -200 0 0 {name=RA3 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2800 -230 0 1 {name=l109 sig_type=std_logic lab=na3}
+C {devices/lab_pin.sym} 2800 -170 0 1 {name=l110 sig_type=std_logic lab=bb3}
+C {sg13g2_pr/rppd.sym} 3000 -200 0 0 {name=RB3 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3000 -230 0 1 {name=l111 sig_type=std_logic lab=nb3}
+C {devices/lab_pin.sym} 3000 -170 0 1 {name=l112 sig_type=std_logic lab=bb3}
+T {inverter for the switch-node bias: minimum, it only charges the rppd nodes} 2800 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 0 0 0 {name=MIP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2920 -30 0 1 {name=l113 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2880 0 0 0 {name=l114 sig_type=std_logic lab=b3}
+C {devices/lab_pin.sym} 2920 30 0 1 {name=l115 sig_type=std_logic lab=bb3}
+C {devices/lab_pin.sym} 2920 0 0 1 {name=l116 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 150 0 0 {name=MIN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2920 120 0 1 {name=l117 sig_type=std_logic lab=bb3}
+C {devices/lab_pin.sym} 2880 150 0 0 {name=l118 sig_type=std_logic lab=b3}
+C {devices/lab_pin.sym} 2920 180 0 1 {name=l119 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2920 150 0 1 {name=l120 sig_type=std_logic lab=vss}

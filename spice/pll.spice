@@ -1,0 +1,35 @@
+* Woolatch top level: the whole 6.4 GHz integer-N loop, wiring the leaf cells of cells/ (netlisted into
+* build/netlist/ by `make netlist`, handed to the benches by signoff) with the coil of spice/coil.spice.
+* Ports (Woolatch architecture, Blocks table, pll): ref outp outn fb_cnt clk_dig near b[3:0] t[3:0] vsel[1:0]
+* hold ring pd vdd vss. The serializer's clock input (spice/ser_load.spice) is the bench's load on outp/outn.
+* Signs: vctrl up raises fout and shortens the delay line; both advance the feedback edge.
+* Wiring as read at design review R7: vsel drives the pump's preset mux; pd (active high) goes to bias alone;
+* one bias output per block; the one loop capacitor C_lf lives inside cp and nowhere else.
+.subckt pll ref outp outn fb_cnt clk_dig near b3 b2 b1 b0 t3 t2 t1 t0 vsel1 vsel0 hold ring pd vdd vss
+* bias: bandgap currents (50 uA each) and the three preset voltages
+xbias pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vdd vss bias
+* detector and pump: fbd is the delay line's output, the feedback edge at the detector
+xpfd ref fbd up upb dn dnb near vdd vss pfd
+xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi vsel1 vsel0 hold vctrl vdd vss cp
+* oscillator and its coil (a pi model kept outside any drawn cell)
+xvco tankp tankn vctrl b3 b2 b1 b0 ib_vco vdd vss vco
+xcoil tankp tankn vss coil
+* feedback divider, N = 32: CML divide-by-2, CML-to-CMOS, four TSPC divide-by-2 to 200 MHz
+xdiv tankp tankn d2p d2n ib_div vdd vss cml_div2
+xc2c d2p d2n d2 vdd vss c2c
+xfd1 d2 d4 d4b vdd vss tspc_div2
+xfd2 d4 d8 d8b vdd vss tspc_div2
+xfd3 d8 d16 d16b vdd vss tspc_div2
+xfd4 d16 fbdiv fbdivb vdd vss tspc_div2
+* proportional path: the delay line between the divider and the detector (ring = 1 closes it for trim)
+xvcdl fbdiv fbd vctrl t3 t2 t1 t0 ring ib_vcdl vdd vss vcdl
+* ring prescaler, divide by 16, for the logic's counts: fb_cnt
+xps1 fbd p2 p2b vdd vss tspc_div2
+xps2 p2 p4 p4b vdd vss tspc_div2
+xps3 p4 p8 p8b vdd vss tspc_div2
+xps4 p8 fb_cnt fb_cntb vdd vss tspc_div2
+* the logic's clock: ref / 2 = 100 MHz
+xck ref clk_dig clk_digb vdd vss tspc_div2
+* output buffer into the serializer's clock input
+xbuf tankp tankn outp outn ib_buf vdd vss cml_buf
+.ends pll

@@ -1,0 +1,78 @@
+# Design failures
+
+Each note: what failed, its cause, its fix. Written from the runs of the issue that met them.
+
+## bias
+- **Slow restart from pd.** The first bias took about 270 ns to restart at 125 °C. Cause: its second op-amp slewed
+  its gate line down from vdd with a 5 µA tail. Fix: 10 µA op-amp tails and a start-up pull-down on that gate line
+  too (24-38 ns at tt).
+- **Slow preset settling.** A 60 kΩ ladder behind the presets gave 240 ns against the 4 pF loop capacitor. Fix:
+  four parallel bars per resistor at four times the current (+45 µW); the hold switch settles to 1 mV in 252 ns.
+- **Misleading loop gain.** Breaking the first op-amp's loop at one input read 9.7 dB, because that loop has two
+  paths of opposite sign (the two emitters). Fix: that op-amp is judged by its step response; an AC break is used
+  only on the second op-amp.
+- **Icp/C_lf does not track (open).** ib_cp is a bandgap voltage over rppd, so at ss both R and C_lf move +10 % and
+  at ff both -10 %: Icp/C_lf moves -19 % / +25 % against the ±5 % of design review R5. Fix not made yet: a
+  switched-capacitor reference (a clock port on bias) or a pump-current trim from the logic.
+
+## cml_buf
+- **DC coupling at the tank's 0.6 V common mode could not work.** At L = 0.13 µm the NMOS needs Vgs ≈ 0.72 V for
+  0.75 mA in 8 µm (the kit's halo doping raises Vt at minimum length), leaving no room for a tail. Fix: AC coupling
+  with a resistor-biased gate common mode of 0.83·vdd inside the cell.
+- **Mirror ratio short.** Tails of 1u/0.3u units gave ×25 and ×61 instead of ×30 and ×70: the tail drains sit near
+  0.23 V while the diode sits at 0.65 V (channel-length modulation). Fix: 4u/0.5u units and ratios ×32 and ×76 set
+  from the measured currents.
+- **Thin margin at ss.** The first sizing gave 0.413 V differential with a weak 0.5 V input. Cause: the main stage's
+  largest swing (tail current times load) was only 0.55 V. Fix: loads 360 → 425 Ω (pre-stage), 165 → 190 Ω (main),
+  coupling capacitors 97 → 153 fF: 0.600 V at 0.8 V in, 0.481 V at 0.5 V in, same power.
+
+## cml_div2, c2c, tspc_div2
+- **Clock gates coupled directly to the tank.** With the tank's 0.6 V common mode the latch tail node fell to 13 mV,
+  each latch drew about 0.15 mA and nothing divided. Cause: the kit NMOS threshold (about 0.5 V) leaves no room for a
+  tail, clock pair and data pair stacked under 0.6 V. Fix: cap_cmim coupling with rppd bias to a 0.75·vdd tap.
+- **The CML divider sat at its balanced point** (op = on) under clocking. Cause: the simulator keeps a symmetric
+  circuit balanced, and with 400 Ω loads the latch gain (about 1) could not leave that point. Fix: 715 Ω loads
+  (gain about 2.5), wider track and hold pairs, and one master load 1.5 % short on purpose so the ring starts.
+- **The first c2c failed at ss at 7 GHz** (0.19-0.99 V swing, alternating periods). Cause: at 1.14 V the two
+  inverter thresholds add up to nearly the supply: gain about 1 at 3.5 GHz. Fix: a resistor-loaded NMOS pair in
+  front of the coupled inverter, and larger inverters.
+- **tspc_div2 with 2 ns edges at ff divided by the wrong ratio.** It needs clock edges of 1 ns or less at ss and ff
+  (1.5 ns at tt): a limit on how it is driven, kept in mind for the ring prescaler.
+
+## cp
+- **Cascode bias diodes too small.** A 1 µm × 1 µm PMOS diode pulled the cascode bias to 0.06 V, the PMOS cascode
+  sat in triode and Iup fell with vctrl. Cause: the diode was sized without its Vgs at 50 µA checked. Fix: bias
+  diodes 4u/0.4u and 2u/0.8u, PMOS mirrors at L = 0.5 µm.
+- **Smaller switches to cut feedthrough.** At 8u/4u the switch drop cost 7.8 % of Iup at 0.85 V and the net charge
+  reached -12 ps at 0.75 V. Fix: back to 16u/8u switches.
+- **Hold through the follower.** Driving C_lf from the replica follower held vctrl 17-25 mV low at 0.75 V. Cause:
+  the follower's gain of 10-30 against the pump's idle imbalance. Fix: the direct transmission-gate hold of the plan.
+- **Hold too slow through small gates.** 1u/2u mux gates in series with the hold gate gave a 20 ns time constant.
+  Fix: mux gates 8u/16u and hold gate 16u/32u (about 0.85 kΩ in all).
+
+## vco
+- **Tail in triode, pair starved.** The cross-coupled pair first ran at 1.4 mA with its tail at 40 mV. Cause: the
+  kit's low-voltage devices need 0.55-0.6 V of gate drive for mA currents, and two stacked pairs share 1.2 V. Fix:
+  pairs widened to 96u (NMOS) and 160u (PMOS); about 3.4 mA in oscillation.
+- **Flat, shifted Kvco.** With the varactor gate straight on the tank (common mode about 0.65 V) its transition sat
+  below the window: flat above 0.75 V, worse at ss. Fix: the varactor gate AC-coupled and biased at 0.99 V; Kvco is
+  nearly linear over 0.45-0.75 V.
+- **Start-up 1.7× at ss with the first sizes (still short).** Cause: the pair's current at the DC point, and
+  substrate loss in the first coil model (1 kΩ). Fix: wider pairs and a patterned-ground-shield coil model: 2.56×
+  at ss, still under the 3× of the plan (every band starts in the ss transients).
+- **wrdata read two vectors as one.** `wrdata f v(outp)-v(outn) -i(vddv)` parsed as one expression. Fix: each
+  vector named with `let` first.
+- **A parallel deck started without the kit's models** ("Unknown model type psp103va") at ff. Cause: the benches'
+  shared runner copied `.spiceinit` before every deck, and a deck started side by side read it half-written. Fix:
+  the runner copies it once, under another name, and renames it into place.
+
+## vcdl
+- **Kd fell 30 % from 0.45 to 0.75 V.** Cause: the delay goes as 1/I, so Kd goes as I'/I², and a heavily
+  degenerated V-to-I is nearly linear in vctrl. Fix: a lightly degenerated V-to-I (1u/1u NMOS, 4 kΩ rppd) plus
+  I0 = 50 µA: its slope rises about 1.8× over the window and cancels the 1/I² droop (9.6 % flat at tt).
+- **A slow line shrank the 2.5 ns pulse** (1 ns out at code 15) when only one earlier edge preceded it. Cause: the
+  stage nodes had not settled before the next edge. Fix: the bench measures after a full earlier 200 MHz cycle, as
+  in operation: 2.35-2.42 ns out.
+- **The ring's closing timer was about 110 ns** (0.5u/8u PMOS). Fix: 0.5u/1u, 15-19 ns.
+- **The DC operating point failed** (NaN on vdd) with 48 copies of the line, or with the ring deck. Fix: those decks
+  start from zero with the supply ramped over 1 ns and stimuli from 10 ns, after the line has emptied.
