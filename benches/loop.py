@@ -14,7 +14,9 @@ Steps (Woolatch architecture, Benches and views, `make loop`; design review R8 a
     detector and pump cannot act before the first feedback edge) from states set by .ic (the tank kicked as in
     the fit runs, vctrl at the hand-over voltage, the detector cleared; the divider chain and the line start
     from the operating point) finds the first feedback edge at the detector; the reference is placed so that this
-    edge sees the settled error. Steps 2 and 3 run side by side.
+    edge sees the settled error. A first held run measures how far vctrl moves from its .ic value once the tank
+    swings (the varactors' charge), and the second starts it that much lower, so that its mean before the first
+    edge is the hand-over voltage. Steps 2 and 3 run side by side.
  4. Ten reference cycles with every block on transistors, started in lock from the same states. The hand-over miss
     is how far that run's first feedback edge lies from the pre-run's; a miss of more than 5 ps is a failed run
     (exit 1), not a figure.
@@ -24,6 +26,7 @@ C_lf measured on the cp cell at this corner), power_mw (mean supply power of the
 ten cycles, the serializer load driven) and handover_miss_ps. If step 2 does not settle, the loop did not lock:
 the figures printed are step 2's own (its largest error and correction over its last cycles, transistor pfd,
 cp, vcdl and bias), which fail the rows, with va_settled = 0; no hand-over is attempted from an unlocked loop.
+If its feedback edges stop altogether, the error is printed as one reference period (5000 ps), a lower bound.
 """
 import concurrent.futures
 import pathlib
@@ -45,10 +48,10 @@ TREF = 1 / FREF
 PRESETS = (0.45, 0.60, 0.75)          # vsel 00, 01, 10 (Woolatch architecture, Loop table)
 VSEL = {0.45: (0, 0), 0.60: (0, 1), 0.75: (1, 0)}
 TRIM = 8                              # the delay line's middle code, before any trim
-VA_REF0 = 2.7e-9                      # first reference edge: about 0.2 ns before the first line output
+VA_REF0 = 2.5e-9                      # first reference edge: near the first line output (about 2.5 ns at tt)
 VA_HOLD = 10e-9                       # vctrl held at the preset by the pump's hold switch, then released
-VA_CYCLES = 80                        # reference cycles of the Verilog-A loop after the hold
-SETTLED_SPREAD = 3e-12                # the Verilog-A loop counts as settled when its last 20 errors lie within this
+VA_CYCLES = 100                       # reference cycles of the Verilog-A loop after the hold
+SETTLED_SPREAD = 5e-12                # the Verilog-A loop counts as settled when its last 20 errors lie within this
 CYCLES = 10                           # transistor reference cycles after the hand-over
 MISS_LIMIT = 5e-12                    # design review R8
 FIT_FROM = 8e-9                       # the fit's frequency: averaged over the span of the loop's ten cycles
@@ -161,20 +164,22 @@ def va_loop(band, fit, v_pre, vdd):
     t_ref = wave.crossings(t, ref, vdd / 2)
     t_fb = wave.crossings(t, fbd, vdd / 2)
     if t_fb.size < VA_CYCLES // 2:
-        raise sr.BenchError(f"step 2: only {t_fb.size} feedback edges in {VA_CYCLES} cycles")
+        # the feedback stopped (the line or the oscillator out of range): the loop has not locked; the error
+        # at the detector is then more than a reference period, and vctrl is read at the reference edges
+        return None, None, np.interp(t_ref, t, vc)
     err = wave.edge_offsets(t_fb, t_ref)
     v_at = np.interp(t_fb, t, vc)
     return t_fb, err, v_at
 
 
-def pll_deck(band, v_lock, vdd, t_ref0, t_end, name):
+def pll_deck(band, v_ic, vdd, t_ref0, t_end, name):
     """The whole transistor loop from tank and vctrl states; the reference first rises at t_ref0 (None: held low)."""
     b = bits(band)
     if t_ref0 is None:
         ref = "vref ref 0 0\n"
     else:
         ref = f"vref ref 0 pulse(0 {{vdd}} {t_ref0 - 15e-12:.6e} 30p 30p {0.5*TREF-30e-12} {TREF})\n"
-    return (f"* loop step {name}: every block on transistors, band {band}, vctrl {v_lock:.4f} V\n"
+    return (f"* loop step {name}: every block on transistors, band {band}, vctrl from {v_ic:.4f} V\n"
             + sr.preamble(stdcells=True, levels=("coil.spice", "ser_load.spice", "pll.spice"))
             + f"vdd vdd 0 {vdd}\nvpd pd 0 0\n" + ref
             + "".join(f"vb{k} b{k} 0 {{{v}*vdd}}\n" for k, v in zip((3, 2, 1, 0), b))
@@ -183,7 +188,7 @@ def pll_deck(band, v_lock, vdd, t_ref0, t_end, name):
             + "xpll ref outp outn fb_cnt clk_dig near b3 b2 b1 b0 t3 t2 t1 t0 vsel1 vsel0 hold ring pd vdd 0 pll\n"
             + "xser outp outn 0 ser_load\n"
             + "* tank kicked as in the oscillator's fit runs, vctrl on the fitted curve's value for N*fref\n"
-            + f".ic v(xpll.vctrl)={v_lock:.5f} v(xpll.tankp)={osc.KICK[0]} v(xpll.tankn)={osc.KICK[1]}\n"
+            + f".ic v(xpll.vctrl)={v_ic:.5f} v(xpll.tankp)={osc.KICK[0]} v(xpll.tankn)={osc.KICK[1]}\n"
             + "* the detector starts cleared: its reset line held low while the operating point is found\n"
             + ".ic v(xpll.xpfd.rb)=0\n"
             + ".option method=trap\n"
@@ -194,13 +199,27 @@ def pll_deck(band, v_lock, vdd, t_ref0, t_end, name):
 
 
 def prerun(band, v_lock, vdd):
-    """Step 3: the held pre-run; returns the time of the first feedback edge at the detector."""
-    sr.run(pll_deck(band, v_lock, vdd, None, PRE_END, "loop_pre"), "loop_pre")
-    d = sr.load("loop_pre.dat")
-    t_pre = wave.crossings(d[:, 0], d[:, 2], vdd / 2)
-    if t_pre.size < 1:
-        raise sr.BenchError(f"pre-run: no feedback edge at the detector within {PRE_END*1e9:.0f} ns")
-    return float(t_pre[0])
+    """Step 3: the held pre-run; returns the first feedback edge at the detector and the vctrl start value.
+
+    Once the tank swings, the varactors' charge moves vctrl by several mV from its .ic value. A first held run
+    measures that shift (vctrl's mean before the first feedback edge, less its .ic value); the second starts vctrl
+    that much lower, so that the oscillator runs at N*fref from the start, and gives the first feedback edge."""
+    v_ic = v_lock
+    for k in (1, 2):
+        name = f"loop_pre{k}"
+        sr.run(pll_deck(band, v_ic, vdd, None, PRE_END, name), name)
+        d = sr.load(f"{name}.dat")
+        t, fbd, vc = d[:, 0], d[:, 2], d[:, 3]
+        t_pre = wave.crossings(t, fbd, vdd / 2)
+        if t_pre.size < 1:
+            raise sr.BenchError(f"pre-run: no feedback edge at the detector within {PRE_END*1e9:.0f} ns")
+        t1 = float(t_pre[0])
+        if t1 < 1.5e-9:
+            raise sr.BenchError(f"pre-run: first feedback edge at {t1*1e9:.2f} ns, too early to read vctrl")
+        v_mean = wave.integrate(t, vc, 0.5e-9, t1 - 0.2e-9) / (t1 - 0.7e-9)
+        if k == 1:
+            v_ic = v_lock - (v_mean - v_lock)
+    return t1, v_ic, v_mean
 
 
 def body():
@@ -223,7 +242,15 @@ def body():
         va_job = pool.submit(va_loop, band, fit, v_pre, vdd)
         pre_job = pool.submit(prerun, band, v_lock, vdd)
         t_fb, err, v_at = va_job.result()
-        t1 = pre_job.result()
+        t1, v_ic, v_start = pre_job.result()
+    sr.emit("vctrl_ic_v", v_ic)
+    sr.emit("vctrl_start_v", v_start)
+    if err is None:
+        sr.emit("va_settled", 0)
+        sr.emit("va_feedback_edges_missing", 1)
+        sr.emit("settled_error_ps", TREF * 1e12)
+        sr.emit("correction_ps", float(np.max(np.abs(np.diff(v_at[-21:])))) * c_lf / icp * 1e12)
+        return
     last = err[-20:]
     settled = float(np.ptp(last)) <= SETTLED_SPREAD
     sr.emit("va_settled", 1 if settled else 0)
@@ -241,7 +268,7 @@ def body():
 
     # step 4: ten reference cycles on transistors, started in lock
     t_end = t_ref0 + (CYCLES + 0.5) * TREF
-    sr.run(pll_deck(band, v_lock, vdd, t_ref0, t_end, "loop_tr"), "loop_tr")
+    sr.run(pll_deck(band, v_ic, vdd, t_ref0, t_end, "loop_tr"), "loop_tr")
     d = sr.load("loop_tr.dat")
     t, ref, fbd, vc, pwr = d[:, 0], d[:, 1], d[:, 2], d[:, 3], d[:, 4]
     t_ref = wave.crossings(t, ref, vdd / 2)

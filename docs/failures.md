@@ -76,3 +76,27 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
 - **The ring's closing timer was about 110 ns** (0.5u/8u PMOS). Fix: 0.5u/1u, 15-19 ns.
 - **The DC operating point failed** (NaN on vdd) with 48 copies of the line, or with the ring deck. Fix: those decks
   start from zero with the supply ramped over 1 ns and stimuli from 10 ns, after the line has emptied.
+
+## pfd
+- **The reset delay cannot reach 150 ps.** The kit flip-flop sg13g2_dfrbp_1 takes about 215 ps from RESET_B to
+  Q_N (it resets through the master latch while CLK is high), plus about 45 ps to Q and the NAND. Fix: no extra
+  delay stages and a ×2 NAND; both pulses last 355 ps at tt (still longer than the plan's 150 ps, listed).
+- **Window too narrow (about 35 ps) with the delay gate alone.** Cause: the sampling flip-flop's setup is about
+  100 ps. Fix: a 1u×1u NMOS gate load on the delay output: Tw 71 ps at tt, 51 ps at ff.
+- **up/dn skew of 14 ps and a wide mismatch spread in the first cut.** Cause: unequal pump switch loads, and a
+  minimum-width device in the timing path. Fix: dummy 4u gates on dn and dnb; the always-on pass gate made weak by
+  length (0.3u×0.4u) rather than by minimum width: skew 2 ps at tt.
+- **A first `signoff sim --corner tt` started all 30 mismatch samples side by side** on shared cores (the row has
+  `samples = 30`). Fix: `--samples 0` while designing.
+
+## loop bench
+- **The Verilog-A loop locked 27 mV away from the transistor curve.** Cause: the trapezoidal rule's phase lag at
+  100 ps steps made the oscillator state, turning at fout/N, run 0.13 % slow. Fix: the state turns at fout/(4N)
+  and the output takes sin(4φ), with steps of at most 50 ps: it now settles within 1 mV of the curve's value.
+- **The transistor oscillator ran 15 MHz slower in the whole loop than in the fit runs at the same vctrl.** Cause:
+  the two started from different tank states (a ±0.55 V split about 0.6 V against the fit's 0.3 V kick), and the
+  tank's slow bias nodes drift by several MHz over tens of ns. Fix: the loop's runs start from the fit's kick, and
+  the fit averages the frequency over the span of time the ten transistor cycles take.
+- **The whole-loop operating point left the detector pumping up** (vctrl rose 20 mV in 2 ns with no reference).
+  Cause: the flip-flops' states at the operating point are arbitrary. Fix: the detector's reset line is held low by
+  .ic while the operating point is found, so it starts cleared.
