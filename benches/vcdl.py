@@ -7,7 +7,9 @@ Decks (at most three ngspice runs side by side):
   ring              middle code closed into its ring at 0.45/0.60/0.75 V, each through four tspc_div2;
                     the slowest code closed while the input runs and after it was held; one line at the
                     middle code with vctrl on a 4 pF floating node (kick) and its own supply (power).
-The starving reference is the bias block's ib_vcdl when the netlist holds bias, else an ideal 50 uA.
+The starving reference is an ideal 50 uA into ib_vcdl, not the bias cell: these decks start from a supply ramp with
+no operating point, and the bias would take about 1 us to start. (The bias cell's output is 50 uA within 2.4 %
+over temperature and supply at tt, from its own hand runs; the loop bench runs the line on the real bias.)
 """
 import pathlib
 import re

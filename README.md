@@ -28,6 +28,20 @@ closed-loop response H(s) = N·ωn²/(s² + 2ζωn·s + ωn²) has none. Referen
 
 RESULTS_TABLE
 
+Plots: the tuning curves of every band at tt (`docs/tuning_tt.png`, written by the `osc` bench at tt) and the
+lock transient at tt (`docs/lock_tt.png`, written by the `loop` bench at tt: the Verilog-A loop settling, then the
+ten transistor cycles after the hand-over).
+
+![tuning curves at tt](docs/tuning_tt.png) ![lock transient at tt](docs/lock_tt.png)
+
+What is not met or not built stands in `signoff/pending`, each row with its reason. The open rows are the model's
+rows, the spur, the logic, the bring-up driver and the flow (none built yet), the drawn `pfd_cp_vcdl`, and the
+loop's lock rows at ss. At ss the loop does not settle on the middle trim code within the bench's cycles (ζ is about
+0.27 there), and choosing the code is the logic's job. The loop bench takes about 9 minutes a corner on this
+machine, which is over the issue's aim of 5 minutes. Its ten all-transistor cycles alone take about 4.5 minutes at a
+4 ps step. The design review's findings and the second review's cases, each with its test or run, are in
+`docs/review.md`. Design failures met on the way are in `docs/failures.md`.
+
 ## Set-up and use
 
 The machine needs ngspice 45, xschem, OpenVAF, the `signoff` tool and the IHP SG13G2 kit under `$PDK_ROOT`. The kit
