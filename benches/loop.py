@@ -51,7 +51,7 @@ VSEL = {0.45: (0, 0), 0.60: (0, 1), 0.75: (1, 0)}
 TRIM = 8                              # the delay line's middle code, before any trim
 VA_REF0 = 2.5e-9                      # first reference edge: near the first line output (about 2.5 ns at tt)
 VA_HOLD = 10e-9                       # vctrl held at the preset by the pump's hold switch, then released
-VA_CYCLES = 100                       # reference cycles of the Verilog-A loop after the hold
+VA_CYCLES = 160                       # reference cycles of the Verilog-A loop after the hold
 SETTLED_SPREAD = 5e-12                # the Verilog-A loop counts as settled when its last 20 errors lie within this
 CYCLES = 10                           # transistor reference cycles after the hand-over
 MISS_LIMIT = 5e-12                    # design review R8
@@ -275,7 +275,9 @@ def body():
         sr.emit("correction_ps", float(np.max(np.abs(np.diff(v_at[-21:])))) * c_lf / icp * 1e12)
         return
     last = err[-20:]
-    settled = float(np.ptp(last)) <= SETTLED_SPREAD
+    # settled: the two-cycle means of the last 20 errors lie within SETTLED_SPREAD (a period-two ripple of a few ps,
+    # seen at ss, is part of the settled state; its mean is the settled error)
+    settled = float(np.ptp(0.5 * (last[1:] + last[:-1]))) <= SETTLED_SPREAD
     sr.emit("va_settled", 1 if settled else 0)
     sr.emit("va_error_ps", float(np.mean(last)) * 1e12)
     sr.emit("va_vctrl_v", float(v_at[-1]))

@@ -34,12 +34,12 @@ ten transistor cycles after the hand-over).
 
 ![tuning curves at tt](docs/tuning_tt.png) ![lock transient at tt](docs/lock_tt.png)
 
-What is not met or not built stands in `signoff/pending`, each row with its reason. The open rows are the model's
-rows, the spur, the logic, the bring-up driver and the flow (none built yet), the drawn `pfd_cp_vcdl`, and the
-loop's lock rows at ss. At ss the loop does not settle on the middle trim code within the bench's cycles (ζ is about
-0.27 there), and choosing the code is the logic's job. The loop bench takes about 9 minutes a corner on this
-machine, which is over the issue's aim of 5 minutes. Its ten all-transistor cycles alone take about 4.5 minutes at a
-4 ps step. The design review's findings and the second review's cases, each with its test or run, are in
+What is not met or not built stands in `signoff/pending`, each row with its reason: the model's rows, the spur,
+the logic, the bring-up driver and the flow (none built yet), and the drawn `pfd_cp_vcdl`. The loop locks at all three
+corners on the delay line's middle trim code. At ss, though, ζ is only about 0.27 there, and choosing the code is
+the logic's job. The loop bench takes about 11 minutes a corner on this machine, which is over the issue's aim of 5
+minutes: its ten all-transistor cycles alone take about 4.5 minutes at a 4 ps step, and its Verilog-A loop runs 160
+reference cycles. The design review's findings and the second review's cases, each with its test or run, are in
 `docs/review.md`. Design failures met on the way are in `docs/failures.md`.
 
 ## Set-up and use

@@ -100,3 +100,17 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
 - **The whole-loop operating point left the detector pumping up** (vctrl rose 20 mV in 2 ns with no reference).
   Cause: the flip-flops' states at the operating point are arbitrary. Fix: the detector's reset line is held low by
   .ic while the operating point is found, so it starts cleared.
+- **The loop bench took about 11 minutes for 1.2 µs of the Verilog-A loop.** Cause: a 20 ps step ceiling on a deck
+  of about 300 PSP devices (3 ms a Newton iteration, most of it in device evaluation). Fix: a 50 ps ceiling with the
+  slower oscillator state above, a 10 ns hold, and the held pre-runs side by side with it. The
+  whole bench still takes about 11 minutes a corner (160 Verilog-A cycles), of which the ten all-transistor cycles
+  (4 ps steps) take 4.5.
+- **The loop's lock rows passed at ss from a loop that had not settled.** Cause: when the Verilog-A loop did not
+  settle, the bench printed its largest error over the last 20 cycles (39.9 ps at ss), which met the 40 ps row
+  although no hand-over was made. Fix: in that case it prints the largest error and correction after the hold's
+  release, as upper bounds, with va_settled = 0; the rows then fail at ss and stand in the pending list.
+- **At ss the loop did not settle within 100 cycles on the middle trim code.** Cause: Kd falls to about 1.05 ns/V
+  while Kvco rises to 332 MHz/V, so ζ is about 0.27, and the settled loop keeps a period-two ripple of about
+  ±1.5 ps that the 5 ps spread test refused. Fix: 160 cycles after the hold, and the spread taken over two-cycle
+  means; the ss loop then hands over and holds 28.3 ps. The low ζ itself stays: the code choice for ζ ≈ 0.6 belongs
+  to the logic (design review R5), not built yet.

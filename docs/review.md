@@ -8,18 +8,18 @@ says so and stays open. Figures name their run: a `signoff run` writes `build/si
 
 | id | finding | test or run | result |
 |---|---|---|---|
-| R1 | Detector reset polarity: an AND would hold both flip-flops cleared | `pump` bench at every corner: `up_pulse_ps_at_plus1ns`, `dn_pulse_ps_at_minus1ns`, `up_pulse_ps_at_0`, `dn_pulse_ps_at_0` | RESET_B comes from a NAND of both outputs (cells/pfd.sch). At tt (`signoff sim ... pump --corner tt`), up pulses 1345.5 ps at +1 ns and dn 1344.8 ps at -1 ns, and both pulse at zero offset (355.3 / 356.6 ps). The pulses are longer than the plan's 150 ps: the kit flip-flop alone takes about 215 ps from RESET_B to Q_N (docs/failures.md, pfd) |
-| R2 | `near` can never assert when widths are compared | `pump` bench: `near_at_0`, `near_at_plus2tw`, `near_at_minus2tw`, `tw_ps` | Edges are compared: each output is sampled at the other's edge delayed by Tw. At tt: near 1 at zero offset, 0 at ±2·Tw, Tw = 71 ps. The helper's own runs gave Tw = 51 ps at ff and 93 ps at ss (≥ 45 ps). The signoff run's figures are in the table below the README |
-| R3 | Delay-line gain moves ×0.3 to ×10 over the window | `vcdl` bench: `kd_ns_per_v_cNN_vlo/_vmid/_vhi` for every code, `kd_flat_pct` | A lightly degenerated rppd V-to-I with I0 from bias. Middle code at tt: 1.37 / 1.65 / 1.50 ns/V at 0.45 / 0.60 / 0.75 V (9.6 % from the mean). The helper's runs gave 8.8 % at ss and 11.5 % at ff. Kd at tt is below the plan's 1.6 ns/V at 0.45 V |
+| R1 | Detector reset polarity: an AND would hold both flip-flops cleared | `pump` bench at every corner (`signoff run`, spec/pump/CORNER/command.log): `up_pulse_ps_at_plus1ns`, `dn_pulse_ps_at_minus1ns`, `up_pulse_ps_at_0`, `dn_pulse_ps_at_0` | RESET_B comes from a NAND of both outputs (cells/pfd.sch). Up pulses 1345 / 1472 / 1250 ps at +1 ns and down 1345 / 1470 / 1252 ps at -1 ns (tt / ss / ff); both pulse at zero offset, 355 / 485 / 259 ps. No locked row judges these figures. The pulses are longer than the plan's 150 ps: the kit flip-flop alone takes about 215 ps from RESET_B to Q_N (docs/failures.md, pfd) |
+| R2 | `near` can never assert when widths are compared | `pump` bench at every corner and in the 30 mismatch samples at tt (`signoff run`): `near_at_0`, `near_at_plus2tw`, `near_at_minus2tw`, `tw_ps` | Edges are compared: each output is sampled at the other's edge delayed by Tw. near is 1 at zero offset and 0 at ±2·Tw at tt, ss and ff; Tw = 71 / 93 / 51 ps, and at least 53 ps over the 30 samples at tt (≥ 45 ps). No locked row judges these figures |
+| R3 | Delay-line gain moves ×0.3 to ×10 over the window | `vcdl` bench: `kd_ns_per_v_cNN_vlo/_vmid/_vhi` for every code, `kd_flat_pct` | A lightly degenerated rppd V-to-I with I0 from bias. Middle code at tt (`signoff sim ... vcdl --corner tt`): 1.37 / 1.65 / 1.50 ns/V at 0.45 / 0.60 / 0.75 V, 9.6 % from the mean; the line's own runs gave 8.8 % at ss and 11.5 % at ff. `signoff run` does not run this bench, since no locked row reads its figures: it is run by `signoff sim`. Kd at tt is below the plan's 1.6 ns/V at 0.45 V |
 | R4 | Trim measures a frequency difference on a clock the logic can't count | logic bench on a ring model with known Kd (not built); `vcdl` bench prints the prescaled ring period at the presets | Open: the logic is not built. The ring through four tspc_div2 runs at 5.45 / 4.97 / 4.50 ns at tt (vcdl bench), which the logic can count at 100 MHz |
 | R5 | A fixed Kd cannot hold 3-6 MHz and PM ≥ 50° together | model (not built), logic's code choice (not built); `vcdl` bench `kd_span`; bias Icp/C_lf over corners | Open. Codes span 3.85:1 at tt (≥ 3.5). Icp/C_lf is not held within ±5 %: the bandgap-over-rppd ib_cp gives -19 % / +25 % at ss / ff (bias helper's hand runs, docs/failures.md, bias) |
 | R6 | Band search leaves up to a full step; overlap collapses at ss | `osc` bench at every corner: `overlap_pct` over 0.45-0.75 V (case C1) | Overlap 28.5 % at tt, 30.6 % at ss, 29.1 % at ff (the vco helper's `signoff sim ... osc` runs); limit 10 %, the plan's aim of 30 % is missed by 1.5 points at tt. The search rule is the logic's (not built) |
 | R7 | Control and bias wiring doesn't close | the top netlist spice/pll.spice, read; the whole-loop run at tt (`loop` bench) | Read in spice/pll.spice: vsel drives cp's preset mux, pd goes to bias alone, one bias output per block (ib_cp, ib_vco, ib_div, ib_buf, ib_vcdl), C_lf only inside cp. The loop bench runs that top at every corner |
-| R8 | Ten transistor cycles show the hand-over, not a settled error | `loop` bench: `handover_miss_ps` (a miss over 5 ps exits non-zero) | Hand-over as planned: vctrl from the transistor curve for exactly N·fref, the tank by .ic, the reference from a held pre-run's first edge plus the settled error. The miss is in the results table. The planted wrong .ic that must fail it is not planted yet (pending) |
+| R8 | Ten transistor cycles show the hand-over, not a settled error | `loop` bench: `handover_miss_ps` (a miss over 5 ps exits non-zero) | Hand-over as planned: vctrl from the transistor curve for exactly N·fref (averaged over the span of the ten cycles), the tank kicked by .ic as in the fit runs, the detector cleared by .ic, the reference from a held pre-run's first edge plus the settled error. The miss is in the results table's run (`handover_miss_ps` in spec/loop/CORNER/command.log): 0 ps at tt and ss in `signoff sim` runs, 0.004 ps at ff in a first signoff run. The planted wrong .ic that must fail it is not planted yet: a miss makes the bench exit non-zero, which signoff's [[fault]] does not count as a catch, so it needs an own test command (pending) |
 | R9 | A missing or stuck clock leaves `locked` high | logic bench (not built) | Open: the logic is not built |
 | R10 | Phase margin leaves out sampling and loop delay | model (not built) | Open: the model is not built |
 | R11 | Unbounded phase in the Verilog-A oscillator | tests/test_va_loop.py: the behavioural loop's 500 ps reference phase step at reltol 1e-3 and 1e-5 | The oscillator integrates a bounded quadrature state (va/vco_fb.va). The step responses differ by at most 0.52 % of the step (limit 1 %), in `make test` |
 | R12 | The spur row needs an extracted detector too | spur bench on the extracted pfd_cp_vcdl (not built) | Open: pfd_cp_vcdl is not drawn yet |
 | C1 | Band search can find no valid band while the overlap row passes (second review) | `osc` bench: fmin, fmax and overlap judged over vpre_lo-vpre_hi (0.45-0.75 V), the wide window printed beside | The case held for the plan. The bench now judges the narrow window: 28.5 % overlap at tt, 6.0815 / 6.9301 GHz. The search's rule (end on the nearer band when neither brackets the target) is the logic's, listed under `logic` in the pending list |
 | C2 | Phase margin checked at one lock voltage falls below 50° at others (second review) | model's worst figures over 195-205 MHz (not built); `vcdl` bench gives Kd per code at all three presets | The case held for the plan (Kd falls 9 % from 0.60 to 0.75 V at tt). Open: the model and the code choice are not built; the rule is listed for both |
-| C3 | The trim ring can start with three edges (second review) | `vcdl` bench: `ring_edges_running` (ring closed with a running 200 MHz input in the line) and `ring_edges_held` | The case held for the plan. In the circuit: `ring` holds the line's input low and closes the ring only after a 15-19 ns timer, longer than the slowest line, so one edge runs: ring_edges_running = 1 at tt, ss and ff (vcdl helper's `signoff sim ... vcdl` runs). The logic's rule (wait before counting) is listed under `logic` |
+| C3 | The trim ring can start with three edges (second review) | `vcdl` bench: `ring_edges_running` (ring closed with a running 200 MHz input in the line) and `ring_edges_held` | The case held for the plan. In the circuit: `ring` holds the line's input low and closes the ring only after a 15-19 ns timer, longer than the slowest line, so one edge runs: ring_edges_running = 1 at tt, ss and ff (`signoff sim ... vcdl` runs). The logic's rule (wait before counting) is listed under `logic` |
