@@ -26,7 +26,51 @@ closed-loop response H(s) = N·ωn²/(s² + 2ζωn·s + ωn²) has none. Referen
 
 ## Results
 
-RESULTS_TABLE
+From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone on 2026-12-22 (verdict `SIGNOFF OPEN`:
+everything that failed is on `signoff/pending`). The commit that followed changed only documents, the two plots
+(copied from that run's clone) and one code comment. This table is that run's
+`build/signoff/woolatch/spec/table.md`, copied as it was written. "Worst" is the worst corner or mismatch sample;
+"met on the schematic" means no layout is extracted yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| lowest frequency reached over all bands, control voltage over the pump's output window | at most 6.24 | 6.1774 | GHz | ss | 5.9286 | 6.1774 | met on the schematic |
+| highest frequency reached over all bands, control voltage over the pump's output window | at least 6.56 | 6.6084 | GHz | ff | 6.6084 | 7.1957 | met on the schematic |
+| least overlap of adjacent bands, as a share of the lower band's tuning span | at least 10 | 28.516 | % | tt | 28.516 | 30.622 | met on the schematic |
+| closed-loop -3 dB bandwidth after trim | at least 3 |  | MHz |  |  |  | not measured |
+| closed-loop -3 dB bandwidth after trim | at most 6 |  | MHz |  |  |  | not measured |
+| open-loop phase margin after trim | at least 50 |  | deg |  |  |  | not measured |
+| closed-loop peaking after trim | at most 1 |  | dB |  |  |  | not measured (stretch) |
+| from the end of band search until the detector's phase error stays within 1 % of the reference period | at most 10 |  | us |  |  |  | not measured |
+| integrated 10 kHz to 100 MHz, reference floor -150 dBc/Hz, from .noise and simulated sensitivities | at most 1.5 |  | ps rms |  |  |  | not measured |
+| jitter_stretch | at most 1.1 |  | ps rms |  |  |  | not measured (stretch) |
+| magnitude of the settled phase error at the detector inputs, every block on transistors | at most 40 | 28.3 | ps | ss | 22.971 | 28.3 | met on the schematic |
+| magnitude of the pump's net correction per reference cycle, as charge over pump current | at most 40 | 3.5841 | ps | tt | 0.44803 | 3.5841 | met on the schematic |
+| largest difference between model and transistors on a phase step, as a share of the step | at most 20 |  | % |  |  |  | not measured |
+| power | at most 36 | 14.827 | mW | tt | 14.827 | 14.827 | met on the schematic |
+| magnitude of the phase offset at the detector inputs where the pump's net charge is zero | at most 40 | 26.511 | ps | tt sample 28 | 6.1149 | 26.511 | met on the schematic |
+| the same offset without mismatch, at every corner | at most 40 | 38.263 | ps | ss | 9.8525 | 38.263 | met on the schematic |
+| ref_spur | at most -40 |  | dBc |  |  |  | not measured |
+| ref_spur_stretch | at most -45 |  | dBc |  |  |  | not measured (stretch) |
+| logic_bench | at most 0 |  |  |  |  |  | not measured |
+| bringup | at most 0 |  |  |  |  |  | not measured |
+| from the end of band search to the lock flag, through the registers | at most 10 |  | us |  |  |  | not measured |
+| flow_setup | at least 0 |  | ns |  |  |  | not measured |
+| flow_hold | at least 0 |  | ns |  |  |  | not measured |
+| flow_drc | at most 0 |  |  |  |  |  | not measured |
+| flow_route | at most 0 |  |  |  |  |  | not measured |
+| flow_antenna | at most 0 |  |  |  |  |  | not measured |
+
+The same run's loop bench printed these figures:
+
+| corner | settled error (ps) | correction (ps) | hand-over miss (ps) | power (mW) |
+|---|---|---|---|---|
+| tt | 22.97 | 3.58 | 0 | 14.83 |
+| ss | 28.30 | 1.70 | 0 | 11.62 |
+| ff | 24.30 | 0.45 | 0.004 | 18.47 |
+
+The planted fault, with the delay line's gain reversed, fails lock_settled_error at every corner (1497 to 2072 ps).
+
 
 Plots: the tuning curves of every band at tt (`docs/tuning_tt.png`, written by the `osc` bench at tt) and the
 lock transient at tt (`docs/lock_tt.png`, written by the `loop` bench at tt: the Verilog-A loop settling, then the
