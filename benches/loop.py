@@ -27,7 +27,7 @@ ten cycles, the serializer load driven) and handover_miss_ps. If step 2 does not
 the figures printed are step 2's own, with va_settled = 0: its largest detector error after the hold's release
 and its largest correction per cycle after it (upper bounds, not settled figures; transistor pfd, cp, vcdl and
 bias); no hand-over is attempted from a loop that has not settled.
-If its feedback edges stop altogether, the error is printed as one reference period (5000 ps), a lower bound.
+If its feedback edges stop altogether, no error can be read: that is a failed run (exit 1), not a figure.
 """
 import concurrent.futures
 import pathlib
@@ -165,8 +165,7 @@ def va_loop(band, fit, v_pre, vdd):
     t_ref = wave.crossings(t, ref, vdd / 2)
     t_fb = wave.crossings(t, fbd, vdd / 2)
     if t_fb.size < VA_CYCLES // 2:
-        # the feedback stopped (the line or the oscillator out of range): the loop has not locked; the error
-        # at the detector is then more than a reference period, and vctrl is read at the reference edges
+        # the feedback stopped (the line or the oscillator out of range): the caller fails the run
         return None, None, np.interp(t_ref, t, vc)
     err = wave.edge_offsets(t_fb, t_ref)
     v_at = np.interp(t_fb, t, vc)
@@ -269,11 +268,9 @@ def body():
     sr.emit("vctrl_ic_v", v_ic)
     sr.emit("vctrl_start_v", v_start)
     if err is None:
-        sr.emit("va_settled", 0)
-        sr.emit("va_feedback_edges_missing", 1)
-        sr.emit("settled_error_ps", TREF * 1e12)
-        sr.emit("correction_ps", float(np.max(np.abs(np.diff(v_at[-21:])))) * c_lf / icp * 1e12)
-        return
+        # no detector error can be read without feedback edges: a failed run, not a figure
+        raise sr.BenchError(f"step 2: fewer than {VA_CYCLES // 2} feedback edges in {VA_CYCLES} cycles "
+                            f"(vctrl ended at {v_at[-1]:.3f} V): the feedback stopped")
     last = err[-20:]
     # settled: the two-cycle means of the last 20 errors lie within SETTLED_SPREAD (a period-two ripple of a few ps,
     # seen at ss, is part of the settled state; its mean is the settled error)
