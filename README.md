@@ -26,9 +26,10 @@ closed-loop response H(s) = N·ωn²/(s² + 2ζωn·s + ωn²) has none. Referen
 
 ## Results
 
-From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone on 2026-12-22 (verdict `SIGNOFF OPEN`:
-everything that failed is on `signoff/pending`). The commit that followed changed only documents, the two plots
-(copied from that run's clone) and one code comment. This table is that run's
+From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone of the commit "Loop: stopped feedback is
+a failed run" on 2026-12-22 (verdict `SIGNOFF OPEN`: everything that failed is on `signoff/pending`). Only this
+README changed after it. The plots were copied from the clone of an earlier run, on a commit with the same
+benches up to one comment; that run gave the same table and the same plots. This table is that run's
 `build/signoff/woolatch/spec/table.md`, copied as it was written. "Worst" is the worst corner or mismatch sample;
 "met on the schematic" means no layout is extracted yet.
 
