@@ -318,7 +318,7 @@ def body():
     for k, e in enumerate(err_tr):
         print(f"# cycle {k}: detector error {e*1e12:+.2f} ps")
     if corner["name"] == "tt":
-        plot_lock(t_fb, err, t_fbd[:CYCLES], err_tr, ROOT / "docs" / "lock_tt.png")
+        plot_lock(t_fb, err, t_fbd[:CYCLES], err_tr, ROOT / "doc" / "lock_tt.png")
 
 
 if __name__ == "__main__":

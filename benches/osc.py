@@ -10,7 +10,7 @@ Prints fmin_ghz, fmax_ghz, overlap_pct over vctrl 0.45-0.75 V (the window in whi
 the same over 0.35-0.85 V (fmin_wide_ghz, fmax_wide_ghz, overlap_wide_pct), kvco_mhz_per_v_bNN (slope from
 0.45 to 0.75 V), vco_power_mw (the vco's own supply at band 8, 0.60 V) and startup_gm_ratio (the cross
 pair's net gm over the tank's loss at the DC point, bands 0 and 15 at 0.60 V, the smaller). Writes the tuning table as
-tuning_CORNER.csv in $SIGNOFF_DIR and, at tt, the plot docs/tuning_tt.png.
+tuning_CORNER.csv in $SIGNOFF_DIR and, at tt, the plot doc/tuning_tt.png.
 
 Another bench imports tune(band, vctrl_list) -> GHz list, or vco_deck() to write the same test deck.
 """
@@ -241,7 +241,7 @@ def _body(corner, d, table):
     sr.emit("vco_power_mw", power * 1e3)
     sr.emit("startup_gm_ratio", min(job.result() for job in starts))
     if corner["name"] == "tt":
-        plot(table, VCTRL, ROOT / "docs" / "tuning_tt.png")
+        plot(table, VCTRL, ROOT / "doc" / "tuning_tt.png")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ Design review: cases from the second review of the plan
 
 The second review read the plan and the specification; it simulated nothing. Each case below held for the plan as
 written. The test or run that answers each one, and its result, are rows C1-C3 of the project's review table
-(``docs/review.md``).
+(``doc/review.md``).
 
 C1. Band search against the overlap row
    The search accepts a band only if its counts at 0.45 V and 0.75 V bracket the target. So an overlap measured

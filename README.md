@@ -73,11 +73,11 @@ The same run's loop bench printed these figures:
 The planted fault, with the delay line's gain reversed, fails lock_settled_error at every corner (1497 to 2072 ps).
 
 
-Plots: the tuning curves of every band at tt (`docs/tuning_tt.png`, written by the `osc` bench at tt) and the
-lock transient at tt (`docs/lock_tt.png`, written by the `loop` bench at tt: the Verilog-A loop settling, then the
+Plots: the tuning curves of every band at tt (`doc/tuning_tt.png`, written by the `osc` bench at tt) and the
+lock transient at tt (`doc/lock_tt.png`, written by the `loop` bench at tt: the Verilog-A loop settling, then the
 ten transistor cycles after the hand-over).
 
-![tuning curves at tt](docs/tuning_tt.png) ![lock transient at tt](docs/lock_tt.png)
+![tuning curves at tt](doc/tuning_tt.png) ![lock transient at tt](doc/lock_tt.png)
 
 What is not met or not built stands in `signoff/pending`, each row with its reason: the model's rows, the spur,
 the logic, the bring-up driver and the flow (none built yet), and the drawn `pfd_cp_vcdl`. The loop locks at all three
@@ -85,7 +85,7 @@ corners on the delay line's middle trim code. At ss, though, ζ is only about 0.
 the logic's job. The loop bench takes about 11 minutes a corner on this machine, which is over the issue's aim of 5
 minutes: its ten all-transistor cycles alone take about 4.5 minutes at a 4 ps step, and its Verilog-A loop runs 160
 reference cycles. The design review's findings and the second review's cases, each with its test or run, are in
-`docs/review.md`. Design failures met on the way are in `docs/failures.md`.
+`doc/review.md`. Design failures met on the way are in `doc/failures.md`.
 
 ## Set-up and use
 
@@ -120,4 +120,4 @@ is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 | `benches/*.py` | command benches `osc`, `vcdl`, `pump` and `loop` that write plain ngspice decks; `va_loop.py`, the behavioural loop |
 | `meas/wave.py` | measurements (crossings, period, edge phase error, charge per cycle, band overlap), tested in `tests/` |
 | `signoff/` | `woolatch.toml` (cells, benches, fault), the locked limits and `pending` |
-| `docs/` | `review.md` (the project's review table), `failures.md` (design failures), plots |
+| `doc/` | `review.md` (the project's review table), `failures.md` (design failures), plots |

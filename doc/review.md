@@ -8,11 +8,11 @@ says so and stays open. Figures name their run: a `signoff run` writes `build/si
 
 | id | finding | test or run | result |
 |---|---|---|---|
-| R1 | Detector reset polarity: an AND would hold both flip-flops cleared | `pump` bench at every corner (`signoff run`, spec/pump/CORNER/command.log): `up_pulse_ps_at_plus1ns`, `dn_pulse_ps_at_minus1ns`, `up_pulse_ps_at_0`, `dn_pulse_ps_at_0` | RESET_B comes from a NAND of both outputs (cells/pfd.sch). Up pulses 1345 / 1472 / 1250 ps at +1 ns and down 1345 / 1470 / 1252 ps at -1 ns (tt / ss / ff); both pulse at zero offset, 355 / 485 / 259 ps. No locked row judges these figures. The pulses are longer than the plan's 150 ps: the kit flip-flop alone takes about 215 ps from RESET_B to Q_N (docs/failures.md, pfd) |
+| R1 | Detector reset polarity: an AND would hold both flip-flops cleared | `pump` bench at every corner (`signoff run`, spec/pump/CORNER/command.log): `up_pulse_ps_at_plus1ns`, `dn_pulse_ps_at_minus1ns`, `up_pulse_ps_at_0`, `dn_pulse_ps_at_0` | RESET_B comes from a NAND of both outputs (cells/pfd.sch). Up pulses 1345 / 1472 / 1250 ps at +1 ns and down 1345 / 1470 / 1252 ps at -1 ns (tt / ss / ff); both pulse at zero offset, 355 / 485 / 259 ps. No locked row judges these figures. The pulses are longer than the plan's 150 ps: the kit flip-flop alone takes about 215 ps from RESET_B to Q_N (doc/failures.md, pfd) |
 | R2 | `near` can never assert when widths are compared | `pump` bench at every corner and in the 30 mismatch samples at tt (`signoff run`): `near_at_0`, `near_at_plus2tw`, `near_at_minus2tw`, `tw_ps` | Edges are compared: each output is sampled at the other's edge delayed by Tw. near is 1 at zero offset and 0 at ±2·Tw at tt, ss and ff; Tw = 71 / 93 / 51 ps, and at least 53 ps over the 30 samples at tt (≥ 45 ps). No locked row judges these figures |
 | R3 | Delay-line gain moves ×0.3 to ×10 over the window | `vcdl` bench: `kd_ns_per_v_cNN_vlo/_vmid/_vhi` for every code, `kd_flat_pct` | A lightly degenerated rppd V-to-I with I0 from bias. Middle code at tt (`signoff sim ... vcdl --corner tt`): 1.37 / 1.65 / 1.50 ns/V at 0.45 / 0.60 / 0.75 V, 9.6 % from the mean; the line's own runs gave 8.8 % at ss and 11.5 % at ff. `signoff run` does not run this bench, since no locked row reads its figures: it is run by `signoff sim`. Kd at tt is below the plan's 1.6 ns/V at 0.45 V |
 | R4 | Trim measures a frequency difference on a clock the logic can't count | logic bench on a ring model with known Kd (not built); `vcdl` bench prints the prescaled ring period at the presets | Open: the logic is not built. The ring through four tspc_div2 runs at 5.45 / 4.97 / 4.50 ns at tt (vcdl bench), which the logic can count at 100 MHz |
-| R5 | A fixed Kd cannot hold 3-6 MHz and PM ≥ 50° together | model (not built), logic's code choice (not built); `vcdl` bench `kd_span`; bias Icp/C_lf over corners | Open. Codes span 3.85:1 at tt (≥ 3.5). Icp/C_lf is not held within ±5 %: the bandgap-over-rppd ib_cp gives -19 % / +25 % at ss / ff (bias helper's hand runs, docs/failures.md, bias) |
+| R5 | A fixed Kd cannot hold 3-6 MHz and PM ≥ 50° together | model (not built), logic's code choice (not built); `vcdl` bench `kd_span`; bias Icp/C_lf over corners | Open. Codes span 3.85:1 at tt (≥ 3.5). Icp/C_lf is not held within ±5 %: the bandgap-over-rppd ib_cp gives -19 % / +25 % at ss / ff (bias helper's hand runs, doc/failures.md, bias) |
 | R6 | Band search leaves up to a full step; overlap collapses at ss | `osc` bench at every corner: `overlap_pct` over 0.45-0.75 V (case C1) | Overlap 28.5 % at tt, 30.6 % at ss, 29.1 % at ff (the vco helper's `signoff sim ... osc` runs); limit 10 %, the plan's aim of 30 % is missed by 1.5 points at tt. The search rule is the logic's (not built) |
 | R7 | Control and bias wiring doesn't close | the top netlist spice/pll.spice, read; the whole-loop run at tt (`loop` bench) | Read in spice/pll.spice: vsel drives cp's preset mux, pd goes to bias alone, one bias output per block (ib_cp, ib_vco, ib_div, ib_buf, ib_vcdl), C_lf only inside cp. The loop bench runs that top at every corner; it locks at tt, ss and ff in the README's results run |
 | R8 | Ten transistor cycles show the hand-over, not a settled error | `loop` bench: `handover_miss_ps` (a miss over 5 ps exits non-zero) | Hand-over as planned: vctrl from the transistor curve for exactly N·fref (averaged over the span of the ten cycles), the tank kicked by .ic as in the fit runs, the detector cleared by .ic, the reference from a held pre-run's first edge plus the settled error. In the README's results run the miss (`handover_miss_ps`, spec/loop/CORNER/command.log) is 0 / 0 / 0.004 ps at tt / ss / ff. That figure shows less than it seems: the pre-run and the ten-cycle run start from the same .ic states, and with a negative settled error the reference first rises after the first feedback edge, so the two runs agree up to that edge by construction. How well the hand-over holds shows instead in the ten cycles' drift: from -18.9 ps to at most 23.0 ps at tt. The ten transistor cycles then hold within 23.0 / 28.3 / 24.3 ps. The planted wrong .ic that must fail it is not planted yet: a miss makes the bench exit non-zero, which signoff's [[fault]] does not count as a catch, so it needs an own test command (pending) |
