@@ -102,9 +102,12 @@ def meas(log, key):
         parts = ln.replace("=", " = ").split()
         if len(parts) >= 3 and parts[0].lower() == key.lower() and parts[1] == "=":
             try:
-                return float(parts[2])
+                value = float(parts[2])
             except ValueError:
                 break
+            if not np.isfinite(value):
+                break
+            return value
     raise BenchError(f"measure {key} failed or is missing")
 
 

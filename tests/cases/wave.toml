@@ -53,3 +53,36 @@ about = "a 10 MHz gap between two bands: -10 %"
 fmin = [6.20e9, 6.31e9]
 fmax = [6.30e9, 6.41e9]
 expect_pct = -10.0
+
+# Design review L8: cases that tell the band overlap's mutations apart (min and max swapped, no sort, the upper
+# band's span in place of the lower's). Spans differ from band to band, and the bands come unsorted.
+[[overlap]]
+about = "unequal spans, unsorted: lower band 6.30-6.42 (120 MHz), upper 6.39-6.45 (60 MHz): 25 % of the lower span"
+fmin = [6.39e9, 6.30e9]
+fmax = [6.45e9, 6.42e9]
+expect_pct = 25.0
+
+[[overlap]]
+about = "the same two bands in the other order"
+fmin = [6.30e9, 6.39e9]
+fmax = [6.42e9, 6.45e9]
+expect_pct = 25.0
+
+[[overlap]]
+about = "four bands given high to low, spans 80/100/50/120 MHz, overlaps 20/10/30 MHz (25/10/60 %): least 10 %"
+fmin = [6.37e9, 6.35e9, 6.26e9, 6.20e9]
+fmax = [6.49e9, 6.40e9, 6.36e9, 6.28e9]
+expect_pct = 10.0
+
+# L8: pulse widths off 50 % duty, so that a rise/fall swap shows
+[[pulse]]
+about = "200 MHz, 30 % duty: high pulses of 1.5 ns"
+f_hz = 200e6
+duty = 0.30
+expect_s = 1.5e-9
+
+[[pulse]]
+about = "100 MHz, 70 % duty: high pulses of 7 ns"
+f_hz = 100e6
+duty = 0.70
+expect_s = 7.0e-9
