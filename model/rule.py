@@ -1,0 +1,208 @@
+"""The controller's calibration rule, in the integer arithmetic of rtl/ (pll_ctrl): band search and trim-code choice.
+
+The model applies this rule to its fitted counts and the logic bench checks that pll_ctrl reaches the same band and
+code on the counts it measured. Every step below has its line in rtl/pll_cal.sv; keep the two in step.
+
+Counts (clk = fref/2):
+  trim:  clk cycles over 2^K_TRIM periods of the ring through the divide-by-16 prescaler,
+         c = 2^K_TRIM * 16 * Tring * fref/2 = 2^(K_TRIM+3) * Tring * fref; Tring = 2 x line delay.
+  band:  fb_cnt edges (fout / (N*16)) over 2^K_BAND clk cycles; at lock that is the target T = 2^(K_BAND-3)
+         whatever fref is.
+
+Relative units (Woolatch architecture, Logic; doc/registers.md):
+  kd_rel = Kd*fref (1/V), kv_rel = Kvco/(N*fref) = (n_hi - n_lo)/(T * 0.30 V), g = Icp*Tref/C_lf (V),
+  zeta = (kd_eff_rel/2) * sqrt(g/kv_rel), kd_eff_rel = kd_rel - (tau*fref)*kv_rel,
+  tau*fref = (line delay at the lock voltage + divider latency) * fref.
+Scaled integers used below (u is the expected lock voltage, 0..256 over 0.45..0.75 V):
+  S = kd_rel   * 2.4 * 2^(K_TRIM+8)    (Kd from the counts, interpolated to u)
+  L = tau*fref * 2^(K_TRIM+8)          (= 16 * count at u + TDIV_Q8 * 2^K_TRIM)
+  E = S - (L * dn) >> (K_BAND-6)       (= kd_eff_rel * 2.4 * 2^(K_TRIM+8): 2.4/0.30 = 8 = 2^3)
+  zeta^2 = 5 E^2 G / (3 dn 2^(2 K_TRIM + 34 - K_BAND)),  G = g * 256
+so zeta^2 = ZETA2_Q8/256 compares 5 E^2 G with (3 ZETA2_Q8 dn) << (2 K_TRIM + 26 - K_BAND): squares, no root.
+"""
+import math
+
+# Configuration fields and their reset values (registers CAL_CFG, LOOP_CFG, ZETA_CFG, LOCK_CFG, TIMING_CFG).
+DEFAULT_CFG = {
+    "N": 32,            # feedback division (fixed by the divider, not a register)
+    "PRESCALE": 16,     # ring / fb_cnt prescaler (fixed)
+    "K_TRIM": 8,        # trim window: 2^K_TRIM prescaled ring periods (4..10)
+    "K_BAND": 15,       # band window: 2^K_BAND clk cycles (8..15); target count 2^(K_BAND-3)
+    "K_LOCK": 8,        # lock monitor window: 2^K_LOCK clk cycles, expected 2^(K_LOCK-3) fb_cnt edges (6..15)
+    "LOCK_TOL": 1,      # lock monitor: a window's count may miss its expected value by this much (0..15)
+    "G_Q8": 120,        # g = Icp*Tref/C_lf in V, times 256 (120 -> 0.469 V)
+    "TDIV_Q8": 51,      # divider latency in Tref/256 (51 -> 0.199 Tref, 1.0 ns at 200 MHz)
+    "ZETA2_Q8": 144,    # target zeta^2 times 256 (144 -> zeta 0.75)
+    "WAIT": 64,         # clk cycles of settling before each count (ring start timer, line delay, presets)
+    "RING_OPEN": 8,     # clk cycles with ring = 0 at each code change (line input held static)
+    "BIAS_WAIT": 1024,  # clk cycles in BIAS
+    "LOCK_N": 128,      # clk cycles of near in a row for LOCKED
+    "LOL_N": 8,         # clk cycles without near that make loss of lock
+    "ACQ_TIMEOUT": 4096,  # clk cycles in ACQUIRE without lock before lol
+    "FB_WD": 64,        # clk cycles without an fb_cnt edge: fb stopped
+}
+
+COUNT_MAX = 0xFFFF      # counters saturate here; a saturated trim count is out of range
+E_MAX = (1 << 23) - 1   # E is held in 24 bits, signed; larger values saturate
+
+
+def trim_count(ring_period_s, fref_hz, cfg=DEFAULT_CFG):
+    """clk cycles (fref/2) over 2^K_TRIM prescaled ring periods, floor, as an ideal counter reads them."""
+    c = math.floor((1 << cfg["K_TRIM"]) * cfg["PRESCALE"] * ring_period_s * fref_hz / 2 + 1e-9)
+    return min(c, COUNT_MAX)
+
+
+def band_count(fout_hz, fref_hz, cfg=DEFAULT_CFG):
+    """fb_cnt edges (fout/(N*16)) over 2^K_BAND clk cycles (fref/2), floor."""
+    window_s = (1 << cfg["K_BAND"]) * 2 / fref_hz
+    n = math.floor(fout_hz / (cfg["N"] * cfg["PRESCALE"]) * window_s + 1e-9)
+    return min(n, COUNT_MAX)
+
+
+def band_target(cfg=DEFAULT_CFG):
+    return 1 << (cfg["K_BAND"] - 3)
+
+
+def _dist(n_lo, n_hi, t):
+    """Distance of the target from a band's [n_lo, n_hi] (0 when it brackets)."""
+    if t < n_lo:
+        return n_lo - t
+    if t > n_hi:
+        return t - n_hi
+    return 0
+
+
+def band_search(count_at, cfg=DEFAULT_CFG):
+    """The RTL's band search, step by step. count_at(band, preset) -> count, preset in ('lo', 'hi').
+
+    1. Successive approximation on the 4 band bits, MSB first (band 0 is the fastest): a trial band t = b | bit is
+       measured at vpre_lo then vpre_hi and kept (b = t) while n_lo + n_hi >= 2T (its centre is still at or above
+       the target, so a slower band may still reach it).
+    2. The last two bands are b and b + 1 (b alone when b = 15): the one of them that the last trial did not measure
+       is measured (lo, then hi).
+    3. Of the pair, those whose counts bracket the target (n_lo <= T <= n_hi) qualify; of two, the one whose centre
+       is nearer the target (|n_lo + n_hi - 2T|, ties to the lower band). If neither brackets, the band nearer the
+       target (distance from T to [n_lo, n_hi], ties to the lower band) is taken with status 'near' when the target
+       lies within a third of its preset span beyond it (3 * dist <= n_hi - n_lo: the lock voltage inside
+       0.35-0.85 V), else 'error'.
+    A zero count ends the search at once with 'error'; so does n_hi <= n_lo on the band chosen.
+    Returns (band, n_lo, n_hi, status)."""
+    t = band_target(cfg)
+    seen = {}
+
+    def measure(band):
+        lo = count_at(band, "lo")
+        if lo == 0:
+            return None
+        hi = count_at(band, "hi")
+        if hi == 0:
+            return None
+        seen[band] = (lo, hi)
+        return lo, hi
+
+    b = 0
+    last = None
+    for bit in (8, 4, 2, 1):
+        trial = b | bit
+        r = measure(trial)
+        if r is None:
+            return trial, 0, 0, "error"
+        last = trial
+        if r[0] + r[1] >= 2 * t:
+            b = trial
+    pair = [b] if b == 15 else [b, b + 1]
+    for band in pair:
+        if band != last:
+            r = measure(band)
+            if r is None:
+                return band, 0, 0, "error"
+    best = None
+    for band in pair:  # bracketing bands, nearest centre, ties to the lower band
+        lo, hi = seen[band]
+        if lo <= t <= hi:
+            d = abs(lo + hi - 2 * t)
+            if best is None or d < best[0]:
+                best = (d, band)
+    if best is not None:
+        band = best[1]
+        lo, hi = seen[band]
+        return band, lo, hi, "ok"
+    best = None
+    for band in pair:  # none brackets: the nearer band
+        lo, hi = seen[band]
+        d = _dist(lo, hi, t)
+        if best is None or d < best[0]:
+            best = (d, band)
+    d, band = best
+    lo, hi = seen[band]
+    if hi > lo and 3 * d <= hi - lo:
+        return band, lo, hi, "near"
+    return band, lo, hi, "error"
+
+
+def lock_position(n_lo, n_hi, cfg=DEFAULT_CFG):
+    """Expected lock voltage u, 0..256 over vpre_lo..vpre_hi (0.45..0.75 V), floor, clamped to the presets."""
+    t = band_target(cfg)
+    dn = n_hi - n_lo
+    num = t - n_lo
+    if num <= 0:
+        return 0
+    if num >= dn:
+        return 256
+    return (num << 8) // dn
+
+
+def u_to_volts(u):
+    return 0.45 + 0.30 * u / 256
+
+
+def choose_code(kd_counts, n_lo, n_hi, cfg=DEFAULT_CFG):
+    """The trim code whose zeta^2 (with Kd_eff at the expected lock voltage) is nearest ZETA2_Q8/256.
+
+    kd_counts[code] = (c_lo, c_mid, c_hi) for code 0..15 (trim counts at the three presets).
+    Returns (code, details); code is None when no code can be chosen (details['status'] = 'error')."""
+    k, kb = cfg["K_TRIM"], cfg["K_BAND"]
+    g, tdiv, z2 = cfg["G_Q8"], cfg["TDIV_Q8"], cfg["ZETA2_Q8"]
+    dn = n_hi - n_lo
+    details = {"u": None, "v_lock": None, "zeta": [None] * 16, "metric": [None] * 16, "E": [None] * 16,
+               "status": "ok"}
+    flat = [c for row in kd_counts for c in row]
+    if dn <= 0 or any(c == 0 or c >= COUNT_MAX for c in flat):
+        details["status"] = "error"
+        return None, details
+    u = lock_position(n_lo, n_hi, cfg)
+    details["u"], details["v_lock"] = u, u_to_volts(u)
+    rhs = (3 * z2 * dn) << (2 * k + 26 - kb)
+    best = None
+    for code in range(16):
+        c_lo, c_mid, c_hi = kd_counts[code]
+        d1 = c_lo - c_mid                      # counts over vpre_lo..vpre_mid (delay falls as vctrl rises)
+        d2 = c_mid - c_hi                      # counts over vpre_mid..vpre_hi
+        if u <= 128:                           # ring count at the lock voltage, times 128
+            cl = 128 * c_lo - d1 * u
+        else:
+            cl = 128 * c_mid - d2 * (u - 128)
+        s = 256 * d1 + (d2 - d1) * (2 * u - 128)   # slope interpolated to u (at 0.525 V: d1, at 0.675 V: d2)
+        el = (cl >> 3) + (tdiv << k)           # tau*fref * 2^(K_TRIM+8)
+        p = (el * dn) >> (kb - 6)
+        e = max(-E_MAX - 1, min(E_MAX, s - p))
+        details["E"][code] = e
+        if e <= 0:
+            continue                           # no proportional gain left: not a candidate
+        lhs = 5 * g * e * e
+        metric = abs(lhs - rhs)
+        details["metric"][code] = metric
+        details["zeta"][code] = math.sqrt(lhs / rhs * z2 / 256)
+        if best is None or metric < best[0]:
+            best = (metric, code)
+    if best is None:
+        details["status"] = "error"
+        return None, details
+    return best[1], details
+
+
+def zeta_float(kd_s_per_v, kvco_hz_per_v, tau_s, fref_hz, g_v, n=32):
+    """The same zeta in floating point, from physical quantities (for tests and printing)."""
+    kv = kvco_hz_per_v / (n * fref_hz)
+    kd_eff = kd_s_per_v * fref_hz - tau_s * fref_hz * kv
+    return kd_eff / 2 * math.sqrt(g_v / kv)
