@@ -1,0 +1,339 @@
+// Sequencer of pll_ctrl: RESET -> BIAS -> TRIM -> BAND -> CODE -> ACQUIRE -> LOCKED, and ERROR.
+// Timings in clk cycles (clk = fref/2 = 100 MHz), register fields in doc/registers.md:
+//   BIAS     pd = 0, hold = 1 for BIAS_WAIT (reset 1024: 10.24 us for the bandgap and the presets).
+//   TRIM     ring = 1, hold = 1; per code 0..15: ring = 0 for 8 cycles with the new code (the line's input held
+//            static, second review case 3), ring = 1, then at vpre_lo, vpre_mid, vpre_hi: WAIT cycles (reset 64,
+//            640 ns: longer than the ring's 15-19 ns start timer, the slowest line and the preset's settling),
+//            then clk counted over 2^K_TRIM prescaled ring periods (pll_meas). A zero or saturated count: ERROR.
+//   BAND     ring = 0, hold = 1; the search of model/rule.py band_search, each band counted at vpre_lo then
+//            vpre_hi, each count after WAIT cycles over 2^K_BAND cycles. A zero count or no band bracketing or
+//            near the target: ERROR. Band 0 is the fastest.
+//   CODE     the arithmetic of pll_code (about 80 cycles); no candidate code: ERROR.
+//   ACQUIRE  b, t and the preset nearest the expected lock voltage applied with hold = 1 for WAIT cycles, then
+//            hold = 0; near (synchronised) on LOCK_N cycles in a row: LOCKED. ACQ_TIMEOUT cycles without it: lol.
+//   LOCKED   locked = 1. near missing on LOL_N cycles in a row, or an fb_cnt count over 2^K_LOCK cycles off its
+//            2^(K_LOCK-3) by more than LOCK_TOL: lol. In ACQUIRE and LOCKED, fb_cnt stopped (64 cycles without an
+//            edge) or clk stopped (seen by the fb domain): lol, with hold = 1.
+//   After lol: with CTRL.AUTO, BAND again (the trim table is kept); without it, ACQUIRE again, or ERROR when a
+//   clock stopped. ERROR keeps hold = 1 until CTRL.RESTART or CTRL.RUN = 0.
+module pll_seq (
+    input  logic        clk,
+    input  logic        rst_n,
+    // control (pll_regs)
+    input  logic        run, auto_en, band_ovr, trim_ovr, restart,
+    input  logic [3:0]  band_ovr_val, trim_ovr_val,
+    input  logic [3:0]  k_band, k_lock, lock_tol,
+    input  logic [7:0]  wait_n, lock_n,
+    input  logic [3:0]  lol_n,
+    input  logic [15:0] bias_wait, acq_timeout,
+    // synchronised inputs (pll_sync)
+    input  logic [3:0]  delta,
+    input  logic        fb_dead, near_s, clk_dead_s,
+    // counts (pll_meas)
+    output logic        m_start, m_trim,
+    input  logic        m_done, m_zero, m_sat,
+    input  logic [15:0] m_count,
+    // code choice (pll_code)
+    output logic        c_start,
+    input  logic        c_done, c_err,
+    input  logic [3:0]  c_code,
+    input  logic [8:0]  c_u,
+    // trim-count table (pll_kd_table)
+    output logic        kd_we,
+    output logic [3:0]  kd_code,
+    output logic [1:0]  kd_preset,
+    // state and results
+    output logic [3:0]  state,
+    output logic        cal_done, err, near_band,
+    output logic [2:0]  err_cause,
+    output logic [3:0]  band_q, code_q,
+    output logic [15:0] nlo_q, nhi_q, lock_time,
+    output logic        lol_set, wd_clk_set, wd_fb_set,   // one-cycle pulses to STATUS
+    // outputs to the analog blocks (registered)
+    output logic        pd, hold, ring, locked,
+    output logic [3:0]  b, t,
+    output logic [1:0]  vsel
+);
+  localparam logic [3:0] S_RESET = 4'd0, S_BIAS = 4'd1, S_TRIM = 4'd2, S_BAND = 4'd3, S_CODE = 4'd4,
+                         S_ACQUIRE = 4'd5, S_LOCKED = 4'd6, S_ERROR = 4'd7;
+  localparam logic [2:0] P_OPEN = 3'd0, P_START = 3'd1, P_WAIT = 3'd2, P_NEXT = 3'd3, P_DECIDE = 3'd4,
+                         P_PRESET = 3'd5, P_RUN = 3'd6;
+  localparam logic [2:0] E_NO_BAND = 3'd1, E_ZERO = 3'd2, E_NO_CODE = 3'd3, E_SAT = 3'd4, E_FB_STOP = 3'd5,
+                         E_CLK_STOP = 3'd6;
+  localparam logic [15:0] RING_OPEN = 16'd8;
+
+  logic [3:0]  st;
+  logic [2:0]  sub;
+  logic [15:0] cnt;
+  logic [3:0]  code_i;
+  logic [1:0]  preset_i;
+  // band search
+  logic [1:0]  phase;            // 0 successive approximation, 1 the pair's other band, 2 override band
+  logic [3:0]  sar_b, bitm, trial;
+  logic        bp;               // 0 counting at vpre_lo, 1 at vpre_hi
+  logic [15:0] cur_lo, cur_hi, last_lo, last_hi, x_lo, x_hi;
+  logic [3:0]  last_band, x_band;
+  logic        has_x;
+  // lock
+  logic [1:0]  acq_vsel;
+  logic [7:0]  run_cnt;
+  logic [3:0]  miss;
+  logic [15:0] acq_cnt, lt_cnt, win_cyc;
+  logic [16:0] win_edges, win_edges_nx;
+
+  assign state = st;
+
+  logic [15:0] t_band;
+  logic [16:0] t2;
+  assign t_band = 16'd1 << (k_band - 4'd3);
+  assign t2     = {t_band, 1'b0};
+
+  // ---- band decision on the pair (A = the lower band index, B = A + 1 when measured)
+  logic [3:0]  a_band, b_band, pick_band;
+  logic [15:0] a_lo, a_hi, b_lo, b_hi, pick_lo, pick_hi;
+  logic        b_ok, br_a, br_b, pick_near_ok;
+  logic [16:0] cen_a, cen_b, dist_a, dist_b, pick_dist;
+  logic [1:0]  verdict;          // 0 ok, 1 near, 2 error
+  always_comb begin
+    if (!has_x || last_band == sar_b) begin
+      a_band = last_band; a_lo = last_lo; a_hi = last_hi;
+      b_band = x_band;    b_lo = x_lo;    b_hi = x_hi;
+    end else begin
+      a_band = x_band;    a_lo = x_lo;    a_hi = x_hi;
+      b_band = last_band; b_lo = last_lo; b_hi = last_hi;
+    end
+    b_ok   = has_x;
+    br_a   = (a_lo <= t_band) && (t_band <= a_hi);
+    br_b   = b_ok && (b_lo <= t_band) && (t_band <= b_hi);
+    cen_a  = ({1'b0, a_lo} + {1'b0, a_hi} >= t2) ? {1'b0, a_lo} + {1'b0, a_hi} - t2 : t2 - {1'b0, a_lo} - {1'b0, a_hi};
+    cen_b  = ({1'b0, b_lo} + {1'b0, b_hi} >= t2) ? {1'b0, b_lo} + {1'b0, b_hi} - t2 : t2 - {1'b0, b_lo} - {1'b0, b_hi};
+    dist_a = (t_band < a_lo) ? {1'b0, a_lo - t_band} : (t_band > a_hi) ? {1'b0, t_band - a_hi} : 17'd0;
+    dist_b = (t_band < b_lo) ? {1'b0, b_lo - t_band} : (t_band > b_hi) ? {1'b0, t_band - b_hi} : 17'd0;
+    verdict      = 2'd0;
+    pick_near_ok = 1'b1;
+    pick_band    = a_band;
+    pick_lo      = a_lo;
+    pick_hi      = a_hi;
+    pick_dist    = 17'd0;
+    if (br_a && br_b) begin
+      if (cen_b < cen_a) begin pick_band = b_band; pick_lo = b_lo; pick_hi = b_hi; end
+      else               begin pick_band = a_band; pick_lo = a_lo; pick_hi = a_hi; end
+      pick_dist = 17'd0;
+    end else if (br_a) begin
+      pick_band = a_band; pick_lo = a_lo; pick_hi = a_hi; pick_dist = 17'd0;
+    end else if (br_b) begin
+      pick_band = b_band; pick_lo = b_lo; pick_hi = b_hi; pick_dist = 17'd0;
+    end else begin
+      if (b_ok && dist_b < dist_a) begin pick_band = b_band; pick_lo = b_lo; pick_hi = b_hi; pick_dist = dist_b; end
+      else                         begin pick_band = a_band; pick_lo = a_lo; pick_hi = a_hi; pick_dist = dist_a; end
+      pick_near_ok = (pick_hi > pick_lo) && (19'(pick_dist) * 19'd3 <= 19'(pick_hi - pick_lo));
+      verdict = pick_near_ok ? 2'd1 : 2'd2;
+    end
+  end
+
+  logic [16:0] sum_cur;
+  logic [3:0]  sar_nx, bitm_nx;
+  assign sum_cur = {1'b0, cur_lo} + {1'b0, cur_hi};
+  assign sar_nx  = (sum_cur >= t2) ? trial : sar_b;
+  assign bitm_nx = bitm >> 1;
+
+  // lock monitor window
+  logic [15:0] win_last;
+  logic [16:0] win_expect, win_off;
+  assign win_edges_nx = win_edges + {13'd0, delta};
+  assign win_last     = 16'((17'd1 << k_lock) - 17'd1);
+  assign win_expect   = 17'd1 << (k_lock - 4'd3);
+  assign win_off      = (win_edges_nx >= win_expect) ? win_edges_nx - win_expect : win_expect - win_edges_nx;
+
+  assign kd_code   = code_i;
+  assign kd_preset = preset_i;
+  assign kd_we     = (st == S_TRIM) && (sub == P_WAIT) && m_done && !m_zero && !m_sat;
+  assign m_trim    = (st == S_TRIM);
+
+  task automatic start_band();
+    st        <= S_BAND;
+    sub       <= P_START;
+    sar_b     <= 4'd0;
+    bitm      <= 4'd8;
+    trial     <= band_ovr ? band_ovr_val : 4'd8;
+    phase     <= band_ovr ? 2'd2 : 2'd0;
+    bp        <= 1'b0;
+    has_x     <= 1'b0;
+    near_band <= 1'b0;
+  endtask
+
+  task automatic fail(input logic [2:0] cause);
+    st        <= S_ERROR;
+    sub       <= P_OPEN;
+    err       <= 1'b1;
+    err_cause <= cause;
+  endtask
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      st <= S_RESET; sub <= P_OPEN; cnt <= 16'd0; code_i <= 4'd0; preset_i <= 2'd0;
+      phase <= 2'd0; sar_b <= 4'd0; bitm <= 4'd8; trial <= 4'd0; bp <= 1'b0;
+      cur_lo <= 16'd0; cur_hi <= 16'd0; last_lo <= 16'd0; last_hi <= 16'd0; x_lo <= 16'd0; x_hi <= 16'd0;
+      last_band <= 4'd0; x_band <= 4'd0; has_x <= 1'b0;
+      acq_vsel <= 2'b01; run_cnt <= 8'd0; miss <= 4'd0; acq_cnt <= 16'd0; lt_cnt <= 16'd0;
+      win_cyc <= 16'd0; win_edges <= 17'd0;
+      cal_done <= 1'b0; err <= 1'b0; near_band <= 1'b0; err_cause <= 3'd0;
+      band_q <= 4'd0; code_q <= 4'd0; nlo_q <= 16'd0; nhi_q <= 16'd0; lock_time <= 16'd0;
+      m_start <= 1'b0; c_start <= 1'b0; lol_set <= 1'b0; wd_clk_set <= 1'b0; wd_fb_set <= 1'b0;
+    end else begin
+      m_start    <= 1'b0;
+      c_start    <= 1'b0;
+      lol_set    <= 1'b0;
+      wd_clk_set <= clk_dead_s;
+      wd_fb_set  <= 1'b0;
+      if (!run) begin
+        st <= S_RESET;
+        sub <= P_OPEN;
+      end else if (restart || st == S_RESET) begin
+        st <= S_BIAS; sub <= P_OPEN; cnt <= 16'd0;
+        cal_done <= 1'b0; err <= 1'b0; err_cause <= 3'd0; near_band <= 1'b0;
+      end else begin
+        case (st)
+          S_BIAS: begin
+            cnt <= cnt + 16'd1;
+            if (cnt >= bias_wait) begin
+              st <= S_TRIM; sub <= P_OPEN; cnt <= 16'd0; code_i <= 4'd0; preset_i <= 2'd0;
+            end
+          end
+          S_TRIM:
+            case (sub)
+              P_OPEN: begin                            // ring = 0 with the new code: the line's input held
+                cnt <= cnt + 16'd1;
+                if (cnt >= RING_OPEN - 16'd1) begin sub <= P_START; preset_i <= 2'd0; end
+              end
+              P_START: begin m_start <= 1'b1; sub <= P_WAIT; end
+              P_WAIT:
+                if (m_done) begin
+                  if (m_zero)     fail(E_ZERO);
+                  else if (m_sat) fail(E_SAT);
+                  else if (preset_i != 2'd2) begin preset_i <= preset_i + 2'd1; sub <= P_START; end
+                  else if (code_i != 4'd15)  begin code_i <= code_i + 4'd1; sub <= P_OPEN; cnt <= 16'd0; end
+                  else start_band();
+                end
+              default: sub <= P_OPEN;
+            endcase
+          S_BAND:
+            case (sub)
+              P_START: begin m_start <= 1'b1; sub <= P_WAIT; end
+              P_WAIT:
+                if (m_done) begin
+                  if (m_zero) fail(E_ZERO);
+                  else if (!bp) begin cur_lo <= m_count; bp <= 1'b1; sub <= P_START; end
+                  else begin cur_hi <= m_count; bp <= 1'b0; sub <= P_NEXT; end
+                end
+              P_NEXT:
+                if (phase == 2'd0) begin                // successive approximation, MSB first
+                  last_band <= trial; last_lo <= cur_lo; last_hi <= cur_hi;
+                  sar_b <= sar_nx;
+                  if (bitm != 4'd1) begin
+                    bitm  <= bitm_nx;
+                    trial <= sar_nx | bitm_nx;
+                    sub   <= P_START;
+                  end else if (sar_nx == 4'd15) begin
+                    has_x <= 1'b0;
+                    sub   <= P_DECIDE;
+                  end else begin                         // the pair's band that the last trial did not count
+                    trial <= (trial == sar_nx) ? sar_nx + 4'd1 : sar_nx;
+                    phase <= 2'd1;
+                    sub   <= P_START;
+                  end
+                end else if (phase == 2'd1) begin
+                  x_band <= trial; x_lo <= cur_lo; x_hi <= cur_hi; has_x <= 1'b1;
+                  sub <= P_DECIDE;
+                end else begin                           // override: that band alone
+                  last_band <= trial; last_lo <= cur_lo; last_hi <= cur_hi; sar_b <= trial; has_x <= 1'b0;
+                  sub <= P_DECIDE;
+                end
+              P_DECIDE: begin
+                band_q <= pick_band; nlo_q <= pick_lo; nhi_q <= pick_hi;
+                if (verdict == 2'd2) fail(E_NO_BAND);
+                else begin
+                  near_band <= (verdict == 2'd1);
+                  st <= S_CODE; sub <= P_OPEN; c_start <= 1'b1; lt_cnt <= 16'd0;
+                end
+              end
+              default: sub <= P_START;
+            endcase
+          S_CODE: begin
+            if (lt_cnt != 16'hFFFF) lt_cnt <= lt_cnt + 16'd1;
+            if (c_done) begin
+              if (c_err && !trim_ovr) fail(E_NO_CODE);
+              else begin
+                code_q   <= trim_ovr ? trim_ovr_val : c_code;
+                acq_vsel <= c_err ? 2'b01 : (c_u < 9'd64) ? 2'b00 : (c_u > 9'd192) ? 2'b10 : 2'b01;
+                cal_done <= 1'b1;
+                st <= S_ACQUIRE; sub <= P_PRESET; cnt <= 16'd0;
+              end
+            end
+          end
+          S_ACQUIRE, S_LOCKED: begin
+            if (lt_cnt != 16'hFFFF) lt_cnt <= lt_cnt + 16'd1;
+            if (sub == P_PRESET) begin                  // b, t and the preset applied, hold still 1
+              cnt <= cnt + 16'd1;
+              if (cnt >= {8'd0, wait_n}) begin
+                sub <= P_RUN; run_cnt <= 8'd0; acq_cnt <= 16'd0;
+              end
+            end else if (clk_dead_s) begin
+              lol_set <= 1'b1;
+              if (auto_en) start_band(); else fail(E_CLK_STOP);
+            end else if (fb_dead) begin
+              lol_set <= 1'b1; wd_fb_set <= 1'b1;
+              if (auto_en) start_band(); else fail(E_FB_STOP);
+            end else if (st == S_ACQUIRE) begin
+              run_cnt <= near_s ? ((run_cnt != 8'hFF) ? run_cnt + 8'd1 : run_cnt) : 8'd0;
+              acq_cnt <= acq_cnt + 16'd1;
+              if (near_s && run_cnt + 8'd1 >= lock_n) begin
+                st <= S_LOCKED; lock_time <= lt_cnt;
+                miss <= 4'd0; win_cyc <= 16'd0; win_edges <= 17'd0;
+              end else if (acq_cnt >= acq_timeout) begin
+                lol_set <= 1'b1;
+                if (auto_en) start_band(); else acq_cnt <= 16'd0;
+              end
+            end else begin                               // LOCKED
+              miss      <= near_s ? 4'd0 : ((miss != 4'hF) ? miss + 4'd1 : miss);
+              win_cyc   <= (win_cyc == win_last) ? 16'd0 : win_cyc + 16'd1;
+              win_edges <= (win_cyc == win_last) ? 17'd0 : win_edges_nx;
+              if ((!near_s && miss + 4'd1 >= lol_n) ||
+                  (win_cyc == win_last && win_off > {13'd0, lock_tol})) begin
+                lol_set <= 1'b1;
+                if (auto_en) start_band();
+                else begin st <= S_ACQUIRE; sub <= P_RUN; run_cnt <= 8'd0; acq_cnt <= 16'd0; end
+              end
+            end
+          end
+          S_ERROR: ;
+          default: st <= S_RESET;
+        endcase
+      end
+    end
+
+  // ---- outputs, registered; asynchronous reset into the safe values (hold = 1, ring = 0, pd = 1)
+  logic       pd_d, hold_d, ring_d, locked_d;
+  logic [3:0] b_d, t_d;
+  logic [1:0] vsel_d;
+  always_comb begin
+    pd_d     = (st == S_RESET);
+    hold_d   = !((st == S_ACQUIRE || st == S_LOCKED) && sub == P_RUN);
+    ring_d   = (st == S_TRIM) && (sub != P_OPEN);
+    locked_d = (st == S_LOCKED);
+    b_d      = (st == S_BAND) ? trial : band_q;
+    t_d      = (st == S_TRIM) ? code_i : code_q;
+    case (st)
+      S_TRIM:            vsel_d = preset_i;
+      S_BAND:            vsel_d = bp ? 2'b10 : 2'b00;
+      S_ACQUIRE, S_LOCKED: vsel_d = acq_vsel;
+      default:           vsel_d = 2'b01;
+    endcase
+  end
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      pd <= 1'b1; hold <= 1'b1; ring <= 1'b0; locked <= 1'b0; b <= 4'd0; t <= 4'd0; vsel <= 2'b01;
+    end else begin
+      pd <= pd_d; hold <= hold_d; ring <= ring_d; locked <= locked_d; b <= b_d; t <= t_d; vsel <= vsel_d;
+    end
+endmodule
