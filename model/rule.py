@@ -1,7 +1,8 @@
 """The controller's calibration rule, in the integer arithmetic of rtl/ (pll_ctrl): band search and trim-code choice.
 
 The model applies this rule to its fitted counts and the logic bench checks that pll_ctrl reaches the same band and
-code on the counts it measured. Every step below has its line in rtl/pll_cal.sv; keep the two in step.
+code on the counts it measured. Every step below has its line in rtl/pll_seq.sv (band search) or rtl/pll_code.sv
+(code choice); keep them in step.
 
 Counts (clk = fref/2):
   trim:  clk cycles over 2^K_TRIM periods of the ring through the divide-by-16 prescaler,
@@ -28,7 +29,7 @@ DEFAULT_CFG = {
     "PRESCALE": 16,     # ring / fb_cnt prescaler (fixed)
     "K_TRIM": 8,        # trim window: 2^K_TRIM prescaled ring periods (4..10)
     "K_BAND": 15,       # band window: 2^K_BAND clk cycles (8..15); target count 2^(K_BAND-3)
-    "K_LOCK": 8,        # lock monitor window: 2^K_LOCK clk cycles, expected 2^(K_LOCK-3) fb_cnt edges (6..15)
+    "K_LOCK": 12,       # lock monitor window: 2^K_LOCK clk cycles, expected 2^(K_LOCK-3) fb_cnt edges (6..15)
     "LOCK_TOL": 1,      # lock monitor: a window's count may miss its expected value by this much (0..15)
     "G_Q8": 120,        # g = Icp*Tref/C_lf in V, times 256 (120 -> 0.469 V)
     "TDIV_Q8": 51,      # divider latency in Tref/256 (51 -> 0.199 Tref, 1.0 ns at 200 MHz)

@@ -10,12 +10,13 @@
 //            near the target: ERROR. Band 0 is the fastest.
 //   CODE     the arithmetic of pll_code (about 80 cycles); no candidate code: ERROR.
 //   ACQUIRE  b, t and the preset nearest the expected lock voltage applied with hold = 1 for WAIT cycles, then
-//            hold = 0; near (synchronised) on LOCK_N cycles in a row: LOCKED. ACQ_TIMEOUT cycles without it: lol.
+//            hold = 0; near (synchronised) on LOCK_N cycles in a row: LOCKED. ACQ_TIMEOUT cycles without it: lol,
+//            and with CTRL.AUTO one more band search; a second timeout in a row (or one without AUTO): ERROR.
 //   LOCKED   locked = 1. near missing on LOL_N cycles in a row, or an fb_cnt count over 2^K_LOCK cycles off its
 //            2^(K_LOCK-3) by more than LOCK_TOL: lol. In ACQUIRE and LOCKED, fb_cnt stopped (64 cycles without an
 //            edge) or clk stopped (seen by the fb domain): lol, with hold = 1.
-//   After lol: with CTRL.AUTO, BAND again (the trim table is kept); without it, ACQUIRE again, or ERROR when a
-//   clock stopped. ERROR keeps hold = 1 until CTRL.RESTART or CTRL.RUN = 0.
+//   After lol in LOCKED: with CTRL.AUTO, BAND again (the trim table is kept); without it, ACQUIRE again, or ERROR
+//   when a clock stopped. ERROR keeps hold = 1 until CTRL.RESTART or CTRL.RUN = 0.
 module pll_seq (
     input  logic        clk,
     input  logic        rst_n,
@@ -59,7 +60,7 @@ module pll_seq (
   localparam logic [2:0] P_OPEN = 3'd0, P_START = 3'd1, P_WAIT = 3'd2, P_NEXT = 3'd3, P_DECIDE = 3'd4,
                          P_PRESET = 3'd5, P_RUN = 3'd6;
   localparam logic [2:0] E_NO_BAND = 3'd1, E_ZERO = 3'd2, E_NO_CODE = 3'd3, E_SAT = 3'd4, E_FB_STOP = 3'd5,
-                         E_CLK_STOP = 3'd6;
+                         E_CLK_STOP = 3'd6, E_NO_LOCK = 3'd7;
   localparam logic [15:0] RING_OPEN = 16'd8;
 
   logic [3:0]  st;
@@ -76,6 +77,7 @@ module pll_seq (
   logic        has_x;
   // lock
   logic [1:0]  acq_vsel;
+  logic        retry;            // an acquisition timed out and the band was searched again
   logic [7:0]  run_cnt;
   logic [3:0]  miss;
   logic [15:0] acq_cnt, lt_cnt, win_cyc;
@@ -175,7 +177,7 @@ module pll_seq (
       phase <= 2'd0; sar_b <= 4'd0; bitm <= 4'd8; trial <= 4'd0; bp <= 1'b0;
       cur_lo <= 16'd0; cur_hi <= 16'd0; last_lo <= 16'd0; last_hi <= 16'd0; x_lo <= 16'd0; x_hi <= 16'd0;
       last_band <= 4'd0; x_band <= 4'd0; has_x <= 1'b0;
-      acq_vsel <= 2'b01; run_cnt <= 8'd0; miss <= 4'd0; acq_cnt <= 16'd0; lt_cnt <= 16'd0;
+      acq_vsel <= 2'b01; retry <= 1'b0; run_cnt <= 8'd0; miss <= 4'd0; acq_cnt <= 16'd0; lt_cnt <= 16'd0;
       win_cyc <= 16'd0; win_edges <= 17'd0;
       cal_done <= 1'b0; err <= 1'b0; near_band <= 1'b0; err_cause <= 3'd0;
       band_q <= 4'd0; code_q <= 4'd0; nlo_q <= 16'd0; nhi_q <= 16'd0; lock_time <= 16'd0;
@@ -185,13 +187,13 @@ module pll_seq (
       c_start    <= 1'b0;
       lol_set    <= 1'b0;
       wd_clk_set <= clk_dead_s;
-      wd_fb_set  <= 1'b0;
+      wd_fb_set  <= fb_dead && (st != S_RESET);
       if (!run) begin
         st <= S_RESET;
         sub <= P_OPEN;
       end else if (restart || st == S_RESET) begin
         st <= S_BIAS; sub <= P_OPEN; cnt <= 16'd0;
-        cal_done <= 1'b0; err <= 1'b0; err_cause <= 3'd0; near_band <= 1'b0;
+        cal_done <= 1'b0; err <= 1'b0; err_cause <= 3'd0; near_band <= 1'b0; retry <= 1'b0;
       end else begin
         case (st)
           S_BIAS: begin
@@ -282,17 +284,18 @@ module pll_seq (
               lol_set <= 1'b1;
               if (auto_en) start_band(); else fail(E_CLK_STOP);
             end else if (fb_dead) begin
-              lol_set <= 1'b1; wd_fb_set <= 1'b1;
+              lol_set <= 1'b1;
               if (auto_en) start_band(); else fail(E_FB_STOP);
             end else if (st == S_ACQUIRE) begin
               run_cnt <= near_s ? ((run_cnt != 8'hFF) ? run_cnt + 8'd1 : run_cnt) : 8'd0;
               acq_cnt <= acq_cnt + 16'd1;
               if (near_s && run_cnt + 8'd1 >= lock_n) begin
-                st <= S_LOCKED; lock_time <= lt_cnt;
+                st <= S_LOCKED; lock_time <= lt_cnt; retry <= 1'b0;
                 miss <= 4'd0; win_cyc <= 16'd0; win_edges <= 17'd0;
-              end else if (acq_cnt >= acq_timeout) begin
+              end else if (acq_cnt >= acq_timeout) begin   // no lock: search once more (AUTO), then ERROR
                 lol_set <= 1'b1;
-                if (auto_en) start_band(); else acq_cnt <= 16'd0;
+                if (auto_en && !retry) begin retry <= 1'b1; start_band(); end
+                else fail(E_NO_LOCK);
               end
             end else begin                               // LOCKED
               miss      <= near_s ? 4'd0 : ((miss != 4'hF) ? miss + 4'd1 : miss);

@@ -1,0 +1,222 @@
+"""Logic bench of pll_ctrl (row logic_bench, figure logic.failures).
+
+Builds the Verilator model of rtl/ with the C++ harness (tb/logic/harness.cpp: the per-cycle plant of model/plant.py
+around the controller), runs each case below on the plant of its corner (tests/cases/plant_CORNER.toml), and adds to
+the harness's own checks the comparison with model/rule.py: the band search replayed on the counts the controller
+took (same bands, same presets, same order), the same band and status, and the same trim code and lock position
+from the trim counts read back through KD_TABLE.
+
+Prints `case NAME: pass` or `case NAME: FAIL reasons` for each case and `failures = N` (failed cases). Exits
+non-zero only when it cannot run: a build error, a crash, a case that did not finish.
+
+Short windows: the bench writes TIME_CFG so that BIAS lasts 256 clk cycles instead of 1024; the count windows
+(K_TRIM = 8, K_BAND = 15, K_LOCK = 8) are the reset values.
+"""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import rule  # noqa: E402
+
+OUT = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic/run")
+OBJ = ROOT / "build/logic/obj"
+EXE = OBJ / "logic_bench"
+
+A_TIME_CFG = 0x34
+WRITES = [(A_TIME_CFG, (16 << 8) | 16)]       # BIAS 16 x 16 = 256 clk cycles; ACQ_TIMEOUT 16 x 256 (reset value)
+CFG = dict(rule.DEFAULT_CFG)
+
+N = 32
+
+
+def plant_fref_at(corner, band, preset_v):
+    """fref that puts the target N*fref at band's frequency at preset_v (a band edge)."""
+    p = tomllib.loads((ROOT / f"tests/cases/plant_{corner}.toml").read_text())
+    f = p["band"]["f0_mhz"][band] * 1e6 + p["band"]["k1_mhz_per_v"][band] * 1e6 * (preset_v - 0.60)
+    return f / N
+
+
+def overlap_fref(corner, band):
+    """fref with the target in the middle of the overlap of band and band + 1."""
+    p = tomllib.loads((ROOT / f"tests/cases/plant_{corner}.toml").read_text())
+    f0, k1 = p["band"]["f0_mhz"], p["band"]["k1_mhz_per_v"]
+    lo_edge = f0[band] - 0.15 * k1[band]            # band's bottom (0.45 V)
+    hi_edge = f0[band + 1] + 0.15 * k1[band + 1]    # the slower band's top (0.75 V)
+    assert hi_edge > lo_edge, "no overlap"
+    return (lo_edge + hi_edge) / 2 * 1e6 / N
+
+
+CASES = []
+for corner in ("tt", "ss", "ff"):
+    for fref in (195e6, 200e6, 205e6):
+        CASES.append(dict(name=f"lock_{corner}_{fref / 1e6:.0f}", corner=corner, fref=fref, scenario="lock"))
+CASES += [
+    dict(name="band_edge_tt", corner="tt", fref=plant_fref_at("tt", 6, 0.45), scenario="lock",
+         about="target at band 6's bottom edge (0.45 V)"),
+    dict(name="overlap_tt", corner="tt", fref=overlap_fref("tt", 12), scenario="lock",
+         about="target in the middle of the overlap of bands 12 and 13"),
+    dict(name="range_top_ff", corner="ff", fref=plant_fref_at("ff", 0, 0.75) - 0.05e6, scenario="lock",
+         about="target 1.6 MHz under the top of the fastest band at ff"),
+    dict(name="no_band_reaches", corner="tt", fref=200e6, scenario="no_band", band_shift=1.5e9,
+         about="every band 1.5 GHz too fast: calibration cannot succeed"),
+    dict(name="stopped_clk", corner="tt", fref=200e6, scenario="stop_clk"),
+    dict(name="stopped_fb", corner="tt", fref=200e6, scenario="stop_fb"),
+    dict(name="stuck_near_low", corner="tt", fref=200e6, scenario="stuck_low"),
+    dict(name="stuck_near_high", corner="tt", fref=200e6, scenario="stuck_high", shift_after_lock=-300e6),
+    dict(name="loss_of_lock_research", corner="tt", fref=200e6, scenario="research", shift_after_lock=-150e6),
+    dict(name="registers", corner="tt", fref=200e6, scenario="registers"),
+    dict(name="override", corner="tt", fref=200e6, scenario="override", ovr_band=9, ovr_code=12,
+         writes=[(0x08, 9 << 8), (0x0C, 12 << 8), (0x00, 0x000F)]),
+]
+
+
+def build():
+    OBJ.mkdir(parents=True, exist_ok=True)
+    srcs = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    cmd = ["verilator", "--cc", "--exe", "--build", "-j", "2", "-O2", "-Wno-fatal", "-Wno-UNUSEDSIGNAL",
+           "-Wno-SYMRSVDWORD", "--top-module", "pll_ctrl", "-Mdir", str(OBJ), "-o", "logic_bench",
+           str(ROOT / "tb/logic/public.vlt"), *srcs, str(ROOT / "tb/logic/harness.cpp"),
+           "-CFLAGS", f"-O2 -std=c++17 -I{ROOT / 'tb/logic'}"]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    (OUT / "build.log").write_text(r.stdout + r.stderr)
+    if r.returncode != 0 or not EXE.exists():
+        sys.stdout.write(r.stdout + r.stderr)
+        raise SystemExit("bench error: the Verilator build failed")
+
+
+def case_file(c):
+    p = tomllib.loads((ROOT / f"tests/cases/plant_{c['corner']}.toml").read_text())
+    arr = lambda xs, s: " ".join(repr(x * s) for x in xs)  # noqa: E731
+    lines = [f"scenario {c['scenario']}", f"fref {c['fref']!r}", f"n {p['n']}", f"icp {p['icp_a']!r}",
+             f"c_lf {p['c_lf_f']!r}", f"t_div {p['t_div_s']!r}", f"e_off {p['e_off_s']!r}", f"tw {p['tw_s']!r}",
+             f"v_min {p['v_min']!r}", f"v_max {p['v_max']!r}", f"v0 {p['v0']!r}", f"k2 {p['k2_hz_per_v2']!r}",
+             f"f0 {arr(p['band']['f0_mhz'], 1e6)}", f"k1 {arr(p['band']['k1_mhz_per_v'], 1e6)}",
+             f"dlo {arr(p['code']['delay_lo_ns'], 1e-9)}", f"dmid {arr(p['code']['delay_mid_ns'], 1e-9)}",
+             f"dhi {arr(p['code']['delay_hi_ns'], 1e-9)}", f"kd {arr(p['code']['kd_mid_ns_per_v'], 1e-9)}",
+             "e0 1e-9", "max_clk 1500000"]
+    for k in ("band_shift", "shift_after_lock", "ovr_band", "ovr_code"):
+        if k in c:
+            lines.append(f"{k} {c[k]!r}")
+    for a, d in WRITES + c.get("writes", []):
+        lines.append(f"wr {a:#x} {d:#x}")
+    return "\n".join(lines) + "\n"
+
+
+def parse(out):
+    r = {"checks": [], "searches": [], "trim": {}, "kd": {}, "result": None, "end": False}
+    for ln in out.splitlines():
+        if ln.startswith("check "):
+            _, name, verdict, *why = ln.split(" ", 3)
+            r["checks"].append((name, verdict == "pass", why[0] if why else ""))
+        elif ln.startswith("search_start"):
+            r["searches"].append([])
+        elif ln.startswith("meas "):
+            m = re.match(r"meas band=(\d+) preset=(lo|hi) count=(\d+)", ln)
+            r["searches"][-1].append((int(m[1]), m[2], int(m[3])))
+        elif ln.startswith("trimmeas "):
+            m = re.match(r"trimmeas code=(\d+) preset=(\d+) count=(\d+)", ln)
+            r["trim"][(int(m[1]), int(m[2]))] = int(m[3])
+        elif ln.startswith("kd "):
+            m = re.match(r"kd code=(\d+) lo=(\d+) mid=(\d+) hi=(\d+)", ln)
+            r["kd"][int(m[1])] = (int(m[2]), int(m[3]), int(m[4]))
+        elif ln.startswith("result "):
+            r["result"] = {k: float(v) if "." in v else int(v, 0) for k, v in
+                           (kv.split("=") for kv in ln.split()[1:])}
+        elif ln == "end":
+            r["end"] = True
+    return r
+
+
+def replay_search(meas, cfg):
+    """Run rule.band_search on the counts the controller took, in order; a different band or preset is a fault."""
+    seq = list(meas)
+    wrong = []
+
+    def count_at(band, preset):
+        if not seq:
+            wrong.append(f"the rule asks band {band} {preset} after the controller stopped counting")
+            return 0
+        b, p, n = seq.pop(0)
+        if (b, p) != (band, preset):
+            wrong.append(f"the rule counts band {band} {preset}, the controller band {b} {p}")
+        return n
+    res = rule.band_search(count_at, cfg)
+    if seq:
+        wrong.append(f"the controller took {len(seq)} more counts than the rule")
+    return res, wrong
+
+
+def rule_checks(c, r):
+    """The controller's band, status, code and lock position against model/rule.py on the same counts."""
+    checks = []
+    res = r["result"]
+    if not r["searches"]:
+        return [("rule_band_search", False, "no band search recorded")]
+    band, n_lo, n_hi, status = (res2 := replay_search(r["searches"][-1], CFG))[0]
+    wrong = res2[1]
+    checks.append(("rule_search_steps", not wrong, "; ".join(wrong[:2])))
+    st = res["status"]
+    rtl_err = (st >> 7) & 1
+    rtl_status = "error" if rtl_err and ((st >> 8) & 7) == 1 else ("near" if (st >> 11) & 1 else "ok")
+    if c["scenario"] == "no_band":
+        checks.append(("rule_status", status == "error" and rtl_status == "error",
+                       f"rule {status}, controller {rtl_status}"))
+        return checks
+    checks.append(("rule_band", (band, n_lo, n_hi, status) == (res["band"], res["nlo"], res["nhi"], rtl_status),
+                   f"rule band {band} ({n_lo}, {n_hi}) {status}; controller band {res['band']} "
+                   f"({res['nlo']}, {res['nhi']}) {rtl_status}"))
+    kd = [r["kd"].get(i) for i in range(16)]
+    trim = [tuple(r["trim"].get((i, p)) for p in range(3)) for i in range(16)]
+    checks.append(("kd_table_read", kd == trim, "KD_TABLE differs from the counts the controller took"))
+    code, det = rule.choose_code(kd, n_lo, n_hi, CFG)
+    checks.append(("rule_code", code == res["code"] and det["u"] == res["u"],
+                   f"rule code {code} u {det['u']}; controller code {res['code']} u {res['u']}"))
+    if code is not None:
+        z = det["zeta"][code]
+        print(f"# {c['name']}: band {band} ({status}), n_lo {n_lo}, n_hi {n_hi}, v_lock {det['v_lock']:.3f} V, "
+              f"code {code}, zeta estimate {z:.3f}, lock time {res['lock_time']} clk cycles, "
+              f"final error {res['e_ps']:.1f} ps")
+    return checks
+
+
+def main():
+    t0 = time.process_time()
+    OUT.mkdir(parents=True, exist_ok=True)
+    build()
+    failures = 0
+    child_cpu = 0.0
+    for c in CASES:
+        cf = OUT / f"{c['name']}.case"
+        cf.write_text(case_file(c))
+        ts = os.times()
+        p = subprocess.run([str(EXE), str(cf)], capture_output=True, text=True)
+        te = os.times()
+        child_cpu += (te.children_user - ts.children_user) + (te.children_system - ts.children_system)
+        (OUT / f"{c['name']}.log").write_text(p.stdout + p.stderr)
+        r = parse(p.stdout)
+        if p.returncode != 0 or not r["end"]:
+            sys.stdout.write(p.stdout[-2000:] + p.stderr[-2000:])
+            raise SystemExit(f"bench error: case {c['name']} did not finish (exit {p.returncode})")
+        checks = list(r["checks"])
+        if c["scenario"] in ("lock", "no_band", "research") and r["result"] is not None:
+            checks += rule_checks(c, r)
+        bad = [f"{n}: {why}" for n, ok, why in checks if not ok]
+        if not checks:
+            bad = ["no check ran"]
+        if bad:
+            failures += 1
+            print(f"case {c['name']}: FAIL " + "; ".join(bad))
+        else:
+            print(f"case {c['name']}: pass ({len(checks)} checks)")
+    print(f"# CPU time: bench {time.process_time() - t0 + child_cpu:.1f} s (cases {child_cpu:.1f} s)")
+    print(f"failures = {failures}")
+
+
+if __name__ == "__main__":
+    main()
