@@ -4,6 +4,8 @@
 #   make netlist                  xschem leaves in cells/ -> build/netlist/*.spice
 #   make va                       the Verilog-A oscillator -> build/va/vco_fb.osdi (OpenVAF)
 #   make venv                     Python virtual environment in build/venv
+#   make logic                    the controller's logic bench (Verilator, rtl/ around the plant): failures = N
+#   make logic-build              a clean Verilator build of that bench (the planted logic fault's build)
 SHELL := /bin/bash
 CORNER ?= tt
 KIT ?= ihp-sg13g2
@@ -16,7 +18,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 XSCHEMRC = $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 LOOPRUN := build/signoff/woolatch.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: all netlist va venv loop test pytest signoff check-env check-corner
+.PHONY: all netlist va venv loop test pytest signoff check-env check-corner logic logic-build
 all: netlist va
 
 check-env:
@@ -55,6 +57,14 @@ loop: check-corner check-env netlist va venv
 	@grep -E '^(# cycle|[a-z_0-9]+ = )' $(LOOPRUN)/command.log
 	@! grep -q '^bench error' $(LOOPRUN)/command.log || { grep '^bench error' $(LOOPRUN)/command.log >&2; exit 1; }
 	@grep -q '^settled_error_ps = ' $(LOOPRUN)/command.log || { echo "error: the loop bench printed no settled error" >&2; exit 1; }
+
+# The bench prints a line per case and `failures = N`; it exits non-zero only when it cannot run.
+logic: venv
+	$(PY) benches/logic.py
+
+logic-build: venv
+	rm -rf build/logic/obj
+	$(PY) benches/logic.py --build-only
 
 pytest: check-env netlist va venv
 	$(PY) -m pytest -q tests

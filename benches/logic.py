@@ -189,6 +189,8 @@ def main():
     t0 = time.process_time()
     OUT.mkdir(parents=True, exist_ok=True)
     build()
+    if "--build-only" in sys.argv[1:]:
+        return
     failures = 0
     child_cpu = 0.0
     for c in CASES:

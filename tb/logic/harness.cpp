@@ -289,7 +289,9 @@ static std::string fmt(const char* f, A... a) {
 static bool lock_from_reset(Bench& B, long max_clk) {
     B.reset();
     bool ok = B.until([&] { return B.m->locked || B.state() == S_ERROR; }, max_clk);
-    B.check("lock_reached", ok && B.m->locked, fmt("no lock in %d clk cycles (state %d)", (int)max_clk, B.state()));
+    B.check("lock_reached", ok && B.m->locked,
+            B.state() == S_ERROR ? fmt("ended in ERROR, cause %d", (B.rd(A_STATUS) >> 8) & 7)
+                                 : fmt("no lock in %d clk cycles (state %d)", (int)max_clk, B.state()));
     if (!B.m->locked) return false;
     bool lost = false;
     for (int i = 0; i < 2000; ++i) { B.rise_edge(); lost |= !B.m->locked || B.m->lol; }
