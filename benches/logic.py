@@ -187,8 +187,11 @@ def rule_checks(c, r):
 
 def main():
     t0 = time.process_time()
+    c0 = os.times()
     OUT.mkdir(parents=True, exist_ok=True)
     build()
+    c1 = os.times()
+    build_cpu = (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
     if "--build-only" in sys.argv[1:]:
         return
     failures = 0
@@ -216,7 +219,8 @@ def main():
             print(f"case {c['name']}: FAIL " + "; ".join(bad))
         else:
             print(f"case {c['name']}: pass ({len(checks)} checks)")
-    print(f"# CPU time: bench {time.process_time() - t0 + child_cpu:.1f} s (cases {child_cpu:.1f} s)")
+    print(f"# CPU time: {time.process_time() - t0 + build_cpu + child_cpu:.1f} s (Verilator build {build_cpu:.1f} s, "
+          f"cases {child_cpu:.1f} s)")
     print(f"failures = {failures}")
 
 

@@ -54,7 +54,9 @@ module pll_regs (
   assign wait_n      = {wait16, 4'd0};
 
   function automatic logic [3:0] clamp4(input logic [3:0] v, input logic [3:0] lo, input logic [3:0] hi);
-    return (v < lo) ? lo : (v > hi) ? hi : v;
+    if (v < lo)      clamp4 = lo;
+    else if (v > hi) clamp4 = hi;
+    else             clamp4 = v;
   endfunction
 
   always_ff @(posedge clk or negedge rst_n)

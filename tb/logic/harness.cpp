@@ -412,7 +412,7 @@ int main(int argc, char** argv) {
         B.wr(A_LOCK_CFG, 0x8A40);
         d = B.rd(A_LOCK_CFG);
         B.check("reg_lock_cfg_rw", d == 0x8A40, fmt("LOCK_CFG 0x%04x, wrote 0x8A40", d));
-        B.wr(A_LOCK_CFG, 0x8880);
+        B.wr(A_LOCK_CFG, 0xC880);
         int cal = B.rd(A_CAL_CFG);
         B.wr(A_CAL_CFG, (cal & 0xFF00) | 0x3F);
         d = B.rd(A_CAL_CFG);

@@ -114,3 +114,17 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   ±1.5 ps that the 5 ps spread test refused. Fix: 160 cycles after the hold, and the spread taken over two-cycle
   means; the ss loop then hands over and holds 28.3 ps. The low ζ itself stays: the code choice for ζ ≈ 0.6 belongs
   to the logic (design review R5), not built yet.
+
+## logic (pll_ctrl)
+- **A 256-cycle lock window could not see a loop out of lock.** With near stuck at 1 and the oscillator 0.7 % slow
+  (vctrl pinned at the pump's limit), the fb_cnt count over 2^8 clk cycles read 31.8 against 32 ± 1, and locked
+  held. Cause: one count in 32 is 3 %. Fix: K_LOCK = 12 (512 ± 1 edges, 0.2 %) as the reset value; near missing
+  still catches an ordinary loss within LOL_N cycles.
+- **near stuck at 0 never ended.** With CTRL.AUTO the controller searched the band, timed out in ACQUIRE and
+  searched again without end, with hold = 0 half the time. Fix: after an acquisition timeout it searches once more;
+  a second timeout in a row (or one without AUTO) ends in ERROR (cause 7) with hold = 1.
+- **STATUS.WD_FB missed a stopped fb_cnt.** When fb_cnt stopped in LOCKED, the lock window sometimes ended first and
+  its low count raised lol, so the watchdog's own bit was never set. Fix: the bit is set whenever the clk-domain
+  watchdog sees fb_cnt stopped (in any state but RESET).
+- Tool traps met on the way (not design failures): Icarus 13 wants an explicit cast for an enum assigned from a
+  ternary; Yosys's own Verilog reader takes no `return` of a ternary in a function. Both are written out plainly.

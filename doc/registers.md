@@ -1,0 +1,132 @@
+# pll_ctrl: registers, sequence and arithmetic
+
+The controller of Woolatch (Woolatch architecture, Logic), in `rtl/`, top `pll_ctrl`. clk = fref/2 = 100 MHz;
+asynchronous active-low reset `rst_n` into the safe outputs (hold = 1, ring = 0, pd = 1, locked = 0, lol = 0,
+vsel = 01, b = t = 0). The rule it applies is also `model/rule.py`, in the same integer arithmetic.
+
+| file | what |
+|---|---|
+| `pll_ctrl.sv` | top: wiring; a stopped clk forces hold = 1, locked = 0, lol = 1 from the fb domain |
+| `pll_fb_dom.sv` | fb_cnt domain: 4-bit Gray counter of fb_cnt edges; watchdog on the clk domain's heartbeat |
+| `pll_sync.sv` | two-flop synchronisers (Gray count, near, clk_dead); edges per clk cycle; fb_cnt watchdog; heartbeat |
+| `pll_meas.sv` | one count (trim or band) |
+| `pll_seq.sv` | the state machine and the band search |
+| `pll_code.sv` | the trim-code arithmetic |
+| `pll_kd_table.sv` | the 48 trim counts |
+| `pll_regs.sv` | APB3 slave and the registers |
+
+## APB3 and the register map
+
+16-bit registers at word addresses (`paddr[1:0]` = 0), no wait states (`pready` = 1). A reserved or unaligned
+address answers `pslverr` = 1 in the access phase and reads 0; a write there changes nothing. Writes to read-only
+fields are ignored. W1C: write 1 to clear; a new event in the same cycle wins.
+
+| addr | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x00 | CTRL | RW | 0x0003 | [0] RUN (0: RESET state, pd = 1); [1] AUTO (search again after loss of lock); [2] BAND_OVR (use BAND[11:8], no search); [3] TRIM_OVR (use TRIM[11:8]); [4] RESTART (write 1: start again from BIAS; reads 0) |
+| 0x04 | STATUS | RO / W1C | 0x0000 | [3:0] STATE (below); [4] LOCKED; [5] LOL (W1C); [6] DONE (calibration finished); [7] ERR; [10:8] ERR_CAUSE (below); [11] NEAR_BAND (the search ended on a band that does not bracket the target); [12] WD_CLK (W1C: clk was seen stopped); [13] WD_FB (W1C: fb_cnt was seen stopped) |
+| 0x08 | BAND | RO / RW | 0x0000 | [3:0] band found (the band in use); [11:8] BAND_OVR_VAL (RW) |
+| 0x0C | TRIM | RO / RW | 0x0000 | [3:0] code chosen (the code in use); [11:8] TRIM_OVR_VAL (RW) |
+| 0x10 | KD_INDEX | RW | 0x0000 | [3:0] code; [5:4] preset (0 vpre_lo, 1 vpre_mid, 2 vpre_hi; 3 reads 0) |
+| 0x14 | KD_TABLE | RO | 0x0000 | the trim count of KD_INDEX's code and preset |
+| 0x18 | KVCO_COUNT | RO | 0x0000 | n_hi - n_lo of the band found |
+| 0x1C | BAND_NLO | RO | 0x0000 | n_lo: fb_cnt edges of the band found at vpre_lo |
+| 0x20 | BAND_NHI | RO | 0x0000 | n_hi: the same at vpre_hi |
+| 0x24 | LOCK_CFG | RW | 0xC880 | [7:0] LOCK_N (128; 0 is taken as 1); [11:8] LOL_N (8; 0 as 1); [15:12] K_LOCK (12; clamped to 6..15) |
+| 0x28 | CAL_CFG | RW | 0x41F8 | [3:0] K_TRIM (8; clamped to 4..10); [7:4] K_BAND (15; clamped to 8..15); [11:8] LOCK_TOL (1); [15:12] WAIT in 16 clk cycles (4: 64 cycles; 0 as 1) |
+| 0x2C | LOOP_CFG | RW | 0x3378 | [7:0] G_Q8 = g x 256, g = Icp Tref / C_lf (120: 0.469 V); [15:8] TDIV_Q8 = divider latency x fref x 256 (51: 0.199 Tref, 1.0 ns at 200 MHz) |
+| 0x30 | ZETA_CFG | RW | 0x0090 | [9:0] ZETA2_Q8 = target zeta^2 x 256 (144: zeta 0.75) |
+| 0x34 | TIME_CFG | RW | 0x1040 | [7:0] BIAS_WAIT in 16 clk cycles (64: 1024 cycles, 10.24 us); [15:8] ACQ_TIMEOUT in 256 clk cycles (16: 4096 cycles, 41 us) |
+| 0x38 | LOCK_TIME | RO | 0x0000 | clk cycles from the end of band search to LOCKED (saturates at 0xFFFF) |
+| 0x3C | ID | RO | 0x5701 | Woolatch controller, version 1 |
+| 0x40 | ULOCK | RO | 0x0000 | [8:0] u: expected lock voltage, 0..256 over 0.45..0.75 V |
+| other | reserved | - | - | pslverr = 1, reads 0 |
+
+STATE: 0 RESET, 1 BIAS, 2 TRIM, 3 BAND, 4 CODE, 5 ACQUIRE, 6 LOCKED, 7 ERROR.
+ERR_CAUSE: 1 no band brackets the target or is near it; 2 a zero count (fb_cnt stopped during calibration);
+3 no trim code has Kd_eff > 0 (or n_hi <= n_lo); 4 a trim count saturated (0xFFFF); 5 fb_cnt stopped after
+calibration, without AUTO; 6 clk stopped after calibration, without AUTO; 7 no lock (an acquisition timed out twice
+in a row with AUTO, or once without).
+
+## Sequence and its timings (reset values)
+
+| state | outputs | what happens | time |
+|---|---|---|---|
+| RESET | pd = 1, hold = 1 | while CTRL.RUN = 0; otherwise one cycle | - |
+| BIAS | pd = 0, hold = 1, vsel = mid | waits BIAS_WAIT | 1024 cycles (10.24 us) |
+| TRIM | ring = 1, hold = 1 | for each code 0..15: ring = 0 for 8 cycles with the new code (the line's input held static, second review case 3), ring = 1; then at vpre_lo, vpre_mid, vpre_hi: WAIT cycles (64: 640 ns, longer than the ring's 15-19 ns start timer, the slowest line and the preset's settling through the hold switch), then clk cycles from one prescaled ring edge until 2^K_TRIM more (design review R4) | about 1.4 ms at tt (48 counts of 1200-4500 cycles) |
+| BAND | ring = 0, hold = 1, vsel = lo / hi | the band search below; each count after WAIT cycles, over 2^K_BAND cycles | 10 counts of 32 832 cycles: 3.3 ms |
+| CODE | hold = 1 | the arithmetic below | about 80 cycles |
+| ACQUIRE | b, t, vsel = the preset nearest u (u < 64: lo, u > 192: hi, else mid) | hold = 1 for WAIT cycles, then hold = 0; near (two-flop synchronised) on LOCK_N cycles in a row: LOCKED. ACQ_TIMEOUT cycles without: lol, and with AUTO one more band search (a second timeout in a row: ERROR) | 2.81 us from the end of band search to LOCKED in the logic bench |
+| LOCKED | locked = 1, hold = 0 | near missing on LOL_N cycles in a row, or a window of 2^K_LOCK cycles whose fb_cnt count differs from 2^(K_LOCK-3) by more than LOCK_TOL: lol; with AUTO the band is searched again (the trim table is kept), without it ACQUIRE again | window 40.96 us |
+| ERROR | hold = 1, ring = 0, ERR = 1 | until CTRL.RESTART or CTRL.RUN = 0 | - |
+
+In ACQUIRE and LOCKED, fb_cnt stopped (64 clk cycles without an edge) or clk stopped (seen by the fb domain)
+set lol, and then AUTO searches again (a band search on a stopped fb_cnt ends in ERROR, cause 2, hold = 1) or,
+without AUTO, ERROR (cause 5 or 6). While clk is stopped the clk domain cannot act: the fb domain's flag clk_dead
+forces hold = 1, locked = 0 and lol = 1 at the pins, asynchronously (design review R9).
+
+### Clock domains
+- fb_cnt domain: a 4-bit counter of fb_cnt rising edges, registered as Gray code (one bit changes an edge); its reset
+  is asserted with rst_n and released through two fb_cnt flip-flops.
+- clk domain: the Gray count through two flip-flops, back to binary; the difference from the last cycle is the
+  edges of that cycle (fb_cnt runs at 5-20 MHz against clk at 100 MHz, so at most one).
+- Watchdog on fb_cnt (clk domain): 64 cycles (640 ns) without an edge; fb_cnt's period is 50-200 ns.
+- Watchdog on clk (fb domain): the clk domain's heartbeat toggles every 32 cycles (320 ns); sampled at fb_cnt
+  (50-200 ns) it changes within 8 samples; 15 fb_cnt edges without a change set clk_dead (about 1.2 us at lock).
+- near: two flip-flops; it must be seen on LOCK_N cycles in a row to lock and missing on LOL_N cycles in a row to
+  lose lock.
+
+## Counts
+
+- Trim: c = clk cycles over 2^K_TRIM prescaled ring periods = 2^K_TRIM x 16 x Tring x fref/2 = 2^(K_TRIM+4) x line
+  delay x fref (Tring = 2 x line delay). One count over a half span (0.15 V) is 1 / (2^(K_TRIM+4) x 0.15 V x fref)
+  of Kd: 0.0081 ns/V at 200 MHz.
+- Band: n = fb_cnt edges over 2^K_BAND clk cycles = fout x 2^K_BAND / (256 fref); at lock (fout = 32 fref) the
+  target T = 2^(K_BAND-3) = 4096 whatever fref is. One count is 1/4096 of the frequency (1.6 MHz).
+
+## Band search (design review R6, second review case 1)
+
+Band 0 is the fastest. Every band is counted at vpre_lo, then at vpre_hi.
+1. Successive approximation on the four band bits, MSB first: a trial band t = b | bit is kept (b = t) while
+   n_lo + n_hi >= 2T (its centre is still at or above the target, so a slower band may still reach it).
+2. The last two bands are b and b + 1 (b alone when b = 15); the one that the last trial did not count is counted.
+3. Of that pair, those whose counts bracket the target (n_lo <= T <= n_hi); of two, the one whose centre is nearer
+   (|n_lo + n_hi - 2T|; ties to the lower band). If neither brackets, the band nearer the target (distance from T
+   to [n_lo, n_hi]; ties to the lower band) is kept, with NEAR_BAND, when the target lies within a third of its
+   preset span beyond it (3 x distance <= n_hi - n_lo: the lock voltage within 0.35-0.85 V); otherwise ERROR.
+A zero count ends the search in ERROR. With BAND_OVR the override band alone is counted and judged by step 3.
+
+## Code choice (design review R5, C2, L4)
+
+Relative units: kd_rel = Kd x fref (1/V); kv_rel = Kvco / (N fref) = (n_hi - n_lo) / (T x 0.30 V);
+g = Icp Tref / C_lf (V); tau x fref = (line delay + divider latency) x fref;
+kd_eff_rel = kd_rel - (tau fref) kv_rel; zeta = (kd_eff_rel / 2) sqrt(g / kv_rel).
+
+In integers (K = K_TRIM, KB = K_BAND, dn = n_hi - n_lo), as `pll_code.sv` and `rule.choose_code` do it:
+
+| step | integer | meaning |
+|---|---|---|
+| lock position | u = floor(256 (T - n_lo) / dn), clamped to 0..256 (8-step restoring division) | v_lock = 0.45 + 0.30 u / 256 V |
+| trim halves | d1 = c_lo - c_mid, d2 = c_mid - c_hi | counts over 0.45-0.60 V and 0.60-0.75 V |
+| line at u | cl = 128 c_lo - d1 u (u <= 128), else 128 c_mid - d2 (u - 128) | 128 x the ring count at v_lock |
+| Kd at u | S = 256 d1 + (d2 - d1)(2u - 128) | the slope of the half spans, d1 at 0.525 V and d2 at 0.675 V, taken linearly to v_lock: S = kd_rel x 2.4 x 2^(K+8) |
+| latency | L = (cl >> 3) + (TDIV_Q8 << K) | tau x fref x 2^(K+8) (16 x count = 2^(K+8) x line delay x fref) |
+| Kd_eff | E = S - ((L dn) >> (KB - 6)), held in 24 bits signed | kd_eff_rel x 2.4 x 2^(K+8), since kv_rel x 2.4 = 8 dn / T = dn / 2^(KB-6) |
+| zeta^2 | 5 G E^2 / (3 dn 2^(2K+34-KB)) | from zeta^2 = kd_eff_rel^2 g / (4 kv_rel), G = G_Q8 |
+| choice | metric = \|5 G E^2 - ((3 ZETA2_Q8 dn) << (2K+26-KB))\| over the codes with E > 0; the least (ties to the lower code) | zeta^2 nearest ZETA2_Q8 / 256: squares compared, no root |
+
+Widths (counts < 2^16, K <= 10, KB >= 8): cl < 2^23, |S| < 2^28, L < 2^21, L dn < 2^37, E^2 < 2^46,
+5 G E^2 < 2^57, the target < 2^66: the metric is 72 bits. One code takes four cycles, one multiplier each
+(17 x 9 and 18 x 11; 22 x 16; 24 x 24; 46 x 8).
+
+At the reset values one trim count is about 0.3 % of a middle code's Kd and dn is 40-60 counts, so the estimate of
+kv_rel and of v_lock carries about 2 % of quantisation; the logic bench's cases print zeta estimates of
+0.68-0.78 for the chosen codes (0.68-0.72 at ss, where the top code is chosen: L4).
+
+## What the logic bench runs
+
+`make logic` (or `signoff sim signoff/woolatch.toml logic`): `benches/logic.py` builds the Verilator model with
+`tb/logic/harness.cpp` and runs 20 cases on the plants of `tests/cases/plant_{tt,ss,ff}.toml`, each a line
+`case NAME: pass|FAIL reason`, then `failures = N`. The bench writes TIME_CFG so that BIAS lasts 256 cycles instead
+of 1024; every count window is at its reset value (K_TRIM 8, K_BAND 15, K_LOCK 12).
