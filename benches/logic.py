@@ -52,6 +52,13 @@ def overlap_fref(corner, band):
     return (lo_edge + hi_edge) / 2 * 1e6 / N
 
 
+def gap_fref(corner, band, k1_scale, beyond):
+    """fref with the target beyond band's top edge by a share of its span, on a plant whose slopes are scaled."""
+    p = tomllib.loads((ROOT / f"tests/cases/plant_{corner}.toml").read_text())
+    f0, k1 = p["band"]["f0_mhz"][band], p["band"]["k1_mhz_per_v"][band] * k1_scale
+    return (f0 + 0.15 * k1 + beyond * 0.30 * k1) * 1e6 / N
+
+
 CASES = []
 for corner in ("tt", "ss", "ff"):
     for fref in (195e6, 200e6, 205e6):
@@ -63,6 +70,8 @@ CASES += [
          about="target in the middle of the overlap of bands 12 and 13"),
     dict(name="range_top_ff", corner="ff", fref=plant_fref_at("ff", 0, 0.75) - 0.05e6, scenario="lock",
          about="target 1.6 MHz under the top of the fastest band at ff"),
+    dict(name="gap_near_tt", corner="tt", fref=gap_fref("tt", 9, 0.5, 0.1), scenario="lock", k1_scale=0.5,
+         want_status="near", about="bands of half the slope leave gaps: the target 0.03 V beyond band 9's top"),
     dict(name="no_band_reaches", corner="tt", fref=200e6, scenario="no_band", band_shift=1.5e9,
          about="every band 1.5 GHz too fast: calibration cannot succeed"),
     dict(name="stopped_clk", corner="tt", fref=200e6, scenario="stop_clk"),
@@ -92,6 +101,8 @@ def build():
 
 def case_file(c):
     p = tomllib.loads((ROOT / f"tests/cases/plant_{c['corner']}.toml").read_text())
+    if "k1_scale" in c:                             # a plant whose bands leave gaps
+        p["band"]["k1_mhz_per_v"] = [k * c["k1_scale"] for k in p["band"]["k1_mhz_per_v"]]
     arr = lambda xs, s: " ".join(repr(x * s) for x in xs)  # noqa: E731
     lines = [f"scenario {c['scenario']}", f"fref {c['fref']!r}", f"n {p['n']}", f"icp {p['icp_a']!r}",
              f"c_lf {p['c_lf_f']!r}", f"t_div {p['t_div_s']!r}", f"e_off {p['e_off_s']!r}", f"tw {p['tw_s']!r}",
@@ -171,6 +182,9 @@ def rule_checks(c, r):
     checks.append(("rule_band", (band, n_lo, n_hi, status) == (res["band"], res["nlo"], res["nhi"], rtl_status),
                    f"rule band {band} ({n_lo}, {n_hi}) {status}; controller band {res['band']} "
                    f"({res['nlo']}, {res['nhi']}) {rtl_status}"))
+    if "want_status" in c:
+        checks.append(("search_status", status == c["want_status"] == rtl_status,
+                       f"wanted {c['want_status']}: rule {status}, controller {rtl_status}"))
     kd = [r["kd"].get(i) for i in range(16)]
     trim = [tuple(r["trim"].get((i, p)) for p in range(3)) for i in range(16)]
     checks.append(("kd_table_read", kd == trim, "KD_TABLE differs from the counts the controller took"))

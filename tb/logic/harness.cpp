@@ -101,6 +101,10 @@ struct Bench {
     int failures = 0;
     int prev_st = -1;
     bool prev_done = false;
+    // second review case 3: time from the last change of ring, t or vsel to the start of a trim count, and the
+    // shortest time ring stayed low at a code change
+    int prev_ring = 0, prev_t = -1, prev_vsel = -1, prev_mst = 0;
+    double t_change = 0, t_ring_fall = 0, min_settle = INF, min_open = INF;
     long rises = 0;
 
     explicit Bench(const Case& c) : cs(c) {
@@ -165,6 +169,12 @@ struct Bench {
                             (int)r->pll_ctrl__DOT__u_seq__DOT__preset_i, cnt);
         }
         prev_done = done;
+        int ring = m->ring, tc = m->t, vs = m->vsel, mst = r->pll_ctrl__DOT__u_meas__DOT__st;
+        if (ring != prev_ring || tc != prev_t || vs != prev_vsel) t_change = t;
+        if (!ring && prev_ring) t_ring_fall = t;
+        if (ring && !prev_ring && t_ring_fall > 0) min_open = std::min(min_open, t - t_ring_fall);
+        if (st == S_TRIM && mst == 2 && prev_mst != 2) min_settle = std::min(min_settle, t - t_change);
+        prev_ring = ring; prev_t = tc; prev_vsel = vs; prev_mst = mst;
         if (st != prev_st) {
             if (st == S_BAND) std::printf("search_start clk=%ld\n", rises);
             std::printf("state %d clk=%ld\n", st, rises);
@@ -298,6 +308,15 @@ static bool lock_from_reset(Bench& B, long max_clk) {
     B.check("lock_held", !lost, "locked fell or lol rose within 2000 clk cycles after lock");
     B.check("final_error", std::fabs(B.last_e) < 0.01 * B.tref,
             fmt("final error %.1f ps, 1 %% of Tref is %.1f ps", B.last_e * 1e12, 0.01 * B.tref * 1e12));
+    // the ring's start timer (19 ns), the slowest line and the preset's settling (252 ns) before every trim count;
+    // the ring open for longer than twice the slowest line at every code change
+    double slowest = 0;
+    for (int c = 0; c < 16; ++c) slowest = std::max(slowest, B.dlo[c]);
+    std::printf("trim_settle_ns %.1f ring_open_ns %.1f\n", B.min_settle * 1e9, B.min_open * 1e9);
+    B.check("trim_settle", std::isfinite(B.min_settle) && B.min_settle >= 19e-9 + slowest + 252e-9,
+            fmt("a trim count started %.1f ns after ring, t or vsel changed", B.min_settle * 1e9));
+    B.check("trim_ring_open", std::isfinite(B.min_open) && B.min_open >= 2 * slowest,
+            fmt("ring low for %.1f ns at a code change, slowest line %.1f ns", B.min_open * 1e9, slowest * 1e9));
     return true;
 }
 

@@ -127,6 +127,6 @@ kv_rel and of v_lock carries about 2 % of quantisation; the logic bench's cases 
 ## What the logic bench runs
 
 `make logic` (or `signoff sim signoff/woolatch.toml logic`): `benches/logic.py` builds the Verilator model with
-`tb/logic/harness.cpp` and runs 20 cases on the plants of `tests/cases/plant_{tt,ss,ff}.toml`, each a line
+`tb/logic/harness.cpp` and runs 21 cases on the plants of `tests/cases/plant_{tt,ss,ff}.toml`, each a line
 `case NAME: pass|FAIL reason`, then `failures = N`. The bench writes TIME_CFG so that BIAS lasts 256 cycles instead
 of 1024; every count window is at its reset value (K_TRIM 8, K_BAND 15, K_LOCK 12).
