@@ -3,7 +3,7 @@
 //   dn = n_hi - n_lo (> 0), T = 2^(k_band-3)
 //   u  = expected lock voltage, 0..256 over vpre_lo..vpre_hi: floor(256 (T - n_lo) / dn), clamped (8-step division)
 //   rhs = (3 ZETA2_Q8 dn) << (2 k_trim + 26 - k_band)
-//   per code (4 clk cycles each, one multiplier a cycle):
+//   per code (5 clk cycles each, at most one wide multiplier a cycle):
 //     d1 = c_lo - c_mid, d2 = c_mid - c_hi
 //     cl = 128 c_lo - d1 u (u <= 128) or 128 c_mid - d2 (u - 128)      ring count at u, x128
 //     S  = 256 d1 + (d2 - d1)(2u - 128)                                 Kd at u:  kd_rel * 2.4 * 2^(k_trim+8)
@@ -30,7 +30,7 @@ module pll_code (
     output logic [3:0]  code,
     output logic [8:0]  u
 );
-  typedef enum logic [2:0] {C_IDLE, C_DIV, C_ST0, C_ST1, C_ST2, C_ST3} cstate_t;
+  typedef enum logic [2:0] {C_IDLE, C_DIV, C_ST0, C_ST1, C_ST2, C_ST3, C_ST4} cstate_t;
   cstate_t st;
 
   localparam int unsigned EW = 24;
@@ -84,16 +84,18 @@ module pll_code (
   logic [45:0] ee_q;
   logic        valid_q;
 
-  // Stage 3: 5 G E^2 against the target.
-  logic [71:0] lhs, metric;
+  // Stage 3: 5 G E^2. Stage 4: its distance from the target.
+  logic [71:0] lhs, lhs_q, metric;
+  logic        valid_q2;
   assign lhs    = 72'(ee_q) * 72'(g_q8) * 72'd5;
-  assign metric = (lhs >= rhs) ? lhs - rhs : rhs - lhs;
+  assign metric = (lhs_q >= rhs) ? lhs_q - rhs : rhs - lhs_q;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       st <= C_IDLE; done <= 1'b0; err <= 1'b0; code <= 4'd0; u <= 9'd128;
       rem <= 17'd0; q <= 8'd0; qbit <= 4'd0; rhs <= 72'd0; best <= 72'd0; have_best <= 1'b0;
       rcode <= 4'd0; cl_q <= 24'd0; s_q <= 30'sd0; p_q <= 38'd0; ee_q <= 46'd0; valid_q <= 1'b0;
+      lhs_q <= 72'd0; valid_q2 <= 1'b0;
     end else begin
       done <= 1'b0;
       case (st)
@@ -146,7 +148,12 @@ module pll_code (
           st      <= C_ST3;
         end
         C_ST3: begin
-          if (valid_q && (!have_best || metric < best)) begin
+          lhs_q    <= lhs;
+          valid_q2 <= valid_q;
+          st       <= C_ST4;
+        end
+        C_ST4: begin
+          if (valid_q2 && (!have_best || metric < best)) begin
             best      <= metric;
             code      <= rcode;
             have_best <= 1'b1;
@@ -154,7 +161,7 @@ module pll_code (
           if (rcode == 4'd15) begin
             st   <= C_IDLE;
             done <= 1'b1;
-            err  <= !(valid_q || have_best);
+            err  <= !(valid_q2 || have_best);
           end else begin
             rcode <= rcode + 4'd1;
             st    <= C_ST0;

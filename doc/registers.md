@@ -56,8 +56,8 @@ in a row with AUTO, or once without).
 | BIAS | pd = 0, hold = 1, vsel = mid | waits BIAS_WAIT | 1024 cycles (10.24 us) |
 | TRIM | ring = 1, hold = 1 | for each code 0..15: ring = 0 for 8 cycles with the new code (the line's input held static, second review case 3), ring = 1; then at vpre_lo, vpre_mid, vpre_hi: WAIT cycles (64: 640 ns, longer than the ring's 15-19 ns start timer, the slowest line and the preset's settling through the hold switch), then clk cycles from one prescaled ring edge until 2^K_TRIM more (design review R4) | about 1.4 ms at tt (48 counts of 1200-4500 cycles) |
 | BAND | ring = 0, hold = 1, vsel = lo / hi | the band search below; each count after WAIT cycles, over 2^K_BAND cycles | 10 counts of 32 832 cycles: 3.3 ms |
-| CODE | hold = 1 | the arithmetic below | about 80 cycles |
-| ACQUIRE | b, t, vsel = the preset nearest u (u < 64: lo, u > 192: hi, else mid) | hold = 1 for WAIT cycles, then hold = 0; near (two-flop synchronised) on LOCK_N cycles in a row: LOCKED. ACQ_TIMEOUT cycles without: lol, and with AUTO one more band search (a second timeout in a row: ERROR) | 2.81 us from the end of band search to LOCKED in the logic bench |
+| CODE | hold = 1 | the arithmetic below | about 90 cycles |
+| ACQUIRE | b, t, vsel = the preset nearest u (u < 64: lo, u > 192: hi, else mid) | hold = 1 for WAIT cycles, then hold = 0; near (two-flop synchronised) on LOCK_N cycles in a row: LOCKED. ACQ_TIMEOUT cycles without: lol, and with AUTO one more band search (a second timeout in a row: ERROR) | 2.8-3.0 us (280-300 cycles) from the end of band search to LOCKED in the logic bench: CODE, WAIT, LOCK_N and about 15 cycles of acquisition |
 | LOCKED | locked = 1, hold = 0 | near missing on LOL_N cycles in a row, or a window of 2^K_LOCK cycles whose fb_cnt count differs from 2^(K_LOCK-3) by more than LOCK_TOL: lol; with AUTO the band is searched again (the trim table is kept), without it ACQUIRE again | window 40.96 us |
 | ERROR | hold = 1, ring = 0, ERR = 1 | until CTRL.RESTART or CTRL.RUN = 0 | - |
 
@@ -117,7 +117,7 @@ In integers (K = K_TRIM, KB = K_BAND, dn = n_hi - n_lo), as `pll_code.sv` and `r
 | choice | metric = \|5 G E^2 - ((3 ZETA2_Q8 dn) << (2K+26-KB))\| over the codes with E > 0; the least (ties to the lower code) | zeta^2 nearest ZETA2_Q8 / 256: squares compared, no root |
 
 Widths (counts < 2^16, K <= 10, KB >= 8): cl < 2^23, |S| < 2^28, L < 2^21, L dn < 2^37, E^2 < 2^46,
-5 G E^2 < 2^57, the target < 2^66: the metric is 72 bits. One code takes four cycles, one multiplier each
+5 G E^2 < 2^57, the target < 2^66: the metric is 72 bits. One code takes five cycles, at most one wide multiplier each
 (17 x 9 and 18 x 11; 22 x 16; 24 x 24; 46 x 8).
 
 At the reset values one trim count is about 0.3 % of a middle code's Kd and dn is 40-60 counts, so the estimate of
