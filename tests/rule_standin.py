@@ -1,0 +1,61 @@
+"""A small stand-in for the controller's rule (model/rule.py, written with the RTL on its own branch), used by the
+model's tests only, with the same interface: trim_count, band_count, band_search, choose_code, DEFAULT_CFG.
+
+Counts: clk (fref/2) over 2^k prescaled (/16) ring periods; fb_cnt (fout/N/16) over a window of clk cycles.
+Band 0 is the highest band. The code: Kd per code from the count difference between vpre_lo and vpre_hi, read at the
+expected lock voltage; the code whose Kd is nearest kd_per_sqrt_kvco * sqrt(Kvco) (zeta held as Kd ~ sqrt(Kvco)).
+"""
+import math
+
+DEFAULT_CFG = {"n": 32, "trim_log2": 6, "window": 4096, "kd_per_sqrt_kvco": 2.4e-9 / math.sqrt(250e6),
+               "bands": 16}
+
+
+def trim_count(ring_period_s, fref_hz, cfg):
+    return int(math.floor((2 ** cfg["trim_log2"]) * 16 * ring_period_s * fref_hz / 2))
+
+
+def band_count(fout_hz, fref_hz, cfg):
+    return int(math.floor(fout_hz / (cfg["n"] * 16) * cfg["window"] * 2 / fref_hz))
+
+
+def _target(cfg):
+    return cfg["window"] * 2 // 16
+
+
+def band_search(count_at, cfg):
+    target = _target(cfg)
+    lo, hi = 0, cfg["bands"] - 1
+    seen = {}
+    while lo <= hi:
+        mid = (lo + hi) // 2
+        n_lo, n_hi = seen.setdefault(mid, count_at(mid))
+        if n_lo <= target <= n_hi:
+            return mid, n_lo, n_hi, "ok"
+        if n_hi < target:      # the band is too slow: go to higher bands (lower index)
+            hi = mid - 1
+        else:
+            lo = mid + 1
+    best = min(seen, key=lambda b: min(abs(seen[b][0] - target), abs(seen[b][1] - target)))
+    return best, seen[best][0], seen[best][1], "near"
+
+
+def choose_code(kd_counts, n_lo, n_hi, cfg):
+    target = _target(cfg)
+    dv = 0.30
+    v_exp = 0.45 + dv * (target - n_lo) / (n_hi - n_lo)
+    # counts per hertz of fout, and seconds of ring period per trim count
+    hz_per_count = cfg["n"] * 16 / (cfg["window"] * 2) * 200e6
+    kvco = (n_hi - n_lo) * hz_per_count / dv
+    s_per_count = 2 / (200e6 * (2 ** cfg["trim_log2"]) * 16)
+    want = cfg["kd_per_sqrt_kvco"] * math.sqrt(kvco)
+    kds = []
+    for c_lo, c_mid, c_hi in kd_counts:
+        # a ring period is two line delays: Kd is half the period's slope; read on the segment holding v_exp
+        if v_exp <= 0.60:
+            kd = (c_lo - c_mid) * s_per_count / 2 / 0.15
+        else:
+            kd = (c_mid - c_hi) * s_per_count / 2 / 0.15
+        kds.append(kd)
+    code = min(range(len(kds)), key=lambda c: abs(kds[c] - want))
+    return code, {"v_expected": v_exp, "kvco_hz_per_v": kvco, "kd_s_per_v": kds, "kd_wanted": want}
