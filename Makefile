@@ -1,5 +1,6 @@
 # Woolatch: 6.4 GHz integer-N LC PLL on IHP SG13G2.
 #   make loop [CORNER=tt|ss|ff]   the whole loop at one corner through the sign-off tool's loop bench
+#   make model [CORNER=tt|ss|ff]  the phase-domain model fitted to that corner's blocks, after trim
 #   make test                     pytest, then `signoff run signoff/woolatch.toml` (only SIGNOFF FAIL fails it)
 #   make netlist                  xschem leaves in cells/ -> build/netlist/*.spice
 #   make va                       the Verilog-A oscillator -> build/va/vco_fb.osdi (OpenVAF)
@@ -15,8 +16,9 @@ CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 XSCHEMRC = $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 LOOPRUN := build/signoff/woolatch.sim.loop/spec/loop/$(CORNER)
+MODELRUN := build/signoff/woolatch.sim.model/spec/model/$(CORNER)
 
-.PHONY: all netlist va venv loop test pytest signoff check-env check-corner
+.PHONY: all netlist va venv loop model test pytest signoff check-env check-corner
 all: netlist va
 
 check-env:
@@ -55,6 +57,17 @@ loop: check-corner check-env netlist va venv
 	@grep -E '^(# cycle|[a-z_0-9]+ = )' $(LOOPRUN)/command.log
 	@! grep -q '^bench error' $(LOOPRUN)/command.log || { grep '^bench error' $(LOOPRUN)/command.log >&2; exit 1; }
 	@grep -q '^settled_error_ps = ' $(LOOPRUN)/command.log || { echo "error: the loop bench printed no settled error" >&2; exit 1; }
+
+# Like loop: signoff's verdict also judges rows this bench does not print (jitter). The target fails when the bench
+# failed (a simulation, a missing rule, an unstable loop) or printed none of its rows' figures.
+model: check-corner check-env netlist va venv
+	@rm -rf $(MODELRUN)
+	-signoff sim signoff/woolatch.toml model --corner $(CORNER)
+	@echo "---- the model bench's own lines ($(MODELRUN)/command.log):"
+	@grep -E '^(# |[a-z_0-9]+ = )' $(MODELRUN)/command.log
+	@! grep -q '^bench error' $(MODELRUN)/command.log || { grep '^bench error' $(MODELRUN)/command.log >&2; exit 1; }
+	@for k in bw_mhz pm_deg peaking_db lock_us; do grep -q "^$$k = " $(MODELRUN)/command.log || \
+	  { echo "error: the model bench printed no $$k" >&2; exit 1; }; done
 
 pytest: check-env netlist va venv
 	$(PY) -m pytest -q tests

@@ -18,14 +18,15 @@ def kd_counts(rule, ring_period, fref, cfg, codes=range(16)):
 def search_band(rule, freq_at, fref, cfg):
     """Band search on measured frequencies: freq_at(band, vctrl) -> Hz (simulated on demand).
 
-    The rule asks count_at(band) for that band's counts at vpre_lo and vpre_hi. Returns (band, n_lo, n_hi, status)
-    and the list of bands it asked for."""
+    The rule asks count_at(band, preset) for a band's count at vpre_lo ('lo') or vpre_hi ('hi').
+    Returns (band, n_lo, n_hi, status) and the list of bands it asked for."""
     asked = []
+    volts = {"lo": PRESETS[0], "hi": PRESETS[-1]}
 
-    def count_at(band):
-        asked.append(band)
-        return (rule.band_count(freq_at(band, PRESETS[0]), fref, cfg),
-                rule.band_count(freq_at(band, PRESETS[-1]), fref, cfg))
+    def count_at(band, preset):
+        if band not in asked:
+            asked.append(band)
+        return rule.band_count(freq_at(band, volts[preset]), fref, cfg)
 
     return rule.band_search(count_at, cfg), asked
 
@@ -39,12 +40,14 @@ def trim(rule, freq_at, ring_period, fref, cfg=None):
             "asked": asked}
 
 
-def lock_voltage(vs, fs, target):
-    """vctrl where the quadratic through (vs, fs) reaches target (Hz); None if not within vs's span."""
+def lock_voltage(vs, fs, target, window=None):
+    """vctrl where the quadratic through (vs, fs) reaches target (Hz), within window (default: vs's span);
+    None if it does not there."""
+    lo, hi = (min(vs), max(vs)) if window is None else window
     c = np.polyfit(np.asarray(vs) - 0.60, np.asarray(fs), 2)
     roots = np.roots([c[0], c[1], c[2] - target]) + 0.60 if abs(c[0]) > 0 else [0.60 + (target - c[2]) / c[1]]
     real = [float(r.real) for r in np.atleast_1d(roots)
-            if abs(np.imag(r)) < 1e-12 and min(vs) - 1e-9 <= r.real <= max(vs) + 1e-9]
+            if abs(np.imag(r)) < 1e-12 and lo - 1e-9 <= r.real <= hi + 1e-9]
     return real[0] if len(real) == 1 else None
 
 

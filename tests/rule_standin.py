@@ -29,7 +29,9 @@ def band_search(count_at, cfg):
     seen = {}
     while lo <= hi:
         mid = (lo + hi) // 2
-        n_lo, n_hi = seen.setdefault(mid, count_at(mid))
+        if mid not in seen:
+            seen[mid] = (count_at(mid, "lo"), count_at(mid, "hi"))
+        n_lo, n_hi = seen[mid]
         if n_lo <= target <= n_hi:
             return mid, n_lo, n_hi, "ok"
         if n_hi < target:      # the band is too slow: go to higher bands (lower index)

@@ -205,5 +205,35 @@ def test_lock_voltage_and_quadratic():
     assert np.polyval(c, v) == pytest.approx(6.4e9, rel=1e-12)
     assert 0.60 < v < 0.75
     assert trim.lock_voltage(vs, fs, 6.5e9) is None
+    # a lock point just past a preset is found within a wider window (the pump's), not within the presets
+    v = trim.lock_voltage(vs, fs, 6.29e9, (0.35, 0.85))
+    assert v is not None and 0.35 < v < 0.45 and trim.lock_voltage(vs, fs, 6.29e9) is None
     y, s = trim.quad_at(vs, fs, 0.60)
     assert y == pytest.approx(6.38e9) and s == pytest.approx((6.44e9 - 6.3e9) / 0.3)
+
+
+def test_trim_with_controller_rule():
+    """The controller's rule (model/rule.py, from the RTL's branch) applied through model/trim.py on blocks with a
+    known answer: the band brackets N fref, and the code's zeta (Kd_eff at the expected lock voltage, the rule's
+    own g and divider latency) is the nearest to the rule's target among all codes."""
+    from model import rule
+    freq_at, ring = synthetic_blocks()
+    fref = 200e6
+    res = trim.trim(rule, freq_at, ring, fref)
+    assert res["status"] == "ok"
+    b = res["band"]
+    assert freq_at(b, 0.45) <= 32 * fref <= freq_at(b, 0.75)
+    cfg = rule.DEFAULT_CFG
+    v = res["details"]["v_lock"]
+    assert v == pytest.approx(0.60 + (32 * fref - freq_at(b, 0.60)) / 300e6, abs=0.005)
+    g = cfg["G_Q8"] / 256
+    tdiv = cfg["TDIV_Q8"] / 256 / fref
+    z2 = []
+    for c in range(16):
+        kd = 1e-9 + 0.1e-9 * c
+        tau = 2e-9 + c * 0.1e-9 - kd * (v - 0.60) + tdiv
+        z2.append(rule.zeta_float(kd, 300e6, tau, fref, g) ** 2)
+    target = cfg["ZETA2_Q8"] / 256
+    code = res["code"]
+    assert abs(z2[code] - target) <= min(abs(z - target) for z in z2) + 0.02
+    assert res["details"]["zeta"][code] == pytest.approx(np.sqrt(z2[code]), rel=0.03)
