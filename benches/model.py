@@ -14,8 +14,8 @@ processes at once, one thread each):
                tspc_div2, stage by stage
 Then, at fref = 195, 200 and 205 MHz: the controller's rule (model/rule.py: band search on counts, code choice on
 trim counts), the lock voltage on the chosen band's curve, the loop at that point (model/loop.py) and the lock time
-from the end of band search (model/lock.py on model/plant.py; vctrl released from vpre_mid, 32 starting errors over
-(-Tref, Tref)).
+from the end of band search (model/lock.py on model/plant.py): the code's arithmetic and the preset held for WAIT clk cycles (rtl/pll_seq.sv),
+then vctrl released from the preset nearest the expected lock voltage, 32 starting errors over (-Tref, Tref).
 
 Prints bw_mhz, pm_deg (sampled, with latency), peaking_db and lock_us once for each reference (three lines each:
 signoff judges every value printed under a name, so the worst of the three sets each row), and beside them
@@ -49,11 +49,11 @@ N = 32
 FREFS = (195e6, 200e6, 205e6)
 PRESETS = trim.PRESETS
 WINDOW = (0.35, 0.85)      # the pump's output window: the loop can lock anywhere in it
-V_RELEASE = 0.60           # the controller releases vctrl from vpre_mid at the end of band search
+CODE_CLKS = 80             # clk cycles of the CODE state's arithmetic (rtl/pll_seq.sv: "about 80 cycles")
 MAX_SIMS = 2               # ngspice processes at once
 LOCK_PHASES = 16           # 32 starting errors over (-Tref, Tref)
 LOCK_CYCLES = 4000         # about 20 us: a start that has not locked by then is reported as not locked
-DIV_TSTOP = 24e-9          # divider latency run: the chain has divided for several 200 MHz periods by then
+DIV_TSTOP = 15e-9          # divider latency run: the chain has divided for two 200 MHz periods by then
 DIV_TSTEP = 2.5e-12
 
 _SIMS = threading.BoundedSemaphore(MAX_SIMS)
@@ -90,38 +90,9 @@ def _rule():
 
 # ---- delay line --------------------------------------------------------------------------------------------------
 
-SWEEP_END = vcdl.T0 + 18e-9    # the second pulse's falling edge (T0 + 8 ns) through the slowest line as well
 RING_ON = vcdl.T0 + 2e-9
 RING_END = vcdl.T0 + 90e-9
 RING_POINTS = ((8, 0.45), (8, 0.60), (8, 0.75), (0, 0.60), (15, 0.60))   # the calibration, and two checks
-
-
-def sweep_deck(vdd, pts, name):
-    """benches/vcdl.py's sweep deck (one line copy per point, a 200 MHz input, Kd from +/- 25 mV), run long
-    enough for the second pulse's falling edge too."""
-    d = vcdl.sweep_deck(vdd, pts, name)
-    old = f"tran 5p {vcdl.T_SWEEP:.4e} 0 20p uic"
-    if old not in d:
-        raise sr.BenchError("vcdl sweep deck: its tran line was not found")
-    return d.replace(old, f"tran 5p {SWEEP_END:.4e} 0 20p uic")
-
-
-def sweep_edges(name, pts, vdd):
-    """(rising delay, falling delay) of the second input pulse through each copy."""
-    col = vcdl.columns(f"{name}.dat")
-    t = col["time"]
-    out = {}
-    for sense in (True, False):
-        tin = wave.crossings(t, col["v(in)"], vdd / 2, sense)
-        if tin.size != 2:
-            raise sr.BenchError(f"{name}: expected two input edges, found {tin.size}")
-        for i, key in enumerate(pts):
-            tout = wave.crossings(t, col[f"v(o{i})"], vdd / 2, sense)
-            tout = tout[tout > tin[0]]
-            if tout.size != 2:
-                raise sr.BenchError(f"{name}: copy {key} gave {tout.size} output edges of 2 ({sense and 'rising' or 'falling'})")
-            out.setdefault(key, [0.0, 0.0])[0 if sense else 1] = float(tout[1] - tin[1])
-    return out
 
 
 def ring_deck(vdd, name):
@@ -159,32 +130,31 @@ def measure_vcdl(vdd, codes=range(16)):
     """delay[(code, v)] s, kd[(code, v)] s/V, ring_period[(code, v)] s at v in PRESETS; and the ring model's check.
 
     Delay and Kd are the rising edge's, as the detector sees it. The ring runs one edge round the line and its
-    closing gate, so its period is the rising plus the falling delay of the line plus the closing path, delta(v):
-    delta is measured on real rings of the middle code at the three presets, and every code's ring period is
-    d_rise + d_fall + delta(v) (a ring for every code and preset costs several CPU-minutes). Rings of codes 0 and 15
-    at 0.60 V check that sum: the larger miss is returned."""
+    closing gate: its period is about twice the line's delay (the rule takes it so) plus the closing path and the
+    difference between falling and rising edges, delta(v). delta is measured on real rings of the middle code at the
+    three presets, and every code's ring period is 2 d_rise + delta(v) (a ring for every code and preset costs
+    several CPU-minutes). Rings of codes 0 and 15 at 0.60 V check that sum: the larger miss is returned."""
     codes = list(codes)
     half = len(codes) // 2
     groups = [codes[:half], codes[half:]]
     pts = [vcdl.sweep_points(g) for g in groups]
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as ex:
-        jobs = [ex.submit(sr.run, sweep_deck(vdd, p, f"sweep_{k}"), f"sweep_{k}") for k, p in enumerate(pts)]
+        jobs = [ex.submit(sr.run, vcdl.sweep_deck(vdd, p, f"sweep_{k}"), f"sweep_{k}") for k, p in enumerate(pts)]
         jobs.append(ex.submit(sr.run, ring_deck(vdd, "ring"), "ring"))
         for j in jobs:
             j.result()
     raw = {}
     for k, p in enumerate(pts):
-        raw.update(sweep_edges(f"sweep_{k}", p, vdd))
-    delay, kd, both = {}, {}, {}
+        raw.update(vcdl.sweep_delays(f"sweep_{k}", p, vdd))
+    delay, kd = {}, {}
     for c in codes:
         for v in PRESETS:
             lo, hi = raw[(c, round(v - vcdl.DV, 4))], raw[(c, round(v + vcdl.DV, 4))]
-            kd[(c, v)] = -(hi[0] - lo[0]) / (2 * vcdl.DV)
-            delay[(c, v)] = 0.5 * (hi[0] + lo[0])
-            both[(c, v)] = 0.5 * (hi[0] + lo[0] + hi[1] + lo[1])
+            kd[(c, v)] = -(hi - lo) / (2 * vcdl.DV)
+            delay[(c, v)] = 0.5 * (hi + lo)
     rings = ring_periods("ring", vdd)
-    delta = {v: rings[(8, v)] - both[(8, v)] for v in PRESETS}
-    ring = {(c, v): both[(c, v)] + delta[v] for c in codes for v in PRESETS}
+    delta = {v: rings[(8, v)] - 2 * delay[(8, v)] for v in PRESETS}
+    ring = {(c, v): 2 * delay[(c, v)] + delta[v] for c in codes for v in PRESETS}
     miss = max(abs(ring[(c, 0.60)] - rings[(c, 0.60)]) / rings[(c, 0.60)] for c in (0, 15))
     return delay, kd, ring, miss, delta
 
@@ -297,7 +267,7 @@ def divider_latency(band, v, vdd):
 
 # ---- the model at one reference ----------------------------------------------------------------------------------
 
-def at_reference(fref, tr, bands, delay, kd, pump, c_var, t_div):
+def at_reference(fref, tr, bands, delay, kd, pump, c_var, t_div, cfg):
     """Loop figures at one reference, from the trim result tr and the measured blocks."""
     band, code = tr["band"], tr["code"]
     fs = bands.curve(band)
@@ -325,13 +295,19 @@ def at_reference(fref, tr, bands, delay, kd, pump, c_var, t_div):
     k2 = float(np.polyfit(np.asarray(PRESETS), np.asarray(fs), 2)[0])
     pl = plant.Plant(fref=fref, n=N, icp=icp, c_lf=c_lf, f0=f_at, k1=kvco, k2=k2, v0=v_lock, d0=d_c, kd=kd_c,
                      t_div=t_div)
-    t_lock, e_worst, rows = lock.lock_time(pl, V_RELEASE, phases=LOCK_PHASES, max_cycles=LOCK_CYCLES)
+    # the sequencer (rtl/pll_seq.sv, CODE then ACQUIRE): the preset nearest the expected lock voltage u (0..256 over
+    # 0.45-0.75 V) is applied with hold = 1 for WAIT clk cycles after the code's arithmetic, then released
+    u = tr["details"].get("u")
+    v_rel = PRESETS[1] if u is None else (PRESETS[0] if u < 64 else PRESETS[2] if u > 192 else PRESETS[1])
+    t_pre = (CODE_CLKS + cfg["WAIT"]) * 2 / fref
+    t_lock, e_worst, rows = lock.lock_time(pl, v_rel, phases=LOCK_PHASES, max_cycles=LOCK_CYCLES)
     return {"band": band, "code": code, "v_lock": v_lock, "kvco": kvco, "icp": icp, "c_lf": c_lf, "c_cp": c_cp,
             "c_var": c_var[fref], "kd": kd_c, "kd_eff": lp.kd_eff, "delay": d_c, "tau": tau,
             "zeta": loop.zeta(lp), "zeta_nolat": loop.zeta(lp, latency=False), "wn": loop.wn(lp),
             "pm_s": pm_s, "wu_s": wu_s, "pm_c": pm_c, "pm_ce": pm_ce, "bw": bw, "pk": pk, "bw_s": bw_s, "pk_s": pk_s,
-            "stable": loop.stable_sampled(lp), "lock": t_lock, "e_worst": e_worst, "status": tr["status"],
-            "f_release": pl.f(V_RELEASE), "details": tr["details"]}
+            "stable": loop.stable_sampled(lp), "lock": None if t_lock is None else t_pre + t_lock,
+            "lock_run": t_lock, "t_pre": t_pre, "v_release": v_rel, "e_worst": e_worst, "status": tr["status"],
+            "f_release": pl.f(v_rel), "details": tr["details"]}
 
 
 def body():
@@ -360,20 +336,22 @@ def body():
         v = trim.lock_voltage(PRESETS, bands.curve(trims[f]["band"]), N * f, WINDOW)
         v_locks[f] = 0.60 if v is None else v          # a band with no lock point fails in at_reference
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        pj = {f: pool.submit(pump_gain, v_locks[f], vdd) for f in FREFS}
+        # pump_gain writes one deck name (loop_pump): its three runs go one after another
+        pj = pool.submit(lambda: {f: pump_gain(v_locks[f], vdd) for f in FREFS})
         cj = {f: pool.submit(vctrl_load, trims[f]["band"], v_locks[f], vdd) for f in FREFS}
         dj = pool.submit(divider_latency, trims[200e6]["band"], v_locks[200e6], vdd)
-        pump = {f: j.result() for f, j in pj.items()}
+        pump = pj.result()
         c_var = {f: j.result() for f, j in cj.items()}
         t_div = dj.result()
     print(f"# blocks measured after {time.time() - t_start:.0f} s (wall)", file=sys.stderr)
 
-    res = {f: at_reference(f, trims[f], bands, delay, kd, pump, c_var, t_div) for f in FREFS}
+    res = {f: at_reference(f, trims[f], bands, delay, kd, pump, c_var, t_div, cfg) for f in FREFS}
     for f in FREFS:
         r = res[f]
         tag = f"f{int(round(f / 1e6))}"
         if not r["stable"]:
-            raise sr.BenchError(f"{tag}: the sampled loop at band {r['band']} code {r['code']} is unstable")
+            # a design result, not a failed run: its margin and lock time show it and fail their rows
+            print(f"# {tag}: the sampled loop at band {r['band']}, code {r['code']} is unstable")
         print(f"# {tag}: band {r['band']} ({trims[f]['status']}, searched {trims[f]['asked']}), code {r['code']}, "
               f"rule details {r['details']}")
         for name, val in (("band", r["band"]), ("code", r["code"]), ("vlock_v", r["v_lock"]),
@@ -385,9 +363,13 @@ def body():
                           ("wn_mrad_s", r["wn"] / 1e6), ("pm_cont_deg", r["pm_c"]),
                           ("pm_cont_latency_deg", r["pm_ce"]), ("pm_sampled_deg", r["pm_s"]),
                           ("wu_mrad_s", r["wu_s"] / 1e6), ("bw_sampled_mhz", r["bw_s"] / 1e6),
-                          ("peaking_sampled_db", r["pk_s"]), ("f_release_ghz", r["f_release"] / 1e9)):
+                          ("peaking_sampled_db", r["pk_s"]), ("v_release_v", r["v_release"]),
+                          ("f_release_ghz", r["f_release"] / 1e9), ("lock_hold_us", r["t_pre"] * 1e6),
+                          ("lock_worst_start_ps", r["e_worst"] * 1e12)):
             sr.emit(f"{name}_{tag}", val)
-        if r["lock"] is None:
+        if r["lock"] is not None:
+            sr.emit(f"lock_after_release_us_{tag}", r["lock_run"] * 1e6)
+        else:
             print(f"# {tag}: the start error {r['e_worst'] * 1e12:.0f} ps has not locked within {LOCK_CYCLES} cycles")
     sr.emit("tdiv_ns", t_div * 1e9)
     if ring_miss is not None:
@@ -413,7 +395,7 @@ def body():
     for f in FREFS:
         # a start that never locks within the run: the run's length stands as a lower bound (it fails the row)
         t = res[f]["lock"]
-        sr.emit("lock_us", (LOCK_CYCLES / f if t is None else t) * 1e6)
+        sr.emit("lock_us", (res[f]["t_pre"] + LOCK_CYCLES / f if t is None else t) * 1e6)
     print(f"# bands simulated: {bands.measured()}; bench wall time {time.time() - t_start:.0f} s", file=sys.stderr)
 
 

@@ -114,3 +114,17 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   ±1.5 ps that the 5 ps spread test refused. Fix: 160 cycles after the hold, and the spread taken over two-cycle
   means; the ss loop then hands over and holds 28.3 ps. The low ζ itself stays: the code choice for ζ ≈ 0.6 belongs
   to the logic (design review R5), not built yet.
+
+## model bench
+- **A ring for every trim code cost more than the whole bench's budget.** 48 rings (16 codes at three presets),
+  each loaded by a tspc_div2 and run 110 ns, were still running after four minutes a deck. Fix: real rings only
+  for the middle code at the three presets, which give the closing path δ(v); each code's ring period is then
+  2·(rising delay) + δ(v) from the sweep decks, as the controller's rule assumes, and rings of codes 0 and 15 at
+  0.60 V check that sum on every run (1.5 % at tt).
+- **The sweep's first falling edge misread the ring.** Taken as the falling delay, it read 4.66 ns at both 0.45 and
+  0.60 V for code 15 at tt, because the first rising edge was still inside that slow line; the ring sum then missed
+  by 2.6 %. Fix: twice the rising delay, above.
+- **A lock point just below vpre_lo was refused.** With a stand-in rule at tt, counts quantised to 1.6 MHz of fout
+  bracketed 6.56 GHz on a band whose 0.45 V frequency was 6.5605 GHz; the bench looked for the lock voltage only
+  within 0.45-0.75 V and stopped. Fix: the lock voltage is sought within the pump's window, 0.35-0.85 V, and a
+  point outside 0.45-0.75 V is said in the log (the curve and the line's figures are extrapolated there).
