@@ -96,6 +96,7 @@ fresh machine:
 
 ```
 make loop            # the whole loop at CORNER=tt (or CORNER=ss, CORNER=ff): settle, hand over, ten cycles
+make model           # the phase-domain model fitted to that corner's blocks, after the controller's trim
 make test            # pytest, then `signoff run signoff/woolatch.toml` (what .ci/run calls)
 ```
 
@@ -104,6 +105,12 @@ runs the loop bench through `signoff sim` and prints the bench's own lines: `set
 `power_mw` and `handover_miss_ps`. A hand-over that misses by more than 5 ps makes the run fail. Bad input, such as
 an unknown `CORNER`, a missing `$PDK_ROOT` or a kit other than ihp-sg13g2 (`KIT=nokit`), stops with a clear error
 and a non-zero exit.
+
+`make model CORNER=ss` measures the blocks at that corner (the delay line's delay and Kd per code, its ring, the bands
+that the band search asks for, Icp, C_lf with the varactors' load, the divider's latency), applies the controller's
+rule (`model/rule.py`) at 195, 200 and 205 MHz and prints `bw_mhz`, `pm_deg` (the sampled loop with its latency),
+`peaking_db` and `lock_us` once for each reference, with the band, code, ζ, Kd_eff and the continuous margins
+beside them. It takes about 5 CPU-minutes a corner. Jitter is not printed yet.
 
 **`signoff` is a tool this project needs.** It is the project's sign-off: it runs every bench at every corner and
 judges each row of the locked limits (`signoff/woolatch.limits.toml`, equal to the specification's). Its last line
@@ -118,6 +125,7 @@ is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 | `spice/pll.spice` | the top level, wiring the leaves; `coil.spice` (pi model, Q = 10), `ser_load.spice` (50 fF a side) |
 | `va/vco_fb.va` | the Verilog-A oscillator the loop bench settles on (a bounded quadrature state at fout/N) |
 | `benches/*.py` | command benches `osc`, `vcdl`, `pump` and `loop` that write plain ngspice decks; `va_loop.py`, the behavioural loop |
+| `model/` | the phase-domain model: `plant.py` (the per-cycle difference equation), `loop.py` (continuous and sampled loop), `lock.py` (lock time), `trim.py` (the rule applied to measured blocks); tested in `tests/test_model.py` |
 | `meas/wave.py` | measurements (crossings, period, edge phase error, charge per cycle, band overlap), tested in `tests/` |
 | `signoff/` | `woolatch.toml` (cells, benches, fault), the locked limits and `pending` |
 | `doc/` | `review.md` (the project's review table), `failures.md` (design failures), plots |
