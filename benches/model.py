@@ -297,8 +297,7 @@ def at_reference(fref, tr, bands, delay, kd, pump, c_var, t_div, cfg):
                      t_div=t_div)
     # the sequencer (rtl/pll_seq.sv, CODE then ACQUIRE): the preset nearest the expected lock voltage u (0..256 over
     # 0.45-0.75 V) is applied with hold = 1 for WAIT clk cycles after the code's arithmetic, then released
-    u = tr["details"].get("u")
-    v_rel = PRESETS[1] if u is None else (PRESETS[0] if u < 64 else PRESETS[2] if u > 192 else PRESETS[1])
+    v_rel = lock.release_preset(tr["details"].get("u"), PRESETS)
     t_pre = (CODE_CLKS + cfg["WAIT"]) * 2 / fref
     t_lock, e_worst, rows = lock.lock_time(pl, v_rel, phases=LOCK_PHASES, max_cycles=LOCK_CYCLES)
     return {"band": band, "code": code, "v_lock": v_lock, "kvco": kvco, "icp": icp, "c_lf": c_lf, "c_cp": c_cp,

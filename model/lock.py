@@ -10,6 +10,14 @@ import numpy as np
 from model.plant import lock_cycles, run
 
 
+def release_preset(u, presets=(0.45, 0.60, 0.75)):
+    """The preset the controller releases vctrl from (rtl/pll_seq.sv, CODE): the one nearest the expected lock
+    voltage u (0..256 over vpre_lo..vpre_hi): below 64 vpre_lo, above 192 vpre_hi, else (and with no u) vpre_mid."""
+    if u is None:
+        return presets[1]
+    return presets[0] if u < 64 else presets[2] if u > 192 else presets[1]
+
+
 def start_errors(tref, phases=16):
     return [((k + 0.5) / phases - 1.0) * tref for k in range(2 * phases)]
 

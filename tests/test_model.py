@@ -172,6 +172,11 @@ def test_lock_time_reports_a_loop_that_never_locks():
     assert t is None
 
 
+def test_release_preset():
+    assert [lock.release_preset(u) for u in (0, 63, 64, 128, 192, 193, 256, None)] == \
+        [0.45, 0.45, 0.60, 0.60, 0.60, 0.75, 0.75, 0.60]
+
+
 def synthetic_blocks():
     """Bands 6.0-7.0 GHz falling with the band index, Kvco 300 MHz/V; ring periods 2 x (2 ns + code x 0.1 ns)
     less 2 x Kd x dv, Kd = (1 + 0.1 code) ns/V."""
