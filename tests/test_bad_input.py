@@ -35,3 +35,18 @@ def test_wrong_kit_name():
     r = make("loop", "KIT=nokit")
     assert r.returncode != 0
     assert "kit 'nokit' is not Woolatch's" in r.stderr
+
+
+def test_model_unknown_corner():
+    r = make("model", "CORNER=xx")
+    assert r.returncode != 0
+    assert "CORNER=xx is not one of: tt ss ff" in r.stderr
+
+
+def test_model_bench_outside_signoff():
+    # the bench needs signoff's header and netlist: run alone it stops with a clear error and a non-zero exit
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    r = subprocess.run([str(ROOT / "build/venv/bin/python"), "benches/model.py"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "is not set: run this bench through signoff" in r.stderr
