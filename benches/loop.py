@@ -144,7 +144,7 @@ def va_loop(band, fit, v_pre, vdd):
             + "xbias pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vdd 0 bias\n"
             + "rl1 ib_vco 0 10k\nrl2 ib_div 0 10k\nrl3 ib_buf 0 10k\n"
             + f"vref ref 0 pulse(0 {{vdd}} {VA_REF0} 30p 30p {0.5*TREF-30e-12} {TREF})\n"
-            + "xpfd ref fbd up upb dn dnb near vdd 0 pfd\n"
+            + "xpfd ref fbd hold up upb dn dnb near vdd 0 pfd\n"
             + f"vs1 vsel1 0 {{{s1}*vdd}}\nvs0 vsel0 0 {{{s0}*vdd}}\n"
             + f"vhold hold 0 pwl(0 {{vdd}} {VA_HOLD} {{vdd}} {VA_HOLD+50e-12} 0)\n"
             + "xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi vsel1 vsel0 hold vctrl vdd 0 cp\n"

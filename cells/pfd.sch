@@ -4,132 +4,380 @@ K {}
 V {}
 S {}
 E {}
-T {pfd: tri-state phase-frequency detector of kit flip-flops, with the lock window detector near} -300 -700 0 0 0.35 0.35 {}
-T {ref ahead of fbd: up pulses for the lead plus the reset width; both pulse one reset width when aligned.} -300 -660 0 0 0.25 0.25 {}
-T {Reset: RESET_B = nand(up, dn) straight into both flops, a delay chain of zero stages (R1): the kit flop alone} -300 -630 0 0 0.25 0.25 {}
-T {takes about 215 ps from RESET_B to Q_N at tt: pulses of 355 ps at tt, 260 at ff, 485 at ss, none shorter possible.} -300 -605 0 0 0.25 0.25 {}
-T {near: dn sampled at up + Tw, up sampled at dn + Tw; 1 when neither input led by Tw (R2). Tw = delay - setup.} -300 -575 0 0 0.25 0.25 {}
-C {ipin.sym} -300 -500 0 0 {name=p1 lab=ref}
-C {ipin.sym} -300 -460 0 0 {name=p2 lab=fbd}
-C {opin.sym} -300 -420 0 0 {name=p3 lab=up}
-C {opin.sym} -300 -380 0 0 {name=p4 lab=upb}
-C {opin.sym} -300 -340 0 0 {name=p5 lab=dn}
-C {opin.sym} -300 -300 0 0 {name=p6 lab=dnb}
-C {opin.sym} -300 -260 0 0 {name=p7 lab=near}
-C {iopin.sym} -300 -220 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -300 -180 0 0 {name=p9 lab=vss}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 100 -400 0 0 {name=XFU VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 10 -420 0 0 {name=l21 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 10 -400 0 0 {name=l22 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 10 -380 0 0 {name=l23 sig_type=std_logic lab=rb}
-C {lab_pin.sym} 190 -420 2 0 {name=l24 sig_type=std_logic lab=qu}
-C {lab_pin.sym} 190 -400 2 0 {name=l25 sig_type=std_logic lab=qun}
-T {up flip-flop: D tied high, set by ref, cleared by rb} 230 -410 0 0 0.2 0.2 {}
-T {Q drives the reset and upb, Q_N (one stage earlier) drives up} 230 -392 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 100 -200 0 0 {name=XFD VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 10 -220 0 0 {name=l29 sig_type=std_logic lab=fbd}
-C {lab_pin.sym} 10 -200 0 0 {name=l30 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 10 -180 0 0 {name=l31 sig_type=std_logic lab=rb}
-C {lab_pin.sym} 190 -220 2 0 {name=l32 sig_type=std_logic lab=qd}
-C {lab_pin.sym} 190 -200 2 0 {name=l33 sig_type=std_logic lab=qdn}
-T {dn flip-flop, the mirror of XFU: loads on qd, qdn equal those on qu, qun} 230 -210 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_2.sym} 100 0 0 0 {name=XRN VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 40 -20 0 0 {name=l36 sig_type=std_logic lab=qu}
-C {lab_pin.sym} 40 20 0 0 {name=l37 sig_type=std_logic lab=qd}
-C {lab_pin.sym} 160 0 2 0 {name=l38 sig_type=std_logic lab=rb}
-T {reset: low only while both Q are high (R1: an AND would hold both cleared);} 230 -10 0 0 0.2 0.2 {}
-T {x2 drive for the 12 reset gates of two flops: 28 ps shorter pulse than x1} 230 8 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -440 0 0 {name=MTUN l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -470 2 0 {name=l42 sig_type=std_logic lab=qun}
-C {lab_pin.sym} 780 -440 0 0 {name=l43 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 -410 2 0 {name=l44 sig_type=std_logic lab=qunt}
-C {lab_pin.sym} 820 -440 2 0 {name=l45 sig_type=std_logic lab=vss}
-T {pass gate, always on: stands for the inverter Q has after Q_N, so up and upb cross within 7 ps;} 860 -450 0 0 0.2 0.2 {}
-T {weak by length, not by a minimum width: 0.3u x 0.4u halves its mismatch against 0.15u x 0.13u} 860 -432 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -320 0 0 {name=MTUP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -350 2 0 {name=l49 sig_type=std_logic lab=qun}
-C {lab_pin.sym} 780 -320 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 -290 2 0 {name=l51 sig_type=std_logic lab=qunt}
-C {lab_pin.sym} 820 -320 2 0 {name=l52 sig_type=std_logic lab=vdd}
-T {pass gate PMOS: 0.5u sets the falling up edge onto upb's rising edge (2 ps)} 860 -330 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 840 -200 0 0 {name=XOU VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 800 -200 0 0 {name=l55 sig_type=std_logic lab=qunt}
-C {lab_pin.sym} 880 -200 2 0 {name=l56 sig_type=std_logic lab=up}
-T {up driver: x2 for the pump switch gate (about 15 fF)} 970 -210 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 840 -120 0 0 {name=XOUB VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 800 -120 0 0 {name=l59 sig_type=std_logic lab=qu}
-C {lab_pin.sym} 880 -120 2 0 {name=l60 sig_type=std_logic lab=upb}
-T {upb driver: the same x2 cell as up} 970 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -20 0 0 {name=MTDN l=0.4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -50 2 0 {name=l63 sig_type=std_logic lab=qdn}
-C {lab_pin.sym} 780 -20 0 0 {name=l64 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 10 2 0 {name=l65 sig_type=std_logic lab=qdnt}
-C {lab_pin.sym} 820 -20 2 0 {name=l66 sig_type=std_logic lab=vss}
-T {pass gate of the dn side, sized as MTUN} 860 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 100 0 0 {name=MTDP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 70 2 0 {name=l69 sig_type=std_logic lab=qdn}
-C {lab_pin.sym} 780 100 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 130 2 0 {name=l71 sig_type=std_logic lab=qdnt}
-C {lab_pin.sym} 820 100 2 0 {name=l72 sig_type=std_logic lab=vdd}
-T {pass gate PMOS of the dn side, sized as MTUP} 860 90 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 840 220 0 0 {name=XOD VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 800 220 0 0 {name=l75 sig_type=std_logic lab=qdnt}
-C {lab_pin.sym} 880 220 2 0 {name=l76 sig_type=std_logic lab=dn}
-T {dn driver, as XOU} 970 210 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 840 300 0 0 {name=XODB VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 800 300 0 0 {name=l79 sig_type=std_logic lab=qd}
-C {lab_pin.sym} 880 300 2 0 {name=l80 sig_type=std_logic lab=dnb}
-T {dnb driver, as XOUB} 970 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 220 0 0 {name=MLD l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 190 2 0 {name=l83 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 220 0 0 {name=l84 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1520 250 2 0 {name=l85 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 220 2 0 {name=l86 sig_type=std_logic lab=vss}
-T {dummy gate on dn: the pump switches up with 8u PMOS and dn with 4u NMOS;} 1560 210 0 0 0.2 0.2 {}
-T {this 4u x 0.13u evens the loads, so up and dn rise within 3 ps (14 ps without)} 1560 228 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 340 0 0 {name=MLDB l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 310 2 0 {name=l90 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 340 0 0 {name=l91 sig_type=std_logic lab=dnb}
-C {lab_pin.sym} 1520 370 2 0 {name=l92 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 340 2 0 {name=l93 sig_type=std_logic lab=vss}
-T {dummy gate on dnb, as MLD} 1560 330 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 100 200 0 0 {name=XWU VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 60 200 0 0 {name=l96 sig_type=std_logic lab=qu}
-C {lab_pin.sym} 140 200 2 0 {name=l97 sig_type=std_logic lab=cu}
-T {Tw delay of up: about 135 ps; minus the sampler setup (about 100 ps) leaves a 35 ps window} 230 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=MCU l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 270 2 0 {name=l100 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 80 300 0 0 {name=l101 sig_type=std_logic lab=cu}
-C {lab_pin.sym} 120 330 2 0 {name=l102 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 300 2 0 {name=l103 sig_type=std_logic lab=vss}
-T {trim load on cu: 1u x 1u gate adds about 30 ps: Tw = 71 ps at tt, 51 at ff (>= 45), 93 at ss} 160 290 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 100 400 0 0 {name=XWD VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 60 400 0 0 {name=l106 sig_type=std_logic lab=qd}
-C {lab_pin.sym} 140 400 2 0 {name=l107 sig_type=std_logic lab=cd}
-T {Tw delay of dn, as XWU} 230 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=MCD l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 470 2 0 {name=l110 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 80 500 0 0 {name=l111 sig_type=std_logic lab=cd}
-C {lab_pin.sym} 120 530 2 0 {name=l112 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 500 2 0 {name=l113 sig_type=std_logic lab=vss}
-T {trim load on cd, as MCU} 160 490 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 100 640 0 0 {name=XSA VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 10 620 0 0 {name=l116 sig_type=std_logic lab=cu}
-C {lab_pin.sym} 10 640 0 0 {name=l117 sig_type=std_logic lab=qd}
-C {lab_pin.sym} 10 660 0 0 {name=l118 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 190 620 2 0 {name=l119 sig_type=std_logic lab=sa}
-C {lab_pin.sym} 190 640 2 0 {name=l120 sig_type=std_logic lab=san}
-T {samples dn at up + Tw: 1 unless up led dn by more than Tw} 230 630 0 0 0.2 0.2 {}
-T {reset released: the reset pulse (>= 250 ps) outlasts Tw + setup} 230 648 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 100 800 0 0 {name=XSB VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 10 780 0 0 {name=l124 sig_type=std_logic lab=cd}
-C {lab_pin.sym} 10 800 0 0 {name=l125 sig_type=std_logic lab=qu}
-C {lab_pin.sym} 10 820 0 0 {name=l126 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 190 780 2 0 {name=l127 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 190 800 2 0 {name=l128 sig_type=std_logic lab=sbn}
-T {samples up at dn + Tw: 1 unless dn led up by more than Tw} 230 790 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 800 720 0 0 {name=XNR VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 740 700 0 0 {name=l131 sig_type=std_logic lab=sa}
-C {lab_pin.sym} 740 740 0 0 {name=l132 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 860 720 2 0 {name=l133 sig_type=std_logic lab=near}
-T {near = both samples high; refreshed every reference cycle, the logic synchronises it} 930 710 0 0 0.2 0.2 {}
+T {pfd: tri-state phase-frequency detector, two true-single-phase edge flip-flops with a fast reset, and the lock window detector near} -300 -900 0 0 0.35 0.35 {}
+T {ref ahead of fbd: up pulses for the lead plus the reset width; both pulse one reset width (about 150 ps at tt) when aligned.} -300 -860 0 0 0.25 0.25 {}
+T {Flip-flop (D = 1): x precharges high while its clock is low; the clock's rising edge pulls qun low through MN5, MN6 (up on).} -300 -830 0 0 0.25 0.25 {}
+T {Reset: rst = not(qu and qd or hold) inverted (R1, L1). rst high pulls x low, x low pulls qun high: five gates from up rising} -300 -800 0 0 0.25 0.25 {}
+T {to up falling (qu, rb, rst, x, qun), against the kit flop's 215 ps RESET_B->Q alone (P2). rb low clears both (the loop's .ic).} -300 -770 0 0 0.25 0.25 {}
+T {hold = 1 holds rst high: both flip-flops cleared, no pump current fights the preset switch (L1).} -300 -740 0 0 0.25 0.25 {}
+T {near: fbd sampled at ref + Tw, ref sampled at fbd + Tw, with Tw = delay - setup: 1 when neither rising edge led by Tw (R2).} -300 -710 0 0 0.25 0.25 {}
+T {The clocks are sampled, not up and dn: the edges are up's and dn's less one fixed delay, and a pulse as short as P2 asks ends before Tw + setup.} -300 -680 0 0 0.25 0.25 {}
+T {Wire loads (L3): Metal2 at 0.1 fF/um over estimated lengths; lvs_ignore=open, so an LVS netlist written with lvs_ignore has none.} -300 -650 0 0 0.25 0.25 {}
+C {ipin.sym} -300 -560 0 0 {name=p1 lab=ref}
+C {ipin.sym} -300 -520 0 0 {name=p2 lab=fbd}
+C {ipin.sym} -300 -480 0 0 {name=p3 lab=hold}
+C {opin.sym} -300 -440 0 0 {name=p4 lab=up}
+C {opin.sym} -300 -400 0 0 {name=p5 lab=upb}
+C {opin.sym} -300 -360 0 0 {name=p6 lab=dn}
+C {opin.sym} -300 -320 0 0 {name=p7 lab=dnb}
+C {opin.sym} -300 -280 0 0 {name=p8 lab=near}
+C {iopin.sym} -300 -240 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -300 -200 0 0 {name=p10 lab=vss}
+T {--- up (ref) flip-flop ---} 200 -630 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -560 0 0 {name=MU1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -560 0 0 {name=l1 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 220 -590 0 1 {name=l2 sig_type=std_logic lab=xu1}
+C {lab_pin.sym} 220 -530 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -560 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {precharge of x while the clock is low} 140 -520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -560 0 0 {name=MU2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 -560 0 0 {name=l5 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 520 -590 0 1 {name=l6 sig_type=std_logic lab=xu}
+C {lab_pin.sym} 520 -530 0 1 {name=l7 sig_type=std_logic lab=xu1}
+C {lab_pin.sym} 520 -560 0 1 {name=l8 sig_type=std_logic lab=vdd}
+T {opens the precharge while reset} 440 -520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -560 0 0 {name=MU3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -560 0 0 {name=l9 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 820 -590 0 1 {name=l10 sig_type=std_logic lab=xu}
+C {lab_pin.sym} 820 -530 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 -560 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {reset pulls x low: 4u, in the reset loop} 740 -520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -560 0 0 {name=MU4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 -560 0 0 {name=l13 sig_type=std_logic lab=xu}
+C {lab_pin.sym} 1120 -590 0 1 {name=l14 sig_type=std_logic lab=qun}
+C {lab_pin.sym} 1120 -530 0 1 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 -560 0 1 {name=l16 sig_type=std_logic lab=vdd}
+T {x low lifts qun: the end of the reset loop} 1040 -520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -560 0 0 {name=MU5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 -560 0 0 {name=l17 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1420 -590 0 1 {name=l18 sig_type=std_logic lab=qun}
+C {lab_pin.sym} 1420 -530 0 1 {name=l19 sig_type=std_logic lab=yu1}
+C {lab_pin.sym} 1420 -560 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {clock edge: qun low when x is high} 1340 -520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -560 0 0 {name=MU6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 -560 0 0 {name=l21 sig_type=std_logic lab=xu}
+C {lab_pin.sym} 1720 -590 0 1 {name=l22 sig_type=std_logic lab=yu1}
+C {lab_pin.sym} 1720 -530 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 -560 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {series with MN5; off once x is reset} 1640 -520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -560 0 0 {name=MU7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 -560 0 0 {name=l25 sig_type=std_logic lab=qun}
+C {lab_pin.sym} 2020 -590 0 1 {name=l26 sig_type=std_logic lab=qu}
+C {lab_pin.sym} 2020 -530 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 -560 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {q = not qun, into the reset gate and the b driver} 1940 -520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -560 0 0 {name=MU8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2280 -560 0 0 {name=l29 sig_type=std_logic lab=qun}
+C {lab_pin.sym} 2320 -590 0 1 {name=l30 sig_type=std_logic lab=qu}
+C {lab_pin.sym} 2320 -530 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2320 -560 0 1 {name=l32 sig_type=std_logic lab=vdd}
+T {its PMOS, twice the NMOS} 2240 -520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -410 0 0 {name=MTUN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 -410 0 0 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -440 0 1 {name=l34 sig_type=std_logic lab=qunt}
+C {lab_pin.sym} 220 -380 0 1 {name=l35 sig_type=std_logic lab=qun}
+C {lab_pin.sym} 220 -410 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {always-on pass gate: stands for q's inverter, so the two drivers switch together} 140 -370 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -410 0 0 {name=MTUP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 -410 0 0 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 -440 0 1 {name=l38 sig_type=std_logic lab=qunt}
+C {lab_pin.sym} 520 -380 0 1 {name=l39 sig_type=std_logic lab=qun}
+C {lab_pin.sym} 520 -410 0 1 {name=l40 sig_type=std_logic lab=vdd}
+T {its PMOS: 0.5u sets the falling edge of the output onto the rising edge of its complement} 440 -370 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 900 -410 0 0 {name=XOU VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 860 -410 0 0 {name=l41 sig_type=std_logic lab=qunt}
+C {lab_pin.sym} 940 -410 0 1 {name=l42 sig_type=std_logic lab=up}
+T {up driver: x2 for the pump switch gate (about 15 fF)} 1030 -420 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 900 -330 0 0 {name=XOUB VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 860 -330 0 0 {name=l43 sig_type=std_logic lab=qu}
+C {lab_pin.sym} 940 -330 0 1 {name=l44 sig_type=std_logic lab=upb}
+T {upb driver: the same x2 cell} 1030 -340 0 0 0.2 0.2 {}
+T {--- dn (fbd), the mirror of the up side flip-flop ---} 200 -230 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -160 0 0 {name=MD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -160 0 0 {name=l45 sig_type=std_logic lab=fbd}
+C {lab_pin.sym} 220 -190 0 1 {name=l46 sig_type=std_logic lab=xd1}
+C {lab_pin.sym} 220 -130 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -160 0 1 {name=l48 sig_type=std_logic lab=vdd}
+T {precharge of x while the clock is low} 140 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -160 0 0 {name=MD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 -160 0 0 {name=l49 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 520 -190 0 1 {name=l50 sig_type=std_logic lab=xd}
+C {lab_pin.sym} 520 -130 0 1 {name=l51 sig_type=std_logic lab=xd1}
+C {lab_pin.sym} 520 -160 0 1 {name=l52 sig_type=std_logic lab=vdd}
+T {opens the precharge while reset} 440 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -160 0 0 {name=MD3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -160 0 0 {name=l53 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 820 -190 0 1 {name=l54 sig_type=std_logic lab=xd}
+C {lab_pin.sym} 820 -130 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 -160 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {reset pulls x low: 4u, in the reset loop} 740 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -160 0 0 {name=MD4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 -160 0 0 {name=l57 sig_type=std_logic lab=xd}
+C {lab_pin.sym} 1120 -190 0 1 {name=l58 sig_type=std_logic lab=qdn}
+C {lab_pin.sym} 1120 -130 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 -160 0 1 {name=l60 sig_type=std_logic lab=vdd}
+T {x low lifts qun: the end of the reset loop} 1040 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -160 0 0 {name=MD5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 -160 0 0 {name=l61 sig_type=std_logic lab=fbd}
+C {lab_pin.sym} 1420 -190 0 1 {name=l62 sig_type=std_logic lab=qdn}
+C {lab_pin.sym} 1420 -130 0 1 {name=l63 sig_type=std_logic lab=yd1}
+C {lab_pin.sym} 1420 -160 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {clock edge: qun low when x is high} 1340 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -160 0 0 {name=MD6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 -160 0 0 {name=l65 sig_type=std_logic lab=xd}
+C {lab_pin.sym} 1720 -190 0 1 {name=l66 sig_type=std_logic lab=yd1}
+C {lab_pin.sym} 1720 -130 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 -160 0 1 {name=l68 sig_type=std_logic lab=vss}
+T {series with MN5; off once x is reset} 1640 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -160 0 0 {name=MD7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 -160 0 0 {name=l69 sig_type=std_logic lab=qdn}
+C {lab_pin.sym} 2020 -190 0 1 {name=l70 sig_type=std_logic lab=qd}
+C {lab_pin.sym} 2020 -130 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 -160 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {q = not qun, into the reset gate and the b driver} 1940 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -160 0 0 {name=MD8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2280 -160 0 0 {name=l73 sig_type=std_logic lab=qdn}
+C {lab_pin.sym} 2320 -190 0 1 {name=l74 sig_type=std_logic lab=qd}
+C {lab_pin.sym} 2320 -130 0 1 {name=l75 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2320 -160 0 1 {name=l76 sig_type=std_logic lab=vdd}
+T {its PMOS, twice the NMOS} 2240 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -10 0 0 {name=MTDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 -10 0 0 {name=l77 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -40 0 1 {name=l78 sig_type=std_logic lab=qdnt}
+C {lab_pin.sym} 220 20 0 1 {name=l79 sig_type=std_logic lab=qdn}
+C {lab_pin.sym} 220 -10 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {always-on pass gate: stands for q's inverter, so the two drivers switch together} 140 30 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -10 0 0 {name=MTDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 -10 0 0 {name=l81 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 -40 0 1 {name=l82 sig_type=std_logic lab=qdnt}
+C {lab_pin.sym} 520 20 0 1 {name=l83 sig_type=std_logic lab=qdn}
+C {lab_pin.sym} 520 -10 0 1 {name=l84 sig_type=std_logic lab=vdd}
+T {its PMOS: 0.5u sets the falling edge of the output onto the rising edge of its complement} 440 30 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 900 -10 0 0 {name=XOD VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 860 -10 0 0 {name=l85 sig_type=std_logic lab=qdnt}
+C {lab_pin.sym} 940 -10 0 1 {name=l86 sig_type=std_logic lab=dn}
+T {dn driver: x2 for the pump switch gate (about 15 fF)} 1030 -20 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 900 70 0 0 {name=XODB VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 860 70 0 0 {name=l87 sig_type=std_logic lab=qd}
+C {lab_pin.sym} 940 70 0 1 {name=l88 sig_type=std_logic lab=dnb}
+T {dnb driver: the same x2 cell} 1030 60 0 0 0.2 0.2 {}
+T {--- reset: AOI21 into an inverter; rb is active low, rst active high ---} 200 190 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=MRN1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 260 0 0 {name=l89 sig_type=std_logic lab=qu}
+C {lab_pin.sym} 220 230 0 1 {name=l90 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 220 290 0 1 {name=l91 sig_type=std_logic lab=rn1}
+C {lab_pin.sym} 220 260 0 1 {name=l92 sig_type=std_logic lab=vss}
+T {qu and qd in series: both flip-flops set} 140 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 260 0 0 {name=MRN2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 260 0 0 {name=l93 sig_type=std_logic lab=qd}
+C {lab_pin.sym} 520 230 0 1 {name=l94 sig_type=std_logic lab=rn1}
+C {lab_pin.sym} 520 290 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 260 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 260 0 0 {name=MRN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 260 0 0 {name=l97 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 820 230 0 1 {name=l98 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 820 290 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 260 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {hold, in parallel: clears the detector (L1)} 740 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 260 0 0 {name=MRP1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 260 0 0 {name=l101 sig_type=std_logic lab=qu}
+C {lab_pin.sym} 1120 230 0 1 {name=l102 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 1120 290 0 1 {name=l103 sig_type=std_logic lab=rp1}
+C {lab_pin.sym} 1120 260 0 1 {name=l104 sig_type=std_logic lab=vdd}
+T {qu or qd low lifts rb} 1040 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 260 0 0 {name=MRP2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 260 0 0 {name=l105 sig_type=std_logic lab=qd}
+C {lab_pin.sym} 1420 230 0 1 {name=l106 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 1420 290 0 1 {name=l107 sig_type=std_logic lab=rp1}
+C {lab_pin.sym} 1420 260 0 1 {name=l108 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 260 0 0 {name=MRP3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 260 0 0 {name=l109 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1720 230 0 1 {name=l110 sig_type=std_logic lab=rp1}
+C {lab_pin.sym} 1720 290 0 1 {name=l111 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1720 260 0 1 {name=l112 sig_type=std_logic lab=vdd}
+T {series hold PMOS, wide: not in the fast edge's path twice} 1640 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 260 0 0 {name=MRIN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 260 0 0 {name=l113 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 2020 230 0 1 {name=l114 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 2020 290 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 260 0 1 {name=l116 sig_type=std_logic lab=vss}
+T {rst driver: four 1-3u gates of load} 1940 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 260 0 0 {name=MRIP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2280 260 0 0 {name=l117 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 2320 230 0 1 {name=l118 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 2320 290 0 1 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2320 260 0 1 {name=l120 sig_type=std_logic lab=vdd}
+T {its PMOS: the rising edge is in the reset loop} 2240 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MLD l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 400 0 0 {name=l121 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 220 370 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 430 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 400 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {dummy gate on dn: the pump switches up with PMOS twice the NMOS width; this evens the loads} 140 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=MLDB l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 400 0 0 {name=l125 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 520 370 0 1 {name=l126 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 430 0 1 {name=l127 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 400 0 1 {name=l128 sig_type=std_logic lab=vss}
+T {dummy gate on dnb, as MLD} 440 440 0 0 0.15 0.15 {}
+T {--- near: lock window; Tw = dlygate delay + trim load - sampler setup ---} 200 490 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 200 560 0 0 {name=XWU VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 160 560 0 0 {name=l129 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 240 560 0 1 {name=l130 sig_type=std_logic lab=cu}
+T {Tw delay of ref: about 135 ps, minus the sampler setup (about 100 ps)} 330 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 660 0 0 {name=MCU l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 660 0 0 {name=l131 sig_type=std_logic lab=cu}
+C {lab_pin.sym} 220 630 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 690 0 1 {name=l133 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 660 0 1 {name=l134 sig_type=std_logic lab=vss}
+T {trim load on cu: a 1u x 1u gate adds about 30 ps} 140 700 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 800 560 0 0 {name=XWD VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 760 560 0 0 {name=l135 sig_type=std_logic lab=fbd}
+C {lab_pin.sym} 840 560 0 1 {name=l136 sig_type=std_logic lab=cd}
+T {Tw delay of fbd, as XWU} 930 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 660 0 0 {name=MCD l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 660 0 0 {name=l137 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 820 630 0 1 {name=l138 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 690 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 660 0 1 {name=l140 sig_type=std_logic lab=vss}
+T {trim load on cd, as MCU} 740 700 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 200 820 0 0 {name=XSA VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 110 800 0 0 {name=l141 sig_type=std_logic lab=cu}
+C {lab_pin.sym} 110 820 0 0 {name=l142 sig_type=std_logic lab=fbd}
+C {lab_pin.sym} 110 840 0 0 {name=l143 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 290 800 0 1 {name=l144 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 290 820 0 1 {name=l145 sig_type=std_logic lab=san}
+T {fbd sampled at ref + Tw: 1 unless ref led fbd (up led dn) by more than Tw} 330 810 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 800 820 0 0 {name=XSB VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 710 800 0 0 {name=l146 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 710 820 0 0 {name=l147 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 710 840 0 0 {name=l148 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 890 800 0 1 {name=l149 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 890 820 0 1 {name=l150 sig_type=std_logic lab=sbn}
+T {ref sampled at fbd + Tw: 1 unless dn led up by more than Tw} 930 810 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 1500 820 0 0 {name=XNR VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1440 800 0 0 {name=l151 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 1440 840 0 0 {name=l152 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 1560 820 0 1 {name=l153 sig_type=std_logic lab=near}
+T {near = both samples high; refreshed every reference cycle, the logic synchronises it} 1630 810 0 0 0.2 0.2 {}
+T {--- estimated wire capacitance (L3): 0.1 fF/um of Metal2 over the length given; lvs_ignore=open ---} 200 930 0 0 0.25 0.25 {}
+C {capa.sym} 200 1000 0 0 {name=CW1 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 200 970 0 1 {name=l154 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 200 1030 0 1 {name=l155 sig_type=std_logic lab=vss}
+T {30 um: input pin to two flip-flop gates and the delay gate} 220 990 0 0 0.12 0.12 {}
+C {capa.sym} 600 1000 0 0 {name=CW2 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 600 970 0 1 {name=l156 sig_type=std_logic lab=fbd}
+C {lab_pin.sym} 600 1030 0 1 {name=l157 sig_type=std_logic lab=vss}
+T {30 um, as ref} 620 990 0 0 0.12 0.12 {}
+C {capa.sym} 1000 1000 0 0 {name=CW3 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1000 970 0 1 {name=l158 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1000 1030 0 1 {name=l159 sig_type=std_logic lab=vss}
+T {20 um: pin to the reset gate} 1020 990 0 0 0.12 0.12 {}
+C {capa.sym} 1400 1000 0 0 {name=CW4 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 1400 970 0 1 {name=l160 sig_type=std_logic lab=up}
+C {lab_pin.sym} 1400 1030 0 1 {name=l161 sig_type=std_logic lab=vss}
+T {30 um: driver to the pump's up switch} 1420 990 0 0 0.12 0.12 {}
+C {capa.sym} 1800 1000 0 0 {name=CW5 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 1800 970 0 1 {name=l162 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 1800 1030 0 1 {name=l163 sig_type=std_logic lab=vss}
+T {30 um, as up} 1820 990 0 0 0.12 0.12 {}
+C {capa.sym} 2200 1000 0 0 {name=CW6 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 2200 970 0 1 {name=l164 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 2200 1030 0 1 {name=l165 sig_type=std_logic lab=vss}
+T {30 um, as up} 2220 990 0 0 0.12 0.12 {}
+C {capa.sym} 200 1120 0 0 {name=CW7 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 200 1090 0 1 {name=l166 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 200 1150 0 1 {name=l167 sig_type=std_logic lab=vss}
+T {30 um, as up} 220 1110 0 0 0.12 0.12 {}
+C {capa.sym} 600 1120 0 0 {name=CW8 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 600 1090 0 1 {name=l168 sig_type=std_logic lab=near}
+C {lab_pin.sym} 600 1150 0 1 {name=l169 sig_type=std_logic lab=vss}
+T {20 um: to the pin} 620 1110 0 0 0.12 0.12 {}
+C {capa.sym} 1000 1120 0 0 {name=CW9 m=1 value=0.5f lvs_ignore=open}
+C {lab_pin.sym} 1000 1090 0 1 {name=l170 sig_type=std_logic lab=xu}
+C {lab_pin.sym} 1000 1150 0 1 {name=l171 sig_type=std_logic lab=vss}
+T {5 um} 1020 1110 0 0 0.12 0.12 {}
+C {capa.sym} 1400 1120 0 0 {name=CW10 m=1 value=0.5f lvs_ignore=open}
+C {lab_pin.sym} 1400 1090 0 1 {name=l172 sig_type=std_logic lab=xd}
+C {lab_pin.sym} 1400 1150 0 1 {name=l173 sig_type=std_logic lab=vss}
+T {5 um} 1420 1110 0 0 0.12 0.12 {}
+C {capa.sym} 1800 1120 0 0 {name=CW11 m=1 value=0.1f lvs_ignore=open}
+C {lab_pin.sym} 1800 1090 0 1 {name=l174 sig_type=std_logic lab=xu1}
+C {lab_pin.sym} 1800 1150 0 1 {name=l175 sig_type=std_logic lab=vss}
+T {1 um strap} 1820 1110 0 0 0.12 0.12 {}
+C {capa.sym} 2200 1120 0 0 {name=CW12 m=1 value=0.1f lvs_ignore=open}
+C {lab_pin.sym} 2200 1090 0 1 {name=l176 sig_type=std_logic lab=xd1}
+C {lab_pin.sym} 2200 1150 0 1 {name=l177 sig_type=std_logic lab=vss}
+T {1 um strap} 2220 1110 0 0 0.12 0.12 {}
+C {capa.sym} 200 1240 0 0 {name=CW13 m=1 value=0.1f lvs_ignore=open}
+C {lab_pin.sym} 200 1210 0 1 {name=l178 sig_type=std_logic lab=yu1}
+C {lab_pin.sym} 200 1270 0 1 {name=l179 sig_type=std_logic lab=vss}
+T {1 um strap} 220 1230 0 0 0.12 0.12 {}
+C {capa.sym} 600 1240 0 0 {name=CW14 m=1 value=0.1f lvs_ignore=open}
+C {lab_pin.sym} 600 1210 0 1 {name=l180 sig_type=std_logic lab=yd1}
+C {lab_pin.sym} 600 1270 0 1 {name=l181 sig_type=std_logic lab=vss}
+T {1 um strap} 620 1230 0 0 0.12 0.12 {}
+C {capa.sym} 1000 1240 0 0 {name=CW15 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 1000 1210 0 1 {name=l182 sig_type=std_logic lab=qun}
+C {lab_pin.sym} 1000 1270 0 1 {name=l183 sig_type=std_logic lab=vss}
+T {10 um: to q's inverter and the pass gate} 1020 1230 0 0 0.12 0.12 {}
+C {capa.sym} 1400 1240 0 0 {name=CW16 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 1400 1210 0 1 {name=l184 sig_type=std_logic lab=qdn}
+C {lab_pin.sym} 1400 1270 0 1 {name=l185 sig_type=std_logic lab=vss}
+T {10 um, as qun} 1420 1230 0 0 0.12 0.12 {}
+C {capa.sym} 1800 1240 0 0 {name=CW17 m=1 value=1.5f lvs_ignore=open}
+C {lab_pin.sym} 1800 1210 0 1 {name=l186 sig_type=std_logic lab=qu}
+C {lab_pin.sym} 1800 1270 0 1 {name=l187 sig_type=std_logic lab=vss}
+T {15 um: to the reset gate and the upb driver} 1820 1230 0 0 0.12 0.12 {}
+C {capa.sym} 2200 1240 0 0 {name=CW18 m=1 value=1.5f lvs_ignore=open}
+C {lab_pin.sym} 2200 1210 0 1 {name=l188 sig_type=std_logic lab=qd}
+C {lab_pin.sym} 2200 1270 0 1 {name=l189 sig_type=std_logic lab=vss}
+T {15 um, as qu} 2220 1230 0 0 0.12 0.12 {}
+C {capa.sym} 200 1360 0 0 {name=CW19 m=1 value=0.5f lvs_ignore=open}
+C {lab_pin.sym} 200 1330 0 1 {name=l190 sig_type=std_logic lab=qunt}
+C {lab_pin.sym} 200 1390 0 1 {name=l191 sig_type=std_logic lab=vss}
+T {5 um} 220 1350 0 0 0.12 0.12 {}
+C {capa.sym} 600 1360 0 0 {name=CW20 m=1 value=0.5f lvs_ignore=open}
+C {lab_pin.sym} 600 1330 0 1 {name=l192 sig_type=std_logic lab=qdnt}
+C {lab_pin.sym} 600 1390 0 1 {name=l193 sig_type=std_logic lab=vss}
+T {5 um} 620 1350 0 0 0.12 0.12 {}
+C {capa.sym} 1000 1360 0 0 {name=CW21 m=1 value=0.5f lvs_ignore=open}
+C {lab_pin.sym} 1000 1330 0 1 {name=l194 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 1000 1390 0 1 {name=l195 sig_type=std_logic lab=vss}
+T {5 um} 1020 1350 0 0 0.12 0.12 {}
+C {capa.sym} 1400 1360 0 0 {name=CW22 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1400 1330 0 1 {name=l196 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1400 1390 0 1 {name=l197 sig_type=std_logic lab=vss}
+T {20 um: to both flip-flops} 1420 1350 0 0 0.12 0.12 {}
+C {capa.sym} 1800 1360 0 0 {name=CW23 m=1 value=0.1f lvs_ignore=open}
+C {lab_pin.sym} 1800 1330 0 1 {name=l198 sig_type=std_logic lab=rn1}
+C {lab_pin.sym} 1800 1390 0 1 {name=l199 sig_type=std_logic lab=vss}
+T {1 um strap} 1820 1350 0 0 0.12 0.12 {}
+C {capa.sym} 2200 1360 0 0 {name=CW24 m=1 value=0.1f lvs_ignore=open}
+C {lab_pin.sym} 2200 1330 0 1 {name=l200 sig_type=std_logic lab=rp1}
+C {lab_pin.sym} 2200 1390 0 1 {name=l201 sig_type=std_logic lab=vss}
+T {1 um strap} 2220 1350 0 0 0.12 0.12 {}
+C {capa.sym} 200 1480 0 0 {name=CW25 m=1 value=0.5f lvs_ignore=open}
+C {lab_pin.sym} 200 1450 0 1 {name=l202 sig_type=std_logic lab=cu}
+C {lab_pin.sym} 200 1510 0 1 {name=l203 sig_type=std_logic lab=vss}
+T {5 um} 220 1470 0 0 0.12 0.12 {}
+C {capa.sym} 600 1480 0 0 {name=CW26 m=1 value=0.5f lvs_ignore=open}
+C {lab_pin.sym} 600 1450 0 1 {name=l204 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 600 1510 0 1 {name=l205 sig_type=std_logic lab=vss}
+T {5 um} 620 1470 0 0 0.12 0.12 {}
+C {capa.sym} 1000 1480 0 0 {name=CW27 m=1 value=0.5f lvs_ignore=open}
+C {lab_pin.sym} 1000 1450 0 1 {name=l206 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 1000 1510 0 1 {name=l207 sig_type=std_logic lab=vss}
+T {5 um} 1020 1470 0 0 0.12 0.12 {}
+C {capa.sym} 1400 1480 0 0 {name=CW28 m=1 value=0.5f lvs_ignore=open}
+C {lab_pin.sym} 1400 1450 0 1 {name=l208 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 1400 1510 0 1 {name=l209 sig_type=std_logic lab=vss}
+T {5 um} 1420 1470 0 0 0.12 0.12 {}
+C {capa.sym} 1800 1480 0 0 {name=CW29 m=1 value=0.2f lvs_ignore=open}
+C {lab_pin.sym} 1800 1450 0 1 {name=l210 sig_type=std_logic lab=san}
+C {lab_pin.sym} 1800 1510 0 1 {name=l211 sig_type=std_logic lab=vss}
+T {2 um stub} 1820 1470 0 0 0.12 0.12 {}
+C {capa.sym} 2200 1480 0 0 {name=CW30 m=1 value=0.2f lvs_ignore=open}
+C {lab_pin.sym} 2200 1450 0 1 {name=l212 sig_type=std_logic lab=sbn}
+C {lab_pin.sym} 2200 1510 0 1 {name=l213 sig_type=std_logic lab=vss}
+T {2 um stub} 2220 1470 0 0 0.12 0.12 {}

@@ -9,7 +9,7 @@
 * bias: bandgap currents (50 uA each) and the three preset voltages
 xbias pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vdd vss bias
 * detector and pump: fbd is the delay line's output, the feedback edge at the detector
-xpfd ref fbd up upb dn dnb near vdd vss pfd
+xpfd ref fbd hold up upb dn dnb near vdd vss pfd
 xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi vsel1 vsel0 hold vctrl vdd vss cp
 * oscillator and its coil (a pi model kept outside any drawn cell)
 xvco tankp tankn vctrl b3 b2 b1 b0 ib_vco vdd vss vco
