@@ -26,14 +26,14 @@ C {iopin.sym} -300 -200 0 0 {name=p10 lab=vss}
 T {--- up (ref) flip-flop ---} 200 -630 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -560 0 0 {name=MU1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -560 0 0 {name=l1 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 220 -590 0 1 {name=l2 sig_type=std_logic lab=xu1}
-C {lab_pin.sym} 220 -530 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -590 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -530 0 1 {name=l3 sig_type=std_logic lab=xu1}
 C {lab_pin.sym} 220 -560 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {precharge of x while the clock is low} 140 -520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -560 0 0 {name=MU2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -560 0 0 {name=l5 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 520 -590 0 1 {name=l6 sig_type=std_logic lab=xu}
-C {lab_pin.sym} 520 -530 0 1 {name=l7 sig_type=std_logic lab=xu1}
+C {lab_pin.sym} 520 -590 0 1 {name=l6 sig_type=std_logic lab=xu1}
+C {lab_pin.sym} 520 -530 0 1 {name=l7 sig_type=std_logic lab=xu}
 C {lab_pin.sym} 520 -560 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {opens the precharge while reset} 440 -520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -560 0 0 {name=MU3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -44,8 +44,8 @@ C {lab_pin.sym} 820 -560 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {reset pulls x low: 4u, in the reset loop} 740 -520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -560 0 0 {name=MU4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -560 0 0 {name=l13 sig_type=std_logic lab=xu}
-C {lab_pin.sym} 1120 -590 0 1 {name=l14 sig_type=std_logic lab=qun}
-C {lab_pin.sym} 1120 -530 0 1 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 -590 0 1 {name=l14 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 -530 0 1 {name=l15 sig_type=std_logic lab=qun}
 C {lab_pin.sym} 1120 -560 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {x low lifts qun: the end of the reset loop} 1040 -520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -560 0 0 {name=MU5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -68,8 +68,8 @@ C {lab_pin.sym} 2020 -560 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {q = not qun, into the reset gate and the b driver} 1940 -520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -560 0 0 {name=MU8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2280 -560 0 0 {name=l29 sig_type=std_logic lab=qun}
-C {lab_pin.sym} 2320 -590 0 1 {name=l30 sig_type=std_logic lab=qu}
-C {lab_pin.sym} 2320 -530 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2320 -590 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2320 -530 0 1 {name=l31 sig_type=std_logic lab=qu}
 C {lab_pin.sym} 2320 -560 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {its PMOS, twice the NMOS} 2240 -520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -410 0 0 {name=MTUN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -80,8 +80,8 @@ C {lab_pin.sym} 220 -410 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {always-on pass gate: stands for q's inverter, so the two drivers switch together} 140 -370 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -410 0 0 {name=MTUP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -410 0 0 {name=l37 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 -440 0 1 {name=l38 sig_type=std_logic lab=qunt}
-C {lab_pin.sym} 520 -380 0 1 {name=l39 sig_type=std_logic lab=qun}
+C {lab_pin.sym} 520 -440 0 1 {name=l38 sig_type=std_logic lab=qun}
+C {lab_pin.sym} 520 -380 0 1 {name=l39 sig_type=std_logic lab=qunt}
 C {lab_pin.sym} 520 -410 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {its PMOS: 0.5u sets the falling edge of the output onto the rising edge of its complement} 440 -370 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 900 -410 0 0 {name=XOU VDD=vdd VSS=vss prefix=sg13g2_ }
@@ -95,14 +95,14 @@ T {upb driver: the same x2 cell} 1030 -340 0 0 0.2 0.2 {}
 T {--- dn (fbd), the mirror of the up side flip-flop ---} 200 -230 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -160 0 0 {name=MD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -160 0 0 {name=l45 sig_type=std_logic lab=fbd}
-C {lab_pin.sym} 220 -190 0 1 {name=l46 sig_type=std_logic lab=xd1}
-C {lab_pin.sym} 220 -130 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -190 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -130 0 1 {name=l47 sig_type=std_logic lab=xd1}
 C {lab_pin.sym} 220 -160 0 1 {name=l48 sig_type=std_logic lab=vdd}
 T {precharge of x while the clock is low} 140 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -160 0 0 {name=MD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -160 0 0 {name=l49 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 520 -190 0 1 {name=l50 sig_type=std_logic lab=xd}
-C {lab_pin.sym} 520 -130 0 1 {name=l51 sig_type=std_logic lab=xd1}
+C {lab_pin.sym} 520 -190 0 1 {name=l50 sig_type=std_logic lab=xd1}
+C {lab_pin.sym} 520 -130 0 1 {name=l51 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 520 -160 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {opens the precharge while reset} 440 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -160 0 0 {name=MD3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -113,8 +113,8 @@ C {lab_pin.sym} 820 -160 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {reset pulls x low: 4u, in the reset loop} 740 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -160 0 0 {name=MD4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -160 0 0 {name=l57 sig_type=std_logic lab=xd}
-C {lab_pin.sym} 1120 -190 0 1 {name=l58 sig_type=std_logic lab=qdn}
-C {lab_pin.sym} 1120 -130 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 -190 0 1 {name=l58 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 -130 0 1 {name=l59 sig_type=std_logic lab=qdn}
 C {lab_pin.sym} 1120 -160 0 1 {name=l60 sig_type=std_logic lab=vdd}
 T {x low lifts qun: the end of the reset loop} 1040 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -160 0 0 {name=MD5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -137,8 +137,8 @@ C {lab_pin.sym} 2020 -160 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {q = not qun, into the reset gate and the b driver} 1940 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -160 0 0 {name=MD8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2280 -160 0 0 {name=l73 sig_type=std_logic lab=qdn}
-C {lab_pin.sym} 2320 -190 0 1 {name=l74 sig_type=std_logic lab=qd}
-C {lab_pin.sym} 2320 -130 0 1 {name=l75 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2320 -190 0 1 {name=l74 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2320 -130 0 1 {name=l75 sig_type=std_logic lab=qd}
 C {lab_pin.sym} 2320 -160 0 1 {name=l76 sig_type=std_logic lab=vdd}
 T {its PMOS, twice the NMOS} 2240 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -10 0 0 {name=MTDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -149,8 +149,8 @@ C {lab_pin.sym} 220 -10 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {always-on pass gate: stands for q's inverter, so the two drivers switch together} 140 30 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -10 0 0 {name=MTDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -10 0 0 {name=l81 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 -40 0 1 {name=l82 sig_type=std_logic lab=qdnt}
-C {lab_pin.sym} 520 20 0 1 {name=l83 sig_type=std_logic lab=qdn}
+C {lab_pin.sym} 520 -40 0 1 {name=l82 sig_type=std_logic lab=qdn}
+C {lab_pin.sym} 520 20 0 1 {name=l83 sig_type=std_logic lab=qdnt}
 C {lab_pin.sym} 520 -10 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {its PMOS: 0.5u sets the falling edge of the output onto the rising edge of its complement} 440 30 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 900 -10 0 0 {name=XOD VDD=vdd VSS=vss prefix=sg13g2_ }
@@ -181,19 +181,19 @@ C {lab_pin.sym} 820 260 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {hold, in parallel: clears the detector (L1)} 740 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 260 0 0 {name=MRP1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 260 0 0 {name=l101 sig_type=std_logic lab=qu}
-C {lab_pin.sym} 1120 230 0 1 {name=l102 sig_type=std_logic lab=rb}
-C {lab_pin.sym} 1120 290 0 1 {name=l103 sig_type=std_logic lab=rp1}
+C {lab_pin.sym} 1120 230 0 1 {name=l102 sig_type=std_logic lab=rp1}
+C {lab_pin.sym} 1120 290 0 1 {name=l103 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 1120 260 0 1 {name=l104 sig_type=std_logic lab=vdd}
 T {qu or qd low lifts rb} 1040 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 260 0 0 {name=MRP2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 260 0 0 {name=l105 sig_type=std_logic lab=qd}
-C {lab_pin.sym} 1420 230 0 1 {name=l106 sig_type=std_logic lab=rb}
-C {lab_pin.sym} 1420 290 0 1 {name=l107 sig_type=std_logic lab=rp1}
+C {lab_pin.sym} 1420 230 0 1 {name=l106 sig_type=std_logic lab=rp1}
+C {lab_pin.sym} 1420 290 0 1 {name=l107 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 1420 260 0 1 {name=l108 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 260 0 0 {name=MRP3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 260 0 0 {name=l109 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1720 230 0 1 {name=l110 sig_type=std_logic lab=rp1}
-C {lab_pin.sym} 1720 290 0 1 {name=l111 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1720 230 0 1 {name=l110 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1720 290 0 1 {name=l111 sig_type=std_logic lab=rp1}
 C {lab_pin.sym} 1720 260 0 1 {name=l112 sig_type=std_logic lab=vdd}
 T {series hold PMOS, wide: not in the fast edge's path twice} 1640 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 260 0 0 {name=MRIN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -204,17 +204,17 @@ C {lab_pin.sym} 2020 260 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {rst driver: four 1-3u gates of load} 1940 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 260 0 0 {name=MRIP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2280 260 0 0 {name=l117 sig_type=std_logic lab=rb}
-C {lab_pin.sym} 2320 230 0 1 {name=l118 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 2320 290 0 1 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2320 230 0 1 {name=l118 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2320 290 0 1 {name=l119 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 2320 260 0 1 {name=l120 sig_type=std_logic lab=vdd}
 T {its PMOS: the rising edge is in the reset loop} 2240 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MLD l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MLD l=0.13u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 400 0 0 {name=l121 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 220 370 0 1 {name=l122 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 430 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 400 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {dummy gate on dn: the pump switches up with PMOS twice the NMOS width; this evens the loads} 140 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=MLDB l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dummy gate on dn: the pump switches up with 32u PMOS and dn with 16u NMOS; 8u here evens the loads (rising edges within 3 ps at tt)} 140 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=MLDB l=0.13u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 400 0 0 {name=l125 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 520 370 0 1 {name=l126 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 430 0 1 {name=l127 sig_type=std_logic lab=vss}
