@@ -99,25 +99,25 @@ C {lab_pin.sym} 320 470 0 1 {name=l46 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 320 530 0 1 {name=l47 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 320 500 0 1 {name=l48 sig_type=std_logic lab=vdd}
 T {up cascode: wide, low Vdsat for 0.85 V compliance} 240 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MUP l=0.13u w=6.4u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MUP l=0.13u w=3.2u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 500 0 0 {name=l49 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 620 470 0 1 {name=l50 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 620 530 0 1 {name=l51 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 620 500 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {up switch to vctrl, on when upb low; minimum L, 5 fingers of 6.4u (one finger over 16u loses drive in the model)} 540 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=MUPB l=0.13u w=6.4u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+T {up switch to vctrl, on when upb low; minimum L, 5 fingers of 3.2u (one finger over 16u loses drive in the model)} 540 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=MUPB l=0.13u w=3.2u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 500 0 0 {name=l53 sig_type=std_logic lab=up}
 C {lab_pin.sym} 920 470 0 1 {name=l54 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 920 530 0 1 {name=l55 sig_type=std_logic lab=dum}
 C {lab_pin.sym} 920 500 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {idle side to dum, equal to MUP} 840 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MDN l=0.13u w=3.2u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MDN l=0.13u w=1.6u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 500 0 0 {name=l57 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1220 470 0 1 {name=l58 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1220 530 0 1 {name=l59 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1220 500 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {dn switch from vctrl, on when dn high; half the PMOS width} 1140 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=MDNB l=0.13u w=3.2u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 500 0 0 {name=MDNB l=0.13u w=1.6u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 500 0 0 {name=l61 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 1520 470 0 1 {name=l62 sig_type=std_logic lab=dum}
 C {lab_pin.sym} 1520 530 0 1 {name=l63 sig_type=std_logic lab=nc}
@@ -148,13 +148,13 @@ C {lab_pin.sym} 320 720 0 1 {name=l78 sig_type=std_logic lab=psr}
 C {lab_pin.sym} 320 780 0 1 {name=l79 sig_type=std_logic lab=pcr}
 C {lab_pin.sym} 320 750 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {replica cascode, 3 of MPC's units} 240 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 750 0 0 {name=MUPR l=0.13u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 750 0 0 {name=MUPR l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 750 0 0 {name=l81 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 720 0 1 {name=l82 sig_type=std_logic lab=pcr}
 C {lab_pin.sym} 620 780 0 1 {name=l83 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 620 750 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {replica up switch, always on: one of MUP's 5 fingers} 540 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=MDNR l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=MDNR l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 750 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 720 0 1 {name=l86 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 920 780 0 1 {name=l87 sig_type=std_logic lab=ncr}
@@ -172,10 +172,10 @@ C {lab_pin.sym} 1520 720 0 1 {name=l94 sig_type=std_logic lab=nsr}
 C {lab_pin.sym} 1520 780 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 750 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {replica sink, 3 of MNS's units} 1440 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 750 0 0 {name=CCM model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 750 0 0 {name=CCM model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 720 0 1 {name=l97 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1800 780 0 1 {name=l98 sig_type=std_logic lab=vrep}
-T {Miller capacitor, about 0.1 pF: splits the poles of vbp and vrep (loop stability)} 1760 790 0 0 0.15 0.15 {}
+T {Miller capacitor, about 1 pF: with the amplifier's low gm, a matching loop of a few MHz, well below the pole of vbp (about 1 pF of source gates)} 1760 790 0 0 0.15 0.15 {}
 T {--- matching amplifier: vrep (+) against vctrl (-), NMOS and PMOS input 5T halves summed at vbp, 25 uA tails ---} -20 920 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPTE l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1000 0 0 {name=l99 sig_type=std_logic lab=vbr}
@@ -183,25 +183,25 @@ C {lab_pin.sym} 20 970 0 1 {name=l100 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1030 0 1 {name=l101 sig_type=std_logic lab=tpe}
 C {lab_pin.sym} 20 1000 0 1 {name=l102 sig_type=std_logic lab=vdd}
 T {PMOS pair tail, 25 uA} -60 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1000 0 0 {name=MPE1 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1000 0 0 {name=MPE1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1000 0 0 {name=l103 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 320 970 0 1 {name=l104 sig_type=std_logic lab=tpe}
 C {lab_pin.sym} 320 1030 0 1 {name=l105 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 320 1000 0 1 {name=l106 sig_type=std_logic lab=vdd}
-T {PMOS pair, + input vrep (diode side): carries the low end} 240 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=MPE2 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS pair, + input vrep (diode side): carries the low end; small and long, low gm for a slow loop} 240 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=MPE2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 1000 0 0 {name=l107 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 620 970 0 1 {name=l108 sig_type=std_logic lab=tpe}
 C {lab_pin.sym} 620 1030 0 1 {name=l109 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 1000 0 1 {name=l110 sig_type=std_logic lab=vdd}
 T {PMOS pair, - input vctrl} 540 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MNE1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MNE1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 1000 0 0 {name=l111 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 920 970 0 1 {name=l112 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 920 1030 0 1 {name=l113 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1000 0 1 {name=l114 sig_type=std_logic lab=vss}
 T {mirror load of the PMOS pair} 840 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MNE2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MNE2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1000 0 0 {name=l115 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 1220 970 0 1 {name=l116 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1220 1030 0 1 {name=l117 sig_type=std_logic lab=vss}
@@ -213,50 +213,50 @@ C {lab_pin.sym} 1520 970 0 1 {name=l120 sig_type=std_logic lab=tne}
 C {lab_pin.sym} 1520 1030 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 1000 0 1 {name=l122 sig_type=std_logic lab=vss}
 T {NMOS pair tail, 25 uA} 1440 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MNE3 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MNE3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1000 0 0 {name=l123 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1820 970 0 1 {name=l124 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 1820 1030 0 1 {name=l125 sig_type=std_logic lab=tne}
 C {lab_pin.sym} 1820 1000 0 1 {name=l126 sig_type=std_logic lab=vss}
 T {NMOS pair, + input vrep (diode side): carries the high end} 1740 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=MNE4 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=MNE4 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 1000 0 0 {name=l127 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2120 970 0 1 {name=l128 sig_type=std_logic lab=e3}
 C {lab_pin.sym} 2120 1030 0 1 {name=l129 sig_type=std_logic lab=tne}
 C {lab_pin.sym} 2120 1000 0 1 {name=l130 sig_type=std_logic lab=vss}
 T {NMOS pair, - input vctrl} 2040 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1000 0 0 {name=MPE3 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1000 0 0 {name=MPE3 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 1000 0 0 {name=l131 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 2420 970 0 1 {name=l132 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 1030 0 1 {name=l133 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 2420 1000 0 1 {name=l134 sig_type=std_logic lab=vdd}
 T {diode load of the + side} 2340 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1000 0 0 {name=MPE4 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1000 0 0 {name=MPE4 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 1000 0 0 {name=l135 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 2720 970 0 1 {name=l136 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2720 1030 0 1 {name=l137 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2720 1000 0 1 {name=l138 sig_type=std_logic lab=vdd}
 T {its mirror: sources into vbp} 2640 1040 0 0 0.15 0.15 {}
 T {NMOS half as a symmetrical (current-mirror) OTA: its output sits on mirrors, not on the pair, so vbp (0.55-0.65 V) stays clear of the pair's tail (vctrl - 0.4 V) up to 0.85 V} -20 1075 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1125 0 0 {name=MPE5 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1125 0 0 {name=MPE5 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 1125 0 0 {name=l139 sig_type=std_logic lab=e3}
 C {lab_pin.sym} 1820 1095 0 1 {name=l140 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 1155 0 1 {name=l141 sig_type=std_logic lab=e3}
 C {lab_pin.sym} 1820 1125 0 1 {name=l142 sig_type=std_logic lab=vdd}
 T {diode load of the - side} 1740 1165 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1125 0 0 {name=MPE6 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1125 0 0 {name=MPE6 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 1125 0 0 {name=l143 sig_type=std_logic lab=e3}
 C {lab_pin.sym} 2120 1095 0 1 {name=l144 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 1155 0 1 {name=l145 sig_type=std_logic lab=e4}
 C {lab_pin.sym} 2120 1125 0 1 {name=l146 sig_type=std_logic lab=vdd}
 T {its mirror, into the NMOS diode} 2040 1165 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1125 0 0 {name=MNE5 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1125 0 0 {name=MNE5 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 1125 0 0 {name=l147 sig_type=std_logic lab=e4}
 C {lab_pin.sym} 2420 1095 0 1 {name=l148 sig_type=std_logic lab=e4}
 C {lab_pin.sym} 2420 1155 0 1 {name=l149 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 1125 0 1 {name=l150 sig_type=std_logic lab=vss}
 T {NMOS diode} 2340 1165 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1125 0 0 {name=MNE6 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1125 0 0 {name=MNE6 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2680 1125 0 0 {name=l151 sig_type=std_logic lab=e4}
 C {lab_pin.sym} 2720 1095 0 1 {name=l152 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2720 1155 0 1 {name=l153 sig_type=std_logic lab=vss}

@@ -208,13 +208,13 @@ C {lab_pin.sym} 2320 230 0 1 {name=l118 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2320 290 0 1 {name=l119 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 2320 260 0 1 {name=l120 sig_type=std_logic lab=vdd}
 T {its PMOS: the rising edge is in the reset loop} 2240 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MLD l=0.13u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MLD l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 400 0 0 {name=l121 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 220 370 0 1 {name=l122 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 430 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 400 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {dummy gate on dn: the pump switches up with 32u PMOS and dn with 16u NMOS; 8u here evens the loads (rising edges within 3 ps at tt)} 140 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=MLDB l=0.13u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {dummy gate on dn: the pump switches up with 16u PMOS and dn with 8u NMOS; 4u here evens the loads} 140 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=MLDB l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 400 0 0 {name=l125 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 520 370 0 1 {name=l126 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 430 0 1 {name=l127 sig_type=std_logic lab=vss}

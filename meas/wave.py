@@ -96,3 +96,89 @@ def band_overlap(fmin, fmax):
     hi_min = fmin[order][1:]
     share = (lo_max - hi_min) / (lo_max - lo_min) * 100.0
     return float(np.min(share))
+
+
+def _finite(*arrays):
+    out = [np.asarray(a, float) for a in arrays]
+    for a in out:
+        if a.size == 0 or not np.all(np.isfinite(a)):
+            raise ValueError("empty or non-finite samples")
+    return out
+
+
+def first_pulse(t, v, level, t0, t1):
+    """Width and rising time of the first whole high pulse of v inside [t0, t1] (rise, then the next fall)."""
+    t, v = _finite(t, v)
+    s = (t >= t0) & (t <= t1)
+    if np.count_nonzero(s) < 2:
+        raise ValueError(f"no samples inside {t0}..{t1}")
+    r = crossings(t[s], v[s], level, True)
+    f = crossings(t[s], v[s], level, False)
+    if r.size == 0 or not np.any(f > r[0]):
+        raise ValueError(f"no whole pulse inside {t0}..{t1}")
+    return float(f[f > r[0]][0] - r[0]), float(r[0])
+
+
+def mismatch_pct(v, i_up, i_dn, lo, hi):
+    """Largest magnitude of (Iup - Idn) / mean(Iup, Idn), in %, over lo <= v <= hi.
+
+    v is the control voltage of each point, i_up and i_dn the magnitudes of the up and down currents
+    there (both positive). The points must reach both ends of the window.
+    """
+    v, i_up, i_dn = _finite(v, i_up, i_dn)
+    if not (v.shape == i_up.shape == i_dn.shape):
+        raise ValueError("mismatch_pct needs equal arrays")
+    if np.any(i_up <= 0) or np.any(i_dn <= 0):
+        raise ValueError("pump currents must be positive magnitudes")
+    tol = 1e-9
+    if v.min() > lo + tol or v.max() < hi - tol:
+        raise ValueError(f"the points ({v.min():.3f}..{v.max():.3f} V) do not span the window {lo}..{hi} V")
+    s = (v >= lo - tol) & (v <= hi + tol)
+    if np.count_nonzero(s) < 2:
+        raise ValueError("fewer than two points inside the window")
+    m = (i_up[s] - i_dn[s]) / (0.5 * (i_up[s] + i_dn[s])) * 100.0
+    return float(np.max(np.abs(m)))
+
+
+def max_departure(t, v, v_ref, t0, t1):
+    """Largest |v - v_ref| over [t0, t1], end points interpolated."""
+    t, v = _finite(t, v)
+    if not np.isfinite(v_ref):
+        raise ValueError("reference value is not a number")
+    if t.shape != v.shape or not (t[0] <= t0 < t1 <= t[-1]):
+        raise ValueError(f"window {t0}..{t1} lies outside the samples")
+    inside = (t > t0) & (t < t1)
+    vv = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return float(np.max(np.abs(vv - v_ref)))
+
+
+def zero_charge_offset(q, offs):
+    """Offset where the net charge per cycle Q(offset) is zero, piecewise linear through three points.
+
+    q and offs hold Q and the offset at three offsets in ascending order (below, at and above zero); Q must rise
+    with the offset. The zero is found on the segment on its side of the middle point (the slope is Iup
+    above the middle point, Idn below it), extrapolated past the outer point if it lies beyond. Returns the
+    offset and the slope there.
+    """
+    q, offs = _finite(q, offs)
+    if q.size != 3 or offs.size != 3 or not (offs[0] < offs[1] < offs[2]):
+        raise ValueError("zero_charge_offset needs three points at ascending offsets")
+    if not (q[0] < q[1] < q[2]):
+        raise ValueError("net charge does not rise with the offset")
+    k = 0 if q[1] > 0 else 1
+    slope = (q[k + 1] - q[k]) / (offs[k + 1] - offs[k])
+    return float(offs[k] - q[k] / slope), float(slope)
+
+
+def window_edge(offs, flags):
+    """The last offset with flag 1 and the first with flag 0 (offsets ascending): the bracket of an edge."""
+    offs, flags = _finite(offs, flags)
+    if offs.shape != flags.shape or np.any(np.diff(offs) <= 0):
+        raise ValueError("window_edge needs equal arrays at ascending offsets")
+    if not np.all((flags == 0) | (flags == 1)):
+        raise ValueError("flags must be 0 or 1")
+    zeros = np.nonzero(flags == 0)[0]
+    if zeros.size == 0 or zeros[0] == 0:
+        raise ValueError(f"the flag does not fall inside {offs[0]}..{offs[-1]}")
+    i = zeros[0]
+    return float(offs[i - 1]), float(offs[i])
