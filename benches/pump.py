@@ -27,6 +27,9 @@ The window decks need no charge, only the flip-flops' decisions: time steps unde
 Net charge per cycle Q(offset) is the integral of the current into the vctrl source over one whole period;
 the static phase error is the offset where Q crosses zero (meas.wave.zero_charge_offset). spe_ps is the largest
 magnitude of the three. min_pulse_ps is the longest of up and dn at zero offset over the three charge decks.
+updn_skew_ps is the time from the down current's start (dn rising) to the up current's start (upb falling) at
+zero offset: the detector's drivers are skewed on purpose (each pair of steering switches makes before it
+breaks), so up's and dn's own rising edges are not where the currents start.
 """
 import pathlib
 import sys
@@ -265,11 +268,15 @@ def body():
         spe[vc], slope = wave.zero_charge_offset(q, offs)
         sr.emit(f"spe_ps_at_{int(round(vc * 100)):03d}", spe[vc] * 1e12)
         sr.emit(f"icp_ua_at_{int(round(vc * 100)):03d}", slope * 1e6)   # the slope at the zero
-        up0, up0_t = pulse(w, "up", 1, vdd)
-        dn0, dn0_t = pulse(w, "dn", 1, vdd)
+        up0, _ = pulse(w, "up", 1, vdd)
+        dn0, _ = pulse(w, "dn", 1, vdd)
         pulses0 += [up0, dn0]
         if vc == 0.60:
-            up60, dn60, skew = up0, dn0, up0_t - dn0_t
+            # the up current starts when upb falls (MUP on), the down current when dn rises (MDN on)
+            lo, hi = cycle_start(1), cycle_start(1) + TREF
+            _, upb_fall = wave.first_pulse(w["t"], vdd - w["upb"], vdd / 2, lo, hi)
+            _, dn_rise = wave.first_pulse(w["t"], w["dn"], vdd / 2, lo, hi)
+            up60, dn60, skew = up0, dn0, upb_fall - dn_rise
             upp, _ = pulse(w, "up", 6, vdd)
             dnm, _ = pulse(w, "dn", 7, vdd)
             sel = (w["t"] > cycle_start(1)) & (w["t"] < cycle_start(1) + TREF)
