@@ -66,12 +66,12 @@ C {lab_pin.sym} 2020 -590 0 1 {name=l26 sig_type=std_logic lab=qu}
 C {lab_pin.sym} 2020 -530 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 -560 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {q = not qun, into the b driver} 1940 -520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -560 0 0 {name=MU8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -560 0 0 {name=MU8 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2280 -560 0 0 {name=l29 sig_type=std_logic lab=qun}
 C {lab_pin.sym} 2320 -590 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2320 -530 0 1 {name=l31 sig_type=std_logic lab=qu}
 C {lab_pin.sym} 2320 -560 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {its PMOS, twice the NMOS} 2240 -520 0 0 0.15 0.15 {}
+T {its PMOS, three times the NMOS} 2240 -520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -410 0 0 {name=MTUN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -410 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -440 0 1 {name=l34 sig_type=std_logic lab=qunt}
@@ -150,12 +150,12 @@ C {lab_pin.sym} 2020 -190 0 1 {name=l82 sig_type=std_logic lab=qd}
 C {lab_pin.sym} 2020 -130 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 -160 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {q = not qun, into the b driver} 1940 -120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -160 0 0 {name=MD8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -160 0 0 {name=MD8 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2280 -160 0 0 {name=l85 sig_type=std_logic lab=qdn}
 C {lab_pin.sym} 2320 -190 0 1 {name=l86 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2320 -130 0 1 {name=l87 sig_type=std_logic lab=qd}
 C {lab_pin.sym} 2320 -160 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {its PMOS, twice the NMOS} 2240 -120 0 0 0.15 0.15 {}
+T {its PMOS, three times the NMOS} 2240 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -10 0 0 {name=MTDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -10 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -40 0 1 {name=l90 sig_type=std_logic lab=qdnt}
