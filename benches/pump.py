@@ -27,9 +27,9 @@ The window decks need no charge, only the flip-flops' decisions: time steps unde
 Net charge per cycle Q(offset) is the integral of the current into the vctrl source over one whole period;
 the static phase error is the offset where Q crosses zero (meas.wave.zero_charge_offset). spe_ps is the largest
 magnitude of the three. min_pulse_ps is the longest of up and dn at zero offset over the three charge decks.
-updn_skew_ps is the time from the down current's start (dn rising) to the up current's start (upb falling) at
-zero offset: the detector's drivers are skewed on purpose (each pair of steering switches makes before it
-breaks), so up's and dn's own rising edges are not where the currents start.
+updn_skew_ps is the up current's start less the down current's, each measured alone (at +1 ns and -1 ns, from
+the clock edge at the pin to half of Icp into vctrl): the detector's drivers are skewed on purpose (each pair of
+steering switches makes before it breaks), so up's and dn's own edges at vdd/2 are not where the currents start.
 """
 import pathlib
 import sys
@@ -160,6 +160,18 @@ def pulse(w, name, k, vdd):
     return width, rise - tr
 
 
+def current_start(w, k, sign, icp, vdd):
+    """When the pump's current into vctrl first reaches half of Icp (sign +1: up, -1: down) in cycle k, from the
+    rising edge at the detector's pin of the clock that starts it (ref for up, fbd for down)."""
+    lo, hi = cycle_start(k), cycle_start(k) + TREF
+    _, t_clk = wave.first_pulse(w["t"], w["ref" if sign > 0 else "fbd"], vdd / 2, lo, hi)
+    s = (w["t"] >= t_clk) & (w["t"] <= hi)
+    tc = wave.crossings(w["t"][s], sign * w["ictrl"][s], 0.5 * icp, True)
+    if tc.size == 0:
+        raise sr.BenchError(f"the {'up' if sign > 0 else 'down'} current never reaches Icp/2 in cycle {k}")
+    return tc[0] - t_clk
+
+
 def dc_pump(vdd):
     """Iup, Idn over the vctrl sweep with the switches held, and C_lf at 0.60 V."""
     v0, v1, dv = DC_SWEEP
@@ -228,7 +240,8 @@ def body():
         k = int(np.argmin(np.abs(v - vc)))
         sr.emit(f"mismatch_pct_at_{int(round(vc * 100)):03d}", (i_up[k] - i_dn[k]) / (0.5 * (i_up[k] + i_dn[k])) * 100)
     k = int(np.argmin(np.abs(v - 0.60)))
-    sr.emit("icp_ua", 0.5 * (i_up[k] + i_dn[k]) * 1e6)
+    icp = 0.5 * (i_up[k] + i_dn[k])
+    sr.emit("icp_ua", icp * 1e6)
     sr.emit("c_lf_pf", c_lf * 1e12)
 
     # 2. hold against a running detector (L1)
@@ -272,11 +285,8 @@ def body():
         dn0, _ = pulse(w, "dn", 1, vdd)
         pulses0 += [up0, dn0]
         if vc == 0.60:
-            # the up current starts when upb falls (MUP on), the down current when dn rises (MDN on)
-            lo, hi = cycle_start(1), cycle_start(1) + TREF
-            _, upb_fall = wave.first_pulse(w["t"], vdd - w["upb"], vdd / 2, lo, hi)
-            _, dn_rise = wave.first_pulse(w["t"], w["dn"], vdd / 2, lo, hi)
-            up60, dn60, skew = up0, dn0, upb_fall - dn_rise
+            up60, dn60 = up0, dn0
+            skew = current_start(w, 6, +1, icp, vdd) - current_start(w, 7, -1, icp, vdd)
             upp, _ = pulse(w, "up", 6, vdd)
             dnm, _ = pulse(w, "dn", 7, vdd)
             sel = (w["t"] > cycle_start(1)) & (w["t"] < cycle_start(1) + TREF)

@@ -49,6 +49,29 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   the follower's gain of 10-30 against the pump's idle imbalance. Fix: the direct transmission-gate hold of the plan.
 - **Hold too slow through small gates.** 1u/2u mux gates in series with the hold gate gave a 20 ns time constant.
   Fix: mux gates 8u/16u and hold gate 16u/32u (about 0.85 kΩ in all).
+- **Up current short at the top of the window (L2).** The first loop's pump lost 4 % at 0.75 V and 11.9 % at 0.85 V
+  at ss and 1.14 V: the up source, cascode and switch share 0.29 V there. Fix: a matching loop. A 1/5 replica of
+  one up and one down path, both switches on, meets at vrep; an amplifier holds vrep at vctrl through the up
+  sources' gate vbp, so Iup = Idn at any vctrl, headroom included (0.5 % / 1.9 % at ss and 1.14 V).
+- **Wide single-finger devices are weak in the kit model.** A 32u x 0.13u PMOS switch passed about a third of the
+  current of five 6.4u fingers at the same bias (266 mV across the main switch, 119 mV across its replica), which
+  broke the replica's match (2-3 %). Fix: switches, and every device of the matching loop, built from fingers of
+  8 um or less, with the replica one finger of the same width.
+- **The matching amplifier lost vbp above 0.75 V.** Its NMOS half was a 5T stage whose output sat on the input
+  pair: with vbp at about 0.55 V and the tail at vctrl - 0.4 V, the output device went into triode and vrep ran
+  50-100 mV above vctrl (8-22 % mismatch at 0.85 V). Fix: that half as a symmetrical (current-mirror) OTA, its
+  output on mirrors.
+- **The follower could not carry Icp.** With 450 uA tails the complementary 5T follower still left dum 100-190 mV
+  away from vctrl with one switch on: its transconductance, not its tail, was short. Fix: a two-stage follower,
+  an NMOS common-source output against a 500 uA current source (1.33 Icp at every corner, both from ib_cp), with
+  a Miller capacitor: dum within 3-14 mV of vctrl with one switch on, at every corner.
+- **The matching loop oscillated at ff** (a limit cycle of about 50-100 MHz, vrep swinging 0.02-1.07 V), which
+  showed as erratic net charge from cycle to cycle. Cause: the amplifier's gm against a 0.1 pF Miller capacitor
+  put the loop's crossover above the pole of vbp (about 1 pF of source gates) and the mirror poles. Fix: a 1 pF
+  Miller capacitor and a small, long input pair: it settles in about 30 ns; its offset (about 20 mV) costs at
+  most 1.9 % at 0.85 V.
+- **Wider switches raised the static phase error** (tt: 22 ps with 32u/16u switches, against 12 ps with 16u/8u):
+  the cascode nodes' charge at each transition grows with the switch parasitics. Fix: 16u/8u in five fingers.
 
 ## vco
 - **Tail in triode, pair starved.** The cross-coupled pair first ran at 1.4 mA with its tail at 40 mV. Cause: the
@@ -88,6 +111,24 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   length (0.3u×0.4u) rather than by minimum width: skew 2 ps at tt.
 - **A first `signoff sim --corner tt` started all 30 mismatch samples side by side** on shared cores (the row has
   `samples = 30`). Fix: `--samples 0` while designing.
+- **The kit flip-flop's reset is 2.4-3.2 times the budget (P2).** Fix: true-single-phase flip-flops of my own
+  (precharged x, clocked pull-down of qun) with a fast reset: rst pulls x low and x lifts qun. A first reset loop of
+  five gates (qu, an AOI21, an inverter, x, qun) gave 194 / 257 ps at tt / ss with the kit buffers on the clocks;
+  upsized, 150 / 215 ps.
+- **up and upb crossed 50-80 ps apart** once the q inverter was fast. Cause: the pass gate standing for an
+  inverter was still the first loop's weak 0.3u x 0.4u. Fix: a pass gate sized to the new inverter.
+- **near could not sample up and dn any more.** Cause: a sampler needs the sampled pulse to outlast Tw plus its
+  setup (about 170 ps), longer than the pulse P2 asks for. Fix: the samplers take the buffered clocks, whose rising
+  edges are up's and dn's less a fixed delay; Tw is still the delay gate less the setup (67 / 91 / 49 ps at tt / ss / ff).
+- **Net charge of 9 fC at zero offset at ss** (static phase error -24.6 ps at ss, -12 ps at tt) with the new pump.
+  Cause: each pair of steering switches broke before it made, so the cascode nodes floated at every transition
+  (pc up by 0.11 V, nc down by 0.17 V) and gave their charge to vctrl. Fix: skewed switch drivers of my own, strong
+  NMOS for the PMOS switches' gates and strong PMOS for the NMOS switches' gates: each pair overlaps on; the
+  error fell to -3 / -8 / -4 ps.
+- **The skewed drivers lengthen dn** (its slow fall): with the reset loop lengthened by two inverters, dn lasted
+  320 ps at ss. Fix: a reset of three gates (an OAI21 straight from qun and qdn, then x, then qun) and a faster dn
+  driver: dn 225 ps at ss. rb (not hold) stays the active-low clear that the loop bench's .ic sets.
+- **Tw 79 ps at tt** with the first loop's 1u x 1u trim load. Fix: 1u x 0.6u (67 ps at tt, 49 at ff).
 
 ## loop bench
 - **The Verilog-A loop locked 27 mV away from the transistor curve.** Cause: the trapezoidal rule's phase lag at
