@@ -5,12 +5,13 @@ V {}
 S {}
 E {}
 T {cp: cascoded charge pump, Icp = 7.5 x ib_cp (375 uA at tt); current-steering switches whose idle side goes to dum,} -600 -420 0 0 0.3 0.3 {}
-T {held at vctrl by a complementary follower that sources and sinks more than Icp (L2); the up sources' gate vbp is set by a} -600 -385 0 0 0.3 0.3 {}
+T {held at vctrl by a two-stage follower that sources and sinks more than Icp (L2); the up sources' gate vbp is set by a} -600 -385 0 0 0.3 0.3 {}
 T {matching loop: a 1/5 replica of the up and down paths, both on, meets at vrep, and an amplifier holds vrep at vctrl,} -600 -350 0 0 0.3 0.3 {}
 T {so Iup = Idn at whatever vctrl, the up side's headroom included (L2, P2). C_lf = 4 pF cap_cmim on vctrl.} -600 -315 0 0 0.3 0.3 {}
-T {3:1 preset mux (vsel1:vsel0 00 lo, 01 mid, 10 hi, 11 mid); hold = 1 ties vctrl to the selected preset through a} -600 -280 0 0 0.3 0.3 {}
-T {transmission gate (0.85 kOhm with the mux); the detector is cleared by the same hold (L1), so no pump current fights it.} -600 -245 0 0 0.3 0.3 {}
-T {Wire loads (L3): Metal2 at 0.1 fF/um over estimated lengths; lvs_ignore=open, so an LVS netlist written with lvs_ignore has none.} -600 -210 0 0 0.3 0.3 {}
+T {Measured on the pump bench (DC, switches held): Iup - Idn within 0.6 % over 0.45-0.75 V and 1.9 % over 0.35-0.85 V at every corner and 1.14 V.} -600 -280 0 0 0.3 0.3 {}
+T {3:1 preset mux (vsel1:vsel0 00 lo, 01 mid, 10 hi, 11 mid); hold = 1 ties vctrl to the selected preset through a} -600 -245 0 0 0.3 0.3 {}
+T {transmission gate (0.85 kOhm with the mux); the detector is cleared by the same hold (L1), so no pump current fights it.} -600 -210 0 0 0.3 0.3 {}
+T {Wire loads (L3): Metal2 at 0.1 fF/um over estimated lengths; lvs_ignore=open, so an LVS netlist written with lvs_ignore has none.} -600 -175 0 0 0.3 0.3 {}
 C {ipin.sym} -600 0 0 0 {name=p1 lab=up}
 C {ipin.sym} -600 30 0 0 {name=p2 lab=upb}
 C {ipin.sym} -600 60 0 0 {name=p3 lab=dn}
@@ -67,7 +68,7 @@ C {lab_pin.sym} -20 250 0 0 {name=l25 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 20 220 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 280 0 1 {name=l27 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 20 250 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {vcp diode: narrow and long, Vsg = Vsg(MPC) + about 0.15 V for MPS (wide swing: more room above vctrl)} -60 290 0 0 0.15 0.15 {}
+T {vcp diode, 8u/0.4u (wide swing): MPS keeps about 0.12 V across it at 1.14 V, more room above vctrl} -60 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 250 0 0 {name=MPVN l=0.4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 250 0 0 {name=l29 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 320 220 0 1 {name=l30 sig_type=std_logic lab=vdd}
@@ -92,7 +93,7 @@ C {lab_pin.sym} -20 500 0 0 {name=l41 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 470 0 1 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 530 0 1 {name=l43 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 20 500 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {up source: 15 units; gate vbp from the matching loop} -60 540 0 0 0.15 0.15 {}
+T {up source: 15 units of 12u x 0.5u (the first loop's were 8u: less Vdsat); gate vbp from the matching loop} -60 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MPC l=0.3u w=12u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 500 0 0 {name=l45 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 320 470 0 1 {name=l46 sig_type=std_logic lab=ps}
@@ -175,8 +176,8 @@ T {replica sink, 3 of MNS's units} 1440 790 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 750 0 0 {name=CCM model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 720 0 1 {name=l97 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1800 780 0 1 {name=l98 sig_type=std_logic lab=vrep}
-T {Miller capacitor, about 1 pF: with the amplifier's low gm, a matching loop of a few MHz, well below the pole of vbp (about 1 pF of source gates)} 1760 790 0 0 0.15 0.15 {}
-T {--- matching amplifier: vrep (+) against vctrl (-), NMOS and PMOS input 5T halves summed at vbp, 25 uA tails ---} -20 920 0 0 0.25 0.25 {}
+T {Miller capacitor, about 1 pF: with the amplifier's low gm the loop stays below the pole of vbp (about 1 pF of source gates); a 10 mV step settles in about 30 ns at ff} 1760 790 0 0 0.15 0.15 {}
+T {--- matching amplifier: vrep (+) against vctrl (-), a PMOS-input 5T half and an NMOS-input symmetrical half summed at vbp, 25 uA tails ---} -20 920 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPTE l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1000 0 0 {name=l99 sig_type=std_logic lab=vbr}
 C {lab_pin.sym} 20 970 0 1 {name=l100 sig_type=std_logic lab=vdd}
@@ -263,7 +264,7 @@ C {lab_pin.sym} 2720 1155 0 1 {name=l153 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2720 1125 0 1 {name=l154 sig_type=std_logic lab=vss}
 T {its mirror: sinks from vbp} 2640 1165 0 0 0.15 0.15 {}
 T {--- replica follower: a two-stage amplifier holding dum at vctrl; its output stage sources 20 units (500 uA) and sinks more, so dum follows with one switch on (L2) ---} -20 1170 0 0 0.25 0.25 {}
-T {input stage as the matching amplifier's, + input dum, - input vctrl, output gn; output stage: NMOS common source on gn against a PMOS current source, Miller capacitor CCF} -20 1195 0 0 0.15 0.15 {}
+T {input stage of the matching amplifier's topology, + input dum, - input vctrl, output gn; output stage: NMOS common source on gn against a PMOS current source, Miller capacitor CCF} -20 1195 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1250 0 0 {name=MPT l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1250 0 0 {name=l155 sig_type=std_logic lab=vbr}
 C {lab_pin.sym} 20 1220 0 1 {name=l156 sig_type=std_logic lab=vdd}
@@ -363,7 +364,7 @@ T {output current source: 20 units of 25 uA = 500 uA, 1.33 Icp at every corner (
 C {sg13g2_pr/cap_cmim.sym} 600 1375 0 0 {name=CCF model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1345 0 1 {name=l219 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 600 1405 0 1 {name=l220 sig_type=std_logic lab=dum}
-T {Miller capacitor, about 0.18 pF: sets the follower's bandwidth (about 300 MHz)} 560 1415 0 0 0.15 0.15 {}
+T {Miller capacitor, about 0.18 pF: compensates the follower (its second pole is the output stage on CDUM)} 560 1415 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=CLF model=cap_cmim w=25.8e-6 l=25.8e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 1 {name=l221 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 0 1530 0 1 {name=l222 sig_type=std_logic lab=vss}
@@ -371,7 +372,7 @@ T {the one loop capacitor C_lf: 4 x 1.0 pF MIM} -40 1540 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 300 1500 0 0 {name=CDUM model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1470 0 1 {name=l223 sig_type=std_logic lab=dum}
 C {lab_pin.sym} 300 1530 0 1 {name=l224 sig_type=std_logic lab=vss}
-T {0.5 pF on dum: absorbs up/dn skew, dominant pole of the follower} 260 1540 0 0 0.15 0.15 {}
+T {0.5 pF on dum: holds it through the switching edges, the follower's load} 260 1540 0 0 0.15 0.15 {}
 T {--- select and hold inverters ---} -20 1670 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1750 0 0 {name=MIS0BN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1750 0 0 {name=l225 sig_type=std_logic lab=vsel0}

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {pfd: tri-state phase-frequency detector, two true-single-phase edge flip-flops with a fast reset, and the lock window detector near} -300 -900 0 0 0.35 0.35 {}
-T {ref ahead of fbd: up pulses for the lead plus the reset width; both pulse one reset width (about 150 ps at tt) when aligned.} -300 -860 0 0 0.25 0.25 {}
+T {ref ahead of fbd: up pulses for the lead plus the reset width; both pulse one reset width when aligned (pump bench, tt: up 103 ps, dn 164 ps at vdd/2, the drivers skewed).} -300 -860 0 0 0.25 0.25 {}
 T {Flip-flop (D = 1): x precharges high while its clock is low; the clock's rising edge pulls qun low through MN5, MN6 (up on).} -300 -830 0 0 0.25 0.25 {}
-T {Reset: rst = not((qun or qdn) and not hold) (R1, L1). rst high pulls x low, x low pulls qun high: five gates from qun falling} -300 -800 0 0 0.25 0.25 {}
-T {to qun rising (rs0, rs1, rst, x, qun), against the kit flop's 215 ps RESET_B->Q alone (P2). rb (not hold) low clears both (the loop's .ic).} -300 -770 0 0 0.25 0.25 {}
+T {Reset: rst = not((qun or qdn) and not hold) (R1, L1). rst high pulls x low, x low pulls qun high: three gates from qun falling} -300 -800 0 0 0.25 0.25 {}
+T {to qun rising (rst, x, qun), against the kit flop's 215 ps RESET_B->Q alone (P2). rb (not hold) low clears both (the loop's .ic).} -300 -770 0 0 0.25 0.25 {}
 T {hold = 1 holds rst high: both flip-flops cleared, no pump current fights the preset switch (L1).} -300 -740 0 0 0.25 0.25 {}
 T {near: fbd sampled at ref + Tw, ref sampled at fbd + Tw, with Tw = delay - setup: 1 when neither rising edge led by Tw (R2).} -300 -710 0 0 0.25 0.25 {}
 T {The clocks are sampled, not up and dn: the edges are up's and dn's less one fixed delay, and a pulse as short as P2 asks ends before Tw + setup.} -300 -680 0 0 0.25 0.25 {}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 480 -410 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 -440 0 1 {name=l38 sig_type=std_logic lab=qun}
 C {lab_pin.sym} 520 -380 0 1 {name=l39 sig_type=std_logic lab=qunt}
 C {lab_pin.sym} 520 -410 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {its PMOS: 0.5u sets the falling edge of the output onto the rising edge of its complement} 440 -370 0 0 0.15 0.15 {}
+T {its PMOS: 2u with the 1u NMOS, about as fast as q's inverter} 440 -370 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -410 0 0 {name=MOUN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 -410 0 0 {name=l41 sig_type=std_logic lab=qunt}
 C {lab_pin.sym} 1120 -440 0 1 {name=l42 sig_type=std_logic lab=up}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 1380 -410 0 0 {name=l45 sig_type=std_logic lab=qunt}
 C {lab_pin.sym} 1420 -440 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 -380 0 1 {name=l47 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1420 -410 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {PMOS as wide as the NMOS: rises about 2.5 times slower than it falls} 1340 -370 0 0 0.15 0.15 {}
+T {PMOS as wide as the NMOS: rises more slowly than it falls} 1340 -370 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -410 0 0 {name=MOUBN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 -410 0 0 {name=l49 sig_type=std_logic lab=qu}
 C {lab_pin.sym} 1720 -440 0 1 {name=l50 sig_type=std_logic lab=upb}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 480 -10 0 0 {name=l93 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 -40 0 1 {name=l94 sig_type=std_logic lab=qdn}
 C {lab_pin.sym} 520 20 0 1 {name=l95 sig_type=std_logic lab=qdnt}
 C {lab_pin.sym} 520 -10 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {its PMOS: 0.5u sets the falling edge of the output onto the rising edge of its complement} 440 30 0 0 0.15 0.15 {}
+T {its PMOS: 2u with the 1u NMOS, about as fast as q's inverter} 440 30 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -10 0 0 {name=MODN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 -10 0 0 {name=l97 sig_type=std_logic lab=qdnt}
 C {lab_pin.sym} 1120 -40 0 1 {name=l98 sig_type=std_logic lab=dn}
@@ -179,7 +179,7 @@ C {lab_pin.sym} 1380 -10 0 0 {name=l101 sig_type=std_logic lab=qdnt}
 C {lab_pin.sym} 1420 -40 0 1 {name=l102 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 20 0 1 {name=l103 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1420 -10 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {PMOS five times the NMOS: falls about twice as slowly as it rises} 1340 30 0 0 0.15 0.15 {}
+T {PMOS 4.7 times the NMOS: falls more slowly than it rises} 1340 30 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -10 0 0 {name=MODBN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 -10 0 0 {name=l105 sig_type=std_logic lab=qd}
 C {lab_pin.sym} 1720 -40 0 1 {name=l106 sig_type=std_logic lab=dnb}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 1980 -10 0 0 {name=l109 sig_type=std_logic lab=qd}
 C {lab_pin.sym} 2020 -40 0 1 {name=l110 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 20 0 1 {name=l111 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 2020 -10 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {--- reset: an OAI21 from qun, qdn and rb (rb = not hold, active low), then two inverters to rst (active high) ---} 200 190 0 0 0.25 0.25 {}
+T {--- reset: one OAI21 from qun, qdn and rb (rb = not hold, active low) straight to rst (active high) ---} 200 190 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=MRN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 260 0 0 {name=l113 sig_type=std_logic lab=qun}
 C {lab_pin.sym} 220 230 0 1 {name=l114 sig_type=std_logic lab=rst}
@@ -261,7 +261,7 @@ C {lab_pin.sym} 180 660 0 0 {name=l155 sig_type=std_logic lab=cu}
 C {lab_pin.sym} 220 630 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 690 0 1 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 660 0 1 {name=l158 sig_type=std_logic lab=vss}
-T {trim load on cu: a 1u x 0.6u gate sets Tw about 65 ps at tt, 45 or more at ff} 140 700 0 0 0.15 0.15 {}
+T {trim load on cu: a 1u x 0.6u gate; Tw 67 ps at tt, 91 at ss, 49 at ff (pump bench)} 140 700 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 800 560 0 0 {name=XWD VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 760 560 0 0 {name=l159 sig_type=std_logic lab=fbd}
 C {lab_pin.sym} 840 560 0 1 {name=l160 sig_type=std_logic lab=cd}
