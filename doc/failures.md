@@ -72,6 +72,11 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   most 1.9 % at 0.85 V.
 - **Wider switches raised the static phase error** (tt: 22 ps with 32u/16u switches, against 12 ps with 16u/8u):
   the cascode nodes' charge at each transition grows with the switch parasitics. Fix: 16u/8u in five fingers.
+- **Open: random mismatch of the matching loop.** Over the 30 mismatch samples at tt, Iup - Idn reaches 3.0 % over
+  0.45-0.75 V (0.04-3.0 %): the replica and the main paths are separate devices. The rows are nominal and hold
+  (0.15 / 0.51 / 0.13 % at tt / ss / ff); the static phase error over the same samples is 0.2-8.8 ps.
+- **Open: Icp/C_lf over corners** (bias, design review R5): Icp 379 / 334 / 428 uA and C_lf 4.20 / 4.61 / 3.79 pF
+  at tt / ss / ff, from the pump bench.
 
 ## vco
 - **Tail in triode, pair starved.** The cross-coupled pair first ran at 1.4 mA with its tail at 40 mV. Cause: the
@@ -129,6 +134,9 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   320 ps at ss. Fix: a reset of three gates (an OAI21 straight from qun and qdn, then x, then qun) and a faster dn
   driver: dn 225 ps at ss. rb (not hold) stays the active-low clear that the loop bench's .ic sets.
 - **Tw 79 ps at tt** with the first loop's 1u x 1u trim load. Fix: 1u x 0.6u (67 ps at tt, 49 at ff).
+- **Open: up and down currents start apart.** From the clock edge at the pin to half of Icp, the up current starts
+  16 / 40 / 9 ps before the down current at tt / ss / ff, against the plan's 10 ps. The static phase error stays
+  1.0 / 7.9 / 1.0 ps: the down current also lasts longer (the dn driver's slow fall). No run separates the two.
 
 ## loop bench
 - **The Verilog-A loop locked 27 mV away from the transistor curve.** Cause: the trapezoidal rule's phase lag at
