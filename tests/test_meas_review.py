@@ -15,7 +15,6 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from meas import wave  # noqa: E402
 import spicerun as sr  # noqa: E402
-import pump  # noqa: E402
 
 CASES = tomllib.loads((ROOT / "tests/cases/wave.toml").read_text())
 
@@ -67,25 +66,25 @@ def test_zero_charge_interpolation_both_sides():
     side that Q(0)'s sign gives, interpolated on that side's slope."""
     offs = [-20e-12, 0.0, 20e-12]
     q0 = -400e-6 * 7e-12                                   # zero at +7 ps, on the 400 uA side
-    spe, slope = pump.spe_from([q0 - 350e-6 * 20e-12, q0, q0 + 400e-6 * 20e-12], offs)
+    spe, slope = wave.zero_charge_offset([q0 - 350e-6 * 20e-12, q0, q0 + 400e-6 * 20e-12], offs)
     assert spe == pytest.approx(7e-12, abs=1e-16)
     assert slope == pytest.approx(400e-6)
     q0 = 350e-6 * 4e-12                                    # zero at -4 ps, on the 350 uA side
-    spe, slope = pump.spe_from([q0 - 350e-6 * 20e-12, q0, q0 + 400e-6 * 20e-12], offs)
+    spe, slope = wave.zero_charge_offset([q0 - 350e-6 * 20e-12, q0, q0 + 400e-6 * 20e-12], offs)
     assert spe == pytest.approx(-4e-12, abs=1e-16)
     assert slope == pytest.approx(350e-6)
-    with pytest.raises(sr.BenchError):
-        pump.spe_from([3e-15, 1e-15, 2e-15], offs)       # not rising: a wrong pump or detector
+    with pytest.raises(ValueError):
+        wave.zero_charge_offset([3e-15, 1e-15, 2e-15], offs)       # not rising: a wrong pump or detector
 
 
 def test_window_edges():
     offs = np.array([30, 40, 50, 60, 70]) * 1e-12
-    assert pump.window_edge(offs, [1, 1, 0, 0, 0]) == (40e-12, 50e-12)
-    assert pump.window_edge(offs, [1, 1, 1, 1, 0]) == (60e-12, 70e-12)
-    with pytest.raises(sr.BenchError):
-        pump.window_edge(offs, [1, 1, 1, 1, 1])          # no edge inside the ramp
-    with pytest.raises(sr.BenchError):
-        pump.window_edge(offs, [0, 0, 0, 0, 0])          # edge before the ramp
+    assert wave.window_edge(offs, [1, 1, 0, 0, 0]) == (40e-12, 50e-12)
+    assert wave.window_edge(offs, [1, 1, 1, 1, 0]) == (60e-12, 70e-12)
+    with pytest.raises(ValueError):
+        wave.window_edge(offs, [1, 1, 1, 1, 1])          # no edge inside the ramp
+    with pytest.raises(ValueError):
+        wave.window_edge(offs, [0, 0, 0, 0, 0])          # edge before the ramp
 
 
 def test_deck_runner_reads_measures():
