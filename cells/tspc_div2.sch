@@ -90,3 +90,44 @@ C {lab_pin.sym} 1180 120 0 0 {name=l_MP7_G sig_type=std_logic lab=out}
 C {lab_pin.sym} 1220 90 2 0 {name=l_MP7_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 120 2 0 {name=l_MP7_B sig_type=std_logic lab=vdd}
 T {2:1 PMOS} 1260 110 0 0 0.2 0.2 {}
+T {Estimated wire capacitance, one capacitor a net (lvs_ignore=open: a drawn block's LVS netlist, written with set lvs_ignore 1, has none). vss is the reference; the basis of each value beside it.} -400 520 0 0 0.25 0.25 {}
+C {capa.sym} -400 600 0 0 {name=CW_clk m=1 value=1f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} -400 570 2 0 {name=lw_clk_p sig_type=std_logic lab=clk}
+C {lab_pin.sym} -400 630 2 0 {name=lw_clk_m sig_type=std_logic lab=vss}
+T {clock input inside the cell: ~8 um of metal1 to four gates} -340 580 0 0 0.15 0.15 {}
+C {capa.sym} 500 600 0 0 {name=CW_out m=1 value=1f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 500 570 2 0 {name=lw_out_p sig_type=std_logic lab=out}
+C {lab_pin.sym} 500 630 2 0 {name=lw_out_m sig_type=std_logic lab=vss}
+T {output inside the cell: ~8 um of metal1 to the pin} 560 580 0 0 0.15 0.15 {}
+C {capa.sym} 1400 600 0 0 {name=CW_outb m=1 value=1f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 1400 570 2 0 {name=lw_outb_p sig_type=std_logic lab=outb}
+C {lab_pin.sym} 1400 630 2 0 {name=lw_outb_m sig_type=std_logic lab=vss}
+T {output inside the cell: ~8 um of metal1 to the pin} 1460 580 0 0 0.15 0.15 {}
+C {capa.sym} 2300 600 0 0 {name=CW_qb m=1 value=0.5f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 2300 570 2 0 {name=lw_qb_p sig_type=std_logic lab=qb}
+C {lab_pin.sym} 2300 630 2 0 {name=lw_qb_m sig_type=std_logic lab=vss}
+T {dynamic node: ~4 um of metal1 between abutted stages} 2360 580 0 0 0.15 0.15 {}
+C {capa.sym} -400 720 0 0 {name=CW_s1 m=1 value=0.3f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} -400 690 2 0 {name=lw_s1_p sig_type=std_logic lab=s1}
+C {lab_pin.sym} -400 750 2 0 {name=lw_s1_m sig_type=std_logic lab=vss}
+T {stack joint: abutted devices, ~2 um} -340 700 0 0 0.15 0.15 {}
+C {capa.sym} 500 720 0 0 {name=CW_s2 m=1 value=0.3f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 500 690 2 0 {name=lw_s2_p sig_type=std_logic lab=s2}
+C {lab_pin.sym} 500 750 2 0 {name=lw_s2_m sig_type=std_logic lab=vss}
+T {stack joint: abutted devices, ~2 um} 560 700 0 0 0.15 0.15 {}
+C {capa.sym} 1400 720 0 0 {name=CW_s3 m=1 value=0.3f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 1400 690 2 0 {name=lw_s3_p sig_type=std_logic lab=s3}
+C {lab_pin.sym} 1400 750 2 0 {name=lw_s3_m sig_type=std_logic lab=vss}
+T {stack joint: abutted devices, ~2 um} 1460 700 0 0 0.15 0.15 {}
+C {capa.sym} 2300 720 0 0 {name=CW_vdd m=1 value=4f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 2300 690 2 0 {name=lw_vdd_p sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2300 750 2 0 {name=lw_vdd_m sig_type=std_logic lab=vss}
+T {supply rail: ~30 um of metal1 (a decoupling load only)} 2360 700 0 0 0.15 0.15 {}
+C {capa.sym} -400 840 0 0 {name=CW_x m=1 value=0.5f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} -400 810 2 0 {name=lw_x_p sig_type=std_logic lab=x}
+C {lab_pin.sym} -400 870 2 0 {name=lw_x_m sig_type=std_logic lab=vss}
+T {dynamic node: ~4 um of metal1 between abutted stages} -340 820 0 0 0.15 0.15 {}
+C {capa.sym} 500 840 0 0 {name=CW_y m=1 value=0.5f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 500 810 2 0 {name=lw_y_p sig_type=std_logic lab=y}
+C {lab_pin.sym} 500 870 2 0 {name=lw_y_m sig_type=std_logic lab=vss}
+T {dynamic node: ~4 um of metal1 between abutted stages} 560 820 0 0 0.15 0.15 {}
