@@ -1,15 +1,34 @@
-"""vcdl bench: the delay line's gain Kd per trim code, its ring, and the edge count at ring start.
+"""vcdl bench: the delay line's gain Kd and delay per trim code at the presets, its ring through the prescaler,
+the 2.5 ns pulse, and the edge count at ring start.
 
-Decks (at most three ngspice runs side by side):
-  sweep_a, sweep_b  every code at vctrl = 0.45/0.60/0.75 V +/- 25 mV and at 0.60 V, one line copy per
-                    point fed by one 200 MHz input; Kd = -(delay(v+25m) - delay(v-25m)) / 50 mV on rising
-                    edges; plus the slowest code at 0.35 V for the 2.5 ns pulse.
-  ring              middle code closed into its ring at 0.45/0.60/0.75 V, each through four tspc_div2;
-                    the slowest code closed while the input runs and after it was held; one line at the
-                    middle code with vctrl on a 4 pF floating node (kick) and its own supply (power).
-The starving reference is an ideal 50 uA into ib_vcdl, not the bias cell: these decks start from a supply ramp with
-no operating point, and the bias would take about 1 us to start. (The bias cell's output is 50 uA within 2.4 %
-over temperature and supply at tt, from its own hand runs; the loop bench runs the line on the real bias.)
+measure(vdd, codes=range(16)) is this bench's measurement, and the model bench imports it:
+    from vcdl import measure            (with benches/ on sys.path)
+    m = measure(vdd)                    # in the current run folder, $SIGNOFF_DIR, at most 2 ngspice processes
+    m["delay"][(code, v)]        line delay in s, rising edge, at vctrl = v
+    m["kd"][(code, v)]           delay gain in s/V, positive when the delay falls as vctrl rises
+    m["ring_period"][(code, v)]  the ring's own period in s, measured through the ÷16 prescaler (prescaler removed)
+for v in PRESETS = (0.45, 0.60, 0.75). It needs $SIGNOFF_HEADER, $SIGNOFF_NETLIST (cells vcdl, tspc_div2 and
+bias) and $SIGNOFF_DIR, as a signoff command bench has them; a failed simulation or measurement raises BenchError.
+
+Every line copy is set up as in the loop: its starving reference ib_vcdl comes from its own copy of the bias cell;
+its input comes from a kit buffer (sg13g2_buf_1) driven by a source with 50 ps edges through 500 ohm; its output
+drives a kit flip-flop's clock pin (sg13g2_dfrbp_1, the detector's feedback input) and a tspc_div2 (the ring
+prescaler's first stage). Only the control voltages are sources: they are what the measurement sweeps.
+Each deck starts from its operating point found by a transient (ngspice's optran: supplies ramped over 0.5 us, 2 us
+in 10 ns steps, the line input and ring low; see OPTRAN), so the bias has started before the measured transient begins; a
+Newton operating point of these decks (bandgaps, flip-flops, dynamic dividers) fails by chance. Each deck holds few
+copies (six lines, or three rings, or seven in the edge deck): one deck's cost grows about as the square of its
+copies, since each copy's edges add time steps for all.
+
+Decks, at most two ngspice processes at once:
+  vcdl_sweep_cNN  code NN at each preset +/- 25 mV: Kd = -(d(v+25m) - d(v-25m)) / 50 mV, and the delay at v
+                  the mean of the two (its curvature over 25 mV is below 2 ps); the delay is that of the
+                  second of two 200 MHz pulses, which has the history it has in operation.
+  vcdl_ring_cNN   code NN closed into its ring at each preset, each through four tspc_div2: the period from the
+                  prescaled edges, checked against the ring's own edges.
+  vcdl_edge       the top code's ring closed on a running input (three phases) and on a held one; the top
+                  code passing a 2.5 ns pulse at 0.35 V; the middle code's kick on a floating 4 pF vctrl and
+                  its supply power.
 """
 import pathlib
 import re
@@ -22,20 +41,28 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import spicerun as sr  # noqa: E402
+from meas import vcdl_meas as vm  # noqa: E402
 from meas import wave  # noqa: E402
 
 FREF = 200e6
 TREF = 1 / FREF
-MID_CODE = 8                     # t3..t0 = 1000
-SLOW_CODE = 15                   # least starving current: longest line, largest Kd
-POINTS = (0.45, 0.60, 0.75)
+PRESETS = (0.45, 0.60, 0.75)
+TAGS = ("lo", "mid", "hi")
 DV = 0.025
-CLOAD = "10f"                    # the flip-flop clock pin and prescaler input with their wire
-T0 = 10e-9                       # the supply ramps up over 1 ns from 0 (no operating point: uic); the slowest
-                                 # line has emptied of its power-up edges by here; stimuli start here
-T_FIRST = T0 + 1e-9              # first rising input edge
-T_SWEEP = T0 + 15.5e-9                # sweep length: the measured rising edge plus the longest line
-T_RISE = T0 + 5.5e-9                 # the measured rising edge, one 200 MHz period after the first
+MID_CODE = 8                     # t3..t0 = 1000
+TOP_CODE = 15                    # least starving current: longest line, largest Kd
+WORKERS = 2                      # ngspice processes at once (this bench's share of the machine)
+# The bias cell's ports in order: the one line to change when the cell gains a port (a new output such as vvar
+# is left open). The bench stops with a clear error when the netlist's port list differs from it.
+BIAS_PORTS = ("pd", "ib_cp", "ib_vco", "ib_div", "ib_buf", "ib_vcdl", "vpre_lo", "vpre_mid", "vpre_hi", "vdd", "vss")
+KIT_CELLS = ("sg13g2_buf_1", "sg13g2_dfrbp_1", "sg13g2_inv_1", "sg13g2_nand2_1")
+T_EDGE = 30e-12                  # the source's edges
+R_SRC = "500"                    # the source's series resistance into the kit buffer
+T_FIRST = 1e-9                   # first rising input edge of a sweep
+T_SWEEP = T_FIRST + TREF + 7e-9  # the measured edge plus the longest line (5.4 ns at ss) with margin
+T_RING_ON = 1e-9                 # ring rises (line input held low)
+TMAX_SWEEP = "50p"                # 0.4 % of Kd from 20 ps (ss, top code)
+TMAX_RING = "250p"               # a ring edge lasts about 1 ns; the step control resolves it
 
 
 def code_bits(code):
@@ -43,127 +70,105 @@ def code_bits(code):
     return " ".join("vdd" if (code >> b) & 1 else "0" for b in (3, 2, 1, 0))
 
 
-def has_cell(name):
-    text = pathlib.Path(sr.need_env("SIGNOFF_NETLIST")).read_text(errors="replace")
-    return re.search(rf"^\s*\.subckt\s+{name}\s", text, re.M | re.I) is not None
+def netlist_text():
+    return pathlib.Path(sr.need_env("SIGNOFF_NETLIST")).read_text(errors="replace")
+
+
+def subckt_ports(text, name):
+    m = re.search(rf"^\s*\.subckt\s+{name}\s+([^\n]*)", text, re.M | re.I)
+    if not m:
+        raise sr.BenchError(f"cell {name} is not in the netlist")
+    return tuple(p for p in m.group(1).split() if "=" not in p)
+
+
+def kit_cells(text):
+    """The kit standard cells the decks use and the cell netlist does not already hold, as subckt text."""
+    lib = (sr.kit() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").read_text()
+    out = []
+    for name in KIT_CELLS:
+        if re.search(rf"^\s*\.subckt\s+{name}\s", text, re.M | re.I):
+            continue
+        m = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends[^\n]*\n", lib, re.M | re.S | re.I)
+        if not m:
+            raise sr.BenchError(f"kit cell {name} not found in the standard-cell netlist")
+        out.append(m.group(0))
+    return "".join(out)
 
 
 def head(vdd, title):
-    # the kit's standard cells, unless the cell netlist already carries the ones the line uses
-    return (f"* {title}\n" + sr.preamble(stdcells=not has_cell("sg13g2_nand2_1")) +
-            f".option method=trap\n.param vdd={vdd}\nvdd vdd 0 pwl(0 0 1n {{vdd}})\n")
+    text = netlist_text()
+    ports = subckt_ports(text, "bias")
+    if ports != BIAS_PORTS:
+        raise sr.BenchError(f"bias ports are now {' '.join(ports)}: update BIAS_PORTS in benches/vcdl.py")
+    for cell in ("vcdl", "tspc_div2"):
+        subckt_ports(text, cell)
+    return (f"* {title}\n" + sr.preamble() + kit_cells(text) +
+            f".option method=trap\n.param vdd={vdd}\nvdd vdd 0 {{vdd}}\n")
 
 
-def ib_source(tag):
-    """The 50 uA starving reference into pin ib_{tag}: from vdd through an ideal source."""
-    return f"iib_{tag} vdd ib_{tag} 50u\n"
-
-
-def input_source(name, node, vdd, first=T_FIRST, count=None):
-    """200 MHz square wave from `first`, 2.5 ns high, 30 ps edges; `count` pulses, then held low."""
-    if count is None:
-        return f"v{name} {node} 0 pulse(0 {vdd} {first:.4e} 30p 30p {TREF / 2 - 30e-12:.4e} {TREF:.4e})\n"
-    pts = ["0 0"]
-    for k in range(count):
-        t = first + k * TREF
-        pts += [f"{t:.4e} 0", f"{t + 30e-12:.4e} {vdd}", f"{t + TREF / 2:.4e} {vdd}", f"{t + TREF / 2 + 30e-12:.4e} 0"]
-    return f"v{name} {node} 0 pwl({' '.join(pts)})\n"
-
-
-def sweep_points(codes):
-    """(code, vctrl) pairs: each preset +/- 25 mV for each code."""
-    return [(c, round(v + sgn * DV, 4)) for c in codes for v in POINTS for sgn in (-1, 1)]
-
-
-def sweep_deck(vdd, pts, name):
-    volts = sorted({round(v, 4) for _, v in pts})
-    vname = {v: f"vc{int(round(v * 1000))}" for v in volts}
-    d = head(vdd, f"vcdl sweep {name}")
-    # two 200 MHz cycles: the edge at T_RISE is measured with the history it has in running operation
-    d += input_source("in", "in", vdd, first=T_RISE - TREF, count=2)
-    for v in volts:
-        d += f"v{vname[v]} {vname[v]} 0 {v}\n"
-    outs = []
-    for i, (c, v) in enumerate(pts):
-        tag = f"{i}"
-        d += ib_source(tag)
-        d += f"xl{tag} in o{tag} {vname[round(v, 4)]} {code_bits(c)} 0 ib_{tag} vdd 0 vcdl\n"
-        d += f"cl{tag} o{tag} 0 {CLOAD}\n"
-        outs.append(f"v(o{tag})")
-    d += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-          f"tran 5p {T_SWEEP:.4e} 0 20p uic\n"
-          f"wrdata {name}.dat v(in) {' '.join(outs)}\n.endc\n.end\n")
+def bias(tag, supply="vdd"):
+    """A copy of the bias cell feeding ib_{tag}; its other current outputs into 10 kohm, voltages open."""
+    conn = {"pd": "0", "vdd": supply, "vss": "0", "ib_vcdl": f"ib_{tag}"}
+    nets = [conn.get(p, f"b_{tag}_{p}") for p in BIAS_PORTS]
+    d = f"xb_{tag} {' '.join(nets)} bias\n"
+    for p in BIAS_PORTS:
+        if p.startswith("ib_") and p not in conn:
+            d += f"rb_{tag}_{p} b_{tag}_{p} 0 10k\n"
     return d
 
 
-def sweep_delays(name, pts, vdd):
-    """Delay of the measured rising edge through each copy of a sweep deck."""
-    col = columns(f"{name}.dat")
-    t = col["time"]
-    tin = wave.crossings(t, col["v(in)"], vdd / 2, True)
-    if tin.size != 2:
-        raise sr.BenchError(f"{name}: expected two rising input edges, found {tin.size}")
-    out = {}
-    for i, key in enumerate(pts):
-        # output edges after the first input edge, paired by index (power-up edges come before T0)
-        tout = wave.crossings(t, col[f"v(o{i})"], vdd / 2, True)
-        tout = tout[tout > tin[0]]
-        if tout.size != 2:
-            raise sr.BenchError(f"{name}: copy {key} gave {tout.size} rising output edges of 2")
-        out[key] = float(tout[1] - tin[1])
-    return out
+def source(name, vdd, first, count=None):
+    """200 MHz, 2.5 ns high from `first`, 30 ps edges; `count` pulses then low (None: running); then 500 ohm."""
+    if count is None:
+        d = f"v{name} {name}_s 0 pulse(0 {vdd} {first:.4e} {T_EDGE:.2e} {T_EDGE:.2e} {TREF / 2 - T_EDGE:.4e} {TREF:.4e})\n"
+    elif count == 0:
+        d = f"v{name} {name}_s 0 0\n"
+    else:
+        pts = ["0 0"]
+        for k in range(count):
+            t = first + k * TREF
+            pts += [f"{t:.4e} 0", f"{t + T_EDGE:.4e} {vdd}", f"{t + TREF / 2:.4e} {vdd}",
+                    f"{t + TREF / 2 + T_EDGE:.4e} 0"]
+        d = f"v{name} {name}_s 0 pwl({' '.join(pts)})\n"
+    return d + f"r{name} {name}_s {name} {R_SRC}\n"
 
 
-def tran(tstop, tmax, name, saves):
-    return (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran 5p {tstop:.4e} 0 {tmax} uic\nwrdata {name}.dat {' '.join(saves)}\n.endc\n.end\n")
+def line(tag, src, vctrl, code, ring="0", supply="vdd", prescaler=False):
+    """Bias, kit buffer, line, and its loads: the detector's flip-flop clock pin and a tspc_div2 (or the four
+    of the ring prescaler). Nets and instances of copy TAG end in _TAG: o_TAG is the line's output."""
+    stages = 4 if prescaler else 1
+    d = bias(tag)
+    d += f"xbuf_{tag} in_{tag} {src} vdd 0 sg13g2_buf_1\n"
+    d += f"xl_{tag} in_{tag} o_{tag} {vctrl} {code_bits(code)} {ring} ib_{tag} {supply} 0 vcdl\n"
+    d += f"xff_{tag} ff_{tag} ffn_{tag} o_{tag} vdd vdd vdd 0 sg13g2_dfrbp_1\n"
+    prev = f"o_{tag}"
+    for j in range(stages):
+        d += f"xd_{tag}_{j} {prev} q_{tag}_{j} qb_{tag}_{j} vdd 0 tspc_div2\n"
+        prev = f"q_{tag}_{j}"
+    return d
 
 
-T_RING_ON = T0 + 2e-9                # ring rises here in the ring deck (input static low throughout)
-T_RING_END = T0 + 160e-9
+# The operating point by a transient (ngspice's optran): supplies ramped, then run in 10 ns steps, the line input
+# and ring low; the measured transient starts from that state. Newton, gmin and source stepping are skipped: with a
+# bandgap, flip-flops and dynamic dividers in one deck they fail by chance, and the bias needs about 1 us to start.
+# The pseudo-transient itself can stop on a step too small (the dividers' floating nodes as the supply ramps):
+# the deck is then run again with the next setting of this fixed list, so a run's choice is always the same.
+OPTRAN = ("optran 0 0 0 10n 2u 0.5u", "optran 0 0 0 10n 3u 1u", "optran 0 0 0 5n 2u 0.2u")
 
 
-def ring_deck(vdd, name):
-    """The middle code closed into its ring at each preset, each through four tspc_div2."""
-    d = head(vdd, "vcdl ring through the prescaler")
-    d += f"vring ring 0 pwl(0 0 {T_RING_ON:.4e} 0 {T_RING_ON + 50e-12:.4e} {vdd})\n"
-    saves = []
-    for k, v in enumerate(POINTS):
-        d += f"vcr{k} vcr{k} 0 {v}\n" + ib_source(f"r{k}")
-        d += f"xr{k} 0 or{k} vcr{k} {code_bits(MID_CODE)} ring ib_r{k} vdd 0 vcdl\n"
-        prev = f"or{k}"
-        for j in range(4):
-            d += f"xd{k}_{j} {prev} q{k}_{j} qb{k}_{j} vdd 0 tspc_div2\n"
-            prev = f"q{k}_{j}"
-        saves += [f"v(or{k})", f"v({prev})"]
-    return d + tran(T_RING_END, "20p", name, saves)
+def control(d, tran, name, saves):
+    return (d + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n@OPTRAN@\n"
+            f"{tran}\nwrdata {name}.dat {' '.join(saves)}\n.endc\n.end\n")
 
 
-T_RUN_RING = (T0 + 14.0e-9, T0 + 14.6e-9, T0 + 15.2e-9)   # ring rises 0.5-1.7 ns after a falling input edge:
-                                           # the line holds that edge and the rising one before it
-T_HELD_RING = T0 + 26.0e-9           # ring rises 15 ns after the input's last edge (held static low)
-T_EDGE_END = T0 + 100e-9
-
-
-def edge_deck(vdd, name):
-    """Slowest code: ring started on a running input and on a held one; the 2.5 ns pulse at 0.35 V;
-    the middle code with vctrl on a floating 4 pF node (kick) and on its own supply (power)."""
-    d = head(vdd, "vcdl edge count, pulse, kick and power")
-    d += input_source("in", "in", vdd)
-    d += input_source("inh", "inh", vdd, count=2)
-    for j, tr in enumerate(T_RUN_RING):
-        d += f"vring{j} ring{j} 0 pwl(0 0 {tr:.4e} 0 {tr + 50e-12:.4e} {vdd})\n" + ib_source(f"er{j}")
-        d += f"xer{j} in oer{j} vce {code_bits(SLOW_CODE)} ring{j} ib_er{j} vdd 0 vcdl\ncler{j} oer{j} 0 {CLOAD}\n"
-    d += f"vringh ringh 0 pwl(0 0 {T_HELD_RING:.4e} 0 {T_HELD_RING + 50e-12:.4e} {vdd})\n"
-    d += "vce vce 0 0.6\nvcp vcp 0 0.35\n" + ib_source("eh") + ib_source("p")
-    d += f"xeh inh oeh vce {code_bits(SLOW_CODE)} ringh ib_eh vdd 0 vcdl\ncleh oeh 0 {CLOAD}\n"
-    d += f"xp in op vcp {code_bits(SLOW_CODE)} 0 ib_p vdd 0 vcdl\nclp op 0 {CLOAD}\n"
-    # kick: vctrl a 4 pF node held only through 1 Gohm; power: the line's own supply
-    d += "vddk vddk 0 pwl(0 0 1n {vdd})\nvck vck_src 0 0.6\nrck vck_src vck 1g\ncck vck 0 4p\n.ic v(vck)=0.6\n"
-    d += ib_source("k")
-    d += f"xk in ok vck {code_bits(MID_CODE)} 0 ib_k vddk 0 vcdl\nclk ok 0 {CLOAD}\n"
-    saves = ["v(in)", "v(inh)", "v(oeh)", "v(op)", "v(vck)", "i(vddk)"] + [f"v(oer{j})" for j in range(len(T_RUN_RING))]
-    return d + tran(T_EDGE_END, "20p", name, saves)
+def run(deck, name):
+    """Run a deck from control(), trying the operating-point settings in order; any other failure raises."""
+    for k, setting in enumerate(OPTRAN):
+        try:
+            return sr.run(deck.replace("@OPTRAN@", setting), name)
+        except sr.BenchError as exc:
+            if "Transient op failed" not in str(exc) or k == len(OPTRAN) - 1:
+                raise
 
 
 def columns(name):
@@ -174,50 +179,160 @@ def columns(name):
     with open(path) as f:
         names = f.readline().split()
     data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.size == 0:
-        raise sr.BenchError(f"{path} is empty")
+    if data.size == 0 or data.shape[1] != len(names):
+        raise sr.BenchError(f"{path} is empty or garbled")
     return {n: data[:, i] for i, n in enumerate(names)}
 
 
-def ring_figures(vdd, delay):
-    col = columns("ring.dat")
-    t = col["time"]
-    for k, tagv in enumerate(("lo", "mid", "hi")):
-        # both edges of the last divider: each is 8 ring periods after the one before
-        q = col[f"v(q{k}_3)"]
-        te = np.sort(np.concatenate([wave.crossings(t, q, vdd / 2, True), wave.crossings(t, q, vdd / 2, False)]))
-        te = te[te > T_RING_ON + 30e-9]
-        if te.size < 2:
-            raise sr.BenchError(f"prescaled ring at {POINTS[k]} V gave {te.size} edges")
-        sr.emit(f"ring_period_ns_{tagv}", (te[-1] - te[0]) / (te.size - 1) / 8 * 1e9)
+def sweep_points(code):
+    return [(v, round(v + s * DV, 4)) for v in PRESETS for s in (-1, 1)]
 
 
-def edge_figures(vdd, delay):
-    col = columns("edge.dat")
+def sweep(vdd, code):
+    """Delays at each preset +/- 25 mV for one code: {(v, v +/- dv): delay}."""
+    name = f"vcdl_sweep_c{code:02d}"
+    pts = sweep_points(code)
+    d = head(vdd, f"vcdl sweep, code {code}") + source("src", vdd, T_FIRST, count=2)
+    for k, (_, vc) in enumerate(pts):
+        d += f"vc{k} vc{k} 0 {vc}\n" + line(f"{k}", "src", f"vc{k}", code)
+    saves = [f"v(in_{k})" for k in range(len(pts))] + [f"v(o_{k})" for k in range(len(pts))]
+    run(control(d, f"tran 5p {T_SWEEP:.4e} 0 {TMAX_SWEEP}", name, saves), name)
+    col = columns(f"{name}.dat")
     t = col["time"]
-    # one-edge period of the slowest code's ring: twice its line delay at 0.60 V
-    t_one = 2 * delay[(SLOW_CODE, 0.6)]
+    out = {}
+    for k, key in enumerate(pts):
+        try:
+            out[key] = vm.paired_delay(t, col[f"v(in_{k})"], col[f"v(o_{k})"], vdd / 2, 1)
+        except ValueError as exc:
+            raise sr.BenchError(f"{name}, vctrl {key[1]} V: {exc}")
+    return out
+
+
+T_OPEN = 35e-9                   # ring rise to its first output edge: the closing timer and a half period (22-29 ns
+                                 # at ss) with margin
+
+
+def ring(vdd, code, delay_lo):
+    """The code's ring at each preset, loaded as in operation (the detector's flip-flop and the prescaler's first
+    tspc_div2): {v: ring period}, the mean over four periods after the first (an even count: the prescaler's
+    first stage loads alternate periods differently, by about 1 %)."""
+    name = f"vcdl_ring_c{code:02d}"
+    p_est = 2 * delay_lo + 0.6e-9               # the slowest preset's ring period, closing gates included
+    t_stop = T_RING_ON + T_OPEN + 6 * p_est
+    d = head(vdd, f"vcdl ring, code {code}") + source("src", vdd, 0, count=0)
+    d += f"vring ring 0 pwl(0 0 {T_RING_ON:.4e} 0 {T_RING_ON + 50e-12:.4e} {vdd})\n"
+    saves = []
+    for k, v in enumerate(PRESETS):
+        d += f"vc{k} vc{k} 0 {v}\n" + line(f"{k}", "src", f"vc{k}", code, ring="ring")
+        saves += [f"v(o_{k})"]
+    run(control(d, f"tran 10p {t_stop:.4e} 0 {TMAX_RING}", name, saves), name)
+    col = columns(f"{name}.dat")
+    t = col["time"]
+    out = {}
+    for k, v in enumerate(PRESETS):
+        te = wave.crossings(t, col[f"v(o_{k})"], vdd / 2, True)
+        if te.size < 6:
+            raise sr.BenchError(f"{name}: ring at {v} V gave {te.size} rising edges of the 6 needed")
+        out[v] = float((te[5] - te[1]) / 4)
+    return out
+
+
+def prescaler(vdd):
+    """The fastest ring (code 0 at 0.75 V) through all four tspc_div2 of the prescaler: its period from the
+    prescaled edges, which must agree with the ring's own within 0.5 % (a miscounting prescaler raises)."""
+    name = "vcdl_prescaler"
+    d = head(vdd, "vcdl fastest ring through the prescaler") + source("src", vdd, 0, count=0)
+    d += f"vring ring 0 pwl(0 0 {T_RING_ON:.4e} 0 {T_RING_ON + 50e-12:.4e} {vdd})\nvc0 vc0 0 0.75\n"
+    d += line("0", "src", "vc0", 0, ring="ring", prescaler=True)
+    t_stop = T_RING_ON + T_OPEN + 20 * 5.5e-9   # 5.5 ns: above the fastest ring's period at every corner
+    run(control(d, f"tran 10p {t_stop:.4e} 0 {TMAX_RING}", name, ["v(o_0)", "v(q_0_3)"]), name)
+    col = columns(f"{name}.dat")
+    t = col["time"]
+    te = wave.crossings(t, col["v(o_0)"], vdd / 2, True)
+    if te.size < 4:
+        raise sr.BenchError(f"{name}: the ring gave {te.size} edges (it did not start)")
+    try:
+        return vm.ring_period(t, col["v(o_0)"], col["v(q_0_3)"], vdd / 2, 8, te[1])
+    except ValueError as exc:
+        raise sr.BenchError(f"{name}: {exc}")
+
+
+def one_code(vdd, code):
+    dl = sweep(vdd, code)
+    delay = {v: (dl[(v, round(v - DV, 4))] + dl[(v, round(v + DV, 4))]) / 2 for v in PRESETS}
+    kd = {v: vm.kd(dl[(v, round(v - DV, 4))], dl[(v, round(v + DV, 4))], DV) for v in PRESETS}
+    per = ring(vdd, code, max(dl.values()))
+    return code, delay, kd, per
+
+
+def measure(vdd, codes=range(16), extra=()):
+    """Delay, Kd and ring period per code at each preset (see the module's docstring). `extra` are more
+    (function, args) jobs to run in the same pool of ngspice processes; their results come back in order."""
+    res = {"delay": {}, "kd": {}, "ring_period": {}}
+    jobs = [(one_code, (vdd, c)) for c in codes] + list(extra)
+    with ThreadPoolExecutor(max_workers=WORKERS) as ex:
+        done = list(ex.map(lambda j: j[0](*j[1]), jobs))
+    for code, delay, kd, per in done[:len(codes)]:
+        for v in PRESETS:
+            res["delay"][(code, v)] = delay[v]
+            res["kd"][(code, v)] = kd[v]
+            res["ring_period"][(code, v)] = per[v]
+    res["extra"] = done[len(codes):]
+    return res
+
+
+T_RUN_RING = (14.0e-9, 14.6e-9, 15.2e-9)   # ring rises 0.5-1.7 ns after the input's falling edge at 13.5 ns:
+                                           # the line holds that edge and the rising one before it
+T_HELD_RING = 26.0e-9            # ring rises 15 ns after the held input's last edge
+T_EDGE_END = 110e-9
+
+
+def edge_deck(vdd):
+    """Top code's ring closed on a running input and on a held one; its 2.5 ns pulse at 0.35 V; the middle
+    code's kick on a floating 4 pF vctrl and its own supply (power)."""
+    name = "vcdl_edge"
+    d = head(vdd, "vcdl edge count, pulse, kick and power")
+    d += source("src", vdd, T_FIRST) + source("srch", vdd, T_FIRST, count=2)
+    d += "vce vce 0 0.6\nvcp vcp 0 0.35\n"
+    for j, tr in enumerate(T_RUN_RING):
+        d += f"vring{j} ring{j} 0 pwl(0 0 {tr:.4e} 0 {tr + 50e-12:.4e} {vdd})\n"
+        d += line(f"r{j}", "src", "vce", TOP_CODE, ring=f"ring{j}")
+    d += f"vringh ringh 0 pwl(0 0 {T_HELD_RING:.4e} 0 {T_HELD_RING + 50e-12:.4e} {vdd})\n"
+    d += line("h", "srch", "vce", TOP_CODE, ring="ringh")
+    d += line("p", "src", "vcp", TOP_CODE)
+    # kick: vctrl a 4 pF node held only through 1 Gohm; power: the line's own supply
+    d += "vddk vddk 0 {vdd}\nvck vck_src 0 0.6\nrck vck_src vck 1g\ncck vck 0 4p\n"
+    d += line("k", "src", "vck", MID_CODE, supply="vddk")
+    saves = ["v(in_p)", "v(o_h)", "v(o_p)", "v(vck)", "i(vddk)"] + [f"v(o_r{j})" for j in range(3)]
+    run(control(d, f"tran 5p {T_EDGE_END:.4e} 0 20p", name, saves), name)
+    return columns(f"{name}.dat")
+
+
+def edge_figures(vdd, col, t_one):
+    """t_one: the one-edge ring period of the top code at 0.60 V."""
+    t = col["time"]
+
     def edges(sig, start):
         te = wave.crossings(t, col[sig], vdd / 2, True)
-        te = te[te > start + 35e-9]
+        te = te[te > start + 45e-9]
         if te.size < 3:
             raise sr.BenchError(f"ring started at {start * 1e9:.1f} ns gave {te.size} edges")
         return round(t_one / ((te[-1] - te[0]) / (te.size - 1)))
-    sr.emit("ring_edges_running", float(max(edges(f"v(oer{j})", tr) for j, tr in enumerate(T_RUN_RING))))
-    sr.emit("ring_edges_held", float(edges("v(oeh)", T_HELD_RING)))
-    # the 2.5 ns pulse: every input pulse after the line filled comes out whole, rail to rail
-    keep = t > T0                # after the power-up edges
-    t, col = t[keep], {k: v[keep] for k, v in col.items()}
-    vin, vo = col["v(in)"], col["v(op)"]
+    sr.emit("ring_edges_running", float(max(edges(f"v(o_r{j})", tr) for j, tr in enumerate(T_RUN_RING))))
+    sr.emit("ring_edges_held", float(edges("v(o_h)", T_HELD_RING)))
+    # the 2.5 ns pulse: every input pulse comes out whole, rail to rail
+    vin, vo = col["v(in_p)"], col["v(o_p)"]
     w = wave.pulse_widths(t, vo, vdd / 2)
     n_in = wave.crossings(t, vin, vdd / 2, True)
     n_out = wave.crossings(t, vo, vdd / 2, True)
-    late = t > T0 + 30e-9
-    ok = (n_out.size >= n_in.size - 3 and w.size >= 3 and np.all(np.abs(w[1:] - TREF / 2) < 1e-9)
+    late = t > 30e-9
+    ok = (n_out.size >= n_in.size - 2 and w.size >= 3 and np.all(np.abs(w[1:] - TREF / 2) < 1e-9)
           and vo[late].max() > 0.95 * vdd and vo[late].min() < 0.05 * vdd)
     sr.emit("pulse_pass", 1.0 if ok else 0.0)
-    sr.emit("pulse_width_ns", float(np.mean(w[1:])) * 1e9 if w.size > 1 else 0.0)
-    t0 = T0 + 30e-9
+    if w.size < 2:
+        raise sr.BenchError(f"the 2.5 ns pulse at 0.35 V gave {w.size} output pulses")
+    sr.emit("pulse_width_ns", float(np.mean(w[1:])) * 1e9)
+    t0 = 30e-9
     win = (t > t0) & (t < t0 + 10 * TREF)
     vk = col["v(vck)"][win]
     sr.emit("kick_mv", (vk.max() - vk.min()) * 1e3)
@@ -226,35 +341,34 @@ def edge_figures(vdd, delay):
 
 
 def body():
-    c = sr.corner()
-    vdd = c["vdd"]
-    pts_a = sweep_points(range(0, 8))
-    pts_b = sweep_points(range(8, 16))
-    jobs = [(sweep_deck(vdd, pts_a, "sweep_a"), "sweep_a"), (sweep_deck(vdd, pts_b, "sweep_b"), "sweep_b"),
-            (ring_deck(vdd, "ring"), "ring"), (edge_deck(vdd, "edge"), "edge")]
-    with ThreadPoolExecutor(max_workers=3) as ex:
-        list(ex.map(lambda j: sr.run(*j), jobs))
-
-    delay = sweep_delays("sweep_a", pts_a, vdd)
-    delay.update(sweep_delays("sweep_b", pts_b, vdd))
-    k60 = []
-    kd_mid = []
-    for code in range(16):
-        for v, tagv in zip(POINTS, ("vlo", "vmid", "vhi")):
-            kd = -(delay[(code, round(v + DV, 4))] - delay[(code, round(v - DV, 4))]) / (2 * DV)
-            sr.emit(f"kd_ns_per_v_c{code:02d}_{tagv}", kd * 1e9)
-            if code == MID_CODE:
-                kd_mid.append(kd)
-            if tagv == "vmid":
-                k60.append(kd)
-        # the delay at 0.60 V: the mean of 0.575 and 0.625 V (the curvature over 25 mV is below 0.1 ps)
-        delay[(code, 0.6)] = (delay[(code, 0.575)] + delay[(code, 0.625)]) / 2
-        sr.emit(f"delay_ns_c{code:02d}", delay[(code, 0.6)] * 1e9)
-    mean = np.mean(kd_mid)
-    sr.emit("kd_flat_pct", 100 * max(abs(k - mean) for k in kd_mid) / mean)
+    vdd = sr.corner()["vdd"]
+    codes = list(range(16))
+    m = measure(vdd, codes, extra=[(edge_deck, (vdd,)), (prescaler, (vdd,))])
+    delay, kd, per = m["delay"], m["kd"], m["ring_period"]
+    flat = []
+    for code in codes:
+        for v, tag in zip(PRESETS, ("vlo", "vmid", "vhi")):
+            sr.emit(f"kd_ns_per_v_c{code:02d}_{tag}", kd[(code, v)] * 1e9)
+        for v, tag in zip(PRESETS, ("vlo", "vmid", "vhi")):
+            sr.emit(f"delay_ns_c{code:02d}_{tag}", delay[(code, v)] * 1e9)
+        sr.emit(f"delay_ns_c{code:02d}", delay[(code, 0.60)] * 1e9)
+        for v, tag in zip(PRESETS, TAGS):
+            sr.emit(f"ring_period_ns_c{code:02d}_{tag}", per[(code, v)] * 1e9)
+        try:
+            flat.append(vm.flatness_pct([kd[(code, v)] for v in PRESETS]))
+        except ValueError as exc:
+            raise sr.BenchError(f"code {code}: {exc}")
+    sr.emit("kd_flat_pct", max(flat))
+    sr.emit("kd_min_ns_per_v", min(kd.values()) * 1e9)
+    k60 = [kd[(c, 0.60)] for c in codes]
+    if min(k60) <= 0:
+        raise sr.BenchError(f"Kd at 0.60 V is not positive on every code (least {min(k60) * 1e9:.3g} ns/V)")
     sr.emit("kd_span", max(k60) / min(k60))
-    ring_figures(vdd, delay)
-    edge_figures(vdd, delay)
+    sr.emit("kd_per_ns_top", kd[(TOP_CODE, 0.60)] / delay[(TOP_CODE, 0.60)])
+    for v, tag in zip(PRESETS, TAGS):
+        sr.emit(f"ring_period_ns_{tag}", per[(MID_CODE, v)] * 1e9)
+    edge_figures(vdd, m["extra"][0], per[(TOP_CODE, 0.60)])
+    sr.emit("prescaled_ring_period_ns_c00_hi", m["extra"][1] * 16e9)
 
 
 if __name__ == "__main__":

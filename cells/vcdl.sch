@@ -6,7 +6,7 @@ S {}
 E {}
 T {vcdl: current-starved CMOS delay line, the loop's proportional path (vctrl up shortens the line)} -400 -900 0 0 0.35 0.35 {}
 T {I_vi = I0 + I_A(vctrl) + I_B(vctrl): 25 uA from bias plus two rppd-degenerated NMOS on vctrl (gates only); B turns on mid-window so that 1/I_vi, and the delay, fall linearly with vctrl.} -400 -860 0 0 0.25 0.25 {}
-T {Trim: I_starve = I_vi*(10 + 2*!t0 + 4*!t1 + 8*!t2 + 16*!t3)/11 (MPD has 11 units), so Kd rises with the code, 4:1 over 16 codes.} -400 -830 0 0 0.25 0.25 {}
+T {Trim: I_starve = I_vi*(10 + 2*!t0 + 4*!t1 + 8*!t2 + 16*!t3)/13 (MPD has 13 units), so Kd rises with the code, 4:1 in current over 16 codes.} -400 -830 0 0 0.25 0.25 {}
 T {ring=1: the input is held low until a timer (> longest line delay) has run, then the line closes through NAND(outb,en): one edge.} -400 -800 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -700 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -660 0 0 {name=p2 lab=out}
@@ -70,12 +70,12 @@ C {lab_pin.sym} 370 -250 2 0 {name=l1026 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 330 -220 0 0 {name=l1027 sig_type=std_logic lab=pof}
 C {lab_pin.sym} 370 -220 2 0 {name=l1028 sig_type=std_logic lab=vdd}
 T {I_off into RB: B's knee offset I_off*RB tracks the bandgap, not the rppd corner} 410 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -220 0 0 {name=MPD l=1u w=1u ng=1 m=11 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -220 0 0 {name=MPD l=1u w=1u ng=1 m=13 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -190 2 0 {name=l45 sig_type=std_logic lab=vpvi}
 C {lab_pin.sym} 20 -250 2 0 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -220 0 0 {name=l47 sig_type=std_logic lab=vpvi}
 C {lab_pin.sym} 20 -220 2 0 {name=l48 sig_type=std_logic lab=vdd}
-T {diode carrying I_vi; 11 units, so each trim unit carries I_vi/11} 60 -230 0 0 0.2 0.2 {}
+T {diode carrying I_vi; 13 units, so each trim unit carries I_vi/13 (sets the top code's delay, 4.6 ns at ss)} 60 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -200 -220 0 0 {name=CPV model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -250 2 0 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -200 -190 2 0 {name=l52 sig_type=std_logic lab=vpvi}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 720 -670 2 0 {name=l55 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 720 -730 2 0 {name=l56 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 -700 0 0 {name=l57 sig_type=std_logic lab=vpvi}
 C {lab_pin.sym} 720 -700 2 0 {name=l58 sig_type=std_logic lab=vdd}
-T {base leg, 10 units, always on: sets the slowest code and the 4:1 span} 760 -710 0 0 0.2 0.2 {}
+T {base leg, 10 units, always on: sets the slowest code; the legs add 30 units, a 4:1 current span} 760 -710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -580 0 0 {name=MSW0 l=0.13u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -550 2 0 {name=l61 sig_type=std_logic lab=y0}
 C {lab_pin.sym} 720 -610 2 0 {name=l62 sig_type=std_logic lab=vdd}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 720 -430 2 0 {name=l67 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 720 -490 2 0 {name=l68 sig_type=std_logic lab=y0}
 C {lab_pin.sym} 680 -460 0 0 {name=l69 sig_type=std_logic lab=vpvi}
 C {lab_pin.sym} 720 -460 2 0 {name=l70 sig_type=std_logic lab=vdd}
-T {trim leg 0: 2 units of I_vi/11} 760 -470 0 0 0.2 0.2 {}
+T {trim leg 0: 2 units of I_vi/13} 760 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -340 0 0 {name=MSW1 l=0.13u w=1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -310 2 0 {name=l73 sig_type=std_logic lab=y1}
 C {lab_pin.sym} 720 -370 2 0 {name=l74 sig_type=std_logic lab=vdd}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 720 -190 2 0 {name=l79 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 720 -250 2 0 {name=l80 sig_type=std_logic lab=y1}
 C {lab_pin.sym} 680 -220 0 0 {name=l81 sig_type=std_logic lab=vpvi}
 C {lab_pin.sym} 720 -220 2 0 {name=l82 sig_type=std_logic lab=vdd}
-T {trim leg 1: 4 units of I_vi/11} 760 -230 0 0 0.2 0.2 {}
+T {trim leg 1: 4 units of I_vi/13} 760 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MSW2 l=0.13u w=1u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -70 2 0 {name=l85 sig_type=std_logic lab=y2}
 C {lab_pin.sym} 720 -130 2 0 {name=l86 sig_type=std_logic lab=vdd}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 720 50 2 0 {name=l91 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 720 -10 2 0 {name=l92 sig_type=std_logic lab=y2}
 C {lab_pin.sym} 680 20 0 0 {name=l93 sig_type=std_logic lab=vpvi}
 C {lab_pin.sym} 720 20 2 0 {name=l94 sig_type=std_logic lab=vdd}
-T {trim leg 2: 8 units of I_vi/11} 760 10 0 0 0.2 0.2 {}
+T {trim leg 2: 8 units of I_vi/13} 760 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 140 0 0 {name=MSW3 l=0.13u w=1u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 170 2 0 {name=l97 sig_type=std_logic lab=y3}
 C {lab_pin.sym} 720 110 2 0 {name=l98 sig_type=std_logic lab=vdd}
@@ -133,20 +133,20 @@ C {lab_pin.sym} 720 290 2 0 {name=l103 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 720 230 2 0 {name=l104 sig_type=std_logic lab=y3}
 C {lab_pin.sym} 680 260 0 0 {name=l105 sig_type=std_logic lab=vpvi}
 C {lab_pin.sym} 720 260 2 0 {name=l106 sig_type=std_logic lab=vdd}
-T {trim leg 3: 16 units of I_vi/11} 760 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -700 0 0 {name=MNB l=0.5u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {trim leg 3: 16 units of I_vi/13} 760 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -700 0 0 {name=MNB l=0.5u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -730 2 0 {name=l109 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1420 -670 2 0 {name=l110 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 -700 0 0 {name=l111 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1420 -700 2 0 {name=l112 sig_type=std_logic lab=vss}
-T {starve diode, 2 stage units: each stage's NMOS carries I_trim/2} 1460 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -580 0 0 {name=MNM l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {starve diode, 2 stage units: each stage's NMOS carries I_trim/2; 4u wide so that a stage's starve device saturates with little headroom at code 0 (2u lost Kd at 0.75 V there)} 1460 -710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -580 0 0 {name=MNM l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -610 2 0 {name=l115 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1420 -550 2 0 {name=l116 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 -580 0 0 {name=l117 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1420 -580 2 0 {name=l118 sig_type=std_logic lab=vss}
 T {copies one stage unit into the PMOS starve diode} 1460 -590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -460 0 0 {name=MPB l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -460 0 0 {name=MPB l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -430 2 0 {name=l121 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1420 -490 2 0 {name=l122 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 -460 0 0 {name=l123 sig_type=std_logic lab=vbp}
@@ -185,11 +185,11 @@ C {lab_pin.sym} 2120 -210 2 0 {name=l155 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 2120 -270 2 0 {name=l156 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 -240 0 0 {name=l157 sig_type=std_logic lab=vpvi}
 C {lab_pin.sym} 2120 -240 2 0 {name=l158 sig_type=std_logic lab=vdd}
-T {timer charge current, a fraction of a uA from vpvi (0.75u: I_vi per unit is 2/3 of the first cut's)} 2160 -250 0 0 0.2 0.2 {}
+T {timer charge current, a fraction of a uA from vpvi (0.75u: I_vi per unit is below the first cut's)} 2160 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 -240 0 0 {name=CT model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -270 2 0 {name=l161 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 1900 -210 2 0 {name=l162 sig_type=std_logic lab=vss}
-T {timer cap: en rises 15-19 ns after ring (tt), beyond the longest line delay (about 6 ns)} 1940 -250 0 0 0.2 0.2 {}
+T {timer cap: en rises about 20-25 ns after ring, beyond the longest line delay (about 6 ns)} 1940 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -120 0 0 {name=MNT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -150 2 0 {name=l165 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 2120 -90 2 0 {name=l166 sig_type=std_logic lab=vss}
@@ -204,12 +204,12 @@ C {lab_pin.sym} 2060 100 0 0 {name=l174 sig_type=std_logic lab=vtb}
 C {lab_pin.sym} 2140 100 2 0 {name=l175 sig_type=std_logic lab=en}
 T {en: the line is empty, close the ring} 2060 130 0 0 0.2 0.2 {}
 T {8 starved inverters at L=2x minimum} 0 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MSP1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MSP1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 2 0 {name=l179 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 20 -30 2 0 {name=l180 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l181 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 0 2 0 {name=l182 sig_type=std_logic lab=vdd}
-T {starves the rise} 60 -10 0 0 0.2 0.2 {}
+T {starves the rise; 8u/0.5u: low Vdsat at code 0's current} 60 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=MP1 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 150 2 0 {name=l185 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 20 90 2 0 {name=l186 sig_type=std_logic lab=p1}
@@ -222,13 +222,13 @@ C {lab_pin.sym} 20 270 2 0 {name=l192 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -20 240 0 0 {name=l193 sig_type=std_logic lab=lin}
 C {lab_pin.sym} 20 240 2 0 {name=l194 sig_type=std_logic lab=vss}
 T {inverter, 2x min L} 60 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=MSN1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=MSN1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 330 2 0 {name=l197 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 390 2 0 {name=l198 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 360 0 0 {name=l199 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 360 2 0 {name=l200 sig_type=std_logic lab=vss}
-T {starves the fall} 60 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 350 0 0 0 {name=MSP2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {starves the fall; 4u/0.5u: low Vdsat at code 0's current} 60 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 350 0 0 0 {name=MSP2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 370 30 2 0 {name=l203 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 370 -30 2 0 {name=l204 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 330 0 0 0 {name=l205 sig_type=std_logic lab=vbp}
@@ -243,12 +243,12 @@ C {lab_pin.sym} 370 210 2 0 {name=l213 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 370 270 2 0 {name=l214 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 330 240 0 0 {name=l215 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 370 240 2 0 {name=l216 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 360 0 0 {name=MSN2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 360 0 0 {name=MSN2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 370 330 2 0 {name=l218 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 370 390 2 0 {name=l219 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 330 360 0 0 {name=l220 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 370 360 2 0 {name=l221 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MSP3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MSP3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 30 2 0 {name=l223 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 720 -30 2 0 {name=l224 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 0 0 0 {name=l225 sig_type=std_logic lab=vbp}
@@ -263,12 +263,12 @@ C {lab_pin.sym} 720 210 2 0 {name=l233 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 720 270 2 0 {name=l234 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 680 240 0 0 {name=l235 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 720 240 2 0 {name=l236 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 360 0 0 {name=MSN3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 360 0 0 {name=MSN3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 330 2 0 {name=l238 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 720 390 2 0 {name=l239 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 360 0 0 {name=l240 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 720 360 2 0 {name=l241 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1050 0 0 0 {name=MSP4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 0 0 0 {name=MSP4 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1070 30 2 0 {name=l243 sig_type=std_logic lab=p4}
 C {lab_pin.sym} 1070 -30 2 0 {name=l244 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1030 0 0 0 {name=l245 sig_type=std_logic lab=vbp}
@@ -283,12 +283,12 @@ C {lab_pin.sym} 1070 210 2 0 {name=l253 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 1070 270 2 0 {name=l254 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 1030 240 0 0 {name=l255 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1070 240 2 0 {name=l256 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 360 0 0 {name=MSN4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 360 0 0 {name=MSN4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1070 330 2 0 {name=l258 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 1070 390 2 0 {name=l259 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1030 360 0 0 {name=l260 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1070 360 2 0 {name=l261 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MSP5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MSP5 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 30 2 0 {name=l263 sig_type=std_logic lab=p5}
 C {lab_pin.sym} 1420 -30 2 0 {name=l264 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 0 0 0 {name=l265 sig_type=std_logic lab=vbp}
@@ -303,12 +303,12 @@ C {lab_pin.sym} 1420 210 2 0 {name=l273 sig_type=std_logic lab=s5}
 C {lab_pin.sym} 1420 270 2 0 {name=l274 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 1380 240 0 0 {name=l275 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 1420 240 2 0 {name=l276 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 360 0 0 {name=MSN5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 360 0 0 {name=MSN5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 330 2 0 {name=l278 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 1420 390 2 0 {name=l279 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 360 0 0 {name=l280 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1420 360 2 0 {name=l281 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 0 0 0 {name=MSP6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 0 0 0 {name=MSP6 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1770 30 2 0 {name=l283 sig_type=std_logic lab=p6}
 C {lab_pin.sym} 1770 -30 2 0 {name=l284 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1730 0 0 0 {name=l285 sig_type=std_logic lab=vbp}
@@ -323,12 +323,12 @@ C {lab_pin.sym} 1770 210 2 0 {name=l293 sig_type=std_logic lab=s6}
 C {lab_pin.sym} 1770 270 2 0 {name=l294 sig_type=std_logic lab=n6}
 C {lab_pin.sym} 1730 240 0 0 {name=l295 sig_type=std_logic lab=s5}
 C {lab_pin.sym} 1770 240 2 0 {name=l296 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1750 360 0 0 {name=MSN6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 360 0 0 {name=MSN6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1770 330 2 0 {name=l298 sig_type=std_logic lab=n6}
 C {lab_pin.sym} 1770 390 2 0 {name=l299 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1730 360 0 0 {name=l300 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1770 360 2 0 {name=l301 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MSP7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MSP7 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 30 2 0 {name=l303 sig_type=std_logic lab=p7}
 C {lab_pin.sym} 2120 -30 2 0 {name=l304 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 0 0 0 {name=l305 sig_type=std_logic lab=vbp}
@@ -343,12 +343,12 @@ C {lab_pin.sym} 2120 210 2 0 {name=l313 sig_type=std_logic lab=s7}
 C {lab_pin.sym} 2120 270 2 0 {name=l314 sig_type=std_logic lab=n7}
 C {lab_pin.sym} 2080 240 0 0 {name=l315 sig_type=std_logic lab=s6}
 C {lab_pin.sym} 2120 240 2 0 {name=l316 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 360 0 0 {name=MSN7 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 360 0 0 {name=MSN7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 330 2 0 {name=l318 sig_type=std_logic lab=n7}
 C {lab_pin.sym} 2120 390 2 0 {name=l319 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 360 0 0 {name=l320 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2120 360 2 0 {name=l321 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2450 0 0 0 {name=MSP8 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2450 0 0 0 {name=MSP8 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2470 30 2 0 {name=l323 sig_type=std_logic lab=p8}
 C {lab_pin.sym} 2470 -30 2 0 {name=l324 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2430 0 0 0 {name=l325 sig_type=std_logic lab=vbp}
@@ -363,7 +363,7 @@ C {lab_pin.sym} 2470 210 2 0 {name=l333 sig_type=std_logic lab=s8}
 C {lab_pin.sym} 2470 270 2 0 {name=l334 sig_type=std_logic lab=n8}
 C {lab_pin.sym} 2430 240 0 0 {name=l335 sig_type=std_logic lab=s7}
 C {lab_pin.sym} 2470 240 2 0 {name=l336 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2450 360 0 0 {name=MSN8 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2450 360 0 0 {name=MSN8 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2470 330 2 0 {name=l338 sig_type=std_logic lab=n8}
 C {lab_pin.sym} 2470 390 2 0 {name=l339 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2430 360 0 0 {name=l340 sig_type=std_logic lab=vbn}
