@@ -1,34 +1,41 @@
-"""vcdl bench: the delay line's gain Kd and delay per trim code at the presets, its ring through the prescaler,
-the 2.5 ns pulse, and the edge count at ring start.
+"""vcdl bench: the delay line's gain Kd and delay per trim code at the presets, its ring period per code at the
+presets, the prescaler on the fastest ring, the 2.5 ns pulse, and the edge count at ring start.
 
 measure(vdd, codes=range(16)) is this bench's measurement, and the model bench imports it:
-    from vcdl import measure            (with benches/ on sys.path)
-    m = measure(vdd)                    # in the current run folder, $SIGNOFF_DIR, at most 2 ngspice processes
-    m["delay"][(code, v)]        line delay in s, rising edge, at vctrl = v
+    sys.path.insert(0, "benches"); from vcdl import measure
+    m = measure(vdd)                    # decks in the current run folder, $SIGNOFF_DIR; at most 2 ngspice at once
+    m["delay"][(code, v)]        line delay in s (rising edge) at vctrl = v
     m["kd"][(code, v)]           delay gain in s/V, positive when the delay falls as vctrl rises
-    m["ring_period"][(code, v)]  the ring's own period in s, measured through the ÷16 prescaler (prescaler removed)
+    m["ring_period"][(code, v)]  the ring's own period in s (the prescaled period is 16 times it)
 for v in PRESETS = (0.45, 0.60, 0.75). It needs $SIGNOFF_HEADER, $SIGNOFF_NETLIST (cells vcdl, tspc_div2 and
 bias) and $SIGNOFF_DIR, as a signoff command bench has them; a failed simulation or measurement raises BenchError.
+m["extra"] holds the results of the `extra` jobs the caller passed (the bench body's edge and prescaler decks).
 
-Every line copy is set up as in the loop: its starving reference ib_vcdl comes from its own copy of the bias cell;
-its input comes from a kit buffer (sg13g2_buf_1) driven by a source with 50 ps edges through 500 ohm; its output
-drives a kit flip-flop's clock pin (sg13g2_dfrbp_1, the detector's feedback input) and a tspc_div2 (the ring
-prescaler's first stage). Only the control voltages are sources: they are what the measurement sweeps.
-Each deck starts from its operating point found by a transient (ngspice's optran: supplies ramped over 0.5 us, 2 us
-in 10 ns steps, the line input and ring low; see OPTRAN), so the bias has started before the measured transient begins; a
-Newton operating point of these decks (bandgaps, flip-flops, dynamic dividers) fails by chance. Each deck holds few
-copies (six lines, or three rings, or seven in the edge deck): one deck's cost grows about as the square of its
-copies, since each copy's edges add time steps for all.
+Every line copy is set up as in the loop: its starving reference ib_vcdl comes from its own copy of the bias cell
+(BIAS_PORTS lists the cell's ports: one line to change when it gains one); its input comes from a kit buffer
+(sg13g2_buf_1) driven by a source with 30 ps edges through 500 ohm; its output drives a kit flip-flop's clock pin
+(sg13g2_dfrbp_1, the detector's feedback input) and a tspc_div2 (the ring prescaler's first stage). Only the
+control voltages are sources: they are what the measurement sweeps.
+Each deck starts from an operating point found by a transient (ngspice's optran, see OPTRAN: supplies ramped over
+0.5 us, then 2 us in 10-20 ns steps, the line input and ring low), so the bias has started before the measured
+transient begins. A Newton operating point of these decks (bandgaps, flip-flops, dynamic dividers) fails by
+chance, and a supply ramp inside the measured transient would need about 1 us for the bias. Each deck holds few
+copies (six lines, three rings, seven in the edge deck): one deck's cost grows about as the square of its copies.
 
 Decks, at most two ngspice processes at once:
   vcdl_sweep_cNN  code NN at each preset +/- 25 mV: Kd = -(d(v+25m) - d(v-25m)) / 50 mV, and the delay at v
                   the mean of the two (its curvature over 25 mV is below 2 ps); the delay is that of the
                   second of two 200 MHz pulses, which has the history it has in operation.
-  vcdl_ring_cNN   code NN closed into its ring at each preset, each through four tspc_div2: the period from the
-                  prescaled edges, checked against the ring's own edges.
+  vcdl_ring_cNN   code NN closed into its ring at each preset, loaded by the flip-flop and the prescaler's first
+                  stage: the mean period over four periods after the first.
+  vcdl_prescaler  the fastest ring (code 0 at 0.75 V) through all four tspc_div2: its period from the prescaled
+                  edges must agree with the ring's own within 0.5 %, or the bench fails.
   vcdl_edge       the top code's ring closed on a running input (three phases) and on a held one; the top
                   code passing a 2.5 ns pulse at 0.35 V; the middle code's kick on a floating 4 pF vctrl and
                   its supply power.
+Besides Kd, delay and ring period per code and preset it prints kd_flat_pct (worst over the codes), kd_min_ns_per_v
+(least over codes and presets), kd_span (top code over lowest at 0.60 V), kd_per_ns_top (the top code's Kd over
+its delay at 0.60 V), pulse_pass, ring_edges_running, ring_edges_held, kick_mv and power_uw.
 """
 import pathlib
 import re
@@ -62,7 +69,8 @@ T_FIRST = 1e-9                   # first rising input edge of a sweep
 T_SWEEP = T_FIRST + TREF + 7e-9  # the measured edge plus the longest line (5.4 ns at ss) with margin
 T_RING_ON = 1e-9                 # ring rises (line input held low)
 TMAX_SWEEP = "50p"                # 0.4 % of Kd from 20 ps (ss, top code)
-TMAX_RING = "250p"               # a ring edge lasts about 1 ns; the step control resolves it
+TMAX_RING = "250p"               # a ring edge lasts about 1 ns; 0.6-1.0 % longer periods than 50 ps (ss, top code)
+TMAX_EDGE = "100p"               # edge counts, 2.5 ns pulse widths to 1 ns, kick and power
 
 
 def code_bits(code):
@@ -148,12 +156,12 @@ def line(tag, src, vctrl, code, ring="0", supply="vdd", prescaler=False):
     return d
 
 
-# The operating point by a transient (ngspice's optran): supplies ramped, then run in 10 ns steps, the line input
+# The operating point by a transient (ngspice's optran): supplies ramped, then run in 10-20 ns steps, the line input
 # and ring low; the measured transient starts from that state. Newton, gmin and source stepping are skipped: with a
 # bandgap, flip-flops and dynamic dividers in one deck they fail by chance, and the bias needs about 1 us to start.
 # The pseudo-transient itself can stop on a step too small (the dividers' floating nodes as the supply ramps):
 # the deck is then run again with the next setting of this fixed list, so a run's choice is always the same.
-OPTRAN = ("optran 0 0 0 10n 2u 0.5u", "optran 0 0 0 10n 3u 1u", "optran 0 0 0 5n 2u 0.2u")
+OPTRAN = ("optran 0 0 0 20n 2u 0.5u", "optran 0 0 0 10n 2u 0.5u", "optran 0 0 0 10n 3u 1u", "optran 0 0 0 5n 2u 0.2u")
 
 
 def control(d, tran, name, saves):
@@ -304,7 +312,7 @@ def edge_deck(vdd):
     d += "vddk vddk 0 {vdd}\nvck vck_src 0 0.6\nrck vck_src vck 1g\ncck vck 0 4p\n"
     d += line("k", "src", "vck", MID_CODE, supply="vddk")
     saves = ["v(in_p)", "v(o_h)", "v(o_p)", "v(vck)", "i(vddk)"] + [f"v(o_r{j})" for j in range(3)]
-    run(control(d, f"tran 5p {T_EDGE_END:.4e} 0 20p", name, saves), name)
+    run(control(d, f"tran 5p {T_EDGE_END:.4e} 0 {TMAX_EDGE}", name, saves), name)
     return columns(f"{name}.dat")
 
 
