@@ -17,7 +17,7 @@ Every line copy is set up as in the loop: its starving reference ib_vcdl comes f
 (sg13g2_dfrbp_1, the detector's feedback input) and a tspc_div2 (the ring prescaler's first stage). Only the
 control voltages are sources: they are what the measurement sweeps.
 Each deck starts from an operating point found by a transient (ngspice's optran, see OPTRAN: supplies ramped over
-0.5 us, then 2 us in 10-20 ns steps, the line input and ring low), so the bias has started before the measured
+0.5-1.5 us, then 2-3 us in 5-20 ns steps, the line input and ring low), so the bias has started before the measured
 transient begins. A Newton operating point of these decks (bandgaps, flip-flops, dynamic dividers) fails by
 chance, and a supply ramp inside the measured transient would need about 1 us for the bias. Each deck holds few
 copies (six lines, three rings, seven in the edge deck): one deck's cost grows about as the square of its copies.
@@ -68,9 +68,9 @@ R_SRC = "500"                    # the source's series resistance into the kit b
 T_FIRST = 1e-9                   # first rising input edge of a sweep
 T_SWEEP = T_FIRST + TREF + 7e-9  # the measured edge plus the longest line (5.4 ns at ss) with margin
 T_RING_ON = 1e-9                 # ring rises (line input held low)
-TMAX_SWEEP = "50p"                # 0.4 % of Kd from 20 ps (ss, top code)
-TMAX_RING = "250p"               # a ring edge lasts about 1 ns; 0.6-1.0 % longer periods than 50 ps (ss, top code)
-TMAX_EDGE = "100p"               # edge counts, 2.5 ns pulse widths to 1 ns, kick and power
+TMAX_SWEEP = 50e-12                # 0.4 % of Kd from 20 ps (ss, top code)
+TMAX_RING = 250e-12               # a ring edge lasts about 1 ns; 0.6-1.0 % longer periods than 50 ps (ss, top code)
+TMAX_EDGE = 100e-12               # edge counts, 2.5 ns pulse widths to 1 ns, kick and power
 
 
 def code_bits(code):
@@ -159,24 +159,38 @@ def line(tag, src, vctrl, code, ring="0", supply="vdd", prescaler=False):
 # The operating point by a transient (ngspice's optran): supplies ramped, then run in 10-20 ns steps, the line input
 # and ring low; the measured transient starts from that state. Newton, gmin and source stepping are skipped: with a
 # bandgap, flip-flops and dynamic dividers in one deck they fail by chance, and the bias needs about 1 us to start.
-# The pseudo-transient itself can stop on a step too small (the dividers' floating nodes as the supply ramps):
-# the deck is then run again with the next setting of this fixed list, so a run's choice is always the same.
-OPTRAN = ("optran 0 0 0 20n 2u 0.5u", "optran 0 0 0 10n 2u 0.5u", "optran 0 0 0 10n 3u 1u", "optran 0 0 0 5n 2u 0.2u")
+# The pseudo-transient can stop on a step too small (the dividers' floating nodes as the supply ramps), and so, now
+# and then, can the measured transient (trap at its largest step): a deck is then run again with the next entry of
+# these fixed lists (operating-point settings; step ceilings as a share of the deck's own), so a run's choice is
+# always the same. Any other failure, or one past the lists' ends, fails the bench.
+OPTRAN = ("optran 0 0 0 20n 2u 0.5u", "optran 0 0 0 10n 2u 0.5u", "optran 0 0 0 5n 2u 1u", "optran 0 0 0 5n 3u 1.5u")
+TMAX_SCALE = (1.0, 0.8, 0.5)
 
 
-def control(d, tran, name, saves):
+def control(d, t_step, t_stop, t_max, name, saves):
+    """The deck's control block; t_max in s (scaled per attempt)."""
     return (d + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n@OPTRAN@\n"
-            f"{tran}\nwrdata {name}.dat {' '.join(saves)}\n.endc\n.end\n")
+            f"tran {t_step} {t_stop:.4e} 0 @TMAX@\nwrdata {name}.dat {' '.join(saves)}\n.endc\n.end\n"
+            f"* t_max {t_max:.4e}\n")
 
 
 def run(deck, name):
-    """Run a deck from control(), trying the operating-point settings in order; any other failure raises."""
-    for k, setting in enumerate(OPTRAN):
+    """Run a deck from control(): a failed operating point moves to the next OPTRAN setting, a step too small in
+    the measured transient to the next TMAX_SCALE; the order is fixed, so a run's choice is always the same."""
+    t_max = float(deck.rsplit("* t_max ", 1)[1])
+    i = j = 0
+    while True:
         try:
-            return sr.run(deck.replace("@OPTRAN@", setting), name)
+            return sr.run(deck.replace("@OPTRAN@", OPTRAN[i]).replace("@TMAX@", f"{t_max * TMAX_SCALE[j]:.4e}"), name)
         except sr.BenchError as exc:
-            if "Transient op failed" not in str(exc) or k == len(OPTRAN) - 1:
+            text = str(exc).lower()
+            if "transient op failed" in text and i + 1 < len(OPTRAN):
+                i += 1
+            elif "timestep too small" in text and "transient op failed" not in text and j + 1 < len(TMAX_SCALE):
+                j += 1
+            else:
                 raise
+            print(f"# {name}: retried with {OPTRAN[i]}, step ceiling x{TMAX_SCALE[j]}", file=sys.stderr)
 
 
 def columns(name):
@@ -204,7 +218,7 @@ def sweep(vdd, code):
     for k, (_, vc) in enumerate(pts):
         d += f"vc{k} vc{k} 0 {vc}\n" + line(f"{k}", "src", f"vc{k}", code)
     saves = [f"v(in_{k})" for k in range(len(pts))] + [f"v(o_{k})" for k in range(len(pts))]
-    run(control(d, f"tran 5p {T_SWEEP:.4e} 0 {TMAX_SWEEP}", name, saves), name)
+    run(control(d, "5p", T_SWEEP, TMAX_SWEEP, name, saves), name)
     col = columns(f"{name}.dat")
     t = col["time"]
     out = {}
@@ -233,7 +247,7 @@ def ring(vdd, code, delay_lo):
     for k, v in enumerate(PRESETS):
         d += f"vc{k} vc{k} 0 {v}\n" + line(f"{k}", "src", f"vc{k}", code, ring="ring")
         saves += [f"v(o_{k})"]
-    run(control(d, f"tran 10p {t_stop:.4e} 0 {TMAX_RING}", name, saves), name)
+    run(control(d, "10p", t_stop, TMAX_RING, name, saves), name)
     col = columns(f"{name}.dat")
     t = col["time"]
     out = {}
@@ -253,7 +267,7 @@ def prescaler(vdd):
     d += f"vring ring 0 pwl(0 0 {T_RING_ON:.4e} 0 {T_RING_ON + 50e-12:.4e} {vdd})\nvc0 vc0 0 0.75\n"
     d += line("0", "src", "vc0", 0, ring="ring", prescaler=True)
     t_stop = T_RING_ON + T_OPEN + 20 * 5.5e-9   # 5.5 ns: above the fastest ring's period at every corner
-    run(control(d, f"tran 10p {t_stop:.4e} 0 {TMAX_RING}", name, ["v(o_0)", "v(q_0_3)"]), name)
+    run(control(d, "10p", t_stop, TMAX_RING, name, ["v(o_0)", "v(q_0_3)"]), name)
     col = columns(f"{name}.dat")
     t = col["time"]
     te = wave.crossings(t, col["v(o_0)"], vdd / 2, True)
@@ -312,7 +326,7 @@ def edge_deck(vdd):
     d += "vddk vddk 0 {vdd}\nvck vck_src 0 0.6\nrck vck_src vck 1g\ncck vck 0 4p\n"
     d += line("k", "src", "vck", MID_CODE, supply="vddk")
     saves = ["v(in_p)", "v(o_h)", "v(o_p)", "v(vck)", "i(vddk)"] + [f"v(o_r{j})" for j in range(3)]
-    run(control(d, f"tran 5p {T_EDGE_END:.4e} 0 {TMAX_EDGE}", name, saves), name)
+    run(control(d, "5p", T_EDGE_END, TMAX_EDGE, name, saves), name)
     return columns(f"{name}.dat")
 
 
