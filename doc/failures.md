@@ -38,6 +38,9 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   front of the coupled inverter, and larger inverters.
 - **tspc_div2 with 2 ns edges at ff divided by the wrong ratio.** It needs clock edges of 1 ns or less at ss and ff
   (1.5 ns at tt): a limit on how it is driven, kept in mind for the ring prescaler.
+- **tspc_div2 wire loads (L3).** Estimated wire capacitance went on every net (0.3-1 fF inside, 1 fF on clk, out and
+  outb, lvs_ignore=open). Nothing failed: a hand deck (three stages behind two kit inverters) still divides a
+  3.5 GHz clock by two at ss, tt and ff. The divider inside the loop was not run again by this change.
 
 ## cp
 - **Cascode bias diodes too small.** A 1 µm × 1 µm PMOS diode pulled the cascode bias to 0.06 V, the PMOS cascode
@@ -76,6 +79,23 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
 - **The ring's closing timer was about 110 ns** (0.5u/8u PMOS). Fix: 0.5u/1u, 15-19 ns.
 - **The DC operating point failed** (NaN on vdd) with 48 copies of the line, or with the ring deck. Fix: those decks
   start from zero with the supply ramped over 1 ns and stimuli from 10 ns, after the line has emptied.
+- **Too little gain per ns of line at ss (design review L4, P3).** The top code gave 2.72 ns/V with a 5.14 ns line
+  (0.53 /V): one degenerated NMOS over a 50 µA offset gave d(ln I)/dV of only 0.69 /V at ss, and the line's
+  unstarved part took a quarter of that. Fix: I0 of 25 µA from bias plus two rppd-degenerated branches, the second
+  with its knee lifted about 0.15 V by an 8 µA offset through its resistor, so that 1/I_vi falls nearly linearly
+  with vctrl (fitted on DC sweeps composed with the line's delay-against-current table, then run); a 13-unit trim
+  diode. Top code at ss: 2.99 / 3.34 / 2.88 ns/V with a 4.63 ns line (0.72 /V at 0.60 V), short of the 0.8 asked.
+- **Code 0 lost its gain at 0.75 V** (Kd 0.58 against 0.84 at 0.60 V at ss: 22 % flatness). Cause: at code 0's
+  current the 2u/0.5u starve device needed most of the headroom before it saturated, so the switch, not the
+  starve device, set the edge. Shorter switches (0.18 µm) made it worse (20 %); a 3.4:1 current span fixed the
+  flatness but cut the gain span to 3.43. Fix: starve devices and their diodes twice as wide (4u and 8u):
+  13.8 % at ss, with the 4:1 current span (gain span 3.59).
+- **The operating point of the new decks failed by chance.** A bias copy per line, the flip-flop load and a
+  four-stage TSPC prescaler (whose dynamic nodes float at DC) made Newton, gmin and source stepping fail in some
+  decks and not in others; a .nodeset from one copy's solution made other decks fail. Fix: ngspice's operating
+  point by transient (optran, supplies ramped over 0.5-1.5 µs), with a fixed order of fallback settings; a
+  measured transient that stops on a step too small (once at tt, once at ff) is run again with a lower step
+  ceiling.
 
 ## pfd
 - **The reset delay cannot reach 150 ps.** The kit flip-flop sg13g2_dfrbp_1 takes about 215 ps from RESET_B to
