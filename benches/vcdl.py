@@ -9,7 +9,7 @@ measure(vdd, codes=range(16)) is this bench's measurement, and the model bench i
     m["ring_period"][(code, v)]  the ring's own period in s (the prescaled period is 16 times it)
 for v in PRESETS = (0.45, 0.60, 0.75). It needs $SIGNOFF_HEADER, $SIGNOFF_NETLIST (cells vcdl, tspc_div2 and
 bias) and $SIGNOFF_DIR, as a signoff command bench has them; a failed simulation or measurement raises BenchError.
-m["extra"] holds the results of the `extra` jobs the caller passed (the bench body's edge and prescaler decks).
+m["extra"] holds the results of the `extra` jobs the caller passed (the bench body's edge, pulse and prescaler decks).
 
 Every line copy is set up as in the loop: its starving reference ib_vcdl comes from its own copy of the bias cell
 (BIAS_PORTS lists the cell's ports: one line to change when it gains one); its input comes from a kit buffer
@@ -20,19 +20,19 @@ Each deck starts from an operating point found by a transient (ngspice's optran,
 0.5-1.5 us, then 2-3 us in 5-20 ns steps, the line input and ring low), so the bias has started before the measured
 transient begins. A Newton operating point of these decks (bandgaps, flip-flops, dynamic dividers) fails by
 chance, and a supply ramp inside the measured transient would need about 1 us for the bias. Each deck holds few
-copies (six lines, three rings, seven in the edge deck): one deck's cost grows about as the square of its copies.
+copies (six lines, three rings, four in the edge deck): one deck's cost grows about as the square of its copies.
 
 Decks, at most two ngspice processes at once:
-  vcdl_sweep_cNN  code NN at each preset +/- 25 mV: Kd = -(d(v+25m) - d(v-25m)) / 50 mV, and the delay at v
-                  the mean of the two (its curvature over 25 mV is below 2 ps); the delay is that of the
+  vcdl_sweep_cNN  code NN at each preset +/- 50 mV: Kd = -(d(v+50m) - d(v-50m)) / 100 mV, and the delay at v
+                  the mean of the two (its curvature over 50 mV is about 5 ps); the delay is that of the
                   second of two 200 MHz pulses, which has the history it has in operation.
   vcdl_ring_cNN   code NN closed into its ring at each preset, loaded by the flip-flop and the prescaler's first
                   stage: the mean period over four periods after the first.
   vcdl_prescaler  the fastest ring (code 0 at 0.75 V) through all four tspc_div2: its period from the prescaled
                   edges must agree with the ring's own within 0.5 %, or the bench fails.
-  vcdl_edge       the top code's ring closed on a running input (three phases) and on a held one; the top
-                  code passing a 2.5 ns pulse at 0.35 V; the middle code's kick on a floating 4 pF vctrl and
-                  its supply power.
+  vcdl_edge       the top code's ring closed on a running input (three phases) and on a held one.
+  vcdl_pulse      the top code passing a 2.5 ns pulse at 0.35 V; the middle code's kick on a floating 4 pF
+                  vctrl and its supply power.
 Besides Kd, delay and ring period per code and preset it prints kd_flat_pct (worst over the codes), kd_min_ns_per_v
 (least over codes and presets), kd_span (top code over lowest at 0.60 V), kd_per_ns_top (the top code's Kd over
 its delay at 0.60 V), pulse_pass, ring_edges_running, ring_edges_held, kick_mv and power_uw.
@@ -55,7 +55,8 @@ FREF = 200e6
 TREF = 1 / FREF
 PRESETS = (0.45, 0.60, 0.75)
 TAGS = ("lo", "mid", "hi")
-DV = 0.025
+DV = 0.05                        # Kd from +/- 50 mV: half the step control's scatter of +/- 25 mV (about
+                                 # 4 % between adjacent codes); 0.6 % of curvature error
 MID_CODE = 8                     # t3..t0 = 1000
 TOP_CODE = 15                    # least starving current: longest line, largest Kd
 WORKERS = 2                      # ngspice processes at once (this bench's share of the machine)
@@ -211,7 +212,7 @@ def sweep_points(code):
 
 
 def sweep(vdd, code):
-    """Delays at each preset +/- 25 mV for one code: {(v, v +/- dv): delay}."""
+    """Delays at each preset +/- DV for one code: {(v, v +/- DV): delay}."""
     name = f"vcdl_sweep_c{code:02d}"
     pts = sweep_points(code)
     d = head(vdd, f"vcdl sweep, code {code}") + source("src", vdd, T_FIRST, count=2)
@@ -309,29 +310,39 @@ T_HELD_RING = 26.0e-9            # ring rises 15 ns after the held input's last 
 T_EDGE_END = 110e-9
 
 
+T_PULSE_END = 80e-9              # the pulse, kick and power deck: ten cycles from 30 ns
+
+
 def edge_deck(vdd):
-    """Top code's ring closed on a running input and on a held one; its 2.5 ns pulse at 0.35 V; the middle
-    code's kick on a floating 4 pF vctrl and its own supply (power)."""
+    """Top code's ring closed on a running input (three phases) and on a held one."""
     name = "vcdl_edge"
-    d = head(vdd, "vcdl edge count, pulse, kick and power")
-    d += source("src", vdd, T_FIRST) + source("srch", vdd, T_FIRST, count=2)
-    d += "vce vce 0 0.6\nvcp vcp 0 0.35\n"
+    d = head(vdd, "vcdl edge count at ring start")
+    d += source("src", vdd, T_FIRST) + source("srch", vdd, T_FIRST, count=2) + "vce vce 0 0.6\n"
     for j, tr in enumerate(T_RUN_RING):
         d += f"vring{j} ring{j} 0 pwl(0 0 {tr:.4e} 0 {tr + 50e-12:.4e} {vdd})\n"
         d += line(f"r{j}", "src", "vce", TOP_CODE, ring=f"ring{j}")
     d += f"vringh ringh 0 pwl(0 0 {T_HELD_RING:.4e} 0 {T_HELD_RING + 50e-12:.4e} {vdd})\n"
     d += line("h", "srch", "vce", TOP_CODE, ring="ringh")
-    d += line("p", "src", "vcp", TOP_CODE)
-    # kick: vctrl a 4 pF node held only through 1 Gohm; power: the line's own supply
-    d += "vddk vddk 0 {vdd}\nvck vck_src 0 0.6\nrck vck_src vck 1g\ncck vck 0 4p\n"
-    d += line("k", "src", "vck", MID_CODE, supply="vddk")
-    saves = ["v(in_p)", "v(o_h)", "v(o_p)", "v(vck)", "i(vddk)"] + [f"v(o_r{j})" for j in range(3)]
+    saves = ["v(o_h)"] + [f"v(o_r{j})" for j in range(3)]
     run(control(d, "5p", T_EDGE_END, TMAX_EDGE, name, saves), name)
     return columns(f"{name}.dat")
 
 
-def edge_figures(vdd, col, t_one):
-    """t_one: the one-edge ring period of the top code at 0.60 V."""
+def pulse_deck(vdd):
+    """Top code's 2.5 ns pulse at 0.35 V; the middle code's kick on a floating 4 pF vctrl and its own supply."""
+    name = "vcdl_pulse"
+    d = head(vdd, "vcdl pulse, kick and power") + source("src", vdd, T_FIRST) + "vcp vcp 0 0.35\n"
+    d += line("p", "src", "vcp", TOP_CODE)
+    # kick: vctrl a 4 pF node held only through 1 Gohm; power: the line's own supply
+    d += "vddk vddk 0 {vdd}\nvck vck_src 0 0.6\nrck vck_src vck 1g\ncck vck 0 4p\n"
+    d += line("k", "src", "vck", MID_CODE, supply="vddk")
+    saves = ["v(in_p)", "v(o_p)", "v(vck)", "i(vddk)"]
+    run(control(d, "5p", T_PULSE_END, TMAX_EDGE, name, saves), name)
+    return columns(f"{name}.dat")
+
+
+def edge_figures(vdd, col, colp, t_one):
+    """col: the edge deck; colp: the pulse deck; t_one: the one-edge ring period of the top code at 0.60 V."""
     t = col["time"]
 
     def edges(sig, start):
@@ -343,6 +354,7 @@ def edge_figures(vdd, col, t_one):
     sr.emit("ring_edges_running", float(max(edges(f"v(o_r{j})", tr) for j, tr in enumerate(T_RUN_RING))))
     sr.emit("ring_edges_held", float(edges("v(o_h)", T_HELD_RING)))
     # the 2.5 ns pulse: every input pulse comes out whole, rail to rail
+    t, col = colp["time"], colp
     vin, vo = col["v(in_p)"], col["v(o_p)"]
     w = wave.pulse_widths(t, vo, vdd / 2)
     n_in = wave.crossings(t, vin, vdd / 2, True)
@@ -365,7 +377,7 @@ def edge_figures(vdd, col, t_one):
 def body():
     vdd = sr.corner()["vdd"]
     codes = list(range(16))
-    m = measure(vdd, codes, extra=[(edge_deck, (vdd,)), (prescaler, (vdd,))])
+    m = measure(vdd, codes, extra=[(edge_deck, (vdd,)), (pulse_deck, (vdd,)), (prescaler, (vdd,))])
     delay, kd, per = m["delay"], m["kd"], m["ring_period"]
     flat = []
     for code in codes:
@@ -389,8 +401,8 @@ def body():
     sr.emit("kd_per_ns_top", kd[(TOP_CODE, 0.60)] / delay[(TOP_CODE, 0.60)])
     for v, tag in zip(PRESETS, TAGS):
         sr.emit(f"ring_period_ns_{tag}", per[(MID_CODE, v)] * 1e9)
-    edge_figures(vdd, m["extra"][0], per[(TOP_CODE, 0.60)])
-    sr.emit("prescaled_ring_period_ns_c00_hi", m["extra"][1] * 16e9)
+    edge_figures(vdd, m["extra"][0], m["extra"][1], per[(TOP_CODE, 0.60)])
+    sr.emit("prescaled_ring_period_ns_c00_hi", m["extra"][2] * 16e9)
 
 
 if __name__ == "__main__":
