@@ -84,18 +84,24 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   unstarved part took a quarter of that. Fix: I0 of 25 µA from bias plus two rppd-degenerated branches, the second
   with its knee lifted about 0.15 V by an 8 µA offset through its resistor, so that 1/I_vi falls nearly linearly
   with vctrl (fitted on DC sweeps composed with the line's delay-against-current table, then run); a 13-unit trim
-  diode. Top code at ss: 2.99 / 3.34 / 2.88 ns/V with a 4.63 ns line (0.72 /V at 0.60 V), short of the 0.8 asked.
+  diode. Top code at ss: 2.96 / 3.32 / 2.87 ns/V at 0.45 / 0.60 / 0.75 V with a 4.63 ns line (0.72 /V at 0.60 V),
+  short of the 0.8 /V asked; with τ = line + 1 ns, Icp 375 µA and C_lf 4 pF it still reaches ζ = 0.72-0.84 on the
+  top code at ss for Kvco 363 MHz/V and 195 MHz (the worst case), above the 0.65 asked.
 - **Code 0 lost its gain at 0.75 V** (Kd 0.58 against 0.84 at 0.60 V at ss: 22 % flatness). Cause: at code 0's
   current the 2u/0.5u starve device needed most of the headroom before it saturated, so the switch, not the
   starve device, set the edge. Shorter switches (0.18 µm) made it worse (20 %); a 3.4:1 current span fixed the
-  flatness but cut the gain span to 3.43. Fix: starve devices and their diodes twice as wide (4u and 8u):
-  13.8 % at ss, with the 4:1 current span (gain span 3.59).
+  flatness but cut the gain span to 3.43. Fix: starve devices and their diodes twice as wide (4u and 8u): the
+  worst code's flatness is 12.9 / 13.5 / 14.5 % at tt / ss / ff with the 4:1 current span (gain span 3.62 / 3.69 /
+  3.71).
 - **The operating point of the new decks failed by chance.** A bias copy per line, the flip-flop load and a
   four-stage TSPC prescaler (whose dynamic nodes float at DC) made Newton, gmin and source stepping fail in some
   decks and not in others; a .nodeset from one copy's solution made other decks fail. Fix: ngspice's operating
   point by transient (optran, supplies ramped over 0.5-1.5 µs), with a fixed order of fallback settings; a
   measured transient that stops on a step too small (once at tt, once at ff) is run again with a lower step
   ceiling.
+- **Unmet.** Kd per ns of line on the top code at ss is 0.72 /V (0.80 asked); the gain span has 3 % of margin at
+  tt (3.62 against 3.5); the bench takes 5.5-7.5 CPU-minutes a corner (about 4 asked): about 34 decks, each with
+  about 3 s of netlist expansion and 2 s of operating point by transient, a bias copy per line, and retries.
 
 ## pfd
 - **The reset delay cannot reach 150 ps.** The kit flip-flop sg13g2_dfrbp_1 takes about 215 ps from RESET_B to
