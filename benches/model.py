@@ -2,10 +2,8 @@
 
 Every figure comes from simulations of this run, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (at most two ngspice
 processes at once, one thread each):
-  delay line   delay and Kd per code at 0.45 / 0.60 / 0.75 V (benches/vcdl.py's sweep decks: Kd from +/- 25 mV on
-               rising edges), and the ring period per code at the three presets (the line closed into its ring,
-               loaded by the prescaler's first tspc_div2); the delay-line helper's vcdl.measure() is used instead
-               once benches/vcdl.py has it
+  delay line   delay and Kd per code at 0.45 / 0.60 / 0.75 V, and the ring period per code at the three presets
+               (benches/vcdl.py measure(): the vcdl bench's own decks, the line on the bias cell)
   oscillator   the bands that the band search asks for, each at 0.45 / 0.60 / 0.75 V (benches/osc.py tune_full,
                loads and bias as in the osc bench): the search's counts at 0.45 and 0.75 V and the curve between
   pump         Icp and the pump's own capacitance at the lock voltage (benches/loop.py pump_gain)
@@ -90,83 +88,11 @@ def _rule():
 
 # ---- delay line --------------------------------------------------------------------------------------------------
 
-RING_ON = vcdl.T0 + 2e-9
-RING_END = vcdl.T0 + 90e-9
-RING_POINTS = ((8, 0.45), (8, 0.60), (8, 0.75), (0, 0.60), (15, 0.60))   # the calibration, and two checks
-
-
-def ring_deck(vdd, name):
-    """The line closed into its ring at the points of RING_POINTS, each loaded by the prescaler's first tspc_div2."""
-    d = vcdl.head(vdd, f"model: ring periods, {name}")
-    d += f"vring ring 0 pwl(0 0 {RING_ON:.4e} 0 {RING_ON + 50e-12:.4e} {vdd})\n"
-    for v in sorted({v for _, v in RING_POINTS}):
-        d += f"vc{int(v * 100)} vc{int(v * 100)} 0 {v}\n"
-    saves = []
-    for c, v in RING_POINTS:
-        tag = f"{c}_{int(v * 100)}"
-        d += vcdl.ib_source(tag)
-        d += f"xl{tag} 0 o{tag} vc{int(v * 100)} {vcdl.code_bits(c)} ring ib_{tag} vdd 0 vcdl\n"
-        d += f"xp{tag} o{tag} p{tag} pb{tag} vdd 0 tspc_div2\n"
-        saves.append(f"v(o{tag})")
-    return d + vcdl.tran(RING_END, "20p", name, saves)
-
-
-def ring_periods(name, vdd):
-    col = vcdl.columns(f"{name}.dat")
-    t = col["time"]
-    out = {}
-    for c, v in RING_POINTS:
-        te = wave.crossings(t, col[f"v(o{c}_{int(v * 100)})"], vdd / 2, True)
-        te = te[te > RING_ON]
-        # the timer closes the ring 15-19 ns after `ring` (tt); the first period is left out
-        if te.size < 4:
-            raise sr.BenchError(f"{name}: ring of code {c} at {v} V gave {te.size} rising edges")
-        te = te[1:]
-        out[(c, v)] = float((te[-1] - te[0]) / (te.size - 1))
-    return out
-
-
-def measure_vcdl(vdd, codes=range(16)):
-    """delay[(code, v)] s, kd[(code, v)] s/V, ring_period[(code, v)] s at v in PRESETS; and the ring model's check.
-
-    Delay and Kd are the rising edge's, as the detector sees it. The ring runs one edge round the line and its
-    closing gate: its period is about twice the line's delay (the rule takes it so) plus the closing path and the
-    difference between falling and rising edges, delta(v). delta is measured on real rings of the middle code at the
-    three presets, and every code's ring period is 2 d_rise + delta(v) (a ring for every code and preset costs
-    several CPU-minutes). Rings of codes 0 and 15 at 0.60 V check that sum: the larger miss is returned."""
-    codes = list(codes)
-    half = len(codes) // 2
-    groups = [codes[:half], codes[half:]]
-    pts = [vcdl.sweep_points(g) for g in groups]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as ex:
-        jobs = [ex.submit(sr.run, vcdl.sweep_deck(vdd, p, f"sweep_{k}"), f"sweep_{k}") for k, p in enumerate(pts)]
-        jobs.append(ex.submit(sr.run, ring_deck(vdd, "ring"), "ring"))
-        for j in jobs:
-            j.result()
-    raw = {}
-    for k, p in enumerate(pts):
-        raw.update(vcdl.sweep_delays(f"sweep_{k}", p, vdd))
-    delay, kd = {}, {}
-    for c in codes:
-        for v in PRESETS:
-            lo, hi = raw[(c, round(v - vcdl.DV, 4))], raw[(c, round(v + vcdl.DV, 4))]
-            kd[(c, v)] = -(hi - lo) / (2 * vcdl.DV)
-            delay[(c, v)] = 0.5 * (hi + lo)
-    rings = ring_periods("ring", vdd)
-    delta = {v: rings[(8, v)] - 2 * delay[(8, v)] for v in PRESETS}
-    ring = {(c, v): 2 * delay[(c, v)] + delta[v] for c in codes for v in PRESETS}
-    miss = max(abs(ring[(c, 0.60)] - rings[(c, 0.60)]) / rings[(c, 0.60)] for c in (0, 15))
-    return delay, kd, ring, miss, delta
-
-
 def line_figures(vdd):
-    """The delay-line helper's vcdl.measure() where benches/vcdl.py has it, else this bench's measure_vcdl."""
-    if hasattr(vcdl, "measure"):
-        print("# delay line: benches/vcdl.py measure()")
-        delay, kd, ring = vcdl.measure(vdd, codes=range(16))
-        return delay, kd, ring, None, None
-    print("# delay line: this bench's sweep decks and calibrated rings (benches/vcdl.py has no measure() yet)")
-    return measure_vcdl(vdd)
+    """delay[(code, v)] s, kd[(code, v)] s/V and ring_period[(code, v)] s (the ring's own period) at the presets,
+    from the delay-line bench's measure(): the same decks as the vcdl bench, at this corner."""
+    res = vcdl.measure(vdd, codes=range(16))
+    return res["delay"], res["kd"], res["ring_period"]
 
 
 # ---- oscillator --------------------------------------------------------------------------------------------------
@@ -321,7 +247,7 @@ def body():
         # the band searches ask for bands as they go; the line's decks run meanwhile in the other slot
         sjobs = {f: pool.submit(trim.search_band, rule, bands.freq_at, f, cfg) for f in FREFS}
         searches = {f: j.result() for f, j in sjobs.items()}
-        delay, kd, ring, ring_miss, ring_delta = vjob.result()
+        delay, kd, ring = vjob.result()
     print(f"# line and bands measured after {time.time() - t_start:.0f} s (wall)", file=sys.stderr)
     trims = {}
     for f in FREFS:
@@ -371,10 +297,6 @@ def body():
         else:
             print(f"# {tag}: the start error {r['e_worst'] * 1e12:.0f} ps has not locked within {LOCK_CYCLES} cycles")
     sr.emit("tdiv_ns", t_div * 1e9)
-    if ring_miss is not None:
-        sr.emit("ring_model_miss_pct", ring_miss * 100)
-        for v, tagv in zip(PRESETS, ("vlo", "vmid", "vhi")):
-            sr.emit(f"ring_closing_ns_{tagv}", ring_delta[v] * 1e9)
     f200 = res[200e6]
     for c in range(16):
         for v, tagv in zip(PRESETS, ("vlo", "vmid", "vhi")):
