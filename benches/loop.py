@@ -109,7 +109,8 @@ def pump_gain(v_lock, vdd):
     """Icp (mean of up and down currents) and C_lf on the cp cell with bias, vctrl held at v_lock."""
     deck = (f"* loop: Icp and C_lf of cp at {v_lock:.3f} V\n" + sr.preamble()
             + f"vdd vdd 0 {vdd}\nvpd pd 0 0\n"
-            + "xbias pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vdd 0 bias\n"
+            + "xbias pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias\n"
+            + "cvvar vvar 0 1p\n"
             + "rl1 ib_vco 0 10k\nrl2 ib_div 0 10k\nrl3 ib_buf 0 10k\nrl4 ib_vcdl 0 10k\n"
             + "vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
             + "vs1 vsel1 0 0\nvs0 vsel0 0 0\nvhold hold 0 0\n"
@@ -141,7 +142,8 @@ def va_loop(band, fit, v_pre, vdd):
     # first rises 1.2 ns after the first line output would at zero error: a large initial phase error
     deck = (f"* loop step 2: Verilog-A oscillator, band {band}, preset {v_pre} V\n" + sr.preamble(stdcells=True)
             + f"vdd vdd 0 {vdd}\nvpd pd 0 0\n"
-            + "xbias pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vdd 0 bias\n"
+            + "xbias pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias\n"
+            + "cvvar vvar 0 1p\n"
             + "rl1 ib_vco 0 10k\nrl2 ib_div 0 10k\nrl3 ib_buf 0 10k\n"
             + f"vref ref 0 pulse(0 {{vdd}} {VA_REF0} 30p 30p {0.5*TREF-30e-12} {TREF})\n"
             + "xpfd ref fbd up upb dn dnb near vdd 0 pfd\n"

@@ -1,22 +1,39 @@
-"""osc: the LC oscillator's tuning curves, on transistors, at one corner.
+"""osc: the LC oscillator's tuning curves, supply pushing and start-up, on transistors, at one corner.
 
-The vco with its coil (spice/coil.spice) and its real loads (cml_div2 -> c2c, cml_buf -> ser_load; a stand-in
-of 15 fF a side for each load whose cell does not exist yet) and bias (pd = 0; an ideal 50 uA into each ib pin
-while bias does not exist) is started from a kick on the tank (.ic) and run for a short transient at each band
-0..15 and each control voltage. Its frequency is the mean period of the zero crossings of outp - outn over the
-last cycles, with at least 50 time steps a cycle.
+The deck (Woolatch architecture, Benches and views; design review L3, L5, L6): the vco with its coil
+(spice/coil.spice), biased by the bias cell (pd = 0; ib_vco and the varactor gate bias vvar from it), its control
+node driven through the pump's own C_lf (cp, its switches off and its hold open) by a resistive path from the
+sweep source, and each block loaded by its next stage: cml_div2 -> c2c -> two tspc_div2 (the first is the
+c2c's load, the second the first's), cml_buf -> ser_load (spice/ser_load.spice). The pump's ib_cp and presets come
+from the bias cell too; the delay line's bias output ends in 10 kohm (the line is not in this bench). The
+divider's start-up aid is the bench's, not the cell's: DIV_IMBALANCE puts a small capacitor on one output of its
+master latch (a symmetric circuit stays at its balanced point in the simulator).
+
+Each run starts from a kick on the tank (.ic) and reads the frequency only after the tank's bias nodes have
+settled: the varactor gates (5 kohm x about 0.6 pF), the tail gate (1 kohm plus the mirror diode x 1.35 pF) and
+the buffer's gate bias all settle within T_SETTLE. One run per band steps vctrl through STEPS, reading T_READ
+after T_STEP at each; the frequency is the mean period of the zero crossings of outp - outn in each window,
+with at least 50 time steps a cycle.
 
 Prints fmin_ghz, fmax_ghz, overlap_pct over vctrl 0.45-0.75 V (the window in which band search accepts a band),
-the same over 0.35-0.85 V (fmin_wide_ghz, fmax_wide_ghz, overlap_wide_pct), kvco_mhz_per_v_bNN (slope from
-0.45 to 0.75 V), vco_power_mw (the vco's own supply at band 8, 0.60 V) and startup_gm_ratio (the cross
-pair's net gm over the tank's loss at the DC point, bands 0 and 15 at 0.60 V, the smaller). Writes the tuning table as
-tuning_CORNER.csv in $SIGNOFF_DIR and, at tt, the plot doc/tuning_tt.png.
+fmin_wide_ghz (band 15 at 0.35 V) and fmax_wide_ghz (band 0 at 0.85 V), kvco_mhz_per_v_bNN (slope from 0.45 to
+0.75 V), vco_power_mw (the vco's own supply, band 8 at 0.60 V), startup_gm_ratio (the cross pair's net gm over
+the tank's loss at the DC point, bands 0 and 15 at 0.60 V, the smaller), pushing_mhz_per_v (band 8 at 0.60 V,
+the whole supply moved by -2.5 % and +2.5 % of the corner's vdd), vlock_shift_v (the vctrl change that keeps
+band 8 at its 0.60 V frequency after a +5 % supply step, from its Kvco; design review L5) and the divider's
+ratio over every band (div_ratio_min, div_ratio_max: fout over the divider's output frequency). Writes the
+tuning table as tuning_CORNER.csv in $SIGNOFF_DIR and, at tt, the plot doc/tuning_tt.png.
 
-Another bench imports tune(band, vctrl_list) -> GHz list, or vco_deck() to write the same test deck.
+Under a mismatch sample (signoff's --samples: $SIGNOFF_SEED set) the bench runs only the divider check: the
+tank at bands 0 and 15 (0.60 V) drives the divider with no imbalance capacitor, and it prints div_ratio_b00,
+div_ratio_b15 and div_divides (1 when both divide by 2).
+
+Another bench imports tune_full(band, vctrl_list, ...) or tune(band, vctrl_list) -> GHz list, KICK, or
+vco_deck() to write the same test deck.
 """
 import concurrent.futures
+import os
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -29,61 +46,73 @@ import spicerun as sr  # noqa: E402
 from meas import wave  # noqa: E402
 
 BANDS = range(16)
-VCTRL = [0.35, 0.45, 0.60, 0.75, 0.85]  # the pump's window; 0.45-0.75 V is the band search's
+STEPS = (0.45, 0.60, 0.75)       # the band search window (Woolatch architecture, Loop table: vctrl window)
+WIDE = (0.35, 0.85)              # the pump's output window: band 15 starts at 0.35 V, band 0 ends at 0.85 V
 WINDOW = (0.45, 0.75)
-TSTEP = 2.5e-12   # largest step: 56 steps a cycle at 7.1 GHz, 50 at 8 GHz
-TSTOP = 6e-9      # the amplitude settles within 3 ns of the kick (loaded Q = 7: tau = 2Q/w = 0.35 ns)
-TSAVE = 3.5e-9    # frequency over the last 2.5 ns: about 16 cycles
-KICK = (0.75, 0.45)  # the tank started across 0.3 V about its common mode (the loop bench starts it alike)
-WORKERS = 4       # ngspice processes side by side, one thread each
+TSTEP = 2.5e-12                  # largest step: 56 steps a cycle at 7.1 GHz, 50 at 8 GHz
+T_SETTLE = 20e-9                 # the tank's bias nodes settle (slowest: the tail gate, tau about 4 ns)
+T_READ = 3e-9                    # about 19 cycles a window
+T_STEP = 7e-9                    # after a vctrl step: the 200 ohm path into C_lf, then the varactor gates
+TSTOP = T_SETTLE + T_READ        # tune_full: one run per control voltage, read over the last T_READ
+TSAVE = T_SETTLE
+KICK = (0.75, 0.45)              # the tank started across 0.3 V about its common mode (the loop bench alike)
+R_SWEEP = 200                    # ohm from the sweep source into vctrl: with C_lf (about 4 pF) a 0.8 ns step,
+                                 # while at 12.8 GHz C_lf (3 ohm) still takes the varactors' ripple
+DIV_IMBALANCE = ("xdiv.mn", "2f")    # the bench's start-up aid for the CML divider (not in the cell)
+PUSH = 0.025                     # supply moved by -2.5 % and +2.5 %: a 5 % step
+PUSH_BAND = 8                    # the middle band
+WORKERS = 2                      # ngspice processes side by side, one thread each (CI: 2 as well)
 
 
-def _netlist_text():
-    return pathlib.Path(sr.need_env("SIGNOFF_NETLIST")).read_text(errors="replace")
+def _bits(band):
+    """b3..b0 as the nets that tie them: band k has bit j high where (k >> j) & 1."""
+    return " ".join("vdd" if (band >> k) & 1 else "0" for k in (3, 2, 1, 0))
 
 
-def _has(cell, text):
-    return re.search(rf"^\.subckt\s+{cell}\s", text, re.M | re.I) is not None
+def _bench_top(band, vc, supply=1.0, imbalance=True):
+    """Supplies, bias, pump, vco, coil and loads; vctrl from source `vc` (a dc value or a pwl text) through
+    R_SWEEP. `supply` scales the whole supply (the pushing runs)."""
+    vsrc = f"dc {vc:.4f}" if isinstance(vc, float) else vc
+    sup = "{vdd}" if supply == 1.0 else f"{{vdd*{supply:.4f}}}"
+    lines = [
+        sr.preamble(levels=("coil.spice", "ser_load.spice")).rstrip("\n"),
+        f"vdd vdd 0 {sup}",
+        "* the vco's own supply, to read its power apart from its loads",
+        f"vddv vddv 0 {sup}",
+        "* bias on (pd = 0): every current and vvar from the cell; the delay line's input is not in this bench",
+        "vpd pd 0 0",
+        "xbias pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias",
+        "rvcdl ib_vcdl 0 10k",
+        "* the pump holds C_lf on vctrl: up and dn off, hold open, vsel 00",
+        "xcp 0 vdd 0 vdd ib_cp vpre_lo vpre_mid vpre_hi 0 0 0 vctrl vdd 0 cp",
+        "* the sweep source into the pump's output node",
+        f"vc vsw 0 {vsrc}",
+        f"rsw vsw vctrl {R_SWEEP}",
+        f"xvco outp outn vctrl {_bits(band)} ib_vco vvar vddv 0 vco",
+        "xcoil outp outn 0 coil",
+        "* the feedback divider's first stages, each loaded by the next",
+        "xdiv outp outn dop don ib_div vdd 0 cml_div2",
+        "xc2c dop don dclk vdd 0 c2c",
+        "xfd1 dclk d4 d4b vdd 0 tspc_div2",
+        "xfd2 d4 d8 d8b vdd 0 tspc_div2",
+        "* the output buffer into the serializer's clock input",
+        "xbuf outp outn bop bon ib_buf vdd 0 cml_buf",
+        "xser bop bon 0 ser_load",
+    ]
+    if imbalance:
+        lines += ["* the divider's start-up aid (bench only): the simulator keeps a symmetric ring balanced",
+                  f"cimb {DIV_IMBALANCE[0]} 0 {DIV_IMBALANCE[1]}"]
+    return "\n".join(lines) + "\n"
 
 
-def loads(text=None):
-    """Deck lines for bias and the tank's loads, with whatever cells the netlist holds; and the levels."""
-    text = _netlist_text() if text is None else text
-    lines, levels = [], ["coil.spice"]
-    if _has("bias", text):
-        lines += ["* bias from its cell, on (pd = 0); outputs of other blocks end in 10 kohm",
-                  "vpd pd 0 0",
-                  "xbias pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vdd 0 bias",
-                  "rcp ib_cp 0 10k", "rvcdl ib_vcdl 0 10k"]
-    else:
-        lines += ["* bias stand-in: 50 uA from vdd into each ib pin",
-                  "iib_vco vdd ib_vco 50u", "iib_div vdd ib_div 50u", "iib_buf vdd ib_buf 50u"]
-    if _has("cml_div2", text):
-        lines += ["xdiv outp outn dop don ib_div vdd 0 cml_div2"]
-        if _has("c2c", text):
-            lines += ["xc2c dop don dclk vdd 0 c2c", "* the first tspc_div2 clock input",
-                      "cdclk dclk 0 3f"]
-        else:
-            lines += ["* c2c stand-in: its input gates", "cdop dop 0 5f", "cdon don 0 5f"]
-    else:
-        lines += ["* cml_div2 input stand-in: 15 fF a side", "cdivp outp 0 15f", "cdivn outn 0 15f"]
-        if not _has("bias", text):
-            lines += ["rdiv ib_div 0 10k"]
-    if _has("cml_buf", text):
-        lines += ["xbuf outp outn bop bon ib_buf vdd 0 cml_buf", "xser bop bon 0 ser_load"]
-        levels.append("ser_load.spice")
-    else:
-        lines += ["* cml_buf input stand-in: 15 fF a side", "cbufp outp 0 15f", "cbufn outn 0 15f"]
-        if not _has("bias", text):
-            lines += ["rbuf ib_buf 0 10k"]
-    if not (ROOT / "spice" / "ser_load.spice").exists() and "ser_load.spice" in levels:
-        raise sr.BenchError("cml_buf exists but spice/ser_load.spice does not")
-    return "\n".join(lines) + "\n", levels
+def _kick():
+    return ("* a kick on the tank: 0.3 V across it about its common mode\n"
+            f".ic v(outp)={KICK[0]} v(outn)={KICK[1]}\n.option method=trap\n")
 
 
 def vco_deck(band, vctrl_list, tag, tstop=TSTOP, tsave=TSAVE, tstep=TSTEP):
-    """Deck text: the vco at `band` (0..15, b3 the MSB) run once per control voltage; each run writes
-    TAG_I.dat with columns time, outp - outn, current into the vco's own supply."""
+    """Deck text: the vco at `band` (0..15, b3 the MSB) run once per control voltage, each run from the kick;
+    each run writes TAG_I.dat with columns time, outp - outn, current into the vco's own supply."""
     runs = []
     for i, vc in enumerate(vctrl_list):
         runs += [f"alter vc dc={vc:.4f}",
@@ -91,27 +120,69 @@ def vco_deck(band, vctrl_list, tag, tstop=TSTOP, tsave=TSAVE, tstep=TSTEP):
                  "let vdiff = v(outp) - v(outn)", "let ivco = 0 - i(vddv)",
                  f"wrdata {tag}_{i}.dat vdiff ivco"]
     return (f"* osc: vco band {band}, vctrl {' '.join(f'{v:.2f}' for v in vctrl_list)}\n"
-            + _bench_top(band, vctrl_list[0])
-            + "* a kick on the tank: 0.3 V across it about its common mode\n"
-            + f".ic v(outp)={KICK[0]} v(outn)={KICK[1]}\n"
-            + ".option method=trap\n"
+            + _bench_top(band, float(vctrl_list[0])) + _kick()
             + ".control\nset num_threads=1\nset wr_singlescale\n"
             + "\n".join(runs) + "\n.endc\n.end\n")
 
 
-def _bench_top(band, vc):
-    """The part of a deck shared by the tuning and the start-up runs: supplies, bits, vco, coil, loads."""
-    body, levels = loads()
-    bits = [(band >> k) & 1 for k in (3, 2, 1, 0)]
-    return (sr.preamble(levels=levels)
-            + "vdd vdd 0 {vdd}\n"
-            + "* the vco's own supply, to read its power apart from its loads\n"
-            + "vddv vddv 0 {vdd}\n"
-            + f"vc vctrl 0 dc {vc:.4f}\n"
-            + "".join(f"vb{k} b{k} 0 {{{b}*vdd}}\n" for k, b in zip((3, 2, 1, 0), bits))
-            + "xvco outp outn vctrl b3 b2 b1 b0 ib_vco vddv 0 vco\n"
-            + "xcoil outp outn 0 coil\n"
-            + body)
+def _windows(steps):
+    """Read windows [a, a + T_READ] of a stepped run, and the vctrl source as pwl text."""
+    starts, pts = [], [f"0 {steps[0]:.4f}"]
+    a = T_SETTLE
+    for k, v in enumerate(steps):
+        if k:
+            t_step = a - T_STEP
+            pts += [f"{t_step:.5e} {steps[k - 1]:.4f}", f"{t_step + 1e-10:.5e} {v:.4f}"]
+        starts.append(a)
+        a += T_READ + T_STEP
+    return starts, f"pwl({' '.join(pts)})"
+
+
+def sweep_deck(band, steps, tag, supply=1.0, imbalance=True, tstep=TSTEP):
+    """Deck text: one run at `band`, vctrl stepped through `steps` after the kick; writes TAG.dat with columns
+    time, outp - outn, vco supply current, vctrl, divider output (dop - don)."""
+    starts, pwl = _windows(steps)
+    tstop = starts[-1] + T_READ
+    return (f"* osc: vco band {band}, vctrl stepped {' '.join(f'{v:.2f}' for v in steps)}\n"
+            + _bench_top(band, pwl, supply, imbalance) + _kick()
+            + ".control\nset num_threads=1\nset wr_singlescale\n"
+            + f"tran {tstep:.3g} {tstop:.5g} 0 {tstep:.3g}\n"
+            + "let vdiff = v(outp) - v(outn)\nlet ivco = 0 - i(vddv)\nlet vdiv = v(dop) - v(don)\n"
+            + f"wrdata {tag}.dat vdiff ivco v(vctrl) vdiv\n.endc\n.end\n")
+
+
+def _freq(t, v, lo, hi, what):
+    sel = (t >= lo) & (t <= hi)
+    try:
+        tc = wave.crossings(t[sel], v[sel], 0.0, rising=True)
+    except ValueError as exc:
+        raise sr.BenchError(f"{what}: {exc}") from exc
+    if tc.size < 3:
+        raise sr.BenchError(f"{what}: only {tc.size} rising crossings in {lo*1e9:.1f}-{hi*1e9:.1f} ns")
+    return (tc.size - 1) / (tc[-1] - tc[0]), tc
+
+
+def sweep(band, steps, tag=None, supply=1.0, imbalance=True):
+    """One stepped run: a list of dicts (vctrl set, vctrl read, f, vco supply current, divider ratio) per step."""
+    tag = tag or f"osc_b{band:02d}"
+    sr.run(sweep_deck(band, steps, tag, supply, imbalance), tag)
+    d = sr.load(f"{tag}.dat")
+    t, vd, idd, vc, vdiv = d[:, 0], d[:, 1], d[:, 2], d[:, 3], d[:, 4]
+    out = []
+    for a, v in zip(_windows(steps)[0], steps):
+        m = (t >= a) & (t <= a + T_READ)
+        if np.max(np.abs(vd[m])) < 0.1:
+            raise sr.BenchError(f"{tag} at {v:.2f} V: no oscillation (peak {np.max(np.abs(vd[m])):.3f} V)")
+        f, tc = _freq(t, vd, a, a + T_READ, f"{tag} at {v:.2f} V")
+        try:
+            f_div, _ = _freq(t, vdiv - np.mean(vdiv[m]), a, a + T_READ, f"{tag} divider at {v:.2f} V")
+            ratio = f / f_div
+        except sr.BenchError:
+            ratio = float("inf")          # the divider's output does not toggle: no ratio
+        i_mean = wave.integrate(t, idd, tc[0], tc[-1]) / (tc[-1] - tc[0])
+        out.append({"v_set": v, "v_read": float(np.mean(vc[m])), "f": f, "idd": i_mean,
+                    "ratio": ratio, "peak": float(np.max(vd[m]))})
+    return out
 
 
 def startup_deck(band, vc, tag):
@@ -143,29 +214,24 @@ def startup(band, vc=0.60, tag=None):
     return (gm - gds) / g_tank
 
 
-def _measure(tag, i):
+def _measure(tag, i, tsave):
     """Frequency (Hz) of a run and the mean current into the vco supply over its whole cycles."""
     d = sr.load(f"{tag}_{i}.dat")
     t, vd, idd = d[:, 0], d[:, 1], d[:, 2]
     if np.max(np.abs(vd)) < 0.1:
         raise sr.BenchError(f"{tag} run {i}: no oscillation (peak {np.max(np.abs(vd)):.3f} V)")
-    try:
-        tc = wave.crossings(t, vd, 0.0, rising=True)
-        per = wave.period(t, vd, 0.0)
-    except ValueError as exc:
-        raise sr.BenchError(f"{tag} run {i}: {exc}") from exc
-    if tc.size < 6:
-        raise sr.BenchError(f"{tag} run {i}: only {tc.size} cycles recorded")
+    f, tc = _freq(t, vd, tsave, t[-1], f"{tag} run {i}")
     idd_mean = wave.integrate(t, idd, tc[0], tc[-1]) / (tc[-1] - tc[0])
-    return 1.0 / per, idd_mean, float(np.max(vd))
+    return f, idd_mean, float(np.max(vd))
 
 
 def tune_full(band, vctrl_list, tag=None, tstep=TSTEP, tstop=TSTOP, tsave=TSAVE):
-    """Run one band over vctrl_list: list of (f in Hz, vco supply current in A, peak outp - outn in V).
-    tstep is the largest time step (a bench that runs the oscillator at another step measures it at that step)."""
+    """Run one band over vctrl_list, each control voltage its own run from the kick, the frequency averaged
+    over tsave..tstop: list of (f in Hz, vco supply current in A, peak outp - outn in V). tstep is the largest
+    time step (a bench that runs the oscillator at another step measures it at that step)."""
     tag = tag or f"osc_b{band:02d}"
     sr.run(vco_deck(band, vctrl_list, tag, tstop=tstop, tsave=tsave, tstep=tstep), tag)
-    return [_measure(tag, i) for i in range(len(vctrl_list))]
+    return [_measure(tag, i, tsave) for i in range(len(vctrl_list))]
 
 
 def tune(band, vctrl_list, tag=None):
@@ -173,24 +239,21 @@ def tune(band, vctrl_list, tag=None):
     return [f / 1e9 for f, _, _ in tune_full(band, vctrl_list, tag)]
 
 
-def _window(vctrl, f, lo, hi):
-    sel = [k for k, v in enumerate(vctrl) if lo - 1e-9 <= v <= hi + 1e-9]
-    return min(f[k] for k in sel), max(f[k] for k in sel)
-
-
-def plot(table, vctrl, path):
+def plot(table, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(5.2, 3.6), dpi=90)
+    fig, ax = plt.subplots(figsize=(5.2, 3.6), dpi=80)
     for band in sorted(table):
-        ax.plot(vctrl, [f / 1e9 for f in table[band]], marker=".", lw=1, ms=4,
-                color=plt.cm.viridis(band / 15), label=f"{band}" if band % 5 == 0 or band == 15 else None)
+        v = [r["v_read"] for r in table[band]]
+        f = [r["f"] / 1e9 for r in table[band]]
+        ax.plot(v, f, marker=".", lw=1, ms=4, color=plt.cm.viridis(band / 15),
+                label=f"{band}" if band % 5 == 0 or band == 15 else None)
     ax.axhspan(6.24, 6.56, color="0.9", zorder=0)
     ax.axvspan(*WINDOW, color="0.95", zorder=0)
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("f (GHz)")
-    ax.set_title("vco tuning at tt, bands 0-15 (shaded: 6.24-6.56 GHz, search window)", fontsize=8)
+    ax.set_title("vco tuning at tt, bands 0-15, settled (shaded: 6.24-6.56 GHz, search window)", fontsize=8)
     ax.legend(title="band", fontsize=7, title_fontsize=7, ncol=4, loc="lower right")
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -198,50 +261,82 @@ def plot(table, vctrl, path):
     plt.close(fig)
 
 
+def divider_check():
+    """Mismatch sample: the divider with no imbalance capacitor, at the highest and lowest bands."""
+    ratios = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {b: pool.submit(sweep, b, (0.60,), f"osc_div_b{b:02d}", 1.0, False) for b in (0, 15)}
+        for b, job in jobs.items():
+            ratios[b] = job.result()[0]["ratio"]
+    for b, r in ratios.items():
+        sr.emit(f"div_ratio_b{b:02d}", r if np.isfinite(r) else 0.0)
+    sr.emit("div_divides", 1.0 if all(abs(r - 2) < 0.01 for r in ratios.values()) else 0.0)
+
+
 def body():
     corner = sr.corner()
-    _body(corner, sr.workdir(), {})
+    sr.workdir()
+    if os.environ.get("SIGNOFF_SEED"):
+        divider_check()
+        return
+    _body(corner, sr.workdir())
 
 
-def _body(corner, d, table):
-    power = None
+def _steps(band):
+    return ((WIDE[0],) if band == 15 else ()) + STEPS + ((WIDE[1],) if band == 0 else ())
+
+
+def _body(corner, d):
+    table = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {band: pool.submit(tune_full, band, VCTRL) for band in BANDS}
+        pushes = {s: pool.submit(sweep, PUSH_BAND, (0.60,), f"osc_push_{'hi' if s > 0 else 'lo'}", 1 + s)
+                  for s in (-PUSH, PUSH)}
+        jobs = {band: pool.submit(sweep, band, _steps(band)) for band in BANDS}
         starts = [pool.submit(startup, band) for band in (0, 15)]
         for band, job in jobs.items():
-            res = job.result()
-            table[band] = [r[0] for r in res]
-            if band == 8:
-                power = corner["vdd"] * res[VCTRL.index(0.60)][1]
+            table[band] = job.result()
+        f_push = {s: job.result()[0]["f"] for s, job in pushes.items()}
+        start = [job.result() for job in starts]
     with open(d / f"tuning_{corner['name']}.csv", "w") as fh:
-        fh.write("band," + ",".join(f"f_ghz_at_{v:.2f}V" for v in VCTRL) + "\n")
+        fh.write("band,vctrl_set_v,vctrl_read_v,f_ghz,div_ratio\n")
         for band in BANDS:
-            fh.write(f"{band}," + ",".join(f"{f / 1e9:.5f}" for f in table[band]) + "\n")
+            for r in table[band]:
+                fh.write(f"{band},{r['v_set']:.2f},{r['v_read']:.5f},{r['f'] / 1e9:.5f},{r['ratio']:.4f}\n")
+
+    def at(band, v):
+        return next(r for r in table[band] if abs(r["v_set"] - v) < 1e-6)
+
     for band in BANDS:
-        f = table[band]
+        f = [r["f"] for r in table[band]]
         if not all(b > a for a, b in zip(f, f[1:])):
             print(f"warning: band {band} is not monotonic in vctrl", file=sys.stderr)
-    narrow = [_window(VCTRL, table[b], *WINDOW) for b in BANDS]
-    wide = [_window(VCTRL, table[b], VCTRL[0], VCTRL[-1]) for b in BANDS]
+    lo = [min(at(b, v)["f"] for v in STEPS) for b in BANDS]
+    hi = [max(at(b, v)["f"] for v in STEPS) for b in BANDS]
     try:
-        overlap = wave.band_overlap([a for a, _ in narrow], [b for _, b in narrow])
-        overlap_wide = wave.band_overlap([a for a, _ in wide], [b for _, b in wide])
+        overlap = wave.band_overlap(lo, hi)
     except ValueError as exc:
         raise sr.BenchError(f"band overlap: {exc}") from exc
-    sr.emit("fmin_ghz", min(a for a, _ in narrow) / 1e9)
-    sr.emit("fmax_ghz", max(b for _, b in narrow) / 1e9)
+    sr.emit("fmin_ghz", min(lo) / 1e9)
+    sr.emit("fmax_ghz", max(hi) / 1e9)
     sr.emit("overlap_pct", overlap)
-    sr.emit("fmin_wide_ghz", min(a for a, _ in wide) / 1e9)
-    sr.emit("fmax_wide_ghz", max(b for _, b in wide) / 1e9)
-    sr.emit("overlap_wide_pct", overlap_wide)
-    i_lo, i_hi = VCTRL.index(WINDOW[0]), VCTRL.index(WINDOW[1])
+    sr.emit("fmin_wide_ghz", at(15, WIDE[0])["f"] / 1e9)
+    sr.emit("fmax_wide_ghz", at(0, WIDE[1])["f"] / 1e9)
+    kvco = {}
     for band in BANDS:
-        kv = (table[band][i_hi] - table[band][i_lo]) / (WINDOW[1] - WINDOW[0])
-        sr.emit(f"kvco_mhz_per_v_b{band:02d}", kv / 1e6)
-    sr.emit("vco_power_mw", power * 1e3)
-    sr.emit("startup_gm_ratio", min(job.result() for job in starts))
+        a, b = at(band, WINDOW[0]), at(band, WINDOW[1])
+        kvco[band] = (b["f"] - a["f"]) / (b["v_read"] - a["v_read"])
+        sr.emit(f"kvco_mhz_per_v_b{band:02d}", kvco[band] / 1e6)
+    mid = at(PUSH_BAND, 0.60)
+    sr.emit("vco_power_mw", corner["vdd"] * mid["idd"] * 1e3)
+    sr.emit("startup_gm_ratio", min(start))
+    push = (f_push[PUSH] - f_push[-PUSH]) / (2 * PUSH * corner["vdd"])
+    sr.emit("pushing_mhz_per_v", push / 1e6)
+    sr.emit("vlock_shift_v", -push * 2 * PUSH * corner["vdd"] / kvco[PUSH_BAND])
+    ratios = [r["ratio"] for b in BANDS for r in table[b]]
+    sr.emit("div_ratio_min", min(ratios))
+    sr.emit("div_ratio_max", max(ratios) if all(np.isfinite(ratios)) else 0.0)
     if corner["name"] == "tt":
-        plot(table, VCTRL, ROOT / "doc" / "tuning_tt.png")
+        plot(table, ROOT / "doc" / "tuning_tt.png")
 
 
 if __name__ == "__main__":

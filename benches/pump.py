@@ -67,7 +67,8 @@ def deck(title, offsets, vctrl, vdd, tmax, opts=""):
             + sources(offsets, vdd) +
             "xpfd ref fbd up upb dn dnb near vddp 0 pfd\n"
             "xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi 0 0 0 vctrl vdd 0 cp\n"
-            "xbias 0 ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vdd 0 bias\n"
+            "xbias 0 ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias\n"
+            "cvvar vvar 0 1p\n"
             + "".join(f"rl_{p} ib_{p} 0 {RLOAD_UNUSED}\n" for p in ("vco", "div", "buf", "vcdl")) +
             f"vctrl vctrl 0 {vctrl}\n"
             ".control\nset num_threads=1\n"

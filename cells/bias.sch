@@ -17,6 +17,7 @@ C {opin.sym} -400 200 0 0 {name=p6 lab=ib_vcdl}
 C {opin.sym} -400 240 0 0 {name=p7 lab=vpre_lo}
 C {opin.sym} -400 280 0 0 {name=p8 lab=vpre_mid}
 C {opin.sym} -400 320 0 0 {name=p9 lab=vpre_hi}
+C {opin.sym} -400 340 0 0 {name=p12 lab=vvar}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -400 400 0 0 {name=p11 lab=vss}
 
@@ -253,13 +254,13 @@ C {lab_pin.sym} 2780 120 0 0 {name=l_MO2_G sig_type=std_logic lab=vgc}
 C {lab_pin.sym} 2820 90 2 0 {name=l_MO2_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 120 2 0 {name=l_MO2_B sig_type=std_logic lab=vdd}
 T {ib_cp, CTAT part: 4 x MP6} 2860 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 240 0 0 {name=MO3 l=2u w=8u ng=2 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 240 0 0 {name=MO3 l=2u w=8u ng=2 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 270 2 0 {name=l_MO3_D sig_type=std_logic lab=ib_vco}
 C {lab_pin.sym} 2780 240 0 0 {name=l_MO3_G sig_type=std_logic lab=vg}
 C {lab_pin.sym} 2820 210 2 0 {name=l_MO3_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 240 2 0 {name=l_MO3_B sig_type=std_logic lab=vdd}
 T {ib_vco, PTAT part} 2860 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 360 0 0 {name=MO4 l=2u w=12u ng=2 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 360 0 0 {name=MO4 l=2u w=12u ng=2 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 390 2 0 {name=l_MO4_D sig_type=std_logic lab=ib_vco}
 C {lab_pin.sym} 2780 360 0 0 {name=l_MO4_G sig_type=std_logic lab=vgc}
 C {lab_pin.sym} 2820 330 2 0 {name=l_MO4_S sig_type=std_logic lab=vdd}
@@ -301,3 +302,127 @@ C {lab_pin.sym} 2780 1080 0 0 {name=l_MO10_G sig_type=std_logic lab=vgc}
 C {lab_pin.sym} 2820 1050 2 0 {name=l_MO10_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 1080 2 0 {name=l_MO10_B sig_type=std_logic lab=vdd}
 T {ib_vcdl, CTAT part} 2860 1070 0 0 0.2 0.2 {}
+
+T {vvar: the varactor gate bias of vco (design review L5): a bandgap current (PTAT + CTAT, flat over temperature) into rppd, so vvar is flat in vdd and temperature, not a divider of vdd} 3480 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 0 0 0 {name=MV1 l=2u w=8u ng=2 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 30 2 0 {name=l_MV1_D sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 3480 0 0 0 {name=l_MV1_G sig_type=std_logic lab=vg}
+C {lab_pin.sym} 3520 -30 2 0 {name=l_MV1_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3520 0 2 0 {name=l_MV1_B sig_type=std_logic lab=vdd}
+T {vvar, PTAT part: 16 x MP1, 80 uA} 3560 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 120 0 0 {name=MV2 l=2u w=12u ng=2 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 150 2 0 {name=l_MV2_D sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 3480 120 0 0 {name=l_MV2_G sig_type=std_logic lab=vgc}
+C {lab_pin.sym} 3520 90 2 0 {name=l_MV2_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3520 120 2 0 {name=l_MV2_B sig_type=std_logic lab=vdd}
+T {vvar, CTAT part: 16 x MP6, 120 uA} 3560 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3500 240 0 0 {name=RV model=rppd spiceprefix=X w=0.5e-6 l=9.5e-6 m=1 b=0 body=vss}
+C {lab_pin.sym} 3500 210 2 0 {name=l_RV_P sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 3500 270 2 0 {name=l_RV_M sig_type=std_logic lab=vss}
+T {RV_NOTE} 3560 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 360 0 0 {name=CV model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3500 330 2 0 {name=l_CV_P sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 3500 390 2 0 {name=l_CV_M sig_type=std_logic lab=vss}
+T {CV_NOTE} 3560 350 0 0 0.2 0.2 {}
+
+T {wire capacitance (design review L3): estimated, one capacitor to vss a net, lvs_ignore=open so a drawn block's LVS netlist has none; basis: 0.1 fF/um for a minimum-width Metal1-3 wire (area, fringe and a share of its neighbours), 0.15 fF/um for the 3 um TopMetal1 tank lines, times a length estimated from the block's floor plan; a route between two blocks is split half in each block; vdd and vss are the supply grid (their capacitance is decoupling, moot against the benches' ideal supplies) and carry none} -400 1620 0 0 0.25 0.25 {}
+C {devices/capa.sym} -400 1700 0 0 {name=CW0 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} -400 1670 0 0 {name=lw0a sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} -400 1730 0 0 {name=lw0b sig_type=std_logic lab=vss}
+T {pd: 5 fF, 50 um from the logic} -370 1690 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 1700 0 0 {name=CW1 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} 300 1670 0 0 {name=lw1a sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 300 1730 0 0 {name=lw1b sig_type=std_logic lab=vss}
+T {pdb: 2 fF, 20 um} 330 1690 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 1700 0 0 {name=CW2 m=1 value=1f lvs_ignore=open}
+C {devices/lab_pin.sym} 1000 1670 0 0 {name=lw2a sig_type=std_logic lab=vsu}
+C {devices/lab_pin.sym} 1000 1730 0 0 {name=lw2b sig_type=std_logic lab=vss}
+T {vsu: 1 fF, 10 um} 1030 1690 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1700 1700 0 0 {name=CW3 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} 1700 1670 0 0 {name=lw3a sig_type=std_logic lab=vst}
+C {devices/lab_pin.sym} 1700 1730 0 0 {name=lw3b sig_type=std_logic lab=vss}
+T {vst: 2 fF, 20 um} 1730 1690 0 0 0.2 0.2 {}
+C {devices/capa.sym} -400 1840 0 0 {name=CW4 m=1 value=0.5f lvs_ignore=open}
+C {devices/lab_pin.sym} -400 1810 0 0 {name=lw4a sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} -400 1870 0 0 {name=lw4b sig_type=std_logic lab=vss}
+T {n1: 0.5 fF, 5 um} -370 1830 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 1840 0 0 {name=CW5 m=1 value=15f lvs_ignore=open}
+C {devices/lab_pin.sym} 300 1810 0 0 {name=lw5a sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 300 1870 0 0 {name=lw5b sig_type=std_logic lab=vss}
+T {vg: 15 fF, PTAT gate line along about 150 um of output mirrors} 330 1830 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 1840 0 0 {name=CW6 m=1 value=15f lvs_ignore=open}
+C {devices/lab_pin.sym} 1000 1810 0 0 {name=lw6a sig_type=std_logic lab=vgc}
+C {devices/lab_pin.sym} 1000 1870 0 0 {name=lw6b sig_type=std_logic lab=vss}
+T {vgc: 15 fF, CTAT gate line, as vg} 1030 1830 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1700 1840 0 0 {name=CW7 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} 1700 1810 0 0 {name=lw7a sig_type=std_logic lab=va}
+C {devices/lab_pin.sym} 1700 1870 0 0 {name=lw7b sig_type=std_logic lab=vss}
+T {va: 2 fF, 20 um} 1730 1830 0 0 0.2 0.2 {}
+C {devices/capa.sym} -400 1980 0 0 {name=CW8 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} -400 1950 0 0 {name=lw8a sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} -400 2010 0 0 {name=lw8b sig_type=std_logic lab=vss}
+T {vb: 2 fF, 20 um} -370 1970 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 1980 0 0 {name=CW9 m=1 value=1f lvs_ignore=open}
+C {devices/lab_pin.sym} 300 1950 0 0 {name=lw9a sig_type=std_logic lab=vq2}
+C {devices/lab_pin.sym} 300 2010 0 0 {name=lw9b sig_type=std_logic lab=vss}
+T {vq2: 1 fF, 10 um} 330 1970 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 1980 0 0 {name=CW10 m=1 value=1.5f lvs_ignore=open}
+C {devices/lab_pin.sym} 1000 1950 0 0 {name=lw10a sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 1000 2010 0 0 {name=lw10b sig_type=std_logic lab=vss}
+T {x1: 1.5 fF, 15 um} 1030 1970 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1700 1980 0 0 {name=CW11 m=1 value=1f lvs_ignore=open}
+C {devices/lab_pin.sym} 1700 1950 0 0 {name=lw11a sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 1700 2010 0 0 {name=lw11b sig_type=std_logic lab=vss}
+T {t1: 1 fF, 10 um} 1730 1970 0 0 0.2 0.2 {}
+C {devices/capa.sym} -400 2120 0 0 {name=CW12 m=1 value=3f lvs_ignore=open}
+C {devices/lab_pin.sym} -400 2090 0 0 {name=lw12a sig_type=std_logic lab=vnb}
+C {devices/lab_pin.sym} -400 2150 0 0 {name=lw12b sig_type=std_logic lab=vss}
+T {vnb: 3 fF, 30 um} -370 2110 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 2120 0 0 {name=CW13 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} 300 2090 0 0 {name=lw13a sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 300 2150 0 0 {name=lw13b sig_type=std_logic lab=vss}
+T {vc: 2 fF, 20 um} 330 2110 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 2120 0 0 {name=CW14 m=1 value=1.5f lvs_ignore=open}
+C {devices/lab_pin.sym} 1000 2090 0 0 {name=lw14a sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1000 2150 0 0 {name=lw14b sig_type=std_logic lab=vss}
+T {x2: 1.5 fF, 15 um} 1030 2110 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1700 2120 0 0 {name=CW15 m=1 value=1f lvs_ignore=open}
+C {devices/lab_pin.sym} 1700 2090 0 0 {name=lw15a sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 1700 2150 0 0 {name=lw15b sig_type=std_logic lab=vss}
+T {t2: 1 fF, 10 um} 1730 2110 0 0 0.2 0.2 {}
+C {devices/capa.sym} -400 2260 0 0 {name=CW16 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} -400 2230 0 0 {name=lw16a sig_type=std_logic lab=ib_cp}
+C {devices/lab_pin.sym} -400 2290 0 0 {name=lw16b sig_type=std_logic lab=vss}
+T {ib_cp: 5 fF, half of a 100 um route to the pump} -370 2250 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 2260 0 0 {name=CW17 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 300 2230 0 0 {name=lw17a sig_type=std_logic lab=ib_vco}
+C {devices/lab_pin.sym} 300 2290 0 0 {name=lw17b sig_type=std_logic lab=vss}
+T {ib_vco: 5 fF, half of a 100 um route to the vco} 330 2250 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 2260 0 0 {name=CW18 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 1000 2230 0 0 {name=lw18a sig_type=std_logic lab=ib_div}
+C {devices/lab_pin.sym} 1000 2290 0 0 {name=lw18b sig_type=std_logic lab=vss}
+T {ib_div: 5 fF, half of a 100 um route to the divider} 1030 2250 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1700 2260 0 0 {name=CW19 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 1700 2230 0 0 {name=lw19a sig_type=std_logic lab=ib_buf}
+C {devices/lab_pin.sym} 1700 2290 0 0 {name=lw19b sig_type=std_logic lab=vss}
+T {ib_buf: 5 fF, half of a 100 um route to the buffer} 1730 2250 0 0 0.2 0.2 {}
+C {devices/capa.sym} -400 2400 0 0 {name=CW20 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} -400 2370 0 0 {name=lw20a sig_type=std_logic lab=ib_vcdl}
+C {devices/lab_pin.sym} -400 2430 0 0 {name=lw20b sig_type=std_logic lab=vss}
+T {ib_vcdl: 5 fF, half of a 100 um route to the delay line} -370 2390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 2400 0 0 {name=CW21 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 300 2370 0 0 {name=lw21a sig_type=std_logic lab=vpre_lo}
+C {devices/lab_pin.sym} 300 2430 0 0 {name=lw21b sig_type=std_logic lab=vss}
+T {vpre_lo: 5 fF, half of a 100 um route to the pump} 330 2390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 2400 0 0 {name=CW22 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 1000 2370 0 0 {name=lw22a sig_type=std_logic lab=vpre_mid}
+C {devices/lab_pin.sym} 1000 2430 0 0 {name=lw22b sig_type=std_logic lab=vss}
+T {vpre_mid: 5 fF, as vpre_lo} 1030 2390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1700 2400 0 0 {name=CW23 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 1700 2370 0 0 {name=lw23a sig_type=std_logic lab=vpre_hi}
+C {devices/lab_pin.sym} 1700 2430 0 0 {name=lw23b sig_type=std_logic lab=vss}
+T {vpre_hi: 5 fF, as vpre_lo} 1730 2390 0 0 0.2 0.2 {}
+C {devices/capa.sym} -400 2540 0 0 {name=CW24 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} -400 2510 0 0 {name=lw24a sig_type=std_logic lab=vvar}
+C {devices/lab_pin.sym} -400 2570 0 0 {name=lw24b sig_type=std_logic lab=vss}
+T {vvar: 5 fF, half of a 100 um route to the vco} -370 2530 0 0 0.2 0.2 {}

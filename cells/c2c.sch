@@ -80,3 +80,41 @@ C {lab_pin.sym} 1480 120 0 0 {name=l_MP3_G sig_type=std_logic lab=y}
 C {lab_pin.sym} 1520 90 2 0 {name=l_MP3_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 120 2 0 {name=l_MP3_B sig_type=std_logic lab=vdd}
 T {2:1} 1560 110 0 0 0.2 0.2 {}
+
+T {wire capacitance (design review L3): estimated, one capacitor to vss a net, lvs_ignore=open so a drawn block's LVS netlist has none; basis: 0.1 fF/um for a minimum-width Metal1-3 wire (area, fringe and a share of its neighbours), 0.15 fF/um for the 3 um TopMetal1 tank lines, times a length estimated from the block's floor plan; a route between two blocks is split half in each block; vdd and vss are the supply grid (their capacitance is decoupling, moot against the benches' ideal supplies) and carry none} -200 420 0 0 0.25 0.25 {}
+C {devices/capa.sym} -200 500 0 0 {name=CW0 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} -200 470 0 0 {name=lw0a sig_type=std_logic lab=ip}
+C {devices/lab_pin.sym} -200 530 0 0 {name=lw0b sig_type=std_logic lab=vss}
+T {ip: 2 fF, half of the 40 um route from the divider} -170 490 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 500 0 0 {name=CW1 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} 500 470 0 0 {name=lw1a sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 500 530 0 0 {name=lw1b sig_type=std_logic lab=vss}
+T {in: 2 fF, as ip} 530 490 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 500 0 0 {name=CW2 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} 1200 470 0 0 {name=lw2a sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1200 530 0 0 {name=lw2b sig_type=std_logic lab=vss}
+T {dn: 2 fF, 20 um pair drain} 1230 490 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1900 500 0 0 {name=CW3 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} 1900 470 0 0 {name=lw3a sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 1900 530 0 0 {name=lw3b sig_type=std_logic lab=vss}
+T {dp: 2 fF, as dn} 1930 490 0 0 0.2 0.2 {}
+C {devices/capa.sym} -200 640 0 0 {name=CW4 m=1 value=1.5f lvs_ignore=open}
+C {devices/lab_pin.sym} -200 610 0 0 {name=lw4a sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} -200 670 0 0 {name=lw4b sig_type=std_logic lab=vss}
+T {s: 1.5 fF, 15 um tail strap} -170 630 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 640 0 0 {name=CW5 m=1 value=1.5f lvs_ignore=open}
+C {devices/lab_pin.sym} 500 610 0 0 {name=lw5a sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 500 670 0 0 {name=lw5b sig_type=std_logic lab=vss}
+T {g: 1.5 fF, 15 um inverter gate} 530 630 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 640 0 0 {name=CW6 m=1 value=1.5f lvs_ignore=open}
+C {devices/lab_pin.sym} 1200 610 0 0 {name=lw6a sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1200 670 0 0 {name=lw6b sig_type=std_logic lab=vss}
+T {x: 1.5 fF, 15 um} 1230 630 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1900 640 0 0 {name=CW7 m=1 value=1.5f lvs_ignore=open}
+C {devices/lab_pin.sym} 1900 610 0 0 {name=lw7a sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1900 670 0 0 {name=lw7b sig_type=std_logic lab=vss}
+T {y: 1.5 fF, 15 um} 1930 630 0 0 0.2 0.2 {}
+C {devices/capa.sym} -200 780 0 0 {name=CW8 m=1 value=3f lvs_ignore=open}
+C {devices/lab_pin.sym} -200 750 0 0 {name=lw8a sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} -200 810 0 0 {name=lw8b sig_type=std_logic lab=vss}
+T {out: 3 fF, half of the 60 um route to the first tspc_div2} -170 770 0 0 0.2 0.2 {}

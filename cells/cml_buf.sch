@@ -97,3 +97,53 @@ C {lab_pin.sym} 1280 200 0 0 {name=l_M2N_G sig_type=std_logic lab=an}
 C {lab_pin.sym} 1320 230 2 0 {name=l_M2N_S sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1320 200 2 0 {name=l_M2N_B sig_type=std_logic lab=vss}
 T {matched main device} 1410 190 0 0 0.2 0.2 {}
+
+T {wire capacitance (design review L3): estimated, one capacitor to vss a net, lvs_ignore=open so a drawn block's LVS netlist has none; basis: 0.1 fF/um for a minimum-width Metal1-3 wire (area, fringe and a share of its neighbours), 0.15 fF/um for the 3 um TopMetal1 tank lines, times a length estimated from the block's floor plan; a route between two blocks is split half in each block; vdd and vss are the supply grid (their capacitance is decoupling, moot against the benches' ideal supplies) and carry none} -200 420 0 0 0.25 0.25 {}
+C {devices/capa.sym} -200 500 0 0 {name=CW0 m=1 value=4f lvs_ignore=open}
+C {devices/lab_pin.sym} -200 470 0 0 {name=lw0a sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -200 530 0 0 {name=lw0b sig_type=std_logic lab=vss}
+T {inp: 4 fF, half of a 50 um upper-metal route from the tank, 0.15 fF/um} -170 490 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 500 0 0 {name=CW1 m=1 value=4f lvs_ignore=open}
+C {devices/lab_pin.sym} 500 470 0 0 {name=lw1a sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 500 530 0 0 {name=lw1b sig_type=std_logic lab=vss}
+T {inn: 4 fF, as inp} 530 490 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 500 0 0 {name=CW2 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} 1200 470 0 0 {name=lw2a sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 1200 530 0 0 {name=lw2b sig_type=std_logic lab=vss}
+T {gp: 2 fF, 20 um gate line} 1230 490 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1900 500 0 0 {name=CW3 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} 1900 470 0 0 {name=lw3a sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1900 530 0 0 {name=lw3b sig_type=std_logic lab=vss}
+T {gn: 2 fF, as gp} 1930 490 0 0 0.2 0.2 {}
+C {devices/capa.sym} -200 640 0 0 {name=CW4 m=1 value=3f lvs_ignore=open}
+C {devices/lab_pin.sym} -200 610 0 0 {name=lw4a sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} -200 670 0 0 {name=lw4b sig_type=std_logic lab=vss}
+T {vb: 3 fF, 30 um bias tap} -170 630 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 640 0 0 {name=CW5 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 500 610 0 0 {name=lw5a sig_type=std_logic lab=ib_buf}
+C {devices/lab_pin.sym} 500 670 0 0 {name=lw5b sig_type=std_logic lab=vss}
+T {ib_buf: 5 fF, half of a 100 um route from bias} 530 630 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 640 0 0 {name=CW6 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} 1200 610 0 0 {name=lw6a sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 1200 670 0 0 {name=lw6b sig_type=std_logic lab=vss}
+T {t1: 2 fF, 20 um tail strap} 1230 630 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1900 640 0 0 {name=CW7 m=1 value=3f lvs_ignore=open}
+C {devices/lab_pin.sym} 1900 610 0 0 {name=lw7a sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 1900 670 0 0 {name=lw7b sig_type=std_logic lab=vss}
+T {t2: 3 fF, 30 um tail strap of the main pair} 1930 630 0 0 0.2 0.2 {}
+C {devices/capa.sym} -200 780 0 0 {name=CW8 m=1 value=3f lvs_ignore=open}
+C {devices/lab_pin.sym} -200 750 0 0 {name=lw8a sig_type=std_logic lab=ap}
+C {devices/lab_pin.sym} -200 810 0 0 {name=lw8b sig_type=std_logic lab=vss}
+T {ap: 3 fF, 30 um pre-stage output} -170 770 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 780 0 0 {name=CW9 m=1 value=3f lvs_ignore=open}
+C {devices/lab_pin.sym} 500 750 0 0 {name=lw9a sig_type=std_logic lab=an}
+C {devices/lab_pin.sym} 500 810 0 0 {name=lw9b sig_type=std_logic lab=vss}
+T {an: 3 fF, as ap} 530 770 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 780 0 0 {name=CW10 m=1 value=3f lvs_ignore=open}
+C {devices/lab_pin.sym} 1200 750 0 0 {name=lw10a sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1200 810 0 0 {name=lw10b sig_type=std_logic lab=vss}
+T {outp: 3 fF, 30 um inside the block; the route to the serializer is in ser_load's 50 fF} 1230 770 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1900 780 0 0 {name=CW11 m=1 value=3f lvs_ignore=open}
+C {devices/lab_pin.sym} 1900 750 0 0 {name=lw11a sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1900 810 0 0 {name=lw11b sig_type=std_logic lab=vss}
+T {outn: 3 fF, as outp} 1930 770 0 0 0.2 0.2 {}

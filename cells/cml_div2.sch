@@ -48,7 +48,7 @@ C {sg13g2_pr/rppd.sym} 200 -120 0 0 {name=Rmp w=1u l=2.5u model=rppd body=vss sp
 C {lab_pin.sym} 200 -150 2 0 {name=l_Rmp_P sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 -90 2 0 {name=l_Rmp_M sig_type=std_logic lab=mp}
 T {715 ohm: gm R of 2.5 so the ring starts from balance at ss; 0.4-0.5 V swing} 260 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 -120 0 0 {name=Rmn w=1u l=2.46u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 -120 0 0 {name=Rmn w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -150 2 0 {name=l_Rmn_P sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 -90 2 0 {name=l_Rmn_M sig_type=std_logic lab=mn}
 T {2.46u, 1.5 % low on purpose: the simulator keeps a symmetric ring balanced forever; this starts it from the DC point} 560 -130 0 0 0.2 0.2 {}
@@ -144,3 +144,69 @@ C {lab_pin.sym} 930 360 0 0 {name=l_Mst_G sig_type=std_logic lab=ib_div}
 C {lab_pin.sym} 970 390 2 0 {name=l_Mst_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 970 360 2 0 {name=l_Mst_B sig_type=std_logic lab=vss}
 T {20 x the bias diode: 1 mA tail at 0.2 V drain} 1010 350 0 0 0.2 0.2 {}
+
+T {wire capacitance (design review L3): estimated, one capacitor to vss a net, lvs_ignore=open so a drawn block's LVS netlist has none; basis: 0.1 fF/um for a minimum-width Metal1-3 wire (area, fringe and a share of its neighbours), 0.15 fF/um for the 3 um TopMetal1 tank lines, times a length estimated from the block's floor plan; a route between two blocks is split half in each block; vdd and vss are the supply grid (their capacitance is decoupling, moot against the benches' ideal supplies) and carry none} -1000 520 0 0 0.25 0.25 {}
+C {devices/capa.sym} -1000 600 0 0 {name=CW0 m=1 value=4f lvs_ignore=open}
+C {devices/lab_pin.sym} -1000 570 0 0 {name=lw0a sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -1000 630 0 0 {name=lw0b sig_type=std_logic lab=vss}
+T {inp: 4 fF, half of a 50 um upper-metal route from the tank, 0.15 fF/um} -970 590 0 0 0.2 0.2 {}
+C {devices/capa.sym} -300 600 0 0 {name=CW1 m=1 value=4f lvs_ignore=open}
+C {devices/lab_pin.sym} -300 570 0 0 {name=lw1a sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} -300 630 0 0 {name=lw1b sig_type=std_logic lab=vss}
+T {inn: 4 fF, as inp} -270 590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 400 600 0 0 {name=CW2 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} 400 570 0 0 {name=lw2a sig_type=std_logic lab=cp}
+C {devices/lab_pin.sym} 400 630 0 0 {name=lw2b sig_type=std_logic lab=vss}
+T {cp: 2 fF, 20 um to both clock gates} 430 590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1100 600 0 0 {name=CW3 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} 1100 570 0 0 {name=lw3a sig_type=std_logic lab=cn}
+C {devices/lab_pin.sym} 1100 630 0 0 {name=lw3b sig_type=std_logic lab=vss}
+T {cn: 2 fF, as cp} 1130 590 0 0 0.2 0.2 {}
+C {devices/capa.sym} -1000 740 0 0 {name=CW4 m=1 value=3f lvs_ignore=open}
+C {devices/lab_pin.sym} -1000 710 0 0 {name=lw4a sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} -1000 770 0 0 {name=lw4b sig_type=std_logic lab=vss}
+T {vcm: 3 fF, 30 um bias tap} -970 730 0 0 0.2 0.2 {}
+C {devices/capa.sym} -300 740 0 0 {name=CW5 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} -300 710 0 0 {name=lw5a sig_type=std_logic lab=ib_div}
+C {devices/lab_pin.sym} -300 770 0 0 {name=lw5b sig_type=std_logic lab=vss}
+T {ib_div: 5 fF, half of a 100 um route from bias} -270 730 0 0 0.2 0.2 {}
+C {devices/capa.sym} 400 740 0 0 {name=CW6 m=1 value=3f lvs_ignore=open}
+C {devices/lab_pin.sym} 400 710 0 0 {name=lw6a sig_type=std_logic lab=mp}
+C {devices/lab_pin.sym} 400 770 0 0 {name=lw6b sig_type=std_logic lab=vss}
+T {mp: 3 fF, latch output and cross-coupling, 30 um} 430 730 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1100 740 0 0 {name=CW7 m=1 value=3f lvs_ignore=open}
+C {devices/lab_pin.sym} 1100 710 0 0 {name=lw7a sig_type=std_logic lab=mn}
+C {devices/lab_pin.sym} 1100 770 0 0 {name=lw7b sig_type=std_logic lab=vss}
+T {mn: 3 fF, as mp} 1130 730 0 0 0.2 0.2 {}
+C {devices/capa.sym} -1000 880 0 0 {name=CW8 m=1 value=4f lvs_ignore=open}
+C {devices/lab_pin.sym} -1000 850 0 0 {name=lw8a sig_type=std_logic lab=op}
+C {devices/lab_pin.sym} -1000 910 0 0 {name=lw8b sig_type=std_logic lab=vss}
+T {op: 4 fF, latch output, cross-coupling and half of the route to c2c, 40 um} -970 870 0 0 0.2 0.2 {}
+C {devices/capa.sym} -300 880 0 0 {name=CW9 m=1 value=4f lvs_ignore=open}
+C {devices/lab_pin.sym} -300 850 0 0 {name=lw9a sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} -300 910 0 0 {name=lw9b sig_type=std_logic lab=vss}
+T {on: 4 fF, as op} -270 870 0 0 0.2 0.2 {}
+C {devices/capa.sym} 400 880 0 0 {name=CW10 m=1 value=1.5f lvs_ignore=open}
+C {devices/lab_pin.sym} 400 850 0 0 {name=lw10a sig_type=std_logic lab=am}
+C {devices/lab_pin.sym} 400 910 0 0 {name=lw10b sig_type=std_logic lab=vss}
+T {am: 1.5 fF, 15 um source strap} 430 870 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1100 880 0 0 {name=CW11 m=1 value=1.5f lvs_ignore=open}
+C {devices/lab_pin.sym} 1100 850 0 0 {name=lw11a sig_type=std_logic lab=bm}
+C {devices/lab_pin.sym} 1100 910 0 0 {name=lw11b sig_type=std_logic lab=vss}
+T {bm: 1.5 fF, as am} 1130 870 0 0 0.2 0.2 {}
+C {devices/capa.sym} -1000 1020 0 0 {name=CW12 m=1 value=1.5f lvs_ignore=open}
+C {devices/lab_pin.sym} -1000 990 0 0 {name=lw12a sig_type=std_logic lab=as}
+C {devices/lab_pin.sym} -1000 1050 0 0 {name=lw12b sig_type=std_logic lab=vss}
+T {as: 1.5 fF, as am} -970 1010 0 0 0.2 0.2 {}
+C {devices/capa.sym} -300 1020 0 0 {name=CW13 m=1 value=1.5f lvs_ignore=open}
+C {devices/lab_pin.sym} -300 990 0 0 {name=lw13a sig_type=std_logic lab=bs}
+C {devices/lab_pin.sym} -300 1050 0 0 {name=lw13b sig_type=std_logic lab=vss}
+T {bs: 1.5 fF, as am} -270 1010 0 0 0.2 0.2 {}
+C {devices/capa.sym} 400 1020 0 0 {name=CW14 m=1 value=1.5f lvs_ignore=open}
+C {devices/lab_pin.sym} 400 990 0 0 {name=lw14a sig_type=std_logic lab=tm}
+C {devices/lab_pin.sym} 400 1050 0 0 {name=lw14b sig_type=std_logic lab=vss}
+T {tm: 1.5 fF, 15 um tail strap} 430 1010 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1100 1020 0 0 {name=CW15 m=1 value=1.5f lvs_ignore=open}
+C {devices/lab_pin.sym} 1100 990 0 0 {name=lw15a sig_type=std_logic lab=ts}
+C {devices/lab_pin.sym} 1100 1050 0 0 {name=lw15b sig_type=std_logic lab=vss}
+T {ts: 1.5 fF, as tm} 1130 1010 0 0 0.2 0.2 {}

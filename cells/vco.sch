@@ -15,6 +15,7 @@ C {devices/ipin.sym} -600 -640 0 0 {name=p5 lab=b2}
 C {devices/ipin.sym} -600 -600 0 0 {name=p6 lab=b1}
 C {devices/ipin.sym} -600 -560 0 0 {name=p7 lab=b0}
 C {devices/ipin.sym} -600 -520 0 0 {name=p8 lab=ib_vco}
+C {devices/ipin.sym} -600 -500 0 0 {name=p11 lab=vvar}
 C {devices/iopin.sym} -600 -480 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -600 -440 0 0 {name=p10 lab=vss}
 
@@ -58,13 +59,13 @@ C {devices/lab_pin.sym} 400 -230 0 1 {name=l21 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 400 -170 0 1 {name=l22 sig_type=std_logic lab=vss}
 
 T {reference diode: takes the 50 uA ib_vco from bias; one unit of the tail (0.5 um L), pin near 0.55 V} -420 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -200 0 0 {name=MB l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -200 0 0 {name=MB l=0.5u w=4u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -280 -230 0 1 {name=l23 sig_type=std_logic lab=ib_vco}
 C {devices/lab_pin.sym} -320 -200 0 0 {name=l24 sig_type=std_logic lab=ib_vco}
 C {devices/lab_pin.sym} -280 -170 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -280 -200 0 1 {name=l26 sig_type=std_logic lab=vss}
 T {bias filter: 20 kohm and 1.35 pF, a pole at 5.7 MHz, keeps the bias block's noise off the tail gate (no DC flows)} -260 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -100 -200 0 0 {name=RF w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 -200 0 0 {name=RF w=2e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -100 -230 0 1 {name=l27 sig_type=std_logic lab=ib_vco}
 C {devices/lab_pin.sym} -100 -170 0 1 {name=l28 sig_type=std_logic lab=nbias}
 C {sg13g2_pr/cap_cmim.sym} 0 -50 0 0 {name=CF model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
@@ -94,21 +95,13 @@ C {sg13g2_pr/cap_cmim.sym} 800 -250 0 0 {name=CC2 model=cap_cmim w=16.5e-6 l=16.
 C {devices/lab_pin.sym} 800 -280 0 1 {name=l203 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 800 -220 0 1 {name=l204 sig_type=std_logic lab=vg2}
 T {varactor gate bias: 21 kohm from vgb, a pole near 14 MHz with the coupling and the varactor, far below 6 GHz} 680 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=RG1 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=RG1 w=0.5e-6 l=9.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 -130 0 1 {name=l205 sig_type=std_logic lab=vg1}
-C {devices/lab_pin.sym} 700 -70 0 1 {name=l206 sig_type=std_logic lab=vgb}
-C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=RG2 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 700 -70 0 1 {name=l206 sig_type=std_logic lab=vvar}
+C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=RG2 w=0.5e-6 l=9.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 -130 0 1 {name=l207 sig_type=std_logic lab=vg2}
-C {devices/lab_pin.sym} 800 -70 0 1 {name=l208 sig_type=std_logic lab=vgb}
-T {gate bias divider: vgb = vdd x 21/(4.3+21) = 0.99 V, which centres the varactor's swing-averaged
-transition on vctrl = 0.6 V; 47 uA} 560 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 100 0 0 {name=RD1 w=0.5e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 600 70 0 1 {name=l209 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 600 130 0 1 {name=l210 sig_type=std_logic lab=vgb}
-C {sg13g2_pr/rppd.sym} 750 100 0 0 {name=RD2 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 750 70 0 1 {name=l211 sig_type=std_logic lab=vgb}
-C {devices/lab_pin.sym} 750 130 0 1 {name=l212 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 -600 0 0 {name=CFX model=cap_cmim w=4.9e-6 l=4.9e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -70 0 1 {name=l208 sig_type=std_logic lab=vvar}
+C {sg13g2_pr/cap_cmim.sym} 800 -600 0 0 {name=CFX model=cap_cmim w=4.27e-6 l=4.27e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -630 0 1 {name=l39 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 800 -570 0 1 {name=l40 sig_type=std_logic lab=outn}
 
@@ -117,10 +110,10 @@ so the switch sees only the differential swing; 2 x 20 kohm rppd hold both switc
 0 V when on (Vgs = 1.2 V, Ron about 50 ohm at 8 um, Q of the LSB about 40),
 vdd when off (junctions reverse biased, Coff small, the switch cannot turn on at the swing's trough)} 1000 -860 0 0 0.2 0.2 {}
 T {bit 0: 1 x (23.9 fF MIM + 8 um switch)} 1000 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -600 0 0 {name=CA0 model=cap_cmim w=3.94e-6 l=3.94e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -600 0 0 {name=CA0 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -630 0 1 {name=l41 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1000 -570 0 1 {name=l42 sig_type=std_logic lab=na0}
-C {sg13g2_pr/cap_cmim.sym} 1200 -600 0 0 {name=CB0 model=cap_cmim w=3.94e-6 l=3.94e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 -600 0 0 {name=CB0 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -630 0 1 {name=l43 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1200 -570 0 1 {name=l44 sig_type=std_logic lab=nb0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=MS0 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -146,10 +139,10 @@ C {devices/lab_pin.sym} 1080 150 0 0 {name=l58 sig_type=std_logic lab=b0}
 C {devices/lab_pin.sym} 1120 180 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 150 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {bit 1: 2 x (23.9 fF MIM + 8 um switch)} 1600 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 -600 0 0 {name=CA1 model=cap_cmim w=3.94e-6 l=3.94e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 -600 0 0 {name=CA1 model=cap_cmim w=4.0e-6 l=4.0e-6 m=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -630 0 1 {name=l61 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1600 -570 0 1 {name=l62 sig_type=std_logic lab=na1}
-C {sg13g2_pr/cap_cmim.sym} 1800 -600 0 0 {name=CB1 model=cap_cmim w=3.94e-6 l=3.94e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 -600 0 0 {name=CB1 model=cap_cmim w=4.0e-6 l=4.0e-6 m=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -630 0 1 {name=l63 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1800 -570 0 1 {name=l64 sig_type=std_logic lab=nb1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -400 0 0 {name=MS1 l=0.13u w=8u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
@@ -175,10 +168,10 @@ C {devices/lab_pin.sym} 1680 150 0 0 {name=l78 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 1720 180 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 150 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {bit 2: 4 x (23.9 fF MIM + 8 um switch)} 2200 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2200 -600 0 0 {name=CA2 model=cap_cmim w=3.94e-6 l=3.94e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 -600 0 0 {name=CA2 model=cap_cmim w=4.0e-6 l=4.0e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 -630 0 1 {name=l81 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2200 -570 0 1 {name=l82 sig_type=std_logic lab=na2}
-C {sg13g2_pr/cap_cmim.sym} 2400 -600 0 0 {name=CB2 model=cap_cmim w=3.94e-6 l=3.94e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 -600 0 0 {name=CB2 model=cap_cmim w=4.0e-6 l=4.0e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -630 0 1 {name=l83 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2400 -570 0 1 {name=l84 sig_type=std_logic lab=nb2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -400 0 0 {name=MS2 l=0.13u w=8u ng=4 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -204,10 +197,10 @@ C {devices/lab_pin.sym} 2280 150 0 0 {name=l98 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 2320 180 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2320 150 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {bit 3: 8 x (23.9 fF MIM + 8 um switch)} 2800 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 -600 0 0 {name=CA3 model=cap_cmim w=3.94e-6 l=3.94e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 -600 0 0 {name=CA3 model=cap_cmim w=4.0e-6 l=4.0e-6 m=8 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -630 0 1 {name=l101 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2800 -570 0 1 {name=l102 sig_type=std_logic lab=na3}
-C {sg13g2_pr/cap_cmim.sym} 3000 -600 0 0 {name=CB3 model=cap_cmim w=3.94e-6 l=3.94e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 -600 0 0 {name=CB3 model=cap_cmim w=4.0e-6 l=4.0e-6 m=8 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 -630 0 1 {name=l103 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 3000 -570 0 1 {name=l104 sig_type=std_logic lab=nb3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -400 0 0 {name=MS3 l=0.13u w=8u ng=4 m=8 model=sg13_lv_nmos spiceprefix=X}
@@ -232,3 +225,105 @@ C {devices/lab_pin.sym} 2920 120 0 1 {name=l117 sig_type=std_logic lab=bb3}
 C {devices/lab_pin.sym} 2880 150 0 0 {name=l118 sig_type=std_logic lab=b3}
 C {devices/lab_pin.sym} 2920 180 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2920 150 0 1 {name=l120 sig_type=std_logic lab=vss}
+
+T {wire capacitance (design review L3): estimated, one capacitor to vss a net, lvs_ignore=open so a drawn block's LVS netlist has none; basis: 0.1 fF/um for a minimum-width Metal1-3 wire (area, fringe and a share of its neighbours), 0.15 fF/um for the 3 um TopMetal1 tank lines, times a length estimated from the block's floor plan; a route between two blocks is split half in each block; vdd and vss are the supply grid (their capacitance is decoupling, moot against the benches' ideal supplies) and carry none} -600 320 0 0 0.25 0.25 {}
+C {devices/capa.sym} -600 400 0 0 {name=CW0 m=1 value=12f lvs_ignore=open}
+C {devices/lab_pin.sym} -600 370 0 0 {name=lw0a sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} -600 430 0 0 {name=lw0b sig_type=std_logic lab=vss}
+T {outp: 12 fF, tank line, about 80 um of 3 um TopMetal1 from the cross pair to the coil ports, bank and varactors} -570 390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 100 400 0 0 {name=CW1 m=1 value=12f lvs_ignore=open}
+C {devices/lab_pin.sym} 100 370 0 0 {name=lw1a sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 100 430 0 0 {name=lw1b sig_type=std_logic lab=vss}
+T {outn: 12 fF, tank line, about 80 um of 3 um TopMetal1 from the cross pair to the coil ports, bank and varactors} 130 390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 400 0 0 {name=CW2 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 800 370 0 0 {name=lw2a sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 800 430 0 0 {name=lw2b sig_type=std_logic lab=vss}
+T {vctrl: 5 fF, half of a 100 um route from the pump, plus the varactor channels' 30 um strap} 830 390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 400 0 0 {name=CW3 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 1500 370 0 0 {name=lw3a sig_type=std_logic lab=vvar}
+C {devices/lab_pin.sym} 1500 430 0 0 {name=lw3b sig_type=std_logic lab=vss}
+T {vvar: 5 fF, half of a 100 um route from bias} 1530 390 0 0 0.2 0.2 {}
+C {devices/capa.sym} -600 540 0 0 {name=CW4 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} -600 510 0 0 {name=lw4a sig_type=std_logic lab=ib_vco}
+C {devices/lab_pin.sym} -600 570 0 0 {name=lw4b sig_type=std_logic lab=vss}
+T {ib_vco: 5 fF, half of a 100 um route from bias} -570 530 0 0 0.2 0.2 {}
+C {devices/capa.sym} 100 540 0 0 {name=CW5 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 100 510 0 0 {name=lw5a sig_type=std_logic lab=b3}
+C {devices/lab_pin.sym} 100 570 0 0 {name=lw5b sig_type=std_logic lab=vss}
+T {b3: 5 fF, 50 um from the logic's driver} 130 530 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 540 0 0 {name=CW6 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 800 510 0 0 {name=lw6a sig_type=std_logic lab=b2}
+C {devices/lab_pin.sym} 800 570 0 0 {name=lw6b sig_type=std_logic lab=vss}
+T {b2: 5 fF, 50 um from the logic's driver} 830 530 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 540 0 0 {name=CW7 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} 1500 510 0 0 {name=lw7a sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 1500 570 0 0 {name=lw7b sig_type=std_logic lab=vss}
+T {b1: 5 fF, 50 um from the logic's driver} 1530 530 0 0 0.2 0.2 {}
+C {devices/capa.sym} -600 680 0 0 {name=CW8 m=1 value=5f lvs_ignore=open}
+C {devices/lab_pin.sym} -600 650 0 0 {name=lw8a sig_type=std_logic lab=b0}
+C {devices/lab_pin.sym} -600 710 0 0 {name=lw8b sig_type=std_logic lab=vss}
+T {b0: 5 fF, 50 um from the logic's driver} -570 670 0 0 0.2 0.2 {}
+C {devices/capa.sym} 100 680 0 0 {name=CW9 m=1 value=4f lvs_ignore=open}
+C {devices/lab_pin.sym} 100 650 0 0 {name=lw9a sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 100 710 0 0 {name=lw9b sig_type=std_logic lab=vss}
+T {nbias: 4 fF, the tail's gate line over its 80 units, 40 um} 130 670 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 680 0 0 {name=CW10 m=1 value=3f lvs_ignore=open}
+C {devices/lab_pin.sym} 800 650 0 0 {name=lw10a sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 800 710 0 0 {name=lw10b sig_type=std_logic lab=vss}
+T {tail: 3 fF, 30 um strap of the pair's sources} 830 670 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 680 0 0 {name=CW11 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} 1500 650 0 0 {name=lw11a sig_type=std_logic lab=vg1}
+C {devices/lab_pin.sym} 1500 710 0 0 {name=lw11b sig_type=std_logic lab=vss}
+T {vg1: 2 fF, 20 um from the coupling capacitor to the varactor gate} 1530 670 0 0 0.2 0.2 {}
+C {devices/capa.sym} -600 820 0 0 {name=CW12 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} -600 790 0 0 {name=lw12a sig_type=std_logic lab=vg2}
+C {devices/lab_pin.sym} -600 850 0 0 {name=lw12b sig_type=std_logic lab=vss}
+T {vg2: 2 fF, 20 um, as vg1} -570 810 0 0 0.2 0.2 {}
+C {devices/capa.sym} 100 820 0 0 {name=CW13 m=1 value=1f lvs_ignore=open}
+C {devices/lab_pin.sym} 100 790 0 0 {name=lw13a sig_type=std_logic lab=na0}
+C {devices/lab_pin.sym} 100 850 0 0 {name=lw13b sig_type=std_logic lab=vss}
+T {na0: 1 fF, 10 um, bit 0 switch node} 130 810 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 820 0 0 {name=CW14 m=1 value=1f lvs_ignore=open}
+C {devices/lab_pin.sym} 800 790 0 0 {name=lw14a sig_type=std_logic lab=nb0}
+C {devices/lab_pin.sym} 800 850 0 0 {name=lw14b sig_type=std_logic lab=vss}
+T {nb0: 1 fF, 10 um, bit 0 switch node} 830 810 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 820 0 0 {name=CW15 m=1 value=1.5f lvs_ignore=open}
+C {devices/lab_pin.sym} 1500 790 0 0 {name=lw15a sig_type=std_logic lab=na1}
+C {devices/lab_pin.sym} 1500 850 0 0 {name=lw15b sig_type=std_logic lab=vss}
+T {na1: 1.5 fF, 15 um, bit 1 switch node} 1530 810 0 0 0.2 0.2 {}
+C {devices/capa.sym} -600 960 0 0 {name=CW16 m=1 value=1.5f lvs_ignore=open}
+C {devices/lab_pin.sym} -600 930 0 0 {name=lw16a sig_type=std_logic lab=nb1}
+C {devices/lab_pin.sym} -600 990 0 0 {name=lw16b sig_type=std_logic lab=vss}
+T {nb1: 1.5 fF, 15 um, bit 1 switch node} -570 950 0 0 0.2 0.2 {}
+C {devices/capa.sym} 100 960 0 0 {name=CW17 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} 100 930 0 0 {name=lw17a sig_type=std_logic lab=na2}
+C {devices/lab_pin.sym} 100 990 0 0 {name=lw17b sig_type=std_logic lab=vss}
+T {na2: 2 fF, 20 um, bit 2 switch node} 130 950 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 960 0 0 {name=CW18 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} 800 930 0 0 {name=lw18a sig_type=std_logic lab=nb2}
+C {devices/lab_pin.sym} 800 990 0 0 {name=lw18b sig_type=std_logic lab=vss}
+T {nb2: 2 fF, 20 um, bit 2 switch node} 830 950 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 960 0 0 {name=CW19 m=1 value=3f lvs_ignore=open}
+C {devices/lab_pin.sym} 1500 930 0 0 {name=lw19a sig_type=std_logic lab=na3}
+C {devices/lab_pin.sym} 1500 990 0 0 {name=lw19b sig_type=std_logic lab=vss}
+T {na3: 3 fF, 30 um, bit 3 switch node} 1530 950 0 0 0.2 0.2 {}
+C {devices/capa.sym} -600 1100 0 0 {name=CW20 m=1 value=3f lvs_ignore=open}
+C {devices/lab_pin.sym} -600 1070 0 0 {name=lw20a sig_type=std_logic lab=nb3}
+C {devices/lab_pin.sym} -600 1130 0 0 {name=lw20b sig_type=std_logic lab=vss}
+T {nb3: 3 fF, 30 um, bit 3 switch node} -570 1090 0 0 0.2 0.2 {}
+C {devices/capa.sym} 100 1100 0 0 {name=CW21 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} 100 1070 0 0 {name=lw21a sig_type=std_logic lab=bb0}
+C {devices/lab_pin.sym} 100 1130 0 0 {name=lw21b sig_type=std_logic lab=vss}
+T {bb0: 2 fF, 20 um from the inverter to both bias resistors} 130 1090 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 1100 0 0 {name=CW22 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} 800 1070 0 0 {name=lw22a sig_type=std_logic lab=bb1}
+C {devices/lab_pin.sym} 800 1130 0 0 {name=lw22b sig_type=std_logic lab=vss}
+T {bb1: 2 fF, 20 um, as bb0} 830 1090 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 1100 0 0 {name=CW23 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} 1500 1070 0 0 {name=lw23a sig_type=std_logic lab=bb2}
+C {devices/lab_pin.sym} 1500 1130 0 0 {name=lw23b sig_type=std_logic lab=vss}
+T {bb2: 2 fF, 20 um, as bb0} 1530 1090 0 0 0.2 0.2 {}
+C {devices/capa.sym} -600 1240 0 0 {name=CW24 m=1 value=2f lvs_ignore=open}
+C {devices/lab_pin.sym} -600 1210 0 0 {name=lw24a sig_type=std_logic lab=bb3}
+C {devices/lab_pin.sym} -600 1270 0 0 {name=lw24b sig_type=std_logic lab=vss}
+T {bb3: 2 fF, 20 um, as bb0} -570 1230 0 0 0.2 0.2 {}

@@ -7,12 +7,12 @@
 * one bias output per block; the one loop capacitor C_lf lives inside cp and nowhere else.
 .subckt pll ref outp outn fb_cnt clk_dig near b3 b2 b1 b0 t3 t2 t1 t0 vsel1 vsel0 hold ring pd vdd vss
 * bias: bandgap currents (50 uA each) and the three preset voltages
-xbias pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vdd vss bias
+xbias pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd vss bias
 * detector and pump: fbd is the delay line's output, the feedback edge at the detector
 xpfd ref fbd up upb dn dnb near vdd vss pfd
 xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi vsel1 vsel0 hold vctrl vdd vss cp
 * oscillator and its coil (a pi model kept outside any drawn cell)
-xvco tankp tankn vctrl b3 b2 b1 b0 ib_vco vdd vss vco
+xvco tankp tankn vctrl b3 b2 b1 b0 ib_vco vvar vdd vss vco
 xcoil tankp tankn vss coil
 * feedback divider, N = 32: CML divide-by-2, CML-to-CMOS, four TSPC divide-by-2 to 200 MHz
 xdiv tankp tankn d2p d2n ib_div vdd vss cml_div2
