@@ -4,6 +4,7 @@
 #   make netlist                  xschem leaves in cells/ -> build/netlist/*.spice
 #   make va                       the Verilog-A oscillator -> build/va/vco_fb.osdi (OpenVAF)
 #   make venv                     Python virtual environment in build/venv
+#   make crossings                the osc, pump and vcdl benches once at each crossing (outside CI) -> build/crossings/
 SHELL := /bin/bash
 CORNER ?= tt
 KIT ?= ihp-sg13g2
@@ -16,7 +17,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 XSCHEMRC = $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 LOOPRUN := build/signoff/woolatch.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: all netlist va venv loop test pytest signoff check-env check-corner
+.PHONY: all netlist va venv loop test pytest signoff check-env check-corner crossings
 all: netlist va
 
 check-env:
@@ -63,3 +64,24 @@ signoff: check-env netlist va venv
 	signoff run signoff/woolatch.toml
 
 test: pytest signoff
+
+# Crossings (Woolatch architecture, Benches and views; design review P1), outside CI: each block's shortest bench
+# once at slow-cold, fast-hot at both supply ends, and tt transistors against passives at wcs and at bcs. signoff's
+# --at sets vdd, temperature and parameters only, so the passives go as the parameter `passives` (1: res and cap
+# at wcs, -1: at bcs), which benches/spicerun.py turns into the header's res and cap sections.
+CROSSINGS := slowcold:ss:temp=-40,vdd=1.14 fasthot_lo:ff:temp=125,vdd=1.14 fasthot_hi:ff:temp=125,vdd=1.26 \
+             passives_wcs:tt:passives=1 passives_bcs:tt:passives=-1
+CROSSING_BENCHES ?= osc pump vcdl
+crossings: check-env netlist va venv
+	@mkdir -p build/crossings; rm -f build/crossings/figures.txt
+	@for x in $(CROSSINGS); do name=$${x%%:*}; rest=$${x#*:}; corner=$${rest%%:*}; ats=$${rest#*:}; \
+	  for b in $(CROSSING_BENCHES); do \
+	    args=$$(echo $$ats | tr ',' ' ' | sed 's/[^ ]*/--at &/g'); \
+	    echo "== $$name $$b: --corner $$corner $$args"; \
+	    rm -rf build/crossings/$$name-$$b; \
+	    signoff sim signoff/woolatch.toml $$b --corner $$corner $$args --samples 0 --out build/crossings/$$name-$$b \
+	      >build/crossings/$$name-$$b.log 2>&1 || echo "   (signoff sim exited non-zero: see build/crossings/$$name-$$b.log)"; \
+	    grep -hE '^[a-z_0-9]+ = ' build/crossings/$$name-$$b/spec/*/*/command.log 2>/dev/null \
+	      | sed "s/^/$$name $$b /" | tee -a build/crossings/figures.txt \
+	      || echo "$$name $$b: no figures (see build/crossings/$$name-$$b.log)" | tee -a build/crossings/figures.txt; \
+	  done; done

@@ -9,11 +9,13 @@ from the bias cell too; the delay line's bias output ends in 10 kohm (the line i
 divider's start-up aid is the bench's, not the cell's: DIV_IMBALANCE puts a small capacitor on one output of its
 master latch (a symmetric circuit stays at its balanced point in the simulator).
 
-Each run starts from a kick on the tank (.ic) and reads the frequency only after the tank's bias nodes have
-settled: the varactor gates (5 kohm x about 0.6 pF), the tail gate (1 kohm plus the mirror diode x 1.35 pF) and
-the buffer's gate bias all settle within T_SETTLE. One run per band steps vctrl through STEPS, reading T_READ
-after T_STEP at each; the frequency is the mean period of the zero crossings of outp - outn in each window,
-with at least 50 time steps a cycle.
+Each run starts from a kick on the tank (.ic) at one band and one control voltage, and reads the frequency only
+after the tank's bias nodes have settled (T_SETTLE): the varactor gates (5 kohm x about 0.6 pF, draining through
+vvar), the tail gate (the vco's four-unit diode and 1.35 pF) and the buffer's gate bias; at 18 ns the frequency
+lies within 0.25 MHz of its value at 45 ns. (After a step of vctrl the varactor gates' charge drains through vvar
+more slowly, about 4 MHz still to go 7 ns after a 0.3 V step at ff: so every control voltage has a run from the
+kick, not a step.) The frequency is the mean period of the zero crossings of outp - outn over T_READ, with at
+least 50 time steps a cycle.
 
 Prints fmin_ghz, fmax_ghz, overlap_pct over vctrl 0.45-0.75 V (the window in which band search accepts a band),
 fmin_wide_ghz (band 15 at 0.35 V) and fmax_wide_ghz (band 0 at 0.85 V), kvco_mhz_per_v_bNN (slope from 0.45 to
@@ -21,7 +23,8 @@ fmin_wide_ghz (band 15 at 0.35 V) and fmax_wide_ghz (band 0 at 0.85 V), kvco_mhz
 the tank's loss at the DC point, bands 0 and 15 at 0.60 V, the smaller), pushing_mhz_per_v (band 8 at 0.60 V,
 the whole supply moved by -2.5 % and +2.5 % of the corner's vdd), vlock_shift_v (the vctrl change that keeps
 band 8 at its 0.60 V frequency after a +5 % supply step, from its Kvco; design review L5) and the divider's
-ratio over every band (div_ratio_min, div_ratio_max: fout over the divider's output frequency). Writes the
+ratio over every run (div_ratio_min, div_ratio_max: fout over the divider's output frequency, and
+div_stalled, the number of runs whose divider output never toggled). Writes the
 tuning table as tuning_CORNER.csv in $SIGNOFF_DIR and, at tt, the plot doc/tuning_tt.png.
 
 Under a mismatch sample (signoff's --samples: $SIGNOFF_SEED set) the bench runs only the divider check: the
@@ -50,18 +53,18 @@ STEPS = (0.45, 0.60, 0.75)       # the band search window (Woolatch architecture
 WIDE = (0.35, 0.85)              # the pump's output window: band 15 starts at 0.35 V, band 0 ends at 0.85 V
 WINDOW = (0.45, 0.75)
 TSTEP = 2.5e-12                  # largest step: 56 steps a cycle at 7.1 GHz, 50 at 8 GHz
-T_SETTLE = 20e-9                 # the tank's bias nodes settle (slowest: the tail gate, tau about 4 ns)
-T_READ = 3e-9                    # about 19 cycles a window
-T_STEP = 7e-9                    # after a vctrl step: the 200 ohm path into C_lf, then the varactor gates
-TSTOP = T_SETTLE + T_READ        # tune_full: one run per control voltage, read over the last T_READ
+T_SETTLE = 18e-9                 # the tank's bias nodes have settled: the frequency is within 0.25 MHz of its
+                                 # value at 45 ns (a vctrl step settles more slowly, so each voltage has its run)
+T_READ = 2e-9                    # about 13 cycles
+TSTOP = T_SETTLE + T_READ        # the runs of tune_full and sweep
 TSAVE = T_SETTLE
 KICK = (0.75, 0.45)              # the tank started across 0.3 V about its common mode (the loop bench alike)
-R_SWEEP = 200                    # ohm from the sweep source into vctrl: with C_lf (about 4 pF) a 0.8 ns step,
-                                 # while at 12.8 GHz C_lf (3 ohm) still takes the varactors' ripple
+R_SWEEP = 200                    # ohm from the sweep source into vctrl: C_lf (about 4 pF, 3 ohm at 12.8 GHz)
+                                 # still takes the varactors' ripple
 DIV_IMBALANCE = ("xdiv.mn", "2f")    # the bench's start-up aid for the CML divider (not in the cell)
 PUSH = 0.025                     # supply moved by -2.5 % and +2.5 %: a 5 % step
 PUSH_BAND = 8                    # the middle band
-WORKERS = 2                      # ngspice processes side by side, one thread each (CI: 2 as well)
+WORKERS = 3                      # ngspice processes side by side, one thread each (CI, on two cores: 2)
 
 
 def _bits(band):
@@ -70,9 +73,9 @@ def _bits(band):
 
 
 def _bench_top(band, vc, supply=1.0, imbalance=True):
-    """Supplies, bias, pump, vco, coil and loads; vctrl from source `vc` (a dc value or a pwl text) through
-    R_SWEEP. `supply` scales the whole supply (the pushing runs)."""
-    vsrc = f"dc {vc:.4f}" if isinstance(vc, float) else vc
+    """Supplies, bias, pump, vco, coil and loads; vctrl from a dc source `vc` through R_SWEEP. `supply` scales
+    the whole supply (the pushing runs)."""
+    vsrc = f"dc {vc:.4f}"
     sup = "{vdd}" if supply == 1.0 else f"{{vdd*{supply:.4f}}}"
     lines = [
         sr.preamble(levels=("coil.spice", "ser_load.spice")).rstrip("\n"),
@@ -125,30 +128,19 @@ def vco_deck(band, vctrl_list, tag, tstop=TSTOP, tsave=TSAVE, tstep=TSTEP):
             + "\n".join(runs) + "\n.endc\n.end\n")
 
 
-def _windows(steps):
-    """Read windows [a, a + T_READ] of a stepped run, and the vctrl source as pwl text."""
-    starts, pts = [], [f"0 {steps[0]:.4f}"]
-    a = T_SETTLE
-    for k, v in enumerate(steps):
-        if k:
-            t_step = a - T_STEP
-            pts += [f"{t_step:.5e} {steps[k - 1]:.4f}", f"{t_step + 1e-10:.5e} {v:.4f}"]
-        starts.append(a)
-        a += T_READ + T_STEP
-    return starts, f"pwl({' '.join(pts)})"
-
-
 def sweep_deck(band, steps, tag, supply=1.0, imbalance=True, tstep=TSTEP):
-    """Deck text: one run at `band`, vctrl stepped through `steps` after the kick; writes TAG.dat with columns
-    time, outp - outn, vco supply current, vctrl, divider output (dop - don)."""
-    starts, pwl = _windows(steps)
-    tstop = starts[-1] + T_READ
-    return (f"* osc: vco band {band}, vctrl stepped {' '.join(f'{v:.2f}' for v in steps)}\n"
-            + _bench_top(band, pwl, supply, imbalance) + _kick()
-            + ".control\nset num_threads=1\nset wr_singlescale\n"
-            + f"tran {tstep:.3g} {tstop:.5g} 0 {tstep:.3g}\n"
-            + "let vdiff = v(outp) - v(outn)\nlet ivco = 0 - i(vddv)\nlet vdiv = v(dop) - v(don)\n"
-            + f"wrdata {tag}.dat vdiff ivco v(vctrl) vdiv\n.endc\n.end\n")
+    """Deck text: `band` run once per control voltage in `steps`, each run from the kick and read over
+    T_SETTLE..T_SETTLE + T_READ; run I writes TAG_I.dat with columns time, outp - outn, vco supply current,
+    vctrl, divider output (dop - don)."""
+    runs = []
+    for i, vc in enumerate(steps):
+        runs += [f"alter vc dc={vc:.4f}",
+                 f"tran {tstep:.3g} {TSTOP:.5g} {T_SETTLE - 0.2e-9:.5g} {tstep:.3g}",
+                 "let vdiff = v(outp) - v(outn)", "let ivco = 0 - i(vddv)", "let vdiv = v(dop) - v(don)",
+                 f"wrdata {tag}_{i}.dat vdiff ivco v(vctrl) vdiv"]
+    return (f"* osc: vco band {band}, vctrl {' '.join(f'{v:.2f}' for v in steps)}, supply x {supply:.4f}\n"
+            + _bench_top(band, float(steps[0]), supply, imbalance) + _kick()
+            + ".control\nset num_threads=1\nset wr_singlescale\n" + "\n".join(runs) + "\n.endc\n.end\n")
 
 
 def _freq(t, v, lo, hi, what):
@@ -163,19 +155,21 @@ def _freq(t, v, lo, hi, what):
 
 
 def sweep(band, steps, tag=None, supply=1.0, imbalance=True):
-    """One stepped run: a list of dicts (vctrl set, vctrl read, f, vco supply current, divider ratio) per step."""
+    """`band` at each control voltage of `steps`, each from the kick: a list of dicts (vctrl set, vctrl read,
+    f, vco supply current, divider ratio, peak) per voltage."""
     tag = tag or f"osc_b{band:02d}"
     sr.run(sweep_deck(band, steps, tag, supply, imbalance), tag)
-    d = sr.load(f"{tag}.dat")
-    t, vd, idd, vc, vdiv = d[:, 0], d[:, 1], d[:, 2], d[:, 3], d[:, 4]
     out = []
-    for a, v in zip(_windows(steps)[0], steps):
-        m = (t >= a) & (t <= a + T_READ)
+    a, b = T_SETTLE, T_SETTLE + T_READ
+    for i, v in enumerate(steps):
+        d = sr.load(f"{tag}_{i}.dat")
+        t, vd, idd, vc, vdiv = d[:, 0], d[:, 1], d[:, 2], d[:, 3], d[:, 4]
+        m = (t >= a) & (t <= b)
         if np.max(np.abs(vd[m])) < 0.1:
             raise sr.BenchError(f"{tag} at {v:.2f} V: no oscillation (peak {np.max(np.abs(vd[m])):.3f} V)")
-        f, tc = _freq(t, vd, a, a + T_READ, f"{tag} at {v:.2f} V")
+        f, tc = _freq(t, vd, a, b, f"{tag} at {v:.2f} V")
         try:
-            f_div, _ = _freq(t, vdiv - np.mean(vdiv[m]), a, a + T_READ, f"{tag} divider at {v:.2f} V")
+            f_div, _ = _freq(t, vdiv - np.mean(vdiv[m]), a, b, f"{tag} divider at {v:.2f} V")
             ratio = f / f_div
         except sr.BenchError:
             ratio = float("inf")          # the divider's output does not toggle: no ratio
@@ -263,11 +257,8 @@ def plot(table, path):
 
 def divider_check():
     """Mismatch sample: the divider with no imbalance capacitor, at the highest and lowest bands."""
-    ratios = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {b: pool.submit(sweep, b, (0.60,), f"osc_div_b{b:02d}", 1.0, False) for b in (0, 15)}
-        for b, job in jobs.items():
-            ratios[b] = job.result()[0]["ratio"]
+    # one run after the other: signoff may run several samples side by side
+    ratios = {b: sweep(b, (0.60,), f"osc_div_b{b:02d}", 1.0, False)[0]["ratio"] for b in (0, 15)}
     for b, r in ratios.items():
         sr.emit(f"div_ratio_b{b:02d}", r if np.isfinite(r) else 0.0)
     sr.emit("div_divides", 1.0 if all(abs(r - 2) < 0.01 for r in ratios.values()) else 0.0)
@@ -333,8 +324,11 @@ def _body(corner, d):
     sr.emit("pushing_mhz_per_v", push / 1e6)
     sr.emit("vlock_shift_v", -push * 2 * PUSH * corner["vdd"] / kvco[PUSH_BAND])
     ratios = [r["ratio"] for b in BANDS for r in table[b]]
-    sr.emit("div_ratio_min", min(ratios))
-    sr.emit("div_ratio_max", max(ratios) if all(np.isfinite(ratios)) else 0.0)
+    dividing = [r for r in ratios if np.isfinite(r)]
+    sr.emit("div_stalled", float(len(ratios) - len(dividing)))   # runs whose divider output never toggled
+    if dividing:
+        sr.emit("div_ratio_min", min(dividing))
+        sr.emit("div_ratio_max", max(dividing))
     if corner["name"] == "tt":
         plot(table, ROOT / "doc" / "tuning_tt.png")
 

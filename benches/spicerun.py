@@ -7,6 +7,7 @@ Any failed simulation or unreadable result raises, and the bench exits non-zero.
 """
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -57,9 +58,36 @@ def workdir():
     return d
 
 
+PASSIVES = {1.0: "wcs", -1.0: "bcs"}
+
+
+def header():
+    """The corner's header; with the parameter `passives` (signoff's --at passives=1 or -1, outside CI: the
+    crossing of passives against transistors) a copy with the resistor and capacitor corners at wcs or bcs.
+    signoff's --at sets only vdd, temperature and parameters, not a corner's res and cap."""
+    path = need_env("SIGNOFF_HEADER")
+    value = os.environ.get("SIGNOFF_PASSIVES")
+    if not value:
+        return path
+    try:
+        which = PASSIVES[float(value)]
+    except (KeyError, ValueError):
+        raise BenchError(f"passives = {value}: give 1 (res and cap at wcs) or -1 (at bcs)") from None
+    text = pathlib.Path(path).read_text()
+    new, n_res = re.subn(r"(cornerRES\.lib\s+)res_\w+", rf"\1res_{which}", text)
+    new, n_cap = re.subn(r"(cornerCAP\.lib\s+)cap_\w+", rf"\1cap_{which}", new)
+    if n_res != 1 or n_cap != 1:
+        raise BenchError(f"{path}: no single res and cap section to set to {which}")
+    out = workdir() / f"header_passives_{which}.spice"
+    tmp = out.with_name(f"{out.name}.{os.getpid()}.{threading.get_ident()}")
+    tmp.write_text(f"* {path} with res and cap at {which}\n" + new)
+    os.replace(tmp, out)
+    return str(out)
+
+
 def preamble(stdcells=False, levels=()):
     """Header, cells, and optional kit standard cells and SPICE levels from spice/."""
-    lines = [f".include {need_env('SIGNOFF_HEADER')}", f".include {need_env('SIGNOFF_NETLIST')}"]
+    lines = [f".include {header()}", f".include {need_env('SIGNOFF_NETLIST')}"]
     if stdcells:
         lines.append(f".include {kit() / 'libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}")
     for lvl in levels:

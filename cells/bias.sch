@@ -6,7 +6,7 @@ S {}
 E {}
 T {bias: bandgap-referenced bias. A PTAT core (op-amp OTA1 holds va = vb, I_ptat = dVbe/R0 = 5 uA) and a CTAT V-to-I (OTA2 copies Vbe of Q1 onto R1, I_ctat = Vbe/R1 = 7.6 uA).} -400 -500 0 0 0.3 0.3 {}
 T {Every output sums one PTAT and one CTAT copy; R1/R0 is set so that the sum times an rppd resistance is flat over temperature (ladder: 0.45 / 0.60 / 0.75 V).} -400 -470 0 0 0.3 0.3 {}
-T {ib_*: 50 uA each, sourced into a diode-connected NMOS inside the user block. pd = 1 pulls vg and vgc to vdd: every current is zero. Start-up pulls vg and vgc down until the PTAT copy in MP11 beats MN11.} -400 -440 0 0 0.3 0.3 {}
+T {ib_*: 50 uA each (ib_vco 200 uA), sourced into a diode-connected NMOS inside the user block. pd = 1 pulls vg and vgc to vdd: every current is zero. Start-up pulls vg and vgc down until the PTAT copy in MP11 beats MN11.} -400 -440 0 0 0.3 0.3 {}
 T {No cascodes: at 1.14 V and a 0.8 V pin only 0.34 V is left; L = 2u PMOS keep each copy within 2 % over a 0.4-0.8 V pin.} -400 -410 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=pd}
 C {opin.sym} -400 40 0 0 {name=p2 lab=ib_cp}
@@ -259,13 +259,13 @@ C {lab_pin.sym} 2820 270 2 0 {name=l_MO3_D sig_type=std_logic lab=ib_vco}
 C {lab_pin.sym} 2780 240 0 0 {name=l_MO3_G sig_type=std_logic lab=vg}
 C {lab_pin.sym} 2820 210 2 0 {name=l_MO3_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 240 2 0 {name=l_MO3_B sig_type=std_logic lab=vdd}
-T {ib_vco, PTAT part} 2860 230 0 0 0.2 0.2 {}
+T {ib_vco, PTAT part: 16 units, 4 x the others (200 uA): the vco's four-unit diode settles its tail gate fast} 2860 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 360 0 0 {name=MO4 l=2u w=12u ng=2 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 390 2 0 {name=l_MO4_D sig_type=std_logic lab=ib_vco}
 C {lab_pin.sym} 2780 360 0 0 {name=l_MO4_G sig_type=std_logic lab=vgc}
 C {lab_pin.sym} 2820 330 2 0 {name=l_MO4_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 360 2 0 {name=l_MO4_B sig_type=std_logic lab=vdd}
-T {ib_vco, CTAT part} 2860 350 0 0 0.2 0.2 {}
+T {ib_vco, CTAT part: 16 units} 2860 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 480 0 0 {name=MO5 l=2u w=8u ng=2 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 510 2 0 {name=l_MO5_D sig_type=std_logic lab=ib_div}
 C {lab_pin.sym} 2780 480 0 0 {name=l_MO5_G sig_type=std_logic lab=vg}
@@ -319,11 +319,11 @@ T {vvar, CTAT part: 16 x MP6, 120 uA} 3560 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3500 240 0 0 {name=RV model=rppd spiceprefix=X w=0.5e-6 l=9.5e-6 m=1 b=0 body=vss}
 C {lab_pin.sym} 3500 210 2 0 {name=l_RV_P sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 3500 270 2 0 {name=l_RV_M sig_type=std_logic lab=vss}
-T {RV_NOTE} 3560 230 0 0 0.2 0.2 {}
+T {4.7 k: 200 uA gives about 0.95 V, the varactor gate level that centres Kvco on 0.60 V; 0.944-0.978 V over ss, ff, -40 to 125 C and 1.14-1.26 V, 0.13-0.27 V per V of supply there (the copies have 0.18 V of drain at 1.14 V), against 0.83 V per V from the old divider; a low resistance, so the charge the varactor gates return when the tank starts or steps drains in about 8 ns} 3560 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3500 360 0 0 {name=CV model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3500 330 2 0 {name=l_CV_P sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 3500 390 2 0 {name=l_CV_M sig_type=std_logic lab=vss}
-T {CV_NOTE} 3560 350 0 0 0.2 0.2 {}
+T {about 0.6 pF: with RV a 55 MHz pole on the bandgap's and RV's noise} 3560 350 0 0 0.2 0.2 {}
 
 T {wire capacitance (design review L3): estimated, one capacitor to vss a net, lvs_ignore=open so a drawn block's LVS netlist has none; basis: 0.1 fF/um for a minimum-width Metal1-3 wire (area, fringe and a share of its neighbours), 0.15 fF/um for the 3 um TopMetal1 tank lines, times a length estimated from the block's floor plan; a route between two blocks is split half in each block; vdd and vss are the supply grid (their capacitance is decoupling, moot against the benches' ideal supplies) and carry none} -400 1620 0 0 0.25 0.25 {}
 C {devices/capa.sym} -400 1700 0 0 {name=CW0 m=1 value=5f lvs_ignore=open}

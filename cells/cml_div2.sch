@@ -51,7 +51,7 @@ T {715 ohm: gm R of 2.5 so the ring starts from balance at ss; 0.4-0.5 V swing} 
 C {sg13g2_pr/rppd.sym} 500 -120 0 0 {name=Rmn w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -150 2 0 {name=l_Rmn_P sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 -90 2 0 {name=l_Rmn_M sig_type=std_logic lab=mn}
-T {2.46u, 1.5 % low on purpose: the simulator keeps a symmetric ring balanced forever; this starts it from the DC point} 560 -130 0 0 0.2 0.2 {}
+T {matched load: the start-up aid the first cut had here (one load 1.5 % short) is the benches' own now, a small capacitor on mn} 560 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mmd1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 2 0 {name=l_Mmd1_D sig_type=std_logic lab=mn}
 C {lab_pin.sym} 180 0 0 0 {name=l_Mmd1_G sig_type=std_logic lab=on}

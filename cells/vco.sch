@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vco: NMOS-PMOS cross-coupled LC oscillator for Woolatch, 6.06-6.96 GHz at tt with the 1 nH coil (spice/coil) outside.
+T {vco: NMOS-PMOS cross-coupled LC oscillator for Woolatch, 6.07-6.92 GHz at tt (0.45-0.75 V, wire loads in) with the 1 nH coil (spice/coil) outside.
 Tank per side: 1/(w^2 * 0.5 nH) = 1.24 pF at 6.4 GHz; coil Q = 10 gives Rp = 400 ohm differential.
 b3..b0 high = capacitor in = lower frequency; vctrl up = less varactor inversion = higher frequency.} -600 -1000 0 0 0.3 0.3 {}
 C {devices/opin.sym} -600 -800 0 0 {name=p1 lab=outp}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 280 -450 0 0 {name=l14 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 320 -420 0 1 {name=l15 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 320 -450 0 1 {name=l16 sig_type=std_logic lab=vss}
 
-T {tail: 80 units of the reference diode, 50 uA x 80 = 4 mA ceiling; the pair's headroom holds the
+T {tail: 80 units, 20 x the 4-unit reference diode: 200 uA x 20 = 4 mA ceiling; the pair's headroom holds the
 running current to 3.4 mA at tt (4.1 mW), the tail in mild triode; L = 0.5 um for less flicker into the tank} 100 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 -200 0 0 {name=MT l=0.5u w=4u ng=2 m=80 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 170 -230 0 1 {name=l17 sig_type=std_logic lab=tail}
@@ -58,13 +58,13 @@ C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=CT model=cap_cmim w=20e-6 l=20e-6 
 C {devices/lab_pin.sym} 400 -230 0 1 {name=l21 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 400 -170 0 1 {name=l22 sig_type=std_logic lab=vss}
 
-T {reference diode: takes the 50 uA ib_vco from bias; one unit of the tail (0.5 um L), pin near 0.55 V} -420 -290 0 0 0.2 0.2 {}
+T {reference diode: takes the 200 uA ib_vco from bias; four units of the tail (0.5 um L), pin near 0.48 V. Four units, not one: the tail gate line (about 2 pF with CF) then settles with 1/gm of 0.7 kohm, about 3 ns, after the tank starts or steps (design review L3); with one unit and 20 kohm it drifted for about 30 ns} -420 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -200 0 0 {name=MB l=0.5u w=4u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -280 -230 0 1 {name=l23 sig_type=std_logic lab=ib_vco}
 C {devices/lab_pin.sym} -320 -200 0 0 {name=l24 sig_type=std_logic lab=ib_vco}
 C {devices/lab_pin.sym} -280 -170 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -280 -200 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {bias filter: 20 kohm and 1.35 pF, a pole at 5.7 MHz, keeps the bias block's noise off the tail gate (no DC flows)} -260 -110 0 0 0.2 0.2 {}
+T {bias filter: 260 ohm and 1.35 pF with the diode's 0.7 kohm, a pole near 50 MHz: keeps the bias block's noise above 50 MHz off the tail gate (no DC flows); a 5.7 MHz pole held the oscillator's frequency drifting for 30 ns after each start} -260 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -100 -200 0 0 {name=RF w=2e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -100 -230 0 1 {name=l27 sig_type=std_logic lab=ib_vco}
 C {devices/lab_pin.sym} -100 -170 0 1 {name=l28 sig_type=std_logic lab=nbias}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 580 -450 0 0 {name=l36 sig_type=std_logic lab=vg2}
 C {devices/lab_pin.sym} 620 -420 0 1 {name=l37 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 620 -450 0 1 {name=l38 sig_type=std_logic lab=vss}
 
-T {fixed tank capacitor, differential: 37 fF across = 74 fF a side: the trim of band 0 to 6.9 GHz at tt once devices, bank and varactors are counted} 760 -700 0 0 0.2 0.2 {}
+T {fixed tank capacitor, differential: 28 fF across = 56 fF a side: the trim that puts band 0 at 6.62 GHz at ff (0.75 V) with the wire loads of vco, cml_div2 and cml_buf in (20 fF a side), 50 MHz over 6.56} 760 -700 0 0 0.2 0.2 {}
 T {varactor gate coupling: 411 fF MIM, about twice the inverted varactor, so the varactor keeps 2/3 of the swing} 680 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -250 0 0 {name=CC1 model=cap_cmim w=16.5e-6 l=16.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -280 0 1 {name=l201 sig_type=std_logic lab=outp}
@@ -94,22 +94,22 @@ C {devices/lab_pin.sym} 700 -220 0 1 {name=l202 sig_type=std_logic lab=vg1}
 C {sg13g2_pr/cap_cmim.sym} 800 -250 0 0 {name=CC2 model=cap_cmim w=16.5e-6 l=16.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -280 0 1 {name=l203 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 800 -220 0 1 {name=l204 sig_type=std_logic lab=vg2}
-T {varactor gate bias: 21 kohm from vgb, a pole near 14 MHz with the coupling and the varactor, far below 6 GHz} 680 -170 0 0 0.2 0.2 {}
+T {varactor gate bias: 5 kohm from vvar (bias: a bandgap voltage, about 0.95 V, design review L5), a pole near 50 MHz with the coupling and the varactor, far below 6 GHz; small so that the gate's mean settles in about 3 ns after the tank starts or vctrl steps; each adds under 2.5 % to the tank's loss} 680 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=RG1 w=0.5e-6 l=9.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 -130 0 1 {name=l205 sig_type=std_logic lab=vg1}
 C {devices/lab_pin.sym} 700 -70 0 1 {name=l206 sig_type=std_logic lab=vvar}
 C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=RG2 w=0.5e-6 l=9.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 -130 0 1 {name=l207 sig_type=std_logic lab=vg2}
 C {devices/lab_pin.sym} 800 -70 0 1 {name=l208 sig_type=std_logic lab=vvar}
-C {sg13g2_pr/cap_cmim.sym} 800 -600 0 0 {name=CFX model=cap_cmim w=4.27e-6 l=4.27e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -600 0 0 {name=CFX model=cap_cmim w=4.02e-6 l=4.02e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -630 0 1 {name=l39 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 800 -570 0 1 {name=l40 sig_type=std_logic lab=outn}
 
-T {band bit k (k = 0..3, weight 2^k by m): MIM 23.9 fF from each side to the switch, switch between the two,
+T {band bit k (k = 0..3, weight 2^k by m): MIM 24.6 fF from each side to the switch, switch between the two,
 so the switch sees only the differential swing; 2 x 20 kohm rppd hold both switch nodes at the inverse bit:
 0 V when on (Vgs = 1.2 V, Ron about 50 ohm at 8 um, Q of the LSB about 40),
 vdd when off (junctions reverse biased, Coff small, the switch cannot turn on at the swing's trough)} 1000 -860 0 0 0.2 0.2 {}
-T {bit 0: 1 x (23.9 fF MIM + 8 um switch)} 1000 -700 0 0 0.2 0.2 {}
+T {bit 0: 1 x (24.6 fF MIM + 8 um switch); 4.0 um MIM, 3 % over the first cut to widen the range for the corners and crossings} 1000 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -600 0 0 {name=CA0 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -630 0 1 {name=l41 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1000 -570 0 1 {name=l42 sig_type=std_logic lab=na0}
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 1120 120 0 1 {name=l57 sig_type=std_logic lab=bb0}
 C {devices/lab_pin.sym} 1080 150 0 0 {name=l58 sig_type=std_logic lab=b0}
 C {devices/lab_pin.sym} 1120 180 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 150 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {bit 1: 2 x (23.9 fF MIM + 8 um switch)} 1600 -700 0 0 0.2 0.2 {}
+T {bit 1: 2 x (24.6 fF MIM + 8 um switch); 4.0 um MIM, 3 % over the first cut to widen the range for the corners and crossings} 1600 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -600 0 0 {name=CA1 model=cap_cmim w=4.0e-6 l=4.0e-6 m=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -630 0 1 {name=l61 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1600 -570 0 1 {name=l62 sig_type=std_logic lab=na1}
@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 1720 120 0 1 {name=l77 sig_type=std_logic lab=bb1}
 C {devices/lab_pin.sym} 1680 150 0 0 {name=l78 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 1720 180 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 150 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {bit 2: 4 x (23.9 fF MIM + 8 um switch)} 2200 -700 0 0 0.2 0.2 {}
+T {bit 2: 4 x (24.6 fF MIM + 8 um switch); 4.0 um MIM, 3 % over the first cut to widen the range for the corners and crossings} 2200 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2200 -600 0 0 {name=CA2 model=cap_cmim w=4.0e-6 l=4.0e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 -630 0 1 {name=l81 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2200 -570 0 1 {name=l82 sig_type=std_logic lab=na2}
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 2320 120 0 1 {name=l97 sig_type=std_logic lab=bb2}
 C {devices/lab_pin.sym} 2280 150 0 0 {name=l98 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 2320 180 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2320 150 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {bit 3: 8 x (23.9 fF MIM + 8 um switch)} 2800 -700 0 0 0.2 0.2 {}
+T {bit 3: 8 x (24.6 fF MIM + 8 um switch); 4.0 um MIM, 3 % over the first cut to widen the range for the corners and crossings} 2800 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 -600 0 0 {name=CA3 model=cap_cmim w=4.0e-6 l=4.0e-6 m=8 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -630 0 1 {name=l101 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2800 -570 0 1 {name=l102 sig_type=std_logic lab=na3}
