@@ -15,6 +15,17 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   at ff both -10 %: Icp/C_lf moves -19 % / +25 % against the ±5 % of design review R5. Fix not made yet: a
   switched-capacitor reference (a clock port on bias) or a pump-current trim from the logic.
 
+- **No varactor bias (design review L5).** The varactor gates were biased from a divider of vdd inside the vco
+  (0.83·vdd), which moved the bands by 1.2-1.5 GHz per volt of supply. Fix: an output `vvar`, a PTAT plus CTAT
+  current into rppd like the presets: 0.944-0.978 V over ss and ff, -40 to 125 °C and 1.14-1.26 V. Its supply
+  rejection is limited by headroom: the output copies keep only 0.18 V of drain at 1.14 V, so vvar still moves
+  0.13-0.27 V per volt of supply there (against 0.83).
+- **vvar drifted for about 70 ns after the tank started.** The first vvar (25 µA into 38 kΩ) took back the
+  charge the varactor gates return when the tank starts or vctrl steps, with a time constant of about 70 ns. Fix:
+  200 µA into 4.7 kΩ (+0.24 mW), about 8 ns.
+- **ib_vco at 200 µA.** The vco's tail gate drifted for about 30 ns after each start (below); its reference diode
+  now has four units and takes 200 µA (16 + 16 output units), the other outputs stay at 50 µA.
+
 ## cml_buf
 - **DC coupling at the tank's 0.6 V common mode could not work.** At L = 0.13 µm the NMOS needs Vgs ≈ 0.72 V for
   0.75 mA in 8 µm (the kit's halo doping raises Vt at minimum length), leaving no room for a tail. Fix: AC coupling
@@ -38,6 +49,11 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   front of the coupled inverter, and larger inverters.
 - **tspc_div2 with 2 ns edges at ff divided by the wrong ratio.** It needs clock edges of 1 ns or less at ss and ff
   (1.5 ns at tt): a limit on how it is driven, kept in mind for the ring prescaler.
+
+- **The divider's start-up aid was in the product.** One master load was 1.5 % short on purpose. Fix: both loads
+  matched; the benches put 2 fF on the master latch's output mn (v(xdiv.mn), in the loop decks v(xpll.xdiv.mn)).
+  Without it, under five mismatch samples at tt (the kit's mismatch models, seeds 10001-10005) the divider
+  divided by 2 at bands 0 and 15 in every sample.
 
 ## cp
 - **Cascode bias diodes too small.** A 1 µm × 1 µm PMOS diode pulled the cascode bias to 0.06 V, the PMOS cascode
@@ -65,6 +81,36 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
 - **A parallel deck started without the kit's models** ("Unknown model type psp103va") at ff. Cause: the benches'
   shared runner copied `.spiceinit` before every deck, and a deck started side by side read it half-written. Fix:
   the runner copies it once, under another name, and renames it into place.
+
+- **The frequency drifted for about 30 ns after the kick (design review L3).** Cause: the tail gate filter
+  (20 kΩ and 1.35 pF behind a one-unit diode) and the 21 kΩ varactor gate bias, both disturbed when the tank
+  starts: 15 MHz between the first loop's reading and the settled tank. Fix: a four-unit diode on 200 µA, a
+  260 Ω filter (pole near 50 MHz) and 5 kΩ gate bias (under 2.5 % more tank loss each): at 18 ns the frequency
+  lies within 0.25 MHz of its value at 45 ns. After a vctrl step the varactor gates' charge still drains through
+  vvar over about 10 ns (4 MHz to go 7 ns after a 0.3 V step at ff), so the bench runs each control voltage from
+  the kick.
+- **Wire loads took fout_high below its margin.** With estimated wire capacitance on every net (20 fF a side on the
+  tank from vco, cml_div2 and cml_buf) band 0 at ff fell to 6.58 GHz at 0.75 V. Fix: the fixed capacitor 37 → 25 fF
+  across and the bank's unit 23.9 → 24.6 fF; band 0 then reaches 6.63 GHz at ff and band 15 6.17 GHz at slow-cold
+  (figures in doc/crossings.md).
+- **Supply pushing still moves the lock voltage by more than 0.1 V (open).** With vvar from the bandgap the pushing
+  is -668 MHz/V at tt (the first loop: 1.2-1.5 GHz/V), and a 5 % supply step moves the lock voltage by 0.16 V at tt
+  (0.13-0.20 V over the corners). A hand run at tt that moved only the vco's own supply gave -609 MHz/V: the rest
+  is the core itself (its common mode and swing follow the supply; the tail runs in mild triode), not yet
+  separated further. Fix not made: a regulated oscillator supply (a pending case).
+- **Overlap below the 30 % aim (open).** Over 0.45-0.75 V the least overlap is 22 % at tt and about 12 % at ff
+  (design review R6 aims at 30 %). Cause: at ff Kvco is only 165-180 MHz/V (a 50-54 MHz span) against a 45 MHz
+  step, and the bank cannot shrink: its range covers the 8 % spread between the ss and ff corners. Hand runs with a 15 %
+  larger varactor, or a 33 % larger coupling capacitor, showed no gain in band 0's span at ff, but they stepped vctrl
+  by 0.3 V within one run, whose settling error (about 4 MHz) is as large as the gain sought: not a finding. Fix
+  not made: a larger varactor measured by the bench itself (it raises Kvco at ss too, design review L4), or more
+  bands (a fifth bank bit); the row's 10 % holds.
+
+- **Start-up margin under the plan's 3× at ss and at slow-cold (open).** The cross pair's net gm over the tank's
+  loss at the DC point is 3.82 at tt, 2.51 at ss, 5.34 at ff and 1.80 at slow-cold (ss, 1.14 V, -40 °C); every
+  band still starts in every transient run. Cause: at 1.14 V the pairs and the tail share too little headroom for
+  more current at the DC point; the 5 kΩ varactor gate bias adds about 2 % of loss a side. Fix not made: wider pairs
+  add tank capacitance that the bank's range no longer has to spare at ff.
 
 ## vcdl
 - **Kd fell 30 % from 0.45 to 0.75 V.** Cause: the delay goes as 1/I, so Kd goes as I'/I², and a heavily
