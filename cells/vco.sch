@@ -21,7 +21,7 @@ C {devices/iopin.sym} -600 -440 0 0 {name=p10 lab=vss}
 
 T {PMOS pair: with the NMOS pair, -R = -2/(gmn+gmp) across the tank; 2 um fingers, minimum L.
 At 1.14 V both pairs and the tail share the headroom, so width buys the start-up current
-(1.8 mA at the ss DC point, net gm 2.7x the tank loss); more width adds tank C that moves with the MOS corner} -60 -830 0 0 0.2 0.2 {}
+(net gm 2.5x the tank loss at the ss DC point, 1.8x at slow-cold: under the plan's 3x, open); more width adds tank C that moves with the MOS corner} -60 -830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MP1 l=0.13u w=160u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -730 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -700 0 0 {name=l2 sig_type=std_logic lab=outn}
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 320 -420 0 1 {name=l15 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 320 -450 0 1 {name=l16 sig_type=std_logic lab=vss}
 
 T {tail: 80 units, 20 x the 4-unit reference diode: 200 uA x 20 = 4 mA ceiling; the pair's headroom holds the
-running current to 3.4 mA at tt (4.1 mW), the tail in mild triode; L = 0.5 um for less flicker into the tank} 100 -320 0 0 0.2 0.2 {}
+running current to about 3.2 mA at tt (3.9 mW, 3.0 at ss, 4.9 at ff), the tail in mild triode; L = 0.5 um for less flicker into the tank} 100 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 -200 0 0 {name=MT l=0.5u w=4u ng=2 m=80 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 170 -230 0 1 {name=l17 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 130 -200 0 0 {name=l18 sig_type=std_logic lab=nbias}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 0 -20 0 1 {name=l30 sig_type=std_logic lab=vss}
 
 T {varactors: inversion-mode NMOS (rfmode), gate coupled to the tank, channel on vctrl;
 vctrl up lifts the channel and its threshold (body at vss), so less of each cycle is inverted:
-less C, higher f. 68 um x 0.3 um (about 180 fF inverted) sets Kvco near 2 pi 260 MHz/V at 6.4 GHz} 540 -860 0 0 0.2 0.2 {}
+less C, higher f. 68 um x 0.3 um (about 180 fF inverted): Kvco 170-190 MHz/V at ff, 233-276 at tt, 298-366 at ss over the bands (0.45-0.75 V)} 540 -860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 -700 0 0 {name=MV1 l=0.3u w=68u ng=34 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -730 0 1 {name=l31 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 580 -700 0 0 {name=l32 sig_type=std_logic lab=vg1}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 580 -450 0 0 {name=l36 sig_type=std_logic lab=vg2}
 C {devices/lab_pin.sym} 620 -420 0 1 {name=l37 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 620 -450 0 1 {name=l38 sig_type=std_logic lab=vss}
 
-T {fixed tank capacitor, differential: 28 fF across = 56 fF a side: the trim that puts band 0 at 6.62 GHz at ff (0.75 V) with the wire loads of vco, cml_div2 and cml_buf in (20 fF a side), 50 MHz over 6.56} 760 -700 0 0 0.2 0.2 {}
+T {fixed tank capacitor, differential: 25 fF across = 50 fF a side (37 fF in the first cut): the trim that puts band 0 at 6.64 GHz at ff (0.75 V) and band 15 at 6.18 GHz at slow-cold (0.45 V) with the wire loads of vco, cml_div2 and cml_buf in (20 fF a side): at least 50 MHz outside 6.24-6.56 GHz at each} 760 -700 0 0 0.2 0.2 {}
 T {varactor gate coupling: 411 fF MIM, about twice the inverted varactor, so the varactor keeps 2/3 of the swing} 680 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -250 0 0 {name=CC1 model=cap_cmim w=16.5e-6 l=16.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -280 0 1 {name=l201 sig_type=std_logic lab=outp}
