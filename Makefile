@@ -74,14 +74,15 @@ CROSSINGS := slowcold:ss:temp=-40,vdd=1.14 fasthot_lo:ff:temp=125,vdd=1.14 fasth
 CROSSING_BENCHES ?= osc pump vcdl
 crossings: check-env netlist va venv
 	@mkdir -p build/crossings; rm -f build/crossings/figures.txt
-	@for x in $(CROSSINGS); do name=$${x%%:*}; rest=$${x#*:}; corner=$${rest%%:*}; ats=$${rest#*:}; \
+	@failed=0; for x in $(CROSSINGS); do name=$${x%%:*}; rest=$${x#*:}; corner=$${rest%%:*}; ats=$${rest#*:}; \
 	  for b in $(CROSSING_BENCHES); do \
 	    args=$$(echo $$ats | tr ',' ' ' | sed 's/[^ ]*/--at &/g'); \
 	    echo "== $$name $$b: --corner $$corner $$args"; \
 	    rm -rf build/crossings/$$name-$$b; \
 	    signoff sim signoff/woolatch.toml $$b --corner $$corner $$args --samples 0 --out build/crossings/$$name-$$b \
-	      >build/crossings/$$name-$$b.log 2>&1 || echo "   (signoff sim exited non-zero: see build/crossings/$$name-$$b.log)"; \
+	      >build/crossings/$$name-$$b.log 2>&1 || { failed=1; echo "   signoff sim exited non-zero: see build/crossings/$$name-$$b.log"; }; \
 	    grep -hE '^[a-z_0-9]+ = ' build/crossings/$$name-$$b/spec/*/*/command.log 2>/dev/null \
 	      | sed "s/^/$$name $$b /" | tee -a build/crossings/figures.txt \
-	      || echo "$$name $$b: no figures (see build/crossings/$$name-$$b.log)" | tee -a build/crossings/figures.txt; \
-	  done; done
+	      || { failed=1; echo "$$name $$b: no figures (see build/crossings/$$name-$$b.log)" | tee -a build/crossings/figures.txt; }; \
+	  done; done; \
+	  [ $$failed = 0 ] || { echo "error: a crossing run failed (see build/crossings/)" >&2; exit 1; }
