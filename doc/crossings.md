@@ -21,7 +21,8 @@ header unchanged.
 
 ## What was run
 
-Only the osc bench was run, at the crossings below, on the commit that carries this file (schematics with wire
+Only the osc bench was run, at slowcold, fasthot_hi, passives_wcs and passives_bcs (`make crossings CROSSING_BENCHES=osc
+CROSSINGS="..."` with those entries), on the commit that carries this file (schematics with wire
 loads, vvar from bias). The pump and vcdl benches belong to other blocks that were being changed at the same time
 and were not run at any crossing here; nor was fasthot_lo. `make crossings` runs them all (about 75 minutes on
 three cores; the osc bench alone takes about 17 CPU-minutes a crossing).
@@ -33,10 +34,10 @@ review L3, P1) asks for fmin ≤ 6.19 GHz and fmax ≥ 6.61 GHz, and aims at 30 
 |---|---|---|---|
 | slowcold | osc | fmin 6.1785 GHz, fmax 7.2028 GHz, overlap 23.6 %; Kvco 276-351 MHz/V (bands 0-15); pushing -879 MHz/V, vlock_shift 0.163 V; startup_gm_ratio 1.80; vco 2.92 mW; divider /2 in every run | rows met; fmin keeps 61.5 MHz (≥ 50); overlap under the 30 % aim; vlock_shift over 0.1 V (L5, pending); start-up under the plan's 3× |
 | fasthot_hi | osc | fmin 5.9812 GHz, fmax 6.6839 GHz, overlap 26.2 %; Kvco 203-239 MHz/V; pushing -445 MHz/V, vlock_shift 0.128 V; startup_gm_ratio 4.38; vco 5.03 mW; divider /2 in every run | rows met; fmax keeps 124 MHz (≥ 50); overlap under the 30 % aim; vlock_shift over 0.1 V (L5, pending) |
-| passives_wcs | osc | PASSIVES_WCS | PASSIVES_WCS_MET |
-| passives_bcs | osc | PASSIVES_BCS | PASSIVES_BCS_MET |
+| passives_wcs | osc | fmin 6.0280 GHz, fmax 6.9450 GHz, overlap 14.3 %; Kvco 236-266 MHz/V; pushing -480 MHz/V, vlock_shift 0.115 V; startup_gm_ratio 3.60; vco 3.70 mW; divider /2 in every run | rows met with their margins; overlap under the 30 % aim; vlock_shift over 0.1 V (L5, pending) |
+| passives_bcs | osc | fmin 6.1603 GHz, fmax 6.9456 GHz, overlap 29.6 %; Kvco 237-283 MHz/V; pushing -847 MHz/V, vlock_shift 0.197 V; startup_gm_ratio 4.06; vco 4.04 mW; divider /2 in every run | rows met; fmin keeps 80 MHz (≥ 50); vlock_shift over 0.1 V (L5, pending) |
 | fasthot_lo | osc, pump, vcdl | not run | - |
-| slowcold, fasthot_hi, passives | pump, vcdl | not run | - |
+| slowcold, fasthot_hi, passives_wcs, passives_bcs | pump, vcdl | not run | - |
 
 For comparison, the three corners (`signoff sim signoff/woolatch.toml osc --corner C --samples 0`, same commit):
 
@@ -48,5 +49,6 @@ For comparison, the three corners (`signoff sim signoff/woolatch.toml osc --corn
 
 The frequency rises with temperature at ff: fast-hot at 1.26 V (6.6839 GHz) is not the bound of fout_high; the ff
 corner itself (-40 °C, 1.26 V, passives at bcs) is, with 27 MHz over the 50 MHz margin. Slow-cold does bound
-fout_low (6.1785 GHz against 6.1681 at ss), with 11.5 MHz over the margin. No row was missed at these crossings,
+fout_low (6.1785 GHz against 6.1681 at ss), with 11.5 MHz over the margin. The passives move band 15 most (the
+bank's MIM): 6.03 GHz with cap at wcs, 6.16 GHz at bcs, while band 0 (devices and wires) stays at 6.945 GHz. No row was missed at these crossings,
 so no row with `at` was added to signoff/woolatch.toml.
