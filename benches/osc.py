@@ -329,7 +329,9 @@ def _body(corner, d):
     if dividing:
         sr.emit("div_ratio_min", min(dividing))
         sr.emit("div_ratio_max", max(dividing))
-    if corner["name"] == "tt":
+    # the plot is the plain tt corner's: not a crossing run at tt (--at vdd, temp or passives)
+    if (corner["name"] == "tt" and abs(corner["vdd"] - 1.2) < 1e-9 and abs(corner["temp"] - 27) < 1e-9
+            and not os.environ.get("SIGNOFF_PASSIVES")):
         plot(table, ROOT / "doc" / "tuning_tt.png")
 
 
