@@ -21,10 +21,10 @@ header unchanged.
 
 ## What was run
 
-Only the osc bench was run, at slowcold, fasthot_hi, passives_wcs and passives_bcs (`make crossings CROSSING_BENCHES=osc
+Only the osc bench was run, at every crossing (`make crossings CROSSING_BENCHES=osc
 CROSSINGS="..."` with those entries), on the commit that carries this file (schematics with wire
 loads, vvar from bias). The pump and vcdl benches belong to other blocks that were being changed at the same time
-and were not run at any crossing here; nor was fasthot_lo. `make crossings` runs them all (about 75 minutes on
+and were not run at any crossing here. `make crossings` runs them all (about 75 minutes on
 three cores; the osc bench alone takes about 17 CPU-minutes a crossing).
 
 The rows' limits: fout_low ≤ 6.24 GHz, fout_high ≥ 6.56 GHz, band_overlap ≥ 10 %; the plan's margin (design
@@ -36,8 +36,8 @@ review L3, P1) asks for fmin ≤ 6.19 GHz and fmax ≥ 6.61 GHz, and aims at 30 
 | fasthot_hi | osc | fmin 5.9812 GHz, fmax 6.6839 GHz, overlap 26.2 %; Kvco 203-239 MHz/V; pushing -445 MHz/V, vlock_shift 0.128 V; startup_gm_ratio 4.38; vco 5.03 mW; divider /2 in every run | rows met; fmax keeps 124 MHz (≥ 50); overlap under the 30 % aim; vlock_shift over 0.1 V (L5, pending) |
 | passives_wcs | osc | fmin 6.0280 GHz, fmax 6.9450 GHz, overlap 14.3 %; Kvco 236-266 MHz/V; pushing -480 MHz/V, vlock_shift 0.115 V; startup_gm_ratio 3.60; vco 3.70 mW; divider /2 in every run | rows met with their margins; overlap under the 30 % aim; vlock_shift over 0.1 V (L5, pending) |
 | passives_bcs | osc | fmin 6.1603 GHz, fmax 6.9456 GHz, overlap 29.6 %; Kvco 237-283 MHz/V; pushing -847 MHz/V, vlock_shift 0.197 V; startup_gm_ratio 4.06; vco 4.04 mW; divider /2 in every run | rows met; fmin keeps 80 MHz (≥ 50); vlock_shift over 0.1 V (L5, pending) |
-| fasthot_lo | osc, pump, vcdl | not run | - |
-| slowcold, fasthot_hi, passives_wcs, passives_bcs | pump, vcdl | not run | - |
+| fasthot_lo | osc | fmin 6.0374 GHz, fmax 6.7826 GHz, overlap 36.2 %; Kvco 246-296 MHz/V; pushing -780 MHz/V, vlock_shift 0.166 V; startup_gm_ratio 4.08; vco 4.09 mW; divider /2 in every run | rows met with their margins; vlock_shift over 0.1 V (L5, pending) |
+| every crossing | pump, vcdl | not run | - |
 
 For comparison, the three corners (`signoff sim signoff/woolatch.toml osc --corner C --samples 0`, same commit):
 
