@@ -21,11 +21,12 @@ header unchanged.
 
 ## What was run
 
-Only the osc bench was run, at every crossing (`make crossings CROSSING_BENCHES=osc
-CROSSINGS="..."` with those entries), on the commit that carries this file (schematics with wire
-loads, vvar from bias). The pump and vcdl benches belong to other blocks that were being changed at the same time
-and were not run at any crossing here. `make crossings` runs them all (about 75 minutes on
-three cores; the osc bench alone takes about 17 CPU-minutes a crossing).
+Only the osc bench was run, at every crossing, one crossing at a time (`make crossings CROSSING_BENCHES=osc
+CROSSINGS="..."`), on the schematics and bench of commit 261f1b5 (the later commits change comments, documents,
+tests and the condition of the tuning plot only): wire loads in, vvar from bias. The pump and vcdl benches belong to
+other blocks that were being changed at the same time and were not run at any crossing here. The osc bench takes
+about 17 CPU-minutes a crossing (7-13 minutes on three cores); `make crossings` with all three benches takes that
+plus the pump's and the delay line's own times, five times over.
 
 The rows' limits: fout_low ≤ 6.24 GHz, fout_high ≥ 6.56 GHz, band_overlap ≥ 10 %; the plan's margin (design
 review L3, P1) asks for fmin ≤ 6.19 GHz and fmax ≥ 6.61 GHz, and aims at 30 % overlap (R6).
