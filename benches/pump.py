@@ -53,7 +53,8 @@ COARSE = np.arange(30e-12, 131e-12, 10e-12)    # window ramp, each side
 FINE_STEP = 2e-12
 TMAX_CHARGE = "20p"              # charge cycles: 250 steps a period at least, dense on the edges
 WINDOW_STEPS = ("100p", "reltol=1e-4")
-RLOAD_UNUSED = "12k"             # unused bias outputs into 12 kohm: their pins sit near 0.6 V as in the chip
+RLOAD_UNUSED = "12k"             # unused 50 uA bias outputs into 12 kohm: their pins sit near 0.6 V as in the chip
+RLOAD_VCO = "2.4k"               # ib_vco carries 200 uA: 2.4 kohm puts it near 0.5 V, as the vco's tail diode does
 DC_SWEEP = (0.30, 0.90, 0.01)    # vctrl sweep of the dc deck, V
 NARROW, WIDE = (0.45, 0.75), (0.35, 0.85)
 HOLD_CYCLES = 20
@@ -86,8 +87,10 @@ def offset_edges(offsets):
 
 def pump_and_bias(vsel1="0", vsel0="0", hold="0"):
     return (f"xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi {vsel1} {vsel0} {hold} vctrl vdd 0 cp\n"
-            "xbias 0 ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vdd 0 bias\n"
-            + "".join(f"rl_{p} ib_{p} 0 {RLOAD_UNUSED}\n" for p in ("vco", "div", "buf", "vcdl")))
+            "xbias 0 ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias\n"
+            "cvvar vvar 0 1p\n"
+            f"rl_vco ib_vco 0 {RLOAD_VCO}\n"
+            + "".join(f"rl_{p} ib_{p} 0 {RLOAD_UNUSED}\n" for p in ("div", "buf", "vcdl")))
 
 
 def deck(title, offsets, vctrl, vdd, tmax, opts="", probes="v(up) v(upb) v(dn) v(dnb) v(near) v(ref) v(fbd) "
