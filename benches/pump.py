@@ -22,6 +22,7 @@ Decks, one ngspice run at a time:
   hold      hold = 1, vsel1 vsel0 = 0 1 (vpre_mid), no source on vctrl: ref at 200 MHz, fbd first 1 ns late and
             10 % lower in frequency, for 20 reference cycles; the largest departure of vctrl from the preset
             (vpre_mid at the operating point, before the clocks start) (L1).
+Under a mismatch sample ($SIGNOFF_SEED set) only the dc and charge decks run: the samples judge spe_ps alone.
 The window decks need no charge, only the flip-flops' decisions: time steps under tolerance control
 (reltol 1e-4). The charge decks keep a 20 ps ceiling.
 Net charge per cycle Q(offset) is the integral of the current into the vctrl source over one whole period;
@@ -31,6 +32,7 @@ updn_skew_ps is the up current's start less the down current's, each measured al
 the clock edge at the pin to half of Icp into vctrl): the detector's drivers are skewed on purpose (each pair of
 steering switches makes before it breaks), so up's and dn's own edges at vdd/2 are not where the currents start.
 """
+import os
 import pathlib
 import sys
 
@@ -234,6 +236,9 @@ def hold_drift(vdd):
 def body():
     c = sr.corner()
     vdd = c["vdd"]
+    # a mismatch sample (signoff's samples: $SIGNOFF_SEED set) is judged on spe_ps alone (row static_phase_error):
+    # it runs the dc and charge decks, not the hold and window decks, which only the nominal corners judge
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
 
     # 1. the pump's currents and C_lf, switches held
     v, i_up, i_dn, c_lf = dc_pump(vdd)
@@ -247,6 +252,14 @@ def body():
     sr.emit("icp_ua", icp * 1e6)
     sr.emit("c_lf_pf", c_lf * 1e12)
 
+    if not sample:
+        window_and_hold(vdd)
+
+    # 4. net charge at the three control voltages; pulses at zero offset in each, the rest at 0.60 V
+    charge_figures(vdd, icp)
+
+
+def window_and_hold(vdd):
     # 2. hold against a running detector (L1)
     drift, vpre = hold_drift(vdd)
     sr.emit("hold_drift_mv", drift * 1e3)
@@ -270,8 +283,15 @@ def body():
     tw = min(tw_p, tw_m)
     nears = window_run("twice", [0.0, 2 * tw, 2 * tw, -2 * tw, -2 * tw], vdd)
     near_p2, near_m2 = nears[2], nears[4]
+    sr.emit("near_at_0", near0)
+    sr.emit("near_at_plus2tw", near_p2)
+    sr.emit("near_at_minus2tw", near_m2)
+    sr.emit("tw_ps", tw * 1e12)
+    sr.emit("tw_plus_ps", tw_p * 1e12)
+    sr.emit("tw_minus_ps", tw_m * 1e12)
 
-    # 4. net charge at the three control voltages; pulses at zero offset in each, the rest at 0.60 V
+
+def charge_figures(vdd, icp):
     base = [0.0, 0.0, -D_SPE, -D_SPE, D_SPE, D_SPE]
     spe, pulses0 = {}, []
     for vc in VCTRL:
@@ -297,12 +317,6 @@ def body():
 
     sr.emit("spe_ps", max(abs(s) for s in spe.values()) * 1e12)
     sr.emit("min_pulse_ps", max(pulses0) * 1e12)
-    sr.emit("near_at_0", near0)
-    sr.emit("near_at_plus2tw", near_p2)
-    sr.emit("near_at_minus2tw", near_m2)
-    sr.emit("tw_ps", tw * 1e12)
-    sr.emit("tw_plus_ps", tw_p * 1e12)
-    sr.emit("tw_minus_ps", tw_m * 1e12)
     sr.emit("up_pulse_ps_at_0", up60 * 1e12)
     sr.emit("dn_pulse_ps_at_0", dn60 * 1e12)
     sr.emit("updn_skew_ps", skew * 1e12)
