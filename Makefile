@@ -1,6 +1,7 @@
 # Woolatch: 6.4 GHz integer-N LC PLL on IHP SG13G2.
 #   make loop [CORNER=tt|ss|ff]   the whole loop at one corner through the sign-off tool's loop bench
 #   make test                     pytest, then `signoff run signoff/woolatch.toml` (only SIGNOFF FAIL fails it)
+#   make loop-check               the loop bench's count and sign checks alone at tt (the swapped-pump fault's test)
 #   make netlist                  xschem leaves in cells/ -> build/netlist/*.spice
 #   make va                       the Verilog-A oscillator -> build/va/vco_fb.osdi (OpenVAF)
 #   make venv                     Python virtual environment in build/venv
@@ -16,7 +17,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 XSCHEMRC = $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 LOOPRUN := build/signoff/woolatch.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: all netlist va venv loop test pytest signoff check-env check-corner
+.PHONY: all netlist va venv loop loop-check test pytest signoff check-env check-corner
 all: netlist va
 
 check-env:
@@ -55,6 +56,17 @@ loop: check-corner check-env netlist va venv
 	@grep -E '^(# cycle|[a-z_0-9]+ = )' $(LOOPRUN)/command.log
 	@! grep -q '^bench error' $(LOOPRUN)/command.log || { grep '^bench error' $(LOOPRUN)/command.log >&2; exit 1; }
 	@grep -q '^settled_error_ps = ' $(LOOPRUN)/command.log || { echo "error: the loop bench printed no settled error" >&2; exit 1; }
+
+# The loop bench's count and sign checks alone, at tt: fit, settling run, the ten transistor cycles (bench loop_check,
+# read by no row). It fails when the bench failed: a wrong count or sign, a hand-over miss, a simulation.
+CHECKRUN := build/signoff/woolatch.sim.loop_check/spec/loop_check/tt
+loop-check: check-env netlist va venv
+	@rm -rf build/signoff/woolatch.sim.loop_check
+	-signoff sim signoff/woolatch.toml loop_check --corner tt --samples 0 --out build/signoff/woolatch.sim.loop_check
+	@echo "---- the loop bench's own lines ($(CHECKRUN)/command.log):"
+	@grep -E '^(# cycle|[a-z_0-9]+ = )' $(CHECKRUN)/command.log
+	@! grep -q '^bench error' $(CHECKRUN)/command.log || { grep '^bench error' $(CHECKRUN)/command.log; exit 1; }
+	@grep -q '^sign_ok = 1' $(CHECKRUN)/command.log || { echo "error: the loop bench printed no sign_ok = 1" >&2; exit 1; }
 
 pytest: check-env netlist va venv
 	$(PY) -m pytest -q tests

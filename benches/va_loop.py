@@ -4,7 +4,9 @@ Used to close the loop before any transistor is in it, and for design review R11
 the reference run at two reltol settings must give step responses within 1 % of the step.
 Blocks (Woolatch architecture, Loop): tri-state detector of XSPICE flip-flops with a 150 ps reset,
 pump Icp into one C_lf (no resistor), the oscillator's fout(vctrl)/N from va/vco_fb.va, and the
-delay line as its phase term 2 pi fref Kd (vctrl - vmid) inside that model.
+delay line as a behavioural voltage-controlled delay of the divided edge, d0 - Kd (vctrl - vmid): a
+ramp that starts at the divided edge (1 V/ns, reset while the divided clock is low) and a comparator
+whose threshold is that delay in ns.
 """
 import pathlib
 import subprocess
@@ -16,7 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from meas import wave  # noqa: E402
 
-FIRST_CUT = dict(icp=375e-6, c_lf=4e-12, kvco=200e6, f0=6.4e9, n=32, fref=200e6, kd=1.6e-9, vmid=0.6)
+FIRST_CUT = dict(icp=375e-6, c_lf=4e-12, kvco=200e6, f0=6.4e9, n=32, fref=200e6, kd=1.6e-9, vmid=0.6, d0=1.0e-9)
 
 
 def deck(osdi, reltol, t_step, step_s, t_end, p=FIRST_CUT, v0=0.6, x0=1.0, y0=0.0):
@@ -28,9 +30,13 @@ Vdd vdd 0 1.2
 Vr1 r1 0 PULSE(0 1.2 {0.5*tref} 20p 20p {0.5*tref-20e-12} {tref})
 Vr2 r2 0 PULSE(0 1.2 {0.5*tref+step_s} 20p 20p {0.5*tref-20e-12} {tref})
 Bref ref 0 V = time < {t_step} ? v(r1) : v(r2)
-N1 vctrl fbd x y vcofb
-.model vcofb vco_fb f0={p['f0']} k1={p['kvco']} k2=0 vref={p['vmid']} n={p['n']} kd={p['kd']}
-+ fref={p['fref']} vmid={p['vmid']}
+N1 vctrl fbdiv x y vcofb
+.model vcofb vco_fb f0={p['f0']} k1={p['kvco']} k2=0 vref={p['vmid']} n={p['n']}
+* the delay line: a ramp of 1 V/ns from the divided edge (1 mA into 1 pF, reset through 50 ohm while fbdiv is low)
+* and a comparator at d0 - Kd (vctrl - vmid), in ns: a shorter delay (vctrl up) advances the feedback edge
+Cramp ramp 0 1p
+Bramp 0 ramp I = 1m * 0.5 * (1 + tanh(50 * (v(fbdiv) - 0.6))) - 0.5 * (1 - tanh(50 * (v(fbdiv) - 0.6))) * v(ramp) / 50
+Bline fbd 0 V = 0.6 * (1 + tanh(40 * (v(ramp) - 1e9 * ({p['d0']} - {p['kd']} * (v(vctrl) - {p['vmid']})))))
 .ic v(x)={x0} v(y)={y0} v(vctrl)={v0}
 * ideal tri-state detector: two flip-flops, reset by the AND of both outputs after 150 ps
 aref [ref fbd vdd] [refd fbdd hid] adc1

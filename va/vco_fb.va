@@ -8,8 +8,8 @@
 // sin(m phi) by the double-angle rule: the trapezoidal rule's phase lag per step falls as (w h)^2, so a slower
 // state keeps the frequency within a few hundred kHz at the 50-100 ps steps of a loop run between edges.
 // The output rises as sin(m phi) crosses zero upwards; x and y are terminals so that a deck can set them by .ic.
-// Optional proportional phase (theta = 2 pi fref kd (v - vmid)) stands in for an ideal delay line in the
-// behavioural loop; kd = 0 leaves the output as the divided oscillator alone.
+// The output is the divided oscillator alone: a deck that needs a proportional path (the behavioural loop)
+// builds its own delay of this edge.
 `include "disciplines.vams"
 `include "constants.vams"
 
@@ -26,13 +26,10 @@ module vco_fb(vctrl, out, x, y);
   parameter real n = 32;         // feedback division ratio
   parameter real vhi = 1.2;      // output high level, V
   parameter real gain = 40;      // edge sharpness of the output shaper
-  parameter real kd = 0.0;       // ideal delay-line gain, s/V (behavioural loop only)
-  parameter real fref = 200e6;   // reference frequency for the delay's phase, Hz
-  parameter real vmid = 0.6;     // control voltage of zero extra delay, V
   parameter real areg = 0.05;    // amplitude regulation rate as a share of w
   parameter integer m = 1 from [1:4] exclude 3;  // state turns per output cycle, inverted: 1, 2 or 4
 
-  real v, fout, w, r2, r, th, s, c, s1, c1, s2, c2;
+  real v, fout, w, r2, r, s, s1, c1, s2, c2;
 
   analog begin
     v = V(vctrl);
@@ -42,21 +39,17 @@ module vco_fb(vctrl, out, x, y);
     // each state node carries one branch to ground whose current must vanish: the two equations above
     I(x) <+ ddt(V(x)) + w * V(y) - areg * w * (1 - r2) * V(x);
     I(y) <+ ddt(V(y)) - w * V(x) - areg * w * (1 - r2) * V(y);
-    // proportional path: a shorter delay (vctrl up) advances the output edge
-    th = 2 * `M_PI * fref * kd * (v - vmid);
     r = sqrt(r2 + 1e-12);
     s1 = V(y) / r;
     c1 = V(x) / r;
     s2 = 2 * s1 * c1;
     c2 = c1 * c1 - s1 * s1;
-    if (m == 1) begin
-      s = s1; c = c1;
-    end else if (m == 2) begin
-      s = s2; c = c2;
-    end else begin
-      s = 2 * s2 * c2; c = c2 * c2 - s2 * s2;
-    end
-    s = s * cos(th) + c * sin(th);
+    if (m == 1)
+      s = s1;
+    else if (m == 2)
+      s = s2;
+    else
+      s = 2 * s2 * c2;
     V(out) <+ 0.5 * vhi * (1 + tanh(gain * s));
   end
 endmodule
