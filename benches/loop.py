@@ -219,8 +219,8 @@ def line_gain(code, v_lock, vdd):
     """The delay line at `code` on the bias cell: delay at v_lock - 25 mV, v_lock and v_lock + 25 mV.
 
     The line is driven by its own tspc_div2 (clocked at 400 MHz through a kit driver) and loaded by the detector's
-    fbd input and the ring prescaler's first stage, as in the top level; the third rising edge is measured, with the
-    history of running operation. Returns (delay at v_lock, Kd = -d delay / d vctrl)."""
+    fbd input and the ring prescaler's first stage, as in the top level; the second divided edge is measured, with
+    one earlier cycle's history, as in running operation. Returns (delay at v_lock, Kd = -d delay / d vctrl)."""
     dv = 0.025
     volts = (v_lock - dv, v_lock, v_lock + dv)
     runs = []

@@ -96,12 +96,18 @@ fresh machine:
 
 ```
 make loop            # the whole loop at CORNER=tt (or CORNER=ss, CORNER=ff): settle, hand over, ten cycles
+make loop-check      # the loop bench's count and sign checks alone, at tt (the swapped-pump fault's test)
 make test            # pytest, then `signoff run signoff/woolatch.toml` (what .ci/run calls)
 ```
 
 `make loop` netlists the xschem leaves (`make netlist`) and compiles the Verilog-A oscillator (`make va`). It then
-runs the loop bench through `signoff sim` and prints the bench's own lines: `settled_error_ps`, `correction_ps`,
-`power_mw` and `handover_miss_ps`. A hand-over that misses by more than 5 ps makes the run fail. Bad input, such as
+runs the loop bench through `signoff sim` and prints the bench's own lines. `settled_error_ps` comes from the
+settling run (the Verilog-A oscillator with transistor pfd, cp, vcdl and bias). The ten cycles with every block on
+transistors start once the tank has settled, with the reference moved 20 ps from the settled phase (`step_ps`).
+They print `count_ok` (one feedback edge for each reference edge), `sign_ok` (the pump's net charge opposes the
+error's departure from the settled error in every cycle where it exceeds 3 ps), `correction_ps`, `power_mw` and
+`handover_miss_ps`. `step_error_pct` compares the model (model/plant.py) with that step and with a 200 ps step of the
+settling run over 2 µs. A wrong count or sign, or a hand-over that misses by more than 5 ps, makes the run fail. Bad input, such as
 an unknown `CORNER`, a missing `$PDK_ROOT` or a kit other than ihp-sg13g2 (`KIT=nokit`), stops with a clear error
 and a non-zero exit.
 
@@ -117,7 +123,7 @@ is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 | `cells/*.sch` | leaf cells, xschem schematics with the reason for each device's size beside it |
 | `spice/pll.spice` | the top level, wiring the leaves; `coil.spice` (pi model, Q = 10), `ser_load.spice` (50 fF a side) |
 | `va/vco_fb.va` | the Verilog-A oscillator the loop bench settles on (a bounded quadrature state at fout/N) |
-| `benches/*.py` | command benches `osc`, `vcdl`, `pump` and `loop` that write plain ngspice decks; `va_loop.py`, the behavioural loop |
+| `benches/*.py` | command benches `osc`, `vcdl`, `pump`, `loop` (also benches `lock` and `loop_check`: `loop.py lock`, `loop.py check`) that write plain ngspice decks; `va_loop.py`, the behavioural loop |
 | `meas/wave.py` | measurements (crossings, period, edge phase error, charge per cycle, band overlap), tested in `tests/` |
 | `signoff/` | `woolatch.toml` (cells, benches, fault), the locked limits and `pending` |
 | `doc/` | `review.md` (the project's review table), `failures.md` (design failures), plots |

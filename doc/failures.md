@@ -114,3 +114,25 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   ±1.5 ps that the 5 ps spread test refused. Fix: 160 cycles after the hold, and the spread taken over two-cycle
   means; the ss loop then hands over and holds 28.3 ps. The low ζ itself stays: the code choice for ζ ≈ 0.6 belongs
   to the logic (design review R5), not built yet.
+- **The settling run started 0.22 V below its preset** (design review L1, seen in the loop bench): with the detector
+  running during the 10 ns hold, vctrl fell from the 0.60 V preset to 0.41 V by the release, and the Verilog-A loop
+  took about 110 cycles to settle at tt. Cause: the pump's current through the ~0.85 kΩ hold path. Fix in the bench,
+  until the pfd's own hold pin arrives: the detector's reset line is switched to ground while hold is high, so both
+  flip-flops stay cleared. The run now starts at the preset and settles in about 40 cycles at tt.
+- **The ten transistor cycles started before the tank had settled, and no running detector can wait for it**
+  (design review L7): a reference held low leaves the down pulse of the first feedback edge standing. Fix: the
+  detector is held cleared (the same switch) for the first 30 ns while vctrl floats on C_lf from its .ic; one run
+  stops at 30 ns (ngspice stop, alter, resume), places the reference from the last feedback edge seen and releases
+  the detector 0.6 ns after the next one. The held feedback period is within 0.4 ps of Tref at tt by then.
+- **The Verilog-A loop's settled error is not the transistor loop's equilibrium** (open). At tt the settling run
+  settles at -19.3 ps, but in the ten transistor cycles the pump's net charge against the error crosses zero near
+  -8.9 ps (`cycles_zero_charge_error_ps`; the pump bench's zero-charge offset is -6.5 ps), so after the 20 ps step
+  the transistor loop keeps pulling vctrl down by about 10 ps of charge a cycle where the departure is near zero.
+  Cause not isolated: the Verilog-A deck has no tank, so vctrl carries none of the varactors' 12.8 GHz ripple
+  (6-8 mV p-p) that the pump's switches meet, in lock, at one fixed phase of that ripple each cycle. Not fixed:
+  settled_error_ps stays the settling run's, as the plan says; the lock bench gives the transistor loop's own.
+  With a step that makes the departure negative, the sign check judges only cycles where the two agree in sign;
+  a positive overshoot of 3-9 ps would read as a wrong sign.
+- **The settled error has a period-two ripple of about ±2.7 ps** with every block connected. Cause: the logic's
+  clock divider (tspc_div2 on ref) loads the reference driver differently on alternate edges. It is part of the
+  circuit; the settled test takes two-cycle means.

@@ -18,7 +18,7 @@ says so and stays open. Figures name their run: a `signoff run` writes `build/si
 | R8 | Ten transistor cycles show the hand-over, not a settled error | `loop` bench: `handover_miss_ps` (a miss over 5 ps exits non-zero) | Hand-over as planned: vctrl from the transistor curve for exactly N·fref (averaged over the span of the ten cycles), the tank kicked by .ic as in the fit runs, the detector cleared by .ic, the reference from a held pre-run's first edge plus the settled error. In the README's results run the miss (`handover_miss_ps`, spec/loop/CORNER/command.log) is 0 / 0 / 0.004 ps at tt / ss / ff. That figure shows less than it seems: the pre-run and the ten-cycle run start from the same .ic states, and with a negative settled error the reference first rises after the first feedback edge, so the two runs agree up to that edge by construction. How well the hand-over holds shows instead in the ten cycles' drift: from -18.9 ps to at most 23.0 ps at tt. The ten transistor cycles then hold within 23.0 / 28.3 / 24.3 ps. The planted wrong .ic that must fail it is not planted yet: a miss makes the bench exit non-zero, which signoff's [[fault]] does not count as a catch, so it needs an own test command (pending) |
 | R9 | A missing or stuck clock leaves `locked` high | logic bench (not built) | Open: the logic is not built |
 | R10 | Phase margin leaves out sampling and loop delay | model (not built) | Open: the model is not built |
-| R11 | Unbounded phase in the Verilog-A oscillator | tests/test_va_loop.py: the behavioural loop's 500 ps reference phase step at reltol 1e-3 and 1e-5 | The oscillator integrates a bounded quadrature state (va/vco_fb.va). The step responses differ by at most 0.52 % of the step (limit 1 %), in `make test` |
+| R11 | Unbounded phase in the Verilog-A oscillator | tests/test_va_loop.py: the behavioural loop's 500 ps reference phase step at reltol 1e-3 and 1e-5 | The oscillator integrates a bounded quadrature state (va/vco_fb.va). The behavioural loop's proportional path is its own deck's voltage-controlled delay of the divided edge (a ramp and a comparator), no longer a phase term in the model. The step responses differ by 0.32 % of the step (limit 1 %), in `make test` (pytest run on the branch loop) |
 | R12 | The spur row needs an extracted detector too | spur bench on the extracted pfd_cp_vcdl (not built) | Open: pfd_cp_vcdl is not drawn yet |
 | C1 | Band search can find no valid band while the overlap row passes (second review) | `osc` bench: fmin, fmax and overlap judged over vpre_lo-vpre_hi (0.45-0.75 V), the wide window printed beside | The case held for the plan. The bench now judges the narrow window: 28.5 % overlap at tt, 6.0815 / 6.9301 GHz. The search's rule (end on the nearer band when neither brackets the target) is the logic's, listed under `logic` in the pending list |
 | C2 | Phase margin checked at one lock voltage falls below 50° at others (second review) | model's worst figures over 195-205 MHz (not built); `vcdl` bench gives Kd per code at all three presets | The case held for the plan (Kd falls 9 % from 0.60 to 0.75 V at tt). Open: the model and the code choice are not built; the rule is listed for both |
