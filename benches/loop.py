@@ -49,15 +49,18 @@ If its feedback edges stop altogether, no error can be read: that is a failed ru
 count and sign checks alone (the planted swapped pump's own test).
 
 `benches/loop.py lock` (bench `lock`, at tt): the fit of step 1, then the whole loop on transistors from the fit's
-band, held at the preset nearest the hand-over voltage (hold = 1, the detector held cleared) for LOCK_HOLD, released
-with the reference running (a phase error), for LOCK_CYCLES reference cycles. Prints settled_error_ps (the same
-settled test as the settling run), lock_cycles (cycles after the release until its error stays within 5 ps of the
-settled error) and its CPU time. Not settled: va_settled's rule, an upper bound (the largest error after release).
+band, held at the preset nearest the hand-over voltage (hold = 1 with the detector held cleared, the tank kicked), in
+one run: at LOCK_STOP it stops, hold is released 0.6 ns after the last held feedback edge, and the reference's source
+first rises LOCK_LEAD after the next feedback edge would (a phase error of about -(LOCK_LEAD + the driver's delay),
+printed as first_error_ps); then LOCK_CYCLES reference cycles. Prints settled_error_ps (the same settled test as the
+settling run), lock_cycles (cycles after the release until its error stays within 5 ps of the settled error) and its
+CPU time. Not settled within LOCK_CYCLES: the largest error after the release, an upper bound, not a settled figure.
 """
 import concurrent.futures
 import os
 import pathlib
 import re
+import signal
 import sys
 import time
 
@@ -102,8 +105,9 @@ PRE_REF = 3e-9                        # its one reference edge (source)
 RELEASE_AFTER = 0.6e-9                # the detector is released this long after the last held feedback edge
 W_START, W_TANK = 1.0e-9, 20          # charge windows: from 1 ns after a reference edge, 20 tank periods
 # bench lock
-LOCK_HOLD = 10e-9
-LOCK_CYCLES = 80
+LOCK_STOP = 12e-9                     # hold (the preset) and the detector cleared until the first feedback edge after
+LOCK_LEAD = 100e-12                   # this; the reference's source then rises this long after the next one would
+LOCK_CYCLES = 90
 OSDI = ROOT / "build/va/vco_fb.osdi"
 VA_DAT, SETTLE_DAT = "loop_va.dat", "loop_va_settled.dat"
 DETECTOR_RESET = "rb"                 # the pfd's reset line (the NAND into both flip-flops' RESET_B)
@@ -336,6 +340,18 @@ def va_settled_data(job, with_step, vdd):
     return va_read(SETTLE_DAT, vdd)
 
 
+def stop_own_run(cir):
+    """End this bench's own ngspice child that runs `cir`, by its process id (a settling run that did not settle
+    needs no reference step after it)."""
+    for stat in pathlib.Path("/proc").glob("[0-9]*/stat"):
+        try:
+            ppid = int(stat.read_text().rsplit(")", 1)[1].split()[1])
+            if ppid == os.getpid() and cir in (stat.parent / "cmdline").read_bytes().decode(errors="replace"):
+                os.kill(int(stat.parent.name), signal.SIGTERM)
+        except (OSError, ValueError, IndexError):
+            continue
+
+
 def pll_deck(band, v_ic, vdd, code, name, ref_source, hold_source, control, t_end):
     """The whole transistor loop (spice/pll.spice) from the tank's kick and vctrl's .ic."""
     return (f"* loop: every block on transistors, band {band}, code {code}, vctrl from {v_ic:.4f} V\n"
@@ -467,36 +483,53 @@ def body_lock(corner, cpu):
     s1, s0 = VSEL[v_pre]
     sr.emit("vpre_v", v_pre)
     hold = (f"vs1 vsel1 0 {{{s1}*vdd}}\nvs0 vsel0 0 {{{s0}*vdd}}\n"
-            + f"vhold hold 0 pwl(0 {{vdd}} {LOCK_HOLD} {{vdd}} {LOCK_HOLD + 50e-12} 0)\n"
-            + "* the detector held cleared with the pump's hold (the pfd's own hold pin, design review L1)\n")
-    t_end = LOCK_HOLD + (LOCK_CYCLES + 0.5) * TREF
+            + "* hold (the preset into vctrl) until the release; the detector held cleared with it (the pfd's own\n"
+            + "* hold pin, design review L1)\n"
+            + "vhold hold 0 pulse({vdd} 0 1 50p 50p 1 2)\n")
+    pw = 0.5 * TREF - 30e-12
     name = "lock_tr"
-    control = (f"tran {TSTEP} TEND 0 {TSTEP}\n" + f"let pwr = {vdd} * (0 - i(vdd))\n"
-               + f"wrdata {name}.dat v(ref) v(xpll.fbd) v(xpll.vctrl)")
-    deck = pll_deck(band, v_pre, vdd, code, name, pulse_ref(VA_REF0 - 15e-12, vdd),
-                    hold + detector_hold(f"xpll.xpfd.{DETECTOR_RESET}", "hold"), control, t_end)
-    sr.run(deck, name)
+    # at LOCK_STOP the run stops: from the last held feedback edge tA, hold is released 0.6 ns after it and the
+    # reference's source first rises LOCK_LEAD after the next feedback edge would (tA + Tref): the phase error
+    control = "\n".join([
+        f"stop when time = {LOCK_STOP:.6g}",
+        f"tran {TSTEP} TEND 0 {TSTEP}",
+        f"meas tran tfa when v(xpll.fbd)={vdd / 2} rise=last",
+        f"let trel = tfa + {RELEASE_AFTER:.6g}",
+        f"let tsrc = tfa + {TREF + LOCK_LEAD:.6g}",
+        f"let tend = tsrc + {(LOCK_CYCLES - 0.5) * TREF:.6g}",
+        f"alter @vrsrc[pulse] = [ 0 {vdd} $&tsrc 30p 30p {pw:.6e} {TREF:.6e} ]",
+        f"alter @vhold[pulse] = [ {vdd} 0 $&trel 50p 50p 1 2 ]",
+        "stop when time = $&tend",
+        "print tfa trel tsrc tend",
+        "resume",
+        f"wrdata {name}.dat v(ref) v(xpll.fbd) v(xpll.vctrl)"])
+    t_max = LOCK_STOP + (LOCK_CYCLES + 2) * TREF
+    deck = pll_deck(band, v_pre, vdd, code, name, f"pulse(0 {vdd} 1 30p 30p {pw:.6e} {TREF:.6e})",
+                    hold + detector_hold(f"xpll.xpfd.{DETECTOR_RESET}", "hold"), control, t_max)
+    log = sr.run(deck, name)
+    t_rel = sr.meas(log, "trel")
     cpu.mark("lock")
     d = sr.load(f"{name}.dat")
     t, ref, fbd, vc = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
     t_ref = wave.crossings(t, ref, vdd / 2)
     t_fb = wave.crossings(t, fbd, vdd / 2)
-    t_fb = t_fb[t_fb > LOCK_HOLD + 0.2e-9]
+    t_fb = t_fb[t_fb > t_rel]
     if t_fb.size < LOCK_CYCLES // 2:
         raise sr.BenchError(f"lock run: {t_fb.size} feedback edges in {LOCK_CYCLES} cycles: the feedback stopped")
     err = wave.edge_offsets(t_fb, t_ref)
     sr.emit("first_error_ps", err[0] * 1e12)
     ok, mean = cy.settled(err, SETTLED_LAST, SETTLED_SPREAD)
+    print("# errors after the release (ps): " + " ".join(f"{e*1e12:.1f}" for e in err))
     sr.emit("lock_settled", 1 if ok else 0)
+    sr.emit("lock_vctrl_v", float(np.interp(t_fb[-1], t, vc)))
     if not ok:
+        # no lock shown within LOCK_CYCLES: the largest error after the release stands as an upper bound
         sr.emit("settled_error_ps", float(np.max(np.abs(err))) * 1e12)
         return
     sr.emit("settled_error_ps", abs(mean) * 1e12)
-    sr.emit("lock_vctrl_v", float(np.interp(t_fb[-1], t, vc)))
+    sr.emit("lock_error_ps", mean * 1e12)
     k = cy.settle_cycle(err, mean, SETTLED_SPREAD)
     sr.emit("lock_cycles", k if k is not None else err.size)
-    if corner["name"] == "tt":
-        print("# errors (ps): " + " ".join(f"{e*1e12:.1f}" for e in err))
 
 
 def body():
@@ -557,7 +590,11 @@ def body():
         dv = np.diff(np.interp(tf_set[after], t_va, vc_va))
         sr.emit("settled_error_ps", float(np.max(np.abs(err[after]))) * 1e12)
         sr.emit("correction_ps", float(np.max(np.abs(dv))) * c_lf / icp * 1e12)
-        va_job.result()
+        stop_own_run("loop_va.cir")
+        try:
+            va_job.result()
+        except sr.BenchError:
+            pass                         # ended on purpose: its settled part is all that is read
         pool.shutdown()
         return
     sr.emit("settled_error_ps", abs(e_set) * 1e12)
