@@ -62,30 +62,35 @@ benches up to one comment; that run gave the same table and the same plots. This
 | flow_route | at most 0 |  |  |  |  |  | not measured |
 | flow_antenna | at most 0 |  |  |  |  |  | not measured |
 
-The same run's loop bench printed these figures:
+The loop bench and the lock bench changed after that run (design review L6, L7, P4, R8). Their figures below come
+from `signoff sim signoff/woolatch.toml loop --corner C --samples 0` and `... lock --corner tt` on the branch loop, one
+run each, not from the CI run above:
 
-| corner | settled error (ps) | correction (ps) | hand-over miss (ps) | power (mW) |
-|---|---|---|---|---|
-| tt | 22.97 | 3.58 | 0 | 14.83 |
-| ss | 28.30 | 1.70 | 0 | 11.62 |
-| ff | 24.30 | 0.45 | 0.004 | 18.47 |
+| corner | settled error (ps, signed; `settled_error_ps` is its magnitude), settling run | zero-charge error of the ten cycles (ps) | correction (ps) | step (ps) | count, sign | hand-over miss (ps) | step_error_pct (ten cycles; 2 µs step) | power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -19.28 | -8.86 | 27.65 | 20.21 | 1, 1 (6 cycles judged) | 2.00 | 14.6 (14.6; 10.3) | 14.79 |
+| ss | -14.47 | -14.35 | 21.27 | 20.08 | 1, 1 (10 judged) | 1.47 | 27.9 (27.9; 7.6) | 11.60 |
+FFROW
 
-The planted fault, with the delay line's gain reversed, fails lock_settled_error at every corner (1497 to 2072 ps).
-
+The lock bench at tt (every block on transistors from the 0.60 V preset, first error -164 ps) settles at -9.5 ps
+in 56 cycles. The planted swapped pump fails the ten cycles' sign check in all ten cycles (`make loop-check` exits 1
+saying "loop check failed"), and the planted .ic 50 mV high fails the hand-over check (missed by -17.3 ps).
+The older planted fault (the line's gain reversed) was not rerun on the branch loop.
 
 Plots: the tuning curves of every band at tt (`doc/tuning_tt.png`, written by the `osc` bench at tt) and the
-lock transient at tt (`doc/lock_tt.png`, written by the `loop` bench at tt: the Verilog-A loop settling, then the
-ten transistor cycles after the hand-over).
+loop at tt (`doc/lock_tt.png`, written by the `loop` bench at tt: the Verilog-A loop settling and its 200 ps
+reference step beside the model, then the ten transistor cycles after the 20 ps step beside the model).
 
 ![tuning curves at tt](doc/tuning_tt.png) ![lock transient at tt](doc/lock_tt.png)
 
 What is not met or not built stands in `signoff/pending`, each row with its reason: the model's rows, the spur,
 the logic, the bring-up driver and the flow (none built yet), and the drawn `pfd_cp_vcdl`. The loop locks at all three
 corners on the delay line's middle trim code. At ss, though, ζ is only about 0.27 there, and choosing the code is
-the logic's job. The loop bench takes about 11 minutes a corner on this machine, which is over the issue's aim of 5
-minutes: its ten all-transistor cycles alone take about 4.5 minutes at a 4 ps step, and its Verilog-A loop runs 160
-reference cycles. The design review's findings and the second review's cases, each with its test or run, are in
-`doc/review.md`. Design failures met on the way are in `doc/failures.md`.
+the logic's job. The loop bench takes about 16 CPU-minutes and 11 minutes at tt with
+its two ngspice processes side by side (`LOOP_WORKERS`, 2 unless set): the fit 2, the settling run with its 2 µs
+step 9.3 (the step alone about 6.6), the held pre-run and the line's deck 1.3, the ten transistor cycles 3.6. The
+lock bench takes 18.8 CPU-minutes at tt (fit 2.0, the lock run 16.8). The design review's findings and the second
+review's cases, each with its test or run, are in `doc/review.md`. Design failures met on the way are in `doc/failures.md`.
 
 ## Set-up and use
 

@@ -124,10 +124,10 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   detector is held cleared (the same switch) for the first 30 ns while vctrl floats on C_lf from its .ic; one run
   stops at 30 ns (ngspice stop, alter, resume), places the reference from the last feedback edge seen and releases
   the detector 0.6 ns after the next one. The held feedback period is within 0.4 ps of Tref at tt by then.
-- **The Verilog-A loop's settled error is not the transistor loop's equilibrium** (open). At tt the settling run
-  settles at -19.3 ps, but in the ten transistor cycles the pump's net charge against the error crosses zero near
-  -8.9 ps (`cycles_zero_charge_error_ps`; the pump bench's zero-charge offset is -6.5 ps), so after the 20 ps step
-  the transistor loop keeps pulling vctrl down by about 10 ps of charge a cycle where the departure is near zero.
+- **The Verilog-A loop's settled error is not the transistor loop's equilibrium at tt** (open). At tt the settling
+  run settles at -19.3 ps, but in the ten transistor cycles the pump's net charge against the error crosses zero
+  near -8.9 ps (`cycles_zero_charge_error_ps`; the pump bench's zero-charge offset is -6.5 ps), and the lock bench
+  (every block on transistors from the preset) settles at -9.5 ps. At ss the two agree (-14.5 and -14.3 ps).
   Cause not isolated: the Verilog-A deck has no tank, so vctrl carries none of the varactors' 12.8 GHz ripple
   (6-8 mV p-p) that the pump's switches meet, in lock, at one fixed phase of that ripple each cycle. Not fixed:
   settled_error_ps stays the settling run's, as the plan says; the lock bench gives the transistor loop's own.
@@ -136,3 +136,9 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
 - **The settled error has a period-two ripple of about ±2.7 ps** with every block connected. Cause: the logic's
   clock divider (tspc_div2 on ref) loads the reference driver differently on alternate edges. It is part of the
   circuit; the settled test takes two-cycle means.
+- **The tank still drifts after the hand-over.** The lock bench at tt settles with vctrl at 0.592 V, 32 mV below the
+  fit's hand-over voltage (0.624 V, from the frequency averaged over 30-60 ns after the kick): the oscillator keeps
+  gaining about 8 MHz over the next 400 ns, and the lock's error drifts by 2 ps over its last 20 cycles. Not fixed:
+  the ten cycles' hand-over miss (2.0 ps at tt, 1.5 ps at ss) is within its 5 ps, and the slow drift is probably one reason
+  why the model, with a fixed curve, recovers faster than the transistors after the step (model_agreement at ss;
+  no run has separated it from the others).
