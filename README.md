@@ -70,7 +70,7 @@ run each, not from the CI run above:
 |---|---|---|---|---|---|---|---|---|
 | tt | -19.28 | -8.86 | 27.65 | 20.21 | 1, 1 (6 cycles judged) | 2.00 | 14.6 (14.6; 10.3) | 14.79 |
 | ss | -14.47 | -14.35 | 21.27 | 20.08 | 1, 1 (10 judged) | 1.47 | 27.9 (27.9; 7.6) | 11.60 |
-FFROW
+| ff | -13.31 | -13.07 | 17.04 | 20.12 | 1, 1 (10 judged) | 4.02 | 90.2 (90.2; 7.2) | 18.41 |
 
 The lock bench at tt (every block on transistors from the 0.60 V preset, first error -164 ps) settles at -9.5 ps
 in 56 cycles. The planted swapped pump fails the ten cycles' sign check in all ten cycles (`make loop-check` exits 1

@@ -139,6 +139,7 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
 - **The tank still drifts after the hand-over.** The lock bench at tt settles with vctrl at 0.592 V, 32 mV below the
   fit's hand-over voltage (0.624 V, from the frequency averaged over 30-60 ns after the kick): the oscillator keeps
   gaining about 8 MHz over the next 400 ns, and the lock's error drifts by 2 ps over its last 20 cycles. Not fixed:
-  the ten cycles' hand-over miss (2.0 ps at tt, 1.5 ps at ss) is within its 5 ps, and the slow drift is probably one reason
+  the ten cycles' hand-over miss (2.0 / 1.5 / 4.0 ps at tt / ss / ff) is within its 5 ps; at ff the held feedback
+  period is still 1.7 ps over Tref at 30 ns and the transistor errors drift by 7 ps over the ten cycles; and the slow drift is probably one reason
   why the model, with a fixed curve, recovers faster than the transistors after the step (model_agreement at ss;
   no run has separated it from the others).

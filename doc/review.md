@@ -15,7 +15,7 @@ says so and stays open. Figures name their run: a `signoff run` writes `build/si
 | R5 | A fixed Kd cannot hold 3-6 MHz and PM ≥ 50° together | model (not built), logic's code choice (not built); `vcdl` bench `kd_span`; bias Icp/C_lf over corners | Open. Codes span 3.85:1 at tt (≥ 3.5). Icp/C_lf is not held within ±5 %: the bandgap-over-rppd ib_cp gives -19 % / +25 % at ss / ff (bias helper's hand runs, doc/failures.md, bias) |
 | R6 | Band search leaves up to a full step; overlap collapses at ss | `osc` bench at every corner: `overlap_pct` over 0.45-0.75 V (case C1) | Overlap 28.5 % at tt, 30.6 % at ss, 29.1 % at ff (the vco helper's `signoff sim ... osc` runs); limit 10 %, the plan's aim of 30 % is missed by 1.5 points at tt. The search rule is the logic's (not built) |
 | R7 | Control and bias wiring doesn't close | the top netlist spice/pll.spice, read; the whole-loop run at tt (`loop` bench) | Read in spice/pll.spice: vsel drives cp's preset mux, pd goes to bias alone, one bias output per block (ib_cp, ib_vco, ib_div, ib_buf, ib_vcdl), C_lf only inside cp. The loop bench runs that top at every corner; it locks at tt, ss and ff in the README's results run |
-| R8 | Ten transistor cycles show the hand-over, not a settled error | `loop` bench: `handover_miss_ps` (a miss over 5 ps exits non-zero); the planted wrong .ic, tests/faults/wrong_handover_ic.patch, as an own test (`make loop-check`) | Hand-over as planned: vctrl from the transistor curve for exactly N·fref (its frequency averaged over 30-60 ns after the kick), the tank kicked by .ic as in the fit runs, vctrl's .ic lowered by the varactors' shift that a 10 ns held pre-run measures. The detector is held cleared while the tank's bias nodes settle (30 ns); one run then places the reference from the last held feedback edge plus two reference periods, less the settled error, plus the 20 ps step. The miss is how far the first feedback edge after the release lies from that prediction: the held loop's frequency error over two reference periods at the hand-over vctrl, so a wrong vctrl shows (about 0.4 ps per 1 mV at tt). Since the settled figures come from the settling run (L7), the ten cycles no longer carry the settled error; the miss is 2.0 ps at tt (`signoff sim ... loop --corner tt` on the branch loop). The planted .ic 50 mV high fails it: see the branch's report for its run |
+| R8 | Ten transistor cycles show the hand-over, not a settled error | `loop` bench: `handover_miss_ps` (a miss over 5 ps exits non-zero); the planted wrong .ic, tests/faults/wrong_handover_ic.patch, as an own test (`make loop-check`) | Hand-over as planned: vctrl from the transistor curve for exactly N·fref (its frequency averaged over 30-60 ns after the kick), the tank kicked by .ic as in the fit runs, vctrl's .ic lowered by the varactors' shift that a 10 ns held pre-run measures. The detector is held cleared while the tank's bias nodes settle (30 ns); one run then places the reference from the last held feedback edge plus two reference periods, less the settled error, plus the 20 ps step. The miss is how far the first feedback edge after the release lies from that prediction: the held loop's frequency error over two reference periods at the hand-over vctrl, so a wrong vctrl shows (about 0.4 ps per 1 mV at tt). Since the settled figures come from the settling run (L7), the ten cycles no longer carry the settled error; the miss is 2.0 / 1.5 / 4.0 ps at tt / ss / ff (`signoff sim ... loop --corner C` on the branch loop; at ff the held feedback period is still 1.7 ps over Tref at the hand-over). The planted .ic 50 mV high fails it: missed by -17.3 ps at tt, `make loop-check` run by hand on a patched copy, exit 1 |
 | R9 | A missing or stuck clock leaves `locked` high | logic bench (not built) | Open: the logic is not built |
 | R10 | Phase margin leaves out sampling and loop delay | model (not built) | Open: the model is not built |
 | R11 | Unbounded phase in the Verilog-A oscillator | tests/test_va_loop.py: the behavioural loop's 500 ps reference phase step at reltol 1e-3 and 1e-5 | The oscillator integrates a bounded quadrature state (va/vco_fb.va). The behavioural loop's proportional path is its own deck's voltage-controlled delay of the divided edge (a ramp and a comparator), no longer a phase term in the model. The step responses differ by 0.32 % of the step (limit 1 %), in `make test` (pytest run on the branch loop) |
