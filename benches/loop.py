@@ -569,11 +569,7 @@ def body():
         pre = prerun(band, v_lock, vdd, code)
         return pre, (line_gain(code, v_lock, vdd) if full else None)
     side_job = pool.submit(side)
-    (shift, d_drv), line = side_job.result()
     t_va, vc_va, tr_va, tf_set = va_settled_data(va_job, full, vdd)
-    cpu.mark("prerun_line" if full else "settle_prerun")
-    sr.emit("vctrl_shift_mv", shift * 1e3)
-    sr.emit("driver_delay_ps", d_drv * 1e12)
     if tf_set.size < VA_CYCLES // 2:
         raise sr.BenchError(f"settling run: {tf_set.size} feedback edges in {VA_CYCLES} cycles: the feedback stopped")
     err = wave.edge_offsets(tf_set, tr_va)
@@ -595,9 +591,14 @@ def body():
             va_job.result()
         except sr.BenchError:
             pass                         # ended on purpose: its settled part is all that is read
+        side_job.cancel()
         pool.shutdown()
         return
     sr.emit("settled_error_ps", abs(e_set) * 1e12)
+    (shift, d_drv), line = side_job.result()
+    cpu.mark("prerun_line" if full else "settle_prerun")
+    sr.emit("vctrl_shift_mv", shift * 1e3)
+    sr.emit("driver_delay_ps", d_drv * 1e12)
 
     # the ten transistor cycles
     v_ic = v_lock - shift
