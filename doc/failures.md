@@ -136,10 +136,14 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
 - **The settled error has a period-two ripple of about ±2.7 ps** with every block connected. Cause: the logic's
   clock divider (tspc_div2 on ref) loads the reference driver differently on alternate edges. It is part of the
   circuit; the settled test takes two-cycle means.
-- **The tank still drifts after the hand-over.** The lock bench at tt settles with vctrl at 0.592 V, 32 mV below the
-  fit's hand-over voltage (0.624 V, from the frequency averaged over 30-60 ns after the kick): the oscillator keeps
-  gaining about 8 MHz over the next 400 ns, and the lock's error drifts by 2 ps over its last 20 cycles. Not fixed:
-  the ten cycles' hand-over miss (2.0 / 1.5 / 4.0 ps at tt / ss / ff) is within its 5 ps; at ff the held feedback
-  period is still 1.7 ps over Tref at 30 ns and the transistor errors drift by 7 ps over the ten cycles; and the slow drift is probably one reason
-  why the model, with a fixed curve, recovers faster than the transistors after the step (model_agreement at ss;
-  no run has separated it from the others).
+- **The tank still drifts after the hand-over** (open; the oscillator's). A hand run at tt of the held loop (the
+  loop bench's pre-run deck run to 250 ns: the detector cleared, vctrl floating on C_lf) shows the feedback period
+  still falling at constant vctrl: 2.4 ps under Tref at 38 ns, 4.6 at 68 ns, 6.9 at 128 ns, 7.4 at 230 ns (two-cycle
+  means), while vctrl moves by 0.2 mV after 38 ns. The oscillator gains about 6 MHz between 40 and 230 ns after the
+  kick, with a time constant of about 100 ns: a slow node of the vco or its bias, not of the loop. The lock bench at
+  tt settles with vctrl at 0.592 V, 32 mV below the fit's hand-over voltage (from the frequency averaged over
+  30-60 ns), which fits that drift. Not fixed: the ten cycles' hand-over miss (2.0 / 1.5 / 4.0 ps at tt / ss / ff)
+  is within its 5 ps, but during the ten cycles the oscillator's frequency rises by a few MHz at fixed vctrl (at ff
+  the held feedback period is still 1.7 ps over Tref at 30 ns), which the model's fixed curve does not have: the
+  probable main cause of model_agreement's misses at ss and ff (no run has separated it from the reference's
+  period-two alternation).
