@@ -17,14 +17,15 @@ design review R8, R11, L6, L7, P4).
     model is compared with.
  3. Ten transistor cycles (top spice/pll.spice, every block on transistors), one run. The tank is kicked by .ic as
     in the fit, vctrl starts from .ic and the detector is held cleared (its reset line switched to ground: the
-    reference and the pump do nothing) while the tank's bias nodes settle for T_SETTLE. A short held pre-run gives
+    reference and the pump do nothing) while the tank's bias nodes settle for T_SETTLE (the oscillator still drifts
+    by a few MHz over the next 200 ns at fixed vctrl: doc/failures.md, loop bench). A short held pre-run gives
     the .ic: vctrl moves by some mV from its .ic value once the tank swings (the varactors' charge), so vctrl starts
     that much below the hand-over voltage; it also gives the reference driver's delay. At T_SETTLE the run stops
     (ngspice's stop, alter and resume): from the last feedback edge seen, tA, the first feedback edge after the
     release is predicted at tA + 2 Tref (a loop at exactly N*fref); the reference is placed so that this edge would
     see the settled error with the reference delayed by STEP, and the detector is released 0.6 ns after the held
-    edge at tA + Tref. Nothing ideal stays between blocks from then on; two bench elements stay attached, open: the
-    release switch (1 Tohm to ground on the detector's reset line) and the reference's kit driver on its own supply.
+    edge at tA + Tref. Nothing ideal stays between blocks from then on: the release switch stays attached, open
+    (1 Tohm to ground on the detector's reset line), and the reference comes through its kit driver.
     The hand-over miss (R8) is how far the first feedback edge after the release lies from its prediction: the
     frequency error of the held loop over two reference periods, at the hand-over vctrl. A miss over 5 ps is a
     failed run. The count: exactly one feedback edge in each of the ten reference cycles. The sign: in every cycle
@@ -40,9 +41,11 @@ design review R8, R11, L6, L7, P4).
 Prints settled_error_ps, correction_ps (the largest magnitude over the ten cycles of the pump's net charge per cycle,
 as C_lf * dV / Icp), step_ps, count_ok, sign_ok, handover_miss_ps, step_error_pct (and its parts), power_mw (mean
 supply power of the whole transistor loop over the ten cycles, the serializer load driven, the reference driver on
-its own supply) and each part's CPU time. If the settling run does not settle, the loop did not lock: the figures
+its own supply) and each part's CPU time (cpu_*_min, of the ngspice runs ended by then: with LOOP_WORKERS = 1
+the settling run ends before the pre-run and falls into its line). If the settling run does not settle, the loop did not lock: the figures
 printed are its own, with va_settled = 0: its largest detector error after the hold's release and its largest
-correction per cycle after it (upper bounds, not settled figures), and nothing is handed over.
+correction per cycle after it (upper bounds, not settled figures), nothing is handed over, and the settling run is
+ended before its reference step.
 If its feedback edges stop altogether, no error can be read: that is a failed run (exit 1), not a figure.
 
 `benches/loop.py check`: steps 1-3 without the reference step of the settling run, the line's deck or the model: the

@@ -75,7 +75,8 @@ run each, not from the CI run above:
 The lock bench at tt (every block on transistors from the 0.60 V preset, first error -164 ps) settles at -9.5 ps
 in 56 cycles. The planted swapped pump fails the ten cycles' sign check in all ten cycles (`make loop-check` exits 1
 saying "loop check failed"), and the planted .ic 50 mV high fails the hand-over check (missed by -17.3 ps).
-The older planted fault (the line's gain reversed) was not rerun on the branch loop.
+The older planted fault (the line's gain reversed), run by hand at tt on a patched copy, still fails
+lock_settled_error: the settling run does not settle (1787 ps, an upper bound), and its step is ended early.
 
 Plots: the tuning curves of every band at tt (`doc/tuning_tt.png`, written by the `osc` bench at tt) and the
 loop at tt (`doc/lock_tt.png`, written by the `loop` bench at tt: the Verilog-A loop settling and its 200 ps
