@@ -87,9 +87,10 @@ reference step beside the model, then the ten transistor cycles after the 20 ps 
 What is not met or not built stands in `signoff/pending`, each row with its reason: the model's rows, the spur,
 the logic, the bring-up driver and the flow (none built yet), and the drawn `pfd_cp_vcdl`. The loop locks at all three
 corners on the delay line's middle trim code. At ss, though, ζ is only about 0.27 there, and choosing the code is
-the logic's job. The loop bench takes about 16 CPU-minutes and 11 minutes at tt with
-its two ngspice processes side by side (`LOOP_WORKERS`, 2 unless set): the fit 2, the settling run with its 2 µs
-step 9.3 (the step alone about 6.6), the held pre-run and the line's deck 1.3, the ten transistor cycles 3.6. The
+the logic's job. The loop bench takes 15-16 CPU-minutes and 10-11 minutes at tt with
+its two ngspice processes side by side (`LOOP_WORKERS`, 2 unless set): the fit 1.9, the settling run with its 2 µs
+step 8.7-9.3 (the step alone about 6), the held pre-run and the line's deck 1.2-1.3, the ten transistor cycles
+3.3-3.6 (two runs). The
 lock bench takes 18.8 CPU-minutes at tt (fit 2.0, the lock run 16.8). The design review's findings and the second
 review's cases, each with its test or run, are in `doc/review.md`. Design failures met on the way are in `doc/failures.md`.
 
