@@ -2,6 +2,7 @@
 #   make loop [CORNER=tt|ss|ff]   the whole loop at one corner through the sign-off tool's loop bench
 #   make model [CORNER=tt|ss|ff]  the phase-domain model fitted to that corner's blocks, after trim
 #   make test                     pytest, then `signoff run signoff/woolatch.toml` (only SIGNOFF FAIL fails it)
+#   make loop-check               the loop bench's count and sign checks alone at tt (the swapped-pump fault's test)
 #   make netlist                  xschem leaves in cells/ -> build/netlist/*.spice
 #   make va                       the Verilog-A oscillator -> build/va/vco_fb.osdi (OpenVAF)
 #   make venv                     Python virtual environment in build/venv
@@ -21,7 +22,7 @@ XSCHEMRC = $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 LOOPRUN := build/signoff/woolatch.sim.loop/spec/loop/$(CORNER)
 MODELRUN := build/signoff/woolatch.sim.model/spec/model/$(CORNER)
 
-.PHONY: all netlist va venv loop model test pytest signoff check-env check-corner logic logic-build crossings
+.PHONY: all netlist va venv loop loop-check model test pytest signoff check-env check-corner logic logic-build crossings
 all: netlist va
 
 check-env:
@@ -79,6 +80,17 @@ model: check-corner check-env netlist va venv
 	@! grep -q '^bench error' $(MODELRUN)/command.log || { grep '^bench error' $(MODELRUN)/command.log >&2; exit 1; }
 	@for k in bw_mhz pm_deg peaking_db lock_us; do grep -q "^$$k = " $(MODELRUN)/command.log || \
 	  { echo "error: the model bench printed no $$k" >&2; exit 1; }; done
+
+# The loop bench's count and sign checks alone, at tt: fit, settling run, the ten transistor cycles (bench loop_check,
+# read by no row). It fails when the bench failed: a wrong count or sign, a hand-over miss, a simulation.
+CHECKRUN := build/signoff/woolatch.sim.loop_check/spec/loop_check/tt
+loop-check: check-env netlist va venv
+	@rm -rf build/signoff/woolatch.sim.loop_check
+	-signoff sim signoff/woolatch.toml loop_check --corner tt --samples 0 --out build/signoff/woolatch.sim.loop_check
+	@echo "---- the loop bench's own lines ($(CHECKRUN)/command.log):"
+	@grep -E '^(# cycle|[a-z_0-9]+ = )' $(CHECKRUN)/command.log
+	@! grep -q '^bench error' $(CHECKRUN)/command.log || { grep '^bench error' $(CHECKRUN)/command.log; exit 1; }
+	@grep -q '^sign_ok = 1' $(CHECKRUN)/command.log || { echo "error: the loop bench printed no sign_ok = 1" >&2; exit 1; }
 
 pytest: check-env netlist va venv
 	$(PY) -m pytest -q tests

@@ -62,30 +62,37 @@ benches up to one comment; that run gave the same table and the same plots. This
 | flow_route | at most 0 |  |  |  |  |  | not measured |
 | flow_antenna | at most 0 |  |  |  |  |  | not measured |
 
-The same run's loop bench printed these figures:
+The loop bench and the lock bench changed after that run (design review L6, L7, P4, R8). Their figures below come
+from `signoff sim signoff/woolatch.toml loop --corner C --samples 0` and `... lock --corner tt` on the branch loop, one
+run each, not from the CI run above:
 
-| corner | settled error (ps) | correction (ps) | hand-over miss (ps) | power (mW) |
-|---|---|---|---|---|
-| tt | 22.97 | 3.58 | 0 | 14.83 |
-| ss | 28.30 | 1.70 | 0 | 11.62 |
-| ff | 24.30 | 0.45 | 0.004 | 18.47 |
+| corner | settled error (ps, signed; `settled_error_ps` is its magnitude), settling run | zero-charge error of the ten cycles (ps) | correction (ps) | step (ps) | count, sign | hand-over miss (ps) | step_error_pct (ten cycles; 2 µs step) | power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -19.28 | -8.86 | 27.65 | 20.21 | 1, 1 (6 cycles judged) | 2.00 | 14.6 (14.6; 10.3) | 14.79 |
+| ss | -14.47 | -14.35 | 21.27 | 20.08 | 1, 1 (10 judged) | 1.47 | 27.9 (27.9; 7.6) | 11.60 |
+| ff | -13.31 | -13.07 | 17.04 | 20.12 | 1, 1 (10 judged) | 4.02 | 90.2 (90.2; 7.2) | 18.41 |
 
-The planted fault, with the delay line's gain reversed, fails lock_settled_error at every corner (1497 to 2072 ps).
-
+The lock bench at tt (every block on transistors from the 0.60 V preset, first error -164 ps) settles at -9.5 ps
+in 56 cycles. The planted swapped pump fails the ten cycles' sign check in all ten cycles (`make loop-check` exits 1
+saying "loop check failed"), and the planted .ic 50 mV high fails the hand-over check (missed by -17.3 ps).
+The older planted fault (the line's gain reversed), run by hand at tt on a patched copy, still fails
+lock_settled_error: the settling run does not settle (1787 ps, an upper bound), and its step is ended early.
 
 Plots: the tuning curves of every band at tt (`doc/tuning_tt.png`, written by the `osc` bench at tt) and the
-lock transient at tt (`doc/lock_tt.png`, written by the `loop` bench at tt: the Verilog-A loop settling, then the
-ten transistor cycles after the hand-over).
+loop at tt (`doc/lock_tt.png`, written by the `loop` bench at tt: the Verilog-A loop settling and its 200 ps
+reference step beside the model, then the ten transistor cycles after the 20 ps step beside the model).
 
 ![tuning curves at tt](doc/tuning_tt.png) ![lock transient at tt](doc/lock_tt.png)
 
 What is not met or not built stands in `signoff/pending`, each row with its reason: the model's rows, the spur,
 the logic, the bring-up driver and the flow (none built yet), and the drawn `pfd_cp_vcdl`. The loop locks at all three
 corners on the delay line's middle trim code. At ss, though, ζ is only about 0.27 there, and choosing the code is
-the logic's job. The loop bench takes about 11 minutes a corner on this machine, which is over the issue's aim of 5
-minutes: its ten all-transistor cycles alone take about 4.5 minutes at a 4 ps step, and its Verilog-A loop runs 160
-reference cycles. The design review's findings and the second review's cases, each with its test or run, are in
-`doc/review.md`. Design failures met on the way are in `doc/failures.md`.
+the logic's job. The loop bench takes 15-16 CPU-minutes and 10-11 minutes at tt with
+its two ngspice processes side by side (`LOOP_WORKERS`, 2 unless set): the fit 1.9, the settling run with its 2 µs
+step 8.7-9.3 (the step alone about 6), the held pre-run and the line's deck 1.2-1.3, the ten transistor cycles
+3.3-3.6 (two runs). The
+lock bench takes 18.8 CPU-minutes at tt (fit 2.0, the lock run 16.8). The design review's findings and the second
+review's cases, each with its test or run, are in `doc/review.md`. Design failures met on the way are in `doc/failures.md`.
 
 ## Set-up and use
 
@@ -97,12 +104,18 @@ fresh machine:
 ```
 make loop            # the whole loop at CORNER=tt (or CORNER=ss, CORNER=ff): settle, hand over, ten cycles
 make model           # the phase-domain model fitted to that corner's blocks, after the controller's trim
+make loop-check      # the loop bench's count and sign checks alone, at tt (the swapped-pump fault's test)
 make test            # pytest, then `signoff run signoff/woolatch.toml` (what .ci/run calls)
 ```
 
 `make loop` netlists the xschem leaves (`make netlist`) and compiles the Verilog-A oscillator (`make va`). It then
-runs the loop bench through `signoff sim` and prints the bench's own lines: `settled_error_ps`, `correction_ps`,
-`power_mw` and `handover_miss_ps`. A hand-over that misses by more than 5 ps makes the run fail. Bad input, such as
+runs the loop bench through `signoff sim` and prints the bench's own lines. `settled_error_ps` comes from the
+settling run (the Verilog-A oscillator with transistor pfd, cp, vcdl and bias). The ten cycles with every block on
+transistors start once the tank has settled, with the reference moved 20 ps from the settled phase (`step_ps`).
+They print `count_ok` (one feedback edge for each reference edge), `sign_ok` (the pump's net charge opposes the
+error's departure from the settled error in every cycle where it exceeds 3 ps), `correction_ps`, `power_mw` and
+`handover_miss_ps`. `step_error_pct` compares the model (model/plant.py) with that step and with a 200 ps step of the
+settling run over 2 µs. A wrong count or sign, or a hand-over that misses by more than 5 ps, makes the run fail. Bad input, such as
 an unknown `CORNER`, a missing `$PDK_ROOT` or a kit other than ihp-sg13g2 (`KIT=nokit`), stops with a clear error
 and a non-zero exit.
 
@@ -126,6 +139,7 @@ is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 | `va/vco_fb.va` | the Verilog-A oscillator the loop bench settles on (a bounded quadrature state at fout/N) |
 | `benches/*.py` | command benches `osc`, `vcdl`, `pump` and `loop` that write plain ngspice decks; `va_loop.py`, the behavioural loop |
 | `model/` | the phase-domain model: `plant.py` (the per-cycle difference equation), `loop.py` (continuous and sampled loop), `lock.py` (lock time), `trim.py` (the rule applied to measured blocks); tested in `tests/test_model.py` |
+| `benches/*.py` | command benches `osc`, `vcdl`, `pump`, `loop` (also benches `lock` and `loop_check`: `loop.py lock`, `loop.py check`) that write plain ngspice decks; `va_loop.py`, the behavioural loop |
 | `meas/wave.py` | measurements (crossings, period, edge phase error, charge per cycle, band overlap), tested in `tests/` |
 | `signoff/` | `woolatch.toml` (cells, benches, fault), the locked limits and `pending` |
 | `doc/` | `review.md` (the project's review table), `failures.md` (design failures), plots |

@@ -262,3 +262,36 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   bracketed 6.56 GHz on a band whose 0.45 V frequency was 6.5605 GHz; the bench looked for the lock voltage only
   within 0.45-0.75 V and stopped. Fix: the lock voltage is sought within the pump's window, 0.35-0.85 V, and a
   point outside 0.45-0.75 V is said in the log (the curve and the line's figures are extrapolated there).
+- **The settling run started 0.22 V below its preset** (design review L1, seen in the loop bench): with the detector
+  running during the 10 ns hold, vctrl fell from the 0.60 V preset to 0.41 V by the release, and the Verilog-A loop
+  took about 110 cycles to settle at tt. Cause: the pump's current through the ~0.85 kΩ hold path. Fix in the bench,
+  until the pfd's own hold pin arrives: the detector's reset line is switched to ground while hold is high, so both
+  flip-flops stay cleared. The run now starts at the preset and settles in about 40 cycles at tt.
+- **The ten transistor cycles started before the tank had settled, and no running detector can wait for it**
+  (design review L7): a reference held low leaves the down pulse of the first feedback edge standing. Fix: the
+  detector is held cleared (the same switch) for the first 30 ns while vctrl floats on C_lf from its .ic; one run
+  stops at 30 ns (ngspice stop, alter, resume), places the reference from the last feedback edge seen and releases
+  the detector 0.6 ns after the next one. The held feedback period is within 0.4 ps of Tref at tt by then.
+- **The Verilog-A loop's settled error is not the transistor loop's equilibrium at tt** (open). At tt the settling
+  run settles at -19.3 ps, but in the ten transistor cycles the pump's net charge against the error crosses zero
+  near -8.9 ps (`cycles_zero_charge_error_ps`; the pump bench's zero-charge offset is -6.5 ps), and the lock bench
+  (every block on transistors from the preset) settles at -9.5 ps. At ss the two agree (-14.5 and -14.3 ps).
+  Cause not isolated: the Verilog-A deck has no tank, so vctrl carries none of the varactors' 12.8 GHz ripple
+  (6-8 mV p-p) that the pump's switches meet, in lock, at one fixed phase of that ripple each cycle. Not fixed:
+  settled_error_ps stays the settling run's, as the plan says; the lock bench gives the transistor loop's own.
+  With a step that makes the departure negative, the sign check judges only cycles where the two agree in sign;
+  a positive overshoot of 3-9 ps would read as a wrong sign.
+- **The settled error has a period-two ripple of about ±2.7 ps** with every block connected. Cause: the logic's
+  clock divider (tspc_div2 on ref) loads the reference driver differently on alternate edges. It is part of the
+  circuit; the settled test takes two-cycle means.
+- **The tank still drifts after the hand-over** (open; the oscillator's). A hand run at tt of the held loop (the
+  loop bench's pre-run deck run to 250 ns: the detector cleared, vctrl floating on C_lf) shows the feedback period
+  still falling at constant vctrl: 2.4 ps under Tref at 38 ns, 4.6 at 68 ns, 6.9 at 128 ns, 7.4 at 230 ns (two-cycle
+  means), while vctrl moves by 0.2 mV after 38 ns. The oscillator gains about 6 MHz between 40 and 230 ns after the
+  kick, with a time constant of about 100 ns: a slow node of the vco or its bias, not of the loop. The lock bench at
+  tt settles with vctrl at 0.592 V, 32 mV below the fit's hand-over voltage (from the frequency averaged over
+  30-60 ns), which fits that drift. Not fixed: the ten cycles' hand-over miss (2.0 / 1.5 / 4.0 ps at tt / ss / ff)
+  is within its 5 ps, but during the ten cycles the oscillator's frequency rises by a few MHz at fixed vctrl (at ff
+  the held feedback period is still 1.7 ps over Tref at 30 ns), which the model's fixed curve does not have: the
+  probable main cause of model_agreement's misses at ss and ff (no run has separated it from the reference's
+  period-two alternation).
