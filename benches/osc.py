@@ -11,8 +11,10 @@ master latch (a symmetric circuit stays at its balanced point in the simulator).
 
 Each run starts from a kick on the tank (.ic) at one band and one control voltage, and reads the frequency only
 after the tank's bias nodes have settled (T_SETTLE): the varactor gates (5 kohm x about 0.6 pF, draining through
-vvar), the tail gate (the vco's four-unit diode and 1.35 pF) and the buffer's gate bias; at 18 ns the frequency
-lies within 0.25 MHz of its value at 45 ns. (After a step of vctrl the varactor gates' charge drains through vvar
+vvar), the tail gate (the vco's four-unit diode and 1.35 pF) and the buffer's gate bias; read at 10-12 ns the
+frequency lies about 2 MHz (0.03 %) below its value at 43-45 ns (a slower drift of a few MHz over some 100 ns,
+seen by the loop bench, remains). Each band runs at the window's ends, 0.45 and 0.75 V; the middle band also at
+0.60 V; at the plain tt corner every band also at 0.60 V, for the tuning plot. (After a step of vctrl the varactor gates' charge drains through vvar
 more slowly, about 4 MHz still to go 7 ns after a 0.3 V step at ff: so every control voltage has a run from the
 kick, not a step.) The frequency is the mean period of the zero crossings of outp - outn over T_READ, with at
 least 50 time steps a cycle.
@@ -53,8 +55,10 @@ STEPS = (0.45, 0.60, 0.75)       # the band search window (Woolatch architecture
 WIDE = (0.35, 0.85)              # the pump's output window: band 15 starts at 0.35 V, band 0 ends at 0.85 V
 WINDOW = (0.45, 0.75)
 TSTEP = 2.5e-12                  # largest step: 56 steps a cycle at 7.1 GHz, 50 at 8 GHz
-T_SETTLE = 18e-9                 # the tank's bias nodes have settled: the frequency is within 0.25 MHz of its
-                                 # value at 45 ns (a vctrl step settles more slowly, so each voltage has its run)
+T_SETTLE = 10e-9                 # the tank's bias nodes have settled to about 2 MHz (0.03 %): a hand run of this
+                                 # deck to 45 ns at tt (bands 3 and 8) read 2.1 MHz below the 43-45 ns value at
+                                 # 10-12 ns and 0.7 MHz at 18-20 ns; 18 ns costs 1.7 times the CPU time, and CI's
+                                 # 200 CPU-minutes decide (a vctrl step settles more slowly: each voltage its run)
 T_READ = 2e-9                    # about 13 cycles
 TSTOP = T_SETTLE + T_READ        # the runs of tune_full and sweep
 TSAVE = T_SETTLE
@@ -273,16 +277,26 @@ def body():
     _body(corner, sr.workdir())
 
 
-def _steps(band):
-    return ((WIDE[0],) if band == 15 else ()) + STEPS + ((WIDE[1],) if band == 0 else ())
+def _steps(band, plot):
+    """The window's ends for every band, 0.60 V for the middle band (power, pushing's reference) and, at the
+    plain tt corner, for every band (the tuning plot); the wide window's ends for bands 15 and 0."""
+    mid = STEPS[1:2] if plot or band == PUSH_BAND else ()
+    return ((WIDE[0],) if band == 15 else ()) + (STEPS[0],) + mid + (STEPS[-1],) + ((WIDE[1],) if band == 0 else ())
+
+
+def _plain_tt(corner):
+    """The plain tt corner (not a crossing run at tt: --at vdd, temp or passives): the one that draws the plot."""
+    return (corner["name"] == "tt" and abs(corner["vdd"] - 1.2) < 1e-9 and abs(corner["temp"] - 27) < 1e-9
+            and not os.environ.get("SIGNOFF_PASSIVES"))
 
 
 def _body(corner, d):
     table = {}
+    plot_it = _plain_tt(corner)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         pushes = {s: pool.submit(sweep, PUSH_BAND, (0.60,), f"osc_push_{'hi' if s > 0 else 'lo'}", 1 + s)
                   for s in (-PUSH, PUSH)}
-        jobs = {band: pool.submit(sweep, band, _steps(band)) for band in BANDS}
+        jobs = {band: pool.submit(sweep, band, _steps(band, plot_it)) for band in BANDS}
         starts = [pool.submit(startup, band) for band in (0, 15)]
         for band, job in jobs.items():
             table[band] = job.result()
@@ -301,8 +315,9 @@ def _body(corner, d):
         f = [r["f"] for r in table[band]]
         if not all(b > a for a, b in zip(f, f[1:])):
             print(f"warning: band {band} is not monotonic in vctrl", file=sys.stderr)
-    lo = [min(at(b, v)["f"] for v in STEPS) for b in BANDS]
-    hi = [max(at(b, v)["f"] for v in STEPS) for b in BANDS]
+    inside = lambda r: WINDOW[0] - 1e-9 <= r["v_set"] <= WINDOW[1] + 1e-9  # noqa: E731
+    lo = [min(r["f"] for r in table[b] if inside(r)) for b in BANDS]
+    hi = [max(r["f"] for r in table[b] if inside(r)) for b in BANDS]
     try:
         overlap = wave.band_overlap(lo, hi)
     except ValueError as exc:
@@ -330,8 +345,7 @@ def _body(corner, d):
         sr.emit("div_ratio_min", min(dividing))
         sr.emit("div_ratio_max", max(dividing))
     # the plot is the plain tt corner's: not a crossing run at tt (--at vdd, temp or passives)
-    if (corner["name"] == "tt" and abs(corner["vdd"] - 1.2) < 1e-9 and abs(corner["temp"] - 27) < 1e-9
-            and not os.environ.get("SIGNOFF_PASSIVES")):
+    if plot_it:
         plot(table, ROOT / "doc" / "tuning_tt.png")
 
 
