@@ -46,7 +46,7 @@ def test_model_unknown_corner():
 def test_model_bench_outside_signoff():
     # the bench needs signoff's header and netlist: run alone it stops with a clear error and a non-zero exit
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    r = subprocess.run([str(ROOT / "build/venv/bin/python"), "benches/model.py"], cwd=ROOT, env=env,
+    r = subprocess.run([str(ROOT / "build/venv/bin/python"), "benches/model_bench.py"], cwd=ROOT, env=env,
                        capture_output=True, text=True)
     assert r.returncode != 0
     assert "is not set: run this bench through signoff" in r.stderr

@@ -32,7 +32,7 @@ import time
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-# the project's root first: this script's own name, model, must not hide the model/ package
+# the project's root first: the model/ package before the benches (benches/loop.py is not model/loop.py)
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
