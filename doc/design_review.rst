@@ -1,22 +1,245 @@
-Design review: cases from the second review of the plan
-=======================================================
+Woolatch review table
+=====================
 
-The second review read the plan and the specification; it simulated nothing. Each case below held for the plan as
-written. The test or run that answers each one, and its result, are rows C1-C3 of the project's review table
-(``doc/review.md``).
+One row for each finding of the Design review of the Woolatch plan: the plan's review (R1-R12), the second review's
+cases (C1-C3), the Review of the first loop (L1-L8) and the Review of the revised plan (P1-P4). Each row gives the
+failing case, its severity, the fix (or the reason for none), the test or run that answers it, and what that gave.
 
-C1. Band search against the overlap row
-   The search accepts a band only if its counts at 0.45 V and 0.75 V bracket the target. So an overlap measured
-   over the wider 0.35-0.85 V window can pass while the search steps between two bands forever. The oscillator
-   bench now judges fmin, fmax and the overlap over 0.45-0.75 V. The logic must end the search on the nearer band
-   when neither band brackets the target. The logic is not built yet.
+Where a figure comes from:
 
-C2. Phase margin at other lock voltages
-   Kd falls as vctrl rises, and a code chosen from the average Kd can leave the margin under 50 degrees at a lock
-   point near 0.75 V. The code should come from Kd and Kvco at the expected lock voltage, and the model should
-   report its worst figures over 195-205 MHz. Neither the model nor the code choice is built yet.
+- "CI" is ``signoff run signoff/woolatch.toml`` as ``.ci/run`` runs it on a clean clone (``build/signoff/woolatch/``,
+  each bench's log in ``spec/BENCH/CORNER/command.log``); the README's results table names that run.
+- "bench run" is ``signoff sim signoff/woolatch.toml BENCH --corner C --samples 0`` run while designing, on the
+  block's branch or on main after its merge (``build/.../spec/BENCH/C/command.log``); the issue's closing note lists
+  which.
+- "hand run" is a deck run by hand in ``build/``; it is named where used and its figure is not a bench's.
 
-C3. Three edges in the trim ring
-   Closing the ring while the line holds two edges can leave three circulating, and trim then reads a third of Kd.
-   The delay line now holds its input low on ``ring`` and closes the ring only after a timer longer than its slowest
-   delay. A ring closed on a running 200 MHz input carries one edge. The logic must still wait before it counts.
+Severity: **high** stops the loop or fails a locked row; **medium** takes a margin below the plan's or leaves a
+check that cannot fail; **low** is a figure or a piece of evidence short of the plan, with the rows met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 22 20 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result
+   * - R1
+     - the detector's reset from an AND of up and dn holds both flip-flops cleared: no pulses, no loop
+     - high
+     - reset active low from a NAND path; since L1/P2 the detector is of true-single-phase flip-flops with a
+       three-gate reset (cells/pfd.sch)
+     - pump bench at every corner: ``up_pulse_ps_at_plus1ns``, ``dn_pulse_ps_at_minus1ns``, ``up_pulse_ps_at_0``,
+       ``dn_pulse_ps_at_0``
+     - both pulse at zero offset and at +-1 ns at tt, ss and ff (bench run at tt: up 103 ps and dn 164 ps at zero
+       offset, up 1093 ps at +1 ns, dn 1157 ps at -1 ns)
+   * - R2
+     - ``near`` compared pulse widths and could never assert
+     - high
+     - edges compared: each input clock sampled at the other's edge delayed by Tw (since P2 the samplers take the
+       buffered ref and fbd clocks: a 165 ps pulse ends before Tw plus the sampler's setup)
+     - pump bench at every corner: ``near_at_0``, ``near_at_plus2tw``, ``near_at_minus2tw``, ``tw_ps``
+     - near 1 at zero offset and 0 at +-2 Tw at tt, ss and ff; Tw 67 / 91 / 49 ps (bench runs); the plan's
+       at least 45 ps holds. No row of the locked file reads these figures
+   * - R3
+     - the line's gain moves x0.3 to x10 over the window
+     - high
+     - rppd-degenerated V-to-I; since L4 two branches with an offset knee, I0 = 25 uA from bias
+     - vcdl bench at every corner, rows vcdl_kd_flat (<= 20 %) and vcdl_kd_sign (>= 0.1 ns/V) of the project's own
+       configuration, run by CI
+     - worst flatness over all 16 codes 12.9 / 13.5 / 14.5 % at tt / ss / ff; least Kd 0.77 / 0.77 / 0.76 ns/V
+       (bench runs on the branch vcdl)
+   * - R4
+     - trim measured a frequency difference on a clock the logic cannot count
+     - high
+     - the controller counts clk over 2^8 prescaled ring periods at vpre_lo, vpre_mid and vpre_hi for every code
+       (rtl/pll_seq.sv, pll_meas.sv); the difference is proportional to Kd whatever the delay
+     - logic bench (row logic_bench): its plant's ring periods from each corner's line delays; the controller's
+       code and lock position compared with model/rule.py on the same counts; vcdl bench prints
+       ``ring_period_ns_cNN_lo/_mid/_hi`` and checks the prescaler on the fastest ring
+     - logic bench: 21 of 21 cases pass (``failures = 0``); the fastest ring through the prescaler agrees with the
+       ring's own period within 0.5 % at every corner (vcdl bench runs)
+   * - R5
+     - one Kd cannot hold 3-6 MHz and a 50 degree margin at every corner
+     - high
+     - Kd table measured before band search, the code chosen by arithmetic after it (Kd_eff at the expected lock
+       voltage, zeta 0.75); Icp/C_lf tracking is not built (ib_cp is a bandgap voltage over rppd)
+     - model bench at every corner (rows bandwidth_min, bandwidth_max, phase_margin); logic bench (the code against
+       model/rule.py)
+     - bandwidth and margin met at every corner after trim (CI); Icp/C_lf still moves with the corners (Icp
+       379 / 334 / 428 uA, C_lf 4.20 / 4.61 / 3.79 pF in the pump bench runs): the rule's fixed g is off by the same
+       share, which the chosen codes absorb (doc/failures.md, model bench)
+   * - R6
+     - band search leaves up to a full step; the overlap collapses at ss
+     - high
+     - nearer of the last two bands; counts at vpre_lo and vpre_hi must bracket the target, else the search ends on
+       the nearer band (rtl/pll_seq.sv, model/rule.py ``band_search``)
+     - osc bench at every corner (row band_overlap); logic bench cases at a band edge, in an overlap and with gaps
+       between bands
+     - overlap over 0.45-0.75 V 22.3 / 28.0 / 13.0 % at tt / ss / ff (bench runs on the branch osc; row >= 10 %
+       met, the plan's aim of 30 % missed at tt and ff: doc/failures.md, vco); the logic cases pass
+   * - R7
+     - control and bias wiring did not close (vsel, pd, one bias output per block, one C_lf)
+     - high
+     - spice/pll.spice wires vsel into the pump's preset mux, pd to bias alone, one bias output per block (ib_vco
+       200 uA, the others 50 uA, vvar), C_lf inside cp alone, ``hold`` into both cp and pfd
+     - spice/pll.spice read; the whole transistor loop in the loop and lock benches
+     - read as stated; the loop locks at tt, ss and ff (CI) and the lock bench settles at tt
+   * - R8
+     - ten transistor cycles show the hand-over, not a settled error
+     - high
+     - settled figures from the settling run (L7); the ten cycles start after the tank's bias has settled, from a
+       known step; the hand-over miss is the first edge after the release against its prediction from the last
+       held edge (no longer zero by construction); a miss over 5 ps fails the run
+     - loop bench ``handover_miss_ps``; the planted wrong .ic (tests/faults/wrong_handover_ic.patch, vctrl 50 mV
+       high) as an own test, ``make loop-check`` ([[fault]] wrong_handover_ic)
+     - miss 2.0 / 1.5 / 4.0 ps at tt / ss / ff (bench runs on the branch loop); the wrong .ic misses by -17.3 ps
+       and fails (hand run on a patched copy; CI's faults check)
+   * - R9
+     - a missing or stuck clock leaves ``locked`` high
+     - high
+     - a watchdog in the fb domain (clk stopped) and one in the clk domain (fb_cnt stopped) clear locked, set lol and
+       assert hold; near must arrive in every window; a count window off by more than one edge is loss of lock
+     - logic bench cases: stopped clk, stopped fb_cnt, near stuck at 0, near stuck at 1, loss of lock and
+       re-search; the Icarus reset test (tests/test_reset.py)
+     - every case passes; after reset no output is X or Z and the safe values hold
+   * - R10
+     - the phase margin left out sampling and the loop's latency
+     - medium
+     - the model reports the sampled loop's margin with the divider's and line's latency, and the continuous one
+       beside it
+     - model bench at every corner: ``pm_deg`` (sampled, with latency), ``pm_cont_deg_fNNN``,
+       ``pm_cont_latency_deg_fNNN``; tests/test_model.py (the sampled margin's closed form and its limit)
+     - at tt and 200 MHz, before the merge of the new line: 67.3 degrees continuous, 64.8 with the latency, 60.9
+       sampled (model bench run on the branch model); the CI figures are in the README
+   * - R11
+     - unbounded phase in the Verilog-A oscillator
+     - medium
+     - a bounded quadrature state at fout/N; the behavioural loop's proportional path is its own deck's
+       voltage-controlled delay, not a term of the oscillator model
+     - tests/test_va_loop.py: a 500 ps reference step at reltol 1e-3 and 1e-5
+     - the step responses differ by 0.32 % of the step (limit 1 %), in ``make test``
+   * - R12
+     - the spur row needs an extracted detector as well
+     - medium
+     - the drawn block is ``pfd_cp_vcdl``, holding the detector
+     - spur bench on the extracted block (not built: the next issue)
+     - open; listed in signoff/pending
+   * - C1
+     - band search can find no valid band while the overlap row passes
+     - high
+     - the osc bench judges 0.45-0.75 V; the search ends on the nearer band when neither brackets the target
+     - osc bench; logic bench cases (band edge, overlap, gaps between bands: status ``near``)
+     - the cases pass; fmin, fmax and overlap are judged over 0.45-0.75 V
+   * - C2
+     - a margin checked at one lock voltage falls below 50 degrees at others
+     - medium
+     - the code comes from Kd_eff at the expected lock voltage; the model judges the worst over 195-205 MHz
+     - model bench: the rule at 195, 200 and 205 MHz, each row judged on all three
+     - met at every corner (CI)
+   * - C3
+     - the trim ring can start with three edges
+     - medium
+     - the line holds its input low on ``ring`` and closes the ring after a timer; the controller opens the ring
+       for 8 clk cycles at each code change and waits 64 cycles before counting
+     - vcdl bench row vcdl_ring_one_edge; logic bench checks the waits (660 ns before every count, 80 ns open)
+     - one edge at tt, ss and ff (bench runs); the logic checks pass
+   * - L1
+     - ``hold`` did not hold while the detector ran: vctrl fell 0.2 V from the preset
+     - high
+     - pfd gets a ``hold`` port that holds both flip-flops cleared, wired at the top level
+     - pump bench, row hold_drift (<= 5 mV): hold = 1, 0.60 V preset, vctrl on C_lf alone, a running detector (1 ns
+       late, 10 % slower) for 20 cycles
+     - 0.0006 / 0.0069 / 0.0007 mV at tt / ss / ff (bench runs on the branch pfdcp; CI)
+   * - L2
+     - the pump ran out of headroom above 0.7 V at 1.14 V; the replica amplifier could not carry Icp
+     - high
+     - a replica matching loop on the up sources' gate, wider-swing cascodes, larger sources; a two-stage follower
+       sourcing 500 uA
+     - pump bench, rows pump_mismatch_narrow (<= 2 %) and pump_mismatch_wide (<= 5 %) at every corner's vdd, and
+       at 1.14 V for tt and ff (bench runs with ``--at vdd=1.14``)
+     - 0.15 / 0.45 %, 0.51 / 1.87 %, 0.13 / 0.25 % at tt / ss / ff; at 1.14 V tt 0.22 / 1.07 %, ff 0.18 / 0.78 %.
+       The 30 samples at ss (asked outside CI) were not run
+   * - L3
+     - no wire loads; 48 MHz of range margin; frequency read before the tank settled
+     - high
+     - estimated wire capacitance on every net of every leaf (``lvs_ignore=open``, basis beside each); the bank
+       re-centred; the osc bench reads 10-12 ns after the kick
+     - osc bench at every corner (rows fout_low, fout_high); ``make crossings`` (doc/crossings.md)
+     - fout_low keeps 61.5 MHz at slow-cold (6.1785 GHz), fout_high 77 MHz at ff (6.6374 GHz): bench and crossing
+       runs on the branch osc with the 18 ns read; the 10 ns read sits about 2 MHz lower (a hand run to 45 ns,
+       bands 3 and 8 at tt)
+   * - L4
+     - at ss the line's gain gave zeta about 0.27 on the middle code and 0.6 on the top one
+     - high
+     - more Kd from the V-to-I (a second branch with an offset knee); Kd_eff in the rule and the model
+     - vcdl bench Kd and delay per code at every corner; model bench zeta, bandwidth and margin after trim
+     - at every corner and reference some code gives zeta 0.65-0.9 (the delay-line helper's table from the bench
+       runs: worst ss, 0.75 V, 363 MHz/V, 195 MHz: 0.72 on the top code); the model rows are met (CI)
+   * - L5
+     - oscillator supply pushing 5-6 times Kvco, from a varactor bias of 0.833 vdd
+     - medium
+     - ``vvar`` from the bias cell (a PTAT and CTAT current into rppd)
+     - osc bench ``pushing_mhz_per_v``, ``vlock_shift_v`` at every corner and the crossings
+     - pushing -668 / -729 / -539 MHz/V, lock-voltage shift for a 5 % step 0.16 / 0.13 / 0.19 V: over 0.1 V, so a
+       regulated oscillator supply is listed in signoff/pending (vco-regulated-supply)
+   * - L6
+     - ideal sources and stand-in loads between blocks in the benches
+     - medium
+     - clocks through kit buffers after sources with finite edges and series resistance; each block loaded by the
+       next; bias from its cell; the osc bench drives vctrl through the pump's C_lf
+     - every deck read; the pump bench's zero-charge offset against the loop's settled error at each corner
+     - the decks carry no ideal element between blocks that exist (the Verilog-A settling deck keeps resistors on the
+       bias outputs of the blocks it models). The offsets do not agree within 5 ps: pump 1.0 / -7.9 / 1.0 ps, loop
+       settling run -19.3 / -14.5 / -13.3 ps at tt / ss / ff (bench runs); the all-transistor lock at tt settles at
+       -9.5 ps. Not isolated; listed in signoff/pending (l6-offset-agreement)
+   * - L7
+     - the lock evidence showed neither count nor sign; a dead pump passed
+     - high
+     - settled error from the settling run; ten cycles from a 20 ps step after the tank settles, with a count
+       check and a sign check; bench ``lock``, the whole transistor loop from a preset at tt
+     - loop bench ``count_ok``, ``sign_ok``; the planted swapped pump (tests/faults/pump_swapped.patch) as an own
+       test, ``make loop-check``; row lock_typical
+     - count and sign hold at every corner (bench runs); the swapped pump fails the sign check (hand run; CI's faults
+       check); lock bench at tt settles at -9.5 ps in 56 cycles, 18.8 CPU-minutes
+   * - L8
+     - measurement tests passed wrong code
+     - medium
+     - known answers that tell the mutations apart
+     - tests/test_meas_review.py, tests/test_pump_meas.py, tests/test_vcdl_meas.py, tests/test_cycles.py,
+       tests/test_osc_freq.py in ``make test``
+     - unequal and unsorted bands, 30 % and 70 % duty pulses, the zero-charge interpolation on both sides, the
+       window edges, failed and garbled measures all pass; each raises on garbled or missing input
+   * - P1
+     - supply pushing against the band edges: the temperature crossings
+     - medium
+     - ``make crossings`` runs the osc bench at slow-cold 1.14 V, fast-hot 1.14 V and 1.26 V and the passives at wcs
+       and bcs
+     - ``make crossings`` (doc/crossings.md)
+     - no row missed at any crossing; at ff the frequency rises with temperature, so fast-hot at 1.26 V does not
+       bound fout_high (ff itself does). The pump and vcdl benches were not run at the crossings
+   * - P2
+     - the detector's reset was 2.4-3.2 times its budget
+     - high
+     - true-single-phase flip-flops with a three-gate reset; switch drivers skewed so each switch pair makes before
+       it breaks
+     - pump bench rows detector_min_pulse (<= 250 ps) and static_phase_error_corners; 30 samples at tt
+     - minimum pulse 165 / 228 / 119 ps; spe 1.0 / 7.9 / 1.0 ps at tt / ss / ff; worst of 30 samples 8.75 ps (bench
+       runs; CI). The up/down current skew is 16 / 40 / 9 ps against the plan's 10 ps (doc/failures.md, pfd)
+   * - P3
+     - a line capped at 4 ns makes the margin at ss worse
+     - medium
+     - no cap on the line; gain from the V-to-I
+     - vcdl bench ``kd_per_ns_top``; model bench at ss
+     - 0.72 ns/V per ns of line on the top code at ss (0.8 asked; about 20 % of the delay does not scale with the
+       current); zeta and the margin are still met at ss (CI)
+   * - P4
+     - the sign check would fail a sound loop that settles a fraction of a ps away
+     - medium
+     - the ten cycles start from a known step of 20 ps; the sign is judged only where the departure from the
+       settled error exceeds 3 ps
+     - loop bench ``step_ps``, ``sign_ok`` and the cycles judged
+     - sign holds at tt (6 cycles judged), ss and ff (10 each) (bench runs)
