@@ -129,12 +129,18 @@ class Bands:
 
 
 def vctrl_load(band, v, vdd):
-    """The oscillator's capacitance on vctrl at its DC point (AC, 1 MHz), with its loads and bias as in osc."""
+    """The oscillator's capacitance on vctrl at its DC point (AC, 1 MHz), with its loads and bias as in osc: the osc
+    bench's deck with the pump taken out (its own capacitance is pump_gain's) and the source straight on vctrl."""
     top = osc._bench_top(band, v)
-    src = f"vc vctrl 0 dc {v:.4f}\n"
-    if src not in top:
-        raise sr.BenchError("osc deck: control source line not found")
-    top = top.replace(src, f"vc vctrl 0 dc {v:.4f} ac 1\n")
+    swaps = [("xcp 0 vdd 0 vdd ib_cp vpre_lo vpre_mid vpre_hi 0 0 0 vctrl vdd 0 cp\n",
+              "* the pump is out of this deck (its capacitance is measured apart); its bias output into 10 kohm\n"
+              "rcp_l ib_cp 0 10k\n"),
+             (f"vc vsw 0 dc {v:.4f}\n", f"vc vctrl 0 dc {v:.4f} ac 1\n"),
+             (f"rsw vsw vctrl {osc.R_SWEEP}\n", "")]
+    for old, new in swaps:
+        if old not in top:
+            raise sr.BenchError(f"osc deck: line not found: {old.strip()}")
+        top = top.replace(old, new)
     deck = (f"* model: vco load on vctrl, band {band}, {v:.3f} V\n" + top
             + ".control\nset num_threads=1\nac lin 1 1meg 1meg\n"
             + "let c_var = -imag(i(vc)) / (2*pi*1e6)\nprint c_var\n.endc\n.end\n")
@@ -148,13 +154,13 @@ def vctrl_load(band, v, vdd):
 def divider_latency(band, v, vdd):
     """Tank crossing to the divided edge at fbdiv: cml_div2 -> c2c -> four tspc_div2, summed stage by stage
     (each stage's output edge less the latest input edge of the polarity that triggers it)."""
-    body, levels = osc.loads()
-    if "xc2c dop don dclk vdd 0 c2c" not in body:
-        raise sr.BenchError("osc loads: the divider chain (cml_div2, c2c) is not in the netlist")
-    chain = ("xfd1 dclk d4 d4b vdd 0 tspc_div2\nxfd2 d4 d8 d8b vdd 0 tspc_div2\n"
-             "xfd3 d8 d16 d16b vdd 0 tspc_div2\nxfd4 d16 fbdiv fbdivb vdd 0 tspc_div2\n"
+    chain = ("xfd2 d4 d8 d8b vdd 0 tspc_div2\nxfd3 d8 d16 d16b vdd 0 tspc_div2\n"
+             "xfd4 d16 fbdiv fbdivb vdd 0 tspc_div2\n"
              "* the line's input and the detector's fb pin\ncfb fbdiv 0 10f\n")
-    top = osc._bench_top(band, v).replace("cdclk dclk 0 3f\n", chain)
+    top = osc._bench_top(band, v)
+    if "xfd2 d4 d8 d8b vdd 0 tspc_div2\n" not in top or "xc2c dop don dclk vdd 0 c2c" not in top:
+        raise sr.BenchError("osc deck: the divider chain (cml_div2, c2c, tspc_div2) is not where expected")
+    top = top.replace("xfd2 d4 d8 d8b vdd 0 tspc_div2\n", chain)
     deck = (f"* model: divider latency, band {band}, {v:.3f} V\n" + top
             + f".ic v(outp)={osc.KICK[0]} v(outn)={osc.KICK[1]}\n.option method=trap\n"
             + ".control\nset num_threads=1\nset wr_singlescale\n"
