@@ -33,7 +33,8 @@ Decks, at most two ngspice processes at once:
   vcdl_edge       the top code's ring closed on a running input (three phases) and on a held one.
   vcdl_pulse      the top code passing a 2.5 ns pulse at 0.35 V; the middle code's kick on a floating 4 pF
                   vctrl and its supply power.
-Besides Kd, delay and ring period per code and preset it prints kd_flat_pct (worst over the codes), kd_min_ns_per_v
+Besides Kd and delay per code and preset, and the ring period of the middle and top codes (the model bench measures
+every code's ring), it prints kd_flat_pct (worst over the codes), kd_min_ns_per_v
 (least over codes and presets), kd_span (top code over lowest at 0.60 V), kd_per_ns_top (the top code's Kd over
 its delay at 0.60 V), pulse_pass, ring_edges_running, ring_edges_held, kick_mv and power_uw.
 """
@@ -282,26 +283,30 @@ def prescaler(vdd):
         raise sr.BenchError(f"{name}: {exc}")
 
 
-def one_code(vdd, code):
+def one_code(vdd, code, with_ring=True):
     dl = sweep(vdd, code)
     delay = {v: (dl[(v, round(v - DV, 4))] + dl[(v, round(v + DV, 4))]) / 2 for v in PRESETS}
     kd = {v: vm.kd(dl[(v, round(v - DV, 4))], dl[(v, round(v + DV, 4))], DV) for v in PRESETS}
-    per = ring(vdd, code, max(dl.values()))
+    per = ring(vdd, code, max(dl.values())) if with_ring else {}
     return code, delay, kd, per
 
 
-def measure(vdd, codes=range(16), extra=()):
-    """Delay, Kd and ring period per code at each preset (see the module's docstring). `extra` are more
-    (function, args) jobs to run in the same pool of ngspice processes; their results come back in order."""
+def measure(vdd, codes=range(16), extra=(), ring_codes=None):
+    """Delay, Kd and ring period per code at each preset (see the module's docstring); ring periods only for
+    ring_codes (None: every code). `extra` are more (function, args) jobs to run in the same pool of ngspice
+    processes; their results come back in order."""
     res = {"delay": {}, "kd": {}, "ring_period": {}}
-    jobs = [(one_code, (vdd, c)) for c in codes] + list(extra)
+    codes = list(codes)
+    rings = set(codes if ring_codes is None else ring_codes)
+    jobs = [(one_code, (vdd, c, c in rings)) for c in codes] + list(extra)
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
         done = list(ex.map(lambda j: j[0](*j[1]), jobs))
     for code, delay, kd, per in done[:len(codes)]:
         for v in PRESETS:
             res["delay"][(code, v)] = delay[v]
             res["kd"][(code, v)] = kd[v]
-            res["ring_period"][(code, v)] = per[v]
+            if v in per:
+                res["ring_period"][(code, v)] = per[v]
     res["extra"] = done[len(codes):]
     return res
 
@@ -379,27 +384,35 @@ def edge_figures(vdd, col, colp, t_one):
 def body():
     vdd = sr.corner()["vdd"]
     codes = list(range(16))
-    m = measure(vdd, codes, extra=[(edge_deck, (vdd,)), (pulse_deck, (vdd,)), (prescaler, (vdd,))])
+    # rings of the middle and top codes only: no row reads the others' (the model bench measures every code's
+    # ring for the controller's rule), and CI's CPU time is short
+    m = measure(vdd, codes, extra=[(edge_deck, (vdd,)), (pulse_deck, (vdd,)), (prescaler, (vdd,))],
+                ring_codes=(MID_CODE, TOP_CODE))
     delay, kd, per = m["delay"], m["kd"], m["ring_period"]
-    flat = []
     for code in codes:
         for v, tag in zip(PRESETS, ("vlo", "vmid", "vhi")):
             sr.emit(f"kd_ns_per_v_c{code:02d}_{tag}", kd[(code, v)] * 1e9)
         for v, tag in zip(PRESETS, ("vlo", "vmid", "vhi")):
             sr.emit(f"delay_ns_c{code:02d}_{tag}", delay[(code, v)] * 1e9)
         sr.emit(f"delay_ns_c{code:02d}", delay[(code, 0.60)] * 1e9)
+    for code in (MID_CODE, TOP_CODE):
         for v, tag in zip(PRESETS, TAGS):
             sr.emit(f"ring_period_ns_c{code:02d}_{tag}", per[(code, v)] * 1e9)
-        try:
-            flat.append(vm.flatness_pct([kd[(code, v)] for v in PRESETS]))
-        except ValueError as exc:
-            raise sr.BenchError(f"code {code}: {exc}")
-    sr.emit("kd_flat_pct", max(flat))
     sr.emit("kd_min_ns_per_v", min(kd.values()) * 1e9)
-    k60 = [kd[(c, 0.60)] for c in codes]
-    if min(k60) <= 0:
-        raise sr.BenchError(f"Kd at 0.60 V is not positive on every code (least {min(k60) * 1e9:.3g} ns/V)")
-    sr.emit("kd_span", max(k60) / min(k60))
+    if min(kd.values()) <= 0:
+        # the line's gain has the wrong sign somewhere: flatness and span mean nothing and are not printed, so
+        # their rows fail as not measured; the sign row fails on kd_min_ns_per_v
+        print("# Kd is not positive on every code and preset: kd_flat_pct and kd_span are not printed")
+    else:
+        flat = []
+        for code in codes:
+            try:
+                flat.append(vm.flatness_pct([kd[(code, v)] for v in PRESETS]))
+            except ValueError as exc:
+                raise sr.BenchError(f"code {code}: {exc}")
+        sr.emit("kd_flat_pct", max(flat))
+        k60 = [kd[(c, 0.60)] for c in codes]
+        sr.emit("kd_span", max(k60) / min(k60))
     sr.emit("kd_per_ns_top", kd[(TOP_CODE, 0.60)] / delay[(TOP_CODE, 0.60)])
     for v, tag in zip(PRESETS, TAGS):
         sr.emit(f"ring_period_ns_{tag}", per[(MID_CODE, v)] * 1e9)
