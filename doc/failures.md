@@ -295,3 +295,24 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   the held feedback period is still 1.7 ps over Tref at 30 ns), which the model's fixed curve does not have: the
   probable main cause of model_agreement's misses at ss and ff (no run has separated it from the reference's
   period-two alternation).
+
+## integration (the merge of the blocks)
+- **The loop bench could not import the model.** Cause: the model bench's script was `benches/model.py`, and the
+  loop bench puts `benches/` first on its path, so `from model import plant` found the script, not the `model/`
+  package (a circular import). Fix: the script is `benches/model_bench.py`.
+- **The model bench read the pump's C_lf twice.** Cause: the osc bench's deck now holds the pump on vctrl (design
+  review L6), and the model's measurement of the oscillator's load on vctrl used that deck. Fix: that measurement
+  takes the pump out of the deck and drives vctrl directly; the pump's capacitance comes from `pump_gain`.
+- **A C_lf drawn at twice its value was too close a fault.** It failed phase_margin at ss alone, by 0.8 degrees
+  (the model bench on a patched copy), so a small change in the blocks could have hidden it. Fix: the planted fault
+  draws C_lf at a quarter of its value (one MIM unit of four) and is aimed at bandwidth_max.
+- **The reversed line gain is no catch for the vcdl bench's sign row.** With the gain reversed the line stops at
+  0.8 V: the bench's sweep finds no output edge and the run fails (`signoff sim ... vcdl --corner tt` on a patched
+  copy), and a failed run is no catch. Fix: that fault stays on the loop's lock row; a milder sign fault for the vcdl
+  bench is listed in signoff/pending.
+- **CI's CPU time.** After the merge the benches' own figures added up to about 250 CPU-minutes (osc about 17 a
+  corner, vcdl 6.5, model 11, loop 15-17, lock 19, and the faults rerunning benches), against the 200 that keep CI
+  within two hours on two cores. Fixes: the osc bench reads 10-12 ns after the kick (about 2 MHz, 0.03 %, from its
+  45 ns value in a hand run at tt, where 18 ns read 0.7 MHz) and runs 0.60 V only where it is used; the vcdl bench
+  runs the rings of the middle and top codes only (4 CPU-minutes at tt); a mismatch sample of the pump bench runs the
+  dc and charge decks only. What CI took is in the README.
