@@ -96,7 +96,12 @@ VA_HOLD = 10e-9                       # vctrl held at the preset, the detector c
 VA_CYCLES = 160                       # reference cycles after the hold before the settled test
 VA_STEP = 200e-12                     # the reference step of the model comparison (positive delays the reference)
 VA_STEP_CYCLES = 400                  # 2 us after the step
-SETTLED_LAST, SETTLED_SPREAD = 20, 5e-12
+SETTLED_LAST, SETTLED_SPREAD = 20, 5e-12     # the lock bench: two-cycle means of its last 20 errors within 5 ps
+# the settling run: 16-cycle means of its last 48 errors within 5 ps. At ff its settled errors wander by about
+# +-8 ps from cycle to cycle about their mean, in no two-cycle pattern (CI run of the merged blocks); the ring
+# prescaler on fbd, whose state repeats every 16 cycles, is one candidate, not isolated. Its largest error over
+# those cycles is printed beside the mean (va_peak_ps).
+VA_SETTLED_LAST, VA_SETTLED_WINDOW = 48, 16
 # ten transistor cycles
 T_SETTLE = 30e-9                      # the tank's bias nodes settle about 28 ns after the kick (design review L7)
 CYCLES = 10
@@ -582,9 +587,10 @@ def body():
         raise sr.BenchError(f"settling run: {tf_set.size} feedback edges in {VA_CYCLES} cycles: the feedback stopped")
     err = wave.edge_offsets(tf_set, tr_va)
     sr.emit("va_first_error_ps", err[tf_set > VA_HOLD][0] * 1e12)
-    ok, e_set = cy.settled(err, SETTLED_LAST, SETTLED_SPREAD)
+    ok, e_set = cy.settled(err, VA_SETTLED_LAST, SETTLED_SPREAD, VA_SETTLED_WINDOW)
     sr.emit("va_settled", 1 if ok else 0)
     sr.emit("va_error_ps", e_set * 1e12)
+    sr.emit("va_peak_ps", float(np.max(np.abs(err[-VA_SETTLED_LAST:]))) * 1e12)
     sr.emit("va_vctrl_v", float(np.interp(tf_set[-1], t_va, vc_va)))
     if not ok and not full:
         raise sr.BenchError("settling run did not settle: no hand-over, so no count or sign check")

@@ -75,14 +75,18 @@ def trace_latency(t_out, stages):
     return np.array(out)
 
 
-def settled(err, last=20, spread=5e-12):
-    """The settled test: the two-cycle means of the last `last` errors lie within `spread` (a period-two ripple is
-    part of the settled state). Returns (settled, mean of those errors)."""
+def settled(err, last=20, spread=5e-12, window=2):
+    """The settled test: the means of every `window` consecutive errors among the last `last` lie within `spread`
+    (a ripple that repeats within `window` cycles is part of the settled state). Returns (settled, mean of those
+    errors)."""
     err = np.asarray(err, float)
+    if window < 1 or last < window:
+        raise ValueError(f"the settled test needs 1 <= window <= last (window {window}, last {last})")
     if err.size < last:
         raise ValueError(f"the settled test needs {last} errors, found {err.size}")
     tail = err[-last:]
-    return bool(np.ptp(0.5 * (tail[1:] + tail[:-1])) <= spread), float(np.mean(tail))
+    means = np.convolve(tail, np.ones(window) / window, mode="valid")
+    return bool(np.ptp(means) <= spread), float(np.mean(tail))
 
 
 def settle_cycle(err, mean, tol):

@@ -84,3 +84,15 @@ def test_settled_and_settle_cycle():
     assert cycles.settle_cycle(err[:10], -18e-12, 5e-12) is None
     with pytest.raises(ValueError):
         cycles.settled(err[:10])
+
+
+def test_settled_window():
+    """A wander that repeats within the window is settled over window means, and not over two-cycle means."""
+    pattern = np.array([-13.0, 1.0, 1.0, 3.0]) * 1e-12            # period four, mean -2 ps, 16 ps peak to peak
+    err = np.concatenate([np.linspace(400e-12, 0, 40), np.tile(pattern, 12)])
+    ok2, _ = cycles.settled(err, 48, 5e-12, 2)
+    ok4, mean = cycles.settled(err, 48, 5e-12, 4)
+    assert not ok2 and ok4
+    assert mean == pytest.approx(-2e-12)
+    with pytest.raises(ValueError):
+        cycles.settled(err, 8, 5e-12, 16)
