@@ -363,6 +363,22 @@ def stop_own_run(cir):
             continue
 
 
+def run_pll(deck, name):
+    """Run a whole-loop deck; if its operating point does not converge, run it once more with ngspice's
+    `noopiter` (straight to gmin stepping), which leaves the circuit as it is. At ff the ten-cycle deck's operating
+    point failed with a vctrl .ic of 0.482 V and converged at 0.492 V (the CI run of the merged blocks): the plain
+    Newton start is a matter of luck in a deck of this size."""
+    try:
+        return sr.run(deck, name)
+    except sr.BenchError as exc:
+        if "operating point" not in str(exc) and "initial timepoint" not in str(exc):
+            raise
+        print(f"# {name}: the operating point did not converge; run again with .option noopiter")
+        if ".option method=trap\n" not in deck:
+            raise
+        return sr.run(deck.replace(".option method=trap\n", ".option method=trap noopiter\n", 1), name)
+
+
 def pll_deck(band, v_ic, vdd, code, name, ref_source, hold_source, control, t_end):
     """The whole transistor loop (spice/pll.spice) from the tank's kick and vctrl's .ic."""
     return (f"* loop: every block on transistors, band {band}, code {code}, vctrl from {v_ic:.4f} V\n"
@@ -399,7 +415,7 @@ def prerun(band, v_lock, vdd, code):
                + f"wrdata {name}.dat v(ref) v(xpll.vctrl)")
     deck = pll_deck(band, v_lock, vdd, code, name, f"pulse(0 {vdd} {PRE_REF:.4e} 30p 30p 1n 1)",
                     HELD + detector_hold(f"xpll.xpfd.{DETECTOR_RESET}", "hd"), control, PRE_END)
-    sr.run(deck, name)
+    run_pll(deck, name)
     d = sr.load(f"{name}.dat")
     t, ref, vc = d[:, 0], d[:, 1], d[:, 2]
     t_ref = wave.crossings(t, ref, vdd / 2)
@@ -439,7 +455,7 @@ def cycles_run(band, v_ic, vdd, code, e_set, d_drv):
     t_max = T_SETTLE + 2 * TREF + (CYCLES + 1) * TREF
     deck = pll_deck(band, v_ic, vdd, code, name, f"pulse(0 {vdd} 1 30p 30p {pw:.6e} {TREF:.6e})",
                     HELD + detector_hold(f"xpll.xpfd.{DETECTOR_RESET}", "hd"), control, t_max)
-    log = sr.run(deck, name)
+    log = run_pll(deck, name)
     marks = {k: sr.meas(log, k) for k in ("tfa", "tpred", "tref0", "trel", "tend")}
     d = sr.load(f"{name}.dat")
     cols = ("ref", "fbd", "fbdiv", "vctrl", "pwr", "tank", "d2diff", "d2", "d4", "d8", "d16")
@@ -519,7 +535,7 @@ def body_lock(corner, cpu):
     t_max = LOCK_STOP + (LOCK_CYCLES + 2) * TREF
     deck = pll_deck(band, v_pre, vdd, code, name, f"pulse(0 {vdd} 1 30p 30p {pw:.6e} {TREF:.6e})",
                     hold + detector_hold(f"xpll.xpfd.{DETECTOR_RESET}", "hold"), control, t_max)
-    log = sr.run(deck, name)
+    log = run_pll(deck, name)
     t_rel = sr.meas(log, "trel")
     cpu.mark("lock")
     d = sr.load(f"{name}.dat")
