@@ -28,8 +28,10 @@ design review R8, R11, L6, L7, P4).
     (1 Tohm to ground on the detector's reset line), and the reference comes through its kit driver.
     The hand-over miss (R8) is how far the first feedback edge after the release lies from its prediction: the
     frequency error of the held loop over two reference periods, at the hand-over vctrl. A miss over 5 ps is a
-    failed run. The count: exactly one feedback edge in each of the ten reference cycles. The sign: in every cycle
-    whose error departs from the settled error by more than 3 ps, the pump's net charge in that cycle (vctrl's
+    failed run. The count: exactly one feedback edge in each of the ten reference cycles. The sign: the net charge
+    rises with the error over the ten cycles (a line through charge against error, with a positive slope), and in
+    every cycle whose error departs by more than 3 ps from that line's zero (the transistor loop's own equilibrium,
+    which at ff lies about 5 ps from the settling run's), the pump's net charge in that cycle (vctrl's
     change, read as the mean over 20 tank periods after each cycle's pulses, which removes the varactors' ripple)
     has the departure's sign (a late feedback edge raises vctrl). A wrong count or sign is a failed run.
  4. Model comparison (model/plant.py, the loop's per-cycle difference equation), on this run's parameters: Icp,
@@ -665,9 +667,19 @@ def body():
     starts = np.concatenate(([t_ref[0] - TREF], t_ref[:CYCLES])) + W_START
     v_win = cy.window_means(t, w["vctrl"], starts, length)
     dv = np.diff(v_win)
-    dep = err_tr - e_set
-    sign_ok, judged, wrong = cy.sign_check(dep, dv, SIGN_FLOOR)
     corr = dv * c_lf / icp
+    # the transistor loop's own zero-charge error: net charge against error over the ten cycles, a line. Its slope
+    # must be positive (a late edge raises vctrl); the departures are judged from that error, the transistor loop's
+    # own equilibrium (design review P4): at ff it lies about 5 ps from the settling run's (the merged blocks' runs)
+    g, c0 = np.polyfit(err_tr, corr, 1)
+    sr.emit("cycles_charge_gain", g)
+    if g <= 0:
+        raise sr.BenchError(f"loop check failed: sign_ok = 0 (the pump's net charge falls as the error rises: "
+                            f"slope {g:.3f} over the ten cycles)")
+    e_own = -c0 / g
+    sr.emit("cycles_zero_charge_error_ps", e_own * 1e12)
+    dep = err_tr - e_own
+    sign_ok, judged, wrong = cy.sign_check(dep, dv, SIGN_FLOOR)
     for k in range(CYCLES):
         mark = "judged" if k in judged else "not judged"
         print(f"# cycle {k}: error {err_tr[k]*1e12:+.2f} ps, departure {dep[k]*1e12:+.2f} ps, "
@@ -675,10 +687,6 @@ def body():
     sr.emit("sign_ok", 1 if sign_ok else 0)
     sr.emit("sign_cycles_judged", judged.size)
     sr.emit("correction_ps", float(np.max(np.abs(corr))) * 1e12)
-    # the transistor loop's own zero-charge error: net charge against error over the ten cycles, a line
-    g, c0 = np.polyfit(err_tr, corr, 1)
-    sr.emit("cycles_charge_gain", g)
-    sr.emit("cycles_zero_charge_error_ps", -c0 / g * 1e12)
     sr.emit("power_mw", wave.integrate(t, w["pwr"], t_ref[0], t_ref[0] + (CYCLES - 1) * TREF)
             / ((CYCLES - 1) * TREF) * 1e3)
     if not sign_ok:
