@@ -239,7 +239,11 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
    * - P4
      - the sign check would fail a sound loop that settles a fraction of a ps away
      - medium
-     - the ten cycles start from a known step of 20 ps; the sign is judged only where the departure from the
-       settled error exceeds 3 ps
-     - loop bench ``step_ps``, ``sign_ok`` and the cycles judged
-     - sign holds at tt (6 cycles judged), ss and ff (10 each) (bench runs)
+     - the ten cycles start from a known step of 20 ps; the net charge must rise with the error over the ten cycles
+       (a line through charge against error, positive slope), and the sign is judged where the error departs by more
+       than 3 ps from that line's zero, the transistor loop's own equilibrium. (Judged from the settling run's
+       error, as first built, the check failed a sound loop at ff, where the two equilibria lie about 5 ps apart:
+       doc/failures.md, loop bench)
+     - loop bench ``step_ps``, ``cycles_charge_gain``, ``cycles_zero_charge_error_ps``, ``sign_ok`` and the cycles
+       judged; the swapped-pump fault
+     - see the README's results run: count and sign at every corner; the swapped pump fails the check
