@@ -69,9 +69,9 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        voltage, zeta 0.75); Icp/C_lf tracking is not built (ib_cp is a bandgap voltage over rppd)
      - model bench at every corner (rows bandwidth_min, bandwidth_max, phase_margin); logic bench (the code against
        model/rule.py)
-     - bandwidth and margin met at every corner after trim (CI); Icp/C_lf still moves with the corners (Icp
-       379 / 334 / 428 uA, C_lf 4.20 / 4.61 / 3.79 pF in the pump bench runs): the rule's fixed g is off by the same
-       share, which the chosen codes absorb (doc/failures.md, model bench)
+     - bandwidth 3.17-5.08 MHz and margin at least 52.7 degrees at every corner and reference after trim (CI).
+       Icp/C_lf still moves with the corners (Icp 379 / 334 / 428 uA, C_lf 4.20 / 4.61 / 3.79 pF, CI): the rule's
+       fixed g (0.47 V) reads ss wrong, and the codes it picks there give zeta 0.55-0.70 (listed: trim-rule-zeta)
    * - R6
      - band search leaves up to a full step; the overlap collapses at ss
      - high
@@ -79,8 +79,8 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        the nearer band (rtl/pll_seq.sv, model/rule.py ``band_search``)
      - osc bench at every corner (row band_overlap); logic bench cases at a band edge, in an overlap and with gaps
        between bands
-     - overlap over 0.45-0.75 V 22.3 / 28.0 / 13.0 % at tt / ss / ff (bench runs on the branch osc; row >= 10 %
-       met, the plan's aim of 30 % missed at tt and ff: doc/failures.md, vco); the logic cases pass
+     - overlap over 0.45-0.75 V 22.5 / 28.2 / 13.3 % at tt / ss / ff (CI; row >= 10 % met, the plan's aim of 30 %
+       missed at tt and ff: doc/failures.md, vco); the logic cases pass
    * - R7
      - control and bias wiring did not close (vsel, pd, one bias output per block, one C_lf)
      - high
@@ -96,8 +96,8 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        held edge (no longer zero by construction); a miss over 5 ps fails the run
      - loop bench ``handover_miss_ps``; the planted wrong .ic (tests/faults/wrong_handover_ic.patch, vctrl 50 mV
        high) as an own test, ``make loop-check`` ([[fault]] wrong_handover_ic)
-     - miss 2.0 / 1.5 / 4.0 ps at tt / ss / ff (bench runs on the branch loop); the wrong .ic misses by -17.3 ps
-       and fails (hand run on a patched copy; CI's faults check)
+     - miss 1.2 / 1.4 / 1.7 ps at tt / ss / ff (CI); the wrong .ic misses by -17.3 ps and fails (hand run on a
+       patched copy on the branch loop; CI's faults check)
    * - R9
      - a missing or stuck clock leaves ``locked`` high
      - high
@@ -113,8 +113,9 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        beside it
      - model bench at every corner: ``pm_deg`` (sampled, with latency), ``pm_cont_deg_fNNN``,
        ``pm_cont_latency_deg_fNNN``; tests/test_model.py (the sampled margin's closed form and its limit)
-     - at tt and 200 MHz, before the merge of the new line: 67.3 degrees continuous, 64.8 with the latency, 60.9
-       sampled (model bench run on the branch model); the CI figures are in the README
+     - worst sampled margin over 195-205 MHz 60.8 / 52.7 / 64.3 degrees at tt / ss / ff (CI); at tt and 200 MHz,
+       before the merge of the new line, 67.3 continuous, 64.8 with the latency, 60.9 sampled (model bench run on the
+       branch model)
    * - R11
      - unbounded phase in the Verilog-A oscillator
      - medium
@@ -139,7 +140,7 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
      - medium
      - the code comes from Kd_eff at the expected lock voltage; the model judges the worst over 195-205 MHz
      - model bench: the rule at 195, 200 and 205 MHz, each row judged on all three
-     - met at every corner (CI)
+     - met at every corner (CI): lock voltages 0.49-0.69 V, worst margin 52.7 degrees at ss
    * - C3
      - the trim ring can start with three edges
      - medium
@@ -169,23 +170,24 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
      - estimated wire capacitance on every net of every leaf (``lvs_ignore=open``, basis beside each); the bank
        re-centred; the osc bench reads 10-12 ns after the kick
      - osc bench at every corner (rows fout_low, fout_high); ``make crossings`` (doc/crossings.md)
-     - fout_low keeps 61.5 MHz at slow-cold (6.1785 GHz), fout_high 77 MHz at ff (6.6374 GHz): bench and crossing
-       runs on the branch osc with the 18 ns read; the 10 ns read sits about 2 MHz lower (a hand run to 45 ns,
-       bands 3 and 8 at tt)
+     - CI (10-12 ns read): fmin 6.167 GHz at ss (73 MHz of margin), fmax 6.636 GHz at ff (76 MHz). At slow-cold
+       fout_low keeps 61.5 MHz (6.1785 GHz: crossing run on the branch osc with the 18-20 ns read, which sits about
+       2 MHz above the 10-12 ns read in a hand run to 45 ns at tt)
    * - L4
      - at ss the line's gain gave zeta about 0.27 on the middle code and 0.6 on the top one
      - high
      - more Kd from the V-to-I (a second branch with an offset knee); Kd_eff in the rule and the model
      - vcdl bench Kd and delay per code at every corner; model bench zeta, bandwidth and margin after trim
      - at every corner and reference some code gives zeta 0.65-0.9 (the delay-line helper's table from the bench
-       runs: worst ss, 0.75 V, 363 MHz/V, 195 MHz: 0.72 on the top code); the model rows are met (CI)
+       runs: worst ss, 0.75 V, 363 MHz/V, 195 MHz: 0.72 on the top code); the model rows are met (CI). The rule
+       picks codes 13-14 at ss, zeta 0.55-0.70, because its g is fixed (pending: trim-rule-zeta)
    * - L5
      - oscillator supply pushing 5-6 times Kvco, from a varactor bias of 0.833 vdd
      - medium
      - ``vvar`` from the bias cell (a PTAT and CTAT current into rppd)
      - osc bench ``pushing_mhz_per_v``, ``vlock_shift_v`` at every corner and the crossings
-     - pushing -668 / -729 / -539 MHz/V, lock-voltage shift for a 5 % step 0.16 / 0.13 / 0.19 V: over 0.1 V, so a
-       regulated oscillator supply is listed in signoff/pending (vco-regulated-supply)
+     - pushing -686 / -748 / -547 MHz/V, lock-voltage shift for a 5 % step 0.163 / 0.130 / 0.194 V at tt / ss / ff
+       (CI): over 0.1 V, so a regulated oscillator supply is listed in signoff/pending (vco-regulated-supply)
    * - L6
      - ideal sources and stand-in loads between blocks in the benches
      - medium
@@ -193,9 +195,10 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        next; bias from its cell; the osc bench drives vctrl through the pump's C_lf
      - every deck read; the pump bench's zero-charge offset against the loop's settled error at each corner
      - the decks carry no ideal element between blocks that exist (the Verilog-A settling deck keeps resistors on the
-       bias outputs of the blocks it models). The offsets do not agree within 5 ps: pump 1.0 / -7.9 / 1.0 ps, loop
-       settling run -19.3 / -14.5 / -13.3 ps at tt / ss / ff (bench runs); the all-transistor lock at tt settles at
-       -9.5 ps. Not isolated; listed in signoff/pending (l6-offset-agreement)
+       bias outputs of the blocks it models). CI: the pump's zero-charge offset at the lock voltage (about -0.1 /
+       -7 / -0.2 ps at tt / ss / ff) lies within 5 ps of the settling run's settled error (+1.3 / -3.7 / -3.1 ps):
+       1.4 / 3.3 / 2.9 ps apart. The transistor loop's own zero-charge error over the ten cycles (+4.6 / +0.2 /
+       +1.6 ps) and the lock bench's +4.8 ps at tt lie further off at tt and ss
    * - L7
      - the lock evidence showed neither count nor sign; a dead pump passed
      - high
@@ -203,8 +206,9 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        check and a sign check; bench ``lock``, the whole transistor loop from a preset at tt
      - loop bench ``count_ok``, ``sign_ok``; the planted swapped pump (tests/faults/pump_swapped.patch) as an own
        test, ``make loop-check``; row lock_typical
-     - count and sign hold at every corner (bench runs); the swapped pump fails the sign check (hand run; CI's faults
-       check); lock bench at tt settles at -9.5 ps in 56 cycles, 18.8 CPU-minutes
+     - count and sign hold at every corner; settled error 1.3 / 3.7 / 3.1 ps, correction 26.1 / 28.4 / 26.8 ps after
+       the 20 ps step (CI); the swapped pump fails the sign check (CI's faults check); the lock bench at tt settles at
+       +4.8 ps in 44 cycles (CI)
    * - L8
      - measurement tests passed wrong code
      - medium
@@ -246,4 +250,4 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        doc/failures.md, loop bench)
      - loop bench ``step_ps``, ``cycles_charge_gain``, ``cycles_zero_charge_error_ps``, ``sign_ok`` and the cycles
        judged; the swapped-pump fault
-     - see the README's results run: count and sign at every corner; the swapped pump fails the check
+     - count and sign hold at every corner (CI: 6-10 cycles judged); the swapped pump fails the check
