@@ -4,56 +4,64 @@ Woolatch is a 6.4 GHz integer-N LC PLL, designed as product IP to clock the tran
 link. It is built on IHP SG13G2 1.2 V CMOS at transistor level. Its proportional path is a voltage-controlled delay
 line in the feedback path. One charge-pump capacitor drives both the varactor and that line, so the loop has no filter
 resistor, no closed-loop zero and no ripple spike. The reference runs from 195 to 205 MHz, N = 32, and the output
-spans 6.24 to 6.56 GHz. The plan also has a SystemVerilog controller, a C++ bring-up driver and a Python
-phase-domain model. Those are not built yet: `signoff/pending` lists them.
+spans 6.24 to 6.56 GHz. A SystemVerilog controller (`pll_ctrl`, `rtl/`) measures the delay line's gain, searches
+the band, chooses the line's trim code and watches the lock; a Python phase-domain model (`model/`) fitted to each
+corner's blocks gives the loop's bandwidth, phase margin and lock time after that trim. The C++ bring-up driver, the
+controller's flow, the drawn `pfd_cp_vcdl`, the spur bench and the noise model are not built yet: `signoff/pending`
+lists them.
 
 ## Block diagram
 
 ```
  ref 195-205 MHz ─►┌─────┐ up,dn ┌─────────────┐ vctrl (one C_lf, no R) ┌────────────┐ 6.4 GHz  ┌─────────┐
                    │ pfd ├──────►│ cp  + C_lf  ├───────────┬───────────►│ vco + coil ├──┬──────►│ cml_buf ├─► serializer
-           ┌──────►└──┬──┘       └──┬───▲──────┘           │            └────────────┘  │       └─────────┘
-           │ fbd      │ near        │   │ vpre_lo/mid/hi   │ vctrl                      ▼
-           │     ┌────┴───────────┐ │ ┌─┴────┐         ┌───┴────────┐  fb 200 MHz  ┌────────────────────┐
-           └─────┤ vcdl: V-to-I + ├─┘ │ bias │         │ pll_ctrl   │◄─────────────┤ cml_div2 → c2c →   │
-                 │ starved line   │◄──┤      │         │ (not built)│   (÷32)      │ 4 × tspc_div2      │
-                 └────────────────┘   └──────┘         └────────────┘              └────────────────────┘
+           ┌──────►└─▲┬──┘       └──┬───▲──────┘           │            └─────▲──────┘  │       └─────────┘
+           │ fbd  hold│ near        │   │ vpre_lo/mid/hi   │ vctrl        vvar │         ▼
+           │     ┌───┼┴───────────┐ │ ┌─┴────┐         ┌───┴────────┐  fb 200 MHz  ┌────────────────────┐
+           └─────┤ vcdl: V-to-I + ├─┘ │ bias ├─────────┤ pll_ctrl   │◄─────────────┤ cml_div2 → c2c →   │
+                 │ starved line   │◄──┤      │  b t    │ SV, 100 MHz│   (÷32)      │ 4 × tspc_div2      │
+                 └───▲────────────┘   └──────┘  vsel   └─┬──────────┘              └────────────────────┘
+                     │ ring, t[3:0]                        │ hold (cp's preset switch and the detector's clear),
+                     └─────────────────────────────────────┘ b[3:0], vsel, ring, pd; fb_cnt (line ÷16) and near in
 ```
 
 LG(s) = (Icp/2πCs)(Kvco/Ns + 2π·fref·Kd). The zero, at Kvco/(N·2π·fref·Kd), lies in the feedback path, so the
 closed-loop response H(s) = N·ωn²/(s² + 2ζωn·s + ωn²) has none. Reference noise therefore rolls off at -40 dB/dec
-(Broadband Circuit Design, Exam 1 (Fall 2022), Problem 2).
+(Broadband Circuit Design, Exam 1 (Fall 2022), Problem 2). `hold` from the controller closes the pump's preset
+switch and holds the detector's flip-flops cleared, so no pump current fights the preset (design review L1).
 
 ## Results
 
-From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone of the commit "Loop: stopped feedback is
-a failed run" on 2026-12-22 (verdict `SIGNOFF OPEN`: everything that failed is on `signoff/pending`). Only this
-README changed after it. The plots were copied from the clone of an earlier run, on a commit with the same
-benches up to one comment; that run gave the same table and the same plots. This table is that run's
-`build/signoff/woolatch/spec/table.md`, copied as it was written. "Worst" is the worst corner or mismatch sample;
-"met on the schematic" means no layout is extracted yet.
+From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone of the commit 0187261 ("Faults: C_lf at a quarter is caught by bandwidth_min ...")
+(CI=true, an empty HOME, the shared folder beside it) on 2026-12-22: verdict `SIGNOFF OPEN`, 235.9 CPU-minutes
+(`.ci/run`'s own count). Only documents changed after it: this README, doc/design_review.rst, doc/failures.md, the reasons
+in signoff/pending and its project items (keys with no colon), and the plots, copied from that clone. The table is that run's
+`build/signoff/woolatch/spec/table.md`, copied as it was written; "worst" is the worst corner, reference or mismatch
+sample, and "met on the schematic" means that no layout is extracted yet. The project's own rows (pump matching,
+the detector's pulse, hold drift, the delay line's sign, flatness, span, pulse and ring) follow the specification's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency reached over all bands, control voltage over the pump's output window | at most 6.24 | 6.1774 | GHz | ss | 5.9286 | 6.1774 | met on the schematic |
-| highest frequency reached over all bands, control voltage over the pump's output window | at least 6.56 | 6.6084 | GHz | ff | 6.6084 | 7.1957 | met on the schematic |
-| least overlap of adjacent bands, as a share of the lower band's tuning span | at least 10 | 28.516 | % | tt | 28.516 | 30.622 | met on the schematic |
-| closed-loop -3 dB bandwidth after trim | at least 3 |  | MHz |  |  |  | not measured |
-| closed-loop -3 dB bandwidth after trim | at most 6 |  | MHz |  |  |  | not measured |
-| open-loop phase margin after trim | at least 50 |  | deg |  |  |  | not measured |
-| closed-loop peaking after trim | at most 1 |  | dB |  |  |  | not measured (stretch) |
-| from the end of band search until the detector's phase error stays within 1 % of the reference period | at most 10 |  | us |  |  |  | not measured |
+| lowest frequency reached over all bands, control voltage over the pump's output window | at most 6.24 | 6.167 | GHz | ss | 5.9623 | 6.167 | met on the schematic |
+| highest frequency reached over all bands, control voltage over the pump's output window | at least 6.56 | 6.6358 | GHz | ff | 6.6358 | 7.1951 | met on the schematic |
+| least overlap of adjacent bands, as a share of the lower band's tuning span | at least 10 | 13.271 | % | ff | 13.271 | 28.18 | met on the schematic |
+| closed-loop -3 dB bandwidth after trim | at least 3 | 3.1718 | MHz | ff | 3.1718 | 5.0825 | met on the schematic |
+| closed-loop -3 dB bandwidth after trim | at most 6 | 5.0825 | MHz | ss | 3.1718 | 5.0825 | met on the schematic |
+| open-loop phase margin after trim | at least 50 | 52.696 | deg | ss | 52.696 | 66.34 | met on the schematic |
+| closed-loop peaking after trim | at most 1 | 0.77056 | dB | ss | 0 | 0.77056 | met on the schematic (stretch) |
+| from the end of band search until the detector's phase error stays within 1 % of the reference period | at most 10 | 1.96 | us | ff | 1.7463 | 1.96 | met on the schematic |
 | integrated 10 kHz to 100 MHz, reference floor -150 dBc/Hz, from .noise and simulated sensitivities | at most 1.5 |  | ps rms |  |  |  | not measured |
 | jitter_stretch | at most 1.1 |  | ps rms |  |  |  | not measured (stretch) |
-| magnitude of the settled phase error at the detector inputs, every block on transistors | at most 40 | 28.3 | ps | ss | 22.971 | 28.3 | met on the schematic |
-| magnitude of the pump's net correction per reference cycle, as charge over pump current | at most 40 | 3.5841 | ps | tt | 0.44803 | 3.5841 | met on the schematic |
-| largest difference between model and transistors on a phase step, as a share of the step | at most 20 |  | % |  |  |  | not measured |
-| power | at most 36 | 14.827 | mW | tt | 14.827 | 14.827 | met on the schematic |
-| magnitude of the phase offset at the detector inputs where the pump's net charge is zero | at most 40 | 26.511 | ps | tt sample 28 | 6.1149 | 26.511 | met on the schematic |
-| the same offset without mismatch, at every corner | at most 40 | 38.263 | ps | ss | 9.8525 | 38.263 | met on the schematic |
+| magnitude of the settled phase error at the detector inputs, every block on transistors | at most 40 | 3.7065 | ps | ss | 1.2528 | 3.7065 | met on the schematic |
+| magnitude of the pump's net correction per reference cycle, as charge over pump current | at most 40 | 28.365 | ps | ss | 26.138 | 28.365 | met on the schematic |
+| magnitude of the settled phase error of the whole loop on transistors, settling from a preset band, control voltage and phase error | at most 40 | 4.7607 | ps | tt | 4.7607 | 4.7607 | met on the schematic |
+| largest difference between model and transistors on a phase step, as a share of the step | at most 20 | 36.655 | % | ss | 28.124 | 36.655 | missed on the schematic |
+| power | at most 36 | 16.246 | mW | tt | 16.246 | 16.246 | met on the schematic |
+| magnitude of the phase offset at the detector inputs where the pump's net charge is zero | at most 40 | 8.7482 | ps | tt sample 2 | 0.21156 | 8.7482 | met on the schematic |
+| the same offset without mismatch, at every corner | at most 40 | 7.8517 | ps | ss | 0.98073 | 7.8517 | met on the schematic |
 | ref_spur | at most -40 |  | dBc |  |  |  | not measured |
 | ref_spur_stretch | at most -45 |  | dBc |  |  |  | not measured (stretch) |
-| logic_bench | at most 0 |  |  |  |  |  | not measured |
+| logic_bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | bringup | at most 0 |  |  |  |  |  | not measured |
 | from the end of band search to the lock flag, through the registers | at most 10 |  | us |  |  |  | not measured |
 | flow_setup | at least 0 |  | ns |  |  |  | not measured |
@@ -61,85 +69,129 @@ benches up to one comment; that run gave the same table and the same plots. This
 | flow_drc | at most 0 |  |  |  |  |  | not measured |
 | flow_route | at most 0 |  |  |  |  |  | not measured |
 | flow_antenna | at most 0 |  |  |  |  |  | not measured |
+| largest magnitude of the pump's (Iup - Idn)/mean over 0.45-0.75 V, at the corner's own vdd (1.14 V at ss; tt and ff at 1.14 V are crossings) | at most 2 | 0.5113 | % | ss | 0.13436 | 0.5113 | met on the schematic |
+| largest magnitude of the pump's (Iup - Idn)/mean over 0.35-0.85 V, at the corner's own vdd (1.14 V at ss; tt and ff at 1.14 V are crossings) | at most 5 | 1.8683 | % | ss | 0.24583 | 1.8683 | met on the schematic |
+| the detector's minimum pulse: the longer of up and dn at zero offset, with the pump as its load | at most 250 | 228.06 | ps | ss | 119.17 | 228.06 | met on the schematic |
+| largest departure of vctrl from the 0.60 V preset over 20 reference cycles with hold = 1 and a running detector (ref 200 MHz, feedback 1 ns late and 10 % slower), vctrl on the pump's own C_lf | at most 5 | 0.006895 | mV | ss | 0.000623 | 0.006895 | met on the schematic |
+| least delay gain over the 16 trim codes at 0.45, 0.60 and 0.75 V: positive, the line shortens as vctrl rises | at least 0.1 | 0.75889 | ns/V | ff | 0.75889 | 0.77395 | met on the schematic |
+| delay gain over 0.45-0.75 V: the largest departure from its mean, worst over the 16 trim codes | at most 20 | 14.477 | % | ff | 12.882 | 14.477 | met on the schematic |
+| delay gain at 0.60 V of the top trim code over that of the lowest | at least 3.5 | 3.6212 | ratio | tt | 3.6212 | 3.7094 | met on the schematic |
+| the top trim code at 0.35 V passes every 2.5 ns pulse of a 200 MHz input whole and rail to rail | at least 1 | 1 | pass | tt | 1 | 1 | met on the schematic |
+| the ring closed while a 200 MHz input runs in the line carries one edge | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
 
-The loop bench and the lock bench changed after that run (design review L6, L7, P4, R8). Their figures below come
-from `signoff sim signoff/woolatch.toml loop --corner C --samples 0` and `... lock --corner tt` on the branch loop, one
-run each, not from the CI run above:
+The same run's benches printed, beside their rows (each from `build/signoff/woolatch/spec/BENCH/CORNER/command.log`):
 
-| corner | settled error (ps, signed; `settled_error_ps` is its magnitude), settling run | zero-charge error of the ten cycles (ps) | correction (ps) | step (ps) | count, sign | hand-over miss (ps) | step_error_pct (ten cycles; 2 µs step) | power (mW) |
-|---|---|---|---|---|---|---|---|---|
-| tt | -19.28 | -8.86 | 27.65 | 20.21 | 1, 1 (6 cycles judged) | 2.00 | 14.6 (14.6; 10.3) | 14.79 |
-| ss | -14.47 | -14.35 | 21.27 | 20.08 | 1, 1 (10 judged) | 1.47 | 27.9 (27.9; 7.6) | 11.60 |
-| ff | -13.31 | -13.07 | 17.04 | 20.12 | 1, 1 (10 judged) | 4.02 | 90.2 (90.2; 7.2) | 18.41 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| vco power (mW) (`osc.vco_power_mw`) | 3.90 | 3.02 | 4.91 |
+| start-up gm over tank loss (`osc.startup_gm_ratio`) | 3.82 | 2.51 | 5.34 |
+| supply pushing (MHz/V) (`osc.pushing_mhz_per_v`) | -686 | -748 | -547 |
+| lock-voltage shift, 5 % supply step (V) (`osc.vlock_shift_v`) | 0.163 | 0.130 | 0.194 |
+| Icp (uA) (`pump.icp_ua`) | 379 | 334 | 428 |
+| C_lf (pF) (`pump.c_lf_pf`) | 4.20 | 4.61 | 3.79 |
+| near window Tw (ps) (`pump.tw_ps`) | 67 | 91 | 49 |
+| Kd, top code at 0.60 V (ns/V) (`vcdl.kd_ns_per_v_c15_vmid`) | 3.57 | 3.32 | 3.54 |
+| line delay, top code at 0.60 V (ns) (`vcdl.delay_ns_c15`) | 4.15 | 4.63 | 3.75 |
+| Kd per ns of line, top code (1/V) (`vcdl.kd_per_ns_top`) | 0.86 | 0.72 | 0.94 |
+| trim code the controller's rule chooses at 200 MHz (`model.code_f200`) | 12 | 13 | 11 |
+| zeta at 200 MHz after trim (`model.zeta_f200`) | 0.73 | 0.55 | 0.84 |
+| settled error, signed (ps; the loop bench runs the middle code) (`loop.va_error_ps`) | +1.25 | -3.71 | -3.07 |
+| hand-over miss (ps) (`loop.handover_miss_ps`) | 1.15 | 1.40 | 1.68 |
+| model against the ten cycles (% of the step) (`loop.step_error_a_pct`) | 28.1 | 36.7 | 30.5 |
+| model against the 2 us step (% of the step) (`loop.step_error_b_pct`) | 12.3 | 16.9 | 8.9 |
+| power of the whole loop (mW) (`loop.power_mw`) | 16.25 | 12.83 | 20.07 |
 
-The lock bench at tt (every block on transistors from the 0.60 V preset, first error -164 ps) settles at -9.5 ps
-in 56 cycles. The planted swapped pump fails the ten cycles' sign check in all ten cycles (`make loop-check` exits 1
-saying "loop check failed"), and the planted .ic 50 mV high fails the hand-over check (missed by -17.3 ps).
-The older planted fault (the line's gain reversed), run by hand at tt on a patched copy, still fails
-lock_settled_error: the settling run does not settle (1787 ps, an upper bound), and its step is ended early.
-
-Plots: the tuning curves of every band at tt (`doc/tuning_tt.png`, written by the `osc` bench at tt) and the
-loop at tt (`doc/lock_tt.png`, written by the `loop` bench at tt: the Verilog-A loop settling and its 200 ps
-reference step beside the model, then the ten transistor cycles after the 20 ps step beside the model).
+Plots, from the same run: the tuning curves of every band at tt (`doc/tuning_tt.png`, written by the `osc` bench at
+tt) and the loop at tt (`doc/lock_tt.png`, written by the `loop` bench at tt: the Verilog-A loop settling and its
+200 ps reference step beside the model, then the ten transistor cycles after the 20 ps step beside the model).
 
 ![tuning curves at tt](doc/tuning_tt.png) ![lock transient at tt](doc/lock_tt.png)
 
-What is not met or not built stands in `signoff/pending`, each row with its reason: the model's rows, the spur,
-the logic, the bring-up driver and the flow (none built yet), and the drawn `pfd_cp_vcdl`. The loop locks at all three
-corners on the delay line's middle trim code. At ss, though, ζ is only about 0.27 there, and choosing the code is
-the logic's job. The loop bench takes 15-16 CPU-minutes and 10-11 minutes at tt with
-its two ngspice processes side by side (`LOOP_WORKERS`, 2 unless set): the fit 1.9, the settling run with its 2 µs
-step 8.7-9.3 (the step alone about 6), the held pre-run and the line's deck 1.2-1.3, the ten transistor cycles
-3.3-3.6 (two runs). The
-lock bench takes 18.8 CPU-minutes at tt (fit 2.0, the lock run 16.8). The design review's findings and the second
-review's cases, each with its test or run, are in `doc/review.md`. Design failures met on the way are in `doc/failures.md`.
+What is not met or not built stands in `signoff/pending`, each item with its reason; CI prints it. Not met:
+model_agreement (the model's plant against the transistors' ten cycles after the 20 ps step misses by 28-37 %; the
+2 µs step of the settling run agrees within 9-17 %), the trim rule's ζ at ss (its Icp·Tref/C_lf is a fixed
+0.47 V, about 0.33 V there: ζ 0.55-0.70 where the plan aims at 0.75, the margin still met), the loop bench's trim
+code (the middle code, not the rule's), the lock-voltage shift for a 5 % supply step (L5: a regulated oscillator supply), and CI's CPU
+time (235.9 CPU-minutes, over the 200 that keep it within two hours on two cores). Not built: the noise model (jitter), the drawn `pfd_cp_vcdl` and its spur bench, the bring-up driver and the
+controller's flow. The design review's findings, each with its test or run, are in `doc/design_review.rst`; design
+failures met on the way are in `doc/failures.md`.
 
 ## Set-up and use
 
-The machine needs ngspice 45, xschem, OpenVAF, the `signoff` tool and the IHP SG13G2 kit under `$PDK_ROOT`. The kit
-must be at `$PDK_ROOT/ihp-sg13g2`. The project installs its own Python packages (NumPy, SciPy, control, matplotlib,
-pytest) into `build/venv`. It needs no Debian package beyond the machine's tools. Two commands do all the set-up on a
-fresh machine:
+The machine needs ngspice 45, xschem, OpenVAF, Verilator, Icarus Verilog, g++, the `signoff` tool and the IHP
+SG13G2 kit at `$PDK_ROOT/ihp-sg13g2`. The project installs its own Python packages (NumPy, SciPy, control,
+matplotlib, pytest) into `build/venv`; it needs no Debian package beyond the machine's tools. Two commands do all the
+set-up on a fresh machine:
 
 ```
 make loop            # the whole loop at CORNER=tt (or CORNER=ss, CORNER=ff): settle, hand over, ten cycles
-make model           # the phase-domain model fitted to that corner's blocks, after the controller's trim
-make loop-check      # the loop bench's count and sign checks alone, at tt (the swapped-pump fault's test)
 make test            # pytest, then `signoff run signoff/woolatch.toml` (what .ci/run calls)
 ```
 
-`make loop` netlists the xschem leaves (`make netlist`) and compiles the Verilog-A oscillator (`make va`). It then
-runs the loop bench through `signoff sim` and prints the bench's own lines. `settled_error_ps` comes from the
-settling run (the Verilog-A oscillator with transistor pfd, cp, vcdl and bias). The ten cycles with every block on
-transistors start once the tank has settled, with the reference moved 20 ps from the settled phase (`step_ps`).
-They print `count_ok` (one feedback edge for each reference edge), `sign_ok` (the pump's net charge opposes the
-error's departure from the settled error in every cycle where it exceeds 3 ps), `correction_ps`, `power_mw` and
-`handover_miss_ps`. `step_error_pct` compares the model (model/plant.py) with that step and with a 200 ps step of the
-settling run over 2 µs. A wrong count or sign, or a hand-over that misses by more than 5 ps, makes the run fail. Bad input, such as
-an unknown `CORNER`, a missing `$PDK_ROOT` or a kit other than ihp-sg13g2 (`KIT=nokit`), stops with a clear error
-and a non-zero exit.
+and these run one part:
 
-`make model CORNER=ss` measures the blocks at that corner (the delay line's delay and Kd per code, its ring, the bands
-that the band search asks for, Icp, C_lf with the varactors' load, the divider's latency), applies the controller's
-rule (`model/rule.py`) at 195, 200 and 205 MHz and prints `bw_mhz`, `pm_deg` (the sampled loop with its latency),
-`peaking_db` and `lock_us` once for each reference, with the band, code, ζ, Kd_eff and the continuous margins
-beside them. It takes about 5 CPU-minutes a corner. Jitter is not printed yet.
+```
+make model CORNER=ss # the phase-domain model fitted to that corner's blocks, after the controller's trim
+make logic           # the controller's logic bench (Verilator, rtl/ around the per-cycle plant): failures = N
+make loop-check      # the loop bench's count and sign checks alone, at tt (the planted loop faults' test)
+make crossings       # the osc, pump and vcdl benches at the crossings, outside CI (doc/crossings.md)
+make netlist         # xschem leaves -> build/netlist/; make va: the Verilog-A oscillator (OpenVAF)
+```
+
+`make loop` netlists the xschem leaves and compiles the Verilog-A oscillator, then runs the loop bench through
+`signoff sim` and prints the bench's own lines. `settled_error_ps` comes from the settling run (the Verilog-A
+oscillator with transistor pfd, cp, vcdl and bias). The ten cycles with every block on transistors start once the
+tank has settled, with the reference moved about 20 ps from the settled phase (`step_ps`); they print `count_ok`
+(one feedback edge for each reference edge), `sign_ok` (the pump's net charge opposes the error's departure from the
+settled error in every cycle where it exceeds 3 ps), `correction_ps`, `power_mw` and `handover_miss_ps`.
+`step_error_pct` compares the model's plant (model/plant.py) with that step and with a 200 ps step of the settling run
+over 2 µs. A wrong count or sign, or a hand-over that misses by more than 5 ps, fails the run. Bad input, such as an
+unknown `CORNER`, a missing `$PDK_ROOT` or a kit other than ihp-sg13g2 (`KIT=nokit`), stops with a clear error and a
+non-zero exit.
+
+`make model CORNER=ss` measures the blocks at that corner (the delay line's delay, Kd and ring period per code, the
+bands that the band search asks for, Icp, C_lf with the oscillator's load on vctrl, the divider's latency), applies
+the controller's rule (`model/rule.py`, the same integer arithmetic as the RTL) at 195, 200 and 205 MHz and prints
+`bw_mhz`, `pm_deg` (the sampled loop with its latency), `peaking_db` and `lock_us` once for each reference, with the
+band, code, ζ, Kd_eff and the continuous margins beside them. Jitter is not printed yet (the noise model is not
+built).
+
+`make crossings` runs the osc, pump and vcdl benches once at slow-cold (ss, 1.14 V, -40 °C), fast-hot at 1.14 V and
+at 1.26 V (ff, 125 °C), and with the passives at wcs and at bcs on tt transistors. Only the osc bench has been run
+there so far; doc/crossings.md has its figures.
+
+## The controller
+
+`pll_ctrl` (`rtl/`, synthesisable SystemVerilog, clk = ref/2 = 100 MHz, asynchronous reset into hold = 1, ring = 0,
+pd = 1) runs RESET → BIAS → TRIM (ring closed, hold on: clk counted over 2^8 prescaled ring periods at vpre_lo,
+vpre_mid and vpre_hi for every code) → BAND (binary search, then the nearer of the last two bands; the counts at
+vpre_lo and vpre_hi must bracket the target) → CODE (the trim code whose Kd_eff at the expected lock voltage gives ζ
+nearest 0.75) → ACQUIRE → LOCKED, with loss of lock, watchdogs on a stopped clk or fb_cnt, and an ERROR state with
+hold asserted when calibration cannot succeed. Its APB3 registers (CTRL, STATUS with W1C bits, BAND, TRIM, KD_INDEX
+and KD_TABLE, KVCO_COUNT, LOCK_CFG, CAL_CFG, LOOP_CFG, ZETA_CFG, TIME_CFG, LOCK_TIME, ID = 0x5701, ULOCK) and its
+arithmetic are in doc/registers.md. The logic bench (`make logic`, row logic_bench) closes the loop around a C++ port
+of model/plant.py, with each corner's plant typed in tests/cases/plant_CORNER.toml; tests/test_reset.py checks in
+Icarus that no output is X or Z after reset.
+
+## Sign-off
 
 **`signoff` is a tool this project needs.** It is the project's sign-off: it runs every bench at every corner and
-judges each row of the locked limits (`signoff/woolatch.limits.toml`, equal to the specification's). Its last line
-is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
-`signoff/pending`, which CI prints along with each item's reason.
+judges each row of the locked limits (`signoff/woolatch.limits.toml`, equal to the specification's) and the project's
+own rows in `signoff/woolatch.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, which CI prints along with each item's
+reason.
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
-| `cells/*.sch` | leaf cells, xschem schematics with the reason for each device's size beside it |
+| `cells/*.sch` | leaf cells, xschem schematics with the reason for each device's size and each wire load beside it |
 | `spice/pll.spice` | the top level, wiring the leaves; `coil.spice` (pi model, Q = 10), `ser_load.spice` (50 fF a side) |
+| `rtl/` | the controller `pll_ctrl`, one module a file; `tb/` its logic bench (Verilator, C++ plant) and reset test |
+| `model/` | the phase-domain model: `plant.py` (the per-cycle difference equation), `loop.py` (continuous and sampled loop), `lock.py` (lock time), `trim.py` (the rule applied to measured blocks), `rule.py` (the controller's arithmetic) |
 | `va/vco_fb.va` | the Verilog-A oscillator the loop bench settles on (a bounded quadrature state at fout/N) |
-| `benches/*.py` | command benches `osc`, `vcdl`, `pump` and `loop` that write plain ngspice decks; `va_loop.py`, the behavioural loop |
-| `model/` | the phase-domain model: `plant.py` (the per-cycle difference equation), `loop.py` (continuous and sampled loop), `lock.py` (lock time), `trim.py` (the rule applied to measured blocks); tested in `tests/test_model.py` |
-| `benches/*.py` | command benches `osc`, `vcdl`, `pump`, `loop` (also benches `lock` and `loop_check`: `loop.py lock`, `loop.py check`) that write plain ngspice decks; `va_loop.py`, the behavioural loop |
-| `meas/wave.py` | measurements (crossings, period, edge phase error, charge per cycle, band overlap), tested in `tests/` |
-| `signoff/` | `woolatch.toml` (cells, benches, fault), the locked limits and `pending` |
-| `doc/` | `review.md` (the project's review table), `failures.md` (design failures), plots |
+| `benches/*.py` | command benches `osc`, `vcdl`, `pump`, `loop` (also `lock` and `loop_check`), `model` (`model_bench.py`) and `logic`, writing plain ngspice decks; `va_loop.py`, the behavioural loop |
+| `meas/` | measurements (crossings, periods, edge errors, charge, band overlap, pump and line figures, cycle checks), tested in `tests/` |
+| `signoff/` | `woolatch.toml` (cells, benches, the project's own rows, faults), the locked limits and `pending` |
+| `doc/` | `design_review.rst` (the project's review table), `failures.md` (design failures), `registers.md`, `crossings.md`, plots |
+| `tests/` | pytest tests; `cases/` the project's inputs, `faults/` the planted bugs |
