@@ -330,3 +330,14 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   +1.7 ps there, 5 ps from the settling run's, more than the 3 ps floor of design review P4. Fix: the net charge
   must rise with the error over the ten cycles (a positive slope of charge against error), and departures are
   judged from that line's zero. A swapped pump gives a negative slope and fails at once.
+
+## model_agreement attempts
+- **Attempt 1** (the CI run of commit 0187261): the plant on each run's parameters, e_off the settling run's
+  settled error: 28.1 / 36.7 / 30.5 % at tt / ss / ff (part a, the ten transistor cycles); part b 12.3 / 16.9 / 8.9 %.
+  The transistor errors pass the model's by 4-6 ps by the ninth cycle and carry a period-two ripple.
+- **Attempt 2** (prepared, not run: branch agreement-attempt2). An offline replay of the plant on the ten cycles that
+  the first CI run printed shows the gap is mostly the equilibrium: with e_off the transistor loop's own
+  zero-charge error (4.6 ps at tt against the settling run's 1.3 ps) the largest difference falls to 11.6 % at tt
+  and 18.1 % at ss. A first-order lag in the line's control, tried in the same replay at 1-5 ns, changed it by at
+  most 3 points and does not make the ripple. The ripple's cause (the tspc_div2 loads on ref and fbd, whose state
+  alternates every edge) gets a kit buffer in front of each on that branch. No bench has run either change.
