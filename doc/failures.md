@@ -338,6 +338,7 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
 - **Attempt 2** (prepared, not run: branch agreement-attempt2). An offline replay of the plant on the ten cycles that
   the first CI run printed shows the gap is mostly the equilibrium: with e_off the transistor loop's own
   zero-charge error (4.6 ps at tt against the settling run's 1.3 ps) the largest difference falls to 11.6 % at tt
-  and 18.1 % at ss. A first-order lag in the line's control, tried in the same replay at 1-5 ns, changed it by at
-  most 3 points and does not make the ripple. The ripple's cause (the tspc_div2 loads on ref and fbd, whose state
-  alternates every edge) gets a kit buffer in front of each on that branch. No bench has run either change.
+  and 18.1 % at ss. A first-order lag in the line's control, tried in the same replay at 1-5 ns, changed it by up
+  to about 4 points and does not make the ripple. The ripple's probable cause, not isolated by any run (the
+  tspc_div2 loads on ref and fbd, whose state alternates every edge), gets a kit buffer in front of each on that
+  branch. No bench has run either change.
