@@ -2,7 +2,7 @@
 #   make loop [CORNER=tt|ss|ff]   the whole loop at one corner through the sign-off tool's loop bench
 #   make model [CORNER=tt|ss|ff]  the phase-domain model fitted to that corner's blocks, after trim
 #   make test                     pytest, then `signoff run signoff/woolatch.toml` (only SIGNOFF FAIL fails it)
-#   make loop-check               the loop bench's count and sign checks alone at tt (the swapped-pump fault's test)
+#   make loop-check               the loop bench's count, sign and hand-over checks alone at tt (the loop faults' test)
 #   make netlist                  xschem leaves in cells/ -> build/netlist/*.spice
 #   make va                       the Verilog-A oscillator -> build/va/vco_fb.osdi (OpenVAF)
 #   make venv                     Python virtual environment in build/venv
@@ -81,8 +81,9 @@ model: check-corner check-env netlist va venv
 	@for k in bw_mhz pm_deg peaking_db lock_us; do grep -q "^$$k = " $(MODELRUN)/command.log || \
 	  { echo "error: the model bench printed no $$k" >&2; exit 1; }; done
 
-# The loop bench's count and sign checks alone, at tt: fit, settling run, the ten transistor cycles (bench loop_check,
-# read by no row). It fails when the bench failed: a wrong count or sign, a hand-over miss, a simulation.
+# The loop bench's count, sign and hand-over checks alone, at tt: fit, held pre-run, the ten transistor cycles, no
+# settling run (bench loop_check, read by no row). It fails when the bench failed: a wrong count or sign, a
+# hand-over miss, a simulation.
 CHECKRUN := build/signoff/woolatch.sim.loop_check/spec/loop_check/tt
 loop-check: check-env netlist va venv
 	@rm -rf build/signoff/woolatch.sim.loop_check

@@ -110,6 +110,8 @@ def case_file(c):
              f"f0 {arr(p['band']['f0_mhz'], 1e6)}", f"k1 {arr(p['band']['k1_mhz_per_v'], 1e6)}",
              f"dlo {arr(p['code']['delay_lo_ns'], 1e-9)}", f"dmid {arr(p['code']['delay_mid_ns'], 1e-9)}",
              f"dhi {arr(p['code']['delay_hi_ns'], 1e-9)}", f"kd {arr(p['code']['kd_mid_ns_per_v'], 1e-9)}",
+             f"rlo {arr(p['code']['ring_lo_ns'], 1e-9)}", f"rmid {arr(p['code']['ring_mid_ns'], 1e-9)}",
+             f"rhi {arr(p['code']['ring_hi_ns'], 1e-9)}",
              "e0 1e-9", "max_clk 1500000"]
     for k in ("band_shift", "shift_after_lock", "ovr_band", "ovr_code"):
         if k in c:

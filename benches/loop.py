@@ -13,7 +13,7 @@ design review R8, R11, L6, L7, P4).
     continuous-time only) with transistor pfd, cp, vcdl and bias settles from the fit's band, the preset nearest the
     hand-over voltage (hold, with the detector held cleared, then released) and a phase error. Settled: the
     two-cycle means of its last 20 errors lie within 5 ps. settled_error_ps is the magnitude of their mean. The same
-    run then delays its reference by VA_STEP and runs VA_STEP_CYCLES more cycles (2 us): the reference step that the
+    run then delays its reference by VA_STEP and runs VA_STEP_CYCLES more cycles (1 us): the reference step that the
     model is compared with.
  3. Ten transistor cycles (top spice/pll.spice, every block on transistors), one run. The tank is kicked by .ic as
     in the fit, vctrl starts from .ic and the detector is held cleared (its reset line switched to ground: the
@@ -37,9 +37,10 @@ design review R8, R11, L6, L7, P4).
  4. Model comparison (model/plant.py, the loop's per-cycle difference equation), on this run's parameters: Icp,
     C_lf, f0, k1, k2, the line's d0 and kd, the divider's latency t_div (traced from the tank to the divided edge in
     the transistor run) and e_off (the settled error). (a) the ten transistor cycles against plant.run from the
-    first cycle's error and vctrl; (b) the settling run's reference step against plant.run over 2 us (t_div = 0:
-    the Verilog-A model emits the divided edge itself). step_error_pct is the larger of the two largest
-    differences, as a share of their steps.
+    first cycle's error and vctrl, with e_off the transistor loop's own zero-charge error
+    (cycles_zero_charge_error_ps, from the pump's net charge read on vctrl in step 3); (b) the settling run's
+    reference step against plant.run over 1 us (t_div = 0: the Verilog-A model emits the divided edge itself).
+    step_error_pct is the larger of the two largest differences, as a share of their steps.
 Prints settled_error_ps, correction_ps (the largest magnitude over the ten cycles of the pump's net charge per cycle,
 as C_lf * dV / Icp), step_ps, count_ok, sign_ok, handover_miss_ps, step_error_pct (and its parts), power_mw (mean
 supply power of the whole transistor loop over the ten cycles, the serializer load driven, the reference driver on
@@ -50,16 +51,22 @@ correction per cycle after it (upper bounds, not settled figures), nothing is ha
 ended before its reference step.
 If its feedback edges stop altogether, no error can be read: that is a failed run (exit 1), not a figure.
 
-`benches/loop.py check`: steps 1-3 without the reference step of the settling run, the line's deck or the model: the
-count and sign checks alone (the planted swapped pump's own test).
+`benches/loop.py check`: steps 1 and 3 alone, with no settling run, no line deck and no model: the count, sign and
+hand-over checks (the planted swapped pump's and wrong .ic's own test, `make loop-check`). With no settled error to
+start from, the reference is placed so that the first feedback edge after the release would see an error of STEP
+from zero; the sign is judged, as in the bench, from the transistor loop's own zero-charge error, and the hand-over
+miss does not depend on where the reference stands. The settling run (about 2.7 CPU-minutes at tt) is left out
+because CI runs this part twice for each of its two faults.
 
 `benches/loop.py lock` (bench `lock`, at tt): the fit of step 1, then the whole loop on transistors from the fit's
 band, held at the preset nearest the hand-over voltage (hold = 1 with the detector held cleared, the tank kicked), in
 one run: at LOCK_STOP it stops, hold is released 0.6 ns after the last held feedback edge, and the reference's source
 first rises LOCK_LEAD after the next feedback edge would (a phase error of about -(LOCK_LEAD + the driver's delay),
-printed as first_error_ps); then LOCK_CYCLES reference cycles. Prints settled_error_ps (the same settled test as the
-settling run), lock_cycles (cycles after the release until its error stays within 5 ps of the settled error) and its
-CPU time. Not settled within LOCK_CYCLES: the largest error after the release, an upper bound, not a settled figure.
+printed as first_error_ps); then LOCK_RUNS[0] reference cycles. If those have not settled, the same deck runs again
+from the start for LOCK_RUNS[1] cycles (a run of fixed length each time: the count, not a clock, decides). Prints
+settled_error_ps (the same settled test as the settling run), lock_cycles (cycles after the release until its error
+stays within 5 ps of the settled error), lock_run_cycles (the run's length) and its CPU time. Not settled within the
+longer run: the largest error after the release, an upper bound, not a settled figure.
 """
 import concurrent.futures
 import os
@@ -97,7 +104,7 @@ VA_REF0 = 2.5e-9                      # first reference edge (ignored while the 
 VA_HOLD = 10e-9                       # vctrl held at the preset, the detector cleared, then both released
 VA_CYCLES = 160                       # reference cycles after the hold before the settled test
 VA_STEP = 200e-12                     # the reference step of the model comparison (positive delays the reference)
-VA_STEP_CYCLES = 400                  # 2 us after the step
+VA_STEP_CYCLES = 200                  # 1 us after the step: the step response has settled to a few % by then
 SETTLED_LAST, SETTLED_SPREAD = 20, 5e-12     # the lock bench: two-cycle means of its last 20 errors within 5 ps
 # the settling run: 16-cycle means of its last 48 errors within 5 ps. At ff its settled errors wander by about
 # +-8 ps from cycle to cycle about their mean, in no two-cycle pattern (CI run of the merged blocks); the ring
@@ -117,7 +124,10 @@ W_START, W_TANK = 1.0e-9, 20          # charge windows: from 1 ns after a refere
 # bench lock
 LOCK_STOP = 12e-9                     # hold (the preset) and the detector cleared until the first feedback edge after
 LOCK_LEAD = 100e-12                   # this; the reference's source then rises this long after the next one would
-LOCK_CYCLES = 90
+LOCK_RUNS = (72, 110)                 # cycles of the first run and of the second, if the first has not settled: the
+                                      # loop at tt settled in 43-44 cycles (CI of the merged blocks; bench run with the
+                                      # isolating buffers), and the settled test needs 20 cycles after that; a single
+                                      # run of 90 cycles cost about 19 CPU-minutes
 OSDI = ROOT / "build/va/vco_fb.osdi"
 VA_DAT, SETTLE_DAT = "loop_va.dat", "loop_va_settled.dat"
 DETECTOR_RESET = "rb"                 # the pfd's reset line (the NAND into both flip-flops' RESET_B)
@@ -177,7 +187,8 @@ def fit_oscillator():
 
     Band 0 is the highest frequency (bank bits high add capacitance). Four bands spread over the bank bracket
     N*fref at 0.60 V, the band nearest by interpolation and its neighbours are measured, and the nearest of
-    those is fitted at four control voltages. The fit runs start from the same tank kick as the loop's
+    those is fitted through three control voltages (0.45, 0.60 and 0.75 V: the quadratic through three points; a
+    fourth point cost about 0.8 CPU-minutes a fit). The fit runs start from the same tank kick as the loop's
     transistor runs and average the frequency over FIT_FROM to FIT_TO: the tank's slow bias nodes drift by a few
     MHz over the first tens of ns, and the hand-over needs the frequency the ten cycles will see."""
     target = N * FREF
@@ -187,7 +198,7 @@ def fit_oscillator():
     near = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 15]
     f_near = [r[0] for r in _tune_parallel([(b, 0.60) for b in near], "loop_near")]
     band = near[int(np.argmin(np.abs(np.array(f_near) - target)))]
-    vs = [0.45, 0.55, 0.65, 0.75]
+    vs = [0.45, 0.60, 0.75]
     f = np.array([r[0] for r in _tune_parallel([(band, v) for v in vs], "loop_fit", tstop=FIT_TO, tsave=FIT_FROM)])
     if np.any(np.diff(f) <= 0):
         raise sr.BenchError(f"band {band}: frequency not rising with vctrl: {f}")
@@ -233,9 +244,10 @@ def pump_gain(v_lock, vdd):
 def line_gain(code, v_lock, vdd):
     """The delay line at `code` on the bias cell: delay at v_lock - 25 mV, v_lock and v_lock + 25 mV.
 
-    The line is driven by its own tspc_div2 (clocked at 400 MHz through a kit driver) and loaded by the detector's
-    fbd input and the ring prescaler's first stage, as in the top level; the second divided edge is measured, with
-    one earlier cycle's history, as in running operation. Returns (delay at v_lock, Kd = -d delay / d vctrl)."""
+    The line is driven by its own tspc_div2 (clocked at 400 MHz through a kit driver) and loaded by the detector's fbd
+    input and the ring prescaler's first stage behind its kit buffer, as in the top level; the second divided edge is
+    measured, with one earlier cycle's history, as in running operation. Returns (delay at v_lock, Kd = -d delay / d
+    vctrl)."""
     dv = 0.025
     volts = (v_lock - dv, v_lock, v_lock + dv)
     runs = []
@@ -252,11 +264,12 @@ def line_gain(code, v_lock, vdd):
             + "".join(f"vt{k} t{k} 0 {{{b}*vdd}}\n" for k, b in zip((3, 2, 1, 0), bits(code)))
             + f"vm vctrl 0 {v_lock:.5f}\n"
             + "xvcdl fbdiv fbd vctrl t3 t2 t1 t0 0 ib_vcdl vdd 0 vcdl\n"
-            + "* its loads: the detector's fbd input (reference low) and the ring prescaler's first stage\n"
-            + "xpfd 0 fbd 0 up upb dn dnb near vdd 0 pfd\nxps1 fbd p2 p2b vdd 0 tspc_div2\n"
+            + "* its loads: the detector's fbd input (reference low) and the ring prescaler's buffer and first stage\n"
+            + "xpfd 0 fbd 0 up upb dn dnb near vdd 0 pfd\n"
+            + "xbps fbd_ps fbd vdd 0 sg13g2_buf_1\nxps1 fbd_ps p2 p2b vdd 0 tspc_div2\n"
             + ".option method=trap\n.control\nset num_threads=1\nset wr_singlescale\n"
             + "\n".join(runs) + "\n.endc\n.end\n")
-    sr.run(deck, "loop_line")
+    run_pll(deck, "loop_line")
     delays = []
     for k in range(3):
         d = sr.load(f"loop_line_{k}.dat")
@@ -299,10 +312,11 @@ def va_deck(band, fit, v_pre, vdd, code, ref_edges, control):
             + "".join(f"vt{k} t{k} 0 {{{b}*vdd}}\n" for k, b in zip((3, 2, 1, 0), bits(code)))
             + "vring ring 0 0\n"
             + "xvcdl fbdiv fbd vctrl t3 t2 t1 t0 ring ib_vcdl vdd 0 vcdl\n"
-            + "* the ring prescaler (on fbd) and the logic's clock divider (on ref), as in the top level\n"
-            + "xps1 fbd p2 p2b vdd 0 tspc_div2\nxps2 p2 p4 p4b vdd 0 tspc_div2\n"
+            + "* the ring prescaler (on fbd) and the logic's clock divider (on ref), each behind its kit buffer\n"
+            + "xbps fbd_ps fbd vdd 0 sg13g2_buf_1\n"
+            + "xps1 fbd_ps p2 p2b vdd 0 tspc_div2\nxps2 p2 p4 p4b vdd 0 tspc_div2\n"
             + "xps3 p4 p8 p8b vdd 0 tspc_div2\nxps4 p8 fb_cnt fb_cntb vdd 0 tspc_div2\n"
-            + "xck ref clk_dig clk_digb vdd 0 tspc_div2\n"
+            + "xbck ref_ck ref vdd 0 sg13g2_buf_1\nxck ref_ck clk_dig clk_digb vdd 0 tspc_div2\n"
             + f".ic v(ox)=1 v(oy)=0 v(vctrl)={v_pre}\n"
             + ".option method=trap\n"
             + ".control\nset num_threads=1\nset wr_singlescale\n"
@@ -366,10 +380,11 @@ def stop_own_run(cir):
 
 
 def run_pll(deck, name):
-    """Run a whole-loop deck; if its operating point does not converge, run it once more with ngspice's
-    `noopiter` (straight to gmin stepping), which leaves the circuit as it is. At ff the ten-cycle deck's operating
-    point failed with a vctrl .ic of 0.482 V and converged at 0.492 V (the CI run of the merged blocks): the plain
-    Newton start is a matter of luck in a deck of this size."""
+    """Run a deck of the loop's blocks (the whole loop, or the line's deck); if its operating point does not
+    converge, run it once more with ngspice's `noopiter` (straight to gmin stepping), which leaves the circuit as it
+    is. At ff the ten-cycle deck's operating point failed with a vctrl .ic of 0.482 V and converged at 0.492 V (the
+    CI run of the merged blocks), and at ss the line's deck failed at its bias cell's pnp once the prescaler's
+    buffer was added (loop bench at ss): the plain Newton start is a matter of luck in decks of this kind."""
     try:
         return sr.run(deck, name)
     except sr.BenchError as exc:
@@ -517,6 +532,30 @@ def body_lock(corner, cpu):
             + "* hold (the preset into vctrl) until the release; the detector held cleared with it (the pfd's own\n"
             + "* hold pin, design review L1)\n"
             + "vhold hold 0 pulse({vdd} 0 1 50p 50p 1 2)\n")
+    for cycles in LOCK_RUNS:
+        t, vc, err, t_fb = lock_run(band, v_pre, vdd, code, hold, cycles)
+        ok, mean = cy.settled(err, SETTLED_LAST, SETTLED_SPREAD)
+        if ok:
+            break
+        print(f"# lock run of {cycles} cycles: not settled")
+    cpu.mark("lock")
+    sr.emit("lock_run_cycles", cycles)
+    sr.emit("first_error_ps", err[0] * 1e12)
+    print("# errors after the release (ps): " + " ".join(f"{e*1e12:.1f}" for e in err))
+    sr.emit("lock_settled", 1 if ok else 0)
+    sr.emit("lock_vctrl_v", float(np.interp(t_fb[-1], t, vc)))
+    if not ok:
+        # no lock shown within the longer run: the largest error after the release stands as an upper bound
+        sr.emit("settled_error_ps", float(np.max(np.abs(err))) * 1e12)
+        return
+    sr.emit("settled_error_ps", abs(mean) * 1e12)
+    sr.emit("lock_error_ps", mean * 1e12)
+    k = cy.settle_cycle(err, mean, SETTLED_SPREAD)
+    sr.emit("lock_cycles", k if k is not None else err.size)
+
+
+def lock_run(band, v_pre, vdd, code, hold, cycles):
+    """One run of bench lock, `cycles` reference cycles after the release: time, vctrl, errors, feedback edges."""
     pw = 0.5 * TREF - 30e-12
     name = "lock_tr"
     # at LOCK_STOP the run stops: from the last held feedback edge tA, hold is released 0.6 ns after it and the
@@ -527,40 +566,26 @@ def body_lock(corner, cpu):
         f"meas tran tfa when v(xpll.fbd)={vdd / 2} rise=last",
         f"let trel = tfa + {RELEASE_AFTER:.6g}",
         f"let tsrc = tfa + {TREF + LOCK_LEAD:.6g}",
-        f"let tend = tsrc + {(LOCK_CYCLES - 0.5) * TREF:.6g}",
+        f"let tend = tsrc + {(cycles - 0.5) * TREF:.6g}",
         f"alter @vrsrc[pulse] = [ 0 {vdd} $&tsrc 30p 30p {pw:.6e} {TREF:.6e} ]",
         f"alter @vhold[pulse] = [ {vdd} 0 $&trel 50p 50p 1 2 ]",
         "stop when time = $&tend",
         "print tfa trel tsrc tend",
         "resume",
         f"wrdata {name}.dat v(ref) v(xpll.fbd) v(xpll.vctrl)"])
-    t_max = LOCK_STOP + (LOCK_CYCLES + 2) * TREF
+    t_max = LOCK_STOP + (cycles + 2) * TREF
     deck = pll_deck(band, v_pre, vdd, code, name, f"pulse(0 {vdd} 1 30p 30p {pw:.6e} {TREF:.6e})",
                     hold + detector_hold(f"xpll.xpfd.{DETECTOR_RESET}", "hold"), control, t_max)
     log = run_pll(deck, name)
     t_rel = sr.meas(log, "trel")
-    cpu.mark("lock")
     d = sr.load(f"{name}.dat")
     t, ref, fbd, vc = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
     t_ref = wave.crossings(t, ref, vdd / 2)
     t_fb = wave.crossings(t, fbd, vdd / 2)
     t_fb = t_fb[t_fb > t_rel]
-    if t_fb.size < LOCK_CYCLES // 2:
-        raise sr.BenchError(f"lock run: {t_fb.size} feedback edges in {LOCK_CYCLES} cycles: the feedback stopped")
-    err = wave.edge_offsets(t_fb, t_ref)
-    sr.emit("first_error_ps", err[0] * 1e12)
-    ok, mean = cy.settled(err, SETTLED_LAST, SETTLED_SPREAD)
-    print("# errors after the release (ps): " + " ".join(f"{e*1e12:.1f}" for e in err))
-    sr.emit("lock_settled", 1 if ok else 0)
-    sr.emit("lock_vctrl_v", float(np.interp(t_fb[-1], t, vc)))
-    if not ok:
-        # no lock shown within LOCK_CYCLES: the largest error after the release stands as an upper bound
-        sr.emit("settled_error_ps", float(np.max(np.abs(err))) * 1e12)
-        return
-    sr.emit("settled_error_ps", abs(mean) * 1e12)
-    sr.emit("lock_error_ps", mean * 1e12)
-    k = cy.settle_cycle(err, mean, SETTLED_SPREAD)
-    sr.emit("lock_cycles", k if k is not None else err.size)
+    if t_fb.size < cycles // 2:
+        raise sr.BenchError(f"lock run: {t_fb.size} feedback edges in {cycles} cycles: the feedback stopped")
+    return t, vc, wave.edge_offsets(t_fb, t_ref), t_fb
 
 
 def body():
@@ -592,13 +617,19 @@ def body():
 
     # the settling run (with its reference step) beside the held pre-run and the line's deck; the ten transistor
     # cycles start once it has settled, while its step runs on
-    v_pre = min(PRESETS, key=lambda v: abs(v - v_lock))
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS)
+    if not full:
+        # the check alone: no settling run; the reference is placed from zero error (see the module's docstring)
+        shift, d_drv = prerun(band, v_lock, vdd, code)
+        cpu.mark("prerun")
+        return cycles_part(corner, cpu, pool, full, band, code, v_lock, icp, c_lf, fit, 0.0, shift, d_drv, None,
+                           None, None)
+    v_pre = min(PRESETS, key=lambda v: abs(v - v_lock))
     va_job, k_step = va_start(pool, band, fit, v_pre, vdd, code, full)
 
     def side():
         pre = prerun(band, v_lock, vdd, code)
-        return pre, (line_gain(code, v_lock, vdd) if full else None)
+        return pre, line_gain(code, v_lock, vdd)
     side_job = pool.submit(side)
     t_va, vc_va, tr_va, tf_set = va_settled_data(va_job, full, vdd)
     if tf_set.size < VA_CYCLES // 2:
@@ -610,8 +641,6 @@ def body():
     sr.emit("va_error_ps", e_set * 1e12)
     sr.emit("va_peak_ps", float(np.max(np.abs(err[-VA_SETTLED_LAST:]))) * 1e12)
     sr.emit("va_vctrl_v", float(np.interp(tf_set[-1], t_va, vc_va)))
-    if not ok and not full:
-        raise sr.BenchError("settling run did not settle: no hand-over, so no count or sign check")
     if not ok:
         # no lock shown: the largest error after the hold's release stands as an upper bound, not a settled error
         after = tf_set > VA_HOLD
@@ -628,7 +657,15 @@ def body():
         return
     sr.emit("settled_error_ps", abs(e_set) * 1e12)
     (shift, d_drv), line = side_job.result()
-    cpu.mark("prerun_line" if full else "settle_prerun")
+    cpu.mark("prerun_line")
+    return cycles_part(corner, cpu, pool, full, band, code, v_lock, icp, c_lf, fit, e_set, shift, d_drv, line,
+                       va_job, k_step)
+
+
+def cycles_part(corner, cpu, pool, full, band, code, v_lock, icp, c_lf, fit, e_set, shift, d_drv, line, va_job,
+                k_step):
+    """Step 3 (the ten transistor cycles and their checks) and, in the full bench, step 4 (the model)."""
+    vdd = corner["vdd"]
     sr.emit("vctrl_shift_mv", shift * 1e3)
     sr.emit("driver_delay_ps", d_drv * 1e12)
 
@@ -721,7 +758,9 @@ def body():
                  ("model_e_off_ps", e_set * 1e12), ("line_delay_in_loop_ns", line_tr * 1e9)):
         sr.emit(k, v)
     # (a) the ten transistor cycles from the first cycle's error and vctrl
-    e_a = model_errors(p, err_tr[0], v_win[0], CYCLES)
+    # e_off here is the transistor loop's own zero-charge error (the charge line above, read from vctrl, not from
+    # the errors compared): the settling run's oscillator is the Verilog-A model, whose equilibrium differs by a few ps
+    e_a = model_errors(p.with_(e_off=e_own), err_tr[0], v_win[0], CYCLES)
     diff_a = float(np.max(np.abs(err_tr - e_a)))
     sr.emit("step_error_a_pct", diff_a / STEP * 100)
     # (b) the settling run's reference step, from the cycle before it, over VA_STEP_CYCLES

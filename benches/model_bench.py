@@ -2,8 +2,9 @@
 
 Every figure comes from simulations of this run, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (at most two ngspice
 processes at once, one thread each):
-  delay line   delay and Kd per code at 0.45 / 0.60 / 0.75 V, and the ring period per code at the three presets
-               (benches/vcdl.py measure(): the vcdl bench's own decks, the line on the bias cell)
+  delay line   the ring period of every code at the three presets (what the controller's trim counts), then
+               delay and Kd at 0.45 / 0.60 / 0.75 V of the codes the rule chose (benches/vcdl.py measure(): the
+               vcdl bench's own decks, the line on the bias cell; the vcdl bench sweeps every code)
   oscillator   the bands that the band search asks for, each at 0.45 / 0.60 / 0.75 V (benches/osc.py tune_full,
                loads and bias as in the osc bench): the search's counts at 0.45 and 0.75 V and the curve between
   pump         Icp and the pump's own capacitance at the lock voltage (benches/loop.py pump_gain)
@@ -18,7 +19,8 @@ then vctrl released from the preset nearest the expected lock voltage, 32 starti
 Prints bw_mhz, pm_deg (sampled, with latency), peaking_db and lock_us once for each reference (three lines each:
 signoff judges every value printed under a name, so the worst of the three sets each row), and beside them
 per reference: band, code, zeta, Kd, Kd_eff, tau, lock voltage, Kvco, Icp, C_lf, the continuous margins (no
-latency, and with it), the sampled closed loop's bandwidth and peaking; and per code Kd_eff at 200 MHz.
+latency, and with it), the sampled closed loop's bandwidth and peaking; per chosen code its Kd, delay and Kd_eff
+at 200 MHz, and per code its ring period at each preset (ring_period_ns_cNN_vlo/vmid/vhi).
 The pump's static offset is left out of the lock run (e_off = 0).
 """
 import concurrent.futures
@@ -88,11 +90,17 @@ def _rule():
 
 # ---- delay line --------------------------------------------------------------------------------------------------
 
-def line_figures(vdd):
-    """delay[(code, v)] s, kd[(code, v)] s/V and ring_period[(code, v)] s (the ring's own period) at the presets,
-    from the delay-line bench's measure(): the same decks as the vcdl bench, at this corner."""
-    res = vcdl.measure(vdd, codes=range(16))
-    return res["delay"], res["kd"], res["ring_period"]
+def ring_figures(vdd):
+    """ring_period[(code, v)] s (the ring's own period) of every code at the presets, from the delay-line bench's
+    measure(): the same ring decks as the vcdl bench, at this corner."""
+    return vcdl.measure(vdd, codes=(), ring_codes=range(16))["ring_period"]
+
+
+def line_figures(vdd, codes):
+    """delay[(code, v)] s and kd[(code, v)] s/V at the presets for the chosen codes: the vcdl bench's sweep decks.
+    (Sweeping all 16 codes here cost about 3 CPU-minutes a corner; the vcdl bench does that.)"""
+    res = vcdl.measure(vdd, codes=sorted(codes), ring_codes=())
+    return res["delay"], res["kd"]
 
 
 # ---- oscillator --------------------------------------------------------------------------------------------------
@@ -249,11 +257,11 @@ def body():
     cfg = rule.DEFAULT_CFG
     bands = Bands()
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        vjob = pool.submit(line_figures, vdd)
-        # the band searches ask for bands as they go; the line's decks run meanwhile in the other slot
+        vjob = pool.submit(ring_figures, vdd)
+        # the band searches ask for bands as they go; the line's ring decks run meanwhile in the other slot
         sjobs = {f: pool.submit(trim.search_band, rule, bands.freq_at, f, cfg) for f in FREFS}
         searches = {f: j.result() for f, j in sjobs.items()}
-        delay, kd, ring = vjob.result()
+        ring = vjob.result()
     print(f"# line and bands measured after {time.time() - t_start:.0f} s (wall)", file=sys.stderr)
     trims = {}
     for f in FREFS:
@@ -261,17 +269,20 @@ def body():
         code, details = rule.choose_code(trim.kd_counts(rule, ring, f, cfg), n_lo, n_hi, cfg)
         trims[f] = {"band": band, "n_lo": n_lo, "n_hi": n_hi, "status": status, "code": code, "details": details,
                     "asked": asked}
-    # lock voltages, then the pump, the vctrl load and the divider at each
+    chosen = sorted({trims[f]["code"] for f in FREFS})
+    # lock voltages, then the chosen codes' line sweeps, the pump, the vctrl load and the divider at each
     v_locks = {}
     for f in FREFS:
         v = trim.lock_voltage(PRESETS, bands.curve(trims[f]["band"]), N * f, WINDOW)
         v_locks[f] = 0.60 if v is None else v          # a band with no lock point fails in at_reference
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
         # pump_gain writes one deck name (loop_pump): its three runs go one after another
         pj = pool.submit(lambda: {f: pump_gain(v_locks[f], vdd) for f in FREFS})
         cj = {f: pool.submit(vctrl_load, trims[f]["band"], v_locks[f], vdd) for f in FREFS}
         dj = pool.submit(divider_latency, trims[200e6]["band"], v_locks[200e6], vdd)
+        lj = pool.submit(line_figures, vdd, chosen)
         pump = pj.result()
+        delay, kd = lj.result()
         c_var = {f: j.result() for f, j in cj.items()}
         t_div = dj.result()
     print(f"# blocks measured after {time.time() - t_start:.0f} s (wall)", file=sys.stderr)
@@ -304,14 +315,16 @@ def body():
             print(f"# {tag}: the start error {r['e_worst'] * 1e12:.0f} ps has not locked within {LOCK_CYCLES} cycles")
     sr.emit("tdiv_ns", t_div * 1e9)
     f200 = res[200e6]
-    for c in range(16):
+    for c in chosen:
         for v, tagv in zip(PRESETS, ("vlo", "vmid", "vhi")):
             sr.emit(f"kd_ns_per_v_c{c:02d}_{tagv}", kd[(c, v)] * 1e9)
         d_c, _ = trim.quad_at(PRESETS, [delay[(c, v)] for v in PRESETS], f200["v_lock"])
         kd_c, _ = trim.quad_at(PRESETS, [kd[(c, v)] for v in PRESETS], f200["v_lock"])
         sr.emit(f"delay_ns_c{c:02d}", d_c * 1e9)
         sr.emit(f"kd_eff_ns_per_v_c{c:02d}", loop.kd_eff(kd_c, t_div + d_c, f200["kvco"], N, 200e6) * 1e9)
-        sr.emit(f"ring_period_ns_c{c:02d}_vmid", ring[(c, 0.60)] * 1e9)
+    for c in range(16):
+        for v, tagv in zip(PRESETS, ("vlo", "vmid", "vhi")):
+            sr.emit(f"ring_period_ns_c{c:02d}_{tagv}", ring[(c, v)] * 1e9)
     # the rows: one value for each reference under each name; the worst of the three is judged
     for f in FREFS:
         sr.emit("bw_mhz", res[f]["bw"] / 1e6)

@@ -14,10 +14,11 @@ after the tank's bias nodes have settled (T_SETTLE): the varactor gates (5 kohm 
 vvar), the tail gate (the vco's four-unit diode and 1.35 pF) and the buffer's gate bias; read at 10-12 ns the
 frequency lies about 2 MHz (0.03 %) below its value at 43-45 ns (a slower drift of a few MHz over some 100 ns,
 seen by the loop bench, remains). Each band runs at the window's ends, 0.45 and 0.75 V; the middle band also at
-0.60 V; at the plain tt corner every band also at 0.60 V, for the tuning plot. (After a step of vctrl the varactor gates' charge drains through vvar
-more slowly, about 4 MHz still to go 7 ns after a 0.3 V step at ff: so every control voltage has a run from the
-kick, not a step.) The frequency is the mean period of the zero crossings of outp - outn over T_READ, with at
-least 50 time steps a cycle.
+0.60 V; at the plain tt corner bands 0, 5, 10 and 15 also at 0.60 V, for the tuning plot's curvature (the other
+bands are drawn straight between 0.45 and 0.75 V; every band at 0.60 V cost about 3 CPU-minutes). (After a step of
+vctrl the varactor gates' charge drains through vvar more slowly, about 4 MHz still to go 7 ns after a 0.3 V step
+at ff: so every control voltage has a run from the kick, not a step.) The frequency is the mean period of the zero
+crossings of outp - outn over T_READ, with at least 50 time steps a cycle.
 
 Prints fmin_ghz, fmax_ghz, overlap_pct over vctrl 0.45-0.75 V (the window in which band search accepts a band),
 fmin_wide_ghz (band 15 at 0.35 V) and fmax_wide_ghz (band 0 at 0.85 V), kvco_mhz_per_v_bNN (slope from 0.45 to
@@ -68,6 +69,7 @@ R_SWEEP = 200                    # ohm from the sweep source into vctrl: C_lf (a
 DIV_IMBALANCE = ("xdiv.mn", "2f")    # the bench's start-up aid for the CML divider (not in the cell)
 PUSH = 0.025                     # supply moved by -2.5 % and +2.5 %: a 5 % step
 PUSH_BAND = 8                    # the middle band
+PLOT_MID_BANDS = (0, 5, 10, 15)  # bands also run at 0.60 V at tt, for the plot's curvature
 WORKERS = 3                      # ngspice processes side by side, one thread each (CI, on two cores: 2)
 
 
@@ -251,7 +253,8 @@ def plot(table, path):
     ax.axvspan(*WINDOW, color="0.95", zorder=0)
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("f (GHz)")
-    ax.set_title("vco tuning at tt, bands 0-15, settled (shaded: 6.24-6.56 GHz, search window)", fontsize=8)
+    ax.set_title("vco tuning at tt, bands 0-15, settled (shaded: 6.24-6.56 GHz, search window)\n"
+                 "0.60 V run on bands 0, 5, 8, 10, 15; the others straight between 0.45 and 0.75 V", fontsize=8)
     ax.legend(title="band", fontsize=7, title_fontsize=7, ncol=4, loc="lower right")
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -279,8 +282,8 @@ def body():
 
 def _steps(band, plot):
     """The window's ends for every band, 0.60 V for the middle band (power, pushing's reference) and, at the
-    plain tt corner, for every band (the tuning plot); the wide window's ends for bands 15 and 0."""
-    mid = STEPS[1:2] if plot or band == PUSH_BAND else ()
+    plain tt corner, for PLOT_MID_BANDS (the tuning plot); the wide window's ends for bands 15 and 0."""
+    mid = STEPS[1:2] if (plot and band in PLOT_MID_BANDS) or band == PUSH_BAND else ()
     return ((WIDE[0],) if band == 15 else ()) + (STEPS[0],) + mid + (STEPS[-1],) + ((WIDE[1],) if band == 0 else ())
 
 

@@ -22,7 +22,8 @@ Decks, one ngspice run at a time:
   hold      hold = 1, vsel1 vsel0 = 0 1 (vpre_mid), no source on vctrl: ref at 200 MHz, fbd first 1 ns late and
             10 % lower in frequency, for 20 reference cycles; the largest departure of vctrl from the preset
             (vpre_mid at the operating point, before the clocks start) (L1).
-Under a mismatch sample ($SIGNOFF_SEED set) only the dc and charge decks run: the samples judge spe_ps alone.
+Under a mismatch sample ($SIGNOFF_SEED set) only the dc and charge decks run, without the +/-1 ns cycles at 0.60 V:
+the samples judge spe_ps alone.
 The window decks need no charge, only the flip-flops' decisions: time steps under tolerance control
 (reltol 1e-4). The charge decks keep a 20 ps ceiling.
 Net charge per cycle Q(offset) is the integral of the current into the vctrl source over one whole period;
@@ -256,7 +257,7 @@ def body():
         window_and_hold(vdd)
 
     # 4. net charge at the three control voltages; pulses at zero offset in each, the rest at 0.60 V
-    charge_figures(vdd, icp)
+    charge_figures(vdd, icp, sample)
 
 
 def window_and_hold(vdd):
@@ -291,12 +292,14 @@ def window_and_hold(vdd):
     sr.emit("tw_minus_ps", tw_m * 1e12)
 
 
-def charge_figures(vdd, icp):
+def charge_figures(vdd, icp, sample=False):
+    """Net charge and static phase error at each control voltage; at 0.60 V also the pulses at +1 ns and -1 ns
+    (skew, power), which a mismatch sample leaves out (it is judged on spe_ps alone: about 2 s of 25 a sample)."""
     base = [0.0, 0.0, -D_SPE, -D_SPE, D_SPE, D_SPE]
     spe, pulses0 = {}, []
     for vc in VCTRL:
         title = f"v{int(round(vc * 100)):03d}"
-        extra = [1e-9, -1e-9] if vc == 0.60 else []
+        extra = [1e-9, -1e-9] if vc == 0.60 and not sample else []
         w = simulate(title, base + extra, vc, vdd, TMAX_CHARGE)
         ks = (3, 1, 5)
         q = [charge(w, k) for k in ks]
@@ -307,7 +310,7 @@ def charge_figures(vdd, icp):
         up0, _ = pulse(w, "up", 1, vdd)
         dn0, _ = pulse(w, "dn", 1, vdd)
         pulses0 += [up0, dn0]
-        if vc == 0.60:
+        if vc == 0.60 and not sample:
             up60, dn60 = up0, dn0
             skew = current_start(w, 6, +1, icp, vdd) - current_start(w, 7, -1, icp, vdd)
             upp, _ = pulse(w, "up", 6, vdd)
@@ -317,6 +320,8 @@ def charge_figures(vdd, icp):
 
     sr.emit("spe_ps", max(abs(s) for s in spe.values()) * 1e12)
     sr.emit("min_pulse_ps", max(pulses0) * 1e12)
+    if sample:
+        return
     sr.emit("up_pulse_ps_at_0", up60 * 1e12)
     sr.emit("dn_pulse_ps_at_0", dn60 * 1e12)
     sr.emit("updn_skew_ps", skew * 1e12)

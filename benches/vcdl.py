@@ -27,7 +27,7 @@ Decks, at most two ngspice processes at once:
                   the mean of the two (its curvature over 50 mV is about 5 ps); the delay is that of the
                   second of two 200 MHz pulses, which has the history it has in operation.
   vcdl_ring_cNN   code NN closed into its ring at each preset, loaded by the flip-flop and the prescaler's first
-                  stage: the mean period over four periods after the first.
+                  stage: the mean period over two periods after the first.
   vcdl_prescaler  the fastest ring (code 0 at 0.75 V) through all four tspc_div2: its period from the prescaled
                   edges must agree with the ring's own within 0.5 %, or the bench fails.
   vcdl_edge       the top code's ring closed on a running input (three phases) and on a held one.
@@ -72,7 +72,9 @@ T_FIRST = 1e-9                   # first rising input edge of a sweep
 T_SWEEP = T_FIRST + TREF + 7e-9  # the measured edge plus the longest line (5.4 ns at ss) with margin
 T_RING_ON = 1e-9                 # ring rises (line input held low)
 TMAX_SWEEP = 50e-12                # 0.4 % of Kd from 20 ps (ss, top code)
-TMAX_RING = 250e-12               # a ring edge lasts about 1 ns; 0.6-1.0 % longer periods than 50 ps (ss, top code)
+TMAX_RING = 50e-12                # at 250 ps the periods scattered by 1-2 % from one to the next and the codes' Kd
+                                 # from the ring by up to 20 % (code 11 at tt); at 50 ps they agree with 25 ps
+                                 # within 0.2 %, and the slopes within 0.5 % (hand runs of the model bench's decks)
 TMAX_EDGE = 100e-12               # edge counts, 2.5 ns pulse widths to 1 ns, kick and power
 
 
@@ -146,14 +148,16 @@ def source(name, vdd, first, count=None):
 
 
 def line(tag, src, vctrl, code, ring="0", supply="vdd", prescaler=False):
-    """Bias, kit buffer, line, and its loads: the detector's flip-flop clock pin and a tspc_div2 (or the four
-    of the ring prescaler). Nets and instances of copy TAG end in _TAG: o_TAG is the line's output."""
+    """Bias, kit buffer, line, and its loads: the detector's flip-flop clock pin and, through a kit buffer as at the
+    top level, a tspc_div2 (or the four of the ring prescaler). Nets and instances of copy TAG end in _TAG: o_TAG
+    is the line's output."""
     stages = 4 if prescaler else 1
     d = bias(tag)
     d += f"xbuf_{tag} in_{tag} {src} vdd 0 sg13g2_buf_1\n"
     d += f"xl_{tag} in_{tag} o_{tag} {vctrl} {code_bits(code)} {ring} ib_{tag} {supply} 0 vcdl\n"
     d += f"xff_{tag} ff_{tag} ffn_{tag} o_{tag} vdd vdd vdd 0 sg13g2_dfrbp_1\n"
-    prev = f"o_{tag}"
+    d += f"xbp_{tag} pb_{tag} o_{tag} vdd 0 sg13g2_buf_1\n"   # the prescaler's isolating buffer (spice/pll.spice)
+    prev = f"pb_{tag}"
     for j in range(stages):
         d += f"xd_{tag}_{j} {prev} q_{tag}_{j} qb_{tag}_{j} vdd 0 tspc_div2\n"
         prev = f"q_{tag}_{j}"
@@ -214,10 +218,11 @@ def sweep_points(code):
     return [(v, round(v + s * DV, 4)) for v in PRESETS for s in (-1, 1)]
 
 
-def sweep(vdd, code):
-    """Delays at each preset +/- DV for one code: {(v, v +/- DV): delay}."""
-    name = f"vcdl_sweep_c{code:02d}"
-    pts = sweep_points(code)
+def sweep(vdd, code, points=None):
+    """Delays at each preset +/- DV for one code: {(v, v +/- DV): delay}. `points` (a list of such keys) runs those
+    alone, in a deck of its own name (vcdl_slow_cNN)."""
+    name = f"vcdl_sweep_c{code:02d}" if points is None else f"vcdl_slow_c{code:02d}"
+    pts = sweep_points(code) if points is None else list(points)
     d = head(vdd, f"vcdl sweep, code {code}") + source("src", vdd, T_FIRST, count=2)
     for k, (_, vc) in enumerate(pts):
         d += f"vc{k} vc{k} 0 {vc}\n" + line(f"{k}", "src", f"vc{k}", code)
@@ -239,12 +244,12 @@ T_OPEN = 35e-9                   # ring rise to its first output edge: the closi
 
 
 def ring(vdd, code, delay_lo):
-    """The code's ring at each preset, loaded as in operation (the detector's flip-flop and the prescaler's first
-    tspc_div2): {v: ring period}, the mean over four periods after the first (an even count: the prescaler's
-    first stage loads alternate periods differently, by about 1 %)."""
+    """The code's ring at each preset, loaded as in operation (the detector's flip-flop and, through its buffer, the
+    prescaler's first tspc_div2): {v: ring period}, the mean over two periods after the first (an even count: the
+    prescaler's first stage loaded alternate periods differently, by about 1 %, before its buffer)."""
     name = f"vcdl_ring_c{code:02d}"
     p_est = 2 * delay_lo + 0.6e-9               # the slowest preset's ring period, closing gates included
-    t_stop = T_RING_ON + T_OPEN + 6 * p_est
+    t_stop = T_RING_ON + T_OPEN + 4 * p_est
     d = head(vdd, f"vcdl ring, code {code}") + source("src", vdd, 0, count=0)
     d += f"vring ring 0 pwl(0 0 {T_RING_ON:.4e} 0 {T_RING_ON + 50e-12:.4e} {vdd})\n"
     saves = []
@@ -257,9 +262,9 @@ def ring(vdd, code, delay_lo):
     out = {}
     for k, v in enumerate(PRESETS):
         te = wave.crossings(t, col[f"v(o_{k})"], vdd / 2, True)
-        if te.size < 6:
-            raise sr.BenchError(f"{name}: ring at {v} V gave {te.size} rising edges of the 6 needed")
-        out[v] = float((te[5] - te[1]) / 4)
+        if te.size < 4:
+            raise sr.BenchError(f"{name}: ring at {v} V gave {te.size} rising edges of the 4 needed")
+        out[v] = float((te[3] - te[1]) / 2)
     return out
 
 
@@ -283,31 +288,39 @@ def prescaler(vdd):
         raise sr.BenchError(f"{name}: {exc}")
 
 
-def one_code(vdd, code, with_ring=True):
-    dl = sweep(vdd, code)
-    delay = {v: (dl[(v, round(v - DV, 4))] + dl[(v, round(v + DV, 4))]) / 2 for v in PRESETS}
-    kd = {v: vm.kd(dl[(v, round(v - DV, 4))], dl[(v, round(v + DV, 4))], DV) for v in PRESETS}
+def one_code(vdd, code, with_ring=True, with_sweep=True):
+    """Delay and Kd at the presets (with_sweep) and the ring period (with_ring) of one code. A ring without the
+    sweep takes its run length from the slowest point alone (0.45 V - DV), a deck of one line (about 2 s of CPU
+    at tt against 15 s for the six-line sweep)."""
+    slowest = (PRESETS[0], round(PRESETS[0] - DV, 4))
+    dl = sweep(vdd, code) if with_sweep else sweep(vdd, code, [slowest]) if with_ring else {}
+    delay, kd = {}, {}
+    if with_sweep:
+        delay = {v: (dl[(v, round(v - DV, 4))] + dl[(v, round(v + DV, 4))]) / 2 for v in PRESETS}
+        kd = {v: vm.kd(dl[(v, round(v - DV, 4))], dl[(v, round(v + DV, 4))], DV) for v in PRESETS}
     per = ring(vdd, code, max(dl.values())) if with_ring else {}
     return code, delay, kd, per
 
 
 def measure(vdd, codes=range(16), extra=(), ring_codes=None):
-    """Delay, Kd and ring period per code at each preset (see the module's docstring); ring periods only for
-    ring_codes (None: every code). `extra` are more (function, args) jobs to run in the same pool of ngspice
-    processes; their results come back in order."""
+    """Delay, Kd and ring period per code at each preset (see the module's docstring): delay and Kd for `codes`,
+    ring periods for ring_codes (None: the same codes). `extra` are more (function, args) jobs to run in the same
+    pool of ngspice processes; their results come back in order."""
     res = {"delay": {}, "kd": {}, "ring_period": {}}
     codes = list(codes)
     rings = set(codes if ring_codes is None else ring_codes)
-    jobs = [(one_code, (vdd, c, c in rings)) for c in codes] + list(extra)
+    every = sorted(set(codes) | rings)
+    jobs = [(one_code, (vdd, c, c in rings, c in codes)) for c in every] + list(extra)
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
         done = list(ex.map(lambda j: j[0](*j[1]), jobs))
-    for code, delay, kd, per in done[:len(codes)]:
+    for code, delay, kd, per in done[:len(every)]:
         for v in PRESETS:
-            res["delay"][(code, v)] = delay[v]
-            res["kd"][(code, v)] = kd[v]
+            if v in delay:
+                res["delay"][(code, v)] = delay[v]
+                res["kd"][(code, v)] = kd[v]
             if v in per:
                 res["ring_period"][(code, v)] = per[v]
-    res["extra"] = done[len(codes):]
+    res["extra"] = done[len(every):]
     return res
 
 

@@ -6,7 +6,8 @@ code on the counts it measured. Every step below has its line in rtl/pll_seq.sv 
 
 Counts (clk = fref/2):
   trim:  clk cycles over 2^K_TRIM periods of the ring through the divide-by-16 prescaler,
-         c = 2^K_TRIM * 16 * Tring * fref/2 = 2^(K_TRIM+3) * Tring * fref; Tring = 2 x line delay.
+         c = 2^K_TRIM * 16 * Tring * fref/2 = 2^(K_TRIM+3) * Tring * fref; Tring is the ring's period, about
+         2 x the line's delay and the closing gates (measured per code and preset by the model bench).
   band:  fb_cnt edges (fout / (N*16)) over 2^K_BAND clk cycles; at lock that is the target T = 2^(K_BAND-3)
          whatever fref is.
 

@@ -23,13 +23,16 @@ xfd3 d8 d16 d16b vdd vss tspc_div2
 xfd4 d16 fbdiv fbdivb vdd vss tspc_div2
 * proportional path: the delay line between the divider and the detector (ring = 1 closes it for trim)
 xvcdl fbdiv fbd vctrl t3 t2 t1 t0 ring ib_vcdl vdd vss vcdl
-* ring prescaler, divide by 16, for the logic's counts: fb_cnt
-xps1 fbd p2 p2b vdd vss tspc_div2
+* ring prescaler, divide by 16, for the logic's counts: fb_cnt. A kit buffer isolates fbd from the first tspc_div2,
+* whose input load depends on its state and would alternate the detector's feedback edge from cycle to cycle
+xbps fbd_ps fbd vdd vss sg13g2_buf_1
+xps1 fbd_ps p2 p2b vdd vss tspc_div2
 xps2 p2 p4 p4b vdd vss tspc_div2
 xps3 p4 p8 p8b vdd vss tspc_div2
 xps4 p8 fb_cnt fb_cntb vdd vss tspc_div2
-* the logic's clock: ref / 2 = 100 MHz
-xck ref clk_dig clk_digb vdd vss tspc_div2
+* the logic's clock: ref / 2 = 100 MHz, through a kit buffer for the same reason (the detector's reference edge)
+xbck ref_ck ref vdd vss sg13g2_buf_1
+xck ref_ck clk_dig clk_digb vdd vss tspc_div2
 * output buffer into the serializer's clock input
 xbuf tankp tankn outp outn ib_buf vdd vss cml_buf
 .ends pll

@@ -51,5 +51,9 @@ module vco_fb(vctrl, out, x, y);
     else
       s = 2 * s2 * c2;
     V(out) <+ 0.5 * vhi * (1 + tanh(gain * s));
+    // The output's edge lasts about 40 ps (gain 40); at a 50 ps step its timing scattered the settled loop's errors
+    // by 3 ps rms from cycle to cycle. Steps of 10 ps while |s| < 0.1 resolve it: 2 ps there gave the same settled
+    // error to 0.01 ps, for about 20 % more CPU time (hand runs of the loop bench's settling deck at ss).
+    if (abs(s) < 0.1) $bound_step(10e-12);
   end
 endmodule

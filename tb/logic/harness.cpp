@@ -1,9 +1,11 @@
 // Logic bench of pll_ctrl (Verilator): closes the loop around the per-cycle plant (plant.h, a port of
 // model/plant.py) and runs one case, read from a case file (written by benches/logic.py):
 //   "key value ..." lines: the plant (n icp c_lf t_div e_off tw v_min v_max v0 k2, and per band f0 k1, per code
-//   dlo dmid dhi kd), fref, e0 (the error when hold falls), scenario, and "wr ADDR DATA" register writes.
+//   dlo dmid dhi kd, the line's delay and Kd, and rlo rmid rhi, the ring's own period at 0.45 / 0.60 / 0.75 V as
+//   the model bench measured it), fref, e0 (the error when hold falls), scenario, and "wr ADDR DATA" writes.
 // Around the plant it makes what the controller sees:
-//   fb_cnt  pd = 1: nothing; ring = 1: the ring of the code and preset, period 2 x line delay, through the /16
+//   fb_cnt  pd = 1: nothing; ring = 1: the ring of the code and preset at its measured period (rlo/rmid/rhi, the
+//           vcdl bench's ring deck with its closing gates and load, not 2 x the line's delay), through the /16
 //           prescaler, starting 19 ns after ring rises; hold = 1: the oscillator at f(band, preset) / (N*16);
 //           hold = 0: every 8th feedback edge b_k of the plant toggles fb_cnt (the /16 prescaler).
 //   near    |e_k| < Tw at each reference edge while hold = 0; 0 while hold = 1 (the detector is cleared).
@@ -85,7 +87,8 @@ struct Bench {
     VerilatedContext* ctx;
     Vpll_ctrl* m;
     plant::Params base;
-    std::vector<double> f0, k1, dlo, dmid, dhi, kdm;
+    std::vector<double> f0, k1, dlo, dmid, dhi, kdm;   // per band; per code the line's delay and Kd (the loop)
+    std::vector<double> rlo, rmid, rhi;                // per code the ring's own period at the presets (trim)
     double tref, tw, e0;
     double band_shift = 0;                 // Hz added to every band (a drift, or a plant no band can reach)
     double t = 0;
@@ -116,6 +119,7 @@ struct Bench {
         base.fref = c.get("fref");
         f0 = c.arr("f0"); k1 = c.arr("k1"); dlo = c.arr("dlo"); dmid = c.arr("dmid"); dhi = c.arr("dhi");
         kdm = c.arr("kd");
+        rlo = c.arr("rlo"); rmid = c.arr("rmid"); rhi = c.arr("rhi");
         tref = 1.0 / base.fref;
         tw = c.get("tw");
         e0 = c.get("e0");
@@ -132,12 +136,12 @@ struct Bench {
         return p;
     }
     static double preset(int vsel) { return vsel == 0 ? 0.45 : vsel == 2 ? 0.75 : 0.60; }
-    double line_delay() const {
+    double ring_period() const {
         int c = m->t & 15, v = m->vsel & 3;
-        return v == 0 ? dlo[c] : v == 2 ? dhi[c] : dmid[c];
+        return v == 0 ? rlo[c] : v == 2 ? rhi[c] : rmid[c];
     }
     double half_period() const {
-        if (mode == RING) return 8 * 2 * line_delay();          // ring period 2 x delay, /16, half of it
+        if (mode == RING) return 8 * ring_period();             // the measured ring period, /16, half of it
         double v = m->hold ? preset(m->vsel & 3) : ps.v;
         return 0.5 * base.n * 16 / params().f(v);
     }

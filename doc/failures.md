@@ -235,6 +235,24 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   ±1.5 ps that the 5 ps spread test refused. Fix: 160 cycles after the hold, and the spread taken over two-cycle
   means; the ss loop then hands over and holds 28.3 ps. The low ζ itself stays: the code choice for ζ ≈ 0.6 belongs
   to the logic (design review R5), not built yet.
+- **The settling run's errors wandered by 3 ps rms from cycle to cycle** (loop bench at ss: settled at -13.4 ps,
+  its last 48 errors from -17.3 to -7.6 ps; the same wander at ff had failed the two-cycle settled test before).
+  Cause: the Verilog-A divider's output edge lasts about 40 ps and the run's 50 ps step ceiling sampled it
+  differently each cycle. Fix: the model bounds the step to 10 ps while its edge is under way (|s| < 0.1); the
+  wander falls to 0.01 ps and the run costs about 20 % more (hand runs of the settling deck at ss; 2 ps there gave
+  the same settled error to 0.01 ps). Still open: the settled error itself moves with the step where the detector
+  and pump switch, 2.7 ns after that edge: -15.1 ps with 50 ps there, -11.3 ps with 2 ps (the same hand runs), so
+  the settling run's settled error carries about 4 ps of numerical error at ss, against a 40 ps limit; the
+  transistor loop's own zero-charge error there is -4.2 ps (its ten cycles run at 4 ps throughout).
+- **The prescaler's isolating buffer was first wired backwards.** The kit's sg13g2_buf_1 has its output first
+  (X A VDD VSS); the first cut named fbd as the buffer's output in spice/pll.spice, the loop's decks and the vcdl
+  bench's line loads. The vcdl bench's prescaler deck caught it at tt (the prescaled ring gave no edges: the
+  buffer's output sat at 0.57 V). Fix: output first, everywhere; the loop bench at tt had been started on the wrong
+  wiring and was stopped and run again.
+- **The line's deck did not reach its operating point at ss** ("timestep too small" at the bias cell's pnp) once
+  the prescaler's buffer sat on fbd (loop bench at ss). Cause: a plain Newton start in a deck with a bandgap and
+  dynamic dividers, as with the ten cycles at ff before. Fix: the line's deck goes through the same retry as the
+  whole-loop decks (run_pll: once more with `.option noopiter`); a hand run of the failed deck with it converged.
 
 ## logic (pll_ctrl)
 - **A 256-cycle lock window could not see a loop out of lock.** With near stuck at 1 and the oscillator 0.7 % slow
@@ -295,6 +313,15 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   the held feedback period is still 1.7 ps over Tref at 30 ns), which the model's fixed curve does not have: the
   probable main cause of model_agreement's misses at ss and ff (no run has separated it from the reference's
   period-two alternation).
+- **The model bench's ring periods scattered by 1-2 % from period to period.** The ring decks ran at a 250 ps step
+  ceiling and averaged four periods; the codes' Kd from the ring (the secant between presets, which the
+  controller's rule reads as counts) then moved by up to 20 % from code to code (code 11 at tt: 2.28 / 1.79 ns/V
+  over the lower / upper half against 2.16 / 2.01 at 25 ps). The rule chose its codes on those counts: at ff and
+  200 MHz it chose code 12 for an estimated zeta of 0.76 whose zeta on the swept Kd is 0.95, and the bandwidth fell
+  to 2.72 MHz (model bench at ff, before the fix; bandwidth_min asks 3). Fix: a 50 ps ceiling and two periods (a
+  hand run of the deck: periods within 0.2 % of those at 25 ps, slopes within 0.5 %, at about the same CPU time).
+  The rule's zeta over the codes is then monotonic, and at ff and 200 MHz it chooses code 11: zeta 0.86, bandwidth
+  3.11 MHz (model bench at ff after the fix).
 
 ## integration (the merge of the blocks)
 - **The loop bench could not import the model.** Cause: the model bench's script was `benches/model.py`, and the
@@ -335,10 +362,14 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
 - **Attempt 1** (the CI run of commit 0187261): the plant on each run's parameters, e_off the settling run's
   settled error: 28.1 / 36.7 / 30.5 % at tt / ss / ff (part a, the ten transistor cycles); part b 12.3 / 16.9 / 8.9 %.
   The transistor errors pass the model's by 4-6 ps by the ninth cycle and carry a period-two ripple.
-- **Attempt 2** (prepared, not run: branch agreement-attempt2). An offline replay of the plant on the ten cycles that
-  the first CI run printed shows the gap is mostly the equilibrium: with e_off the transistor loop's own
-  zero-charge error (4.6 ps at tt against the settling run's 1.3 ps) the largest difference falls to 11.6 % at tt
-  and 18.1 % at ss. A first-order lag in the line's control, tried in the same replay at 1-5 ns, changed it by up
-  to about 4 points and does not make the ripple. The ripple's probable cause, not isolated by any run (the
-  tspc_div2 loads on ref and fbd, whose state alternates every edge), gets a kit buffer in front of each on that
-  branch. No bench has run either change.
+- **Attempt 2** (loop bench runs at tt and ss on main's working tree; all three corners in the CI run that the
+  README names). Two changes: (i) part (a)'s e_off is the transistor loop's own zero-charge error, from the charge
+  line of the same ten cycles (read on vctrl, not from the errors compared), in place of the settling run's, whose
+  Verilog-A oscillator settles a few ps elsewhere; (ii) a kit buffer (sg13g2_buf_1) between fbd and the ring
+  prescaler's first tspc_div2, and another between ref and the logic's clock divider, in spice/pll.spice, the
+  settling run's deck, the line's deck and the vcdl bench's line loads, so that no tspc_div2 input, whose load
+  depends on its state, sits on the detector's edges. The period-two ripple is gone: at tt the ten errors run
+  -20.8, -17.6, -13.7, -10.0, -6.6, -3.7, -1.1, +1.1, +2.9, +4.4 ps, each step smaller than the one before.
+  step_error_pct 15.9 % at tt (part a 7.3, part b 15.9; that run still had the four-point fit and part b over 2 us)
+  and 17.6 % at ss (a 17.6, b 13.8; three-point fit, part b over 1 us, as the bench now runs for CI's CPU time),
+  against 20 %.
