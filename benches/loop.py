@@ -119,6 +119,7 @@ SIGN_FLOOR = 3e-12                    # the sign is judged where the departure e
 MISS_LIMIT = 5e-12                    # design review R8
 PRE_END = 10e-9                       # held pre-run: the varactors' shift of vctrl and the driver's delay
 PRE_REF = 3e-9                        # its one reference edge (source)
+OP_RETRIES = ("", " noopiter", " noopiter itl1=1000 gminsteps=200")   # run_pll's solver options, in turn
 RELEASE_AFTER = 0.6e-9                # the detector is released this long after the last held feedback edge
 W_START, W_TANK = 1.0e-9, 20          # charge windows: from 1 ns after a reference edge, 20 tank periods
 # bench lock
@@ -381,19 +382,23 @@ def stop_own_run(cir):
 
 def run_pll(deck, name):
     """Run a deck of the loop's blocks (the whole loop, or the line's deck); if its operating point does not
-    converge, run it once more with ngspice's `noopiter` (straight to gmin stepping), which leaves the circuit as it
-    is. At ff the ten-cycle deck's operating point failed with a vctrl .ic of 0.482 V and converged at 0.492 V (the
-    CI run of the merged blocks), and at ss the line's deck failed at its bias cell's pnp once the prescaler's
-    buffer was added (loop bench at ss): the plain Newton start is a matter of luck in decks of this kind."""
-    try:
-        return sr.run(deck, name)
-    except sr.BenchError as exc:
-        if "operating point" not in str(exc) and "initial timepoint" not in str(exc):
-            raise
-        print(f"# {name}: the operating point did not converge; run again with .option noopiter")
-        if ".option method=trap\n" not in deck:
-            raise
-        return sr.run(deck.replace(".option method=trap\n", ".option method=trap noopiter\n", 1), name)
+    converge, run it again with the next of OP_RETRIES, solver options that leave the circuit as it is: `noopiter`
+    (straight to gmin stepping), then gmin stepping in 200 steps with 1000 iterations a point. At ff the ten-cycle
+    deck's operating point failed with a vctrl .ic of 0.482 V and converged at 0.492 V (the CI run of the merged
+    blocks), at ss the line's deck failed at its bias cell's pnp once the prescaler's buffer was added, and at ff
+    the pre-run failed with noopiter as well and converged with the third entry (loop bench runs): the plain Newton
+    start is a matter of luck in decks of this kind."""
+    if ".option method=trap\n" not in deck:
+        raise sr.BenchError(f"{name}: the deck has no '.option method=trap' line to add solver options to")
+    for k, extra in enumerate(OP_RETRIES):
+        try:
+            return sr.run(deck.replace(".option method=trap\n", f".option method=trap{extra}\n", 1), name)
+        except sr.BenchError as exc:
+            if "operating point" not in str(exc) and "initial timepoint" not in str(exc):
+                raise
+            if k + 1 == len(OP_RETRIES):
+                raise
+            print(f"# {name}: the operating point did not converge; run again with .option{OP_RETRIES[k + 1]}")
 
 
 def pll_deck(band, v_ic, vdd, code, name, ref_source, hold_source, control, t_end):
