@@ -57,11 +57,14 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
      - high
      - the controller counts clk over 2^8 prescaled ring periods at vpre_lo, vpre_mid and vpre_hi for every code
        (rtl/pll_seq.sv, pll_meas.sv); the difference is proportional to Kd whatever the delay
-     - logic bench (row logic_bench): its plant's ring periods from each corner's line delays; the controller's
-       code and lock position compared with model/rule.py on the same counts; vcdl bench prints
-       ``ring_period_ns_cNN_lo/_mid/_hi`` and checks the prescaler on the fastest ring
-     - logic bench: 21 of 21 cases pass (``failures = 0``); the fastest ring through the prescaler agrees with the
-       ring's own period within 0.5 % at every corner (vcdl bench runs)
+     - logic bench (row logic_bench): its plants generated from each corner's bench runs
+       (tests/cases/plants_from_runs.py), the ring timed from the model bench's measured ring periods per code and
+       preset; the controller's code and lock position compared with model/rule.py on the same counts; the model
+       bench's ring decks at a 50 ps step ceiling (at 250 ps the periods scattered 1-2 %, doc/failures.md, model
+       bench); vcdl bench checks the prescaler on the fastest ring
+     - logic bench: 22 of 22 cases pass (``failures = 0``, CI); on the generated plants it reaches the model bench's
+       band and code in all nine 195 / 200 / 205 MHz cases at tt, ss and ff (helper's bench runs); the fastest ring
+       through the prescaler agrees with the ring's own period within 0.5 % at every corner (vcdl bench, CI)
    * - R5
      - one Kd cannot hold 3-6 MHz and a 50 degree margin at every corner
      - high
@@ -69,9 +72,11 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        voltage, zeta 0.75); Icp/C_lf tracking is not built (ib_cp is a bandgap voltage over rppd)
      - model bench at every corner (rows bandwidth_min, bandwidth_max, phase_margin); logic bench (the code against
        model/rule.py)
-     - bandwidth 3.17-5.08 MHz and margin at least 52.7 degrees at every corner and reference after trim (CI).
+     - bandwidth 3.11-5.07 MHz and margin at least 52.8 degrees at every corner and reference after trim (CI).
        Icp/C_lf still moves with the corners (Icp 379 / 334 / 428 uA, C_lf 4.20 / 4.61 / 3.79 pF, CI): the rule's
-       fixed g (0.47 V) reads ss wrong, and the codes it picks there give zeta 0.55-0.70 (listed: trim-rule-zeta)
+       fixed g (0.47 V) reads ss and ff wrong, and the codes it picks give zeta 0.55-0.61 at ss and 0.78-0.86 at ff
+       (listed: trim-rule-zeta). Before the ring decks' step was fixed, the rule chose code 12 at ff and 200 MHz:
+       zeta 0.95, bandwidth 2.72 MHz (model bench run, doc/failures.md)
    * - R6
      - band search leaves up to a full step; the overlap collapses at ss
      - high
@@ -96,8 +101,8 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        held edge (no longer zero by construction); a miss over 5 ps fails the run
      - loop bench ``handover_miss_ps``; the planted wrong .ic (tests/faults/wrong_handover_ic.patch, vctrl 50 mV
        high) as an own test, ``make loop-check`` ([[fault]] wrong_handover_ic)
-     - miss 1.2 / 1.4 / 1.7 ps at tt / ss / ff (CI); the wrong .ic misses by -17.3 ps and fails (hand run on a
-       patched copy on the branch loop; CI's faults check)
+     - miss 1.2 / 1.6 / 1.8 ps at tt / ss / ff (CI); the wrong .ic misses by -17.2 ps and fails (``make
+       loop-check`` on a patched copy, now with no settling run; CI's faults check)
    * - R9
      - a missing or stuck clock leaves ``locked`` high
      - high
@@ -180,7 +185,8 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
      - vcdl bench Kd and delay per code at every corner; model bench zeta, bandwidth and margin after trim
      - at every corner and reference some code gives zeta 0.65-0.9 (the delay-line helper's table from the bench
        runs: worst ss, 0.75 V, 363 MHz/V, 195 MHz: 0.72 on the top code); the model rows are met (CI). The rule
-       picks codes 13-14 at ss, zeta 0.55-0.70, because its g is fixed (pending: trim-rule-zeta)
+       picks code 13 at ss, zeta 0.55-0.61, and codes 10-11 at ff, zeta 0.78-0.86, because its g is fixed (pending:
+       trim-rule-zeta)
    * - L5
      - oscillator supply pushing 5-6 times Kvco, from a varactor bias of 0.833 vdd
      - medium
@@ -196,9 +202,13 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
      - every deck read; the pump bench's zero-charge offset against the loop's settled error at each corner
      - the decks carry no ideal element between blocks that exist (the Verilog-A settling deck keeps resistors on the
        bias outputs of the blocks it models). CI: the pump's zero-charge offset at the lock voltage (about -0.1 /
-       -7 / -0.2 ps at tt / ss / ff) lies within 5 ps of the settling run's settled error (+1.3 / -3.7 / -3.1 ps):
-       1.4 / 3.3 / 2.9 ps apart. The transistor loop's own zero-charge error over the ten cycles (+4.6 / +0.2 /
-       +1.6 ps) and the lock bench's +4.8 ps at tt lie further off at tt and ss
+       -7 / -0.3 ps at tt / ss / ff, read between its 0.45, 0.60 and 0.75 V figures) against the settling run's
+       settled error (-2.8 / -15.1 / -4.2 ps): 2.7 / 8 / 3.9 ps apart, over 5 ps at ss. Why at ss: the settling
+       run's settled error there moves with the time step where the detector and pump switch (-15.1 ps at the
+       bench's 50 ps ceiling, -11.3 ps with 2 ps steps there: hand runs, doc/failures.md, loop bench), so about
+       4 ps of it is numerical; the rest is not isolated. The transistor loop's own zero-charge error over the ten
+       cycles (+1.3 / -4.2 / -0.7 ps, run at 4 ps steps throughout) lies within 3.3 ps of the pump's at every
+       corner, and the lock bench settles at +1.4 ps at tt
    * - L7
      - the lock evidence showed neither count nor sign; a dead pump passed
      - high
@@ -206,9 +216,11 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        check and a sign check; bench ``lock``, the whole transistor loop from a preset at tt
      - loop bench ``count_ok``, ``sign_ok``; the planted swapped pump (tests/faults/pump_swapped.patch) as an own
        test, ``make loop-check``; row lock_typical
-     - count and sign hold at every corner; settled error 1.3 / 3.7 / 3.1 ps, correction 26.1 / 28.4 / 26.8 ps after
+     - count and sign hold at every corner; settled error 2.8 / 15.1 / 4.2 ps, correction 28.0 / 35.2 / 26.4 ps after
        the 20 ps step (CI); the swapped pump fails the sign check (CI's faults check); the lock bench at tt settles at
-       +4.8 ps in 44 cycles (CI)
+       +1.4 ps in 42 cycles of its 72-cycle run (CI). The loop check (``make loop-check``) now runs without the
+       settling run: the reference is placed 20 ps from zero error and the sign is judged from the transistor loop's
+       own zero-charge error, so it needs no settled figure
    * - L8
      - measurement tests passed wrong code
      - medium
@@ -250,4 +262,4 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        doc/failures.md, loop bench)
      - loop bench ``step_ps``, ``cycles_charge_gain``, ``cycles_zero_charge_error_ps``, ``sign_ok`` and the cycles
        judged; the swapped-pump fault
-     - count and sign hold at every corner (CI: 6-10 cycles judged); the swapped pump fails the check
+     - count and sign hold at every corner (CI: 7-8 cycles judged); the swapped pump fails the check

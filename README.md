@@ -32,31 +32,33 @@ switch and holds the detector's flip-flops cleared, so no pump current fights th
 
 ## Results
 
-From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone of the commit 0187261 ("Faults: C_lf at a quarter is caught by bandwidth_min ...")
-(CI=true, an empty HOME, the shared folder beside it) on 2026-12-22: verdict `SIGNOFF OPEN`, 235.9 CPU-minutes
-(`.ci/run`'s own count). Only documents changed after it: this README, doc/design_review.rst, doc/failures.md, the reasons
-in signoff/pending and its project items (keys with no colon), and the plots, copied from that clone. The table is that run's
-`build/signoff/woolatch/spec/table.md`, copied as it was written; "worst" is the worst corner, reference or mismatch
-sample, and "met on the schematic" means that no layout is extracted yet. The project's own rows (pump matching,
-the detector's pulse, hold drift, the delay line's sign, flatness, span, pulse and ring) follow the specification's.
+From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone of the commit 1a26612 ("Loop: a third
+solver option for operating points that fail ...") (CI=true, an empty HOME, the shared folder beside it) on
+2026-12-22: exit 0, verdict `SIGNOFF OPEN`, spec 25 of 34 items, faults 4 of 4, 209.2 CPU-minutes (`.ci/run`'s own
+count; 46 minutes on 8 cores). Only documents changed after it: this README, doc/design_review.rst, doc/failures.md,
+the reasons in signoff/pending and its project items (keys with no colon), and the plots, copied from that clone.
+The table is that run's `build/signoff/woolatch/spec/table.md`, copied as it was written; "worst" is the worst
+corner, reference or mismatch sample, and "met on the schematic" means that no layout is extracted yet. The
+project's own rows (the pump's matching and capacitor, the detector's pulse, hold drift, the delay line's sign,
+flatness, span, pulse and ring) follow the specification's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | lowest frequency reached over all bands, control voltage over the pump's output window | at most 6.24 | 6.167 | GHz | ss | 5.9623 | 6.167 | met on the schematic |
 | highest frequency reached over all bands, control voltage over the pump's output window | at least 6.56 | 6.6358 | GHz | ff | 6.6358 | 7.1951 | met on the schematic |
 | least overlap of adjacent bands, as a share of the lower band's tuning span | at least 10 | 13.271 | % | ff | 13.271 | 28.18 | met on the schematic |
-| closed-loop -3 dB bandwidth after trim | at least 3 | 3.1718 | MHz | ff | 3.1718 | 5.0825 | met on the schematic |
-| closed-loop -3 dB bandwidth after trim | at most 6 | 5.0825 | MHz | ss | 3.1718 | 5.0825 | met on the schematic |
-| open-loop phase margin after trim | at least 50 | 52.696 | deg | ss | 52.696 | 66.34 | met on the schematic |
-| closed-loop peaking after trim | at most 1 | 0.77056 | dB | ss | 0 | 0.77056 | met on the schematic (stretch) |
+| closed-loop -3 dB bandwidth after trim | at least 3 | 3.1085 | MHz | ff | 3.1085 | 5.073 | met on the schematic |
+| closed-loop -3 dB bandwidth after trim | at most 6 | 5.073 | MHz | ss | 3.1085 | 5.073 | met on the schematic |
+| open-loop phase margin after trim | at least 50 | 52.814 | deg | ss | 52.814 | 66.696 | met on the schematic |
+| closed-loop peaking after trim | at most 1 | 0.75381 | dB | ss | 0 | 0.75381 | met on the schematic (stretch) |
 | from the end of band search until the detector's phase error stays within 1 % of the reference period | at most 10 | 1.96 | us | ff | 1.7463 | 1.96 | met on the schematic |
 | integrated 10 kHz to 100 MHz, reference floor -150 dBc/Hz, from .noise and simulated sensitivities | at most 1.5 |  | ps rms |  |  |  | not measured |
 | jitter_stretch | at most 1.1 |  | ps rms |  |  |  | not measured (stretch) |
-| magnitude of the settled phase error at the detector inputs, every block on transistors | at most 40 | 3.7065 | ps | ss | 1.2528 | 3.7065 | met on the schematic |
-| magnitude of the pump's net correction per reference cycle, as charge over pump current | at most 40 | 28.365 | ps | ss | 26.138 | 28.365 | met on the schematic |
-| magnitude of the settled phase error of the whole loop on transistors, settling from a preset band, control voltage and phase error | at most 40 | 4.7607 | ps | tt | 4.7607 | 4.7607 | met on the schematic |
-| largest difference between model and transistors on a phase step, as a share of the step | at most 20 | 36.655 | % | ss | 28.124 | 36.655 | missed on the schematic |
-| power | at most 36 | 16.246 | mW | tt | 16.246 | 16.246 | met on the schematic |
+| magnitude of the settled phase error at the detector inputs, every block on transistors | at most 40 | 15.125 | ps | ss | 2.8056 | 15.125 | met on the schematic |
+| magnitude of the pump's net correction per reference cycle, as charge over pump current | at most 40 | 35.241 | ps | ss | 26.409 | 35.241 | met on the schematic |
+| magnitude of the settled phase error of the whole loop on transistors, settling from a preset band, control voltage and phase error | at most 40 | 1.3698 | ps | tt | 1.3698 | 1.3698 | met on the schematic |
+| largest difference between model and transistors on a phase step, as a share of the step | at most 20 | 18.229 | % | ss | 5.6859 | 18.229 | met on the schematic |
+| power | at most 36 | 16.254 | mW | tt | 16.254 | 16.254 | met on the schematic |
 | magnitude of the phase offset at the detector inputs where the pump's net charge is zero | at most 40 | 8.7482 | ps | tt sample 2 | 0.21156 | 8.7482 | met on the schematic |
 | the same offset without mismatch, at every corner | at most 40 | 7.8517 | ps | ss | 0.98073 | 7.8517 | met on the schematic |
 | ref_spur | at most -40 |  | dBc |  |  |  | not measured |
@@ -72,10 +74,11 @@ the detector's pulse, hold drift, the delay line's sign, flatness, span, pulse a
 | largest magnitude of the pump's (Iup - Idn)/mean over 0.45-0.75 V, at the corner's own vdd (1.14 V at ss; tt and ff at 1.14 V are crossings) | at most 2 | 0.5113 | % | ss | 0.13436 | 0.5113 | met on the schematic |
 | largest magnitude of the pump's (Iup - Idn)/mean over 0.35-0.85 V, at the corner's own vdd (1.14 V at ss; tt and ff at 1.14 V are crossings) | at most 5 | 1.8683 | % | ss | 0.24583 | 1.8683 | met on the schematic |
 | the detector's minimum pulse: the longer of up and dn at zero offset, with the pump as its load | at most 250 | 228.06 | ps | ss | 119.17 | 228.06 | met on the schematic |
+| the loop capacitor as the pump holds it (four cap_cmim units and the pump's own output, 1 MHz AC at 0.60 V): the plan's 4 pF with the kit's MIM spread (3.8-4.6 pF over the corners) | at least 3.5, at most 5 | 3.7869 | pF | ff | 3.7869 | 4.6091 | met on the schematic |
 | largest departure of vctrl from the 0.60 V preset over 20 reference cycles with hold = 1 and a running detector (ref 200 MHz, feedback 1 ns late and 10 % slower), vctrl on the pump's own C_lf | at most 5 | 0.006895 | mV | ss | 0.000623 | 0.006895 | met on the schematic |
-| least delay gain over the 16 trim codes at 0.45, 0.60 and 0.75 V: positive, the line shortens as vctrl rises | at least 0.1 | 0.75889 | ns/V | ff | 0.75889 | 0.77395 | met on the schematic |
-| delay gain over 0.45-0.75 V: the largest departure from its mean, worst over the 16 trim codes | at most 20 | 14.477 | % | ff | 12.882 | 14.477 | met on the schematic |
-| delay gain at 0.60 V of the top trim code over that of the lowest | at least 3.5 | 3.6212 | ratio | tt | 3.6212 | 3.7094 | met on the schematic |
+| least delay gain over the 16 trim codes at 0.45, 0.60 and 0.75 V: positive, the line shortens as vctrl rises | at least 0.1 | 0.75068 | ns/V | ss | 0.75068 | 0.77905 | met on the schematic |
+| delay gain over 0.45-0.75 V: the largest departure from its mean, worst over the 16 trim codes | at most 20 | 15.133 | % | ss | 13.284 | 15.133 | met on the schematic |
+| delay gain at 0.60 V of the top trim code over that of the lowest | at least 3.5 | 3.6161 | ratio | ss | 3.6161 | 3.7617 | met on the schematic |
 | the top trim code at 0.35 V passes every 2.5 ns pulse of a 200 MHz input whole and rail to rail | at least 1 | 1 | pass | tt | 1 | 1 | met on the schematic |
 | the ring closed while a 200 MHz input runs in the line carries one edge | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
 
@@ -90,31 +93,31 @@ The same run's benches printed, beside their rows (each from `build/signoff/wool
 | Icp (uA) (`pump.icp_ua`) | 379 | 334 | 428 |
 | C_lf (pF) (`pump.c_lf_pf`) | 4.20 | 4.61 | 3.79 |
 | near window Tw (ps) (`pump.tw_ps`) | 67 | 91 | 49 |
-| Kd, top code at 0.60 V (ns/V) (`vcdl.kd_ns_per_v_c15_vmid`) | 3.57 | 3.32 | 3.54 |
-| line delay, top code at 0.60 V (ns) (`vcdl.delay_ns_c15`) | 4.15 | 4.63 | 3.75 |
+| Kd, top code at 0.60 V (ns/V) (`vcdl.kd_ns_per_v_c15_vmid`) | 3.57 | 3.30 | 3.54 |
+| line delay, top code at 0.60 V (ns) (`vcdl.delay_ns_c15`) | 4.14 | 4.62 | 3.75 |
 | Kd per ns of line, top code (1/V) (`vcdl.kd_per_ns_top`) | 0.86 | 0.72 | 0.94 |
 | trim code the controller's rule chooses at 200 MHz (`model.code_f200`) | 12 | 13 | 11 |
-| zeta at 200 MHz after trim (`model.zeta_f200`) | 0.73 | 0.55 | 0.84 |
-| settled error, signed (ps; the loop bench runs the middle code) (`loop.va_error_ps`) | +1.25 | -3.71 | -3.07 |
-| hand-over miss (ps) (`loop.handover_miss_ps`) | 1.15 | 1.40 | 1.68 |
-| model against the ten cycles (% of the step) (`loop.step_error_a_pct`) | 28.1 | 36.7 | 30.5 |
-| model against the 2 us step (% of the step) (`loop.step_error_b_pct`) | 12.3 | 16.9 | 8.9 |
-| power of the whole loop (mW) (`loop.power_mw`) | 16.25 | 12.83 | 20.07 |
+| zeta at 200 MHz after trim (`model.zeta_f200`) | 0.74 | 0.55 | 0.86 |
+| settled error, signed (ps; the loop bench runs the middle code) (`loop.va_error_ps`) | -2.81 | -15.13 | -4.18 |
+| hand-over miss (ps) (`loop.handover_miss_ps`) | 1.24 | 1.61 | 1.78 |
+| model against the ten cycles (% of the step) (`loop.step_error_a_pct`) | 8.3 | 18.2 | 5.0 |
+| model against the 1 us step (% of the step) (`loop.step_error_b_pct`) | 9.8 | 13.5 | 5.7 |
+| transistor loop's own zero-charge error (ps) (`loop.cycles_zero_charge_error_ps`) | +1.28 | -4.16 | -0.65 |
+| power of the whole loop (mW) (`loop.power_mw`) | 16.25 | 12.84 | 20.08 |
 
 Plots, from the same run: the tuning curves of every band at tt (`doc/tuning_tt.png`, written by the `osc` bench at
-tt) and the loop at tt (`doc/lock_tt.png`, written by the `loop` bench at tt: the Verilog-A loop settling and its
+tt; 0.45, 0.60 and 0.75 V on bands 0, 5, 8, 10 and 15, the window's ends on the others) and the loop at tt (`doc/lock_tt.png`, written by the `loop` bench at tt: the Verilog-A loop settling and its
 200 ps reference step beside the model, then the ten transistor cycles after the 20 ps step beside the model).
 
 ![tuning curves at tt](doc/tuning_tt.png) ![lock transient at tt](doc/lock_tt.png)
 
-What is not met or not built stands in `signoff/pending`, each item with its reason; CI prints it. Not met:
-model_agreement (the model's plant against the transistors' ten cycles after the 20 ps step misses by 28-37 %; the
-2 µs step of the settling run agrees within 9-17 %), the trim rule's ζ at ss (its Icp·Tref/C_lf is a fixed
-0.47 V, about 0.33 V there: ζ 0.55-0.70 where the plan aims at 0.75, the margin still met), the loop bench's trim
-code (the middle code, not the rule's), the lock-voltage shift for a 5 % supply step (L5: a regulated oscillator supply), and CI's CPU
-time (235.9 CPU-minutes, over the 200 that keep it within two hours on two cores). Not built: the noise model (jitter), the drawn `pfd_cp_vcdl` and its spur bench, the bring-up driver and the
-controller's flow. The design review's findings, each with its test or run, are in `doc/design_review.rst`; design
-failures met on the way are in `doc/failures.md`.
+What is not met or not built stands in `signoff/pending`, each item with its reason; CI prints it. Not met: the
+trim rule's ζ at ss (its Icp·Tref/C_lf is a fixed 0.47 V, about 0.33 V there: ζ 0.55-0.61 where the plan aims at
+0.75, the margin still met), the loop and lock benches' trim code (the middle code, not the rule's), the lock-voltage
+shift for a 5 % supply step (L5: a regulated oscillator supply), and CI's CPU time (209.2 CPU-minutes, over the 200
+that keep it within two hours on two cores; 235.9 in the run before). Not built: the noise model (jitter), the drawn
+`pfd_cp_vcdl` and its spur bench, the bring-up driver and the controller's flow. The design review's findings, each
+with its test or run, are in `doc/design_review.rst`; design failures met on the way are in `doc/failures.md`.
 
 ## Set-up and use
 

@@ -253,6 +253,11 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   the prescaler's buffer sat on fbd (loop bench at ss). Cause: a plain Newton start in a deck with a bandgap and
   dynamic dividers, as with the ten cycles at ff before. Fix: the line's deck goes through the same retry as the
   whole-loop decks (run_pll: once more with `.option noopiter`); a hand run of the failed deck with it converged.
+- **The held pre-run's operating point failed at ff even with noopiter** ("trouble with node xpll.vpre_mid", then the
+  bias cell's pnp; loop bench at ff after the buffers). Hand runs of the deck: pseudo-transient (optran), gmin
+  1e-10 and more source steps failed too; gmin stepping in 200 steps with 1000 iterations a point converged, as did
+  a 10 Gohm shunt on every node, which changes the circuit. Fix: run_pll tries the solver options in turn (none,
+  noopiter, noopiter with itl1=1000 gminsteps=200); the circuit is unchanged.
 
 ## logic (pll_ctrl)
 - **A 256-cycle lock window could not see a loop out of lock.** With near stuck at 1 and the oscillator 0.7 % slow
@@ -343,6 +348,11 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   45 ns value in a hand run at tt, where 18 ns read 0.7 MHz) and runs 0.60 V only where it is used; the vcdl bench
   runs the rings of the middle and top codes only (4 CPU-minutes at tt); a mismatch sample of the pump bench runs the
   dc and charge decks only. What CI took is in the README.
+- **CI still took 235.9 CPU-minutes** (the CI run of commit 0187261). Fixes in the next issue's stop: a three-point
+  oscillator fit, the loop check without its settling run, the settling run's step over 1 us, the model bench's
+  sweeps for the chosen codes only, the lock bench's run of 72 cycles (its loop settled in 42-44), 0.60 V on five
+  bands only for the tuning plot, the pump's samples without the +-1 ns cycles, and the C_lf fault aimed at the pump
+  bench's pump_clf row. The next CI run (commit 1a26612) took 209.2: still over 200, listed (ci-cpu-budget).
 - **The loop did not settle at ff in the first CI run of the merged blocks.** Its settling run's errors wander by
   about +-8 ps from cycle to cycle about -3 ps, in no two-cycle pattern, so the two-cycle settled test refused them
   and the bench printed its upper bounds (412 ps), failing lock_settled_error at ff. Cause: not isolated; the ring
@@ -373,3 +383,6 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   step_error_pct 15.9 % at tt (part a 7.3, part b 15.9; that run still had the four-point fit and part b over 2 us)
   and 17.6 % at ss (a 17.6, b 13.8; three-point fit, part b over 1 us, as the bench now runs for CI's CPU time),
   against 20 %.
+  The CI run of commit 1a26612 (part b over 1 us, three-point fit, the settling edge resolved): step_error_pct 9.8 /
+  18.2 / 5.7 % at tt / ss / ff (part a 8.3 / 18.2 / 5.0, part b 9.8 / 13.5 / 5.7): met at every corner, so the row
+  left signoff/pending. The margin at ss is 1.8 points.
