@@ -38,7 +38,9 @@ design review R8, R11, L6, L7, P4).
     C_lf, f0, k1, k2, the line's d0 and kd, the divider's latency t_div (traced from the tank to the divided edge in
     the transistor run) and e_off (the settled error). (a) the ten transistor cycles against plant.run from the
     first cycle's error and vctrl, with e_off the transistor loop's own zero-charge error
-    (cycles_zero_charge_error_ps, from the pump's net charge read on vctrl in step 3); (b) the settling run's
+    (cycles_zero_charge_error_ps: the zero of the line through the pump's net charge, read on vctrl, against these
+    same ten errors in step 3), so (a) judges the plant's dynamics about the transistors' own equilibrium, not that
+    equilibrium (design review L6 compares the equilibria); (b) the settling run's
     reference step against plant.run over 1 us (t_div = 0: the Verilog-A model emits the divided edge itself).
     step_error_pct is the larger of the two largest differences, as a share of their steps.
 Prints settled_error_ps, correction_ps (the largest magnitude over the ten cycles of the pump's net charge per cycle,
@@ -763,8 +765,9 @@ def cycles_part(corner, cpu, pool, full, band, code, v_lock, icp, c_lf, fit, e_s
                  ("model_e_off_ps", e_set * 1e12), ("line_delay_in_loop_ns", line_tr * 1e9)):
         sr.emit(k, v)
     # (a) the ten transistor cycles from the first cycle's error and vctrl
-    # e_off here is the transistor loop's own zero-charge error (the charge line above, read from vctrl, not from
-    # the errors compared): the settling run's oscillator is the Verilog-A model, whose equilibrium differs by a few ps
+    # e_off here is the transistor loop's own zero-charge error: the zero of the charge line above, fitted against
+    # these same ten errors, so part (a) judges the dynamics about that equilibrium, not the equilibrium itself (the
+    # settling run's, with the Verilog-A oscillator, lies 2-11 ps away in CI; design review L6)
     e_a = model_errors(p.with_(e_off=e_own), err_tr[0], v_win[0], CYCLES)
     diff_a = float(np.max(np.abs(err_tr - e_a)))
     sr.emit("step_error_a_pct", diff_a / STEP * 100)

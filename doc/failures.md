@@ -373,9 +373,11 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   settled error: 28.1 / 36.7 / 30.5 % at tt / ss / ff (part a, the ten transistor cycles); part b 12.3 / 16.9 / 8.9 %.
   The transistor errors pass the model's by 4-6 ps by the ninth cycle and carry a period-two ripple.
 - **Attempt 2** (loop bench runs at tt and ss on main's working tree; all three corners in the CI run that the
-  README names). Two changes: (i) part (a)'s e_off is the transistor loop's own zero-charge error, from the charge
-  line of the same ten cycles (read on vctrl, not from the errors compared), in place of the settling run's, whose
-  Verilog-A oscillator settles a few ps elsewhere; (ii) a kit buffer (sg13g2_buf_1) between fbd and the ring
+  README names). Two changes: (i) part (a)'s e_off is the transistor loop's own zero-charge error, the zero of the
+  line through the ten cycles' net charge (read on vctrl) against their errors, in place of the settling run's, whose
+  Verilog-A oscillator settles a few ps elsewhere. It is read from the same cycles that part (a) compares, so part
+  (a) now judges the plant's dynamics about the transistors' equilibrium, not that equilibrium (listed in
+  signoff/pending: model-agreement-equilibrium); (ii) a kit buffer (sg13g2_buf_1) between fbd and the ring
   prescaler's first tspc_div2, and another between ref and the logic's clock divider, in spice/pll.spice, the
   settling run's deck, the line's deck and the vcdl bench's line loads, so that no tspc_div2 input, whose load
   depends on its state, sits on the detector's edges. The period-two ripple is gone: at tt the ten errors run
