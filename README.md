@@ -115,7 +115,8 @@ What is not met or not built stands in `signoff/pending`, each item with its rea
 trim rule's ζ at ss (its Icp·Tref/C_lf is a fixed 0.47 V, about 0.33 V there: ζ 0.55-0.61 where the plan aims at
 0.75, the margin still met), the loop and lock benches' trim code (the middle code, not the rule's), the lock-voltage
 shift for a 5 % supply step (L5: a regulated oscillator supply), and CI's CPU time (209.2 CPU-minutes, over the 200
-that keep it within two hours on two cores; 235.9 in the run before). model_agreement is met, but the plant's
+that keep it within two hours on two cores; 234.1 in a second run of the same code on b5282bb, 235.9 in the run
+before). model_agreement is met, but the plant's
 equilibrium in its ten-cycle part is read from those same cycles (model-agreement-equilibrium). Not built: the noise model (jitter), the drawn
 `pfd_cp_vcdl` and its spur bench, the bring-up driver and the controller's flow. The design review's findings, each
 with its test or run, are in `doc/design_review.rst`; design failures met on the way are in `doc/failures.md`.
