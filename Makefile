@@ -2,7 +2,8 @@
 #   make loop [CORNER=tt|ss|ff]   the whole loop at one corner through the sign-off tool's loop bench
 #   make model [CORNER=tt|ss|ff]  the phase-domain model fitted to that corner's blocks, after trim
 #   make test                     pytest, then `signoff run signoff/woolatch.toml` (only SIGNOFF FAIL fails it)
-#   make loop-check               the loop bench's count, sign and hand-over checks alone at tt (the loop faults' test)
+#   make loop-check               the loop bench's hand-over, count and sign checks alone at tt (the wrong hand-over's test)
+#   make loop-sign                its count and sign checks alone at tt, no fit (the swapped pump's test)
 #   make netlist                  xschem leaves in cells/ -> build/netlist/*.spice
 #   make va                       the Verilog-A oscillator -> build/va/vco_fb.osdi (OpenVAF)
 #   make venv                     Python virtual environment in build/venv
@@ -22,7 +23,7 @@ XSCHEMRC = $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 LOOPRUN := build/signoff/woolatch.sim.loop/spec/loop/$(CORNER)
 MODELRUN := build/signoff/woolatch.sim.model/spec/model/$(CORNER)
 
-.PHONY: all netlist va venv loop loop-check model test pytest signoff check-env check-corner logic logic-build crossings
+.PHONY: all netlist va venv loop loop-check loop-sign model test pytest signoff check-env check-corner logic logic-build crossings
 all: netlist va
 
 check-env:
@@ -52,13 +53,24 @@ $(VENV)/.done:
 	$(VENV)/bin/pip install --no-cache-dir -q $(PIP_PACKAGES)
 	touch $@
 
-# signoff's own verdict on the bench is not this target's: it also judges rows the loop alone can't meet yet (the
-# model's step comparison). The target fails when the bench failed (a simulation, or a hand-over miss over 5 ps).
+# `signoff sim` prints a bench's lines when it ends; meanwhile the bench's own log shows each step as it starts and
+# ends (its CPU time too). sim_steps BENCH,RUN-FOLDER,SIGNOFF-SIM-ARGUMENTS,FOLDER-TO-CLEAR runs the bench and follows
+# those lines.
+# signoff's verdict is not the target's (see each target); its exit status is ignored here.
+define sim_steps
+	@rm -rf $(4); mkdir -p build
+	@signoff sim signoff/woolatch.toml $(1) $(3) >build/sim_$(1).log 2>&1 & sim=$$!; \
+	  while kill -0 $$sim 2>/dev/null && [ ! -f $(2)/command.log ]; do sleep 1; done; \
+	  if [ -f $(2)/command.log ]; then tail --pid=$$sim -n +1 -f $(2)/command.log | grep --line-buffered '^# step'; fi; \
+	  wait $$sim || true; cat build/sim_$(1).log
+endef
+
+# signoff's own verdict on the bench is not this target's: it also judges rows the loop alone can't meet yet. The
+# target fails when the bench failed (a simulation, a hand-over miss over 5 ps, a wrong count or sign).
 loop: check-corner check-env netlist va venv
-	@rm -rf $(LOOPRUN)
-	-signoff sim signoff/woolatch.toml loop --corner $(CORNER)
+	$(call sim_steps,loop,$(LOOPRUN),--corner $(CORNER),$(LOOPRUN))
 	@echo "---- the loop bench's own lines ($(LOOPRUN)/command.log):"
-	@grep -E '^(# cycle|[a-z_0-9]+ = )' $(LOOPRUN)/command.log
+	@grep -E '^(# cycle|# model|[a-z_0-9]+ = )' $(LOOPRUN)/command.log
 	@! grep -q '^bench error' $(LOOPRUN)/command.log || { grep '^bench error' $(LOOPRUN)/command.log >&2; exit 1; }
 	@grep -q '^settled_error_ps = ' $(LOOPRUN)/command.log || { echo "error: the loop bench printed no settled error" >&2; exit 1; }
 
@@ -73,25 +85,33 @@ logic-build: venv
 # Like loop: signoff's verdict also judges rows this bench does not print (jitter). The target fails when the bench
 # failed (a simulation, a missing rule, an unstable loop) or printed none of its rows' figures.
 model: check-corner check-env netlist va venv
-	@rm -rf $(MODELRUN)
-	-signoff sim signoff/woolatch.toml model --corner $(CORNER)
+	$(call sim_steps,model,$(MODELRUN),--corner $(CORNER),$(MODELRUN))
 	@echo "---- the model bench's own lines ($(MODELRUN)/command.log):"
 	@grep -E '^(# |[a-z_0-9]+ = )' $(MODELRUN)/command.log
 	@! grep -q '^bench error' $(MODELRUN)/command.log || { grep '^bench error' $(MODELRUN)/command.log >&2; exit 1; }
 	@for k in bw_mhz pm_deg peaking_db lock_us; do grep -q "^$$k = " $(MODELRUN)/command.log || \
 	  { echo "error: the model bench printed no $$k" >&2; exit 1; }; done
 
-# The loop bench's count, sign and hand-over checks alone, at tt: fit, held pre-run, the ten transistor cycles, no
-# settling run (bench loop_check, read by no row). It fails when the bench failed: a wrong count or sign, a
-# hand-over miss, a simulation.
-CHECKRUN := build/signoff/woolatch.sim.loop_check/spec/loop_check/tt
+# The loop bench's checks alone, at tt, at the known band, code and preset of tests/cases/loop_check.toml (benches
+# read by no row, each a planted fault's own test). check_steps BENCH,OUT-FOLDER runs one and fails when the bench
+# failed: a hand-over miss, a wrong count or sign, a simulation.
+define check_steps
+	$(call sim_steps,$(1),$(2)/spec/$(1)/tt,--corner tt --samples 0 --out $(2),$(2))
+	@echo "---- the loop bench's own lines ($(2)/spec/$(1)/tt/command.log):"
+	@grep -E '^(# cycle|[a-z_0-9]+ = )' $(2)/spec/$(1)/tt/command.log
+	@! grep -q '^bench error' $(2)/spec/$(1)/tt/command.log || { grep '^bench error' $(2)/spec/$(1)/tt/command.log; exit 1; }
+	@grep -q '^sign_ok = 1' $(2)/spec/$(1)/tt/command.log || { echo "error: the loop bench printed no sign_ok = 1" >&2; exit 1; }
+endef
+
+# loop-check: the band's fit at the preset and the ten transistor cycles, with the hand-over, count and sign checks;
+# no measurement, settling run or model (bench loop_check; the wrong hand-over's own test).
 loop-check: check-env netlist va venv
-	@rm -rf build/signoff/woolatch.sim.loop_check
-	-signoff sim signoff/woolatch.toml loop_check --corner tt --samples 0 --out build/signoff/woolatch.sim.loop_check
-	@echo "---- the loop bench's own lines ($(CHECKRUN)/command.log):"
-	@grep -E '^(# cycle|[a-z_0-9]+ = )' $(CHECKRUN)/command.log
-	@! grep -q '^bench error' $(CHECKRUN)/command.log || { grep '^bench error' $(CHECKRUN)/command.log; exit 1; }
-	@grep -q '^sign_ok = 1' $(CHECKRUN)/command.log || { echo "error: the loop bench printed no sign_ok = 1" >&2; exit 1; }
+	$(call check_steps,loop_check,build/signoff/woolatch.sim.loop_check)
+
+# loop-sign: the count and sign checks alone, with no fit: the reference at 200 MHz from the preset (bench loop_sign;
+# the swapped pump's own test).
+loop-sign: check-env netlist va venv
+	$(call check_steps,loop_sign,build/signoff/woolatch.sim.loop_sign)
 
 pytest: check-env netlist va venv
 	$(PY) -m pytest -q tests

@@ -238,6 +238,7 @@ def main():
     print(f"# CPU time: {time.process_time() - t0 + build_cpu + child_cpu:.1f} s (Verilator build {build_cpu:.1f} s, "
           f"cases {child_cpu:.1f} s)")
     print(f"failures = {failures}")
+    print(f"cpu_bench_min = {(time.process_time() - t0 + build_cpu + child_cpu) / 60:.4g}")
 
 
 if __name__ == "__main__":

@@ -145,10 +145,19 @@ def emit(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def cpu_minutes():
+    """CPU minutes of this process and its ended children (ngspice runs) so far."""
+    t = os.times()
+    return (t.user + t.system + t.children_user + t.children_system) / 60
+
+
 def main(body):
-    """Run a bench body; any BenchError becomes a clear message and exit 1."""
+    """Run a bench body; any BenchError becomes a clear message and exit 1. The bench's CPU time (its own and its
+    ngspice runs') is its last line, cpu_bench_min, whether it ends well or not: `.ci/run` sums these lines."""
     try:
         body()
     except BenchError as exc:
         print(f"bench error: {exc}", file=sys.stderr)
+        print(f"cpu_bench_min = {cpu_minutes():.4g}", flush=True)
         sys.exit(1)
+    print(f"cpu_bench_min = {cpu_minutes():.4g}", flush=True)

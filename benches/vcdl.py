@@ -170,8 +170,11 @@ def line(tag, src, vctrl, code, ring="0", supply="vdd", prescaler=False):
 # The pseudo-transient can stop on a step too small (the dividers' floating nodes as the supply ramps), and so, now
 # and then, can the measured transient (trap at its largest step): a deck is then run again with the next entry of
 # these fixed lists (operating-point settings; step ceilings as a share of the deck's own), so a run's choice is
-# always the same. Any other failure, or one past the lists' ends, fails the bench.
-OPTRAN = ("optran 0 0 0 20n 2u 0.5u", "optran 0 0 0 10n 2u 0.5u", "optran 0 0 0 5n 2u 1u", "optran 0 0 0 5n 3u 1.5u")
+# always the same. Any other failure, or one past the lists' ends, fails the bench. The 10 ns setting comes first: with
+# 20 ns first, every ring and slow-point deck at tt and ff failed its operating point and ran again (about 6 s of CPU a
+# ring deck at tt; hand runs of the model bench's ring deck, code 5: 10 ns converged at tt, ss and ff, 20 ns at ss
+# alone).
+OPTRAN = ("optran 0 0 0 10n 2u 0.5u", "optran 0 0 0 20n 2u 0.5u", "optran 0 0 0 5n 2u 1u", "optran 0 0 0 5n 3u 1.5u")
 TMAX_SCALE = (1.0, 0.8, 0.5)
 
 
@@ -249,7 +252,9 @@ def ring(vdd, code, delay_lo):
     prescaler's first stage loaded alternate periods differently, by about 1 %, before its buffer)."""
     name = f"vcdl_ring_c{code:02d}"
     p_est = 2 * delay_lo + 0.6e-9               # the slowest preset's ring period, closing gates included
-    t_stop = T_RING_ON + T_OPEN + 4 * p_est
+    # the fourth rising edge (te[3]) lies at most three periods after the first, which comes by T_OPEN: a fourth
+    # p_est ran on past every edge read (about 14 % of the deck's time at tt)
+    t_stop = T_RING_ON + T_OPEN + 3 * p_est
     d = head(vdd, f"vcdl ring, code {code}") + source("src", vdd, 0, count=0)
     d += f"vring ring 0 pwl(0 0 {T_RING_ON:.4e} 0 {T_RING_ON + 50e-12:.4e} {vdd})\n"
     saves = []

@@ -2,8 +2,10 @@ Woolatch review table
 =====================
 
 One row for each finding of the Design review of the Woolatch plan: the plan's review (R1-R12), the second review's
-cases (C1-C3), the Review of the first loop (L1-L8) and the Review of the revised plan (P1-P4). Each row gives the
-failing case, its severity, the fix (or the reason for none), the test or run that answers it, and what that gave.
+cases (C1-C3), the Review of the first loop (L1-L8), the Review of the revised plan (P1-P4), the Review of the
+calibrated loop (K1-K15) and the Review of the repairs (Q1-Q5). Each row gives the failing case, its severity, the fix
+(or the reason for none), the test or run that answers it, and what that gave. A row marked open has no fix yet; it
+names the issue that takes it up.
 
 Where a figure comes from:
 
@@ -263,3 +265,137 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
      - loop bench ``step_ps``, ``cycles_charge_gain``, ``cycles_zero_charge_error_ps``, ``sign_ok`` and the cycles
        judged; the swapped-pump fault
      - count and sign hold at every corner (CI: 7-8 cycles judged); the swapped pump fails the check
+   * - K1
+     - model_agreement's ten-cycle part takes its equilibrium from the cycles it is judged on
+     - high
+     - open: the issue on the model's gains (every plant parameter from the block measurements, a second step of at
+       least 100 ps); listed in signoff/pending (model-agreement-equilibrium)
+     - loop bench ``step_error_pct``
+     - not yet run
+   * - K2
+     - the model takes the pump's DC current; the loop gets about 1.2 times more charge
+     - high
+     - open: the issue on the model's gains
+     - model bench g beside the ten cycles' charge gain
+     - not yet run
+   * - K3
+     - the line's V-to-I is slower than the gap before the next edge
+     - high
+     - open: the issue on the model's gains
+     - vcdl bench share on the next edge per code
+     - not yet run
+   * - K4
+     - the line's bias noise nearly fills the jitter budget
+     - high
+     - open: the noise issue
+     - the noise model's jitter per source
+     - not yet run
+   * - K5
+     - the oscillator's current follows its supply
+     - medium
+     - open: the noise issue (``vdd_vco``)
+     - osc bench pushing; the noise model's supply term
+     - not yet run
+   * - K6
+     - the rule misses zeta at ss (a fixed g)
+     - high
+     - open: the issue on the model's gains; listed in signoff/pending (trim-rule-zeta)
+     - model bench zeta at every corner and reference
+     - not yet run
+   * - K7
+     - the transistor loop never ran at the trimmed code: the loop and lock benches ran code 8 where the rule picks
+       12 / 13 / 10-11
+     - high
+     - the loop bench is the model bench's measurement (benches/blocks.py: every code's ring at the presets, the band
+       search, the rule, the chosen code's line, the pump, the vctrl load, the divider's latency) going on to the
+       transistor decks at the rule's band and code; the lock bench takes the same trim step at tt
+     - loop bench ``band``, ``trim_code`` against the model bench's ``band_f200``, ``code_f200`` at every corner;
+       lock bench ``band``, ``trim_code``; every loop row at that code
+     - see the README's results (CI); at tt band 9 and code 12 in the loop, lock and model benches alike (bench
+       runs), the loop's rows met there (settled 2.98 ps, correction 25.9 ps, step_error_pct 10.5 %)
+   * - K8
+     - the settling run and the transistor loop settle a few ps apart
+     - medium
+     - open: the issue on the model's gains
+     - settled errors within 3 ps, or the cause recorded
+     - not yet run
+   * - K9
+     - a restart during calibration keeps a stale count
+     - high
+     - open: the issue on the controller's repairs
+     - logic bench restarts during TRIM and BAND
+     - not yet run
+   * - K10
+     - the controller's arithmetic does not fit 100 MHz
+     - high
+     - open: the issue on the controller's repairs
+     - the flow's slack rows, the area
+     - not yet run
+   * - K11
+     - the logic bench misses what users see (RESTART, W1C, the near limit)
+     - medium
+     - open: the issue on the controller's repairs
+     - logic bench cases
+     - not yet run
+   * - K12
+     - WD_FB is set by a normal start
+     - medium
+     - open: the issue on the controller's repairs
+     - logic bench case
+     - not yet run
+   * - K13
+     - an ideal switch stood in the detector: the loop and lock decks switched the pfd's reset line to ground
+     - medium
+     - no deck switches a block's node: every deck drives the pll's (or the pfd's) ``hold`` pin alone. The ten cycles
+       are held at the preset the controller releases from, with the product's own hold, and handed over in lock
+       there (the reference at N / f_fit(held vctrl)); doc/failures.md
+     - the decks read (benches/loop.py: the settling run, the ten cycles, the lock run); the loop bench's hand-over
+       miss and the wrong hand-over fault
+     - no switch element in any bench deck; hand-over miss 1.2 ps at tt (bench run; every corner in CI)
+   * - K14
+     - no circuit fault moved a model row
+     - high
+     - a planted C_lf at twice its value (tests/faults/clf_double.patch) aimed at phase_margin; C_lf at a quarter no
+       longer moves a model row (doc/failures.md) and stays on pump_clf
+     - signoff's faults: ``clf_double`` (spec:phase_margin)
+     - at ss the margin falls to 42-45 degrees under the patch (model bench run); caught in CI (README)
+   * - K15
+     - CI had no room for what is still to come (211 CPU-minutes before the noise model, the drawn block, the spur,
+       the flow and bring-up)
+     - high
+     - the blocks measured once a bench by the model bench's own steps; the Verilog-A loop's circular 200 ps step
+       dropped; each fault on the shortest bench (the swapped pump on ``make loop-sign``: a preset and a known band,
+       no fit; the wrong hand-over on ``make loop-check``: one fit run); one fit run in place of three; the vcdl
+       decks' operating point no longer fails first at tt and ff; no row, corner, sample or cycle cut
+     - ``.ci/run`` prints each bench's CPU time (its ``cpu_bench_min`` lines) and the faults' remainder
+     - see the README's results and signoff/pending (ci-cpu-budget) for the whole run's figure and its breakdown
+   * - Q1
+     - K4's larger devices would slow the V-to-I that K3 must speed up
+     - high
+     - open: the issues on the model's gains and the noise
+     - vcdl bench share per code; the noise model's line share
+     - not yet run
+   * - Q2
+     - a 100 ps step breaks lock_correction
+     - medium
+     - open: the issue on the model's gains (two steps in one run)
+     - loop bench
+     - not yet run
+   * - Q3
+     - the controller cannot measure g as planned
+     - high
+     - open: the issue on the model's gains (a switched-capacitor reference)
+     - model bench zeta at every corner and reference
+     - not yet run
+   * - Q4
+     - a saturated oscillator tail is out of reach at 1.14 V
+     - medium
+     - open: the noise issue (``vdd_vco``, the supply noise stated)
+     - osc bench pushing; the noise model's supply term
+     - not yet run
+   * - Q5
+     - merging decks cannot bring CI down: the whole loop's operating point, not the kit's loading, costs the time
+     - medium
+     - the structural cuts of K15; no deck merged for time
+     - ``.ci/run`` prints each bench's CPU time
+     - see K15

@@ -1,0 +1,47 @@
+"""CPU time of a sign-off run, bench by bench: `.ci/run` prints it after `make test`.
+
+Reads every command.log under the run's folder (argument 1, build/signoff/woolatch) for the bench's own last line
+`cpu_bench_min = N` (benches/spicerun.py main, benches/logic.py), and the CPU minutes that `.ci/run` measured for
+`make pytest` and `make signoff` (arguments 2 and 3, from bash's `times`). Prints each bench's runs (corner and
+sample) with their sum, the sum over the spec stage's benches, and signoff's remainder: the faults' reruns and
+signoff's own checks (signoff's CPU less the spec benches'). A command.log without the line is printed as such: it
+is not counted as zero.
+"""
+import collections
+import pathlib
+import re
+import sys
+
+
+def main():
+    root = pathlib.Path(sys.argv[1])
+    pytest_min, signoff_min = float(sys.argv[2]), float(sys.argv[3])
+    per = collections.defaultdict(list)
+    missing = []
+    for log in sorted(root.rglob("command.log")):
+        rel = log.parent.relative_to(root)
+        vals = re.findall(r"^cpu_bench_min = ([0-9.eE+-]+)$", log.read_text(errors="replace"), re.M)
+        stage = rel.parts[0]
+        bench = rel.parts[1] if stage == "spec" and len(rel.parts) > 1 else str(rel)
+        if not vals:
+            missing.append(str(rel))
+            continue
+        per[(stage, bench)].append((str(rel), float(vals[-1])))
+    spec_sum = 0.0
+    print("CPU minutes by bench (its own cpu_bench_min lines):")
+    for (stage, bench), runs in sorted(per.items()):
+        total = sum(v for _, v in runs)
+        if stage == "spec":
+            spec_sum += total
+        parts = ", ".join(f"{'/'.join(pathlib.Path(r).parts[2:]) or r}: {v:.1f}" for r, v in runs)
+        print(f"  {stage}/{bench}: {total:.1f} ({parts})")
+    for rel in missing:
+        print(f"  {rel}: no cpu_bench_min line (not counted)")
+    print(f"spec stage, the benches' sum: {spec_sum:.1f}")
+    print(f"make signoff: {signoff_min:.1f}; less the spec stage's benches (the faults' reruns and signoff's own "
+          f"checks): {signoff_min - spec_sum:.1f}")
+    print(f"make pytest: {pytest_min:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,392 @@
+"""The blocks measured once a corner, and the controller's rule applied to them (Woolatch architecture, Benches and
+views; design review K7, K15).
+
+The model, loop and lock benches all start here, each in its own run (benches share no results and write no cache):
+  delay line   the ring period of every code at the three presets (what the controller's trim counts), then
+               delay and Kd at 0.45 / 0.60 / 0.75 V of the codes the rule chose (benches/vcdl.py measure(): the
+               vcdl bench's own decks, the line on the bias cell; the vcdl bench sweeps every code)
+  oscillator   the bands that the band search asks for, each at 0.45 / 0.75 V, and the chosen band at 0.60 V as well
+               (benches/osc.py tune_full, loads and bias as in the osc bench): the search's counts and the curve
+  pump         Icp and the pump's own capacitance at the lock voltage (pump_gain)
+  vctrl load   the oscillator's capacitance on vctrl at the chosen band and lock voltage (AC at its DC point)
+  divider      latency from a tank crossing to the divided edge: the tank driving cml_div2, c2c and four
+               tspc_div2, stage by stage
+The rule (model/rule.py, the controller's integer arithmetic) takes the band search's counts and the trim counts made
+from the ring periods, and gives the band and code at each reference. at_reference() is the model at one reference.
+
+Every deck goes through spicerun.run, limited here to MAX_SIMS ngspice processes at once (one thread each).
+Steps prints a line as each step starts and ends, with the CPU time of the ngspice runs ended in it.
+"""
+import concurrent.futures
+import functools
+import os
+import sys
+import threading
+import time
+
+import numpy as np
+
+import osc
+import spicerun as sr
+import vcdl
+from meas import wave
+from model import lock, loop, plant, trim
+
+N = 32
+PRESETS = trim.PRESETS
+WINDOW = (0.35, 0.85)      # the pump's output window: the loop can lock anywhere in it
+CODE_CLKS = 80             # clk cycles of the CODE state's arithmetic (rtl/pll_seq.sv: "about 80 cycles")
+MAX_SIMS = 2               # ngspice processes at once
+LOCK_PHASES = 16           # 32 starting errors over (-Tref, Tref)
+LOCK_CYCLES = 4000         # about 20 us: a start that has not locked by then is reported as not locked
+DIV_TSTOP = 15e-9          # divider latency run: the chain has divided for two 200 MHz periods by then
+DIV_TSTEP = 2.5e-12
+
+_SIMS = threading.BoundedSemaphore(MAX_SIMS)
+_run = sr.run
+
+
+@functools.wraps(_run)
+def _run_limited(deck, name):
+    with _SIMS:
+        return _run(deck, name)
+
+
+sr.run = _run_limited      # every deck of the bench, through whichever bench's helper, shares the two slots
+
+
+class Steps:
+    """A line as each step starts and ends (stdout, flushed: a bench's log shows where it is), and at the end of a
+    step its CPU time: cpu_NAME_min, the bench's own process and its ngspice children ended since the last step's end
+    (steps run one after another). spicerun.main prints the bench's whole CPU time at its end (cpu_bench_min)."""
+
+    def __init__(self):
+        self.t0 = time.time()
+        self.last = self._children()
+
+    @staticmethod
+    def _children():
+        t = os.times()
+        return t.user + t.system + t.children_user + t.children_system
+
+    def start(self, name, what=""):
+        print(f"# step {name}: started{' (' + what + ')' if what else ''}, "
+              f"{time.time() - self.t0:.0f} s into the bench", flush=True)
+
+    def end(self, name):
+        now = self._children()
+        cpu = (now - self.last) / 60
+        self.last = now
+        print(f"# step {name}: ended, {cpu:.2f} CPU-minutes, {time.time() - self.t0:.0f} s into the bench",
+              flush=True)
+        sr.emit(f"cpu_{name}_min", cpu)
+
+
+def rule_module():
+    """The controller's rule: model/rule.py (written with the RTL). MODEL_RULE=PATH names another file of the same
+    interface for a design run; the bench says which it used."""
+    path = os.environ.get("MODEL_RULE")
+    if path:
+        import importlib.util
+        spec = importlib.util.spec_from_file_location("rule", sr.ROOT / path)
+        mod = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(mod)
+        print(f"# rule: {path} (MODEL_RULE), not model/rule.py")
+        return mod
+    try:
+        from model import rule
+    except ImportError as exc:
+        raise sr.BenchError(f"model/rule.py, the controller's rule, is missing ({exc})") from exc
+    print("# rule: model/rule.py")
+    return rule
+
+
+# ---- delay line --------------------------------------------------------------------------------------------------
+
+def ring_figures(vdd):
+    """ring_period[(code, v)] s (the ring's own period) of every code at the presets, from the delay-line bench's
+    measure(): the same ring decks as the vcdl bench, at this corner."""
+    return vcdl.measure(vdd, codes=(), ring_codes=range(16))["ring_period"]
+
+
+def line_figures(vdd, codes):
+    """delay[(code, v)] s and kd[(code, v)] s/V at the presets for the chosen codes: the vcdl bench's sweep decks.
+    (Sweeping all 16 codes here cost about 3 CPU-minutes a corner; the vcdl bench does that.)"""
+    res = vcdl.measure(vdd, codes=sorted(codes), ring_codes=())
+    return res["delay"], res["kd"]
+
+
+# ---- oscillator --------------------------------------------------------------------------------------------------
+
+class Bands:
+    """The oscillator's frequency at the presets: each band the search asks for at 0.45 and 0.75 V (one deck, two
+    runs), and the chosen bands at 0.60 V as well, for the curve between."""
+
+    def __init__(self, tag="model"):
+        self._lock = threading.Lock()
+        self._jobs = {}
+        self._tag = tag
+        self._pool = concurrent.futures.ThreadPoolExecutor(max_workers=4)
+
+    def _job(self, band, vs):
+        with self._lock:
+            key = (band, vs)
+            if key not in self._jobs:
+                tag = f"{self._tag}_b{band:02d}_" + "_".join(f"{int(round(v * 100))}" for v in vs)
+                self._jobs[key] = self._pool.submit(osc.tune_full, band, list(vs), tag)
+            return self._jobs[key]
+
+    def freq_at(self, band, v):
+        ends = (PRESETS[0], PRESETS[-1])
+        if v not in ends:
+            raise ValueError(f"the band search counts at {ends} V only, not {v}")
+        return self._job(band, ends).result()[ends.index(v)][0]
+
+    def curve(self, band):
+        mid = self._job(band, (PRESETS[1],)).result()[0][0]
+        return [self.freq_at(band, PRESETS[0]), mid, self.freq_at(band, PRESETS[-1])]
+
+    def measured(self):
+        return sorted({b for b, _ in self._jobs})
+
+
+# ---- pump, vctrl load, divider -----------------------------------------------------------------------------------
+
+def pump_gain(v_lock, vdd, name="blocks_pump"):
+    """Icp (mean of up and down currents) and C_lf on the cp cell with bias, vctrl held at v_lock."""
+    deck = (f"* blocks: Icp and C_lf of cp at {v_lock:.3f} V\n" + sr.preamble()
+            + f"vdd vdd 0 {vdd}\nvpd pd 0 0\n"
+            + "xbias pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias\n"
+            + "cvvar vvar 0 1p\n"
+            + "* the other blocks are not in this deck: their bias outputs end in resistors (ib_vco, 200 uA, in 2.4 kohm)\n"
+            + "rl1 ib_vco 0 2.4k\nrl2 ib_div 0 10k\nrl3 ib_buf 0 10k\nrl4 ib_vcdl 0 10k\n"
+            + "vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
+            + "vs1 vsel1 0 0\nvs0 vsel0 0 0\nvhold hold 0 0\n"
+            + f"vm vctrl 0 dc {v_lock:.4f} ac 1\n"
+            + "xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi vsel1 vsel0 hold vctrl vdd 0 cp\n"
+            + ".control\nset num_threads=1\n"
+            + "op\nlet i_off = i(vm)\nprint i_off\n"
+            + f"alter vup dc={vdd}\nalter vupb dc=0\nop\nlet i_up = i(vm)\nprint i_up\n"
+            + f"alter vup dc=0\nalter vupb dc={vdd}\nalter vdn dc={vdd}\nalter vdnb dc=0\nop\nlet i_dn = i(vm)\nprint i_dn\n"
+            + f"alter vdn dc=0\nalter vdnb dc={vdd}\n"
+            + "ac lin 1 1meg 1meg\nlet c_lf = imag(i(vm)) / (2*pi*1e6)\n"
+            + "print abs(c_lf)\n.endc\n.end\n")
+    log = sr.run(deck, name)
+    i_off, i_up, i_dn = (sr.meas(log, k) for k in ("i_off", "i_up", "i_dn"))
+    c_lf = sr.meas(log, "abs(c_lf)")
+    icp_up, icp_dn = abs(i_up - i_off), abs(i_dn - i_off)
+    if min(icp_up, icp_dn) < 50e-6:
+        raise sr.BenchError(f"pump current too small: up {icp_up*1e6:.1f} uA, down {icp_dn*1e6:.1f} uA")
+    return 0.5 * (icp_up + icp_dn), c_lf
+
+
+def vctrl_load(band, v, vdd):
+    """The oscillator's capacitance on vctrl at its DC point (AC, 1 MHz), with its loads and bias as in osc: the osc
+    bench's deck with the pump taken out (its own capacitance is pump_gain's) and the source straight on vctrl."""
+    top = osc._bench_top(band, v)
+    swaps = [("xcp 0 vdd 0 vdd ib_cp vpre_lo vpre_mid vpre_hi 0 0 0 vctrl vdd 0 cp\n",
+              "* the pump is out of this deck (its capacitance is measured apart); its bias output into 10 kohm\n"
+              "rcp_l ib_cp 0 10k\n"),
+             (f"vc vsw 0 dc {v:.4f}\n", f"vc vctrl 0 dc {v:.4f} ac 1\n"),
+             (f"rsw vsw vctrl {osc.R_SWEEP}\n", "")]
+    for old, new in swaps:
+        if old not in top:
+            raise sr.BenchError(f"osc deck: line not found: {old.strip()}")
+        top = top.replace(old, new)
+    deck = (f"* blocks: vco load on vctrl, band {band}, {v:.3f} V\n" + top
+            + ".control\nset num_threads=1\nac lin 1 1meg 1meg\n"
+            + "let c_var = -imag(i(vc)) / (2*pi*1e6)\nprint c_var\n.endc\n.end\n")
+    log = sr.run(deck, f"blocks_cvar_b{band:02d}_{int(round(v * 1000))}")
+    c = sr.meas(log, "c_var")
+    if not 0 < c < 20e-12:
+        raise sr.BenchError(f"vco load on vctrl {c} F is not a capacitance")
+    return c
+
+
+def divider_latency(band, v, vdd):
+    """Tank crossing to the divided edge at fbdiv: cml_div2 -> c2c -> four tspc_div2, summed stage by stage
+    (each stage's output edge less the latest input edge of the polarity that triggers it)."""
+    chain = ("xfd2 d4 d8 d8b vdd 0 tspc_div2\nxfd3 d8 d16 d16b vdd 0 tspc_div2\n"
+             "xfd4 d16 fbdiv fbdivb vdd 0 tspc_div2\n"
+             "* the line's input and the detector's fb pin\ncfb fbdiv 0 10f\n")
+    top = osc._bench_top(band, v)
+    if "xfd2 d4 d8 d8b vdd 0 tspc_div2\n" not in top or "xc2c dop don dclk vdd 0 c2c" not in top:
+        raise sr.BenchError("osc deck: the divider chain (cml_div2, c2c, tspc_div2) is not where expected")
+    top = top.replace("xfd2 d4 d8 d8b vdd 0 tspc_div2\n", chain)
+    deck = (f"* blocks: divider latency, band {band}, {v:.3f} V\n" + top
+            + f".ic v(outp)={osc.KICK[0]} v(outn)={osc.KICK[1]}\n.option method=trap\n"
+            + ".control\nset num_threads=1\nset wr_singlescale\n"
+            + f"tran {DIV_TSTEP:.3g} {DIV_TSTOP:.4g} 0 {DIV_TSTEP:.3g}\n"
+            + "let vt = v(outp) - v(outn)\nlet vd = v(dop) - v(don)\n"
+            + "wrdata blocks_div.dat vt vd v(dclk) v(d4) v(d8) v(d16) v(fbdiv)\n.endc\n.end\n")
+    sr.run(deck, "blocks_div")
+    d = sr.load("blocks_div.dat")
+    t = d[:, 0]
+    vt, vd, dclk, d4, d8, d16, fb = (d[:, k] for k in range(1, 8))
+    half = vdd / 2
+    e_fb = wave.crossings(t, fb, half, True)
+    if e_fb.size < 2:
+        raise sr.BenchError(f"divider latency run: {e_fb.size} divided edges in {DIV_TSTOP * 1e9:.0f} ns")
+    t_out = float(e_fb[-1])
+    total = 0.0
+    # tspc_div2: out toggles on the rising clock edge
+    for clk in (d16, d8, d4, dclk):
+        ce = wave.crossings(t, clk, half, True)
+        ce = ce[ce < t_out]
+        if ce.size == 0:
+            raise sr.BenchError("divider latency run: no clock edge before a divided edge")
+        total += t_out - ce[-1]
+        t_out = float(ce[-1])
+    # c2c: out rises when ip falls (dop - don crossing down)
+    ce = np.concatenate([wave.crossings(t, vd, 0.0, False)])
+    ce = ce[ce < t_out]
+    total += t_out - ce[-1]
+    t_out = float(ce[-1])
+    # cml_div2: its outputs cross after a tank crossing (either sign: the latest one)
+    ce = np.sort(np.concatenate([wave.crossings(t, vt, 0.0, True), wave.crossings(t, vt, 0.0, False)]))
+    ce = ce[ce < t_out]
+    total += t_out - ce[-1]
+    return total
+
+
+# ---- the measurement and the rule --------------------------------------------------------------------------------
+
+def measure_trim(vdd, frefs, rule, cfg, bands):
+    """The rings of every code at the presets and the band search at each reference (the line's ring decks run
+    while the searches ask for bands), then the rule's code: (ring periods, {fref: trim result})."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        vjob = pool.submit(ring_figures, vdd)
+        sjobs = {f: pool.submit(trim.search_band, rule, bands.freq_at, f, cfg) for f in frefs}
+        searches = {f: j.result() for f, j in sjobs.items()}
+        ring = vjob.result()
+    trims = {}
+    for f in frefs:
+        (band, n_lo, n_hi, status), asked = searches[f]
+        code, details = rule.choose_code(trim.kd_counts(rule, ring, f, cfg), n_lo, n_hi, cfg)
+        trims[f] = {"band": band, "n_lo": n_lo, "n_hi": n_hi, "status": status, "code": code, "details": details,
+                    "asked": asked}
+    return ring, trims
+
+
+def lock_voltages(bands, trims):
+    """The expected lock voltage at each reference on its chosen band's curve (0.60 V where the band has none: the
+    model then fails in at_reference with the reason)."""
+    v_locks = {}
+    for f, tr in trims.items():
+        v = trim.lock_voltage(PRESETS, bands.curve(tr["band"]), N * f, WINDOW)
+        v_locks[f] = 0.60 if v is None else v
+    return v_locks
+
+
+def measure_at_lock(vdd, bands, trims, v_locks):
+    """The chosen codes' line sweeps, the pump, the vctrl load at each reference's lock point and the divider's
+    latency (at 200 MHz's, or the middle reference's): (delay, kd, pump {fref: (icp, c)}, c_var {fref: F}, t_div)."""
+    frefs = sorted(trims)
+    f_mid = 200e6 if 200e6 in trims else frefs[len(frefs) // 2]
+    chosen = sorted({trims[f]["code"] for f in frefs})
+    with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
+        # pump_gain writes one deck name: its runs go one after another
+        pj = pool.submit(lambda: {f: pump_gain(v_locks[f], vdd) for f in frefs})
+        cj = {f: pool.submit(vctrl_load, trims[f]["band"], v_locks[f], vdd) for f in frefs}
+        dj = pool.submit(divider_latency, trims[f_mid]["band"], v_locks[f_mid], vdd)
+        lj = pool.submit(line_figures, vdd, chosen)
+        pump = pj.result()
+        delay, kd = lj.result()
+        c_var = {f: j.result() for f, j in cj.items()}
+        t_div = dj.result()
+    return delay, kd, pump, c_var, t_div
+
+
+# ---- the model at one reference ----------------------------------------------------------------------------------
+
+def at_reference(fref, tr, bands, delay, kd, pump, c_var, t_div, cfg):
+    """Loop figures at one reference, from the trim result tr and the measured blocks."""
+    band, code = tr["band"], tr["code"]
+    fs = bands.curve(band)
+    v_lock = trim.lock_voltage(PRESETS, fs, N * fref, WINDOW)
+    if v_lock is None:
+        raise sr.BenchError(f"fref {fref / 1e6:.0f} MHz: band {band} spans {fs[0] / 1e9:.4f}-{fs[-1] / 1e9:.4f} GHz "
+                            f"over 0.45-0.75 V and does not reach {N * fref / 1e9:.3f} GHz within the pump's window "
+                            f"{WINDOW[0]}-{WINDOW[1]} V: no lock point")
+    if not PRESETS[0] <= v_lock <= PRESETS[-1]:
+        print(f"# fref {fref / 1e6:.0f} MHz: lock voltage {v_lock:.3f} V lies outside 0.45-0.75 V (the band's curve "
+              "and the line's figures are extrapolated there)")
+    f_at, kvco = trim.quad_at(PRESETS, fs, v_lock)
+    icp, c_cp = pump[fref]
+    c_lf = c_cp + c_var[fref]
+    kd_c, _ = trim.quad_at(PRESETS, [kd[(code, v)] for v in PRESETS], v_lock)
+    d_c, slope = trim.quad_at(PRESETS, [delay[(code, v)] for v in PRESETS], v_lock)
+    tau = t_div + d_c
+    lp = loop.Loop(icp=icp, c_lf=c_lf, kvco=kvco, kd=kd_c, fref=fref, n=N, tau=tau)
+    pm_s, wu_s = loop.margin_sampled(lp)
+    pm_c, wu_c = loop.margin_continuous(lp, latency=False)
+    pm_ce, _ = loop.margin_continuous(lp, latency=True)
+    bw, pk = loop.bandwidth_peaking(lp, latency=True)
+    bw_s, pk_s = loop.bandwidth_peaking_sampled(lp)
+    # the plant about the lock voltage: the band's curve and the line re-centred there
+    k2 = float(np.polyfit(np.asarray(PRESETS), np.asarray(fs), 2)[0])
+    pl = plant.Plant(fref=fref, n=N, icp=icp, c_lf=c_lf, f0=f_at, k1=kvco, k2=k2, v0=v_lock, d0=d_c, kd=kd_c,
+                     t_div=t_div)
+    # the sequencer (rtl/pll_seq.sv, CODE then ACQUIRE): the preset nearest the expected lock voltage u (0..256 over
+    # 0.45-0.75 V) is applied with hold = 1 for WAIT clk cycles after the code's arithmetic, then released
+    v_rel = lock.release_preset(tr["details"].get("u"), PRESETS)
+    t_pre = (CODE_CLKS + cfg["WAIT"]) * 2 / fref
+    t_lock, e_worst, rows = lock.lock_time(pl, v_rel, phases=LOCK_PHASES, max_cycles=LOCK_CYCLES)
+    return {"band": band, "code": code, "v_lock": v_lock, "kvco": kvco, "icp": icp, "c_lf": c_lf, "c_cp": c_cp,
+            "c_var": c_var[fref], "kd": kd_c, "kd_eff": lp.kd_eff, "delay": d_c, "tau": tau,
+            "zeta": loop.zeta(lp), "zeta_nolat": loop.zeta(lp, latency=False), "wn": loop.wn(lp),
+            "pm_s": pm_s, "wu_s": wu_s, "pm_c": pm_c, "pm_ce": pm_ce, "bw": bw, "pk": pk, "bw_s": bw_s, "pk_s": pk_s,
+            "stable": loop.stable_sampled(lp), "lock": None if t_lock is None else t_pre + t_lock,
+            "lock_run": t_lock, "t_pre": t_pre, "v_release": v_rel, "e_worst": e_worst, "status": tr["status"],
+            "f_release": pl.f(v_rel), "details": tr["details"]}
+
+
+def emit_reference(f, r, tr):
+    """The figures of one reference, each name suffixed fNNN (the model bench's and the loop bench's alike)."""
+    tag = f"f{int(round(f / 1e6))}"
+    if not r["stable"]:
+        # a design result, not a failed run: its margin and lock time show it and fail their rows
+        print(f"# {tag}: the sampled loop at band {r['band']}, code {r['code']} is unstable")
+    print(f"# {tag}: band {r['band']} ({tr['status']}, searched {tr['asked']}), code {r['code']}, "
+          f"rule details {r['details']}")
+    for name, val in (("band", r["band"]), ("code", r["code"]), ("vlock_v", r["v_lock"]),
+                      ("kvco_mhz_per_v", r["kvco"] / 1e6), ("icp_ua", r["icp"] * 1e6),
+                      ("clf_pf", r["c_lf"] * 1e12), ("clf_cp_pf", r["c_cp"] * 1e12),
+                      ("cvar_pf", r["c_var"] * 1e12), ("kd_ns_per_v", r["kd"] * 1e9),
+                      ("kd_eff_ns_per_v", r["kd_eff"] * 1e9), ("line_delay_ns", r["delay"] * 1e9),
+                      ("tau_ns", r["tau"] * 1e9), ("zeta", r["zeta"]), ("zeta_no_latency", r["zeta_nolat"]),
+                      ("wn_mrad_s", r["wn"] / 1e6), ("pm_cont_deg", r["pm_c"]),
+                      ("pm_cont_latency_deg", r["pm_ce"]), ("pm_sampled_deg", r["pm_s"]),
+                      ("wu_mrad_s", r["wu_s"] / 1e6), ("bw_sampled_mhz", r["bw_s"] / 1e6),
+                      ("peaking_sampled_db", r["pk_s"]), ("v_release_v", r["v_release"]),
+                      ("f_release_ghz", r["f_release"] / 1e9), ("lock_hold_us", r["t_pre"] * 1e6),
+                      ("lock_worst_start_ps", r["e_worst"] * 1e12)):
+        sr.emit(f"{name}_{tag}", val)
+    if r["lock"] is not None:
+        sr.emit(f"lock_after_release_us_{tag}", r["lock_run"] * 1e6)
+    else:
+        print(f"# {tag}: the start error {r['e_worst'] * 1e12:.0f} ps has not locked within {LOCK_CYCLES} cycles")
+
+
+def measure(vdd, frefs, steps, rule, cfg, tag="model", full=True):
+    """The whole measurement of a corner and the rule at each reference, as steps:
+      trim      the rings of every code and the band search (the controller's counts), then the rule's band and code
+      blocks    (full) the chosen codes' line sweeps, pump, vctrl load and divider latency at the lock points
+    Returns a dict: bands, ring, trims, v_locks and, with full, delay, kd, pump, c_var, t_div and the model's
+    figures per reference (res)."""
+    bands = Bands(tag)
+    steps.start("trim", "rings of the 16 codes at the presets, band search at "
+                + ", ".join(f"{f / 1e6:.0f}" for f in frefs) + " MHz, the rule")
+    ring, trims = measure_trim(vdd, frefs, rule, cfg, bands)
+    v_locks = lock_voltages(bands, trims)
+    steps.end("trim")
+    out = {"bands": bands, "ring": ring, "trims": trims, "v_locks": v_locks}
+    if not full:
+        return out
+    steps.start("blocks", "the chosen codes' line, the pump, the vctrl load, the divider's latency")
+    delay, kd, pump, c_var, t_div = measure_at_lock(vdd, bands, trims, v_locks)
+    steps.end("blocks")
+    out.update(delay=delay, kd=kd, pump=pump, c_var=c_var, t_div=t_div)
+    out["res"] = {f: at_reference(f, trims[f], bands, delay, kd, pump, c_var, t_div, cfg) for f in frefs}
+    print(f"# bands simulated: {bands.measured()}", file=sys.stderr)
+    return out

@@ -138,30 +138,39 @@ and these run one part:
 ```
 make model CORNER=ss # the phase-domain model fitted to that corner's blocks, after the controller's trim
 make logic           # the controller's logic bench (Verilator, rtl/ around the per-cycle plant): failures = N
-make loop-check      # the loop bench's count, sign and hand-over checks alone, at tt, with no settling run
-                     # (the planted loop faults' test)
+make loop-check      # the loop bench's hand-over, count and sign checks alone, at tt, at the known band and
+                     # code of tests/cases/loop_check.toml (the wrong hand-over's test)
+make loop-sign       # its count and sign checks alone, with no fit (the swapped pump's test)
 make crossings       # the osc, pump and vcdl benches at the crossings, outside CI (doc/crossings.md)
 make netlist         # xschem leaves -> build/netlist/; make va: the Verilog-A oscillator (OpenVAF)
 ```
 
 `make loop` netlists the xschem leaves and compiles the Verilog-A oscillator, then runs the loop bench through
-`signoff sim` and prints the bench's own lines. `settled_error_ps` comes from the settling run (the Verilog-A
-oscillator with transistor pfd, cp, vcdl and bias). The ten cycles with every block on transistors start once the
-tank has settled, with the reference moved about 20 ps from the settled phase (`step_ps`); they print `count_ok`
-(one feedback edge for each reference edge), `sign_ok` (the pump's net charge rises with the error over the ten
-cycles, and opposes the error's departure from the transistor loop's own zero-charge error in every cycle where that
-departure exceeds 3 ps), `correction_ps`, `power_mw` and `handover_miss_ps`.
-`step_error_pct` compares the model's plant (model/plant.py) with that step and with a 200 ps step of the settling run
-over 1 µs. A wrong count or sign, or a hand-over that misses by more than 5 ps, fails the run. Bad input, such as an
-unknown `CORNER`, a missing `$PDK_ROOT` or a kit other than ihp-sg13g2 (`KIT=nokit`), stops with a clear error and a
-non-zero exit.
+`signoff sim`; while it runs it prints a line as each step starts and ends, with the step's CPU time, and at the end
+the bench's own lines. The steps: `trim`, the model bench's measurement (every code's ring period at the three
+presets, the band search at 200 MHz) and the controller's rule (`model/rule.py`), which gives the band and the trim
+code (`band`, `trim_code`: the model bench's `band_f200` and `code_f200` at the same corner); `blocks`, the chosen
+code's line, Icp and C_lf, the oscillator's load on vctrl and the divider's latency, and the model at 200 MHz
+(figures ending in `_f200`); `fit`, the band's frequency at the preset that the controller releases vctrl from, at
+the loop's own time step; `settle`, the settling run (the Verilog-A oscillator with transistor pfd, cp, vcdl and bias)
+from that preset, whose settled error is `settled_error_ps`; `cycles`, every block on transistors, held at the preset
+by the pll's own `hold` while the tank settles, then handed over in lock (the reference at N over the oscillator's
+frequency at the held vctrl) with the reference moved about 20 ps from the settled phase (`step_ps`), for ten
+reference cycles. Those print `handover_miss_ps`, `count_ok` (one feedback edge for each reference edge), `sign_ok`
+(the pump's net charge rises with the error over the ten cycles, and opposes the error's departure from the
+transistor loop's own zero-charge error in every cycle where that departure exceeds 3 ps), `correction_ps` and
+`power_mw`; `model`, the plant (model/plant.py) on the measured blocks against those ten cycles, `step_error_pct`.
+A wrong count or sign, or a hand-over that misses by more than 5 ps, fails the run. Bad input, such as an unknown
+`CORNER`, a missing `$PDK_ROOT` or a kit other than ihp-sg13g2 (`KIT=nokit`), stops with a clear error and a non-zero
+exit.
 
-`make model CORNER=ss` measures the blocks at that corner (the delay line's ring period per code and preset, what the
-controller's trim counts, and the delay and Kd of the codes it chooses; the bands that the band search asks for, Icp,
-C_lf with the oscillator's load on vctrl, the divider's latency), applies the controller's rule (`model/rule.py`, the
-same integer arithmetic as the RTL) at 195, 200 and 205 MHz and prints `bw_mhz`, `pm_deg` (the sampled loop with its
-latency), `peaking_db` and `lock_us` once for each reference, with the band, code, ζ, Kd_eff and the continuous
-margins beside them. Jitter is not printed yet (the noise model is not built).
+`make model CORNER=ss` measures the blocks at that corner (the same `trim` and `blocks` steps, printed as they go:
+the ring period per code and preset, what the controller's trim counts, and the delay and Kd of the codes it
+chooses; the bands that the band search asks for, Icp, C_lf with the oscillator's load on vctrl, the divider's
+latency), applies the controller's rule (`model/rule.py`, the same integer arithmetic as the RTL) at 195, 200 and
+205 MHz and prints `bw_mhz`, `pm_deg` (the sampled loop with its latency), `peaking_db` and `lock_us` once for each
+reference, with the band, code, ζ, Kd_eff and the continuous margins beside them. Jitter is not printed yet (the
+noise model is not built).
 
 `make crossings` runs the osc, pump and vcdl benches once at slow-cold (ss, 1.14 V, -40 °C), fast-hot at 1.14 V and
 at 1.26 V (ff, 125 °C), and with the passives at wcs and at bcs on tt transistors. Only the osc bench has been run
@@ -200,7 +209,7 @@ reason.
 | `rtl/` | the controller `pll_ctrl`, one module a file; `tb/` its logic bench (Verilator, C++ plant) and reset test |
 | `model/` | the phase-domain model: `plant.py` (the per-cycle difference equation), `loop.py` (continuous and sampled loop), `lock.py` (lock time), `trim.py` (the rule applied to measured blocks), `rule.py` (the controller's arithmetic) |
 | `va/vco_fb.va` | the Verilog-A oscillator the loop bench settles on (a bounded quadrature state at fout/N) |
-| `benches/*.py` | command benches `osc`, `vcdl`, `pump`, `loop` (also `lock` and `loop_check`), `model` (`model_bench.py`) and `logic`, writing plain ngspice decks; `va_loop.py`, the behavioural loop |
+| `benches/*.py` | command benches `osc`, `vcdl`, `pump`, `loop` (also `lock`, `loop_check` and `loop_sign`), `model` (`model_bench.py`) and `logic`, writing plain ngspice decks; `blocks.py`, the block measurement and the rule that the model, loop and lock benches each run; `va_loop.py`, the behavioural loop |
 | `meas/` | measurements (crossings, periods, edge errors, charge, band overlap, pump and line figures, cycle checks), tested in `tests/` |
 | `signoff/` | `woolatch.toml` (cells, benches, the project's own rows, faults), the locked limits and `pending` |
 | `doc/` | `design_review.rst` (the project's review table), `failures.md` (design failures), `registers.md`, `crossings.md`, plots |

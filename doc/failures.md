@@ -259,6 +259,39 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   a 10 Gohm shunt on every node, which changes the circuit. Fix: run_pll tries the solver options in turn (none,
   noopiter, noopiter with itl1=1000 gminsteps=200); the circuit is unchanged.
 
+## the loop at the rule's code, and CI's budget
+- **The ten transistor cycles held the detector by switching its internal reset line** (design review K13). The
+  pre-run and the ten cycles needed the detector cleared while vctrl floated at the hand-over voltage, and the
+  product has no such state: its `hold` clears the detector and closes the pump's preset switch together. The decks
+  switched the pfd's reset line (`rb`) to ground at 10 ohm, an ideal switch inside a block; the settling run and the
+  lock bench did the same beside the pfd's own hold pin. Fix: every deck drives the pll's `hold` pin alone. The ten
+  cycles are held at the preset the controller releases vctrl from (hold = 1, the detector cleared by its own
+  devices), and the reference runs at N / f_fit(held vctrl): the loop is handed over in lock at the preset, its
+  reference within 0.4 % of 200 MHz (199.89 MHz at tt). The held vctrl lies about 5 mV above the preset (the
+  varactors' ripple rectified across the 0.85 kohm preset switch; 0.6048 V at tt), so the bench reads it at the stop
+  and takes the frequency there. The separate held pre-run went with it (the driver's delay now comes from a
+  reference edge during the held phase). Hand-over miss 1.2 ps at tt (loop bench run at tt).
+- **The loop and lock benches ran the line's middle code** (design review K7). Fix: the loop bench is the model
+  bench's measurement (benches/blocks.py: every code's ring at the presets, the band search, the rule, then the
+  chosen code's line, the pump, the vctrl load and the divider's latency) going on to the transistor decks at the
+  rule's band and code; the lock bench takes the same trim step. At tt both chose band 9 and code 12, the model
+  bench's band_f200 and code_f200 (bench runs of this issue); the loop's rows at code 12 at tt: settled error
+  2.98 ps, correction 25.9 ps, step_error_pct 10.5 %, power 16.2 mW.
+- **The oscillator's fit took three 60 ns runs at the loop's step** (3.7 CPU-minutes at tt, the largest part of the
+  checks). Fix: one run at the preset (1.1 CPU-minutes) gives the level that the hand-over needs; the curve's shape
+  is the band search's (the model's Kvco), moved to that level. The check at a known band takes the slope from
+  tests/cases/loop_check.toml, since it runs no band search.
+- **Every ring deck's first operating point failed at tt and ff.** The vcdl decks' pseudo-transient (optran) at
+  20 ns steps stopped with "timestep too small" and the deck ran again at 10 ns: about 6 s of CPU wasted on each of
+  the 16 ring decks and each slow-point deck in the model, loop and lock benches (hand runs of the model bench's ring
+  deck, code 5: 10 ns converged at tt, ss and ff, 20 ns at ss alone). Fix: the 10 ns setting first.
+- **C_lf at a quarter no longer moves a model row.** The patch's own text said that the model's bandwidth_min fails
+  under it (2.5-2.9 MHz at tt in the first CI run of the merged blocks). On today's circuits the model bench at tt
+  with the patch gives 3.26-3.48 MHz and 65 degrees (bench run): with zeta past 1.2 the bandwidth sits near the
+  feedback path's zero, and that lies above 3 MHz. The circuit fault that a model row catches (K14) is C_lf at twice
+  its value: at ss zeta falls to 0.40 and the sampled margin to 42-45 degrees (model bench at ss with the patch;
+  at ff 55.6 degrees and 3.17 MHz, inside the rows). C_lf at a quarter stays, on the pump bench's pump_clf row.
+
 ## logic (pll_ctrl)
 - **A 256-cycle lock window could not see a loop out of lock.** With near stuck at 1 and the oscillator 0.7 % slow
   (vctrl pinned at the pump's limit), the fb_cnt count over 2^8 clk cycles read 31.8 against 32 ± 1, and locked
