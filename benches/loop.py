@@ -17,7 +17,7 @@ design review R8, R11, L6, L7, P4, K7, K13, K15).
  3. Settling run. The Verilog-A oscillator and divider (va/vco_fb.va: a bounded quadrature state at fout/N,
     continuous-time only) with transistor pfd, cp, vcdl and bias settles from the rule's band, held at v_pre (hold =
     1: the pump's preset switch, and the detector cleared through its own hold pin) and released. Its reference
-    runs at f_fit(v_pre)/N, the loop's frequency at the preset, within 0.4 % of 200 MHz (the presets lie 0.15 V
+    runs at f_fit(v_pre)/N, the loop's frequency at the preset, within 0.5 % of 200 MHz (the presets lie 0.15 V
     apart). Settled: the 16-cycle means of its last 48 errors lie within 5 ps; settled_error_ps is the magnitude of
     their mean.
  4. Ten transistor cycles (top spice/pll.spice, every block on transistors), one run. The tank is kicked by .ic as
@@ -62,7 +62,7 @@ so that the first feedback edge after the release would see an error of STEP fro
 
 `benches/loop.py sign` (bench loop_sign, `make loop-sign`, the swapped pump's own test): the count and sign checks
 alone, at the known band, code and preset, with no fit: the reference runs at 200 MHz from the preset, so the loop
-starts with the preset's frequency error (up to about 0.4 %) and no hand-over is judged.
+starts with the preset's frequency error (up to about 0.5 %) and no hand-over is judged.
 
 `benches/loop.py lock` (bench `lock`, at tt): step 1's rings, band search and rule (no line sweep, pump or model),
 then the whole loop on transistors at the rule's band and code, held at the preset the controller releases from

@@ -101,10 +101,13 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
      - settled figures from the settling run (L7); the ten cycles start after the tank's bias has settled, from a
        known step; the hand-over miss is the first edge after the release against its prediction from the last
        held edge (no longer zero by construction); a miss over 5 ps fails the run
-     - loop bench ``handover_miss_ps``; the planted wrong .ic (tests/faults/wrong_handover_ic.patch, vctrl 50 mV
-       high) as an own test, ``make loop-check`` ([[fault]] wrong_handover_ic)
-     - miss 1.2 / 1.6 / 1.8 ps at tt / ss / ff (CI); the wrong .ic misses by -17.2 ps and fails (``make
-       loop-check`` on a patched copy, now with no settling run; CI's faults check)
+     - loop bench ``handover_miss_ps``; the planted wrong hand-over (tests/faults/wrong_handover.patch: the band's
+       frequency measured 50 mV above the preset the loop is held at) as an own test, ``make loop-check`` ([[fault]]
+       wrong_handover). Since K13 the loop is held at the controller's preset by the pll's own hold and handed over
+       in lock there, its reference at N / f_fit(held vctrl), so a wrong .ic of vctrl no longer survives the hold
+       and the planted case moved to the frequency the hand-over takes
+     - miss 1.24 / 2.05 / 0.01 ps at tt / ss / ff at the rule's band and code (CI of bacf6d4); the wrong hand-over
+       misses by 20.6 ps and fails (``make loop-check`` on a patched copy, bench run; CI's faults check)
    * - R9
      - a missing or stuck clock leaves ``locked`` high
      - high
@@ -210,19 +213,25 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        bench's 50 ps ceiling, -11.3 ps with 2 ps steps there: hand runs, doc/failures.md, loop bench), so about
        4 ps of it is numerical; the rest is not isolated. The transistor loop's own zero-charge error over the ten
        cycles (+1.3 / -4.2 / -0.7 ps, run at 4 ps steps throughout) lies within 3.3 ps of the pump's at every
-       corner, and the lock bench settles at +1.4 ps at tt
+       corner, and the lock bench settles at +1.4 ps at tt. Those figures are of the middle code at 0.60 V; at the
+       rule's code, held at the controller's preset (CI of bacf6d4): settled -3.0 / -19.4 / -3.5 ps, the transistor
+       loop's own zero-charge error -0.7 / -9.1 / -2.3 ps; the pump bench's offset was not read at 0.45 and 0.75 V
+       against these (design review K8, the issue on the model's gains)
    * - L7
      - the lock evidence showed neither count nor sign; a dead pump passed
      - high
      - settled error from the settling run; ten cycles from a 20 ps step after the tank settles, with a count
        check and a sign check; bench ``lock``, the whole transistor loop from a preset at tt
      - loop bench ``count_ok``, ``sign_ok``; the planted swapped pump (tests/faults/pump_swapped.patch) as an own
-       test, ``make loop-check``; row lock_typical
+       test, ``make loop-sign`` (since K15: a known band, code and preset, no fit); row lock_typical
      - count and sign hold at every corner; settled error 2.8 / 15.1 / 4.2 ps, correction 28.0 / 35.2 / 26.4 ps after
        the 20 ps step (CI); the swapped pump fails the sign check (CI's faults check); the lock bench at tt settles at
        +1.4 ps in 42 cycles of its 72-cycle run (CI). The loop check (``make loop-check``) now runs without the
        settling run: the reference is placed 20 ps from zero error and the sign is judged from the transistor loop's
-       own zero-charge error, so it needs no settled figure
+       own zero-charge error, so it needs no settled figure. At the rule's code (CI of bacf6d4): count and sign hold
+       at every corner, settled error 3.0 / 19.4 / 3.5 ps, correction 25.9 / 33.7 / 26.1 ps; the swapped pump fails
+       ``make loop-sign``; the lock bench at tt (band 9, code 12, from the 0.60 V preset) settles at -0.66 ps in 32
+       cycles
    * - L8
      - measurement tests passed wrong code
      - medium
@@ -311,8 +320,9 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        transistor decks at the rule's band and code; the lock bench takes the same trim step at tt
      - loop bench ``band``, ``trim_code`` against the model bench's ``band_f200``, ``code_f200`` at every corner;
        lock bench ``band``, ``trim_code``; every loop row at that code
-     - see the README's results (CI); at tt band 9 and code 12 in the loop, lock and model benches alike (bench
-       runs), the loop's rows met there (settled 2.98 ps, correction 25.9 ps, step_error_pct 10.5 %)
+     - CI of bacf6d4: the loop bench's band and code equal the model bench's at every corner (9 / 12 at tt, 11 / 13
+       at ss, 5 / 11 at ff; the lock bench 9 / 12 at tt); every loop row met there: settled 3.0 / 19.4 / 3.5 ps,
+       correction 25.9 / 33.7 / 26.1 ps, step_error_pct 10.5 / 18.8 / 8.3 %, power 16.2 mW, lock_typical 0.66 ps
    * - K8
      - the settling run and the transistor loop settle a few ps apart
      - medium
@@ -351,14 +361,16 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        there (the reference at N / f_fit(held vctrl)); doc/failures.md
      - the decks read (benches/loop.py: the settling run, the ten cycles, the lock run); the loop bench's hand-over
        miss and the wrong hand-over fault
-     - no switch element in any bench deck; hand-over miss 1.2 ps at tt (bench run; every corner in CI)
+     - no switch element in any bench deck (benches/*.py read); hand-over miss 1.24 / 2.05 / 0.01 ps at tt / ss / ff
+       (CI of bacf6d4); the ten cycles' reference 199.89 / 199.12 / 200.19 MHz
    * - K14
      - no circuit fault moved a model row
      - high
      - a planted C_lf at twice its value (tests/faults/clf_double.patch) aimed at phase_margin; C_lf at a quarter no
        longer moves a model row (doc/failures.md) and stays on pump_clf
      - signoff's faults: ``clf_double`` (spec:phase_margin)
-     - at ss the margin falls to 42-45 degrees under the patch (model bench run); caught in CI (README)
+     - at ss the margin falls to 42-45 degrees under the patch (model bench run); caught in CI of bacf6d4 (faults 5
+       of 5; its model bench at three corners costs 31.7 CPU-minutes)
    * - K15
      - CI had no room for what is still to come (211 CPU-minutes before the noise model, the drawn block, the spur,
        the flow and bring-up)
@@ -368,7 +380,9 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        no fit; the wrong hand-over on ``make loop-check``: one fit run); one fit run in place of three; the vcdl
        decks' operating point no longer fails first at tt and ff; no row, corner, sample or cycle cut
      - ``.ci/run`` prints each bench's CPU time (its ``cpu_bench_min`` lines) and the faults' remainder
-     - see the README's results and signoff/pending (ci-cpu-budget) for the whole run's figure and its breakdown
+     - not met: 239.8 CPU-minutes in CI of bacf6d4 (spec 184.2, faults 54.9, pytest 0.5), against 211 before and
+       200 allowed; the rule's code in the loop and lock benches (their trim step 7-9 CPU-minutes a run) and the
+       model-row fault (31.7) cost more than the cuts saved. Breakdown in signoff/pending (ci-cpu-budget)
    * - Q1
      - K4's larger devices would slow the V-to-I that K3 must speed up
      - high
@@ -398,4 +412,4 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
      - medium
      - the structural cuts of K15; no deck merged for time
      - ``.ci/run`` prints each bench's CPU time
-     - see K15
+     - not met, see K15

@@ -32,15 +32,19 @@ switch and holds the detector's flip-flops cleared, so no pump current fights th
 
 ## Results
 
-From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone of the commit 1a26612 ("Loop: a third
-solver option for operating points that fail ...") (CI=true, an empty HOME, the shared folder beside it) on
-2026-12-22: exit 0, verdict `SIGNOFF OPEN`, spec 25 of 34 items, faults 4 of 4, 209.2 CPU-minutes (`.ci/run`'s own
-count; 46 minutes on 8 cores). Only documents changed after it: this README, doc/design_review.rst, doc/failures.md,
-the reasons in signoff/pending and its project items (keys with no colon), and the plots, copied from that clone.
-The table is that run's `build/signoff/woolatch/spec/table.md`, copied as it was written; "worst" is the worst
-corner, reference or mismatch sample, and "met on the schematic" means that no layout is extracted yet. The
-project's own rows (the pump's matching and capacitor, the detector's pulse, hold drift, the delay line's sign,
-flatness, span, pulse and ring) follow the specification's.
+From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone of the commit bacf6d4 ("Loop and lock
+benches at the rule's band and code ...") (CI=true, an empty HOME, the shared folder beside it) on 2026-12-23: exit 0,
+verdict `SIGNOFF OPEN`, spec 25 of 34 items, faults 5 of 5, 239.8 CPU-minutes (`.ci/run`'s own count; about 54
+minutes on 8 cores; a lock bench run of this issue, two ngspice processes, ran beside it for its first 25 minutes).
+Only documents changed after it: this README, doc/design_review.rst, doc/failures.md, two docstring figures in
+benches/loop.py (0.4 % to 0.5 %), the reasons in
+signoff/pending and the loop plot, copied from that clone. The table is that run's
+`build/signoff/woolatch/spec/table.md`, copied as it was written; "worst" is the worst corner, reference or mismatch
+sample, and "met on the schematic" means that no layout is extracted yet. The project's own rows (the pump's
+matching and capacitor, the detector's pulse, hold drift, the delay line's sign, flatness, span, pulse and ring)
+follow the specification's. The loop rows (settled error, correction, model_agreement, power) are at the band and
+trim code that the controller's rule chooses from the loop bench's own measurement of the blocks, the model bench's
+at the same corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -50,15 +54,15 @@ flatness, span, pulse and ring) follow the specification's.
 | closed-loop -3 dB bandwidth after trim | at least 3 | 3.1085 | MHz | ff | 3.1085 | 5.073 | met on the schematic |
 | closed-loop -3 dB bandwidth after trim | at most 6 | 5.073 | MHz | ss | 3.1085 | 5.073 | met on the schematic |
 | open-loop phase margin after trim | at least 50 | 52.814 | deg | ss | 52.814 | 66.696 | met on the schematic |
-| closed-loop peaking after trim | at most 1 | 0.75381 | dB | ss | 0 | 0.75381 | met on the schematic (stretch) |
+| closed-loop peaking after trim | at most 1 | 0.7538 | dB | ss | 0 | 0.7538 | met on the schematic (stretch) |
 | from the end of band search until the detector's phase error stays within 1 % of the reference period | at most 10 | 1.96 | us | ff | 1.7463 | 1.96 | met on the schematic |
 | integrated 10 kHz to 100 MHz, reference floor -150 dBc/Hz, from .noise and simulated sensitivities | at most 1.5 |  | ps rms |  |  |  | not measured |
 | jitter_stretch | at most 1.1 |  | ps rms |  |  |  | not measured (stretch) |
-| magnitude of the settled phase error at the detector inputs, every block on transistors | at most 40 | 15.125 | ps | ss | 2.8056 | 15.125 | met on the schematic |
-| magnitude of the pump's net correction per reference cycle, as charge over pump current | at most 40 | 35.241 | ps | ss | 26.409 | 35.241 | met on the schematic |
-| magnitude of the settled phase error of the whole loop on transistors, settling from a preset band, control voltage and phase error | at most 40 | 1.3698 | ps | tt | 1.3698 | 1.3698 | met on the schematic |
-| largest difference between model and transistors on a phase step, as a share of the step | at most 20 | 18.229 | % | ss | 5.6859 | 18.229 | met on the schematic |
-| power | at most 36 | 16.254 | mW | tt | 16.254 | 16.254 | met on the schematic |
+| magnitude of the settled phase error at the detector inputs, every block on transistors | at most 40 | 19.365 | ps | ss | 2.9805 | 19.365 | met on the schematic |
+| magnitude of the pump's net correction per reference cycle, as charge over pump current | at most 40 | 33.689 | ps | ss | 25.935 | 33.689 | met on the schematic |
+| magnitude of the settled phase error of the whole loop on transistors, settling from a preset band, control voltage and phase error | at most 40 | 0.65745 | ps | tt | 0.65745 | 0.65745 | met on the schematic |
+| largest difference between model and transistors on a phase step, as a share of the step | at most 20 | 18.828 | % | ss | 8.2647 | 18.828 | met on the schematic |
+| power | at most 36 | 16.221 | mW | tt | 16.221 | 16.221 | met on the schematic |
 | magnitude of the phase offset at the detector inputs where the pump's net charge is zero | at most 40 | 8.7482 | ps | tt sample 2 | 0.21156 | 8.7482 | met on the schematic |
 | the same offset without mismatch, at every corner | at most 40 | 7.8517 | ps | ss | 0.98073 | 7.8517 | met on the schematic |
 | ref_spur | at most -40 |  | dBc |  |  |  | not measured |
@@ -78,7 +82,7 @@ flatness, span, pulse and ring) follow the specification's.
 | largest departure of vctrl from the 0.60 V preset over 20 reference cycles with hold = 1 and a running detector (ref 200 MHz, feedback 1 ns late and 10 % slower), vctrl on the pump's own C_lf | at most 5 | 0.006895 | mV | ss | 0.000623 | 0.006895 | met on the schematic |
 | least delay gain over the 16 trim codes at 0.45, 0.60 and 0.75 V: positive, the line shortens as vctrl rises | at least 0.1 | 0.75068 | ns/V | ss | 0.75068 | 0.77905 | met on the schematic |
 | delay gain over 0.45-0.75 V: the largest departure from its mean, worst over the 16 trim codes | at most 20 | 15.133 | % | ss | 13.284 | 15.133 | met on the schematic |
-| delay gain at 0.60 V of the top trim code over that of the lowest | at least 3.5 | 3.6161 | ratio | ss | 3.6161 | 3.7617 | met on the schematic |
+| delay gain at 0.60 V of the top trim code over that of the lowest | at least 3.5 | 3.6162 | ratio | ss | 3.6162 | 3.7617 | met on the schematic |
 | the top trim code at 0.35 V passes every 2.5 ns pulse of a 200 MHz input whole and rail to rail | at least 1 | 1 | pass | tt | 1 | 1 | met on the schematic |
 | the ring closed while a 200 MHz input runs in the line carries one edge | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
 
@@ -95,31 +99,42 @@ The same run's benches printed, beside their rows (each from `build/signoff/wool
 | near window Tw (ps) (`pump.tw_ps`) | 67 | 91 | 49 |
 | Kd, top code at 0.60 V (ns/V) (`vcdl.kd_ns_per_v_c15_vmid`) | 3.57 | 3.30 | 3.54 |
 | line delay, top code at 0.60 V (ns) (`vcdl.delay_ns_c15`) | 4.14 | 4.62 | 3.75 |
-| Kd per ns of line, top code (1/V) (`vcdl.kd_per_ns_top`) | 0.86 | 0.72 | 0.94 |
-| trim code the controller's rule chooses at 200 MHz (`model.code_f200`) | 12 | 13 | 11 |
+| Kd per ns of line, top code (1/V) (`vcdl.kd_per_ns_top`) | 0.86 | 0.71 | 0.94 |
+| band and trim code the controller's rule chooses at 200 MHz (`model.band_f200`, `model.code_f200`) | 9, 12 | 11, 13 | 5, 11 |
+| the same in the loop bench (`loop.band`, `loop.trim_code`) and, at tt, the lock bench (`lock.band`, `lock.trim_code`) | 9, 12 (lock 9, 12) | 11, 13 | 5, 11 |
 | zeta at 200 MHz after trim (`model.zeta_f200`) | 0.74 | 0.55 | 0.86 |
-| settled error, signed (ps; the loop bench runs the middle code) (`loop.va_error_ps`) | -2.81 | -15.13 | -4.18 |
-| hand-over miss (ps) (`loop.handover_miss_ps`) | 1.24 | 1.61 | 1.78 |
-| model against the ten cycles (% of the step) (`loop.step_error_a_pct`) | 8.3 | 18.2 | 5.0 |
-| model against the 1 us step (% of the step) (`loop.step_error_b_pct`) | 9.8 | 13.5 | 5.7 |
-| transistor loop's own zero-charge error (ps) (`loop.cycles_zero_charge_error_ps`) | +1.28 | -4.16 | -0.65 |
-| power of the whole loop (mW) (`loop.power_mw`) | 16.25 | 12.84 | 20.08 |
+| preset the loop is held at and released from (V) (`loop.vpre_v`) | 0.60 | 0.45 | 0.75 |
+| reference of the ten cycles, the held loop's frequency over N (MHz) (`loop.fref_run_mhz`) | 199.89 | 199.12 | 200.19 |
+| settled error, signed (ps) (`loop.va_error_ps`) | -2.98 | -19.36 | -3.50 |
+| hand-over miss (ps) (`loop.handover_miss_ps`) | 1.24 | 2.05 | 0.01 |
+| transistor loop's own zero-charge error (ps) (`loop.cycles_zero_charge_error_ps`) | -0.68 | -9.11 | -2.32 |
+| whole loop on transistors from the preset: cycles to lock (`lock.lock_cycles`) | 32 | | |
+| CPU-minutes of the bench (`cpu_bench_min`): osc | 14.1 | 12.1 | 13.2 |
+| model | 13.1 | 11.6 | 14.3 |
+| loop (its trim step, the rings and the band search: `loop.cpu_trim_min`) | 17.9 (8.9) | 16.7 (8.4) | 16.7 (7.7) |
+| lock | 23.5 | | |
+
+`.ci/run` printed the CPU time of each bench from these lines: the spec stage's benches 184.2 CPU-minutes (osc 39.3,
+loop 51.3, model 39.0, lock 23.5, vcdl 16.7, pump 14.0 with its 30 samples, logic 0.3), the faults and signoff's own
+checks 54.9 (the C_lf-at-twice fault's model bench at three corners 31.7, the C_lf-at-a-quarter fault's pump bench
+3.9, the loop checks clean and patched 18.4), pytest 0.5: 239.8 in all, over the 200 that keep CI within two hours on
+two cores (signoff/pending, ci-cpu-budget).
 
 Plots, from the same run: the tuning curves of every band at tt (`doc/tuning_tt.png`, written by the `osc` bench at
-tt; 0.45, 0.60 and 0.75 V on bands 0, 5, 8, 10 and 15, the window's ends on the others) and the loop at tt (`doc/lock_tt.png`, written by the `loop` bench at tt: the Verilog-A loop settling and its
-200 ps reference step beside the model, then the ten transistor cycles after the 20 ps step beside the model).
+tt; 0.45, 0.60 and 0.75 V on bands 0, 5, 8, 10 and 15, the window's ends on the others) and the loop at tt
+(`doc/lock_tt.png`, written by the `loop` bench at tt at the rule's band and code: the Verilog-A loop settling from
+the preset, then the ten transistor cycles after the 20 ps step beside the model).
 
 ![tuning curves at tt](doc/tuning_tt.png) ![lock transient at tt](doc/lock_tt.png)
 
 What is not met or not built stands in `signoff/pending`, each item with its reason; CI prints it. Not met: the
-trim rule's ζ at ss (its Icp·Tref/C_lf is a fixed 0.47 V, about 0.33 V there: ζ 0.55-0.61 where the plan aims at
-0.75, the margin still met), the loop and lock benches' trim code (the middle code, not the rule's), the lock-voltage
-shift for a 5 % supply step (L5: a regulated oscillator supply), and CI's CPU time (209.2 CPU-minutes, over the 200
-that keep it within two hours on two cores; 234.1 in a second run of the same code on b5282bb, 235.9 in the run
-before). model_agreement is met, but the plant's
-equilibrium in its ten-cycle part is read from those same cycles (model-agreement-equilibrium). Not built: the noise model (jitter), the drawn
+trim rule's ζ at ss (its Icp·Tref/C_lf is a fixed 0.47 V, about 0.33 V there: ζ 0.55 at 200 MHz where the plan aims
+at 0.75, the margin still met), the lock-voltage shift for a 5 % supply step (L5: a regulated oscillator supply), and
+CI's CPU time (239.8 CPU-minutes against 200). model_agreement is met, but the plant's equilibrium in it is read from
+the ten cycles it is judged on (model-agreement-equilibrium). Not built: the noise model (jitter), the drawn
 `pfd_cp_vcdl` and its spur bench, the bring-up driver and the controller's flow. The design review's findings, each
-with its test or run, are in `doc/design_review.rst`; design failures met on the way are in `doc/failures.md`.
+with its test or run (or marked open with the issue that takes it), are in `doc/design_review.rst`; design failures
+met on the way are in `doc/failures.md`.
 
 ## Set-up and use
 

@@ -267,7 +267,7 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   lock bench did the same beside the pfd's own hold pin. Fix: every deck drives the pll's `hold` pin alone. The ten
   cycles are held at the preset the controller releases vctrl from (hold = 1, the detector cleared by its own
   devices), and the reference runs at N / f_fit(held vctrl): the loop is handed over in lock at the preset, its
-  reference within 0.4 % of 200 MHz (199.89 MHz at tt). The held vctrl lies about 5 mV above the preset (the
+  reference within 0.5 % of 200 MHz (199.89 / 199.12 / 200.19 MHz at tt / ss / ff in CI). The held vctrl lies about 5 mV above the preset (the
   varactors' ripple rectified across the 0.85 kohm preset switch; 0.6048 V at tt), so the bench reads it at the stop
   and takes the frequency there. The separate held pre-run went with it (the driver's delay now comes from a
   reference edge during the held phase). Hand-over miss 1.2 ps at tt (loop bench run at tt).
@@ -276,7 +276,10 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   chosen code's line, the pump, the vctrl load and the divider's latency) going on to the transistor decks at the
   rule's band and code; the lock bench takes the same trim step. At tt both chose band 9 and code 12, the model
   bench's band_f200 and code_f200 (bench runs of this issue); the loop's rows at code 12 at tt: settled error
-  2.98 ps, correction 25.9 ps, step_error_pct 10.5 %, power 16.2 mW.
+  2.98 ps, correction 25.9 ps, step_error_pct 10.5 %, power 16.2 mW. At ss (band 11, code 13, held at the 0.45 V
+  preset): 19.4 ps, 33.7 ps, 18.8 %; at ff (band 5, code 11, 0.75 V): 3.5 ps, 26.1 ps, 8.3 % (loop bench runs). No
+  row missed; the settling run's error at ss grew from 15.1 ps at code 8 and 0.60 V to 19.4 ps at code 13 and
+  0.45 V, and correction_ps and step_error_pct at ss keep 6.3 ps and 1.2 points of margin.
 - **The oscillator's fit took three 60 ns runs at the loop's step** (3.7 CPU-minutes at tt, the largest part of the
   checks). Fix: one run at the preset (1.1 CPU-minutes) gives the level that the hand-over needs; the curve's shape
   is the band search's (the model's Kvco), moved to that level. The check at a known band takes the slope from
@@ -421,3 +424,9 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   The CI run of commit 1a26612 (part b over 1 us, three-point fit, the settling edge resolved): step_error_pct 9.8 /
   18.2 / 5.7 % at tt / ss / ff (part a 8.3 / 18.2 / 5.0, part b 9.8 / 13.5 / 5.7): met at every corner, so the row
   left signoff/pending. The margin at ss is 1.8 points.
+- **At the rule's code, part (a) alone** (this issue's loop bench runs at tt, ss and ff; CI in the README). Part (b),
+  the Verilog-A loop's 200 ps step, is dropped (design review K15: it compared the model with its own fitted
+  oscillator); the row is the ten transistor cycles against the plant, now on the block measurement's line and
+  divider latency at the rule's code and preset: 10.5 / 18.8 / 8.3 % at tt / ss / ff. The margin at ss is 1.2 points;
+  the plant's equilibrium is still the cycles' own (model-agreement-equilibrium, taken up by the issue on the
+  model's gains).
