@@ -37,7 +37,8 @@ design review R8, R11, L6, L7, P4, K7, K13, K15).
     own equilibrium), the pump's net charge in that cycle (vctrl's change, read as the mean over 20 tank periods
     after each cycle's pulses, which removes the varactors' ripple) has the departure's sign (a late feedback edge
     raises vctrl). A wrong count or sign is a failed run.
- 5. Model comparison (model/plant.py, the loop's per-cycle difference equation): Icp and C_lf from step 1's pump,
+ 5. Model comparison (model/plant.py, the loop's per-cycle difference equation): Icp and C_lf from step 1's pump
+    (measured at the model's 200 MHz lock voltage on the band search's curve, not at the held preset: at ss 0.45 V),
     the oscillator from step 2's fit, the line's delay and gain at the held vctrl from step 1's sweep of the chosen
     code, the divider's latency from step 1 (the latency traced in the transistor run is printed beside it), at the
     ten cycles' reference; its equilibrium e_off is the transistor loop's own zero-charge error (the zero of the

@@ -36,8 +36,9 @@ From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone of t
 benches at the rule's band and code ...") (CI=true, an empty HOME, the shared folder beside it) on 2026-12-23: exit 0,
 verdict `SIGNOFF OPEN`, spec 25 of 34 items, faults 5 of 5, 239.8 CPU-minutes (`.ci/run`'s own count; about 54
 minutes on 8 cores; a lock bench run of this issue, two ngspice processes, ran beside it for its first 25 minutes).
-Only documents changed after it: this README, doc/design_review.rst, doc/failures.md, two docstring figures in
-benches/loop.py (0.4 % to 0.5 %), the reasons in
+Only documents and comments changed after it: this README, doc/design_review.rst, doc/failures.md, the docstring of
+benches/loop.py (two figures, 0.4 % to 0.5 %, and where step 5's Icp is measured), a fault's comment in
+signoff/woolatch.toml, the reasons in
 signoff/pending and the loop plot, copied from that clone. The table is that run's
 `build/signoff/woolatch/spec/table.md`, copied as it was written; "worst" is the worst corner, reference or mismatch
 sample, and "met on the schematic" means that no layout is extracted yet. The project's own rows (the pump's
