@@ -27,6 +27,7 @@ import time
 import numpy as np
 
 import osc
+import pump as pb
 import spicerun as sr
 import vcdl
 from meas import wave
@@ -122,7 +123,7 @@ class Bands:
     """The oscillator's frequency at the presets: each band the search asks for at 0.45 and 0.75 V (one deck, two
     runs), and the chosen bands at 0.60 V as well, for the curve between."""
 
-    def __init__(self, tag="model"):
+    def __init__(self, tag="blocks"):
         self._lock = threading.Lock()
         self._jobs = {}
         self._tag = tag
@@ -178,6 +179,23 @@ def pump_gain(v_lock, vdd, name="blocks_pump"):
     if min(icp_up, icp_dn) < 50e-6:
         raise sr.BenchError(f"pump current too small: up {icp_up*1e6:.1f} uA, down {icp_dn*1e6:.1f} uA")
     return 0.5 * (icp_up + icp_dn), c_lf
+
+
+def pump_incremental(v_lock, vdd):
+    """The pump's gain as the loop sees it (design review K2): the detector and pump at vctrl = v_lock (the pump
+    bench's charge deck: its sources and kit drivers, the pump on its bias, vctrl on a source), net charge per
+    cycle at offsets -D_SPE, 0, +D_SPE; the zero-charge offset and the slope of the charge on its side of 0 (charge
+    per second of offset, A): (slope, offset). The detector's reset timing depends on the edges' separation, so the
+    slope is not the DC current."""
+    name = f"blocks_q{int(round(v_lock * 1000)):04d}"
+    d = pb.D_SPE
+    w = pb.simulate(name, [0.0, 0.0, -d, -d, d, d], round(v_lock, 4), vdd, pb.TMAX_CHARGE)
+    ks = (3, 1, 5)
+    try:
+        e0, slope = wave.zero_charge_offset([pb.charge(w, k) for k in ks], [pb.pin_offset(w, k, vdd) for k in ks])
+    except ValueError as exc:
+        raise sr.BenchError(f"{name}: {exc}") from exc
+    return slope, e0
 
 
 def vctrl_load(band, v, vdd):
@@ -280,13 +298,14 @@ def lock_voltages(bands, trims):
 
 def measure_at_lock(vdd, bands, trims, v_locks):
     """The chosen codes' line sweeps, the pump, the vctrl load at each reference's lock point and the divider's
-    latency (at 200 MHz's, or the middle reference's): (delay, kd, pump {fref: (icp, c)}, c_var {fref: F}, t_div)."""
+    latency (at 200 MHz's, or the middle reference's): (delay, kd, pump {fref: (icp DC, c, icp incremental, zero-charge
+    offset)}, c_var {fref: F}, t_div)."""
     frefs = sorted(trims)
     f_mid = 200e6 if 200e6 in trims else frefs[len(frefs) // 2]
     chosen = sorted({trims[f]["code"] for f in frefs})
     with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
         # pump_gain writes one deck name: its runs go one after another
-        pj = pool.submit(lambda: {f: pump_gain(v_locks[f], vdd) for f in frefs})
+        pj = pool.submit(lambda: {f: pump_gain(v_locks[f], vdd) + pump_incremental(v_locks[f], vdd) for f in frefs})
         cj = {f: pool.submit(vctrl_load, trims[f]["band"], v_locks[f], vdd) for f in frefs}
         dj = pool.submit(divider_latency, trims[f_mid]["band"], v_locks[f_mid], vdd)
         lj = pool.submit(line_figures, vdd, chosen)
@@ -312,12 +331,13 @@ def at_reference(fref, tr, bands, delay, kd, pump, c_var, t_div, cfg):
         print(f"# fref {fref / 1e6:.0f} MHz: lock voltage {v_lock:.3f} V lies outside 0.45-0.75 V (the band's curve "
               "and the line's figures are extrapolated there)")
     f_at, kvco = trim.quad_at(PRESETS, fs, v_lock)
-    icp, c_cp = pump[fref]
+    icp_dc, c_cp, icp, e_pump = pump[fref]       # the loop takes the incremental gain (K2)
     c_lf = c_cp + c_var[fref]
     kd_c, _ = trim.quad_at(PRESETS, [kd[(code, v)] for v in PRESETS], v_lock)
     d_c, slope = trim.quad_at(PRESETS, [delay[(code, v)] for v in PRESETS], v_lock)
     tau = t_div + d_c
-    lp = loop.Loop(icp=icp, c_lf=c_lf, kvco=kvco, kd=kd_c, fref=fref, n=N, tau=tau)
+    share = 1.0  # DEV: the line's share on the next edge, from the vcdl decks once they measure it
+    lp = loop.Loop(icp=icp, c_lf=c_lf, kvco=kvco, kd=kd_c, fref=fref, n=N, tau=tau, share=share)
     pm_s, wu_s = loop.margin_sampled(lp)
     pm_c, wu_c = loop.margin_continuous(lp, latency=False)
     pm_ce, _ = loop.margin_continuous(lp, latency=True)
@@ -326,13 +346,14 @@ def at_reference(fref, tr, bands, delay, kd, pump, c_var, t_div, cfg):
     # the plant about the lock voltage: the band's curve and the line re-centred there
     k2 = float(np.polyfit(np.asarray(PRESETS), np.asarray(fs), 2)[0])
     pl = plant.Plant(fref=fref, n=N, icp=icp, c_lf=c_lf, f0=f_at, k1=kvco, k2=k2, v0=v_lock, d0=d_c, kd=kd_c,
-                     t_div=t_div)
+                     t_div=t_div, e_off=e_pump, share=share)
     # the sequencer (rtl/pll_seq.sv, CODE then ACQUIRE): the preset nearest the expected lock voltage u (0..256 over
     # 0.45-0.75 V) is applied with hold = 1 for WAIT clk cycles after the code's arithmetic, then released
     v_rel = lock.release_preset(tr["details"].get("u"), PRESETS)
     t_pre = (CODE_CLKS + cfg["WAIT"]) * 2 / fref
     t_lock, e_worst, rows = lock.lock_time(pl, v_rel, phases=LOCK_PHASES, max_cycles=LOCK_CYCLES)
     return {"band": band, "code": code, "v_lock": v_lock, "kvco": kvco, "icp": icp, "c_lf": c_lf, "c_cp": c_cp,
+            "icp_dc": icp_dc, "e_pump": e_pump, "share": share, "g": icp / c_lf, "g_ref_v": icp / (fref * c_lf),
             "c_var": c_var[fref], "kd": kd_c, "kd_eff": lp.kd_eff, "delay": d_c, "tau": tau,
             "zeta": loop.zeta(lp), "zeta_nolat": loop.zeta(lp, latency=False), "wn": loop.wn(lp),
             "pm_s": pm_s, "wu_s": wu_s, "pm_c": pm_c, "pm_ce": pm_ce, "bw": bw, "pk": pk, "bw_s": bw_s, "pk_s": pk_s,
@@ -351,6 +372,9 @@ def emit_reference(f, r, tr):
           f"rule details {r['details']}")
     for name, val in (("band", r["band"]), ("code", r["code"]), ("vlock_v", r["v_lock"]),
                       ("kvco_mhz_per_v", r["kvco"] / 1e6), ("icp_ua", r["icp"] * 1e6),
+                      ("icp_dc_ua", r["icp_dc"] * 1e6), ("pump_factor", r["icp"] / r["icp_dc"]),
+                      ("pump_zero_ps", r["e_pump"] * 1e12), ("g_mv_per_ps", r["g"] * 1e-9),
+                      ("g_v", r["g_ref_v"]), ("share", r["share"]),
                       ("clf_pf", r["c_lf"] * 1e12), ("clf_cp_pf", r["c_cp"] * 1e12),
                       ("cvar_pf", r["c_var"] * 1e12), ("kd_ns_per_v", r["kd"] * 1e9),
                       ("kd_eff_ns_per_v", r["kd_eff"] * 1e9), ("line_delay_ns", r["delay"] * 1e9),
@@ -374,7 +398,7 @@ def measure(vdd, frefs, steps, rule, cfg, tag="model", full=True):
       blocks    (full) the chosen codes' line sweeps, pump, vctrl load and divider latency at the lock points
     Returns a dict: bands, ring, trims, v_locks and, with full, delay, kd, pump, c_var, t_div and the model's
     figures per reference (res)."""
-    bands = Bands(tag)
+    bands = Bands()          # one deck name a band for every bench: the model, loop and lock benches share them
     steps.start("trim", "rings of the 16 codes at the presets, band search at "
                 + ", ".join(f"{f / 1e6:.0f}" for f in frefs) + " MHz, the rule")
     ring, trims = measure_trim(vdd, frefs, rule, cfg, bands)

@@ -114,7 +114,11 @@ VA_SETTLED_LAST, VA_SETTLED_WINDOW = 48, 16
 # ten transistor cycles
 T_SETTLE = 30e-9                      # the tank's bias nodes settle about 28 ns after the kick (design review L7)
 CYCLES = 10
-STEP = 20e-12                         # the reference's known step from the settled phase (15-30 ps, P4)
+STEP = 20e-12                         # the reference's known step from the settled phase (15-30 ps, P4): the
+                                      # count, the sign and correction_ps
+STEP2 = 120e-12                       # the second step, after the ten cycles: the model's comparison (at least
+                                      # 100 ps, so that the equilibria's few ps do not dominate; design review Q2)
+CYCLES2 = 10                          # transistor cycles after the second step
 SIGN_FLOOR = 3e-12                    # the sign is judged where the departure exceeds this (P4)
 MISS_LIMIT = 5e-12                    # design review R8
 PRE_REF = 3e-9                        # the held phase's one reference edge (source): the driver's delay
@@ -211,8 +215,10 @@ def fit_lock_voltage(fit, fref):
 
 # ---- step 3: the settling run --------------------------------------------------------------------------------------
 
-def va_deck(band, fit, v_pre, vdd, code, ref_edges, tref, control):
-    """The settling run: Verilog-A oscillator and divider, transistor pfd, cp, vcdl and bias."""
+def va_deck(band, fit, v_pre, vdd, code, ref_edges, tref, control, c_var):
+    """The settling run: Verilog-A oscillator and divider, transistor pfd, cp, vcdl and bias. The model draws no
+    current from vctrl; the varactors' load on it is c_var, the oscillator's capacitance on vctrl measured at the band
+    and lock voltage (design review K8)."""
     f0, k1, k2 = fit
     return (f"* loop settling run: Verilog-A oscillator, band {band}, preset {v_pre} V, code {code}\n"
             + sr.preamble(stdcells=True)
@@ -230,6 +236,7 @@ def va_deck(band, fit, v_pre, vdd, code, ref_edges, tref, control):
             + "xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi vsel1 vsel0 hold vctrl vdd 0 cp\n"
             + "* the oscillator and its divide-by-32 in one model, its output the divided edge into the line\n"
             + "nosc vctrl fbdiv ox oy vcofb\n"
+            + f"* the varactors' load on vctrl (blocks: the oscillator's capacitance at its DC point)\ncvar vctrl 0 {c_var:.4e}\n"
             + f".model vcofb vco_fb f0={f0:.6e} k1={k1:.6e} k2={k2:.6e} vref=0.6 n={N} vhi={vdd} m=4\n"
             + "".join(f"vt{k} t{k} 0 {{{b}*vdd}}\n" for k, b in zip((3, 2, 1, 0), bits(code)))
             + "vring ring 0 0\n"
@@ -245,13 +252,13 @@ def va_deck(band, fit, v_pre, vdd, code, ref_edges, tref, control):
             + f"pre_osdi {OSDI}\n" + control + "\n.endc\n.end\n")
 
 
-def va_run(band, fit, v_pre, vdd, code, tref):
+def va_run(band, fit, v_pre, vdd, code, tref, c_var):
     """The settling run at reference period tref: time, vctrl, reference and feedback edges at the detector."""
     n_edges = int(np.ceil((VA_HOLD + VA_CYCLES * tref - VA_REF0) / tref)) + 1
     edges = [VA_REF0 + k * tref for k in range(n_edges)]
     t_end = edges[-1] - 0.3 * tref
     deck = va_deck(band, fit, v_pre, vdd, code, edges, tref,
-                   f"tran 50p {t_end:.6g} 0 50p\nwrdata {VA_DAT} v(ref) v(fbd) v(vctrl)")
+                   f"tran 50p {t_end:.6g} 0 50p\nwrdata {VA_DAT} v(ref) v(fbd) v(vctrl)", c_var)
     sr.run(deck, "loop_va")
     d = sr.load(VA_DAT)
     t, ref, fbd, vc = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
@@ -301,9 +308,11 @@ def pll_deck(band, v_ic, vdd, code, name, ref_source, hold_source, control, t_en
             + control.replace("TEND", f"{t_end:.6g}") + "\n.endc\n.end\n")
 
 
-def cycles_run(band, v_pre, vdd, code, e_set, fit):
+def cycles_run(band, v_pre, vdd, code, e_set, fit, second=False):
     """The ten transistor cycles after the held settling, in one run (stop, alter, resume at T_SETTLE): the held
-    vctrl's mean sets the reference's period, N / f_fit(held vctrl) (see the module's docstring, step 4)."""
+    vctrl's mean sets the reference's period, N / f_fit(held vctrl) (see the module's docstring, step 4). With
+    `second`, the run stops again after the tenth cycle's charge window, delays the reference by STEP2 and runs
+    CYCLES2 more cycles."""
     name = "loop_tr"
     h = vdd / 2
     f0, k1, k2 = fit
@@ -331,13 +340,21 @@ def cycles_run(band, v_pre, vdd, code, e_set, fit):
         f"alter @vhold[pulse] = [ {vdd} 0 $&trel 20p 20p 1 2 ]",
         "stop when time = $&tend",
         "print tfa tpred tref0 trel tend tr vh dd",
-        "resume",
+        "resume"] + ([
+        # the second step: the source is low at tend (its last edge lies about 4.4 ns back), so the new delay moves
+        # no edge but the next ones
+        f"let tsrc2 = tsrc + {STEP2:.6e}",
+        f"let tend2 = tend + {CYCLES2}*tr + {STEP2:.6e}",
+        f"alter @vrsrc[pulse] = [ 0 {vdd} $&tsrc2 30p 30p $&pw $&tr ]",
+        "stop when time = $&tend2",
+        "print tsrc2 tend2",
+        "resume"] if second else []) + [
         f"let pwr = {vdd} * (0 - i(vdd))",
         "let vtank = v(xpll.tankp) - v(xpll.tankn)",
         "let vd2 = v(xpll.d2p) - v(xpll.d2n)",
         f"wrdata {name}.dat {saves}"])
     # the run ends at the second stop; TEND bounds it should the stop be missed (the period is within 1 % of Tref)
-    t_max = T_SETTLE + 2 * FREF ** -1 + (CYCLES + 1) * 1.01 / FREF
+    t_max = T_SETTLE + 2 * FREF ** -1 + (CYCLES + (CYCLES2 if second else 0) + 1) * 1.01 / FREF + STEP2
     deck = pll_deck(band, v_pre, vdd, code, name, f"pulse(0 {vdd} {PRE_REF:.4e} 30p 30p 1n 1)",
                     held_sources(v_pre), control, t_max)
     log = run_pll(deck, name)
@@ -464,11 +481,26 @@ def body_checks(corner, steps, mode):
     sign_figures(err_tr, dv, dv, 1e3, "mV of vctrl", "cycles_dv_gain_mv_per_ps")   # no pump measured: dV alone
 
 
+def identified_gains(err, v_win):
+    """The loop's per-cycle gains from its own cycles (design review Q2's lesser finding): with x_k the window mean of
+    vctrl before cycle k's pulses and dv_k = x_{k+1} - x_k, least squares over the cycles of
+        dv_k = g (e_k - e0)                       -> g (V/s), the charge gain on the node's own capacitance
+        e_{k+1} - e_k = c - A x_{k+1} - B dv_k    -> A (s/V a cycle, the oscillator) and B (s/V, the line's Kd_eff
+                                                     on the next edge)."""
+    err, v_win = np.asarray(err), np.asarray(v_win)
+    dv = np.diff(v_win)
+    g, _ = np.polyfit(err, dv, 1)
+    de = np.diff(err)
+    m = np.column_stack((np.ones(de.size), -v_win[1:de.size + 1], -dv[:de.size]))
+    (_, a, b), *_ = np.linalg.lstsq(m, de, rcond=None)
+    return float(g), float(a), float(b)
+
+
 def body_loop(corner, steps):
     vdd = corner["vdd"]
     rule = blocks.rule_module()
     cfg = rule.DEFAULT_CFG
-    m = blocks.measure(vdd, (FREF,), steps, rule, cfg, tag="loop")
+    m = blocks.measure(vdd, (FREF,), steps, rule, cfg)
     tr, res = m["trims"][FREF], m["res"][FREF]
     blocks.emit_reference(FREF, res, tr)
     band, code = tr["band"], tr["code"]
@@ -476,9 +508,13 @@ def body_loop(corner, steps):
     sr.emit("band", band)
     sr.emit("trim_code", code)
     sr.emit("vpre_v", v_pre)
-    icp, c_lf = m["pump"][FREF]
-    sr.emit("icp_ua", icp * 1e6)
-    sr.emit("clf_pf", c_lf * 1e12)
+    icp_dc, c_cp, icp, e_pump = m["pump"][FREF]
+    c_var = m["c_var"][FREF]
+    c_node = c_cp + c_var                     # vctrl's capacitance: the pump's C_lf and the varactors' load
+    sr.emit("icp_ua", icp_dc * 1e6)
+    sr.emit("icp_incremental_ua", icp * 1e6)
+    sr.emit("clf_pf", c_cp * 1e12)
+    sr.emit("c_node_pf", c_node * 1e12)
 
     steps.start("fit", f"band {band} at the {v_pre} V preset at the loop's step and span")
     f_pre = fit_at(band, v_pre)
@@ -497,7 +533,7 @@ def body_loop(corner, steps):
     sr.emit("fref_va_mhz", 1e-6 / tref_va)
 
     steps.start("settle", f"the Verilog-A oscillator's loop from the {v_pre} V preset, {VA_CYCLES} cycles")
-    t_va, vc_va, tr_va, tf_va = va_run(band, fit, v_pre, vdd, code, tref_va)
+    t_va, vc_va, tr_va, tf_va = va_run(band, fit, v_pre, vdd, code, tref_va, c_var)
     steps.end("settle")
     if tf_va.size < VA_CYCLES // 2:
         raise sr.BenchError(f"settling run: {tf_va.size} feedback edges in {VA_CYCLES} cycles: the feedback stopped")
@@ -513,23 +549,40 @@ def body_loop(corner, steps):
         after = tf_va > VA_HOLD
         dv = np.diff(np.interp(tf_va[after], t_va, vc_va))
         sr.emit("settled_error_ps", float(np.max(np.abs(err[after]))) * 1e12)
-        sr.emit("correction_ps", float(np.max(np.abs(dv))) * c_lf / icp * 1e12)
+        sr.emit("correction_ps", float(np.max(np.abs(dv))) * c_node / icp_dc * 1e12)
         return
     sr.emit("settled_error_ps", abs(e_set) * 1e12)
 
-    steps.start("cycles", "the whole loop on transistors: held settling, then ten reference cycles")
-    w, marks = cycles_run(band, v_pre, vdd, code, e_set, fit)
+    steps.start("cycles", f"the whole loop on transistors: held settling, ten reference cycles after a "
+                f"{STEP * 1e12:.0f} ps step, {CYCLES2} after a {STEP2 * 1e12:.0f} ps step")
+    w, marks = cycles_run(band, v_pre, vdd, code, e_set, fit, second=True)
     steps.end("cycles")
     t_ref, t_fb, err_tr, v_win, dv = cycles_checks(corner, w, marks, e_set, judge_miss=True)
-    corr = dv * c_lf / icp
+    # the pump's net charge per cycle as charge over the pump's DC current: the node's whole capacitance times dV
+    corr = dv * c_node / icp_dc
     e_own = sign_figures(err_tr, corr, dv)
     sr.emit("correction_ps", float(np.max(np.abs(corr))) * 1e12)
     t = w["t"]
-    sr.emit("power_mw", wave.integrate(t, w["pwr"], t_ref[0], t_ref[0] + (CYCLES - 1) * marks["tr"])
-            / ((CYCLES - 1) * marks["tr"]) * 1e3)
-
-    steps.start("model", "the plant on the measured blocks against the ten cycles")
     tref = marks["tr"]
+    sr.emit("power_mw", wave.integrate(t, w["pwr"], t_ref[0], t_ref[0] + (CYCLES - 1) * tref)
+            / ((CYCLES - 1) * tref) * 1e3)
+
+    # the second step's cycles
+    if t_ref.size < CYCLES + CYCLES2:
+        raise sr.BenchError(f"second step: {t_ref.size} reference edges after the release, {CYCLES + CYCLES2} needed")
+    t_ref2 = t_ref[CYCLES:CYCLES + CYCLES2]
+    n_fb2 = cy.count_per_cycle(t_ref2, t_fb, CYCLES2, tref)
+    if np.any(n_fb2 != 1):
+        raise sr.BenchError(f"second step: feedback edges per reference cycle {n_fb2.tolist()}: not one each")
+    err2 = cy.paired_errors(t_ref2, t_fb, CYCLES2, tref)
+    step2 = float(t_ref[CYCLES] - t_ref[CYCLES - 1] - tref)
+    sr.emit("step2_ps", step2 * 1e12)
+    length = W_TANK / (N * FREF)
+    v_all = cy.window_means(t, w["vctrl"], np.concatenate(([t_ref[0] - tref], t_ref[:CYCLES + CYCLES2])) + W_START,
+                            length)
+    err_all = np.concatenate((err_tr, err2))
+
+    steps.start("model", "the plant on the measured blocks against the cycles after the second step")
     t_fbdiv = wave.crossings(t, w["fbdiv"], vdd / 2)
     fb_div = t_fbdiv[(t_fbdiv > t_ref[0] - 0.5 * tref - 3e-9) & (t_fbdiv < t_ref[CYCLES - 1])]
     t_div_traced = float(np.mean(divider_latency(w, fb_div, vdd)))
@@ -538,23 +591,50 @@ def body_loop(corner, steps):
     kd, _ = trim.quad_at(PRESETS, [m["kd"][(code, v)] for v in PRESETS], v_run)
     d_run, _ = trim.quad_at(PRESETS, [m["delay"][(code, v)] for v in PRESETS], v_run)
     d0 = d_run + kd * (v_run - 0.60)
-    p = plant.Plant(fref=1 / tref, n=N, icp=icp, c_lf=c_lf, f0=f0, k1=k1, k2=k2, v0=0.60, d0=d0, kd=kd,
-                    t_div=m["t_div"], e_off=e_own)
-    for k, v in (("model_icp_ua", icp * 1e6), ("model_clf_pf", c_lf * 1e12), ("model_f0_ghz", f0 / 1e9),
+    share = res["share"]
+    # every parameter from the blocks measured at this corner (step 1) and the oscillator's fit (step 2); the
+    # equilibrium is the pump's zero-charge offset at the lock voltage (the blocks' charge deck), not the cycles'
+    p = plant.Plant(fref=1 / tref, n=N, icp=icp, c_lf=c_node, f0=f0, k1=k1, k2=k2, v0=0.60, d0=d0, kd=kd,
+                    t_div=m["t_div"], e_off=e_pump, share=share)
+    for k, v in (("model_icp_ua", icp * 1e6), ("model_c_pf", c_node * 1e12), ("model_f0_ghz", f0 / 1e9),
                  ("model_k1_mhz_per_v", k1 / 1e6), ("model_k2_mhz_per_v2", k2 / 1e6),
-                 ("model_d0_ns", d0 * 1e9), ("model_kd_ns_per_v", kd * 1e9), ("model_t_div_ns", m["t_div"] * 1e9),
-                 ("t_div_traced_ns", t_div_traced * 1e9), ("model_e_off_ps", e_own * 1e12),
-                 ("line_delay_model_ns", d_run * 1e9), ("line_delay_in_loop_ns", line_tr * 1e9)):
+                 ("model_d0_ns", d0 * 1e9), ("model_kd_ns_per_v", kd * 1e9), ("model_share", share),
+                 ("model_t_div_ns", m["t_div"] * 1e9), ("t_div_traced_ns", t_div_traced * 1e9),
+                 ("model_e_off_ps", e_pump * 1e12), ("line_delay_model_ns", d_run * 1e9),
+                 ("line_delay_in_loop_ns", line_tr * 1e9)):
         sr.emit(k, v)
-    # the ten transistor cycles from the first cycle's error and vctrl, about the transistors' own equilibrium
-    e_a = model_errors(p, err_tr[0], v_win[0], CYCLES)
-    diff_a = float(np.max(np.abs(err_tr - e_a)))
-    sr.emit("step_error_pct", diff_a / STEP * 100)
+    # the equilibria (design review K8): the settling run's, the ten cycles' own zero-charge error, the pump's
+    eqs = (e_set, e_own, e_pump)
+    sr.emit("equilibria_spread_ps", (max(eqs) - min(eqs)) * 1e12)
+    # the charge gain: the model's g = Icp/C (incremental Icp, the node's C) beside the ten cycles' dV per error
+    g_model = icp / c_node
+    g_id, a_id, b_id = identified_gains(err_tr, v_all[:CYCLES + 1])
+    sr.emit("g_model_mv_per_ps", g_model * 1e-9)
+    sr.emit("g_cycles_mv_per_ps", g_id * 1e-9)
+    sr.emit("g_gap_pct", (g_id / g_model - 1) * 100)
+    kvco_run = k1 + 2 * k2 * (v_run - 0.60)
+    a_model = kvco_run * tref ** 2 / N          # A = Kvco / (N fref^2)
+    b_model = kd - (m["t_div"] + d_run) * kvco_run * tref / N
+    sr.emit("model_a_ps_per_mv", a_model * 1e9)
+    sr.emit("cycles_a_ps_per_mv", a_id * 1e9)
+    sr.emit("model_b_ns_per_v", b_model * share * 1e9)
+    sr.emit("cycles_b_ns_per_v", b_id * 1e9)
+    # the model from the state before the second step (the transistors' error and vctrl at cycle CYCLES - 1), with
+    # the step as measured at the detector's pin, against the CYCLES2 transistor cycles after it
+    e_b = model_errors(p, err_tr[CYCLES - 1], v_all[CYCLES - 1], CYCLES2 + 1, step=step2, step_at=1)[1:]
+    diff_b = float(np.max(np.abs(err2 - e_b)))
+    sr.emit("step_error_pct", diff_b / abs(step2) * 100)
+    # the first ten cycles with the same plant, printed beside (not the row: a 20 ps step is small beside offsets)
+    e_a = model_errors(p, err_tr[0], v_all[0], CYCLES)
+    sr.emit("step1_error_pct", float(np.max(np.abs(err_tr - e_a))) / STEP * 100)
     for k in range(CYCLES):
         print(f"# model cycle {k}: transistors {err_tr[k]*1e12:+.2f} ps, model {e_a[k]*1e12:+.2f} ps")
+    for k in range(CYCLES2):
+        print(f"# model cycle {CYCLES + k} (second step): transistors {err2[k]*1e12:+.2f} ps, "
+              f"model {e_b[k]*1e12:+.2f} ps")
     steps.end("model")
     if corner["name"] == "tt":
-        plot_lock(tf_va, err, err_tr, e_a, ROOT / "doc" / "lock_tt.png")
+        plot_lock(tf_va, err, err_all, np.concatenate((e_a, e_b)), ROOT / "doc" / "lock_tt.png")
 
 
 def plot_lock(t_fb, err, err_tr, e_a, path):
@@ -570,8 +650,9 @@ def plot_lock(t_fb, err, err_tr, e_a, path):
     ax1.legend(fontsize=7)
     ax2.plot(np.arange(err_tr.size), err_tr * 1e12, "o-", ms=3, lw=0.8, color="C3", label="transistors")
     ax2.plot(np.arange(e_a.size), e_a * 1e12, "x--", ms=3, lw=0.8, color="C1", label="model")
+    ax2.axvline(CYCLES - 0.5, color="0.6", lw=0.6)
     ax2.set_xlabel("cycle after the hand-over", fontsize=8)
-    ax2.set_title(f"every block on transistors, {STEP * 1e12:.0f} ps step", fontsize=8)
+    ax2.set_title(f"every block on transistors, {STEP * 1e12:.0f} ps then {STEP2 * 1e12:.0f} ps steps", fontsize=8)
     ax2.legend(fontsize=7)
     for ax in (ax1, ax2):
         ax.grid(alpha=0.3)

@@ -5,6 +5,9 @@ header and the cell netlist that signoff hands over ($SIGNOFF_HEADER, $SIGNOFF_N
 runs them one ngspice thread each, reads the wrdata files back and prints `name = number`.
 Any failed simulation or unreadable result raises, and the bench exits non-zero.
 """
+import fcntl
+import hashlib
+import json
 import os
 import pathlib
 import re
@@ -95,12 +98,7 @@ def preamble(stdcells=False, levels=()):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, name):
-    """Write deck as NAME.cir in the run folder, run ngspice in batch, return the log text."""
-    d = workdir()
-    cir = d / f"{name}.cir"
-    log = d / f"{name}.log"
-    cir.write_text(deck)
+def _ngspice(cir, log, d):
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit().parent))
     proc = subprocess.run(["ngspice", "-b", cir.name, "-o", log.name], cwd=d, env=env,
                           stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -108,9 +106,164 @@ def run(deck, name):
     bad = [ln for ln in text.splitlines()
            if ln.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in ln.lower()
            or "timestep too small" in ln.lower()]
-    if proc.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {cir} (exit {proc.returncode}): {' | '.join(bad[:3])}")
+    return proc.returncode, bad, text
+
+
+def run(deck, name):
+    """Write deck as NAME.cir in the run folder, run ngspice in batch, return the log text.
+
+    A deck simulated once is not simulated again (the design review's K15: each block measured once a corner): its
+    log and the files it writes (wrdata) are kept in build/simcache under a key of everything the simulation reads
+    (see deck_key), and a later run of the same deck, in this bench or another, copies them into its own folder.
+    A failed simulation is kept as well and raises the same error again. WOOLATCH_SIMCACHE=0 turns the cache off."""
+    d = workdir()
+    cir = d / f"{name}.cir"
+    log = d / f"{name}.log"
+    cir.write_text(deck)
+    outs = re.findall(r"^\s*wrdata\s+(\S+)", deck, re.M | re.I)
+    use_cache = os.environ.get("WOOLATCH_SIMCACHE", "1") != "0" and all("/" not in o for o in outs)
+    if not use_cache:
+        rc, bad, text = _ngspice(cir, log, d)
+        STATS["run"] += 1
+    else:
+        key = deck_key(deck)
+        CACHE.mkdir(parents=True, exist_ok=True)
+        entry = CACHE / key
+        with open(CACHE / f"{key}.lock", "w") as lk:
+            fcntl.flock(lk, fcntl.LOCK_EX)          # a deck another bench is running now: wait for its result
+            if (entry / "result.json").exists():
+                res = json.loads((entry / "result.json").read_text())
+                rc, bad, text = res["rc"], res["bad"], (entry / "log").read_text(errors="replace")
+                log.write_text(text)
+                for o in outs:
+                    if (entry / o).exists():
+                        shutil.copy(entry / o, d / o)
+                STATS["cached"] += 1
+            else:
+                rc, bad, text = _ngspice(cir, log, d)
+                STATS["run"] += 1
+                tmp = CACHE / f"{key}.tmp.{os.getpid()}.{threading.get_ident()}"
+                tmp.mkdir()
+                (tmp / "log").write_text(text)
+                for o in outs:
+                    if (d / o).exists():
+                        shutil.copy(d / o, tmp / o)
+                (tmp / "result.json").write_text(json.dumps({"rc": rc, "bad": bad, "deck": name}))
+                if entry.exists():
+                    shutil.rmtree(entry)
+                os.replace(tmp, entry)
+    if rc != 0 or bad:
+        raise BenchError(f"ngspice failed on {cir} (exit {rc}): {' | '.join(bad[:3])}")
     return text
+
+
+# ---- the simulation cache: what a deck reads ---------------------------------------------------------------------
+
+CACHE = ROOT / "build" / "simcache"
+STATS = {"run": 0, "cached": 0}
+_DIGESTS = {}
+_VERSION = []
+
+
+def _ngspice_version():
+    if not _VERSION:
+        out = subprocess.run(["ngspice", "-v"], stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, text=True).stdout
+        _VERSION.append(out.strip())
+    return _VERSION[0]
+
+
+def _joined(text):
+    """Lines with SPICE continuations ('+') joined."""
+    out = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:]
+        else:
+            out.append(ln)
+    return out
+
+
+def _instance_cell(line):
+    """The subcircuit an X line instantiates: its last token that is not a parameter."""
+    toks = [t for t in line.split() if "=" not in t]
+    return toks[-1].lower() if len(toks) > 1 else None
+
+
+def _subckts(path):
+    """{name: text} of a project file's subcircuits, and the text outside them."""
+    cells, rest, cur, body = {}, [], None, []
+    for ln in _joined(pathlib.Path(path).read_text(errors="replace")):
+        low = ln.strip().lower()
+        if low.startswith(".subckt"):
+            cur, body = low.split()[1], [ln]
+        elif cur is not None:
+            body.append(ln)
+            if low.startswith(".ends"):
+                cells[cur] = "\n".join(body)
+                cur = None
+        else:
+            rest.append(ln)
+    return cells, "\n".join(rest)
+
+
+def _file_digest(path):
+    """A kit file by its path, size and time (the kit does not change under a run); any other by its content,
+    with the files it includes in turn."""
+    path = str(path)
+    st = os.stat(path)
+    k = (path, st.st_size, st.st_mtime_ns)
+    if k not in _DIGESTS:
+        pdk = os.environ.get("PDK_ROOT", "/nonexistent")
+        if path.startswith(pdk):
+            _DIGESTS[k] = f"kit:{path}:{st.st_size}:{st.st_mtime_ns}"
+        else:
+            text = pathlib.Path(path).read_text(errors="replace")
+            h = hashlib.sha256(text.encode())
+            for inc in re.findall(r"^\s*\.(?:include|lib)\s+(\S+)", text, re.M | re.I):
+                if os.path.isfile(inc):
+                    h.update(_file_digest(inc).encode())
+            _DIGESTS[k] = h.hexdigest()
+    return _DIGESTS[k]
+
+
+def deck_key(deck):
+    """The cache key: ngspice's version, the corner's seed, the deck's text with every file it names replaced by its
+    digest, and of the project's cell files (the netlist, spice/) only the subcircuits the deck reaches from its own
+    instances, so a change to a cell the deck does not use keeps its key."""
+    h = hashlib.sha256()
+    h.update(_ngspice_version().encode())
+    h.update(os.environ.get("SIGNOFF_SEED", "").encode())
+    pool, texts = {}, []
+    lines = _joined(deck)
+    for i, ln in enumerate(lines):
+        for tok in re.findall(r"(/[^\s'\"]+)", ln):
+            if os.path.isfile(tok):
+                if tok.startswith(os.environ.get("PDK_ROOT", "/nonexistent")) or not re.match(
+                        r"^\s*\.include\s", ln, re.I):
+                    ln = ln.replace(tok, f"<{_file_digest(tok)}>")
+                else:
+                    cells, rest = _subckts(tok)
+                    if cells:
+                        pool.update(cells)
+                        ln = ln.replace(tok, "<cells>")
+                        texts.append(rest)
+                    else:
+                        ln = ln.replace(tok, f"<{_file_digest(tok)}>")
+        lines[i] = ln
+    want = [c for c in (_instance_cell(ln) for ln in lines if ln.strip()[:1].lower() == "x") if c]
+    seen = set()
+    while want:
+        c = want.pop()
+        if c in seen or c not in pool:
+            continue
+        seen.add(c)
+        texts.append(pool[c])
+        want += [x for x in (_instance_cell(b) for b in pool[c].splitlines()[1:] if b.strip()[:1].lower() == "x")
+                 if x]
+    h.update("\n".join(lines).encode())
+    h.update("\n".join(sorted(texts)).encode())
+    return h.hexdigest()
 
 
 def load(name):
@@ -158,6 +311,8 @@ def main(body):
         body()
     except BenchError as exc:
         print(f"bench error: {exc}", file=sys.stderr)
+        print(f"# decks: {STATS['run']} simulated, {STATS['cached']} from build/simcache", flush=True)
         print(f"cpu_bench_min = {cpu_minutes():.4g}", flush=True)
         sys.exit(1)
+    print(f"# decks: {STATS['run']} simulated, {STATS['cached']} from build/simcache", flush=True)
     print(f"cpu_bench_min = {cpu_minutes():.4g}", flush=True)

@@ -13,14 +13,19 @@ Sampled, with latency (design review R10, L4): the detector samples once a refer
 difference equation (model/plant.py) about lock, with x_k = vctrl's departure and e_k the detector's error (s):
 
   x_{k+1} = x_k + g e_k,                                   g = Icp / C                      (pump, one charge a cycle)
-  e_{k+1} - e_k = -A x_{k+1} - B (x_{k+1} - x_k),          A = kvco / (N fref^2)            (oscillator, s/V a cycle)
+  e_{k+1} - e_k = -A x_{k+1} - B (s (x_{k+1} - x_k) + (1 - s) (x_k - x_{k-1})),
+                                                           A = kvco / (N fref^2)            (oscillator, s/V a cycle)
                                                            B = Kd_eff = Kd - tau kvco / (N fref)   (line)
 
-tau being the divider's and the line's latency and kvco in Hz/V. With the reference as input the loop gain in z is
+tau being the divider's and the line's latency and kvco in Hz/V, Icp the pump's incremental gain (charge per second
+of offset at its zero-charge point, design review K2), C the pump's capacitance with the varactors' load, and s the
+share of a vctrl step that the line's V-to-I has passed on when the next feedback edge goes through the line (the
+rest reaches the edge after it; design review K3: the vcdl bench measures it per code). With the reference as input
+the loop gain in z is
 
-  L(z) = g (A z + B (z - 1)) / (z - 1)^2,
+  L(z) = g (A z + B (z - 1) (s + (1 - s) / z)) / (z - 1)^2,
 
-and on the unit circle, z = exp(j theta), theta = w Tref, its margin has the closed form
+and on the unit circle, z = exp(j theta), theta = w Tref, with s = 1 its margin has the closed form
 PM = atan2(B sin theta_u, A + B (1 - cos theta_u)), which tends to atan(wu/wz) as wu Tref -> 0. The oscillator's
 divided phase follows the reference as Hz(z) = g A z / (z - 1)^2 / (1 + L(z)): the sampled counterpart of H(s)/N.
 """
@@ -42,6 +47,7 @@ class Loop:
     fref: float = 200e6   # Hz
     n: int = 32
     tau: float = 0.0      # divider's and line's latency, tank edge to detector, s
+    share: float = 1.0    # share of a vctrl step the line passes on to the next feedback edge (the rest a cycle later)
 
     @property
     def tref(self):
@@ -122,15 +128,18 @@ def z_coeffs(p):
 
 
 def loop_gain_z(p):
-    """L(z) = g (A z + B (z - 1)) / (z - 1)^2 as a discrete control.TransferFunction, dt = Tref."""
+    """L(z) = g (A z + B (z - 1) (s + (1 - s)/z)) / (z - 1)^2 as a discrete control.TransferFunction, dt = Tref:
+    g (A z^2 + B (s z^2 + (1 - 2 s) z - (1 - s))) / (z (z - 1)^2)."""
     g, a, b = z_coeffs(p)
-    return control.tf([g * (a + b), -g * b], [1, -2, 1], p.tref)
+    s = p.share
+    return control.tf([g * (a + b * s), g * b * (1 - 2 * s), -g * b * (1 - s)], [1, -2, 1, 0], p.tref)
 
 
 def _lz(p, theta):
     g, a, b = z_coeffs(p)
+    s = p.share
     z = np.exp(1j * np.asarray(theta, dtype=float))
-    return g * (a * z + b * (z - 1)) / (z - 1) ** 2
+    return g * (a * z + b * (z - 1) * (s + (1 - s) / z)) / (z - 1) ** 2
 
 
 def margin_sampled(p):
@@ -155,9 +164,11 @@ def margin_sampled_closed_form(p, theta_u):
 
 
 def stable_sampled(p):
-    """All closed-loop poles of 1 + L(z) = 0 inside the unit circle."""
+    """All closed-loop poles of 1 + L(z) = 0 inside the unit circle:
+    z^3 + (g A + g B s - 2) z^2 + (1 + g B (1 - 2 s)) z - g B (1 - s) = 0."""
     g, a, b = z_coeffs(p)
-    poles = np.roots([1, -2 + g * (a + b), 1 - g * b])
+    s = p.share
+    poles = np.roots([1, -2 + g * (a + b * s), 1 + g * b * (1 - 2 * s), -g * b * (1 - s)])
     return bool(np.all(np.abs(poles) < 1))
 
 

@@ -10,8 +10,10 @@ longer pulse and the pump raises vctrl).
   oscillator:  f(v) = f0 + k1 (v - v0) + k2 (v - v0)^2 on the chosen band
   divider:     the N-th oscillator cycle after a_k marks a_{k+1}; the oscillator runs at f(v_k) until the pump
                has acted (at t_act = max(t_k, b_k), the end of the longer pulse) and at f(v_{k+1}) after it
-  line:        b_{k+1} = a_{k+1} + tau(v_{k+1}),  tau(v) = t_div + d0 - kd (v - v0)
-               (t_div the divider's latency, d0 the line's delay at v0, kd > 0 its gain in s/V)
+  line:        b_{k+1} = a_{k+1} + tau(v_k + s (v_{k+1} - v_k)),  tau(v) = t_div + d0 - kd (v - v0)
+               (t_div the divider's latency, d0 the line's delay at v0, kd > 0 its gain in s/V, s the share of a
+               vctrl step that the line's V-to-I has passed on when the next edge goes through the line; the rest
+               reaches the edge after it; design review K3)
 
 Linearised about lock, e_{k+1} - e_k = N/f(v_{k+1}) - Tref - Kd_eff (v_{k+1} - v_k) with
 Kd_eff = kd - tau*Kvco/(N*fref) (Woolatch architecture, Loop): the part of the cycle that the oscillator spends at
@@ -36,6 +38,7 @@ class Plant:
     kd: float = 2.4e-9       # line gain, s/V (the delay falls as vctrl rises)
     t_div: float = 1.0e-9    # divider latency, tank to divided edge, s
     e_off: float = 0.0       # pump's static offset, s
+    share: float = 1.0       # the line's share of a vctrl step on the next feedback edge
     v_min: float = 0.10      # pump compliance, V
     v_max: float = 1.10
 
@@ -76,7 +79,7 @@ def run(p, e0, v0, cycles, step=0.0, step_at=0):
             an = ak + p.n / p.f(vk)
         else:
             an = t_act + (p.n - done) / p.f(vn)
-        bk = an + p.tau(vn)
+        bk = an + p.tau(vk + p.share * (vn - vk))
         ak, vk = an, vn
     return e, v
 

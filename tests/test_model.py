@@ -242,3 +242,40 @@ def test_trim_with_controller_rule():
     code = res["code"]
     assert abs(z2[code] - target) <= min(abs(z - target) for z in z2) + 0.02
     assert res["details"]["zeta"][code] == pytest.approx(np.sqrt(z2[code]), rel=0.03)
+
+
+@pytest.mark.parametrize("share", [1.0, 0.7, 0.5])
+def test_plant_with_share_against_its_linear_model(share):
+    # the line passes on `share` of a vctrl step to the next edge and the rest to the edge after it (K3)
+    p = lock_plant(k2=-40e6, d0=3e-9, t_div=1.5e-9, share=share)
+    step, at, cycles = 2e-12, 5, 200
+    e, v = plant.run(p, 0.0, p.v0, cycles, step=step, step_at=at)
+    lp = loop.Loop(icp=p.icp, c_lf=p.c_lf, kvco=p.k1, kd=p.kd, fref=p.fref, n=p.n, tau=p.t_div + p.d0, share=share)
+    g, a, b = loop.z_coeffs(lp)
+    el, x = np.zeros(cycles), np.zeros(cycles)
+    for k in range(cycles - 1):
+        x[k + 1] = x[k] + g * el[k]
+        dx_old = x[k] - x[k - 1] if k >= 1 else 0.0
+        el[k + 1] = (el[k] - a * x[k + 1] - b * (share * (x[k + 1] - x[k]) + (1 - share) * dx_old)
+                     - (step if k + 1 == at else 0.0))
+    assert np.max(np.abs(e)) > 0.5 * step
+    assert np.max(np.abs(e - el)) < 0.02 * step
+
+
+@pytest.mark.parametrize("share", [1.0, 0.8, 0.5])
+def test_share_in_loop_gain_and_poles(share):
+    p = loop.Loop(icp=450e-6, c_lf=4.6e-12, kvco=270e6, kd=2.4e-9, tau=5e-9, share=share)
+    pm, wu = loop.margin_sampled(p)
+    z = np.exp(1j * wu * p.tref)
+    assert abs(loop.loop_gain_z(p)(z)) == pytest.approx(1.0, rel=1e-6)
+    # the closed loop's poles from control agree with stable_sampled's cubic
+    cl = control.feedback(loop.loop_gain_z(p), 1)
+    assert bool(np.all(np.abs(control.poles(cl)) < 1)) == loop.stable_sampled(p)
+    if share == 1.0:
+        assert pm == pytest.approx(loop.margin_sampled_closed_form(p, wu * p.tref), abs=1e-6)
+
+
+def test_share_below_one_costs_margin():
+    p = loop.Loop(icp=450e-6, c_lf=4.6e-12, kvco=270e6, kd=2.4e-9, tau=5e-9)
+    pms = [loop.margin_sampled(p.with_(share=s))[0] for s in (1.0, 0.9, 0.7, 0.54)]
+    assert pms[0] > pms[1] > pms[2] > pms[3]
