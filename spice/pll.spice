@@ -6,8 +6,9 @@
 * Wiring as read at design review R7: vsel drives the pump's preset mux; pd (active high) goes to bias alone;
 * one bias output per block; the one loop capacitor C_lf lives inside cp and nowhere else.
 .subckt pll ref outp outn fb_cnt clk_dig near b3 b2 b1 b0 t3 t2 t1 t0 vsel1 vsel0 hold ring pd vdd vss
-* bias: bandgap currents (50 uA each, ib_vco 200 uA), the three preset voltages and the varactor bias vvar
-xbias pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd vss bias
+* bias: bandgap currents (50 uA each, ib_vco 200 uA), the three preset voltages and the varactor bias vvar; ib_cp
+* from a switched-capacitor reference clocked by ref (design review K6; its state in benches: benches/bias_sc.py)
+xbias ref pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd vss bias
 * detector and pump: fbd is the delay line's output, the feedback edge at the detector
 xpfd ref fbd hold up upb dn dnb near vdd vss pfd
 xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi vsel1 vsel0 hold vctrl vdd vss cp

@@ -11,9 +11,32 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
 - **Misleading loop gain.** Breaking the first op-amp's loop at one input read 9.7 dB, because that loop has two
   paths of opposite sign (the two emitters). Fix: that op-amp is judged by its step response; an AC break is used
   only on the second op-amp.
-- **Icp/C_lf does not track (open).** ib_cp is a bandgap voltage over rppd, so at ss both R and C_lf move +10 % and
-  at ff both -10 %: Icp/C_lf moves -19 % / +25 % against the ±5 % of design review R5. Fix not made yet: a
-  switched-capacitor reference (a clock port on bias) or a pump-current trim from the logic.
+- **Icp/C_lf did not track.** ib_cp was a bandgap voltage over rppd, so at ss both R and C_lf moved +10 % and
+  at ff both -10 %: Icp/C_lf moved -19 % / +25 % against the ±5 % of design review R5 (g = Icp/(fref C_lf) on the
+  pump's C_lf, hand runs of the old cell with cp: 0.363 / 0.451 / 0.565 V at ss / tt / ff, 200 MHz). Fix: ib_cp
+  from a switched-capacitor reference clocked by `ref` (design review K6, Q3); bench `bias_sc`: g 0.391-0.412 V
+  over ss, tt, ff and 195-205 MHz. What is left (open): ±2.6 % over the corners, from the OTA's offset (xs 0.4548 /
+  0.4583 / 0.4626 V), cp's own mirror ratio (7.39 / 7.49 / 7.53 at 50 uA), the sampling and mirror factor of bias
+  (ib over C_sw xs fref: 4.02 / 4.04 / 4.06) and the part of C_lf that is not MIM (about 0.2 pF of 4.2).
+- **The reference's OTA had too little gain.** A 5T OTA (PMOS pair 4u/2u, NMOS load 2u/2u) held xs 12-19 mV above
+  vrs (ss / tt / ff), a loop gain of about 70: its output gs sits at 0.61-0.78 V while the load's diode sat near
+  0.4 V. The output filter's current (gs - gcp)/80 kohm then pulled gs for microseconds. Fix: pair 8u/4u and a long,
+  narrow load (1u/8u) whose diode sits at 0.46-0.62 V, near gs: xs - vrs -0.4 / +2.2 / +5.6 mV. A cascoded or
+  two-stage OTA would take the rest; not tried.
+- **Miller capacitor too small.** With 0.29 pF from gs to xs the loop's unity gain (about 27 MHz) lay above the
+  pole of MX on xs (about 22 MHz). Fix: 1 pF; unity gain near 5 MHz, the loop settles in about 200 ns.
+- **A node name met the start-up's.** The non-overlap NOR's output was named n1, the name of the start-up NOR's
+  inner node, so the two were one net. The plain op still found the running bandgap; optran found the
+  zero-current one (vpre_lo 0 V, vst held low), so a deck with optran had no bias at all. Fix: ph1n / ph2n; every
+  new net of the reference checked against the cell's others.
+- **No operating point for a switched capacitor.** op, .dc and optran leave xs floating and MX off: ib_cp about
+  0.2 nA. `.ic` on the reference's nodes is honoured by a plain tran only (ignored by op, .dc and by tran after
+  optran); `.nodeset` is released before the op converges. Fix: benches/bias_sc.py holds xs, gs and gcp at a
+  settled state (from a 0.4 us bias-only run) through 1 ohm switches that open at 1 ps: honoured by op, .dc, tran
+  and optran; ib_cp within 0.5 % of its settled value from the first 5 ns window at tt, ss and ff.
+- **Slower restart from pd (open).** ib_cp now needs about 1 us to reach 98 % and 1.5 us to 0.1 % after pd falls
+  (tt, one hand run), against about 30 ns for the bandgap copy: the reference's loop starts with gs at vdd and its
+  filter has a 170 ns time constant. The controller's BIAS_WAIT must cover it.
 
 - **No varactor bias (design review L5).** The varactor gates were biased from a divider of vdd inside the vco
   (0.83·vdd), which moved the bands by 1.2-1.5 GHz per volt of supply. Fix: an output `vvar`, a PTAT plus CTAT
