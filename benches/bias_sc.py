@@ -12,8 +12,8 @@ Functions any bench can call (the deck must include $SIGNOFF_HEADER and $SIGNOFF
                             the settled xs, gs and gcp at the phase of t = 0 of a deck whose ref is a clock of
                             period 1/fref with its first rising edge at `delay` (mod 1/fref), and the figures below.
   hold_lines(state, inst)   deck lines that hold xs, gs and gcp of bias instance `inst` (for the top level
-                            "xpll.xbias") at those values through 1 ohm switches that open at 1 ps: held through
-                            op, the op before tran, optran and every .dc point, free in the transient after 1 ps.
+                            "xpll.xbias") at those values through 1 ohm switches that open at 1 ps (or `release`):
+                            held through op, the op before tran, optran and every .dc point, free afterwards.
   ref_clock(name, node, fref, vdd, delay)   the 200 MHz-class pulse source the settle run uses, for decks with no
                             reference clock of their own.
 
@@ -71,11 +71,15 @@ def ref_clock(name, node, fref, vdd, delay=0.0):
     return f"{name} {node} 0 pulse(0 {vdd} {delay:.6g} {TEDGE:.3g} {TEDGE:.3g} {t / 2 - TEDGE:.6g} {t:.6g})\n"
 
 
-def hold_lines(state, inst="xbias", tag="sc"):
-    """Lines holding inst's xs, gs and gcp at state's values until 1 ps (1 ohm switches, then 1e15 ohm); a value
-    given as a node name of the cell (a string) holds at that node's voltage instead."""
-    lines = [f"* bias {inst}: switched-capacitor reference held at its settled state until 1 ps (benches/bias_sc.py)",
-             f"vrel_{tag} rel_{tag} 0 pwl(0 1 1p 0)",
+def hold_lines(state, inst="xbias", tag="sc", release=1e-12):
+    """Lines holding inst's xs, gs and gcp at state's values until `release` (1 ohm switches, then 1e15 ohm); a
+    value given as a node name of the cell (a string) holds at that node's voltage instead. A deck whose ref is
+    absent for a while (the loop bench's held phase) releases just before its regular reference starts, and takes
+    its state from settle() with `delay` the phase of that start."""
+    rel = (f"pwl(0 1 {release:.6g} 1 {release + 1e-12:.6g} 0)" if release > 1e-12 else "pwl(0 1 1p 0)")
+    lines = [f"* bias {inst}: switched-capacitor reference held at its settled state until {release:.3g} s "
+             "(benches/bias_sc.py)",
+             f"vrel_{tag} rel_{tag} 0 {rel}",
              f".model sw_{tag} sw vt=0.5 vh=0.2 ron=1 roff=1e15"]
     for n in NODES:
         v = state[n]
