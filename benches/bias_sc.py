@@ -45,6 +45,7 @@ and the CPU time of its own ngspice runs, cpu_corner_s.
 import pathlib
 import resource
 import sys
+import threading
 
 import numpy as np
 
@@ -89,6 +90,13 @@ def hold_lines(state, inst="xbias", tag="sc", release=1e-12):
     return "\n".join(lines) + "\n"
 
 
+def ic_terms(state, inst="xbias"):
+    """The same state as terms of a deck's .ic line, for a deck whose transient starts from its own operating point
+    (plain tran, no optran): the whole loop's decks, whose operating point with the switched holds failed at tt
+    (a loop_sign run: 'trouble with node xpll.vpre_mid'; with these terms it converges)."""
+    return " ".join(f"v({inst}.{n})={state[n]:.6f}" for n in NODES)
+
+
 def _cpu():
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
     return r.ru_utime + r.ru_stime
@@ -112,6 +120,41 @@ def _settle_run(fref, vdd, delay, state, tstop, name):
     d = sr.load(f"{name}.dat")
     return {"t": d[:, 0], "xs": d[:, 1], "gs": d[:, 2], "gcp": d[:, 3], "ib": d[:, 4], "idd": -d[:, 5],
             "vrs": d[:, 6]}
+
+
+_STATES = {}
+_STATES_LOCK = threading.Lock()
+
+
+def state_for(fref, vdd, delay):
+    """settle() once a process for each (fref, vdd, delay): the decks of one bench share it (the runs themselves
+    are kept in build/simcache, so other benches at this corner share them as well)."""
+    key = (round(fref), round(vdd, 6), round(delay % (1.0 / fref), 15))
+    with _STATES_LOCK:
+        ev = _STATES.get(key)
+        if ev is None:
+            ev = _STATES[key] = {"done": threading.Event()}
+            mine = True
+        else:
+            mine = False
+    if mine:
+        try:
+            ev["state"] = settle(fref, vdd, delay)
+        except BaseException as exc:
+            ev["error"] = exc
+        ev["done"].set()
+    ev["done"].wait()
+    if "error" in ev:
+        raise ev["error"]
+    return ev["state"]
+
+
+def own_clock(vdd, fref=200e6, inst="xbias", supply=1.0):
+    """For a deck with no reference clock of its own: the lines of a clock on `ref` (first rising edge a quarter
+    period in) and the held state for it (the supply scaled by `supply`, as the pushing runs scale it)."""
+    delay = 0.25 / fref
+    v = vdd * supply
+    return ref_clock("vref_sc", "ref", fref, v, delay) + hold_lines(state_for(fref, v, delay), inst)
 
 
 def settle(fref, vdd, delay=0.0, guess=None, name=None):

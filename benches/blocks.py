@@ -26,6 +26,7 @@ import time
 
 import numpy as np
 
+import bias_sc
 import osc
 import pump as pb
 import spicerun as sr
@@ -153,11 +154,14 @@ class Bands:
 
 # ---- pump, vctrl load, divider -----------------------------------------------------------------------------------
 
-def pump_gain(v_lock, vdd, name="blocks_pump"):
-    """Icp (mean of up and down currents) and C_lf on the cp cell with bias, vctrl held at v_lock."""
-    deck = (f"* blocks: Icp and C_lf of cp at {v_lock:.3f} V\n" + sr.preamble()
+def pump_gain(v_lock, vdd, fref, name="blocks_pump"):
+    """Icp (mean of up and down currents) and C_lf on the cp cell with bias, vctrl held at v_lock; ib_cp from the
+    bias cell's switched-capacitor reference at its settled state for fref (benches/bias_sc.py; the operating point
+    holds it there)."""
+    deck = (f"* blocks: Icp and C_lf of cp at {v_lock:.3f} V, {fref / 1e6:.0f} MHz\n" + sr.preamble()
             + f"vdd vdd 0 {vdd}\nvpd pd 0 0\n"
-            + "xbias pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias\n"
+            + "xbias 0 pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias\n"
+            + bias_sc.hold_lines(bias_sc.state_for(fref, vdd, 0.25 / fref))
             + "cvvar vvar 0 1p\n"
             + "* the other blocks are not in this deck: their bias outputs end in resistors (ib_vco, 200 uA, in 2.4 kohm)\n"
             + "rl1 ib_vco 0 2.4k\nrl2 ib_div 0 10k\nrl3 ib_buf 0 10k\nrl4 ib_vcdl 0 10k\n"
@@ -196,6 +200,18 @@ def pump_incremental(v_lock, vdd):
     except ValueError as exc:
         raise sr.BenchError(f"{name}: {exc}") from exc
     return slope, e0
+
+
+def pump_at(v_lock, vdd, fref):
+    """(Icp DC, C_lf, Icp incremental, zero-charge offset) at v_lock and fref. The charge deck runs at the pump
+    bench's 200 MHz; the switched-capacitor reference makes Icp proportional to fref, so away from 200 MHz the
+    incremental gain is the measured one scaled by the DC currents' ratio at the two references."""
+    icp_dc, c_cp = pump_gain(v_lock, vdd, fref)
+    slope, e0 = pump_incremental(v_lock, vdd)
+    if abs(fref - pb.FREF_BENCH) > 1e3:
+        icp_200, _ = pump_gain(v_lock, vdd, pb.FREF_BENCH)
+        slope *= icp_dc / icp_200
+    return icp_dc, c_cp, slope, e0
 
 
 def vctrl_load(band, v, vdd):
@@ -305,7 +321,7 @@ def measure_at_lock(vdd, bands, trims, v_locks):
     chosen = sorted({trims[f]["code"] for f in frefs})
     with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
         # pump_gain writes one deck name: its runs go one after another
-        pj = pool.submit(lambda: {f: pump_gain(v_locks[f], vdd) + pump_incremental(v_locks[f], vdd) for f in frefs})
+        pj = pool.submit(lambda: {f: pump_at(v_locks[f], vdd, f) for f in frefs})
         cj = {f: pool.submit(vctrl_load, trims[f]["band"], v_locks[f], vdd) for f in frefs}
         dj = pool.submit(divider_latency, trims[f_mid]["band"], v_locks[f_mid], vdd)
         lj = pool.submit(line_figures, vdd, chosen)

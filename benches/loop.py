@@ -75,6 +75,7 @@ the count, not a clock, decides). Prints settled_error_ps (the settled test of t
 after the release until its error stays within 5 ps of the settled error), lock_run_cycles (the run's length) and
 its CPU time. Not settled within the longer run: the largest error after the release, an upper bound.
 """
+import concurrent.futures
 import pathlib
 import sys
 import tomllib
@@ -85,6 +86,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import bias_sc  # noqa: E402
 import blocks  # noqa: E402
 import osc  # noqa: E402
 import spicerun as sr  # noqa: E402
@@ -121,7 +123,10 @@ STEP2 = 120e-12                       # the second step, after the ten cycles: t
 CYCLES2 = 10                          # transistor cycles after the second step
 SIGN_FLOOR = 3e-12                    # the sign is judged where the departure exceeds this (P4)
 MISS_LIMIT = 5e-12                    # design review R8
-PRE_REF = 3e-9                        # the held phase's one reference edge (source): the driver's delay
+PRE_REF = 0.5e-9                      # the reference runs at 200 MHz from here through the held phase (the cleared
+                                      # detector ignores it; it clocks the bias cell's switched-capacitor reference):
+                                      # its first edge gives the driver's delay, and it is low at T_SETTLE, where the
+                                      # bench alters it
 HELD_TANK = 40                        # the held vctrl: its mean over this many tank periods before the stop
 OP_RETRIES = ("", " noopiter", " noopiter itl1=1000 gminsteps=200")   # run_pll's solver options, in turn
 RELEASE_AFTER = 0.6e-9                # hold falls this long after the last held feedback edge
@@ -129,6 +134,7 @@ W_START, W_TANK = 1.0e-9, 20          # charge windows: from 1 ns after a refere
 # bench lock
 LOCK_STOP = 12e-9                     # hold (the preset) and the detector cleared until the first feedback edge after
 LOCK_LEAD = 100e-12                   # this; the reference's source then rises this long after the next one would
+LOCK_REF0 = 3e-9                      # bench lock's reference runs at 200 MHz from here until LOCK_STOP (low there)
 LOCK_RUNS = (72, 110)                 # cycles of the first run and of the second, if the first has not settled: the
                                       # loop at tt settled in 43-44 cycles at code 8 (CI of the merged blocks), and the
                                       # settled test needs 20 cycles after that; a run of 90 cycles cost about 19
@@ -224,7 +230,8 @@ def va_deck(band, fit, v_pre, vdd, code, ref_edges, tref, control, c_var):
             + sr.preamble(stdcells=True)
             + f"vdd vdd 0 {vdd}\nvpd pd 0 0\n"
             + ref_driver(pwl_ref(ref_edges, vdd, tref))
-            + "xbias pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias\n"
+            + "* the bias cell's clock through a kit buffer, as at the top level\nxbsc ref_sc ref vdd 0 sg13g2_buf_1\n"
+            + "xbias ref_sc pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias\n"
             + "cvvar vvar 0 1p\n"
             + "* the oscillator and divider are the Verilog-A model here, the output buffer has no tank to load:\n"
             + "* their bias outputs end in resistors (ib_vco, 200 uA, in 2.4 kohm)\n"
@@ -246,7 +253,8 @@ def va_deck(band, fit, v_pre, vdd, code, ref_edges, tref, control, c_var):
             + "xps1 fbd_ps p2 p2b vdd 0 tspc_div2\nxps2 p2 p4 p4b vdd 0 tspc_div2\n"
             + "xps3 p4 p8 p8b vdd 0 tspc_div2\nxps4 p8 fb_cnt fb_cntb vdd 0 tspc_div2\n"
             + "xbck ref_ck ref vdd 0 sg13g2_buf_1\nxck ref_ck clk_dig clk_digb vdd 0 tspc_div2\n"
-            + f".ic v(ox)=1 v(oy)=0 v(vctrl)={v_pre}\n"
+            + f".ic v(ox)=1 v(oy)=0 v(vctrl)={v_pre} "
+            + bias_sc.ic_terms(bias_sc.state_for(1 / tref, vdd, ref_edges[0])) + "\n"
             + ".option method=trap\n"
             + ".control\nset num_threads=1\nset wr_singlescale\n"
             + f"pre_osdi {OSDI}\n" + control + "\n.endc\n.end\n")
@@ -288,8 +296,10 @@ def run_pll(deck, name):
             print(f"# {name}: the operating point did not converge; run again with .option{OP_RETRIES[k + 1]}")
 
 
-def pll_deck(band, v_ic, vdd, code, name, ref_source, hold_source, control, t_end):
-    """The whole transistor loop (spice/pll.spice) from the tank's kick and vctrl's .ic."""
+def pll_deck(band, v_ic, vdd, code, name, ref_source, hold_source, control, t_end, ref_start):
+    """The whole transistor loop (spice/pll.spice) from the tank's kick and vctrl's .ic; the bias cell's
+    switched-capacitor reference starts at its settled state for a 200 MHz reference whose first edge is at
+    ref_start (benches/bias_sc.py)."""
     return (f"* loop: every block on transistors, band {band}, code {code}, vctrl from {v_ic:.4f} V\n"
             + sr.preamble(stdcells=True, levels=("coil.spice", "ser_load.spice", "pll.spice"))
             + f"vdd vdd 0 {vdd}\nvpd pd 0 0\n"
@@ -302,7 +312,8 @@ def pll_deck(band, v_ic, vdd, code, name, ref_source, hold_source, control, t_en
             + "* the divider's start-up aid (bench only, as in the osc bench): the simulator keeps a symmetric ring\n"
             + f"cimb xpll.{osc.DIV_IMBALANCE[0]} 0 {osc.DIV_IMBALANCE[1]}\n"
             + "* the tank kicked as in the oscillator's fit runs\n"
-            + f".ic v(xpll.vctrl)={v_ic:.5f} v(xpll.tankp)={osc.KICK[0]} v(xpll.tankn)={osc.KICK[1]}\n"
+            + f".ic v(xpll.vctrl)={v_ic:.5f} v(xpll.tankp)={osc.KICK[0]} v(xpll.tankn)={osc.KICK[1]} "
+            + bias_sc.ic_terms(bias_sc.state_for(FREF, vdd, ref_start), "xpll.xbias") + "\n"
             + ".option method=trap\n"
             + ".control\nset num_threads=1\nset wr_singlescale\n"
             + control.replace("TEND", f"{t_end:.6g}") + "\n.endc\n.end\n")
@@ -355,8 +366,9 @@ def cycles_run(band, v_pre, vdd, code, e_set, fit, second=False):
         f"wrdata {name}.dat {saves}"])
     # the run ends at the second stop; TEND bounds it should the stop be missed (the period is within 1 % of Tref)
     t_max = T_SETTLE + 2 * FREF ** -1 + (CYCLES + (CYCLES2 if second else 0) + 1) * 1.01 / FREF + STEP2
-    deck = pll_deck(band, v_pre, vdd, code, name, f"pulse(0 {vdd} {PRE_REF:.4e} 30p 30p 1n 1)",
-                    held_sources(v_pre), control, t_max)
+    pw0 = 0.5 / FREF - 30e-12
+    deck = pll_deck(band, v_pre, vdd, code, name, f"pulse(0 {vdd} {PRE_REF:.4e} 30p 30p {pw0:.6e} {1 / FREF:.6e})",
+                    held_sources(v_pre), control, t_max, PRE_REF)
     log = run_pll(deck, name)
     marks = {k: sr.meas(log, k) for k in ("tfa", "tpred", "tref0", "trel", "tend", "tr", "vh", "dd")}
     d = sr.load(f"{name}.dat")
@@ -481,19 +493,23 @@ def body_checks(corner, steps, mode):
     sign_figures(err_tr, dv, dv, 1e3, "mV of vctrl", "cycles_dv_gain_mv_per_ps")   # no pump measured: dV alone
 
 
-def identified_gains(err, v_win):
-    """The loop's per-cycle gains from its own cycles (design review Q2's lesser finding): with x_k the window mean of
-    vctrl before cycle k's pulses and dv_k = x_{k+1} - x_k, least squares over the cycles of
-        dv_k = g (e_k - e0)                       -> g (V/s), the charge gain on the node's own capacitance
-        e_{k+1} - e_k = c - A x_{k+1} - B dv_k    -> A (s/V a cycle, the oscillator) and B (s/V, the line's Kd_eff
-                                                     on the next edge)."""
+def identified_gains(err, v_win, step, step_at):
+    """The loop's per-cycle gains from its own cycles (design review Q2's lesser finding), by least squares: with x_k
+    the window mean of vctrl before cycle k's pulses and dv_k = x_{k+1} - x_k,
+        dv_k = g (e_k - e0)                                   -> g (V/s), the charge gain on the node's capacitance
+        e_{k+1} - e_k = c - A x_{k+1} - B1 dv_k - B2 dv_{k-1}  -> A (s/V a cycle, the oscillator), B1 and B2 (s/V: the
+                                                                 line's gain on the next edge and on the one after)
+    over every cycle, the reference's step at step_at taken out of e_{step_at} - e_{step_at - 1}. The first is fitted
+    on the first step's cycles alone (before step_at)."""
     err, v_win = np.asarray(err), np.asarray(v_win)
-    dv = np.diff(v_win)
-    g, _ = np.polyfit(err, dv, 1)
+    dv = np.diff(v_win)[:err.size]
+    g, _ = np.polyfit(err[:step_at], dv[:step_at], 1)
     de = np.diff(err)
-    m = np.column_stack((np.ones(de.size), -v_win[1:de.size + 1], -dv[:de.size]))
-    (_, a, b), *_ = np.linalg.lstsq(m, de, rcond=None)
-    return float(g), float(a), float(b)
+    de[step_at - 1] += step
+    k = np.arange(1, de.size)
+    m = np.column_stack((np.ones(k.size), -v_win[k + 1], -dv[k], -dv[k - 1]))
+    (_, a, b1, b2), *_ = np.linalg.lstsq(m, de[k], rcond=None)
+    return float(g), float(a), float(b1), float(b2)
 
 
 def body_loop(corner, steps):
@@ -508,17 +524,22 @@ def body_loop(corner, steps):
     sr.emit("band", band)
     sr.emit("trim_code", code)
     sr.emit("vpre_v", v_pre)
-    icp_dc, c_cp, icp, e_pump = m["pump"][FREF]
-    c_var = m["c_var"][FREF]
+    # the cycles run near the preset: the pump (its incremental gain and zero-charge offset) and the varactors' load
+    # are measured there too, beside the oscillator's fit at the preset
+    steps.start("fit", f"band {band} at the {v_pre} V preset at the loop's step and span; the pump and the vctrl "
+                "load there")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        jf = pool.submit(fit_at, band, v_pre)
+        jp = pool.submit(blocks.pump_at, v_pre, vdd, FREF)
+        jc = pool.submit(blocks.vctrl_load, band, v_pre, vdd)
+        f_pre, (icp_dc, c_cp, icp, e_pump), c_var = jf.result(), jp.result(), jc.result()
+    steps.end("fit")
     c_node = c_cp + c_var                     # vctrl's capacitance: the pump's C_lf and the varactors' load
     sr.emit("icp_ua", icp_dc * 1e6)
     sr.emit("icp_incremental_ua", icp * 1e6)
     sr.emit("clf_pf", c_cp * 1e12)
     sr.emit("c_node_pf", c_node * 1e12)
-
-    steps.start("fit", f"band {band} at the {v_pre} V preset at the loop's step and span")
-    f_pre = fit_at(band, v_pre)
-    steps.end("fit")
+    sr.emit("pump_zero_ps", e_pump * 1e12)
     f0, k1, k2, shift = fit_curve(f_pre, v_pre, m["bands"].curve(band))
     fit = (f0, k1, k2)
     sr.emit("f_pre_ghz", f_pre / 1e9)
@@ -608,7 +629,7 @@ def body_loop(corner, steps):
     sr.emit("equilibria_spread_ps", (max(eqs) - min(eqs)) * 1e12)
     # the charge gain: the model's g = Icp/C (incremental Icp, the node's C) beside the ten cycles' dV per error
     g_model = icp / c_node
-    g_id, a_id, b_id = identified_gains(err_tr, v_all[:CYCLES + 1])
+    g_id, a_id, b1_id, b2_id = identified_gains(err_all, v_all, step2, CYCLES)
     sr.emit("g_model_mv_per_ps", g_model * 1e-9)
     sr.emit("g_cycles_mv_per_ps", g_id * 1e-9)
     sr.emit("g_gap_pct", (g_id / g_model - 1) * 100)
@@ -617,8 +638,10 @@ def body_loop(corner, steps):
     b_model = kd - (m["t_div"] + d_run) * kvco_run * tref / N
     sr.emit("model_a_ps_per_mv", a_model * 1e9)
     sr.emit("cycles_a_ps_per_mv", a_id * 1e9)
-    sr.emit("model_b_ns_per_v", b_model * share * 1e9)
-    sr.emit("cycles_b_ns_per_v", b_id * 1e9)
+    sr.emit("model_b_next_ns_per_v", b_model * share * 1e9)
+    sr.emit("cycles_b_next_ns_per_v", b1_id * 1e9)
+    sr.emit("model_b_after_ns_per_v", b_model * (1 - share) * 1e9)
+    sr.emit("cycles_b_after_ns_per_v", b2_id * 1e9)
     # the model from the state before the second step (the transistors' error and vctrl at cycle CYCLES - 1), with
     # the step as measured at the detector's pin, against the CYCLES2 transistor cycles after it
     e_b = model_errors(p, err_tr[CYCLES - 1], v_all[CYCLES - 1], CYCLES2 + 1, step=step2, step_at=1)[1:]
@@ -723,8 +746,8 @@ def lock_run(band, v_pre, vdd, code, cycles):
         "resume",
         f"wrdata {name}.dat v(ref) v(xpll.fbd) v(xpll.vctrl)"])
     t_max = LOCK_STOP + (cycles + 2) * tref
-    deck = pll_deck(band, v_pre, vdd, code, name, f"pulse(0 {vdd} 1 30p 30p {pw:.6e} {tref:.6e})",
-                    held_sources(v_pre), control, t_max)
+    deck = pll_deck(band, v_pre, vdd, code, name, f"pulse(0 {vdd} {LOCK_REF0:.4e} 30p 30p {pw:.6e} {tref:.6e})",
+                    held_sources(v_pre), control, t_max, LOCK_REF0)
     log = run_pll(deck, name)
     t_rel = sr.meas(log, "trel")
     d = sr.load(f"{name}.dat")

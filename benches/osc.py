@@ -48,6 +48,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import bias_sc  # noqa: E402
 import spicerun as sr  # noqa: E402
 from meas import wave  # noqa: E402
 
@@ -88,9 +89,11 @@ def _bench_top(band, vc, supply=1.0, imbalance=True):
         f"vdd vdd 0 {sup}",
         "* the vco's own supply, to read its power apart from its loads",
         f"vddv vddv 0 {sup}",
-        "* bias on (pd = 0): every current and vvar from the cell; the delay line's input is not in this bench",
+        "* bias on (pd = 0): every current and vvar from the cell; the delay line's input is not in this bench;",
+        "* ib_cp from its switched-capacitor reference on a 200 MHz clock, started at its settled state",
         "vpd pd 0 0",
-        "xbias pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias",
+        "xbias ref pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias",
+        bias_sc.own_clock(sr.corner()["vdd"], supply=supply).rstrip("\n"),
         "rvcdl ib_vcdl 0 10k",
         "* the pump holds C_lf on vctrl: up and dn off, hold open, vsel 00",
         "xcp 0 vdd 0 vdd ib_cp vpre_lo vpre_mid vpre_hi 0 0 0 vctrl vdd 0 cp",

@@ -42,10 +42,12 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+import bias_sc  # noqa: E402
 import spicerun as sr  # noqa: E402
 from meas import wave  # noqa: E402
 
 TREF = 5e-9                      # 200 MHz reference
+FREF_BENCH = 1 / TREF
 TEDGE = 50e-12                   # source edge, 0 to vdd, before the driver
 R_SRC = "200"                    # source resistance into the driver
 DRIVER = "sg13g2_buf_2"          # kit buffer driving each detector input (L6)
@@ -88,9 +90,15 @@ def offset_edges(offsets):
     return ref, fbd
 
 
-def pump_and_bias(vsel1="0", vsel0="0", hold="0"):
+def pump_and_bias(vdd, vsel1="0", vsel0="0", hold="0", ref="ref"):
+    """The pump on the bias cell, whose ib_cp comes from its switched-capacitor reference clocked by `ref` (the
+    detector's reference here; "0" in a deck with no clock, where the held state alone sets it): that reference's
+    settled state at the bench's 200 MHz, with the deck's first reference edge at T0 (benches/bias_sc.py)."""
+    buf = f"* the bias cell's clock through a kit buffer, as at the top level\nxbsc ref_sc {ref} vdd 0 sg13g2_buf_1\n"
     return (f"xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi {vsel1} {vsel0} {hold} vctrl vdd 0 cp\n"
-            "xbias 0 ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias\n"
+            + (buf if ref != "0" else "") +
+            f"xbias {'ref_sc' if ref != '0' else '0'} 0 ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias\n"
+            + bias_sc.hold_lines(bias_sc.state_for(1 / TREF, vdd, T0)) +
             "cvvar vvar 0 1p\n"
             f"rl_vco ib_vco 0 {RLOAD_VCO}\n"
             + "".join(f"rl_{p} ib_{p} 0 {RLOAD_UNUSED}\n" for p in ("div", "buf", "vcdl")))
@@ -106,7 +114,7 @@ def deck(title, offsets, vctrl, vdd, tmax, opts="", probes="v(up) v(upb) v(dn) v
             "vhold hold 0 0\n"
             + clocks(*offset_edges(offsets), vdd) +
             "xpfd ref fbd hold up upb dn dnb near vddp 0 pfd\n"
-            + pump_and_bias() +
+            + pump_and_bias(vdd) +
             f"vctrl vctrl 0 {vctrl}\n"
             ".control\nset num_threads=1\n"
             f"tran 1p {tstop:.6e} 0 {tmax}\n"
@@ -184,7 +192,7 @@ def dc_pump(vdd):
     deck = (f"* pump bench: dc, the pump's currents with its switches held\n" + sr.preamble() +
             f"vdd vdd 0 {vdd}\n"
             f"vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
-            + pump_and_bias() +
+            + pump_and_bias(vdd, ref="0") +
             "vctrl vctrl 0 dc 0.6 ac 1\n"
             ".control\nset num_threads=1\n"
             f"dc vctrl {v0} {v1} {dv}\nlet i_off = i(vctrl)\n"
@@ -218,7 +226,7 @@ def hold_drift(vdd):
             f"vhold hold 0 {vdd}\nvs1 vsel1 0 0\nvs0 vsel0 0 {vdd}\n"
             + clocks(ref, fbd, vdd) +
             "xpfd ref fbd hold up upb dn dnb near vddp 0 pfd\n"
-            + pump_and_bias("vsel1", "vsel0", "hold") +
+            + pump_and_bias(vdd, "vsel1", "vsel0", "hold") +
             ".control\nset num_threads=1\n"
             f"tran 1p {t_end + 0.2e-9:.6e} 0 {TMAX_HOLD}\n"
             "wrdata hold.txt v(vctrl) v(vpre_mid) v(ref) v(fbd)\n"

@@ -63,7 +63,7 @@ TOP_CODE = 15                    # least starving current: longest line, largest
 WORKERS = 2                      # ngspice processes at once (this bench's share of the machine)
 # The bias cell's ports in order: the one line to change when the cell gains a port (a new output such as vvar
 # is left open). The bench stops with a clear error when the netlist's port list differs from it.
-BIAS_PORTS = ("pd", "ib_cp", "ib_vco", "ib_div", "ib_buf", "ib_vcdl", "vpre_lo", "vpre_mid", "vpre_hi", "vvar", "vdd",
+BIAS_PORTS = ("ref", "pd", "ib_cp", "ib_vco", "ib_div", "ib_buf", "ib_vcdl", "vpre_lo", "vpre_mid", "vpre_hi", "vvar", "vdd",
               "vss")
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_dfrbp_1", "sg13g2_inv_1", "sg13g2_nand2_1")
 T_EDGE = 30e-12                  # the source's edges
@@ -121,8 +121,9 @@ def head(vdd, title):
 
 def bias(tag, supply="vdd"):
     """A copy of the bias cell feeding ib_{tag}; its other current outputs into resistors that put their pins near
-    0.5 V as the blocks' mirrors do (ib_vco carries 200 uA: 2.4 kohm; the 50 uA outputs 10 kohm), voltages open."""
-    conn = {"pd": "0", "vdd": supply, "vss": "0", "ib_vcdl": f"ib_{tag}"}
+    0.5 V as the blocks' mirrors do (ib_vco carries 200 uA: 2.4 kohm; the 50 uA outputs 10 kohm), voltages open.
+    Its reference clock `ref` is tied low: only ib_cp, into its resistor here, comes from the switched capacitor."""
+    conn = {"ref": "0", "pd": "0", "vdd": supply, "vss": "0", "ib_vcdl": f"ib_{tag}"}
     nets = [conn.get(p, f"b_{tag}_{p}") for p in BIAS_PORTS]
     d = f"xb_{tag} {' '.join(nets)} bias\n"
     for p in BIAS_PORTS:

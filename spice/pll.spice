@@ -8,7 +8,11 @@
 .subckt pll ref outp outn fb_cnt clk_dig near b3 b2 b1 b0 t3 t2 t1 t0 vsel1 vsel0 hold ring pd vdd vss
 * bias: bandgap currents (50 uA each, ib_vco 200 uA), the three preset voltages and the varactor bias vvar; ib_cp
 * from a switched-capacitor reference clocked by ref (design review K6; its state in benches: benches/bias_sc.py)
-xbias ref pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd vss bias
+* its switched-capacitor reference for ib_cp is clocked by ref through a kit buffer, whose input alone loads the
+* detector's reference (pump bench runs at tt: zero-charge offset +7.2 ps with bias's gates on ref itself, +3.7 ps
+* through the buffer, -0.1 ps with the bandgap's ib_cp before)
+xbsc ref_sc ref vdd vss sg13g2_buf_1
+xbias ref_sc pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd vss bias
 * detector and pump: fbd is the delay line's output, the feedback edge at the detector
 xpfd ref fbd hold up upb dn dnb near vdd vss pfd
 xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi vsel1 vsel0 hold vctrl vdd vss cp
