@@ -120,7 +120,8 @@ def line_figures(vdd, codes):
 
 class Bands:
     """The oscillator's frequency at the presets: each band the search asks for at 0.45 and 0.75 V (one deck, two
-    runs), and the chosen bands at 0.60 V as well, for the curve between."""
+    runs), and the chosen bands at 0.60 V as well (one deck, one run), which the rule counts for the curve between
+    and the curve here reads."""
 
     def __init__(self, tag="model"):
         self._lock = threading.Lock()
@@ -138,13 +139,14 @@ class Bands:
 
     def freq_at(self, band, v):
         ends = (PRESETS[0], PRESETS[-1])
+        if v == PRESETS[1]:                      # the chosen band's count at vpre_mid
+            return self._job(band, (PRESETS[1],)).result()[0][0]
         if v not in ends:
-            raise ValueError(f"the band search counts at {ends} V only, not {v}")
+            raise ValueError(f"the band search counts at {PRESETS} V only, not {v}")
         return self._job(band, ends).result()[ends.index(v)][0]
 
     def curve(self, band):
-        mid = self._job(band, (PRESETS[1],)).result()[0][0]
-        return [self.freq_at(band, PRESETS[0]), mid, self.freq_at(band, PRESETS[-1])]
+        return [self.freq_at(band, v) for v in PRESETS]
 
     def measured(self):
         return sorted({b for b, _ in self._jobs})
@@ -261,10 +263,10 @@ def measure_trim(vdd, frefs, rule, cfg, bands):
         ring = vjob.result()
     trims = {}
     for f in frefs:
-        (band, n_lo, n_hi, status), asked = searches[f]
-        code, details = rule.choose_code(trim.kd_counts(rule, ring, f, cfg), n_lo, n_hi, cfg)
-        trims[f] = {"band": band, "n_lo": n_lo, "n_hi": n_hi, "status": status, "code": code, "details": details,
-                    "asked": asked}
+        (band, n_lo, n_mid, n_hi, status), asked = searches[f]
+        code, details = rule.choose_code(trim.kd_counts(rule, ring, f, cfg), n_lo, n_mid, n_hi, cfg)
+        trims[f] = {"band": band, "n_lo": n_lo, "n_mid": n_mid, "n_hi": n_hi, "status": status, "code": code,
+                    "details": details, "asked": asked}
     return ring, trims
 
 

@@ -3,8 +3,9 @@
 Builds the Verilator model of rtl/ with the C++ harness (tb/logic/harness.cpp: the per-cycle plant of model/plant.py
 around the controller), runs each case below on the plant of its corner (tests/cases/plant_CORNER.toml), and adds to
 the harness's own checks the comparison with model/rule.py: the band search replayed on the counts the controller
-took (same bands, same presets, same order), the same band and status, and the same trim code and lock position
-from the trim counts read back through KD_TABLE.
+took (same bands, same presets, same order, the chosen band's count at vpre_mid included), the same band, counts
+(BAND_NLO, BAND_NMID, BAND_NHI) and status, and the same trim code and lock position from the trim counts read back
+through KD_TABLE.
 
 Prints `case NAME: pass` or `case NAME: FAIL reasons` for each case and `failures = N` (failed cases). Exits
 non-zero only when it cannot run: a build error, a crash, a case that did not finish.
@@ -35,10 +36,11 @@ CFG = dict(rule.DEFAULT_CFG)
 N = 32
 
 
-def plant_fref_at(corner, band, preset_v):
-    """fref that puts the target N*fref at band's frequency at preset_v (a band edge)."""
+def plant_fref_at(corner, band, preset_v, k2=0.0):
+    """fref that puts the target N*fref at band's frequency at preset_v (a band edge), on bands of curvature k2."""
     p = tomllib.loads((ROOT / f"tests/cases/plant_{corner}.toml").read_text())
-    f = p["band"]["f0_mhz"][band] * 1e6 + p["band"]["k1_mhz_per_v"][band] * 1e6 * (preset_v - 0.60)
+    dv = preset_v - 0.60
+    f = p["band"]["f0_mhz"][band] * 1e6 + p["band"]["k1_mhz_per_v"][band] * 1e6 * dv + k2 * dv * dv
     return f / N
 
 
@@ -72,6 +74,9 @@ CASES += [
          about="target 1.6 MHz under the top of the fastest band at ff"),
     dict(name="gap_near_tt", corner="tt", fref=gap_fref("tt", 9, 0.5, 0.1), scenario="lock", k1_scale=0.5,
          want_status="near", about="bands of half the slope leave gaps: the target 0.03 V beyond band 9's top"),
+    dict(name="curved_tt", corner="tt", fref=plant_fref_at("tt", 9, 0.70, -250e6), scenario="lock", k2=-250e6,
+         about="curved bands (k2 = -250 MHz/V^2: slope 1.3 k1 at 0.45 V, 0.7 k1 at 0.75 V), the target away from "
+               "0.60 V: Kvco and the lock voltage from the three counts, not the secant"),
     dict(name="no_band_reaches", corner="tt", fref=200e6, scenario="no_band", band_shift=1.5e9,
          about="every band 1.5 GHz too fast: calibration cannot succeed"),
     dict(name="stopped_clk", corner="tt", fref=200e6, scenario="stop_clk"),
@@ -103,6 +108,8 @@ def case_file(c):
     p = tomllib.loads((ROOT / f"tests/cases/plant_{c['corner']}.toml").read_text())
     if "k1_scale" in c:                             # a plant whose bands leave gaps
         p["band"]["k1_mhz_per_v"] = [k * c["k1_scale"] for k in p["band"]["k1_mhz_per_v"]]
+    if "k2" in c:                                   # a plant whose bands are curved
+        p["k2_hz_per_v2"] = c["k2"]
     arr = lambda xs, s: " ".join(repr(x * s) for x in xs)  # noqa: E731
     lines = [f"scenario {c['scenario']}", f"fref {c['fref']!r}", f"n {p['n']}", f"icp {p['icp_a']!r}",
              f"c_lf {p['c_lf_f']!r}", f"t_div {p['t_div_s']!r}", f"e_off {p['e_off_s']!r}", f"tw {p['tw_s']!r}",
@@ -130,7 +137,7 @@ def parse(out):
         elif ln.startswith("search_start"):
             r["searches"].append([])
         elif ln.startswith("meas "):
-            m = re.match(r"meas band=(\d+) preset=(lo|hi) count=(\d+)", ln)
+            m = re.match(r"meas band=(\d+) preset=(lo|mid|hi) count=(\d+)", ln)
             r["searches"][-1].append((int(m[1]), m[2], int(m[3])))
         elif ln.startswith("trimmeas "):
             m = re.match(r"trimmeas code=(\d+) preset=(\d+) count=(\d+)", ln)
@@ -171,7 +178,7 @@ def rule_checks(c, r):
     res = r["result"]
     if not r["searches"]:
         return [("rule_band_search", False, "no band search recorded")]
-    band, n_lo, n_hi, status = (res2 := replay_search(r["searches"][-1], CFG))[0]
+    band, n_lo, n_mid, n_hi, status = (res2 := replay_search(r["searches"][-1], CFG))[0]
     wrong = res2[1]
     checks.append(("rule_search_steps", not wrong, "; ".join(wrong[:2])))
     st = res["status"]
@@ -181,21 +188,23 @@ def rule_checks(c, r):
         checks.append(("rule_status", status == "error" and rtl_status == "error",
                        f"rule {status}, controller {rtl_status}"))
         return checks
-    checks.append(("rule_band", (band, n_lo, n_hi, status) == (res["band"], res["nlo"], res["nhi"], rtl_status),
-                   f"rule band {band} ({n_lo}, {n_hi}) {status}; controller band {res['band']} "
-                   f"({res['nlo']}, {res['nhi']}) {rtl_status}"))
+    checks.append(("rule_band", (band, n_lo, n_mid, n_hi, status) ==
+                   (res["band"], res["nlo"], res["nmid"], res["nhi"], rtl_status),
+                   f"rule band {band} ({n_lo}, {n_mid}, {n_hi}) {status}; controller band {res['band']} "
+                   f"({res['nlo']}, {res['nmid']}, {res['nhi']}) {rtl_status}"))
     if "want_status" in c:
         checks.append(("search_status", status == c["want_status"] == rtl_status,
                        f"wanted {c['want_status']}: rule {status}, controller {rtl_status}"))
     kd = [r["kd"].get(i) for i in range(16)]
     trim = [tuple(r["trim"].get((i, p)) for p in range(3)) for i in range(16)]
     checks.append(("kd_table_read", kd == trim, "KD_TABLE differs from the counts the controller took"))
-    code, det = rule.choose_code(kd, n_lo, n_hi, CFG)
+    code, det = rule.choose_code(kd, n_lo, n_mid, n_hi, CFG)
     checks.append(("rule_code", code == res["code"] and det["u"] == res["u"],
                    f"rule code {code} u {det['u']}; controller code {res['code']} u {res['u']}"))
     if code is not None:
         z = det["zeta"][code]
-        print(f"# {c['name']}: band {band} ({status}), n_lo {n_lo}, n_hi {n_hi}, v_lock {det['v_lock']:.3f} V, "
+        print(f"# {c['name']}: band {band} ({status}), n_lo {n_lo}, n_mid {n_mid}, n_hi {n_hi}, "
+              f"v_lock {det['v_lock']:.3f} V, slope at u {det['kv'] / 256:.1f} counts/0.30 V (secant {n_hi - n_lo}), "
               f"code {code}, zeta estimate {z:.3f}, lock time {res['lock_time']} clk cycles, "
               f"final error {res['e_ps']:.1f} ps")
     return checks

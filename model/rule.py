@@ -12,15 +12,25 @@ Counts (clk = fref/2):
          whatever fref is.
 
 Relative units (Woolatch architecture, Logic; doc/registers.md):
-  kd_rel = Kd*fref (1/V), kv_rel = Kvco/(N*fref) = (n_hi - n_lo)/(T * 0.30 V), g = Icp*Tref/C_lf (V),
+  kd_rel = Kd*fref (1/V), kv_rel = Kvco/(N*fref) = dn(u)/(T * 0.30 V), g = Icp*Tref/C_lf (V),
   zeta = (kd_eff_rel/2) * sqrt(g/kv_rel), kd_eff_rel = kd_rel - (tau*fref)*kv_rel,
-  tau*fref = (line delay at the lock voltage + divider latency) * fref.
+  tau*fref = (line delay at the lock voltage + divider latency) * fref,
+  dn(u) = the chosen band's slope at the expected lock voltage, in counts per 0.30 V (on a straight band, n_hi - n_lo).
+The band is counted at vpre_lo, vpre_mid and vpre_hi (n_lo, n_mid, n_hi). Its curve is not straight, so the lock
+voltage and the slope there come from the two halves of the preset span (design review K6), not from the secant.
 Scaled integers used below (u is the expected lock voltage, 0..256 over 0.45..0.75 V):
-  S = kd_rel   * 2.4 * 2^(K_TRIM+8)    (Kd from the counts, interpolated to u)
-  L = tau*fref * 2^(K_TRIM+8)          (= 16 * count at u + TDIV_Q8 * 2^K_TRIM)
-  E = S - (L * dn) >> (K_BAND-6)       (= kd_eff_rel * 2.4 * 2^(K_TRIM+8): 2.4/0.30 = 8 = 2^3)
-  zeta^2 = 5 E^2 G / (3 dn 2^(2 K_TRIM + 34 - K_BAND)),  G = g * 256
-so zeta^2 = ZETA2_Q8/256 compares 5 E^2 G with (3 ZETA2_Q8 dn) << (2 K_TRIM + 26 - K_BAND): squares, no root.
+  u  = piecewise linear through (n_lo, 0), (n_mid, 128), (n_hi, 256), clamped to 0..256
+  KV = 256 * dn(u) = 256 dn1 + (dn2 - dn1)(2u - 128),  dn1 = 2 (n_mid - n_lo), dn2 = 2 (n_hi - n_mid)
+                                       (each half's slope, counts per 0.30 V, at its centre 0.525 / 0.675 V, carried
+                                        linearly to u as S is)
+  S  = kd_rel   * 2.4 * 2^(K_TRIM+8)   (Kd from the counts, interpolated to u)
+  L  = tau*fref * 2^(K_TRIM+8)         (= 16 * count at u + TDIV_Q8 * 2^K_TRIM)
+  E  = S - (L * KV) >> (K_BAND+2)      (= kd_eff_rel * 2.4 * 2^(K_TRIM+8): 2.4/0.30 = 8 = 2^3, KV = 256 dn(u))
+  zeta^2 = 5 E^2 G / (3 KV 2^(2 K_TRIM + 26 - K_BAND)),  G = g * 256
+so zeta^2 = ZETA2_Q8/256 compares 5 E^2 G with (3 ZETA2_Q8 KV) << (2 K_TRIM + 18 - K_BAND): squares, no root.
+On a straight band with n_mid = (n_lo + n_hi)/2, u and KV = 256 (n_hi - n_lo) are those of the secant rule exactly.
+Widths (counts < 2^16, K_TRIM <= 10, 8 <= K_BAND <= 15): 0 < KV < 2^26, L < 2^21, L KV < 2^47, (L KV) >> (K_BAND+2)
+< 2^37, E held in 24 bits signed, 5 G E^2 < 2^57, (3 ZETA2_Q8 KV) << (2 K_TRIM + 18 - K_BAND) < 2^68.
 """
 import math
 
@@ -75,7 +85,7 @@ def _dist(n_lo, n_hi, t):
 
 
 def band_search(count_at, cfg=DEFAULT_CFG):
-    """The RTL's band search, step by step. count_at(band, preset) -> count, preset in ('lo', 'hi').
+    """The RTL's band search, step by step. count_at(band, preset) -> count, preset in ('lo', 'mid', 'hi').
 
     1. Successive approximation on the 4 band bits, MSB first (band 0 is the fastest): a trial band t = b | bit is
        measured at vpre_lo then vpre_hi and kept (b = t) while n_lo + n_hi >= 2T (its centre is still at or above
@@ -87,8 +97,9 @@ def band_search(count_at, cfg=DEFAULT_CFG):
        target (distance from T to [n_lo, n_hi], ties to the lower band) is taken with status 'near' when the target
        lies within a third of its preset span beyond it (3 * dist <= n_hi - n_lo: the lock voltage inside
        0.35-0.85 V), else 'error'.
-    A zero count ends the search at once with 'error'; so does n_hi <= n_lo on the band chosen.
-    Returns (band, n_lo, n_hi, status)."""
+    4. The band taken ('ok' or 'near') is counted once more, at vpre_mid (n_mid: the curve between the presets).
+    A zero count ends the search at once with 'error', and so does a zero or saturated n_mid.
+    Returns (band, n_lo, n_mid, n_hi, status); n_mid is 0 when the search ended before step 4."""
     t = band_target(cfg)
     seen = {}
 
@@ -102,13 +113,19 @@ def band_search(count_at, cfg=DEFAULT_CFG):
         seen[band] = (lo, hi)
         return lo, hi
 
+    def mid_count(band, lo, hi, status):
+        mid = count_at(band, "mid")
+        if mid == 0 or mid >= COUNT_MAX:
+            return band, lo, mid, hi, "error"
+        return band, lo, mid, hi, status
+
     b = 0
     last = None
     for bit in (8, 4, 2, 1):
         trial = b | bit
         r = measure(trial)
         if r is None:
-            return trial, 0, 0, "error"
+            return trial, 0, 0, 0, "error"
         last = trial
         if r[0] + r[1] >= 2 * t:
             b = trial
@@ -117,7 +134,7 @@ def band_search(count_at, cfg=DEFAULT_CFG):
         if band != last:
             r = measure(band)
             if r is None:
-                return band, 0, 0, "error"
+                return band, 0, 0, 0, "error"
     best = None
     for band in pair:  # bracketing bands, nearest centre, ties to the lower band
         lo, hi = seen[band]
@@ -128,7 +145,7 @@ def band_search(count_at, cfg=DEFAULT_CFG):
     if best is not None:
         band = best[1]
         lo, hi = seen[band]
-        return band, lo, hi, "ok"
+        return mid_count(band, lo, hi, "ok")
     best = None
     for band in pair:  # none brackets: the nearer band
         lo, hi = seen[band]
@@ -138,43 +155,56 @@ def band_search(count_at, cfg=DEFAULT_CFG):
     d, band = best
     lo, hi = seen[band]
     if hi > lo and 3 * d <= hi - lo:
-        return band, lo, hi, "near"
-    return band, lo, hi, "error"
+        return mid_count(band, lo, hi, "near")
+    return band, lo, 0, hi, "error"
 
 
-def lock_position(n_lo, n_hi, cfg=DEFAULT_CFG):
-    """Expected lock voltage u, 0..256 over vpre_lo..vpre_hi (0.45..0.75 V), floor, clamped to the presets."""
+def lock_position(n_lo, n_mid, n_hi, cfg=DEFAULT_CFG):
+    """Expected lock voltage u, 0..256 over vpre_lo..vpre_hi (0.45..0.75 V), on the line through the band's counts
+    at vpre_lo and vpre_mid (u <= 128) when the target is at or below n_mid, else on the line through n_mid and n_hi;
+    floor, clamped to the presets (a 7-step division on either half)."""
     t = band_target(cfg)
-    dn = n_hi - n_lo
-    num = t - n_lo
+    if t <= n_mid:
+        num, den, base = t - n_lo, n_mid - n_lo, 0
+    else:
+        num, den, base = t - n_mid, n_hi - n_mid, 128
     if num <= 0:
-        return 0
-    if num >= dn:
-        return 256
-    return (num << 8) // dn
+        return base
+    if num >= den:
+        return base + 128
+    return base + (num << 7) // den
 
 
 def u_to_volts(u):
     return 0.45 + 0.30 * u / 256
 
 
-def choose_code(kd_counts, n_lo, n_hi, cfg=DEFAULT_CFG):
-    """The trim code whose zeta^2 (with Kd_eff at the expected lock voltage) is nearest ZETA2_Q8/256.
+def choose_code(kd_counts, n_lo, n_mid, n_hi, cfg=DEFAULT_CFG):
+    """The trim code whose zeta^2 (with Kd_eff and Kvco at the expected lock voltage) is nearest ZETA2_Q8/256.
 
-    kd_counts[code] = (c_lo, c_mid, c_hi) for code 0..15 (trim counts at the three presets).
+    kd_counts[code] = (c_lo, c_mid, c_hi) for code 0..15 (trim counts at the three presets); n_lo, n_mid, n_hi the
+    chosen band's counts at the three presets.
     Returns (code, details); code is None when no code can be chosen (details['status'] = 'error')."""
     k, kb = cfg["K_TRIM"], cfg["K_BAND"]
     g, tdiv, z2 = cfg["G_Q8"], cfg["TDIV_Q8"], cfg["ZETA2_Q8"]
-    dn = n_hi - n_lo
-    details = {"u": None, "v_lock": None, "zeta": [None] * 16, "metric": [None] * 16, "E": [None] * 16,
+    details = {"u": None, "v_lock": None, "kv": None, "zeta": [None] * 16, "metric": [None] * 16, "E": [None] * 16,
                "status": "ok"}
     flat = [c for row in kd_counts for c in row]
-    if dn <= 0 or any(c == 0 or c >= COUNT_MAX for c in flat):
+    # zero or saturated counts end TRIM and BAND in ERROR in pll_seq; a band whose count does not rise from vpre_lo
+    # through vpre_mid to vpre_hi has no slope to take (pll_code)
+    if any(c == 0 or c >= COUNT_MAX for c in flat + [n_mid]) or n_mid <= n_lo or n_hi <= n_mid:
         details["status"] = "error"
         return None, details
-    u = lock_position(n_lo, n_hi, cfg)
+    u = lock_position(n_lo, n_mid, n_hi, cfg)
     details["u"], details["v_lock"] = u, u_to_volts(u)
-    rhs = (3 * z2 * dn) << (2 * k + 26 - kb)
+    dn1 = 2 * (n_mid - n_lo)                   # the band's slope over vpre_lo..vpre_mid, counts per 0.30 V
+    dn2 = 2 * (n_hi - n_mid)                   # over vpre_mid..vpre_hi
+    kv = 256 * dn1 + (dn2 - dn1) * (2 * u - 128)   # slope at u, x256 (at 0.525 V: dn1, at 0.675 V: dn2)
+    details["kv"] = kv
+    if kv <= 0:                                # the halves' slopes carried past 0.525 / 0.675 V crossed zero
+        details["status"] = "error"
+        return None, details
+    rhs = (3 * z2 * kv) << (2 * k + 18 - kb)
     best = None
     for code in range(16):
         c_lo, c_mid, c_hi = kd_counts[code]
@@ -186,7 +216,7 @@ def choose_code(kd_counts, n_lo, n_hi, cfg=DEFAULT_CFG):
             cl = 128 * c_mid - d2 * (u - 128)
         s = 256 * d1 + (d2 - d1) * (2 * u - 128)   # slope interpolated to u (at 0.525 V: d1, at 0.675 V: d2)
         el = (cl >> 3) + (tdiv << k)           # tau*fref * 2^(K_TRIM+8)
-        p = (el * dn) >> (kb - 6)
+        p = (el * kv) >> (kb + 2)
         e = max(-E_MAX - 1, min(E_MAX, s - p))
         details["E"][code] = e
         if e <= 0:
@@ -194,7 +224,7 @@ def choose_code(kd_counts, n_lo, n_hi, cfg=DEFAULT_CFG):
         lhs = 5 * g * e * e
         metric = abs(lhs - rhs)
         details["metric"][code] = metric
-        details["zeta"][code] = math.sqrt(lhs / rhs * z2 / 256)
+        details["zeta"][code] = math.sqrt(lhs / (3 * kv * 2.0 ** (2 * k + 26 - kb)))   # the equation above
         if best is None or metric < best[0]:
             best = (metric, code)
     if best is None:

@@ -2,8 +2,9 @@
 the RTL), fed with counts made from the measured ring periods and band frequencies.
 
 Sequence (Woolatch architecture, Logic): TRIM_MEASURE counts clk over prescaled ring periods for every code at
-vpre_lo, vpre_mid and vpre_hi; BAND searches the bands with counts at vpre_lo and vpre_hi; then the code is chosen by
-arithmetic from those counts. The rule module is passed in (model.rule in the bench; a stand-in in the tests).
+vpre_lo, vpre_mid and vpre_hi; BAND searches the bands with counts at vpre_lo and vpre_hi, then counts the chosen band
+at vpre_mid as well; then the code is chosen by arithmetic from those counts. The rule module is passed in (model.rule
+in the bench; a stand-in in the tests).
 """
 import numpy as np
 
@@ -18,10 +19,11 @@ def kd_counts(rule, ring_period, fref, cfg, codes=range(16)):
 def search_band(rule, freq_at, fref, cfg):
     """Band search on measured frequencies: freq_at(band, vctrl) -> Hz (simulated on demand).
 
-    The rule asks count_at(band, preset) for a band's count at vpre_lo ('lo') or vpre_hi ('hi').
-    Returns (band, n_lo, n_hi, status) and the list of bands it asked for."""
+    The rule asks count_at(band, preset) for a band's count at vpre_lo ('lo'), vpre_mid ('mid', the chosen band)
+    or vpre_hi ('hi').
+    Returns (band, n_lo, n_mid, n_hi, status) and the list of bands it asked for."""
     asked = []
-    volts = {"lo": PRESETS[0], "hi": PRESETS[-1]}
+    volts = {"lo": PRESETS[0], "mid": PRESETS[1], "hi": PRESETS[2]}
 
     def count_at(band, preset):
         if band not in asked:
@@ -32,12 +34,12 @@ def search_band(rule, freq_at, fref, cfg):
 
 
 def trim(rule, freq_at, ring_period, fref, cfg=None):
-    """Band and code at one reference: dict with band, n_lo, n_hi, status, code, details, bands asked."""
+    """Band and code at one reference: dict with band, n_lo, n_mid, n_hi, status, code, details, bands asked."""
     cfg = rule.DEFAULT_CFG if cfg is None else cfg
-    (band, n_lo, n_hi, status), asked = search_band(rule, freq_at, fref, cfg)
-    code, details = rule.choose_code(kd_counts(rule, ring_period, fref, cfg), n_lo, n_hi, cfg)
-    return {"band": band, "n_lo": n_lo, "n_hi": n_hi, "status": status, "code": code, "details": details,
-            "asked": asked}
+    (band, n_lo, n_mid, n_hi, status), asked = search_band(rule, freq_at, fref, cfg)
+    code, details = rule.choose_code(kd_counts(rule, ring_period, fref, cfg), n_lo, n_mid, n_hi, cfg)
+    return {"band": band, "n_lo": n_lo, "n_mid": n_mid, "n_hi": n_hi, "status": status, "code": code,
+            "details": details, "asked": asked}
 
 
 def lock_voltage(vs, fs, target, window=None):

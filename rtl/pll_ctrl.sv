@@ -52,7 +52,7 @@ module pll_ctrl (
   logic [3:0]  state, band_q, code_q;
   logic        cal_done, err, near_band, lol_set, wd_clk_set, wd_fb_set, lol_q;
   logic [2:0]  err_cause;
-  logic [15:0] nlo_q, nhi_q, lock_time;
+  logic [15:0] nlo_q, nmid_q, nhi_q, lock_time;
   logic        hold_q, locked_q;
 
   pll_regs u_regs (
@@ -61,7 +61,7 @@ module pll_ctrl (
       .k_trim, .k_band, .k_lock, .lock_tol, .wait_n, .lock_n, .g_q8, .tdiv_q8, .lol_n, .zeta2_q8,
       .bias_wait, .acq_timeout, .kd_acode, .kd_apreset,
       .state, .locked(locked_q), .cal_done, .err, .near_band, .err_cause, .lol_set, .wd_clk_set, .wd_fb_set,
-      .band_q, .code_q, .kd_adata, .nlo_q, .nhi_q, .lock_time, .u_q(c_u), .lol_q);
+      .band_q, .code_q, .kd_adata, .nlo_q, .nmid_q, .nhi_q, .lock_time, .u_q(c_u), .lol_q);
 
   pll_meas u_meas (
       .clk, .rst_n, .start(m_start), .trim(m_trim), .k_trim, .k_band, .wait_n, .delta, .fb_dead,
@@ -73,8 +73,8 @@ module pll_ctrl (
       .acode(kd_acode), .apreset(kd_apreset), .adata(kd_adata));
 
   pll_code u_code (
-      .clk, .rst_n, .start(c_start), .n_lo(nlo_q), .n_hi(nhi_q), .k_trim, .k_band, .g_q8, .tdiv_q8, .zeta2_q8,
-      .rcode(c_rcode), .c_lo, .c_mid, .c_hi, .done(c_done), .err(c_err), .code(c_code), .u(c_u));
+      .clk, .rst_n, .start(c_start), .n_lo(nlo_q), .n_mid(nmid_q), .n_hi(nhi_q), .k_trim, .k_band, .g_q8, .tdiv_q8,
+      .zeta2_q8, .rcode(c_rcode), .c_lo, .c_mid, .c_hi, .done(c_done), .err(c_err), .code(c_code), .u(c_u));
 
   pll_seq u_seq (
       .clk, .rst_n, .run, .auto_en, .band_ovr, .trim_ovr, .restart, .band_ovr_val, .trim_ovr_val,
@@ -83,7 +83,7 @@ module pll_ctrl (
       .m_start, .m_trim, .m_done, .m_zero, .m_sat, .m_count,
       .c_start, .c_done, .c_err, .c_code, .c_u,
       .kd_we, .kd_code, .kd_preset,
-      .state, .cal_done, .err, .near_band, .err_cause, .band_q, .code_q, .nlo_q, .nhi_q, .lock_time,
+      .state, .cal_done, .err, .near_band, .err_cause, .band_q, .code_q, .nlo_q, .nmid_q, .nhi_q, .lock_time,
       .lol_set, .wd_clk_set, .wd_fb_set,
       .pd, .hold(hold_q), .ring, .locked(locked_q), .b, .t, .vsel);
 

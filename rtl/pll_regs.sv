@@ -26,7 +26,7 @@ module pll_regs (
     input  logic [2:0]  err_cause,
     input  logic        lol_set, wd_clk_set, wd_fb_set,
     input  logic [3:0]  band_q, code_q,
-    input  logic [15:0] kd_adata, nlo_q, nhi_q, lock_time,
+    input  logic [15:0] kd_adata, nlo_q, nmid_q, nhi_q, lock_time,
     input  logic [8:0]  u_q,
     output logic        lol_q
 );
@@ -35,13 +35,13 @@ module pll_regs (
   localparam logic [5:0] A_CTRL = 6'h00, A_STATUS = 6'h01, A_BAND = 6'h02, A_TRIM = 6'h03, A_KD_INDEX = 6'h04,
                          A_KD_TABLE = 6'h05, A_KVCO = 6'h06, A_NLO = 6'h07, A_NHI = 6'h08, A_LOCK_CFG = 6'h09,
                          A_CAL_CFG = 6'h0A, A_LOOP_CFG = 6'h0B, A_ZETA_CFG = 6'h0C, A_TIME_CFG = 6'h0D,
-                         A_LOCK_TIME = 6'h0E, A_ID = 6'h0F, A_ULOCK = 6'h10;
+                         A_LOCK_TIME = 6'h0E, A_ID = 6'h0F, A_ULOCK = 6'h10, A_NMID = 6'h11;
 
   logic [5:0] idx;
   logic       aligned, known, wr;
   assign idx     = paddr[7:2];
   assign aligned = (paddr[1:0] == 2'b00);
-  assign known   = aligned && (idx <= A_ULOCK);
+  assign known   = aligned && (idx <= A_NMID);
   assign wr      = psel && penable && pwrite && known;
   assign pready  = 1'b1;
   assign pslverr = psel && penable && !known;
@@ -127,6 +127,7 @@ module pll_regs (
         A_LOCK_TIME: prdata = lock_time;
         A_ID:        prdata = ID;
         A_ULOCK:     prdata = {7'd0, u_q};
+        A_NMID:      prdata = nmid_q;
         default:     prdata = 16'd0;
       endcase
   end

@@ -6,9 +6,11 @@
 //            640 ns: longer than the ring's 15-19 ns start timer, the slowest line and the preset's settling),
 //            then clk counted over 2^K_TRIM prescaled ring periods (pll_meas). A zero or saturated count: ERROR.
 //   BAND     ring = 0, hold = 1; the search of model/rule.py band_search, each band counted at vpre_lo then
-//            vpre_hi, each count after WAIT cycles over 2^K_BAND cycles. A zero count or no band bracketing or
-//            near the target: ERROR. Band 0 is the fastest.
-//   CODE     the arithmetic of pll_code (about 80 cycles); no candidate code: ERROR.
+//            vpre_hi, each count after WAIT cycles over 2^K_BAND cycles; the band chosen is then counted once more
+//            at vpre_mid (one more window), for the curve's two halves that pll_code takes Kvco and the lock voltage
+//            from (design review K6). A zero count, a saturated count at vpre_mid, or no band bracketing or near the
+//            target: ERROR. Band 0 is the fastest.
+//   CODE     the arithmetic of pll_code (about 90 cycles); no candidate code: ERROR.
 //   ACQUIRE  b, t and the preset nearest the expected lock voltage applied with hold = 1 for WAIT cycles, then
 //            hold = 0; near (synchronised) on LOCK_N cycles in a row: LOCKED. ACQ_TIMEOUT cycles without it: lol,
 //            and with CTRL.AUTO one more band search; a second timeout in a row (or one without AUTO): ERROR.
@@ -48,7 +50,7 @@ module pll_seq (
     output logic        cal_done, err, near_band,
     output logic [2:0]  err_cause,
     output logic [3:0]  band_q, code_q,
-    output logic [15:0] nlo_q, nhi_q, lock_time,
+    output logic [15:0] nlo_q, nmid_q, nhi_q, lock_time,
     output logic        lol_set, wd_clk_set, wd_fb_set,   // one-cycle pulses to STATUS
     // outputs to the analog blocks (registered)
     output logic        pd, hold, ring, locked,
@@ -72,6 +74,7 @@ module pll_seq (
   logic [1:0]  phase;            // 0 successive approximation, 1 the pair's other band, 2 override band
   logic [3:0]  sar_b, bitm, trial;
   logic        bp;               // 0 counting at vpre_lo, 1 at vpre_hi
+  logic        bm;               // counting the band chosen at vpre_mid
   logic [15:0] cur_lo, cur_hi, last_lo, last_hi, x_lo, x_hi;
   logic [3:0]  last_band, x_band;
   logic        has_x;
@@ -160,6 +163,7 @@ module pll_seq (
     trial     <= band_ovr ? band_ovr_val : 4'd8;
     phase     <= band_ovr ? 2'd2 : 2'd0;
     bp        <= 1'b0;
+    bm        <= 1'b0;
     has_x     <= 1'b0;
     near_band <= 1'b0;
   endtask
@@ -174,13 +178,13 @@ module pll_seq (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       st <= S_RESET; sub <= P_OPEN; cnt <= 16'd0; code_i <= 4'd0; preset_i <= 2'd0;
-      phase <= 2'd0; sar_b <= 4'd0; bitm <= 4'd8; trial <= 4'd0; bp <= 1'b0;
+      phase <= 2'd0; sar_b <= 4'd0; bitm <= 4'd8; trial <= 4'd0; bp <= 1'b0; bm <= 1'b0;
       cur_lo <= 16'd0; cur_hi <= 16'd0; last_lo <= 16'd0; last_hi <= 16'd0; x_lo <= 16'd0; x_hi <= 16'd0;
       last_band <= 4'd0; x_band <= 4'd0; has_x <= 1'b0;
       acq_vsel <= 2'b01; retry <= 1'b0; run_cnt <= 8'd0; miss <= 4'd0; acq_cnt <= 16'd0; lt_cnt <= 16'd0;
       win_cyc <= 16'd0; win_edges <= 17'd0;
       cal_done <= 1'b0; err <= 1'b0; near_band <= 1'b0; err_cause <= 3'd0;
-      band_q <= 4'd0; code_q <= 4'd0; nlo_q <= 16'd0; nhi_q <= 16'd0; lock_time <= 16'd0;
+      band_q <= 4'd0; code_q <= 4'd0; nlo_q <= 16'd0; nmid_q <= 16'd0; nhi_q <= 16'd0; lock_time <= 16'd0;
       m_start <= 1'b0; c_start <= 1'b0; lol_set <= 1'b0; wd_clk_set <= 1'b0; wd_fb_set <= 1'b0;
     end else begin
       m_start    <= 1'b0;
@@ -225,6 +229,12 @@ module pll_seq (
               P_WAIT:
                 if (m_done) begin
                   if (m_zero) fail(E_ZERO);
+                  else if (bm) begin                     // the band chosen, at vpre_mid: the search ends here
+                    nmid_q <= m_count;
+                    bm     <= 1'b0;
+                    if (m_count == 16'hFFFF) fail(E_ZERO);   // saturated: no curve to take, as a zero count
+                    else begin st <= S_CODE; sub <= P_OPEN; c_start <= 1'b1; lt_cnt <= 16'd0; end
+                  end
                   else if (!bp) begin cur_lo <= m_count; bp <= 1'b1; sub <= P_START; end
                   else begin cur_hi <= m_count; bp <= 1'b0; sub <= P_NEXT; end
                 end
@@ -254,9 +264,9 @@ module pll_seq (
               P_DECIDE: begin
                 band_q <= pick_band; nlo_q <= pick_lo; nhi_q <= pick_hi;
                 if (verdict == 2'd2) fail(E_NO_BAND);
-                else begin
+                else begin                               // count the band chosen at vpre_mid as well
                   near_band <= (verdict == 2'd1);
-                  st <= S_CODE; sub <= P_OPEN; c_start <= 1'b1; lt_cnt <= 16'd0;
+                  trial <= pick_band; bm <= 1'b1; sub <= P_START;
                 end
               end
               default: sub <= P_START;
@@ -328,7 +338,7 @@ module pll_seq (
     t_d      = (st == S_TRIM) ? code_i : code_q;
     case (st)
       S_TRIM:            vsel_d = preset_i;
-      S_BAND:            vsel_d = bp ? 2'b10 : 2'b00;
+      S_BAND:            vsel_d = bm ? 2'b01 : bp ? 2'b10 : 2'b00;
       S_ACQUIRE, S_LOCKED: vsel_d = acq_vsel;
       default:           vsel_d = 2'b01;
     endcase

@@ -2,8 +2,9 @@
 model's tests only, with the same interface: trim_count, band_count, band_search, choose_code, DEFAULT_CFG.
 
 Counts: clk (fref/2) over 2^k prescaled (/16) ring periods; fb_cnt (fout/N/16) over a window of clk cycles.
-Band 0 is the highest band. The code: Kd per code from the count difference between vpre_lo and vpre_hi, read at the
-expected lock voltage; the code whose Kd is nearest kd_per_sqrt_kvco * sqrt(Kvco) (zeta held as Kd ~ sqrt(Kvco)).
+Band 0 is the highest band; the band found is counted at 'mid' as well (the interface's n_mid, not used here). The
+code: Kd per code from the count difference between vpre_lo and vpre_hi, read at the expected lock voltage; the code
+whose Kd is nearest kd_per_sqrt_kvco * sqrt(Kvco) (zeta held as Kd ~ sqrt(Kvco)).
 """
 import math
 
@@ -33,16 +34,16 @@ def band_search(count_at, cfg):
             seen[mid] = (count_at(mid, "lo"), count_at(mid, "hi"))
         n_lo, n_hi = seen[mid]
         if n_lo <= target <= n_hi:
-            return mid, n_lo, n_hi, "ok"
+            return mid, n_lo, count_at(mid, "mid"), n_hi, "ok"
         if n_hi < target:      # the band is too slow: go to higher bands (lower index)
             hi = mid - 1
         else:
             lo = mid + 1
     best = min(seen, key=lambda b: min(abs(seen[b][0] - target), abs(seen[b][1] - target)))
-    return best, seen[best][0], seen[best][1], "near"
+    return best, seen[best][0], count_at(best, "mid"), seen[best][1], "near"
 
 
-def choose_code(kd_counts, n_lo, n_hi, cfg):
+def choose_code(kd_counts, n_lo, n_mid, n_hi, cfg):
     target = _target(cfg)
     dv = 0.30
     v_exp = 0.45 + dv * (target - n_lo) / (n_hi - n_lo)

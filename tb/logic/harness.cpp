@@ -6,7 +6,8 @@
 // Around the plant it makes what the controller sees:
 //   fb_cnt  pd = 1: nothing; ring = 1: the ring of the code and preset at its measured period (rlo/rmid/rhi, the
 //           vcdl bench's ring deck with its closing gates and load, not 2 x the line's delay), through the /16
-//           prescaler, starting 19 ns after ring rises; hold = 1: the oscillator at f(band, preset) / (N*16);
+//           prescaler, starting 19 ns after ring rises; hold = 1: the oscillator at f(band, preset) / (N*16), at
+//           whichever preset vsel selects (vpre_lo, vpre_mid or vpre_hi: plant.h's f, curvature k2 included);
 //           hold = 0: every 8th feedback edge b_k of the plant toggles fb_cnt (the /16 prescaler).
 //   near    |e_k| < Tw at each reference edge while hold = 0; 0 while hold = 1 (the detector is cleared).
 //   clk     fref/2: a reference edge every half period, rising on even ones.
@@ -34,7 +35,7 @@ static const double INF = std::numeric_limits<double>::infinity();
 enum { S_RESET = 0, S_BIAS, S_TRIM, S_BAND, S_CODE, S_ACQUIRE, S_LOCKED, S_ERROR };
 enum { A_CTRL = 0x00, A_STATUS = 0x04, A_BAND = 0x08, A_TRIM = 0x0C, A_KD_INDEX = 0x10, A_KD_TABLE = 0x14,
        A_KVCO = 0x18, A_NLO = 0x1C, A_NHI = 0x20, A_LOCK_CFG = 0x24, A_CAL_CFG = 0x28, A_LOOP_CFG = 0x2C,
-       A_ZETA_CFG = 0x30, A_TIME_CFG = 0x34, A_LOCK_TIME = 0x38, A_ID = 0x3C, A_ULOCK = 0x40 };
+       A_ZETA_CFG = 0x30, A_TIME_CFG = 0x34, A_LOCK_TIME = 0x38, A_ID = 0x3C, A_ULOCK = 0x40, A_NMID = 0x44 };
 
 struct Case {
     std::map<std::string, std::vector<double>> kv;
@@ -167,7 +168,8 @@ struct Bench {
             int cnt = r->pll_ctrl__DOT__u_meas__DOT__count;
             if (st == S_BAND)
                 std::printf("meas band=%d preset=%s count=%d\n", (int)r->pll_ctrl__DOT__u_seq__DOT__trial,
-                            r->pll_ctrl__DOT__u_seq__DOT__bp ? "hi" : "lo", cnt);
+                            r->pll_ctrl__DOT__u_seq__DOT__bm ? "mid" : r->pll_ctrl__DOT__u_seq__DOT__bp ? "hi" : "lo",
+                            cnt);
             else if (st == S_TRIM)
                 std::printf("trimmeas code=%d preset=%d count=%d\n", (int)r->pll_ctrl__DOT__u_seq__DOT__code_i,
                             (int)r->pll_ctrl__DOT__u_seq__DOT__preset_i, cnt);
@@ -280,9 +282,10 @@ struct Bench {
     }
     void dump_results() {
         int st = rd(A_STATUS);
-        std::printf("result status=0x%04x state=%d band=%d code=%d nlo=%d nhi=%d kvco=%d u=%d lock_time=%d "
+        std::printf("result status=0x%04x state=%d band=%d code=%d nlo=%d nmid=%d nhi=%d kvco=%d u=%d lock_time=%d "
                     "locked=%d lol=%d hold=%d e_ps=%.3f tref_ps=%.3f\n",
-                    st, st & 15, rd(A_BAND) & 15, rd(A_TRIM) & 15, rd(A_NLO), rd(A_NHI), rd(A_KVCO), rd(A_ULOCK),
+                    st, st & 15, rd(A_BAND) & 15, rd(A_TRIM) & 15, rd(A_NLO), rd(A_NMID), rd(A_NHI), rd(A_KVCO),
+                    rd(A_ULOCK),
                     rd(A_LOCK_TIME), (int)m->locked, (int)m->lol, (int)m->hold, last_e * 1e12, tref * 1e12);
         for (int c = 0; c < 16; ++c) {
             int v[3];
@@ -443,8 +446,8 @@ int main(int argc, char** argv) {
         B.wr(A_CAL_CFG, cal);
         d = B.rd(A_CAL_CFG);
         B.check("reg_cal_cfg_rw", d == cal, fmt("CAL_CFG 0x%04x, wrote 0x%04x", d, cal));
-        d = B.rd(0x44, &err);
-        B.check("reg_reserved_read", err == 1 && d == 0, fmt("0x44: prdata 0x%04x pslverr %d", d, err));
+        d = B.rd(0x48, &err);
+        B.check("reg_reserved_read", err == 1 && d == 0, fmt("0x48: prdata 0x%04x pslverr %d", d, err));
         d = B.rd(0x06, &err);
         B.check("reg_unaligned_read", err == 1 && d == 0, fmt("0x06: prdata 0x%04x pslverr %d", d, err));
         int ctrl = B.rd(A_CTRL);
@@ -453,6 +456,9 @@ int main(int argc, char** argv) {
         B.wr(A_ID, 0x1234);
         d = B.rd(A_ID);
         B.check("reg_id_read_only", d == 0x5701, fmt("ID 0x%04x after a write", d));
+        B.wr(A_NMID, 0x1234);
+        d = B.rd(A_NMID, &err);
+        B.check("reg_nmid_read_only", d == 0 && err == 0, fmt("BAND_NMID 0x%04x, pslverr %d after a write", d, err));
         B.wr(A_KD_INDEX, 0x2B);
         d = B.rd(A_KD_INDEX);
         B.check("reg_kd_index_rw", d == 0x2B, fmt("KD_INDEX 0x%04x", d));

@@ -29,7 +29,7 @@ fields are ignored. W1C: write 1 to clear; a new event in the same cycle wins.
 | 0x0C | TRIM | RO / RW | 0x0000 | [3:0] code chosen (the code in use); [11:8] TRIM_OVR_VAL (RW) |
 | 0x10 | KD_INDEX | RW | 0x0000 | [3:0] code; [5:4] preset (0 vpre_lo, 1 vpre_mid, 2 vpre_hi; 3 reads 0) |
 | 0x14 | KD_TABLE | RO | 0x0000 | the trim count of KD_INDEX's code and preset |
-| 0x18 | KVCO_COUNT | RO | 0x0000 | n_hi - n_lo of the band found |
+| 0x18 | KVCO_COUNT | RO | 0x0000 | n_hi - n_lo of the band found (the secant; the code choice takes the slope at the lock voltage, below) |
 | 0x1C | BAND_NLO | RO | 0x0000 | n_lo: fb_cnt edges of the band found at vpre_lo |
 | 0x20 | BAND_NHI | RO | 0x0000 | n_hi: the same at vpre_hi |
 | 0x24 | LOCK_CFG | RW | 0xC880 | [7:0] LOCK_N (128; 0 is taken as 1); [11:8] LOL_N (8; 0 as 1); [15:12] K_LOCK (12; clamped to 6..15) |
@@ -40,13 +40,15 @@ fields are ignored. W1C: write 1 to clear; a new event in the same cycle wins.
 | 0x38 | LOCK_TIME | RO | 0x0000 | clk cycles from the end of band search to LOCKED (saturates at 0xFFFF) |
 | 0x3C | ID | RO | 0x5701 | Woolatch controller, version 1 |
 | 0x40 | ULOCK | RO | 0x0000 | [8:0] u: expected lock voltage, 0..256 over 0.45..0.75 V |
+| 0x44 | BAND_NMID | RO | 0x0000 | n_mid: fb_cnt edges of the band found at vpre_mid (counted once more after the search) |
 | other | reserved | - | - | pslverr = 1, reads 0 |
 
 STATE: 0 RESET, 1 BIAS, 2 TRIM, 3 BAND, 4 CODE, 5 ACQUIRE, 6 LOCKED, 7 ERROR.
-ERR_CAUSE: 1 no band brackets the target or is near it; 2 a zero count (fb_cnt stopped during calibration);
-3 no trim code has Kd_eff > 0 (or n_hi <= n_lo); 4 a trim count saturated (0xFFFF); 5 fb_cnt stopped after
-calibration, without AUTO; 6 clk stopped after calibration, without AUTO; 7 no lock (an acquisition timed out twice
-in a row with AUTO, or once without).
+ERR_CAUSE: 1 no band brackets the target or is near it; 2 a zero count (fb_cnt stopped during calibration), or the
+band found saturated (0xFFFF) at vpre_mid; 3 no trim code has Kd_eff > 0 (or the band's count does not rise from n_lo
+through n_mid to n_hi, or its slope at the lock voltage is not positive); 4 a trim count saturated (0xFFFF); 5 fb_cnt
+stopped after calibration, without AUTO; 6 clk stopped after calibration, without AUTO; 7 no lock (an acquisition
+timed out twice in a row with AUTO, or once without).
 
 ## Sequence and its timings (reset values)
 
@@ -55,9 +57,9 @@ in a row with AUTO, or once without).
 | RESET | pd = 1, hold = 1 | while CTRL.RUN = 0; otherwise one cycle | - |
 | BIAS | pd = 0, hold = 1, vsel = mid | waits BIAS_WAIT | 1024 cycles (10.24 us) |
 | TRIM | ring = 1, hold = 1 | for each code 0..15: ring = 0 for 8 cycles with the new code (the line's input held static, second review case 3), ring = 1; then at vpre_lo, vpre_mid, vpre_hi: WAIT cycles (64: 640 ns, longer than the ring's 15-19 ns start timer, the slowest line and the preset's settling through the hold switch), then clk cycles from one prescaled ring edge until 2^K_TRIM more (design review R4) | about 1.4 ms at tt (48 counts of 1200-4500 cycles) |
-| BAND | ring = 0, hold = 1, vsel = lo / hi | the band search below; each count after WAIT cycles, over 2^K_BAND cycles | 10 counts of 32 832 cycles: 3.3 ms |
+| BAND | ring = 0, hold = 1, vsel = lo / hi, then mid | the band search below; each count after WAIT cycles, over 2^K_BAND cycles | 11 counts of 32 832 cycles: 3.6 ms |
 | CODE | hold = 1 | the arithmetic below | about 90 cycles |
-| ACQUIRE | b, t, vsel = the preset nearest u (u < 64: lo, u > 192: hi, else mid) | hold = 1 for WAIT cycles, then hold = 0; near (two-flop synchronised) on LOCK_N cycles in a row: LOCKED. ACQ_TIMEOUT cycles without: lol, and with AUTO one more band search (a second timeout in a row: ERROR) | 2.8-3.0 us (280-300 cycles) from the end of band search to LOCKED in the logic bench: CODE, WAIT, LOCK_N and about 15 cycles of acquisition |
+| ACQUIRE | b, t, vsel = the preset nearest u (u < 64: lo, u > 192: hi, else mid) | hold = 1 for WAIT cycles, then hold = 0; near (two-flop synchronised) on LOCK_N cycles in a row: LOCKED. ACQ_TIMEOUT cycles without: lol, and with AUTO one more band search (a second timeout in a row: ERROR) | 2.9-3.0 us (294-303 cycles) from the end of band search to LOCKED in the logic bench: CODE, WAIT, LOCK_N and about 15 cycles of acquisition |
 | LOCKED | locked = 1, hold = 0 | near missing on LOL_N cycles in a row, or a window of 2^K_LOCK cycles whose fb_cnt count differs from 2^(K_LOCK-3) by more than LOCK_TOL: lol; with AUTO the band is searched again (the trim table is kept), without it ACQUIRE again | window 40.96 us |
 | ERROR | hold = 1, ring = 0, ERR = 1 | until CTRL.RESTART or CTRL.RUN = 0 | - |
 
@@ -95,38 +97,59 @@ Band 0 is the fastest. Every band is counted at vpre_lo, then at vpre_hi.
    (|n_lo + n_hi - 2T|; ties to the lower band). If neither brackets, the band nearer the target (distance from T
    to [n_lo, n_hi]; ties to the lower band) is kept, with NEAR_BAND, when the target lies within a third of its
    preset span beyond it (3 x distance <= n_hi - n_lo: the lock voltage within 0.35-0.85 V); otherwise ERROR.
-A zero count ends the search in ERROR. With BAND_OVR the override band alone is counted and judged by step 3.
+4. The band kept (bracketing or NEAR_BAND) is counted once more, at vpre_mid (BAND_NMID): the code choice takes the
+   lock voltage and Kvco from the band's curve through the three counts, not from the secant (design review K6).
+A zero count ends the search in ERROR, and so does a saturated count at vpre_mid. With BAND_OVR the override band
+alone is counted, judged by step 3 and counted at vpre_mid.
 
-## Code choice (design review R5, C2, L4)
+## Code choice (design review R5, C2, L4, K6)
 
-Relative units: kd_rel = Kd x fref (1/V); kv_rel = Kvco / (N fref) = (n_hi - n_lo) / (T x 0.30 V);
+Relative units: kd_rel = Kd x fref (1/V); kv_rel = Kvco / (N fref) = dn(u) / (T x 0.30 V), dn(u) the band's slope
+at the expected lock voltage in counts per 0.30 V (n_hi - n_lo on a straight band);
 g = Icp Tref / C_lf (V); tau x fref = (line delay + divider latency) x fref;
 kd_eff_rel = kd_rel - (tau fref) kv_rel; zeta = (kd_eff_rel / 2) sqrt(g / kv_rel).
 
-In integers (K = K_TRIM, KB = K_BAND, dn = n_hi - n_lo), as `pll_code.sv` and `rule.choose_code` do it:
+The band's curve is not straight, so the lock voltage and the slope there are taken from its two halves (n_lo to
+n_mid, n_mid to n_hi), not from the secant over the presets. In integers (K = K_TRIM, KB = K_BAND), as `pll_code.sv`
+and `rule.choose_code` do it:
 
 | step | integer | meaning |
 |---|---|---|
-| lock position | u = floor(256 (T - n_lo) / dn), clamped to 0..256 (8-step restoring division) | v_lock = 0.45 + 0.30 u / 256 V |
+| band halves | m1 = n_mid - n_lo, m2 = n_hi - n_mid; either <= 0: no code (ERR_CAUSE 3) | the band's count must rise across the presets |
+| lock position | T <= n_mid: u = floor(128 (T - n_lo) / m1), clamped to 0..128; else u = 128 + floor(128 (T - n_mid) / m2), clamped to 128..256 (7-step restoring division) | v_lock = 0.45 + 0.30 u / 256 V, on the line through the two counts of the half that holds T |
+| Kvco at u | KV = 256 dn1 + (dn2 - dn1)(2u - 128), dn1 = 2 m1, dn2 = 2 m2; KV <= 0: no code (ERR_CAUSE 3) | 256 dn(u): each half's slope (counts per 0.30 V) at its centre, 0.525 and 0.675 V, taken linearly to v_lock as for Kd; exact on a quadratic curve |
 | trim halves | d1 = c_lo - c_mid, d2 = c_mid - c_hi | counts over 0.45-0.60 V and 0.60-0.75 V |
 | line at u | cl = 128 c_lo - d1 u (u <= 128), else 128 c_mid - d2 (u - 128) | 128 x the ring count at v_lock |
 | Kd at u | S = 256 d1 + (d2 - d1)(2u - 128) | the slope of the half spans, d1 at 0.525 V and d2 at 0.675 V, taken linearly to v_lock: S = kd_rel x 2.4 x 2^(K+8) |
 | latency | L = (cl >> 3) + (TDIV_Q8 << K) | tau x fref x 2^(K+8) (16 x count = 2^(K+8) x line delay x fref) |
-| Kd_eff | E = S - ((L dn) >> (KB - 6)), held in 24 bits signed | kd_eff_rel x 2.4 x 2^(K+8), since kv_rel x 2.4 = 8 dn / T = dn / 2^(KB-6) |
-| zeta^2 | 5 G E^2 / (3 dn 2^(2K+34-KB)) | from zeta^2 = kd_eff_rel^2 g / (4 kv_rel), G = G_Q8 |
-| choice | metric = \|5 G E^2 - ((3 ZETA2_Q8 dn) << (2K+26-KB))\| over the codes with E > 0; the least (ties to the lower code) | zeta^2 nearest ZETA2_Q8 / 256: squares compared, no root |
+| Kd_eff | E = S - ((L KV) >> (KB + 2)), held in 24 bits signed | kd_eff_rel x 2.4 x 2^(K+8), since kv_rel x 2.4 = 8 dn(u) / T = KV / 2^(KB+2) |
+| zeta^2 | 5 G E^2 / (3 KV 2^(2K+26-KB)) | from zeta^2 = kd_eff_rel^2 g / (4 kv_rel), G = G_Q8 |
+| choice | metric = \|5 G E^2 - ((3 ZETA2_Q8 KV) << (2K+18-KB))\| over the codes with E > 0; the least (ties to the lower code) | zeta^2 nearest ZETA2_Q8 / 256: squares compared, no root |
 
-Widths (counts < 2^16, K <= 10, KB >= 8): cl < 2^23, |S| < 2^28, L < 2^21, L dn < 2^37, E^2 < 2^46,
-5 G E^2 < 2^57, the target < 2^66: the metric is 72 bits. One code takes five cycles, at most one wide multiplier each
-(17 x 9 and 18 x 11; 22 x 16; 24 x 24; 46 x 8).
+On a straight band with n_mid = (n_lo + n_hi) / 2, u is floor(256 (T - n_lo) / (n_hi - n_lo)) and KV = 256 (n_hi -
+n_lo), so the choice is the secant rule's, bit for bit (tests/test_rule.py checks it). tests/test_code_rtl.py runs
+`pll_code` alone in Verilator against `rule.choose_code` on 3000 random and edge-case sets of counts and
+configurations: the same code, u and error on every one.
 
-At the reset values one trim count is about 0.3 % of a middle code's Kd and dn is 40-60 counts, so the estimate of
-kv_rel and of v_lock carries about 2 % of quantisation; the logic bench's cases print zeta estimates of
-0.68-0.78 for the chosen codes (0.68-0.72 at ss, where the top code is chosen: L4).
+Widths (counts < 2^16, K <= 10, 8 <= KB <= 15): 0 < m1, m2 < 2^16, so 0 < KV < 2^26 (27 bits signed before the sign
+check); cl < 2^23, |S| < 2^28, L < 2^21, L KV < 2^47 and (L KV) >> (KB + 2) < 2^37 (S - that in 40 bits signed, then
+saturated to 24), E^2 < 2^46, 5 G E^2 < 2^57, the target < 2^68: the metric is 72 bits. KV and the target take two
+cycles once, after the division; one code takes five cycles, at most one wide multiplier each (17 x 9 and 19 x 11;
+22 x 26; 24 x 24; 46 x 8). KV and S are the same interpolation in u and share the 19 x 11 multiplier; the target
+takes a 12 x 26 one. In all about 90 cycles from the end of the band search.
+
+At the reset values one trim count is about 0.3 % of a middle code's Kd, and a band holds 35-61 counts over the
+presets (24 on the logic bench's half-slope bands), 12-31 over each half: one count is 3-8 % of a half's slope, about
+twice its share of the secant, the price of taking the slope where the loop locks; v_lock is known to one count,
+5-9 mV. The logic bench's cases on straight bands (the plants of `tests/cases`) print zeta estimates of 0.71-0.77 for
+the chosen codes, the same codes as the secant rule chose on them; its curved case (k2 = -250 MHz/V^2) prints a slope
+at u of 59.7 counts per 0.30 V where the secant is 49.
 
 ## What the logic bench runs
 
 `make logic` (or `signoff sim signoff/woolatch.toml logic`): `benches/logic.py` builds the Verilator model with
-`tb/logic/harness.cpp` and runs 21 cases on the plants of `tests/cases/plant_{tt,ss,ff}.toml`, each a line
-`case NAME: pass|FAIL reason`, then `failures = N`. The bench writes TIME_CFG so that BIAS lasts 256 cycles instead
-of 1024; every count window is at its reset value (K_TRIM 8, K_BAND 15, K_LOCK 12).
+`tb/logic/harness.cpp` and runs 22 cases on the plants of `tests/cases/plant_{tt,ss,ff}.toml` (one, curved_tt, with
+the bands curved by k2 = -250 MHz/V^2), each a line `case NAME: pass|FAIL reason`, then `failures = N`. In every case
+that calibrates, model/rule.py replays the band search on the counts pll_ctrl took (the chosen band's count at
+vpre_mid included) and must reach the same band, n_lo, n_mid, n_hi, status, u and code. The bench writes TIME_CFG so
+that BIAS lasts 256 cycles instead of 1024; every count window is at its reset value (K_TRIM 8, K_BAND 15, K_LOCK 12).
