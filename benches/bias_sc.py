@@ -149,12 +149,18 @@ def state_for(fref, vdd, delay):
     return ev["state"]
 
 
-def own_clock(vdd, fref=200e6, inst="xbias", supply=1.0):
-    """For a deck with no reference clock of its own: the lines of a clock on `ref` (first rising edge a quarter
-    period in) and the held state for it (the supply scaled by `supply`, as the pushing runs scale it)."""
+def own_state(vdd, fref=200e6, supply=1.0):
+    """The held state for a deck with no reference clock of its own, whose clock is own_clock's."""
+    return state_for(fref, vdd * supply, 0.25 / fref)
+
+
+def own_clock(vdd, fref=200e6, inst="xbias", supply=1.0, hold=False):
+    """For a deck with no reference clock of its own: a clock on `ref` (first rising edge a quarter period in, the
+    supply scaled by `supply`, as the pushing runs scale it) and, with `hold`, the switched holds of own_state (for
+    op, .dc and .ac; a transient deck puts ic_terms(own_state(...)) in its .ic line instead)."""
     delay = 0.25 / fref
     v = vdd * supply
-    return ref_clock("vref_sc", "ref", fref, v, delay) + hold_lines(state_for(fref, v, delay), inst)
+    return ref_clock("vref_sc", "ref", fref, v, delay) + (hold_lines(own_state(vdd, fref, supply), inst) if hold else "")
 
 
 def settle(fref, vdd, delay=0.0, guess=None, name=None):

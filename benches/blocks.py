@@ -219,7 +219,7 @@ def pump_at(v_lock, vdd, fref):
 def vctrl_load(band, v, vdd):
     """The oscillator's capacitance on vctrl at its DC point (AC, 1 MHz), with its loads and bias as in osc: the osc
     bench's deck with the pump taken out (its own capacitance is pump_gain's) and the source straight on vctrl."""
-    top = osc._bench_top(band, v)
+    top = osc._bench_top(band, v, hold=True)
     swaps = [("xcp 0 vdd 0 vdd ib_cp vpre_lo vpre_mid vpre_hi 0 0 0 vctrl vdd 0 cp\n",
               "* the pump is out of this deck (its capacitance is measured apart); its bias output into 10 kohm\n"
               "rcp_l ib_cp 0 10k\n"),
@@ -250,7 +250,8 @@ def divider_latency(band, v, vdd):
         raise sr.BenchError("osc deck: the divider chain (cml_div2, c2c, tspc_div2) is not where expected")
     top = top.replace("xfd2 d4 d8 d8b vdd 0 tspc_div2\n", chain)
     deck = (f"* blocks: divider latency, band {band}, {v:.3f} V\n" + top
-            + f".ic v(outp)={osc.KICK[0]} v(outn)={osc.KICK[1]}\n.option method=trap\n"
+            + f".ic v(outp)={osc.KICK[0]} v(outn)={osc.KICK[1]} "
+            + bias_sc.ic_terms(bias_sc.own_state(vdd)) + "\n.option method=trap\n"
             + ".control\nset num_threads=1\nset wr_singlescale\n"
             + f"tran {DIV_TSTEP:.3g} {DIV_TSTOP:.4g} 0 {DIV_TSTEP:.3g}\n"
             + "let vt = v(outp) - v(outn)\nlet vd = v(dop) - v(don)\n"

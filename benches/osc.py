@@ -79,9 +79,11 @@ def _bits(band):
     return " ".join("vdd" if (band >> k) & 1 else "0" for k in (3, 2, 1, 0))
 
 
-def _bench_top(band, vc, supply=1.0, imbalance=True):
+def _bench_top(band, vc, supply=1.0, imbalance=True, hold=False):
     """Supplies, bias, pump, vco, coil and loads; vctrl from a dc source `vc` through R_SWEEP. `supply` scales
-    the whole supply (the pushing runs)."""
+    the whole supply (the pushing runs). The bias cell's switched-capacitor reference runs on its own 200 MHz clock;
+    `hold` holds its state through the operating point (decks of op and .ac; a transient deck takes it in its .ic
+    line, _kick)."""
     vsrc = f"dc {vc:.4f}"
     sup = "{vdd}" if supply == 1.0 else f"{{vdd*{supply:.4f}}}"
     lines = [
@@ -93,7 +95,7 @@ def _bench_top(band, vc, supply=1.0, imbalance=True):
         "* ib_cp from its switched-capacitor reference on a 200 MHz clock, started at its settled state",
         "vpd pd 0 0",
         "xbias ref pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias",
-        bias_sc.own_clock(sr.corner()["vdd"], supply=supply).rstrip("\n"),
+        bias_sc.own_clock(sr.corner()["vdd"], supply=supply, hold=hold).rstrip("\n"),
         "rvcdl ib_vcdl 0 10k",
         "* the pump holds C_lf on vctrl: up and dn off, hold open, vsel 00",
         "xcp 0 vdd 0 vdd ib_cp vpre_lo vpre_mid vpre_hi 0 0 0 vctrl vdd 0 cp",
@@ -117,9 +119,11 @@ def _bench_top(band, vc, supply=1.0, imbalance=True):
     return "\n".join(lines) + "\n"
 
 
-def _kick():
-    return ("* a kick on the tank: 0.3 V across it about its common mode\n"
-            f".ic v(outp)={KICK[0]} v(outn)={KICK[1]}\n.option method=trap\n")
+def _kick(supply=1.0):
+    """The tank's kick and the bias cell's switched-capacitor reference at its settled state, as .ic terms."""
+    return ("* a kick on the tank: 0.3 V across it about its common mode; ib_cp's reference at its settled state\n"
+            f".ic v(outp)={KICK[0]} v(outn)={KICK[1]} "
+            + bias_sc.ic_terms(bias_sc.own_state(sr.corner()["vdd"], supply=supply)) + "\n.option method=trap\n")
 
 
 def vco_deck(band, vctrl_list, tag, tstop=TSTOP, tsave=TSAVE, tstep=TSTEP):
@@ -148,7 +152,7 @@ def sweep_deck(band, steps, tag, supply=1.0, imbalance=True, tstep=TSTEP):
                  "let vdiff = v(outp) - v(outn)", "let ivco = 0 - i(vddv)", "let vdiv = v(dop) - v(don)",
                  f"wrdata {tag}_{i}.dat vdiff ivco v(vctrl) vdiv"]
     return (f"* osc: vco band {band}, vctrl {' '.join(f'{v:.2f}' for v in steps)}, supply x {supply:.4f}\n"
-            + _bench_top(band, float(steps[0]), supply, imbalance) + _kick()
+            + _bench_top(band, float(steps[0]), supply, imbalance) + _kick(supply)
             + ".control\nset num_threads=1\nset wr_singlescale\n" + "\n".join(runs) + "\n.endc\n.end\n")
 
 
@@ -193,7 +197,7 @@ def startup_deck(band, vc, tag):
     and the tank's differential admittance Y = 1/Z across outp-outn where its imaginary part is zero."""
     dev = {"n": "n.xvco.xmn1.nsg13_lv_nmos", "p": "n.xvco.xmp1.nsg13_lv_pmos"}
     return (f"* osc start-up: vco band {band}, vctrl {vc:.2f}, small signal at the DC point\n"
-            + _bench_top(band, vc)
+            + _bench_top(band, vc, hold=True)
             + "* 1 A differential test current into outp, out of outn\n"
             + "iac outn outp dc 0 ac 1\n"
             + ".control\nset num_threads=1\nop\n"
