@@ -111,6 +111,13 @@ def ring_figures(vdd):
     return vcdl.measure(vdd, codes=(), ring_codes=range(16))["ring_period"]
 
 
+def line_share(vdd, code, v):
+    """The share of a vctrl step that the line passes on to the next feedback edge, at `code` and vctrl v (the vcdl
+    bench's share deck; design review K3)."""
+    v = round(v, 4)
+    return vcdl.share(vdd, code, v, name=f"blocks_share_c{code:02d}_{int(round(v * 1e4)):04d}")[0]
+
+
 def line_figures(vdd, codes):
     """delay[(code, v)] s and kd[(code, v)] s/V at the presets for the chosen codes: the vcdl bench's sweep decks.
     (Sweeping all 16 codes here cost about 3 CPU-minutes a corner; the vcdl bench does that.)"""
@@ -328,16 +335,18 @@ def measure_at_lock(vdd, bands, trims, v_locks):
         cj = {f: pool.submit(vctrl_load, trims[f]["band"], v_locks[f], vdd) for f in frefs}
         dj = pool.submit(divider_latency, trims[f_mid]["band"], v_locks[f_mid], vdd)
         lj = pool.submit(line_figures, vdd, chosen)
+        sj = {f: pool.submit(line_share, vdd, trims[f]["code"], v_locks[f]) for f in frefs}
         pump = pj.result()
         delay, kd = lj.result()
         c_var = {f: j.result() for f, j in cj.items()}
         t_div = dj.result()
-    return delay, kd, pump, c_var, t_div
+        share = {f: j.result() for f, j in sj.items()}
+    return delay, kd, pump, c_var, t_div, share
 
 
 # ---- the model at one reference ----------------------------------------------------------------------------------
 
-def at_reference(fref, tr, bands, delay, kd, pump, c_var, t_div, cfg):
+def at_reference(fref, tr, bands, delay, kd, pump, c_var, t_div, cfg, shares):
     """Loop figures at one reference, from the trim result tr and the measured blocks."""
     band, code = tr["band"], tr["code"]
     fs = bands.curve(band)
@@ -355,7 +364,7 @@ def at_reference(fref, tr, bands, delay, kd, pump, c_var, t_div, cfg):
     kd_c, _ = trim.quad_at(PRESETS, [kd[(code, v)] for v in PRESETS], v_lock)
     d_c, slope = trim.quad_at(PRESETS, [delay[(code, v)] for v in PRESETS], v_lock)
     tau = t_div + d_c
-    share = 1.0  # DEV: the line's share on the next edge, from the vcdl decks once they measure it
+    share = shares[fref]             # the line's share of a vctrl step on the next edge, at the code and v_lock
     lp = loop.Loop(icp=icp, c_lf=c_lf, kvco=kvco, kd=kd_c, fref=fref, n=N, tau=tau, share=share)
     pm_s, wu_s = loop.margin_sampled(lp)
     pm_c, wu_c = loop.margin_continuous(lp, latency=False)
@@ -427,9 +436,9 @@ def measure(vdd, frefs, steps, rule, cfg, tag="model", full=True):
     if not full:
         return out
     steps.start("blocks", "the chosen codes' line, the pump, the vctrl load, the divider's latency")
-    delay, kd, pump, c_var, t_div = measure_at_lock(vdd, bands, trims, v_locks)
+    delay, kd, pump, c_var, t_div, share = measure_at_lock(vdd, bands, trims, v_locks)
     steps.end("blocks")
-    out.update(delay=delay, kd=kd, pump=pump, c_var=c_var, t_div=t_div)
-    out["res"] = {f: at_reference(f, trims[f], bands, delay, kd, pump, c_var, t_div, cfg) for f in frefs}
+    out.update(delay=delay, kd=kd, pump=pump, c_var=c_var, t_div=t_div, share=share)
+    out["res"] = {f: at_reference(f, trims[f], bands, delay, kd, pump, c_var, t_div, cfg, share) for f in frefs}
     print(f"# bands simulated: {bands.measured()}", file=sys.stderr)
     return out

@@ -528,11 +528,13 @@ def body_loop(corner, steps):
     # are measured there too, beside the oscillator's fit at the preset
     steps.start("fit", f"band {band} at the {v_pre} V preset at the loop's step and span; the pump and the vctrl "
                 "load there")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         jf = pool.submit(fit_at, band, v_pre)
         jp = pool.submit(blocks.pump_at, v_pre, vdd, FREF)
         jc = pool.submit(blocks.vctrl_load, band, v_pre, vdd)
+        js = pool.submit(blocks.line_share, vdd, code, v_pre)
         f_pre, (icp_dc, c_cp, icp, e_pump), c_var = jf.result(), jp.result(), jc.result()
+        share = js.result()
     steps.end("fit")
     c_node = c_cp + c_var                     # vctrl's capacitance: the pump's C_lf and the varactors' load
     sr.emit("icp_ua", icp_dc * 1e6)
@@ -540,6 +542,7 @@ def body_loop(corner, steps):
     sr.emit("clf_pf", c_cp * 1e12)
     sr.emit("c_node_pf", c_node * 1e12)
     sr.emit("pump_zero_ps", e_pump * 1e12)
+    sr.emit("line_share", share)
     f0, k1, k2, shift = fit_curve(f_pre, v_pre, m["bands"].curve(band))
     fit = (f0, k1, k2)
     sr.emit("f_pre_ghz", f_pre / 1e9)
@@ -612,7 +615,6 @@ def body_loop(corner, steps):
     kd, _ = trim.quad_at(PRESETS, [m["kd"][(code, v)] for v in PRESETS], v_run)
     d_run, _ = trim.quad_at(PRESETS, [m["delay"][(code, v)] for v in PRESETS], v_run)
     d0 = d_run + kd * (v_run - 0.60)
-    share = res["share"]
     # every parameter from the blocks measured at this corner (step 1) and the oscillator's fit (step 2); the
     # equilibrium is the pump's zero-charge offset at the lock voltage (the blocks' charge deck), not the cycles'
     p = plant.Plant(fref=1 / tref, n=N, icp=icp, c_lf=c_node, f0=f0, k1=k1, k2=k2, v0=0.60, d0=d0, kd=kd,

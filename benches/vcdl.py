@@ -285,10 +285,10 @@ def share_result(vdd, col, tag, name, settle=SHARE_SETTLE):
         raise sr.BenchError(f"{name}: {exc}")
 
 
-def share(vdd, code, v=SHARE_V, settle=SHARE_SETTLE, t_max=TMAX_SHARE):
-    """The share of a 10 mV vctrl step at v on the next edge for one code, in a deck of its own (vcdl_share_cNN):
-    (share, dD_next, dD_settled), delays in s."""
-    name = f"vcdl_share_c{code:02d}"
+def share(vdd, code, v=SHARE_V, settle=SHARE_SETTLE, t_max=TMAX_SHARE, name=None):
+    """The share of a 10 mV vctrl step at v on the next edge for one code, in a deck of its own (vcdl_share_cNN, or
+    `name`): (share, dD_next, dD_settled), delays in s."""
+    name = name or f"vcdl_share_c{code:02d}"
     d, saves, t_stop = share_lines(vdd, v, code, "x", settle)
     d = head(vdd, f"vcdl share of a vctrl step on the next edge, code {code}, {v} V") + d
     run(control(d, "5p", t_stop, t_max, name, saves), name)
