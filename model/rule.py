@@ -42,9 +42,12 @@ DEFAULT_CFG = {
     "K_BAND": 15,       # band window: 2^K_BAND clk cycles (8..15); target count 2^(K_BAND-3)
     "K_LOCK": 12,       # lock monitor window: 2^K_LOCK clk cycles, expected 2^(K_LOCK-3) fb_cnt edges (6..15)
     "LOCK_TOL": 1,      # lock monitor: a window's count may miss its expected value by this much (0..15)
-    "G_Q8": 120,        # g = Icp*Tref/C_lf in V, times 256 (120 -> 0.469 V)
+    "G_Q8": 115,        # g = Icp*Tref/C in V, times 256 (115 -> 0.449 V): Icp the pump's incremental gain from
+                        # the switched-capacitor reference, C the pump's C_lf with the varactors' load (the model
+                        # bench's g_v: 0.40-0.47 V over the corners and 195-205 MHz, mean 0.449; design review K6)
     "TDIV_Q8": 51,      # divider latency in Tref/256 (51 -> 0.199 Tref, 1.0 ns at 200 MHz)
-    "ZETA2_Q8": 144,    # target zeta^2 times 256 (144 -> zeta 0.75)
+    "ZETA2_Q8": 154,    # target zeta^2 times 256 (154 -> zeta 0.776, the middle of design review L4's 0.65-0.9: the
+                        # rule's zeta reads up to 11 % above the model's at ss, Kd_eff from the ring counts)
     "WAIT": 64,         # clk cycles of settling before each count (ring start timer, line delay, presets)
     "RING_OPEN": 8,     # clk cycles with ring = 0 at each code change (line input held static)
     "BIAS_WAIT": 1024,  # clk cycles in BIAS
