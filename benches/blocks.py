@@ -128,31 +128,32 @@ def line_figures(vdd, codes):
 # ---- oscillator --------------------------------------------------------------------------------------------------
 
 class Bands:
-    """The oscillator's frequency at the presets: each band the search asks for at 0.45 and 0.75 V (one deck, two
-    runs), and the chosen bands at 0.60 V as well (one deck, one run), which the rule counts for the curve between
-    and the curve here reads."""
+    """The oscillator's frequency at the presets, from the osc bench's own decks (osc.sweep at osc._steps(band):
+    the window's ends, and 0.60 V for some bands, one deck a band), so that a band the osc bench ran at this corner
+    is not run again (build/simcache); the chosen band at 0.60 V, where its deck has no run there, from a deck of
+    that one run."""
 
     def __init__(self, tag="blocks"):
         self._lock = threading.Lock()
         self._jobs = {}
-        self._tag = tag
         self._pool = concurrent.futures.ThreadPoolExecutor(max_workers=4)
 
-    def _job(self, band, vs):
+    def _job(self, band, vs, tag=None):
         with self._lock:
             key = (band, vs)
             if key not in self._jobs:
-                tag = f"{self._tag}_b{band:02d}_" + "_".join(f"{int(round(v * 100))}" for v in vs)
-                self._jobs[key] = self._pool.submit(osc.tune_full, band, list(vs), tag)
+                self._jobs[key] = self._pool.submit(osc.sweep, band, vs, tag)
             return self._jobs[key]
 
     def freq_at(self, band, v):
-        ends = (PRESETS[0], PRESETS[-1])
-        if v == PRESETS[1]:                      # the chosen band's count at vpre_mid
-            return self._job(band, (PRESETS[1],)).result()[0][0]
-        if v not in ends:
+        if v not in PRESETS:
             raise ValueError(f"the band search counts at {PRESETS} V only, not {v}")
-        return self._job(band, ends).result()[ends.index(v)][0]
+        vs = tuple(osc._steps(band))
+        if v in vs:
+            rows = self._job(band, vs).result()
+        else:                                    # the chosen band's count at vpre_mid
+            rows = self._job(band, (v,), f"osc_b{band:02d}_{int(round(v * 100))}").result()
+        return next(r["f"] for r in rows if abs(r["v_set"] - v) < 1e-9)
 
     def curve(self, band):
         return [self.freq_at(band, v) for v in PRESETS]

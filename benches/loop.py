@@ -107,6 +107,14 @@ FIT_TO = 60e-9                        # bias nodes have settled
 VA_REF0 = 2.5e-9                      # first reference edge (ignored while the detector is held)
 VA_HOLD = 10e-9                       # vctrl held at the preset, the detector cleared, then both released
 VA_CYCLES = 160                       # reference cycles after the hold before the settled test
+# The settling run's pump pulses (100-250 ps) at its 50 ps step ceiling: at ss its settled error was -19.4 ps where
+# the ten transistor cycles' zero-charge error was -9.1 and the pump's zero-charge offset -7.1 (design review K8).
+# The same deck at a 10 ps ceiling settled at -9.7 ps (about 3x the CPU time). Here the step is bounded near the
+# pumps' pulses alone: breakpoints every VA_GRID_STEP over -200..+300 ps about each reference edge of the last
+# VA_GRID_CYCLES cycles (those the settled test reads), from a source that drives nothing but its own resistor
+# (-7.3 ps at ss over all 160 cycles; hand runs of the ss settling deck)
+VA_GRID_CYCLES = 60
+VA_GRID_STEP = 10e-12
 SETTLED_LAST, SETTLED_SPREAD = 20, 5e-12     # the lock bench: two-cycle means of its last 20 errors within 5 ps
 # the settling run: 16-cycle means of its last 48 errors within 5 ps. At ff its settled errors wander by about
 # +-8 ps from cycle to cycle about their mean, in no two-cycle pattern (CI run of the merged blocks); the ring
@@ -265,8 +273,12 @@ def va_run(band, fit, v_pre, vdd, code, tref, c_var):
     n_edges = int(np.ceil((VA_HOLD + VA_CYCLES * tref - VA_REF0) / tref)) + 1
     edges = [VA_REF0 + k * tref for k in range(n_edges)]
     t_end = edges[-1] - 0.3 * tref
+    grid = [e + k * VA_GRID_STEP for e in edges[-VA_GRID_CYCLES:] for k in range(-20, 31)]
+    pts = " ".join(f"{t:.6e} {i % 2}" for i, t in enumerate(grid))
     deck = va_deck(band, fit, v_pre, vdd, code, edges, tref,
                    f"tran 50p {t_end:.6g} 0 50p\nwrdata {VA_DAT} v(ref) v(fbd) v(vctrl)", c_var)
+    deck = deck.replace("xpfd ref fbd", "* time-step breakpoints near the pumps' pulses (a source into its own resistor only)\n"
+                        f"vgrid grid 0 pwl(0 0 {pts})\nrgrid grid 0 1k\nxpfd ref fbd", 1)
     sr.run(deck, "loop_va")
     d = sr.load(VA_DAT)
     t, ref, fbd, vc = d[:, 0], d[:, 1], d[:, 2], d[:, 3]

@@ -287,10 +287,12 @@ def body():
     _body(corner, sr.workdir())
 
 
-def _steps(band, plot):
-    """The window's ends for every band, 0.60 V for the middle band (power, pushing's reference) and, at the
-    plain tt corner, for PLOT_MID_BANDS (the tuning plot); the wide window's ends for bands 15 and 0."""
-    mid = STEPS[1:2] if (plot and band in PLOT_MID_BANDS) or band == PUSH_BAND else ()
+def _steps(band, plot=True):
+    """The window's ends for every band, 0.60 V for the middle band (power, pushing's reference) and for
+    PLOT_MID_BANDS (the tuning plot, drawn at the plain tt corner; run at every corner, so that each band's deck is
+    one deck whatever the corner: the model, loop and lock benches' band search takes the same decks, and their
+    results, from build/simcache); the wide window's ends for bands 15 and 0."""
+    mid = STEPS[1:2] if band in PLOT_MID_BANDS or band == PUSH_BAND else ()
     return ((WIDE[0],) if band == 15 else ()) + (STEPS[0],) + mid + (STEPS[-1],) + ((WIDE[1],) if band == 0 else ())
 
 

@@ -191,7 +191,7 @@ def _instance_cell(line):
 
 
 def _subckts(path):
-    """{name: text} of a project file's subcircuits, and the text outside them."""
+    """{name: text} of a project file's subcircuits, and the text outside them less its comments."""
     cells, rest, cur, body = {}, [], None, []
     for ln in _joined(pathlib.Path(path).read_text(errors="replace")):
         low = ln.strip().lower()
@@ -202,8 +202,8 @@ def _subckts(path):
             if low.startswith(".ends"):
                 cells[cur] = "\n".join(body)
                 cur = None
-        else:
-            rest.append(ln)
+        elif low and not low.startswith("*"):
+            rest.append(ln)          # comments outside the cells (signoff names the bench there) change nothing
     return cells, "\n".join(rest)
 
 

@@ -52,3 +52,9 @@ def test_seed_changes_key(tmp_path, monkeypatch):
     k0 = sr.deck_key(deck(tmp_path, CELLS))
     monkeypatch.setenv("SIGNOFF_SEED", "7")
     assert sr.deck_key(deck(tmp_path, CELLS)) != k0
+
+
+def test_comment_outside_cells_keeps_key(tmp_path):
+    # signoff writes the bench's name in a comment at the top of the cell netlist it hands over
+    k0 = sr.deck_key(deck(tmp_path, "* The cells of bench model\n" + CELLS))
+    assert sr.deck_key(deck(tmp_path, "* The cells of bench loop\n" + CELLS)) == k0
