@@ -167,7 +167,8 @@ def settle(fref, vdd, delay=0.0, guess=None, name=None):
     """The reference's settled state at this corner and fref, at the phase of t = 0 of a deck whose ref has its
     first rising edge at `delay`; with ripple, residual drift, vrs and the cell's power."""
     tref = 1.0 / fref
-    name = name or f"bias_sc_f{fref / 1e6:.0f}"
+    # one name for each (fref, vdd, delay): a bench settles several at once (the osc bench's pushing runs)
+    name = name or f"bias_sc_f{fref / 1e6:.0f}_v{round(vdd * 1e4):05d}_d{round((delay % tref) * 1e12):04d}"
     if guess is None:
         # first guess from the cell's own op: xs at vrs, and MX's gate at vg, the gate of MP1 (MX's unit at
         # 5 uA against MX's 5.6 uA): within 10 mV of the settled gs at tt, ss and ff

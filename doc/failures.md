@@ -453,3 +453,34 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   divider latency at the rule's code and preset: 10.5 / 18.8 / 8.3 % at tt / ss / ff. The margin at ss is 1.2 points;
   the plant's equilibrium is still the cycles' own (model-agreement-equilibrium, taken up by the issue on the
   model's gains).
+
+## the model and the rule on the transistors' gains (design review K1-K3, K6, K8, Q1-Q3)
+- **The band search's decks ran three times a corner.** The model, loop and lock benches each measured the rings
+  of every code and searched the bands themselves, about 8-13 CPU-minutes a run (CI of bacf6d4). Fix: a deck
+  simulated once is kept (benches/spicerun.py, build/simcache, keyed on everything the simulation reads: the deck,
+  the files it names, of the cell netlist only the subcircuits it reaches, ngspice's version and the seed), and the
+  band search takes the osc bench's own decks. First cut of the key: signoff writes the bench's name in a comment at
+  the head of the netlist it hands over, so no deck of one bench matched another's (loop bench at tt: 58 decks
+  simulated, 0 from the cache, after a model bench at tt); comments outside the cells are no longer part of it.
+- **The switched-capacitor reference's holds broke the whole loop's operating point.** The 1 ohm holds of
+  benches/bias_sc.py on xs, gs and gcp with the loop deck's .ic (vctrl and the tank's kick) failed at tt with every
+  solver setting ('trouble with node xpll.vpre_mid'; loop_sign run), and the divider-latency deck failed likewise
+  at ss (model bench). Cause: not isolated; the same deck without the holds, or with the state as .ic terms,
+  converges. Fix: a transient deck takes the state as terms of its .ic line (a plain tran honours them); the holds
+  stay in the decks of op, .dc and .ac (the pump's currents, C_lf and the vctrl load).
+- **The bias cell's clock input slowed the detector's reference edge.** With bias's gates on `ref` itself the
+  pump bench at tt read a zero-charge offset of +7.2 ps (the bandgap's ib_cp: -0.1 ps), up and dn at zero offset
+  93.7 / 177.8 ps (103.1 / 164.4 before). Fix: ref reaches bias through a kit buffer (spice/pll.spice, the pump
+  bench's and the settling run's decks): +3.7 ps remains (pump bench at tt), within the 40 ps of the row. The
+  remaining shift is not isolated (the pump's current is 338 uA DC against 379 before).
+- **The settling run settled 10 ps from the transistors at ss (design review K8).** At ss the Verilog-A loop settled
+  at -19.4 ps, the ten transistor cycles' zero-charge error was -9.1 ps and the pump's zero-charge offset -7.1 ps.
+  The oscillator's varactor load, now presented to vctrl in that deck (cvar, the blocks' measured capacitance),
+  changed nothing (-19.4 ps). Cause: the run's 50 ps step ceiling against pump pulses of 100-250 ps: the same deck
+  at a 10 ps ceiling settled at -9.7 ps (hand runs at ss, about 3x the CPU time), and with breakpoints every 10 ps
+  over -200..+300 ps about each reference edge at -7.3 ps. Fix: those breakpoints over the last 60 cycles (a source
+  into its own resistor, benches/loop.py VA_GRID_*).
+- **The line's share of a vctrl step (design review K3), first cut:** 40-85 % on the next edge over codes 8-15 (vcdl
+  bench share decks on the first cut's cell: 55-77 % at tt, 40-64 % at ss, 70-85 % at ff). Carried in the model
+  (model/loop.py, model/plant.py): at ss the sampled margin is 52.2-56.0 degrees at the rule's code 13 with a share
+  of 0.47-0.56 (model bench at ss, G_Q8 120), 57.2-60.8 degrees with the share taken as 1.
