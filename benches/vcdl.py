@@ -7,8 +7,11 @@ measure(vdd, codes=range(16)) is this bench's measurement, and the model bench i
     m["delay"][(code, v)]        line delay in s (rising edge) at vctrl = v
     m["kd"][(code, v)]           delay gain in s/V, positive when the delay falls as vctrl rises
     m["ring_period"][(code, v)]  the ring's own period in s (the prescaled period is 16 times it)
-for v in PRESETS = (0.45, 0.60, 0.75). It needs $SIGNOFF_HEADER, $SIGNOFF_NETLIST (cells vcdl, tspc_div2 and
-bias) and $SIGNOFF_DIR, as a signoff command bench has them; a failed simulation or measurement raises BenchError.
+for v in PRESETS = (0.45, 0.60, 0.75), and with measure(vdd, share_codes=..., share_v=0.60)
+    m["share"][(code, share_v)]  the share of a 10 mV vctrl step on the next feedback edge (a fraction; design
+                                 review K3): share() below.
+It needs $SIGNOFF_HEADER, $SIGNOFF_NETLIST (cells vcdl, tspc_div2 and bias) and $SIGNOFF_DIR, as a signoff command
+bench has them; a failed simulation or measurement raises BenchError.
 m["extra"] holds the results of the `extra` jobs the caller passed (the bench body's edge, pulse and prescaler decks).
 
 Every line copy is set up as in the loop: its starving reference ib_vcdl comes from its own copy of the bias cell
@@ -33,10 +36,15 @@ Decks, at most two ngspice processes at once:
   vcdl_edge       the top code's ring closed on a running input (three phases) and on a held one.
   vcdl_pulse      the top code passing a 2.5 ns pulse at 0.35 V; the middle code's kick on a floating 4 pF
                   vctrl and its supply power.
+  vcdl_share_cNN  code NN at 0.60 V as in the loop (200 MHz through the kit buffer, the same loads), two copies:
+                  one steps vctrl by +10 mV (25 ps time constant) as its output edge crosses vdd/2, the other is
+                  held; share = the delay change of the next edge over the settled change (four edges later),
+                  each change taken against the held copy (meas/vcdl_meas.py step_share).
 Besides Kd and delay per code and preset, and the ring period of the middle and top codes (the model bench measures
 every code's ring), it prints kd_flat_pct (worst over the codes), kd_min_ns_per_v
 (least over codes and presets), kd_span (top code over lowest at 0.60 V), kd_per_ns_top (the top code's Kd over
-its delay at 0.60 V), pulse_pass, ring_edges_running, ring_edges_held, kick_mv and power_uw.
+its delay at 0.60 V), pulse_pass, ring_edges_running, ring_edges_held, kick_mv, power_uw, share_pct_cNN for
+every code at 0.60 V and share_min_pct (least over SHARE_CODES, the codes the rule can pick).
 """
 import pathlib
 import re
@@ -221,6 +229,71 @@ def sweep_points(code):
     return [(v, round(v + s * DV, 4)) for v in PRESETS for s in (-1, 1)]
 
 
+# The share of a vctrl step on the next feedback edge (design review K3): as in the loop, where the pump's pulse
+# moves vctrl when the line's output edge reaches the detector and the next edge enters the line T - D later.
+SHARE_V = 0.60                   # the hold voltage of res["share"] by default (the rule's Kd is read there)
+SHARE_DV = 0.010                 # the step: 10 mV, about 10-35 ps of delay over the codes
+SHARE_TAU = 25e-12               # the step's time constant (10-90 % in 55 ps): the pump's pulse is that fast
+SHARE_K = 1                      # armed at the second input edge, which has the history it has in operation
+SHARE_SETTLE = 4                 # the settled change is read 4 edges after the trigger's (20 ns) and checked against
+                                 # the edge before it (within 2 %): the first cut's V-to-I (37 MHz at ss, code 15)
+                                 # leaves about 1 % there; the split V-to-I is settled after one edge
+SHARE_CODES = range(8, 16)       # the codes the rule can pick: share_min_pct is the least over them
+TMAX_SHARE = 25e-12              # step ceiling of the share decks: at tt, code 15, 12.5 ps moved dD_next by 0.003 ps
+                                 # and dD_settled by 0.04 ps (share 99.89 % against 100.00 %); at 50 ps consecutive
+                                 # settled edges scattered by 1.3 ps (3.5 %), which the settle check refuses; at 25 ps
+                                 # the scatter is up to 0.3-0.5 ps, so a low code's share (a 10-15 ps change) reads
+                                 # within about 2-3 points (98-102 % at tt on a settled chain). The
+                                 # share copies in the sweep deck (one deck) cost 59 s of CPU at tt against 17 + 10 s
+                                 # for the two decks, so they run in a deck of their own
+
+
+def share_lines(vdd, v, code, tag, settle=SHARE_SETTLE):
+    """Two copies of the line on one running 200 MHz input (source net src_TAG), vctrl held at v: copy s_TAG is
+    stepped by SHARE_DV when its first rising output edge after the second input edge crosses vdd/2, copy r_TAG is
+    not. The trigger is two analog latches (1 pF each, charged by behavioural currents): p_TAG arms once the output
+    is low after the second input edge, q_TAG rises when the output then crosses vdd/2, and vctrl is v + SHARE_DV *
+    v(q_TAG). Returns (deck text, saves, t_stop)."""
+    t_arm = T_FIRST + SHARE_K * TREF
+    t_stop = t_arm + settle * TREF + 6e-9           # the settled edge plus the longest line (5.4 ns at ss)
+    sig = "0.5*(1+tanh(({x})/0.01))"
+    d = source(f"src_{tag}", vdd, T_FIRST)
+    d += f"varm_{tag} arm_{tag} 0 pwl(0 0 {t_arm:.4e} 0 {t_arm + 20e-12:.4e} 1)\n"
+    d += (f"bp_{tag} 0 p_{tag} i=1e-12/{SHARE_TAU:.3e}*{sig.format(x=f'v(arm_{tag})-0.5')}"
+          f"*{sig.format(x=f'{vdd / 2 - 0.1:.4f}-v(o_s{tag})')}*(1-v(p_{tag}))\n"
+          f"cp_{tag} p_{tag} 0 1p\nrp_{tag} p_{tag} 0 1t\n")
+    d += (f"bq_{tag} 0 q_{tag} i=1e-12/{SHARE_TAU:.3e}*{sig.format(x=f'v(p_{tag})-0.5')}"
+          f"*{sig.format(x=f'v(o_s{tag})-{vdd / 2:.4f}')}*(1-v(q_{tag}))\n"
+          f"cq_{tag} q_{tag} 0 1p\nrq_{tag} q_{tag} 0 1t\n")
+    d += f"bvs_{tag} vs_{tag} 0 v={v}+{SHARE_DV}*v(q_{tag})\nvr_{tag} vr_{tag} 0 {v}\n"
+    d += line(f"s{tag}", f"src_{tag}", f"vs_{tag}", code) + line(f"r{tag}", f"src_{tag}", f"vr_{tag}", code)
+    saves = [f"v(in_s{tag})", f"v(o_s{tag})", f"v(o_r{tag})", f"v(q_{tag})"]
+    return d, saves, t_stop
+
+
+def share_result(vdd, col, tag, name, settle=SHARE_SETTLE):
+    """(share, dD_next, dD_settled) of the copies from share_lines (meas/vcdl_meas.py step_share)."""
+    t = col["time"]
+    tq = wave.crossings(t, col[f"v(q_{tag})"], 0.5, True)
+    if tq.size != 1:
+        raise sr.BenchError(f"{name}: the step fired {tq.size} times")
+    try:
+        return vm.step_share(t, col[f"v(in_s{tag})"], col[f"v(o_s{tag})"], col[f"v(o_r{tag})"], vdd / 2, tq[0],
+                             settle)
+    except ValueError as exc:
+        raise sr.BenchError(f"{name}: {exc}")
+
+
+def share(vdd, code, v=SHARE_V, settle=SHARE_SETTLE, t_max=TMAX_SHARE):
+    """The share of a 10 mV vctrl step at v on the next edge for one code, in a deck of its own (vcdl_share_cNN):
+    (share, dD_next, dD_settled), delays in s."""
+    name = f"vcdl_share_c{code:02d}"
+    d, saves, t_stop = share_lines(vdd, v, code, "x", settle)
+    d = head(vdd, f"vcdl share of a vctrl step on the next edge, code {code}, {v} V") + d
+    run(control(d, "5p", t_stop, t_max, name, saves), name)
+    return share_result(vdd, columns(f"{name}.dat"), "x", name, settle)
+
+
 def sweep(vdd, code, points=None):
     """Delays at each preset +/- DV for one code: {(v, v +/- DV): delay}. `points` (a list of such keys) runs those
     alone, in a deck of its own name (vcdl_slow_cNN)."""
@@ -307,17 +380,24 @@ def one_code(vdd, code, with_ring=True, with_sweep=True):
     return code, delay, kd, per
 
 
-def measure(vdd, codes=range(16), extra=(), ring_codes=None):
+def measure(vdd, codes=range(16), extra=(), ring_codes=None, share_codes=(), share_v=SHARE_V):
     """Delay, Kd and ring period per code at each preset (see the module's docstring): delay and Kd for `codes`,
-    ring periods for ring_codes (None: the same codes). `extra` are more (function, args) jobs to run in the same
-    pool of ngspice processes; their results come back in order."""
-    res = {"delay": {}, "kd": {}, "ring_period": {}}
+    ring periods for ring_codes (None: the same codes), and res["share"][(code, share_v)] (a fraction) for
+    share_codes. `extra` are more (function, args) jobs to run in the same pool of ngspice processes; their results
+    come back in order."""
+    res = {"delay": {}, "kd": {}, "ring_period": {}, "share": {}}
     codes = list(codes)
     rings = set(codes if ring_codes is None else ring_codes)
     every = sorted(set(codes) | rings)
-    jobs = [(one_code, (vdd, c, c in rings, c in codes)) for c in every] + list(extra)
+    shares = sorted(set(share_codes))
+    # the share decks first: each is a long one (about 30 ns of two running lines)
+    jobs = ([(share, (vdd, c, share_v)) for c in shares] + [(one_code, (vdd, c, c in rings, c in codes)) for c in every]
+            + list(extra))
     with ThreadPoolExecutor(max_workers=WORKERS) as ex:
         done = list(ex.map(lambda j: j[0](*j[1]), jobs))
+    for c, r in zip(shares, done[:len(shares)]):
+        res["share"][(c, share_v)] = r[0]
+    done = done[len(shares):]
     for code, delay, kd, per in done[:len(every)]:
         for v in PRESETS:
             if v in delay:
@@ -405,7 +485,7 @@ def body():
     # rings of the middle and top codes only: no row reads the others' (the model bench measures every code's
     # ring for the controller's rule), and CI's CPU time is short
     m = measure(vdd, codes, extra=[(edge_deck, (vdd,)), (pulse_deck, (vdd,)), (prescaler, (vdd,))],
-                ring_codes=(MID_CODE, TOP_CODE))
+                ring_codes=(MID_CODE, TOP_CODE), share_codes=codes)
     delay, kd, per = m["delay"], m["kd"], m["ring_period"]
     for code in codes:
         for v, tag in zip(PRESETS, ("vlo", "vmid", "vhi")):
@@ -434,6 +514,9 @@ def body():
     sr.emit("kd_per_ns_top", kd[(TOP_CODE, 0.60)] / delay[(TOP_CODE, 0.60)])
     for v, tag in zip(PRESETS, TAGS):
         sr.emit(f"ring_period_ns_{tag}", per[(MID_CODE, v)] * 1e9)
+    for code in codes:
+        sr.emit(f"share_pct_c{code:02d}", m["share"][(code, SHARE_V)] * 100)
+    sr.emit("share_min_pct", min(m["share"][(c, SHARE_V)] for c in SHARE_CODES) * 100)
     edge_figures(vdd, m["extra"][0], m["extra"][1], per[(TOP_CODE, 0.60)])
     sr.emit("prescaled_ring_period_ns_c00_hi", m["extra"][2] * 16e9)
 

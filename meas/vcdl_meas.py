@@ -1,4 +1,5 @@
-"""Delay-line measurements: the delay of a paired edge, Kd, flatness, and a ring's period through its prescaler.
+"""Delay-line measurements: the delay of a paired edge, Kd, flatness, a ring's period through its prescaler, and the
+share of a control step on the next edge.
 
 Each function takes sampled waveforms as ngspice writes them (uneven steps) and raises ValueError where the
 answer is undecided (a missing or extra edge, too few prescaled edges, a prescaler that miscounts), never
@@ -65,3 +66,55 @@ def ring_period(t, v_ring, v_pre, level, ratio, t_start, tol=0.005):
     if abs(p_pre - p_dir) > tol * p_dir:
         raise ValueError(f"prescaled period {p_pre:.4e} s and the ring's own {p_dir:.4e} s disagree")
     return float(p_pre)
+
+
+def edge_delays(t, vin, vout, level):
+    """Input rising-edge times and the delay of each to the output rising edge that answers it, paired by order
+    (output edges before the input's first are the line's own start and are dropped; the counts may differ by the
+    edges still in the line when the record ends)."""
+    tin = wave.crossings(t, vin, level, True)
+    tout = wave.crossings(t, vout, level, True)
+    if tin.size == 0:
+        raise ValueError("the input has no rising edge")
+    tout = tout[tout > tin[0]]
+    n = tout.size
+    if n > tin.size:
+        raise ValueError(f"{tout.size} rising output edges answer {tin.size} input edges")
+    d = tout - tin[:n]
+    if np.any(d <= 0):
+        raise ValueError("an output edge comes before the input edge it answers")
+    return tin[:n], tout, d
+
+
+def step_share(t, vin, v_step, v_ref, level, t_step, settle, tol=0.02, t_trigger=100e-12, tol_abs=0.5e-12):
+    """Share of a vctrl step that reaches the next edge.
+
+    Two copies of the line run the same input; the control of copy `v_step` is stepped at t_step, which lies at (up
+    to t_trigger after) the rising output edge that triggered it; `v_ref` is held. dD(j) = delay of copy step minus
+    that of copy ref on edge j, less dD(k), where edge k is the trigger's (dD(k) itself must be within tol of the
+    settled change: the copies agree before the step). The next edge is k+1; the settled change is dD(k+settle),
+    and dD(k+settle-1) must agree with it within tol (or tol_abs, the simulator's scatter between edges: 0.3-0.5 ps
+    at a 25 ps step ceiling, 2 % of the 15 ps change of a low code).
+    Returns (share, dD_next, dD_settled) with share = dD_next / dD_settled."""
+    if settle < 2:
+        raise ValueError("settle must be 2 edges or more (the settled edge is checked against the one before)")
+    _, ts, ds = edge_delays(t, vin, v_step, level)
+    _, _, dr = edge_delays(t, vin, v_ref, level)
+    k = np.nonzero((ts <= t_step) & (ts > t_step - t_trigger))[0]
+    if k.size != 1:
+        raise ValueError(f"no output edge of the stepped copy within {t_trigger:.1e} s before the step at {t_step:.4e} s")
+    k = int(k[0])
+    if min(ds.size, dr.size) <= k + settle:
+        raise ValueError(f"the record holds {min(ds.size, dr.size) - k - 1} edges after the trigger's, "
+                         f"{settle} needed")
+    dd = ds[:k + settle + 1] - dr[:k + settle + 1]
+    dd = dd - dd[k]                  # the copies' residual difference before the step (numerical) taken off
+    settled = dd[k + settle]
+    if settled == 0 or not np.isfinite(settled):
+        raise ValueError("the step did not change the delay")
+    before = ds[k] - dr[k]
+    if abs(before) > max(tol * abs(settled), tol_abs):
+        raise ValueError(f"the copies differ by {before:.3e} s before the step (settled change {settled:.3e} s)")
+    if abs(dd[k + settle - 1] - settled) > max(tol * abs(settled), tol_abs):
+        raise ValueError(f"not settled: {dd[k + settle - 1]:.3e} s then {settled:.3e} s")
+    return float(dd[k + 1] / settled), float(dd[k + 1]), float(settled)

@@ -107,3 +107,67 @@ def test_ring_period_miscounting_prescaler_and_short_record():
         vm.ring_period(t, ring, square(t, 16 * P, 0.3), 0.5, 8, 50 * P)
     with pytest.raises(ValueError):            # the ring itself stopped
         vm.ring_period(t, np.zeros_like(t), square(t, 16 * P, 0.3), 0.5, 8, 0.0)
+
+
+def stepped_line(case, unsettled_ratio=None, offset_before=0.0):
+    """Input pulses, the reference copy's output (constant delay) and the stepped copy's (the case's share on edge
+    k+1, then geometric settling); the step time is the stepped copy's edge k plus the case's trigger delay."""
+    T, D, c, s = case["period_s"], case["delay_s"], case["change_s"], case["share"]
+    r = case["ratio"] if unsettled_ratio is None else unsettled_ratio
+    k, n = case["k"], case["k"] + case["settle"] + 3
+    starts = np.array([T * (0.5 + j) for j in range(n)])
+    t = uneven((n + 2) * T, 4000 * (n + 2))
+    vin = pulses(t, starts, T / 2)
+    v_ref = pulses(t, starts + D, T / 2)
+    dd = np.zeros(n)
+    for j in range(k + 1, n):
+        dd[j] = c * (1 - (1 - s) * r ** (j - k - 1))
+    dd[:k + 1] = offset_before
+    v_step = pulses(t, starts + D + dd, T / 2)
+    t_step = starts[k] + D + offset_before + 15e-12 + case.get("trigger_after_s", 0.0)   # 15 ps: mid-edge
+    return t, vin, v_step, v_ref, t_step
+
+
+@pytest.mark.parametrize("case", CASES["share"], ids=lambda c: c["about"])
+def test_step_share(case):
+    t, vin, v_step, v_ref, t_step = stepped_line(case)
+    share, d_next, d_settled = vm.step_share(t, vin, v_step, v_ref, 0.5, t_step, case["settle"])
+    s, r, c = case["share"], case["ratio"], case["change_s"]
+    settled = c * (1 - (1 - s) * r ** (case["settle"] - 1))
+    assert d_next == pytest.approx(s * c, abs=0.02e-12)
+    assert d_settled == pytest.approx(settled, abs=0.02e-12)
+    assert share == pytest.approx(s * c / settled, rel=2e-3)
+    assert share == pytest.approx(s, abs=5e-3)
+
+
+def test_step_share_refuses():
+    case = CASES["share"][0]
+    t, vin, v_step, v_ref, t_step = stepped_line(case)
+    with pytest.raises(ValueError):            # the step is not at an output edge of the stepped copy
+        vm.step_share(t, vin, v_step, v_ref, 0.5, t_step + 1e-9, case["settle"])
+    with pytest.raises(ValueError):            # too few edges after the trigger's
+        vm.step_share(t, vin, v_step, v_ref, 0.5, t_step, case["settle"] + 5)
+    with pytest.raises(ValueError):            # settle of one edge cannot be checked
+        vm.step_share(t, vin, v_step, v_ref, 0.5, t_step, 1)
+    with pytest.raises(ValueError):            # a step that moved nothing
+        vm.step_share(t, vin, v_ref, v_ref, 0.5, t_step, case["settle"])
+    t, vin, v_step, v_ref, t_step = stepped_line(case, unsettled_ratio=0.8)
+    with pytest.raises(ValueError):            # still settling on the last edge read
+        vm.step_share(t, vin, v_step, v_ref, 0.5, t_step, case["settle"])
+    t, vin, v_step, v_ref, t_step = stepped_line(case, offset_before=3e-12)
+    with pytest.raises(ValueError):            # the copies disagree before the step
+        vm.step_share(t, vin, v_step, v_ref, 0.5, t_step, case["settle"])
+
+
+def test_step_share_scatter_within_tolerance():
+    """A low code's 15 ps change whose last two edges differ by 0.3 ps (simulator scatter) is read, not refused."""
+    case = dict(CASES["share"][1], change_s=-15e-12)
+    t, vin, v_step, v_ref, t_step = stepped_line(case)
+    T, D, k = case["period_s"], case["delay_s"], case["k"]
+    starts = np.array([T * (0.5 + j) for j in range(k + case["settle"] + 3)])
+    dd = np.array([0.0] * (k + 1) + [case["change_s"]] * (starts.size - k - 1))
+    dd[k + case["settle"]] += 0.3e-12
+    v_step = pulses(t, starts + D + dd, T / 2)
+    share, _, settled = vm.step_share(t, vin, v_step, v_ref, 0.5, t_step, case["settle"])
+    assert settled == pytest.approx(-14.7e-12, abs=0.02e-12)
+    assert share == pytest.approx(15 / 14.7, rel=2e-3)

@@ -57,3 +57,36 @@ ratio = 8
 cycles = 60
 phase = 0.85
 t_start = 10e-9
+
+# Share of a vctrl step on the next edge: the stepped copy's delays are the reference's until the trigger edge k,
+# then fall by share * change on edge k+1 and approach the full change geometrically (ratio r a period).
+[[share]]
+about = "code 15 at ss: 4.6 ns line, 54 % on the next edge, 25 ps settled change"
+period_s = 5e-9
+delay_s = 4.6e-9
+change_s = -25e-12
+share = 0.54
+ratio = 0.2
+k = 3
+settle = 5
+
+[[share]]
+about = "code 8 at tt: 2.2 ns line, 95 % on the next edge, 26 ps settled change"
+period_s = 5e-9
+delay_s = 2.2e-9
+change_s = -26e-12
+share = 0.95
+ratio = 0.05
+k = 2
+settle = 4
+
+[[share]]
+about = "a line longer than the period: 5.4 ns, 40 %, step triggered 30 ps after the edge"
+period_s = 5e-9
+delay_s = 5.4e-9
+change_s = -18e-12
+share = 0.40
+ratio = 0.1
+k = 4
+settle = 6
+trigger_after_s = 30e-12
