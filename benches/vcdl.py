@@ -239,13 +239,13 @@ SHARE_SETTLE = 4                 # the settled change is read 4 edges after the 
                                  # the edge before it (within 2 %): the first cut's V-to-I (37 MHz at ss, code 15)
                                  # leaves about 1 % there; the split V-to-I is settled after one edge
 SHARE_CODES = range(8, 16)       # the codes the rule can pick: share_min_pct is the least over them
-TMAX_SHARE = 25e-12              # step ceiling of the share decks: at tt, code 15, 12.5 ps moved dD_next by 0.003 ps
-                                 # and dD_settled by 0.04 ps (share 99.89 % against 100.00 %); at 50 ps consecutive
-                                 # settled edges scattered by 1.3 ps (3.5 %), which the settle check refuses; at 25 ps
-                                 # the scatter is up to 0.3-0.5 ps, so a low code's share (a 10-15 ps change) reads
-                                 # within about 2-3 points (98-102 % at tt on a settled chain). The
-                                 # share copies in the sweep deck (one deck) cost 59 s of CPU at tt against 17 + 10 s
-                                 # for the two decks, so they run in a deck of their own
+TMAX_SHARE = 25e-12              # step ceiling of the share decks. Halving it once: at tt, code 15, the share moved
+                                 # 0.1 point (99.89 % against 100.00 %); at ff, code 8 (a 17 ps change) it moved
+                                 # 6.6 points (92.27 % against 98.90 %), so at 25 ps a low code's share can read several
+                                 # points low or high (98-102 % at tt). 12.5 ps costs about 60 % more CPU a deck (17
+                                 # against 10 s at tt) and is not taken yet. At 50 ps consecutive settled edges
+                                 # scattered by 1.3 ps, which the settle check refuses. The share copies inside the
+                                 # sweep deck cost 59 s of CPU at tt against 17 + 10 s for two decks: they run apart
 
 
 def share_lines(vdd, v, code, tag, settle=SHARE_SETTLE):
