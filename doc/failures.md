@@ -177,6 +177,39 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   tt (3.62 against 3.5); the bench takes 5.5-7.5 CPU-minutes a corner (about 4 asked): about 34 decks, each with
   about 3 s of netlist expansion and 2 s of operating point by transient, a bias copy per line, and retries.
 
+- **The V-to-I was slower than the gap before the next edge (design review K3, Q1).** The vcdl bench's new share
+  decks (a 10 mV vctrl step as an output edge crosses vdd/2, against a held copy) gave 54.7 % on the next edge at
+  code 15, tt (54.7 % again with the settled edge read 30 ns later). Cause: the whole starving current passed one
+  chain of 1u/1u PMOS trim mirrors and decoupled diodes; an AC run of that chain at code 15 gave -3 dB at
+  108 / 50 MHz (NMOS / PMOS gate lines) at tt and 80 / 37 MHz at ss. Fix tried (committed after the bench, see
+  below): the current split into a DC part (degenerated 2u/2u mirrors, RC-filtered gate lines, 3 MHz) and the vctrl
+  part through a fast chain with no capacitor (the first cut's two input branches at 6x, L = 0.5 um, vpf -> vbnf ->
+  vbpf) on separate starve devices in each stage: 97.9 % or more on codes 8-15 at tt.
+- **Inputs out of saturation at the top of the window.** A fast PMOS diode of 13 units of 0.5u/0.5u at 4x the
+  current put vpf at 0.47 V at 0.75 V and ss; the input devices then lose 2.5-3.7 % of their current (a drain sweep
+  of the branches), and code 15's Kd at 0.75 V fell to 2.43 ns/V against the first cut's 2.86 at ss. Input devices
+  at L = 1 um did not help (2.40 ns/V) and cost 3 points of share (89.6 % against 92.4 %). Fix: 1u/0.5u diode units
+  at 6x the current (legs of 0.67u), vpf 0.09 V higher: 2.75 ns/V, and 92.3 % on code 15 at ss.
+- **Narrow fast starve devices.** Stage fast devices of 0.5u / 1u (N / P) raised the PMOS chain's -3 dB point at ss
+  from 174 to 201 MHz, but code 0's Kd at 0.75 V fell to 0.47 ns/V (0.76 in the first cut) and the line at code 15
+  grew to 4.77 ns, so the share at ss fell to 89.7 %. Cause: at code 0 the fast device carries a third of the stage
+  current at 0.75 V in a quarter of the width and leaves saturation early in the edge. Fix: 1u / 2u.
+- **Open: the split V-to-I misses kd_flat and kd_span.** With the fast chain the low codes gain Kd at 0.45 V and lose
+  it at 0.75 V: code 1 at ss 1.15 / 1.04 / 0.70 ns/V against 0.93 / 0.97 / 0.75, so kd_flat_pct is 22.2 / 27.0 / 22.9
+  % at tt / ss / ff (20 allowed) and kd_span 3.41 / 3.45 / 3.58 (3.5 asked; met at ff only); delays at 0.60 V stay
+  within 1.2 % and Kd at 0.60 V within +0.4 to +12 % of the first cut's (the low codes gain most: +6 to +12 % on codes
+  0-3). Tried without success (hand decks at ss): stage devices half DC, half fast (code 0: 1.37 / 1.25 / 0.90 ns/V);
+  fast 1.5u / 3u with DC 3u / 6u (1.10 / 1.03 / 0.77, 20.2 %); branch A and B at 5 : 7 and 4 : 8 units (code 1 still
+  26 %). The cause is not found; a guess not yet tested is the L = 0.5 um fast mirrors in weak inversion at low vctrl,
+  where drain-induced barrier lowering raises the legs' gain while the current is small.
+- **Share decks and their step ceiling (open).** At a 50 ps step ceiling consecutive settled edges scattered by
+  1.3 ps (3.5 % of the change), which the settle check refuses. At 25 ps the share of code 15 at tt moved 0.1 point
+  against 12.5 ps, but that of code 8 at ff (a 17 ps change) moved 6.6 points (92.3 % against 98.9 %), and low codes
+  read 98-102 % at tt: the figures at 25 ps carry that scatter. 12.5 ps costs about 60 % more CPU a share deck; not
+  taken yet. The settle check also refused code 6 at ff (0.3 ps between the last two edges, 2.1 %): it now allows
+  0.5 ps. The share copies inside the sweep deck cost 59 s of CPU at tt against 17 + 10 s in two decks, so they run
+  apart.
+
 ## pfd
 - **The reset delay cannot reach 150 ps.** The kit flip-flop sg13g2_dfrbp_1 takes about 215 ps from RESET_B to
   Q_N (it resets through the master latch while CLK is high), plus about 45 ps to Q and the NAND. Fix: no extra
