@@ -26,7 +26,9 @@ import time
 
 import numpy as np
 
+import bias_sc
 import osc
+import pump as pb
 import spicerun as sr
 import vcdl
 from meas import wave
@@ -109,6 +111,13 @@ def ring_figures(vdd):
     return vcdl.measure(vdd, codes=(), ring_codes=range(16))["ring_period"]
 
 
+def line_share(vdd, code, v):
+    """The share of a vctrl step that the line passes on to the next feedback edge, at `code` and vctrl v (the vcdl
+    bench's share deck; design review K3)."""
+    v = round(v, 4)
+    return vcdl.share(vdd, code, v, name=f"blocks_share_c{code:02d}_{int(round(v * 1e4)):04d}")[0]
+
+
 def line_figures(vdd, codes):
     """delay[(code, v)] s and kd[(code, v)] s/V at the presets for the chosen codes: the vcdl bench's sweep decks.
     (Sweeping all 16 codes here cost about 3 CPU-minutes a corner; the vcdl bench does that.)"""
@@ -120,9 +129,10 @@ def line_figures(vdd, codes):
 
 class Bands:
     """The oscillator's frequency at the presets: each band the search asks for at 0.45 and 0.75 V (one deck, two
-    runs), and the chosen bands at 0.60 V as well, for the curve between."""
+    runs), and the chosen bands at 0.60 V as well (one deck, one run), which the rule counts for the curve between
+    and the curve here reads."""
 
-    def __init__(self, tag="model"):
+    def __init__(self, tag="blocks"):
         self._lock = threading.Lock()
         self._jobs = {}
         self._tag = tag
@@ -138,13 +148,14 @@ class Bands:
 
     def freq_at(self, band, v):
         ends = (PRESETS[0], PRESETS[-1])
+        if v == PRESETS[1]:                      # the chosen band's count at vpre_mid
+            return self._job(band, (PRESETS[1],)).result()[0][0]
         if v not in ends:
-            raise ValueError(f"the band search counts at {ends} V only, not {v}")
+            raise ValueError(f"the band search counts at {PRESETS} V only, not {v}")
         return self._job(band, ends).result()[ends.index(v)][0]
 
     def curve(self, band):
-        mid = self._job(band, (PRESETS[1],)).result()[0][0]
-        return [self.freq_at(band, PRESETS[0]), mid, self.freq_at(band, PRESETS[-1])]
+        return [self.freq_at(band, v) for v in PRESETS]
 
     def measured(self):
         return sorted({b for b, _ in self._jobs})
@@ -152,11 +163,14 @@ class Bands:
 
 # ---- pump, vctrl load, divider -----------------------------------------------------------------------------------
 
-def pump_gain(v_lock, vdd, name="blocks_pump"):
-    """Icp (mean of up and down currents) and C_lf on the cp cell with bias, vctrl held at v_lock."""
-    deck = (f"* blocks: Icp and C_lf of cp at {v_lock:.3f} V\n" + sr.preamble()
+def pump_gain(v_lock, vdd, fref, name="blocks_pump"):
+    """Icp (mean of up and down currents) and C_lf on the cp cell with bias, vctrl held at v_lock; ib_cp from the
+    bias cell's switched-capacitor reference at its settled state for fref (benches/bias_sc.py; the operating point
+    holds it there)."""
+    deck = (f"* blocks: Icp and C_lf of cp at {v_lock:.3f} V, {fref / 1e6:.0f} MHz\n" + sr.preamble()
             + f"vdd vdd 0 {vdd}\nvpd pd 0 0\n"
-            + "xbias pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias\n"
+            + "xbias 0 pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias\n"
+            + bias_sc.hold_lines(bias_sc.state_for(fref, vdd, 0.25 / fref))
             + "cvvar vvar 0 1p\n"
             + "* the other blocks are not in this deck: their bias outputs end in resistors (ib_vco, 200 uA, in 2.4 kohm)\n"
             + "rl1 ib_vco 0 2.4k\nrl2 ib_div 0 10k\nrl3 ib_buf 0 10k\nrl4 ib_vcdl 0 10k\n"
@@ -180,10 +194,39 @@ def pump_gain(v_lock, vdd, name="blocks_pump"):
     return 0.5 * (icp_up + icp_dn), c_lf
 
 
+def pump_incremental(v_lock, vdd):
+    """The pump's gain as the loop sees it (design review K2): the detector and pump at vctrl = v_lock (the pump
+    bench's charge deck: its sources and kit drivers, the pump on its bias, vctrl on a source), net charge per
+    cycle at offsets -D_SPE, 0, +D_SPE; the zero-charge offset and the slope of the charge on its side of 0 (charge
+    per second of offset, A): (slope, offset). The detector's reset timing depends on the edges' separation, so the
+    slope is not the DC current."""
+    name = f"blocks_q{int(round(v_lock * 1000)):04d}"
+    d = pb.D_SPE
+    w = pb.simulate(name, [0.0, 0.0, -d, -d, d, d], round(v_lock, 4), vdd, pb.TMAX_CHARGE)
+    ks = (3, 1, 5)
+    try:
+        e0, slope = wave.zero_charge_offset([pb.charge(w, k) for k in ks], [pb.pin_offset(w, k, vdd) for k in ks])
+    except ValueError as exc:
+        raise sr.BenchError(f"{name}: {exc}") from exc
+    return slope, e0
+
+
+def pump_at(v_lock, vdd, fref):
+    """(Icp DC, C_lf, Icp incremental, zero-charge offset) at v_lock and fref. The charge deck runs at the pump
+    bench's 200 MHz; the switched-capacitor reference makes Icp proportional to fref, so away from 200 MHz the
+    incremental gain is the measured one scaled by the DC currents' ratio at the two references."""
+    icp_dc, c_cp = pump_gain(v_lock, vdd, fref)
+    slope, e0 = pump_incremental(v_lock, vdd)
+    if abs(fref - pb.FREF_BENCH) > 1e3:
+        icp_200, _ = pump_gain(v_lock, vdd, pb.FREF_BENCH)
+        slope *= icp_dc / icp_200
+    return icp_dc, c_cp, slope, e0
+
+
 def vctrl_load(band, v, vdd):
     """The oscillator's capacitance on vctrl at its DC point (AC, 1 MHz), with its loads and bias as in osc: the osc
     bench's deck with the pump taken out (its own capacitance is pump_gain's) and the source straight on vctrl."""
-    top = osc._bench_top(band, v)
+    top = osc._bench_top(band, v, hold=True)
     swaps = [("xcp 0 vdd 0 vdd ib_cp vpre_lo vpre_mid vpre_hi 0 0 0 vctrl vdd 0 cp\n",
               "* the pump is out of this deck (its capacitance is measured apart); its bias output into 10 kohm\n"
               "rcp_l ib_cp 0 10k\n"),
@@ -214,7 +257,8 @@ def divider_latency(band, v, vdd):
         raise sr.BenchError("osc deck: the divider chain (cml_div2, c2c, tspc_div2) is not where expected")
     top = top.replace("xfd2 d4 d8 d8b vdd 0 tspc_div2\n", chain)
     deck = (f"* blocks: divider latency, band {band}, {v:.3f} V\n" + top
-            + f".ic v(outp)={osc.KICK[0]} v(outn)={osc.KICK[1]}\n.option method=trap\n"
+            + f".ic v(outp)={osc.KICK[0]} v(outn)={osc.KICK[1]} "
+            + bias_sc.ic_terms(bias_sc.own_state(vdd)) + "\n.option method=trap\n"
             + ".control\nset num_threads=1\nset wr_singlescale\n"
             + f"tran {DIV_TSTEP:.3g} {DIV_TSTOP:.4g} 0 {DIV_TSTEP:.3g}\n"
             + "let vt = v(outp) - v(outn)\nlet vd = v(dop) - v(don)\n"
@@ -261,10 +305,10 @@ def measure_trim(vdd, frefs, rule, cfg, bands):
         ring = vjob.result()
     trims = {}
     for f in frefs:
-        (band, n_lo, n_hi, status), asked = searches[f]
-        code, details = rule.choose_code(trim.kd_counts(rule, ring, f, cfg), n_lo, n_hi, cfg)
-        trims[f] = {"band": band, "n_lo": n_lo, "n_hi": n_hi, "status": status, "code": code, "details": details,
-                    "asked": asked}
+        (band, n_lo, n_mid, n_hi, status), asked = searches[f]
+        code, details = rule.choose_code(trim.kd_counts(rule, ring, f, cfg), n_lo, n_mid, n_hi, cfg)
+        trims[f] = {"band": band, "n_lo": n_lo, "n_mid": n_mid, "n_hi": n_hi, "status": status, "code": code,
+                    "details": details, "asked": asked}
     return ring, trims
 
 
@@ -280,26 +324,29 @@ def lock_voltages(bands, trims):
 
 def measure_at_lock(vdd, bands, trims, v_locks):
     """The chosen codes' line sweeps, the pump, the vctrl load at each reference's lock point and the divider's
-    latency (at 200 MHz's, or the middle reference's): (delay, kd, pump {fref: (icp, c)}, c_var {fref: F}, t_div)."""
+    latency (at 200 MHz's, or the middle reference's): (delay, kd, pump {fref: (icp DC, c, icp incremental, zero-charge
+    offset)}, c_var {fref: F}, t_div)."""
     frefs = sorted(trims)
     f_mid = 200e6 if 200e6 in trims else frefs[len(frefs) // 2]
     chosen = sorted({trims[f]["code"] for f in frefs})
     with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
         # pump_gain writes one deck name: its runs go one after another
-        pj = pool.submit(lambda: {f: pump_gain(v_locks[f], vdd) for f in frefs})
+        pj = pool.submit(lambda: {f: pump_at(v_locks[f], vdd, f) for f in frefs})
         cj = {f: pool.submit(vctrl_load, trims[f]["band"], v_locks[f], vdd) for f in frefs}
         dj = pool.submit(divider_latency, trims[f_mid]["band"], v_locks[f_mid], vdd)
         lj = pool.submit(line_figures, vdd, chosen)
+        sj = {f: pool.submit(line_share, vdd, trims[f]["code"], v_locks[f]) for f in frefs}
         pump = pj.result()
         delay, kd = lj.result()
         c_var = {f: j.result() for f, j in cj.items()}
         t_div = dj.result()
-    return delay, kd, pump, c_var, t_div
+        share = {f: j.result() for f, j in sj.items()}
+    return delay, kd, pump, c_var, t_div, share
 
 
 # ---- the model at one reference ----------------------------------------------------------------------------------
 
-def at_reference(fref, tr, bands, delay, kd, pump, c_var, t_div, cfg):
+def at_reference(fref, tr, bands, delay, kd, pump, c_var, t_div, cfg, shares):
     """Loop figures at one reference, from the trim result tr and the measured blocks."""
     band, code = tr["band"], tr["code"]
     fs = bands.curve(band)
@@ -312,12 +359,13 @@ def at_reference(fref, tr, bands, delay, kd, pump, c_var, t_div, cfg):
         print(f"# fref {fref / 1e6:.0f} MHz: lock voltage {v_lock:.3f} V lies outside 0.45-0.75 V (the band's curve "
               "and the line's figures are extrapolated there)")
     f_at, kvco = trim.quad_at(PRESETS, fs, v_lock)
-    icp, c_cp = pump[fref]
+    icp_dc, c_cp, icp, e_pump = pump[fref]       # the loop takes the incremental gain (K2)
     c_lf = c_cp + c_var[fref]
     kd_c, _ = trim.quad_at(PRESETS, [kd[(code, v)] for v in PRESETS], v_lock)
     d_c, slope = trim.quad_at(PRESETS, [delay[(code, v)] for v in PRESETS], v_lock)
     tau = t_div + d_c
-    lp = loop.Loop(icp=icp, c_lf=c_lf, kvco=kvco, kd=kd_c, fref=fref, n=N, tau=tau)
+    share = shares[fref]             # the line's share of a vctrl step on the next edge, at the code and v_lock
+    lp = loop.Loop(icp=icp, c_lf=c_lf, kvco=kvco, kd=kd_c, fref=fref, n=N, tau=tau, share=share)
     pm_s, wu_s = loop.margin_sampled(lp)
     pm_c, wu_c = loop.margin_continuous(lp, latency=False)
     pm_ce, _ = loop.margin_continuous(lp, latency=True)
@@ -326,13 +374,14 @@ def at_reference(fref, tr, bands, delay, kd, pump, c_var, t_div, cfg):
     # the plant about the lock voltage: the band's curve and the line re-centred there
     k2 = float(np.polyfit(np.asarray(PRESETS), np.asarray(fs), 2)[0])
     pl = plant.Plant(fref=fref, n=N, icp=icp, c_lf=c_lf, f0=f_at, k1=kvco, k2=k2, v0=v_lock, d0=d_c, kd=kd_c,
-                     t_div=t_div)
+                     t_div=t_div, e_off=e_pump, share=share)
     # the sequencer (rtl/pll_seq.sv, CODE then ACQUIRE): the preset nearest the expected lock voltage u (0..256 over
     # 0.45-0.75 V) is applied with hold = 1 for WAIT clk cycles after the code's arithmetic, then released
     v_rel = lock.release_preset(tr["details"].get("u"), PRESETS)
     t_pre = (CODE_CLKS + cfg["WAIT"]) * 2 / fref
     t_lock, e_worst, rows = lock.lock_time(pl, v_rel, phases=LOCK_PHASES, max_cycles=LOCK_CYCLES)
     return {"band": band, "code": code, "v_lock": v_lock, "kvco": kvco, "icp": icp, "c_lf": c_lf, "c_cp": c_cp,
+            "icp_dc": icp_dc, "e_pump": e_pump, "share": share, "g": icp / c_lf, "g_ref_v": icp / (fref * c_lf),
             "c_var": c_var[fref], "kd": kd_c, "kd_eff": lp.kd_eff, "delay": d_c, "tau": tau,
             "zeta": loop.zeta(lp), "zeta_nolat": loop.zeta(lp, latency=False), "wn": loop.wn(lp),
             "pm_s": pm_s, "wu_s": wu_s, "pm_c": pm_c, "pm_ce": pm_ce, "bw": bw, "pk": pk, "bw_s": bw_s, "pk_s": pk_s,
@@ -351,6 +400,9 @@ def emit_reference(f, r, tr):
           f"rule details {r['details']}")
     for name, val in (("band", r["band"]), ("code", r["code"]), ("vlock_v", r["v_lock"]),
                       ("kvco_mhz_per_v", r["kvco"] / 1e6), ("icp_ua", r["icp"] * 1e6),
+                      ("icp_dc_ua", r["icp_dc"] * 1e6), ("pump_factor", r["icp"] / r["icp_dc"]),
+                      ("pump_zero_ps", r["e_pump"] * 1e12), ("g_mv_per_ps", r["g"] * 1e-9),
+                      ("g_v", r["g_ref_v"]), ("share", r["share"]),
                       ("clf_pf", r["c_lf"] * 1e12), ("clf_cp_pf", r["c_cp"] * 1e12),
                       ("cvar_pf", r["c_var"] * 1e12), ("kd_ns_per_v", r["kd"] * 1e9),
                       ("kd_eff_ns_per_v", r["kd_eff"] * 1e9), ("line_delay_ns", r["delay"] * 1e9),
@@ -374,7 +426,7 @@ def measure(vdd, frefs, steps, rule, cfg, tag="model", full=True):
       blocks    (full) the chosen codes' line sweeps, pump, vctrl load and divider latency at the lock points
     Returns a dict: bands, ring, trims, v_locks and, with full, delay, kd, pump, c_var, t_div and the model's
     figures per reference (res)."""
-    bands = Bands(tag)
+    bands = Bands()          # one deck name a band for every bench: the model, loop and lock benches share them
     steps.start("trim", "rings of the 16 codes at the presets, band search at "
                 + ", ".join(f"{f / 1e6:.0f}" for f in frefs) + " MHz, the rule")
     ring, trims = measure_trim(vdd, frefs, rule, cfg, bands)
@@ -384,9 +436,9 @@ def measure(vdd, frefs, steps, rule, cfg, tag="model", full=True):
     if not full:
         return out
     steps.start("blocks", "the chosen codes' line, the pump, the vctrl load, the divider's latency")
-    delay, kd, pump, c_var, t_div = measure_at_lock(vdd, bands, trims, v_locks)
+    delay, kd, pump, c_var, t_div, share = measure_at_lock(vdd, bands, trims, v_locks)
     steps.end("blocks")
-    out.update(delay=delay, kd=kd, pump=pump, c_var=c_var, t_div=t_div)
-    out["res"] = {f: at_reference(f, trims[f], bands, delay, kd, pump, c_var, t_div, cfg) for f in frefs}
+    out.update(delay=delay, kd=kd, pump=pump, c_var=c_var, t_div=t_div, share=share)
+    out["res"] = {f: at_reference(f, trims[f], bands, delay, kd, pump, c_var, t_div, cfg, share) for f in frefs}
     print(f"# bands simulated: {bands.measured()}", file=sys.stderr)
     return out
