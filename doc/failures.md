@@ -217,14 +217,43 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   from 174 to 201 MHz, but code 0's Kd at 0.75 V fell to 0.47 ns/V (0.76 in the first cut) and the line at code 15
   grew to 4.77 ns, so the share at ss fell to 89.7 %. Cause: at code 0 the fast device carries a third of the stage
   current at 0.75 V in a quarter of the width and leaves saturation early in the edge. Fix: 1u / 2u.
-- **Open: the split V-to-I misses kd_flat and kd_span.** With the fast chain the low codes gain Kd at 0.45 V and lose
-  it at 0.75 V: code 1 at ss 1.15 / 1.04 / 0.70 ns/V against 0.93 / 0.97 / 0.75, so kd_flat_pct is 22.2 / 27.0 / 22.9
-  % at tt / ss / ff (20 allowed) and kd_span 3.41 / 3.45 / 3.58 (3.5 asked; met at ff only); delays at 0.60 V stay
-  within 1.2 % and Kd at 0.60 V within +0.4 to +12 % of the first cut's (the low codes gain most: +6 to +12 % on codes
-  0-3). Tried without success (hand decks at ss): stage devices half DC, half fast (code 0: 1.37 / 1.25 / 0.90 ns/V);
-  fast 1.5u / 3u with DC 3u / 6u (1.10 / 1.03 / 0.77, 20.2 %); branch A and B at 5 : 7 and 4 : 8 units (code 1 still
-  26 %). The cause is not found; a guess not yet tested is the L = 0.5 um fast mirrors in weak inversion at low vctrl,
-  where drain-induced barrier lowering raises the legs' gain while the current is small.
+- **The split V-to-I lost kd_flat and kd_span** (57976f0). With the fast chain the low codes gained Kd at 0.45 V and
+  lost it at 0.75 V: code 1 at ss 1.15 / 1.04 / 0.70 ns/V against 0.93 / 0.97 / 0.75, so kd_flat_pct was 22.2 / 27.0 /
+  22.9 % at tt / ss / ff (20 allowed) and kd_span 3.41 / 3.45 / 3.58 (3.5 asked). Tried without success (hand decks at
+  ss): stage devices half DC, half fast (code 0: 1.37 / 1.25 / 0.90 ns/V); fast 1.5u / 3u with DC 3u / 6u (1.10 / 1.03
+  / 0.77, 20.2 %); branch A and B at 5 : 7 and 4 : 8 units (code 1 still 26 %); decoupling vbnf, vbpf or vpf with
+  10 pF (an ideal test, not a design: code 0 unchanged at 1.10 / 0.97 / 0.71), so the stages' kicks on the undecoupled
+  gate lines are not the cause. Cause: the fast chain's own mirror gain. A DC sweep of vctrl with replica starve
+  devices on the gate lines (drains held 0.3 V from their rail, code 0, ss) gave the stage's fast current over the
+  chain's input falling 11 % on the NMOS side and 30 % on the PMOS side from 0.40 to 0.80 V (the first cut's one chain:
+  2 % and 6 %). The fast chain carried I_v alone, which spans 8:1 over 0.40-0.80 V (9.5 to 78 uA at its input): its
+  diodes went from weak to strong inversion, their drains (= their gates) swung about 0.25 V while the mirrored
+  devices' drains did not, and at L = 0.5 um that Vds mismatch bent the gain. d ln I / dV of the PMOS stage current
+  at 0.45 V became 0.715 /V against the first cut's 0.600 (+19 %); in the line's delays the DC sweep's 1.7-2.6 %
+  current shortfall at 0.40 V (falling to 0 at 0.70 V) gave the 37 ps that lifted Kd at 0.45 V. Fix: a standing
+  current I_s = 0.32 I0 in the fast chain (MNS, 0.96 x ib_vcdl, degenerated, its gate RC-filtered from the ib_vcdl
+  pin at 3 MHz), taken out of the DC part (its starve diodes widened to MNB 2 x 2.94u, MPBD 5.88u, so the DC part is
+  0.68 I0): the fast chain's input now spans 2.2:1 (57-126 uA at ss), its diodes stay out of weak inversion, the
+  chain's gain falls 6 % (NMOS) and 13 % (PMOS) from 0.40 to 0.80 V, and d ln I / dV at 0.45 V is 0.68 / 0.60 /V
+  (NMOS / PMOS), the first cut's. The fast part now carries 40-54 % of a stage's current (ss, code 0, 0.45-0.75 V),
+  so the stage devices were made DC and fast of equal width (2u + 2u NMOS, 4u + 4u PMOS: the first cut's 4u / 8u in
+  all; no new device in the stages) and the fast diodes and legs twice as wide (vpf 13 x 2u, legs 1.34u, MNF and
+  MNFM 8 x 2u, MPFD 8 x 4u). Hand sweeps at ss (flatness: the worse of codes 0 and 15; share: code 15): I_s = 0.2 I0
+  gave 13.3 % but a share of 88.7 % (the wider fast devices need the current for speed); 0.32 I0, 11.7 % and 91.7 %;
+  0.4 I0, 9.6 % and 92.6 %; 0.32 I0 with the fast stage devices 1.5u / 3u lengthened the line (code 15: 4.85 ns)
+  and gave 90.0 %. 0.4 I0 was run first through the bench: met every row at tt and ss but kd_flat_pct 20.11 % at ff
+  (code 2: 0.964 / 1.190 / 0.818 ns/V, Kd peaked at 0.60 V, as the first cut's 0.933 / 1.092 / 0.856 there); hand
+  sweeps at ff, code 2: 0.36 I0 19.6 %, 0.32 I0 18.4 % (code 3 17.4 %), so 0.32 I0 was taken. vcdl bench (signoff
+  sim, one corner at a time, tt / ss / ff): kd_flat_pct 15.2 / 13.2 / 18.9 %, kd_span 3.64 / 3.61 / 3.77, share_min_pct
+  97.7 / 91.8 / 97.6 (codes 8-15), delays at 0.60 V 1.1-2.6 % above the first cut's, Kd at 0.60 V above it on every
+  code. Costs: the line's supply power at tt is 461 uW against the first
+  split's 235 and the first cut's 198 uW (the fast chain's standing current and its 8x diodes); cpu_bench_min
+  rose to 14.3 / 15.1 / 18.0 at tt / ss / ff (first split 9.8 / 9.5 / 11.9), but a hand run of one sweep and one share
+  deck (tt, code 15) took 30.0 and 20.2 CPU-s against 31.5 and 22.3 for the first split's cell, so the rise is not
+  those decks' cost; the prescaler deck's two failed operating points (tt, ff) and the machine's other load are
+  candidates, not yet checked (open); the
+  DC part is about half the current at 0.60 V rather than three quarters, so more of the stage current passes the
+  unfiltered L = 0.5 um chain: its noise share is not measured yet (the noise issue comes next).
 - **Share decks and their step ceiling (open).** At a 50 ps step ceiling consecutive settled edges scattered by
   1.3 ps (3.5 % of the change), which the settle check refuses. At 25 ps the share of code 15 at tt moved 0.1 point
   against 12.5 ps, but that of code 8 at ff (a 17 ps change) moved 6.6 points (92.3 % against 98.9 %), and low codes
