@@ -1,13 +1,18 @@
 """The blocks measured once a corner, and the controller's rule applied to them (Woolatch architecture, Benches and
 views; design review K7, K15).
 
-The model, loop and lock benches all start here, each in its own run (benches share no results and write no cache):
+The model, loop and lock benches all start here, each in its own run; a deck that another bench (or this one) has
+already simulated at this corner is not simulated again (benches/spicerun.py run, build/simcache), so the blocks are
+measured once a corner:
   delay line   the ring period of every code at the three presets (what the controller's trim counts), then
                delay and Kd at 0.45 / 0.60 / 0.75 V of the codes the rule chose (benches/vcdl.py measure(): the
                vcdl bench's own decks, the line on the bias cell; the vcdl bench sweeps every code)
-  oscillator   the bands that the band search asks for, each at 0.45 / 0.75 V, and the chosen band at 0.60 V as well
-               (benches/osc.py tune_full, loads and bias as in the osc bench): the search's counts and the curve
-  pump         Icp and the pump's own capacitance at the lock voltage (pump_gain)
+  oscillator   the bands that the band search asks for, from the osc bench's own decks (osc.sweep), and the chosen
+               band at 0.60 V as well: the search's counts and the curve
+  pump         Icp and the pump's own capacitance at the lock voltage (pump_gain), and its incremental gain and
+               zero-charge offset there (pump_incremental, the pump bench's charge deck; design review K2)
+  line share   the share of a vctrl step on the next feedback edge at the chosen code and lock voltage (design
+               review K3)
   vctrl load   the oscillator's capacitance on vctrl at the chosen band and lock voltage (AC at its DC point)
   divider      latency from a tank crossing to the divided edge: the tank driving cml_div2, c2c and four
                tspc_div2, stage by stage
@@ -198,18 +203,23 @@ def pump_gain(v_lock, vdd, fref, name="blocks_pump"):
 def pump_incremental(v_lock, vdd):
     """The pump's gain as the loop sees it (design review K2): the detector and pump at vctrl = v_lock (the pump
     bench's charge deck: its sources and kit drivers, the pump on its bias, vctrl on a source), net charge per
-    cycle at offsets -D_SPE, 0, +D_SPE; the zero-charge offset and the slope of the charge on its side of 0 (charge
-    per second of offset, A): (slope, offset). The detector's reset timing depends on the edges' separation, so the
-    slope is not the DC current."""
+    cycle at offsets -D_SPE, 0, +D_SPE: (slope, offset). The slope is the charge's change from -D_SPE to +D_SPE over
+    the offsets' (charge per second of offset, A): the gain about the zero-charge point, which the loop's errors
+    straddle. (The slope of the one segment on the zero's side, as first built, missed the ten transistor cycles'
+    charge gain by 6.8 % at ff, where the two segments differ by 5 %: loop bench runs.) The offset is the zero of the
+    piecewise-linear charge (meas.wave.zero_charge_offset), the plant's equilibrium. The detector's reset timing
+    depends on the edges' separation, so the slope is not the DC current."""
     name = f"blocks_q{int(round(v_lock * 1000)):04d}"
     d = pb.D_SPE
     w = pb.simulate(name, [0.0, 0.0, -d, -d, d, d], round(v_lock, 4), vdd, pb.TMAX_CHARGE)
     ks = (3, 1, 5)
+    q = [pb.charge(w, k) for k in ks]
+    offs = [pb.pin_offset(w, k, vdd) for k in ks]
     try:
-        e0, slope = wave.zero_charge_offset([pb.charge(w, k) for k in ks], [pb.pin_offset(w, k, vdd) for k in ks])
+        e0, _ = wave.zero_charge_offset(q, offs)
     except ValueError as exc:
         raise sr.BenchError(f"{name}: {exc}") from exc
-    return slope, e0
+    return (q[2] - q[0]) / (offs[2] - offs[0]), e0
 
 
 def pump_at(v_lock, vdd, fref):

@@ -37,17 +37,25 @@ design review R8, R11, L6, L7, P4, K7, K13, K15).
     own equilibrium), the pump's net charge in that cycle (vctrl's change, read as the mean over 20 tank periods
     after each cycle's pulses, which removes the varactors' ripple) has the departure's sign (a late feedback edge
     raises vctrl). A wrong count or sign is a failed run.
- 5. Model comparison (model/plant.py, the loop's per-cycle difference equation): Icp and C_lf from step 1's pump
-    (measured at the model's 200 MHz lock voltage on the band search's curve, not at the held preset: at ss 0.45 V),
-    the oscillator from step 2's fit, the line's delay and gain at the held vctrl from step 1's sweep of the chosen
-    code, the divider's latency from step 1 (the latency traced in the transistor run is printed beside it), at the
-    ten cycles' reference; its equilibrium e_off is the transistor loop's own zero-charge error (the zero of the
-    charge line of step 4, so this part judges the plant's dynamics about the transistors' own equilibrium; design
-    review L6 compares the equilibria, K1 asks for one from another run). The ten transistor cycles against
-    plant.run from the first cycle's error and vctrl: step_error_pct is the largest difference as a share of STEP.
+ 5. Second step and model comparison (design review K1, Q2). After the tenth cycle's charge window the run stops
+    again, delays the reference by STEP2 (120 ps) and runs CYCLES2 more cycles (count checked). The plant
+    (model/plant.py, the loop's per-cycle difference equation) takes every parameter from this bench's own block
+    measurements at this corner, none from the cycles it is judged on: the pump's incremental gain (charge per
+    second of offset on the side of its zero-charge point) and its zero-charge offset, the plant's equilibrium
+    e_off, both from the pump bench's charge deck at the preset the cycles run at (design review K2); the node's
+    capacitance, the pump's C_lf plus the varactors' load measured there; the oscillator from step 2's fit; the
+    line's delay and gain at the held vctrl from step 1's sweep of the chosen code and its share of a vctrl step
+    on the next edge at the preset (the vcdl bench's share deck, design review K3); the divider's latency from
+    step 1 (the latency traced in the transistor run is printed beside it). From the transistors' error and vctrl
+    before the second step, the plant runs through the step as measured at the detector's pin (step2_ps);
+    step_error_pct is the largest difference over the CYCLES2 cycles as a share of that step. The first ten cycles
+    against the same plant are printed beside it (step1_error_pct), as are the charge gain of the model
+    (g_model_mv_per_ps, Icp over the node's C) and of the ten cycles (g_cycles_mv_per_ps, their dV per ps of error),
+    the loop's per-cycle gains identified from its cycles beside the model's, and the three equilibria (the
+    settling run's, the cycles' own zero-charge error, the pump's) with their spread (design review K8).
 Prints the rule's band and code (band, trim_code: equal to the model bench's band_f200 and code_f200 at the same
-corner), settled_error_ps, correction_ps (the largest magnitude over the ten cycles of the pump's net charge per
-cycle, as C_lf * dV / Icp), step_ps, count_ok, sign_ok, handover_miss_ps, step_error_pct, power_mw (mean supply
+corner), settled_error_ps, correction_ps (the largest magnitude over the first ten cycles of the pump's net charge
+per cycle, as C * dV / Icp: C the node's capacitance with the varactors, Icp the pump's DC current), step_ps, count_ok, sign_ok, handover_miss_ps, step_error_pct, power_mw (mean supply
 power of the whole transistor loop over the ten cycles, the serializer load driven, the reference driver on its own
 supply) and each step's CPU time (cpu_STEP_min, of the ngspice runs ended in that step; cpu_bench_min in all).
 If the settling run does not settle, the loop did not lock: the figures printed are its own, with va_settled = 0:
@@ -143,10 +151,10 @@ W_START, W_TANK = 1.0e-9, 20          # charge windows: from 1 ns after a refere
 LOCK_STOP = 12e-9                     # hold (the preset) and the detector cleared until the first feedback edge after
 LOCK_LEAD = 100e-12                   # this; the reference's source then rises this long after the next one would
 LOCK_REF0 = 3e-9                      # bench lock's reference runs at 200 MHz from here until LOCK_STOP (low there)
-LOCK_RUNS = (72, 110)                 # cycles of the first run and of the second, if the first has not settled: the
-                                      # loop at tt settled in 43-44 cycles at code 8 (CI of the merged blocks), and the
-                                      # settled test needs 20 cycles after that; a run of 90 cycles cost about 19
-                                      # CPU-minutes
+LOCK_RUNS = (60, 110)                 # cycles of the first run and of the second, if the first has not settled: the
+                                      # loop at tt settled in 32-33 cycles at the rule's code (CI of bacf6d4; a lock
+                                      # bench run with the switched-capacitor bias), and the settled test needs 20
+                                      # cycles after that
 OSDI = ROOT / "build/va/vco_fb.osdi"
 VA_DAT = "loop_va.dat"
 CHECK_CASE = ROOT / "tests/cases/loop_check.toml"

@@ -277,22 +277,35 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
    * - K1
      - model_agreement's ten-cycle part takes its equilibrium from the cycles it is judged on
      - high
-     - open: the issue on the model's gains (every plant parameter from the block measurements, a second step of at
-       least 100 ps); listed in signoff/pending (model-agreement-equilibrium)
-     - loop bench ``step_error_pct``
-     - not yet run
+     - one run, two steps (Q2): after the ten cycles of the 20 ps step the reference is delayed by 120 ps and ten
+       more transistor cycles run; the plant is compared on those, from the state before the second step, every
+       parameter from the bench's own block measurements at that corner (the pump's incremental gain and zero-charge
+       offset at the preset the cycles run at, the node's capacitance with the varactors, the line's delay, gain and
+       share at the chosen code, the divider's latency, the oscillator's fit), the difference divided by the step
+       measured at the detector's pin (``step2_ps``)
+     - loop bench ``step_error_pct`` (and ``step1_error_pct``, the first ten cycles with the same plant, printed)
+     - CI_K1
    * - K2
      - the model takes the pump's DC current; the loop gets about 1.2 times more charge
      - high
-     - open: the issue on the model's gains
-     - model bench g beside the ten cycles' charge gain
-     - not yet run
+     - the model and the rule take the slope of the net charge against offset on the side of the pump's zero-charge
+       point (benches/blocks.py pump_incremental: the pump bench's charge deck at the lock voltage), 1.11-1.26 times
+       the DC current; the plant's C is the pump's C_lf with the varactors' load. The detector is not changed
+     - model bench ``icp_ua_fNNN``, ``icp_dc_ua_fNNN``, ``pump_factor_fNNN``, ``g_v_fNNN``; loop bench
+       ``g_model_mv_per_ps`` beside ``g_cycles_mv_per_ps`` (the ten cycles' dV per ps of error on the same node) and
+       ``g_gap_pct``; the loop's per-cycle gains identified from its cycles (``cycles_a_ps_per_mv``,
+       ``cycles_b_next_ns_per_v``, ``cycles_b_after_ns_per_v``) beside the model's
+     - CI_K2
    * - K3
      - the line's V-to-I is slower than the gap before the next edge
      - high
-     - open: the issue on the model's gains
-     - vcdl bench share on the next edge per code
-     - not yet run
+     - the starving current split (Q1): a DC part through degenerated, RC-filtered mirrors on their own starve devices,
+       and the vctrl part through a fast chain (L = 0.5 um, no decoupling) with a standing current of 0.32 I0 that
+       keeps its mirrors out of weak inversion (without it kd_flat reached 22-27 %, doc/failures.md); the model carries
+       the share it measures (model/loop.py, model/plant.py: s on the next edge, 1 - s on the one after)
+     - vcdl bench ``share_pct_cNN`` per code and ``share_min_pct`` (codes 8-15); model bench ``share_fNNN``; loop bench
+       ``line_share``
+     - CI_K3
    * - K4
      - the line's bias noise nearly fills the jitter budget
      - high
@@ -308,9 +321,14 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
    * - K6
      - the rule misses zeta at ss (a fixed g)
      - high
-     - open: the issue on the model's gains; listed in signoff/pending (trim-rule-zeta)
-     - model bench zeta at every corner and reference
-     - not yet run
+     - ib_cp from a switched-capacitor reference clocked by ref (Q3; bias cell, benches/bias_sc.py for the state
+       benches start it from); the controller counts the chosen band at vpre_mid too and takes the lock voltage and
+       Kvco there (rtl/pll_seq.sv, rtl/pll_code.sv, model/rule.py); G_Q8 115 (0.449 V, the model bench's mean g on
+       the incremental gain and the node's C) and ZETA2_Q8 154 (zeta 0.776, the middle of 0.65-0.9: the rule's zeta
+       reads up to 11 % above the model's at ss)
+     - bench bias_sc ``g_v_fNNN``; model bench ``zeta_fNNN`` at every corner and reference; logic bench (the mid count,
+       case curved_tt); tests/test_code_rtl.py (pll_code against the rule on 3000 inputs)
+     - CI_K6
    * - K7
      - the transistor loop never ran at the trimmed code: the loop and lock benches ran code 8 where the rule picks
        12 / 13 / 10-11
@@ -326,9 +344,11 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
    * - K8
      - the settling run and the transistor loop settle a few ps apart
      - medium
-     - open: the issue on the model's gains
-     - settled errors within 3 ps, or the cause recorded
-     - not yet run
+     - cause found: the settling run's 50 ps step ceiling against pump pulses of 100-250 ps (at ss -19.4 ps; a 10 ps
+       ceiling -9.7 ps; hand runs). Fix: breakpoints every 10 ps about the reference edges of the last 60 cycles; the
+       Verilog-A oscillator's deck presents the varactors' measured load on vctrl and draws no current from it
+     - loop bench ``va_error_ps``, ``cycles_zero_charge_error_ps``, ``pump_zero_ps`` and ``equilibria_spread_ps``
+     - CI_K8
    * - K9
      - a restart during calibration keeps a stale count
      - high
@@ -361,8 +381,10 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        there (the reference at N / f_fit(held vctrl)); doc/failures.md
      - the decks read (benches/loop.py: the settling run, the ten cycles, the lock run); the loop bench's hand-over
        miss and the wrong hand-over fault
-     - no switch element in any bench deck (benches/*.py read); hand-over miss 1.24 / 2.05 / 0.01 ps at tt / ss / ff
-       (CI of bacf6d4); the ten cycles' reference 199.89 / 199.12 / 200.19 MHz
+     - no switch on a block's node in the loop's decks (benches/*.py read); the one switch element left in any deck
+       holds the bias cell's switched-capacitor state through the operating point of the op, .dc and .ac decks and
+       opens at 1 ps (benches/bias_sc.py hold_lines: a switched capacitor has no DC state); the transient decks of
+       the loop take that state as .ic terms. CI_K13
    * - K14
      - no circuit fault moved a model row
      - high
@@ -386,21 +408,25 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
    * - Q1
      - K4's larger devices would slow the V-to-I that K3 must speed up
      - high
-     - open: the issues on the model's gains and the noise
-     - vcdl bench share per code; the noise model's line share
-     - not yet run
+     - the split of K3: the DC part's mirrors degenerated and RC-filtered (its noise is the noise issue's), the vctrl
+       part fast on current, not area; about half the current at 0.60 V is in the DC part (not three quarters: the
+       standing current that keeps the fast chain flat is drawn from it)
+     - vcdl bench share per code; the noise model's line share (the noise issue)
+     - CI_Q1
    * - Q2
      - a 100 ps step breaks lock_correction
      - medium
-     - open: the issue on the model's gains (two steps in one run)
-     - loop bench
-     - not yet run
+     - two steps in one run: count, sign and correction_ps on the 20 ps step's ten cycles; the comparison on the 120 ps
+       step's ten
+     - loop bench ``correction_ps``, ``step_ps``, ``step2_ps``, ``step_error_pct``
+     - CI_Q2
    * - Q3
      - the controller cannot measure g as planned
      - high
-     - open: the issue on the model's gains (a switched-capacitor reference)
-     - model bench zeta at every corner and reference
-     - not yet run
+     - no measurement: the switched-capacitor reference of K6 (its capacitor a cap_cmim like C_lf's units, its voltage
+       a ratio of like resistors times the bandgap's current), and the rule's G_Q8 the incremental g
+     - bench bias_sc (g per corner and reference); model bench ``zeta_fNNN``
+     - CI_Q3
    * - Q4
      - a saturated oscillator tail is out of reach at 1.14 V
      - medium

@@ -2,7 +2,6 @@
 first loop's tests let pass (band overlap with min and max swapped, unsorted or over the upper band's span; pulse
 widths with rise and fall swapped; the zero-charge interpolation; the window edges; the deck runner's reading of a
 failed measure). Garbled or missing input must raise."""
-import os
 import pathlib
 import sys
 import tomllib

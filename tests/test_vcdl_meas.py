@@ -49,7 +49,6 @@ def test_paired_delay(case):
 
 
 def test_paired_delay_missing_or_extra_edge():
-    T = 5e-9
     t = np.linspace(0, 20e-9, 20001)
     vin = pulses(t, [2e-9, 7e-9], 2.5e-9)
     with pytest.raises(ValueError):            # the second pulse was swallowed
