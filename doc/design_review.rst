@@ -284,7 +284,7 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        share at the chosen code, the divider's latency, the oscillator's fit), the difference divided by the step
        measured at the detector's pin (``step2_ps``)
      - loop bench ``step_error_pct`` (and ``step1_error_pct``, the first ten cycles with the same plant, printed)
-     - CI_K1
+     - CI of ed2c1a0: step_error_pct 4.95 / 5.15 / 6.92 % at tt / ss / ff on the 120 ps step (120.06-120.11 ps at the pin); the first ten cycles against the same plant 8.2 / 18.7 / 7.3 % of 20 ps; met
    * - K2
      - the model takes the pump's DC current; the loop gets about 1.2 times more charge
      - high
@@ -295,7 +295,7 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        ``g_model_mv_per_ps`` beside ``g_cycles_mv_per_ps`` (the ten cycles' dV per ps of error on the same node) and
        ``g_gap_pct``; the loop's per-cycle gains identified from its cycles (``cycles_a_ps_per_mv``,
        ``cycles_b_next_ns_per_v``, ``cycles_b_after_ns_per_v``) beside the model's
-     - CI_K2
+     - CI of ed2c1a0: the pump's incremental gain 1.21-1.25 times its DC current at 200 MHz (model bench); the model's g beside the ten cycles' 0.0914 / 0.0909, 0.0866 / 0.0870, 0.0936 / 0.0973 mV/ps at tt / ss / ff: g_gap_pct -0.6 / +0.4 / +4.0 % (within 5 %); the identified per-cycle gains beside the model's: A 0.182 / 0.195, 0.235 / 0.274, 0.134 / 0.139 ps/mV, B on the next edge 2.43 / 2.38, 1.86 / 2.01, 1.75 / 1.74 ns/V (cycles / model). The slope of the one segment at the zero, as first built, left +6.8 % at ff (doc/failures.md)
    * - K3
      - the line's V-to-I is slower than the gap before the next edge
      - high
@@ -305,7 +305,7 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        the share it measures (model/loop.py, model/plant.py: s on the next edge, 1 - s on the one after)
      - vcdl bench ``share_pct_cNN`` per code and ``share_min_pct`` (codes 8-15); model bench ``share_fNNN``; loop bench
        ``line_share``
-     - CI_K3
+     - CI of ed2c1a0: share_min_pct over codes 8-15 97.7 / 91.8 / 97.6 % at tt / ss / ff (the first cut's line 55-77 / 40-64 / 70-85 %, bench runs); the model's share at the rule's code and lock voltage 0.96-1.01; the line's rows met (kd_flat 18.9 % at ff, the least margin); the line's power 461 / 383 / 566 uW at tt / ss / ff. Met
    * - K4
      - the line's bias noise nearly fills the jitter budget
      - high
@@ -328,7 +328,7 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        reads up to 11 % above the model's at ss)
      - bench bias_sc ``g_v_fNNN``; model bench ``zeta_fNNN`` at every corner and reference; logic bench (the mid count,
        case curved_tt); tests/test_code_rtl.py (pll_code against the rule on 3000 inputs)
-     - CI_K6
+     - CI of ed2c1a0: zeta 0.76 / 0.82 / 0.84 at tt, 0.69 / 0.69 / 0.77 at ss, 0.74 / 0.82 / 0.81 at ff (195 / 200 / 205 MHz): within 0.65-0.9 at every corner and reference; g 0.41-0.47 V (g_v_fNNN). bias_sc bench runs (not run by CI: no row reads it): g on the DC current and the pump's C_lf 0.391-0.412 V over ss, tt, ff and 195-205 MHz, against 0.354-0.580 V on the bandgap's ib_cp
    * - K7
      - the transistor loop never ran at the trimmed code: the loop and lock benches ran code 8 where the rule picks
        12 / 13 / 10-11
@@ -348,7 +348,7 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        ceiling -9.7 ps; hand runs). Fix: breakpoints every 10 ps about the reference edges of the last 60 cycles; the
        Verilog-A oscillator's deck presents the varactors' measured load on vctrl and draws no current from it
      - loop bench ``va_error_ps``, ``cycles_zero_charge_error_ps``, ``pump_zero_ps`` and ``equilibria_spread_ps``
-     - CI_K8
+     - CI of ed2c1a0: settling run / ten cycles' zero-charge error / pump's zero-charge offset +2.1 / +2.6 / +3.7 ps at tt, -2.2 / -5.3 / -4.9 ps at ss, -0.7 / -0.8 / -0.4 ps at ff: spread 1.6 / 3.1 / 0.4 ps; at ss 0.1 ps over the 3 ps asked (the cause of the rest not found; doc/failures.md)
    * - K9
      - a restart during calibration keeps a stale count
      - high
@@ -384,7 +384,7 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
      - no switch on a block's node in the loop's decks (benches/*.py read); the one switch element left in any deck
        holds the bias cell's switched-capacitor state through the operating point of the op, .dc and .ac decks and
        opens at 1 ps (benches/bias_sc.py hold_lines: a switched capacitor has no DC state); the transient decks of
-       the loop take that state as .ic terms. CI_K13
+       the loop take that state as .ic terms. Hand-over miss 1.57 / 4.56 / 0.24 ps at tt / ss / ff (CI of ed2c1a0; at ss within 0.44 ps of its 5 ps limit: the held feedback period drifts 2.6 ps a period with the split line, doc/failures.md); the ten cycles' reference 199.89 / 199.13 / 200.19 MHz
    * - K14
      - no circuit fault moved a model row
      - high
@@ -412,21 +412,21 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        part fast on current, not area; about half the current at 0.60 V is in the DC part (not three quarters: the
        standing current that keeps the fast chain flat is drawn from it)
      - vcdl bench share per code; the noise model's line share (the noise issue)
-     - CI_Q1
+     - CI of ed2c1a0: the share of K3 met with the split; the noise of the split line is the noise issue's (not run)
    * - Q2
      - a 100 ps step breaks lock_correction
      - medium
      - two steps in one run: count, sign and correction_ps on the 20 ps step's ten cycles; the comparison on the 120 ps
        step's ten
      - loop bench ``correction_ps``, ``step_ps``, ``step2_ps``, ``step_error_pct``
-     - CI_Q2
+     - CI of ed2c1a0: correction_ps 24.5 / 17.6 / 25.9 ps on the 20 ps step (lock_correction met); the comparison on the 120 ps step (K1)
    * - Q3
      - the controller cannot measure g as planned
      - high
      - no measurement: the switched-capacitor reference of K6 (its capacitor a cap_cmim like C_lf's units, its voltage
        a ratio of like resistors times the bandgap's current), and the rule's G_Q8 the incremental g
      - bench bias_sc (g per corner and reference); model bench ``zeta_fNNN``
-     - CI_Q3
+     - CI of ed2c1a0: the zeta of K6 in 0.65-0.9 at every corner and reference
    * - Q4
      - a saturated oscillator tail is out of reach at 1.14 V
      - medium

@@ -164,18 +164,24 @@ make netlist         # xschem leaves -> build/netlist/; make va: the Verilog-A o
 `make loop` netlists the xschem leaves and compiles the Verilog-A oscillator, then runs the loop bench through
 `signoff sim`; while it runs it prints a line as each step starts and ends, with the step's CPU time, and at the end
 the bench's own lines. The steps: `trim`, the model bench's measurement (every code's ring period at the three
-presets, the band search at 200 MHz) and the controller's rule (`model/rule.py`), which gives the band and the trim
-code (`band`, `trim_code`: the model bench's `band_f200` and `code_f200` at the same corner); `blocks`, the chosen
-code's line, Icp and C_lf, the oscillator's load on vctrl and the divider's latency, and the model at 200 MHz
+presets, the band search at 200 MHz on the osc bench's own decks) and the controller's rule (`model/rule.py`), which
+gives the band and the trim code (`band`, `trim_code`: the model bench's `band_f200` and `code_f200` at the same
+corner); `blocks`, the chosen code's line and its share of a vctrl step on the next edge, the pump's DC and
+incremental gain and C_lf, the oscillator's load on vctrl and the divider's latency, and the model at 200 MHz
 (figures ending in `_f200`); `fit`, the band's frequency at the preset that the controller releases vctrl from, at
-the loop's own time step; `settle`, the settling run (the Verilog-A oscillator with transistor pfd, cp, vcdl and bias)
+the loop's own time step, with the pump, the line's share and the vctrl load there; `settle`, the settling run (the Verilog-A oscillator with transistor pfd, cp, vcdl and bias)
 from that preset, whose settled error is `settled_error_ps`; `cycles`, every block on transistors, held at the preset
 by the pll's own `hold` while the tank settles, then handed over in lock (the reference at N over the oscillator's
 frequency at the held vctrl) with the reference moved about 20 ps from the settled phase (`step_ps`), for ten
-reference cycles. Those print `handover_miss_ps`, `count_ok` (one feedback edge for each reference edge), `sign_ok`
-(the pump's net charge rises with the error over the ten cycles, and opposes the error's departure from the
-transistor loop's own zero-charge error in every cycle where that departure exceeds 3 ps), `correction_ps` and
-`power_mw`; `model`, the plant (model/plant.py) on the measured blocks against those ten cycles, `step_error_pct`.
+reference cycles, then moved 120 ps more (`step2_ps`) for ten cycles more. The first ten print `handover_miss_ps`,
+`count_ok` (one feedback edge for each reference edge), `sign_ok` (the pump's net charge rises with the error over
+the ten cycles, and opposes the error's departure from the transistor loop's own zero-charge error in every cycle
+where that departure exceeds 3 ps), `correction_ps` and `power_mw`; `model`, the plant (model/plant.py) on the
+blocks measured at that corner (the pump's incremental gain and zero-charge offset, the node's capacitance with the
+varactors, the line's delay, gain and share on the next edge, the divider's latency, the oscillator's fit; nothing
+from the cycles it is judged on) against the ten cycles after the 120 ps step, `step_error_pct`, with the charge gain
+of the model and of the cycles (`g_model_mv_per_ps`, `g_cycles_mv_per_ps`) and the loop's per-cycle gains identified
+from its cycles beside the model's.
 A wrong count or sign, or a hand-over that misses by more than 5 ps, fails the run. Bad input, such as an unknown
 `CORNER`, a missing `$PDK_ROOT` or a kit other than ihp-sg13g2 (`KIT=nokit`), stops with a clear error and a non-zero
 exit.
@@ -184,13 +190,23 @@ exit.
 the ring period per code and preset, what the controller's trim counts, and the delay and Kd of the codes it
 chooses; the bands that the band search asks for, Icp, C_lf with the oscillator's load on vctrl, the divider's
 latency), applies the controller's rule (`model/rule.py`, the same integer arithmetic as the RTL) at 195, 200 and
-205 MHz and prints `bw_mhz`, `pm_deg` (the sampled loop with its latency), `peaking_db` and `lock_us` once for each
-reference, with the band, code, ζ, Kd_eff and the continuous margins beside them. Jitter is not printed yet (the
+205 MHz and prints `bw_mhz`, `pm_deg` (the sampled loop with its latency and the line's share), `peaking_db` and
+`lock_us` once for each reference, with the band, code, g (`g_v_fNNN`: the pump's incremental gain times Tref over
+the node's capacitance), the pump's factor over its DC current, the share, ζ, Kd_eff and the continuous margins
+beside them. Jitter is not printed yet (the
 noise model is not built).
 
 `make crossings` runs the osc, pump and vcdl benches once at slow-cold (ss, 1.14 V, -40 °C), fast-hot at 1.14 V and
 at 1.26 V (ff, 125 °C), and with the passives at wcs and at bcs on tt transistors. Only the osc bench has been run
 there so far; doc/crossings.md has its figures.
+
+Every deck goes through `benches/spicerun.py`, which keeps each deck's log and data in `build/simcache` under a key
+of everything the simulation reads (the deck's text, the files it names by their content, of the cell netlist only
+the subcircuits the deck reaches, ngspice's version, the mismatch seed). A deck already simulated in this checkout,
+by this bench or another (the model, loop and lock benches share the trim step; the band search takes the osc
+bench's decks), is read back, not run again, so each block is measured once a corner (design review K15). CI runs
+on a clean clone, where the cache starts empty; `WOOLATCH_SIMCACHE=0` turns it off, and `rm -rf build/simcache`
+empties it.
 
 ## The controller
 
@@ -198,14 +214,14 @@ there so far; doc/crossings.md has its figures.
 pd = 1) runs RESET → BIAS → TRIM (ring closed, hold on: clk counted over 2^8 prescaled ring periods at vpre_lo,
 vpre_mid and vpre_hi for every code) → BAND (binary search, then the nearer of the last two bands; the counts at
 vpre_lo and vpre_hi must bracket the target; the band chosen is then counted at vpre_mid as well) → CODE (the trim
-code whose Kd_eff gives ζ nearest 0.75, with Kd, the lock voltage and Kvco taken where the loop is expected to lock:
+code whose Kd_eff gives ζ nearest 0.776, with Kd, the lock voltage and Kvco taken where the loop is expected to lock:
 Kvco is the band's slope there, from its curve through the three counts, not the secant over the presets) → ACQUIRE →
 LOCKED, with loss of lock, watchdogs on a stopped clk or fb_cnt, and an ERROR state with hold asserted when
 calibration cannot succeed. Its APB3 registers (CTRL, STATUS with W1C bits, BAND, TRIM, KD_INDEX and KD_TABLE,
 KVCO_COUNT, BAND_NLO, BAND_NHI, BAND_NMID, LOCK_CFG, CAL_CFG, LOOP_CFG, ZETA_CFG, TIME_CFG, LOCK_TIME, ID = 0x5701,
-ULOCK) and its arithmetic are in doc/registers.md. The count at vpre_mid (design review K6) has been run in the logic
-bench and the Python tests only; the figures above from the model, loop and lock benches were made with the secant
-rule before it. The logic bench (`make logic`, row logic_bench) closes the loop around a C++ port
+ULOCK) and its arithmetic are in doc/registers.md; its g (G_Q8 = 115, 0.449 V) is the model bench's mean of the
+pump's incremental gain times Tref over the node's capacitance, which the switched-capacitor reference holds at
+0.41-0.47 V over the corners and references. The logic bench (`make logic`, row logic_bench) closes the loop around a C++ port
 of model/plant.py, with each corner's plant in tests/cases/plant_CORNER.toml, generated by
 tests/cases/plants_from_runs.py from that corner's osc, vcdl, pump and model bench runs (band curves, the line's
 delay and Kd, the ring's measured period per code and preset, Icp, C_lf, the divider's latency, the pump's offset
@@ -229,7 +245,7 @@ reason.
 | `rtl/` | the controller `pll_ctrl`, one module a file; `tb/` its logic bench (Verilator, C++ plant) and reset test |
 | `model/` | the phase-domain model: `plant.py` (the per-cycle difference equation), `loop.py` (continuous and sampled loop), `lock.py` (lock time), `trim.py` (the rule applied to measured blocks), `rule.py` (the controller's arithmetic) |
 | `va/vco_fb.va` | the Verilog-A oscillator the loop bench settles on (a bounded quadrature state at fout/N) |
-| `benches/*.py` | command benches `osc`, `vcdl`, `pump`, `loop` (also `lock`, `loop_check` and `loop_sign`), `model` (`model_bench.py`) and `logic`, writing plain ngspice decks; `blocks.py`, the block measurement and the rule that the model, loop and lock benches each run; `va_loop.py`, the behavioural loop |
+| `benches/*.py` | command benches `osc`, `vcdl`, `pump`, `bias_sc` (the switched-capacitor reference's g per corner and reference, and the settled state other decks start it from), `loop` (also `lock`, `loop_check` and `loop_sign`), `model` (`model_bench.py`) and `logic`, writing plain ngspice decks; `blocks.py`, the block measurement and the rule that the model, loop and lock benches each run; `va_loop.py`, the behavioural loop; `spicerun.py`, the deck runner and its cache |
 | `meas/` | measurements (crossings, periods, edge errors, charge, band overlap, pump and line figures, cycle checks), tested in `tests/` |
 | `signoff/` | `woolatch.toml` (cells, benches, the project's own rows, faults), the locked limits and `pending` |
 | `doc/` | `design_review.rst` (the project's review table), `failures.md` (design failures), `registers.md`, `crossings.md`, plots |

@@ -546,3 +546,18 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   bench share decks on the first cut's cell: 55-77 % at tt, 40-64 % at ss, 70-85 % at ff). Carried in the model
   (model/loop.py, model/plant.py): at ss the sampled margin is 52.2-56.0 degrees at the rule's code 13 with a share
   of 0.47-0.56 (model bench at ss, G_Q8 120), 57.2-60.8 degrees with the share taken as 1.
+- **The pump's slope on one side of its zero missed the cycles' charge gain at ff.** Taken on the one segment of the
+  net charge that holds the zero (as meas.wave.zero_charge_offset gives it), the model's g missed the ten
+  transistor cycles' dV per ps of error by +6.8 % at ff (-3.7 % at tt, -0.3 % at ss; loop bench runs): the segments
+  below and above zero differ by 5 % there (384 and 364 uA at 0.75 V), the zero lies at -0.4 ps, and the cycles'
+  errors lie on both sides of it. Fix: the slope from -20 to +20 ps about the zero (the charge deck's three
+  points): -0.6 / +0.4 / +4.0 % at tt / ss / ff (the same runs' decks).
+- **The held feedback period drifts more with the split line (open).** At ss the held loop's feedback period missed
+  N / f_fit by 2.6 ps (held_period_error_ps; 1.0 ps with the first cut's line) and the hand-over missed by 4.6 ps
+  against its 5 ps limit (2.6 ps before; loop bench runs at ss). Not isolated: a candidate is the DC part's
+  RC-filtered gate lines (about 3 MHz), which the stages' switching moves after the deck's operating point, so the
+  line's delay still drifts at T_SETTLE. A longer held phase or a faster filter was not tried.
+- **The plan's bandwidth at ff is not reached (the row is met).** With g held at 0.41-0.47 V by the switched-
+  capacitor reference, the bandwidth follows Kvco: 3.05-3.24 MHz sampled at ff (Kvco 190-230 MHz/V) against 4.4-5.0
+  at ss (model bench runs), below the plan's 3.3 MHz aim and above the row's 3 MHz. A larger g at ff alone would
+  need a g that tracks Kvco, which the reference is built not to do.
