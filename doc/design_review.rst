@@ -388,23 +388,25 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
    * - K14
      - no circuit fault moved a model row
      - high
-     - a planted C_lf at twice its value (tests/faults/clf_double.patch) aimed at phase_margin; C_lf at a quarter no
-       longer moves a model row (doc/failures.md) and stays on pump_clf
-     - signoff's faults: ``clf_double`` (spec:phase_margin)
-     - at ss the margin falls to 42-45 degrees under the patch (model bench run); caught in CI of bacf6d4 (faults 5
-       of 5; its model bench at three corners costs 31.7 CPU-minutes)
+     - a planted C_lf at twice its value (tests/faults/clf_double.patch) aimed at phase_margin; with the split delay
+       line it no longer fails that row (a listed miss, signoff/pending), so C_lf at three times
+       (tests/faults/clf_triple.patch) is added on the same row; C_lf at a quarter stays on pump_clf
+     - signoff's faults: ``clf_double`` and ``clf_triple`` (spec:phase_margin)
+     - CI of ed2c1a0: clf_double not caught (50.2 degrees at ss under it, 42-45 with the first cut's line); clf_triple
+       was added after that run: the sampled loop on that run's printed gains with C_lf's MIM part tripled gives
+       43.6-47.1 degrees at ss (the model's arithmetic, not a bench run); its catch in CI is the README's run
    * - K15
      - CI had no room for what is still to come (211 CPU-minutes before the noise model, the drawn block, the spur,
        the flow and bring-up)
      - high
-     - the blocks measured once a bench by the model bench's own steps; the Verilog-A loop's circular 200 ps step
-       dropped; each fault on the shortest bench (the swapped pump on ``make loop-sign``: a preset and a known band,
-       no fit; the wrong hand-over on ``make loop-check``: one fit run); one fit run in place of three; the vcdl
-       decks' operating point no longer fails first at tt and ff; no row, corner, sample or cycle cut
+     - the blocks measured once a corner: a deck simulated once in a checkout is kept (benches/spicerun.py,
+       build/simcache, keyed on everything the simulation reads), so the model, loop and lock benches share the trim
+       step and the band search takes the osc bench's decks; the Verilog-A loop's circular 200 ps step dropped; each
+       fault on the shortest bench; no row, corner, sample or cycle cut
      - ``.ci/run`` prints each bench's CPU time (its ``cpu_bench_min`` lines) and the faults' remainder
-     - not met: 239.8 CPU-minutes in CI of bacf6d4 (spec 184.2, faults 54.9, pytest 0.5), against 211 before and
-       200 allowed; the rule's code in the loop and lock benches (their trim step 7-9 CPU-minutes a run) and the
-       model-row fault (31.7) cost more than the cuts saved. Breakdown in signoff/pending (ci-cpu-budget)
+     - not met: 290.3 CPU-minutes in CI of ed2c1a0 (spec 231.0, faults and checks 58.4, pytest 0.6) against 200: this
+       issue's second step, share decks, switched-capacitor state, finer settling run and the split line's larger
+       cell added more than the cache saved. Breakdown in signoff/pending (ci-cpu-budget)
    * - Q1
      - K4's larger devices would slow the V-to-I that K3 must speed up
      - high
@@ -436,6 +438,6 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
    * - Q5
      - merging decks cannot bring CI down: the whole loop's operating point, not the kit's loading, costs the time
      - medium
-     - the structural cuts of K15; no deck merged for time
+     - the structural cuts of K15 (one simulation of each deck a checkout); no deck merged for time
      - ``.ci/run`` prints each bench's CPU time
      - not met, see K15
