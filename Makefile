@@ -116,8 +116,9 @@ loop-sign: check-env netlist va venv
 pytest: check-env netlist va venv
 	$(PY) -m pytest -q tests
 
+# the copies signoff plants each fault in read and add to this checkout's simulation cache (benches/spicerun.py)
 signoff: check-env netlist va venv
-	signoff run signoff/woolatch.toml
+	WOOLATCH_SIMCACHE_DIR=$(CURDIR)/build/simcache signoff run signoff/woolatch.toml
 
 test: pytest signoff
 

@@ -99,9 +99,14 @@ def preamble(stdcells=False, levels=()):
 
 
 def _ngspice(cir, log, d):
+    """ngspice in batch on one deck; prints the run's own CPU seconds (from wait4) as a comment line, so that a
+    bench's log shows where its time goes."""
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit().parent))
-    proc = subprocess.run(["ngspice", "-b", cir.name, "-o", log.name], cwd=d, env=env,
-                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    proc = subprocess.Popen(["ngspice", "-b", cir.name, "-o", log.name], cwd=d, env=env,
+                            stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    print(f"# deck {cir.stem}: {usage.ru_utime + usage.ru_stime:.1f} CPU-s", flush=True)
     text = log.read_text(errors="replace") if log.exists() else ""
     bad = [ln for ln in text.splitlines()
            if ln.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in ln.lower()
@@ -159,7 +164,10 @@ def run(deck, name):
 
 # ---- the simulation cache: what a deck reads ---------------------------------------------------------------------
 
-CACHE = ROOT / "build" / "simcache"
+# The cache's folder: build/simcache of this checkout, or $WOOLATCH_SIMCACHE_DIR where the Makefile's signoff target
+# sets it (its own build/simcache), so that the copies signoff plants a fault in share the clean run's decks: a deck
+# the patch changes, or that reaches a cell it changes, has another key and is simulated in the copy
+CACHE = pathlib.Path(os.environ.get("WOOLATCH_SIMCACHE_DIR") or ROOT / "build" / "simcache")
 STATS = {"run": 0, "cached": 0}
 _DIGESTS = {}
 _VERSION = []
@@ -190,21 +198,32 @@ def _instance_cell(line):
     return toks[-1].lower() if len(toks) > 1 else None
 
 
-def _subckts(path):
-    """{name: text} of a project file's subcircuits, and the text outside them less its comments."""
+def _split_cells(lines):
+    """{name: text} of the subcircuits in joined lines, each in one spelling (SPICE's: case and spacing free,
+    comments dropped, `.ends NAME` as `.ends`), and the other lines. A kit cell that one bench writes into its deck
+    and another reads from the cell netlist is then the same text."""
     cells, rest, cur, body = {}, [], None, []
-    for ln in _joined(pathlib.Path(path).read_text(errors="replace")):
-        low = ln.strip().lower()
+    for ln in lines:
+        low = " ".join(ln.lower().split())
         if low.startswith(".subckt"):
-            cur, body = low.split()[1], [ln]
+            cur, body = low.split()[1], [low]
         elif cur is not None:
-            body.append(ln)
             if low.startswith(".ends"):
+                body.append(".ends")
                 cells[cur] = "\n".join(body)
                 cur = None
-        elif low and not low.startswith("*"):
-            rest.append(ln)          # comments outside the cells (signoff names the bench there) change nothing
-    return cells, "\n".join(rest)
+            elif low and not low.startswith("*"):
+                body.append(low)
+        else:
+            rest.append(ln)
+    return cells, rest
+
+
+def _subckts(path):
+    """{name: text} of a project file's subcircuits, and the text outside them less its comments."""
+    cells, rest = _split_cells(_joined(pathlib.Path(path).read_text(errors="replace")))
+    # comments outside the cells (signoff names the bench there) change nothing
+    return cells, "\n".join(ln for ln in rest if ln.strip() and not ln.strip().startswith("*"))
 
 
 def _file_digest(path):
@@ -234,8 +253,8 @@ def deck_key(deck):
     h = hashlib.sha256()
     h.update(_ngspice_version().encode())
     h.update(os.environ.get("SIGNOFF_SEED", "").encode())
-    pool, texts = {}, []
-    lines = _joined(deck)
+    pool, lines = _split_cells(_joined(deck))      # the deck's own subcircuits join the cell files' pool
+    texts = []
     for i, ln in enumerate(lines):
         for tok in re.findall(r"(/[^\s'\"]+)", ln):
             if os.path.isfile(tok):
@@ -245,7 +264,8 @@ def deck_key(deck):
                 else:
                     cells, rest = _subckts(tok)
                     if cells:
-                        pool.update(cells)
+                        for name, text in cells.items():
+                            pool.setdefault(name, text)
                         ln = ln.replace(tok, "<cells>")
                         texts.append(rest)
                     else:
@@ -311,8 +331,8 @@ def main(body):
         body()
     except BenchError as exc:
         print(f"bench error: {exc}", file=sys.stderr)
-        print(f"# decks: {STATS['run']} simulated, {STATS['cached']} from build/simcache", flush=True)
+        print(f"# decks: {STATS['run']} simulated, {STATS['cached']} from the cache ({CACHE})", flush=True)
         print(f"cpu_bench_min = {cpu_minutes():.4g}", flush=True)
         sys.exit(1)
-    print(f"# decks: {STATS['run']} simulated, {STATS['cached']} from build/simcache", flush=True)
+    print(f"# decks: {STATS['run']} simulated, {STATS['cached']} from the cache ({CACHE})", flush=True)
     print(f"cpu_bench_min = {cpu_minutes():.4g}", flush=True)

@@ -368,16 +368,19 @@ def prescaler(vdd):
 
 
 def one_code(vdd, code, with_ring=True, with_sweep=True):
-    """Delay and Kd at the presets (with_sweep) and the ring period (with_ring) of one code. A ring without the
-    sweep takes its run length from the slowest point alone (0.45 V - DV), a deck of one line (about 2 s of CPU
-    at tt against 15 s for the six-line sweep)."""
+    """Delay and Kd at the presets (with_sweep) and the ring period (with_ring) of one code. The ring takes its run
+    length from the slowest point alone (0.45 V - DV), a deck of one line (about 2 s of CPU at tt against 15 s for
+    the six-line sweep), with or without the sweep: the ring deck is then the same in this bench and in the model,
+    loop and lock benches, and is simulated once a corner (benches/spicerun.py's cache). From the sweep's own
+    slowest point the run length differed in its last digits, and this bench's two ring decks ran again in the
+    model bench (about 66 CPU-s at tt)."""
     slowest = (PRESETS[0], round(PRESETS[0] - DV, 4))
-    dl = sweep(vdd, code) if with_sweep else sweep(vdd, code, [slowest]) if with_ring else {}
+    dl = sweep(vdd, code) if with_sweep else {}
     delay, kd = {}, {}
     if with_sweep:
         delay = {v: (dl[(v, round(v - DV, 4))] + dl[(v, round(v + DV, 4))]) / 2 for v in PRESETS}
         kd = {v: vm.kd(dl[(v, round(v - DV, 4))], dl[(v, round(v + DV, 4))], DV) for v in PRESETS}
-    per = ring(vdd, code, max(dl.values())) if with_ring else {}
+    per = ring(vdd, code, sweep(vdd, code, [slowest])[slowest]) if with_ring else {}
     return code, delay, kd, per
 
 

@@ -58,3 +58,27 @@ def test_comment_outside_cells_keeps_key(tmp_path):
     # signoff writes the bench's name in a comment at the top of the cell netlist it hands over
     k0 = sr.deck_key(deck(tmp_path, "* The cells of bench model\n" + CELLS))
     assert sr.deck_key(deck(tmp_path, "* The cells of bench loop\n" + CELLS)) == k0
+
+
+def test_copy_in_another_folder_keeps_key(tmp_path):
+    # a fault's copy of the project names its files under another root: the key follows their content, so its decks
+    # that the patch does not reach find the clean run's results (the Makefile's signoff target shares the cache)
+    a, b = tmp_path / "clean", tmp_path / "copy"
+    a.mkdir()
+    b.mkdir()
+    assert sr.deck_key(deck(a, CELLS)) == sr.deck_key(deck(b, CELLS))
+    assert sr.deck_key(deck(b, CELLS.replace("w=1u", "w=3u"))) != sr.deck_key(deck(a, CELLS))
+
+
+def test_cell_inline_or_from_netlist_same_key(tmp_path):
+    # the vcdl bench writes a kit cell into its deck where its cell netlist lacks it; the loop bench's netlist holds
+    # it (spelt with `.ends NAME`): the same simulation, the same key
+    a, b = tmp_path / "a", tmp_path / "b"
+    a.mkdir()
+    b.mkdir()
+    inv = CELLS.split(".subckt buf")[0]
+    rest = ".subckt buf" + CELLS.split(".subckt buf")[1]
+    in_netlist = deck(a, CELLS.replace(".ends\n", ".ends inv\n", 1))
+    inline = deck(b, rest).replace("xb in out", inv.upper() + "xb in out")
+    assert sr.deck_key(in_netlist) == sr.deck_key(inline)
+    assert sr.deck_key(inline.replace("W=1U", "W=2U")) != sr.deck_key(in_netlist)

@@ -204,9 +204,12 @@ Every deck goes through `benches/spicerun.py`, which keeps each deck's log and d
 of everything the simulation reads (the deck's text, the files it names by their content, of the cell netlist only
 the subcircuits the deck reaches, ngspice's version, the mismatch seed). A deck already simulated in this checkout,
 by this bench or another (the model, loop and lock benches share the trim step; the band search takes the osc
-bench's decks), is read back, not run again, so each block is measured once a corner (design review K15). CI runs
-on a clean clone, where the cache starts empty; `WOOLATCH_SIMCACHE=0` turns it off, and `rm -rf build/simcache`
-empties it.
+bench's decks), is read back, not run again, so each block is measured once a corner (design review K15). A
+subcircuit counts by its content, whether the deck holds it or the cell netlist does. `make signoff` (and so `make
+test`) hands the copies in which signoff plants each fault the same cache (`WOOLATCH_SIMCACHE_DIR`): a deck that the
+patch changes, or that reaches a cell it changes, has another key and is simulated in the copy, and the rest is read
+back. CI runs on a clean clone, where the cache starts empty; `WOOLATCH_SIMCACHE=0` turns it off, and `rm -rf
+build/simcache` empties it.
 
 ## The controller
 

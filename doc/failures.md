@@ -524,6 +524,22 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   band search takes the osc bench's own decks. First cut of the key: signoff writes the bench's name in a comment at
   the head of the netlist it hands over, so no deck of one bench matched another's (loop bench at tt: 58 decks
   simulated, 0 from the cache, after a model bench at tt); comments outside the cells are no longer part of it.
+- **Decks that were the same simulation still ran twice a corner.** A vcdl bench at tt after a loop bench at tt
+  (issue 14's runs on 2026-12-23, the cache on) simulated every deck again. Causes: (1) the vcdl bench writes the kit
+  cells its cell netlist lacks into the deck (the flip-flop, with `.ends` alone), while the loop bench's netlist
+  holds them (with `.ends NAME`): the texts differed; (2) the vcdl bench took a ring deck's run length from its
+  six-line sweep and the model bench from its one-line slow point, so the two ring decks differed in the last digits
+  of their stop time; (3) the copies signoff plants a fault in kept a cache of their own, so each clf fault ran the
+  model bench's rings and line sweeps again (clf_double: 32.0 CPU-minutes in the CI run of ed2c1a0, the whole model
+  bench's cost). Fix: the key takes every subcircuit, in the deck or in a cell file, in one spelling (case, spacing,
+  comments and the name after `.ends` dropped); the ring's run length comes from the slow point in every bench; the
+  Makefile's signoff target points the fault copies at the clean run's cache ($WOOLATCH_SIMCACHE_DIR). Known-answer
+  tests in tests/test_simcache.py. clf_triple at tt in a copy with the shared cache: 9.3 CPU-minutes, 27 decks
+  simulated and 41 read back (the band search's oscillator decks hold C_lf and run again).
+- **A ring deck with its step ceiling lifted over the ring's idle wait ran longer.** Tried to cut the ring decks
+  (the line waits some 20 ns for its closing timer at a 50 ps ceiling): a 1 ns ceiling with breakpoints every 50 ps
+  from 15 ns took 3473 time points against 1084 and 104 CPU-s against 38 (code 8 at tt, hand run), and its periods
+  moved by 0.4 %. Not taken.
 - **The switched-capacitor reference's holds broke the whole loop's operating point.** The 1 ohm holds of
   benches/bias_sc.py on xs, gs and gcp with the loop deck's .ic (vctrl and the tank's kick) failed at tt with every
   solver setting ('trouble with node xpll.vpre_mid'; loop_sign run), and the divider-latency deck failed likewise
