@@ -10,7 +10,9 @@ names the issue that takes it up.
 Where a figure comes from:
 
 - "CI" is ``signoff run signoff/woolatch.toml`` as ``.ci/run`` runs it on a clean clone (``build/signoff/woolatch/``,
-  each bench's log in ``spec/BENCH/CORNER/command.log``); the README's results table names that run.
+  each bench's log in ``spec/BENCH/CORNER/command.log``); the README's results table names that run. The rows'
+  figures of "CI of ed2c1a0" were printed again, the same to the digits quoted, by CI of 08cbf59 (the README's run;
+  between the two only the simulation cache's key, the ring deck's run length and the faults changed).
 - "bench run" is ``signoff sim signoff/woolatch.toml BENCH --corner C --samples 0`` run while designing, on the
   block's branch or on main after its merge (``build/.../spec/BENCH/C/command.log``); the issue's closing note lists
   which.
@@ -392,21 +394,23 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        line it no longer fails that row (a listed miss, signoff/pending), so C_lf at three times
        (tests/faults/clf_triple.patch) is added on the same row; C_lf at a quarter stays on pump_clf
      - signoff's faults: ``clf_double`` and ``clf_triple`` (spec:phase_margin)
-     - CI of ed2c1a0: clf_double not caught (50.2 degrees at ss under it, 42-45 with the first cut's line); clf_triple
-       was added after that run: the sampled loop on that run's printed gains with C_lf's MIM part tripled gives
-       43.6-47.1 degrees at ss (the model's arithmetic, not a bench run); its catch in CI is the README's run
+     - CI of 08cbf59: clf_triple caught (43.6 / 43.6 / 47.1 degrees at ss at 195 / 200 / 205 MHz against at least
+       50; 47.3 at tt, 46.8 at ff); clf_double not caught, a listed miss (50.2 degrees at ss, 42-45 with the first
+       cut's line)
    * - K15
      - CI had no room for what is still to come (211 CPU-minutes before the noise model, the drawn block, the spur,
        the flow and bring-up)
      - high
      - the blocks measured once a corner: a deck simulated once in a checkout is kept (benches/spicerun.py,
-       build/simcache, keyed on everything the simulation reads), so the model, loop and lock benches share the trim
-       step and the band search takes the osc bench's decks; the Verilog-A loop's circular 200 ps step dropped; each
-       fault on the shortest bench; no row, corner, sample or cycle cut
+       build/simcache, keyed on everything the simulation reads, a subcircuit by its content wherever it is written),
+       so the model, loop and lock benches share the trim step, the vcdl bench's rings and sweeps, and the band search
+       takes the osc bench's decks; the copies signoff plants a fault in read the clean run's cache; the Verilog-A
+       loop's circular 200 ps step dropped; each fault on the shortest bench; no row, corner, sample or cycle cut
      - ``.ci/run`` prints each bench's CPU time (its ``cpu_bench_min`` lines) and the faults' remainder
-     - not met: 290.3 CPU-minutes in CI of ed2c1a0 (spec 231.0, faults and checks 58.4, pytest 0.6) against 200: this
-       issue's second step, share decks, switched-capacitor state, finer settling run and the split line's larger
-       cell added more than the cache saved. Breakdown in signoff/pending (ci-cpu-budget)
+     - not met: 253.3 CPU-minutes in CI of 08cbf59 (spec 183.0, faults and checks 69.3, pytest 0.6) against 200
+       (290.3 in CI of ed2c1a0, before the shared fault cache and the key by content, without clf_triple). What
+       remains is simulation the rows, corners, samples, cycles and faults ask for. Breakdown in signoff/pending
+       (ci-cpu-budget)
    * - Q1
      - K4's larger devices would slow the V-to-I that K3 must speed up
      - high

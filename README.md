@@ -32,40 +32,37 @@ switch and holds the detector's flip-flops cleared, so no pump current fights th
 
 ## Results
 
-From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone of the commit bacf6d4 ("Loop and lock
-benches at the rule's band and code ...") (CI=true, an empty HOME, the shared folder beside it) on 2026-12-23: exit 0,
-verdict `SIGNOFF OPEN`, spec 25 of 34 items, faults 5 of 5, 239.8 CPU-minutes (`.ci/run`'s own count; about 54
-minutes on 8 cores; a lock bench run of this issue, two ngspice processes, ran beside it for its first 25 minutes).
-Only documents and comments changed after it: this README, doc/design_review.rst, doc/failures.md, the docstring of
-benches/loop.py (two figures, 0.4 % to 0.5 %, and where step 5's Icp is measured), a fault's comment in
-signoff/woolatch.toml, the reasons in
-signoff/pending and the loop plot, copied from that clone. The table is that run's
-`build/signoff/woolatch/spec/table.md`, copied as it was written; "worst" is the worst corner, reference or mismatch
-sample, and "met on the schematic" means that no layout is extracted yet. The project's own rows (the pump's
-matching and capacitor, the detector's pulse, hold drift, the delay line's sign, flatness, span, pulse and ring)
-follow the specification's. The loop rows (settled error, correction, model_agreement, power) are at the band and
-trim code that the controller's rule chooses from the loop bench's own measurement of the blocks, the model bench's
-at the same corner.
+From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone of the commit 08cbf59 ("CI's budget
+(issue 14): ...") (CI=true, an empty HOME, the shared folder beside it) on 2026-12-23: exit 0, verdict `SIGNOFF
+OPEN`, spec 25 of 34 items, faults 5 of 6 (the one not caught, clf_double, is a listed miss in signoff/pending),
+253.3 CPU-minutes (`.ci/run`'s own count; about 40 minutes on 8 cores). Only documents changed after it: this README,
+doc/design_review.rst, doc/failures.md, the reasons in signoff/pending and the tuning plot, copied from that clone.
+The table is that run's `build/signoff/woolatch/spec/table.md`, copied as it was written; "worst" is the worst
+corner, reference or mismatch sample, and "met on the schematic" means that no layout is extracted yet. The
+project's own rows (the pump's matching and capacitor, the detector's pulse, hold drift, the delay line's sign,
+flatness, span, pulse and ring) follow the specification's. The loop rows (settled error, correction,
+model_agreement, power) are at the band and trim code that the controller's rule chooses from the loop bench's own
+measurement of the blocks, the model bench's at the same corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | lowest frequency reached over all bands, control voltage over the pump's output window | at most 6.24 | 6.167 | GHz | ss | 5.9623 | 6.167 | met on the schematic |
-| highest frequency reached over all bands, control voltage over the pump's output window | at least 6.56 | 6.6358 | GHz | ff | 6.6358 | 7.1951 | met on the schematic |
-| least overlap of adjacent bands, as a share of the lower band's tuning span | at least 10 | 13.271 | % | ff | 13.271 | 28.18 | met on the schematic |
-| closed-loop -3 dB bandwidth after trim | at least 3 | 3.1085 | MHz | ff | 3.1085 | 5.073 | met on the schematic |
-| closed-loop -3 dB bandwidth after trim | at most 6 | 5.073 | MHz | ss | 3.1085 | 5.073 | met on the schematic |
-| open-loop phase margin after trim | at least 50 | 52.814 | deg | ss | 52.814 | 66.696 | met on the schematic |
-| closed-loop peaking after trim | at most 1 | 0.7538 | dB | ss | 0 | 0.7538 | met on the schematic (stretch) |
-| from the end of band search until the detector's phase error stays within 1 % of the reference period | at most 10 | 1.96 | us | ff | 1.7463 | 1.96 | met on the schematic |
+| highest frequency reached over all bands, control voltage over the pump's output window | at least 6.56 | 6.6358 | GHz | ff | 6.6358 | 7.1952 | met on the schematic |
+| least overlap of adjacent bands, as a share of the lower band's tuning span | at least 10 | 13.299 | % | ff | 13.299 | 28.194 | met on the schematic |
+| closed-loop -3 dB bandwidth after trim | at least 3 | 3.0931 | MHz | ff | 3.0931 | 4.9386 | met on the schematic |
+| closed-loop -3 dB bandwidth after trim | at most 6 | 4.9386 | MHz | ss | 3.0931 | 4.9386 | met on the schematic |
+| open-loop phase margin after trim | at least 50 | 59.474 | deg | ss | 59.474 | 65.969 | met on the schematic |
+| closed-loop peaking after trim | at most 1 | 0.0065691 | dB | ss | 0 | 0.0065691 | met on the schematic (stretch) |
+| from the end of band search until the detector's phase error stays within 1 % of the reference period | at most 10 | 1.975 | us | ff | 1.715 | 1.975 | met on the schematic |
 | integrated 10 kHz to 100 MHz, reference floor -150 dBc/Hz, from .noise and simulated sensitivities | at most 1.5 |  | ps rms |  |  |  | not measured |
 | jitter_stretch | at most 1.1 |  | ps rms |  |  |  | not measured (stretch) |
-| magnitude of the settled phase error at the detector inputs, every block on transistors | at most 40 | 19.365 | ps | ss | 2.9805 | 19.365 | met on the schematic |
-| magnitude of the pump's net correction per reference cycle, as charge over pump current | at most 40 | 33.689 | ps | ss | 25.935 | 33.689 | met on the schematic |
-| magnitude of the settled phase error of the whole loop on transistors, settling from a preset band, control voltage and phase error | at most 40 | 0.65745 | ps | tt | 0.65745 | 0.65745 | met on the schematic |
-| largest difference between model and transistors on a phase step, as a share of the step | at most 20 | 18.828 | % | ss | 8.2647 | 18.828 | met on the schematic |
-| power | at most 36 | 16.221 | mW | tt | 16.221 | 16.221 | met on the schematic |
-| magnitude of the phase offset at the detector inputs where the pump's net charge is zero | at most 40 | 8.7482 | ps | tt sample 2 | 0.21156 | 8.7482 | met on the schematic |
-| the same offset without mismatch, at every corner | at most 40 | 7.8517 | ps | ss | 0.98073 | 7.8517 | met on the schematic |
+| magnitude of the settled phase error at the detector inputs, every block on transistors | at most 40 | 2.1647 | ps | ss | 0.73082 | 2.1647 | met on the schematic |
+| magnitude of the pump's net correction per reference cycle, as charge over pump current | at most 40 | 25.908 | ps | ff | 17.586 | 25.908 | met on the schematic |
+| magnitude of the settled phase error of the whole loop on transistors, settling from a preset band, control voltage and phase error | at most 40 | 2.6526 | ps | tt | 2.6526 | 2.6526 | met on the schematic |
+| largest difference between model and transistors on a phase step, as a share of the step | at most 20 | 6.9179 | % | ff | 4.9531 | 6.9179 | met on the schematic |
+| power | at most 36 | 16.334 | mW | tt | 16.334 | 16.334 | met on the schematic |
+| magnitude of the phase offset at the detector inputs where the pump's net charge is zero | at most 40 | 10.645 | ps | tt sample 24 | 1.0798 | 10.645 | met on the schematic |
+| the same offset without mismatch, at every corner | at most 40 | 4.8997 | ps | ss | 1.6625 | 4.8997 | met on the schematic |
 | ref_spur | at most -40 |  | dBc |  |  |  | not measured |
 | ref_spur_stretch | at most -45 |  | dBc |  |  |  | not measured (stretch) |
 | logic_bench | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -76,14 +73,14 @@ at the same corner.
 | flow_drc | at most 0 |  |  |  |  |  | not measured |
 | flow_route | at most 0 |  |  |  |  |  | not measured |
 | flow_antenna | at most 0 |  |  |  |  |  | not measured |
-| largest magnitude of the pump's (Iup - Idn)/mean over 0.45-0.75 V, at the corner's own vdd (1.14 V at ss; tt and ff at 1.14 V are crossings) | at most 2 | 0.5113 | % | ss | 0.13436 | 0.5113 | met on the schematic |
-| largest magnitude of the pump's (Iup - Idn)/mean over 0.35-0.85 V, at the corner's own vdd (1.14 V at ss; tt and ff at 1.14 V are crossings) | at most 5 | 1.8683 | % | ss | 0.24583 | 1.8683 | met on the schematic |
-| the detector's minimum pulse: the longer of up and dn at zero offset, with the pump as its load | at most 250 | 228.06 | ps | ss | 119.17 | 228.06 | met on the schematic |
-| the loop capacitor as the pump holds it (four cap_cmim units and the pump's own output, 1 MHz AC at 0.60 V): the plan's 4 pF with the kit's MIM spread (3.8-4.6 pF over the corners) | at least 3.5, at most 5 | 3.7869 | pF | ff | 3.7869 | 4.6091 | met on the schematic |
-| largest departure of vctrl from the 0.60 V preset over 20 reference cycles with hold = 1 and a running detector (ref 200 MHz, feedback 1 ns late and 10 % slower), vctrl on the pump's own C_lf | at most 5 | 0.006895 | mV | ss | 0.000623 | 0.006895 | met on the schematic |
-| least delay gain over the 16 trim codes at 0.45, 0.60 and 0.75 V: positive, the line shortens as vctrl rises | at least 0.1 | 0.75068 | ns/V | ss | 0.75068 | 0.77905 | met on the schematic |
-| delay gain over 0.45-0.75 V: the largest departure from its mean, worst over the 16 trim codes | at most 20 | 15.133 | % | ss | 13.284 | 15.133 | met on the schematic |
-| delay gain at 0.60 V of the top trim code over that of the lowest | at least 3.5 | 3.6162 | ratio | ss | 3.6162 | 3.7617 | met on the schematic |
+| largest magnitude of the pump's (Iup - Idn)/mean over 0.45-0.75 V, at the corner's own vdd (1.14 V at ss; tt and ff at 1.14 V are crossings) | at most 2 | 0.5949 | % | ss | 0.14341 | 0.5949 | met on the schematic |
+| largest magnitude of the pump's (Iup - Idn)/mean over 0.35-0.85 V, at the corner's own vdd (1.14 V at ss; tt and ff at 1.14 V are crossings) | at most 5 | 1.8776 | % | ss | 0.22677 | 1.8776 | met on the schematic |
+| the detector's minimum pulse: the longer of up and dn at zero offset, with the pump as its load | at most 250 | 234.07 | ps | ss | 121.85 | 234.07 | met on the schematic |
+| the loop capacitor as the pump holds it (four cap_cmim units and the pump's own output, 1 MHz AC at 0.60 V): the plan's 4 pF with the kit's MIM spread (3.8-4.6 pF over the corners) | at least 3.5, at most 5 | 3.7754 | pF | ff | 3.7754 | 4.6112 | met on the schematic |
+| largest departure of vctrl from the 0.60 V preset over 20 reference cycles with hold = 1 and a running detector (ref 200 MHz, feedback 1 ns late and 10 % slower), vctrl on the pump's own C_lf | at most 5 | 0.006741 | mV | ss | 0.001601 | 0.006741 | met on the schematic |
+| least delay gain over the 16 trim codes at 0.45, 0.60 and 0.75 V: positive, the line shortens as vctrl rises | at least 0.1 | 0.79862 | ns/V | ss | 0.79862 | 0.86389 | met on the schematic |
+| delay gain over 0.45-0.75 V: the largest departure from its mean, worst over the 16 trim codes | at most 20 | 18.878 | % | ff | 13.244 | 18.878 | met on the schematic |
+| delay gain at 0.60 V of the top trim code over that of the lowest | at least 3.5 | 3.6133 | ratio | ss | 3.6133 | 3.7716 | met on the schematic |
 | the top trim code at 0.35 V passes every 2.5 ns pulse of a 200 MHz input whole and rail to rail | at least 1 | 1 | pass | tt | 1 | 1 | met on the schematic |
 | the ring closed while a 200 MHz input runs in the line carries one edge | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
 
@@ -92,50 +89,55 @@ The same run's benches printed, beside their rows (each from `build/signoff/wool
 | figure | tt | ss | ff |
 |---|---|---|---|
 | vco power (mW) (`osc.vco_power_mw`) | 3.90 | 3.02 | 4.91 |
-| start-up gm over tank loss (`osc.startup_gm_ratio`) | 3.82 | 2.51 | 5.34 |
-| supply pushing (MHz/V) (`osc.pushing_mhz_per_v`) | -686 | -748 | -547 |
-| lock-voltage shift, 5 % supply step (V) (`osc.vlock_shift_v`) | 0.163 | 0.130 | 0.194 |
-| Icp (uA) (`pump.icp_ua`) | 379 | 334 | 428 |
-| C_lf (pF) (`pump.c_lf_pf`) | 4.20 | 4.61 | 3.79 |
-| near window Tw (ps) (`pump.tw_ps`) | 67 | 91 | 49 |
-| Kd, top code at 0.60 V (ns/V) (`vcdl.kd_ns_per_v_c15_vmid`) | 3.57 | 3.30 | 3.54 |
-| line delay, top code at 0.60 V (ns) (`vcdl.delay_ns_c15`) | 4.14 | 4.62 | 3.75 |
-| Kd per ns of line, top code (1/V) (`vcdl.kd_per_ns_top`) | 0.86 | 0.71 | 0.94 |
-| band and trim code the controller's rule chooses at 200 MHz (`model.band_f200`, `model.code_f200`) | 9, 12 | 11, 13 | 5, 11 |
-| the same in the loop bench (`loop.band`, `loop.trim_code`) and, at tt, the lock bench (`lock.band`, `lock.trim_code`) | 9, 12 (lock 9, 12) | 11, 13 | 5, 11 |
-| zeta at 200 MHz after trim (`model.zeta_f200`) | 0.74 | 0.55 | 0.86 |
+| supply pushing (MHz/V) (`osc.pushing_mhz_per_v`) | -685 | -748 | -546 |
+| lock-voltage shift, 5 % supply step (V) (`osc.vlock_shift_v`) | 0.163 | 0.130 | 0.193 |
+| Icp (uA) (`pump.icp_ua`) | 338 | 361 | 311 |
+| C_lf (pF) (`pump.c_lf_pf`) | 4.20 | 4.61 | 3.78 |
+| static phase error without mismatch (ps) (`pump.spe_ps`) | 4.17 | 4.90 | 1.66 |
+| least share of a vctrl step on the next edge, codes the rule can pick (%) (`vcdl.share_min_pct`) | 97.7 | 91.8 | 97.6 |
+| zeta at 195 / 200 / 205 MHz after trim (`model.zeta_f195`, `_f200`, `_f205`) | 0.76 / 0.82 / 0.84 | 0.69 / 0.69 / 0.77 | 0.74 / 0.82 / 0.81 |
+| g = Icp/(fref C_lf) at 200 MHz (V) (`model.g_v_f200`) | 0.457 | 0.445 | 0.470 |
+| band and trim code at 200 MHz (`model.band_f200`, `model.code_f200`; the loop bench's `band`, `trim_code` equal) | 9, 12 (9, 12) | 11, 13 (11, 13) | 5, 11 (5, 11) |
 | preset the loop is held at and released from (V) (`loop.vpre_v`) | 0.60 | 0.45 | 0.75 |
-| reference of the ten cycles, the held loop's frequency over N (MHz) (`loop.fref_run_mhz`) | 199.89 | 199.12 | 200.19 |
-| settled error, signed (ps) (`loop.va_error_ps`) | -2.98 | -19.36 | -3.50 |
-| hand-over miss (ps) (`loop.handover_miss_ps`) | 1.24 | 2.05 | 0.01 |
-| transistor loop's own zero-charge error (ps) (`loop.cycles_zero_charge_error_ps`) | -0.68 | -9.11 | -2.32 |
-| whole loop on transistors from the preset: cycles to lock (`lock.lock_cycles`) | 32 | | |
-| CPU-minutes of the bench (`cpu_bench_min`): osc | 14.1 | 12.1 | 13.2 |
-| model | 13.1 | 11.6 | 14.3 |
-| loop (its trim step, the rings and the band search: `loop.cpu_trim_min`) | 17.9 (8.9) | 16.7 (8.4) | 16.7 (7.7) |
-| lock | 23.5 | | |
+| settled error of the settling run, signed (ps) (`loop.va_error_ps`) | 2.09 | -2.16 | -0.73 |
+| transistor cycles' own zero-charge error (ps) (`loop.cycles_zero_charge_error_ps`) | 2.65 | -5.26 | -0.84 |
+| pump's zero-charge offset at the preset (ps) (`loop.pump_zero_ps`) | 3.69 | -4.90 | -0.42 |
+| spread of those three equilibria (ps) (`loop.equilibria_spread_ps`) | 1.60 | 3.09 | 0.42 |
+| hand-over miss (ps) (`loop.handover_miss_ps`) | 1.57 | 4.56 | 0.24 |
+| charge gain, model / cycles (mV/ps) (`loop.g_model_mv_per_ps`, `loop.g_cycles_mv_per_ps`) | 0.0914 / 0.0909 | 0.0866 / 0.0870 | 0.0936 / 0.0973 |
+| model against the cycles after the 120 ps step (%) (`loop.step_error_pct`) | 4.95 | 5.15 | 6.92 |
+| whole loop on transistors from the preset: cycles to lock (`lock.lock_cycles`) | 34 | | |
+| CPU-minutes of the bench (`cpu_bench_min`): osc | 10.7 | 10.1 | 12.7 |
+| CPU-minutes of the bench (`cpu_bench_min`): vcdl | 10.6 | 10.4 | 10.8 |
+| CPU-minutes of the bench (`cpu_bench_min`): pump | 1.3 | 1.3 | 1.4 |
+| CPU-minutes of the bench (`cpu_bench_min`): model | 5.8 | 7.4 | 11.8 |
+| CPU-minutes of the bench (`cpu_bench_min`): loop | 22.0 | 18.7 | 15.8 |
+| CPU-minutes of the bench (`cpu_bench_min`): lock | 15.3 |  |  |
 
-`.ci/run` printed the CPU time of each bench from these lines: the spec stage's benches 184.2 CPU-minutes (osc 39.3,
-loop 51.3, model 39.0, lock 23.5, vcdl 16.7, pump 14.0 with its 30 samples, logic 0.3), the faults and signoff's own
-checks 54.9 (the C_lf-at-twice fault's model bench at three corners 31.7, the C_lf-at-a-quarter fault's pump bench
-3.9, the loop checks clean and patched 18.4), pytest 0.5: 239.8 in all, over the 200 that keep CI within two hours on
-two cores (signoff/pending, ci-cpu-budget).
+The bandwidth at ff (3.09 MHz) meets the row (at least 3) but lies below the 3.3 MHz that the plan aims at; the
+phase margin's least, 59.5 degrees at ss, lies above the plan's 55.
+
+`.ci/run` printed the CPU time of each bench from these lines: the spec stage's benches 183.0 CPU-minutes (loop 56.6,
+osc 33.5, vcdl 31.9, model 24.9, pump 20.6 with its 30 samples at 0.5-0.8 each, lock 15.3, logic 0.3), the faults and
+signoff's own checks 69.3 (the C_lf-at-twice and C_lf-at-three-times faults' model bench at three corners 23.7 and
+23.8, the C_lf-at-a-quarter fault's pump bench 4.0, the swapped pump's and the wrong hand-over's loop checks 3.9 and
+4.8, the rest signoff's clean copies and checks), pytest 0.6: 253.3 in all, over the 200 that keep CI within two
+hours on two cores (signoff/pending, ci-cpu-budget).
 
 Plots, from the same run: the tuning curves of every band at tt (`doc/tuning_tt.png`, written by the `osc` bench at
 tt; 0.45, 0.60 and 0.75 V on bands 0, 5, 8, 10 and 15, the window's ends on the others) and the loop at tt
 (`doc/lock_tt.png`, written by the `loop` bench at tt at the rule's band and code: the Verilog-A loop settling from
-the preset, then the ten transistor cycles after the 20 ps step beside the model).
+the preset, then the transistor cycles after the 20 ps and the 120 ps steps beside the model).
 
 ![tuning curves at tt](doc/tuning_tt.png) ![lock transient at tt](doc/lock_tt.png)
 
 What is not met or not built stands in `signoff/pending`, each item with its reason; CI prints it. Not met: the
-trim rule's ζ at ss (its Icp·Tref/C_lf is a fixed 0.47 V, about 0.33 V there: ζ 0.55 at 200 MHz where the plan aims
-at 0.75, the margin still met), the lock-voltage shift for a 5 % supply step (L5: a regulated oscillator supply), and
-CI's CPU time (239.8 CPU-minutes against 200). model_agreement is met, but the plant's equilibrium in it is read from
-the ten cycles it is judged on (model-agreement-equilibrium). Not built: the noise model (jitter), the drawn
-`pfd_cp_vcdl` and its spur bench, the bring-up driver and the controller's flow. The design review's findings, each
-with its test or run (or marked open with the issue that takes it), are in `doc/design_review.rst`; design failures
-met on the way are in `doc/failures.md`.
+lock-voltage shift for a 5 % supply step (L5: a regulated oscillator supply), CI's CPU time (253.3 CPU-minutes
+against 200), and one planted fault not caught (the loop capacitor at twice its value, a listed miss; at three times
+it fails the phase margin at ss). Not built: the noise model (jitter), the drawn `pfd_cp_vcdl` and its spur bench,
+the bring-up driver and the controller's flow. The design review's findings, each with its test or run (or marked
+open with the issue that takes it), are in `doc/design_review.rst`; design failures met on the way are in
+`doc/failures.md`.
 
 ## Set-up and use
 

@@ -535,7 +535,8 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   comments and the name after `.ends` dropped); the ring's run length comes from the slow point in every bench; the
   Makefile's signoff target points the fault copies at the clean run's cache ($WOOLATCH_SIMCACHE_DIR). Known-answer
   tests in tests/test_simcache.py. clf_triple at tt in a copy with the shared cache: 9.3 CPU-minutes, 27 decks
-  simulated and 41 read back (the band search's oscillator decks hold C_lf and run again).
+  simulated and 41 read back (the band search's oscillator decks hold C_lf and run again). CI of 08cbf59: the
+  spec stage 183.0 CPU-minutes (231.0 in CI of ed2c1a0), clf_double 23.7 (32.0), clf_triple 23.8; 253.3 in all.
 - **A ring deck with its step ceiling lifted over the ring's idle wait ran longer.** Tried to cut the ring decks
   (the line waits some 20 ns for its closing timer at a 50 ps ceiling): a 1 ns ceiling with breakpoints every 50 ps
   from 15 ns took 3473 time points against 1084 and 104 CPU-s against 38 (code 8 at tt, hand run), and its periods
