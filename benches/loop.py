@@ -41,7 +41,8 @@ design review R8, R11, L6, L7, P4, K7, K13, K15).
     again, delays the reference by STEP2 (120 ps) and runs CYCLES2 more cycles (count checked). The plant
     (model/plant.py, the loop's per-cycle difference equation) takes every parameter from this bench's own block
     measurements at this corner, none from the cycles it is judged on: the pump's incremental gain (charge per
-    second of offset on the side of its zero-charge point) and its zero-charge offset, the plant's equilibrium
+    second of offset from -20 ps to +20 ps, about its zero-charge point: blocks.pump_incremental) and its
+    zero-charge offset, the plant's equilibrium
     e_off, both from the pump bench's charge deck at the preset the cycles run at (design review K2); the node's
     capacitance, the pump's C_lf plus the varactors' load measured there; the oscillator from step 2's fit; the
     line's delay and gain at the held vctrl from step 1's sweep of the chosen code and its share of a vctrl step
@@ -153,8 +154,8 @@ LOCK_LEAD = 100e-12                   # this; the reference's source then rises 
 LOCK_REF0 = 3e-9                      # bench lock's reference runs at 200 MHz from here until LOCK_STOP (low there)
 LOCK_RUNS = (60, 110)                 # cycles of the first run and of the second, if the first has not settled: the
                                       # loop at tt settled in 32-33 cycles at the rule's code (CI of bacf6d4; a lock
-                                      # bench run with the switched-capacitor bias), and the settled test needs 20
-                                      # cycles after that
+                                      # bench run with the switched-capacitor bias; 34 in CI of 08cbf59), and the
+                                      # settled test needs 20 cycles after that
 OSDI = ROOT / "build/va/vco_fb.osdi"
 VA_DAT = "loop_va.dat"
 CHECK_CASE = ROOT / "tests/cases/loop_check.toml"
