@@ -57,8 +57,8 @@ design review R8, R11, L6, L7, P4, K7, K13, K15).
 Prints the rule's band and code (band, trim_code: equal to the model bench's band_f200 and code_f200 at the same
 corner), settled_error_ps, correction_ps (the largest magnitude over the first ten cycles of the pump's net charge
 per cycle, as C * dV / Icp: C the node's capacitance with the varactors, Icp the pump's DC current), step_ps, count_ok, sign_ok, handover_miss_ps, step_error_pct, power_mw (mean supply
-power of the whole transistor loop over the ten cycles, the serializer load driven, the reference driver on its own
-supply) and each step's CPU time (cpu_STEP_min, of the ngspice runs ended in that step; cpu_bench_min in all).
+power of the whole transistor loop over the ten cycles, vdd and the oscillator's vdd_vco, the serializer load
+driven, the reference driver on its own supply) and each step's CPU time (cpu_STEP_min, of the ngspice runs ended in that step; cpu_bench_min in all).
 If the settling run does not settle, the loop did not lock: the figures printed are its own, with va_settled = 0:
 its largest detector error after the hold's release and its largest correction per cycle after it (upper bounds,
 not settled figures), and nothing is handed over. If its feedback edges stop altogether, no error can be read: that
@@ -323,12 +323,13 @@ def pll_deck(band, v_ic, vdd, code, name, ref_source, hold_source, control, t_en
     ref_start (benches/bias_sc.py)."""
     return (f"* loop: every block on transistors, band {band}, code {code}, vctrl from {v_ic:.4f} V\n"
             + sr.preamble(stdcells=True, levels=("coil.spice", "ser_load.spice", "pll.spice"))
-            + f"vdd vdd 0 {vdd}\nvpd pd 0 0\n"
+            + f"vdd vdd 0 {vdd}\n* the oscillator's own supply pin (design review K5), at the corner's vdd here\n"
+            + f"vddv vdd_vco 0 {vdd}\nvpd pd 0 0\n"
             + ref_driver(ref_source)
             + "".join(f"vb{k} b{k} 0 {{{v}*vdd}}\n" for k, v in zip((3, 2, 1, 0), bits(band)))
             + "".join(f"vt{k} t{k} 0 {{{v}*vdd}}\n" for k, v in zip((3, 2, 1, 0), bits(code)))
             + hold_source + "vring ring 0 0\n"
-            + "xpll ref outp outn fb_cnt clk_dig near b3 b2 b1 b0 t3 t2 t1 t0 vsel1 vsel0 hold ring pd vdd 0 pll\n"
+            + "xpll ref outp outn fb_cnt clk_dig near b3 b2 b1 b0 t3 t2 t1 t0 vsel1 vsel0 hold ring pd vdd_vco vdd 0 pll\n"
             + "xser outp outn 0 ser_load\n"
             + "* the divider's start-up aid (bench only, as in the osc bench): the simulator keeps a symmetric ring\n"
             + f"cimb xpll.{osc.DIV_IMBALANCE[0]} 0 {osc.DIV_IMBALANCE[1]}\n"
@@ -381,7 +382,7 @@ def cycles_run(band, v_pre, vdd, code, e_set, fit, second=False):
         "stop when time = $&tend2",
         "print tsrc2 tend2",
         "resume"] if second else []) + [
-        f"let pwr = {vdd} * (0 - i(vdd))",
+        f"let pwr = {vdd} * (0 - i(vdd) - i(vddv))",
         "let vtank = v(xpll.tankp) - v(xpll.tankn)",
         "let vd2 = v(xpll.d2p) - v(xpll.d2n)",
         f"wrdata {name}.dat {saves}"])

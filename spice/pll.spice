@@ -1,11 +1,14 @@
 * Woolatch top level: the whole 6.4 GHz integer-N loop, wiring the leaf cells of cells/ (netlisted into
 * build/netlist/ by `make netlist`, handed to the benches by signoff) with the coil of spice/coil.spice.
 * Ports (Woolatch architecture, Blocks table, pll): ref outp outn fb_cnt clk_dig near b[3:0] t[3:0] vsel[1:0]
-* hold ring pd vdd vss. The serializer's clock input (spice/ser_load.spice) is the bench's load on outp/outn.
+* hold ring pd vdd_vco vdd vss. The serializer's clock input (spice/ser_load.spice) is the bench's load on outp/outn.
 * Signs: vctrl up raises fout and shortens the delay line; both advance the feedback edge.
 * Wiring as read at design review R7: vsel drives the pump's preset mux; pd (active high) goes to bias alone;
 * one bias output per block; the one loop capacitor C_lf lives inside cp and nowhere else.
-.subckt pll ref outp outn fb_cnt clk_dig near b3 b2 b1 b0 t3 t2 t1 t0 vsel1 vsel0 hold ring pd vdd vss
+* vdd_vco is the oscillator's own supply pin, apart from every switching block (design review K5, Q4): its tail runs
+* in triode and the supply sets its current (pushing about -0.7 GHz/V), so its noise and ripple go straight to the
+* output; the README states the density and ripple it tolerates. A regulator for it comes after the specification.
+.subckt pll ref outp outn fb_cnt clk_dig near b3 b2 b1 b0 t3 t2 t1 t0 vsel1 vsel0 hold ring pd vdd_vco vdd vss
 * bias: bandgap currents (50 uA each, ib_vco 200 uA), the three preset voltages and the varactor bias vvar; ib_cp
 * from a switched-capacitor reference clocked by ref (design review K6; its state in benches: benches/bias_sc.py)
 * its switched-capacitor reference for ib_cp is clocked by ref through a kit buffer, whose input alone loads the
@@ -17,7 +20,7 @@ xbias ref_sc pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar
 xpfd ref fbd hold up upb dn dnb near vdd vss pfd
 xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi vsel1 vsel0 hold vctrl vdd vss cp
 * oscillator and its coil (a pi model kept outside any drawn cell)
-xvco tankp tankn vctrl b3 b2 b1 b0 ib_vco vvar vdd vss vco
+xvco tankp tankn vctrl b3 b2 b1 b0 ib_vco vvar vdd_vco vss vco
 xcoil tankp tankn vss coil
 * feedback divider, N = 32: CML divide-by-2, CML-to-CMOS, four TSPC divide-by-2 to 200 MHz
 xdiv tankp tankn d2p d2n ib_div vdd vss cml_div2
