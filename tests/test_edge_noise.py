@@ -1,0 +1,197 @@
+"""Known answers for benches/edge_noise.py: the current output of a .noise deck (a resistor's 4kT/R through it, run
+in ngspice), the ramp's jitter formula against a Monte Carlo linear ramp with a known white current noise, the
+timing-noise referrals, the integration and the loop's |Hz|^2, the ramp finder and the channel-connected groups."""
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+from model import loop  # noqa: E402  (model/ before benches/, which holds another loop.py)
+import edge_noise as en  # noqa: E402
+import spicerun as sr  # noqa: E402
+from meas import noisefile  # noqa: E402
+
+K_B = 1.380649e-23
+T_NGSPICE = 300.15                  # ngspice's default temperature, 27 C
+
+
+def run_ngspice(tmp_path, deck):
+    (tmp_path / "t.cir").write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", "t.cir", "-o", "t.log"], cwd=tmp_path, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    assert proc.returncode == 0, (tmp_path / "t.log").read_text()
+
+
+def test_resistor_noise_through_current_output(tmp_path):
+    """10 kohm and 5 kohm on a held node, then 10 kohm alone: the output is 4kT/R in A^2/Hz, flat."""
+    deck = ("* two resistors on a held node\n" + en.current_output("x", 0.6, "t")
+            + "r1 x 0 10k\nr2 x 0 5k\n.control\n"
+            + en.noise_runs([("o_t", "vt", "both.txt")]) + "alter r2 r=1e15\n"
+            + "noise v(o_t) vt dec 5 1k 1g\nsetplot noise3\nwrdata one.txt onoise_spectrum\n.endc\n.end\n")
+    run_ngspice(tmp_path, deck)
+    f, (d_both,) = noisefile.read(tmp_path / "both.txt", 1)
+    _, (d_one,) = noisefile.read(tmp_path / "one.txt", 1)
+    assert f[0] == pytest.approx(1e3) and f[-1] == pytest.approx(1e11)
+    want_both = 4 * K_B * T_NGSPICE * (1 / 10e3 + 1 / 5e3)
+    want_one = 4 * K_B * T_NGSPICE / 10e3
+    assert np.allclose(d_both ** 2, want_both, rtol=1e-4)
+    assert np.allclose(d_one ** 2, want_one, rtol=1e-4)
+
+
+def test_ramp_sigma_formula():
+    assert en.ramp_sigma(1e-22, 20e-12, 100e-6) == pytest.approx(np.sqrt(1e-22 * 20e-12 / (2 * 1e-8)))
+    assert en.ramp_sigma(4e-22, 20e-12, -200e-6) == pytest.approx(en.ramp_sigma(1e-22, 20e-12, 100e-6))
+    for bad in ((1e-22, 0.0, 1e-4), (1e-22, 1e-11, 0.0), (-1.0, 1e-11, 1e-4), (np.nan, 1e-11, 1e-4)):
+        with pytest.raises(ValueError):
+            en.ramp_sigma(*bad)
+
+
+def test_ramp_sigma_against_a_noisy_linear_ramp():
+    """A capacitor charged by I with white noise S_i (one-sided) from 0 to the level it reaches in t_tr: the spread
+    of the crossing time over 4000 fixed-seed ramps is sqrt(S_i t_tr / (2 I^2)) within the Monte Carlo's 3 %."""
+    rng = np.random.default_rng(20261223)
+    c, i, s_i, t_tr = 10e-15, 100e-6, 4e-22, 20e-12
+    dt = 0.02e-12
+    steps = int(1.5 * t_tr / dt)
+    trials = 4000
+    # the mean of a white current over dt has variance (S_i / 2) / dt (a two-sided density S_i / 2)
+    n = rng.normal(0.0, np.sqrt(s_i / 2 / dt), size=(trials, steps))
+    q = np.cumsum((i + n) * dt, axis=1)
+    v = q / c
+    level = i * t_tr / c
+    k = np.argmax(v >= level, axis=1)
+    assert np.all(k > 0)
+    rows = np.arange(trials)
+    v0, v1 = v[rows, k - 1], v[rows, k]
+    tc = (k + (level - v0) / (v1 - v0)) * dt         # sample k is at time (k + 1) dt; k - 1 at k dt
+    want = en.ramp_sigma(s_i, t_tr, i)
+    assert np.std(tc) == pytest.approx(want, rel=0.03)
+    assert np.mean(tc) == pytest.approx(t_tr, abs=0.1 * want + dt)
+
+
+def test_pump_timing_psd_known_numbers():
+    s_on, s_off, t_on, icp, fref = 3e-22, 2e-26, 150e-12, 400e-6, 200e6
+    tref = 1 / fref
+    want = (s_on * t_on / tref + s_off) * tref ** 2 / icp ** 2
+    assert en.pump_timing_psd(s_on, s_off, t_on, icp, fref) == pytest.approx(want)
+    assert want == pytest.approx((3e-22 * 0.03 + 2e-26) * 25e-18 / 1.6e-7)
+    # arrays go through element by element; the off-state noise counts whole
+    got = en.pump_timing_psd(np.array([s_on, 0.0]), np.array([0.0, s_off]), t_on, icp, fref)
+    assert got[0] == pytest.approx(s_on * 0.03 * 25e-18 / 1.6e-7)
+    assert got[1] == pytest.approx(s_off * 25e-18 / 1.6e-7)
+
+
+def test_edge_timing_psd():
+    assert en.edge_timing_psd(100e-15, 200e6) == pytest.approx(2 * 1e-26 / 200e6)
+    assert en.edge_timing_psd(300e-15, 100e6) == pytest.approx(2 * 9e-26 / 100e6)
+
+
+def test_integrate_psd_lorentzian():
+    s0, fp = 1e-16, 3e9
+    f = np.logspace(3, 11, 81)
+    psd = s0 / (1 + (f / fp) ** 2)
+    lo, hi = 1e8, 1e11
+    want = s0 * fp * (np.arctan(hi / fp) - np.arctan(lo / fp))
+    # log-log interpolation between points 10 a decade (the .noise grid) is 0.23 % low at the knee
+    assert en.integrate_psd(f, psd, lo, hi) == pytest.approx(want, rel=5e-3)
+    fine = np.logspace(3, 11, 801)
+    assert en.integrate_psd(fine, s0 / (1 + (fine / fp) ** 2), lo, hi) == pytest.approx(want, rel=1e-4)
+    with pytest.raises(ValueError):
+        en.integrate_psd(f, psd, 1e2, 1e6)          # below the spectrum: no extrapolation
+    with pytest.raises(ValueError):
+        en.integrate_psd(f, psd, 1e9, 1e8)
+
+
+LOOP = dict(icp=411.5e-6, c_lf=4.506e-12, kvco=249.6e6, kd=2.525e-9, fref=200e6, n=32, tau=3.559e-9, share=0.997)
+
+
+def test_hz2_is_one_at_low_frequency_and_half_at_the_bandwidth():
+    lp = loop.Loop(**LOOP)
+    assert en.hz2(np.array([1e3]), lp)[0] == pytest.approx(1.0, rel=1e-4)
+    bw, _ = loop.bandwidth_peaking_sampled(lp)
+    assert en.hz2(np.array([bw]), lp)[0] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_output_jitter_flat_and_shaped():
+    lp = loop.Loop(**LOOP)
+    s = 1e-34
+    # far below the bandwidth |Hz| = 1: the integral is S times the band
+    assert en.output_jitter(None, s, lp, band=(1e4, 2e4)) == pytest.approx(np.sqrt(s * 1e4), rel=1e-3)
+    # a spectrum given on a grid is the flat one when it is flat; twice the density, sqrt 2 the jitter
+    f = np.logspace(3, 9, 61)
+    j = en.output_jitter(f, np.full(f.size, s), lp)
+    assert j == pytest.approx(en.output_jitter(None, s, lp), rel=1e-6)
+    assert en.output_jitter(f, np.full(f.size, 2 * s), lp) == pytest.approx(np.sqrt(2) * j, rel=1e-6)
+    # the loop passes about its bandwidth times pi/2 for a second-order low-pass: between 1 and 2 bandwidths
+    bw, _ = loop.bandwidth_peaking_sampled(lp)
+    assert bw < j ** 2 / s < 2 * bw
+
+
+def test_ramp_at_linear_ramp():
+    t = np.linspace(0, 100e-12, 1001)
+    slope = 60e9                                           # V/s: 1.2 V in 20 ps
+    v = np.clip((t - 40e-12) * slope, 0.0, 1.2)
+    tc, level, s, t_tr = en.ramp_at(t, v, True, 1.0)
+    assert level == pytest.approx(0.6)
+    assert tc == pytest.approx(50e-12, abs=1e-15)
+    assert s == pytest.approx(slope, rel=1e-6)
+    assert t_tr == pytest.approx(10e-12, rel=1e-6)
+    vf = 1.2 - v                                            # the falling ramp, at 30 % duty of the window
+    tc, _, s, t_tr = en.ramp_at(t, vf, False, 1.0)
+    assert tc == pytest.approx(50e-12, abs=1e-15) and s == pytest.approx(-slope, rel=1e-6)
+    with pytest.raises(sr.BenchError):
+        en.ramp_at(t, v, False, 1.0)                        # no falling crossing
+    with pytest.raises(sr.BenchError):
+        en.ramp_at(t, v, True, 45e-12)                      # none before the edge it drives
+    with pytest.raises(sr.BenchError):
+        en.ramp_at(t, 0.01 * v, True, 1.0)                  # a node that hardly moves
+
+
+CELL = """.subckt cel clk a out vdd vss
+XMP4 qb y vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XMN4 qb clk s3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMN5 s3 y vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMN6 out qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMP6 out qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMT1 qbt vdd qb vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMY y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XCC out g cap_cmim w=5u l=5u m=1
+XRF g x vss rppd w=0.5u l=19u m=1 b=0
+XMN1 x g vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMP1 x g vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+CW1 qb vss 1f m=1
+.ends
+"""
+
+
+def test_channel_connected_groups(tmp_path, monkeypatch):
+    path = tmp_path / "cells.spice"
+    path.write_text(CELL)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    ports, devs = en.cell_devices("cel")
+    assert ports == ["clk", "a", "out", "vdd", "vss"]
+    # qb: pulled up by MP4, down by the stack MN4-MN5 (s3 free); the pass device to qbt (free) is in the group
+    group, free, inputs = en.ccc(devs, "qb", ports)
+    assert sorted(d[0] for d in group) == ["xmn4", "xmn5", "xmp4", "xmt1"]
+    assert free == {"s3", "qbt"}
+    assert inputs == {"y", "clk"}
+    # out: an inverter on qb
+    group, free, inputs = en.ccc(devs, "out", ports)
+    assert sorted(d[0] for d in group) == ["xmn6", "xmp6"] and free == set() and inputs == {"qb"}
+    # x: the self-biased inverter; its feedback resistor ends on g, which drives the group's gates: held, not free
+    group, free, inputs = en.ccc(devs, "x", ports)
+    assert sorted(d[0] for d in group) == ["xmn1", "xmp1", "xrf"] and free == set() and inputs == {"g"}
+    lines, src = en.ramp_lines(3, "cel", "qb", 0.6, {"y": 1.2, "clk": 0.9}, 1.2)
+    assert src == "vr3"
+    assert "x3_mn4 x3 g3_clk r3_s3 0 sg13_lv_nmos w=1u" in lines
+    assert "x3_mp4 x3 g3_y vdd vdd sg13_lv_pmos" in lines
+    assert "vg3_clk g3_clk 0 dc 0.900000" in lines and "vr3 x3 0 dc 0.6 ac 1" in lines
+    with pytest.raises(sr.BenchError):
+        en.ramp_lines(0, "cel", "qb", 0.6, {"y": 1.2}, 1.2)        # an input with no transient value
+    with pytest.raises(sr.BenchError):
+        en.cell_devices("nocell")
