@@ -66,6 +66,7 @@ HOLD_CYCLES = 20
 HOLD_FB_PERIOD = 1.1 * TREF      # feedback 10 % lower in frequency
 HOLD_FB_DELAY = 1e-9             # its first edge 1 ns after the reference's
 TMAX_HOLD = "50p"
+T_RELEASE = 1e-9                 # hold released 1 ns before the first reference edge (T0)
 
 
 def pwl(name, node, edges, vdd):
@@ -75,6 +76,14 @@ def pwl(name, node, edges, vdd):
         pts += [f"{t:.6e} 0", f"{t + TEDGE:.6e} {vdd}", f"{t + TREF / 2:.6e} {vdd}",
                 f"{t + TREF / 2 + TEDGE:.6e} 0"]
     return f"{name} {node} 0 pwl({' '.join(pts)})\n"
+
+
+def hold_released(vdd):
+    """hold high through the operating point and the first T_RELEASE, then low before the first reference edge:
+    the detector starts cleared, as it does after the controller's hold. With hold low at DC the detector's
+    flip-flops have no defined state, and at slow-cold (ss, -40 C, 1.14 V) the window deck's operating point failed
+    (gmin and source stepping failed, 'trouble with xbias.xq1'); the same deck with hold high converged."""
+    return f"vhold hold 0 pwl(0 {vdd} {T_RELEASE:.3g} {vdd} {T_RELEASE + TEDGE:.3g} 0)\n"
 
 
 def clocks(ref_edges, fbd_edges, vdd):
@@ -111,7 +120,7 @@ def deck(title, offsets, vctrl, vdd, tmax, opts="", probes="v(up) v(upb) v(dn) v
             f".option method=trap {opts}\n"
             f"vdd vdd 0 {vdd}\n"
             f"vddp vddp 0 {vdd}\n"
-            "vhold hold 0 0\n"
+            + hold_released(vdd)
             + clocks(*offset_edges(offsets), vdd) +
             "xpfd ref fbd hold up upb dn dnb near vddp 0 pfd\n"
             + pump_and_bias(vdd) +
