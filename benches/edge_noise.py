@@ -33,7 +33,7 @@ Edges (divider and detector). Each ramp on the path of the edge that is used is 
               I is the net current into the node there, which is what makes the slope; S_i is the white level of
               the noise current into the held node (the least density over 1-10 GHz, above the devices' flicker).
               t_tr is the ramp's time from the node's rail to its crossing level at the measured slope,
-              (swing / 2) / |dV/dt| at the crossing. Estimates: the devices' noise at one operating point stands for
+              (swing / 2) / |dV/dt|, the slope taken over 40-60 % of the swing about the crossing. Estimates: the devices' noise at one operating point stands for
               the whole ramp; the gate voltages are frozen at the crossing; the node's capacitance is left out of
               the noise deck (its held voltage takes none).
   CML stage   (cml_div2) sigma^2 = (integral of S_v(f) df) / slope^2: S_v the differential output noise from .noise
@@ -302,7 +302,9 @@ def ramp_lines(k, cell, node, level, values, vdd, supply="vdd"):
 
 def ramp_at(t, v, rising, before, vdd=None):
     """The last crossing of v's mid level (half way between its extremes) in the given direction before `before`:
-    (time, level, slope V/s, t_tr = (swing / 2) / |slope|)."""
+    (time, level, slope V/s, t_tr = (swing / 2) / |slope|). The slope is the mean over the middle fifth of the swing
+    (40 to 60 %) about that crossing: a slope from the two samples either side of the crossing moved by 2x on a
+    node with a knee near its mid level (the detector's qdn at ff, 4 ps steps)."""
     lo, hi = float(np.min(v)), float(np.max(v))
     if hi - lo < 0.05:
         raise sr.BenchError(f"a ramp node swings only {1e3 * (hi - lo):.1f} mV")
@@ -312,15 +314,15 @@ def ramp_at(t, v, rising, before, vdd=None):
     if tc.size == 0:
         raise sr.BenchError("no crossing of a ramp node before the edge it drives")
     tcv = float(tc[-1])
-    i = int(np.searchsorted(t, tcv))
-    i0, i1 = max(i - 1, 0), min(i, t.size - 1)
-    # slope over the samples either side of the crossing, across at least 2 ps
-    j0, j1 = i0, i1
-    while t[j1] - t[j0] < 2e-12 and (j0 > 0 or j1 < t.size - 1):
-        j0, j1 = max(j0 - 1, 0), min(j1 + 1, t.size - 1)
-    slope = (v[j1] - v[j0]) / (t[j1] - t[j0])
-    if slope == 0 or (slope > 0) != rising:
-        raise sr.BenchError("a ramp's slope at its crossing has the wrong sign")
+    first, last = (lo + 0.4 * (hi - lo), lo + 0.6 * (hi - lo))
+    if not rising:
+        first, last = last, first
+    ta = wave.crossings(t, v, first, rising)
+    tb = wave.crossings(t, v, last, rising)
+    ta, tb = ta[ta <= tcv], tb[tb >= tcv]
+    if ta.size == 0 or tb.size == 0 or tb[0] <= ta[-1]:
+        raise sr.BenchError("a ramp's 40-60 % span about its crossing is not in the run")
+    slope = (last - first) / (tb[0] - ta[-1])
     return tcv, level, float(slope), 0.5 * (hi - lo) / abs(slope)
 
 

@@ -144,6 +144,14 @@ def test_ramp_at_linear_ramp():
     vf = 1.2 - v                                            # the falling ramp, at 30 % duty of the window
     tc, _, s, t_tr = en.ramp_at(t, vf, False, 1.0)
     assert tc == pytest.approx(50e-12, abs=1e-15) and s == pytest.approx(-slope, rel=1e-6)
+    # a knee at the mid level: 60 V/ns below it, 20 V/ns above; the slope is the mean over 40-60 % of the swing,
+    # 0.24 V / (2 ps + 6 ps) = 30 V/ns
+    tk = np.linspace(0, 200e-12, 20001)
+    vk = np.where(tk < 10e-12, 60e9 * tk, 0.6 + 20e9 * (tk - 10e-12))
+    vk = np.clip(vk, 0.0, 1.2)
+    tc, level, s, t_tr = en.ramp_at(tk, vk, True, 1.0)
+    assert level == pytest.approx(0.6) and tc == pytest.approx(10e-12, abs=1e-14)
+    assert s == pytest.approx(30e9, rel=1e-3) and t_tr == pytest.approx(20e-12, rel=1e-3)
     with pytest.raises(sr.BenchError):
         en.ramp_at(t, v, False, 1.0)                        # no falling crossing
     with pytest.raises(sr.BenchError):
