@@ -82,14 +82,14 @@ logic-build: venv
 	rm -rf build/logic/obj
 	$(PY) benches/logic.py --build-only
 
-# Like loop: signoff's verdict also judges rows this bench does not print (jitter). The target fails when the bench
+# Like loop: signoff's verdict is not the target's (the stretch rows). The target fails when the bench
 # failed (a simulation, a missing rule, an unstable loop) or printed none of its rows' figures.
 model: check-corner check-env netlist va venv
 	$(call sim_steps,model,$(MODELRUN),--corner $(CORNER),$(MODELRUN))
 	@echo "---- the model bench's own lines ($(MODELRUN)/command.log):"
 	@grep -E '^(# |[a-z_0-9]+ = )' $(MODELRUN)/command.log
 	@! grep -q '^bench error' $(MODELRUN)/command.log || { grep '^bench error' $(MODELRUN)/command.log >&2; exit 1; }
-	@for k in bw_mhz pm_deg peaking_db lock_us; do grep -q "^$$k = " $(MODELRUN)/command.log || \
+	@for k in bw_mhz pm_deg peaking_db lock_us jitter_ps; do grep -q "^$$k = " $(MODELRUN)/command.log || \
 	  { echo "error: the model bench printed no $$k" >&2; exit 1; }; done
 
 # The loop bench's checks alone, at tt, at the known band, code and preset of tests/cases/loop_check.toml (benches

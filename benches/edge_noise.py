@@ -4,8 +4,7 @@
   pump(vdd, v_lock, tag)            -> {"f", "s_on", "s_off", "t_on", ...}   noise current into vctrl, A^2/Hz
   divider(vdd, band, v_lock, tag)   -> {"sigma": s rms per feedback edge, "parts": {ramp: s}, "lf": (f, S_t)}
   detector(vdd, tag)                -> {"sigma": s rms per reference cycle, "parts": {ramp: s}, "lf": (f, S_t)}
-and the arithmetic that turns them into timing noise at the detector and jitter at the output:
-  pump_timing_psd, edge_timing_psd, output_jitter.
+The arithmetic that turns them into timing noise at the detector and jitter at the output is model/noise.py's.
 
 Pump. The pump (cp with its replica amplifier, ib_cp from the bias cell with its switched-capacitor reference held at
 its settled state, benches/bias_sc.py) with its switches held static and vctrl held at v_lock. .noise has a voltage
@@ -51,11 +50,7 @@ the divider's slopes of the tank-driven deck within 0.6 %: cml_div2's output 12.
 output 35.40 against 35.51 V/ns; a hand comparison of the two decks' waveforms.) The detector in the pump bench's deck at
 0.60 V (its sources and kit drivers, pump and bias), two cycles at zero offset, the second read.
 
-Timing noise at the detector (one-sided, s^2/Hz): the pump's noise current flows for t_on of each Tref, a charge
-error that the loop takes as a timing error of charge / Icp: S_t = s_on (t_on / Tref) Tref^2 / Icp^2, and s_off with
-t_on / Tref replaced by 1. An edge's white jitter sampled once a cycle: S_t = 2 sigma^2 / fref. Through the sampled
-closed loop Hz(z) of model/loop.py and integrated over 10 kHz-100 MHz (output_jitter; model/noise.py will hold the
-project's own integration when it lands).
+Timing noise at the detector and its path to the output: model/noise.py (pump, edge, budget).
 
 Every deck prints its CPU time (# deck NAME: N CPU-s, benches/spicerun.py). Decks: TAG_pump (op and four .noise),
 TAG_divtr (a 12 ns transient of the divider), TAG_cml (op and .noise), TAG_divnoise (the ramps' devices: op and one
@@ -80,7 +75,6 @@ N = 32
 SWEEP = "dec 10 1k 100g"           # .noise: 1 kHz to 100 GHz, 10 points a decade
 WHITE_SPAN = (1e9, 10e9)           # a ramp's white level: the least density here (above flicker, below the
                                    # devices' high-frequency rise)
-BAND = (10e3, 100e6)               # the jitter's integration band
 RAILS = {"vdd": "vdd", "vss": "0", "0": "0"}
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 RES = ("rppd", "rsil", "rhigh")
@@ -145,38 +139,6 @@ def integrate_psd(f, psd, lo, hi):
         raise ValueError(f"integrate_psd: empty span {lo}-{hi}")
     x = np.logspace(np.log10(lo), np.log10(hi), int(np.ceil(1000 * np.log10(hi / lo))) + 1)
     return float(np.trapezoid(noisefile.at(f, psd, x), x))
-
-
-def pump_timing_psd(s_on, s_off, t_on, icp, fref=FREF):
-    """Timing noise at the detector (s^2/Hz) of the pump's noise current: s_on for t_on of each reference period,
-    s_off always, a charge error that the loop takes as a timing error through Icp (charge Icp dt a cycle)."""
-    tref = 1.0 / fref
-    return (np.asarray(s_on) * (t_on / tref) + np.asarray(s_off)) * tref ** 2 / icp ** 2
-
-
-def edge_timing_psd(sigma, fref=FREF):
-    """An edge's white jitter sampled once a reference cycle: a flat one-sided S_t = 2 sigma^2 / fref."""
-    return 2.0 * sigma ** 2 / fref
-
-
-def hz2(f, lp):
-    """|Hz|^2 of the sampled closed loop at f (model/loop.py: Hz(z) = g A z / (z - 1)^2 / (1 + L(z)))."""
-    from model import loop
-    th = 2 * np.pi * np.asarray(f, float) / lp.fref
-    z = np.exp(1j * th)
-    g, a, _ = loop.z_coeffs(lp)
-    return np.abs(g * a * z / (z - 1) ** 2 / (1 + loop._lz(lp, th))) ** 2
-
-
-def output_jitter(f, s_t, lp, band=BAND):
-    """Output timing jitter, s rms: the one-sided timing PSD s_t (an array on f, or a number for a flat one) at the
-    detector through |Hz|^2, integrated over `band` (10 kHz-100 MHz). A stand-in for model/noise.py."""
-    x = np.logspace(np.log10(band[0]), np.log10(band[1]), 4001)
-    if np.ndim(s_t) == 0:
-        s = np.full_like(x, float(s_t))
-    else:
-        s = noisefile.at(f, np.maximum(np.asarray(s_t, float), 1e-300), x)
-    return float(np.sqrt(np.trapezoid(s * hz2(x, lp), x)))
 
 
 # ---- cells as text: channel-connected devices -------------------------------------------------------------------

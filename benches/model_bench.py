@@ -15,9 +15,25 @@ per reference: band, code, zeta, Kd, Kd_eff, tau, lock voltage, Kvco, Icp, C_lf,
 latency, and with it), the sampled closed loop's bandwidth and peaking; per chosen code its Kd, delay and Kd_eff
 at 200 MHz, and per code its ring period at each preset (ring_period_ns_cNN_vlo/vmid/vhi).
 The pump's static offset is left out of the lock run (e_off = 0).
+
+Then the noise part (model/noise.py; design review K4, K5): an estimate from `.noise` and simulated sensitivities,
+since ngspice's devices are silent in transient. Each source is measured once a corner at the 200 MHz lock point
+(band, code and lock voltage of the rule; the line at each code the rule chose): the oscillator's impulse
+sensitivity from charge kicks in one transient and its devices' noise at the cycle's bias points
+(benches/osc_noise.py), the pump's output noise while its pulses are on and its leakage, the divider's and the
+detector's edge jitter (benches/edge_noise.py), the line's bias noise as a vctrl noise through Kd and its stages' edge
+jitter (benches/line_noise.py), the reference floor of -150 dBc/Hz, and a flat noise on vdd_vco at the density that
+takes SUPPLY_SHARE of the budget (stated as vdd_vco_noise_nv_rthz, with the ripple at the reference rate that gives a
+-40 dBc spur). At each reference, each goes through that reference's loop to the output and is integrated over
+10 kHz-100 MHz: jitter_ps once for each reference (the worst judged) and each source's share in ps rms
+(jit_SOURCE_ps_fNNN). The plot of phase noise by source at 200 MHz goes into the run folder as
+phase_noise_CORNER.png.
 """
+import concurrent.futures
 import pathlib
 import sys
+
+import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 # the project's root first: the model/ package before the benches (benches/loop.py is not model/loop.py)
@@ -25,13 +41,19 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 from model import loop  # noqa: E402  (before the benches, which put benches/ first on the path)
+from meas import noisefile as nf  # noqa: E402
 import blocks  # noqa: E402
 import spicerun as sr  # noqa: E402
-from model import trim  # noqa: E402
+from model import noise, trim  # noqa: E402
+import edge_noise  # noqa: E402
+import line_noise  # noqa: E402
+import osc_noise  # noqa: E402
 
 FREFS = (195e6, 200e6, 205e6)
 PRESETS = trim.PRESETS
 N = blocks.N
+SUPPLY_SHARE = 0.35e-12       # the part of the jitter budget given to noise on vdd_vco, s rms (a design choice)
+SPUR_DBC = -40.0              # the reference spur row's limit: the ripple on vdd_vco at fref that alone gives it
 
 
 def body():
@@ -69,6 +91,101 @@ def body():
         t = res[f]["lock"]
         sr.emit("lock_us", (res[f]["t_pre"] + blocks.LOCK_CYCLES / f if t is None else t) * 1e6)
     steps.end("model")
+    noise_part(corner, m, steps)
+
+
+def noise_sources(vdd, m):
+    """Every source's simulation, once a corner, at the 200 MHz lock point (the line at each chosen code)."""
+    tr, r = m["trims"][200e6], m["res"][200e6]
+    band, code, v = tr["band"], tr["code"], r["v_lock"]
+    codes = sorted({m["trims"][f]["code"] for f in FREFS})
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        jo = pool.submit(osc_noise.measure, vdd, band, v, "noise_osc")
+        jp = pool.submit(edge_noise.pump, vdd, v, "noise_cp")
+        jd = pool.submit(edge_noise.divider, vdd, band, v, "noise_div")
+        jf = pool.submit(edge_noise.detector, vdd, "noise_pfd")
+        jb = {c: pool.submit(line_noise.bias, vdd, c, v, f"noise_line_c{c:02d}") for c in codes}
+        js = {c: pool.submit(line_noise.stages, vdd, c, v, f"noise_stages_c{c:02d}") for c in codes}
+        return {"osc": jo.result(), "pump": jp.result(), "div": jd.result(), "pfd": jf.result(),
+                "line": {c: j.result() for c, j in jb.items()}, "stages": {c: j.result() for c, j in js.items()}}
+
+
+def budget_at(fref, r, src, f):
+    """The output's timing density of each source at one reference, through that reference's loop."""
+    p = loop.Loop(icp=r["icp"], c_lf=r["c_lf"], kvco=r["kvco"], kd=r["kd"], fref=fref, n=N, tau=r["tau"],
+                  share=r["share"])
+    o, pu, lb = src["osc"], src["pump"], src["line"][r["code"]]
+    f0 = N * fref
+    at_det = {
+        "reference": noise.ref_floor(f, fref),
+        "pump": noise.pump(nf.at(pu["f"], pu["s_on"], f), nf.at(pu["f"], pu["s_off"], f), pu["t_on"], r["icp"], fref),
+        "line bias": noise.line_bias(nf.at(lb["f"], lb["s_veq"], f), r["kd"]),
+        "line stages": noise.edge(f, src["stages"][r["code"]]["sigma"], fref),
+        # each edge's white jitter, sampled once a cycle, and its ramps' flicker as a slow timing noise
+        "divider": noise.edge(f, src["div"]["sigma"], fref) + nf.at(*src["div"]["lf"], f),
+        "detector": noise.edge(f, src["pfd"]["sigma"], fref) + nf.at(*src["pfd"]["lf"], f),
+    }
+    _, parts = osc_noise.phase_noise(o, f)
+    at_osc = {f"oscillator {k}": noise.oscillator(v, f0) for k, v in parts.items()}
+    s_v = noise.supply_density_for(p, f, SUPPLY_SHARE, o["k_push"], f0)
+    at_osc["vdd_vco"] = noise.supply(f, s_v, o["k_push"], f0)
+    return p, noise.budget(p, f, at_det, at_osc), s_v
+
+
+def noise_part(corner, m, steps):
+    vdd = corner["vdd"]
+    steps.start("noise", "the noise part: each source's .noise and sensitivity, through each reference's loop")
+    src = noise_sources(vdd, m)
+    f = noise.grid()
+    o = src["osc"]
+    sr.emit("osc_f0_ghz", o["f0"] / 1e9)
+    sr.emit("pushing_vco_mhz_per_v", o["k_push"] / 1e6)
+    sr.emit("t_on_ps", src["pump"]["t_on"] * 1e12)
+    sr.emit("sigma_divider_fs", src["div"]["sigma"] * 1e15)
+    sr.emit("sigma_detector_fs", src["pfd"]["sigma"] * 1e15)
+    for c, st in sorted(src["stages"].items()):
+        sr.emit(f"sigma_line_stages_fs_c{c:02d}", st["sigma"] * 1e15)
+    totals, keep = {}, {}
+    for fref in FREFS:
+        tag = f"f{int(round(fref / 1e6))}"
+        p, out, s_v = budget_at(fref, m["res"][fref], src, f)
+        total, parts = noise.jitter(f, out)
+        totals[fref] = total
+        for name, v in parts.items():
+            sr.emit(f"jit_{name.replace(' ', '_')}_ps_{tag}", v * 1e12)
+        line = np.hypot(parts["line bias"], parts["line stages"])
+        sr.emit(f"jit_line_ps_{tag}", line * 1e12)
+        sr.emit(f"vdd_vco_noise_nv_rthz_{tag}", np.sqrt(s_v) * 1e9)
+        sr.emit(f"vdd_vco_ripple_mv_{tag}", noise.supply_ripple_for(p, fref, SPUR_DBC, o["k_push"], N * fref) * 1e3)
+        if fref == 200e6:
+            keep = out
+    # the row: one value for each reference; the worst of the three is judged
+    for fref in FREFS:
+        sr.emit("jitter_ps", totals[fref] * 1e12)
+    plot_noise(f, keep, N * 200e6, sr.workdir() / f"phase_noise_{corner['name']}.png", corner["name"],
+               totals[200e6])
+    steps.end("noise")
+
+
+def plot_noise(f, out, f0, path, corner, total):
+    """Phase noise at the output by source, L(f) in dBc/Hz, at 200 MHz."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(7, 4.2), dpi=100)
+    ax.semilogx(f, noise.dbc(f0, sum(out.values())), "k", lw=2, label=f"total ({total * 1e12:.2f} ps rms)")
+    for name, s in out.items():
+        ax.semilogx(f, noise.dbc(f0, s), lw=1, label=name)
+    ax.set_xlabel("offset from 6.4 GHz (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.set_ylim(-190, -70)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.set_title(f"Woolatch output phase noise by source, {corner}, fref 200 MHz\n"
+                 "(an estimate from .noise and simulated sensitivities; model bench)", fontsize=9)
+    ax.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
 
 
 if __name__ == "__main__":

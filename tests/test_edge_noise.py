@@ -1,6 +1,7 @@
 """Known answers for benches/edge_noise.py: the current output of a .noise deck (a resistor's 4kT/R through it, run
 in ngspice), the ramp's jitter formula against a Monte Carlo linear ramp with a known white current noise, the
-timing-noise referrals, the integration and the loop's |Hz|^2, the ramp finder and the channel-connected groups."""
+integration, the ramp finder and the channel-connected groups (the timing referrals and the loop's transfer are
+model/noise.py's, tests/test_noise.py)."""
 import pathlib
 import subprocess
 import sys
@@ -11,7 +12,6 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
-from model import loop  # noqa: E402  (model/ before benches/, which holds another loop.py)
 import edge_noise as en  # noqa: E402
 import spicerun as sr  # noqa: E402
 from meas import noisefile  # noqa: E402
@@ -74,23 +74,6 @@ def test_ramp_sigma_against_a_noisy_linear_ramp():
     assert np.mean(tc) == pytest.approx(t_tr, abs=0.1 * want + dt)
 
 
-def test_pump_timing_psd_known_numbers():
-    s_on, s_off, t_on, icp, fref = 3e-22, 2e-26, 150e-12, 400e-6, 200e6
-    tref = 1 / fref
-    want = (s_on * t_on / tref + s_off) * tref ** 2 / icp ** 2
-    assert en.pump_timing_psd(s_on, s_off, t_on, icp, fref) == pytest.approx(want)
-    assert want == pytest.approx((3e-22 * 0.03 + 2e-26) * 25e-18 / 1.6e-7)
-    # arrays go through element by element; the off-state noise counts whole
-    got = en.pump_timing_psd(np.array([s_on, 0.0]), np.array([0.0, s_off]), t_on, icp, fref)
-    assert got[0] == pytest.approx(s_on * 0.03 * 25e-18 / 1.6e-7)
-    assert got[1] == pytest.approx(s_off * 25e-18 / 1.6e-7)
-
-
-def test_edge_timing_psd():
-    assert en.edge_timing_psd(100e-15, 200e6) == pytest.approx(2 * 1e-26 / 200e6)
-    assert en.edge_timing_psd(300e-15, 100e6) == pytest.approx(2 * 9e-26 / 100e6)
-
-
 def test_integrate_psd_lorentzian():
     s0, fp = 1e-16, 3e9
     f = np.logspace(3, 11, 81)
@@ -108,28 +91,6 @@ def test_integrate_psd_lorentzian():
 
 
 LOOP = dict(icp=411.5e-6, c_lf=4.506e-12, kvco=249.6e6, kd=2.525e-9, fref=200e6, n=32, tau=3.559e-9, share=0.997)
-
-
-def test_hz2_is_one_at_low_frequency_and_half_at_the_bandwidth():
-    lp = loop.Loop(**LOOP)
-    assert en.hz2(np.array([1e3]), lp)[0] == pytest.approx(1.0, rel=1e-4)
-    bw, _ = loop.bandwidth_peaking_sampled(lp)
-    assert en.hz2(np.array([bw]), lp)[0] == pytest.approx(0.5, rel=1e-6)
-
-
-def test_output_jitter_flat_and_shaped():
-    lp = loop.Loop(**LOOP)
-    s = 1e-34
-    # far below the bandwidth |Hz| = 1: the integral is S times the band
-    assert en.output_jitter(None, s, lp, band=(1e4, 2e4)) == pytest.approx(np.sqrt(s * 1e4), rel=1e-3)
-    # a spectrum given on a grid is the flat one when it is flat; twice the density, sqrt 2 the jitter
-    f = np.logspace(3, 9, 61)
-    j = en.output_jitter(f, np.full(f.size, s), lp)
-    assert j == pytest.approx(en.output_jitter(None, s, lp), rel=1e-6)
-    assert en.output_jitter(f, np.full(f.size, 2 * s), lp) == pytest.approx(np.sqrt(2) * j, rel=1e-6)
-    # the loop passes about its bandwidth times pi/2 for a second-order low-pass: between 1 and 2 bandwidths
-    bw, _ = loop.bandwidth_peaking_sampled(lp)
-    assert bw < j ** 2 / s < 2 * bw
 
 
 def test_ramp_at_linear_ramp():
