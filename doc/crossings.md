@@ -38,7 +38,7 @@ review L3, P1) asks for fmin ≤ 6.19 GHz and fmax ≥ 6.61 GHz, and aims at 30 
 | passives_wcs | osc | fmin 6.0280 GHz, fmax 6.9450 GHz, overlap 14.3 %; Kvco 236-266 MHz/V; pushing -480 MHz/V, vlock_shift 0.115 V; startup_gm_ratio 3.60; vco 3.70 mW; divider /2 in every run | rows met with their margins; overlap under the 30 % aim; vlock_shift over 0.1 V (L5, pending) |
 | passives_bcs | osc | fmin 6.1603 GHz, fmax 6.9456 GHz, overlap 29.6 %; Kvco 237-283 MHz/V; pushing -847 MHz/V, vlock_shift 0.197 V; startup_gm_ratio 4.06; vco 4.04 mW; divider /2 in every run | rows met; fmin keeps 80 MHz (≥ 50); vlock_shift over 0.1 V (L5, pending) |
 | fasthot_lo | osc | fmin 6.0374 GHz, fmax 6.7826 GHz, overlap 36.2 %; Kvco 246-296 MHz/V; pushing -780 MHz/V, vlock_shift 0.166 V; startup_gm_ratio 4.08; vco 4.09 mW; divider /2 in every run | rows met with their margins; vlock_shift over 0.1 V (L5, pending) |
-| every crossing | pump, vcdl | not run | - |
+| every crossing | pump, vcdl | see the next sections (issue 15) | - |
 
 For comparison, the three corners (`signoff sim signoff/woolatch.toml osc --corner C --samples 0`, same commit):
 
@@ -53,3 +53,46 @@ corner itself (-40 °C, 1.26 V, passives at bcs) is, with 27 MHz over the 50 MHz
 fout_low (6.1785 GHz against 6.1681 at ss), with 11.5 MHz over the margin. The passives move band 15 most (the
 bank's MIM): 6.03 GHz with cap at wcs, 6.16 GHz at bcs, while band 0 (devices and wires) stays at 6.945 GHz. No row was missed at these crossings,
 so no row with `at` was added to signoff/woolatch.toml.
+
+## The pump bench at the crossings (issue 15)
+
+Run: `make crossings CROSSING_BENCHES=pump`, one crossing after another, on the pump bench of commit 775aea1
+(cells as on main since 08cbf59). Figures: `build/crossings/figures.txt` and each run's
+`spec/pump/*/command.log`; verdicts are signoff's own lines in `build/crossings/NAME-pump.log`. The pump bench's
+rows: pump_mismatch_narrow (at most 2 %), pump_mismatch_wide (at most 5 %), detector_min_pulse (at most 250 ps),
+pump_clf (3.5-5.0 pF), hold_drift (at most 5 mV) and the locked static_phase_error_corners (at most 40 ps).
+
+| crossing | --corner, --at | mismatch narrow % | mismatch wide % | min pulse ps | C_lf pF | hold drift mV | spe ps | rows |
+|---|---|---|---|---|---|---|---|---|
+| slow-cold | ss, temp=-40, vdd=1.14 | 0.047 | 0.153 | 224.45 | 4.614 | 0.0030 | 6.67 | the bench stopped (below); with its mend, 6 of 6 met |
+| fast-hot low | ff, temp=125, vdd=1.14 | 0.530 | 2.861 | 152.90 | 3.798 | 0.0034 | 3.09 | 6 of 6 met |
+| fast-hot high | ff, temp=125, vdd=1.26 | 0.391 | 1.534 | 132.81 | 3.784 | 0.0033 | 2.07 | 6 of 6 met |
+| passives wcs | tt, passives=1 | 0.149 | 0.430 | 169.89 | 4.600 | 0.0013 | 3.72 | 6 of 6 met |
+| passives bcs | tt, passives=-1 | 0.139 | 0.325 | 169.88 | 3.795 | 0.0021 | 4.55 | 6 of 6 met |
+
+Beside its rows the bench printed:
+
+| crossing | Icp DC uA | Icp incremental at 0.60 V uA | Tw ps | up/dn current skew ps | spe at 0.45 / 0.60 / 0.75 V ps | CPU-min |
+|---|---|---|---|---|---|---|
+| slow-cold (mended bench) | 362.0 | 439.8 | 79 | -35.66 | 3.83 / 5.45 / 6.67 | 1.06 |
+| fast-hot low | 310.6 | 430.1 | 53 | -10.04 | -0.72 / -1.49 / -3.09 | 1.31 |
+| fast-hot high | 325.9 | 448.0 | 47 | -9.15 | 1.32 / 0.05 / -2.07 | 1.35 |
+| passives wcs | 369.3 | 462.0 | 61 | -13.90 | 3.72 / 3.63 / 2.78 | 1.41 |
+| passives bcs | 306.1 | 387.5 | 61 | -13.73 | 4.55 / 3.65 / 2.16 | 1.38 |
+
+What they show: every row is met at every crossing. The closest are detector_min_pulse at slow-cold (224.45 ps
+against 250) and the wide mismatch at fast-hot 1.14 V (2.86 % against 5 %); the static phase error stays within
+6.7 ps of zero (limit 40). C_lf follows the capacitor corner (4.60-4.61 pF at wcs, 3.78-3.80 pF at bcs), and the DC
+Icp follows it through the switched-capacitor reference. The near window Tw is 47 ps at fast-hot 1.26 V, 2 ps over
+the plan's 45 ps (design review R2). The up/dn current skew, which has no row, is -35.7 ps at slow-cold and about
+-13.8 ps at the passives crossings against the plan's 10 ps; design review P2 lists it at the nominal corners.
+
+**Slow-cold stopped the bench, not the pump.** At ss, -40 °C, 1.14 V the window deck's operating point failed
+(ngspice gave up at the bias cell's pnp); signoff takes no figure from a bench that exits 1, so its six rows read
+"not measured". Hand runs of that deck with `op` showed the cause: with hold low at DC and ref and fbd at 0 the
+detector's flip-flops have no defined state; with hold high it converged. Mend (benches/pump.py, in this issue):
+hold is high through the operating point and released 1 ns before the first reference edge, so the detector starts
+cleared as after the controller's hold. Rerun with it: slow-cold, all six rows met (`signoff sim ... pump --corner ss
+--at temp=-40 --at vdd=1.14 --samples 0`, 1.06 CPU-minutes), and passives wcs, every figure within 0.01 ps of the
+run before the mend. The other three crossings were not rerun with the mend; CI runs the mended bench at tt, ss and ff.
+No row was missed at these crossings, so no row with `at` was added.

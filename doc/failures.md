@@ -578,3 +578,12 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   capacitor reference, the bandwidth follows Kvco: 3.05-3.24 MHz sampled at ff (Kvco 190-230 MHz/V) against 4.4-5.0
   at ss (model bench runs), below the plan's 3.3 MHz aim and above the row's 3 MHz. A larger g at ff alone would
   need a g that tracks Kvco, which the reference is built not to do.
+
+## the noise part and the crossings (issue 15)
+
+- **The pump bench stopped at slow-cold.** At ss, -40 °C, 1.14 V (`make crossings CROSSING_BENCHES=pump`) the window
+  deck's operating point failed; ngspice gave up at the bias cell's pnp, and signoff measured none of the bench's six
+  rows. Cause (hand runs of the deck with `op`): with hold low at DC and ref and fbd at 0 the detector's flip-flops
+  have no defined state; the same deck with hold high converged, and so did the bench's hold and dc decks at that
+  crossing. Fix, in the bench only: hold high through the operating point, released 1 ns before the first reference
+  edge (benches/pump.py). Slow-cold then met all six rows; passives wcs moved by less than 0.01 ps.
