@@ -1,0 +1,392 @@
+"""osc_noise: the LC oscillator's phase-noise part for the jitter estimate (issue 15, part 1), at one corner.
+
+The model bench calls, once a corner, at the lock band and lock voltage:
+
+    res = osc_noise.measure(vdd, band, v_lock, tag)    # four decks through spicerun.run (cached)
+    f, parts = osc_noise.phase_noise(res, f)           # open-loop S_phi, rad^2/Hz one-sided, per source
+
+The oscillator is the vco with its coil (spice/coil.spice), loaded as in benches/osc.py (cml_div2 into c2c, whose
+two tspc_div2 stand here as their clock pin's 6 fF; cml_buf into ser_load; the divider's imbalance capacitor), its
+control voltage held by a source at v_lock,
+its supply on its own source vdd_vco (architecture, vco row; design review K5), its ib_vco and vvar from the bias
+cell. The bias cell's switched-capacitor reference (ib_cp, which no block of these decks uses) is held at its
+settled state for the whole run (benches/bias_sc.py hold_lines), with no clock: the decks carry no 200 MHz ripple.
+
+Decks (NAME = the caller's tag):
+  NAME_tran    one transient: settled for T_SETTLE, then N_KICKS charge kicks of Q_KICK into tankp (outp), one
+               every KICK_EVERY cycles at phases stepped by the golden ratio's fraction of a cycle, then three small
+               steps one after another: vdd_vco, ib_vco (a current into the vco's pin beside the bias cell's), vvar
+               (a source in series between the bias cell's output and the vco's pin). meas/isf.py reads the kicks
+               (h at each kick's phase, rad/C) and the steps (k_push Hz/V, k_ib Hz/A, k_vvar Hz/V); the tank voltages
+               at K_POINTS phases of an unkicked cycle (the one before the first kick's before window) are the next
+               deck's bias points. 116 ns at a 2.5 ps step: 91 CPU-s at tt (the .noise decks 1-2 CPU-s each).
+  NAME_tank    .noise of the vco alone with outp and outn forced by sources to those K_POINTS pairs (the coil and
+               the loads out: an inductor forced at two voltages has no operating point, and the loads' own noise is
+               not the oscillator's), vctrl, vvar, vdd_vco and ib_vco from noiseless sources at their values in the
+               transient: the short-circuit noise current into tankp, into tankn and of their difference, at each
+               phase, 1 kHz to 20 GHz. The tank devices, the tail with its mirror and filter, the varactors and the
+               bank switches with their resistors are all there.
+  NAME_coil    .noise of the coil alone, both ends forced: its differential and common short-circuit currents.
+  NAME_bias    .noise of the bias cell loaded as in the oscillator (the vco with its tank forced at the cycle's mean
+               voltages, the divider and buffer on their bias outputs): the noise current into the vco's ib_vco pin,
+               and the noise of the mean of the two varactor gates (vvar through the vco's 5 kohm gate resistors,
+               their own noise with it).
+
+What the bias points leave out (the approximation of the method, stated): at each phase the operating point is a
+DC one with only outp and outn forced, so the nodes coupled to the tank through capacitors (the varactor gates vg1,
+vg2, the bank's switch nodes) sit at their DC bias, not at their value at that instant, and the tail node at its
+quasi-static value (its 0.5 pF and the devices' charge are not in a DC point).
+
+phase_noise(res, f) adds the parts by name, each one-sided S_phi (rad^2/Hz) at the offsets f (L(f) = S_phi / 2):
+  "tank devices"  the cyclostationary currents into the two tank nodes through h_p and h_n = h_p(phi + pi)
+                  (meas/isf.py tank_phase_noise: white at the carrier's level, and the excess at low frequency
+                  through the mean of h times the density's square root, with the two nodes' correlation)
+  "coil"          the coil's differential current through h_p - h_n and its common current through h_p + h_n,
+                  each stationary and white at the carrier's level
+  "ib_vco"        the bias current's noise as FM: k_ib^2 S_I / f^2
+  "vvar"          the varactor gates' mean noise as FM: k_vvar^2 S_V / f^2
+Hand runs (scratch bench, `signoff sim ... osc_noise --corner C --samples 0`, at each corner's lock point of the
+CI run of 08cbf59; BAND and VLOCK from the environment), L(f) in dBc/Hz at 100 kHz / 1 MHz / 10 MHz, all parts:
+  tt band 9, 0.598 V:  -61.5 / -85.9 / -113.4; ib_vco -63.0 / -87.3 / -114.7, vvar -67.2 / -91.5 / -120.3,
+                       tank devices -77.5 / -104.6 / -126.7, coil -101.1 / -121.1 / -141.1
+  ss band 11, 0.515 V: -63.7 / -89.0 / -118.6     ff band 5, 0.699 V: -60.1 / -84.2 / -110.4
+The bias cell's noise on ib_vco and vvar, as FM, sets the oscillator's noise at every corner; the tank devices'
+low-frequency part comes through the large mean of h (a kick into one node moves the tank's common mode).
+
+Run as a command bench (a scratch [[bench]] entry, not in signoff/woolatch.toml), it measures at BAND and VLOCK
+(environment, defaults: the tt lock point of the CI run of 08cbf59, band 9 at 0.598 V) and prints the figures.
+"""
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import bias_sc  # noqa: E402
+import osc  # noqa: E402
+import spicerun as sr  # noqa: E402
+from meas import isf, noisefile  # noqa: E402
+
+F_NOM = 6.4e9                 # the kicks' spacing is counted in cycles of 32 x 200 MHz (the lock point's frequency)
+TSTEP = osc.TSTEP             # 2.5 ps: 62 steps a cycle at 6.4 GHz
+T_SETTLE = 12e-9              # the first kick's windows start after 10.7 ns: the osc bench reads frequency after 10 ns
+N_KICKS = 32
+Q_KICK = 16e-15               # 16 fC: about 1 % of the tank's charge swing (1.5 pF a side, 0.55 V each side's peak),
+                              # a phase step of at most about 20 mrad (0.5 ps)
+KICK_W = 4e-12                # the pulse: 1 ps ramps and 2 ps flat (5.3 mA), 9 degrees of the cycle
+SKIP = 5                      # cycles after a kick left out while its amplitude relaxes: in a hand run at tt (20 fC
+                              # kicks 60 cycles apart) the fast transient was over in 4-6 cycles; a slow rest of
+                              # about 1 fs a cycle (some 10 % of the step after 20 cycles at the amplitude's phases)
+                              # went on, which these windows do not hold
+WINDOW = 6                    # cycles in each fit window (even: the divider's load alternates from cycle to cycle)
+KICK_EVERY = SKIP + WINDOW + 1   # cycles from kick to kick: each kick's after window ends before the next kick
+                              # whatever its place in the cycle (the next one's before window is that after window)
+GOLDEN = 0.6180339887         # the kicks' phase steps, a fraction of a cycle: well spread whatever f0 is
+STEP_SETTLE = 12e-9           # each step: settled this long before its frequency is read. A hand run at tt (band 9,
+                              # 0.598 V, steps as below, 20 ns apart) read at 12 ns 4 % (vdd_vco), 2 % (ib_vco) and
+                              # 12 % (vvar) less change than at 20 ns, and the frequency still crept by about
+                              # 0.02 MHz/ns there: the slow bias nodes (varactor gates 5 kohm x 0.8 pF, the bank's
+                              # 20 kohm) settle over tens of ns; 20 ns a step cost 24 CPU-s more
+STEP_WINDOW = 2e-9            # and read over this long (about 13 cycles)
+STEPS = (("vdd_vco", 0.010), ("ib_vco", 5e-6), ("vvar", 0.010))   # V, A, V
+K_POINTS = 32                 # bias points over the cycle for .noise
+NOISE_SWEEP = "dec 10 1k 20g"
+HARMONICS = 5                 # h's harmonics fitted through the kicks, evaluated at the bias points
+
+
+def _tran_times(n_kicks=N_KICKS):
+    per = 1.0 / F_NOM
+    kicks = [T_SETTLE + (k * KICK_EVERY + np.mod(k * GOLDEN, 1.0)) * per for k in range(n_kicks)]
+    t = kicks[-1] + (SKIP + WINDOW + 2) * per + STEP_WINDOW
+    steps = []
+    for name, size in STEPS:
+        steps.append((name, t, size))
+        t += STEP_SETTLE + STEP_WINDOW
+    return kicks, steps, t
+
+
+def _pwl_step(base, t, size):
+    return f"pwl(0 {base:.6g} {t:.6g} {base:.6g} {t + 20e-12:.6g} {base + size:.6g})"
+
+
+def _loads():
+    """The tank's loads as in benches/osc.py, but for the two tspc_div2 after c2c: the first one's clock input (four
+    1 um / 0.13 um gates, about 6 fF) stands for both, two stages from the tank (the dividers cost about 15 % of the
+    transient's CPU time). Divider into c2c, buffer into ser_load; the divider's start-up aid."""
+    return ["* the feedback divider's first stages (as benches/osc.py; the tspc_div2 pair as its clock pin's load)",
+            "xdiv outp outn dop don ib_div vdd 0 cml_div2",
+            "xc2c dop don dclk vdd 0 c2c",
+            "cdclk dclk 0 6f",
+            "* the output buffer into the serializer's clock input",
+            "xbuf outp outn bop bon ib_buf vdd 0 cml_buf",
+            "xser bop bon 0 ser_load",
+            "* the divider's start-up aid (bench only, as benches/osc.py)",
+            f"cimb {osc.DIV_IMBALANCE[0]} 0 {osc.DIV_IMBALANCE[1]}"]
+
+
+def _bias(vdd):
+    """The bias cell, pd = 0, its switched-capacitor reference held at its settled state throughout (no clock)."""
+    return ["vpd pd 0 0", "vref ref 0 0",
+            "xbias ref pd ib_cp ib_bias ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar_bias vdd 0 bias",
+            bias_sc.hold_lines(bias_sc.own_state(vdd), release=1.0).rstrip("\n"),
+            "* ib_cp and the delay line's bias output end in 10 kohm (the pump and the line are not in these decks)",
+            "rcp ib_cp 0 10k", "rvcdl ib_vcdl 0 10k"]
+
+
+def tran_deck(band, v_lock, vdd, tag, n_kicks=N_KICKS):
+    kicks, steps, tstop = _tran_times(n_kicks)
+    st = {name: (t, size) for name, t, size in steps}
+    amp = Q_KICK / (KICK_W - 1e-12)               # trapezoid of 1 ps ramps: its charge is amp x (width - 1 ps)
+    pts = ["0 0"]
+    for tk in kicks:
+        a = tk - KICK_W / 2
+        pts += [f"{a:.6g} 0", f"{a + 1e-12:.6g} {amp:.6g}", f"{a + KICK_W - 1e-12:.6g} {amp:.6g}",
+                f"{a + KICK_W:.6g} 0"]
+    pwl = "\n".join("+ " + " ".join(pts[i:i + 8]) for i in range(0, len(pts), 8))
+    lines = [f"* osc_noise: kicks and steps, vco band {band} at vctrl {v_lock:.4f} V",
+             sr.preamble(levels=("coil.spice", "ser_load.spice")).rstrip("\n"),
+             f"vdd vdd 0 {vdd}",
+             "* the vco's own supply (design review K5), stepped by its small step after the kicks",
+             f"vddvco vdd_vco 0 {_pwl_step(vdd, *st['vdd_vco'])}"]
+    lines += _bias(vdd)
+    lines += ["* ib_vco: the bias cell's current through a sense source, and the step's current beside it",
+              "vsib ib_bias ib_vco 0",
+              f"iib 0 ib_vco {_pwl_step(0.0, *st['ib_vco'])}",
+              "* vvar: a source in series between the bias cell's output and the vco's pin",
+              f"vvst vvar vvar_bias {_pwl_step(0.0, *st['vvar'])}",
+              "* vctrl held at the lock voltage",
+              f"vc vctrl 0 dc {v_lock:.4f}",
+              f"xvco outp outn vctrl {osc._bits(band)} ib_vco vvar vdd_vco 0 vco",
+              "xcoil outp outn 0 coil"]
+    lines += _loads()
+    lines += [f"* {n_kicks} kicks of {Q_KICK * 1e15:.0f} fC into tankp, one every {KICK_EVERY} cycles",
+              "ikick 0 outp pwl(", pwl, "+ )",
+              f".ic v(outp)={osc.KICK[0]} v(outn)={osc.KICK[1]}",
+              ".option method=trap"]
+    tsave = T_SETTLE - (WINDOW + 6) / F_NOM
+    return ("\n".join(lines) + "\n.control\nset num_threads=1\nset wr_singlescale\n"
+            + f"tran {TSTEP:.3g} {tstop:.6g} {tsave:.6g} {TSTEP:.3g}\n"
+            + f"wrdata {tag}.dat v(outp) v(outn) i(vsib) v(vvar) v(xvco.vg1) v(xvco.vg2) v(xvco.tail)\n"
+            + ".endc\n.end\n"), kicks, steps
+
+
+def _noise_runs(out, points, files):
+    """Control lines: for each (alter lines, file) one .noise with output `out`, its spectrum written to file."""
+    lines = []
+    for alters, fname in zip(points, files):
+        lines += alters
+        lines += [f"noise {out} vc {NOISE_SWEEP}", "setplot noise1", f"wrdata {fname} onoise_spectrum",
+                  "destroy all"]      # the next run's plots are noise1 and noise2 again
+    return lines
+
+
+def tank_deck(band, v_lock, vdd, dc, vps, vns, tag):
+    """The vco alone, outp and outn forced at each bias point; three outputs a point (i_p, i_n, i_p - i_n)."""
+    lines = [f"* osc_noise: vco band {band} at vctrl {v_lock:.4f} V, tank forced at {len(vps)} points of the cycle",
+             sr.preamble().rstrip("\n"),
+             f"vdd vdd 0 {vdd}", f"vddvco vdd_vco 0 {dc['vdd_vco']:.6f}",
+             f"vc vctrl 0 dc {v_lock:.4f} ac 1",
+             "* vvar and ib_vco at their values in the transient, from noiseless sources",
+             f"vv vvar 0 dc {dc['vvar']:.6f}",
+             f"iib 0 ib_vco dc {dc['ib']:.6e}",
+             "* tankp and tankn forced; the currents into them (A) read as voltages (V) by H sources",
+             f"vtp outp 0 dc {vps[0]:.6f}", f"vtn outn 0 dc {vns[0]:.6f}",
+             "hp np 0 vtp 1", "hn nn 0 vtn 1",
+             f"xvco outp outn vctrl {osc._bits(band)} ib_vco vvar vdd_vco 0 vco"]
+    ctl = ["set num_threads=1", "set wr_singlescale"]
+    for k, (vp, vn) in enumerate(zip(vps, vns)):
+        alt = [f"alter vtp dc={vp:.6f}", f"alter vtn dc={vn:.6f}"]
+        for out, name in (("v(np)", "p"), ("v(nn)", "n"), ("v(np,nn)", "d")):
+            ctl += _noise_runs(out, [alt], [f"{tag}_{name}{k:02d}.dat"])
+            alt = []
+    return "\n".join(lines) + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
+
+
+def coil_deck(tag):
+    lines = ["* osc_noise: the coil alone, both ends forced at 0 V",
+             sr.preamble(levels=("coil.spice",)).rstrip("\n"),
+             "vc vx 0 dc 0 ac 1", "rx vx 0 1k",
+             "vtp outp 0 dc 0", "vtn outn 0 dc 0",
+             "hp np 0 vtp 1", "hn nn 0 vtn 1",
+             "xcoil outp outn 0 coil"]
+    ctl = ["set num_threads=1", "set wr_singlescale"]
+    ctl += _noise_runs("v(np,nn)", [[]], [f"{tag}_d.dat"])
+    ctl += _noise_runs("v(np)", [[]], [f"{tag}_p.dat"])
+    ctl += _noise_runs("v(nn)", [[]], [f"{tag}_n.dat"])
+    return "\n".join(lines) + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
+
+
+def bias_deck(band, v_lock, vdd, dc, tag):
+    lines = [f"* osc_noise: the bias cell's noise into the vco (band {band} at vctrl {v_lock:.4f} V, tank forced at "
+             "its mean)",
+             sr.preamble(levels=("ser_load.spice",)).rstrip("\n"),
+             f"vdd vdd 0 {vdd}", f"vddvco vdd_vco 0 {dc['vdd_vco']:.6f}"]
+    lines += _bias(vdd)
+    lines += ["vsib ib_bias ib_vco 0", "vvst vvar vvar_bias 0",
+              f"vc vctrl 0 dc {v_lock:.4f} ac 1",
+              f"vtp outp 0 dc {dc['cm_p']:.6f}", f"vtn outn 0 dc {dc['cm_n']:.6f}",
+              f"xvco outp outn vctrl {osc._bits(band)} ib_vco vvar vdd_vco 0 vco",
+              "xdiv outp outn dop don ib_div vdd 0 cml_div2",
+              "xbuf outp outn bop bon ib_buf vdd 0 cml_buf", "xser bop bon 0 ser_load",
+              "* the current into the vco's ib_vco pin (A as V), and the mean of the varactor gates",
+              "hib nib 0 vsib 1",
+              "bvg nvg 0 v=0.5*(v(xvco.vg1)+v(xvco.vg2))"]
+    ctl = ["set num_threads=1", "set wr_singlescale", "op", "let ib_op = i(vsib)", "print ib_op",
+           "let vvar_op = v(vvar)", "print vvar_op"]
+    ctl += _noise_runs("v(nib)", [[]], [f"{tag}_ib.dat"])
+    ctl += _noise_runs("v(nvg)", [[]], [f"{tag}_vg.dat"])
+    ctl += _noise_runs("v(vvar)", [[]], [f"{tag}_vvar.dat"])
+    return "\n".join(lines) + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
+
+
+def _read(name, what):
+    path = pathlib.Path(sr.need_env("SIGNOFF_DIR")) / name
+    try:
+        f, (d,) = noisefile.read(path, 1, what)
+    except ValueError as exc:
+        raise sr.BenchError(str(exc)) from exc
+    return f, d ** 2
+
+
+def measure(vdd, band, v_lock, tag="osc_noise"):
+    """The four decks at this corner, band and lock voltage, through spicerun.run (cached): a dict of the figures
+    and spectra that phase_noise reads."""
+    v_lock = round(float(v_lock), 4)
+    deck, kicks, steps = tran_deck(band, v_lock, vdd, f"{tag}_tran")
+    sr.run(deck, f"{tag}_tran")
+    d = sr.load(f"{tag}_tran.dat")
+    t, vp, vn, i_sib, v_var, vg1, vg2, tail = (d[:, j] for j in range(8))
+    vd = vp - vn
+    if np.max(np.abs(vd)) < 0.1:
+        raise sr.BenchError(f"{tag}_tran: no oscillation (peak {np.max(np.abs(vd)):.3f} V)")
+    try:
+        phi, h, per = isf.kick_isf(t, vd, kicks, Q_KICK, skip=SKIP, window=WINDOW)
+        coef = isf.fourier_fit(phi, h, HARMONICS)
+        readings = isf.step_sensitivities(t, vd, [(ts, size) for _, ts, size in steps], STEP_SETTLE, STEP_WINDOW)
+        tc = isf.rising(t, vd)
+    except ValueError as exc:
+        raise sr.BenchError(f"{tag}_tran: {exc}") from exc
+    # the current into the vco's pin changes by the step's current and by the bias cell's share of it
+    ts_ib = steps[1][1]
+    i_before = float(np.mean(i_sib[(t > ts_ib - STEP_WINDOW) & (t < ts_ib)]))
+    i_after = float(np.mean(i_sib[(t > ts_ib + STEP_SETTLE) & (t < ts_ib + STEP_SETTLE + STEP_WINDOW)]))
+    di_pin = steps[1][2] + (i_after - i_before)
+    k = {name: r[2] for (name, _, _), r in zip(steps, readings)}
+    k["ib_vco"] *= steps[1][2] / di_pin
+    # the last unkicked cycle before the first kick's fit window: bias points at K_POINTS even phases
+    n0 = int(np.searchsorted(tc, kicks[0])) - WINDOW - 1
+    if n0 < 1:
+        raise sr.BenchError(f"{tag}_tran: no whole unkicked cycle before the kicks")
+    t_a, t_b = tc[n0 - 1], tc[n0]
+    period = t_b - t_a
+    phis = np.arange(K_POINTS) * 2 * np.pi / K_POINTS
+    t_pts = t_a + np.mod(phis + np.pi / 2, 2 * np.pi) / (2 * np.pi) * period
+    vps, vns = np.interp(t_pts, t, vp), np.interp(t_pts, t, vn)
+    cyc = (t >= t_a) & (t <= t_b)
+    dc = {"vdd_vco": vdd, "vvar": float(np.mean(v_var[cyc])), "ib": float(np.mean(i_sib[cyc])),
+          "cm_p": float(np.mean(vp[cyc])), "cm_n": float(np.mean(vn[cyc]))}
+    h_p = isf.fourier_eval(coef, phis)
+    h_n = isf.fourier_eval(coef, phis + np.pi)
+    f0 = 1.0 / float(np.mean(per))
+
+    tk = f"{tag}_tank"
+    sr.run(tank_deck(band, v_lock, vdd, dc, vps, vns, tk), tk)
+    spectra = {}
+    for name in ("p", "n", "d"):
+        rows = []
+        for j in range(K_POINTS):
+            fn, s = _read(f"{tk}_{name}{j:02d}.dat", f"tank noise {name} at point {j}")
+            rows.append(s)
+        spectra[name] = np.array(rows)
+    f_tank = fn
+    ck = f"{tag}_coil"
+    sr.run(coil_deck(ck), ck)
+    f_coil, s_cd = _read(f"{ck}_d.dat", "coil noise, difference")
+    _, s_cp = _read(f"{ck}_p.dat", "coil noise, tankp")
+    _, s_cn = _read(f"{ck}_n.dat", "coil noise, tankn")
+    bk = f"{tag}_bias"
+    log = sr.run(bias_deck(band, v_lock, vdd, dc, bk), bk)
+    f_bias, s_ib = _read(f"{bk}_ib.dat", "bias noise into ib_vco")
+    _, s_vg = _read(f"{bk}_vg.dat", "varactor gates' mean noise")
+    _, s_vvar = _read(f"{bk}_vvar.dat", "vvar noise")
+    return {"f0": f0, "phi_kicks": phi, "h_kicks": h, "h_coef": coef, "phis": phis, "h_p": h_p, "h_n": h_n,
+            "vps": vps, "vns": vns, "dc": dc, "amp": float(0.5 * np.ptp(vd[cyc])),
+            "k_push": k["vdd_vco"], "k_ib": k["ib_vco"], "k_vvar": k["vvar"],
+            "steps_f": [(r[0], r[1]) for r in readings],
+            "f_tank": f_tank, "s_p": spectra["p"], "s_n": spectra["n"], "s_d": spectra["d"],
+            "f_coil": f_coil, "s_coil_d": s_cd, "s_coil_p": s_cp, "s_coil_n": s_cn,
+            "f_bias": f_bias, "s_ib": s_ib, "s_vg": s_vg, "s_vvar": s_vvar,
+            "ib_op": sr.meas(log, "ib_op"), "vvar_op": sr.meas(log, "vvar_op")}
+
+
+def _at(f, s, f_new):
+    try:
+        return noisefile.at(f, s, f_new)
+    except ValueError as exc:
+        raise sr.BenchError(str(exc)) from exc
+
+
+def phase_noise(res, f):
+    """Open-loop one-sided S_phi (rad^2/Hz) at offsets f, by source: (f, {"tank devices", "coil", "ib_vco", "vvar"})."""
+    f = np.atleast_1d(np.asarray(f, float))
+    f0 = res["f0"]
+    ft = res["f_tank"]
+    s_p = np.array([_at(ft, s, f) for s in res["s_p"]])
+    s_n = np.array([_at(ft, s, f) for s in res["s_n"]])
+    s_d = np.array([_at(ft, s, f) for s in res["s_d"]])
+    w_p = np.array([_at(ft, s, [f0])[0] for s in res["s_p"]])
+    w_n = np.array([_at(ft, s, [f0])[0] for s in res["s_n"]])
+    w_d = np.array([_at(ft, s, [f0])[0] for s in res["s_d"]])
+    white, low = isf.tank_phase_noise(f, res["h_p"], res["h_n"], s_p, s_n, s_d, w_p, w_n, w_d)
+    # the coil: linear and stationary, white at the carrier; its differential current i_d = (i_p - i_n) / 2 moves
+    # the phase through h_p - h_n, its common current (i_p + i_n) / 2 through h_p + h_n. From S_d = S(i_p - i_n):
+    # S(i_d) = S_d / 4; S((i_p + i_n) / 2) = (2 S_p + 2 S_n - S_d) / 4 (the cross density as in tank_phase_noise).
+    # By the coil's symmetry the two are uncorrelated (E[(a - b)(a + b)] = S_a - S_b = 0). Its mean over the cycle
+    # of h_p - h_n is zero (h_n is h_p shifted by half a cycle), so its baseband noise has no path (c0 = 0).
+    fc = res["f_coil"]
+    sd = _at(fc, res["s_coil_d"], [f0])[0]
+    sp = _at(fc, res["s_coil_p"], [f0])[0]
+    sn = _at(fc, res["s_coil_n"], [f0])[0]
+    s_diff = sd / 4
+    s_comm = max(2 * sp + 2 * sn - sd, 0.0) / 4
+    coil = (isf.stationary_phase_noise(f, res["h_p"] - res["h_n"], s_diff)
+            + isf.stationary_phase_noise(f, res["h_p"] + res["h_n"], s_comm))
+    ib = isf.fm_phase_noise(f, res["k_ib"], _at(res["f_bias"], res["s_ib"], f))
+    vv = isf.fm_phase_noise(f, res["k_vvar"], _at(res["f_bias"], res["s_vg"], f))
+    return f, {"tank devices": white + low, "coil": coil, "ib_vco": ib, "vvar": vv}
+
+
+OFFSETS = (100e3, 1e6, 10e6)
+
+
+def body():
+    corner = sr.corner()
+    band = int(os.environ.get("BAND", "9"))
+    v_lock = float(os.environ.get("VLOCK", "0.598"))
+    res = measure(corner["vdd"], band, v_lock, tag=f"osc_noise_b{band:02d}")
+    sr.emit("f0_ghz", res["f0"] / 1e9)
+    sr.emit("amp_v", res["amp"])
+    grid = np.arange(256) * 2 * np.pi / 256
+    hg = isf.fourier_eval(res["h_coef"], grid)
+    sr.emit("h_rms_grad_per_c", np.sqrt(np.mean(hg ** 2)) / 1e9)
+    sr.emit("h_mean_grad_per_c", np.mean(hg) / 1e9)
+    sr.emit("k_push_mhz_per_v", res["k_push"] / 1e6)
+    sr.emit("k_ib_mhz_per_ma", res["k_ib"] / 1e9)
+    sr.emit("k_vvar_mhz_per_v", res["k_vvar"] / 1e6)
+    f, parts = phase_noise(res, np.array(OFFSETS))
+    total = sum(parts.values())
+    for j, fo in enumerate(OFFSETS):
+        lab = {100e3: "100k", 1e6: "1m", 10e6: "10m"}[fo]
+        sr.emit(f"l_dbc_{lab}", isf.dbc(total[j]))
+        for name, s in parts.items():
+            sr.emit(f"l_dbc_{lab}_{name.replace(' ', '_')}", isf.dbc(s[j]))
+    np.savez(pathlib.Path(sr.need_env("SIGNOFF_DIR")) / "osc_noise_res.npz",
+             **{k: v for k, v in res.items() if not isinstance(v, dict)})
+
+
+if __name__ == "__main__":
+    sr.main(body)

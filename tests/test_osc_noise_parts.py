@@ -1,0 +1,50 @@
+"""Known answer of benches/osc_noise.py phase_noise: the parts assembled from a made-up measurement whose spectra are
+flat, with a sinusoidal impulse sensitivity, give 1/f^2 spectra of the levels worked out by hand."""
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import osc_noise  # noqa: E402
+
+K = 32
+A = 1e12           # rad/C
+S0 = 1e-22         # A^2/Hz into each tank node, at every phase, uncorrelated between the nodes
+SC = 4e-23         # A^2/Hz: the coil's current, purely differential (i_n = -i_p)
+F_GRID = np.logspace(3, np.log10(2e10), 74)
+
+
+def made_up():
+    phis = np.arange(K) * 2 * np.pi / K
+    flat = lambda level: np.full(F_GRID.size, level)  # noqa: E731
+    return {"f0": 6.4e9, "h_p": -A * np.sin(phis), "h_n": -A * np.sin(phis + np.pi),
+            "f_tank": F_GRID, "s_p": np.tile(flat(S0), (K, 1)), "s_n": np.tile(flat(S0), (K, 1)),
+            "s_d": np.tile(flat(2 * S0), (K, 1)),
+            "f_coil": F_GRID, "s_coil_d": flat(4 * SC), "s_coil_p": flat(SC), "s_coil_n": flat(SC),
+            "f_bias": F_GRID, "s_ib": flat(1e-22), "s_vg": flat(1e-16),
+            "k_ib": 1e12, "k_vvar": 1e8}
+
+
+def test_parts():
+    f = np.array([1e4, 1e5, 1e6, 1e7, 1e8])
+    f_out, parts = osc_noise.phase_noise(made_up(), f)
+    w2 = (2 * np.pi * f) ** 2
+    assert np.array_equal(f_out, f)
+    assert set(parts) == {"tank devices", "coil", "ib_vco", "vvar"}
+    # each node: mean(h^2) S0 = A^2 S0 / 2; two nodes
+    assert parts["tank devices"] == pytest.approx(A ** 2 * S0 / w2, rel=1e-9)
+    # the coil's differential current i_d = (i_p - i_n) / 2 has S_d / 4 = SC, through h_p - h_n = -2 A sin:
+    # mean(4 A^2 sin^2) = 2 A^2; its common current is zero
+    assert parts["coil"] == pytest.approx(2 * A ** 2 * SC / w2, rel=1e-9)
+    # FM: (1e12 Hz/A)^2 1e-22 A^2/Hz = 100 Hz^2/Hz; (1e8 Hz/V)^2 1e-16 V^2/Hz = 1 Hz^2/Hz
+    assert parts["ib_vco"] == pytest.approx(100 / f ** 2, rel=1e-9)
+    assert parts["vvar"] == pytest.approx(1 / f ** 2, rel=1e-9)
+
+
+def test_offset_outside_spectrum_raises():
+    with pytest.raises(osc_noise.sr.BenchError):
+        osc_noise.phase_noise(made_up(), np.array([100.0]))
