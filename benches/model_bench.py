@@ -104,10 +104,12 @@ def noise_sources(vdd, m):
         jp = pool.submit(edge_noise.pump, vdd, v, "noise_cp")
         jd = pool.submit(edge_noise.divider, vdd, band, v, "noise_div")
         jf = pool.submit(edge_noise.detector, vdd, "noise_pfd")
-        jb = {c: pool.submit(line_noise.bias, vdd, c, v, f"noise_line_c{c:02d}") for c in codes}
-        js = {c: pool.submit(line_noise.stages, vdd, c, v, f"noise_stages_c{c:02d}") for c in codes}
+        # the line's bias and stages read the same deck (benches/line_noise.py): one after the other in one job
+        jl = {c: pool.submit(lambda c=c: (line_noise.bias(vdd, c, v, f"noise_line_c{c:02d}"),
+                                          line_noise.stages(vdd, c, v, f"noise_line_c{c:02d}"))) for c in codes}
+        lines = {c: j.result() for c, j in jl.items()}
         return {"osc": jo.result(), "pump": jp.result(), "div": jd.result(), "pfd": jf.result(),
-                "line": {c: j.result() for c, j in jb.items()}, "stages": {c: j.result() for c, j in js.items()}}
+                "line": {c: b for c, (b, _) in lines.items()}, "stages": {c: st for c, (_, st) in lines.items()}}
 
 
 def budget_at(fref, r, src, f):
