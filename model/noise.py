@@ -151,11 +151,11 @@ def supply_density_for(p, f, sigma, k_push, f0):
 
 def supply_ripple_for(p, f_tone, spur_dbc, k_push, f0):
     """The amplitude (V) of a tone on vdd_vco at f_tone that gives a spur of spur_dbc at the output: narrowband FM,
-    each sideband beta/2 with beta = k_push A / f_tone, through the oscillator's transfer. At or above half the
+    each sideband beta/2 with beta = |k_push| A / f_tone, through the oscillator's transfer. At or above half the
     reference rate the sampled transfer is not defined; the loop's gain there is far below one (bandwidth 3-5 MHz),
     so the transfer is taken as 1."""
     h = 1.0 if f_tone >= p.fref / 2 else float(np.sqrt(h_oscillator(p, np.array([f_tone]))[0]))
-    return 2 * 10 ** (spur_dbc / 20) * f_tone / (k_push * h)
+    return 2 * 10 ** (spur_dbc / 20) * f_tone / (abs(k_push) * h)
 
 
 def dbc(f0, s_t):

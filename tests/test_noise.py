@@ -78,6 +78,7 @@ def test_ripple_for_spur():
     # far above the bandwidth: A = 2 10^(spur/20) f / k_push
     a = noise.supply_ripple_for(TT, 200e6, -40.0, 750e6, 6.4e9)
     assert a == pytest.approx(2 * 0.01 * 200e6 / 750e6)
+    assert noise.supply_ripple_for(TT, 200e6, -40.0, -750e6, 6.4e9) == pytest.approx(a)   # pushing is negative
 
 
 def test_dbc_of_timing():
