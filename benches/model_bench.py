@@ -176,8 +176,9 @@ def plot_noise(f, out, f0, path, corner, total):
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(7, 4.2), dpi=100)
     ax.semilogx(f, noise.dbc(f0, sum(out.values())), "k", lw=2, label=f"total ({total * 1e12:.2f} ps rms)")
-    for name, s in out.items():
-        ax.semilogx(f, noise.dbc(f0, s), lw=1, label=name)
+    colours = plt.get_cmap("tab20").colors
+    for k, (name, s) in enumerate(out.items()):
+        ax.semilogx(f, noise.dbc(f0, s), lw=1, color=colours[(2 * k) % 20 + (2 * k) // 20], label=name)
     ax.set_xlabel("offset from 6.4 GHz (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz)")
     ax.set_ylim(-190, -70)
