@@ -14,23 +14,41 @@ settled state for the whole run (benches/bias_sc.py hold_lines), with no clock: 
 
 Decks (NAME = the caller's tag):
   NAME_tran    one transient: settled for T_SETTLE, then N_KICKS charge kicks of Q_KICK into tankp (outp), one
-               every KICK_EVERY cycles at phases stepped by the golden ratio's fraction of a cycle, then three small
-               steps one after another: vdd_vco, ib_vco (a current into the vco's pin beside the bias cell's), vvar
-               (a source in series between the bias cell's output and the vco's pin). meas/isf.py reads the kicks
-               (h at each kick's phase, rad/C) and the steps (k_push Hz/V, k_ib Hz/A, k_vvar Hz/V); the tank voltages
-               at K_POINTS phases of an unkicked cycle (the one before the first kick's before window) are the next
-               deck's bias points. 116 ns at a 2.5 ps step: 91 CPU-s at tt (the .noise decks 1-2 CPU-s each).
+               every KICK_EVERY cycles at phases stepped by the golden ratio's fraction of a cycle. meas/isf.py reads
+               the kicks (h at each kick's phase, rad/C); the tank voltages at K_POINTS phases of an unkicked cycle (the
+               one before the first kick's before window) are the tank deck's bias points; its record over the
+               STEP_WINDOW before the first kick is the moved runs' reference. 74 ns at a 2.5 ps step: 70 CPU-s at tt.
+  NAME_mv_X    three short transients (12 ns, 11 CPU-s each at tt), the same deck stopped before the first kick with one
+               input moved from the start, its operating point taken with it: vdd_vco by 10 mV, ib_vco by 5 uA (a
+               current into the vco's pin beside the bias cell's), vvar by 10 mV (a source in series between the bias
+               cell's output and the vco's pin). The vco filters ib_vco and vvar (poles near 100 kHz, design in the
+               vco schematic): a step inside one running transient would settle through them for microseconds, while
+               each moved run starts with its filters settled. Each run's frequency, over the same window as the
+               reference's, gives k_push (Hz/V of vdd_vco), k_ib (Hz/A into the pin, the bias cell's share of the
+               moved current counted), k_nbias (Hz/V of the tail's gate nbias, after its filter) and k_vvar (Hz/V of
+               the varactor gates' mean). The four share their start, so the start-up's unsettled part (below) leaves
+               the differences.
   NAME_tank    .noise of the vco alone with outp and outn forced by sources to those K_POINTS pairs (the coil and
                the loads out: an inductor forced at two voltages has no operating point, and the loads' own noise is
                not the oscillator's), vctrl, vvar, vdd_vco and ib_vco from noiseless sources at their values in the
-               transient: the short-circuit noise current into tankp, into tankn and of their difference, at each
-               phase, 1 kHz to 20 GHz. The tank devices, the tail with its mirror and filter, the varactors and the
-               bank switches with their resistors are all there.
+               transient, and the vco's two filtered nodes (nbias, vvf) shorted for AC by 1 F each (top-level elements
+               on the flattened names xvco.nbias and xvco.vvf: their noise is the FM parts', counted once): the
+               short-circuit noise current into tankp, into tankn and of their difference, at each phase, 1 kHz to
+               20 GHz. The tank devices, the tail's own noise, the varactors and the bank switches with their resistors
+               are there.
   NAME_coil    .noise of the coil alone, both ends forced: its differential and common short-circuit currents.
   NAME_bias    .noise of the bias cell loaded as in the oscillator (the vco with its tank forced at the cycle's mean
-               voltages, the divider and buffer on their bias outputs): the noise current into the vco's ib_vco pin,
-               and the noise of the mean of the two varactor gates (vvar through the vco's 5 kohm gate resistors,
-               their own noise with it).
+               voltages, the divider and buffer on their bias outputs): the noise current into the vco's ib_vco pin
+               (for the record), the noise of the tail's gate nbias (the bias cell's current into the diode, the diode
+               and the filter's resistor, through the filter), and the noise of the mean of the two varactor gates
+               (vvar through the vco's filter and 5 kohm gate resistors, their own noise with it).
+  Together about 105 CPU-s at tt (the .noise decks 1-2 CPU-s each).
+
+Start-up, stated: the tank's start lifts the tail node (about 95 to 150 mV at tt) and the varactor gates' mean, and
+through the tail's gate-drain capacitance and the coupling capacitors it moves the filtered nodes (nbias +2.2 mV,
+the gates' mean +3 mV above the operating point at 10 ns, tt), which then relax with the filters' 1.5-2 us: every
+frequency read in the first tens of ns (this bench's, the osc bench's) reads about 6 MHz under the settled one at tt.
+The bench prints the two shifts (shift_nbias_mv, shift_vg_mv).
 
 What the bias points leave out (the approximation of the method, stated): at each phase the operating point is a
 DC one with only outp and outn forced, so the nodes coupled to the tank through capacitors (the varactor gates vg1,
@@ -43,15 +61,31 @@ phase_noise(res, f) adds the parts by name, each one-sided S_phi (rad^2/Hz) at t
                   through the mean of h times the density's square root, with the two nodes' correlation)
   "coil"          the coil's differential current through h_p - h_n and its common current through h_p + h_n,
                   each stationary and white at the carrier's level
-  "ib_vco"        the bias current's noise as FM: k_ib^2 S_I / f^2
+  "ib_vco"        the tail gate's noise as FM: k_nbias^2 S_V(nbias) / f^2
   "vvar"          the varactor gates' mean noise as FM: k_vvar^2 S_V / f^2
 Hand runs (scratch bench, `signoff sim ... osc_noise --corner C --samples 0`, at each corner's lock point of the
 CI run of 08cbf59; BAND and VLOCK from the environment), L(f) in dBc/Hz at 100 kHz / 1 MHz / 10 MHz, all parts:
-  tt band 9, 0.598 V:  -61.5 / -85.9 / -113.4; ib_vco -63.0 / -87.3 / -114.7, vvar -67.2 / -91.5 / -120.3,
-                       tank devices -77.5 / -104.6 / -126.7, coil -101.1 / -121.1 / -141.1
-  ss band 11, 0.515 V: -63.7 / -89.0 / -118.6     ff band 5, 0.699 V: -60.1 / -84.2 / -110.4
-The bias cell's noise on ib_vco and vvar, as FM, sets the oscillator's noise at every corner; the tank devices'
-low-frequency part comes through the large mean of h (a kick into one node moves the tank's common mode).
+  tt band 9, 0.598 V:  -61.9 / -100.2 / -129.6; ib_vco -62.4 / -100.9 / -141.8, vvar -71.2 / -113.0 / -141.7,
+                       tank devices -89.5 / -110.5 / -130.6, coil -101.0 / -121.0 / -141.0
+  ss band 11, 0.515 V: -66.2 / -104.9 / -129.4; ib_vco -67.6 / -107.5 / -148.7, vvar -71.8 / -112.9 / -137.8,
+                       tank devices -90.4 / -110.6 / -130.7, coil -99.4 / -119.4 / -139.4
+  ff band 5, 0.699 V:  -58.5 / -95.5 / -129.0; ib_vco -58.6 / -95.8 / -136.4, vvar -73.3 / -114.4 / -145.6,
+                       tank devices -88.4 / -110.1 / -130.3, coil -101.9 / -121.9 / -141.9
+  sensitivities tt / ss / ff: k_push -668 / -500 / -769 MHz/V, k_nbias -2284 / -1023 / -4132 MHz/V, k_vvar -229 /
+  -302 / -171 MHz/V, k_ib -1171 / -733 / -1662 MHz/mA; transients 101 / 87 / 87 CPU-s.
+Through the loop (model/noise.py h_oscillator on the model bench's loop at each corner, 10 kHz-100 MHz) the
+oscillator's share is 0.64 / 0.32 / 1.08 ps rms (tt / ss / ff): ib_vco 0.58 / 0.25 / 1.05, vvar 0.25 / 0.19 / 0.22,
+tank devices 0.09 / 0.08 / 0.11, coil 0.03. Against the runs before the filters, the ib_vco part fell by 11-15 dB at
+1 MHz (the filter's resistor's own noise holds it there) and 25-27 dB at 10 MHz, the vvar part by 20-21 dB at 1 MHz
+and 15-24 dB at 10 MHz (the 5 kohm gate resistors' floor); at 100 kHz the ib_vco part moved by +0.6 to -2 dB and
+the vvar part by 3-5 dB. The loop leaves the
+oscillator's frequency noise flat in weight from 10 kHz to about 2 MHz (|(1 + L_B)/(1 + L)|^2 rises as f^2 there,
+and S_phi falls as 1/f^2), so what counts is the gate noise over 10 kHz-1 MHz: below its pole each filter passes
+the bias cell's noise and adds its own resistor's 4kTR, about kT/C in all. At ff the tail's gate (k_nbias -4.1 GHz/V)
+still sets the share.
+Before the vco's filters (commit 98a9018, the same lock points): -61.5 / -85.9 / -113.4 (tt), -63.7 / -89.0 / -118.6
+(ss), -60.1 / -84.2 / -110.4 (ff); the bias cell's noise on ib_vco and vvar, as FM, set the oscillator's noise at
+every corner.
 
 Run as a command bench (a scratch [[bench]] entry, not in signoff/woolatch.toml), it measures at BAND and VLOCK
 (environment, defaults: the tt lock point of the CI run of 08cbf59, band 9 at 0.598 V) and prints the figures.
@@ -86,31 +120,25 @@ WINDOW = 6                    # cycles in each fit window (even: the divider's l
 KICK_EVERY = SKIP + WINDOW + 1   # cycles from kick to kick: each kick's after window ends before the next kick
                               # whatever its place in the cycle (the next one's before window is that after window)
 GOLDEN = 0.6180339887         # the kicks' phase steps, a fraction of a cycle: well spread whatever f0 is
-STEP_SETTLE = 12e-9           # each step: settled this long before its frequency is read. A hand run at tt (band 9,
-                              # 0.598 V, steps as below, 20 ns apart) read at 12 ns 4 % (vdd_vco), 2 % (ib_vco) and
-                              # 12 % (vvar) less change than at 20 ns, and the frequency still crept by about
-                              # 0.02 MHz/ns there: the slow bias nodes (varactor gates 5 kohm x 0.8 pF, the bank's
-                              # 20 kohm) settle over tens of ns; 20 ns a step cost 24 CPU-s more
-STEP_WINDOW = 2e-9            # and read over this long (about 13 cycles)
-STEPS = (("vdd_vco", 0.010), ("ib_vco", 5e-6), ("vvar", 0.010))   # V, A, V
+STEPS = (("vdd_vco", 0.010), ("ib_vco", 5e-6), ("vvar", 0.010))   # V, A, V: each its own short transient from its
+                              # own operating point with that input moved (the vco's filters on ib_vco and vvar,
+                              # poles near 100 kHz, start settled: a step in a running transient would take
+                              # microseconds to settle through them)
+STEP_WINDOW = 2e-9            # each run's frequency read over this long (about 13 cycles), ending T_READ_GAP before the
+T_READ_GAP = 0.1e-9           # first kick: the kicks deck's own record up to there is the runs' common reference
 K_POINTS = 32                 # bias points over the cycle for .noise
 NOISE_SWEEP = "dec 10 1k 20g"
 HARMONICS = 5                 # h's harmonics fitted through the kicks, evaluated at the bias points
 
 
 def _tran_times(n_kicks=N_KICKS):
+    """The kicks' times, the frequency read window of the moved runs (before the first kick) and the kicks deck's
+    stop."""
     per = 1.0 / F_NOM
     kicks = [T_SETTLE + (k * KICK_EVERY + np.mod(k * GOLDEN, 1.0)) * per for k in range(n_kicks)]
-    t = kicks[-1] + (SKIP + WINDOW + 2) * per + STEP_WINDOW
-    steps = []
-    for name, size in STEPS:
-        steps.append((name, t, size))
-        t += STEP_SETTLE + STEP_WINDOW
-    return kicks, steps, t
-
-
-def _pwl_step(base, t, size):
-    return f"pwl(0 {base:.6g} {t:.6g} {base:.6g} {t + 20e-12:.6g} {base + size:.6g})"
+    read = (kicks[0] - KICK_W / 2 - T_READ_GAP - STEP_WINDOW, kicks[0] - KICK_W / 2 - T_READ_GAP)
+    t = kicks[-1] + (SKIP + WINDOW + 2) * per
+    return kicks, read, t
 
 
 def _loads():
@@ -137,9 +165,15 @@ def _bias(vdd):
             "rcp ib_cp 0 10k", "rvcdl ib_vcdl 0 10k"]
 
 
-def tran_deck(band, v_lock, vdd, tag, n_kicks=N_KICKS):
-    kicks, steps, tstop = _tran_times(n_kicks)
-    st = {name: (t, size) for name, t, size in steps}
+def tran_deck(band, v_lock, vdd, tag, n_kicks=N_KICKS, move=None):
+    """The kicks deck, or with move = (input, size) that input's moved run: the same deck with vdd_vco, ib_vco (a
+    current into the vco's pin beside the bias cell's) or vvar (a source in series between the bias cell's output and
+    the vco's pin) moved by size from the start (its operating point taken with it), stopped before the first kick."""
+    kicks, read, tstop = _tran_times(n_kicks)
+    dv = {"vdd_vco": 0.0, "ib_vco": 0.0, "vvar": 0.0}
+    if move is not None:
+        dv[move[0]] = move[1]
+        tstop = read[1] + T_READ_GAP / 2
     amp = Q_KICK / (KICK_W - 1e-12)               # trapezoid of 1 ps ramps: its charge is amp x (width - 1 ps)
     pts = ["0 0"]
     for tk in kicks:
@@ -147,31 +181,33 @@ def tran_deck(band, v_lock, vdd, tag, n_kicks=N_KICKS):
         pts += [f"{a:.6g} 0", f"{a + 1e-12:.6g} {amp:.6g}", f"{a + KICK_W - 1e-12:.6g} {amp:.6g}",
                 f"{a + KICK_W:.6g} 0"]
     pwl = "\n".join("+ " + " ".join(pts[i:i + 8]) for i in range(0, len(pts), 8))
-    lines = [f"* osc_noise: kicks and steps, vco band {band} at vctrl {v_lock:.4f} V",
+    what = "kicks" if move is None else f"{move[0]} moved by {move[1]:.3g}"
+    lines = [f"* osc_noise: {what}, vco band {band} at vctrl {v_lock:.4f} V",
              sr.preamble(levels=("coil.spice", "ser_load.spice")).rstrip("\n"),
              f"vdd vdd 0 {vdd}",
-             "* the vco's own supply (design review K5), stepped by its small step after the kicks",
-             f"vddvco vdd_vco 0 {_pwl_step(vdd, *st['vdd_vco'])}"]
+             "* the vco's own supply (design review K5)",
+             f"vddvco vdd_vco 0 dc {vdd + dv['vdd_vco']:.6g}"]
     lines += _bias(vdd)
-    lines += ["* ib_vco: the bias cell's current through a sense source, and the step's current beside it",
+    lines += ["* ib_vco: the bias cell's current through a sense source, and the moved run's current beside it",
               "vsib ib_bias ib_vco 0",
-              f"iib 0 ib_vco {_pwl_step(0.0, *st['ib_vco'])}",
+              f"iib 0 ib_vco dc {dv['ib_vco']:.6g}",
               "* vvar: a source in series between the bias cell's output and the vco's pin",
-              f"vvst vvar vvar_bias {_pwl_step(0.0, *st['vvar'])}",
+              f"vvst vvar vvar_bias dc {dv['vvar']:.6g}",
               "* vctrl held at the lock voltage",
               f"vc vctrl 0 dc {v_lock:.4f}",
               f"xvco outp outn vctrl {osc._bits(band)} ib_vco vvar vdd_vco 0 vco",
               "xcoil outp outn 0 coil"]
     lines += _loads()
-    lines += [f"* {n_kicks} kicks of {Q_KICK * 1e15:.0f} fC into tankp, one every {KICK_EVERY} cycles",
+    lines += [f"* {n_kicks} kicks of {Q_KICK * 1e15:.0f} fC into tankp, one every {KICK_EVERY} cycles (a moved run "
+              "stops before the first)",
               "ikick 0 outp pwl(", pwl, "+ )",
               f".ic v(outp)={osc.KICK[0]} v(outn)={osc.KICK[1]}",
               ".option method=trap"]
-    tsave = T_SETTLE - (WINDOW + 6) / F_NOM
     return ("\n".join(lines) + "\n.control\nset num_threads=1\nset wr_singlescale\n"
-            + f"tran {TSTEP:.3g} {tstop:.6g} {tsave:.6g} {TSTEP:.3g}\n"
-            + f"wrdata {tag}.dat v(outp) v(outn) i(vsib) v(vvar) v(xvco.vg1) v(xvco.vg2) v(xvco.tail)\n"
-            + ".endc\n.end\n"), kicks, steps
+            + f"tran {TSTEP:.3g} {tstop:.6g} 0 {TSTEP:.3g}\n"
+            + f"wrdata {tag}.dat v(outp) v(outn) i(vsib) v(vvar) v(xvco.vg1) v(xvco.vg2) v(xvco.tail) "
+              "v(xvco.nbias)\n"
+            + ".endc\n.end\n"), kicks, read
 
 
 def _noise_runs(out, points, files):
@@ -196,7 +232,10 @@ def tank_deck(band, v_lock, vdd, dc, vps, vns, tag):
              "* tankp and tankn forced; the currents into them (A) read as voltages (V) by H sources",
              f"vtp outp 0 dc {vps[0]:.6f}", f"vtn outn 0 dc {vns[0]:.6f}",
              "hp np 0 vtp 1", "hn nn 0 vtn 1",
-             f"xvco outp outn vctrl {osc._bits(band)} ib_vco vvar vdd_vco 0 vco"]
+             f"xvco outp outn vctrl {osc._bits(band)} ib_vco vvar vdd_vco 0 vco",
+             "* the vco's filtered bias nodes shorted for AC (1 F: no effect on the operating point): their noise, the",
+             "* filters' resistors and the diode with it, is the FM parts' (bias deck), not counted here a second time",
+             "cnb xvco.nbias 0 1", "cvf xvco.vvf 0 1"]
     ctl = ["set num_threads=1", "set wr_singlescale"]
     for k, (vp, vn) in enumerate(zip(vps, vns)):
         alt = [f"alter vtp dc={vp:.6f}", f"alter vtn dc={vn:.6f}"]
@@ -232,15 +271,25 @@ def bias_deck(band, v_lock, vdd, dc, tag):
               f"xvco outp outn vctrl {osc._bits(band)} ib_vco vvar vdd_vco 0 vco",
               "xdiv outp outn dop don ib_div vdd 0 cml_div2",
               "xbuf outp outn bop bon ib_buf vdd 0 cml_buf", "xser bop bon 0 ser_load",
-              "* the current into the vco's ib_vco pin (A as V), and the mean of the varactor gates",
+              "* the current into the vco's ib_vco pin (A as V), the tail's gate after its filter, and the mean of the",
+              "* varactor gates (B sources: noiseless)",
               "hib nib 0 vsib 1",
+              "bnb nnb 0 v=v(xvco.nbias)",
               "bvg nvg 0 v=0.5*(v(xvco.vg1)+v(xvco.vg2))"]
     ctl = ["set num_threads=1", "set wr_singlescale", "op", "let ib_op = i(vsib)", "print ib_op",
            "let vvar_op = v(vvar)", "print vvar_op"]
     ctl += _noise_runs("v(nib)", [[]], [f"{tag}_ib.dat"])
+    ctl += _noise_runs("v(nnb)", [[]], [f"{tag}_nb.dat"])
     ctl += _noise_runs("v(nvg)", [[]], [f"{tag}_vg.dat"])
     ctl += _noise_runs("v(vvar)", [[]], [f"{tag}_vvar.dat"])
     return "\n".join(lines) + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
+
+
+def _freq(t, v, read, name):
+    try:
+        return isf.freq_in(t, v, read[0], read[1])
+    except ValueError as exc:
+        raise sr.BenchError(f"{name}: {exc}") from exc
 
 
 def _read(name, what):
@@ -256,27 +305,47 @@ def measure(vdd, band, v_lock, tag="osc_noise"):
     """The four decks at this corner, band and lock voltage, through spicerun.run (cached): a dict of the figures
     and spectra that phase_noise reads."""
     v_lock = round(float(v_lock), 4)
-    deck, kicks, steps = tran_deck(band, v_lock, vdd, f"{tag}_tran")
+    deck, kicks, read = tran_deck(band, v_lock, vdd, f"{tag}_tran")
     sr.run(deck, f"{tag}_tran")
     d = sr.load(f"{tag}_tran.dat")
-    t, vp, vn, i_sib, v_var, vg1, vg2, tail = (d[:, j] for j in range(8))
+    t, vp, vn, i_sib, v_var, vg1, vg2, tail, nbias = (d[:, j] for j in range(9))
     vd = vp - vn
     if np.max(np.abs(vd)) < 0.1:
         raise sr.BenchError(f"{tag}_tran: no oscillation (peak {np.max(np.abs(vd)):.3f} V)")
     try:
         phi, h, per = isf.kick_isf(t, vd, kicks, Q_KICK, skip=SKIP, window=WINDOW)
         coef = isf.fourier_fit(phi, h, HARMONICS)
-        readings = isf.step_sensitivities(t, vd, [(ts, size) for _, ts, size in steps], STEP_SETTLE, STEP_WINDOW)
         tc = isf.rising(t, vd)
     except ValueError as exc:
         raise sr.BenchError(f"{tag}_tran: {exc}") from exc
-    # the current into the vco's pin changes by the step's current and by the bias cell's share of it
-    ts_ib = steps[1][1]
-    i_before = float(np.mean(i_sib[(t > ts_ib - STEP_WINDOW) & (t < ts_ib)]))
-    i_after = float(np.mean(i_sib[(t > ts_ib + STEP_SETTLE) & (t < ts_ib + STEP_SETTLE + STEP_WINDOW)]))
-    di_pin = steps[1][2] + (i_after - i_before)
-    k = {name: r[2] for (name, _, _), r in zip(steps, readings)}
-    k["ib_vco"] *= steps[1][2] / di_pin
+    # the moved runs: each input moved from the start, the frequency and the filtered nodes read over the same
+    # window as the kicks deck's own record before its first kick
+    win = (t >= read[0]) & (t <= read[1])
+    base = {"f": _freq(t, vd, read, f"{tag}_tran"), "i": float(np.mean(i_sib[win])),
+            "nb": float(np.mean(nbias[win])), "vg": float(np.mean(0.5 * (vg1 + vg2)[win]))}
+    moved = {}
+    for name, size in STEPS:
+        mk = f"{tag}_mv_{name}"
+        sr.run(tran_deck(band, v_lock, vdd, mk, move=(name, size))[0], mk)
+        m = sr.load(f"{mk}.dat")
+        tm = m[:, 0]
+        wm = (tm >= read[0]) & (tm <= read[1])
+        moved[name] = {"f": _freq(tm, m[:, 1] - m[:, 2], read, mk), "i": float(np.mean(m[wm, 3])),
+                       "nb": float(np.mean(m[wm, 8])), "vg": float(np.mean(0.5 * (m[wm, 5] + m[wm, 6])))}
+    df = {name: moved[name]["f"] - base["f"] for name, _ in STEPS}
+    size = dict(STEPS)
+    # the current into the vco's pin changes by the moved current and by the bias cell's share of it
+    di_pin = size["ib_vco"] + (moved["ib_vco"]["i"] - base["i"])
+    d_nb = moved["ib_vco"]["nb"] - base["nb"]
+    d_vg = moved["vvar"]["vg"] - base["vg"]
+    if not (abs(d_nb) > 1e-5 and abs(d_vg) > 1e-4):
+        raise sr.BenchError(f"{tag}: the moved runs hardly moved the filtered nodes (nbias {d_nb * 1e3:.3f} mV, "
+                            f"varactor gates {d_vg * 1e3:.3f} mV)")
+    k = {"vdd_vco": df["vdd_vco"] / size["vdd_vco"], "ib_vco": df["ib_vco"] / di_pin,
+         "nbias": df["ib_vco"] / d_nb, "vvar": df["vvar"] / d_vg}
+    # the filtered nodes' start-up shift still unsettled in the read window (their poles near 100 kHz): the mean
+    # over the window less the value at the operating point (t = 0)
+    shift = {"nbias": base["nb"] - float(nbias[0]), "vg": base["vg"] - float(0.5 * (vg1[0] + vg2[0]))}
     # the last unkicked cycle before the first kick's fit window: bias points at K_POINTS even phases
     n0 = int(np.searchsorted(tc, kicks[0])) - WINDOW - 1
     if n0 < 1:
@@ -311,15 +380,16 @@ def measure(vdd, band, v_lock, tag="osc_noise"):
     bk = f"{tag}_bias"
     log = sr.run(bias_deck(band, v_lock, vdd, dc, bk), bk)
     f_bias, s_ib = _read(f"{bk}_ib.dat", "bias noise into ib_vco")
+    _, s_nb = _read(f"{bk}_nb.dat", "tail gate (nbias) noise")
     _, s_vg = _read(f"{bk}_vg.dat", "varactor gates' mean noise")
     _, s_vvar = _read(f"{bk}_vvar.dat", "vvar noise")
     return {"f0": f0, "phi_kicks": phi, "h_kicks": h, "h_coef": coef, "phis": phis, "h_p": h_p, "h_n": h_n,
             "vps": vps, "vns": vns, "dc": dc, "amp": float(0.5 * np.ptp(vd[cyc])),
-            "k_push": k["vdd_vco"], "k_ib": k["ib_vco"], "k_vvar": k["vvar"],
-            "steps_f": [(r[0], r[1]) for r in readings],
+            "k_push": k["vdd_vco"], "k_ib": k["ib_vco"], "k_nbias": k["nbias"], "k_vvar": k["vvar"],
+            "f_read": base["f"], "d_nbias": d_nb, "d_vg": d_vg, "shift_nbias": shift["nbias"], "shift_vg": shift["vg"],
             "f_tank": f_tank, "s_p": spectra["p"], "s_n": spectra["n"], "s_d": spectra["d"],
             "f_coil": f_coil, "s_coil_d": s_cd, "s_coil_p": s_cp, "s_coil_n": s_cn,
-            "f_bias": f_bias, "s_ib": s_ib, "s_vg": s_vg, "s_vvar": s_vvar,
+            "f_bias": f_bias, "s_ib": s_ib, "s_nb": s_nb, "s_vg": s_vg, "s_vvar": s_vvar,
             "ib_op": sr.meas(log, "ib_op"), "vvar_op": sr.meas(log, "vvar_op")}
 
 
@@ -355,7 +425,7 @@ def phase_noise(res, f):
     s_comm = max(2 * sp + 2 * sn - sd, 0.0) / 4
     coil = (isf.stationary_phase_noise(f, res["h_p"] - res["h_n"], s_diff)
             + isf.stationary_phase_noise(f, res["h_p"] + res["h_n"], s_comm))
-    ib = isf.fm_phase_noise(f, res["k_ib"], _at(res["f_bias"], res["s_ib"], f))
+    ib = isf.fm_phase_noise(f, res["k_nbias"], _at(res["f_bias"], res["s_nb"], f))
     vv = isf.fm_phase_noise(f, res["k_vvar"], _at(res["f_bias"], res["s_vg"], f))
     return f, {"tank devices": white + low, "coil": coil, "ib_vco": ib, "vvar": vv}
 
@@ -376,7 +446,10 @@ def body():
     sr.emit("h_mean_grad_per_c", np.mean(hg) / 1e9)
     sr.emit("k_push_mhz_per_v", res["k_push"] / 1e6)
     sr.emit("k_ib_mhz_per_ma", res["k_ib"] / 1e9)
+    sr.emit("k_nbias_mhz_per_v", res["k_nbias"] / 1e6)
     sr.emit("k_vvar_mhz_per_v", res["k_vvar"] / 1e6)
+    sr.emit("shift_nbias_mv", res["shift_nbias"] * 1e3)
+    sr.emit("shift_vg_mv", res["shift_vg"] * 1e3)
     f, parts = phase_noise(res, np.array(OFFSETS))
     total = sum(parts.values())
     for j, fo in enumerate(OFFSETS):

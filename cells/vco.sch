@@ -64,11 +64,15 @@ C {devices/lab_pin.sym} -280 -230 0 1 {name=l23 sig_type=std_logic lab=ib_vco}
 C {devices/lab_pin.sym} -320 -200 0 0 {name=l24 sig_type=std_logic lab=ib_vco}
 C {devices/lab_pin.sym} -280 -170 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -280 -200 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {bias filter: 260 ohm and 1.35 pF with the diode's 0.7 kohm, a pole near 50 MHz: keeps the bias block's noise above 50 MHz off the tail gate (no DC flows); a 5.7 MHz pole held the oscillator's frequency drifting for 30 ns after each start} -260 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -100 -200 0 0 {name=RF w=2e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {tail gate filter (issue 15): 125 kohm and 10 pF MIM (12 pF with the tail's gate), a pole near 100 kHz: the bias cell's noise on ib_vco (48 pA/rtHz into the diode at 1 MHz, tt) reaches the tail 20 dB down at 1 MHz and 40 dB at 10 MHz; the pole is no lower because the tail must settle within the sequencer's 10.24 us bias wait (tau 1.5 us, under 1 mV left after 10 us); no DC flows (gate only)} -260 -110 0 0 0.2 0.2 {}
+T {RF: 125 kohm, 0.5 um rppd in 6 bars of 40 um (b = 5); its own 4kTR (45 nV/rtHz) is filtered by the same pole, and what
+is left in band is about kT/C of the 12 pF: more C, not more R, lowers it} -420 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} -100 -200 0 0 {name=RF w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=5 m=1}
 C {devices/lab_pin.sym} -100 -230 0 1 {name=l27 sig_type=std_logic lab=ib_vco}
 C {devices/lab_pin.sym} -100 -170 0 1 {name=l28 sig_type=std_logic lab=nbias}
-C {sg13g2_pr/cap_cmim.sym} 0 -50 0 0 {name=CF model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+T {CF: 10 pF, 4 x 40.8 um squares (6700 um2): the largest part of the area of the filter; the resistor's noise left
+in band falls as 1/C} -60 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -50 0 0 {name=CF model=cap_cmim w=40.8e-6 l=40.8e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -80 0 1 {name=l29 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 0 -20 0 1 {name=l30 sig_type=std_logic lab=vss}
 
@@ -94,13 +98,13 @@ C {devices/lab_pin.sym} 700 -220 0 1 {name=l202 sig_type=std_logic lab=vg1}
 C {sg13g2_pr/cap_cmim.sym} 800 -250 0 0 {name=CC2 model=cap_cmim w=16.5e-6 l=16.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -280 0 1 {name=l203 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 800 -220 0 1 {name=l204 sig_type=std_logic lab=vg2}
-T {varactor gate bias: 5 kohm from vvar (bias: a bandgap voltage, about 0.95 V, design review L5), a pole near 50 MHz with the coupling and the varactor, far below 6 GHz; small so that the gate's mean settles in about 3 ns after the tank starts or vctrl steps; each adds under 2.5 % to the tank's loss} 680 -170 0 0 0.2 0.2 {}
+T {varactor gate bias: 5 kohm from vvf (vvar after its filter) (bias: a bandgap voltage, about 0.95 V, design review L5), a pole near 50 MHz with the coupling and the varactor, far below 6 GHz; small so that the gate's mean settles in about 3 ns after the tank starts or vctrl steps; each adds under 2.5 % to the tank's loss} 680 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=RG1 w=0.5e-6 l=9.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 -130 0 1 {name=l205 sig_type=std_logic lab=vg1}
-C {devices/lab_pin.sym} 700 -70 0 1 {name=l206 sig_type=std_logic lab=vvar}
+C {devices/lab_pin.sym} 700 -70 0 1 {name=l206 sig_type=std_logic lab=vvf}
 C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=RG2 w=0.5e-6 l=9.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 -130 0 1 {name=l207 sig_type=std_logic lab=vg2}
-C {devices/lab_pin.sym} 800 -70 0 1 {name=l208 sig_type=std_logic lab=vvar}
+C {devices/lab_pin.sym} 800 -70 0 1 {name=l208 sig_type=std_logic lab=vvf}
 C {sg13g2_pr/cap_cmim.sym} 800 -600 0 0 {name=CFX model=cap_cmim w=4.02e-6 l=4.02e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -630 0 1 {name=l39 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 800 -570 0 1 {name=l40 sig_type=std_logic lab=outn}
@@ -327,3 +331,16 @@ C {devices/capa.sym} -600 1240 0 0 {name=CW24 m=1 value=2f lvs_ignore=open}
 C {devices/lab_pin.sym} -600 1210 0 0 {name=lw24a sig_type=std_logic lab=bb3}
 C {devices/lab_pin.sym} -600 1270 0 0 {name=lw24b sig_type=std_logic lab=vss}
 T {bb3: 2 fF, 20 um, as bb0} -570 1230 0 0 0.2 0.2 {}
+T {vvar filter (issue 15): 500 kohm and 4 pF MIM, a pole near 80 kHz: the bias cell's noise on vvar (190 nV/rtHz at 1 MHz, tt) reaches the varactor gates 20 dB down at 1 MHz, 40 dB at 10 MHz; tau 2 us, under 1 mV of the 0.95 V left after the 10.24 us bias wait (0.2 MHz at 200 MHz/V); no DC flows (gates only); the 5 kohm gate resistors after it keep the tank's side as before} 680 40 0 0 0.2 0.2 {}
+T {RVF: 500 kohm, 0.5 um rppd in 20 bars of 48 um (b = 19); its 4kTR (91 nV/rtHz) is filtered by the same pole: in band about kT/C of the 4 pF, at 200 MHz/V a tenth of the tail gate's share} 680 110 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=RVF w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=19 m=1}
+C {devices/lab_pin.sym} 700 170 0 1 {name=l209 sig_type=std_logic lab=vvar}
+C {devices/lab_pin.sym} 700 230 0 1 {name=l210 sig_type=std_logic lab=vvf}
+T {CVF: 4 pF, one 51.6 um square (2700 um2)} 780 130 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=CVF model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 170 0 1 {name=l211 sig_type=std_logic lab=vvf}
+C {devices/lab_pin.sym} 800 230 0 1 {name=l212 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 800 1240 0 0 {name=CW25 m=1 value=3f lvs_ignore=open}
+C {devices/lab_pin.sym} 800 1210 0 0 {name=lw25a sig_type=std_logic lab=vvf}
+C {devices/lab_pin.sym} 800 1270 0 0 {name=lw25b sig_type=std_logic lab=vss}
+T {vvf: 3 fF, 30 um from the filter to both gate resistors} 830 1230 0 0 0.2 0.2 {}

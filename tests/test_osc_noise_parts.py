@@ -25,8 +25,8 @@ def made_up():
             "f_tank": F_GRID, "s_p": np.tile(flat(S0), (K, 1)), "s_n": np.tile(flat(S0), (K, 1)),
             "s_d": np.tile(flat(2 * S0), (K, 1)),
             "f_coil": F_GRID, "s_coil_d": flat(4 * SC), "s_coil_p": flat(SC), "s_coil_n": flat(SC),
-            "f_bias": F_GRID, "s_ib": flat(1e-22), "s_vg": flat(1e-16),
-            "k_ib": 1e12, "k_vvar": 1e8}
+            "f_bias": F_GRID, "s_ib": flat(4e-22), "s_nb": flat(1e-16), "s_vg": flat(1e-16),
+            "k_ib": 1e12, "k_nbias": 1e9, "k_vvar": 1e8}
 
 
 def test_parts():
@@ -40,7 +40,8 @@ def test_parts():
     # the coil's differential current i_d = (i_p - i_n) / 2 has S_d / 4 = SC, through h_p - h_n = -2 A sin:
     # mean(4 A^2 sin^2) = 2 A^2; its common current is zero
     assert parts["coil"] == pytest.approx(2 * A ** 2 * SC / w2, rel=1e-9)
-    # FM: (1e12 Hz/A)^2 1e-22 A^2/Hz = 100 Hz^2/Hz; (1e8 Hz/V)^2 1e-16 V^2/Hz = 1 Hz^2/Hz
+    # FM through the filtered nodes: the tail's gate (1e9 Hz/V)^2 1e-16 V^2/Hz = 100 Hz^2/Hz; the varactor gates
+    # (1e8 Hz/V)^2 1e-16 V^2/Hz = 1 Hz^2/Hz (k_ib and s_ib, the pin's figures, are not used)
     assert parts["ib_vco"] == pytest.approx(100 / f ** 2, rel=1e-9)
     assert parts["vvar"] == pytest.approx(1 / f ** 2, rel=1e-9)
 
