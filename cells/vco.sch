@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} -280 -230 0 1 {name=l23 sig_type=std_logic lab=ib_vco}
 C {devices/lab_pin.sym} -320 -200 0 0 {name=l24 sig_type=std_logic lab=ib_vco}
 C {devices/lab_pin.sym} -280 -170 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -280 -200 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {tail gate filter (issue 15): 125 kohm and 10 pF MIM (12 pF with the tail's gate), a pole near 100 kHz: the bias cell's noise on ib_vco (48 pA/rtHz into the diode at 1 MHz, tt) reaches the tail 20 dB down at 1 MHz and 40 dB at 10 MHz; the pole is no lower because the tail must settle within the sequencer's 10.24 us bias wait (tau 1.5 us, under 1 mV left after 10 us); no DC flows (gate only)} -260 -110 0 0 0.2 0.2 {}
+T {tail gate filter (issue 15): 125 kohm and 10 pF MIM (about 12 pF with the tail's gate), a pole near 100 kHz: the bias cell's noise on ib_vco (48 pA/rtHz into the diode at 1 MHz, tt) reaches the tail 20 dB down at 1 MHz and 40 dB at 10 MHz; with RF's own noise the gate's noise is 13 dB under the unfiltered gate's at 1 MHz and 27 dB at 10 MHz (.noise, tt); the pole is no lower because the tail must settle within the sequencer's 10.24 us bias wait (tau 1.5 us, under 1 mV of its 0.48 V left after 10 us); no DC flows (gate only)} -260 -110 0 0 0.2 0.2 {}
 T {RF: 125 kohm, 0.5 um rppd in 6 bars of 40 um (b = 5); its own 4kTR (45 nV/rtHz) is filtered by the same pole, and what
 is left in band is about kT/C of the 12 pF: more C, not more R, lowers it} -420 -150 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} -100 -200 0 0 {name=RF w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=5 m=1}
@@ -331,7 +331,7 @@ C {devices/capa.sym} -600 1240 0 0 {name=CW24 m=1 value=2f lvs_ignore=open}
 C {devices/lab_pin.sym} -600 1210 0 0 {name=lw24a sig_type=std_logic lab=bb3}
 C {devices/lab_pin.sym} -600 1270 0 0 {name=lw24b sig_type=std_logic lab=vss}
 T {bb3: 2 fF, 20 um, as bb0} -570 1230 0 0 0.2 0.2 {}
-T {vvar filter (issue 15): 500 kohm and 4 pF MIM, a pole near 80 kHz: the bias cell's noise on vvar (190 nV/rtHz at 1 MHz, tt) reaches the varactor gates 20 dB down at 1 MHz, 40 dB at 10 MHz; tau 2 us, under 1 mV of the 0.95 V left after the 10.24 us bias wait (0.2 MHz at 200 MHz/V); no DC flows (gates only); the 5 kohm gate resistors after it keep the tank's side as before} 680 40 0 0 0.2 0.2 {}
+T {vvar filter (issue 15): 500 kohm and 4 pF MIM, a pole near 80 kHz: the bias cell's noise on vvar (190 nV/rtHz at 1 MHz, tt) reaches the varactor gates 22 dB down at 1 MHz and at 10 MHz (there the 5 kohm gate resistors' own noise is the floor; .noise, tt); tau 2 us, about 6 mV of the 0.95 V left after the 10.24 us bias wait (1.4 MHz at 230 MHz/V, before the delay-line trim that comes ahead of the band search); no DC flows (gates only); the 5 kohm gate resistors after it keep the tank's side as before} 680 40 0 0 0.2 0.2 {}
 T {RVF: 500 kohm, 0.5 um rppd in 20 bars of 48 um (b = 19); its 4kTR (91 nV/rtHz) is filtered by the same pole: in band about kT/C of the 4 pF, at 200 MHz/V a tenth of the tail gate's share} 680 110 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=RVF w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=19 m=1}
 C {devices/lab_pin.sym} 700 170 0 1 {name=l209 sig_type=std_logic lab=vvar}
