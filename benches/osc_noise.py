@@ -285,6 +285,24 @@ def bias_deck(band, v_lock, vdd, dc, tag):
     return "\n".join(lines) + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
 
 
+def moved_sensitivities(base, moved, steps=STEPS):
+    """The frequency sensitivities from the reference run and the moved runs, each a dict of its frequency f (Hz), the
+    current through the bias cell's sense source i (A), the tail's gate nb and the varactor gates' mean vg (V), read
+    over the same window: k_push (Hz/V of vdd_vco), k_ib (Hz/A into the pin: the moved current and the bias cell's
+    change with it), k_nbias (Hz/V of the tail's gate) and k_vvar (Hz/V of the gates' mean). Raises ValueError when
+    a moved run hardly moved its filtered node."""
+    size = dict(steps)
+    df = {name: moved[name]["f"] - base["f"] for name in size}
+    di_pin = size["ib_vco"] + (moved["ib_vco"]["i"] - base["i"])
+    d_nb = moved["ib_vco"]["nb"] - base["nb"]
+    d_vg = moved["vvar"]["vg"] - base["vg"]
+    if not (abs(d_nb) > 1e-5 and abs(d_vg) > 1e-4):
+        raise ValueError(f"the moved runs hardly moved the filtered nodes (nbias {d_nb * 1e3:.3f} mV, varactor gates "
+                         f"{d_vg * 1e3:.3f} mV)")
+    return {"vdd_vco": df["vdd_vco"] / size["vdd_vco"], "ib_vco": df["ib_vco"] / di_pin,
+            "nbias": df["ib_vco"] / d_nb, "vvar": df["vvar"] / d_vg, "d_nbias": d_nb, "d_vg": d_vg}
+
+
 def _freq(t, v, read, name):
     try:
         return isf.freq_in(t, v, read[0], read[1])
@@ -332,17 +350,10 @@ def measure(vdd, band, v_lock, tag="osc_noise"):
         wm = (tm >= read[0]) & (tm <= read[1])
         moved[name] = {"f": _freq(tm, m[:, 1] - m[:, 2], read, mk), "i": float(np.mean(m[wm, 3])),
                        "nb": float(np.mean(m[wm, 8])), "vg": float(np.mean(0.5 * (m[wm, 5] + m[wm, 6])))}
-    df = {name: moved[name]["f"] - base["f"] for name, _ in STEPS}
-    size = dict(STEPS)
-    # the current into the vco's pin changes by the moved current and by the bias cell's share of it
-    di_pin = size["ib_vco"] + (moved["ib_vco"]["i"] - base["i"])
-    d_nb = moved["ib_vco"]["nb"] - base["nb"]
-    d_vg = moved["vvar"]["vg"] - base["vg"]
-    if not (abs(d_nb) > 1e-5 and abs(d_vg) > 1e-4):
-        raise sr.BenchError(f"{tag}: the moved runs hardly moved the filtered nodes (nbias {d_nb * 1e3:.3f} mV, "
-                            f"varactor gates {d_vg * 1e3:.3f} mV)")
-    k = {"vdd_vco": df["vdd_vco"] / size["vdd_vco"], "ib_vco": df["ib_vco"] / di_pin,
-         "nbias": df["ib_vco"] / d_nb, "vvar": df["vvar"] / d_vg}
+    try:
+        k = moved_sensitivities(base, moved)
+    except ValueError as exc:
+        raise sr.BenchError(f"{tag}: {exc}") from exc
     # the filtered nodes' start-up shift still unsettled in the read window (their poles near 100 kHz): the mean
     # over the window less the value at the operating point (t = 0)
     shift = {"nbias": base["nb"] - float(nbias[0]), "vg": base["vg"] - float(0.5 * (vg1[0] + vg2[0]))}
@@ -386,7 +397,7 @@ def measure(vdd, band, v_lock, tag="osc_noise"):
     return {"f0": f0, "phi_kicks": phi, "h_kicks": h, "h_coef": coef, "phis": phis, "h_p": h_p, "h_n": h_n,
             "vps": vps, "vns": vns, "dc": dc, "amp": float(0.5 * np.ptp(vd[cyc])),
             "k_push": k["vdd_vco"], "k_ib": k["ib_vco"], "k_nbias": k["nbias"], "k_vvar": k["vvar"],
-            "f_read": base["f"], "d_nbias": d_nb, "d_vg": d_vg, "shift_nbias": shift["nbias"], "shift_vg": shift["vg"],
+            "f_read": base["f"], "d_nbias": k["d_nbias"], "d_vg": k["d_vg"], "shift_nbias": shift["nbias"], "shift_vg": shift["vg"],
             "f_tank": f_tank, "s_p": spectra["p"], "s_n": spectra["n"], "s_d": spectra["d"],
             "f_coil": f_coil, "s_coil_d": s_cd, "s_coil_p": s_cp, "s_coil_n": s_cn,
             "f_bias": f_bias, "s_ib": s_ib, "s_nb": s_nb, "s_vg": s_vg, "s_vvar": s_vvar,

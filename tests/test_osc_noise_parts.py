@@ -49,3 +49,31 @@ def test_parts():
 def test_offset_outside_spectrum_raises():
     with pytest.raises(osc_noise.sr.BenchError):
         osc_noise.phase_noise(made_up(), np.array([100.0]))
+
+
+def test_moved_sensitivities():
+    """Made-up readings: vdd_vco +10 mV moves f by -6.5 MHz; +5 uA into the pin, of which the bias cell gives back
+    1 uA, moves nbias by +2 mV and f by -4.6 MHz; vvar +10 mV moves the gates' mean by +9.8 mV and f by -2.2 MHz."""
+    base = {"f": 6.4e9, "i": 200e-6, "nb": 0.48, "vg": 0.97}
+    moved = {"vdd_vco": dict(base, f=6.4e9 - 6.5e6),
+             "ib_vco": dict(base, f=6.4e9 - 4.6e6, i=199e-6, nb=0.482),
+             "vvar": dict(base, f=6.4e9 - 2.2e6, vg=0.9798)}
+    k = osc_noise.moved_sensitivities(base, moved)
+    assert k["vdd_vco"] == pytest.approx(-6.5e6 / 0.010, rel=1e-9)
+    assert k["ib_vco"] == pytest.approx(-4.6e6 / 4e-6, rel=1e-9)
+    assert k["nbias"] == pytest.approx(-4.6e6 / 0.002, rel=1e-6)
+    assert k["vvar"] == pytest.approx(-2.2e6 / 0.0098, rel=1e-6)
+
+
+def test_moved_sensitivities_raise_when_nothing_moved():
+    base = {"f": 6.4e9, "i": 200e-6, "nb": 0.48, "vg": 0.97}
+    moved = {name: dict(base, f=6.401e9) for name in ("vdd_vco", "ib_vco", "vvar")}
+    with pytest.raises(ValueError):
+        osc_noise.moved_sensitivities(base, moved)
+
+
+def test_read_window_ends_before_the_first_kick():
+    kicks, read, tstop = osc_noise._tran_times()
+    first = kicks[0] - osc_noise.KICK_W / 2
+    assert read[1] < first and read[1] - read[0] == pytest.approx(osc_noise.STEP_WINDOW)
+    assert read[0] > 9e-9 and tstop > kicks[-1]
