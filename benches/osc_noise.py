@@ -82,7 +82,11 @@ the vvar part by 3-5 dB. The loop leaves the
 oscillator's frequency noise flat in weight from 10 kHz to about 2 MHz (|(1 + L_B)/(1 + L)|^2 rises as f^2 there,
 and S_phi falls as 1/f^2), so what counts is the gate noise over 10 kHz-1 MHz: below its pole each filter passes
 the bias cell's noise and adds its own resistor's 4kTR, about kT/C in all. At ff the tail's gate (k_nbias -4.1 GHz/V)
-still sets the share.
+still sets the share. A larger filter tried by hand at ff (30 pF, 94 kohm, tau 3 us; its bias deck's .noise with the
+committed run's k_nbias, since its kicks deck stopped, below) gave ib_vco 0.74 ps and a share of 0.78 ps: no gate
+filter of sensible area and settling brings ff to 0.5 ps; the bias cell's own noise on ib_vco is the next lever.
+The kicks' phases are placed for F_NOM: with f0 at 6.3887 GHz (that variant at ff) they left a gap of 52 degrees and
+fourier_fit refused (limit 45); the committed runs' largest gaps were 14 / 28 / 19 degrees (tt / ss / ff).
 Before the vco's filters (commit 98a9018, the same lock points): -61.5 / -85.9 / -113.4 (tt), -63.7 / -89.0 / -118.6
 (ss), -60.1 / -84.2 / -110.4 (ff); the bias cell's noise on ib_vco and vvar, as FM, set the oscillator's noise at
 every corner.
