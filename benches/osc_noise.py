@@ -26,8 +26,10 @@ Decks (NAME = the caller's tag):
                each moved run starts with its filters settled. Each run's frequency, over the same window as the
                reference's, gives k_push (Hz/V of vdd_vco), k_ib (Hz/A into the pin, the bias cell's share of the
                moved current counted), k_nbias (Hz/V of the tail's gate nbias, after its filter) and k_vvar (Hz/V of
-               the varactor gates' mean). The four share their start, so the start-up's unsettled part (below) leaves
-               the differences.
+               the varactor gates' mean). The four share their start, but the start-up's unsettled shift of the
+               filtered nodes (below) differs a little from run to run: moved_sensitivities takes it out (the
+               frequency linear in vdd_vco and the two filtered nodes; read plainly, k_push at tt came out -668 MHz/V
+               where the unfiltered cell's moved runs gave -600, and with the shift taken out -604).
   NAME_tank    .noise of the vco alone with outp and outn forced by sources to those K_POINTS pairs (the coil and
                the loads out: an inductor forced at two voltages has no operating point, and the loads' own noise is
                not the oscillator's), vctrl, vvar, vdd_vco and ib_vco from noiseless sources at their values in the
@@ -65,20 +67,21 @@ phase_noise(res, f) adds the parts by name, each one-sided S_phi (rad^2/Hz) at t
   "vvar"          the varactor gates' mean noise as FM: k_vvar^2 S_V / f^2
 Hand runs (scratch bench, `signoff sim ... osc_noise --corner C --samples 0`, at each corner's lock point of the
 CI run of 08cbf59; BAND and VLOCK from the environment), L(f) in dBc/Hz at 100 kHz / 1 MHz / 10 MHz, all parts:
-  tt band 9, 0.598 V:  -61.9 / -100.2 / -129.6; ib_vco -62.4 / -100.9 / -141.8, vvar -71.2 / -113.0 / -141.7,
+  tt band 9, 0.598 V:  -61.8 / -100.0 / -129.6; ib_vco -62.3 / -100.7 / -141.6, vvar -71.3 / -113.1 / -141.8,
                        tank devices -89.5 / -110.5 / -130.6, coil -101.0 / -121.0 / -141.0
-  ss band 11, 0.515 V: -66.2 / -104.9 / -129.4; ib_vco -67.6 / -107.5 / -148.7, vvar -71.8 / -112.9 / -137.8,
+  ss band 11, 0.515 V: -65.9 / -104.7 / -129.4; ib_vco -67.3 / -107.2 / -148.4, vvar -71.8 / -112.9 / -137.8,
                        tank devices -90.4 / -110.6 / -130.7, coil -99.4 / -119.4 / -139.4
-  ff band 5, 0.699 V:  -58.5 / -95.5 / -129.0; ib_vco -58.6 / -95.8 / -136.4, vvar -73.3 / -114.4 / -145.6,
+  ff band 5, 0.699 V:  -58.5 / -95.6 / -129.0; ib_vco -58.6 / -95.8 / -136.5, vvar -73.5 / -114.7 / -145.8,
                        tank devices -88.4 / -110.1 / -130.3, coil -101.9 / -121.9 / -141.9
-  sensitivities tt / ss / ff: k_push -668 / -500 / -769 MHz/V, k_nbias -2284 / -1023 / -4132 MHz/V, k_vvar -229 /
-  -302 / -171 MHz/V, k_ib -1171 / -733 / -1662 MHz/mA; transients 101 / 87 / 87 CPU-s.
+  sensitivities tt / ss / ff: k_push -604 / -453 / -671 MHz/V (read plainly -668 / -500 / -769), k_nbias -2317 /
+  -1065 / -4120 MHz/V, k_vvar -226 / -301 / -166 MHz/V, k_ib -1212 / -775 / -1673 MHz/mA (the steps of 98a9018 gave
+  k_push -598 / -471 / -656, k_ib -1259 / -738 / -1740, k_vvar -198 / -265 / -159); transients 101 / 87 / 87 CPU-s.
 Through the loop (model/noise.py h_oscillator on the model bench's loop at each corner, 10 kHz-100 MHz) the
-oscillator's share is 0.64 / 0.32 / 1.08 ps rms (tt / ss / ff): ib_vco 0.58 / 0.25 / 1.05, vvar 0.25 / 0.19 / 0.22,
+oscillator's share is 0.65 / 0.33 / 1.07 ps rms (tt / ss / ff): ib_vco 0.59 / 0.26 / 1.05, vvar 0.25 / 0.19 / 0.21,
 tank devices 0.09 / 0.08 / 0.11, coil 0.03. Against the runs before the filters, the ib_vco part fell by 11-15 dB at
-1 MHz (the filter's resistor's own noise holds it there) and 25-27 dB at 10 MHz, the vvar part by 20-21 dB at 1 MHz
-and 15-24 dB at 10 MHz (the 5 kohm gate resistors' floor); at 100 kHz the ib_vco part moved by +0.6 to -2 dB and
-the vvar part by 3-5 dB. The loop leaves the
+1 MHz (the filter's resistor's own noise holds it there) and 25-27 dB at 10 MHz, the vvar part by about 21 dB at
+1 MHz and 15-25 dB at 10 MHz (the 5 kohm gate resistors' floor); at 100 kHz the ib_vco part moved by -0.4 to +2.1 dB
+(worse at tt and ff) and the vvar part fell by 3.5-5 dB. The loop leaves the
 oscillator's frequency noise flat in weight from 10 kHz to about 2 MHz (|(1 + L_B)/(1 + L)|^2 rises as f^2 there,
 and S_phi falls as 1/f^2), so what counts is the gate noise over 10 kHz-1 MHz: below its pole each filter passes
 the bias cell's noise and adds its own resistor's 4kTR, about kT/C in all. At ff the tail's gate (k_nbias -4.1 GHz/V)
@@ -292,19 +295,29 @@ def bias_deck(band, v_lock, vdd, dc, tag):
 def moved_sensitivities(base, moved, steps=STEPS):
     """The frequency sensitivities from the reference run and the moved runs, each a dict of its frequency f (Hz), the
     current through the bias cell's sense source i (A), the tail's gate nb and the varactor gates' mean vg (V), read
-    over the same window: k_push (Hz/V of vdd_vco), k_ib (Hz/A into the pin: the moved current and the bias cell's
-    change with it), k_nbias (Hz/V of the tail's gate) and k_vvar (Hz/V of the gates' mean). Raises ValueError when
-    a moved run hardly moved its filtered node."""
+    over the same window, and nb0, the tail's gate at the operating point (t = 0, where it equals the ib_vco pin).
+
+    In the window the filtered nodes still carry the start-up's shift, and it differs a little from run to run
+    (moving vdd_vco by 10 mV moved the gates' mean by 1.0-1.8 mV at 11 ns, where settled it moves nothing). The
+    frequency is taken as linear in vdd_vco, nb and vg; ib_vco reaches the tank only through nb and vvar only through
+    vg, so the ib_vco and vvar runs give k_nbias and k_vvar (Hz/V of nb and of vg) from two equations, and k_push
+    (Hz/V of vdd_vco) is the vdd_vco run's change less what its nb and vg changes made. k_ib (Hz/A into the pin, the
+    bias cell's change of current counted) is k_nbias times the pin's DC change. Raises ValueError when the two
+    filtered nodes' changes cannot be told apart or hardly moved."""
     size = dict(steps)
-    df = {name: moved[name]["f"] - base["f"] for name in size}
-    di_pin = size["ib_vco"] + (moved["ib_vco"]["i"] - base["i"])
-    d_nb = moved["ib_vco"]["nb"] - base["nb"]
-    d_vg = moved["vvar"]["vg"] - base["vg"]
-    if not (abs(d_nb) > 1e-5 and abs(d_vg) > 1e-4):
-        raise ValueError(f"the moved runs hardly moved the filtered nodes (nbias {d_nb * 1e3:.3f} mV, varactor gates "
-                         f"{d_vg * 1e3:.3f} mV)")
-    return {"vdd_vco": df["vdd_vco"] / size["vdd_vco"], "ib_vco": df["ib_vco"] / di_pin,
-            "nbias": df["ib_vco"] / d_nb, "vvar": df["vvar"] / d_vg, "d_nbias": d_nb, "d_vg": d_vg}
+    d = {name: {q: moved[name][q] - base[q] for q in ("f", "i", "nb", "vg", "nb0")} for name in size}
+    if not (abs(d["ib_vco"]["nb"]) > 1e-5 and abs(d["vvar"]["vg"]) > 1e-4):
+        raise ValueError(f"the moved runs hardly moved the filtered nodes (nbias {d['ib_vco']['nb'] * 1e3:.3f} mV, "
+                         f"varactor gates {d['vvar']['vg'] * 1e3:.3f} mV)")
+    a = np.array([[d["ib_vco"]["nb"], d["ib_vco"]["vg"]], [d["vvar"]["nb"], d["vvar"]["vg"]]])
+    if abs(np.linalg.det(a)) < 0.5 * abs(a[0, 0] * a[1, 1]):
+        raise ValueError("the ib_vco and vvar runs moved both filtered nodes alike: k_nbias and k_vvar undecided")
+    k_nb, k_vg = np.linalg.solve(a, [d["ib_vco"]["f"], d["vvar"]["f"]])
+    dv = d["vdd_vco"]
+    k_push = (dv["f"] - k_nb * dv["nb"] - k_vg * dv["vg"]) / size["vdd_vco"]
+    di_pin = size["ib_vco"] + d["ib_vco"]["i"]
+    return {"vdd_vco": k_push, "ib_vco": k_nb * d["ib_vco"]["nb0"] / di_pin, "nbias": k_nb, "vvar": k_vg,
+            "vdd_vco_raw": dv["f"] / size["vdd_vco"], "d_nbias": d["ib_vco"]["nb"], "d_vg": d["vvar"]["vg"]}
 
 
 def _freq(t, v, read, name):
@@ -343,7 +356,7 @@ def measure(vdd, band, v_lock, tag="osc_noise"):
     # the moved runs: each input moved from the start, the frequency and the filtered nodes read over the same
     # window as the kicks deck's own record before its first kick
     win = (t >= read[0]) & (t <= read[1])
-    base = {"f": _freq(t, vd, read, f"{tag}_tran"), "i": float(np.mean(i_sib[win])),
+    base = {"f": _freq(t, vd, read, f"{tag}_tran"), "i": float(np.mean(i_sib[win])), "nb0": float(nbias[0]),
             "nb": float(np.mean(nbias[win])), "vg": float(np.mean(0.5 * (vg1 + vg2)[win]))}
     moved = {}
     for name, size in STEPS:
@@ -353,7 +366,8 @@ def measure(vdd, band, v_lock, tag="osc_noise"):
         tm = m[:, 0]
         wm = (tm >= read[0]) & (tm <= read[1])
         moved[name] = {"f": _freq(tm, m[:, 1] - m[:, 2], read, mk), "i": float(np.mean(m[wm, 3])),
-                       "nb": float(np.mean(m[wm, 8])), "vg": float(np.mean(0.5 * (m[wm, 5] + m[wm, 6])))}
+                       "nb": float(np.mean(m[wm, 8])), "vg": float(np.mean(0.5 * (m[wm, 5] + m[wm, 6]))),
+                       "nb0": float(m[0, 8])}
     try:
         k = moved_sensitivities(base, moved)
     except ValueError as exc:
@@ -400,7 +414,7 @@ def measure(vdd, band, v_lock, tag="osc_noise"):
     _, s_vvar = _read(f"{bk}_vvar.dat", "vvar noise")
     return {"f0": f0, "phi_kicks": phi, "h_kicks": h, "h_coef": coef, "phis": phis, "h_p": h_p, "h_n": h_n,
             "vps": vps, "vns": vns, "dc": dc, "amp": float(0.5 * np.ptp(vd[cyc])),
-            "k_push": k["vdd_vco"], "k_ib": k["ib_vco"], "k_nbias": k["nbias"], "k_vvar": k["vvar"],
+            "k_push": k["vdd_vco"], "k_push_raw": k["vdd_vco_raw"], "k_ib": k["ib_vco"], "k_nbias": k["nbias"], "k_vvar": k["vvar"],
             "f_read": base["f"], "d_nbias": k["d_nbias"], "d_vg": k["d_vg"], "shift_nbias": shift["nbias"], "shift_vg": shift["vg"],
             "f_tank": f_tank, "s_p": spectra["p"], "s_n": spectra["n"], "s_d": spectra["d"],
             "f_coil": f_coil, "s_coil_d": s_cd, "s_coil_p": s_cp, "s_coil_n": s_cn,
@@ -460,6 +474,7 @@ def body():
     sr.emit("h_rms_grad_per_c", np.sqrt(np.mean(hg ** 2)) / 1e9)
     sr.emit("h_mean_grad_per_c", np.mean(hg) / 1e9)
     sr.emit("k_push_mhz_per_v", res["k_push"] / 1e6)
+    sr.emit("k_push_raw_mhz_per_v", res["k_push_raw"] / 1e6)
     sr.emit("k_ib_mhz_per_ma", res["k_ib"] / 1e9)
     sr.emit("k_nbias_mhz_per_v", res["k_nbias"] / 1e6)
     sr.emit("k_vvar_mhz_per_v", res["k_vvar"] / 1e6)

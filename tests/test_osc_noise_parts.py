@@ -51,22 +51,33 @@ def test_offset_outside_spectrum_raises():
         osc_noise.phase_noise(made_up(), np.array([100.0]))
 
 
+def _linear_run(dvdd=0.0, dnb_dc=0.0, dvg_dc=0.0, di=0.0, shift_nb=0.0, shift_vg=0.0):
+    """A made-up run of a plant linear in vdd_vco, nbias and the gates' mean: -600 MHz/V, -2.3 GHz/V, -230 MHz/V;
+    each filtered node read at its DC change plus an unsettled start-up shift."""
+    nb, vg = 0.48 + dnb_dc + shift_nb, 0.97 + dvg_dc + shift_vg
+    f = 6.4e9 - 600e6 * dvdd - 2.3e9 * (nb - 0.48) - 230e6 * (vg - 0.97)
+    return {"f": f, "i": 200e-6 + di, "nb": nb, "vg": vg, "nb0": 0.48 + dnb_dc}
+
+
 def test_moved_sensitivities():
-    """Made-up readings: vdd_vco +10 mV moves f by -6.5 MHz; +5 uA into the pin, of which the bias cell gives back
-    1 uA, moves nbias by +2 mV and f by -4.6 MHz; vvar +10 mV moves the gates' mean by +9.8 mV and f by -2.2 MHz."""
-    base = {"f": 6.4e9, "i": 200e-6, "nb": 0.48, "vg": 0.97}
-    moved = {"vdd_vco": dict(base, f=6.4e9 - 6.5e6),
-             "ib_vco": dict(base, f=6.4e9 - 4.6e6, i=199e-6, nb=0.482),
-             "vvar": dict(base, f=6.4e9 - 2.2e6, vg=0.9798)}
+    """The shifts that each moved run leaves unsettled (the vdd_vco run's gates +1.2 mV, the ib_vco run's gates
+    -0.4 mV, the vvar run's nbias +0.01 mV) do not reach the sensitivities; the ib_vco run's pin moves by 2 mV DC for
+    5 uA, of which the bias cell gives back 1 uA."""
+    base = _linear_run()
+    moved = {"vdd_vco": _linear_run(dvdd=0.010, shift_nb=0.16e-3, shift_vg=1.2e-3),
+             "ib_vco": _linear_run(dnb_dc=2e-3, di=-1e-6, shift_vg=-0.4e-3),
+             "vvar": _linear_run(dvg_dc=0.010, shift_nb=0.01e-3)}
     k = osc_noise.moved_sensitivities(base, moved)
-    assert k["vdd_vco"] == pytest.approx(-6.5e6 / 0.010, rel=1e-9)
-    assert k["ib_vco"] == pytest.approx(-4.6e6 / 4e-6, rel=1e-9)
-    assert k["nbias"] == pytest.approx(-4.6e6 / 0.002, rel=1e-6)
-    assert k["vvar"] == pytest.approx(-2.2e6 / 0.0098, rel=1e-6)
+    assert k["vdd_vco"] == pytest.approx(-600e6, rel=1e-6)
+    assert k["nbias"] == pytest.approx(-2.3e9, rel=1e-6)
+    assert k["vvar"] == pytest.approx(-230e6, rel=1e-6)
+    assert k["ib_vco"] == pytest.approx(-2.3e9 * 2e-3 / 4e-6, rel=1e-6)
+    # read plainly, the vdd_vco run would give -600 - 2300 x 0.016 - 230 x 0.12 = -664.4 MHz/V
+    assert k["vdd_vco_raw"] == pytest.approx(-664.4e6, rel=1e-6)
 
 
 def test_moved_sensitivities_raise_when_nothing_moved():
-    base = {"f": 6.4e9, "i": 200e-6, "nb": 0.48, "vg": 0.97}
+    base = _linear_run()
     moved = {name: dict(base, f=6.401e9) for name in ("vdd_vco", "ib_vco", "vvar")}
     with pytest.raises(ValueError):
         osc_noise.moved_sensitivities(base, moved)
