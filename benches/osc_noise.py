@@ -50,7 +50,11 @@ Start-up, stated: the tank's start lifts the tail node (about 95 to 150 mV at tt
 through the tail's gate-drain capacitance and the coupling capacitors it moves the filtered nodes (nbias +2.2 mV,
 the gates' mean +3 mV above the operating point at 10 ns, tt), which then relax with the filters' 1.5-2 us: every
 frequency read in the first tens of ns (this bench's, the osc bench's) reads about 6 MHz under the settled one at tt.
-The bench prints the two shifts (shift_nbias_mv, shift_vg_mv).
+The bench prints the two shifts (shift_nbias_mv, shift_vg_mv): 2.2 / 1.9 / 2.4 mV on nbias and 4.4 / 1.7 / 11.3 mV on
+the gates (tt / ss / ff), about 6 / 3 / 12 MHz. The osc bench on the filtered cell (hand runs, `signoff sim
+signoff/woolatch.toml osc --corner C --samples 0`) read fmin and fmax 7.3 and 5.5 MHz lower at tt, 2.5 and 0.5 at
+ss, 17.9 and 16.7 at ff than CI's runs of the unfiltered cell, and its pushing (every supply moved, read plainly)
+-749 / -771 / -666 MHz/V where K5 of the design review has -686 / -748 / -547.
 
 What the bias points leave out (the approximation of the method, stated): at each phase the operating point is a
 DC one with only outp and outn forced, so the nodes coupled to the tank through capacitors (the varactor gates vg1,
