@@ -79,7 +79,10 @@ R_SRC = "500"                    # the source's series resistance into the kit b
 T_FIRST = 1e-9                   # first rising input edge of a sweep
 T_SWEEP = T_FIRST + TREF + 7e-9  # the measured edge plus the longest line (5.4 ns at ss) with margin
 T_RING_ON = 1e-9                 # ring rises (line input held low)
-TMAX_SWEEP = 50e-12                # 0.4 % of Kd from 20 ps (ss, top code)
+TMAX_SWEEP = 25e-12                # 0.4 % of Kd from 20 ps (ss, top code). 50 ps was too coarse for the low codes at ff
+                                 # once the line ran at 4x current (issue 15): code 0 read 0.849 / 1.000 / 0.628 ns/V
+                                 # (kd_flat 23.9 %) at 50 ps, 0.842 / 0.959 / 0.732 (13.5 %) at 25 ps and 0.852 / 0.962 /
+                                 # 0.731 (13.9 %) at 10 ps; code 6: 22.0 / 13.5 / 13.2 % (hand runs of this deck)
 TMAX_RING = 50e-12                # at 250 ps the periods scattered by 1-2 % from one to the next and the codes' Kd
                                  # from the ring by up to 20 % (code 11 at tt); at 50 ps they agree with 25 ps
                                  # within 0.2 %, and the slopes within 0.5 % (hand runs of the model bench's decks)
