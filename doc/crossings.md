@@ -96,3 +96,26 @@ cleared as after the controller's hold. Rerun with it: slow-cold, all six rows m
 --at temp=-40 --at vdd=1.14 --samples 0`, 1.06 CPU-minutes), and passives wcs, every figure within 0.01 ps of the
 run before the mend. The other three crossings were not rerun with the mend; CI runs the mended bench at tt, ss and ff.
 No row was missed at these crossings, so no row with `at` was added.
+
+## The vcdl bench at the crossings (issue 15)
+
+Run: `make crossings CROSSING_BENCHES=vcdl` on the repaired line of this issue (every device of the DC part, the
+fast chain, the stages and the output inverter four times in m from the same 50 uA ib_vcdl, RNF and RPF2 about
+2.6 kohm; the bench's sweep step ceiling 25 ps), one crossing after another. Figures: `build/crossings/figures.txt`.
+
+| crossing | corner, at | kd_sign (≥ 0.1 ns/V) | kd_flat (≤ 20 %) | kd_span (≥ 3.5) | pulse | one ring edge | share_min, codes 8-15 | line power | CPU-min |
+|---|---|---|---|---|---|---|---|---|---|
+| slow-cold | ss, -40 °C, 1.14 V | met 0.566 | **missed 46.9** | **missed 3.16** | met | met | 94.7 % | 1462 uW | 13.6 |
+| fast-hot low | ff, 125 °C, 1.14 V | met 0.415 | **missed 29.2** | met 4.49 | met | met | 94.3 % | 1905 uW | 12.0 |
+| fast-hot high | ff, 125 °C, 1.26 V | met 0.522 | **missed 24.2** | met 4.35 | met | met | 93.7 % | 2201 uW | 17.5 |
+| passives wcs | tt, res and cap wcs | met 0.845 | met 14.8 | met 3.60 | met | met | 96.7 % | 1645 uW | 12.0 |
+| passives bcs | tt, res and cap bcs | met 0.649 | met 15.4 | met 3.86 | met | met | 94.2 % | 1947 uW | 12.1 |
+
+What the misses are: at slow-cold Kd at 0.45 V is about 0.43 of Kd at 0.60 V on every code (code 15: 1.72 / 4.07 /
+3.92 ns/V at 0.45 / 0.60 / 0.75 V): the fast chain's V-to-I is near its knee at 0.45 V at -40 °C on ss transistors,
+and kd_span, read at 0.60 V, falls to 3.16. At fast-hot Kd falls with vctrl on the low codes (code 0: 0.73 / 0.61 /
+0.42 ns/V at 1.14 V): at 125 °C the fast chain saturates early towards 0.75 V. The line before this issue's repair
+misses them as well (hand runs of the bench's sweep deck with the crossing's header, 25 ps ceiling: slow-cold code
+15 at 42.8 %, fast-hot low code 0 at 25.7 %); the repair adds 3-4 points. The vcdl bench had never been run at the
+crossings before. These three crossings are not mended in this issue: they stand in `signoff/pending`
+(vcdl-crossings). The model bench was not run at the crossings, so the margin there is not known.

@@ -587,3 +587,32 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   have no defined state; the same deck with hold high converged, and so did the bench's hold and dc decks at that
   crossing. Fix, in the bench only: hold high through the operating point, released 1 ns before the first reference
   edge (benches/pump.py). Slow-cold then met all six rows; passives wcs moved by less than 0.01 ps.
+- **The oscillator's bias noise filled the jitter budget.** The first noise part at each corner's lock point (model
+  bench at tt; hand runs of benches/osc_noise.py at ss and ff) gave the oscillator 1.27 / 0.72 / 1.77 ps rms at tt /
+  ss / ff through the loop, almost all of it the bias cell's noise on ib_vco (176 / 48 pA/rtHz at 10 kHz / 1 MHz
+  into the vco's pin, as FM through the tail mirror, 1.08 ps at tt) and on vvar (0.65 ps). Cause: the tail mirror's
+  gate filter was about 260 ohm and 1.35 pF (a pole near 450 MHz) and vvar had none. Fix: 125 kohm and 10 pF on the
+  tail mirror's gate (a pole near 100 kHz), 500 kohm and 4 pF on vvar (near 80 kHz), each time constant short
+  against the controller's 10.24 us bias wait. The oscillator then takes 0.65 / 0.33 / 1.07 ps (hand runs of
+  osc_noise at the three lock points), over the 0.5 ps aimed at. Tried: 30 pF and 94 kohm at ff, 0.78 ps (its kicks
+  deck then refused a 52-degree gap in the kick phases). What is left is the bias cell's own flicker on ib_vco,
+  below the filter's pole: a quieter ib_vco in the bias cell, not a larger filter, is the next step (open).
+- **The filtered oscillator starts slowly.** The tank's start moves the filtered nodes by a few mV (tail gate 2.2 /
+  1.9 / 2.4 mV, varactor gates 4.4 / 1.7 / 11.3 mV at tt / ss / ff), which now decay over microseconds: the osc
+  bench, which reads frequency 10 ns after start, reads 3-12 MHz low, and its pushing -749 / -771 / -666 MHz/V
+  against -685 / -748 / -546 before (bench runs). The noise bench's moved runs take that shift out
+  (osc_noise.moved_sensitivities: k_push -604 MHz/V at tt, -600 from the unfiltered cell).
+- **The delay line's stages and its filter resistors were over the line's 0.45 ps.** benches/line_noise.py on the
+  first cut's split line: 1.02-1.33 / 1.72-2.05 / 0.55-0.83 ps at tt / ss / ff over the codes the rule picks. At
+  ss code 13: bias 1.59 ps (the DC branch's filter resistors RNF, RPF2 1.29, the bias cell 0.64, the fast chain
+  0.58) and the stages' own edge jitter 1.31 ps (3.5-5.6 ps per edge: each stage moves about 6 fC an edge). Attempts
+  (hand runs and vcdl bench runs): (1) RNF and RPF2 from 100 kohm to about 2.6 kohm, whose 4kTR sat below their
+  3 MHz pole in the loop's band: tt 1.33 -> 1.09 ps, kept; (2) the stages' devices x4 alone: 0.85 ps at tt, but the
+  share at ss code 15 fell to 81.4 %, rejected; (3) the whole line x4 in m from the same 50 uA: 0.70 / 1.15 / 0.42 ps,
+  kd_flat 20.6 % at ss; (4) RPF back at 100 kohm: 1.05 ps at ss, but 0.57 us to settle against the controller's
+  720 ns wait after a code change, rejected; (5) (3) with the output inverter x4: rows met at tt and ss, kd_flat
+  23.9 % at ff; (6) (5) with the vcdl bench's sweep step ceiling at 25 ps: the 50 ps ceiling misread code 0 at ff
+  (23.9 % at 50 ps, 13.5 % at 25 ps, 13.9 % at 10 ps, hand runs), all rows met: kd_flat 15.4 / 17.7 / 14.4 %,
+  share_min 94.1 / 94.5 / 90.6 %, line power 1.78 / 1.47 / 2.19 mW. The line then takes 0.68-0.76 / 1.12-1.24 /
+  0.39-0.44 ps (hand runs at Kd-matched codes), over 0.45 at tt and ss (open: more stage current, about four times
+  again, or starving devices at lower gm/I, and a quieter bias cell core).
