@@ -311,15 +311,27 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
    * - K4
      - the line's bias noise nearly fills the jitter budget
      - high
-     - open: the noise issue
-     - the noise model's jitter per source
-     - not yet run
+     - the noise part of the model (model/noise.py; benches/line_noise.py: the bias's noise as an equivalent vctrl
+       noise through Kd, the stages' own edge jitter). Measured there: the DC branch's 100 kohm filter resistors put
+       their own 4kTR in the loop's band (shortened to about 2.6 kohm), and the stages' edge jitter alone held 0.72 /
+       1.31 ps at tt / ss. The whole line at four times its current from the same 50 uA (0.46 -> 1.78 mW at tt); the
+       line's rows met again with the vcdl bench's sweep step at 25 ps. Not met: the line keeps more than 0.45 ps at
+       tt and ss (signoff/pending, line-jitter-share; six attempts in doc/failures.md)
+     - model bench ``jit_line_bias_ps_fNNN``, ``jit_line_stages_ps_fNNN``, ``jit_line_ps_fNNN``
+     - CI (README's run; bench runs before it: 0.66 / 1.23 / 0.50 ps at tt / ss / ff at 200 MHz, against 1.33 / 2.05 /
+       0.83 on the first cut's line, hand runs). Not met at tt and ss
    * - K5
      - the oscillator's current follows its supply
      - medium
-     - open: the noise issue (``vdd_vco``)
-     - osc bench pushing; the noise model's supply term
-     - not yet run
+     - ``vdd_vco``, the oscillator's own supply pin in spice/pll.spice and the loop and lock decks, apart from every
+       switching block; the noise part holds a flat noise on it at the density that takes 0.35 ps of the budget and
+       prints that density and the ripple at the reference rate that alone makes a -40 dBc spur (README). The noise
+       part also found the bias's noise on ib_vco and vvar at 1.3-1.8 ps; the tail mirror's gate and vvar now have
+       RC filters near 100 kHz (doc/failures.md). A regulator comes after the specification
+     - model bench ``pushing_vco_mhz_per_v`` (vdd_vco alone, from moved runs), ``vdd_vco_noise_nv_rthz_fNNN``,
+       ``vdd_vco_ripple_mv_fNNN``, ``jit_vdd_vco_ps_fNNN``; osc bench ``pushing_mhz_per_v`` (the whole supply)
+     - CI (README's run). The oscillator's share with the filters 0.65 / 0.33 / 1.07 ps at tt / ss / ff (hand runs),
+       over the 0.5 aimed at: the bias cell's own flicker on ib_vco (open, signoff/pending jitter_stretch)
    * - K6
      - the rule misses zeta at ss (a fixed g)
      - high
@@ -417,8 +429,10 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
      - the split of K3: the DC part's mirrors degenerated and RC-filtered (its noise is the noise issue's), the vctrl
        part fast on current, not area; about half the current at 0.60 V is in the DC part (not three quarters: the
        standing current that keeps the fast chain flat is drawn from it)
-     - vcdl bench share per code; the noise model's line share (the noise issue)
-     - CI of ed2c1a0: the share of K3 met with the split; the noise of the split line is the noise issue's (not run)
+     - vcdl bench share per code; the noise model's line share
+     - CI of ed2c1a0: the share of K3 met with the split. Issue 15: the line at four times its current keeps the
+       share (share_min 94.1 / 94.5 / 90.6 % at tt / ss / ff, bench runs) while its noise falls from 1.33 / 2.05 / 0.83
+       to 0.66 / 1.23 / 0.50 ps; the 0.45 ps of K4 is not reached (signoff/pending, line-jitter-share)
    * - Q2
      - a 100 ps step breaks lock_correction
      - medium
@@ -436,9 +450,11 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
    * - Q4
      - a saturated oscillator tail is out of reach at 1.14 V
      - medium
-     - open: the noise issue (``vdd_vco``, the supply noise stated)
-     - osc bench pushing; the noise model's supply term
-     - not yet run
+     - no tail requirement; ``vdd_vco`` its own pin (K5), with the noise density and ripple it tolerates stated in the
+       README from the model bench; a regulator after the specification
+     - osc bench pushing; model bench ``pushing_vco_mhz_per_v``, ``vdd_vco_noise_nv_rthz_fNNN``,
+       ``vdd_vco_ripple_mv_fNNN``
+     - CI (README's run)
    * - Q5
      - merging decks cannot bring CI down: the whole loop's operating point, not the kit's loading, costs the time
      - medium

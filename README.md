@@ -6,9 +6,9 @@ line in the feedback path. One charge-pump capacitor drives both the varactor an
 resistor, no closed-loop zero and no ripple spike. The reference runs from 195 to 205 MHz, N = 32, and the output
 spans 6.24 to 6.56 GHz. A SystemVerilog controller (`pll_ctrl`, `rtl/`) measures the delay line's gain, searches
 the band, chooses the line's trim code and watches the lock; a Python phase-domain model (`model/`) fitted to each
-corner's blocks gives the loop's bandwidth, phase margin and lock time after that trim. The C++ bring-up driver, the
-controller's flow, the drawn `pfd_cp_vcdl`, the spur bench and the noise model are not built yet: `signoff/pending`
-lists them.
+corner's blocks gives the loop's bandwidth, phase margin and lock time after that trim, and its noise part estimates
+the output's integrated jitter from each block's `.noise` and simulated sensitivities. The C++ bring-up driver, the
+controller's flow, the drawn `pfd_cp_vcdl` and the spur bench are not built yet: `signoff/pending` lists them.
 
 ## Block diagram
 
@@ -195,12 +195,21 @@ latency), applies the controller's rule (`model/rule.py`, the same integer arith
 205 MHz and prints `bw_mhz`, `pm_deg` (the sampled loop with its latency and the line's share), `peaking_db` and
 `lock_us` once for each reference, with the band, code, g (`g_v_fNNN`: the pump's incremental gain times Tref over
 the node's capacitance), the pump's factor over its DC current, the share, ζ, Kd_eff and the continuous margins
-beside them. Jitter is not printed yet (the
-noise model is not built).
+beside them. Then the noise part (`model/noise.py`, the model bench's step `noise`): at the 200 MHz lock point
+each source is simulated once a corner, the oscillator's impulse sensitivity from 32 charge kicks in one transient
+and its devices' noise from `.noise` at 32 bias points of its cycle (`benches/osc_noise.py`), the pump's noise
+current while its pulses are on and its leakage, the divider's and detector's edge jitter (`benches/edge_noise.py`),
+the delay line's bias noise through Kd and its stages' edge jitter (`benches/line_noise.py`), the reference's floor of
+-150 dBc/Hz and a flat noise on `vdd_vco`; each goes through each reference's sampled loop to the output and is
+integrated over 10 kHz-100 MHz. It prints `jitter_ps` once for each reference and each source's share
+(`jit_SOURCE_ps_fNNN`), and writes the phase noise by source as `phase_noise_CORNER.png` in its run folder. ngspice's
+devices are silent in transient, so the jitter is an estimate from `.noise` and simulated sensitivities; no
+noiseless run's jitter is quoted as random jitter.
 
 `make crossings` runs the osc, pump and vcdl benches once at slow-cold (ss, 1.14 V, -40 °C), fast-hot at 1.14 V and
-at 1.26 V (ff, 125 °C), and with the passives at wcs and at bcs on tt transistors. Only the osc bench has been run
-there so far; doc/crossings.md has its figures.
+at 1.26 V (ff, 125 °C), and with the passives at wcs and at bcs on tt transistors. Each bench has been run at every
+crossing; doc/crossings.md has the figures (the delay line misses its flatness at slow-cold and fast-hot, listed in
+`signoff/pending`).
 
 Every deck goes through `benches/spicerun.py`, which keeps each deck's log and data in `build/simcache` under a key
 of everything the simulation reads (the deck's text, the files it names by their content, of the cell netlist only
@@ -248,9 +257,9 @@ reason.
 | `cells/*.sch` | leaf cells, xschem schematics with the reason for each device's size and each wire load beside it |
 | `spice/pll.spice` | the top level, wiring the leaves; `coil.spice` (pi model, Q = 10), `ser_load.spice` (50 fF a side) |
 | `rtl/` | the controller `pll_ctrl`, one module a file; `tb/` its logic bench (Verilator, C++ plant) and reset test |
-| `model/` | the phase-domain model: `plant.py` (the per-cycle difference equation), `loop.py` (continuous and sampled loop), `lock.py` (lock time), `trim.py` (the rule applied to measured blocks), `rule.py` (the controller's arithmetic) |
+| `model/` | the phase-domain model: `plant.py` (the per-cycle difference equation), `loop.py` (continuous and sampled loop), `lock.py` (lock time), `trim.py` (the rule applied to measured blocks), `rule.py` (the controller's arithmetic), `noise.py` (the noise part: transfers, sources, integration, the supply's budget) |
 | `va/vco_fb.va` | the Verilog-A oscillator the loop bench settles on (a bounded quadrature state at fout/N) |
-| `benches/*.py` | command benches `osc`, `vcdl`, `pump`, `bias_sc` (the switched-capacitor reference's g per corner and reference, and the settled state other decks start it from), `loop` (also `lock`, `loop_check` and `loop_sign`), `model` (`model_bench.py`) and `logic`, writing plain ngspice decks; `blocks.py`, the block measurement and the rule that the model, loop and lock benches each run; `va_loop.py`, the behavioural loop; `spicerun.py`, the deck runner and its cache |
+| `benches/*.py` | command benches `osc`, `vcdl`, `pump`, `bias_sc` (the switched-capacitor reference's g per corner and reference, and the settled state other decks start it from), `loop` (also `lock`, `loop_check` and `loop_sign`), `model` (`model_bench.py`) and `logic`, writing plain ngspice decks; `osc_noise.py`, `edge_noise.py`, `line_noise.py`, the noise part's simulations; `blocks.py`, the block measurement and the rule that the model, loop and lock benches each run; `va_loop.py`, the behavioural loop; `spicerun.py`, the deck runner and its cache |
 | `meas/` | measurements (crossings, periods, edge errors, charge, band overlap, pump and line figures, cycle checks), tested in `tests/` |
 | `signoff/` | `woolatch.toml` (cells, benches, the project's own rows, faults), the locked limits and `pending` |
 | `doc/` | `design_review.rst` (the project's review table), `failures.md` (design failures), `registers.md`, `crossings.md`, plots |
