@@ -210,7 +210,21 @@ def known_case(corner):
 def fit_at(band, v):
     """The band's frequency at vctrl v at the loop's step and span (the osc bench's deck from the kick, the frequency
     averaged over FIT_FROM to FIT_TO): the level the hand-over needs to 5 ps over two reference periods."""
-    return osc.tune_full(band, [v], "loop_fit", TSTEP, tstop=FIT_TO, tsave=FIT_FROM)[0][0]
+    try:
+        return osc.tune_full(band, [v], "loop_fit", TSTEP, tstop=FIT_TO, tsave=FIT_FROM)[0][0]
+    except sr.BenchError as exc:
+        if "timestep too small" not in str(exc).lower():
+            raise
+    # At ss, band 11 at 0.45 V, with the oscillator's filtered tail gate and vvar (issue 15), this deck stopped at
+    # 53.75 ns on a falling edge of the bias cell's reference clock ("Timestep too small", CI of the issue's first
+    # try); run by hand with reltol 5e-4 (tighter than the default 1e-3), trtol 1 or gear it ran through. It runs
+    # again once with the tighter tolerance, which changes the circuit in nothing.
+    print("# loop_fit: the transient stopped (timestep too small); run again with .option reltol=5e-4")
+    deck = osc.vco_deck(band, [v], "loop_fit", tstop=FIT_TO, tsave=FIT_FROM, tstep=TSTEP)
+    if ".option method=trap\n" not in deck:
+        raise sr.BenchError("loop_fit: the deck has no '.option method=trap' line to add reltol to")
+    sr.run(deck.replace(".option method=trap\n", ".option method=trap reltol=5e-4\n", 1), "loop_fit")
+    return osc.measure_run("loop_fit", 0, FIT_FROM)[0]
 
 
 def fit_curve(f_pre, v_pre, curve):

@@ -221,7 +221,7 @@ def startup(band, vc=0.60, tag=None):
     return (gm - gds) / g_tank
 
 
-def _measure(tag, i, tsave):
+def measure_run(tag, i, tsave):
     """Frequency (Hz) of a run and the mean current into the vco supply over its whole cycles."""
     d = sr.load(f"{tag}_{i}.dat")
     t, vd, idd = d[:, 0], d[:, 1], d[:, 2]
@@ -238,7 +238,7 @@ def tune_full(band, vctrl_list, tag=None, tstep=TSTEP, tstop=TSTOP, tsave=TSAVE)
     time step (a bench that runs the oscillator at another step measures it at that step)."""
     tag = tag or f"osc_b{band:02d}"
     sr.run(vco_deck(band, vctrl_list, tag, tstop=tstop, tsave=tsave, tstep=tstep), tag)
-    return [_measure(tag, i, tsave) for i in range(len(vctrl_list))]
+    return [measure_run(tag, i, tsave) for i in range(len(vctrl_list))]
 
 
 def tune(band, vctrl_list, tag=None):

@@ -616,3 +616,8 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   share_min 94.1 / 94.5 / 90.6 %, line power 1.78 / 1.47 / 2.19 mW. The line then takes 0.68-0.76 / 1.12-1.24 /
   0.39-0.44 ps (hand runs at Kd-matched codes), over 0.45 at tt and ss (open: more stage current, about four times
   again, or starving devices at lower gm/I, and a quieter bias cell core).
+- **The loop bench's fit deck stopped at ss with the filtered oscillator.** The first CI try of this issue: the
+  loop bench at ss stopped in its fit (band 11 at the 0.45 V preset, the loop's 4 ps step), "Timestep too small" at
+  53.75 ns on a falling edge of the bias cell's reference clock; the same deck text had run in every CI before the
+  oscillator's filters. Hand runs of that deck with reltol 5e-4, trtol 1 or gear all ran through. Fix: the fit runs
+  again once with reltol 5e-4 (tighter than the default) when its transient stops so (benches/loop.py fit_at).
