@@ -621,3 +621,6 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   53.75 ns on a falling edge of the bias cell's reference clock; the same deck text had run in every CI before the
   oscillator's filters. Hand runs of that deck with reltol 5e-4, trtol 1 or gear all ran through. Fix: the fit runs
   again once with reltol 5e-4 (tighter than the default) when its transient stops so (benches/loop.py fit_at).
+- **The loop bench's settling run then stopped at ss (open).** CI of 62f85e7: after the fit's retry the settling
+  run's deck (loop_va) failed its operating point at the bias cell's pnp; CI ended red (317.6 CPU-minutes). Not yet
+  mended: loop_va does not go through run_pll's OP_RETRIES.
