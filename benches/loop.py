@@ -302,7 +302,9 @@ def va_run(band, fit, v_pre, vdd, code, tref, c_var):
                    f"tran 50p {t_end:.6g} 0 50p\nwrdata {VA_DAT} v(ref) v(fbd) v(vctrl)", c_var)
     deck = deck.replace("xpfd ref fbd", "* time-step breakpoints near the pumps' pulses (a source into its own resistor only)\n"
                         f"vgrid grid 0 pwl(0 0 {pts})\nrgrid grid 0 1k\nxpfd ref fbd", 1)
-    sr.run(deck, "loop_va")
+    # Through run_pll's solver retries: at ss its operating point failed at the bias cell's pnp (xbias.xq1,
+    # "Transient op failed", the official CI of 323ab2c) with the plain Newton start.
+    run_pll(deck, "loop_va")
     d = sr.load(VA_DAT)
     t, ref, fbd, vc = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
     return t, vc, wave.crossings(t, ref, vdd / 2), wave.crossings(t, fbd, vdd / 2)
@@ -316,15 +318,19 @@ def run_pll(deck, name):
     (straight to gmin stepping), then gmin stepping in 200 steps with 1000 iterations a point. At ff the ten-cycle
     deck's operating point failed with a vctrl .ic of 0.482 V and converged at 0.492 V (the CI run of the merged
     blocks), at ss the line's deck failed at its bias cell's pnp once the prescaler's buffer was added, and at ff
-    the pre-run failed with noopiter as well and converged with the third entry (loop bench runs): the plain Newton
-    start is a matter of luck in decks of this kind."""
+    the pre-run failed with noopiter as well and converged with the third entry (loop bench runs), and at ss the
+    settling run's deck failed at the bias cell's pnp (the official CI of 323ab2c): the plain Newton start is a
+    matter of luck in decks of this kind. ngspice words the failure "Transient op failed, timestep too small", then
+    "The operating point could not be simulated"; the error text holds the log's first three error lines, so either
+    wording counts, and a timestep failure later in the run (no "op failed") is raised as it is."""
     if ".option method=trap\n" not in deck:
         raise sr.BenchError(f"{name}: the deck has no '.option method=trap' line to add solver options to")
     for k, extra in enumerate(OP_RETRIES):
         try:
             return sr.run(deck.replace(".option method=trap\n", f".option method=trap{extra}\n", 1), name)
         except sr.BenchError as exc:
-            if "operating point" not in str(exc) and "initial timepoint" not in str(exc):
+            text = str(exc).lower()
+            if not any(w in text for w in ("operating point", "initial timepoint", "transient op failed")):
                 raise
             if k + 1 == len(OP_RETRIES):
                 raise
