@@ -24,6 +24,7 @@ module pll_code (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,        // one-cycle pulse
+    input  logic        cancel,       // RESTART or RUN = 0 (design review K9): back to idle, no done, no result
     input  logic [15:0] n_lo, n_mid, n_hi,   // the chosen band's counts
     input  logic [3:0]  k_trim,       // 4..10
     input  logic [3:0]  k_band,       // 8..15
@@ -129,6 +130,8 @@ module pll_code (
       rhs <= 72'd0; best <= 72'd0; have_best <= 1'b0;
       rcode <= 4'd0; cl_q <= 24'd0; s_q <= 30'sd0; p_q <= 38'd0; ee_q <= 46'd0; valid_q <= 1'b0;
       lhs_q <= 72'd0; valid_q2 <= 1'b0;
+    end else if (cancel) begin
+      st <= C_IDLE; done <= 1'b0; rcode <= 4'd0; have_best <= 1'b0;
     end else begin
       done <= 1'b0;
       case (st)

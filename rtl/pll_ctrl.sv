@@ -73,7 +73,7 @@ module pll_ctrl (
       .acode(kd_acode), .apreset(kd_apreset), .adata(kd_adata));
 
   pll_code u_code (
-      .clk, .rst_n, .start(c_start), .n_lo(nlo_q), .n_mid(nmid_q), .n_hi(nhi_q), .k_trim, .k_band, .g_q8, .tdiv_q8,
+      .clk, .rst_n, .start(c_start), .cancel(1'b0), .n_lo(nlo_q), .n_mid(nmid_q), .n_hi(nhi_q), .k_trim, .k_band, .g_q8, .tdiv_q8,
       .zeta2_q8, .rcode(c_rcode), .c_lo, .c_mid, .c_hi, .done(c_done), .err(c_err), .code(c_code), .u(c_u));
 
   pll_seq u_seq (

@@ -10,7 +10,7 @@
 int main() {
     VerilatedContext ctx;
     Vpll_code m{&ctx};
-    m.clk = 0; m.rst_n = 0; m.start = 0; m.eval();
+    m.clk = 0; m.rst_n = 0; m.start = 0; m.cancel = 0; m.eval();
     m.rst_n = 1; m.eval();
     unsigned nl, nm, nh, kt, kb, g, td, z2, c[48];
     auto tick = [&] { m.clk = 1; m.eval(); m.clk = 0; m.eval(); };
