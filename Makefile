@@ -9,6 +9,7 @@
 #   make venv                     Python virtual environment in build/venv
 #   make logic                    the controller's logic bench (Verilator, rtl/ around the plant): failures = N
 #   make logic-build              a clean Verilator build of that bench (the planted logic fault's build)
+#   make logic-syn                quick synthesis and timing of pll_ctrl and pll_code at 100 MHz (syn/) -> build/syn/
 #   make crossings                the osc, pump and vcdl benches once at each crossing (outside CI) -> build/crossings/
 SHELL := /bin/bash
 CORNER ?= tt
@@ -23,7 +24,7 @@ XSCHEMRC = $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 LOOPRUN := build/signoff/woolatch.sim.loop/spec/loop/$(CORNER)
 MODELRUN := build/signoff/woolatch.sim.model/spec/model/$(CORNER)
 
-.PHONY: all netlist va venv loop loop-check loop-sign model test pytest signoff check-env check-corner logic logic-build crossings
+.PHONY: all netlist va venv loop loop-check loop-sign model test pytest signoff check-env check-corner logic logic-build logic-syn crossings
 all: netlist va
 
 check-env:
@@ -81,6 +82,21 @@ logic: venv
 logic-build: venv
 	rm -rf build/logic/obj
 	$(PY) benches/logic.py --build-only
+
+# Quick synthesis check (design review K10): syn/synth.tcl maps each top onto the kit's slow library, syn/sta.tcl
+# times it at 10 ns with the slow and the typical library (no placement, no wires). Prints each top's cell area and
+# worst slack; fails on a negative slack. tests/test_syn_timing.py runs the same on pll_ctrl in CI.
+logic-syn:
+	@set -e; for top in pll_code pll_ctrl; do \
+	  TOP=$$top OUT=build/syn yosys -q -c syn/synth.tcl >build/syn_$$top.log 2>&1 || { cat build/syn_$$top.log; exit 1; }; \
+	  grep "Chip area" build/syn/$${top}_stat.txt | tail -1; \
+	  for c in slow typ; do \
+	    w=$$(TOP=$$top OUT=build/syn CORNER=$$c sta -no_init -exit syn/sta.tcl | sed -n 's/^worst slack max //p'); \
+	    [ -n "$$w" ] || { echo "error: no worst slack for $$top at $$c" >&2; exit 1; }; \
+	    echo "$$top worst slack at $$c: $$w ns (build/syn/$${top}_$${c}_sta.txt)"; \
+	    awk -v w="$$w" 'BEGIN { exit !(w < 0) }' && { echo "error: $$top misses 10 ns at $$c" >&2; exit 1; } || true; \
+	  done; \
+	done
 
 # Like loop: signoff's verdict is not the target's (the stretch rows). The target fails when the bench
 # failed (a simulation, a missing rule, an unstable loop) or printed none of its rows' figures.

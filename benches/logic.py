@@ -11,7 +11,7 @@ Prints `case NAME: pass` or `case NAME: FAIL reasons` for each case and `failure
 non-zero only when it cannot run: a build error, a crash, a case that did not finish.
 
 Short windows: the bench writes TIME_CFG so that BIAS lasts 256 clk cycles instead of 1024; the count windows
-(K_TRIM = 8, K_BAND = 15, K_LOCK = 8) are the reset values.
+(K_TRIM = 8, K_BAND = 15, K_LOCK = 12) are the reset values.
 """
 import os
 import pathlib
@@ -61,6 +61,10 @@ def gap_fref(corner, band, k1_scale, beyond):
     return (f0 + 0.15 * k1 + beyond * 0.30 * k1) * 1e6 / N
 
 
+# The near-limit cases' targets beyond band 9's top, in shares of its preset span (0.3 of the plant's slope: 14
+# counts): the boundary 3 x 4 <= 14 < 3 x 5; the harness's counts put the first at a distance of 4, the second at 5.
+NEAR_IN, NEAR_OUT = 0.30, 0.36
+
 CASES = []
 for corner in ("tt", "ss", "ff"):
     for fref in (195e6, 200e6, 205e6):
@@ -87,14 +91,48 @@ CASES += [
     dict(name="registers", corner="tt", fref=200e6, scenario="registers"),
     dict(name="override", corner="tt", fref=200e6, scenario="override", ovr_band=9, ovr_code=12,
          writes=[(0x08, 9 << 8), (0x0C, 12 << 8), (0x00, 0x000F)]),
+    # design review K12: a normal start (RUN = 0 for 200 clk cycles, then RUN = 1) leaves STATUS clean
+    dict(name="clean_start_tt", corner="tt", fref=200e6, scenario="clean_start"),
+    # design review K9, K11: RESTART (or RUN = 0 for 100 clk cycles) at times spread over TRIM, BAND and CODE; each
+    # trial must give the clean run's 48 trim counts, band, band counts, code and u. In BAND most trials come 20,
+    # 400 or 1200 clk cycles into a count (its WAIT, its first edges): a band count stopped there is still short of
+    # 2^K_TRIM edges when TRIM begins again
+    dict(name="restart_trim_tt", corner="tt", fref=200e6, scenario="restart", restart_state=2, restart_n=14),
+    dict(name="restart_band_tt", corner="tt", fref=200e6, scenario="restart", restart_state=3, restart_n=8,
+         restart_offsets=(-1, 20, 400, 1200)),
+    dict(name="restart_code_tt", corner="tt", fref=200e6, scenario="restart", restart_state=4, restart_n=3),
+    dict(name="run0_trim_tt", corner="tt", fref=200e6, scenario="restart", restart_state=2, restart_n=4,
+         run0_clk=100),
+    dict(name="run0_band_tt", corner="tt", fref=200e6, scenario="restart", restart_state=3, restart_n=3,
+         restart_offsets=(20, 400, 1200), run0_clk=100),
+    # design review K11: RESTART from ERROR (every band 1.5 GHz too fast, then the plant back)
+    dict(name="restart_from_error_tt", corner="tt", fref=200e6, scenario="restart_error", band_shift=1.5e9,
+         shift_after_error=0.0),
+    # design review K11: W1C on LOL, WD_CLK and WD_FB with their causes gone
+    dict(name="w1c_tt", corner="tt", fref=200e6, scenario="w1c"),
+    # design review K11: the near rule's limit (3 x distance <= n_hi - n_lo) one count either side, on bands of 0.3
+    # of their slope (gaps wider than two thirds of a band's span, so the target stays nearer band 9 than band 8)
+    dict(name="near_limit_in_tt", corner="tt", fref=gap_fref("tt", 9, 0.3, NEAR_IN), scenario="lock", k1_scale=0.3,
+         want_status="near", near_limit="in",
+         about="the target a third of band 9's span beyond its top, less a count: near, and locked"),
+    dict(name="near_limit_out_tt", corner="tt", fref=gap_fref("tt", 9, 0.3, NEAR_OUT), scenario="no_band",
+         k1_scale=0.3, want_status="error", near_limit="out",
+         about="the target a third of band 9's span beyond its top, and a count more: ERROR cause 1"),
+    # design review, the calibrated loop's minor points: LOCK_TIME of an acquisition without AUTO (no band search)
+    dict(name="relock_no_auto_tt", corner="tt", fref=200e6, scenario="relock_no_auto", writes=[(0x00, 0x0001)]),
 ]
+
+
+# Scenarios that calibrate: model/rule.py replays the (last) band search and the code choice on their counts. A
+# restart case's lines are its clean run's (its trials print no counts; the harness compares them with it).
+RULE_SCENARIOS = ("lock", "no_band", "research", "clean_start", "restart", "restart_error", "w1c", "relock_no_auto")
 
 
 def build():
     OBJ.mkdir(parents=True, exist_ok=True)
     srcs = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
     cmd = ["verilator", "--cc", "--exe", "--build", "-j", "2", "-O2", "-Wno-fatal", "-Wno-UNUSEDSIGNAL",
-           "-Wno-SYMRSVDWORD", "--top-module", "pll_ctrl", "-Mdir", str(OBJ), "-o", "logic_bench",
+           "--top-module", "pll_ctrl", "-Mdir", str(OBJ), "-o", "logic_bench",
            str(ROOT / "tb/logic/public.vlt"), *srcs, str(ROOT / "tb/logic/harness.cpp"),
            "-CFLAGS", f"-O2 -std=c++17 -I{ROOT / 'tb/logic'}"]
     r = subprocess.run(cmd, capture_output=True, text=True)
@@ -120,9 +158,12 @@ def case_file(c):
              f"rlo {arr(p['code']['ring_lo_ns'], 1e-9)}", f"rmid {arr(p['code']['ring_mid_ns'], 1e-9)}",
              f"rhi {arr(p['code']['ring_hi_ns'], 1e-9)}",
              "e0 1e-9", "max_clk 1500000"]
-    for k in ("band_shift", "shift_after_lock", "ovr_band", "ovr_code"):
+    for k in ("band_shift", "shift_after_lock", "ovr_band", "ovr_code", "restart_state", "restart_n", "run0_clk",
+              "shift_after_error"):
         if k in c:
             lines.append(f"{k} {c[k]!r}")
+    if "restart_offsets" in c:
+        lines.append("restart_offsets " + " ".join(str(o) for o in c["restart_offsets"]))
     for a, d in WRITES + c.get("writes", []):
         lines.append(f"wr {a:#x} {d:#x}")
     return "\n".join(lines) + "\n"
@@ -184,6 +225,18 @@ def rule_checks(c, r):
     st = res["status"]
     rtl_err = (st >> 7) & 1
     rtl_status = "error" if rtl_err and ((st >> 8) & 7) == 1 else ("near" if (st >> 11) & 1 else "ok")
+    if "near_limit" in c:
+        # one count from the near rule's limit: inside, 3 d <= span < 3 (d + 1); outside, 3 (d - 1) <= span < 3 d
+        t = rule.band_target(CFG)
+        d, span = rule._dist(n_lo, n_hi, t), n_hi - n_lo
+        edge = (3 * d <= span < 3 * (d + 1)) if c["near_limit"] == "in" else (3 * (d - 1) <= span < 3 * d)
+        print(f"# {c['name']}: band {band}, n_lo {n_lo}, n_hi {n_hi}, distance {d}, span {span}: 3 x {d} = {3 * d} "
+              f"{'<=' if 3 * d <= span else '>'} {span}, rule {status}, controller {rtl_status}")
+        checks.append(("near_limit_margin", edge, f"distance {d}, span {span}: not one count "
+                       f"{'inside' if c['near_limit'] == 'in' else 'outside'} the limit 3 d <= span"))
+    if "want_status" in c:
+        checks.append(("search_status", status == c["want_status"] == rtl_status,
+                       f"wanted {c['want_status']}: rule {status}, controller {rtl_status}"))
     if c["scenario"] == "no_band":
         checks.append(("rule_status", status == "error" and rtl_status == "error",
                        f"rule {status}, controller {rtl_status}"))
@@ -192,9 +245,12 @@ def rule_checks(c, r):
                    (res["band"], res["nlo"], res["nmid"], res["nhi"], rtl_status),
                    f"rule band {band} ({n_lo}, {n_mid}, {n_hi}) {status}; controller band {res['band']} "
                    f"({res['nlo']}, {res['nmid']}, {res['nhi']}) {rtl_status}"))
-    if "want_status" in c:
-        checks.append(("search_status", status == c["want_status"] == rtl_status,
-                       f"wanted {c['want_status']}: rule {status}, controller {rtl_status}"))
+    if c["scenario"] == "restart_error":           # the first search, before RESTART, ended in error
+        first, wrong0 = replay_search(r["searches"][0], CFG)
+        checks.append(("rule_first_search", len(r["searches"]) == 2 and not wrong0 and first[4] == "error",
+                       f"{len(r['searches'])} searches; the first: rule {first[4]}; " + "; ".join(wrong0[:2])))
+    if c["scenario"] == "relock_no_auto":
+        checks.append(("one_search", len(r["searches"]) == 1, f"{len(r['searches'])} band searches without AUTO"))
     kd = [r["kd"].get(i) for i in range(16)]
     trim = [tuple(r["trim"].get((i, p)) for p in range(3)) for i in range(16)]
     checks.append(("kd_table_read", kd == trim, "KD_TABLE differs from the counts the controller took"))
@@ -234,7 +290,7 @@ def main():
             sys.stdout.write(p.stdout[-2000:] + p.stderr[-2000:])
             raise SystemExit(f"bench error: case {c['name']} did not finish (exit {p.returncode})")
         checks = list(r["checks"])
-        if c["scenario"] in ("lock", "no_band", "research") and r["result"] is not None:
+        if c["scenario"] in RULE_SCENARIOS and r["result"] is not None:
             checks += rule_checks(c, r)
         bad = [f"{n}: {why}" for n, ok, why in checks if not ok]
         if not checks:

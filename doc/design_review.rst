@@ -366,27 +366,54 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
    * - K9
      - a restart during calibration keeps a stale count
      - high
-     - open: the issue on the controller's repairs
-     - logic bench restarts during TRIM and BAND
-     - not yet run
+     - abort = RESTART or RUN = 0 cancels pll_meas and pll_code in the cycle the sequencer leaves its state; the trim
+       table is written only when neither is set (rtl/pll_ctrl.sv, pll_meas.sv, pll_code.sv, pll_seq.sv)
+     - logic bench cases restart_trim_tt (14 restart times), restart_band_tt (8), restart_code_tt (3), run0_trim_tt
+       (4), run0_band_tt (3), restart_from_error_tt: KD_TABLE, band and code against a clean run's; planted bug
+       tests/faults/restart_no_cancel.patch
+     - bench run on branch i16 (``make logic``): before the repair failures = 7 (KD_TABLE code 0 lo 1428-2712
+       against 1461 after 11 of 14 restarts in TRIM, 6 of 8 in BAND, every RUN = 0); after, failures = 0. The
+       review's code-0 choice was not reproduced: code 12 was chosen in every run, stale or clean. The planted bug
+       fails 4 cases (hand run of the bench on a patched copy); CI runs it
    * - K10
      - the controller's arithmetic does not fit 100 MHz
      - high
-     - open: the issue on the controller's repairs
-     - the flow's slack rows, the area
-     - not yet run
+     - pll_code on one 26 x 8 multiplier, sequenced over 332 clk cycles at the reset values (at most 343), operands,
+       products and the 58-bit accumulation in registers, the trim table's answer registered; in pll_seq the band
+       decision's pair kept in order in registers and the decision registered a cycle before it is used. The
+       OpenROAD flow's slack rows are the issue on the controller's flow; until then the quick synthesis check
+       stands in
+     - tests/test_syn_timing.py (syn/synth.tcl: Yosys read_slang, abc at 10 ns on the slow library; syn/sta.tcl:
+       OpenSTA, 10 ns, late derate 1.05, slow and typical library, no placement); ``make logic-syn`` for pll_code
+       alone; tests/test_code_rtl.py (3000 vectors against model/rule.py, each within 343 cycles)
+     - hand runs on branch i16: before, pll_ctrl 335,216 um^2, worst slack -7.75 ns slow / -1.42 ns typical
+       (pll_code alone 202,030 um^2, -7.71 / -1.39 ns); after, pll_ctrl 211,560 um^2, +1.12 / +4.36 ns (pll_code
+       69,558 um^2, +0.96 / +4.22 ns). The same code, u and error as the rule on all 3000 vectors. Lock in the logic
+       bench 537-548 cycles from the end of band search (294-305 before), within the 1000 of the lock row. The
+       issue's aim of about a tenth of 292,000 um^2 is not met: the flip-flops alone are 87,396 um^2, 768 of them the
+       trim-count table (pending: ctrl-area)
    * - K11
      - the logic bench misses what users see (RESTART, W1C, the near limit)
      - medium
-     - open: the issue on the controller's repairs
-     - logic bench cases
-     - not yet run
+     - cases for each: the restart and RUN = 0 cases of K9, w1c_tt (LOL, WD_CLK, WD_FB each set, each cleared alone by
+       writing 1, clear 5000 cycles after), near_limit_in_tt / near_limit_out_tt (3 x distance = 12 against a span of
+       14, and 15), relock_no_auto_tt (LOCK_TIME from the new acquisition), the registers case (ULOCK from reset,
+       TIME_CFG fields of 0); the repairs these found: LOCK_TIME's count restarts with an acquisition without AUTO,
+       ULOCK resets to 0, BIAS_WAIT and ACQ_TIMEOUT of 0 are stored as 1
+     - logic bench; planted bugs tests/faults/restart_dead.patch and wd_fb_no_clear.patch
+     - bench run on branch i16: failures = 0 (7 on the RTL before the repairs, 2 of them the registers and
+       relock_no_auto_tt cases). Under restart_dead 5 cases fail, under wd_fb_no_clear the w1c case (hand runs of the
+       bench on patched copies); CI runs both. The near limit has no planted bug: its two cases sit one count either
+       side of the rule's limit and compare the controller with the rule
    * - K12
      - WD_FB is set by a normal start
      - medium
-     - open: the issue on the controller's repairs
-     - logic bench case
-     - not yet run
+     - the fb_cnt watchdog armed only while pll_meas counts, or in ACQUIRE and LOCKED once the loop runs
+       (rtl/pll_seq.sv)
+     - logic bench case clean_start_tt (CTRL = 0x0002 for 200 cycles, then 0x0003; STATUS in TRIM and after lock);
+       planted bug tests/faults/wd_fb_always_armed.patch
+     - bench run on branch i16: STATUS 0x2002 in TRIM and WD_FB after lock before the repair; clean after. The
+       planted bug fails clean_start_tt and the two RUN = 0 cases (hand run on a patched copy); CI runs it
    * - K13
      - an ideal switch stood in the detector: the loop and lock decks switched the pfd's reset line to ground
      - medium

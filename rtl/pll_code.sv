@@ -1,15 +1,16 @@
-// Trim-code choice of pll_ctrl (design review R5, C2, L4, K6): the code whose damping zeta, with Kd_eff and Kvco at
-// the expected lock voltage, is nearest the target. Integer arithmetic, step for step as model/rule.py's choose_code:
+// Trim-code choice of pll_ctrl (design review R5, C2, L4, K6, K10): the code whose damping zeta, with Kd_eff and Kvco
+// at the expected lock voltage, is nearest the target. Integer arithmetic, step for step as model/rule.py's
+// choose_code:
 //   the chosen band's counts n_lo, n_mid, n_hi at vpre_lo, vpre_mid, vpre_hi; T = 2^(k_band-3)
-//   n_mid - n_lo > 0 and n_hi - n_mid > 0, else err (a band whose count does not rise has no slope to take)
+//   m1 = n_mid - n_lo > 0 and m2 = n_hi - n_mid > 0, else err (a band whose count does not rise has no slope to take)
 //   u  = expected lock voltage, 0..256 over vpre_lo..vpre_hi, on the half of the span that holds T:
-//        T <= n_mid: floor(128 (T - n_lo) / (n_mid - n_lo)), else 128 + floor(128 (T - n_mid) / (n_hi - n_mid));
-//        clamped to that half (7-step division)
-//   KV = 256 dn1 + (dn2 - dn1)(2u - 128), dn1 = 2 (n_mid - n_lo), dn2 = 2 (n_hi - n_mid)
+//        T <= n_mid: floor(128 (T - n_lo) / m1), else 128 + floor(128 (T - n_mid) / m2);
+//        clamped to that half (7-step restoring division)
+//   KV = 256 dn1 + (dn2 - dn1)(2u - 128), dn1 = 2 m1, dn2 = 2 m2
 //        256 x the band's slope at u in counts per 0.30 V (each half's slope at its centre, 0.525 / 0.675 V,
 //        carried linearly to u as S is); KV <= 0: err
 //   rhs = (3 ZETA2_Q8 KV) << (2 k_trim + 18 - k_band)
-//   per code (5 clk cycles each, at most one wide multiplier a cycle):
+//   per code:
 //     d1 = c_lo - c_mid, d2 = c_mid - c_hi
 //     cl = 128 c_lo - d1 u (u <= 128) or 128 c_mid - d2 (u - 128)      ring count at u, x128
 //     S  = 256 d1 + (d2 - d1)(2u - 128)                                 Kd at u:  kd_rel * 2.4 * 2^(k_trim+8)
@@ -17,9 +18,47 @@
 //     E  = sat24(S - ((L KV) >> (k_band + 2)))                          Kd_eff:   kd_eff_rel * 2.4 * 2^(k_trim+8)
 //     a code with E > 0 is a candidate; metric = |5 G E^2 - rhs|        5 G E^2 = rhs <=> zeta^2 = ZETA2_Q8/256
 //   the candidate with the least metric (ties to the lower code); none: err.
-// Widths: counts < 2^16, u <= 256, 0 < KV < 2^26 (0 < n_mid - n_lo, n_hi - n_mid < 2^16), cl < 2^23, |S| < 2^28,
-// L < 2^21, L KV < 2^47, (L KV) >> (k_band + 2) < 2^37, E in 24 bits signed, 5 G E^2 < 2^57,
-// rhs < 2^68 (k_trim <= 10, k_band >= 8, ZETA2_Q8 < 2^10): 72-bit metric.
+// Widths (counts < 2^16, u <= 256, k_trim 4..10 and k_band 8..15 as CAL_CFG clamps them, ZETA2_Q8 < 2^10):
+// 0 < m1, m2 < 2^16, 0 < KV < 2^26, 0 <= cl < 2^23, |S| < 2^26, L < 2^21, L KV < 2^47, (L KV) >> (k_band + 2) < 2^37,
+// E in 24 bits signed (a candidate's E in 1..2^23-1), 5 E^2 < 2^49, 5 G E^2 < 2^57, rhs < 2^68 with its lowest
+// 11 bits zero (2 k_trim + 18 - k_band >= 11).
+// Every 5 G E^2 is below 2^57, so where rhs >= 2^57 every metric is rhs - 5 G E^2 and falls as 5 G E^2 rises:
+// rhs' = min(rhs, 2^57) orders the codes the same, ties included, and the metric |5 G E^2 - rhs'| <= 2^57 fits
+// 58 bits (the accumulator, best). -rhs' / 2^11 is kept in 47 bits.
+//
+// Sequencing (design review K10): the calculation runs once per calibration, on ONE unsigned 26 x 8 multiplier.
+// 26 bits take KV and 5E, the widest operands used whole; 8 bits take the coefficients of u (0..192) and G, and
+// L (21 b), E (23 b) and 3 ZETA2_Q8 (12 b) are cut into 8-bit limbs. A pass: operands and their accumulation (tag)
+// registered in step i, product (34 b) in i+1, added into the 58-bit signed accumulator in i+2:
+//   acc = {0 | acc | -rhs'} +/- (prod << {0, 8, 16, 26}); besides, acc = |acc| and acc = 2 acc.
+// The differences of the counts are not formed: the slopes are sums of counts times coefficients of u,
+//   cl = c_lo (128 - u) + c_mid u                (u <= 128)   or   c_mid (256 - u) + c_hi (u - 128)
+//   S  = 2 c_lo (192 - u) + 4 c_mid (u - 128) - 2 c_hi (u - 64)
+//   KV = -4 n_lo (192 - u) - 8 n_mid (u - 128) + 4 n_hi (u - 64)
+// (the equations above multiplied out), so each pass is a count (16 b, x1, x2, x4 or x8) times |coefficient|
+// (<= 192, 8 b), its sign put back in the accumulation. The constant factors 2, 3, 4, 5, 8 are shifts and adds.
+//   setup (C_SET, 9 steps, then C_SHL):
+//     0-2   KV: 4 n_lo x |192 - u|, 8 n_mid x |u - 128|, 4 n_hi x |u - 64|     acc (steps 2-4)     = KV
+//     5     KV <= 0: err, done. Else KV kept (26 b); KV x 3 ZETA2_Q8 [7:0], [11:8] (steps 5, 6)
+//                                                                             acc (steps 7, 8)    = -3 ZETA2_Q8 KV
+//     C_SHL acc doubled 2 k_trim + 7 - k_band times (0..19), then -rhs'/2^11 = max(acc, -2^46) kept
+//   per code (C_LOOP, 19 steps, ph 0..18; rcode set, the table's answer registered in step 0):
+//     1-2   cl: c x (128 - u or 256 - u), c x (u or u - 128)                 acc (steps 3, 4)    = cl
+//     3-5   S:  the three passes above, on c_lo, c_mid, c_hi                  acc (steps 5-7)     = S, kept (27 b)
+//     5     L = (acc >> 3) + (TDIV_Q8 << k_trim), kept (21 b)
+//     6-8   L KV: KV x L [7:0], [15:8], [20:16]                               acc (steps 8-10)    = L KV
+//     11    E = min(S - ((L KV) >> (k_band + 2)), 2^23 - 1), from a 28-bit difference (S - p with p >= 2^26 is
+//           negative, no candidate); candidate if E > 0; E kept (23 b)
+//     12-14 5 E^2: 5E x E [7:0], [15:8], [22:16]                              acc (steps 14-16)   = 5 E^2
+//     17-18 G 5 E^2 - rhs': 5 E^2 [25:0], [48:26] x G (-rhs' the base)        acc (next code's 0, 1)
+//     next code's step 2: acc = |acc|, the metric;  step 3: metric < best, or the first candidate: best, code.
+//   rcode moves on in step 18, so the next code's steps 0..3 carry this code's last four; after code 15 four more
+//   steps end it. done comes 7 (division, when u is not clamped) + 9 + (rsh + 1) + 18 + 15 x 19 + 4 = 324 + rsh
+//   clk cycles after the cycle that takes start, rsh = 2 k_trim + 7 - k_band (0..19): at most 343 (332 with the
+//   reset values of CAL_CFG).
+// Every register-to-register path is one of: the multiplier between registers; a tag's mux, 29-bit carry-select add
+// and select; a 28-bit difference and its saturation; a 26-bit 5E add; a 58-bit compare in two segments; the start's
+// 18-bit differences and compares. The counts' table read (rcode to c_lo/c_mid/c_hi) ends in registers.
 module pll_code (
     input  logic        clk,
     input  logic        rst_n,
@@ -38,14 +77,42 @@ module pll_code (
     output logic [3:0]  code,
     output logic [8:0]  u
 );
-  typedef enum logic [3:0] {C_IDLE, C_DIV, C_KV, C_RHS, C_ST0, C_ST1, C_ST2, C_ST3, C_ST4} cstate_t;
-  cstate_t st;
+  typedef enum logic [2:0] {C_IDLE, C_DIV, C_SET, C_SHL, C_LOOP} cstate_t;
+  cstate_t    st;
+  logic [4:0] ph;                  // step within C_DIV, C_SET or a code of C_LOOP (0..18); C_SHL's count
 
-  localparam int unsigned EW = 24;
-  localparam logic signed [39:0] E_HI = 40'sd8388607;    //  2^23 - 1
-  localparam logic signed [39:0] E_LO = -40'sd8388608;   // -2^23
+  localparam int unsigned AW = 58; // accumulator: 5 G E^2 - rhs' in [-2^57, 2^57), rhs' = min(rhs, 2^57)
+  localparam int unsigned SW = 29; // carry-select segment: two of them make AW
+  localparam int unsigned NS = AW / SW;
 
-  // The half of the preset span that holds the target, and the division's operands there.
+  // The accumulator's add: two 29-bit segments, each summed for a carry in of 0 and of 1, the carry from below (ci
+  // for the lower one) picks (a 58-bit carry chain does not fit 10 ns at the slow corner; a 29-bit one and a select
+  // do: the quick synthesis check, syn/).
+  function automatic logic [AW-1:0] add_cs(input logic [AW-1:0] x, input logic [AW-1:0] y, input logic ci);
+    logic [SW:0]   s0, s1;
+    logic          c;
+    logic [AW-1:0] r;
+    c = ci;
+    r = '0;
+    for (int k = 0; k < NS; k++) begin
+      s0 = {1'b0, x[k*SW +: SW]} + {1'b0, y[k*SW +: SW]};
+      s1 = (SW+1)'(({1'b0, x[k*SW +: SW], 1'b1} + {1'b0, y[k*SW +: SW], 1'b1}) >> 1);
+      r[k*SW +: SW] = c ? s1[SW-1:0] : s0[SW-1:0];
+      c = c ? s1[SW] : s0[SW];
+    end
+    return r;
+  endfunction
+
+  // x < y on 58 bits, as two segments compared side by side (the same reason).
+  function automatic logic lt_cs(input logic [AW-1:0] x, input logic [AW-1:0] y);
+    logic lt;
+    lt = 1'b0;
+    for (int k = 0; k < NS; k++)
+      lt = (x[k*SW +: SW] < y[k*SW +: SW]) || ((x[k*SW +: SW] == y[k*SW +: SW]) && lt);
+    return lt;
+  endfunction
+
+  // ---- Start: the half of the preset span that holds the target, and the division's operands there.
   logic signed [17:0] m1, m2;      // n_mid - n_lo, n_hi - n_mid
   logic signed [17:0] num, den;
   logic [15:0] t_band;
@@ -58,164 +125,273 @@ module pll_code (
                            : $signed({2'b00, t_band}) - $signed({2'b00, n_lo});
   assign den     = upper_c ? m2 : m1;
 
-  logic [16:0] rem;
-  logic [15:0] den_q;
-  logic        upper;
-  logic [6:0]  q;
-  logic [3:0]  qbit;
+  // ---- The shared multiplier and the accumulator. Each pass carries its accumulation (tag) along with its
+  // operands, so the accumulator's controls come from registers.
+  typedef enum logic [1:0] {B_ZERO, B_ACC, B_RHS} base_t;
+  typedef enum logic [1:0] {SH0, SH8, SH16, SH26} shift_t;
+  typedef struct packed {
+    logic   en;                    // the pass is accumulated
+    base_t  base;                  // onto 0, acc or -rhs
+    shift_t sh;                    // at this bit
+    logic   neg;                   // subtracted
+  } tag_t;
+  localparam tag_t NO_PASS = '0;  // en 0, base B_ZERO, sh SH0, neg 0 (Icarus takes no named assignment pattern)
+
+  logic [25:0]          op_a;
+  logic [7:0]           op_b;
+  tag_t                 op_tag, p_tag;
+  logic [33:0]          prod;      // op_a * op_b of the step before
+  logic signed [AW-1:0] acc;
+  logic [33:0]          prod_c;
+  assign prod_c = op_a * op_b;     // the module's one multiplier
+
+  // Division (C_DIV): the remainder in acc[16:0], the divisor in op_a[15:0] (both idle then), one quotient bit a
+  // cycle, shifted into u[6:0].
   logic        qb;
-  assign qb = ({rem[15:0], 1'b0} >= {1'b0, den_q});
+  logic [16:0] rem2, rem_n;        // 2 x remainder; the next remainder
+  assign rem2  = {acc[15:0], 1'b0};
+  assign qb    = (rem2 >= {1'b0, op_a[15:0]});
+  assign rem_n = qb ? rem2 - {1'b0, op_a[15:0]} : rem2;
 
-  logic [71:0] rhs, best;
-  logic        have_best;
+  // Coefficients from u. The slopes are sums of the three counts (x = n for KV, c for S) times these:
+  //   S  = 2 c_lo (192 - u) + 4 c_mid (u - 128) - 2 c_hi (u - 64)   (= 256 d1 + dd (2u - 128))
+  //   KV = -(4 n_lo (192 - u) + 8 n_mid (u - 128) - 4 n_hi (u - 64))  (= 256 dn1 + (dn2 - dn1)(2u - 128))
+  //   cl = c_lo (128 - u) + c_mid u, or c_mid (256 - u) + c_hi (u - 128)
+  logic       lower;               // u <= 128: the lo-mid half
+  logic [7:0] cl_a, cl_b;          // 128 - u and u, or 256 - u and u - 128 (0..128)
+  logic [7:0] w_lo, w_mid, w_hi;   // |192 - u|, |u - 128|, |u - 64| (0..192)
+  logic       sg_lo, sg_mid, sg_hi;      // each term of S is subtracted (KV's: added)
+  assign lower   = (u <= 9'd128);
+  assign cl_a    = lower ? 8'(9'd128 - u) : 8'(9'd256 - u);
+  assign cl_b    = lower ? u[7:0] : 8'(u - 9'd128);
+  assign sg_lo   = (u > 9'd192);
+  assign sg_mid  = (u < 9'd128);
+  assign sg_hi   = (u >= 9'd64);
+  assign w_lo    = sg_lo ? 8'(u - 9'd192) : 8'(9'd192 - u);
+  assign w_mid   = sg_mid ? 8'(9'd128 - u) : 8'(u - 9'd128);
+  assign w_hi    = sg_hi ? 8'(u - 9'd64) : 8'(9'd64 - u);
 
-  logic signed [10:0] um;          // 2u - 128, -128..384
-  assign um = $signed({1'b0, u, 1'b0}) - 11'sd128;
+  // The table's answer to rcode, registered before any arithmetic on it.
+  logic [15:0] c_lo_q, c_mid_q, c_hi_q;
 
-  // The band's slope at u (once, after u): KV = 256 dn1 + (dn2 - dn1)(2u - 128).
-  logic signed [18:0] dn1, ddn;    // 2 m1; dn2 - dn1 = 2 (m2 - m1)
-  logic signed [29:0] kv_q;
-  logic        [25:0] kv;          // kv_q once it is known to be positive (< 2^26)
-  assign dn1  = {m1, 1'b0};
-  assign ddn  = {m2 - m1, 1'b0};
-  assign kv   = kv_q[25:0];
+  // L = (cl >> 3) + (TDIV_Q8 << k_trim), cl in acc at step 5.
+  logic [17:0] tdk;
+  logic [20:0] el;
+  assign tdk = 18'(tdiv_q8) << k_trim;
+  assign el  = {1'b0, acc[22:3]} + {3'b0, tdk};
 
-  // Stage 0: counts at the lock voltage and Kd interpolated to it.
-  logic signed [17:0] d1, d2, dd;  // |dd| = |2 c_mid - c_lo - c_hi| < 2^17
-  logic signed [9:0]  us;          // u or u - 128
-  logic signed [29:0] cl_c;
-  assign d1   = $signed({2'b00, c_lo}) - $signed({2'b00, c_mid});
-  assign d2   = $signed({2'b00, c_mid}) - $signed({2'b00, c_hi});
-  assign dd   = d2 - d1;
-  assign us   = (u <= 9'd128) ? $signed({1'b0, u}) : $signed({1'b0, u - 9'd128});
-  assign cl_c = (u <= 9'd128) ? ($signed({14'd0, c_lo}) * 30'sd128 - d1 * us)
-                              : ($signed({14'd0, c_mid}) * 30'sd128 - d2 * us);
+  // E at step 11: S - ((L KV) >> (k_band + 2)), L KV in acc[46:0]. Only a positive E is used (a candidate's),
+  // saturated at 2^23 - 1 as sat24 does; |S| < 2^26, so a shifted product of 2^26 or more leaves E < 0.
+  logic signed [26:0] s_q;
+  logic [36:0]        p_sh;        // (L KV) >> (k_band + 2) < 2^37
+  logic signed [27:0] e_s;
+  logic               e_pos;
+  logic [22:0]        e23;
+  assign p_sh  = 37'(acc[46:0] >> ({1'b0, k_band} + 5'd2));
+  assign e_s   = 28'(s_q) - $signed({2'b00, p_sh[25:0]});
+  assign e_pos = !(|p_sh[36:26]) && !e_s[27] && (e_s != 28'sd0);
+  assign e23   = (|e_s[26:23]) ? 23'h7FFFFF : e_s[22:0];
 
-  // KV and S are the same line through two halves' slopes, taken to u: one datapath, KV in C_KV, S in C_ST0.
-  logic signed [18:0] ia, ib;      // the slope at 0.525 V, and its change to 0.675 V
-  logic signed [29:0] lin_c;       // 256 ia + ib (2u - 128)
-  assign ia    = (st == C_KV) ? dn1 : 19'(d1);
-  assign ib    = (st == C_KV) ? ddn : 19'(dd);
-  assign lin_c = 30'($signed({ia, 8'd0})) + ib * um;
+  // rhs: 3 ZETA2_Q8 KV << (2 k_trim + 18 - k_band), kept negated and without its 11 zero bits: -3 ZETA2_Q8 KV
+  // doubled 2 k_trim + 7 - k_band times (0..19) in the accumulator (>= -2^57), then clamped at -2^46: every
+  // 5 G E^2 is below 2^57, so with rhs >= 2^57 each metric is rhs - 5 G E^2 and rhs' = 2^57 orders the codes the
+  // same, ties included.
+  logic [11:0]        z3;
+  logic [4:0]         rsh;
+  logic signed [46:0] nrhs;        // -rhs' / 2^11
+  assign z3  = {2'b00, zeta2_q8} + {1'b0, zeta2_q8, 1'b0};
+  assign rsh = {k_trim, 1'b0} + 5'd7 - {1'b0, k_band};
 
-  logic [23:0]        cl_q;          // >= 0 (a convex combination of counts)
-  logic signed [29:0] s_q;
+  logic [25:0]  kv_q;
+  logic [22:0]  h_q;               // L (21 b), then E (23 b): their limbs for the passes
+  logic [AW-1:0] best;             // the least metric so far (<= 2^57)
+  logic         have_best, ev_q, prev_q, drain_q, abs_q;
+  logic [3:0]   cand_q;            // the code whose last four steps run in the next code's steps 0..3
+  logic         better;
+  assign better = ev_q && (!have_best || lt_cs(acc, best));
 
-  // Stage 1: the loop's latency times Kvco.
-  logic [21:0] el;
-  logic [47:0] lkv, p_c;
-  assign el  = 22'(cl_q[23:3]) + (22'(tdiv_q8) << k_trim);
-  assign lkv = 48'(el) * 48'(kv);
-  assign p_c = lkv >> ({1'b0, k_band} + 5'd2);        // 10..17: five bits
-  logic [37:0] p_q;                  // < 2^37
-
-  // Stage 2: Kd_eff, squared.
-  logic signed [39:0] e_full;
-  logic signed [EW-1:0] e_sat;
-  assign e_full = $signed({{10{s_q[29]}}, s_q}) - $signed({2'b00, p_q});
-  assign e_sat  = (e_full > E_HI) ? EW'(E_HI) : (e_full < E_LO) ? EW'(E_LO) : e_full[EW-1:0];
-  logic [45:0] ee_q;
-  logic        valid_q;
-
-  // Stage 3: 5 G E^2. Stage 4: its distance from the target.
-  logic [71:0] lhs, lhs_q, metric;
-  logic        valid_q2;
-  assign lhs    = 72'(ee_q) * 72'(g_q8) * 72'd5;
-  assign metric = (lhs_q >= rhs) ? lhs_q - rhs : rhs - lhs_q;
+  // The accumulation of each step: sum = base +/- addend; a pass's (p_tag), |acc| (abs_q) or 2 acc (C_SHL).
+  logic                 dbl_q, acc_en, neg;   // dbl_q: C_SHL doubles acc this step
+  logic signed [AW-1:0] base, addend, sum;
+  always_comb begin
+    acc_en = p_tag.en || abs_q || dbl_q;
+    neg    = abs_q ? acc[AW-1] : p_tag.neg;
+    if (abs_q)
+      base = '0;
+    else if (dbl_q)
+      base = acc;
+    else
+      case (p_tag.base)
+        B_ZERO:  base = '0;
+        B_RHS:   base = {nrhs, 11'd0};                           // -rhs'
+        default: base = acc;
+      endcase
+    if (abs_q || dbl_q)
+      addend = acc;
+    else
+      case (p_tag.sh)
+        SH8:     addend = AW'({prod, 8'd0});
+        SH16:    addend = AW'({prod, 16'd0});
+        SH26:    addend = AW'({prod, 26'd0});
+        default: addend = AW'(prod);
+      endcase
+    sum = add_cs(base, addend ^ {AW{neg}}, neg);
+  end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      st <= C_IDLE; done <= 1'b0; err <= 1'b0; code <= 4'd0; u <= 9'd128;
-      rem <= 17'd0; den_q <= 16'd0; upper <= 1'b0; q <= 7'd0; qbit <= 4'd0; kv_q <= 30'sd0;
-      rhs <= 72'd0; best <= 72'd0; have_best <= 1'b0;
-      rcode <= 4'd0; cl_q <= 24'd0; s_q <= 30'sd0; p_q <= 38'd0; ee_q <= 46'd0; valid_q <= 1'b0;
-      lhs_q <= 72'd0; valid_q2 <= 1'b0;
-    end else if (cancel) begin
-      st <= C_IDLE; done <= 1'b0; rcode <= 4'd0; have_best <= 1'b0;
+      c_lo_q <= 16'd0; c_mid_q <= 16'd0; c_hi_q <= 16'd0; prod <= 34'd0; p_tag <= NO_PASS;
     end else begin
-      done <= 1'b0;
+      c_lo_q  <= c_lo;
+      c_mid_q <= c_mid;
+      c_hi_q  <= c_hi;
+      prod    <= prod_c;
+      p_tag   <= op_tag;
+    end
+
+  // One pass: operands and accumulation.
+  task automatic issue(input logic [25:0] a, input logic [7:0] bv, input base_t bs, input shift_t sh,
+                       input logic ng);
+    op_a   <= a;
+    op_b   <= bv;
+    op_tag <= {1'b1, bs, sh, ng};   // {en, base, sh, neg}
+  endtask
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      st <= C_IDLE; ph <= 5'd0; done <= 1'b0; err <= 1'b0; code <= 4'd0; u <= 9'd128; rcode <= 4'd0;
+      op_a <= 26'd0; op_b <= 8'd0; op_tag <= NO_PASS; acc <= '0; s_q <= 27'sd0; h_q <= 23'd0; kv_q <= 26'd0;
+      nrhs <= 47'sd0; best <= '0; have_best <= 1'b0; ev_q <= 1'b0; prev_q <= 1'b0; drain_q <= 1'b0;
+      abs_q <= 1'b0; dbl_q <= 1'b0; cand_q <= 4'd0;
+    end else if (cancel) begin
+      st <= C_IDLE; done <= 1'b0; rcode <= 4'd0; have_best <= 1'b0; op_tag <= NO_PASS; abs_q <= 1'b0;
+      dbl_q <= 1'b0;
+    end else begin
+      done   <= 1'b0;
+      op_tag <= NO_PASS;
+      abs_q  <= 1'b0;
+      dbl_q  <= 1'b0;
+      if (acc_en) acc <= sum;
       case (st)
         C_IDLE:
           if (start) begin
             have_best <= 1'b0;
+            prev_q    <= 1'b0;
+            drain_q   <= 1'b0;
             rcode     <= 4'd0;
             err       <= 1'b0;
+            ph        <= 5'd0;
             if (m1 <= 18'sd0 || m2 <= 18'sd0) begin  // no rising count across the presets: no slope
               err  <= 1'b1;
               done <= 1'b1;
             end else if (num <= 18'sd0) begin        // (lo-mid half only: on the upper half num > 0)
               u  <= upper_c ? 9'd128 : 9'd0;
-              st <= C_KV;
+              st <= C_SET;
             end else if (num >= den) begin
               u  <= upper_c ? 9'd256 : 9'd128;
-              st <= C_KV;
+              st <= C_SET;
             end else begin
-              rem   <= 17'(num);
-              den_q <= den[15:0];
-              upper <= upper_c;
-              q     <= 7'd0;
-              qbit  <= 4'd7;
-              st    <= C_DIV;
+              acc  <= AW'(num);                      // 0 < num < den < 2^16
+              op_a <= 26'(den[15:0]);
+              u    <= {1'b0, upper_c, 7'd0};
+              st   <= C_DIV;
             end
           end
         C_DIV: begin                                 // restoring division: one quotient bit a cycle
-          if (qb) begin
-            rem <= {rem[15:0], 1'b0} - {1'b0, den_q};
-            q   <= {q[5:0], 1'b1};
+          acc <= AW'(rem_n);
+          u   <= {u[8:7], u[5:0], qb};               // 128 upper + quotient
+          ph  <= ph + 5'd1;
+          if (ph == 5'd6) begin
+            ph <= 5'd0;
+            st <= C_SET;
+          end
+        end
+        C_SET: begin
+          ph <= ph + 5'd1;
+          case (ph)
+            5'd0: issue(26'({n_lo, 2'b00}), w_lo, B_ZERO, SH0, !sg_lo);             // -4 n_lo (192 - u)
+            5'd1: issue(26'({n_mid, 3'b000}), w_mid, B_ACC, SH0, !sg_mid);          // -8 n_mid (u - 128)
+            5'd2: issue(26'({n_hi, 2'b00}), w_hi, B_ACC, SH0, !sg_hi);              // +4 n_hi (u - 64)
+            5'd5: begin                                                             // acc = KV
+              kv_q <= acc[25:0];
+              issue(acc[25:0], z3[7:0], B_ZERO, SH0, 1'b1);                         // -KV 3 ZETA2_Q8
+              if (acc[AW-1] || acc == '0) begin      // the halves' slopes carried past 0.525 / 0.675 V crossed zero
+                err    <= 1'b1;
+                done   <= 1'b1;
+                op_tag <= NO_PASS;
+                st     <= C_IDLE;
+              end
+            end
+            5'd6: issue(op_a, {4'd0, z3[11:8]}, B_ACC, SH8, 1'b1);
+            5'd8: begin
+              ph    <= rsh;
+              dbl_q <= (rsh != 5'd0);
+              st    <= C_SHL;
+            end
+            default: ;
+          endcase
+        end
+        C_SHL:                                       // acc = -3 ZETA2_Q8 KV, doubled ph times
+          if (ph != 5'd0) begin
+            ph    <= ph - 5'd1;
+            dbl_q <= (ph != 5'd1);
           end else begin
-            rem <= {rem[15:0], 1'b0};
-            q   <= {q[5:0], 1'b0};
+            nrhs <= (!acc[AW-1] || &acc[AW-1:46]) ? acc[46:0] : {1'b1, 46'd0};   // max(acc, -2^46)
+            ph   <= 5'd1;                            // code 0's counts are registered already
+            st   <= C_LOOP;
           end
-          qbit <= qbit - 4'd1;
-          if (qbit == 4'd1) st <= C_KV;
-          u <= {1'b0, upper, q[5:0], qb};            // 128 upper + quotient
-        end
-        C_KV: begin
-          kv_q <= lin_c;
-          st   <= C_RHS;
-        end
-        C_RHS:
-          if (kv_q <= 30'sd0) begin                  // the halves' slopes carried past 0.525 / 0.675 V crossed zero
-            err  <= 1'b1;
-            done <= 1'b1;
-            st   <= C_IDLE;
-          end else begin
-            rhs <= (72'd3 * 72'(zeta2_q8) * 72'(kv)) << (2 * k_trim + 18 - k_band);
-            st  <= C_ST0;
-          end
-        C_ST0: begin
-          cl_q <= 24'(cl_c);
-          s_q  <= lin_c;
-          st   <= C_ST1;
-        end
-        C_ST1: begin
-          p_q <= 38'(p_c);
-          st  <= C_ST2;
-        end
-        C_ST2: begin
-          ee_q    <= 46'($unsigned(48'(e_sat) * 48'(e_sat)));
-          valid_q <= (e_sat > 0);
-          st      <= C_ST3;
-        end
-        C_ST3: begin
-          lhs_q    <= lhs;
-          valid_q2 <= valid_q;
-          st       <= C_ST4;
-        end
-        C_ST4: begin
-          if (valid_q2 && (!have_best || metric < best)) begin
-            best      <= metric;
-            code      <= rcode;
-            have_best <= 1'b1;
-          end
-          if (rcode == 4'd15) begin
-            st   <= C_IDLE;
-            done <= 1'b1;
-            err  <= !(valid_q2 || have_best);
-          end else begin
-            rcode <= rcode + 4'd1;
-            st    <= C_ST0;
-          end
+        C_LOOP: begin
+          ph <= ph + 5'd1;
+          case (ph)
+            5'd1: begin
+              abs_q <= prev_q;                                                      // the code before: |metric|
+              if (!drain_q) issue(26'(lower ? c_lo_q : c_mid_q), cl_a, B_ZERO, SH0, 1'b0);
+            end
+            5'd2: if (!drain_q) issue(26'(lower ? c_mid_q : c_hi_q), cl_b, B_ACC, SH0, 1'b0);  // acc (4) = cl
+            5'd3: begin
+              if (prev_q) begin                                                     // the code before: its metric
+                if (better) begin
+                  best      <= acc;
+                  code      <= cand_q;
+                  have_best <= 1'b1;
+                end
+                if (drain_q) begin
+                  st   <= C_IDLE;
+                  done <= 1'b1;
+                  err  <= !(have_best || better);
+                end
+              end
+              if (!drain_q) issue(26'({c_lo_q, 1'b0}), w_lo, B_ZERO, SH0, sg_lo);  // 2 c_lo (192 - u)
+            end
+            5'd4: issue(26'({c_mid_q, 2'b00}), w_mid, B_ACC, SH0, sg_mid);         // 4 c_mid (u - 128)
+            5'd5: begin
+              issue(26'({c_hi_q, 1'b0}), w_hi, B_ACC, SH0, sg_hi);                 // -2 c_hi (u - 64)
+              h_q <= 23'(el);                                                       // L, from cl
+            end
+            5'd6: issue(kv_q, h_q[7:0], B_ZERO, SH0, 1'b0);                         // L KV
+            5'd7: begin
+              issue(kv_q, h_q[15:8], B_ACC, SH8, 1'b0);
+              s_q <= sum[26:0];                                                     // S
+            end
+            5'd8:  issue(kv_q, {3'd0, h_q[20:16]}, B_ACC, SH16, 1'b0);              // acc (step 10) = L KV
+            5'd11: begin
+              ev_q <= e_pos;
+              h_q  <= e23;
+            end
+            5'd12: issue({1'b0, h_q, 2'b00} + {3'd0, h_q}, h_q[7:0], B_ZERO, SH0, 1'b0);  // 5E x E
+            5'd13: issue(op_a, h_q[15:8], B_ACC, SH8, 1'b0);
+            5'd14: issue(op_a, {1'b0, h_q[22:16]}, B_ACC, SH16, 1'b0);             // acc (step 16) = 5 E^2
+            5'd17: issue(acc[25:0], g_q8, B_RHS, SH0, 1'b0);                        // G x 5 E^2 - rhs
+            5'd18: begin
+              issue({3'd0, acc[48:26]}, g_q8, B_ACC, SH26, 1'b0);
+              ph     <= 5'd0;
+              cand_q <= rcode;
+              prev_q <= 1'b1;
+              if (rcode == 4'd15) drain_q <= 1'b1;
+              else                rcode   <= rcode + 4'd1;
+            end
+            default: ;
+          endcase
         end
         default: st <= C_IDLE;
       endcase

@@ -1,7 +1,7 @@
 // pll_ctrl: Woolatch's controller (Woolatch architecture, Logic). clk = fref/2 = 100 MHz; asynchronous active-low
 // reset into the safe outputs (hold = 1, ring = 0, pd = 1, locked = 0); APB3 registers (doc/registers.md).
-// fb_cnt and near are asynchronous: fb_cnt is counted in its own domain (pll_fb_dom) and brought into clk as a Gray
-// count (pll_sync). When clk stops, the fb domain forces hold = 1, locked = 0 and lol = 1 (design review R9).
+// fb_cnt and near_in are asynchronous: fb_cnt is counted in its own domain (pll_fb_dom) and brought into clk as a
+// Gray count (pll_sync). When clk stops, the fb domain forces hold = 1, locked = 0 and lol = 1 (design review R9).
 module pll_ctrl (
     input  logic        clk,
     input  logic        rst_n,
@@ -14,7 +14,7 @@ module pll_ctrl (
     output logic        pready,
     output logic        pslverr,
     input  logic        fb_cnt,
-    input  logic        near,
+    input  logic        near_in,    // the detector's near (asynchronous); `near` trips Verilator's SYMRSVDWORD
     output logic        pd,
     output logic [3:0]  b,
     output logic [3:0]  t,
@@ -28,7 +28,7 @@ module pll_ctrl (
   logic        clk_dead, clk_dead_s, fb_dead, near_s, hb;
 
   pll_fb_dom u_fb (.fb_cnt, .rst_n, .hb, .gray, .clk_dead);
-  pll_sync u_sync (.clk, .rst_n, .gray, .near, .clk_dead, .delta, .fb_dead, .near_s, .clk_dead_s, .hb);
+  pll_sync u_sync (.clk, .rst_n, .gray, .near_in, .clk_dead, .delta, .fb_dead, .near_s, .clk_dead_s, .hb);
 
   logic        run, auto_en, band_ovr, trim_ovr, restart;
   logic [3:0]  band_ovr_val, trim_ovr_val, k_trim, k_band, k_lock, lock_tol, lol_n;
@@ -39,11 +39,11 @@ module pll_ctrl (
   logic [1:0]  kd_apreset;
   logic [15:0] kd_adata;
 
-  logic        m_start, m_trim, m_done, m_zero, m_sat;
+  logic        m_start, m_trim, m_done, m_zero, m_sat, m_counting;
   logic [15:0] m_count;
   logic        c_start, c_done, c_err;
   logic [3:0]  c_code, c_rcode;
-  logic [8:0]  c_u;
+  logic [8:0]  c_u, u_q;
   logic [15:0] c_lo, c_mid, c_hi;
   logic        kd_we;
   logic [3:0]  kd_code;
@@ -61,11 +61,16 @@ module pll_ctrl (
       .k_trim, .k_band, .k_lock, .lock_tol, .wait_n, .lock_n, .g_q8, .tdiv_q8, .lol_n, .zeta2_q8,
       .bias_wait, .acq_timeout, .kd_acode, .kd_apreset,
       .state, .locked(locked_q), .cal_done, .err, .near_band, .err_cause, .lol_set, .wd_clk_set, .wd_fb_set,
-      .band_q, .code_q, .kd_adata, .nlo_q, .nmid_q, .nhi_q, .lock_time, .u_q(c_u), .lol_q);
+      .band_q, .code_q, .kd_adata, .nlo_q, .nmid_q, .nhi_q, .lock_time, .u_q, .lol_q);
+
+  // RESTART or RUN = 0 aborts the count and the arithmetic in progress in the same cycle as the sequencer leaves
+  // its state, so that neither finishes into the next calibration (design review K9).
+  logic        abort;
+  assign abort = restart | ~run;
 
   pll_meas u_meas (
-      .clk, .rst_n, .start(m_start), .trim(m_trim), .k_trim, .k_band, .wait_n, .delta, .fb_dead,
-      .done(m_done), .count(m_count), .zero(m_zero), .sat(m_sat));
+      .clk, .rst_n, .start(m_start), .cancel(abort), .trim(m_trim), .k_trim, .k_band, .wait_n, .delta, .fb_dead,
+      .done(m_done), .count(m_count), .zero(m_zero), .sat(m_sat), .counting(m_counting));
 
   pll_kd_table u_kd (
       .clk, .rst_n, .we(kd_we), .wcode(kd_code), .wpreset(kd_preset), .wdata(m_count),
@@ -73,15 +78,16 @@ module pll_ctrl (
       .acode(kd_acode), .apreset(kd_apreset), .adata(kd_adata));
 
   pll_code u_code (
-      .clk, .rst_n, .start(c_start), .cancel(1'b0), .n_lo(nlo_q), .n_mid(nmid_q), .n_hi(nhi_q), .k_trim, .k_band, .g_q8, .tdiv_q8,
-      .zeta2_q8, .rcode(c_rcode), .c_lo, .c_mid, .c_hi, .done(c_done), .err(c_err), .code(c_code), .u(c_u));
+      .clk, .rst_n, .start(c_start), .cancel(abort), .n_lo(nlo_q), .n_mid(nmid_q), .n_hi(nhi_q), .k_trim, .k_band,
+      .g_q8, .tdiv_q8, .zeta2_q8, .rcode(c_rcode), .c_lo, .c_mid, .c_hi, .done(c_done), .err(c_err), .code(c_code),
+      .u(c_u));
 
   pll_seq u_seq (
       .clk, .rst_n, .run, .auto_en, .band_ovr, .trim_ovr, .restart, .band_ovr_val, .trim_ovr_val,
       .k_band, .k_lock, .lock_tol, .wait_n, .lock_n, .lol_n, .bias_wait, .acq_timeout,
       .delta, .fb_dead, .near_s, .clk_dead_s,
-      .m_start, .m_trim, .m_done, .m_zero, .m_sat, .m_count,
-      .c_start, .c_done, .c_err, .c_code, .c_u,
+      .m_start, .m_trim, .m_done, .m_zero, .m_sat, .m_count, .m_counting,
+      .c_start, .c_done, .c_err, .c_code, .c_u, .u_q,
       .kd_we, .kd_code, .kd_preset,
       .state, .cal_done, .err, .near_band, .err_cause, .band_q, .code_q, .nlo_q, .nmid_q, .nhi_q, .lock_time,
       .lol_set, .wd_clk_set, .wd_fb_set,

@@ -5,10 +5,15 @@
 //           (= 2^k_trim prescaled ring periods; saturates at 0xFFFF: sat);
 //   band:   fb_cnt edges over 2^k_band clk cycles.
 // zero: the count is 0, or fb_cnt stopped (fb_dead) while waiting for an edge.
+// cancel (RESTART or RUN = 0) drops the count in progress: back to idle with no done, so that no stale count is
+// taken as the first one of the next calibration (design review K9).
+// counting: fb_cnt must run (a trim count waiting for its first edge or running, a band count running): the
+// sequencer arms the fb_cnt watchdog with it (design review K12).
 module pll_meas (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,      // one-cycle pulse
+    input  logic        cancel,     // level: no count while it is 1
     input  logic        trim,       // 1: trim count, 0: band count
     input  logic [3:0]  k_trim,     // 4..10
     input  logic [3:0]  k_band,     // 8..15
@@ -18,7 +23,8 @@ module pll_meas (
     output logic        done,       // one-cycle pulse, with count, zero and sat valid
     output logic [15:0] count,
     output logic        zero,
-    output logic        sat
+    output logic        sat,
+    output logic        counting
 );
   typedef enum logic [1:0] {M_IDLE, M_SETTLE, M_ARM, M_RUN} mstate_t;
   mstate_t     st;
@@ -30,6 +36,7 @@ module pll_meas (
   assign edges_nx    = edges + {13'd0, delta};
   assign k_edges     = 17'd1 << k_trim;
   assign k_cycles_m1 = 16'((17'd1 << k_band) - 17'd1);
+  assign counting    = (st == M_ARM) || (st == M_RUN);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -40,6 +47,9 @@ module pll_meas (
       count <= 16'd0;
       zero  <= 1'b0;
       sat   <= 1'b0;
+    end else if (cancel) begin
+      st   <= M_IDLE;
+      done <= 1'b0;
     end else begin
       done <= 1'b0;
       case (st)

@@ -27,7 +27,7 @@ module pll_regs (
     input  logic        lol_set, wd_clk_set, wd_fb_set,
     input  logic [3:0]  band_q, code_q,
     input  logic [15:0] kd_adata, nlo_q, nmid_q, nhi_q, lock_time,
-    input  logic [8:0]  u_q,
+    input  logic [8:0]  u_q,            // u of the last code choice (pll_seq; 0 before the first)
     output logic        lol_q
 );
   localparam logic [15:0] ID = 16'h5701;   // Woolatch controller, version 1
@@ -101,7 +101,10 @@ module pll_regs (
           end
           A_LOOP_CFG: begin g_q8 <= pwdata[7:0]; tdiv_q8 <= pwdata[15:8]; end
           A_ZETA_CFG: zeta2_q8 <= pwdata[9:0];
-          A_TIME_CFG: begin bias_wait16 <= pwdata[7:0]; acq_timeout256 <= pwdata[15:8]; end
+          A_TIME_CFG: begin                      // 0 is taken as 1, as LOCK_N and WAIT: no zero-length wait
+            bias_wait16    <= (pwdata[7:0] == 8'd0) ? 8'd1 : pwdata[7:0];
+            acq_timeout256 <= (pwdata[15:8] == 8'd0) ? 8'd1 : pwdata[15:8];
+          end
           default: ;
         endcase
     end

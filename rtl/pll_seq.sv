@@ -10,15 +10,21 @@
 //            at vpre_mid (one more window), for the curve's two halves that pll_code takes Kvco and the lock voltage
 //            from (design review K6). A zero count, a saturated count at vpre_mid, or no band bracketing or near the
 //            target: ERROR. Band 0 is the fastest.
-//   CODE     the arithmetic of pll_code (about 90 cycles); no candidate code: ERROR.
+//   CODE     the arithmetic of pll_code (332 clk cycles at the reset values, at most 343); no candidate code: ERROR.
 //   ACQUIRE  b, t and the preset nearest the expected lock voltage applied with hold = 1 for WAIT cycles, then
 //            hold = 0; near (synchronised) on LOCK_N cycles in a row: LOCKED. ACQ_TIMEOUT cycles without it: lol,
 //            and with CTRL.AUTO one more band search; a second timeout in a row (or one without AUTO): ERROR.
 //   LOCKED   locked = 1. near missing on LOL_N cycles in a row, or an fb_cnt count over 2^K_LOCK cycles off its
 //            2^(K_LOCK-3) by more than LOCK_TOL: lol. In ACQUIRE and LOCKED, fb_cnt stopped (64 cycles without an
 //            edge) or clk stopped (seen by the fb domain): lol, with hold = 1.
-//   After lol in LOCKED: with CTRL.AUTO, BAND again (the trim table is kept); without it, ACQUIRE again, or ERROR
-//   when a clock stopped. ERROR keeps hold = 1 until CTRL.RESTART or CTRL.RUN = 0.
+//   After lol in LOCKED: with CTRL.AUTO, BAND again (the trim table is kept); without it, ACQUIRE again (LOCK_TIME
+//   then counts from that acquisition's start), or ERROR when a clock stopped. ERROR keeps hold = 1 until
+//   CTRL.RESTART or CTRL.RUN = 0.
+//   RESTART or RUN = 0 in any state: pll_ctrl cancels pll_meas and pll_code in the same cycle (design review K9), and
+//   no count is written to the trim table in it.
+//   WD_FB: fb_dead sets it only where fb_cnt must run (design review K12): while pll_meas counts (a trim count
+//   waiting for its first edge or running, a band count running) and in ACQUIRE and LOCKED once hold = 0. Elsewhere
+//   fb_cnt is stopped on purpose (pd = 1 in RESET, ring = 0 between trim codes) or not looked at.
 module pll_seq (
     input  logic        clk,
     input  logic        rst_n,
@@ -36,11 +42,13 @@ module pll_seq (
     output logic        m_start, m_trim,
     input  logic        m_done, m_zero, m_sat,
     input  logic [15:0] m_count,
+    input  logic        m_counting,     // pll_meas is counting fb_cnt: the fb_cnt watchdog armed
     // code choice (pll_code)
     output logic        c_start,
     input  logic        c_done, c_err,
     input  logic [3:0]  c_code,
     input  logic [8:0]  c_u,
+    output logic [8:0]  u_q,            // u of the last code choice, for ULOCK (0 until the first one ends)
     // trim-count table (pll_kd_table)
     output logic        kd_we,
     output logic [3:0]  kd_code,
@@ -60,7 +68,7 @@ module pll_seq (
   localparam logic [3:0] S_RESET = 4'd0, S_BIAS = 4'd1, S_TRIM = 4'd2, S_BAND = 4'd3, S_CODE = 4'd4,
                          S_ACQUIRE = 4'd5, S_LOCKED = 4'd6, S_ERROR = 4'd7;
   localparam logic [2:0] P_OPEN = 3'd0, P_START = 3'd1, P_WAIT = 3'd2, P_NEXT = 3'd3, P_DECIDE = 3'd4,
-                         P_PRESET = 3'd5, P_RUN = 3'd6;
+                         P_PRESET = 3'd5, P_RUN = 3'd6, P_PICK = 3'd7;
   localparam logic [2:0] E_NO_BAND = 3'd1, E_ZERO = 3'd2, E_NO_CODE = 3'd3, E_SAT = 3'd4, E_FB_STOP = 3'd5,
                          E_CLK_STOP = 3'd6, E_NO_LOCK = 3'd7;
   localparam logic [15:0] RING_OPEN = 16'd8;
@@ -75,9 +83,13 @@ module pll_seq (
   logic [3:0]  sar_b, bitm, trial;
   logic        bp;               // 0 counting at vpre_lo, 1 at vpre_hi
   logic        bm;               // counting the band chosen at vpre_mid
-  logic [15:0] cur_lo, cur_hi, last_lo, last_hi, x_lo, x_hi;
-  logic [3:0]  last_band, x_band;
-  logic        has_x;
+  logic [15:0] cur_lo, cur_hi, last_lo, last_hi;
+  logic [3:0]  last_band;
+  // the pair to decide on, written in order in P_NEXT (A the lower band index, B = A + 1 when measured), so that the
+  // decision starts from registers (the quick synthesis check, syn/)
+  logic [3:0]  pa_band, pb_band;
+  logic [15:0] pa_lo, pa_hi, pb_lo, pb_hi;
+  logic        pb_ok;
   // lock
   logic [1:0]  acq_vsel;
   logic        retry;            // an acquisition timed out and the band was searched again
@@ -96,42 +108,44 @@ module pll_seq (
   // ---- band decision on the pair (A = the lower band index, B = A + 1 when measured)
   logic [3:0]  a_band, b_band, pick_band;
   logic [15:0] a_lo, a_hi, b_lo, b_hi, pick_lo, pick_hi;
-  logic        b_ok, br_a, br_b, pick_near_ok;
-  logic [16:0] cen_a, cen_b, dist_a, dist_b, pick_dist;
+  logic        b_ok, br_a, br_b, near_a, near_b, pick_near_ok;
+  logic [16:0] cen_a, cen_b, dist_a, dist_b;
   logic [1:0]  verdict;          // 0 ok, 1 near, 2 error
+  // the decision registered in P_PICK, acted on in P_DECIDE (the pick and what follows from it are too deep for one
+  // 10 ns cycle at the slow corner: the quick synthesis check, syn/)
+  logic [3:0]  pk_band;
+  logic [15:0] pk_lo, pk_hi;
+  logic [1:0]  pk_verdict;
   always_comb begin
-    if (!has_x || last_band == sar_b) begin
-      a_band = last_band; a_lo = last_lo; a_hi = last_hi;
-      b_band = x_band;    b_lo = x_lo;    b_hi = x_hi;
-    end else begin
-      a_band = x_band;    a_lo = x_lo;    a_hi = x_hi;
-      b_band = last_band; b_lo = last_lo; b_hi = last_hi;
-    end
-    b_ok   = has_x;
+    a_band = pa_band; a_lo = pa_lo; a_hi = pa_hi;
+    b_band = pb_band; b_lo = pb_lo; b_hi = pb_hi;
+    b_ok   = pb_ok;
     br_a   = (a_lo <= t_band) && (t_band <= a_hi);
     br_b   = b_ok && (b_lo <= t_band) && (t_band <= b_hi);
     cen_a  = ({1'b0, a_lo} + {1'b0, a_hi} >= t2) ? {1'b0, a_lo} + {1'b0, a_hi} - t2 : t2 - {1'b0, a_lo} - {1'b0, a_hi};
     cen_b  = ({1'b0, b_lo} + {1'b0, b_hi} >= t2) ? {1'b0, b_lo} + {1'b0, b_hi} - t2 : t2 - {1'b0, b_lo} - {1'b0, b_hi};
     dist_a = (t_band < a_lo) ? {1'b0, a_lo - t_band} : (t_band > a_hi) ? {1'b0, t_band - a_hi} : 17'd0;
     dist_b = (t_band < b_lo) ? {1'b0, b_lo - t_band} : (t_band > b_hi) ? {1'b0, t_band - b_hi} : 17'd0;
+    // near: within a third of the band's span of the target, each side's own test beside the other (one compare
+    // deep, not after the pick: the quick synthesis check, syn/)
+    near_a = (a_hi > a_lo) && (19'(dist_a) * 19'd3 <= 19'(a_hi - a_lo));
+    near_b = (b_hi > b_lo) && (19'(dist_b) * 19'd3 <= 19'(b_hi - b_lo));
     verdict      = 2'd0;
     pick_near_ok = 1'b1;
     pick_band    = a_band;
     pick_lo      = a_lo;
     pick_hi      = a_hi;
-    pick_dist    = 17'd0;
     if (br_a && br_b) begin
       if (cen_b < cen_a) begin pick_band = b_band; pick_lo = b_lo; pick_hi = b_hi; end
       else               begin pick_band = a_band; pick_lo = a_lo; pick_hi = a_hi; end
-      pick_dist = 17'd0;
     end else if (br_a) begin
-      pick_band = a_band; pick_lo = a_lo; pick_hi = a_hi; pick_dist = 17'd0;
+      pick_band = a_band; pick_lo = a_lo; pick_hi = a_hi;
     end else if (br_b) begin
-      pick_band = b_band; pick_lo = b_lo; pick_hi = b_hi; pick_dist = 17'd0;
+      pick_band = b_band; pick_lo = b_lo; pick_hi = b_hi;
     end else begin
-      if (b_ok && dist_b < dist_a) begin pick_band = b_band; pick_lo = b_lo; pick_hi = b_hi; pick_dist = dist_b; end
-      else                         begin pick_band = a_band; pick_lo = a_lo; pick_hi = a_hi; pick_dist = dist_a; end
-      pick_near_ok = (pick_hi > pick_lo) && (19'(pick_dist) * 19'd3 <= 19'(pick_hi - pick_lo));
+      if (b_ok && dist_b < dist_a) begin pick_band = b_band; pick_lo = b_lo; pick_hi = b_hi; end
+      else                         begin pick_band = a_band; pick_lo = a_lo; pick_hi = a_hi; end
+      pick_near_ok = (b_ok && dist_b < dist_a) ? near_b : near_a;
       verdict = pick_near_ok ? 2'd1 : 2'd2;
     end
   end
@@ -152,8 +166,13 @@ module pll_seq (
 
   assign kd_code   = code_i;
   assign kd_preset = preset_i;
-  assign kd_we     = (st == S_TRIM) && (sub == P_WAIT) && m_done && !m_zero && !m_sat;
+  // written when the sequencer takes the count: not in a cycle of RESTART or RUN = 0, which the sequencer obeys first
+  assign kd_we     = run && !restart && (st == S_TRIM) && (sub == P_WAIT) && m_done && !m_zero && !m_sat;
   assign m_trim    = (st == S_TRIM);
+
+  // the fb_cnt watchdog armed where fb_cnt must run (design review K12)
+  logic fb_armed;
+  assign fb_armed = m_counting || ((st == S_ACQUIRE || st == S_LOCKED) && sub == P_RUN);
 
   task automatic start_band();
     st        <= S_BAND;
@@ -164,7 +183,7 @@ module pll_seq (
     phase     <= band_ovr ? 2'd2 : 2'd0;
     bp        <= 1'b0;
     bm        <= 1'b0;
-    has_x     <= 1'b0;
+    pb_ok     <= 1'b0;
     near_band <= 1'b0;
   endtask
 
@@ -179,11 +198,13 @@ module pll_seq (
     if (!rst_n) begin
       st <= S_RESET; sub <= P_OPEN; cnt <= 16'd0; code_i <= 4'd0; preset_i <= 2'd0;
       phase <= 2'd0; sar_b <= 4'd0; bitm <= 4'd8; trial <= 4'd0; bp <= 1'b0; bm <= 1'b0;
-      cur_lo <= 16'd0; cur_hi <= 16'd0; last_lo <= 16'd0; last_hi <= 16'd0; x_lo <= 16'd0; x_hi <= 16'd0;
-      last_band <= 4'd0; x_band <= 4'd0; has_x <= 1'b0;
+      cur_lo <= 16'd0; cur_hi <= 16'd0; last_lo <= 16'd0; last_hi <= 16'd0;
+      last_band <= 4'd0; pa_band <= 4'd0; pb_band <= 4'd0; pa_lo <= 16'd0; pa_hi <= 16'd0; pb_lo <= 16'd0;
+      pb_hi <= 16'd0; pb_ok <= 1'b0;
+      pk_band <= 4'd0; pk_lo <= 16'd0; pk_hi <= 16'd0; pk_verdict <= 2'd0;
       acq_vsel <= 2'b01; retry <= 1'b0; run_cnt <= 8'd0; miss <= 4'd0; acq_cnt <= 16'd0; lt_cnt <= 16'd0;
       win_cyc <= 16'd0; win_edges <= 17'd0;
-      cal_done <= 1'b0; err <= 1'b0; near_band <= 1'b0; err_cause <= 3'd0;
+      cal_done <= 1'b0; err <= 1'b0; near_band <= 1'b0; err_cause <= 3'd0; u_q <= 9'd0;
       band_q <= 4'd0; code_q <= 4'd0; nlo_q <= 16'd0; nmid_q <= 16'd0; nhi_q <= 16'd0; lock_time <= 16'd0;
       m_start <= 1'b0; c_start <= 1'b0; lol_set <= 1'b0; wd_clk_set <= 1'b0; wd_fb_set <= 1'b0;
     end else begin
@@ -191,7 +212,7 @@ module pll_seq (
       c_start    <= 1'b0;
       lol_set    <= 1'b0;
       wd_clk_set <= clk_dead_s;
-      wd_fb_set  <= fb_dead && (st != S_RESET);
+      wd_fb_set  <= fb_dead && fb_armed;
       if (!run) begin
         st <= S_RESET;
         sub <= P_OPEN;
@@ -247,26 +268,38 @@ module pll_seq (
                     trial <= sar_nx | bitm_nx;
                     sub   <= P_START;
                   end else if (sar_nx == 4'd15) begin
-                    has_x <= 1'b0;
-                    sub   <= P_DECIDE;
+                    pa_band <= trial; pa_lo <= cur_lo; pa_hi <= cur_hi; pb_ok <= 1'b0;
+                    sub   <= P_PICK;
                   end else begin                         // the pair's band that the last trial did not count
                     trial <= (trial == sar_nx) ? sar_nx + 4'd1 : sar_nx;
                     phase <= 2'd1;
                     sub   <= P_START;
                   end
                 end else if (phase == 2'd1) begin
-                  x_band <= trial; x_lo <= cur_lo; x_hi <= cur_hi; has_x <= 1'b1;
-                  sub <= P_DECIDE;
+                  if (last_band == sar_b) begin         // the last trial's band is the lower one
+                    pa_band <= last_band; pa_lo <= last_lo; pa_hi <= last_hi;
+                    pb_band <= trial;     pb_lo <= cur_lo;  pb_hi <= cur_hi;
+                  end else begin
+                    pa_band <= trial;     pa_lo <= cur_lo;  pa_hi <= cur_hi;
+                    pb_band <= last_band; pb_lo <= last_lo; pb_hi <= last_hi;
+                  end
+                  pb_ok <= 1'b1;
+                  sub <= P_PICK;
                 end else begin                           // override: that band alone
-                  last_band <= trial; last_lo <= cur_lo; last_hi <= cur_hi; sar_b <= trial; has_x <= 1'b0;
-                  sub <= P_DECIDE;
+                  last_band <= trial; last_lo <= cur_lo; last_hi <= cur_hi; sar_b <= trial;
+                  pa_band <= trial; pa_lo <= cur_lo; pa_hi <= cur_hi; pb_ok <= 1'b0;
+                  sub <= P_PICK;
                 end
+              P_PICK: begin
+                pk_band <= pick_band; pk_lo <= pick_lo; pk_hi <= pick_hi; pk_verdict <= verdict;
+                sub <= P_DECIDE;
+              end
               P_DECIDE: begin
-                band_q <= pick_band; nlo_q <= pick_lo; nhi_q <= pick_hi;
-                if (verdict == 2'd2) fail(E_NO_BAND);
+                band_q <= pk_band; nlo_q <= pk_lo; nhi_q <= pk_hi;
+                if (pk_verdict == 2'd2) fail(E_NO_BAND);
                 else begin                               // count the band chosen at vpre_mid as well
-                  near_band <= (verdict == 2'd1);
-                  trial <= pick_band; bm <= 1'b1; sub <= P_START;
+                  near_band <= (pk_verdict == 2'd1);
+                  trial <= pk_band; bm <= 1'b1; sub <= P_START;
                 end
               end
               default: sub <= P_START;
@@ -274,6 +307,7 @@ module pll_seq (
           S_CODE: begin
             if (lt_cnt != 16'hFFFF) lt_cnt <= lt_cnt + 16'd1;
             if (c_done) begin
+              u_q <= c_u;
               if (c_err && !trim_ovr) fail(E_NO_CODE);
               else begin
                 code_q   <= trim_ovr ? trim_ovr_val : c_code;
@@ -315,7 +349,9 @@ module pll_seq (
                   (win_cyc == win_last && win_off > {13'd0, lock_tol})) begin
                 lol_set <= 1'b1;
                 if (auto_en) start_band();
-                else begin st <= S_ACQUIRE; sub <= P_RUN; run_cnt <= 8'd0; acq_cnt <= 16'd0; end
+                else begin                               // no band search: LOCK_TIME from this acquisition's start
+                  st <= S_ACQUIRE; sub <= P_RUN; run_cnt <= 8'd0; acq_cnt <= 16'd0; lt_cnt <= 16'd0;
+                end
               end
             end
           end

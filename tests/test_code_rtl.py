@@ -1,7 +1,11 @@
 """rtl/pll_code.sv against model/rule.py's choose_code, count for count: the same code, u and error on random and
 edge-case counts (bands near the target and curved either way, any 16-bit counts, falling or flat bands, every
-K_TRIM, K_BAND, G_Q8, TDIV_Q8 and ZETA2_Q8). pll_code alone in Verilator (tb/code/tb_code.cpp); trim counts of 0 or
-0xFFFF are left out, as pll_seq ends TRIM in ERROR on them before pll_code runs."""
+K_TRIM, K_BAND, G_Q8, TDIV_Q8 and ZETA2_Q8). pll_code alone in Verilator (tb/code/tb_code.cpp), the trim-count
+table answering rcode combinationally as pll_kd_table's read port does; trim counts of 0 or 0xFFFF are left out, as
+pll_seq ends TRIM in ERROR on them before pll_code runs. pll_code is sequenced on one multiplier (design review
+K10): done comes at most 343 clk cycles after the cycle that takes start (324 + 2 K_TRIM + 7 - K_BAND with the
+division, 7 fewer without), within the 400 that the specification's lock row (10 us = 1000 cycles, counted from the
+end of band search) leaves it beside the rest of the acquisition (about 210); every vector is held to that bound."""
 import pathlib
 import random
 import shutil
@@ -71,7 +75,7 @@ def test_pll_code_matches_rule(tmp_path):
         if not ok:
             wrong.append(f"({n_lo}, {n_mid}, {n_hi}) {cfg}: pll_code err {err} code {code} u {u}; "
                          f"rule {want} u {det['u']} KV {det['kv']}")
-        assert cycles < 100
+        assert cycles <= 343
         if want is not None:
             paths.add("u=0" if det["u"] == 0 else "u=256" if det["u"] == 256 else
                       "lower" if det["u"] <= 128 else "upper")

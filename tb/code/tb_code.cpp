@@ -1,7 +1,9 @@
 // pll_code alone in Verilator, for tests/test_code_rtl.py: for each line on stdin,
 //   "n_lo n_mid n_hi k_trim k_band g_q8 tdiv_q8 zeta2_q8" and 48 trim counts (code 0..15, each lo mid hi),
-// one start pulse with the trim-count table answering rcode combinationally (as pll_kd_table's read port does),
-// then "err code u cycles" when done rises.
+// one start pulse with the trim-count table answering rcode combinationally (as pll_kd_table's read port does;
+// pll_code registers the answer the cycle after rcode changes), then "err code u cycles" when done rises: cycles
+// is the number of clk cycles after the one that took start (at most 343 for the sequenced pll_code, design
+// review K10; the loop gives up at 1000 and prints what it has, which the test's bound then fails).
 #include <cstdio>
 
 #include "Vpll_code.h"

@@ -6,13 +6,19 @@
 // Around the plant it makes what the controller sees:
 //   fb_cnt  pd = 1: nothing; ring = 1: the ring of the code and preset at its measured period (rlo/rmid/rhi, the
 //           vcdl bench's ring deck with its closing gates and load, not 2 x the line's delay), through the /16
-//           prescaler, starting 19 ns after ring rises; hold = 1: the oscillator at f(band, preset) / (N*16), at
-//           whichever preset vsel selects (vpre_lo, vpre_mid or vpre_hi: plant.h's f, curvature k2 included);
-//           hold = 0: every 8th feedback edge b_k of the plant toggles fb_cnt (the /16 prescaler).
+//           prescaler, starting 19 ns after ring rises with the prescaler's output low (a trim count is then the
+//           same whatever ran before it: the restart cases compare counts with a clean run's); hold = 1: the
+//           oscillator at f(band, preset) / (N*16), at whichever preset vsel selects (vpre_lo, vpre_mid or
+//           vpre_hi: plant.h's f, curvature k2 included); hold = 0: every 8th feedback edge b_k of the plant
+//           toggles fb_cnt (the /16 prescaler).
 //   near    |e_k| < Tw at each reference edge while hold = 0; 0 while hold = 1 (the detector is cleared).
 //   clk     fref/2: a reference edge every half period, rising on even ones.
-// It prints the counts as the controller takes them, the registers it reads back, "check NAME pass|FAIL reason"
-// for the case's own checks, "result ..." and "end". benches/logic.py adds the comparison with model/rule.py.
+// Cases of design review K9, K11 and K12 (restart, restart_error, w1c, clean_start) and of its minor points
+// (relock_no_auto, registers) are each described where main runs them.
+// It prints each count the sequencer takes (in the cycle it takes it: a count that finishes while the sequencer is
+// elsewhere, or is aborted, is not a count of the calibration), the registers it reads back, "check NAME pass|FAIL
+// reason" for the case's own checks, "result ..." and "end". benches/logic.py adds the comparison with
+// model/rule.py.
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -104,12 +110,16 @@ struct Bench {
     double last_e = 0;
     int failures = 0;
     int prev_st = -1;
-    bool prev_done = false;
     // second review case 3: time from the last change of ring, t or vsel to the start of a trim count, and the
     // shortest time ring stayed low at a code change
     int prev_ring = 0, prev_t = -1, prev_vsel = -1, prev_mst = 0;
     double t_change = 0, t_ring_fall = 0, min_settle = INF, min_open = INF;
     long rises = 0;
+    bool quiet = false;                    // a restart trial: no count or state lines (benches/logic.py replays the
+                                           // rule on the clean run's lines alone)
+    long enter_clk[8] = {-1, -1, -1, -1, -1, -1, -1, -1};   // clk of the first entry into each state
+    long leave_clk[8] = {-1, -1, -1, -1, -1, -1, -1, -1};   // clk of the first exit from it
+    std::vector<long> meas_starts;         // clk of each count's start (pll_meas leaving idle)
 
     explicit Bench(const Case& c) : cs(c) {
         ctx = new VerilatedContext;
@@ -125,7 +135,7 @@ struct Bench {
         tw = c.get("tw");
         e0 = c.get("e0");
         m->clk = 0; m->rst_n = 1; m->psel = 0; m->penable = 0; m->pwrite = 0; m->paddr = 0; m->pwdata = 0;
-        m->fb_cnt = 0; m->__SYM__near = 0;
+        m->fb_cnt = 0; m->near_in = 0;
         m->eval();
     }
     ~Bench() { m->final(); delete m; delete ctx; }
@@ -152,7 +162,11 @@ struct Bench {
         mode = nm;
         fbq.clear();
         if (nm == OFF) fb_next = INF;
-        else if (nm == RING) fb_next = t + 19e-9 + half_period();   // the line's start timer, then the ring
+        else if (nm == RING) {             // the line's start timer, then the ring, its prescaler's output from low
+            m->fb_cnt = 0;                 // (so that a trim count depends on the code, the preset and the clk phase
+            m->eval();                     // of ring's rise alone, never on what ran before: a restart trial is
+            fb_next = t + 19e-9 + half_period();   // compared with a clean run count for count)
+        }
         else if (nm == FREE) fb_next = t + half_period();
         else {                                                      // hold fell: the plant from the preset
             ps = plant::start(params(), kref * tref, e0, preset(m->vsel & 3));
@@ -163,8 +177,11 @@ struct Bench {
     void observe() {
         Vpll_ctrl___024root* r = m->rootp;
         int st = r->pll_ctrl__DOT__u_seq__DOT__st;
-        bool done = r->pll_ctrl__DOT__u_meas__DOT__done;
-        if (done && !prev_done) {
+        // the count the sequencer takes at the next clk edge: pll_meas's done in TRIM or BAND, sub-step P_WAIT
+        // (2), with RUN = 1 and no RESTART (pll_seq acts on RUN and RESTART before anything else)
+        bool take = r->pll_ctrl__DOT__u_meas__DOT__done && r->pll_ctrl__DOT__u_seq__DOT__sub == 2 &&
+                    r->pll_ctrl__DOT__u_seq__DOT__run && !r->pll_ctrl__DOT__u_seq__DOT__restart;
+        if (take && !quiet) {
             int cnt = r->pll_ctrl__DOT__u_meas__DOT__count;
             if (st == S_BAND)
                 std::printf("meas band=%d preset=%s count=%d\n", (int)r->pll_ctrl__DOT__u_seq__DOT__trial,
@@ -174,16 +191,20 @@ struct Bench {
                 std::printf("trimmeas code=%d preset=%d count=%d\n", (int)r->pll_ctrl__DOT__u_seq__DOT__code_i,
                             (int)r->pll_ctrl__DOT__u_seq__DOT__preset_i, cnt);
         }
-        prev_done = done;
         int ring = m->ring, tc = m->t, vs = m->vsel, mst = r->pll_ctrl__DOT__u_meas__DOT__st;
         if (ring != prev_ring || tc != prev_t || vs != prev_vsel) t_change = t;
         if (!ring && prev_ring) t_ring_fall = t;
         if (ring && !prev_ring && t_ring_fall > 0) min_open = std::min(min_open, t - t_ring_fall);
         if (st == S_TRIM && mst == 2 && prev_mst != 2) min_settle = std::min(min_settle, t - t_change);
+        if (mst == 1 && prev_mst == 0 && !quiet) meas_starts.push_back(rises);
         prev_ring = ring; prev_t = tc; prev_vsel = vs; prev_mst = mst;
         if (st != prev_st) {
-            if (st == S_BAND) std::printf("search_start clk=%ld\n", rises);
-            std::printf("state %d clk=%ld\n", st, rises);
+            if (st >= 0 && st < 8 && enter_clk[st] < 0) enter_clk[st] = rises;
+            if (prev_st >= 0 && prev_st < 8 && leave_clk[prev_st] < 0) leave_clk[prev_st] = rises;
+            if (!quiet) {
+                if (st == S_BAND) std::printf("search_start clk=%ld\n", rises);
+                std::printf("state %d clk=%ld\n", st, rises);
+            }
         }
         prev_st = st;
     }
@@ -212,7 +233,7 @@ struct Bench {
             if (++fb_edges % 8 == 0) fbq.push_back(std::max(ps.b, t + 1e-12));
         }
         if (near_force >= 0) near = near_force;
-        m->__SYM__near = near;
+        m->near_in = near;
         m->clk = rise;
         m->eval();
         kref++;
@@ -280,6 +301,25 @@ struct Bench {
         m->eval();
         for (auto& w : cs.writes) wr(w.first, w.second);
     }
+    // fb_cnt again after fb_on = false: the next toggle half a period from now (not from the toggle it missed)
+    void fb_resume() {
+        fb_on = true;
+        if (mode == RING || mode == FREE) fb_next = t + half_period();
+    }
+    int meas_state() { return m->rootp->pll_ctrl__DOT__u_meas__DOT__st; }
+    // What a calibration leaves: the 48 trim counts (KD_TABLE), the band and its counts, the code and u.
+    struct Result {
+        std::vector<int> kd;
+        int band = -1, code = -1, u = -1, nlo = -1, nmid = -1, nhi = -1;
+    };
+    Result result() {
+        Result x;
+        for (int c = 0; c < 16; ++c)
+            for (int p = 0; p < 3; ++p) { wr(A_KD_INDEX, (p << 4) | c); x.kd.push_back(rd(A_KD_TABLE)); }
+        x.band = rd(A_BAND) & 15; x.code = rd(A_TRIM) & 15; x.u = rd(A_ULOCK);
+        x.nlo = rd(A_NLO); x.nmid = rd(A_NMID); x.nhi = rd(A_NHI);
+        return x;
+    }
     void dump_results() {
         int st = rd(A_STATUS);
         std::printf("result status=0x%04x state=%d band=%d code=%d nlo=%d nmid=%d nhi=%d kvco=%d u=%d lock_time=%d "
@@ -302,9 +342,9 @@ static std::string fmt(const char* f, A... a) {
     return buf;
 }
 
-// Lock from reset: the whole calibration, then lock; the loop then stays locked for 2000 clk cycles.
-static bool lock_from_reset(Bench& B, long max_clk) {
-    B.reset();
+// From where the controller is (reset, or just restarted): the whole calibration, then lock; the loop then stays
+// locked for 2000 clk cycles, and STATUS then shows no LOL, WD_CLK, WD_FB or ERR (a normal start sets none).
+static bool lock_after(Bench& B, long max_clk) {
     bool ok = B.until([&] { return B.m->locked || B.state() == S_ERROR; }, max_clk);
     B.check("lock_reached", ok && B.m->locked,
             B.state() == S_ERROR ? fmt("ended in ERROR, cause %d", (B.rd(A_STATUS) >> 8) & 7)
@@ -324,7 +364,33 @@ static bool lock_from_reset(Bench& B, long max_clk) {
             fmt("a trim count started %.1f ns after ring, t or vsel changed", B.min_settle * 1e9));
     B.check("trim_ring_open", std::isfinite(B.min_open) && B.min_open >= 2 * slowest,
             fmt("ring low for %.1f ns at a code change, slowest line %.1f ns", B.min_open * 1e9, slowest * 1e9));
+    int st = B.rd(A_STATUS);
+    B.check("status_clean_at_lock", (st & 15) == S_LOCKED && !(st & ((1 << 5) | (1 << 7) | (1 << 12) | (1 << 13))),
+            fmt("STATUS 0x%04x 2000 clk cycles after lock: LOL %d ERR %d WD_CLK %d WD_FB %d", st, (st >> 5) & 1,
+                (st >> 7) & 1, (st >> 12) & 1, (st >> 13) & 1));
     return true;
+}
+
+static bool lock_from_reset(Bench& B, long max_clk) {
+    B.reset();
+    return lock_after(B, max_clk);
+}
+
+static std::string result_diff(const Bench::Result& a, const Bench::Result& b) {
+    static const char* pn[3] = {"lo", "mid", "hi"};
+    std::string d;
+    int nkd = 0;
+    for (int i = 0; i < 48; ++i)
+        if (a.kd[i] != b.kd[i]) {
+            if (nkd++ < 3) d += fmt("KD_TABLE code %d %s %d (clean %d); ", i / 3, pn[i % 3], a.kd[i], b.kd[i]);
+        }
+    if (nkd > 3) d += fmt("%d trim counts differ in all; ", nkd);
+    if (a.band != b.band) d += fmt("band %d (clean %d); ", a.band, b.band);
+    if (a.code != b.code) d += fmt("code %d (clean %d); ", a.code, b.code);
+    if (a.u != b.u) d += fmt("u %d (clean %d); ", a.u, b.u);
+    if (a.nlo != b.nlo || a.nmid != b.nmid || a.nhi != b.nhi)
+        d += fmt("band counts %d %d %d (clean %d %d %d); ", a.nlo, a.nmid, a.nhi, b.nlo, b.nmid, b.nhi);
+    return d;
 }
 
 int main(int argc, char** argv) {
@@ -464,17 +530,213 @@ int main(int argc, char** argv) {
         B.check("reg_kd_index_rw", d == 0x2B, fmt("KD_INDEX 0x%04x", d));
         d = B.rd(A_STATUS);
         B.check("reg_status_bias", (d & 15) == S_BIAS && !((d >> 5) & 1), fmt("STATUS 0x%04x during BIAS", d));
+        d = B.rd(A_ULOCK);
+        B.check("reg_ulock_reset", d == 0x0000, fmt("ULOCK 0x%04x before any calibration (reset 0x0000)", d));
+        int tcfg = B.rd(A_TIME_CFG);
+        B.wr(A_TIME_CFG, 0x0000);
+        d = B.rd(A_TIME_CFG);
+        B.check("reg_time_cfg_zero", d == 0x0101, fmt("TIME_CFG 0x%04x after writing 0 (0 is taken as 1)", d));
+        // BIAS_WAIT 0 is 16 clk cycles: a RESTART, then BIAS must last 16 (TRIM 18 edges after the write's access
+        // edge: one for the restart, 17 for cnt 0..16)
+        B.wr(A_CTRL, B.rd(A_CTRL) | 0x10);
+        long r0 = B.rises;
+        bool trim = B.until([&] { return B.state() == S_BIAS; }, 10) &&
+                    B.until([&] { return B.state() == S_TRIM; }, 2000);
+        B.check("bias_wait_zero", trim && B.rises - r0 == 18,
+                fmt("TRIM %ld clk edges after RESTART with BIAS_WAIT 0 (18 for 16 cycles of BIAS)", B.rises - r0));
+        B.wr(A_TIME_CFG, tcfg);
     } else if (sc == "override") {
         if (lock_from_reset(B, MAXC)) {
             int want_b = static_cast<int>(cs.get("ovr_band")), want_t = static_cast<int>(cs.get("ovr_code"));
             B.check("override_band", B.m->b == want_b, fmt("b = %d, override %d", B.m->b, want_b));
             B.check("override_code", B.m->t == want_t, fmt("t = %d, override %d", B.m->t, want_t));
         }
+    } else if (sc == "restart") {
+        // Design review K9: a RESTART, or RUN = 0 for run0_clk cycles and then RUN = 1, at restart_n times spread
+        // evenly over one state (restart_state) of a clean run on the same plant. Each trial starts from rst_n as
+        // the clean run did (the same model: a second Verilated model's destructor deadlocks in Verilator 5.046's
+        // scope table) and must end locked with the clean run's 48 trim counts (KD_TABLE), band, band counts, code
+        // and u, and STATUS without LOL, ERR, WD_CLK or WD_FB. The counts and the results printed for
+        // benches/logic.py are the clean run's.
+        // restart_offsets (optional): trial i comes offsets[i % k] clk cycles after the start of the count in
+        // progress at its evenly spread time (a negative offset: at the spread time itself), so that a count's WAIT
+        // and its first cycles, where a stale count would still be short of its end, are met.
+        const int rstate = static_cast<int>(cs.get("restart_state"));
+        const int n = static_cast<int>(cs.get("restart_n"));
+        const long run0 = static_cast<long>(cs.get("run0_clk", 0));
+        std::vector<double> offs;
+        if (cs.kv.count("restart_offsets")) offs = cs.kv.at("restart_offsets");
+        if (lock_from_reset(B, MAXC)) {
+            B.dump_results();
+            Bench::Result clean = B.result();
+            const long t0 = B.enter_clk[rstate], t1 = B.leave_clk[rstate];
+            B.check("restart_window", t0 >= 0 && t1 > t0, fmt("state %d not seen in the clean run", rstate));
+            std::printf("restart_window state=%d clk=%ld..%ld\n", rstate, t0, t1);
+            B.quiet = true;
+            for (int i = 0; i < n && t1 > t0; ++i) {
+                long at = t0 + (2 * i + 1) * (t1 - t0) / (2 * n);
+                if (!offs.empty() && offs[i % offs.size()] >= 0) {
+                    long start = t0;
+                    for (long c : B.meas_starts) if (c <= at && c >= t0) start = c;
+                    at = start + static_cast<long>(offs[i % offs.size()]);
+                }
+                const long r0 = B.rises;            // the clean run's clk count started at 0 with its reset
+                B.reset();
+                const int ctrl = B.rd(A_CTRL);
+                B.until([&] { return B.rises - r0 >= at; }, at + 10);
+                Vpll_ctrl___024root* r = B.m->rootp;
+                const int st_at = B.state(), mst = B.meas_state();
+                const int code_at = r->pll_ctrl__DOT__u_seq__DOT__code_i;
+                const int pre_at = r->pll_ctrl__DOT__u_seq__DOT__preset_i;
+                const int band_at = r->pll_ctrl__DOT__u_seq__DOT__trial;
+                const int bpre_at = r->pll_ctrl__DOT__u_seq__DOT__bm ? 1 : r->pll_ctrl__DOT__u_seq__DOT__bp ? 2 : 0;
+                bool again;                         // the controller did start again: RESET, then BIAS
+                if (run0 > 0) {
+                    B.wr(A_CTRL, ctrl & ~1);
+                    B.clocks(run0);
+                    again = B.state() == S_RESET;
+                    B.wr(A_CTRL, ctrl | 1);
+                } else {
+                    B.wr(A_CTRL, ctrl | 0x10);
+                    again = true;
+                }
+                again = again && B.until([&] { return B.state() == S_BIAS; }, 4);
+                const bool end = B.until([&] { return B.m->locked || B.state() == S_ERROR; }, MAXC);
+                const int st = B.rd(A_STATUS);
+                Bench::Result x = B.result();
+                std::string d = result_diff(x, clean);
+                if (!end || !B.m->locked) d += fmt("not locked (state %d, STATUS 0x%04x); ", B.state(), st);
+                if (st & ((1 << 5) | (1 << 7) | (1 << 12) | (1 << 13))) d += fmt("STATUS 0x%04x at lock; ", st);
+                if (st_at != rstate) d += fmt("the restart came in state %d, not %d; ", st_at, rstate);
+                if (!again) d += run0 > 0 ? "RUN = 0 did not give RESET, then BIAS; " : "RESTART did not give BIAS; ";
+                std::printf("restart_trial i=%d clk=%ld state=%d code=%d preset=%d band=%d band_preset=%d meas=%d "
+                            "-> code=%d band=%d u=%d status=0x%04x %s\n", i, at, st_at, code_at, pre_at, band_at,
+                            bpre_at, mst, x.code, x.band, x.u, st, d.empty() ? "same" : "DIFFERS");
+                B.check(fmt("restart_%02d", i), d.empty(),
+                        fmt("%s at clk %ld (state %d, code %d preset %d, band %d, meas %d): ", run0 > 0 ? "RUN = 0" :
+                            "RESTART", at, st_at, code_at, pre_at, band_at, mst) + d);
+            }
+        }
+    } else if (sc == "restart_error") {
+        // Design review K11: RESTART from ERROR (after a band search that cannot succeed) leaves ERROR, clears ERR
+        // and ERR_CAUSE and runs BIAS again; with the cause removed (band_shift back to shift_after_error) the
+        // calibration then ends locked.
+        B.reset();
+        bool e = B.until([&] { return B.state() == S_ERROR || B.m->locked; }, MAXC);
+        int s0 = B.rd(A_STATUS);
+        B.check("error_first", e && B.state() == S_ERROR && ((s0 >> 7) & 1) && ((s0 >> 8) & 7) == 1,
+                fmt("state %d, STATUS 0x%04x: not ERROR cause 1", B.state(), s0));
+        B.band_shift = cs.get("shift_after_error", 0);
+        int ctrl = B.rd(A_CTRL);
+        B.wr(A_CTRL, ctrl | 0x10);
+        int s1 = B.rd(A_STATUS);
+        B.check("restart_leaves_error", (s1 & 15) == S_BIAS && !((s1 >> 7) & 1) && ((s1 >> 8) & 7) == 0,
+                fmt("STATUS 0x%04x after RESTART in ERROR (state %d, ERR %d, ERR_CAUSE %d)", s1, s1 & 15,
+                    (s1 >> 7) & 1, (s1 >> 8) & 7));
+        int c1 = B.rd(A_CTRL);
+        B.check("restart_reads_0", c1 == ctrl, fmt("CTRL 0x%04x after writing 0x%04x (RESTART reads 0)", c1,
+                                                    ctrl | 0x10));
+        long r0 = B.rises;
+        bool bias = (s1 & 15) == S_BIAS;
+        bool trim = B.until([&] { bias |= B.state() == S_BIAS; return B.state() == S_TRIM || B.state() == S_ERROR; },
+                            20000);
+        B.check("restart_runs_bias", trim && bias && B.state() == S_TRIM,
+                fmt("state %d %ld clk cycles after RESTART (BIAS seen %d), not TRIM after BIAS", B.state(),
+                    B.rises - r0, bias));
+        lock_after(B, MAXC);
+    } else if (sc == "w1c") {
+        // Design review K11: each W1C bit of STATUS (LOL, WD_CLK, WD_FB) set by its event; then, with every cause
+        // gone (locked again, clk and fb_cnt running), writing 0 (and 1 to every other bit) leaves each set, and
+        // writing 1 to one clears that one alone.
+        const int LOL = 1 << 5, WDC = 1 << 12, WDF = 1 << 13, ALL = LOL | WDC | WDF;
+        if (lock_from_reset(B, MAXC)) {
+            B.clk_on = false;                   // clk stopped 5 us: WD_CLK, LOL; AUTO searches again
+            B.update_mode();
+            B.run_time(5e-6);
+            B.clk_on = true;
+            B.kref = static_cast<long>(std::ceil(B.t / B.tref));
+            if (B.kref % 2) B.kref++;
+            B.update_mode();
+            bool l1 = B.until([&] { return B.state() != S_LOCKED; }, 100) &&
+                      B.until([&] { return B.state() == S_LOCKED || B.state() == S_ERROR; }, MAXC) &&
+                      B.state() == S_LOCKED;
+            B.check("w1c_relock_after_clk", l1, fmt("state %d after clk stopped 5 us", B.state()));
+            B.fb_on = false;                    // fb_cnt stopped 100 clk cycles: WD_FB, LOL; back within the
+            B.clocks(100);                      // first band count's WAIT
+            B.fb_resume();
+            bool l2 = B.until([&] { return B.state() == S_LOCKED || B.state() == S_ERROR; }, MAXC) &&
+                      B.state() == S_LOCKED;
+            B.check("w1c_relock_after_fb", l2, fmt("state %d after fb_cnt stopped 100 clk cycles", B.state()));
+            B.clocks(2000);
+            int s0 = B.rd(A_STATUS);
+            B.check("w1c_all_set", (s0 & ALL) == ALL && (s0 & 15) == S_LOCKED,
+                    fmt("STATUS 0x%04x: LOL, WD_CLK and WD_FB not all set, or not LOCKED", s0));
+            B.wr(A_STATUS, 0x0000);
+            int s1 = B.rd(A_STATUS);
+            B.check("w1c_write_0_keeps", (s1 & ALL) == ALL, fmt("STATUS 0x%04x after writing 0x0000", s1));
+            B.wr(A_STATUS, 0xFFFF & ~ALL);
+            int s2 = B.rd(A_STATUS);
+            B.check("w1c_other_bits_keep", (s2 & ALL) == ALL, fmt("STATUS 0x%04x after writing 0x%04x", s2,
+                                                                  0xFFFF & ~ALL));
+            B.wr(A_STATUS, LOL);
+            int s3 = B.rd(A_STATUS);
+            B.check("w1c_lol", (s3 & ALL) == (WDC | WDF) && !B.m->lol,
+                    fmt("STATUS 0x%04x, pin lol %d after writing 1 to LOL", s3, B.m->lol));
+            B.wr(A_STATUS, WDC);
+            int s4 = B.rd(A_STATUS);
+            B.check("w1c_wd_clk", (s4 & ALL) == WDF, fmt("STATUS 0x%04x after writing 1 to WD_CLK", s4));
+            B.wr(A_STATUS, WDF);
+            int s5 = B.rd(A_STATUS);
+            B.check("w1c_wd_fb", (s5 & ALL) == 0, fmt("STATUS 0x%04x after writing 1 to WD_FB", s5));
+            B.clocks(5000);
+            int s6 = B.rd(A_STATUS);
+            B.check("w1c_stay_clear", (s6 & ALL) == 0 && (s6 & 15) == S_LOCKED,
+                    fmt("STATUS 0x%04x 5000 clk cycles after the clears", s6));
+        }
+    } else if (sc == "clean_start") {
+        // Design review K12: CTRL = 0x0002 (RUN = 0) for 200 clk cycles, then 0x0003: a normal start. STATUS in TRIM
+        // shows the state alone, and after lock no LOL, ERR, WD_CLK or WD_FB (lock_after).
+        B.reset();
+        B.wr(A_CTRL, 0x0002);
+        B.clocks(200);
+        int s0 = B.rd(A_STATUS);
+        B.check("clean_start_reset", (s0 & 15) == S_RESET && B.m->pd, fmt("STATUS 0x%04x, pd %d with RUN = 0", s0,
+                                                                          B.m->pd));
+        B.wr(A_CTRL, 0x0003);
+        bool trim = B.until([&] { return B.state() == S_TRIM; }, 20000);
+        B.clocks(100);
+        int s1 = B.rd(A_STATUS);
+        B.check("clean_start_status_trim", trim && s1 == S_TRIM, fmt("STATUS 0x%04x in TRIM", s1));
+        lock_after(B, MAXC);
+    } else if (sc == "relock_no_auto") {
+        // LOCK_TIME without AUTO (design review, Review of the calibrated loop, the minor points): near missing
+        // LOL_N cycles in LOCKED gives lol and a new acquisition without a band search; LOCK_TIME then counts from
+        // the start of that acquisition, not from the last band search.
+        if (lock_from_reset(B, MAXC)) {
+            int lt1 = B.rd(A_LOCK_TIME), cfg = B.rd(A_LOCK_CFG);
+            int lock_n = cfg & 0xFF, lol_n = (cfg >> 8) & 15;
+            B.clocks(3000);
+            B.near_force = 0;
+            B.clocks(lol_n + 6);
+            B.check("relock_lol", B.m->lol && B.state() == S_ACQUIRE,
+                    fmt("lol %d, state %d after near missing %d cycles", B.m->lol, B.state(), lol_n + 6));
+            B.near_force = -1;
+            bool band = false;
+            bool l = B.until([&] { band |= B.state() == S_BAND; return B.state() == S_LOCKED || B.state() == S_ERROR; },
+                             20000);
+            B.check("relock_locked", l && B.state() == S_LOCKED && !band,
+                    fmt("state %d, band searched %d", B.state(), band));
+            int lt2 = B.rd(A_LOCK_TIME);
+            std::printf("lock_time first=%d again=%d\n", lt1, lt2);
+            B.check("lock_time_from_acquisition", lt2 >= lock_n && lt2 <= lock_n + 16,
+                    fmt("LOCK_TIME %d after a new acquisition (LOCK_N %d; near back 6 cycles after lol); %d at "
+                        "the first lock", lt2, lock_n, lt1));
+        }
     } else {
         std::fprintf(stderr, "unknown scenario %s\n", sc.c_str());
         return 2;
     }
-    if (sc != "registers") B.dump_results();
+    if (sc != "registers" && sc != "restart") B.dump_results();
     std::printf("case_failures = %d\nend\n", B.failures);
     return 0;
 }

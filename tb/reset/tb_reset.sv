@@ -3,7 +3,7 @@
 // middle of a run between clk edges, and with clk stopped. Prints one line per check and `reset_failures = N`.
 `timescale 1ns / 1ps
 module tb_reset;
-  logic clk = 1'b0, rst_n = 1'b1, psel = 1'b0, penable = 1'b0, pwrite = 1'b0, fb_cnt = 1'b0, near = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b1, psel = 1'b0, penable = 1'b0, pwrite = 1'b0, fb_cnt = 1'b0, near_in = 1'b0;
   logic [7:0] paddr = 8'd0;
   logic [15:0] pwdata = 16'd0;
   wire [15:0] prdata;
@@ -14,11 +14,11 @@ module tb_reset;
   integer failures = 0;
 
   pll_ctrl dut (.clk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-                .fb_cnt, .near, .pd, .b, .t, .vsel, .hold, .ring, .locked, .lol);
+                .fb_cnt, .near_in, .pd, .b, .t, .vsel, .hold, .ring, .locked, .lol);
 
   always #5 if (clk_on) clk = ~clk;            // 100 MHz
   always #40 fb_cnt = ~fb_cnt;                 // 12.5 MHz
-  always #7 near = ~near;
+  always #7 near_in = ~near_in;
 
   wire [40:0] outs = {prdata, pready, pslverr, pd, b, t, vsel, hold, ring, locked, lol};
 

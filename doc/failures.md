@@ -393,6 +393,46 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   watchdog sees fb_cnt stopped (in any state but RESET).
 - Tool traps met on the way (not design failures): Icarus 13 wants an explicit cast for an enum assigned from a
   ternary; Yosys's own Verilog reader takes no `return` of a ternary in a function. Both are written out plainly.
+- **A restart or RUN = 0 during calibration left a stale count (design review K9).** pll_meas and pll_code ran on
+  after RESTART or RUN = 0; the count in progress ended in the next calibration's first TRIM step and was written
+  as code 0's count. The logic bench's restart cases on the RTL before the repair (branch i16 at 52845ab, the new
+  harness with the port named near again) printed failures = 7: KD_TABLE code 0 lo 1428-2712 against the clean
+  run's 1461 after 11 of 14 restart times in TRIM, 6 of 8 in BAND, 4 of 4 and 3 of 3 RUN = 0 times. The review's
+  further case, the controller then choosing code 0, was not reproduced: every one of those runs chose code 12, as
+  the clean run (code 0 was not the nearest with its stale counts either). Fix: abort = RESTART or RUN = 0 drives a
+  cancel into pll_meas and pll_code, which return to idle that cycle; the trim table is written only when neither
+  is set. The same run on the repaired RTL: failures = 0.
+- **STATUS read 0x2002 in TRIM after a normal start (design review K12).** The fb_cnt watchdog counted clk cycles
+  without an fb_cnt edge in every state but RESET, and fb_cnt is still while pd = 1 and between counts. Fix: the
+  watchdog is armed only while pll_meas counts, or in ACQUIRE and LOCKED once the loop runs. The clean_start_tt
+  case failed before (STATUS 0x2002 in TRIM, WD_FB 1 after lock) and passes after.
+- **LOCK_TIME after a loss of lock without AUTO counted from the first band search** (5445 cycles where the new
+  acquisition took about 130). Fix: its counter restarts with that acquisition (relock_no_auto_tt).
+- **ULOCK read 0x0080 from reset, and a BIAS_WAIT of 0 left BIAS after 2 cycles.** Fix: ULOCK comes from
+  pll_seq's u register, which resets to 0; BIAS_WAIT and ACQ_TIMEOUT of 0 are stored as 1 (the registers case).
+- **The trim-code arithmetic did not fit 100 MHz (design review K10).** pll_code took a code in five cycles with a
+  multiplier or two in each (a 24 x 24 square, a 22 x 26 product, a 46 x 8) and a 40-bit subtract and saturation in
+  one cycle. The quick synthesis check (syn/synth.tcl: Yosys read_slang, abc at 10 ns on the kit's slow library;
+  syn/sta.tcl: OpenSTA, 10 ns, late derate 1.05, no placement or wires), run by hand on branch i16: pll_code alone
+  202,030 um^2, worst slack -7.71 ns at the slow library and -1.39 ns at typical; pll_ctrl 335,216 um^2,
+  -7.75 / -1.42 ns. Fix: pll_code on one 26 x 8 multiplier, sequenced in 332 cycles at the reset values (at most
+  343; doc/registers.md), each pass's operands, product and accumulation in registers, the 58-bit accumulator's add
+  and compare in two 29-bit segments, the trim table's answer registered: pll_code alone 69,558 um^2, slack met at
+  both libraries. pll_ctrl then failed at -1.09 ns in pll_seq: the band decision (the pair's order from a compare
+  of last_band and sar_b, three compares, a multiply by 3, the pick) and what followed it in one cycle. Fix: the
+  pair is written in order into its own registers when its second band is counted, each band's near test runs
+  beside the other's, and the decision is registered a cycle (P_PICK) before it is acted on: -0.21 ns with the
+  decision registered alone, then +0.74 ns at slow and +4.10 ns at typical with the ordered pair, and +1.12 /
+  +4.36 ns once the pick's unused distance was taken out (pll_ctrl 211,560 um^2). tests/test_syn_timing.py holds pll_ctrl to a worst slack of at least 0 at both libraries. The
+  lock time in the logic bench rose from 294-305 to 537-548 cycles (5.5 us of the 10 us row).
+- **pll_ctrl is not a tenth of the review's 292,000 um^2** (the issue on the controller's repairs asked about that).
+  Unsized (syn/synth.tcl with BUFFER=0, hand runs on branch i16): pll_ctrl 326,184 um^2 before, 204,317 after;
+  pll_code 196,470 before, 66,735 after (its logic 175,356 before, 46,845 after, 406 flip-flops). The rest of
+  pll_ctrl, 137,582 um^2, was 129,714 before (the pair registers of the band decision added): 1378 flip-flops,
+  768 of them the trim-count table (48 counts of 16 bits), and that table's read multiplexers. Flip-flops alone are
+  87,396 um^2 (sg13g2_dfrbpq_1, 49 um^2 each), three times a tenth of 292,000. Not yet tried: a narrower or
+  latch-based trim table, pll_code's operand multiplexers cut further. The figure stands in signoff/pending
+  (ctrl-area).
 ## model bench
 - **A ring for every trim code cost more than the whole bench's budget.** 48 rings (16 codes at three presets),
   each loaded by a tspc_div2 and run 110 ns, were still running after four minutes a deck. Fix: real rings only

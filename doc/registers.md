@@ -2,14 +2,17 @@
 
 The controller of Woolatch (Woolatch architecture, Logic), in `rtl/`, top `pll_ctrl`. clk = fref/2 = 100 MHz;
 asynchronous active-low reset `rst_n` into the safe outputs (hold = 1, ring = 0, pd = 1, locked = 0, lol = 0,
-vsel = 01, b = t = 0). The rule it applies is also `model/rule.py`, in the same integer arithmetic.
+vsel = 01, b = t = 0). The rule it applies is also `model/rule.py`, in the same integer arithmetic. The detector's
+near comes in at the port `near_in` (asynchronous): `near` is a common C++ word, which Verilator's -Wall reports
+(SYMRSVDWORD) and its C++ model renames (`__SYM__near`). The Woolatch architecture's pin lists keep the name near for
+the detector's pin and the top level's; only the controller's port is renamed.
 
 | file | what |
 |---|---|
 | `pll_ctrl.sv` | top: wiring; a stopped clk forces hold = 1, locked = 0, lol = 1 from the fb domain |
 | `pll_fb_dom.sv` | fb_cnt domain: 4-bit Gray counter of fb_cnt edges; watchdog on the clk domain's heartbeat |
-| `pll_sync.sv` | two-flop synchronisers (Gray count, near, clk_dead); edges per clk cycle; fb_cnt watchdog; heartbeat |
-| `pll_meas.sv` | one count (trim or band) |
+| `pll_sync.sv` | two-flop synchronisers (Gray count, near_in, clk_dead); edges per clk cycle; fb_cnt watchdog; heartbeat |
+| `pll_meas.sv` | one count (trim or band); dropped, with no result, on RESTART or RUN = 0 |
 | `pll_seq.sv` | the state machine and the band search |
 | `pll_code.sv` | the trim-code arithmetic |
 | `pll_kd_table.sv` | the 48 trim counts |
@@ -23,8 +26,8 @@ fields are ignored. W1C: write 1 to clear; a new event in the same cycle wins.
 
 | addr | name | access | reset | fields |
 |---|---|---|---|---|
-| 0x00 | CTRL | RW | 0x0003 | [0] RUN (0: RESET state, pd = 1); [1] AUTO (search again after loss of lock); [2] BAND_OVR (use BAND[11:8], no search); [3] TRIM_OVR (use TRIM[11:8]); [4] RESTART (write 1: start again from BIAS; reads 0) |
-| 0x04 | STATUS | RO / W1C | 0x0000 | [3:0] STATE (below); [4] LOCKED; [5] LOL (W1C); [6] DONE (calibration finished); [7] ERR; [10:8] ERR_CAUSE (below); [11] NEAR_BAND (the search ended on a band that does not bracket the target); [12] WD_CLK (W1C: clk was seen stopped); [13] WD_FB (W1C: fb_cnt was seen stopped) |
+| 0x00 | CTRL | RW | 0x0003 | [0] RUN (0: RESET state, pd = 1); [1] AUTO (search again after loss of lock); [2] BAND_OVR (use BAND[11:8], no search); [3] TRIM_OVR (use TRIM[11:8]); [4] RESTART (write 1: start again from BIAS; reads 0). RESTART and RUN = 0 abort any count or code calculation in progress (below) |
+| 0x04 | STATUS | RO / W1C | 0x0000 | [3:0] STATE (below); [4] LOCKED; [5] LOL (W1C); [6] DONE (calibration finished); [7] ERR; [10:8] ERR_CAUSE (below); [11] NEAR_BAND (the search ended on a band that does not bracket the target); [12] WD_CLK (W1C: clk was seen stopped); [13] WD_FB (W1C: fb_cnt was seen stopped where it must run: during a count, or in ACQUIRE and LOCKED with hold = 0) |
 | 0x08 | BAND | RO / RW | 0x0000 | [3:0] band found (the band in use); [11:8] BAND_OVR_VAL (RW) |
 | 0x0C | TRIM | RO / RW | 0x0000 | [3:0] code chosen (the code in use); [11:8] TRIM_OVR_VAL (RW) |
 | 0x10 | KD_INDEX | RW | 0x0000 | [3:0] code; [5:4] preset (0 vpre_lo, 1 vpre_mid, 2 vpre_hi; 3 reads 0) |
@@ -36,10 +39,10 @@ fields are ignored. W1C: write 1 to clear; a new event in the same cycle wins.
 | 0x28 | CAL_CFG | RW | 0x41F8 | [3:0] K_TRIM (8; clamped to 4..10); [7:4] K_BAND (15; clamped to 8..15); [11:8] LOCK_TOL (1); [15:12] WAIT in 16 clk cycles (4: 64 cycles; 0 as 1) |
 | 0x2C | LOOP_CFG | RW | 0x3373 | [7:0] G_Q8 = g x 256, g = Icp Tref / C, Icp the pump's incremental gain, C the pump's C_lf with the varactors' load (115: 0.449 V); [15:8] TDIV_Q8 = divider latency x fref x 256 (51: 0.199 Tref, 1.0 ns at 200 MHz) |
 | 0x30 | ZETA_CFG | RW | 0x009A | [9:0] ZETA2_Q8 = target zeta^2 x 256 (154: zeta 0.776) |
-| 0x34 | TIME_CFG | RW | 0x1040 | [7:0] BIAS_WAIT in 16 clk cycles (64: 1024 cycles, 10.24 us); [15:8] ACQ_TIMEOUT in 256 clk cycles (16: 4096 cycles, 41 us) |
-| 0x38 | LOCK_TIME | RO | 0x0000 | clk cycles from the end of band search to LOCKED (saturates at 0xFFFF) |
+| 0x34 | TIME_CFG | RW | 0x1040 | [7:0] BIAS_WAIT in 16 clk cycles (64: 1024 cycles, 10.24 us; 0 is taken as 1: 16 cycles); [15:8] ACQ_TIMEOUT in 256 clk cycles (16: 4096 cycles, 41 us; 0 as 1: 256 cycles). A 0 written reads back as 1 |
+| 0x38 | LOCK_TIME | RO | 0x0000 | clk cycles from the end of band search to LOCKED; without AUTO an acquisition after a loss of lock has no band search, and it counts from the start of that acquisition (saturates at 0xFFFF) |
 | 0x3C | ID | RO | 0x5701 | Woolatch controller, version 1 |
-| 0x40 | ULOCK | RO | 0x0000 | [8:0] u: expected lock voltage, 0..256 over 0.45..0.75 V |
+| 0x40 | ULOCK | RO | 0x0000 | [8:0] u: expected lock voltage, 0..256 over 0.45..0.75 V, of the last code choice (taken at the end of CODE; 0 until the first, and a choice aborted by RESTART leaves it) |
 | 0x44 | BAND_NMID | RO | 0x0000 | n_mid: fb_cnt edges of the band found at vpre_mid (counted once more after the search) |
 | other | reserved | - | - | pslverr = 1, reads 0 |
 
@@ -58,10 +61,17 @@ timed out twice in a row with AUTO, or once without).
 | BIAS | pd = 0, hold = 1, vsel = mid | waits BIAS_WAIT | 1024 cycles (10.24 us) |
 | TRIM | ring = 1, hold = 1 | for each code 0..15: ring = 0 for 8 cycles with the new code (the line's input held static, second review case 3), ring = 1; then at vpre_lo, vpre_mid, vpre_hi: WAIT cycles (64: 640 ns, longer than the ring's 15-19 ns start timer, the slowest line and the preset's settling through the hold switch), then clk cycles from one prescaled ring edge until 2^K_TRIM more (design review R4) | about 1.4 ms at tt (48 counts of 1200-4500 cycles) |
 | BAND | ring = 0, hold = 1, vsel = lo / hi, then mid | the band search below; each count after WAIT cycles, over 2^K_BAND cycles | 11 counts of 32 832 cycles: 3.6 ms |
-| CODE | hold = 1 | the arithmetic below | about 90 cycles |
-| ACQUIRE | b, t, vsel = the preset nearest u (u < 64: lo, u > 192: hi, else mid) | hold = 1 for WAIT cycles, then hold = 0; near (two-flop synchronised) on LOCK_N cycles in a row: LOCKED. ACQ_TIMEOUT cycles without: lol, and with AUTO one more band search (a second timeout in a row: ERROR) | 2.9-3.0 us (294-303 cycles) from the end of band search to LOCKED in the logic bench: CODE, WAIT, LOCK_N and about 15 cycles of acquisition |
-| LOCKED | locked = 1, hold = 0 | near missing on LOL_N cycles in a row, or a window of 2^K_LOCK cycles whose fb_cnt count differs from 2^(K_LOCK-3) by more than LOCK_TOL: lol; with AUTO the band is searched again (the trim table is kept), without it ACQUIRE again | window 40.96 us |
-| ERROR | hold = 1, ring = 0, ERR = 1 | until CTRL.RESTART or CTRL.RUN = 0 | - |
+| CODE | hold = 1 | the arithmetic below, on one shared multiplier | 324 + (2 K_TRIM + 7 - K_BAND) cycles with the division (7 fewer when u is clamped): 332 at the reset values, at most 343 |
+| ACQUIRE | b, t, vsel = the preset nearest u (u < 64: lo, u > 192: hi, else mid) | hold = 1 for WAIT cycles, then hold = 0; near (two-flop synchronised) on LOCK_N cycles in a row: LOCKED. ACQ_TIMEOUT cycles without: lol, and with AUTO one more band search (a second timeout in a row: ERROR) | 5.4-5.5 us (537-548 cycles) from the end of band search to LOCKED in the logic bench's cases that lock from a band search (bench run on branch i16, `make logic`): CODE, WAIT, LOCK_N and the acquisition |
+| LOCKED | locked = 1, hold = 0 | near missing on LOL_N cycles in a row, or a window of 2^K_LOCK cycles whose fb_cnt count differs from 2^(K_LOCK-3) by more than LOCK_TOL: lol; with AUTO the band is searched again (the trim table is kept), without it ACQUIRE again (LOCK_TIME counts from there) | window 40.96 us |
+| ERROR | hold = 1, ring = 0, ERR = 1 | until CTRL.RESTART (BIAS again, ERR and ERR_CAUSE cleared) or CTRL.RUN = 0 (RESET; ERR and ERR_CAUSE are cleared when RUN = 1 starts BIAS) | - |
+
+RESTART (with RUN = 1; with RUN = 0 the controller stays in RESET), or RUN = 0, in any state (design review K9): in
+the cycle the sequencer obeys it (BIAS, or RESET), the count in progress in `pll_meas` and the code calculation in
+`pll_code` are cancelled: both go idle with no done and no result, and no trim count is written to KD_TABLE in that
+cycle, so the next calibration's counts are all its own. BAND, TRIM, BAND_NLO/NMID/NHI, KVCO_COUNT and ULOCK hold
+what was last written (by the aborted calibration too, if it got that far) until the new one writes them; KD_TABLE
+keeps each old count until it is counted again.
 
 In ACQUIRE and LOCKED, fb_cnt stopped (64 clk cycles without an edge) or clk stopped (seen by the fb domain)
 set lol, and then AUTO searches again (a band search on a stopped fb_cnt ends in ERROR, cause 2, hold = 1) or,
@@ -73,7 +83,11 @@ forces hold = 1, locked = 0 and lol = 1 at the pins, asynchronously (design revi
   is asserted with rst_n and released through two fb_cnt flip-flops.
 - clk domain: the Gray count through two flip-flops, back to binary; the difference from the last cycle is the
   edges of that cycle (fb_cnt runs at 5-20 MHz against clk at 100 MHz, so at most one).
-- Watchdog on fb_cnt (clk domain): 64 cycles (640 ns) without an edge; fb_cnt's period is 50-200 ns.
+- Watchdog on fb_cnt (clk domain): 64 cycles (640 ns) without an edge; fb_cnt's period is 50-200 ns. Its flag is 1
+  whenever fb_cnt has been still that long, also where fb_cnt stops on purpose (pd = 1 in RESET, ring = 0 between
+  trim codes). It is armed only where fb_cnt must run (design review K12): while `pll_meas` counts (a trim count
+  waiting for its first edge or running, a band count running) and in ACQUIRE and LOCKED once hold = 0; WD_FB is set
+  only while it is armed, so RUN = 0 and a start from it leave WD_FB clear.
 - Watchdog on clk (fb domain): the clk domain's heartbeat toggles every 32 cycles (320 ns); sampled at fb_cnt
   (50-200 ns) it changes within 8 samples; 15 fb_cnt edges without a change set clk_dead (about 1.2 us at lock).
 - near: two flip-flops; it must be seen on LOCK_N cycles in a row to lock and missing on LOL_N cycles in a row to
@@ -131,12 +145,20 @@ n_lo), so the choice is the secant rule's, bit for bit (tests/test_rule.py check
 `pll_code` alone in Verilator against `rule.choose_code` on 3000 random and edge-case sets of counts and
 configurations: the same code, u and error on every one.
 
-Widths (counts < 2^16, K <= 10, 8 <= KB <= 15): 0 < m1, m2 < 2^16, so 0 < KV < 2^26 (27 bits signed before the sign
-check); cl < 2^23, |S| < 2^28, L < 2^21, L KV < 2^47 and (L KV) >> (KB + 2) < 2^37 (S - that in 40 bits signed, then
-saturated to 24), E^2 < 2^46, 5 G E^2 < 2^57, the target < 2^68: the metric is 72 bits. KV and the target take two
-cycles once, after the division; one code takes five cycles, at most one wide multiplier each (17 x 9 and 19 x 11;
-22 x 26; 24 x 24; 46 x 8). KV and S are the same interpolation in u and share the 19 x 11 multiplier; the target
-takes a 12 x 26 one. In all about 90 cycles from the end of the band search.
+Widths (counts < 2^16, 4 <= K <= 10, 8 <= KB <= 15): 0 < m1, m2 < 2^16, so 0 < KV < 2^26; 0 <= cl < 2^23,
+|S| < 2^26, L < 2^21, L KV < 2^47 and (L KV) >> (KB + 2) < 2^37, E in 24 bits signed (a candidate's in
+1..2^23 - 1), 5 G E^2 < 2^57, the target < 2^68 with its lowest 11 bits zero. Every 5 G E^2 is below 2^57, so a
+target of 2^57 or more orders the codes as 2^57 does, ties included: the target is clamped there and the metric fits
+58 bits.
+
+The arithmetic runs once a calibration on one unsigned 26 x 8 multiplier (design review K10): the slopes are sums of
+the three counts times coefficients of u (0..192, 8 bits), S = 2 c_lo (192 - u) + 4 c_mid (u - 128) - 2 c_hi (u - 64)
+and KV likewise from the band's counts, and the wide products (L KV, 5 E^2, G 5 E^2, the target) are taken in 8-bit
+limbs into a 58-bit accumulator, one pass a cycle, each pass's operands, product and sum in registers. After the
+division, 9 steps give KV and the target's product and 2 K + 7 - KB doublings its shift; then 19 steps a code, the
+next code's first four overlapping this one's last four; the trim-count table's answer is registered before it is
+used. In all 324 + (2 K + 7 - KB) cycles after the cycle that takes the start, 332 at the reset values (at most 343;
+7 fewer when u is clamped): tests/test_code_rtl.py holds every one of its vectors to 343.
 
 At the reset values one trim count is about 0.3 % of a middle code's Kd, and a band holds 35-61 counts over the
 presets (24 on the logic bench's half-slope bands), 12-31 over each half: one count is 3-8 % of a half's slope, about
@@ -148,8 +170,30 @@ at u of 59.7 counts per 0.30 V where the secant is 49.
 ## What the logic bench runs
 
 `make logic` (or `signoff sim signoff/woolatch.toml logic`): `benches/logic.py` builds the Verilator model with
-`tb/logic/harness.cpp` and runs 22 cases on the plants of `tests/cases/plant_{tt,ss,ff}.toml` (one, curved_tt, with
+`tb/logic/harness.cpp` and runs 33 cases on the plants of `tests/cases/plant_{tt,ss,ff}.toml` (one, curved_tt, with
 the bands curved by k2 = -250 MHz/V^2), each a line `case NAME: pass|FAIL reason`, then `failures = N`. In every case
-that calibrates, model/rule.py replays the band search on the counts pll_ctrl took (the chosen band's count at
-vpre_mid included) and must reach the same band, n_lo, n_mid, n_hi, status, u and code. The bench writes TIME_CFG so
+that calibrates, model/rule.py replays the band search on the counts the sequencer took (the harness logs a count in
+the cycle the sequencer takes it, never one that ends elsewhere or is aborted; the chosen band's count at vpre_mid
+included) and must reach the same band, n_lo, n_mid, n_hi, status, u and code; and after the first lock STATUS must
+show no LOL, ERR, WD_CLK or WD_FB.
+
+The cases of design review K9, K11 and K12 and of its minor points:
+- clean_start_tt: CTRL = 0x0002 for 200 cycles, then 0x0003; STATUS in TRIM is the state alone, and clean after lock.
+- restart_trim_tt (14 RESTARTs spread evenly over TRIM), restart_band_tt (8 over BAND, six of them 20, 400 or 1200
+  cycles into the count in progress, where a band count left running is still short of 2^K_TRIM edges when TRIM
+  begins again), restart_code_tt (3 in CODE), run0_trim_tt (4) and run0_band_tt (3: RUN = 0 for 100 cycles): one
+  clean run, then each trial from reset with its RESTART or RUN = 0; each must start BIAS again and end locked with
+  the clean run's 48 KD_TABLE counts, band, BAND_NLO/NMID/NHI, code and ULOCK, and a clean STATUS. The harness
+  starts the trim ring's prescaler output low at every ring start, so a count depends on its code, preset and the
+  clk phase of ring's rise alone and the comparison is count for count.
+- restart_from_error_tt: the no-band plant to ERROR cause 1, then the plant back and RESTART: BIAS, ERR and
+  ERR_CAUSE 0 at once, TRIM after BIAS, and lock.
+- w1c_tt: LOL and WD_CLK by a 5 us clk stop, WD_FB by a 100-cycle fb_cnt stop; locked again, writing 0 (and 1 to
+  every other STATUS bit) keeps all three, writing 1 to each clears that one alone, and they stay clear 5000 cycles.
+- near_limit_in_tt / near_limit_out_tt: bands at 0.3 of their slope (14 counts over the presets), the target 4 and 5
+  counts beyond band 9's top: 3 x 4 <= 14 ends NEAR_BAND and locked, 3 x 5 > 14 ends in ERROR cause 1, both as
+  model/rule.py's band_search, and each must be one count from the limit.
+- relock_no_auto_tt: without AUTO, near missing LOL_N + 6 cycles in LOCKED: lol, ACQUIRE again without a band
+  search, LOCKED with LOCK_TIME between LOCK_N and LOCK_N + 16.
+- registers: also ULOCK 0 after reset, TIME_CFG 0 read back as 0x0101, and BIAS_WAIT 0 giving 16 cycles of BIAS. The bench writes TIME_CFG so
 that BIAS lasts 256 cycles instead of 1024; every count window is at its reset value (K_TRIM 8, K_BAND 15, K_LOCK 12).
