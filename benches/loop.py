@@ -139,6 +139,7 @@ STEP2 = 120e-12                       # the second step, after the ten cycles: t
                                       # 100 ps, so that the equilibria's few ps do not dominate; design review Q2)
 CYCLES2 = 10                          # transistor cycles after the second step
 SIGN_FLOOR = 3e-12                    # the sign is judged where the departure exceeds this (P4)
+FIT_RETRY_OPTION = "reltol=5e-4"      # fit_at's second try, and then the cycles deck's (tighter than the default 1e-3)
 MISS_LIMIT = 5e-12                    # design review R8
 PRE_REF = 0.5e-9                      # the reference runs at 200 MHz from here through the held phase (the cleared
                                       # detector ignores it; it clocks the bias cell's switched-capacitor reference):
@@ -209,9 +210,11 @@ def known_case(corner):
 
 def fit_at(band, v):
     """The band's frequency at vctrl v at the loop's step and span (the osc bench's deck from the kick, the frequency
-    averaged over FIT_FROM to FIT_TO): the level the hand-over needs to 5 ps over two reference periods."""
+    averaged over FIT_FROM to FIT_TO): the level the hand-over needs to 5 ps over two reference periods. Returns it
+    with the solver option it ran with ("" or FIT_RETRY_OPTION); the cycles deck whose hand-over it predicts takes
+    the same option (pll_deck's `solver`)."""
     try:
-        return osc.tune_full(band, [v], "loop_fit", TSTEP, tstop=FIT_TO, tsave=FIT_FROM)[0][0]
+        return osc.tune_full(band, [v], "loop_fit", TSTEP, tstop=FIT_TO, tsave=FIT_FROM)[0][0], ""
     except sr.BenchError as exc:
         if "timestep too small" not in str(exc).lower():
             raise
@@ -219,12 +222,15 @@ def fit_at(band, v):
     # 53.75 ns on a falling edge of the bias cell's reference clock ("Timestep too small", CI of the issue's first
     # try); run by hand with reltol 5e-4 (tighter than the default 1e-3), trtol 1 or gear it ran through. It runs
     # again once with the tighter tolerance, which changes the circuit in nothing.
-    print("# loop_fit: the transient stopped (timestep too small); run again with .option reltol=5e-4")
+    # The cycles deck then runs with the same option: the trapezoidal rule's frequency error depends on the steps
+    # that reltol sets, and at ss the held loop's period moved by 0.6 ps between the two tolerances (hand run of the
+    # loop bench's cycles deck at ss: hand-over miss 5.8 ps at the default, 4.7 ps with reltol 5e-4).
+    print(f"# loop_fit: the transient stopped (timestep too small); run again with .option {FIT_RETRY_OPTION}")
     deck = osc.vco_deck(band, [v], "loop_fit", tstop=FIT_TO, tsave=FIT_FROM, tstep=TSTEP)
     if ".option method=trap\n" not in deck:
         raise sr.BenchError("loop_fit: the deck has no '.option method=trap' line to add reltol to")
-    sr.run(deck.replace(".option method=trap\n", ".option method=trap reltol=5e-4\n", 1), "loop_fit")
-    return osc.measure_run("loop_fit", 0, FIT_FROM)[0]
+    sr.run(deck.replace(".option method=trap\n", f".option method=trap {FIT_RETRY_OPTION}\n", 1), "loop_fit")
+    return osc.measure_run("loop_fit", 0, FIT_FROM)[0], FIT_RETRY_OPTION
 
 
 def fit_curve(f_pre, v_pre, curve):
@@ -337,10 +343,10 @@ def run_pll(deck, name):
             print(f"# {name}: the operating point did not converge; run again with .option{OP_RETRIES[k + 1]}")
 
 
-def pll_deck(band, v_ic, vdd, code, name, ref_source, hold_source, control, t_end, ref_start):
+def pll_deck(band, v_ic, vdd, code, name, ref_source, hold_source, control, t_end, ref_start, solver=""):
     """The whole transistor loop (spice/pll.spice) from the tank's kick and vctrl's .ic; the bias cell's
     switched-capacitor reference starts at its settled state for a 200 MHz reference whose first edge is at
-    ref_start (benches/bias_sc.py)."""
+    ref_start (benches/bias_sc.py). `solver`: an option line's text (fit_at's), or none."""
     return (f"* loop: every block on transistors, band {band}, code {code}, vctrl from {v_ic:.4f} V\n"
             + sr.preamble(stdcells=True, levels=("coil.spice", "ser_load.spice", "pll.spice"))
             + f"vdd vdd 0 {vdd}\n* the oscillator's own supply pin (design review K5), at the corner's vdd here\n"
@@ -356,16 +362,16 @@ def pll_deck(band, v_ic, vdd, code, name, ref_source, hold_source, control, t_en
             + "* the tank kicked as in the oscillator's fit runs\n"
             + f".ic v(xpll.vctrl)={v_ic:.5f} v(xpll.tankp)={osc.KICK[0]} v(xpll.tankn)={osc.KICK[1]} "
             + bias_sc.ic_terms(bias_sc.state_for(FREF, vdd, ref_start), "xpll.xbias") + "\n"
-            + ".option method=trap\n"
+            + ".option method=trap\n" + (f".option {solver}\n" if solver else "")
             + ".control\nset num_threads=1\nset wr_singlescale\n"
             + control.replace("TEND", f"{t_end:.6g}") + "\n.endc\n.end\n")
 
 
-def cycles_run(band, v_pre, vdd, code, e_set, fit, second=False):
+def cycles_run(band, v_pre, vdd, code, e_set, fit, second=False, solver=""):
     """The ten transistor cycles after the held settling, in one run (stop, alter, resume at T_SETTLE): the held
     vctrl's mean sets the reference's period, N / f_fit(held vctrl) (see the module's docstring, step 4). With
     `second`, the run stops again after the tenth cycle's charge window, delays the reference by STEP2 and runs
-    CYCLES2 more cycles."""
+    CYCLES2 more cycles. `solver`: the fit's solver option (fit_at)."""
     name = "loop_tr"
     h = vdd / 2
     f0, k1, k2 = fit
@@ -410,7 +416,7 @@ def cycles_run(band, v_pre, vdd, code, e_set, fit, second=False):
     t_max = T_SETTLE + 2 * FREF ** -1 + (CYCLES + (CYCLES2 if second else 0) + 1) * 1.01 / FREF + STEP2
     pw0 = 0.5 / FREF - 30e-12
     deck = pll_deck(band, v_pre, vdd, code, name, f"pulse(0 {vdd} {PRE_REF:.4e} 30p 30p {pw0:.6e} {1 / FREF:.6e})",
-                    held_sources(v_pre), control, t_max, PRE_REF)
+                    held_sources(v_pre), control, t_max, PRE_REF, solver)
     log = run_pll(deck, name)
     marks = {k: sr.meas(log, k) for k in ("tfa", "tpred", "tref0", "trel", "tend", "tr", "vh", "dd")}
     d = sr.load(f"{name}.dat")
@@ -520,7 +526,7 @@ def body_checks(corner, steps, mode):
         sr.emit(k, v)
     if mode == "check":
         steps.start("fit", f"band {band} at the {v_pre} V preset at the loop's step and span")
-        f_pre = fit_at(band, v_pre)
+        f_pre, solver = fit_at(band, v_pre)
         steps.end("fit")
         sr.emit("f_pre_ghz", f_pre / 1e9)
         # the held vctrl lies some mV from the preset (the varactors' ripple across the preset switch): the known
@@ -528,8 +534,9 @@ def body_checks(corner, steps, mode):
         fit = (f_pre - kvco * (v_pre - 0.60), kvco, 0.0)
     else:
         fit = (N * FREF, 0.0, 0.0)        # no fit: the reference at 200 MHz, whatever the preset's frequency
+        solver = ""
     steps.start("cycles", "the whole loop on transistors: held settling, then ten reference cycles")
-    w, marks = cycles_run(band, v_pre, vdd, code, 0.0, fit)
+    w, marks = cycles_run(band, v_pre, vdd, code, 0.0, fit, solver=solver)
     steps.end("cycles")
     _, _, err_tr, _, dv = cycles_checks(corner, w, marks, 0.0, judge_miss=(mode == "check"))
     sign_figures(err_tr, dv, dv, 1e3, "mV of vctrl", "cycles_dv_gain_mv_per_ps")   # no pump measured: dV alone
@@ -575,7 +582,7 @@ def body_loop(corner, steps):
         jp = pool.submit(blocks.pump_at, v_pre, vdd, FREF)
         jc = pool.submit(blocks.vctrl_load, band, v_pre, vdd)
         js = pool.submit(blocks.line_share, vdd, code, v_pre)
-        f_pre, (icp_dc, c_cp, icp, e_pump), c_var = jf.result(), jp.result(), jc.result()
+        (f_pre, solver), (icp_dc, c_cp, icp, e_pump), c_var = jf.result(), jp.result(), jc.result()
         share = js.result()
     steps.end("fit")
     c_node = c_cp + c_var                     # vctrl's capacitance: the pump's C_lf and the varactors' load
@@ -621,7 +628,7 @@ def body_loop(corner, steps):
 
     steps.start("cycles", f"the whole loop on transistors: held settling, ten reference cycles after a "
                 f"{STEP * 1e12:.0f} ps step, {CYCLES2} after a {STEP2 * 1e12:.0f} ps step")
-    w, marks = cycles_run(band, v_pre, vdd, code, e_set, fit, second=True)
+    w, marks = cycles_run(band, v_pre, vdd, code, e_set, fit, second=True, solver=solver)
     steps.end("cycles")
     t_ref, t_fb, err_tr, v_win, dv = cycles_checks(corner, w, marks, e_set, judge_miss=True)
     # the pump's net charge per cycle as charge over the pump's DC current: the node's whole capacitance times dV

@@ -621,6 +621,18 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   53.75 ns on a falling edge of the bias cell's reference clock; the same deck text had run in every CI before the
   oscillator's filters. Hand runs of that deck with reltol 5e-4, trtol 1 or gear all ran through. Fix: the fit runs
   again once with reltol 5e-4 (tighter than the default) when its transient stops so (benches/loop.py fit_at).
-- **The loop bench's settling run then stopped at ss (open).** CI of 62f85e7: after the fit's retry the settling
-  run's deck (loop_va) failed its operating point at the bias cell's pnp; CI ended red (317.6 CPU-minutes). Not yet
-  mended: loop_va does not go through run_pll's OP_RETRIES.
+- **The loop bench's settling run then stopped at ss.** CI of 62f85e7 and the official CI of 323ab2c: after the
+  fit's retry the settling run's deck (loop_va) failed its operating point at the bias cell's pnp ("Transient op
+  failed"); CI ended red (317.6 and 272.2 CPU-minutes). Cause: loop_va was run with the plain Newton start alone,
+  while the transistor decks go through run_pll's solver retries. Fix: loop_va through run_pll, which also takes
+  ngspice's "Transient op failed" wording; at ss it then converged with `noopiter` (loop bench run at ss).
+- **The hand-over at ss then missed by 5.8 ps (limit 5 ps).** That loop bench run at ss: the fit, run again with
+  reltol 5e-4, predicted the held loop's period 4.1 ps short, while the cycles deck ran at the default reltol. The
+  trapezoidal rule's frequency error depends on the steps reltol sets: the same cycles deck with reltol 5e-4 (hand
+  run) held a period 0.6 ps shorter and missed by 4.7 ps. Fix: the cycles deck runs with the fit's own solver
+  option (benches/loop.py, fit_at and pll_deck's `solver`). What remains, about 3.5 ps a period between the fit
+  deck and the whole loop at ss, is inside the limit and not yet traced (the filtered oscillator's slow start is
+  one candidate).
+- **A planted fault stopped applying.** The wrong_handover patch (tests/faults/) was written on the fit before its
+  retry path and failed to apply in the official CI of 323ab2c ("1 out of 1 hunk FAILED"). Written again as one line
+  at the top of fit_at, so that both of its paths measure 50 mV off.
