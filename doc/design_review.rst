@@ -408,7 +408,8 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
      - signoff's faults: ``clf_double`` and ``clf_triple`` (spec:phase_margin)
      - CI of 08cbf59: clf_triple caught (43.6 / 43.6 / 47.1 degrees at ss at 195 / 200 / 205 MHz against at least
        50; 47.3 at tt, 46.8 at ff); clf_double not caught, a listed miss (50.2 degrees at ss, 42-45 with the first
-       cut's line)
+       cut's line). CI of a65dc95, with the noise issue's line and filtered oscillator: both caught, clf_double 52.6 / 47.7 / 51.5 degrees at
+       ss (53.0-55.1 at tt, 56.5-57.1 at ff), clf_triple 46.1 / 46.1 / 44.7 at ss; the listed miss is removed
    * - K15
      - CI had no room for what is still to come (211 CPU-minutes before the noise model, the drawn block, the spur,
        the flow and bring-up)
