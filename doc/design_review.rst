@@ -11,8 +11,8 @@ Where a figure comes from:
 
 - "CI" is ``signoff run signoff/woolatch.toml`` as ``.ci/run`` runs it on a clean clone (``build/signoff/woolatch/``,
   each bench's log in ``spec/BENCH/CORNER/command.log``); the README's results table names that run. The rows'
-  figures of "CI of ed2c1a0" were printed again, the same to the digits quoted, by CI of 08cbf59 (the README's run;
-  between the two only the simulation cache's key, the ring deck's run length and the faults changed).
+  figures of "CI of ed2c1a0" were printed again, the same to the digits quoted, by CI of 08cbf59 (the README's run
+  before issue 15's; between the two only the simulation cache's key, the ring deck's run length and the faults changed).
 - "bench run" is ``signoff sim signoff/woolatch.toml BENCH --corner C --samples 0`` run while designing, on the
   block's branch or on main after its merge (``build/.../spec/BENCH/C/command.log``); the issue's closing note lists
   which.
@@ -362,7 +362,10 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        ceiling -9.7 ps; hand runs). Fix: breakpoints every 10 ps about the reference edges of the last 60 cycles; the
        Verilog-A oscillator's deck presents the varactors' measured load on vctrl and draws no current from it
      - loop bench ``va_error_ps``, ``cycles_zero_charge_error_ps``, ``pump_zero_ps`` and ``equilibria_spread_ps``
-     - CI of ed2c1a0: settling run / ten cycles' zero-charge error / pump's zero-charge offset +2.1 / +2.6 / +3.7 ps at tt, -2.2 / -5.3 / -4.9 ps at ss, -0.7 / -0.8 / -0.4 ps at ff: spread 1.6 / 3.1 / 0.4 ps; at ss 0.1 ps over the 3 ps asked (the cause of the rest not found; doc/failures.md)
+     - CI of ed2c1a0: settling run / ten cycles' zero-charge error / pump's zero-charge offset +2.1 / +2.6 / +3.7 ps at tt, -2.2 / -5.3 / -4.9 ps at ss, -0.7 / -0.8 / -0.4 ps at ff: spread 1.6 / 3.1 / 0.4 ps; at ss 0.1 ps over the 3 ps asked (the cause of the rest not found; doc/failures.md). CI of a65dc95, with the noise issue's line and filtered
+       oscillator: +9.1 / +9.5 / +3.7 ps at tt, +7.4 / +3.3 / -4.9 ps at ss, +5.2 / +5.1 / +1.6 ps at ff: spread 5.8 /
+       12.3 / 3.5 ps, over the 3 ps at tt and ss; both loop runs moved, the pump bench did not; cause not yet traced
+       (pending: equilibria-spread)
    * - K9
      - a restart during calibration keeps a stale count
      - high
@@ -403,7 +406,7 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
      - no circuit fault moved a model row
      - high
      - a planted C_lf at twice its value (tests/faults/clf_double.patch) aimed at phase_margin; with the split delay
-       line it no longer fails that row (a listed miss, signoff/pending), so C_lf at three times
+       line it no longer failed that row (then a listed miss), so C_lf at three times
        (tests/faults/clf_triple.patch) is added on the same row; C_lf at a quarter stays on pump_clf
      - signoff's faults: ``clf_double`` and ``clf_triple`` (spec:phase_margin)
      - CI of 08cbf59: clf_triple caught (43.6 / 43.6 / 47.1 degrees at ss at 195 / 200 / 205 MHz against at least
@@ -422,8 +425,8 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
      - ``.ci/run`` prints each bench's CPU time (its ``cpu_bench_min`` lines) and the faults' remainder
      - not met: 253.3 CPU-minutes in CI of 08cbf59 (spec 183.0, faults and checks 69.3, pytest 0.6) against 200
        (290.3 in CI of ed2c1a0, before the shared fault cache and the key by content, without clf_triple). What
-       remains is simulation the rows, corners, samples, cycles and faults ask for. Breakdown in signoff/pending
-       (ci-cpu-budget)
+       remains is simulation the rows, corners, samples, cycles and faults ask for. CI of a65dc95, with the noise
+       part: 321.5 (spec 223.8, faults and checks 96.7, pytest 0.7). Breakdown in signoff/pending (ci-cpu-budget)
    * - Q1
      - K4's larger devices would slow the V-to-I that K3 must speed up
      - high

@@ -32,37 +32,37 @@ switch and holds the detector's flip-flops cleared, so no pump current fights th
 
 ## Results
 
-From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone of the commit 08cbf59 ("CI's budget
-(issue 14): ...") (CI=true, an empty HOME, the shared folder beside it) on 2026-12-23: exit 0, verdict `SIGNOFF
-OPEN`, spec 25 of 34 items, faults 5 of 6 (the one not caught, clf_double, is a listed miss in signoff/pending),
-253.3 CPU-minutes (`.ci/run`'s own count; about 40 minutes on 8 cores). Only documents changed after it: this README,
-doc/design_review.rst, doc/failures.md, the reasons in signoff/pending and the tuning plot, copied from that clone.
-The table is that run's `build/signoff/woolatch/spec/table.md`, copied as it was written; "worst" is the worst
-corner, reference or mismatch sample, and "met on the schematic" means that no layout is extracted yet. The
-project's own rows (the pump's matching and capacitor, the detector's pulse, hold drift, the delay line's sign,
-flatness, span, pulse and ring) follow the specification's. The loop rows (settled error, correction,
-model_agreement, power) are at the band and trim code that the controller's rule chooses from the loop bench's own
-measurement of the blocks, the model bench's at the same corner.
+From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone of the commit a65dc95 ("loop bench: the
+cycles deck runs with the fit's own solver option ...", issue 15, the noise part) (CI=true, an empty HOME, the shared
+folder beside it) on 2026-12-23: every row and fault as in the table and lines below, but the verdict `SIGNOFF FAIL`,
+on two rows of signoff/pending under which nothing failed any more (the jitter stretch row, which signoff prints as
+a note, and clf_double, a listed miss that CI now catches); the next commit mends the list. 321.5 CPU-minutes
+(`.ci/run`'s own count; about 62 minutes on 8 cores). The table is that run's `build/signoff/woolatch/spec/table.md`,
+copied as it was written; "worst" is the worst corner, reference or mismatch sample, and "met on the schematic"
+means that no layout is extracted yet. The project's own rows (the pump's matching and capacitor, the detector's
+pulse, hold drift, the delay line's sign, flatness, span, pulse and ring) follow the specification's. The loop rows
+(settled error, correction, model_agreement, power) are at the band and trim code that the controller's rule
+chooses from the loop bench's own measurement of the blocks, the model bench's at the same corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency reached over all bands, control voltage over the pump's output window | at most 6.24 | 6.167 | GHz | ss | 5.9623 | 6.167 | met on the schematic |
-| highest frequency reached over all bands, control voltage over the pump's output window | at least 6.56 | 6.6358 | GHz | ff | 6.6358 | 7.1952 | met on the schematic |
-| least overlap of adjacent bands, as a share of the lower band's tuning span | at least 10 | 13.299 | % | ff | 13.299 | 28.194 | met on the schematic |
-| closed-loop -3 dB bandwidth after trim | at least 3 | 3.0931 | MHz | ff | 3.0931 | 4.9386 | met on the schematic |
-| closed-loop -3 dB bandwidth after trim | at most 6 | 4.9386 | MHz | ss | 3.0931 | 4.9386 | met on the schematic |
-| open-loop phase margin after trim | at least 50 | 59.474 | deg | ss | 59.474 | 65.969 | met on the schematic |
-| closed-loop peaking after trim | at most 1 | 0.0065691 | dB | ss | 0 | 0.0065691 | met on the schematic (stretch) |
-| from the end of band search until the detector's phase error stays within 1 % of the reference period | at most 10 | 1.975 | us | ff | 1.715 | 1.975 | met on the schematic |
-| integrated 10 kHz to 100 MHz, reference floor -150 dBc/Hz, from .noise and simulated sensitivities | at most 1.5 |  | ps rms |  |  |  | not measured |
-| jitter_stretch | at most 1.1 |  | ps rms |  |  |  | not measured (stretch) |
-| magnitude of the settled phase error at the detector inputs, every block on transistors | at most 40 | 2.1647 | ps | ss | 0.73082 | 2.1647 | met on the schematic |
-| magnitude of the pump's net correction per reference cycle, as charge over pump current | at most 40 | 25.908 | ps | ff | 17.586 | 25.908 | met on the schematic |
-| magnitude of the settled phase error of the whole loop on transistors, settling from a preset band, control voltage and phase error | at most 40 | 2.6526 | ps | tt | 2.6526 | 2.6526 | met on the schematic |
-| largest difference between model and transistors on a phase step, as a share of the step | at most 20 | 6.9179 | % | ff | 4.9531 | 6.9179 | met on the schematic |
-| power | at most 36 | 16.334 | mW | tt | 16.334 | 16.334 | met on the schematic |
-| magnitude of the phase offset at the detector inputs where the pump's net charge is zero | at most 40 | 10.645 | ps | tt sample 24 | 1.0798 | 10.645 | met on the schematic |
-| the same offset without mismatch, at every corner | at most 40 | 4.8997 | ps | ss | 1.6625 | 4.8997 | met on the schematic |
+| lowest frequency reached over all bands, control voltage over the pump's output window | at most 6.24 | 6.1656 | GHz | ss | 5.9459 | 6.1656 | met on the schematic |
+| highest frequency reached over all bands, control voltage over the pump's output window | at least 6.56 | 6.6207 | GHz | ff | 6.6207 | 7.1954 | met on the schematic |
+| least overlap of adjacent bands, as a share of the lower band's tuning span | at least 10 | 15.201 | % | ff | 15.201 | 28.252 | met on the schematic |
+| closed-loop -3 dB bandwidth after trim | at least 3 | 3.0349 | MHz | ff | 3.0349 | 4.7324 | met on the schematic |
+| closed-loop -3 dB bandwidth after trim | at most 6 | 4.7324 | MHz | ss | 3.0349 | 4.7324 | met on the schematic |
+| open-loop phase margin after trim | at least 50 | 61.2 | deg | ss | 61.2 | 66.155 | met on the schematic |
+| closed-loop peaking after trim | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic (stretch) |
+| from the end of band search until the detector's phase error stays within 1 % of the reference period | at most 10 | 1.9333 | us | ff | 1.72 | 1.9333 | met on the schematic |
+| integrated 10 kHz to 100 MHz, reference floor -150 dBc/Hz, from .noise and simulated sensitivities | at most 1.5 | 1.3687 | ps rms | ff | 0.97559 | 1.3687 | met on the schematic |
+| jitter_stretch | at most 1.1 | 1.3687 | ps rms | ff | 0.97559 | 1.3687 | missed on the schematic (stretch) |
+| magnitude of the settled phase error at the detector inputs, every block on transistors | at most 40 | 9.125 | ps | tt | 5.1654 | 9.125 | met on the schematic |
+| magnitude of the pump's net correction per reference cycle, as charge over pump current | at most 40 | 27.585 | ps | ff | 15.542 | 27.585 | met on the schematic |
+| magnitude of the settled phase error of the whole loop on transistors, settling from a preset band, control voltage and phase error | at most 40 | 10.314 | ps | tt | 10.314 | 10.314 | met on the schematic |
+| largest difference between model and transistors on a phase step, as a share of the step | at most 20 | 4.3638 | % | ss | 3.2321 | 4.3638 | met on the schematic |
+| power | at most 36 | 17.886 | mW | tt | 17.886 | 17.886 | met on the schematic |
+| magnitude of the phase offset at the detector inputs where the pump's net charge is zero | at most 40 | 10.647 | ps | tt sample 24 | 1.074 | 10.647 | met on the schematic |
+| the same offset without mismatch, at every corner | at most 40 | 4.9027 | ps | ss | 1.6312 | 4.9027 | met on the schematic |
 | ref_spur | at most -40 |  | dBc |  |  |  | not measured |
 | ref_spur_stretch | at most -45 |  | dBc |  |  |  | not measured (stretch) |
 | logic_bench | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -75,12 +75,12 @@ measurement of the blocks, the model bench's at the same corner.
 | flow_antenna | at most 0 |  |  |  |  |  | not measured |
 | largest magnitude of the pump's (Iup - Idn)/mean over 0.45-0.75 V, at the corner's own vdd (1.14 V at ss; tt and ff at 1.14 V are crossings) | at most 2 | 0.5949 | % | ss | 0.14341 | 0.5949 | met on the schematic |
 | largest magnitude of the pump's (Iup - Idn)/mean over 0.35-0.85 V, at the corner's own vdd (1.14 V at ss; tt and ff at 1.14 V are crossings) | at most 5 | 1.8776 | % | ss | 0.22677 | 1.8776 | met on the schematic |
-| the detector's minimum pulse: the longer of up and dn at zero offset, with the pump as its load | at most 250 | 234.07 | ps | ss | 121.85 | 234.07 | met on the schematic |
+| the detector's minimum pulse: the longer of up and dn at zero offset, with the pump as its load | at most 250 | 234.07 | ps | ss | 121.84 | 234.07 | met on the schematic |
 | the loop capacitor as the pump holds it (four cap_cmim units and the pump's own output, 1 MHz AC at 0.60 V): the plan's 4 pF with the kit's MIM spread (3.8-4.6 pF over the corners) | at least 3.5, at most 5 | 3.7754 | pF | ff | 3.7754 | 4.6112 | met on the schematic |
 | largest departure of vctrl from the 0.60 V preset over 20 reference cycles with hold = 1 and a running detector (ref 200 MHz, feedback 1 ns late and 10 % slower), vctrl on the pump's own C_lf | at most 5 | 0.006741 | mV | ss | 0.001601 | 0.006741 | met on the schematic |
-| least delay gain over the 16 trim codes at 0.45, 0.60 and 0.75 V: positive, the line shortens as vctrl rises | at least 0.1 | 0.79862 | ns/V | ss | 0.79862 | 0.86389 | met on the schematic |
-| delay gain over 0.45-0.75 V: the largest departure from its mean, worst over the 16 trim codes | at most 20 | 18.878 | % | ff | 13.244 | 18.878 | met on the schematic |
-| delay gain at 0.60 V of the top trim code over that of the lowest | at least 3.5 | 3.6133 | ratio | ss | 3.6133 | 3.7716 | met on the schematic |
+| least delay gain over the 16 trim codes at 0.45, 0.60 and 0.75 V: positive, the line shortens as vctrl rises | at least 0.1 | 0.65112 | ns/V | ss | 0.65112 | 0.75614 | met on the schematic |
+| delay gain over 0.45-0.75 V: the largest departure from its mean, worst over the 16 trim codes | at most 20 | 17.742 | % | ss | 14.448 | 17.742 | met on the schematic |
+| delay gain at 0.60 V of the top trim code over that of the lowest | at least 3.5 | 3.7538 | ratio | tt | 3.7538 | 3.835 | met on the schematic |
 | the top trim code at 0.35 V passes every 2.5 ns pulse of a 200 MHz input whole and rail to rail | at least 1 | 1 | pass | tt | 1 | 1 | met on the schematic |
 | the ring closed while a 200 MHz input runs in the line carries one edge | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
 
@@ -88,56 +88,68 @@ The same run's benches printed, beside their rows (each from `build/signoff/wool
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| vco power (mW) (`osc.vco_power_mw`) | 3.90 | 3.02 | 4.91 |
-| supply pushing (MHz/V) (`osc.pushing_mhz_per_v`) | -685 | -748 | -546 |
-| lock-voltage shift, 5 % supply step (V) (`osc.vlock_shift_v`) | 0.163 | 0.130 | 0.193 |
+| vco power (mW) (`osc.vco_power_mw`) | 3.93 | 3.03 | 4.99 |
+| supply pushing (MHz/V) (`osc.pushing_mhz_per_v`) | -749 | -771 | -666 |
+| lock-voltage shift, 5 % supply step (V) (`osc.vlock_shift_v`) | 0.176 | 0.134 | 0.229 |
 | Icp (uA) (`pump.icp_ua`) | 338 | 361 | 311 |
 | C_lf (pF) (`pump.c_lf_pf`) | 4.20 | 4.61 | 3.78 |
-| static phase error without mismatch (ps) (`pump.spe_ps`) | 4.17 | 4.90 | 1.66 |
-| least share of a vctrl step on the next edge, codes the rule can pick (%) (`vcdl.share_min_pct`) | 97.7 | 91.8 | 97.6 |
-| zeta at 195 / 200 / 205 MHz after trim (`model.zeta_f195`, `_f200`, `_f205`) | 0.76 / 0.82 / 0.84 | 0.69 / 0.69 / 0.77 | 0.74 / 0.82 / 0.81 |
-| g = Icp/(fref C_lf) at 200 MHz (V) (`model.g_v_f200`) | 0.457 | 0.445 | 0.470 |
-| band and trim code at 200 MHz (`model.band_f200`, `model.code_f200`; the loop bench's `band`, `trim_code` equal) | 9, 12 (9, 12) | 11, 13 (11, 13) | 5, 11 (5, 11) |
-| preset the loop is held at and released from (V) (`loop.vpre_v`) | 0.60 | 0.45 | 0.75 |
-| settled error of the settling run, signed (ps) (`loop.va_error_ps`) | 2.09 | -2.16 | -0.73 |
-| transistor cycles' own zero-charge error (ps) (`loop.cycles_zero_charge_error_ps`) | 2.65 | -5.26 | -0.84 |
-| pump's zero-charge offset at the preset (ps) (`loop.pump_zero_ps`) | 3.69 | -4.90 | -0.42 |
-| spread of those three equilibria (ps) (`loop.equilibria_spread_ps`) | 1.60 | 3.09 | 0.42 |
-| hand-over miss (ps) (`loop.handover_miss_ps`) | 1.57 | 4.56 | 0.24 |
-| charge gain, model / cycles (mV/ps) (`loop.g_model_mv_per_ps`, `loop.g_cycles_mv_per_ps`) | 0.0914 / 0.0909 | 0.0866 / 0.0870 | 0.0936 / 0.0973 |
-| model against the cycles after the 120 ps step (%) (`loop.step_error_pct`) | 4.95 | 5.15 | 6.92 |
-| whole loop on transistors from the preset: cycles to lock (`lock.lock_cycles`) | 34 | | |
-| CPU-minutes of the bench (`cpu_bench_min`): osc | 10.7 | 10.1 | 12.7 |
-| CPU-minutes of the bench (`cpu_bench_min`): vcdl | 10.6 | 10.4 | 10.8 |
-| CPU-minutes of the bench (`cpu_bench_min`): pump | 1.3 | 1.3 | 1.4 |
-| CPU-minutes of the bench (`cpu_bench_min`): model | 5.8 | 7.4 | 11.8 |
-| CPU-minutes of the bench (`cpu_bench_min`): loop | 22.0 | 18.7 | 15.8 |
-| CPU-minutes of the bench (`cpu_bench_min`): lock | 15.3 |  |  |
+| static phase error without mismatch (ps) (`pump.spe_ps`) | 4.17 | 4.90 | 1.63 |
+| least share of a vctrl step on the next edge, codes the rule can pick (%) (`vcdl.share_min_pct`) | 94.1 | 94.5 | 90.6 |
+| zeta at 195 / 200 / 205 MHz after trim (`model.zeta_f195`, `_f200`, `_f205`) | 0.74 / 0.78 / 0.79 | 0.75 / 0.74 / 0.72 | 0.82 / 0.80 / 0.83 |
+| g = Icp/(fref C_lf) at 200 MHz (V) (`model.g_v_f200`) | 0.461 | 0.447 | 0.422 |
+| band and trim code at 200 MHz (`model.band_f200`, `model.code_f200`; the loop bench's `band`, `trim_code` equal) | 9, 12 (9, 12) | 11, 14 (11, 14) | 4, 11 (4, 11) |
+| jitter at 195 / 200 / 205 MHz (ps rms) (`model.jitter_ps`, three lines) | 1.00 / 0.99 / 0.98 | 1.36 / 1.36 / 1.21 | 1.37 / 1.33 / 1.27 |
+| jitter share at 200 MHz: oscillator's ib_vco (ps) (`model.jit_oscillator_ib_vco_ps_f200`) | 0.56 | 0.27 | 1.14 |
+| jitter share at 200 MHz: delay line (bias and stages) (ps) (`model.jit_line_ps_f200`) | 0.66 | 1.23 | 0.50 |
+| jitter share at 200 MHz: vdd_vco (the supply's budget) (ps) (`model.jit_vdd_vco_ps_f200`) | 0.35 | 0.35 | 0.35 |
+| preset the loop is held at and released from (V) (`loop.vpre_v`) | 0.60 | 0.45 | 0.60 |
+| settled error of the settling run, signed (ps) (`loop.va_error_ps`) | 9.13 | 7.35 | 5.17 |
+| transistor cycles' own zero-charge error (ps) (`loop.cycles_zero_charge_error_ps`) | 9.53 | 3.33 | 5.14 |
+| pump's zero-charge offset at the preset (ps) (`loop.pump_zero_ps`) | 3.68 | -4.90 | 1.63 |
+| spread of those three equilibria (ps) (`loop.equilibria_spread_ps`) | 5.85 | 12.26 | 3.53 |
+| hand-over miss (ps) (`loop.handover_miss_ps`) | -0.82 | 4.70 | -1.47 |
+| charge gain, model / cycles (mV/ps) (`loop.g_model_mv_per_ps`, `loop.g_cycles_mv_per_ps`) | 0.0916 / 0.0880 | 0.0871 / 0.0840 | 0.0897 / 0.0940 |
+| model against the cycles after the 120 ps step (%) (`loop.step_error_pct`) | 3.23 | 4.36 | 4.29 |
+| whole loop on transistors from the preset: cycles to lock (`lock.lock_cycles`) | 36 |  |  |
+| CPU-minutes of the bench (`cpu_bench_min`): osc | 11.8 | 9.8 | 14.6 |
+| CPU-minutes of the bench (`cpu_bench_min`): vcdl | 14.8 | 13.6 | 14.8 |
+| CPU-minutes of the bench (`cpu_bench_min`): pump | 1.6 | 1.5 | 1.6 |
+| CPU-minutes of the bench (`cpu_bench_min`): model | 7.4 | 10.2 | 13.7 |
+| CPU-minutes of the bench (`cpu_bench_min`): loop | 27.0 | 25.8 | 18.3 |
+| CPU-minutes of the bench (`cpu_bench_min`): lock | 18.4 |  |  |
 
-The bandwidth at ff (3.09 MHz) meets the row (at least 3) but lies below the 3.3 MHz that the plan aims at; the
-phase margin's least, 59.5 degrees at ss, lies above the plan's 55.
+The jitter row (at most 1.5 ps rms) is met at every corner and reference; its stretch row (at most 1.1) is not, at
+ss and ff (signoff/pending, jitter-stretch). The three equilibria of the loop, which design review K8 asks within
+3 ps, are 5.8 / 12.3 / 3.5 ps apart at tt / ss / ff (1.6 / 3.1 / 0.4 in CI of 08cbf59): with the noise issue's
+line and oscillator the settling run and the transistor cycles settle 3.5-12.3 ps from the pump bench's zero-charge
+offset, and the cause is not yet found (signoff/pending, equilibria-spread); the settled errors, 9.1 ps at most, meet
+the 40 ps rows. The planted faults
+were all caught, clf_double at 47.7 degrees at ss.
 
-`.ci/run` printed the CPU time of each bench from these lines: the spec stage's benches 183.0 CPU-minutes (loop 56.6,
-osc 33.5, vcdl 31.9, model 24.9, pump 20.6 with its 30 samples at 0.5-0.8 each, lock 15.3, logic 0.3), the faults and
-signoff's own checks 69.3 (the C_lf-at-twice and C_lf-at-three-times faults' model bench at three corners 23.7 and
-23.8, the C_lf-at-a-quarter fault's pump bench 4.0, the swapped pump's and the wrong hand-over's loop checks 3.9 and
-4.8, the rest signoff's clean copies and checks), pytest 0.6: 253.3 in all, over the 200 that keep CI within two
+`.ci/run` printed the CPU time of each bench from these lines: the spec stage's benches 223.8 CPU-minutes (loop 71.1,
+vcdl 43.2, osc 36.2, model 31.3, pump 23.3 with its 30 samples at 0.5-0.9 each, lock 18.4, logic 0.3), the faults and
+signoff's own checks 96.7 (the C_lf-at-twice and C_lf-at-three-times faults' model bench at three corners 35.6 and
+35.7, the C_lf-at-a-quarter fault's pump bench 4.2, the swapped pump's and the wrong hand-over's loop checks 4.8 and
+5.7, the rest signoff's clean copies and checks), pytest 0.7: 321.5 in all, over the 200 that keep CI within two
 hours on two cores (signoff/pending, ci-cpu-budget).
 
 Plots, from the same run: the tuning curves of every band at tt (`doc/tuning_tt.png`, written by the `osc` bench at
-tt; 0.45, 0.60 and 0.75 V on bands 0, 5, 8, 10 and 15, the window's ends on the others) and the loop at tt
+tt; 0.45, 0.60 and 0.75 V on bands 0, 5, 8, 10 and 15, the window's ends on the others), the loop at tt
 (`doc/lock_tt.png`, written by the `loop` bench at tt at the rule's band and code: the Verilog-A loop settling from
-the preset, then the transistor cycles after the 20 ps and the 120 ps steps beside the model).
+the preset, then the transistor cycles after the 20 ps and the 120 ps steps beside the model) and the output's phase
+noise by source at ff, the corner with the most jitter, at 200 MHz (`doc/phase_noise_ff.png`, written by the `model`
+bench at ff as `phase_noise_ff.png` in its run folder).
 
 ![tuning curves at tt](doc/tuning_tt.png) ![lock transient at tt](doc/lock_tt.png)
 
+![phase noise by source at ff](doc/phase_noise_ff.png)
+
 What is not met or not built stands in `signoff/pending`, each item with its reason; CI prints it. Not met: the
-lock-voltage shift for a 5 % supply step (L5: a regulated oscillator supply), CI's CPU time (253.3 CPU-minutes
-against 200), and one planted fault not caught (the loop capacitor at twice its value, a listed miss; at three times
-it fails the phase margin at ss). Not built: the noise model (jitter), the drawn `pfd_cp_vcdl` and its spur bench,
-the bring-up driver and the controller's flow. The design review's findings, each with its test or run (or marked
-open with the issue that takes it), are in `doc/design_review.rst`; design failures met on the way are in
-`doc/failures.md`.
+jitter stretch row at ss and ff, the delay line's share of the jitter, the vcdl bench at three crossings, the spread
+of the loop's equilibria (K8), the lock-voltage shift for a 5 % supply step (L5: a regulated oscillator supply) and
+CI's CPU time (321.5 CPU-minutes against 200). Not built: the drawn `pfd_cp_vcdl` and its spur bench, the bring-up
+driver and the controller's flow. The design review's findings, each with its test or run (or marked open with the
+issue that takes it), are in `doc/design_review.rst`; design failures met on the way are in `doc/failures.md`.
 
 ## Set-up and use
 

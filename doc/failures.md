@@ -633,6 +633,12 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   option (benches/loop.py, fit_at and pll_deck's `solver`). What remains, about 3.5 ps a period between the fit
   deck and the whole loop at ss, is inside the limit and not yet traced (the filtered oscillator's slow start is
   one candidate).
+- **The loop's three equilibria moved apart (design review K8).** CI of a65dc95: the settling run and the transistor
+  cycles settle at +9.1 / +9.5 ps at tt and +7.4 / +3.3 ps at ss, the pump bench's zero-charge offset +3.7 and
+  -4.9 ps: spread 5.8 / 12.3 / 3.5 ps at tt / ss / ff, against 1.6 / 3.1 / 0.4 in CI of 08cbf59. Both loop runs moved
+  by about 7-9.5 ps with the line at four times in m and the filtered oscillator; the pump bench, which drives the
+  detector from its own sources, did not. Cause not yet traced; no fix yet (signoff/pending, equilibria-spread).
+  The settled errors, 9.1 ps at most, meet the 40 ps rows.
 - **A planted fault stopped applying.** The wrong_handover patch (tests/faults/) was written on the fit before its
   retry path and failed to apply in the official CI of 323ab2c ("1 out of 1 hunk FAILED"). Written again as one line
   at the top of fit_at, so that both of its paths measure 50 mV off.
