@@ -146,7 +146,8 @@ bench at ff as `phase_noise_ff.png` in its run folder).
 
 What is not met or not built stands in `signoff/pending`, each item with its reason; CI prints it. Not met: the
 jitter stretch row at ss and ff, the delay line's share of the jitter, the vcdl bench at three crossings, the spread
-of the loop's equilibria (K8), the lock-voltage shift for a 5 % supply step (L5: a regulated oscillator supply) and
+of the loop's equilibria (K8), the lock-voltage shift for a 5 % supply step (L5: a regulated oscillator supply),
+the controller's area against the tenth of the review's figure that the issue on its repairs asked (ctrl-area) and
 CI's CPU time (321.5 CPU-minutes against 200). Not built: the drawn `pfd_cp_vcdl` and its spur bench, the bring-up
 driver and the controller's flow. The design review's findings, each with its test or run (or marked open with the
 issue that takes it), are in `doc/design_review.rst`; design failures met on the way are in `doc/failures.md`.
