@@ -36,8 +36,9 @@ From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone of t
 cycles deck runs with the fit's own solver option ...", issue 15, the noise part) (CI=true, an empty HOME, the shared
 folder beside it) on 2026-12-23: every row and fault as in the table and lines below, but the verdict `SIGNOFF FAIL`,
 on two rows of signoff/pending under which nothing failed any more (the jitter stretch row, which signoff prints as
-a note, and clf_double, a listed miss that CI now catches); the next commit mends the list. 321.5 CPU-minutes
-(`.ci/run`'s own count; about 62 minutes on 8 cores). The table is that run's `build/signoff/woolatch/spec/table.md`,
+a note, and clf_double, a listed miss that CI now catches); the next commit, db09820, mends the list, and CI of
+db09820 printed the same table with exit 0 and `SIGNOFF OPEN` (spec 26 of 34 items, faults 6 of 6). 321.5
+CPU-minutes (`.ci/run`'s own count; about 62 minutes on 8 cores; 341.4 for the same simulations in CI of db09820). The table is that run's `build/signoff/woolatch/spec/table.md`,
 copied as it was written; "worst" is the worst corner, reference or mismatch sample, and "met on the schematic"
 means that no layout is extracted yet. The project's own rows (the pump's matching and capacitor, the detector's
 pulse, hold drift, the delay line's sign, flatness, span, pulse and ring) follow the specification's. The loop rows
