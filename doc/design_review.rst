@@ -377,7 +377,7 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
      - bench run on branch i16 (``make logic``): before the repair failures = 7 (KD_TABLE code 0 lo 1428-2712
        against 1461 after 11 of 14 restarts in TRIM, 6 of 8 in BAND, every RUN = 0); after, failures = 0. The
        review's code-0 choice was not reproduced: code 12 was chosen in every run, stale or clean. The planted bug
-       fails 4 cases (hand run of the bench on a patched copy); CI runs it
+       fails 4 cases (hand run of the bench on a patched copy, and CI of 4466a17)
    * - K10
      - the controller's arithmetic does not fit 100 MHz
      - high
@@ -406,7 +406,7 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
      - logic bench; planted bugs tests/faults/restart_dead.patch and wd_fb_no_clear.patch
      - bench run on branch i16: failures = 0 (7 on the RTL before the repairs, 2 of them the registers and
        relock_no_auto_tt cases). Under restart_dead 5 cases fail, under wd_fb_no_clear the w1c case (hand runs of the
-       bench on patched copies); CI runs both. The near limit has no planted bug: its two cases sit one count either
+       bench on patched copies; the same counts in CI of 4466a17). The near limit has no planted bug: its two cases sit one count either
        side of the rule's limit and compare the controller with the rule
    * - K12
      - WD_FB is set by a normal start
@@ -416,7 +416,8 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
      - logic bench case clean_start_tt (CTRL = 0x0002 for 200 cycles, then 0x0003; STATUS in TRIM and after lock);
        planted bug tests/faults/wd_fb_always_armed.patch
      - bench run on branch i16: STATUS 0x2002 in TRIM and WD_FB after lock before the repair; clean after. The
-       planted bug fails clean_start_tt and the two RUN = 0 cases (hand run on a patched copy); CI runs it
+       planted bug fails clean_start_tt and the two RUN = 0 cases (hand run on a patched copy; 3 cases in CI of
+       4466a17)
    * - K13
      - an ideal switch stood in the detector: the loop and lock decks switched the pfd's reset line to ground
      - medium

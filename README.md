@@ -38,7 +38,9 @@ folder beside it) on 2026-12-23: every row and fault as in the table and lines b
 on two rows of signoff/pending under which nothing failed any more (the jitter stretch row, which signoff prints as
 a note, and clf_double, a listed miss that CI now catches); the next commit, db09820, mends the list, and CI of
 db09820 printed the same table with exit 0 and `SIGNOFF OPEN` (spec 26 of 34 items, faults 6 of 6). 321.5
-CPU-minutes (`.ci/run`'s own count; about 62 minutes on 8 cores; 341.4 for the same simulations in CI of db09820). The table is that run's `build/signoff/woolatch/spec/table.md`,
+CPU-minutes (`.ci/run`'s own count; about 62 minutes on 8 cores; 341.4 for the same simulations in CI of db09820).
+CI of 4466a17 (issue 16, the controller's repairs) printed the same table again, exit 0, `SIGNOFF OPEN`, faults 10
+of 10 (the four new logic faults caught: 4, 5, 1 and 3 failing cases), 316.0 CPU-minutes. The table is that run's `build/signoff/woolatch/spec/table.md`,
 copied as it was written; "worst" is the worst corner, reference or mismatch sample, and "met on the schematic"
 means that no layout is extracted yet. The project's own rows (the pump's matching and capacitor, the detector's
 pulse, hold drift, the delay line's sign, flatness, span, pulse and ring) follow the specification's. The loop rows
