@@ -1,13 +1,22 @@
-"""The controller's calibration rule, in the integer arithmetic of rtl/ (pll_ctrl): band search and trim-code choice.
+"""The controller's calibration rule, in the integer arithmetic of rtl/ (pll_ctrl): band search, then the trim by
+successive approximation on the chosen band.
 
-The model applies this rule to its fitted counts and the logic bench checks that pll_ctrl reaches the same band and
-code on the counts it measured. Every step below has its line in rtl/pll_seq.sv (band search) or rtl/pll_code.sv
-(code choice); keep them in step.
+The model applies this rule to its measured blocks (model/trim.py) and the logic bench checks that pll_ctrl reaches
+the same band, code and lock position on the counts it took. Every step below has its line in rtl/pll_seq.sv (band
+search) or rtl/pll_code.sv (the trim's setup, each trial code's evaluation, the search and its decision); keep them
+in step:
+  band_search          BAND: the band and its counts n_lo, n_mid, n_hi
+  trim_setup           TRIM's start: u (the expected lock voltage) and KV (the band's slope there)
+  code_eval            one trial code's arithmetic: E (Kd_eff), the metric |5 G E^2 - rhs| and above / below
+  trim_search          the four trials on the code bits, MSB first, then the last two trials decide
+  choose_code          the exhaustive rule over all 16 codes, which the search must equal where zeta rises with the
+                       code (tests/test_trim_search.py on the recorded plants); kept as that reference
 
 Counts (clk = fref/2):
   trim:  clk cycles over 2^K_TRIM periods of the ring through the divide-by-16 prescaler,
          c = 2^K_TRIM * 16 * Tring * fref/2 = 2^(K_TRIM+3) * Tring * fref; Tring is the ring's period, about
-         2 x the line's delay and the closing gates (measured per code and preset by the model bench).
+         2 x the line's delay and the closing gates (measured per code and preset: every code by the vcdl
+         bench, the codes the search visits by the model bench).
   band:  fb_cnt edges (fout / (N*16)) over 2^K_BAND clk cycles; at lock that is the target T = 2^(K_BAND-3)
          whatever fref is.
 
@@ -87,7 +96,7 @@ def _dist(n_lo, n_hi, t):
     return 0
 
 
-def band_search(count_at, cfg=DEFAULT_CFG):
+def band_search(count_at, cfg=DEFAULT_CFG, override=None):
     """The RTL's band search, step by step. count_at(band, preset) -> count, preset in ('lo', 'mid', 'hi').
 
     1. Successive approximation on the 4 band bits, MSB first (band 0 is the fastest): a trial band t = b | bit is
@@ -102,6 +111,8 @@ def band_search(count_at, cfg=DEFAULT_CFG):
        0.35-0.85 V), else 'error'.
     4. The band taken ('ok' or 'near') is counted once more, at vpre_mid (n_mid: the curve between the presets).
     A zero count ends the search at once with 'error', and so does a zero or saturated n_mid.
+    override: a band (CTRL.BAND_OVR): that band alone is counted (lo, then hi), judged by step 3 and counted at
+    vpre_mid (step 4).
     Returns (band, n_lo, n_mid, n_hi, status); n_mid is 0 when the search ended before step 4."""
     t = band_target(cfg)
     seen = {}
@@ -122,6 +133,11 @@ def band_search(count_at, cfg=DEFAULT_CFG):
             return band, lo, mid, hi, "error"
         return band, lo, mid, hi, status
 
+    if override is not None:
+        if measure(override) is None:
+            return override, 0, 0, 0, "error"
+        pair = [override]
+        return _decide(pair, seen, t, mid_count)
     b = 0
     last = None
     for bit in (8, 4, 2, 1):
@@ -138,6 +154,11 @@ def band_search(count_at, cfg=DEFAULT_CFG):
             r = measure(band)
             if r is None:
                 return band, 0, 0, 0, "error"
+    return _decide(pair, seen, t, mid_count)
+
+
+def _decide(pair, seen, t, mid_count):
+    """band_search's steps 3 and 4 on the pair (or the override band alone)."""
     best = None
     for band in pair:  # bracketing bands, nearest centre, ties to the lower band
         lo, hi = seen[band]
@@ -182,58 +203,186 @@ def u_to_volts(u):
     return 0.45 + 0.30 * u / 256
 
 
+def trim_setup(n_lo, n_mid, n_hi, cfg=DEFAULT_CFG):
+    """The start of TRIM (pll_code's setup), from the chosen band's counts at the three presets: the expected lock
+    voltage u (0..256 over vpre_lo..vpre_hi), its volts, and KV = 256 dn(u), the band's slope there.
+    status 'error' (ERR_CAUSE 3 in the RTL) when the band's count does not rise from n_lo through n_mid to n_hi
+    (u None, kv None) or its slope carried to u is not positive (u known, kv <= 0)."""
+    out = {"u": None, "v_lock": None, "kv": None, "status": "error"}
+    if n_mid <= n_lo or n_hi <= n_mid:         # no rising count across the presets: no slope to take (pll_code)
+        return out
+    u = lock_position(n_lo, n_mid, n_hi, cfg)
+    out["u"], out["v_lock"] = u, u_to_volts(u)
+    dn1 = 2 * (n_mid - n_lo)                   # the band's slope over vpre_lo..vpre_mid, counts per 0.30 V
+    dn2 = 2 * (n_hi - n_mid)                   # over vpre_mid..vpre_hi
+    kv = 256 * dn1 + (dn2 - dn1) * (2 * u - 128)   # slope at u, x256 (at 0.525 V: dn1, at 0.675 V: dn2)
+    out["kv"] = kv
+    if kv > 0:                                 # else the halves' slopes carried past 0.525 / 0.675 V crossed zero
+        out["status"] = "ok"
+    return out
+
+
+def target_rhs(kv, cfg=DEFAULT_CFG):
+    """(3 ZETA2_Q8 KV) << (2 K_TRIM + 18 - K_BAND): 5 G E^2 equals it where zeta^2 = ZETA2_Q8 / 256."""
+    return (3 * cfg["ZETA2_Q8"] * kv) << (2 * cfg["K_TRIM"] + 18 - cfg["K_BAND"])
+
+
+def code_eval(c_lo, c_mid, c_hi, u, kv, cfg=DEFAULT_CFG):
+    """One code's arithmetic (pll_code's evaluation of a trial code) from its trim counts at the three presets, the
+    lock position u and KV of trim_setup. Returns dict(E, metric, zeta, above):
+      E       Kd_eff x 2.4 x 2^(K_TRIM+8), held in 24 bits signed
+      metric  |5 G E^2 - rhs|, the distance of zeta^2 from the target (None when E <= 0: not a candidate)
+      zeta    the same zeta in floating point (None when E <= 0)
+      above   E > 0 and 5 G E^2 >= rhs: zeta at or above the target (a lower code is wanted); E <= 0 is below
+              (no proportional gain: a higher code is wanted)."""
+    k, kb = cfg["K_TRIM"], cfg["K_BAND"]
+    g, tdiv = cfg["G_Q8"], cfg["TDIV_Q8"]
+    d1 = c_lo - c_mid                          # counts over vpre_lo..vpre_mid (delay falls as vctrl rises)
+    d2 = c_mid - c_hi                          # counts over vpre_mid..vpre_hi
+    if u <= 128:                               # ring count at the lock voltage, times 128
+        cl = 128 * c_lo - d1 * u
+    else:
+        cl = 128 * c_mid - d2 * (u - 128)
+    s = 256 * d1 + (d2 - d1) * (2 * u - 128)   # slope interpolated to u (at 0.525 V: d1, at 0.675 V: d2)
+    el = (cl >> 3) + (tdiv << k)               # tau*fref * 2^(K_TRIM+8)
+    p = (el * kv) >> (kb + 2)
+    e = max(-E_MAX - 1, min(E_MAX, s - p))
+    if e <= 0:                                 # no proportional gain left: not a candidate
+        return {"E": e, "metric": None, "zeta": None, "above": False}
+    lhs = 5 * g * e * e
+    rhs = target_rhs(kv, cfg)
+    return {"E": e, "metric": abs(lhs - rhs), "zeta": math.sqrt(lhs / (3 * kv * 2.0 ** (2 * k + 26 - kb))),
+            "above": lhs >= rhs}
+
+
+def _bad_count(counts):
+    """The RTL's ERROR for a trim count, in the order counted (lo, mid, hi): 'zero' (ERR_CAUSE 2) or 'saturated'
+    (ERR_CAUSE 4) for the first count that is 0 or 0xFFFF, else None; the counts after it are not looked at."""
+    for c in counts:
+        if c == 0:
+            return "zero"
+        if c >= COUNT_MAX:
+            return "saturated"
+    return None
+
+
 def choose_code(kd_counts, n_lo, n_mid, n_hi, cfg=DEFAULT_CFG):
-    """The trim code whose zeta^2 (with Kd_eff and Kvco at the expected lock voltage) is nearest ZETA2_Q8/256.
+    """The exhaustive rule, kept as the reference that trim_search is compared with: of all 16 codes, the one whose
+    zeta^2 (with Kd_eff and Kvco at the expected lock voltage) is nearest ZETA2_Q8/256 (code_eval's metric over the
+    codes with E > 0, ties to the lower code).
 
     kd_counts[code] = (c_lo, c_mid, c_hi) for code 0..15 (trim counts at the three presets); n_lo, n_mid, n_hi the
     chosen band's counts at the three presets.
     Returns (code, details); code is None when no code can be chosen (details['status'] = 'error')."""
-    k, kb = cfg["K_TRIM"], cfg["K_BAND"]
-    g, tdiv, z2 = cfg["G_Q8"], cfg["TDIV_Q8"], cfg["ZETA2_Q8"]
     details = {"u": None, "v_lock": None, "kv": None, "zeta": [None] * 16, "metric": [None] * 16, "E": [None] * 16,
-               "status": "ok"}
+               "above": [None] * 16, "status": "ok"}
     flat = [c for row in kd_counts for c in row]
     # zero or saturated counts end TRIM and BAND in ERROR in pll_seq; a band whose count does not rise from vpre_lo
     # through vpre_mid to vpre_hi has no slope to take (pll_code)
-    if any(c == 0 or c >= COUNT_MAX for c in flat + [n_mid]) or n_mid <= n_lo or n_hi <= n_mid:
+    if any(c == 0 or c >= COUNT_MAX for c in flat + [n_mid]):
         details["status"] = "error"
         return None, details
-    u = lock_position(n_lo, n_mid, n_hi, cfg)
-    details["u"], details["v_lock"] = u, u_to_volts(u)
-    dn1 = 2 * (n_mid - n_lo)                   # the band's slope over vpre_lo..vpre_mid, counts per 0.30 V
-    dn2 = 2 * (n_hi - n_mid)                   # over vpre_mid..vpre_hi
-    kv = 256 * dn1 + (dn2 - dn1) * (2 * u - 128)   # slope at u, x256 (at 0.525 V: dn1, at 0.675 V: dn2)
-    details["kv"] = kv
-    if kv <= 0:                                # the halves' slopes carried past 0.525 / 0.675 V crossed zero
+    setup = trim_setup(n_lo, n_mid, n_hi, cfg)
+    details.update(u=setup["u"], v_lock=setup["v_lock"], kv=setup["kv"])
+    if setup["status"] != "ok":
         details["status"] = "error"
         return None, details
-    rhs = (3 * z2 * kv) << (2 * k + 18 - kb)
     best = None
     for code in range(16):
-        c_lo, c_mid, c_hi = kd_counts[code]
-        d1 = c_lo - c_mid                      # counts over vpre_lo..vpre_mid (delay falls as vctrl rises)
-        d2 = c_mid - c_hi                      # counts over vpre_mid..vpre_hi
-        if u <= 128:                           # ring count at the lock voltage, times 128
-            cl = 128 * c_lo - d1 * u
-        else:
-            cl = 128 * c_mid - d2 * (u - 128)
-        s = 256 * d1 + (d2 - d1) * (2 * u - 128)   # slope interpolated to u (at 0.525 V: d1, at 0.675 V: d2)
-        el = (cl >> 3) + (tdiv << k)           # tau*fref * 2^(K_TRIM+8)
-        p = (el * kv) >> (kb + 2)
-        e = max(-E_MAX - 1, min(E_MAX, s - p))
-        details["E"][code] = e
-        if e <= 0:
-            continue                           # no proportional gain left: not a candidate
-        lhs = 5 * g * e * e
-        metric = abs(lhs - rhs)
-        details["metric"][code] = metric
-        details["zeta"][code] = math.sqrt(lhs / (3 * kv * 2.0 ** (2 * k + 26 - kb)))   # the equation above
-        if best is None or metric < best[0]:
-            best = (metric, code)
+        ev = code_eval(*kd_counts[code], setup["u"], setup["kv"], cfg)
+        for key in ("E", "metric", "zeta", "above"):
+            details[key][code] = ev[key]
+        if ev["metric"] is not None and (best is None or ev["metric"] < best[0]):
+            best = (ev["metric"], code)
     if best is None:
         details["status"] = "error"
         return None, details
     return best[1], details
+
+
+def trim_search(count_code, n_lo, n_mid, n_hi, cfg=DEFAULT_CFG, override=None):
+    """The RTL's trim by successive approximation (pll_seq TRIM with pll_code), step by step.
+
+    count_code(code) -> (c_lo, c_mid, c_hi): the trial code's trim counts at vpre_lo, vpre_mid, vpre_hi, asked once
+    per trial in the RTL's order. n_lo, n_mid, n_hi: the chosen band's counts.
+    1. Setup (trim_setup): u and KV; an error ends the search (ERR_CAUSE 3), before any code is counted.
+    2. Four trials on the code bits, MSB first, from b = 0: trial = b | bit is counted and evaluated (code_eval);
+       'above' (zeta at or above the target) clears the bit (b unchanged) and makes the trial the upper candidate;
+       not above (below, or E <= 0) keeps it (b = trial) and makes it the lower candidate.
+    3. The pair is b and b + 1: b + 1 the last cleared trial, b the last kept one. If no trial was kept (b = 0),
+       code 0 is counted and evaluated as a fifth trial and is the lower candidate whatever its answer; if every
+       trial was kept (b = 15) there is no upper candidate.
+    4. Of the candidates with E > 0, the smaller metric, ties to the lower code; none: error (ERR_CAUSE 3).
+    A trim count of 0 or 0xFFFF ends the search at once in error (ERR_CAUSE 2 or 4), as in the RTL.
+    Under zeta rising with the code (and the codes with E <= 0 below those with E > 0), the pair straddles the target
+    and this is choose_code's code on the same counts.
+
+    override: a code (CTRL.TRIM_OVR): no search; that code alone is counted, and evaluated when the setup succeeded;
+    it is the code whatever its E (status 'ok' unless a count is 0 or saturated; a setup error is kept in
+    details['setup']).
+
+    Returns (code, details): code None on error; details: u, v_lock, kv, setup ('ok' or 'error'), status ('ok' or
+    'error'), cause (None, 'setup', 'zero', 'saturated', 'no_code'), visited (codes in the order counted), counts
+    {code: (c_lo, c_mid, c_hi)}, E, metric, zeta, above {code: value} for each code evaluated, lower and upper (the
+    candidates' codes, None where there is none), chosen_counts (the chosen code's counts, None on error)."""
+    setup = trim_setup(n_lo, n_mid, n_hi, cfg)
+    d = {"u": setup["u"], "v_lock": setup["v_lock"], "kv": setup["kv"], "setup": setup["status"], "status": "ok",
+         "cause": None, "visited": [], "counts": {}, "E": {}, "metric": {}, "zeta": {}, "above": {}, "lower": None,
+         "upper": None, "chosen_counts": None}
+
+    def fail(cause):
+        d["status"], d["cause"] = "error", cause
+        return None, d
+
+    def trial(code, evaluate=True):
+        """Count and evaluate one code; False on a zero or saturated count."""
+        counts = tuple(count_code(code))
+        d["visited"].append(code)
+        d["counts"][code] = counts
+        bad = _bad_count(counts)
+        if bad:
+            d["cause"] = bad
+            return False
+        if evaluate:
+            ev = code_eval(*counts, setup["u"], setup["kv"], cfg)
+            for key in ("E", "metric", "zeta", "above"):
+                d[key][code] = ev[key]
+        return True
+
+    if override is not None:
+        if not trial(override, evaluate=setup["status"] == "ok"):
+            return fail(d["cause"])
+        d["lower"], d["chosen_counts"] = override, d["counts"][override]
+        return override, d
+    if setup["status"] != "ok":
+        return fail("setup")
+    b, lower, upper = 0, None, None
+    for bit in (8, 4, 2, 1):
+        t = b | bit
+        if not trial(t):
+            return fail(d["cause"])
+        if d["above"][t]:
+            upper = t                          # the bit cleared
+        else:
+            b = lower = t                      # the bit kept
+    if lower is None:                          # b = 0 never kept: code 0 is the lower candidate
+        if not trial(0):
+            return fail(d["cause"])
+        lower = 0
+    d["lower"], d["upper"] = lower, upper
+    best = None
+    for code in (lower, upper):                # the lower first: a tie keeps it
+        if code is not None and d["metric"][code] is not None and (best is None or d["metric"][code] < best[0]):
+            best = (d["metric"][code], code)
+    if best is None:
+        return fail("no_code")
+    d["chosen_counts"] = d["counts"][best[1]]
+    return best[1], d
+
+
+def trim_search_override(count_code, code, n_lo, n_mid, n_hi, cfg=DEFAULT_CFG):
+    """CTRL.TRIM_OVR: trim_search with override=code."""
+    return trim_search(count_code, n_lo, n_mid, n_hi, cfg, override=code)
 
 
 def zeta_float(kd_s_per_v, kvco_hz_per_v, tau_s, fref_hz, g_v, n=32):

@@ -1,19 +1,26 @@
 """The controller's trim applied to measured blocks: the same arithmetic as the logic (model/rule.py, written with
 the RTL), fed with counts made from the measured ring periods and band frequencies.
 
-Sequence (Woolatch architecture, Logic): TRIM_MEASURE counts clk over prescaled ring periods for every code at
-vpre_lo, vpre_mid and vpre_hi; BAND searches the bands with counts at vpre_lo and vpre_hi, then counts the chosen band
-at vpre_mid as well; then the code is chosen by arithmetic from those counts. The rule module is passed in (model.rule
-in the bench; a stand-in in the tests).
+Sequence (Woolatch architecture, Logic): BAND searches the bands with counts at vpre_lo and vpre_hi, then counts the
+chosen band at vpre_mid as well; TRIM then searches the code by successive approximation on that band, counting each
+trial code's ring at vpre_lo, vpre_mid and vpre_hi (about five codes: rule.trim_search). The ring periods are asked
+for only for the codes the search visits. The rule module is passed in (model.rule in the benches; a stand-in in the
+tests).
 """
 import numpy as np
 
 PRESETS = (0.45, 0.60, 0.75)   # vpre_lo, vpre_mid, vpre_hi
 
 
-def kd_counts(rule, ring_period, fref, cfg, codes=range(16)):
-    """Per code, the trim counts at the three presets: [(n_lo, n_mid, n_hi), ...] in code order."""
-    return [tuple(rule.trim_count(ring_period[(c, v)], fref, cfg) for v in PRESETS) for c in codes]
+def code_counts(rule, ring_period_at, fref, cfg, code):
+    """One code's trim counts at the three presets: (c_lo, c_mid, c_hi), from ring_period_at(code, v) -> s."""
+    return tuple(rule.trim_count(ring_period_at(code, v), fref, cfg) for v in PRESETS)
+
+
+def kd_counts(rule, ring_period_at, fref, cfg, codes=range(16)):
+    """Per code, the trim counts at the three presets: [(c_lo, c_mid, c_hi), ...] in code order (every code's: the
+    exhaustive rule's table, rule.choose_code; the trim itself asks only for the codes it visits)."""
+    return [code_counts(rule, ring_period_at, fref, cfg, c) for c in codes]
 
 
 def search_band(rule, freq_at, fref, cfg):
@@ -33,13 +40,28 @@ def search_band(rule, freq_at, fref, cfg):
     return rule.band_search(count_at, cfg), asked
 
 
-def trim(rule, freq_at, ring_period, fref, cfg=None):
-    """Band and code at one reference: dict with band, n_lo, n_mid, n_hi, status, code, details, bands asked."""
+def trim(rule, freq_at, ring_period_at, fref, cfg=None, override=None):
+    """Band and code at one reference, in the controller's order: the band search on freq_at(band, v) -> Hz, then
+    the trim's search on ring_period_at(code, v) -> s, asked only for the codes the search visits (override: CTRL's
+    trim override, that code alone).
+    Returns a dict: band, n_lo, n_mid, n_hi, status (the band search's), code (None when the calibration cannot
+    succeed: a band search in error, or the trim's error in details['status'] and details['cause']), details
+    (rule.trim_search's: u, v_lock, kv, visited, counts, E, metric, zeta, above, ...), asked (the bands counted),
+    visited (the codes counted, in order)."""
     cfg = rule.DEFAULT_CFG if cfg is None else cfg
     (band, n_lo, n_mid, n_hi, status), asked = search_band(rule, freq_at, fref, cfg)
-    code, details = rule.choose_code(kd_counts(rule, ring_period, fref, cfg), n_lo, n_mid, n_hi, cfg)
+    if status == "error":              # the controller ends in ERROR before TRIM
+        code, details = None, {"u": None, "v_lock": None, "kv": None, "status": "error", "cause": "band_search",
+                               "visited": []}
+    else:
+        def count_code(c):
+            return code_counts(rule, ring_period_at, fref, cfg, c)
+        if override is None:
+            code, details = rule.trim_search(count_code, n_lo, n_mid, n_hi, cfg)
+        else:
+            code, details = rule.trim_search(count_code, n_lo, n_mid, n_hi, cfg, override=override)
     return {"band": band, "n_lo": n_lo, "n_mid": n_mid, "n_hi": n_hi, "status": status, "code": code,
-            "details": details, "asked": asked}
+            "details": details, "asked": asked, "visited": list(details.get("visited", []))}
 
 
 def lock_voltage(vs, fs, target, window=None):

@@ -35,19 +35,13 @@ module pll_ctrl (
   logic [7:0]  wait_n, lock_n, g_q8, tdiv_q8;
   logic [9:0]  zeta2_q8;
   logic [15:0] bias_wait, acq_timeout;
-  logic [3:0]  kd_acode;
-  logic [1:0]  kd_apreset;
-  logic [15:0] kd_adata;
 
   logic        m_start, m_trim, m_done, m_zero, m_sat, m_counting;
   logic [15:0] m_count;
-  logic        c_start, c_done, c_err;
+  logic        c_start, c_req, c_counted, c_done, c_err, c_u_ok, c_pos, c_above;
   logic [3:0]  c_code, c_rcode;
   logic [8:0]  c_u, u_q;
-  logic [15:0] c_lo, c_mid, c_hi;
-  logic        kd_we;
-  logic [3:0]  kd_code;
-  logic [1:0]  kd_preset;
+  logic [15:0] cur_clo, cur_cmid, cur_chi, c_clo, c_cmid, c_chi;
 
   logic [3:0]  state, band_q, code_q;
   logic        cal_done, err, near_band, lol_set, wd_clk_set, wd_fb_set, lol_q;
@@ -59,9 +53,10 @@ module pll_ctrl (
       .clk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
       .run, .auto_en, .band_ovr, .trim_ovr, .restart, .band_ovr_val, .trim_ovr_val,
       .k_trim, .k_band, .k_lock, .lock_tol, .wait_n, .lock_n, .g_q8, .tdiv_q8, .lol_n, .zeta2_q8,
-      .bias_wait, .acq_timeout, .kd_acode, .kd_apreset,
+      .bias_wait, .acq_timeout,
       .state, .locked(locked_q), .cal_done, .err, .near_band, .err_cause, .lol_set, .wd_clk_set, .wd_fb_set,
-      .band_q, .code_q, .kd_adata, .nlo_q, .nmid_q, .nhi_q, .lock_time, .u_q, .lol_q);
+      .band_q, .code_q, .code_pos(c_pos), .code_above(c_above), .tclo(c_clo), .tcmid(c_cmid), .tchi(c_chi),
+      .nlo_q, .nmid_q, .nhi_q, .lock_time, .u_q, .lol_q);
 
   // RESTART or RUN = 0 aborts the count and the arithmetic in progress in the same cycle as the sequencer leaves
   // its state, so that neither finishes into the next calibration (design review K9).
@@ -72,23 +67,22 @@ module pll_ctrl (
       .clk, .rst_n, .start(m_start), .cancel(abort), .trim(m_trim), .k_trim, .k_band, .wait_n, .delta, .fb_dead,
       .done(m_done), .count(m_count), .zero(m_zero), .sat(m_sat), .counting(m_counting));
 
-  pll_kd_table u_kd (
-      .clk, .rst_n, .we(kd_we), .wcode(kd_code), .wpreset(kd_preset), .wdata(m_count),
-      .rcode(c_rcode), .r_lo(c_lo), .r_mid(c_mid), .r_hi(c_hi),
-      .acode(kd_acode), .apreset(kd_apreset), .adata(kd_adata));
-
+  // the trim: pll_code asks for each trial code (c_req, c_rcode), pll_seq counts it and hands over its counts
+  // (c_counted, cur_*); pll_code keeps the chosen code's counts (c_clo, c_cmid, c_chi) for the registers
   pll_code u_code (
-      .clk, .rst_n, .start(c_start), .cancel(abort), .n_lo(nlo_q), .n_mid(nmid_q), .n_hi(nhi_q), .k_trim, .k_band,
-      .g_q8, .tdiv_q8, .zeta2_q8, .rcode(c_rcode), .c_lo, .c_mid, .c_hi, .done(c_done), .err(c_err), .code(c_code),
-      .u(c_u));
+      .clk, .rst_n, .start(c_start), .cancel(abort), .ovr(trim_ovr), .ovr_code(trim_ovr_val),
+      .n_lo(nlo_q), .n_mid(nmid_q), .n_hi(nhi_q), .k_trim, .k_band, .g_q8, .tdiv_q8, .zeta2_q8,
+      .req(c_req), .rcode(c_rcode), .counted(c_counted), .c_lo(cur_clo), .c_mid(cur_cmid), .c_hi(cur_chi),
+      .done(c_done), .err(c_err), .u_ok(c_u_ok), .code(c_code), .code_lo(c_clo), .code_mid(c_cmid),
+      .code_hi(c_chi), .code_pos(c_pos), .code_above(c_above), .u(c_u));
 
   pll_seq u_seq (
-      .clk, .rst_n, .run, .auto_en, .band_ovr, .trim_ovr, .restart, .band_ovr_val, .trim_ovr_val,
+      .clk, .rst_n, .run, .auto_en, .band_ovr, .restart, .band_ovr_val,
       .k_band, .k_lock, .lock_tol, .wait_n, .lock_n, .lol_n, .bias_wait, .acq_timeout,
       .delta, .fb_dead, .near_s, .clk_dead_s,
       .m_start, .m_trim, .m_done, .m_zero, .m_sat, .m_count, .m_counting,
-      .c_start, .c_done, .c_err, .c_code, .c_u, .u_q,
-      .kd_we, .kd_code, .kd_preset,
+      .c_start, .c_req, .c_rcode, .c_counted, .cur_clo, .cur_cmid, .cur_chi, .c_done, .c_err, .c_u_ok, .c_code,
+      .c_u, .u_q,
       .state, .cal_done, .err, .near_band, .err_cause, .band_q, .code_q, .nlo_q, .nmid_q, .nhi_q, .lock_time,
       .lol_set, .wd_clk_set, .wd_fb_set,
       .pd, .hold(hold_q), .ring, .locked(locked_q), .b, .t, .vsel);

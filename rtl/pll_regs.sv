@@ -18,30 +18,31 @@ module pll_regs (
     output logic [3:0]  lol_n,
     output logic [9:0]  zeta2_q8,
     output logic [15:0] bias_wait, acq_timeout,
-    output logic [3:0]  kd_acode,
-    output logic [1:0]  kd_apreset,
     // status and results
     input  logic [3:0]  state,
     input  logic        locked, cal_done, err, near_band,
     input  logic [2:0]  err_cause,
     input  logic        lol_set, wd_clk_set, wd_fb_set,
     input  logic [3:0]  band_q, code_q,
-    input  logic [15:0] kd_adata, nlo_q, nmid_q, nhi_q, lock_time,
-    input  logic [8:0]  u_q,            // u of the last code choice (pll_seq; 0 before the first)
+    input  logic        code_pos, code_above,   // the code chosen by the trim: its Kd_eff > 0; its zeta >= target
+    input  logic [15:0] tclo, tcmid, tchi,      // its trim counts at vpre_lo, vpre_mid, vpre_hi (pll_code)
+    input  logic [15:0] nlo_q, nmid_q, nhi_q, lock_time,
+    input  logic [8:0]  u_q,            // u of the last trim whose setup succeeded (pll_seq; 0 before the first)
     output logic        lol_q
 );
-  localparam logic [15:0] ID = 16'h5701;   // Woolatch controller, version 1
+  localparam logic [15:0] ID = 16'h5702;   // Woolatch controller, version 2 (the trim by successive approximation)
 
-  localparam logic [5:0] A_CTRL = 6'h00, A_STATUS = 6'h01, A_BAND = 6'h02, A_TRIM = 6'h03, A_KD_INDEX = 6'h04,
-                         A_KD_TABLE = 6'h05, A_KVCO = 6'h06, A_NLO = 6'h07, A_NHI = 6'h08, A_LOCK_CFG = 6'h09,
-                         A_CAL_CFG = 6'h0A, A_LOOP_CFG = 6'h0B, A_ZETA_CFG = 6'h0C, A_TIME_CFG = 6'h0D,
-                         A_LOCK_TIME = 6'h0E, A_ID = 6'h0F, A_ULOCK = 6'h10, A_NMID = 6'h11;
+  // 0x10 and 0x14 (KD_INDEX and KD_TABLE in version 1, the 48-count table) are reserved
+  localparam logic [5:0] A_CTRL = 6'h00, A_STATUS = 6'h01, A_BAND = 6'h02, A_TRIM = 6'h03, A_KVCO = 6'h06,
+                         A_NLO = 6'h07, A_NHI = 6'h08, A_LOCK_CFG = 6'h09, A_CAL_CFG = 6'h0A, A_LOOP_CFG = 6'h0B,
+                         A_ZETA_CFG = 6'h0C, A_TIME_CFG = 6'h0D, A_LOCK_TIME = 6'h0E, A_ID = 6'h0F, A_ULOCK = 6'h10,
+                         A_NMID = 6'h11, A_TRIM_CLO = 6'h12, A_TRIM_CMID = 6'h13, A_TRIM_CHI = 6'h14;
 
   logic [5:0] idx;
   logic       aligned, known, wr;
   assign idx     = paddr[7:2];
   assign aligned = (paddr[1:0] == 2'b00);
-  assign known   = aligned && (idx <= A_NMID);
+  assign known   = aligned && (idx <= A_TRIM_CHI) && (idx != 6'h04) && (idx != 6'h05);
   assign wr      = psel && penable && pwrite && known;
   assign pready  = 1'b1;
   assign pslverr = psel && penable && !known;
@@ -62,7 +63,7 @@ module pll_regs (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       run <= 1'b1; auto_en <= 1'b1; band_ovr <= 1'b0; trim_ovr <= 1'b0; restart <= 1'b0;
-      band_ovr_val <= 4'd0; trim_ovr_val <= 4'd0; kd_acode <= 4'd0; kd_apreset <= 2'd0;
+      band_ovr_val <= 4'd0; trim_ovr_val <= 4'd0;
       lock_n <= 8'd128; lol_n <= 4'd8; k_lock <= 4'd12;
       k_trim <= 4'd8; k_band <= 4'd15; lock_tol <= 4'd1; wait16 <= 4'd4;
       g_q8 <= 8'd115; tdiv_q8 <= 8'd51; zeta2_q8 <= 10'd154;
@@ -87,7 +88,6 @@ module pll_regs (
           end
           A_BAND:     band_ovr_val <= pwdata[11:8];
           A_TRIM:     trim_ovr_val <= pwdata[11:8];
-          A_KD_INDEX: begin kd_acode <= pwdata[3:0]; kd_apreset <= pwdata[5:4]; end
           A_LOCK_CFG: begin
             lock_n <= (pwdata[7:0] == 8'd0) ? 8'd1 : pwdata[7:0];
             lol_n  <= (pwdata[11:8] == 4'd0) ? 4'd1 : pwdata[11:8];
@@ -116,9 +116,7 @@ module pll_regs (
         A_CTRL:      prdata = {11'd0, 1'b0, trim_ovr, band_ovr, auto_en, run};
         A_STATUS:    prdata = {2'd0, wd_fb_q, wd_clk_q, near_band, err_cause, err, cal_done, lol_q, locked, state};
         A_BAND:      prdata = {4'd0, band_ovr_val, 4'd0, band_q};
-        A_TRIM:      prdata = {4'd0, trim_ovr_val, 4'd0, code_q};
-        A_KD_INDEX:  prdata = {10'd0, kd_apreset, kd_acode};
-        A_KD_TABLE:  prdata = kd_adata;
+        A_TRIM:      prdata = {4'd0, trim_ovr_val, 2'd0, code_above, code_pos, code_q};
         A_KVCO:      prdata = nhi_q - nlo_q;
         A_NLO:       prdata = nlo_q;
         A_NHI:       prdata = nhi_q;
@@ -131,6 +129,9 @@ module pll_regs (
         A_ID:        prdata = ID;
         A_ULOCK:     prdata = {7'd0, u_q};
         A_NMID:      prdata = nmid_q;
+        A_TRIM_CLO:  prdata = tclo;
+        A_TRIM_CMID: prdata = tcmid;
+        A_TRIM_CHI:  prdata = tchi;
         default:     prdata = 16'd0;
       endcase
   end

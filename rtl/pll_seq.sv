@@ -1,36 +1,53 @@
-// Sequencer of pll_ctrl: RESET -> BIAS -> TRIM -> BAND -> CODE -> ACQUIRE -> LOCKED, and ERROR.
+// Sequencer of pll_ctrl: RESET -> BIAS -> BAND -> TRIM -> ACQUIRE -> LOCKED, and ERROR.
 // Timings in clk cycles (clk = fref/2 = 100 MHz), register fields in doc/registers.md:
 //   BIAS     pd = 0, hold = 1 for BIAS_WAIT (reset 1024: 10.24 us for the bandgap and the presets).
-//   TRIM     ring = 1, hold = 1; per code 0..15: ring = 0 for 8 cycles with the new code (the line's input held
-//            static, second review case 3), ring = 1, then at vpre_lo, vpre_mid, vpre_hi: WAIT cycles (reset 64,
-//            640 ns: longer than the ring's 15-19 ns start timer, the slowest line and the preset's settling),
-//            then clk counted over 2^K_TRIM prescaled ring periods (pll_meas). A zero or saturated count: ERROR.
 //   BAND     ring = 0, hold = 1; the search of model/rule.py band_search, each band counted at vpre_lo then
 //            vpre_hi, each count after WAIT cycles over 2^K_BAND cycles; the band chosen is then counted once more
 //            at vpre_mid (one more window), for the curve's two halves that pll_code takes Kvco and the lock voltage
 //            from (design review K6). A zero count, a saturated count at vpre_mid, or no band bracketing or near the
 //            target: ERROR. Band 0 is the fastest.
-//   CODE     the arithmetic of pll_code (332 clk cycles at the reset values, at most 343); no candidate code: ERROR.
+//   TRIM     on the chosen band (b = BAND), hold = 1: the trim by successive approximation of model/rule.py
+//            trim_search (design review D9, K10), run by pll_code: its setup from the band's three counts (an error:
+//            ERROR, cause 3), then each trial code it asks for (about five: four on the code bits, a fifth when no
+//            bit is kept): ring = 0 for RING_OPEN = 8 cycles with the new code (the line's input held static, second
+//            review case 3), ring = 1, then at vpre_lo, vpre_mid, vpre_hi: WAIT cycles (reset 64, 640 ns: longer
+//            than the ring's 15-19 ns start timer, the slowest line and the preset's settling), then clk counted
+//            over 2^K_TRIM prescaled ring periods (pll_meas; a zero or saturated count: ERROR), and pll_code
+//            evaluates the code (22 cycles to its next request, 23 to its decision after the last trial). The last
+//            two trials decide; no candidate with Kd_eff > 0: ERROR, cause 3. ring = 0 during pll_code's setup
+//            (25 cycles at the reset values, at most 36). With CTRL.TRIM_OVR the override code alone is counted,
+//            evaluated (not after a setup error, which then is no ERROR) and taken whatever its E. 230-350 us on
+//            the logic bench's plants (four or five trials, 12-15 counts), where counting all 16 codes took 1.4 ms.
 //   ACQUIRE  b, t and the preset nearest the expected lock voltage applied with hold = 1 for WAIT cycles, then
 //            hold = 0; near (synchronised) on LOCK_N cycles in a row: LOCKED. ACQ_TIMEOUT cycles without it: lol,
-//            and with CTRL.AUTO one more band search; a second timeout in a row (or one without AUTO): ERROR.
+//            and with CTRL.AUTO one more band search and trim; a second timeout in a row (or one without AUTO): ERROR.
 //   LOCKED   locked = 1. near missing on LOL_N cycles in a row, or an fb_cnt count over 2^K_LOCK cycles off its
 //            2^(K_LOCK-3) by more than LOCK_TOL: lol. In ACQUIRE and LOCKED, fb_cnt stopped (64 cycles without an
 //            edge) or clk stopped (seen by the fb domain): lol, with hold = 1.
-//   After lol in LOCKED: with CTRL.AUTO, BAND again (the trim table is kept); without it, ACQUIRE again (LOCK_TIME
-//   then counts from that acquisition's start), or ERROR when a clock stopped. ERROR keeps hold = 1 until
-//   CTRL.RESTART or CTRL.RUN = 0.
+//   After lol in LOCKED: with CTRL.AUTO, BAND again and then TRIM again (the band may change, and the code depends
+//   on it); without it, ACQUIRE again (LOCK_TIME then counts from that acquisition's start), or ERROR when a clock
+//   stopped. ERROR keeps hold = 1 until CTRL.RESTART or CTRL.RUN = 0.
+//   LOCK_TIME counts from the end of the calibration's last count (the last trial code's count at vpre_hi), through
+//   that code's evaluation and the decision, ACQUIRE's WAIT and the acquisition, to LOCKED. The loop cannot start
+//   before the code is chosen, and the trim's counts (12-15 of them, each 2^(K_TRIM+3) x Tring x fref, 1200-3900
+//   cycles at the reset values) take 230-350 us with the loop held: LOCK_TIME does not hold them, nor the band search
+//   before them (before this order, it counted from the end of the band search through CODE's 332 cycles).
+//   From the clk edge that takes the last trial's last count to the edge that enters ACQUIRE: 25 edges (pll_code's
+//   evaluation of that code, its decision, this sequencer's step); the preset reaches the pins one edge later (26),
+//   and hold = 0 WAIT + 2 edges after ACQUIRE begins (91 at the reset WAIT of 64). With TRIM_OVR after a setup error
+//   the code is not evaluated: 3 edges to ACQUIRE. The logic bench prints and checks these (decide_clks).
 //   RESTART or RUN = 0 in any state: pll_ctrl cancels pll_meas and pll_code in the same cycle (design review K9), and
-//   no count is written to the trim table in it.
+//   no count is kept in it (the sequencer obeys RUN and RESTART before anything else).
 //   WD_FB: fb_dead sets it only where fb_cnt must run (design review K12): while pll_meas counts (a trim count
 //   waiting for its first edge or running, a band count running) and in ACQUIRE and LOCKED once hold = 0. Elsewhere
-//   fb_cnt is stopped on purpose (pd = 1 in RESET, ring = 0 between trim codes) or not looked at.
+//   fb_cnt is stopped on purpose (pd = 1 in RESET, ring = 0 while pll_code sets up and between trial codes) or not
+//   looked at.
 module pll_seq (
     input  logic        clk,
     input  logic        rst_n,
     // control (pll_regs)
-    input  logic        run, auto_en, band_ovr, trim_ovr, restart,
-    input  logic [3:0]  band_ovr_val, trim_ovr_val,
+    input  logic        run, auto_en, band_ovr, restart,   // (CTRL.TRIM_OVR goes to pll_code)
+    input  logic [3:0]  band_ovr_val,
     input  logic [3:0]  k_band, k_lock, lock_tol,
     input  logic [7:0]  wait_n, lock_n,
     input  logic [3:0]  lol_n,
@@ -43,16 +60,16 @@ module pll_seq (
     input  logic        m_done, m_zero, m_sat,
     input  logic [15:0] m_count,
     input  logic        m_counting,     // pll_meas is counting fb_cnt: the fb_cnt watchdog armed
-    // code choice (pll_code)
-    output logic        c_start,
-    input  logic        c_done, c_err,
+    // the trim (pll_code)
+    output logic        c_start,        // setup and search, on the band's counts nlo_q, nmid_q, nhi_q
+    input  logic        c_req,          // count c_rcode at the three presets ...
+    input  logic [3:0]  c_rcode,
+    output logic        c_counted,      // ... done: its counts in cur_clo, cur_cmid, cur_chi
+    output logic [15:0] cur_clo, cur_cmid, cur_chi,
+    input  logic        c_done, c_err, c_u_ok,
     input  logic [3:0]  c_code,
     input  logic [8:0]  c_u,
-    output logic [8:0]  u_q,            // u of the last code choice, for ULOCK (0 until the first one ends)
-    // trim-count table (pll_kd_table)
-    output logic        kd_we,
-    output logic [3:0]  kd_code,
-    output logic [1:0]  kd_preset,
+    output logic [8:0]  u_q,            // u of the last trim whose setup succeeded, for ULOCK (0 until the first)
     // state and results
     output logic [3:0]  state,
     output logic        cal_done, err, near_band,
@@ -65,10 +82,14 @@ module pll_seq (
     output logic [3:0]  b, t,
     output logic [1:0]  vsel
 );
-  localparam logic [3:0] S_RESET = 4'd0, S_BIAS = 4'd1, S_TRIM = 4'd2, S_BAND = 4'd3, S_CODE = 4'd4,
+  // STATE 4 is not used (it was CODE, the code arithmetic after the table's 48 counts; now inside TRIM): the other
+  // states keep their numbers
+  localparam logic [3:0] S_RESET = 4'd0, S_BIAS = 4'd1, S_TRIM = 4'd2, S_BAND = 4'd3,
                          S_ACQUIRE = 4'd5, S_LOCKED = 4'd6, S_ERROR = 4'd7;
+  // sub-steps: P_NEXT, P_PICK and P_DECIDE are BAND's, P_EVAL and P_SETUP TRIM's, P_PRESET and P_RUN ACQUIRE's
   localparam logic [2:0] P_OPEN = 3'd0, P_START = 3'd1, P_WAIT = 3'd2, P_NEXT = 3'd3, P_DECIDE = 3'd4,
                          P_PRESET = 3'd5, P_RUN = 3'd6, P_PICK = 3'd7;
+  localparam logic [2:0] P_EVAL = 3'd3, P_SETUP = 3'd4;   // in TRIM: waiting for pll_code (ring = 1 / 0)
   localparam logic [2:0] E_NO_BAND = 3'd1, E_ZERO = 3'd2, E_NO_CODE = 3'd3, E_SAT = 3'd4, E_FB_STOP = 3'd5,
                          E_CLK_STOP = 3'd6, E_NO_LOCK = 3'd7;
   localparam logic [15:0] RING_OPEN = 16'd8;
@@ -76,7 +97,7 @@ module pll_seq (
   logic [3:0]  st;
   logic [2:0]  sub;
   logic [15:0] cnt;
-  logic [3:0]  code_i;
+  logic [3:0]  code_i;           // the trial code being counted (t in TRIM)
   logic [1:0]  preset_i;
   // band search
   logic [1:0]  phase;            // 0 successive approximation, 1 the pair's other band, 2 override band
@@ -164,11 +185,7 @@ module pll_seq (
   assign win_expect   = 17'd1 << (k_lock - 4'd3);
   assign win_off      = (win_edges_nx >= win_expect) ? win_edges_nx - win_expect : win_expect - win_edges_nx;
 
-  assign kd_code   = code_i;
-  assign kd_preset = preset_i;
-  // written when the sequencer takes the count: not in a cycle of RESTART or RUN = 0, which the sequencer obeys first
-  assign kd_we     = run && !restart && (st == S_TRIM) && (sub == P_WAIT) && m_done && !m_zero && !m_sat;
-  assign m_trim    = (st == S_TRIM);
+  assign m_trim = (st == S_TRIM);
 
   // the fb_cnt watchdog armed where fb_cnt must run (design review K12)
   logic fb_armed;
@@ -206,10 +223,12 @@ module pll_seq (
       win_cyc <= 16'd0; win_edges <= 17'd0;
       cal_done <= 1'b0; err <= 1'b0; near_band <= 1'b0; err_cause <= 3'd0; u_q <= 9'd0;
       band_q <= 4'd0; code_q <= 4'd0; nlo_q <= 16'd0; nmid_q <= 16'd0; nhi_q <= 16'd0; lock_time <= 16'd0;
-      m_start <= 1'b0; c_start <= 1'b0; lol_set <= 1'b0; wd_clk_set <= 1'b0; wd_fb_set <= 1'b0;
+      m_start <= 1'b0; c_start <= 1'b0; c_counted <= 1'b0; lol_set <= 1'b0; wd_clk_set <= 1'b0; wd_fb_set <= 1'b0;
+      cur_clo <= 16'd0; cur_cmid <= 16'd0; cur_chi <= 16'd0;
     end else begin
       m_start    <= 1'b0;
       c_start    <= 1'b0;
+      c_counted  <= 1'b0;
       lol_set    <= 1'b0;
       wd_clk_set <= clk_dead_s;
       wd_fb_set  <= fb_dead && fb_armed;
@@ -223,12 +242,24 @@ module pll_seq (
         case (st)
           S_BIAS: begin
             cnt <= cnt + 16'd1;
-            if (cnt >= bias_wait) begin
-              st <= S_TRIM; sub <= P_OPEN; cnt <= 16'd0; code_i <= 4'd0; preset_i <= 2'd0;
-            end
+            if (cnt >= bias_wait) start_band();
           end
-          S_TRIM:
+          S_TRIM: begin
+            if (lt_cnt != 16'hFFFF) lt_cnt <= lt_cnt + 16'd1;
             case (sub)
+              P_SETUP, P_EVAL:                         // pll_code: its setup, or a trial code's evaluation
+                if (c_done) begin                      // the search ended
+                  if (c_err) fail(E_NO_CODE);
+                  else begin
+                    code_q   <= c_code;
+                    if (c_u_ok) u_q <= c_u;
+                    acq_vsel <= !c_u_ok ? 2'b01 : (c_u < 9'd64) ? 2'b00 : (c_u > 9'd192) ? 2'b10 : 2'b01;
+                    cal_done <= 1'b1;
+                    st <= S_ACQUIRE; sub <= P_PRESET; cnt <= 16'd0;
+                  end
+                end else if (c_req) begin              // the next trial code
+                  code_i <= c_rcode; sub <= P_OPEN; cnt <= 16'd0;
+                end
               P_OPEN: begin                            // ring = 0 with the new code: the line's input held
                 cnt <= cnt + 16'd1;
                 if (cnt >= RING_OPEN - 16'd1) begin sub <= P_START; preset_i <= 2'd0; end
@@ -238,12 +269,18 @@ module pll_seq (
                 if (m_done) begin
                   if (m_zero)     fail(E_ZERO);
                   else if (m_sat) fail(E_SAT);
-                  else if (preset_i != 2'd2) begin preset_i <= preset_i + 2'd1; sub <= P_START; end
-                  else if (code_i != 4'd15)  begin code_i <= code_i + 4'd1; sub <= P_OPEN; cnt <= 16'd0; end
-                  else start_band();
+                  else if (preset_i == 2'd0) begin cur_clo <= m_count; preset_i <= 2'd1; sub <= P_START; end
+                  else if (preset_i == 2'd1) begin cur_cmid <= m_count; preset_i <= 2'd2; sub <= P_START; end
+                  else begin                           // the trial's three counts: pll_code evaluates it
+                    cur_chi   <= m_count;
+                    c_counted <= 1'b1;
+                    lt_cnt    <= 16'd0;                // LOCK_TIME from the last trial's last count
+                    sub       <= P_EVAL;
+                  end
                 end
-              default: sub <= P_OPEN;
+              default: sub <= P_SETUP;
             endcase
+          end
           S_BAND:
             case (sub)
               P_START: begin m_start <= 1'b1; sub <= P_WAIT; end
@@ -254,7 +291,9 @@ module pll_seq (
                     nmid_q <= m_count;
                     bm     <= 1'b0;
                     if (m_count == 16'hFFFF) fail(E_ZERO);   // saturated: no curve to take, as a zero count
-                    else begin st <= S_CODE; sub <= P_OPEN; c_start <= 1'b1; lt_cnt <= 16'd0; end
+                    else begin                           // TRIM on this band: pll_code's setup first
+                      st <= S_TRIM; sub <= P_SETUP; c_start <= 1'b1; code_i <= code_q; preset_i <= 2'd0;
+                    end
                   end
                   else if (!bp) begin cur_lo <= m_count; bp <= 1'b1; sub <= P_START; end
                   else begin cur_hi <= m_count; bp <= 1'b0; sub <= P_NEXT; end
@@ -304,19 +343,6 @@ module pll_seq (
               end
               default: sub <= P_START;
             endcase
-          S_CODE: begin
-            if (lt_cnt != 16'hFFFF) lt_cnt <= lt_cnt + 16'd1;
-            if (c_done) begin
-              u_q <= c_u;
-              if (c_err && !trim_ovr) fail(E_NO_CODE);
-              else begin
-                code_q   <= trim_ovr ? trim_ovr_val : c_code;
-                acq_vsel <= c_err ? 2'b01 : (c_u < 9'd64) ? 2'b00 : (c_u > 9'd192) ? 2'b10 : 2'b01;
-                cal_done <= 1'b1;
-                st <= S_ACQUIRE; sub <= P_PRESET; cnt <= 16'd0;
-              end
-            end
-          end
           S_ACQUIRE, S_LOCKED: begin
             if (lt_cnt != 16'hFFFF) lt_cnt <= lt_cnt + 16'd1;
             if (sub == P_PRESET) begin                  // b, t and the preset applied, hold still 1
@@ -368,7 +394,7 @@ module pll_seq (
   always_comb begin
     pd_d     = (st == S_RESET);
     hold_d   = !((st == S_ACQUIRE || st == S_LOCKED) && sub == P_RUN);
-    ring_d   = (st == S_TRIM) && (sub != P_OPEN);
+    ring_d   = (st == S_TRIM) && (sub != P_OPEN) && (sub != P_SETUP);
     locked_d = (st == S_LOCKED);
     b_d      = (st == S_BAND) ? trial : band_q;
     t_d      = (st == S_TRIM) ? code_i : code_q;

@@ -179,28 +179,35 @@ def test_release_preset():
 
 def synthetic_blocks():
     """Bands 6.0-7.0 GHz falling with the band index, Kvco 300 MHz/V; ring periods 2 x (2 ns + code x 0.1 ns)
-    less 2 x Kd x dv, Kd = (1 + 0.1 code) ns/V."""
+    less 2 x Kd x dv, Kd = (1 + 0.1 code) ns/V. The ring's period is given as a function of (code, v) that records
+    the codes it is asked for."""
     def freq_at(band, v):
         return 7.0e9 - band * 60e6 + 300e6 * (v - 0.60)
-    ring = {}
-    for c in range(16):
-        for v in trim.PRESETS:
-            ring[(c, v)] = 2 * (2e-9 + c * 0.1e-9) - 2 * (1e-9 + 0.1e-9 * c) * (v - 0.60)
-    return freq_at, ring
+    asked = []
+
+    def ring(code, v):
+        if code not in asked:
+            asked.append(code)
+        return 2 * (2e-9 + code * 0.1e-9) - 2 * (1e-9 + 0.1e-9 * code) * (v - 0.60)
+    return freq_at, ring, asked
 
 
 def test_trim_with_stand_in_rule():
-    freq_at, ring = synthetic_blocks()
+    freq_at, ring, asked = synthetic_blocks()
     res = trim.trim(rule_standin, freq_at, ring, 200e6)
     b = res["band"]
     assert res["status"] == "ok"
     assert freq_at(b, 0.45) <= 6.4e9 <= freq_at(b, 0.75)
     assert res["asked"] and res["asked"][-1] == b
+    # the search visits four or five codes, and only their rings are asked for
+    assert res["visited"] == res["details"]["visited"] and 4 <= len(res["visited"]) <= 5
+    assert asked == res["visited"]
     # Kd per code from the counts agrees with the drawn Kd within a count's resolution; the code is the nearest
     kds = res["details"]["kd_s_per_v"]
-    assert kds[7] == pytest.approx(1.7e-9, rel=0.02)
+    code = res["code"]
+    assert kds[code] == pytest.approx(1e-9 + 0.1e-9 * code, rel=0.02)
     want = res["details"]["kd_wanted"]
-    assert res["code"] == int(np.argmin([abs(1e-9 + 0.1e-9 * c - want) for c in range(16)]))
+    assert code == int(np.argmin([abs(1e-9 + 0.1e-9 * c - want) for c in range(16)]))
 
 
 def test_lock_voltage_and_quadratic():
@@ -218,14 +225,16 @@ def test_lock_voltage_and_quadratic():
 
 
 def test_trim_with_controller_rule():
-    """The controller's rule (model/rule.py, from the RTL's branch) applied through model/trim.py on blocks with a
-    known answer: the band brackets N fref, and the code's zeta (Kd_eff at the expected lock voltage, the rule's
-    own g and divider latency) is the nearest to the rule's target among all codes."""
+    """The controller's rule (model/rule.py) applied through model/trim.py on blocks with a known answer: the band
+    brackets N fref, the search asks for the rings of the codes it visits only, and the code's zeta (Kd_eff at the
+    expected lock voltage, the rule's own g and divider latency) is the nearest to the rule's target among all
+    codes, and the exhaustive rule's code on every code's counts."""
     from model import rule
-    freq_at, ring = synthetic_blocks()
+    freq_at, ring, asked = synthetic_blocks()
     fref = 200e6
     res = trim.trim(rule, freq_at, ring, fref)
     assert res["status"] == "ok"
+    assert asked == res["visited"] and 4 <= len(asked) <= 5
     b = res["band"]
     assert freq_at(b, 0.45) <= 32 * fref <= freq_at(b, 0.75)
     cfg = rule.DEFAULT_CFG
@@ -242,6 +251,20 @@ def test_trim_with_controller_rule():
     code = res["code"]
     assert abs(z2[code] - target) <= min(abs(z - target) for z in z2) + 0.02
     assert res["details"]["zeta"][code] == pytest.approx(np.sqrt(z2[code]), rel=0.03)
+    full, _ = rule.choose_code(trim.kd_counts(rule, ring, fref, cfg), res["n_lo"], res["n_mid"], res["n_hi"], cfg)
+    assert code == full
+    assert res["details"]["chosen_counts"] == trim.code_counts(rule, ring, fref, cfg, code)
+
+
+def test_trim_override_and_band_error():
+    """The trim's override counts that code alone; a band search in error stops before the trim (no ring asked)."""
+    from model import rule
+    freq_at, ring, asked = synthetic_blocks()
+    res = trim.trim(rule, freq_at, ring, 200e6, override=3)
+    assert res["code"] == 3 and asked == [3] and res["visited"] == [3]
+    freq_at2, ring2, asked2 = synthetic_blocks()
+    res = trim.trim(rule, lambda band, v: freq_at2(band, v) + 2e9, ring2, 200e6)
+    assert res["status"] == "error" and res["code"] is None and asked2 == [] and res["visited"] == []
 
 
 @pytest.mark.parametrize("share", [1.0, 0.7, 0.5])

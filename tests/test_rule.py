@@ -238,3 +238,135 @@ def test_lock_position():
     assert rule.lock_position(4000, 4120, 4200, CFG) == 102    # 128 * 96 / 120 = 102.4
     assert rule.lock_position(4000, 4060, 4200, CFG) == 160    # 128 + 128 * 36 / 140 = 160.9
     assert rule.lock_position(4000, 4096, 4200, CFG) == 128    # the target at n_mid
+
+
+# ---- the trim's setup, one code's evaluation and the search by successive approximation ----------------------------
+
+def test_code_eval_is_choose_codes_arithmetic():
+    """choose_code's per-code arrays are code_eval's, on straight and curved bands (the refactor cannot drift)."""
+    counts = line_counts(CFG)
+    for n_lo, n_mid, n_hi in ((4040, 4104, 4152), (3960, 4056, 4120), (4072, 4096, 4120), (4090, 4100, 4200)):
+        code, det = rule.choose_code(counts, n_lo, n_mid, n_hi, CFG)
+        s = rule.trim_setup(n_lo, n_mid, n_hi, CFG)
+        assert (s["u"], s["kv"], s["status"]) == (det["u"], det["kv"], "ok")
+        for c in range(16):
+            ev = rule.code_eval(*counts[c], s["u"], s["kv"], CFG)
+            assert (ev["E"], ev["metric"], ev["zeta"], ev["above"]) == \
+                (det["E"][c], det["metric"][c], det["zeta"][c], det["above"][c])
+            # above: zeta at or above the target
+            if ev["E"] > 0:
+                assert ev["above"] == (ev["zeta"] ** 2 >= CFG["ZETA2_Q8"] / 256 - 1e-12)
+
+
+def test_trim_setup_errors():
+    assert rule.trim_setup(4100, 4100, 4200, CFG) == {"u": None, "v_lock": None, "kv": None, "status": "error"}
+    assert rule.trim_setup(4050, 4160, 4150, CFG)["status"] == "error"
+    s = rule.trim_setup(3900, 4000, 4010, CFG)        # both halves rise, their slopes carried to u = 256 cross zero
+    assert s["status"] == "error" and s["u"] == 256 and s["kv"] < 0
+    s = rule.trim_setup(4000, 4100, 4200, CFG)
+    assert s["status"] == "ok" and s["u"] == 122 and s["kv"] == 256 * 200
+
+
+def counter(counts):
+    asked = []
+
+    def count_code(code):
+        asked.append(code)
+        return counts[code]
+    return count_code, asked
+
+
+@pytest.mark.parametrize("fref", [195e6, 200e6, 205e6])
+@pytest.mark.parametrize("kd0,kd1", [(0.95e-9, 3.66e-9), (0.66e-9, 2.72e-9), (1.16e-9, 4.58e-9), (2e-9, 2.6e-9)])
+def test_search_equals_exhaustive_on_rising_lines(fref, kd0, kd1):
+    """Lines whose Kd rises with the code (zeta rises): the search's code is the exhaustive rule's at every band
+    position, in four or five trials, MSB first from 8."""
+    cfg = dict(CFG, K_TRIM=10)
+    counts = line_counts(cfg, fref, kd0, kd1)
+    t = rule.band_target(cfg)
+    for dn in (24, 48, 60, 100):
+        for off in range(-2, dn + 3, max(1, dn // 12)):
+            n_lo = t - off
+            for n_mid in (n_lo + dn // 2, n_lo + dn // 2 + dn // 8):
+                full, _ = rule.choose_code(counts, n_lo, n_mid, n_lo + dn, cfg)
+                count_code, asked = counter(counts)
+                code, d = rule.trim_search(count_code, n_lo, n_mid, n_lo + dn, cfg)
+                assert code == full
+                assert asked == d["visited"] and asked[0] == 8 and len(asked) in (4, 5)
+
+
+def test_search_fifth_trial_and_all_kept():
+    counts = line_counts(CFG)
+    # a target below every code's zeta: every bit cleared, code 0 counted fifth and the lower candidate
+    cfg = dict(CFG, ZETA2_Q8=4)
+    count_code, asked = counter(counts)
+    code, d = rule.trim_search(count_code, 4072, 4096, 4120, cfg)
+    assert asked == [8, 4, 2, 1, 0] and (d["lower"], d["upper"]) == (0, 1)
+    assert code == rule.choose_code(counts, 4072, 4096, 4120, cfg)[0] == 0
+    # above every code's: every bit kept, code 15 and no upper candidate
+    cfg = dict(CFG, ZETA2_Q8=1023)
+    count_code, asked = counter(counts)
+    code, d = rule.trim_search(count_code, 4072, 4096, 4120, cfg)
+    assert asked == [8, 12, 14, 15] and (d["lower"], d["upper"]) == (15, None) and code == 15
+
+
+def test_search_nonpositive_kd_eff_is_below():
+    """Codes with E <= 0 (no proportional gain) keep their bit: the search moves up past them."""
+    counts = line_counts(CFG)
+    n_lo, n_mid, n_hi = 4096 - 360, 4096, 4096 + 360      # a steep band: Kd_eff <= 0 on the lower codes
+    full, det = rule.choose_code(counts, n_lo, n_mid, n_hi, CFG)
+    nonpos = [c for c in range(16) if det["E"][c] <= 0]
+    assert nonpos and nonpos == list(range(len(nonpos))) and 8 in nonpos
+    code, d = rule.trim_search(lambda c: counts[c], n_lo, n_mid, n_hi, CFG)
+    assert d["above"][8] is False and d["metric"][8] is None and d["visited"][1] == 12
+    assert code == full
+
+
+def test_search_ties_to_the_lower_code(monkeypatch):
+    """Equal metrics of the two candidates: the lower code, as the exhaustive rule's ties."""
+    def fake(c_lo, c_mid, c_hi, u, kv, cfg=CFG):       # code = c_lo here; the target between codes 6 and 7
+        above = c_lo >= 7
+        return {"E": 100, "metric": 5, "zeta": 0.7, "above": above}
+    monkeypatch.setattr(rule, "code_eval", fake)
+    code, d = rule.trim_search(lambda c: (c, c, c), 4072, 4096, 4120, CFG)
+    assert d["visited"] == [8, 4, 6, 7] and (d["lower"], d["upper"]) == (6, 7) and code == 6
+
+
+def test_search_errors():
+    counts = line_counts(CFG)
+    # a zero or saturated count ends it at once, in the order counted
+    for bad, cause in ((0, "zero"), (rule.COUNT_MAX, "saturated")):
+        cc = list(counts)
+        cc[12] = (cc[12][0], bad, cc[12][2])
+        count_code, asked = counter(cc)
+        code, d = rule.trim_search(count_code, 4072, 4096, 4120, CFG)
+        assert code is None and d["cause"] == cause and asked == [8, 12] and d["chosen_counts"] is None
+    # a zero first count, then a saturated one: zero (the first bad count in the order lo, mid, hi)
+    cc = list(counts)
+    cc[8] = (0, rule.COUNT_MAX, 5)
+    assert rule.trim_search(lambda c: cc[c], 4072, 4096, 4120, CFG)[1]["cause"] == "zero"
+    # a setup error: no code is counted
+    count_code, asked = counter(counts)
+    code, d = rule.trim_search(count_code, 4100, 4100, 4200, CFG)
+    assert code is None and d["cause"] == "setup" and asked == []
+    # no candidate with E > 0: flat lines
+    flat = [(2300, 2300, 2300)] * 16
+    code, d = rule.trim_search(lambda c: flat[c], 4072, 4096, 4120, CFG)
+    assert code is None and d["cause"] == "no_code" and d["visited"] == [8, 12, 14, 15]
+
+
+def test_search_override():
+    counts = line_counts(CFG)
+    count_code, asked = counter(counts)
+    code, d = rule.trim_search_override(count_code, 3, 4072, 4096, 4120, CFG)
+    assert code == 3 and asked == [3] and d["chosen_counts"] == counts[3] and d["E"][3] > 0
+    # taken even with E <= 0 (a steep band), and after a setup error (counted, not evaluated)
+    code, d = rule.trim_search(lambda c: counts[c], 4096 - 360, 4096, 4096 + 360, CFG, override=0)
+    assert code == 0 and d["E"][0] <= 0 and d["status"] == "ok"
+    code, d = rule.trim_search(lambda c: counts[c], 4100, 4100, 4200, CFG, override=5)
+    assert code == 5 and d["setup"] == "error" and d["status"] == "ok" and 5 not in d["E"]
+    assert d["chosen_counts"] == counts[5] and d["u"] is None
+    # a zero count: error even with the override
+    cc = list(counts)
+    cc[5] = (cc[5][0], 0, cc[5][2])
+    assert rule.trim_search(lambda c: cc[c], 4072, 4096, 4120, CFG, override=5)[0] is None

@@ -14,9 +14,10 @@ and in each the bench's printout spec/BENCH/CORNER/command.log (and the osc benc
                   else the line between the two ends at 0.60 V; k2 = 0 (the plant's curve is linear in the band).
   codes   vcdl    kd_ns_per_v_cNN_vlo/vmid/vhi and delay_ns_cNN_vlo/vmid/vhi: Kd and line delay per code at
                   0.45 / 0.60 / 0.75 V.
-          model   ring_period_ns_cNN_vlo/vmid/vhi: the ring's own period per code at 0.45 / 0.60 / 0.75 V, what
-                  the controller's trim count times (2^(K_TRIM+3) x Tring x fref); the logic bench's harness times
-                  the ring from these, not from 2 x the line's delay.
+                  ring_period_ns_cNN_lo/mid/hi: the ring's own period per code at 0.45 / 0.60 / 0.75 V, what the
+                  controller's trim count times (2^(K_TRIM+3) x Tring x fref); the logic bench's harness times the
+                  ring from these, not from 2 x the line's delay. Every code's: the vcdl bench rings all 16 (the
+                  model bench prints the rings of the codes its trim's search visits only, about five).
   icp_a   model   icp_ua_f200: the pump's gain at the 200 MHz lock voltage.
   c_lf_f  model   clf_pf_f200: the pump's own capacitance plus the oscillator's load on vctrl there.
   t_div_s model   tdiv_ns: tank crossing to the divided edge.
@@ -157,10 +158,10 @@ def gather(corner, runs):
     f0, k1, measured = bands(tuning_table(csv_path), csv_path)
     names = [f"{q}_c{c:02d}_{t}" for c in range(N_CODES) for q in ("kd_ns_per_v", "delay_ns") for t in TAGS]
     logs = {b: bench_log(folder[b], b, corner) for b in ("vcdl", "pump", "model")}
-    line = figures(logs["vcdl"], names)
     pump = figures(logs["pump"], ["spe_ps_at_060", "tw_ps"])
-    ring_names = [f"ring_period_ns_c{c:02d}_{t}" for c in range(N_CODES) for t in TAGS]
-    model = figures(logs["model"], ["icp_ua_f200", "clf_pf_f200", "tdiv_ns", *ring_names])
+    ring_names = [f"ring_period_ns_c{c:02d}_{t}" for c in range(N_CODES) for t in ARRAY_TAGS]
+    line = figures(logs["vcdl"], names + ring_names)
+    model = figures(logs["model"], ["icp_ua_f200", "clf_pf_f200", "tdiv_ns"])
     p = {"corner": corner, "n": KEPT["n"],
          "icp_a": model["icp_ua_f200"] * 1e-6, "c_lf_f": model["clf_pf_f200"] * 1e-12,
          "t_div_s": model["tdiv_ns"] * 1e-9, "e_off_s": pump["spe_ps_at_060"] * 1e-12,
@@ -170,7 +171,7 @@ def gather(corner, runs):
     for t, a in zip(TAGS, ARRAY_TAGS):
         p[f"delay_{a}_s"] = [line[f"delay_ns_c{c:02d}_{t}"] * 1e-9 for c in range(N_CODES)]
         p[f"kd_{a}_s_per_v"] = [line[f"kd_ns_per_v_c{c:02d}_{t}"] * 1e-9 for c in range(N_CODES)]
-        p[f"ring_{a}_s"] = [model[f"ring_period_ns_c{c:02d}_{t}"] * 1e-9 for c in range(N_CODES)]
+        p[f"ring_{a}_s"] = [line[f"ring_period_ns_c{c:02d}_{a}"] * 1e-9 for c in range(N_CODES)]
     p["sources"] = {"osc": csv_path, **logs}
     return p
 
@@ -220,7 +221,7 @@ def render(p):
         "#   codes (vcdl bench): delay_lo/mid/hi_ns its delay_ns_cNN_vlo/vmid/vhi, kd_lo/mid/hi_ns_per_v its",
         "#          kd_ns_per_v_cNN_vlo/vmid/vhi (the line's delay and gain per code at 0.45 / 0.60 / 0.75 V);",
         f"#          Kd at 0.60 V {min(kd_mid) * 1e9:.4f}-{max(kd_mid) * 1e9:.4f} ns/V.",
-        "#   codes (model bench): ring_lo/mid/hi_ns its ring_period_ns_cNN_vlo/vmid/vhi (the ring's own period per",
+        "#   codes (vcdl bench): ring_lo/mid/hi_ns its ring_period_ns_cNN_lo/mid/hi (the ring's own period per",
         "#          code at 0.45 / 0.60 / 0.75 V, what the trim count times; the harness times the ring from these);",
         f"#          at 0.60 V {min(ring_mid) * 1e9:.4f}-{max(ring_mid) * 1e9:.4f} ns.",
         "#   icp_a the model bench's icp_ua_f200 (the pump's gain at the 200 MHz lock voltage);",
