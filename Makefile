@@ -132,9 +132,9 @@ loop-sign: check-env netlist va venv
 pytest: check-env netlist va venv
 	$(PY) -m pytest -q tests
 
-# the copies signoff plants each fault in read and add to this checkout's simulation cache (benches/spicerun.py)
+# every bench, and every copy signoff plants a fault in, simulates each deck it reads (no cache: design review D8)
 signoff: check-env netlist va venv
-	WOOLATCH_SIMCACHE_DIR=$(CURDIR)/build/simcache signoff run signoff/woolatch.toml
+	signoff run signoff/woolatch.toml
 
 test: pytest signoff
 

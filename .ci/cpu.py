@@ -18,9 +18,13 @@ def main():
     pytest_min, signoff_min = float(sys.argv[2]), float(sys.argv[3])
     per = collections.defaultdict(list)
     missing = []
+    decks = []
     for log in sorted(root.rglob("command.log")):
         rel = log.parent.relative_to(root)
-        vals = re.findall(r"^cpu_bench_min = ([0-9.eE+-]+)$", log.read_text(errors="replace"), re.M)
+        text = log.read_text(errors="replace")
+        decks += [(float(cpu), name, str(rel)) for name, cpu in
+                  re.findall(r"^# deck (\S+): ([0-9.]+) CPU-s$", text, re.M)]
+        vals = re.findall(r"^cpu_bench_min = ([0-9.eE+-]+)$", text, re.M)
         stage = rel.parts[0]
         bench = rel.parts[1] if stage == "spec" and len(rel.parts) > 1 else str(rel)
         if not vals:
@@ -41,6 +45,9 @@ def main():
     print(f"make signoff: {signoff_min:.1f}; less the spec stage's benches (the faults' reruns and signoff's own "
           f"checks): {signoff_min - spec_sum:.1f}")
     print(f"make pytest: {pytest_min:.1f}")
+    print(f"The ten costliest decks of {len(decks)} simulated (CPU-s, deck, run folder: stage/bench/corner):")
+    for cpu, name, rel in sorted(decks, reverse=True)[:10]:
+        print(f"  {cpu:8.1f}  {name}  {rel}")
 
 
 if __name__ == "__main__":

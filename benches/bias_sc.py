@@ -127,8 +127,8 @@ _STATES_LOCK = threading.Lock()
 
 
 def state_for(fref, vdd, delay):
-    """settle() once a process for each (fref, vdd, delay): the decks of one bench share it (the runs themselves
-    are kept in build/simcache, so other benches at this corner share them as well)."""
+    """settle() once a process for each (fref, vdd, delay): the decks of one bench share it (a memo of this bench
+    process; another bench simulates its own)."""
     key = (round(fref), round(vdd, 6), round(delay % (1.0 / fref), 15))
     with _STATES_LOCK:
         ev = _STATES.get(key)

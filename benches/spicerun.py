@@ -5,9 +5,6 @@ header and the cell netlist that signoff hands over ($SIGNOFF_HEADER, $SIGNOFF_N
 runs them one ngspice thread each, reads the wrdata files back and prints `name = number`.
 Any failed simulation or unreadable result raises, and the bench exits non-zero.
 """
-import fcntl
-import hashlib
-import json
 import os
 import pathlib
 import re
@@ -117,68 +114,40 @@ def _ngspice(cir, log, d):
 def run(deck, name):
     """Write deck as NAME.cir in the run folder, run ngspice in batch, return the log text.
 
-    A deck simulated once is not simulated again (the design review's K15: each block measured once a corner): its
-    log and the files it writes (wrdata) are kept in build/simcache under a key of everything the simulation reads
-    (see deck_key), and a later run of the same deck, in this bench or another, copies them into its own folder.
-    A failed simulation is kept as well and raises the same error again. WOOLATCH_SIMCACHE=0 turns the cache off."""
+    Every deck is simulated in this bench's own run folder: benches share no results and nothing is kept between
+    runs (design review D8). Within one bench process the same deck asked twice (the same name and text, for example
+    the pump at 200 MHz for each reference) is simulated once: MEMO holds its log and the files it wrote (wrdata)
+    until the process ends, and a second asker gets them written back into the folder. A failed simulation raises
+    each time it is asked."""
     d = workdir()
-    cir = d / f"{name}.cir"
-    log = d / f"{name}.log"
-    cir.write_text(deck)
-    outs = re.findall(r"^\s*wrdata\s+(\S+)", deck, re.M | re.I)
-    use_cache = os.environ.get("WOOLATCH_SIMCACHE", "1") != "0" and all("/" not in o for o in outs)
-    if not use_cache:
-        rc, bad, text = _ngspice(cir, log, d)
-        STATS["run"] += 1
-    else:
-        key = deck_key(deck)
-        CACHE.mkdir(parents=True, exist_ok=True)
-        entry = CACHE / key
-        with open(CACHE / f"{key}.lock", "w") as lk:
-            fcntl.flock(lk, fcntl.LOCK_EX)          # a deck another bench is running now: wait for its result
-            if (entry / "result.json").exists():
-                res = json.loads((entry / "result.json").read_text())
-                rc, bad, text = res["rc"], res["bad"], (entry / "log").read_text(errors="replace")
-                log.write_text(text)
-                for o in outs:
-                    if (entry / o).exists():
-                        shutil.copy(entry / o, d / o)
-                STATS["cached"] += 1
-            else:
-                rc, bad, text = _ngspice(cir, log, d)
-                STATS["run"] += 1
-                tmp = CACHE / f"{key}.tmp.{os.getpid()}.{threading.get_ident()}"
-                tmp.mkdir()
-                (tmp / "log").write_text(text)
-                for o in outs:
-                    if (d / o).exists():
-                        shutil.copy(d / o, tmp / o)
-                (tmp / "result.json").write_text(json.dumps({"rc": rc, "bad": bad, "deck": name}))
-                if entry.exists():
-                    shutil.rmtree(entry)
-                os.replace(tmp, entry)
+    key = (name, deck)
+    with _MEMO_LOCK:
+        slot = _MEMO_SLOTS.setdefault(key, threading.Lock())
+    with slot:                                   # the same deck asked from two threads: the second waits for it
+        if key in MEMO:
+            rc, bad, text, files = MEMO[key]
+            for o, data in files.items():
+                (d / o).write_bytes(data)
+            STATS["memo"] += 1
+        else:
+            cir = d / f"{name}.cir"
+            log = d / f"{name}.log"
+            cir.write_text(deck)
+            rc, bad, text = _ngspice(cir, log, d)
+            STATS["run"] += 1
+            outs = re.findall(r"^\s*wrdata\s+(\S+)", deck, re.M | re.I)
+            files = {o: (d / o).read_bytes() for o in outs if (d / o).exists()}
+            MEMO[key] = (rc, bad, text, files)
     if rc != 0 or bad:
-        raise BenchError(f"ngspice failed on {cir} (exit {rc}): {' | '.join(bad[:3])}")
+        raise BenchError(f"ngspice failed on {d / (name + '.cir')} (exit {rc}): {' | '.join(bad[:3])}")
     return text
 
 
-# ---- the simulation cache: what a deck reads ---------------------------------------------------------------------
-
-# The cache's folder: build/simcache of this checkout, or $WOOLATCH_SIMCACHE_DIR where the Makefile's signoff target
-# sets it (its own build/simcache), so that the copies signoff plants a fault in share the clean run's decks: a deck
-# the patch changes, or that reaches a cell it changes, has another key and is simulated in the copy
-CACHE = pathlib.Path(os.environ.get("WOOLATCH_SIMCACHE_DIR") or ROOT / "build" / "simcache")
-STATS = {"run": 0, "cached": 0}
-_DIGESTS = {}
-_VERSION = []
-
-
-def _ngspice_version():
-    if not _VERSION:
-        out = subprocess.run(["ngspice", "-v"], stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                             stderr=subprocess.STDOUT, text=True).stdout
-        _VERSION.append(out.strip())
-    return _VERSION[0]
+# A memo inside one bench process only (see run): nothing of it is written to disk or read by another run.
+MEMO = {}
+_MEMO_SLOTS = {}
+_MEMO_LOCK = threading.Lock()
+STATS = {"run": 0, "memo": 0}
 
 
 def _joined(text):
@@ -190,100 +159,6 @@ def _joined(text):
         else:
             out.append(ln)
     return out
-
-
-def _instance_cell(line):
-    """The subcircuit an X line instantiates: its last token that is not a parameter."""
-    toks = [t for t in line.split() if "=" not in t]
-    return toks[-1].lower() if len(toks) > 1 else None
-
-
-def _split_cells(lines):
-    """{name: text} of the subcircuits in joined lines, each in one spelling (SPICE's: case and spacing free,
-    comments dropped, `.ends NAME` as `.ends`), and the other lines. A kit cell that one bench writes into its deck
-    and another reads from the cell netlist is then the same text."""
-    cells, rest, cur, body = {}, [], None, []
-    for ln in lines:
-        low = " ".join(ln.lower().split())
-        if low.startswith(".subckt"):
-            cur, body = low.split()[1], [low]
-        elif cur is not None:
-            if low.startswith(".ends"):
-                body.append(".ends")
-                cells[cur] = "\n".join(body)
-                cur = None
-            elif low and not low.startswith("*"):
-                body.append(low)
-        else:
-            rest.append(ln)
-    return cells, rest
-
-
-def _subckts(path):
-    """{name: text} of a project file's subcircuits, and the text outside them less its comments."""
-    cells, rest = _split_cells(_joined(pathlib.Path(path).read_text(errors="replace")))
-    # comments outside the cells (signoff names the bench there) change nothing
-    return cells, "\n".join(ln for ln in rest if ln.strip() and not ln.strip().startswith("*"))
-
-
-def _file_digest(path):
-    """A kit file by its path, size and time (the kit does not change under a run); any other by its content,
-    with the files it includes in turn."""
-    path = str(path)
-    st = os.stat(path)
-    k = (path, st.st_size, st.st_mtime_ns)
-    if k not in _DIGESTS:
-        pdk = os.environ.get("PDK_ROOT", "/nonexistent")
-        if path.startswith(pdk):
-            _DIGESTS[k] = f"kit:{path}:{st.st_size}:{st.st_mtime_ns}"
-        else:
-            text = pathlib.Path(path).read_text(errors="replace")
-            h = hashlib.sha256(text.encode())
-            for inc in re.findall(r"^\s*\.(?:include|lib)\s+(\S+)", text, re.M | re.I):
-                if os.path.isfile(inc):
-                    h.update(_file_digest(inc).encode())
-            _DIGESTS[k] = h.hexdigest()
-    return _DIGESTS[k]
-
-
-def deck_key(deck):
-    """The cache key: ngspice's version, the corner's seed, the deck's text with every file it names replaced by its
-    digest, and of the project's cell files (the netlist, spice/) only the subcircuits the deck reaches from its own
-    instances, so a change to a cell the deck does not use keeps its key."""
-    h = hashlib.sha256()
-    h.update(_ngspice_version().encode())
-    h.update(os.environ.get("SIGNOFF_SEED", "").encode())
-    pool, lines = _split_cells(_joined(deck))      # the deck's own subcircuits join the cell files' pool
-    texts = []
-    for i, ln in enumerate(lines):
-        for tok in re.findall(r"(/[^\s'\"]+)", ln):
-            if os.path.isfile(tok):
-                if tok.startswith(os.environ.get("PDK_ROOT", "/nonexistent")) or not re.match(
-                        r"^\s*\.include\s", ln, re.I):
-                    ln = ln.replace(tok, f"<{_file_digest(tok)}>")
-                else:
-                    cells, rest = _subckts(tok)
-                    if cells:
-                        for name, text in cells.items():
-                            pool.setdefault(name, text)
-                        ln = ln.replace(tok, "<cells>")
-                        texts.append(rest)
-                    else:
-                        ln = ln.replace(tok, f"<{_file_digest(tok)}>")
-        lines[i] = ln
-    want = [c for c in (_instance_cell(ln) for ln in lines if ln.strip()[:1].lower() == "x") if c]
-    seen = set()
-    while want:
-        c = want.pop()
-        if c in seen or c not in pool:
-            continue
-        seen.add(c)
-        texts.append(pool[c])
-        want += [x for x in (_instance_cell(b) for b in pool[c].splitlines()[1:] if b.strip()[:1].lower() == "x")
-                 if x]
-    h.update("\n".join(lines).encode())
-    h.update("\n".join(sorted(texts)).encode())
-    return h.hexdigest()
 
 
 def load(name):
@@ -331,8 +206,8 @@ def main(body):
         body()
     except BenchError as exc:
         print(f"bench error: {exc}", file=sys.stderr)
-        print(f"# decks: {STATS['run']} simulated, {STATS['cached']} from the cache ({CACHE})", flush=True)
+        print(f"# decks: {STATS['run']} simulated, {STATS['memo']} asked again in this run", flush=True)
         print(f"cpu_bench_min = {cpu_minutes():.4g}", flush=True)
         sys.exit(1)
-    print(f"# decks: {STATS['run']} simulated, {STATS['cached']} from the cache ({CACHE})", flush=True)
+    print(f"# decks: {STATS['run']} simulated, {STATS['memo']} asked again in this run", flush=True)
     print(f"cpu_bench_min = {cpu_minutes():.4g}", flush=True)
