@@ -10,15 +10,27 @@ divider's start-up aid is the bench's, not the cell's: DIV_IMBALANCE puts a smal
 master latch (a symmetric circuit stays at its balanced point in the simulator).
 
 Each run starts from a kick on the tank (.ic) at one band and one control voltage, and reads the frequency only
-after the tank's bias nodes have settled (T_SETTLE): the varactor gates (5 kohm x about 0.6 pF, draining through
-vvar), the tail gate (the vco's four-unit diode and 1.35 pF) and the buffer's gate bias; read at 10-12 ns the
-frequency lies about 2 MHz (0.03 %) below its value at 43-45 ns (a slower drift of a few MHz over some 100 ns,
-seen by the loop bench, remains). Each band runs at the window's ends, 0.45 and 0.75 V; the middle band also at
-0.60 V; at the plain tt corner bands 0, 5, 10 and 15 also at 0.60 V, for the tuning plot's curvature (the other
-bands are drawn straight between 0.45 and 0.75 V; every band at 0.60 V cost about 3 CPU-minutes). (After a step of
-vctrl the varactor gates' charge drains through vvar more slowly, about 4 MHz still to go 7 ns after a 0.3 V step
-at ff: so every control voltage has a run from the kick, not a step.) The frequency is the mean period of the zero
-crossings of outp - outn over T_READ, with at least 50 time steps a cycle.
+after the tank's bias nodes have settled (T_SETTLE, below). Each band runs at the window's ends, 0.45 and 0.75 V; the
+middle band also at 0.60 V (power, the pushing's reference); at the plain tt corner bands 0, 5, 10 and 15 also at
+0.60 V, for the tuning plot's curvature (the other bands are drawn straight between 0.45 and 0.75 V). Every control
+voltage has its own run from the kick, not a step of vctrl within one run; the reason is a hand deck, below.
+
+Why not one transient a band with vctrl stepped (hand decks of this bench's deck, band 8 at tt, ss and ff, 2.5 ps,
+in /work/runs/osc/hand: a kick at 0.45 V stepped to 0.60 and 0.75 V, and runs kicked at 0.60 and 0.75 V): the
+varactor gates reach vvar through 5 kohm each and then through the vco's own filter, whose 0.5 Mohm and 4 pF hold
+its node vvf for about 2 us. A step of vctrl moves the gates through the varactors, and the charge goes onto that
+filter and stays: each 0.15 V step raised vvf by 9.0 and 7.3 mV (tt), 7.8 and 6.2 mV (ss), 10.8 and 9.0 mV (ff),
+and moved by 0.2 mV or less over the last 8 ns of each hold. The frequency came within 0.2 MHz of its new value
+8-11 ns after each step (about as long as after a kick, below), but the value lay on another curve: 2.9 and
+4.1 MHz (tt), 2.9 and 3.8 MHz (ss), 2.3 and 3.8 MHz (ff) below the runs kicked at 0.60 and 0.75 V, and the slope
+from 0.45 to 0.75 V 5.3 % (tt, 240.9 against 254.5 MHz/V), 3.8 % (ss) and 6.9 % (ff) below the kicked one.
+Stepped back down, vvf and the frequency returned (tt, 0.45 V: 6.4033 GHz at 175 ns against 6.4041 GHz 12 ns after
+the kick). A kick starts from the operating point, where vvf is vvar whatever vctrl is, so each voltage keeps its
+run from the kick, and the cost is cut by the settling time instead (T_SETTLE). (A vctrl change faster than vvf's
+2 us, as in the loop, sees the stepped slope, not this bench's Kvco.)
+
+The frequency is the mean period of the zero crossings of outp - outn over T_READ (from T_SETTLE after the kick),
+with at least 50 time steps a cycle (TSTEP).
 
 Prints fmin_ghz, fmax_ghz, overlap_pct over vctrl 0.45-0.75 V (the window in which band search accepts a band),
 fmin_wide_ghz (band 15 at 0.35 V) and fmax_wide_ghz (band 0 at 0.85 V), kvco_mhz_per_v_bNN (slope from 0.45 to
@@ -34,8 +46,32 @@ Under a mismatch sample (signoff's --samples: $SIGNOFF_SEED set) the bench runs 
 tank at bands 0 and 15 (0.60 V) drives the divider with no imbalance capacitor, and it prints div_ratio_b00,
 div_ratio_b15 and div_divides (1 when both divide by 2).
 
-Another bench imports tune_full(band, vctrl_list, ...) or tune(band, vctrl_list) -> GHz list, KICK, or
-vco_deck() to write the same test deck.
+Another bench imports sweep(band, steps, tag) (the model, loop and lock benches' band search), tune_full(band,
+vctrl_list, ...) or tune(band, vctrl_list) -> GHz list, KICK, or vco_deck() to write the same test deck. A
+sweep(band, (0.45, 0.60, 0.75)) deck is three runs of 7 ns: 32-33 CPU-s at tt (bands 5, 8 and 10 of
+/work/runs/osc/after2_tt, with the machine's load average near 4.3), against 60-65 CPU-s for the 12 ns runs
+before (/work/runs/osc/before_tt, load 2-3.6); a run at 0.60 V costs as much as one at either end.
+
+Issue 21 (design review D9): the read moved from 10-12 ns to 5-7 ns after the kick (T_SETTLE), each run's operating
+point starts from a guess (op_guess), and the plot's bands run at 0.60 V only at the plain tt corner (_steps). Before:
+this file as committed before issue 21 (its WORKERS at 2), on the same cells, spicerun without its cache; after: this
+file. `signoff sim signoff/woolatch.toml osc --samples 0`, one corner at a time, with other helpers' benches running
+beside it (load average 2-4.5 on 8 cores):
+  tt  /work/runs/osc/before_tt -> /work/runs/osc/after2_tt: 15.38 -> 8.02 CPU-minutes. Every frequency of the
+      39 in both -0.0036 to -0.0082 % (at most 0.56 MHz); Kvco per band -0.080 to +0.144 %; vco_power_mw 3.9302
+      -> 3.9333 (+0.08 %); pushing_mhz_per_v -748.53 -> -753.79 (+0.70 %); vlock_shift_v 0.17646 -> 0.17765
+      (+0.68 %); startup_gm_ratio 3.8204 both; fmin_ghz 6.0827 -> 6.0823, fmax_ghz 6.9359 -> 6.9354,
+      overlap_pct 22.826 -> 23.036 (a difference of two band ends over a band's 72 MHz span: the 0.45 V ends
+      read 0.15 MHz lower than the 0.75 V ends, against each other, in the least-overlapping pair);
+      div_ratio 2 -> 2.0002-2.0003 (the divided edges still drift about 0.2 ps against the tank's over
+      the window as the divider settles: 2.0002 at 5-7 ns, 2.00002 at 10-12 ns in a hand run), div_stalled 0.
+      (/work/runs/osc/after_tt, without the operating-point guess: the same figures, 9.47 CPU-minutes.)
+  ff  /work/runs/osc/before_ff -> /work/runs/osc/after_ff: 17.01 -> 7.93 CPU-minutes. Every frequency of the
+      35 in both -0.0040 to -0.0103 % (at most 0.65 MHz); Kvco per band -0.165 to +0.365 %; vco_power_mw 4.9874
+      -> 4.9916 (+0.08 %); pushing_mhz_per_v -666.22 -> -670.07 (+0.58 %); vlock_shift_v 0.22941 -> 0.23003
+      (+0.27 %); startup_gm_ratio 5.3361 both; fmin_ghz 5.9459 -> 5.9454, fmax_ghz 6.6207 -> 6.6202,
+      overlap_pct 15.201 -> 15.609 (0.21 MHz of a 52 MHz span); div_ratio 2 -> 2.0001-2.0002, div_stalled 0.
+ss was not run before and after.
 """
 import concurrent.futures
 import os
@@ -56,12 +92,24 @@ BANDS = range(16)
 STEPS = (0.45, 0.60, 0.75)       # the band search window (Woolatch architecture, Loop table: vctrl window)
 WIDE = (0.35, 0.85)              # the pump's output window: band 15 starts at 0.35 V, band 0 ends at 0.85 V
 WINDOW = (0.45, 0.75)
-TSTEP = 2.5e-12                  # largest step: 56 steps a cycle at 7.1 GHz, 50 at 8 GHz
-T_SETTLE = 10e-9                 # the tank's bias nodes have settled to about 2 MHz (0.03 %): a hand run of this
-                                 # deck to 45 ns at tt (bands 3 and 8) read 2.1 MHz below the 43-45 ns value at
-                                 # 10-12 ns and 0.7 MHz at 18-20 ns; 18 ns costs 1.7 times the CPU time, and CI's
-                                 # 200 CPU-minutes decide (a vctrl step settles more slowly: each voltage its run)
-T_READ = 2e-9                    # about 13 cycles
+TSTEP = 2.5e-12                  # largest step: 56 steps a cycle at 7.1 GHz, 50 at 8 GHz. The accepted steps are this
+                                 # ceiling (70471 in a 175 ns hand run at tt: the breakpoints, the bias cell's
+                                 # 200 MHz clock edges and that run's vctrl steps, add 0.7 %, so holding the cell's
+                                 # state would save nothing). 2.85 ps (50 a cycle at 7.0 GHz) saved 12 % of the
+                                 # steps and moved band 8's frequencies at tt by -1.5 MHz (-0.023 %, the
+                                 # trapezoidal rule's -(2 pi f h)^2 / 12): not taken. `.option klu` gave the
+                                 # same figures and no measurable saving on this deck.
+T_SETTLE = 5e-9                  # read from 5 ns after the kick: the amplitude builds in 1.5 ns, then the frequency
+                                 # follows the varactor gates' charge onto vvf with a time constant of about 3 ns.
+                                 # Hand runs (band 8, /work/runs/osc/hand) read at 5-7 ns against 10-12 ns (the
+                                 # bench's window until issue 21), at 0.45 / 0.60 / 0.75 V: tt -0.37 / -0.22 /
+                                 # -0.36 MHz, ss -0.27 / -0.11 / -0.29, ff -0.55 / -0.25 / -0.35 (at most 0.009 %);
+                                 # Kvco (tt, ss, ff) +0.03, -0.03, +0.34 %; vco current +0.06 to +0.10 %. The
+                                 # frequency then drifts by as much again: at tt, 12 to 100 ns after the kick,
+                                 # -0.34 MHz at 0.60 V and -0.57 MHz at 0.75 V. The run is 7 ns instead of 12
+                                 # (42 % of its transient saved).
+T_READ = 2e-9                    # about 13 cycles; 1 ns windows scatter by about 0.05 MHz and leave the divider
+                                 # (3.2 GHz) three crossings
 TSTOP = T_SETTLE + T_READ        # the runs of tune_full and sweep
 TSAVE = T_SETTLE
 KICK = (0.75, 0.45)              # the tank started across 0.3 V about its common mode (the loop bench alike)
@@ -71,7 +119,7 @@ DIV_IMBALANCE = ("xdiv.mn", "2f")    # the bench's start-up aid for the CML divi
 PUSH = 0.025                     # supply moved by -2.5 % and +2.5 %: a 5 % step
 PUSH_BAND = 8                    # the middle band
 PLOT_MID_BANDS = (0, 5, 10, 15)  # bands also run at 0.60 V at tt, for the plot's curvature
-WORKERS = 3                      # ngspice processes side by side, one thread each (CI, on two cores: 2)
+WORKERS = 2                      # ngspice processes side by side, one thread each
 
 
 def _bits(band):
@@ -152,8 +200,61 @@ def sweep_deck(band, steps, tag, supply=1.0, imbalance=True, tstep=TSTEP):
                  "let vdiff = v(outp) - v(outn)", "let ivco = 0 - i(vddv)", "let vdiv = v(dop) - v(don)",
                  f"wrdata {tag}_{i}.dat vdiff ivco v(vctrl) vdiv"]
     return (f"* osc: vco band {band}, vctrl {' '.join(f'{v:.2f}' for v in steps)}, supply x {supply:.4f}\n"
-            + _bench_top(band, float(steps[0]), supply, imbalance) + _kick(supply)
+            + _bench_top(band, float(steps[0]), supply, imbalance) + op_guess() + _kick(supply)
             + ".control\nset num_threads=1\nset wr_singlescale\n" + "\n".join(runs) + "\n.endc\n.end\n")
+
+
+# Each run's operating point from nothing takes ngspice's dynamic gmin stepping: about 1400 iterations, 1.4 CPU-s of
+# the 11 a 7 ns run costs at tt. From a guess (.nodeset) of this deck's operating point at another band and
+# control voltage it converged in 13 iterations, and the run's frequency, current and read vctrl came out the same
+# (hand run at tt, band 8 at 0.45 V from the 0.75 V run's point: 6.4037717 GHz both, 2 Hz apart). The guess is
+# one deck's first solution, made once a bench process (spicerun's memo), never kept between runs.
+OP_SKIP = ("outp", "outn") + tuple(f"xbias.{n}" for n in bias_sc.NODES)   # the nodes of the .ic line
+
+
+def op_table(log):
+    """Node voltages of the first "Initial Transient Solution" table in an ngspice log: {node: volts}; branch
+    currents left out. Empty when the log has no such table."""
+    lines = log.splitlines()
+    try:
+        k = next(i for i, ln in enumerate(lines) if ln.startswith("Initial Transient Solution"))
+    except StopIteration:
+        return {}
+    out = {}
+    for ln in lines[k + 1:]:
+        parts = ln.split()
+        if not parts:
+            if out:
+                break                      # the blank line after the table
+            continue
+        if len(parts) != 2 or "#" in parts[0]:
+            continue                       # the heading, its rules, branch currents
+        try:
+            out[parts[0]] = float(parts[1])
+        except ValueError:
+            continue
+    return out
+
+
+def nodeset_lines(table, per_line=8):
+    """.nodeset lines for `table`'s nodes, except the .ic line's."""
+    items = [f"v({n})={v:.6g}" for n, v in table.items() if n not in OP_SKIP]
+    return "".join(".nodeset " + " ".join(items[i:i + per_line]) + "\n" for i in range(0, len(items), per_line))
+
+
+def op_guess():
+    """The .nodeset lines for a sweep deck: the operating point of band PUSH_BAND at 0.60 V at the corner's supply,
+    from a deck of one time step (spicerun's memo runs it once a bench process). A guess only: ngspice releases it
+    and converges on each run's own point (the pushing runs' too, 2.5 % of supply away)."""
+    tag = "osc_op"
+    deck = (f"* osc: operating point of band {PUSH_BAND} at {STEPS[1]:.2f} V, a guess for the sweep decks\n"
+            + _bench_top(PUSH_BAND, STEPS[1]) + _kick()
+            + f".control\nset num_threads=1\ntran {TSTEP:.3g} {TSTEP:.3g}\n.endc\n.end\n")
+    table = op_table(sr.run(deck, tag))
+    if len(table) < 50:
+        raise sr.BenchError(f"{tag}: {len(table)} node voltages in its log's initial transient solution")
+    return "* a guess of the operating point (osc.op_guess): ngspice releases it and converges on the run's own\n" + \
+        nodeset_lines(table)
 
 
 def _freq(t, v, lo, hi, what):
@@ -288,11 +389,11 @@ def body():
 
 
 def _steps(band, plot=True):
-    """The window's ends for every band, 0.60 V for the middle band (power, pushing's reference) and for
-    PLOT_MID_BANDS (the tuning plot, drawn at the plain tt corner; run at every corner, so that each band's deck is
-    one deck whatever the corner: the model, loop and lock benches' band search takes the same decks, and their
-    results, from build/simcache); the wide window's ends for bands 15 and 0."""
-    mid = STEPS[1:2] if band in PLOT_MID_BANDS or band == PUSH_BAND else ()
+    """The window's ends for every band, 0.60 V for the middle band (power, pushing's reference) and, with `plot`
+    (the plain tt corner, which draws the tuning plot), for PLOT_MID_BANDS; the wide window's ends for bands 15 and 0.
+    (The plot bands ran at 0.60 V at every corner while a cache shared these decks with the model, loop and lock
+    benches; with no cache they run where the plot is drawn.)"""
+    mid = STEPS[1:2] if band == PUSH_BAND or (plot and band in PLOT_MID_BANDS) else ()
     return ((WIDE[0],) if band == 15 else ()) + (STEPS[0],) + mid + (STEPS[-1],) + ((WIDE[1],) if band == 0 else ())
 
 

@@ -1,4 +1,5 @@
-"""The osc bench's frequency reading on signals with known answers: a window of a sine, and a divided square."""
+"""The osc bench's frequency reading on signals with known answers (a window of a sine, and a divided square), and
+the control voltages it runs per band."""
 import pathlib
 import sys
 
@@ -41,3 +42,18 @@ def test_too_few_crossings_raises():
     t, v = _sine(0.2e9)
     with pytest.raises(sr.BenchError):
         osc._freq(t, v, osc.T_SETTLE, osc.T_SETTLE + osc.T_READ, "slow")
+
+
+def test_steps_per_band():
+    # every band at the window's ends; the middle band at 0.60 V at every corner (power, pushing); the plot's bands
+    # at 0.60 V only where the plot is drawn; the wide ends on bands 15 and 0; in rising order
+    for band in osc.BANDS:
+        for plot in (False, True):
+            s = osc._steps(band, plot)
+            assert osc.WINDOW[0] in s and osc.WINDOW[1] in s
+            assert list(s) == sorted(s)
+            mid = band == osc.PUSH_BAND or (plot and band in osc.PLOT_MID_BANDS)
+            assert (0.60 in s) == mid
+    assert osc._steps(15, False)[0] == osc.WIDE[0] and osc._steps(0, False)[-1] == osc.WIDE[1]
+    assert len(osc._steps(3, False)) == 2 and len(osc._steps(0, True)) == 4
+
