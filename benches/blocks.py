@@ -1,14 +1,17 @@
-"""The blocks measured once a corner, and the controller's rule applied to them (Woolatch architecture, Benches and
-views; design review K7, K15).
+"""The blocks measured at one corner, and the controller's rule applied to them (Woolatch architecture, Benches and
+views; design review K7, K15, D8, D9).
 
-The model, loop and lock benches all start here, each in its own run; a deck that another bench (or this one) has
-already simulated at this corner is not simulated again (benches/spicerun.py run, build/simcache), so the blocks are
-measured once a corner:
-  delay line   the ring period of every code at the three presets (what the controller's trim counts), then
-               delay and Kd at 0.45 / 0.60 / 0.75 V of the codes the rule chose (benches/vcdl.py measure(): the
-               vcdl bench's own decks, the line on the bias cell; the vcdl bench sweeps every code)
-  oscillator   the bands that the band search asks for, from the osc bench's own decks (osc.sweep), and the chosen
-               band at 0.60 V as well: the search's counts and the curve
+The model, loop and lock benches all start here, each in its own run: every deck is simulated in the bench's own run
+folder (benches share no results and nothing is kept between runs, design review D8), and the measurement follows the
+controller, so that only what the rule reads is simulated:
+  oscillator   band search first (rtl/pll_seq.sv BAND): the bands that the search visits at each reference, from the
+               osc bench's decks (osc.sweep): each visited band at vpre_lo and vpre_hi, the chosen band at vpre_mid as
+               well (the search's counts and the chosen band's curve)
+  delay line   then the trim by successive approximation (rtl/pll_seq.sv TRIM; model/rule.py trim_search): the ring
+               period at the three presets of each code the search visits at each reference (about five; the
+               vcdl bench's ring deck, vcdl.ring_periods, one deck a code, run once a bench however many references
+               ask for it), then delay and Kd at 0.45 / 0.60 / 0.75 V of the codes the rule chose (the vcdl bench's
+               sweep decks; the vcdl bench itself sweeps and rings every code)
   pump         Icp and the pump's own capacitance at the lock voltage (pump_gain), and its incremental gain and
                zero-charge offset there (pump_incremental, the pump bench's charge deck; design review K2)
   line share   the share of a vctrl step on the next feedback edge at the chosen code and lock voltage (design
@@ -16,8 +19,9 @@ measured once a corner:
   vctrl load   the oscillator's capacitance on vctrl at the chosen band and lock voltage (AC at its DC point)
   divider      latency from a tank crossing to the divided edge: the tank driving cml_div2, c2c and four
                tspc_div2, stage by stage
-The rule (model/rule.py, the controller's integer arithmetic) takes the band search's counts and the trim counts made
-from the ring periods, and gives the band and code at each reference. at_reference() is the model at one reference.
+The rule (model/rule.py, the controller's integer arithmetic) takes the band search's counts, then the trim counts
+made from the visited codes' ring periods, and gives the band and code at each reference. at_reference() is the
+model at one reference.
 
 Every deck goes through spicerun.run, limited here to MAX_SIMS ngspice processes at once (one thread each).
 Steps prints a line as each step starts and ends, with the CPU time of the ngspice runs ended in it.
@@ -42,7 +46,8 @@ from model import lock, loop, plant, trim
 N = 32
 PRESETS = trim.PRESETS
 WINDOW = (0.35, 0.85)      # the pump's output window: the loop can lock anywhere in it
-CODE_CLKS = 80             # clk cycles of the CODE state's arithmetic (rtl/pll_seq.sv: "about 80 cycles")
+DECIDE_CLKS = 27           # clk cycles from the end of the trim's last count to the preset applied in ACQUIRE: the
+                           # last trial code's arithmetic and the pair's decision (rtl/pll_seq.sv, rtl/pll_code.sv)
 MAX_SIMS = 2               # ngspice processes at once
 LOCK_PHASES = 16           # 32 starting errors over (-Tref, Tref)
 LOCK_CYCLES = 4000         # about 20 us: a start that has not locked by then is reported as not locked
@@ -110,10 +115,31 @@ def rule_module():
 
 # ---- delay line --------------------------------------------------------------------------------------------------
 
-def ring_figures(vdd):
-    """ring_period[(code, v)] s (the ring's own period) of every code at the presets, from the delay-line bench's
-    measure(): the same ring decks as the vcdl bench, at this corner."""
-    return vcdl.measure(vdd, codes=(), ring_codes=range(16))["ring_period"]
+class Rings:
+    """The ring period at the three presets of each code the trim asks for, one deck a code (vcdl.ring_periods: the
+    vcdl bench's ring deck), simulated once in this bench however many references' searches visit the code."""
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        self._lock = threading.Lock()
+        self._jobs = {}
+        self._pool = concurrent.futures.ThreadPoolExecutor(max_workers=4)
+
+    def _job(self, code):
+        with self._lock:
+            if code not in self._jobs:
+                self._jobs[code] = self._pool.submit(vcdl.ring_periods, self.vdd, code)
+            return self._jobs[code]
+
+    def period(self, code, v):
+        return self._job(code).result()[v]
+
+    def measured(self):
+        return sorted(self._jobs)
+
+    def table(self):
+        """{(code, v): s} of every code measured."""
+        return {(c, v): p for c in self.measured() for v, p in self._job(c).result().items()}
 
 
 def line_share(vdd, code, v):
@@ -133,32 +159,28 @@ def line_figures(vdd, codes):
 # ---- oscillator --------------------------------------------------------------------------------------------------
 
 class Bands:
-    """The oscillator's frequency at the presets, from the osc bench's own decks (osc.sweep at osc._steps(band):
-    the window's ends, and 0.60 V for some bands, one deck a band), so that a band the osc bench ran at this corner
-    is not run again (build/simcache); the chosen band at 0.60 V, where its deck has no run there, from a deck of
-    that one run."""
+    """The oscillator's frequency at the presets of each band the band search asks for, from the osc bench's decks
+    (osc.sweep, each control voltage a run from the kick): a band the search visits at vpre_lo and vpre_hi in one
+    deck, and a chosen band at vpre_mid in a deck of its own (a run at 0.60 V costs as much as an end, so it is run
+    only where the rule reads it); each deck once in this bench however many references' searches ask for it."""
 
-    def __init__(self, tag="blocks"):
+    def __init__(self):
         self._lock = threading.Lock()
         self._jobs = {}
         self._pool = concurrent.futures.ThreadPoolExecutor(max_workers=4)
 
-    def _job(self, band, vs, tag=None):
+    def _job(self, band, vs):
         with self._lock:
-            key = (band, vs)
-            if key not in self._jobs:
-                self._jobs[key] = self._pool.submit(osc.sweep, band, vs, tag)
-            return self._jobs[key]
+            if (band, vs) not in self._jobs:
+                tag = f"blocks_b{band:02d}_" + "_".join(f"{int(round(v * 100))}" for v in vs)
+                self._jobs[(band, vs)] = self._pool.submit(osc.sweep, band, vs, tag)
+            return self._jobs[(band, vs)]
 
     def freq_at(self, band, v):
         if v not in PRESETS:
             raise ValueError(f"the band search counts at {PRESETS} V only, not {v}")
-        vs = tuple(osc._steps(band))
-        if v in vs:
-            rows = self._job(band, vs).result()
-        else:                                    # the chosen band's count at vpre_mid
-            rows = self._job(band, (v,), f"osc_b{band:02d}_{int(round(v * 100))}").result()
-        return next(r["f"] for r in rows if abs(r["v_set"] - v) < 1e-9)
+        vs = (PRESETS[1],) if v == PRESETS[1] else (PRESETS[0], PRESETS[2])
+        return next(r["f"] for r in self._job(band, vs).result() if abs(r["v_set"] - v) < 1e-9)
 
     def curve(self, band):
         return [self.freq_at(band, v) for v in PRESETS]
@@ -306,21 +328,13 @@ def divider_latency(band, v, vdd):
 
 # ---- the measurement and the rule --------------------------------------------------------------------------------
 
-def measure_trim(vdd, frefs, rule, cfg, bands):
-    """The rings of every code at the presets and the band search at each reference (the line's ring decks run
-    while the searches ask for bands), then the rule's code: (ring periods, {fref: trim result})."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        vjob = pool.submit(ring_figures, vdd)
-        sjobs = {f: pool.submit(trim.search_band, rule, bands.freq_at, f, cfg) for f in frefs}
-        searches = {f: j.result() for f, j in sjobs.items()}
-        ring = vjob.result()
-    trims = {}
-    for f in frefs:
-        (band, n_lo, n_mid, n_hi, status), asked = searches[f]
-        code, details = rule.choose_code(trim.kd_counts(rule, ring, f, cfg), n_lo, n_mid, n_hi, cfg)
-        trims[f] = {"band": band, "n_lo": n_lo, "n_mid": n_mid, "n_hi": n_hi, "status": status, "code": code,
-                    "details": details, "asked": asked}
-    return ring, trims
+def measure_trim(vdd, frefs, rule, cfg, bands, rings):
+    """The controller's calibration at each reference, in its order: the band search on the bands' decks, then the
+    trim by successive approximation on the chosen band's counts, each trial code's ring counted at the presets
+    (the searches of the references run side by side and share the decks): {fref: trim result}."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(frefs)) as pool:
+        jobs = {f: pool.submit(trim.trim, rule, bands.freq_at, rings.period, f, cfg) for f in frefs}
+        return {f: j.result() for f, j in jobs.items()}
 
 
 def lock_voltages(bands, trims):
@@ -386,10 +400,11 @@ def at_reference(fref, tr, bands, delay, kd, pump, c_var, t_div, cfg, shares):
     k2 = float(np.polyfit(np.asarray(PRESETS), np.asarray(fs), 2)[0])
     pl = plant.Plant(fref=fref, n=N, icp=icp, c_lf=c_lf, f0=f_at, k1=kvco, k2=k2, v0=v_lock, d0=d_c, kd=kd_c,
                      t_div=t_div, e_off=e_pump, share=share)
-    # the sequencer (rtl/pll_seq.sv, CODE then ACQUIRE): the preset nearest the expected lock voltage u (0..256 over
-    # 0.45-0.75 V) is applied with hold = 1 for WAIT clk cycles after the code's arithmetic, then released
+    # the sequencer (rtl/pll_seq.sv, the end of TRIM, then ACQUIRE): the preset nearest the expected lock voltage u
+    # (0..256 over 0.45-0.75 V) is applied with hold = 1 for WAIT clk cycles after the last trial's arithmetic and
+    # the decision, then released
     v_rel = lock.release_preset(tr["details"].get("u"), PRESETS)
-    t_pre = (CODE_CLKS + cfg["WAIT"]) * 2 / fref
+    t_pre = (DECIDE_CLKS + cfg["WAIT"]) * 2 / fref
     t_lock, e_worst, rows = lock.lock_time(pl, v_rel, phases=LOCK_PHASES, max_cycles=LOCK_CYCLES)
     return {"band": band, "code": code, "v_lock": v_lock, "kvco": kvco, "icp": icp, "c_lf": c_lf, "c_cp": c_cp,
             "icp_dc": icp_dc, "e_pump": e_pump, "share": share, "g": icp / c_lf, "g_ref_v": icp / (fref * c_lf),
@@ -433,17 +448,19 @@ def emit_reference(f, r, tr):
 
 def measure(vdd, frefs, steps, rule, cfg, tag="model", full=True):
     """The whole measurement of a corner and the rule at each reference, as steps:
-      trim      the rings of every code and the band search (the controller's counts), then the rule's band and code
+      trim      the band search (the bands it visits), then the trim by successive approximation (the rings of the
+                codes it visits), the controller's counts and the rule's band and code
       blocks    (full) the chosen codes' line sweeps, pump, vctrl load and divider latency at the lock points
-    Returns a dict: bands, ring, trims, v_locks and, with full, delay, kd, pump, c_var, t_div and the model's
-    figures per reference (res)."""
-    bands = Bands()          # one deck name a band for every bench: the model, loop and lock benches share them
-    steps.start("trim", "rings of the 16 codes at the presets, band search at "
-                + ", ".join(f"{f / 1e6:.0f}" for f in frefs) + " MHz, the rule")
-    ring, trims = measure_trim(vdd, frefs, rule, cfg, bands)
+    Returns a dict: bands, rings, ring ({(code, v): s} of the codes measured), trims, v_locks and, with full, delay,
+    kd, pump, c_var, t_div and the model's figures per reference (res)."""
+    bands, rings = Bands(), Rings(vdd)
+    steps.start("trim", "band search, then the trim by successive approximation, at "
+                + ", ".join(f"{f / 1e6:.0f}" for f in frefs) + " MHz")
+    trims = measure_trim(vdd, frefs, rule, cfg, bands, rings)
     v_locks = lock_voltages(bands, trims)
+    print(f"# trim: bands simulated {bands.measured()}, codes' rings simulated {rings.measured()}", flush=True)
     steps.end("trim")
-    out = {"bands": bands, "ring": ring, "trims": trims, "v_locks": v_locks}
+    out = {"bands": bands, "rings": rings, "ring": rings.table(), "trims": trims, "v_locks": v_locks}
     if not full:
         return out
     steps.start("blocks", "the chosen codes' line, the pump, the vctrl load, the divider's latency")
@@ -451,5 +468,4 @@ def measure(vdd, frefs, steps, rule, cfg, tag="model", full=True):
     steps.end("blocks")
     out.update(delay=delay, kd=kd, pump=pump, c_var=c_var, t_div=t_div, share=share)
     out["res"] = {f: at_reference(f, trims[f], bands, delay, kd, pump, c_var, t_div, cfg, share) for f in frefs}
-    print(f"# bands simulated: {bands.measured()}", file=sys.stderr)
     return out

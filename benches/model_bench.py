@@ -1,19 +1,21 @@
 """model: the phase-domain model fitted to this corner's blocks, with the controller's trim applied.
 
 Every figure comes from simulations of this run, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (at most two ngspice
-processes at once, one thread each): the blocks measured as benches/blocks.py says (the rings of every code at the
-presets, the bands the band search asks for, the chosen codes' line, the pump, the oscillator's load on vctrl and
-the divider's latency); the loop and lock benches start with the same measurement in their own runs.
-Then, at fref = 195, 200 and 205 MHz: the controller's rule (model/rule.py: band search on counts, code choice on
-trim counts), the lock voltage on the chosen band's curve, the loop at that point (model/loop.py) and the lock time
-from the end of band search (model/lock.py on model/plant.py): the code's arithmetic and the preset held for WAIT clk cycles (rtl/pll_seq.sv),
-then vctrl released from the preset nearest the expected lock voltage, 32 starting errors over (-Tref, Tref).
+processes at once, one thread each): the blocks measured as benches/blocks.py says (the bands the band search
+visits, the rings of the codes the trim's successive approximation visits, the chosen codes' line, the pump, the
+oscillator's load on vctrl and the divider's latency); the loop and lock benches start with the same measurement in
+their own runs, and simulate it again (nothing is shared between benches).
+Then, at fref = 195, 200 and 205 MHz: the controller's rule (model/rule.py: band search on counts, then the trim by
+successive approximation on the trial codes' counts), the lock voltage on the chosen band's curve, the loop at that
+point (model/loop.py) and the lock time from the end of the calibration's search (model/lock.py on model/plant.py):
+the last trial's arithmetic, the decision and the preset held for WAIT clk cycles (rtl/pll_seq.sv), then vctrl
+released from the preset nearest the expected lock voltage, 32 starting errors over (-Tref, Tref).
 
 Prints bw_mhz, pm_deg (sampled, with latency), peaking_db and lock_us once for each reference (three lines each:
 signoff judges every value printed under a name, so the worst of the three sets each row), and beside them
 per reference: band, code, zeta, Kd, Kd_eff, tau, lock voltage, Kvco, Icp, C_lf, the continuous margins (no
 latency, and with it), the sampled closed loop's bandwidth and peaking; per chosen code its Kd, delay and Kd_eff
-at 200 MHz, and per code its ring period at each preset (ring_period_ns_cNN_vlo/vmid/vhi).
+at 200 MHz, and for each code the searches visited its ring period at each preset (ring_period_ns_cNN_vlo/vmid/vhi).
 The pump's static offset is left out of the lock run (e_off = 0).
 
 Then the noise part (model/noise.py; design review K4, K5): an estimate from `.noise` and simulated sensitivities,
@@ -76,7 +78,7 @@ def body():
         kd_c, _ = trim.quad_at(PRESETS, [kd[(c, v)] for v in PRESETS], f200["v_lock"])
         sr.emit(f"delay_ns_c{c:02d}", d_c * 1e9)
         sr.emit(f"kd_eff_ns_per_v_c{c:02d}", loop.kd_eff(kd_c, m["t_div"] + d_c, f200["kvco"], N, 200e6) * 1e9)
-    for c in range(16):
+    for c in m["rings"].measured():          # the codes the trim's searches visited (the vcdl bench rings all 16)
         for v, tagv in zip(PRESETS, ("vlo", "vmid", "vhi")):
             sr.emit(f"ring_period_ns_c{c:02d}_{tagv}", ring[(c, v)] * 1e9)
     # the rows: one value for each reference under each name; the worst of the three is judged

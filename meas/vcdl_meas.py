@@ -1,5 +1,5 @@
-"""Delay-line measurements: the delay of a paired edge, Kd, flatness, a ring's period through its prescaler, and the
-share of a control step on the next edge.
+"""Delay-line measurements: the delay of a paired edge, Kd, flatness, a ring's period through its prescaler, the
+share of a control step on the next edge, and whether the trim counts' Kd_eff rises with the code.
 
 Each function takes sampled waveforms as ngspice writes them (uneven steps) and raises ValueError where the
 answer is undecided (a missing or extra edge, too few prescaled edges, a prescaler that miscounts), never
@@ -118,3 +118,59 @@ def step_share(t, vin, v_step, v_ref, level, t_step, settle, tol=0.02, t_trigger
     if abs(dd[k + settle - 1] - settled) > max(tol * abs(settled), tol_abs):
         raise ValueError(f"not settled: {dd[k + settle - 1]:.3e} s then {settled:.3e} s")
     return float(dd[k + 1] / settled), float(dd[k + 1]), float(settled)
+
+
+def code_steps(counts, evaluate, us, kvs):
+    """Does the trim counts' Kd_eff rise with the code? The controller's successive approximation needs zeta, and so
+    E (Kd_eff in the rule's units), to rise with the code at every lock voltage and band slope.
+
+    counts: (c_lo, c_mid, c_hi) per code, in code order (the trim counts at the three presets);
+    evaluate(c_lo, c_mid, c_hi, u, kv) -> E of one code at lock position u and band slope kv (the rule's code_eval);
+    us, kvs: the lock positions and band slopes to try (E is linear in kv: rising at both ends of a range is rising
+    over it). A step from code j to j+1 rises when E(j+1) > E(j); its relative size is (E(j+1) - E(j)) over the
+    larger of |E(j)|, |E(j+1)| (0 when both are 0).
+    Returns {"falls": the number of steps, over every u and kv, that do not rise; "step_min": the least relative
+    step; "worst": (u, kv, j) of that step; "E": {(u, kv): [E per code]}}."""
+    if len(counts) < 2:
+        raise ValueError("code steps need two codes or more")
+    res = {"falls": 0, "step_min": None, "worst": None, "E": {}}
+    for u in us:
+        for kv in kvs:
+            e = [float(evaluate(c_lo, c_mid, c_hi, u, kv)) for c_lo, c_mid, c_hi in counts]
+            if not all(np.isfinite(e)):
+                raise ValueError(f"E is not finite at u = {u}, kv = {kv}")
+            res["E"][(u, kv)] = e
+            for j in range(len(e) - 1):
+                step = e[j + 1] - e[j]
+                scale = max(abs(e[j]), abs(e[j + 1]))
+                rel = step / scale if scale > 0 else 0.0
+                if step <= 0:
+                    res["falls"] += 1
+                if res["step_min"] is None or rel < res["step_min"]:
+                    res["step_min"], res["worst"] = rel, (u, kv, j)
+    return res
+
+
+def preset_periods(te, t_steps, skip, read, turn):
+    """A ring's period at successive control voltages, from one run in which the control moves to the next voltage
+    right after a window's last edge (as the controller counts a code at its presets in turn with the ring running).
+
+    te: the ring's rising edges (s), from its first; t_steps: when the control moved on (s), one fewer than the
+    windows. The first window is `read` periods from edge `skip`; the control must move within the period right after
+    a window's last edge (that period, with the others to `turn`, is not read), and the next window starts `turn`
+    periods after that edge. Returns the mean period of each window."""
+    if read < 1 or turn < 1 or skip < 0:
+        raise ValueError("read and turn must be 1 or more, skip 0 or more")
+    te = np.asarray(te, float)
+    out = []
+    a = skip
+    for i in range(len(t_steps) + 1):
+        b = a + read
+        if te.size <= b:
+            raise ValueError(f"window {i} needs edge {b}; the ring gave {te.size} edges")
+        out.append(float((te[b] - te[a]) / read))
+        if i < len(t_steps):
+            if te.size <= b + 1 or not te[b] < t_steps[i] < te[b + 1]:
+                raise ValueError(f"the control moved at {t_steps[i]:.4e} s, not in the period after edge {b}")
+            a = b + turn
+    return out

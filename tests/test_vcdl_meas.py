@@ -170,3 +170,77 @@ def test_step_share_scatter_within_tolerance():
     share, _, settled = vm.step_share(t, vin, v_step, v_ref, 0.5, t_step, case["settle"])
     assert settled == pytest.approx(-14.7e-12, abs=0.02e-12)
     assert share == pytest.approx(15 / 14.7, rel=2e-3)
+
+
+# The rule's E (Kd_eff in its units) in floating point, from its docstring (model/rule.py): the test's own equivalent
+# of rule.code_eval, so that code_steps is checked on counts whose answer is known.
+K_TRIM, K_BAND, TDIV_Q8 = 8, 15, 51
+
+
+def e_float(c_lo, c_mid, c_hi, u, kv):
+    d1, d2 = c_lo - c_mid, c_mid - c_hi
+    c_u = c_lo - d1 * u / 128 if u <= 128 else c_mid - d2 * (u - 128) / 128
+    s = 256 * d1 + (d2 - d1) * (2 * u - 128)
+    el = 16 * c_u + TDIV_Q8 * 2 ** K_TRIM
+    return s - el * kv / 2 ** (K_BAND + 2)
+
+
+def step_counts(case):
+    out = []
+    for j in range(16):
+        mid = case["mid0"] + case["dmid"] * j + (case.get("jump", 0) if j >= case.get("jump_code", 99) else 0)
+        d = case["d0"] + case["dd"] * j - (case.get("dip", 0) if j == case.get("dip_code", -1) else 0)
+        out.append((mid + d, mid, mid - d))
+    return out
+
+
+def kvs_of(case):
+    """kv = 1 stands for a flat band: the rule refuses KV <= 0 (trim_setup), and with counts below 7376 the product
+    term (el KV) >> 17 is 0 at KV = 1, so E there is E at slope 0."""
+    return (1,) if case.get("flat_only") else (1, case["kv_max"])
+
+
+@pytest.mark.parametrize("case", CASES["steps"], ids=lambda c: c["about"])
+def test_code_steps(case):
+    r = vm.code_steps(step_counts(case), e_float, (0, 128, 256), kvs_of(case))
+    assert r["falls"] == case["falls"]
+    if "step_min" in case:
+        assert r["step_min"] == pytest.approx(case["step_min"], abs=1e-4)
+    if "worst_code" in case:
+        assert r["worst"][2] == case["worst_code"]
+    assert len(r["E"]) == 3 * len(kvs_of(case)) and all(len(e) == 16 for e in r["E"].values())
+
+
+def test_code_steps_refuses():
+    with pytest.raises(ValueError):            # one code has no step
+        vm.code_steps([(3040, 3000, 2960)], e_float, (0,), (0,))
+    with pytest.raises(ValueError):            # an evaluation that is not a number
+        vm.code_steps([(3040, 3000, 2960)] * 2, lambda *a: float("nan"), (0,), (0,))
+
+
+def test_code_steps_with_the_rule():
+    """The same counts through the controller's integer arithmetic (rule.code_eval, once it is in model/rule.py)
+    give the same falls."""
+    from model import rule
+    if not hasattr(rule, "code_eval"):
+        pytest.skip("model/rule.py has no code_eval yet")
+    for case in CASES["steps"]:
+        r = vm.code_steps(step_counts(case), lambda a, b, c, u, kv: rule.code_eval(a, b, c, u, kv)["E"],
+                          (0, 128, 256), kvs_of(case))
+        assert r["falls"] == case["falls"], case["about"]
+
+
+def test_preset_periods():
+    """Three periods in turn (3.0, 2.7, 2.5 ns), each step right after a window's last edge; the first periods after
+    closing are short and the period of each change lies between its neighbours."""
+    p = [2.9e-9, 2.95e-9, 3.0e-9, 3.0e-9, 3.0e-9, 2.85e-9, 2.7e-9, 2.7e-9, 2.6e-9, 2.5e-9, 2.5e-9, 2.5e-9]
+    te = np.concatenate(([20e-9], 20e-9 + np.cumsum(p)))
+    steps = [te[5] + 20e-12, te[8] + 20e-12]
+    got = vm.preset_periods(te, steps, 3, 2, 1)
+    assert got == pytest.approx([3.0e-9, 2.7e-9, 2.5e-9], rel=1e-12)
+    with pytest.raises(ValueError):            # the control moved a period late
+        vm.preset_periods(te, [te[6] + 20e-12, steps[1]], 3, 2, 1)
+    with pytest.raises(ValueError):            # too few edges for the last window
+        vm.preset_periods(te[:11], steps, 3, 2, 1)
+    with pytest.raises(ValueError):
+        vm.preset_periods(te, steps, 3, 0, 1)

@@ -90,3 +90,58 @@ ratio = 0.1
 k = 4
 settle = 6
 trigger_after_s = 30e-12
+
+# Kd_eff over the codes from trim counts (meas/vcdl_meas.py code_steps). Counts per code j: c_mid = mid0 + dmid j
+# (+ jump from jump_code on), d = d0 + dd j (less dip at dip_code), c_lo = c_mid + d, c_hi = c_mid - d; E from the
+# rule's arithmetic in floating point (the test's e_float), at u = 0, 128, 256 and kv = 1 (a flat band) and kv_max.
+[[steps]]
+about = "Kd rising by 8 counts a code, counts rising 100 a code: every step rises"
+d0 = 40
+dd = 8
+mid0 = 3000
+dmid = 100
+kv_max = 22016
+falls = 0
+
+[[steps]]
+about = "the same with kv = 1 alone: the least step is the top one, 8 of 160 counts"
+d0 = 40
+dd = 8
+mid0 = 3000
+dmid = 100
+flat_only = true
+falls = 0
+step_min = 0.05
+worst_code = 14
+
+[[steps]]
+about = "code 9's Kd 16 counts low: it falls from code 8 at every u and both kv ends"
+d0 = 40
+dd = 8
+mid0 = 3000
+dmid = 100
+dip_code = 9
+dip = 16
+kv_max = 22016
+falls = 6
+
+[[steps]]
+about = "code 15's count 2000 higher (a long delay): E falls at the steepest band only, at every u"
+d0 = 40
+dd = 8
+mid0 = 3000
+dmid = 100
+jump_code = 15
+jump = 2000
+kv_max = 22016
+falls = 3
+
+[[steps]]
+about = "every code the same: no step rises (15 steps, 3 u, 2 kv)"
+d0 = 40
+dd = 0
+mid0 = 3000
+dmid = 0
+kv_max = 22016
+falls = 90
+step_min = 0.0
