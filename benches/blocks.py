@@ -49,6 +49,7 @@ WINDOW = (0.35, 0.85)      # the pump's output window: the loop can lock anywher
 DECIDE_CLKS = 27           # clk cycles from the end of the trim's last count to the preset applied in ACQUIRE: the
                            # last trial code's arithmetic and the pair's decision (rtl/pll_seq.sv, rtl/pll_code.sv)
 MAX_SIMS = 2               # ngspice processes at once
+FIRST_TRIAL = 8            # the trim's first trial code (rtl/pll_code.sv: the search starts at the MSB)
 LOCK_PHASES = 16           # 32 starting errors over (-Tref, Tref)
 LOCK_CYCLES = 4000         # about 20 us: a start that has not locked by then is reported as not locked
 DIV_TSTOP = 15e-9          # divider latency run: the chain has divided for two 200 MHz periods by then
@@ -130,6 +131,10 @@ class Rings:
             if code not in self._jobs:
                 self._jobs[code] = self._pool.submit(vcdl.ring_periods, self.vdd, code)
             return self._jobs[code]
+
+    def start(self, code):
+        """Start the code's deck without waiting for it."""
+        self._job(code)
 
     def period(self, code, v):
         return self._job(code).result()[v]
@@ -332,6 +337,8 @@ def measure_trim(vdd, frefs, rule, cfg, bands, rings):
     """The controller's calibration at each reference, in its order: the band search on the bands' decks, then the
     trim by successive approximation on the chosen band's counts, each trial code's ring counted at the presets
     (the searches of the references run side by side and share the decks): {fref: trim result}."""
+    # the search's first trial is code 8 (the MSB) whatever the band: its ring runs beside the band search
+    rings.start(FIRST_TRIAL)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(frefs)) as pool:
         jobs = {f: pool.submit(trim.trim, rule, bands.freq_at, rings.period, f, cfg) for f in frefs}
         return {f: j.result() for f, j in jobs.items()}

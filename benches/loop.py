@@ -2,33 +2,41 @@
 design review R8, R11, L6, L7, P4, K7, K13, K15).
 
 `benches/loop.py` (bench `loop`), at every corner, the model bench's script going on to the transistor decks:
- 1. Measurement (benches/blocks.py, the model bench's own steps, at fref = 200 MHz): the rings of every code at the
-    presets and the band search, the controller's rule (model/rule.py) on those counts: the band, the code and the
-    expected lock voltage u; then the chosen code's line, the pump, the oscillator's load on vctrl and the divider's
-    latency, and the model at 200 MHz (its figures printed with the suffix _f200, as the model bench prints them).
-    Every transistor deck below runs at that band and code. The preset is the one the controller releases vctrl
-    from (nearest u, rtl/pll_seq.sv), v_pre.
+ 1. Measurement (benches/blocks.py, the model bench's own steps, at fref = 200 MHz): step trim, the band search and
+    the trim by successive approximation, the controller's rule (model/rule.py) on those counts: the band, the code
+    and the expected lock voltage u. Step blocks, the chosen code's line, the pump, the oscillator's load on vctrl and
+    the divider's latency, and the model at 200 MHz (its figures printed with the suffix _f200, as the model bench
+    prints them), runs once the settling run (3) has ended, beside the ten cycles' run (4): only the model's figures
+    and the comparison (5) read it. Every transistor deck below runs at the rule's band and code. The preset is the
+    one the controller releases vctrl from (nearest u, rtl/pll_seq.sv), v_pre.
  2. Fit. The rule's band at v_pre through the osc bench's deck at the same largest time step as the loop's
-    transistor runs, the frequency averaged over FIT_FROM to FIT_TO after the tank's kick (the span in which the ten
-    transistor cycles run, once the tank's bias nodes have settled): f_pre, the level that the hand-over needs to
-    5 ps over two reference periods. The oscillator's curve (f0, k1, k2 about 0.60 V) is the band search's (step 1's
-    runs at 0.45, 0.60 and 0.75 V, the model's Kvco) moved to pass through f_pre at v_pre (fit_shift_mhz: the band
-    search's runs are shorter and at another step; they count, they need not place an edge to 5 ps).
+    transistor runs, the frequency averaged over FIT_FROM to FIT_TO after the tank's kick (the span of the hand-over:
+    from the cycles run's held stop at T_SETTLE to its first feedback edge after the release): f_pre, the level that
+    the hand-over needs to 5 ps over two reference periods. The oscillator's curve (f0, k1, k2 about 0.60 V) is the
+    band search's (step 1's runs at 0.45, 0.60 and 0.75 V, the model's Kvco) moved to pass through f_pre at v_pre
+    (fit_shift_mhz: the band search's runs are shorter and at another step; they count, they need not place an edge
+    to 5 ps). The pump, the varactors' load and the line's share at the preset run beside it.
  3. Settling run. The Verilog-A oscillator and divider (va/vco_fb.va: a bounded quadrature state at fout/N,
     continuous-time only) with transistor pfd, cp, vcdl and bias settles from the rule's band, held at v_pre (hold =
     1: the pump's preset switch, and the detector cleared through its own hold pin) and released. Its reference
     runs at f_fit(v_pre)/N, the loop's frequency at the preset, within 0.5 % of 200 MHz (the presets lie 0.15 V
-    apart). Settled: the 16-cycle means of its last 48 errors lie within 5 ps; settled_error_ps is the magnitude of
-    their mean.
- 4. Ten transistor cycles (top spice/pll.spice, every block on transistors), one run. The tank is kicked by .ic as
-    in the fit and held at v_pre by the product's own hold (the preset switch closed and the detector cleared) while
-    the tank's bias nodes settle for T_SETTLE; one reference edge at PRE_REF, which the cleared detector ignores,
-    gives the driver's delay. At T_SETTLE the run stops (ngspice's stop, alter and resume): the held vctrl is read
-    as its mean over 40 tank periods, and the reference's period becomes N / f_fit(held vctrl) (design review R8:
-    the loop in lock on the transistor curve). From the last feedback edge seen, tA, the first feedback edge after
-    the release is predicted at tA + 2 Tref; the reference is placed so that this edge would see the settled error
-    with the reference delayed by STEP, and hold falls 0.6 ns after the held edge at tA + Tref. Nothing ideal
-    stands between or inside blocks: the reference comes through its kit driver and hold is the pll's own pin.
+    apart). Its step is bounded near the pumps' pulses by a grid of breakpoints (VA_GRID_STEP over -200..+300 ps
+    about each reference edge from VA_GRID_FROM cycles on), and at 50 ps elsewhere. It runs in parts (Session): it
+    stops VA_FIRST cycles after the hold and every VA_CHUNK cycles after that, and ends at the first stop where the
+    16-cycle means of its last 48 errors lie within VA_END_SPREAD (2 ps), or after VA_CYCLES (160): va_cycles, the
+    cycles it ran. Settled: the 16-cycle means of its last 48 errors lie within 5 ps; settled_error_ps is the
+    magnitude of their mean.
+ 4. Ten transistor cycles (top spice/pll.spice, every block on transistors), one run, started beside the settling
+    run (two ngspice at once). The tank is kicked by .ic as in the fit and held at v_pre by the product's own hold
+    (the preset switch closed and the detector cleared) while the tank's bias nodes settle for T_SETTLE; one
+    reference edge at PRE_REF, which the cleared detector ignores, gives the driver's delay. At T_SETTLE the run
+    stops (ngspice's stop, alter and resume, through the Session) and waits for the settling run's settled error:
+    the held vctrl is read as its mean over 40 tank periods, and the reference's period becomes N / f_fit(held
+    vctrl) (design review R8: the loop in lock on the transistor curve). From the last feedback edge seen, tA, the
+    first feedback edge after the release is predicted at tA + 2 Tref; the reference is placed so that this edge
+    would see the settled error with the reference delayed by STEP, and hold falls 0.6 ns after the held edge at
+    tA + Tref. Nothing ideal stands between or inside blocks: the reference comes through its kit driver and hold
+    is the pll's own pin.
     The hand-over miss (R8) is how far the first feedback edge after the release lies from its prediction: the
     frequency error of the held loop over two reference periods (and the preset switch's release). A miss over
     5 ps is a failed run. The count: exactly one feedback edge in each of the ten reference cycles. The sign: the
@@ -78,15 +86,48 @@ starts with the preset's frequency error (up to about 0.5 %) and no hand-over is
 then the whole loop on transistors at the rule's band and code, held at the preset the controller releases from
 (hold = 1, the tank kicked), in one run at 200 MHz: at LOCK_STOP it stops, hold is released 0.6 ns after the last
 held feedback edge, and the reference's source first rises LOCK_LEAD after the next feedback edge would (a phase error
-of about -(LOCK_LEAD + the driver's delay), printed as first_error_ps); then LOCK_RUNS[0] reference cycles. If those
-have not settled, the same deck runs again from the start for LOCK_RUNS[1] cycles (a run of fixed length each time:
-the count, not a clock, decides). Prints settled_error_ps (the settled test of the lock bench), lock_cycles (cycles
-after the release until its error stays within 5 ps of the settled error), lock_run_cycles (the run's length) and
-its CPU time. Not settled within the longer run: the largest error after the release, an upper bound.
+of about -(LOCK_LEAD + the driver's delay), printed as first_error_ps); then reference cycles in parts (Session): it
+stops LOCK_FIRST cycles after the release and every LOCK_CHUNK cycles after that, and ends at the first stop where
+the two-cycle means of its last 20 errors lie within LOCK_END_SPREAD (2 ps), or after LOCK_CYCLES (110): the count
+of cycles and the run's own record decide, not a clock. Prints settled_error_ps (the settled test of the lock bench:
+the two-cycle means of its last 20 errors within 5 ps; the magnitude of their mean), lock_cycles (cycles after the
+release until its error stays within 5 ps of the settled error), lock_run_cycles (the run's length) and its CPU time.
+Not settled within LOCK_CYCLES: the largest error after the release, an upper bound.
+
+Record of the cuts of issue 21 (the loop and lock benches' transistor decks only as long as their figures need), at
+tt, each a run `signoff sim signoff/woolatch.toml BENCH --corner tt --samples 0 --out RUN` (RUN below, in the runs
+folder of the helper that made them). "before" ran the code before the cuts (and the 16-code trim); "after" this
+code, except that step blocks still ran before the fit there (its move beside the cycles' run came after: no deck
+changed; its order was checked with every simulation replaced by loop/after's records, not by a bench run). The
+CPU seconds of one deck moved by up to a quarter with what else ran on the machine (loop_tr, 35,450 time points in
+both: 426.9 CPU-s in loop/before, 523.8 in loop/after beside the settling run and other benches), so the time points
+stand beside them.
+  loop (loop/before, loop/after), CPU-minutes by step, before / after:
+    trim 11.46 / 3.29 (the controller's trim by successive approximation, another change), blocks 1.49 / 2.06,
+    fit 1.37 / 1.72 (loop_fit 60 / 40 ns simulated, 58.2 / 65.6 CPU-s), settle 5.88 / 5.25 (loop_va 36,771 /
+    26,133 time points, 160 / 88 cycles), cycles 7.24 / 8.74 (loop_tr 35,455 / 35,448 points), bench 27.47 / 21.09;
+    wall 1251 / 1008 s, the steps ending at 357 / 198 (trim), 404 / 260 (blocks), 463 / 327 (fit), 816 / 632
+    (settle) and 1251 / 1008 s (cycles, from 816 / 327 s: beside the settling run after the cuts).
+    Figures: settled_error_ps 9.125 / 9.604 (+0.48 ps), handover_miss_ps -0.820 / -0.661, correction_ps 26.20 /
+    25.52 (the first cycle's departure follows the settled error), step_error_pct 3.232 / 3.179, power_mw 17.886 /
+    17.887, cycles_charge_gain 1.16985 / 1.17001.
+  loop_check (check/before, check/after): handover_miss_ps -0.825 / -0.667, cycles_dv_gain_mv_per_ps 0.087075 /
+    0.087125, cycles_zero_charge_error_ps 9.566 / 9.557; fit 1.46 / 1.12, cycles 5.91 / 6.37 CPU-minutes (loop_tr
+    347.0 / 371.3 CPU-s, the same length). With 20 ns held and the fit over 20-30 ns (check/after_settle20) the
+    hand-over missed by +2.09 ps: T_SETTLE stays 30 ns.
+  lock (lock/before, lock/after): settled_error_ps 10.3138 / 10.3131, lock_cycles 36 / 36, lock_run_cycles 60 / 60
+    (the run ends where the 60-cycle run of before did: see LOCK_END_SPREAD); trim 10.50 / 3.11 (another change),
+    lock 18.18 / 18.51 CPU-minutes (lock_tr 79,833 / 79,843 time points), bench 28.7 / 21.65; wall 1413 / 1297 s.
+    Where 60 cycles did not settle, the bench before ran the deck again from the start for 110 (170 cycles in all);
+    it now goes on from where it stopped, at most 110.
 """
 import concurrent.futures
+import os
 import pathlib
+import re
+import subprocess
 import sys
+import time
 import tomllib
 
 import numpy as np
@@ -110,19 +151,29 @@ PRESETS = (0.45, 0.60, 0.75)          # vsel 00, 01, 10 (Woolatch architecture, 
 VSEL = {0.45: (0, 0), 0.60: (0, 1), 0.75: (1, 0)}
 TSTEP = 4e-12                         # largest step of every transistor-oscillator run (39 a cycle at 6.4 GHz):
                                       # the fit and the loop run at the same step, so their frequencies agree
-FIT_FROM = 30e-9                      # the fit's frequency: averaged where the ten cycles run, after the tank's
-FIT_TO = 60e-9                        # bias nodes have settled
 # settling run (Verilog-A oscillator)
 VA_REF0 = 2.5e-9                      # first reference edge (ignored while the detector is held)
 VA_HOLD = 10e-9                       # vctrl held at the preset, the detector cleared, then both released
-VA_CYCLES = 160                       # reference cycles after the hold before the settled test
+VA_CYCLES = 160                       # the longest settling run: reference cycles after the hold
+VA_FIRST, VA_CHUNK = 80, 8            # its first stop (cycles after the hold) and the cycles between later stops:
+                                      # the loop settles in about 40 cycles (at tt, hand runs of the deck), and the
+                                      # settled test reads the 48 cycles after that
+VA_END_SPREAD = 2e-12                 # it ends at the first stop where the 16-cycle means of its last 48 errors lie
+                                      # within this (two fifths of the settled test's 5 ps), else after VA_CYCLES.
+                                      # The settled test itself passes while the mean still moves: in a hand run of
+                                      # the tt deck with this grid from the third cycle on, it passed 78 cycles after
+                                      # the release with a mean 1.3 ps below the 118-cycle run's; this test passed 8
+                                      # cycles later, within 0.1 ps of it
 # The settling run's pump pulses (100-250 ps) at its 50 ps step ceiling: at ss its settled error was -19.4 ps where
 # the ten transistor cycles' zero-charge error was -9.1 and the pump's zero-charge offset -7.1 (design review K8).
 # The same deck at a 10 ps ceiling settled at -9.7 ps (about 3x the CPU time). Here the step is bounded near the
-# pumps' pulses alone: breakpoints every VA_GRID_STEP over -200..+300 ps about each reference edge of the last
-# VA_GRID_CYCLES cycles (those the settled test reads), from a source that drives nothing but its own resistor
-# (-7.3 ps at ss over all 160 cycles; hand runs of the ss settling deck)
-VA_GRID_CYCLES = 60
+# pumps' pulses alone: breakpoints every VA_GRID_STEP over -200..+300 ps about each reference edge from VA_GRID_FROM
+# cycles after the hold on (every cycle that a settled test at VA_FIRST or later reads, and four before), from a
+# source that drives nothing but its own resistor (-7.3 ps at ss over all 160 cycles; hand runs of the ss settling
+# deck). At tt the settled error moves with the form of this bound by more than the 0.5 ps the bench's record holds
+# it to (hand runs of the tt settling deck, 100-120 cycles from the release: this grid 9.1 ps; a ceiling of 10, 5, 4,
+# 3 and 2 ps over the same windows with no breakpoints 8.0, 11.3, 9.9, 7.5 and 11.2 ps), so the grid stays as it was.
+VA_GRID_FROM = 28                     # VA_FIRST less the settled test's 48 cycles, less four
 VA_GRID_STEP = 10e-12
 SETTLED_LAST, SETTLED_SPREAD = 20, 5e-12     # the lock bench: two-cycle means of its last 20 errors within 5 ps
 # the settling run: 16-cycle means of its last 48 errors within 5 ps. At ff its settled errors wander by about
@@ -131,7 +182,15 @@ SETTLED_LAST, SETTLED_SPREAD = 20, 5e-12     # the lock bench: two-cycle means o
 # those cycles is printed beside the mean (va_peak_ps).
 VA_SETTLED_LAST, VA_SETTLED_WINDOW = 48, 16
 # ten transistor cycles
-T_SETTLE = 30e-9                      # the tank's bias nodes settle about 28 ns after the kick (design review L7)
+# The held part. The tank settles within about 10 ns of the kick, but the line's delay still grows from held cycle to
+# held cycle (its own nodes settle, and the held vctrl drifts down: 0.6082 V at 0-5 ns, 0.6047 V at 30 ns, the preset
+# switch against the varactors' ripple), and the hand-over's prediction does not carry that drift: at tt the held
+# feedback periods less the held period (loop_check, check/before of this docstring's record) read +19.5, +6.9, +3.2,
+# +1.9 and +1.4 ps at 8-28 ns, the divided edges' periods within 0.3 ps throughout; with 20 ns held the hand-over
+# missed by +2.09 ps against -0.82 ps with 30 ns (check/after_settle20 and check/before).
+T_SETTLE = 30e-9
+FIT_FROM = T_SETTLE                   # the fit's frequency: averaged over the hand-over's span, from the held stop
+FIT_TO = T_SETTLE + 2 / FREF          # to the first feedback edge after the release
 CYCLES = 10
 STEP = 20e-12                         # the reference's known step from the settled phase (15-30 ps, P4): the
                                       # count, the sign and correction_ps
@@ -146,17 +205,24 @@ PRE_REF = 0.5e-9                      # the reference runs at 200 MHz from here 
                                       # its first edge gives the driver's delay, and it is low at T_SETTLE, where the
                                       # bench alters it
 HELD_TANK = 40                        # the held vctrl: its mean over this many tank periods before the stop
-OP_RETRIES = ("", " noopiter", " noopiter itl1=1000 gminsteps=200")   # run_pll's solver options, in turn
+OP_RETRIES = ("", " noopiter", " noopiter itl1=1000 gminsteps=200")   # open_pll's solver options, in turn
 RELEASE_AFTER = 0.6e-9                # hold falls this long after the last held feedback edge
 W_START, W_TANK = 1.0e-9, 20          # charge windows: from 1 ns after a reference edge, 20 tank periods
 # bench lock
 LOCK_STOP = 12e-9                     # hold (the preset) and the detector cleared until the first feedback edge after
 LOCK_LEAD = 100e-12                   # this; the reference's source then rises this long after the next one would
 LOCK_REF0 = 3e-9                      # bench lock's reference runs at 200 MHz from here until LOCK_STOP (low there)
-LOCK_RUNS = (60, 110)                 # cycles of the first run and of the second, if the first has not settled: the
-                                      # loop at tt settled in 32-33 cycles at the rule's code (CI of bacf6d4; a lock
-                                      # bench run with the switched-capacitor bias; 34 in CI of 08cbf59), and the
-                                      # settled test needs 20 cycles after that
+LOCK_CYCLES = 110                     # the longest lock run: reference cycles after the release
+LOCK_FIRST, LOCK_CHUNK = 50, 10       # its first stop and the cycles between later stops: the loop at tt settled in
+                                      # 32-33 cycles at the rule's code (CI of bacf6d4; a lock bench run with the
+                                      # switched-capacitor bias; 34 in CI of 08cbf59), and the settled test reads the
+                                      # 20 cycles after that
+LOCK_END_SPREAD = 2e-12               # it ends at the first stop where the two-cycle means of its last 20 errors lie
+                                      # within this (two fifths of the settled test's 5 ps), else after LOCK_CYCLES.
+                                      # The lock bench's run at tt (lock/before of this docstring's record, 60
+                                      # cycles): two-cycle means over 11.3, 4.95 and 1.6 ps after 50, 55 and 60
+                                      # cycles, means 13.5, 11.2 and 10.3 ps: the settled test alone would have
+                                      # ended it at 55, 0.9 ps from the 60-cycle figure
 OSDI = ROOT / "build/va/vco_fb.osdi"
 VA_DAT = "loop_va.dat"
 CHECK_CASE = ROOT / "tests/cases/loop_check.toml"
@@ -188,6 +254,102 @@ def held_sources(v_pre):
     return (f"vs1 vsel1 0 {{{s1}*vdd}}\nvs0 vsel0 0 {{{s0}*vdd}}\n"
             + "* hold (the preset into vctrl, the detector cleared) until the release\n"
             + "vhold hold 0 pulse({vdd} 0 1 50p 50p 1 2)\n")
+
+
+# ---- a transient that the bench stops, reads and resumes ---------------------------------------------------------
+
+class Session:
+    """One ngspice process that the bench drives through its command pipe (`ngspice -p`), for a transient that must
+    stop, be read by the bench and go on: the settling run and the lock run end once the bench's own settled test on
+    their record is met, and the ten cycles' run waits at its held stop for the settled error of the settling run
+    that runs beside it. The deck (NAME.cir, its .control block holding only settings) is sourced, then each part's
+    commands run in turn; a part ends by printing the values the bench asks for into NAME.vals and touching a marker
+    file, which the bench waits for. ngspice's own stop and resume keep the integration as one run (it takes a
+    breakpoint at each stop, so the steps about it differ from a run straight through: an RC on a clock stopped
+    twice followed its straight run to 1.3e-5 of its swing, tests/test_va_loop.py). One of the bench's two ngspice
+    places (benches/blocks.py) is held from the start to the end. The end prints the run's CPU time as spicerun
+    does (`# deck NAME: N CPU-s`); a failed simulation raises there, or at the part whose values are missing."""
+
+    def __init__(self, deck, name):
+        self.name = name
+        self.dir = sr.workdir()
+        self.parts = 0
+        (self.dir / f"{name}.cir").write_text(deck)
+        for old in self.dir.glob(f"{name}.mark*"):
+            old.unlink()
+        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(sr.kit().parent))
+        blocks._SIMS.acquire()
+        try:
+            self._log = open(self.dir / f"{name}.log", "w")
+            self.proc = subprocess.Popen(["ngspice", "-p"], cwd=self.dir, env=env, stdin=subprocess.PIPE,
+                                         stdout=self._log, stderr=subprocess.STDOUT, text=True)
+        except OSError:
+            blocks._SIMS.release()
+            raise
+        self.cpu = None
+        self.part([f"source {name}.cir"])
+
+    def part(self, commands, values=()):
+        """Run commands; return {name: value} of `values` (scalars of the run) printed after them."""
+        k = self.parts
+        self.parts += 1
+        vals = self.dir / f"{self.name}.vals"
+        mark = self.dir / f"{self.name}.mark{k}"
+        vals.unlink(missing_ok=True)
+        lines = list(commands) + ([f"print {' '.join(values)} > {vals.name}"] if values else [])
+        self.proc.stdin.write("\n".join(lines + [f"shell touch {mark.name}"]) + "\n")
+        self.proc.stdin.flush()
+        while not mark.exists():
+            if self.proc.poll() is not None:
+                self.close()
+                raise sr.BenchError(f"{self.name}: ngspice ended in part {k}")
+            time.sleep(0.2)
+        mark.unlink()
+        if not values:
+            return {}
+        text = vals.read_text(errors="replace") if vals.exists() else ""
+        try:
+            return {v: sr.meas(text, v) for v in values}
+        except sr.BenchError as exc:
+            self.close()      # raises with the log's errors if the simulation failed
+            raise sr.BenchError(f"{self.name}, part {k}: {exc}") from None
+
+    def close(self):
+        """End ngspice (once) and print its CPU time; a failed simulation raises, as spicerun.run does."""
+        if self.cpu is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.close()
+            except (BrokenPipeError, ValueError):
+                pass
+            _, status, usage = os.wait4(self.proc.pid, 0)
+            self.proc.returncode = os.waitstatus_to_exitcode(status)
+            self._log.close()
+            blocks._SIMS.release()
+            sr.STATS["run"] += 1
+            self.cpu = usage.ru_utime + usage.ru_stime
+            print(f"# deck {self.name}: {self.cpu:.1f} CPU-s", flush=True)
+            print(f"# {self.name}: ran in {self.parts - 1} parts", flush=True)
+        text = (self.dir / f"{self.name}.log").read_text(errors="replace")
+        lines = [re.sub(r"^(ngspice \d+ -> )+", "", ln) for ln in text.splitlines()]     # the pipe's prompts
+        bad = [ln for ln in lines
+               if ln.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in ln.lower()
+               or "timestep too small" in ln.lower()]
+        if bad:
+            raise sr.BenchError(f"ngspice failed on {self.dir / (self.name + '.cir')}: {' | '.join(bad[:3])}")
+        return text
+
+    def abort(self):
+        """End a run the bench no longer needs (its figures are not read)."""
+        if self.cpu is None:
+            self.proc.kill()
+            _, _, usage = os.wait4(self.proc.pid, 0)
+            self._log.close()
+            blocks._SIMS.release()
+            sr.STATS["run"] += 1
+            self.cpu = usage.ru_utime + usage.ru_stime
+            print(f"# deck {self.name}: {self.cpu:.1f} CPU-s", flush=True)
+            print(f"# {self.name}: ended unread", flush=True)
 
 
 def known_case(corner):
@@ -298,42 +460,66 @@ def va_deck(band, fit, v_pre, vdd, code, ref_edges, tref, control, c_var):
 
 
 def va_run(band, fit, v_pre, vdd, code, tref, c_var):
-    """The settling run at reference period tref: time, vctrl, reference and feedback edges at the detector."""
-    n_edges = int(np.ceil((VA_HOLD + VA_CYCLES * tref - VA_REF0) / tref)) + 1
-    edges = [VA_REF0 + k * tref for k in range(n_edges)]
-    t_end = edges[-1] - 0.3 * tref
-    grid = [e + k * VA_GRID_STEP for e in edges[-VA_GRID_CYCLES:] for k in range(-20, 31)]
+    """The settling run at reference period tref, in parts (a Session): it stops after VA_FIRST cycles past the hold,
+    then every VA_CHUNK cycles, and ends at the first stop where the 16-cycle means of its last 48 errors lie within
+    VA_END_SPREAD, or after VA_CYCLES. Returns time, vctrl, the reference and feedback edges at the detector, and
+    the cycles run after the hold."""
+    def edge_count(cycles):
+        return int(np.ceil((VA_HOLD + cycles * tref - VA_REF0) / tref)) + 1
+
+    edges = [VA_REF0 + k * tref for k in range(edge_count(VA_CYCLES))]
+
+    def t_end(cycles):                   # the run of `cycles` cycles ends 0.3 Tref before its next reference edge
+        return edges[edge_count(cycles) - 1] - 0.3 * tref
+
+    deck = va_deck(band, fit, v_pre, vdd, code, edges, tref, "", c_var)
+    grid = [e + k * VA_GRID_STEP for e in edges[edge_count(VA_GRID_FROM) - 1:] for k in range(-20, 31)]
     pts = " ".join(f"{t:.6e} {i % 2}" for i, t in enumerate(grid))
-    deck = va_deck(band, fit, v_pre, vdd, code, edges, tref,
-                   f"tran 50p {t_end:.6g} 0 50p\nwrdata {VA_DAT} v(ref) v(fbd) v(vctrl)", c_var)
     deck = deck.replace("xpfd ref fbd", "* time-step breakpoints near the pumps' pulses (a source into its own resistor only)\n"
                         f"vgrid grid 0 pwl(0 0 {pts})\nrgrid grid 0 1k\nxpfd ref fbd", 1)
-    # Through run_pll's solver retries: at ss its operating point failed at the bias cell's pnp (xbias.xq1,
+    counts = list(range(VA_FIRST, VA_CYCLES, VA_CHUNK)) + [VA_CYCLES]
+    record = [f"wrdata {VA_DAT} v(ref) v(fbd) v(vctrl)", "let tnow = time[length(time) - 1]"]
+    # Through open_pll's solver retries: at ss its operating point failed at the bias cell's pnp (xbias.xq1,
     # "Transient op failed", the official CI of 323ab2c) with the plain Newton start.
-    run_pll(deck, "loop_va")
-    d = sr.load(VA_DAT)
-    t, ref, fbd, vc = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
-    return t, vc, wave.crossings(t, ref, vdd / 2), wave.crossings(t, fbd, vdd / 2)
+    run, vals = open_pll(deck, "loop_va", [f"stop when time = {t_end(counts[0]):.6e}",
+                                           f"tran 50p {t_end(VA_CYCLES):.6e} 0 50p"] + record, ("tnow",))
+    for i, cycles in enumerate(counts):
+        if i:
+            vals = run.part(([f"stop when time = {t_end(cycles):.6e}"] if cycles < VA_CYCLES else [])
+                            + ["resume"] + record, ("tnow",))
+        if vals["tnow"] < t_end(cycles) - 1e-12:
+            run.close()
+            raise sr.BenchError(f"settling run: stopped at {vals['tnow'] * 1e9:.3f} ns, before its "
+                                f"{cycles} cycles' end at {t_end(cycles) * 1e9:.3f} ns")
+        d = sr.load(VA_DAT)
+        t, ref, fbd, vc = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
+        t_ref, t_fb = wave.crossings(t, ref, vdd / 2), wave.crossings(t, fbd, vdd / 2)
+        if cycles < VA_CYCLES and t_fb.size >= VA_SETTLED_LAST:
+            ended, _ = cy.settled(wave.edge_offsets(t_fb, t_ref), VA_SETTLED_LAST, VA_END_SPREAD, VA_SETTLED_WINDOW)
+            if ended:
+                break
+    run.close()
+    return t, vc, t_ref, t_fb, cycles
 
 
-# ---- step 4: the ten transistor cycles -----------------------------------------------------------------------------
-
-def run_pll(deck, name):
-    """Run a deck of the loop's blocks (the whole loop, or the line's deck); if its operating point does not
-    converge, run it again with the next of OP_RETRIES, solver options that leave the circuit as it is: `noopiter`
-    (straight to gmin stepping), then gmin stepping in 200 steps with 1000 iterations a point. At ff the ten-cycle
-    deck's operating point failed with a vctrl .ic of 0.482 V and converged at 0.492 V (the CI run of the merged
-    blocks), at ss the line's deck failed at its bias cell's pnp once the prescaler's buffer was added, and at ff
-    the pre-run failed with noopiter as well and converged with the third entry (loop bench runs), and at ss the
-    settling run's deck failed at the bias cell's pnp (the official CI of 323ab2c): the plain Newton start is a
-    matter of luck in decks of this kind. ngspice words the failure "Transient op failed, timestep too small", then
-    "The operating point could not be simulated"; the error text holds the log's first three error lines, so either
-    wording counts, and a timestep failure later in the run (no "op failed") is raised as it is."""
+def open_pll(deck, name, commands, values):
+    """A Session of a deck of the loop's blocks (the whole loop, or the settling run's) and its first part, the one
+    that starts the transient: (session, values). If its operating point does not converge, the session starts
+    again with the next of OP_RETRIES, solver options that leave the circuit as it is: `noopiter` (straight to gmin
+    stepping), then gmin stepping in 200 steps with 1000 iterations a point. At ff the ten-cycle deck's operating
+    point failed with a vctrl .ic of 0.482 V and converged at 0.492 V (the CI run of the merged blocks), at ss the
+    line's deck failed at its bias cell's pnp once the prescaler's buffer was added, and at ff the pre-run failed
+    with noopiter as well and converged with the third entry (loop bench runs), and at ss the settling run's deck
+    failed at the bias cell's pnp (the official CI of 323ab2c): the plain Newton start is a matter of luck in decks
+    of this kind. ngspice words the failure "Transient op failed, timestep too small", then "The operating point
+    could not be simulated"; the error text holds the log's first three error lines, so either wording counts, and
+    a timestep failure later in the run (no "op failed") is raised as it is."""
     if ".option method=trap\n" not in deck:
         raise sr.BenchError(f"{name}: the deck has no '.option method=trap' line to add solver options to")
     for k, extra in enumerate(OP_RETRIES):
+        run = Session(deck.replace(".option method=trap\n", f".option method=trap{extra}\n", 1), name)
         try:
-            return sr.run(deck.replace(".option method=trap\n", f".option method=trap{extra}\n", 1), name)
+            return run, run.part(commands, values)
         except sr.BenchError as exc:
             text = str(exc).lower()
             if not any(w in text for w in ("operating point", "initial timepoint", "transient op failed")):
@@ -343,10 +529,13 @@ def run_pll(deck, name):
             print(f"# {name}: the operating point did not converge; run again with .option{OP_RETRIES[k + 1]}")
 
 
-def pll_deck(band, v_ic, vdd, code, name, ref_source, hold_source, control, t_end, ref_start, solver=""):
+# ---- step 4: the ten transistor cycles -----------------------------------------------------------------------------
+
+def pll_deck(band, v_ic, vdd, code, ref_source, hold_source, ref_start, solver=""):
     """The whole transistor loop (spice/pll.spice) from the tank's kick and vctrl's .ic; the bias cell's
     switched-capacitor reference starts at its settled state for a 200 MHz reference whose first edge is at
-    ref_start (benches/bias_sc.py). `solver`: an option line's text (fit_at's), or none."""
+    ref_start (benches/bias_sc.py). `solver`: an option line's text (fit_at's), or none. Its .control block holds
+    the settings alone: a Session runs the transient in parts."""
     return (f"* loop: every block on transistors, band {band}, code {code}, vctrl from {v_ic:.4f} V\n"
             + sr.preamble(stdcells=True, levels=("coil.spice", "ser_load.spice", "pll.spice"))
             + f"vdd vdd 0 {vdd}\n* the oscillator's own supply pin (design review K5), at the corner's vdd here\n"
@@ -363,24 +552,28 @@ def pll_deck(band, v_ic, vdd, code, name, ref_source, hold_source, control, t_en
             + f".ic v(xpll.vctrl)={v_ic:.5f} v(xpll.tankp)={osc.KICK[0]} v(xpll.tankn)={osc.KICK[1]} "
             + bias_sc.ic_terms(bias_sc.state_for(FREF, vdd, ref_start), "xpll.xbias") + "\n"
             + ".option method=trap\n" + (f".option {solver}\n" if solver else "")
-            + ".control\nset num_threads=1\nset wr_singlescale\n"
-            + control.replace("TEND", f"{t_end:.6g}") + "\n.endc\n.end\n")
+            + ".control\nset num_threads=1\nset wr_singlescale\n.endc\n.end\n")
 
 
 def cycles_run(band, v_pre, vdd, code, e_set, fit, second=False, solver=""):
-    """The ten transistor cycles after the held settling, in one run (stop, alter, resume at T_SETTLE): the held
-    vctrl's mean sets the reference's period, N / f_fit(held vctrl) (see the module's docstring, step 4). With
-    `second`, the run stops again after the tenth cycle's charge window, delays the reference by STEP2 and runs
-    CYCLES2 more cycles. `solver`: the fit's solver option (fit_at)."""
+    """The ten transistor cycles after the held settling, in one run (a Session: stop, alter, resume at T_SETTLE):
+    the held vctrl's mean sets the reference's period, N / f_fit(held vctrl) (see the module's docstring, step 4).
+    With `second`, the run stops again after the tenth cycle's charge window, delays the reference by STEP2 and runs
+    CYCLES2 more cycles. `solver`: the fit's solver option (fit_at). e_set: the settled error (s), or a function
+    that returns it when the run reaches its held stop (the settling run goes on beside the held part) or None
+    where there is none: the run then ends there unread, and this returns None."""
     name = "loop_tr"
     h = vdd / 2
     f0, k1, k2 = fit
     w_held = HELD_TANK / fit_f(fit, v_pre)
     saves = ("v(ref) v(xpll.fbd) v(xpll.fbdiv) v(xpll.vctrl) pwr vtank vd2 v(xpll.d2) v(xpll.d4) v(xpll.d8) "
              "v(xpll.d16)")
-    control = "\n".join([
+    # the run ends at the last stop; its tran's end bounds it should a stop be missed (the period is within 1 % of
+    # Tref)
+    t_max = T_SETTLE + 2 * FREF ** -1 + (CYCLES + (CYCLES2 if second else 0) + 1) * 1.01 / FREF + STEP2
+    held = [
         f"stop when time = {T_SETTLE:.6g}",
-        f"tran {TSTEP} TEND 0 {TSTEP}",
+        f"tran {TSTEP} {t_max:.6g} 0 {TSTEP}",
         f"meas tran tfa when v(xpll.fbd)={h} rise=last",
         f"meas tran trc when v(ref)={h} rise=1",
         f"meas tran vh avg v(xpll.vctrl) from={T_SETTLE - 0.2e-9 - w_held:.6e} to={T_SETTLE - 0.2e-9:.6e}",
@@ -389,7 +582,16 @@ def cycles_run(band, v_pre, vdd, code, e_set, fit, second=False, solver=""):
         f"let fr = {f0:.9e} + ({k1:.9e})*dvh + ({k2:.9e})*dvh*dvh",
         f"let tr = {N}/fr",
         f"let dd = trc - {PRE_REF:.6e}",
-        "let tpred = tfa + 2*tr",
+        "let tpred = tfa + 2*tr"]
+    pw0 = 0.5 / FREF - 30e-12
+    deck = pll_deck(band, v_pre, vdd, code, f"pulse(0 {vdd} {PRE_REF:.4e} 30p 30p {pw0:.6e} {1 / FREF:.6e})",
+                    held_sources(v_pre), PRE_REF, solver)
+    run, _ = open_pll(deck, name, held, ("tfa", "tpred"))
+    e_set = e_set() if callable(e_set) else e_set
+    if e_set is None:
+        run.abort()
+        return None
+    released = [
         f"let tref0 = tpred - ({e_set:.6e}) + {STEP:.6e}",
         "let tsrc = tref0 - dd",
         f"let trel = tfa + tr + {RELEASE_AFTER:.6g}",
@@ -397,8 +599,10 @@ def cycles_run(band, v_pre, vdd, code, e_set, fit, second=False, solver=""):
         f"let tend = tref0 + {CYCLES - 1}*tr + {W_START + 0.25e-9 + W_TANK / (N * FREF):.6g}",
         f"alter @vrsrc[pulse] = [ 0 {vdd} $&tsrc 30p 30p $&pw $&tr ]",
         f"alter @vhold[pulse] = [ {vdd} 0 $&trel 20p 20p 1 2 ]",
+        "print tfa tpred tref0 trel tend tr vh dd"]
+    marks = run.part(released, ("tfa", "tpred", "tref0", "trel", "tend", "tr", "vh", "dd"))
+    cycles = [
         "stop when time = $&tend",
-        "print tfa tpred tref0 trel tend tr vh dd",
         "resume"] + ([
         # the second step: the source is low at tend (its last edge lies about 4.4 ns back), so the new delay moves
         # no edge but the next ones
@@ -411,14 +615,9 @@ def cycles_run(band, v_pre, vdd, code, e_set, fit, second=False, solver=""):
         f"let pwr = {vdd} * (0 - i(vdd) - i(vddv))",
         "let vtank = v(xpll.tankp) - v(xpll.tankn)",
         "let vd2 = v(xpll.d2p) - v(xpll.d2n)",
-        f"wrdata {name}.dat {saves}"])
-    # the run ends at the second stop; TEND bounds it should the stop be missed (the period is within 1 % of Tref)
-    t_max = T_SETTLE + 2 * FREF ** -1 + (CYCLES + (CYCLES2 if second else 0) + 1) * 1.01 / FREF + STEP2
-    pw0 = 0.5 / FREF - 30e-12
-    deck = pll_deck(band, v_pre, vdd, code, name, f"pulse(0 {vdd} {PRE_REF:.4e} 30p 30p {pw0:.6e} {1 / FREF:.6e})",
-                    held_sources(v_pre), control, t_max, PRE_REF, solver)
-    log = run_pll(deck, name)
-    marks = {k: sr.meas(log, k) for k in ("tfa", "tpred", "tref0", "trel", "tend", "tr", "vh", "dd")}
+        f"wrdata {name}.dat {saves}"]
+    run.part(cycles)
+    run.close()
     d = sr.load(f"{name}.dat")
     cols = ("ref", "fbd", "fbdiv", "vctrl", "pwr", "tank", "d2diff", "d2", "d4", "d8", "d16")
     w = {"t": d[:, 0]}
@@ -565,9 +764,10 @@ def body_loop(corner, steps):
     vdd = corner["vdd"]
     rule = blocks.rule_module()
     cfg = rule.DEFAULT_CFG
-    m = blocks.measure(vdd, (FREF,), steps, rule, cfg)
-    tr, res = m["trims"][FREF], m["res"][FREF]
-    blocks.emit_reference(FREF, res, tr)
+    # the controller's calibration first (blocks' step trim); blocks' step blocks, which only the model's figures and
+    # the comparison read, runs beside the ten cycles' run once the settling run has ended (blocks_at_lock)
+    m = blocks.measure(vdd, (FREF,), steps, rule, cfg, full=False)
+    tr = m["trims"][FREF]
     band, code = tr["band"], tr["code"]
     v_pre = mlock.release_preset(tr["details"].get("u"), PRESETS)
     sr.emit("band", band)
@@ -605,30 +805,49 @@ def body_loop(corner, steps):
     tref_va = N / fit_f(fit, v_pre)
     sr.emit("fref_va_mhz", 1e-6 / tref_va)
 
-    steps.start("settle", f"the Verilog-A oscillator's loop from the {v_pre} V preset, {VA_CYCLES} cycles")
-    t_va, vc_va, tr_va, tf_va = va_run(band, fit, v_pre, vdd, code, tref_va, c_var)
-    steps.end("settle")
-    if tf_va.size < VA_CYCLES // 2:
-        raise sr.BenchError(f"settling run: {tf_va.size} feedback edges in {VA_CYCLES} cycles: the feedback stopped")
-    err = wave.edge_offsets(tf_va, tr_va)
-    sr.emit("va_first_error_ps", err[tf_va > VA_HOLD][0] * 1e12)
-    ok, e_set = cy.settled(err, VA_SETTLED_LAST, SETTLED_SPREAD, VA_SETTLED_WINDOW)
-    sr.emit("va_settled", 1 if ok else 0)
-    sr.emit("va_error_ps", e_set * 1e12)
-    sr.emit("va_peak_ps", float(np.max(np.abs(err[-VA_SETTLED_LAST:]))) * 1e12)
-    sr.emit("va_vctrl_v", float(np.interp(tf_va[-1], t_va, vc_va)))
-    if not ok:
-        # no lock shown: the largest error after the hold's release stands as an upper bound, not a settled error
-        after = tf_va > VA_HOLD
-        dv = np.diff(np.interp(tf_va[after], t_va, vc_va))
-        sr.emit("settled_error_ps", float(np.max(np.abs(err[after]))) * 1e12)
-        sr.emit("correction_ps", float(np.max(np.abs(dv))) * c_node / icp_dc * 1e12)
-        return
-    sr.emit("settled_error_ps", abs(e_set) * 1e12)
-
-    steps.start("cycles", f"the whole loop on transistors: held settling, ten reference cycles after a "
-                f"{STEP * 1e12:.0f} ps step, {CYCLES2} after a {STEP2 * 1e12:.0f} ps step")
-    w, marks = cycles_run(band, v_pre, vdd, code, e_set, fit, second=True, solver=solver)
+    # The settling run and the ten cycles' run go side by side (two ngspice): the cycles' run holds the loop at the
+    # preset while the settling run settles, and waits at its held stop for the settled error, which places its
+    # reference (see cycles_run); once the settling run has ended, blocks' step blocks takes its place beside the
+    # cycles' run. Each run's CPU time ends in the step that ends when it has (settle, blocks, cycles).
+    steps.start("settle", f"the Verilog-A oscillator's loop from the {v_pre} V preset, {VA_FIRST} to {VA_CYCLES} "
+                "cycles")
+    steps.start("cycles", f"the whole loop on transistors: held settling beside the settling run, ten reference "
+                f"cycles after a {STEP * 1e12:.0f} ps step, {CYCLES2} after a {STEP2 * 1e12:.0f} ps step")
+    handed = concurrent.futures.Future()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        jc = pool.submit(cycles_run, band, v_pre, vdd, code, handed.result, fit, True, solver)
+        try:
+            t_va, vc_va, tr_va, tf_va, va_cycles = va_run(band, fit, v_pre, vdd, code, tref_va, c_var)
+            steps.end("settle")
+            sr.emit("va_cycles", va_cycles)
+            if tf_va.size < va_cycles // 2:
+                raise sr.BenchError(f"settling run: {tf_va.size} feedback edges in {va_cycles} cycles: the "
+                                    "feedback stopped")
+            err = wave.edge_offsets(tf_va, tr_va)
+            ok, e_set = cy.settled(err, VA_SETTLED_LAST, SETTLED_SPREAD, VA_SETTLED_WINDOW)
+        except BaseException:
+            handed.set_result(None)         # the cycles' run ends unread
+            raise
+        handed.set_result(e_set if ok else None)
+        sr.emit("va_first_error_ps", err[tf_va > VA_HOLD][0] * 1e12)
+        sr.emit("va_settled", 1 if ok else 0)
+        sr.emit("va_error_ps", e_set * 1e12)
+        sr.emit("va_peak_ps", float(np.max(np.abs(err[-VA_SETTLED_LAST:]))) * 1e12)
+        sr.emit("va_vctrl_v", float(np.interp(tf_va[-1], t_va, vc_va)))
+        if ok:
+            sr.emit("settled_error_ps", abs(e_set) * 1e12)
+        else:
+            # no lock shown: the largest error after the hold's release stands as an upper bound, not a settled
+            # error; the cycles' run ends unread
+            after = tf_va > VA_HOLD
+            dv = np.diff(np.interp(tf_va[after], t_va, vc_va))
+            sr.emit("settled_error_ps", float(np.max(np.abs(err[after]))) * 1e12)
+            sr.emit("correction_ps", float(np.max(np.abs(dv))) * c_node / icp_dc * 1e12)
+        blocks_at_lock(vdd, m, cfg, steps)
+        if not ok:
+            jc.result()
+            return
+        w, marks = jc.result()
     steps.end("cycles")
     t_ref, t_fb, err_tr, v_win, dv = cycles_checks(corner, w, marks, e_set, judge_miss=True)
     # the pump's net charge per cycle as charge over the pump's DC current: the node's whole capacitance times dV
@@ -711,6 +930,21 @@ def body_loop(corner, steps):
         plot_lock(tf_va, err, err_all, np.concatenate((e_a, e_b)), ROOT / "doc" / "lock_tt.png")
 
 
+def blocks_at_lock(vdd, m, cfg, steps):
+    """benches/blocks.py's step blocks (what measure() runs after the trim with full=True): the chosen code's line,
+    the pump, the vctrl load and the divider's latency at the lock point, and the model at 200 MHz, its figures
+    printed with the suffix _f200; adds delay, kd, pump, c_var, t_div, share and res to m as measure() does."""
+    steps.start("blocks", "the chosen codes' line, the pump, the vctrl load, the divider's latency (beside the ten "
+                "cycles' run)")
+    delay, kd, pump, c_var, t_div, share = blocks.measure_at_lock(vdd, m["bands"], m["trims"], m["v_locks"])
+    steps.end("blocks")
+    m.update(delay=delay, kd=kd, pump=pump, c_var=c_var, t_div=t_div, share=share)
+    m["res"] = {f: blocks.at_reference(f, m["trims"][f], m["bands"], delay, kd, pump, c_var, t_div, cfg, share)
+                for f in m["trims"]}
+    for f, r in m["res"].items():
+        blocks.emit_reference(f, r, m["trims"][f])
+
+
 def plot_lock(t_fb, err, err_tr, e_a, path):
     """The settling run, then the ten transistor cycles with the model."""
     import matplotlib
@@ -754,12 +988,8 @@ def body_lock(corner, steps):
     sr.emit("vlock_v", m["v_locks"][FREF])
     sr.emit("vpre_v", v_pre)
     steps.start("lock", f"the whole loop on transistors from the {v_pre} V preset")
-    for cycles in LOCK_RUNS:
-        t, vc, err, t_fb = lock_run(band, v_pre, vdd, code, cycles)
-        ok, mean = cy.settled(err, SETTLED_LAST, SETTLED_SPREAD)
-        if ok:
-            break
-        print(f"# lock run of {cycles} cycles: not settled")
+    t, vc, err, t_fb, cycles = lock_run(band, v_pre, vdd, code)
+    ok, mean = cy.settled(err, SETTLED_LAST, SETTLED_SPREAD)
     steps.end("lock")
     sr.emit("lock_run_cycles", cycles)
     sr.emit("first_error_ps", err[0] * 1e12)
@@ -767,7 +997,7 @@ def body_lock(corner, steps):
     sr.emit("lock_settled", 1 if ok else 0)
     sr.emit("lock_vctrl_v", float(np.interp(t_fb[-1], t, vc)))
     if not ok:
-        # no lock shown within the longer run: the largest error after the release stands as an upper bound
+        # no lock shown within LOCK_CYCLES: the largest error after the release stands as an upper bound
         sr.emit("settled_error_ps", float(np.max(np.abs(err))) * 1e12)
     else:
         sr.emit("settled_error_ps", abs(mean) * 1e12)
@@ -776,39 +1006,51 @@ def body_lock(corner, steps):
         sr.emit("lock_cycles", k if k is not None else err.size)
 
 
-def lock_run(band, v_pre, vdd, code, cycles):
-    """One run of bench lock, `cycles` reference cycles after the release: time, vctrl, errors, feedback edges."""
+def lock_run(band, v_pre, vdd, code):
+    """Bench lock's run (a Session): held until LOCK_STOP, released, then stopped after LOCK_FIRST reference cycles
+    and every LOCK_CHUNK cycles after, ending at the first stop where the two-cycle means of its last 20 errors lie
+    within LOCK_END_SPREAD, or after LOCK_CYCLES. Returns time, vctrl, the errors after the release, the feedback
+    edges after it and the cycles run."""
     tref = 1 / FREF
     pw = 0.5 * tref - 30e-12
     name = "lock_tr"
+    t_max = LOCK_STOP + (LOCK_CYCLES + 2) * tref
     # at LOCK_STOP the run stops: from the last held feedback edge tA, hold is released 0.6 ns after it and the
     # reference's source first rises LOCK_LEAD after the next feedback edge would (tA + Tref): the phase error
-    control = "\n".join([
+    held = [
         f"stop when time = {LOCK_STOP:.6g}",
-        f"tran {TSTEP} TEND 0 {TSTEP}",
+        f"tran {TSTEP} {t_max:.6g} 0 {TSTEP}",
         f"meas tran tfa when v(xpll.fbd)={vdd / 2} rise=last",
         f"let trel = tfa + {RELEASE_AFTER:.6g}",
         f"let tsrc = tfa + {tref + LOCK_LEAD:.6g}",
-        f"let tend = tsrc + {(cycles - 0.5) * tref:.6g}",
         f"alter @vrsrc[pulse] = [ 0 {vdd} $&tsrc 30p 30p {pw:.6e} {tref:.6e} ]",
         f"alter @vhold[pulse] = [ {vdd} 0 $&trel 50p 50p 1 2 ]",
-        "stop when time = $&tend",
-        "print tfa trel tsrc tend",
-        "resume",
-        f"wrdata {name}.dat v(ref) v(xpll.fbd) v(xpll.vctrl)"])
-    t_max = LOCK_STOP + (cycles + 2) * tref
-    deck = pll_deck(band, v_pre, vdd, code, name, f"pulse(0 {vdd} {LOCK_REF0:.4e} 30p 30p {pw:.6e} {tref:.6e})",
-                    held_sources(v_pre), control, t_max, LOCK_REF0)
-    log = run_pll(deck, name)
-    t_rel = sr.meas(log, "trel")
-    d = sr.load(f"{name}.dat")
-    t, ref, fbd, vc = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
-    t_ref = wave.crossings(t, ref, vdd / 2)
-    t_fb = wave.crossings(t, fbd, vdd / 2)
-    t_fb = t_fb[t_fb > t_rel]
-    if t_fb.size < cycles // 2:
-        raise sr.BenchError(f"lock run: {t_fb.size} feedback edges in {cycles} cycles: the feedback stopped")
-    return t, vc, wave.edge_offsets(t_fb, t_ref), t_fb
+        "print tfa trel tsrc"]
+    deck = pll_deck(band, v_pre, vdd, code, f"pulse(0 {vdd} {LOCK_REF0:.4e} 30p 30p {pw:.6e} {tref:.6e})",
+                    held_sources(v_pre), LOCK_REF0)
+    run, marks = open_pll(deck, name, held, ("trel", "tsrc"))
+    record = [f"wrdata {name}.dat v(ref) v(xpll.fbd) v(xpll.vctrl)", "let tnow = time[length(time) - 1]"]
+    counts = list(range(LOCK_FIRST, LOCK_CYCLES, LOCK_CHUNK)) + [LOCK_CYCLES]
+    for cycles in counts:
+        t_stop = marks["tsrc"] + (cycles - 0.5) * tref          # the run of `cycles` cycles after the release
+        vals = run.part([f"stop when time = {t_stop:.6e}", "resume"] + record, ("tnow",))
+        if vals["tnow"] < t_stop - 1e-12:
+            run.close()
+            raise sr.BenchError(f"lock run: stopped at {vals['tnow'] * 1e9:.3f} ns, before its {cycles} cycles' "
+                                f"end at {t_stop * 1e9:.3f} ns")
+        d = sr.load(f"{name}.dat")
+        t, ref, fbd, vc = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
+        t_ref = wave.crossings(t, ref, vdd / 2)
+        t_fb = wave.crossings(t, fbd, vdd / 2)
+        t_fb = t_fb[t_fb > marks["trel"]]
+        if t_fb.size < cycles // 2:
+            run.close()
+            raise sr.BenchError(f"lock run: {t_fb.size} feedback edges in {cycles} cycles: the feedback stopped")
+        err = wave.edge_offsets(t_fb, t_ref)
+        if cycles < LOCK_CYCLES and err.size >= SETTLED_LAST and cy.settled(err, SETTLED_LAST, LOCK_END_SPREAD)[0]:
+            break
+    run.close()
+    return t, vc, err, t_fb, cycles
 
 
 def body():

@@ -3,7 +3,8 @@ Woolatch review table
 
 One row for each finding of the Design review of the Woolatch plan: the plan's review (R1-R12), the second review's
 cases (C1-C3), the Review of the first loop (L1-L8), the Review of the revised plan (P1-P4), the Review of the
-calibrated loop (K1-K15) and the Review of the repairs (Q1-Q5). Each row gives the failing case, its severity, the fix
+calibrated loop (K1-K15), the Review of the repairs (Q1-Q5) and the Review of the schematic loop before layout
+(D1-D9). Each row gives the failing case, its severity, the fix
 (or the reason for none), the test or run that answers it, and what that gave. A row marked open has no fix yet; it
 names the issue that takes it up.
 
@@ -493,3 +494,76 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
      - the structural cuts of K15 (one simulation of each deck a checkout); no deck merged for time
      - ``.ci/run`` prints each bench's CPU time
      - not met, see K15
+   * - D1
+     - the bandwidth at ff rests on the code grid's rounding (3.035 MHz against 3.0; one code step moves zeta about
+       6 %, nothing trims omega_n)
+     - high
+     - open: the issue on the drawn pfd_cp_vcdl raises g about 10 % (C_sw) or lowers the zeta target, so that the
+       bandwidth keeps 5 % from both limits on the rule's code and its neighbours
+     - model bench at ff on the rule's code and both neighbours at 195/200/205 MHz (to be built with that issue)
+     - open (issue: the drawn pfd_cp_vcdl); the trim by successive approximation of D9 chooses the exhaustive rule's
+       code, so it leaves this margin as it was
+   * - D2
+     - the detector's two inputs are driven and loaded differently (the cause of equilibria-spread at tt)
+     - medium
+     - open: one identical buffer on each detector input inside pfd_cp_vcdl; the pump bench driven as the loop drives
+     - pump bench with a 50 and a 200 ohm ref driver; the three equilibria within 3 ps (K8)
+     - open (issue: the drawn pfd_cp_vcdl; signoff/pending, equilibria-spread)
+   * - D3
+     - the detector's reset loop has no room for its wiring (minimum pulse 234 ps at ss against 250)
+     - medium
+     - open: a faster rise of the reset node and about 3 fF layout estimates on its nodes
+     - pump bench at ss with the estimates, pulse at most 215 ps
+     - open (issue: the drawn pfd_cp_vcdl)
+   * - D4
+     - the four-times line keeps the first cut's wire estimates
+     - medium
+     - open: estimates from a floor plan of the stage, then the extraction
+     - vcdl bench share_min at ff at least 90 %; model bench at ff
+     - open (issue: the drawn pfd_cp_vcdl)
+   * - D5
+     - g's capacitor ratio is split across two cells
+     - medium
+     - open: C_sw drawn in pfd_cp_vcdl beside C_lf, units of the same MIM
+     - g on the extraction within 3 % of the schematic's
+     - open (issue: the drawn pfd_cp_vcdl)
+   * - D6
+     - every loop deck has ideal supplies
+     - medium
+     - open: the spur bench feeds vdd through a stated network shared by the detector, pump and line as drawn
+     - spur bench
+     - open (issue: the extracted pfd_cp_vcdl in the loop, and the reference spur)
+   * - D7
+     - the divider chain is never checked where the band search takes it
+     - medium
+     - open: the osc bench prints the bands that the whole chain divides by 32 at each corner
+     - osc bench
+     - open (issue: the extracted pfd_cp_vcdl in the loop, and the reference spur)
+   * - D8
+     - benches shared results through a simulation cache (build/simcache), and signoff's fault copies read the clean
+       run's entries; the per-bench CPU figures were whichever bench ran a deck first
+     - high
+     - the cache removed: benches/spicerun.py simulates every deck a bench reads in its own run folder; a memo inside
+       one bench process (the same deck asked twice in one run) is all that is kept, and nothing outlives the process;
+       tests/test_simcache.py, WOOLATCH_SIMCACHE(_DIR) and the Makefile's setting gone; the model, loop and lock
+       benches each measure the blocks in their own run
+     - a clean-clone CI (``.ci/run``) with no ``build/simcache``; ``grep -ri simcache`` finds only history in
+       doc/failures.md and this table
+     - @D8RESULT@
+   * - D9
+     - CI could not hold the sign-off on the machine it is guaranteed: without the cache the spec stage alone ran
+       over an hour on 8 cores; each band deck cost 80-180 CPU-s, each ring deck about 40, and the model, loop and
+       lock benches each measured all 16 codes' rings for a table of 768 flip-flops
+     - high
+     - the controller searches the band first, then trims by successive approximation on the code bits (about five
+       codes counted; the table gone; rtl/pll_seq.sv, pll_code.sv; model/rule.py trim_search mirrors it, and
+       tests/test_trim_search.py holds its code equal to the exhaustive rule's on the recorded plants at tt, ss and
+       ff); the benches that apply the rule simulate only the visited bands (at vpre_lo and vpre_hi, the chosen one at
+       vpre_mid) and the visited codes' rings; the osc bench's runs 7 ns from the kick with the operating point from a
+       guess; the vcdl bench's decks one line each, stopped on their own edge counts; the loop bench's decks only as
+       long as their figures need (benches/loop.py's docstring); one fault on the model row (clf_triple, the larger
+       miss; clf_double removed); the vcdl bench's row vcdl_kd_eff_rises holds the search's premise (zeta rises with
+       the code) at every corner
+     - ``.ci/run`` prints each bench's CPU time and the ten costliest decks; logic bench (sar_bit_kept planted);
+       ``make logic-syn``; ``make loop`` timed from a fresh clone
+     - @D9RESULT@

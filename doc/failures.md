@@ -682,3 +682,43 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
 - **A planted fault stopped applying.** The wrong_handover patch (tests/faults/) was written on the fit before its
   retry path and failed to apply in the official CI of 323ab2c ("1 out of 1 hunk FAILED"). Written again as one line
   at the top of fit_at, so that both of its paths measure 50 mV off.
+
+## the sign-off without a cache (issue 21; design review D8, D9)
+- **The sign-off could not finish without its cache.** `.ci/run` on a clean clone of af38a88 with the cache off
+  (WOOLATCH_SIMCACHE=0): the model bench ran past its 30-minute time-out at every corner, still in its trim step,
+  and the loop bench past its 60 minutes at tt and ss; `make loop` from a fresh clone took 34 min 7 s (43.1
+  CPU-minutes, trim 16.0). Cause: the green CI stood on a content-keyed cache shared between benches and fault
+  copies (build/simcache), which the project's rules forbid, and every bench that applied the rule measured all 16
+  codes' rings (about 40 CPU-s each) and searched the bands on three 12 ns runs a band deck. Fix: the cache removed
+  (benches/spicerun.py keeps a memo inside one bench process only); the controller searches the band first, then
+  trims by successive approximation (about five codes' rings a reference; the 768-bit table gone); the decks cut to
+  what their figures need (below).
+- **A vctrl step inside one oscillator transient read Kvco 4-7 % low.** Tried so that each band would be one
+  transient (hand decks of the osc bench's deck, band 8, at tt, ss and ff): after a 0.15 V step the frequency settled within 0.2 MHz in 8-11 ns (no quicker than after a kick) and onto
+  another curve, 2.3-4.1 MHz below runs kicked at 0.60 and 0.75 V; Kvco 5.3 % (tt), 3.8 % (ss) and 6.9 % (ff) low.
+  Cause: the varactor gates reach vvar through the oscillator's own filter on vvf (about 0.5 MOhm and 4 pF, about
+  2 us); a step pushes charge onto that filter and it stays for the run (vvf up 6-11 mV a step). Not taken: each
+  control voltage keeps its own run from the kick, read at 5-7 ns (the hand runs moved frequencies by at most
+  0.55 MHz and Kvco by at most 0.34 % against 10-12 ns). The same filter means that inside the loop, where vctrl
+  moves faster than 2 us, the oscillator's gain is 4-7 % below the osc bench's static Kvco: open, not yet in the
+  model (the model's agreement with the transistors, 3-4 % on the 120 ps step, holds with it).
+- **The vcdl bench's decks' own grids moved Kd.** Sweep decks of six lines at a 25 ps ceiling moved Kd by up to
+  2.4 % with the time grid alone; ring decks at a 50 ps ceiling read code 0's period 0.6-0.7 % long and wandered by
+  0.3 %, as much as two adjacent low codes differ (hand runs at tt). Fix: one line a sweep deck at a 15 ps ceiling
+  (Kd within 0.32 % of 10 ps; one-line and six-line decks at 10 ps agree within 0.02 %), ring decks at 25 ps. The
+  bench's Kd moved -1.5 to +2.8 % at tt and -1.4 to +1.9 % at ss against its runs before (bench runs; the pairs in
+  benches/vcdl.py's docstring); kd_flat_pct 15.41 -> 14.37 at tt, 17.74 -> 16.38 at ss.
+- **The ring overshoots its period for 15-25 periods after it closes.** Hand runs at tt and ss, codes 0, 8 and 15:
+  the first period after closing is 0.5-0.8 % short, the next two 0.1-0.4 % short, then codes 8 and 15 run 0.1-0.25 %
+  long and come within 0.1 % after 15-25 periods. Cause: the start timer's ramp lifts the line's filtered DC bias
+  vpdf by about 1.9 mV when the ring closes, and vpdf recovers with about 120 ns. The controller waits 640 ns before
+  it counts, so in operation it is gone; the bench reads two periods from the third (waiting it out costs more than
+  the deck), so its ring periods read up to 0.25 % high and the count differences that the rule reads as Kd differ
+  by -1.8 to +0.4 % from a 50-period settle. Open: a start timer that does not hang off vpdf (the cell).
+- **The logic bench's restart cases failed after the reorder, with the RTL right.** First `make logic` on BAND then
+  TRIM: failures = 4 of 40 (restart_trim_tt 14 of 14 trials, restart_code_tt 15 of 15, run0_trim_tt 4 of 4,
+  restart_band_tt 1 of 8): each trial's first band count read 4103 against the clean run's 4102. Cause: the
+  harness's free-running oscillator kept its phase through a RESTART; in the old order the ring's start reset the
+  prescaler before the band search, now BAND follows BIAS directly. Fix (harness only): the oscillator's prescaled
+  output starts low one clk edge after BAND begins. The near-limit cases moved by one count with it; their targets
+  beyond band 9's top were set again (0.25 / 0.32 of its span, one count from the limit).
