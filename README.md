@@ -4,8 +4,8 @@ Woolatch is a 6.4 GHz integer-N LC PLL, designed as product IP to clock the tran
 link. It is built on IHP SG13G2 1.2 V CMOS at transistor level. Its proportional path is a voltage-controlled delay
 line in the feedback path. One charge-pump capacitor drives both the varactor and that line, so the loop has no filter
 resistor, no closed-loop zero and no ripple spike. The reference runs from 195 to 205 MHz, N = 32, and the output
-spans 6.24 to 6.56 GHz. A SystemVerilog controller (`pll_ctrl`, `rtl/`) measures the delay line's gain, searches
-the band, chooses the line's trim code and watches the lock; a Python phase-domain model (`model/`) fitted to each
+spans 6.24 to 6.56 GHz. A SystemVerilog controller (`pll_ctrl`, `rtl/`) searches the band, then trims the delay
+line's gain by successive approximation on its ring's counts, and watches the lock; a Python phase-domain model (`model/`) fitted to each
 corner's blocks gives the loop's bandwidth, phase margin and lock time after that trim, and its noise part estimates
 the output's integrated jitter from each block's `.noise` and simulated sensitivities. The C++ bring-up driver, the
 controller's flow, the drawn `pfd_cp_vcdl` and the spur bench are not built yet: `signoff/pending` lists them.
@@ -32,38 +32,37 @@ switch and holds the detector's flip-flops cleared, so no pump current fights th
 
 ## Results
 
-From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone of the commit a65dc95 ("loop bench: the
-cycles deck runs with the fit's own solver option ...", issue 15, the noise part) (CI=true, an empty HOME, the shared
-folder beside it) on 2026-12-23: every row and fault as in the table and lines below, but the verdict `SIGNOFF FAIL`,
-on two rows of signoff/pending under which nothing failed any more (the jitter stretch row, which signoff prints as
-a note, and clf_double, a listed miss that CI now catches); the next commit, db09820, mends the list, and CI of
-db09820 printed the same table with exit 0 and `SIGNOFF OPEN` (spec 26 of 34 items, faults 6 of 6). 321.5
-CPU-minutes (`.ci/run`'s own count; about 62 minutes on 8 cores; 341.4 for the same simulations in CI of db09820).
-CI of 4466a17 (issue 16, the controller's repairs) printed the same table again, exit 0, `SIGNOFF OPEN`, faults 10
-of 10 (the four new logic faults caught: 4, 5, 1 and 3 failing cases), 316.0 CPU-minutes. The table is that run's `build/signoff/woolatch/spec/table.md`,
-copied as it was written; "worst" is the worst corner, reference or mismatch sample, and "met on the schematic"
-means that no layout is extracted yet. The project's own rows (the pump's matching and capacitor, the detector's
-pulse, hold drift, the delay line's sign, flatness, span, pulse and ring) follow the specification's. The loop rows
-(settled error, correction, model_agreement, power) are at the band and trim code that the controller's rule
-chooses from the loop bench's own measurement of the blocks, the model bench's at the same corner.
+From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone of the commit 30b612b ("loop and lock
+benches: transistor decks driven through ngspice's pipe ...", issue 21, the sign-off without a cache) (CI=true, an
+empty HOME, the shared folder beside it, no simulation cache: every bench and every fault copy simulated each deck
+it read) on 2026-12-24: exit 0, `SIGNOFF OPEN` (spec 27 of 35 items; faults 10 of 10), 58 minutes (3481 s) on 8
+cores, 303.0 CPU-minutes (`.ci/run`'s own count). The table is that run's `build/signoff/woolatch/spec/table.md`,
+copied as it was written; "worst" is the worst corner, reference or mismatch sample, and "met on the schematic" means
+that no layout is extracted yet. The project's own rows (the pump's matching and capacitor, the detector's pulse,
+hold drift, the delay line's sign, flatness, span, the rising Kd_eff that the trim's search needs, pulse and ring)
+follow the specification's. The loop rows (settled error, correction, model_agreement, power) are at the band and
+trim code that the controller's rule chooses from the loop bench's own measurement of the blocks, the model bench's
+at the same corner. The lock-time row's clock starts at the end of the calibration's search, the trim's last count,
+not at the end of band search as its wording says: the trim now follows the band search (signoff/pending,
+lock-time-start).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency reached over all bands, control voltage over the pump's output window | at most 6.24 | 6.1656 | GHz | ss | 5.9459 | 6.1656 | met on the schematic |
-| highest frequency reached over all bands, control voltage over the pump's output window | at least 6.56 | 6.6207 | GHz | ff | 6.6207 | 7.1954 | met on the schematic |
-| least overlap of adjacent bands, as a share of the lower band's tuning span | at least 10 | 15.201 | % | ff | 15.201 | 28.252 | met on the schematic |
-| closed-loop -3 dB bandwidth after trim | at least 3 | 3.0349 | MHz | ff | 3.0349 | 4.7324 | met on the schematic |
-| closed-loop -3 dB bandwidth after trim | at most 6 | 4.7324 | MHz | ss | 3.0349 | 4.7324 | met on the schematic |
-| open-loop phase margin after trim | at least 50 | 61.2 | deg | ss | 61.2 | 66.155 | met on the schematic |
+| lowest frequency reached over all bands, control voltage over the pump's output window | at most 6.24 | 6.1653 | GHz | ss | 5.9454 | 6.1653 | met on the schematic |
+| highest frequency reached over all bands, control voltage over the pump's output window | at least 6.56 | 6.6202 | GHz | ff | 6.6202 | 7.1951 | met on the schematic |
+| least overlap of adjacent bands, as a share of the lower band's tuning span | at least 10 | 15.609 | % | ff | 15.609 | 28.338 | met on the schematic |
+| closed-loop -3 dB bandwidth after trim | at least 3 | 3.0235 | MHz | ff | 3.0235 | 4.7154 | met on the schematic |
+| closed-loop -3 dB bandwidth after trim | at most 6 | 4.7154 | MHz | ss | 3.0235 | 4.7154 | met on the schematic |
+| open-loop phase margin after trim | at least 50 | 61.246 | deg | ss | 61.246 | 66.045 | met on the schematic |
 | closed-loop peaking after trim | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic (stretch) |
-| from the end of band search until the detector's phase error stays within 1 % of the reference period | at most 10 | 1.9333 | us | ff | 1.72 | 1.9333 | met on the schematic |
-| integrated 10 kHz to 100 MHz, reference floor -150 dBc/Hz, from .noise and simulated sensitivities | at most 1.5 | 1.3687 | ps rms | ff | 0.97559 | 1.3687 | met on the schematic |
-| jitter_stretch | at most 1.1 | 1.3687 | ps rms | ff | 0.97559 | 1.3687 | missed on the schematic (stretch) |
-| magnitude of the settled phase error at the detector inputs, every block on transistors | at most 40 | 9.125 | ps | tt | 5.1654 | 9.125 | met on the schematic |
-| magnitude of the pump's net correction per reference cycle, as charge over pump current | at most 40 | 27.585 | ps | ff | 15.542 | 27.585 | met on the schematic |
-| magnitude of the settled phase error of the whole loop on transistors, settling from a preset band, control voltage and phase error | at most 40 | 10.314 | ps | tt | 10.314 | 10.314 | met on the schematic |
-| largest difference between model and transistors on a phase step, as a share of the step | at most 20 | 4.3638 | % | ss | 3.2321 | 4.3638 | met on the schematic |
-| power | at most 36 | 17.886 | mW | tt | 17.886 | 17.886 | met on the schematic |
+| from the end of band search until the detector's phase error stays within 1 % of the reference period | at most 10 | 1.4 | us | ff | 1.205 | 1.4 | met on the schematic |
+| integrated 10 kHz to 100 MHz, reference floor -150 dBc/Hz, from .noise and simulated sensitivities | at most 1.5 | 1.3711 | ps rms | ff | 0.97751 | 1.3711 | met on the schematic |
+| jitter_stretch | at most 1.1 | 1.3711 | ps rms | ff | 0.97751 | 1.3711 | missed on the schematic (stretch) |
+| magnitude of the settled phase error at the detector inputs, every block on transistors | at most 40 | 9.6038 | ps | tt | 5.5872 | 9.6038 | met on the schematic |
+| magnitude of the pump's net correction per reference cycle, as charge over pump current | at most 40 | 26.672 | ps | ff | 23.115 | 26.672 | met on the schematic |
+| magnitude of the settled phase error of the whole loop on transistors, settling from a preset band, control voltage and phase error | at most 40 | 10.313 | ps | tt | 10.313 | 10.313 | met on the schematic |
+| largest difference between model and transistors on a phase step, as a share of the step | at most 20 | 7.839 | % | ss | 3.1795 | 7.839 | met on the schematic |
+| power | at most 36 | 17.887 | mW | tt | 17.887 | 17.887 | met on the schematic |
 | magnitude of the phase offset at the detector inputs where the pump's net charge is zero | at most 40 | 10.647 | ps | tt sample 24 | 1.074 | 10.647 | met on the schematic |
 | the same offset without mismatch, at every corner | at most 40 | 4.9027 | ps | ss | 1.6312 | 4.9027 | met on the schematic |
 | ref_spur | at most -40 |  | dBc |  |  |  | not measured |
@@ -81,9 +80,10 @@ chooses from the loop bench's own measurement of the blocks, the model bench's a
 | the detector's minimum pulse: the longer of up and dn at zero offset, with the pump as its load | at most 250 | 234.07 | ps | ss | 121.84 | 234.07 | met on the schematic |
 | the loop capacitor as the pump holds it (four cap_cmim units and the pump's own output, 1 MHz AC at 0.60 V): the plan's 4 pF with the kit's MIM spread (3.8-4.6 pF over the corners) | at least 3.5, at most 5 | 3.7754 | pF | ff | 3.7754 | 4.6112 | met on the schematic |
 | largest departure of vctrl from the 0.60 V preset over 20 reference cycles with hold = 1 and a running detector (ref 200 MHz, feedback 1 ns late and 10 % slower), vctrl on the pump's own C_lf | at most 5 | 0.006741 | mV | ss | 0.001601 | 0.006741 | met on the schematic |
-| least delay gain over the 16 trim codes at 0.45, 0.60 and 0.75 V: positive, the line shortens as vctrl rises | at least 0.1 | 0.65112 | ns/V | ss | 0.65112 | 0.75614 | met on the schematic |
-| delay gain over 0.45-0.75 V: the largest departure from its mean, worst over the 16 trim codes | at most 20 | 17.742 | % | ss | 14.448 | 17.742 | met on the schematic |
-| delay gain at 0.60 V of the top trim code over that of the lowest | at least 3.5 | 3.7538 | ratio | tt | 3.7538 | 3.835 | met on the schematic |
+| least delay gain over the 16 trim codes at 0.45, 0.60 and 0.75 V: positive, the line shortens as vctrl rises | at least 0.1 | 0.66344 | ns/V | ss | 0.66344 | 0.75918 | met on the schematic |
+| delay gain over 0.45-0.75 V: the largest departure from its mean, worst over the 16 trim codes | at most 20 | 16.383 | % | ss | 14.369 | 16.383 | met on the schematic |
+| delay gain at 0.60 V of the top trim code over that of the lowest | at least 3.5 | 3.7208 | ratio | tt | 3.7208 | 3.8149 | met on the schematic |
+| code steps over the 16 trim codes where the trim counts' Kd_eff does not rise, at each preset and band slope (0 and 450 MHz/V): the successive approximation's premise | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
 | the top trim code at 0.35 V passes every 2.5 ns pulse of a 200 MHz input whole and rail to rail | at least 1 | 1 | pass | tt | 1 | 1 | met on the schematic |
 | the ring closed while a 200 MHz input runs in the line carries one edge | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
 
@@ -92,49 +92,57 @@ The same run's benches printed, beside their rows (each from `build/signoff/wool
 | figure | tt | ss | ff |
 |---|---|---|---|
 | vco power (mW) (`osc.vco_power_mw`) | 3.93 | 3.03 | 4.99 |
-| supply pushing (MHz/V) (`osc.pushing_mhz_per_v`) | -749 | -771 | -666 |
-| lock-voltage shift, 5 % supply step (V) (`osc.vlock_shift_v`) | 0.176 | 0.134 | 0.229 |
+| supply pushing (MHz/V) (`osc.pushing_mhz_per_v`) | -754 | -779 | -670 |
+| lock-voltage shift, 5 % supply step (V) (`osc.vlock_shift_v`) | 0.178 | 0.135 | 0.230 |
 | Icp (uA) (`pump.icp_ua`) | 338 | 361 | 311 |
 | C_lf (pF) (`pump.c_lf_pf`) | 4.20 | 4.61 | 3.78 |
 | static phase error without mismatch (ps) (`pump.spe_ps`) | 4.17 | 4.90 | 1.63 |
 | least share of a vctrl step on the next edge, codes the rule can pick (%) (`vcdl.share_min_pct`) | 94.1 | 94.5 | 90.6 |
-| zeta at 195 / 200 / 205 MHz after trim (`model.zeta_f195`, `_f200`, `_f205`) | 0.74 / 0.78 / 0.79 | 0.75 / 0.74 / 0.72 | 0.82 / 0.80 / 0.83 |
-| g = Icp/(fref C_lf) at 200 MHz (V) (`model.g_v_f200`) | 0.461 | 0.447 | 0.422 |
+| least rise of the trim counts' Kd_eff from one code to the next (%) (`vcdl.kd_eff_step_min_pct`) | 4.5 | 5.4 | 4.0 |
+| zeta at 195 / 200 / 205 MHz after trim (`model.zeta_f195`, `_f200`, `_f205`) | 0.74 / 0.78 / 0.79 | 0.75 / 0.74 / 0.72 | 0.82 / 0.80 / 0.84 |
+| g = Icp/(fref C_lf) at 200 MHz (V) (`model.g_v_f200`) | 0.462 | 0.447 | 0.423 |
 | band and trim code at 200 MHz (`model.band_f200`, `model.code_f200`; the loop bench's `band`, `trim_code` equal) | 9, 12 (9, 12) | 11, 14 (11, 14) | 4, 11 (4, 11) |
+| codes whose rings the model bench's searches counted (`# trim:` line) | 8, 12, 13, 14 | 8, 12, 13, 14 | 8, 10, 11, 12 |
 | jitter at 195 / 200 / 205 MHz (ps rms) (`model.jitter_ps`, three lines) | 1.00 / 0.99 / 0.98 | 1.36 / 1.36 / 1.21 | 1.37 / 1.33 / 1.27 |
 | jitter share at 200 MHz: oscillator's ib_vco (ps) (`model.jit_oscillator_ib_vco_ps_f200`) | 0.56 | 0.27 | 1.14 |
 | jitter share at 200 MHz: delay line (bias and stages) (ps) (`model.jit_line_ps_f200`) | 0.66 | 1.23 | 0.50 |
 | jitter share at 200 MHz: vdd_vco (the supply's budget) (ps) (`model.jit_vdd_vco_ps_f200`) | 0.35 | 0.35 | 0.35 |
-| preset the loop is held at and released from (V) (`loop.vpre_v`) | 0.60 | 0.45 | 0.60 |
-| settled error of the settling run, signed (ps) (`loop.va_error_ps`) | 9.13 | 7.35 | 5.17 |
-| transistor cycles' own zero-charge error (ps) (`loop.cycles_zero_charge_error_ps`) | 9.53 | 3.33 | 5.14 |
-| pump's zero-charge offset at the preset (ps) (`loop.pump_zero_ps`) | 3.68 | -4.90 | 1.63 |
-| spread of those three equilibria (ps) (`loop.equilibria_spread_ps`) | 5.85 | 12.26 | 3.53 |
-| hand-over miss (ps) (`loop.handover_miss_ps`) | -0.82 | 4.70 | -1.47 |
-| charge gain, model / cycles (mV/ps) (`loop.g_model_mv_per_ps`, `loop.g_cycles_mv_per_ps`) | 0.0916 / 0.0880 | 0.0871 / 0.0840 | 0.0897 / 0.0940 |
-| model against the cycles after the 120 ps step (%) (`loop.step_error_pct`) | 3.23 | 4.36 | 4.29 |
+| preset the loop is held at and released from (V) (`loop.vpre_v`) | 0.60 | 0.60 | 0.60 |
+| settled error of the settling run, signed (ps) (`loop.va_error_ps`) | 9.60 | 6.34 | 5.59 |
+| transistor cycles' own zero-charge error (ps) (`loop.cycles_zero_charge_error_ps`) | 9.54 | 6.32 | 5.14 |
+| pump's zero-charge offset at the preset (ps) (`loop.pump_zero_ps`) | 3.68 | -3.15 | 1.63 |
+| spread of those three equilibria (ps) (`loop.equilibria_spread_ps`) | 5.92 | 9.48 | 3.96 |
+| hand-over miss (ps) (`loop.handover_miss_ps`) | -0.66 | 1.07 | -1.06 |
+| charge gain, model / cycles (mV/ps) (`loop.g_model_mv_per_ps`, `loop.g_cycles_mv_per_ps`) | 0.0916 / 0.0880 | 0.0922 / 0.0835 | 0.0897 / 0.0943 |
+| model against the cycles after the 120 ps step (%) (`loop.step_error_pct`) | 3.18 | 7.84 | 4.84 |
 | whole loop on transistors from the preset: cycles to lock (`lock.lock_cycles`) | 36 |  |  |
-| CPU-minutes of the bench (`cpu_bench_min`): osc | 11.8 | 9.8 | 14.6 |
-| CPU-minutes of the bench (`cpu_bench_min`): vcdl | 14.8 | 13.6 | 14.8 |
-| CPU-minutes of the bench (`cpu_bench_min`): pump | 1.6 | 1.5 | 1.6 |
-| CPU-minutes of the bench (`cpu_bench_min`): model | 7.4 | 10.2 | 13.7 |
-| CPU-minutes of the bench (`cpu_bench_min`): loop | 27.0 | 25.8 | 18.3 |
-| CPU-minutes of the bench (`cpu_bench_min`): lock | 18.4 |  |  |
+| CPU-minutes of the bench (`cpu_bench_min`): osc | 9.7 | 8.3 | 8.8 |
+| CPU-minutes of the bench (`cpu_bench_min`): vcdl | 16.6 | 17.2 | 16.0 |
+| CPU-minutes of the bench (`cpu_bench_min`): pump (30 mismatch samples at tt 22.0 more) | 1.8 | 1.7 | 2.0 |
+| CPU-minutes of the bench (`cpu_bench_min`): model (trim / blocks / noise) | 12.6 (5.6 / 3.7 / 3.2) | 12.3 (4.8 / 4.1 / 3.3) | 11.9 (4.9 / 3.7 / 3.2) |
+| CPU-minutes of the bench (`cpu_bench_min`): loop (trim / settling run / cycles) | 22.2 (3.0 / 6.0 / 9.5) | 22.6 (3.1 / 7.0 / 9.2) | 21.8 (3.3 / 5.8 / 9.4) |
+| CPU-minutes of the bench (`cpu_bench_min`): lock | 24.0 |  |  |
 
-The jitter row (at most 1.5 ps rms) is met at every corner and reference; its stretch row (at most 1.1) is not, at
-ss and ff (signoff/pending, jitter-stretch). The three equilibria of the loop, which design review K8 asks within
-3 ps, are 5.8 / 12.3 / 3.5 ps apart at tt / ss / ff (1.6 / 3.1 / 0.4 in CI of 08cbf59): with the noise issue's
-line and oscillator the settling run and the transistor cycles settle 3.5-12.3 ps from the pump bench's zero-charge
-offset, and the cause is not yet found (signoff/pending, equilibria-spread); the settled errors, 9.1 ps at most, meet
-the 40 ps rows. The planted faults
-were all caught, clf_double at 47.7 degrees at ss.
+At ss the rule's expected lock voltage now sits exactly on the boundary between the low and middle presets (u = 64;
+it was below in CI of a65dc95, with the osc bench's 12 ns runs), so the loop is released from 0.60 V there, where it
+was 0.45 V; the ss loop rows moved with it (model against the cycles 4.36 -> 7.84 %, the equilibria's spread 12.3 ->
+9.5 ps), all within their limits. The bandwidth at ff, 3.024 MHz, sits 0.8 % above its 3 MHz limit (design review
+D1, to be mended with the drawn pfd_cp_vcdl). The jitter row (at most 1.5 ps rms) is met at every corner and
+reference; its stretch row (at most 1.1) is not, at ss and ff (signoff/pending, jitter-stretch). The three
+equilibria of the loop, which design review K8 asks within 3 ps, are 5.9 / 9.5 / 4.0 ps apart at tt / ss / ff
+(signoff/pending, equilibria-spread; design review D2 names the detector's unequal inputs). The planted faults were
+all caught: clf_triple (the loop capacitor at three times its value) at 44.8-46.1 degrees at ss, the new
+sar_bit_kept (the trim's search keeping a bit it should clear) by 26 of the logic bench's 47 cases.
 
-`.ci/run` printed the CPU time of each bench from these lines: the spec stage's benches 223.8 CPU-minutes (loop 71.1,
-vcdl 43.2, osc 36.2, model 31.3, pump 23.3 with its 30 samples at 0.5-0.9 each, lock 18.4, logic 0.3), the faults and
-signoff's own checks 96.7 (the C_lf-at-twice and C_lf-at-three-times faults' model bench at three corners 35.6 and
-35.7, the C_lf-at-a-quarter fault's pump bench 4.2, the swapped pump's and the wrong hand-over's loop checks 4.8 and
-5.7, the rest signoff's clean copies and checks), pytest 0.7: 321.5 in all, over the 200 that keep CI within two
-hours on two cores (signoff/pending, ci-cpu-budget).
+`.ci/run` printed the CPU time of each bench and the ten costliest decks: the spec stage's benches 232.2 CPU-minutes
+(loop 66.5, vcdl 49.8, model 36.8, pump 27.6 with its 30 samples at 0.6-1.0 each, osc 26.8, lock 24.0, logic 0.6),
+the faults and signoff's own checks 69.5 (clf_triple's model bench at three corners 34.3, the wrong hand-over's and
+the swapped pump's loop checks 7.1 and 6.2, the C_lf-at-a-quarter fault's pump bench 5.5, the six logic faults 1.0,
+the rest signoff's clean copies and checks), pytest 1.0: 303.0 in all, over the 200 that the project aims at
+(signoff/pending, ci-cpu-budget). The costliest decks are the whole-loop transistor runs: bench lock's run (1220
+CPU-s), the loop bench's cycles (549-566) and settling runs (325-399), then the oscillator's noise kicks (83-88).
+Before this run the sign-off stood on a simulation cache shared between benches and fault copies, against the
+project's rules; without it the tree of af38a88 did not finish (design review D8, D9; doc/failures.md).
 
 Plots, from the same run: the tuning curves of every band at tt (`doc/tuning_tt.png`, written by the `osc` bench at
 tt; 0.45, 0.60 and 0.75 V on bands 0, 5, 8, 10 and 15, the window's ends on the others), the loop at tt
@@ -147,11 +155,14 @@ bench at ff as `phase_noise_ff.png` in its run folder).
 
 ![phase noise by source at ff](doc/phase_noise_ff.png)
 
-What is not met or not built stands in `signoff/pending`, each item with its reason; CI prints it. Not met: the
-jitter stretch row at ss and ff, the delay line's share of the jitter, the vcdl bench at three crossings, the spread
-of the loop's equilibria (K8), the lock-voltage shift for a 5 % supply step (L5: a regulated oscillator supply),
-the controller's area against the tenth of the review's figure that the issue on its repairs asked (ctrl-area) and
-CI's CPU time (321.5 CPU-minutes against 200). Not built: the drawn `pfd_cp_vcdl` and its spur bench, the bring-up
+What is not met or not built stands in `signoff/pending`, each item with its reason; CI prints it. Not met: the jitter
+stretch row at ss and ff, the delay line's share of the jitter, the vcdl bench at three crossings, the spread of the
+loop's equilibria (K8), the lock-voltage shift for a 5 % supply step (L5: a regulated oscillator supply), the
+controller's area against the tenth of the review's figure that the issue on its repairs asked (ctrl-area), CI's CPU
+time (303.0 CPU-minutes against 200) and `make loop`'s time (make-loop-time: 15 min 16 s from a fresh clone against
+15). Open finds of issue 21 stand there too: the lock row's start (lock-time-start), the ring's start kick
+(vcdl-ring-start-kick), the oscillator's lower gain for fast vctrl changes (model-fast-kvco), the settling run's
+dependence on its step pattern (settle-step-form). Not built: the drawn `pfd_cp_vcdl` and its spur bench, the bring-up
 driver and the controller's flow. The design review's findings, each with its test or run (or marked open with the
 issue that takes it), are in `doc/design_review.rst`; design failures met on the way are in `doc/failures.md`.
 
@@ -183,34 +194,39 @@ make netlist         # xschem leaves -> build/netlist/; make va: the Verilog-A o
 
 `make loop` netlists the xschem leaves and compiles the Verilog-A oscillator, then runs the loop bench through
 `signoff sim`; while it runs it prints a line as each step starts and ends, with the step's CPU time, and at the end
-the bench's own lines. The steps: `trim`, the model bench's measurement (every code's ring period at the three
-presets, the band search at 200 MHz on the osc bench's own decks) and the controller's rule (`model/rule.py`), which
-gives the band and the trim code (`band`, `trim_code`: the model bench's `band_f200` and `code_f200` at the same
-corner); `blocks`, the chosen code's line and its share of a vctrl step on the next edge, the pump's DC and
-incremental gain and C_lf, the oscillator's load on vctrl and the divider's latency, and the model at 200 MHz
-(figures ending in `_f200`); `fit`, the band's frequency at the preset that the controller releases vctrl from, at
-the loop's own time step, with the pump, the line's share and the vctrl load there; `settle`, the settling run (the Verilog-A oscillator with transistor pfd, cp, vcdl and bias)
-from that preset, whose settled error is `settled_error_ps`; `cycles`, every block on transistors, held at the preset
-by the pll's own `hold` while the tank settles, then handed over in lock (the reference at N over the oscillator's
-frequency at the held vctrl) with the reference moved about 20 ps from the settled phase (`step_ps`), for ten
-reference cycles, then moved 120 ps more (`step2_ps`) for ten cycles more. The first ten print `handover_miss_ps`,
-`count_ok` (one feedback edge for each reference edge), `sign_ok` (the pump's net charge rises with the error over
-the ten cycles, and opposes the error's departure from the transistor loop's own zero-charge error in every cycle
-where that departure exceeds 3 ps), `correction_ps` and `power_mw`; `model`, the plant (model/plant.py) on the
-blocks measured at that corner (the pump's incremental gain and zero-charge offset, the node's capacitance with the
-varactors, the line's delay, gain and share on the next edge, the divider's latency, the oscillator's fit; nothing
+the bench's own lines. From a fresh clone of 30b612b with an empty HOME on an otherwise idle 8-core machine, `make
+loop` took 15 min 16 s (19.6 CPU-minutes; the bench 886 s, the virtual environment about 40 s), 16 s over the 15
+minutes that issue 21 asked (signoff/pending, make-loop-time); af38a88 took 34 min 7 s. The steps: `trim`, the
+controller's calibration on the bench's own decks: the band search at 200 MHz (each band it visits run at 0.45 and
+0.75 V, the chosen band at 0.60 V too, from the osc bench's deck), then the trim by successive approximation on the
+chosen band's counts (the ring of each code it visits, about five, at the three presets, from the vcdl bench's ring
+deck), with the controller's rule (`model/rule.py`), which gives the band and the trim code (`band`, `trim_code`: the
+model bench's `band_f200` and `code_f200` at the same corner); `fit`, the band's frequency at the preset that the
+controller releases vctrl from, at the loop's own time step, with the pump, the line's share and the vctrl load there;
+`settle`, the settling run (the Verilog-A oscillator with transistor pfd, cp, vcdl and bias) from that preset, run in
+parts until its last 48 errors have settled, whose settled error is `settled_error_ps`; `cycles`, every block on
+transistors, started beside the settling run, held at the preset by the pll's own `hold` while the tank settles, then
+(once the settling run has given its error) handed over in lock (the reference at N over the oscillator's frequency at
+the held vctrl) with the reference moved about 20 ps from the settled phase (`step_ps`), for ten reference cycles,
+then moved 120 ps more (`step2_ps`) for ten cycles more; beside it `blocks`, the chosen code's line and its share of a
+vctrl step on the next edge, the pump's DC and incremental gain and C_lf, the oscillator's load on vctrl and the
+divider's latency, and the model at 200 MHz (figures ending in `_f200`). The first ten cycles print
+`handover_miss_ps`, `count_ok` (one feedback edge for each reference edge), `sign_ok` (the pump's net charge rises
+with the error over the ten cycles, and opposes the error's departure from the transistor loop's own zero-charge error
+in every cycle where that departure exceeds 3 ps), `correction_ps` and `power_mw`; `model`, the plant (model/plant.py)
+on the blocks measured at that corner (the pump's incremental gain and zero-charge offset, the node's capacitance with
+the varactors, the line's delay, gain and share on the next edge, the divider's latency, the oscillator's fit; nothing
 from the cycles it is judged on) against the ten cycles after the 120 ps step, `step_error_pct`, with the charge gain
 of the model and of the cycles (`g_model_mv_per_ps`, `g_cycles_mv_per_ps`) and the loop's per-cycle gains identified
-from its cycles beside the model's.
-A wrong count or sign, or a hand-over that misses by more than 5 ps, fails the run. Bad input, such as an unknown
-`CORNER`, a missing `$PDK_ROOT` or a kit other than ihp-sg13g2 (`KIT=nokit`), stops with a clear error and a non-zero
-exit.
+from its cycles beside the model's. A wrong count or sign, or a hand-over that misses by more than 5 ps, fails the
+run. Bad input, such as an unknown `CORNER`, a missing `$PDK_ROOT` or a kit other than ihp-sg13g2 (`KIT=nokit`), stops
+with a clear error and a non-zero exit.
 
 `make model CORNER=ss` measures the blocks at that corner (the same `trim` and `blocks` steps, printed as they go:
-the ring period per code and preset, what the controller's trim counts, and the delay and Kd of the codes it
-chooses; the bands that the band search asks for, Icp, C_lf with the oscillator's load on vctrl, the divider's
-latency), applies the controller's rule (`model/rule.py`, the same integer arithmetic as the RTL) at 195, 200 and
-205 MHz and prints `bw_mhz`, `pm_deg` (the sampled loop with its latency and the line's share), `peaking_db` and
+the bands that the band searches at 195, 200 and 205 MHz visit, the ring period at each preset of the codes that the
+trims visit, the delay and Kd of the codes they choose, Icp, C_lf with the oscillator's load on vctrl, the divider's
+latency), applies the controller's rule (`model/rule.py`, the same integer arithmetic as the RTL, step by step) at
+each reference and prints `bw_mhz`, `pm_deg` (the sampled loop with its latency and the line's share), `peaking_db` and
 `lock_us` once for each reference, with the band, code, g (`g_v_fNNN`: the pump's incremental gain times Tref over
 the node's capacitance), the pump's factor over its DC current, the share, ζ, Kd_eff and the continuous margins
 beside them. Then the noise part (`model/noise.py`, the model bench's step `noise`): at the 200 MHz lock point
@@ -229,40 +245,45 @@ at 1.26 V (ff, 125 °C), and with the passives at wcs and at bcs on tt transisto
 crossing; doc/crossings.md has the figures (the delay line misses its flatness at slow-cold and fast-hot, listed in
 `signoff/pending`).
 
-Every deck goes through `benches/spicerun.py`, which keeps each deck's log and data in `build/simcache` under a key
-of everything the simulation reads (the deck's text, the files it names by their content, of the cell netlist only
-the subcircuits the deck reaches, ngspice's version, the mismatch seed). A deck already simulated in this checkout,
-by this bench or another (the model, loop and lock benches share the trim step; the band search takes the osc
-bench's decks), is read back, not run again, so each block is measured once a corner (design review K15). A
-subcircuit counts by its content, whether the deck holds it or the cell netlist does. `make signoff` (and so `make
-test`) hands the copies in which signoff plants each fault the same cache (`WOOLATCH_SIMCACHE_DIR`): a deck that the
-patch changes, or that reaches a cell it changes, has another key and is simulated in the copy, and the rest is read
-back. CI runs on a clean clone, where the cache starts empty; `WOOLATCH_SIMCACHE=0` turns it off, and `rm -rf
-build/simcache` empties it.
+Every deck goes through `benches/spicerun.py`, which runs it in the bench's own run folder. Benches share no results
+and nothing is kept between runs (design review D8): each bench simulates every deck it reads, every time it runs,
+so the model, loop and lock benches each measure the blocks in their own run, and each copy in which signoff plants a
+fault simulates everything it reads. Within one bench process a deck asked twice (the same name and text) is
+simulated once. The cost is held down by structure instead (design review D9): the calibration measures only what the
+controller counts (the bands its search visits, the rings of about five codes), and each deck runs only as long as
+its figure needs (benches' docstrings give the runs before and after each cut).
 
 ## The controller
 
 `pll_ctrl` (`rtl/`, synthesisable SystemVerilog, clk = ref/2 = 100 MHz, asynchronous reset into hold = 1, ring = 0,
-pd = 1) runs RESET → BIAS → TRIM (ring closed, hold on: clk counted over 2^8 prescaled ring periods at vpre_lo,
-vpre_mid and vpre_hi for every code) → BAND (binary search, then the nearer of the last two bands; the counts at
-vpre_lo and vpre_hi must bracket the target; the band chosen is then counted at vpre_mid as well) → CODE (the trim
-code whose Kd_eff gives ζ nearest 0.776, with Kd, the lock voltage and Kvco taken where the loop is expected to lock:
-Kvco is the band's slope there, from its curve through the three counts, not the secant over the presets) → ACQUIRE →
-LOCKED, with loss of lock, watchdogs on a stopped clk or fb_cnt, and an ERROR state with hold asserted when
-calibration cannot succeed. Its APB3 registers (CTRL, STATUS with W1C bits, BAND, TRIM, KD_INDEX and KD_TABLE,
-KVCO_COUNT, BAND_NLO, BAND_NHI, BAND_NMID, LOCK_CFG, CAL_CFG, LOOP_CFG, ZETA_CFG, TIME_CFG, LOCK_TIME, ID = 0x5701,
-ULOCK) and its arithmetic are in doc/registers.md; its g (G_Q8 = 115, 0.449 V) is the model bench's mean of the
-pump's incremental gain times Tref over the node's capacitance, which the switched-capacitor reference holds at
-0.41-0.47 V over the corners and references. The logic bench (`make logic`, row logic_bench) closes the loop around a C++ port
-of model/plant.py, with each corner's plant in tests/cases/plant_CORNER.toml, generated by
-tests/cases/plants_from_runs.py from that corner's osc, vcdl, pump and model bench runs (band curves, the line's
-delay and Kd, the ring's measured period per code and preset, Icp, C_lf, the divider's latency, the pump's offset
-and near window); its cases include restarts and RUN = 0 in each calibration state, the W1C bits and the near
-limit, each with a planted bug in tests/faults/ that it fails on. tests/test_reset.py checks in Icarus that no output
-is X or Z after reset. The trim-code arithmetic runs once a calibration on one 26 x 8 multiplier, in 332 clk cycles
-at the reset values; tests/test_syn_timing.py maps pll_ctrl onto the kit's slow standard cells (Yosys) and times it
-at 10 ns with OpenSTA (no placement): worst slack 1.12 ns at the slow library, 4.36 ns at typical, 211,560 um^2
-(pytest on branch i16; the OpenROAD flow's rows are not built yet).
+pd = 1) runs RESET → BIAS → BAND (ring off, hold on at the presets: binary search, then the nearer of the last two
+bands; the counts at vpre_lo and vpre_hi must bracket the target; the band chosen is then counted at vpre_mid as
+well) → TRIM (ring closed, hold on: pll_code first takes the expected lock voltage u and the band's slope Kvco there
+from the band's three counts, then searches the four code bits by successive approximation, MSB first: for each trial
+code clk is counted over 2^8 prescaled ring periods at vpre_lo, vpre_mid and vpre_hi, and the code's Kd_eff,
+interpolated to u, gives ζ above or below 0.776; above clears the bit; the last kept and the last cleared trial
+decide by the rule's own distance, with code 0 as a fifth trial when no bit is kept; about five codes are counted,
+not sixteen) → ACQUIRE → LOCKED, with loss of lock (with AUTO, BAND and TRIM again), watchdogs on a stopped clk or
+fb_cnt, and an ERROR state with hold asserted when calibration cannot succeed. LOCK_TIME and the model's lock_us count
+from the trim's last count: the trim's 12-15 ring counts (about 250-300 µs) run with the loop held before its code is
+known (signoff/pending, lock-time-start). Its APB3 registers (CTRL, STATUS with W1C bits, BAND, TRIM, the chosen
+code's counts TRIM_CLO, TRIM_CMID and TRIM_CHI, KVCO_COUNT, BAND_NLO, BAND_NHI, BAND_NMID, LOCK_CFG, CAL_CFG,
+LOOP_CFG, ZETA_CFG, TIME_CFG, LOCK_TIME, ID = 0x5702, ULOCK) and its arithmetic are in doc/registers.md; its g (G_Q8 =
+115, 0.449 V) is the model bench's mean of the pump's incremental gain times Tref over the node's capacitance, which
+the switched-capacitor reference holds at 0.41-0.47 V over the corners and references. `model/rule.py` mirrors the
+RTL step by step (band_search, trim_setup, code_eval, trim_search), and tests/test_trim_search.py holds the search's
+code equal to the exhaustive rule's (choose_code, the best of all 16) on the recorded plants of tests/cases at tt, ss
+and ff and 195, 200 and 205 MHz; the search needs ζ to rise with the code, which the vcdl bench's row
+vcdl_kd_eff_rises shows at every corner from its own ring periods of all 16 codes. The logic bench (`make logic`,
+row logic_bench) closes the loop around a C++ port of model/plant.py, with each corner's plant in
+tests/cases/plant_CORNER.toml, generated by tests/cases/plants_from_runs.py from that corner's osc, vcdl, pump and
+model bench runs, and replays model/rule.py's search on the counts the controller took; its cases include restarts
+and RUN = 0 during BAND and at several points of TRIM, the watchdogs, the W1C bits and the near limit, each with a
+planted bug in tests/faults/ that it fails on (sar_bit_kept: a trial's bit kept where it should be cleared).
+tests/test_reset.py checks in Icarus that no output is X or Z after reset. pll_code runs on one 26 x 8 multiplier;
+tests/test_syn_timing.py maps pll_ctrl onto the kit's slow standard cells (Yosys) and times it at 10 ns with OpenSTA
+(no placement): worst slack 0.94 ns at the slow library, 4.19 ns at typical, 155,651 um^2 (211,560 with the trim
+table before; `make logic-syn`, hand run of issue 21; the OpenROAD flow's rows are not built yet).
 
 ## Sign-off
 
@@ -281,7 +302,7 @@ reason.
 | `rtl/` | the controller `pll_ctrl`, one module a file; `tb/` its logic bench (Verilator, C++ plant) and reset test; `syn/` its quick synthesis and timing scripts |
 | `model/` | the phase-domain model: `plant.py` (the per-cycle difference equation), `loop.py` (continuous and sampled loop), `lock.py` (lock time), `trim.py` (the rule applied to measured blocks), `rule.py` (the controller's arithmetic), `noise.py` (the noise part: transfers, sources, integration, the supply's budget) |
 | `va/vco_fb.va` | the Verilog-A oscillator the loop bench settles on (a bounded quadrature state at fout/N) |
-| `benches/*.py` | command benches `osc`, `vcdl`, `pump`, `bias_sc` (the switched-capacitor reference's g per corner and reference, and the settled state other decks start it from), `loop` (also `lock`, `loop_check` and `loop_sign`), `model` (`model_bench.py`) and `logic`, writing plain ngspice decks; `osc_noise.py`, `edge_noise.py`, `line_noise.py`, the noise part's simulations; `blocks.py`, the block measurement and the rule that the model, loop and lock benches each run; `va_loop.py`, the behavioural loop; `spicerun.py`, the deck runner and its cache |
+| `benches/*.py` | command benches `osc`, `vcdl`, `pump`, `bias_sc` (the switched-capacitor reference's g per corner and reference, and the settled state other decks start it from), `loop` (also `lock`, `loop_check` and `loop_sign`), `model` (`model_bench.py`) and `logic`, writing plain ngspice decks; `osc_noise.py`, `edge_noise.py`, `line_noise.py`, the noise part's simulations; `blocks.py`, the block measurement and the rule that the model, loop and lock benches each run; `va_loop.py`, the behavioural loop; `spicerun.py`, the deck runner |
 | `meas/` | measurements (crossings, periods, edge errors, charge, band overlap, pump and line figures, cycle checks), tested in `tests/` |
 | `signoff/` | `woolatch.toml` (cells, benches, the project's own rows, faults), the locked limits and `pending` |
 | `doc/` | `design_review.rst` (the project's review table), `failures.md` (design failures), `registers.md`, `crossings.md`, plots |

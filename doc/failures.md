@@ -722,3 +722,20 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   prescaler before the band search, now BAND follows BIAS directly. Fix (harness only): the oscillator's prescaled
   output starts low one clk edge after BAND begins. The near-limit cases moved by one count with it; their targets
   beyond band 9's top were set again (0.25 / 0.32 of its span, one count from the limit).
+- **The fit's hold cut to 20 ns missed the hand-over.** To shorten the cycles deck, the held part (T_SETTLE) and the
+  fit's window were cut to 20 ns and 20-30 ns: the hand-over missed by +2.09 ps against -0.82 ps (loop_check at tt,
+  bench runs). Cause: the line's delay keeps growing through the hold (held feedback periods +6.9, +3.2, +1.9,
+  +1.4 ps at 13-28 ns, while the divided edges stay within 0.3 ps), and the prediction does not carry that drift.
+  Not taken: T_SETTLE stays 30 ns; the fit's window is 30-40 ns (was 30-60).
+- **The settling run's settled error follows its time-step pattern.** Tried to cut the settling run's CPU with a
+  breakpoint-free step ceiling: hand runs at tt over 100-120 cycles with ceilings of 10, 5, 4, 3 and 2 ps settled at
+  8.0, 11.3, 9.9, 7.5 and 11.2 ps against 9.1 for the breakpoint grid, and the figure does not converge as the step
+  shrinks (the 10 ps form needs 186 time points a cycle against 357). Not taken: the grid stays (signoff/pending,
+  settle-step-form).
+- **A stopped-and-resumed run is not the same run to the time point.** The first test of the loop bench's ngspice
+  session (stop, read, resume) asked for identical time points and failed (706 against 700). Cause: ngspice's `stop
+  when time` sets a breakpoint. Fix: tests/test_va_loop.py asks the two runs to agree within 1e-4 V; they agree to
+  1.3e-5 V.
+- **Two ngspice runs at once cost more CPU each.** The loop bench's settling run and cycles deck side by side took
+  15.7 CPU-minutes for its fit, settle and cycles against 14.5 one after the other (the same time points; about 23 %
+  more CPU a time point with two runs on the machine): the wall time fell 1251 -> 1008 s at tt, the CPU did not.
