@@ -1,7 +1,10 @@
 # Woolatch: 6.4 GHz integer-N LC PLL on IHP SG13G2.
 #   make loop [CORNER=tt|ss|ff]   the whole loop at one corner through the sign-off tool's loop bench
 #   make model [CORNER=tt|ss|ff]  the phase-domain model fitted to that corner's blocks, after trim
-#   make test                     pytest, then `signoff run signoff/woolatch.toml` (only SIGNOFF FAIL fails it)
+#   make test                     pytest, then `signoff run` on signoff/woolatch.toml and signoff/pfd_cp_vcdl.toml side by
+#                                 side (only SIGNOFF FAIL or ERROR fails it)
+#   make layout                   the drawn block pfd_cp_vcdl (KLayout script layout/pfd_cp_vcdl.py) -> build/layout/
+#   make lvs-netlist              its LVS netlist (the leaves without wire-load estimates) -> build/netlist/lvs/
 #   make loop-check               the loop bench's hand-over, count and sign checks alone at tt (the wrong hand-over's test)
 #   make loop-sign                its count and sign checks alone at tt, no fit (the swapped pump's test)
 #   make netlist                  xschem leaves in cells/ -> build/netlist/*.spice
@@ -24,7 +27,11 @@ XSCHEMRC = $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 LOOPRUN := build/signoff/woolatch.sim.loop/spec/loop/$(CORNER)
 MODELRUN := build/signoff/woolatch.sim.model/spec/model/$(CORNER)
 
-.PHONY: all netlist va venv loop loop-check loop-sign model test pytest signoff check-env check-corner logic logic-build logic-syn crossings
+# the drawn block pfd_cp_vcdl: its LVS netlist (xschem with lvs_ignore: no wire-load estimates) and its layout
+LVS_CELLS := pfd cp vcdl
+LVS_NETLISTS := $(patsubst %,build/netlist/lvs/%.spice,$(LVS_CELLS))
+
+.PHONY: lvs-netlist layout layout-png all netlist va venv loop loop-check loop-sign model test pytest signoff check-env check-corner logic logic-build logic-syn crossings
 all: netlist va
 
 check-env:
@@ -42,6 +49,35 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "error: xschem wrote no subckt $* (see build/netlist/$*.log)" >&2; rm -f $@; exit 1; }
+
+# The LVS netlists: the same leaves without their wire-load estimates (capacitors with lvs_ignore=open), and the
+# drawn block's level above them (spice/pfd_cp_vcdl.spice) with those leaves, in one file for netgen.
+lvs-netlist: check-env build/netlist/lvs/pfd_cp_vcdl.spice
+
+build/netlist/lvs/%.spice: cells/%.sch
+	@mkdir -p build/netlist/lvs "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' \
+	  -o build/netlist/lvs -N $*.spice $< >build/netlist/lvs/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "error: xschem wrote no subckt $* (see build/netlist/lvs/$*.log)" >&2; rm -f $@; exit 1; }
+	@! grep -q '^C' $@ || { echo "error: $@ keeps a wire-load capacitor" >&2; rm -f $@; exit 1; }
+
+build/netlist/lvs/pfd_cp_vcdl.spice: spice/pfd_cp_vcdl.spice $(LVS_NETLISTS)
+	cat $(LVS_NETLISTS) spice/pfd_cp_vcdl.spice >$@
+
+# The drawn block's layout: one KLayout script (layout/pfd_cp_vcdl.py) placing its three parts' scripts (detector,
+# pump, line), with the kit's technology and PCells; the GDS stays in build/. `make layout-png` draws the PNG that
+# doc/ keeps (generated: its generator is layout/png.py).
+KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout
+layout: check-env build/layout/pfd_cp_vcdl.gds
+
+build/layout/pfd_cp_vcdl.gds: $(wildcard layout/*.py)
+	@mkdir -p build/layout
+	$(KLAYOUT_ENV) klayout -zz -r layout/pfd_cp_vcdl.py -rd out=$@ >build/layout/pfd_cp_vcdl.log 2>&1 || \
+	  { cat build/layout/pfd_cp_vcdl.log >&2; rm -f $@; exit 1; }
+	@[ -s $@ ] || { echo "error: the layout script wrote no GDS (see build/layout/pfd_cp_vcdl.log)" >&2; exit 1; }
+
+layout-png: build/layout/pfd_cp_vcdl.gds
+	$(KLAYOUT_ENV) klayout -zz -r layout/png.py -rd gds=$< -rd out=doc/pfd_cp_vcdl_layout.png
 
 va: build/va/vco_fb.osdi
 build/va/%.osdi: va/%.va
@@ -132,9 +168,20 @@ loop-sign: check-env netlist va venv
 pytest: check-env netlist va venv
 	$(PY) -m pytest -q tests
 
-# every bench, and every copy signoff plants a fault in, simulates each deck it reads (no cache: design review D8)
-signoff: check-env netlist va venv
-	signoff run signoff/woolatch.toml
+# every bench, and every copy signoff plants a fault in, simulates each deck it reads (no cache: design review D8).
+# The two configurations run side by side: the loop's (signoff/woolatch.toml) and the drawn block's
+# (signoff/pfd_cp_vcdl.toml: DRC, LVS, the C-only extraction and the pump bench on it). Each prints its report when
+# both have ended; the target fails when either says SIGNOFF FAIL or SIGNOFF ERROR (or prints no verdict).
+# The drawn block's runs go one at a time (-j 1): the loop's spec stage takes every core, its faults stage (each fault
+# on one core) few, and the drawn block's three corners (about 12 CPU-minutes each) end well inside the loop's run.
+SIGNOFF_CONFIGS := woolatch pfd_cp_vcdl
+signoff: check-env netlist va venv lvs-netlist layout
+	@mkdir -p build
+	@for c in $(SIGNOFF_CONFIGS); do case $$c in pfd_cp_vcdl) j="-j 1";; *) j="";; esac; \
+	  signoff run $$j signoff/$$c.toml >build/signoff_$$c.log 2>&1 & done; wait
+	@status=0; for c in $(SIGNOFF_CONFIGS); do echo "==== signoff run signoff/$$c.toml"; cat build/signoff_$$c.log; \
+	  last=$$(tail -n 1 build/signoff_$$c.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; done; exit $$status
 
 test: pytest signoff
 

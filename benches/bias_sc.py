@@ -43,6 +43,7 @@ and at 200 MHz
 and the CPU time of its own ngspice runs, cpu_corner_s.
 """
 import pathlib
+import re
 import resource
 import sys
 import threading
@@ -70,6 +71,24 @@ def ref_clock(name, node, fref, vdd, delay=0.0):
     """A square clock of period 1/fref, first rising edge at `delay`, 30 ps edges."""
     t = 1.0 / fref
     return f"{name} {node} 0 pulse(0 {vdd} {delay:.6g} {TEDGE:.3g} {TEDGE:.3g} {t / 2 - TEDGE:.6g} {t:.6g})\n"
+
+
+def csw_device(net="csw", name="xcsw"):
+    """C_sw of the switched-capacitor reference, for a deck with the bias cell and no pump: C_sw is drawn in
+    pfd_cp_vcdl beside C_lf (design review D5), so the netlist holds it in cp's subckt (its XCSW line), and a deck
+    without cp places the same device on the bias cell's csw pin, with cp's wire-load estimates on csw."""
+    text = sr.cell_texts()
+    m = re.search(r"^\s*\.subckt\s+cp\s.*?^\s*\.ends", text, re.M | re.S | re.I)
+    body = m.group(0) if m else ""
+    dev = re.search(r"^\s*XCSW\s+\S+\s+\S+\s+(cap_cmim\s+[^\n]*)", body, re.M | re.I)
+    if not dev:
+        raise sr.BenchError("C_sw (XCSW in cp) is not in the netlist")
+    out = f"{name} {net} 0 {dev.group(1).strip()}\n"
+    # and the wire-load estimates on csw (to vss, and to vctrl, which is a DC node here: to ground)
+    for k, (a, b, val) in enumerate(re.findall(r"^\s*C\S*\s+(\S+)\s+(\S+)\s+(\S+)", body, re.M | re.I)):
+        if "csw" in (a.lower(), b.lower()):
+            out += f"c{name}_w{k} {net} 0 {val}\n"
+    return out
 
 
 def hold_lines(state, inst="xbias", tag="sc", release=1e-12):
@@ -111,8 +130,8 @@ def _settle_run(fref, vdd, delay, state, tstop, name):
     """bias alone, ib_cp into 0.45 V (the pump's pin sits at 0.41-0.47 V), from `state`; the waveforms."""
     deck = (f"* bias_sc: settle run, fref {fref / 1e6:.1f} MHz\n" + sr.preamble()
             + f"vdd vdd 0 {vdd}\nvpd pd 0 0\n" + ref_clock("vref", "ref", fref, vdd, delay)
-            + "xbias ref pd ibp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias\n"
-            + "vib ibp 0 0.45\n" + RLOADS + hold_lines(state)
+            + "xbias ref pd ibp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar csw vdd 0 bias\n"
+            + csw_device() + "vib ibp 0 0.45\n" + RLOADS + hold_lines(state)
             + ".option method=trap\n.control\nset num_threads=1\nset wr_singlescale\n"
             + f"tran {TMAX_SETTLE} {tstop:.6g} 0 {TMAX_SETTLE}\n"
             + f"wrdata {name}.dat v(xbias.xs) v(xbias.gs) v(xbias.gcp) i(vib) i(vdd) v(xbias.vrs)\n.endc\n.end\n")
@@ -201,11 +220,11 @@ def settle(fref, vdd, delay=0.0, guess=None, name=None):
 def _pump_deck(title, state, fref, vdd, body):
     return (f"* bias_sc: {title}\n" + sr.preamble() + f"vdd vdd 0 {vdd}\nvpd pd 0 0\n"
             + ref_clock("vref", "ref", fref, vdd, state["delay"])
-            + "xbias ref pd ibb ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias\n"
+            + "xbias ref pd ibb ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar csw vdd 0 bias\n"
             + "vib ibb ib_cp 0\n" + RLOADS
             + f"vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
             + "vs1 vsel1 0 0\nvs0 vsel0 0 0\nvhold hold 0 0\n"
-            + "xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi vsel1 vsel0 hold vctrl vdd 0 cp\n"
+            + "xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi vsel1 vsel0 hold vctrl csw vdd 0 cp\n"
             + hold_lines(state) + body)
 
 

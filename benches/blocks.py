@@ -202,7 +202,7 @@ def pump_gain(v_lock, vdd, fref, name="blocks_pump"):
     holds it there)."""
     deck = (f"* blocks: Icp and C_lf of cp at {v_lock:.3f} V, {fref / 1e6:.0f} MHz\n" + sr.preamble()
             + f"vdd vdd 0 {vdd}\nvpd pd 0 0\n"
-            + "xbias 0 pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias\n"
+            + "xbias 0 pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar csw vdd 0 bias\n"
             + bias_sc.hold_lines(bias_sc.state_for(fref, vdd, 0.25 / fref))
             + "cvvar vvar 0 1p\n"
             + "* the other blocks are not in this deck: their bias outputs end in resistors (ib_vco, 200 uA, in 2.4 kohm)\n"
@@ -210,7 +210,7 @@ def pump_gain(v_lock, vdd, fref, name="blocks_pump"):
             + "vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
             + "vs1 vsel1 0 0\nvs0 vsel0 0 0\nvhold hold 0 0\n"
             + f"vm vctrl 0 dc {v_lock:.4f} ac 1\n"
-            + "xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi vsel1 vsel0 hold vctrl vdd 0 cp\n"
+            + "xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi vsel1 vsel0 hold vctrl csw vdd 0 cp\n"
             + ".control\nset num_threads=1\n"
             + "op\nlet i_off = i(vm)\nprint i_off\n"
             + f"alter vup dc={vdd}\nalter vupb dc=0\nop\nlet i_up = i(vm)\nprint i_up\n"
@@ -227,15 +227,16 @@ def pump_gain(v_lock, vdd, fref, name="blocks_pump"):
     return 0.5 * (icp_up + icp_dn), c_lf
 
 
-def pump_incremental(v_lock, vdd):
-    """The pump's gain as the loop sees it (design review K2): the detector and pump at vctrl = v_lock (the pump
-    bench's charge deck: its sources and kit drivers, the pump on its bias, vctrl on a source), net charge per
-    cycle at offsets -D_SPE, 0, +D_SPE: (slope, offset). The slope is the charge's change from -D_SPE to +D_SPE over
-    the offsets' (charge per second of offset, A): the gain about the zero-charge point, which the loop's errors
-    straddle. (The slope of the one segment on the zero's side, as first built, missed the ten transistor cycles'
-    charge gain by 6.8 % at ff, where the two segments differ by 5 %: loop bench runs.) The offset is the zero of the
-    piecewise-linear charge (meas.wave.zero_charge_offset), the plant's equilibrium. The detector's reset timing
-    depends on the edges' separation, so the slope is not the DC current."""
+def pump_incremental(v_lock, vdd, code):
+    """The pump's gain as the loop sees it (design review K2) and the plant's equilibrium: (slope, offset).
+    The slope: the detector and pump at vctrl = v_lock (the pump bench's source-driven deck: its sources and kit
+    drivers, the pump on its bias, vctrl on a source), net charge per cycle at offsets -D_SPE, 0, +D_SPE; the
+    charge's change from -D_SPE to +D_SPE over the offsets' (charge per second of offset, A): the gain about the
+    zero-charge point, which the loop's errors straddle. (The slope of the one segment on the zero's side, as first
+    built, missed the ten transistor cycles' charge gain by 6.8 % at ff, where the two segments differ by 5 %: loop
+    bench runs.) The detector's reset timing depends on the edges' separation, so the slope is not the DC current.
+    The offset: the drawn block's zero-charge offset at v_lock with the line at `code`, the reference through the
+    loop's driver and vctrl on C_lf (the pump bench's block decks, design review D2), the plant's equilibrium."""
     name = f"blocks_q{int(round(v_lock * 1000)):04d}"
     d = pb.D_SPE
     w = pb.simulate(name, [0.0, 0.0, -d, -d, d, d], round(v_lock, 4), vdd, pb.TMAX_CHARGE)
@@ -243,18 +244,21 @@ def pump_incremental(v_lock, vdd):
     q = [pb.charge(w, k) for k in ks]
     offs = [pb.pin_offset(w, k, vdd) for k in ks]
     try:
-        e0, _ = wave.zero_charge_offset(q, offs)
+        e_src, _ = wave.zero_charge_offset(q, offs)
+        e0, _, _, _ = pb.block_zero(f"blocks_z{int(round(v_lock * 1000)):04d}_c{code:02d}", round(v_lock, 4), vdd, code)
     except ValueError as exc:
         raise sr.BenchError(f"{name}: {exc}") from exc
+    print(f"# pump at {v_lock:.4f} V: zero-charge offset {e0 * 1e12:.2f} ps in the block (code {code}), "
+          f"{e_src * 1e12:.2f} ps with the detector's sources", flush=True)
     return (q[2] - q[0]) / (offs[2] - offs[0]), e0
 
 
-def pump_at(v_lock, vdd, fref):
+def pump_at(v_lock, vdd, fref, code):
     """(Icp DC, C_lf, Icp incremental, zero-charge offset) at v_lock and fref. The charge deck runs at the pump
     bench's 200 MHz; the switched-capacitor reference makes Icp proportional to fref, so away from 200 MHz the
     incremental gain is the measured one scaled by the DC currents' ratio at the two references."""
     icp_dc, c_cp = pump_gain(v_lock, vdd, fref)
-    slope, e0 = pump_incremental(v_lock, vdd)
+    slope, e0 = pump_incremental(v_lock, vdd, code)
     if abs(fref - pb.FREF_BENCH) > 1e3:
         icp_200, _ = pump_gain(v_lock, vdd, pb.FREF_BENCH)
         slope *= icp_dc / icp_200
@@ -265,9 +269,10 @@ def vctrl_load(band, v, vdd):
     """The oscillator's capacitance on vctrl at its DC point (AC, 1 MHz), with its loads and bias as in osc: the osc
     bench's deck with the pump taken out (its own capacitance is pump_gain's) and the source straight on vctrl."""
     top = osc._bench_top(band, v, hold=True)
-    swaps = [("xcp 0 vdd 0 vdd ib_cp vpre_lo vpre_mid vpre_hi 0 0 0 vctrl vdd 0 cp\n",
+    swaps = [("xcp 0 vdd 0 vdd ib_cp vpre_lo vpre_mid vpre_hi 0 0 0 vctrl csw vdd 0 cp\n",
               "* the pump is out of this deck (its capacitance is measured apart); its bias output into 10 kohm\n"
-              "rcp_l ib_cp 0 10k\n"),
+              "rcp_l ib_cp 0 10k\n* C_sw, drawn beside C_lf in the pump's block, stays on the bias cell's csw\n"
+              + bias_sc.csw_device()),
              (f"vc vsw 0 dc {v:.4f}\n", f"vc vctrl 0 dc {v:.4f} ac 1\n"),
              (f"rsw vsw vctrl {osc.R_SWEEP}\n", "")]
     for old, new in swaps:
@@ -354,25 +359,35 @@ def lock_voltages(bands, trims):
     return v_locks
 
 
-def measure_at_lock(vdd, bands, trims, v_locks):
+def neighbour_codes(code):
+    """The rule's code's two neighbours on the code grid (one where the code is 0 or 15)."""
+    return [c for c in (code - 1, code + 1) if 0 <= c <= 15]
+
+
+def measure_at_lock(vdd, bands, trims, v_locks, neighbours=False):
     """The chosen codes' line sweeps, the pump, the vctrl load at each reference's lock point and the divider's
     latency (at 200 MHz's, or the middle reference's): (delay, kd, pump {fref: (icp DC, c, icp incremental, zero-charge
-    offset)}, c_var {fref: F}, t_div)."""
+    offset)}, c_var {fref: F}, t_div, share {fref: share} and, with neighbours, share {(fref, code): share} of the
+    chosen codes' neighbours too, whose sweeps join the chosen codes')."""
     frefs = sorted(trims)
     f_mid = 200e6 if 200e6 in trims else frefs[len(frefs) // 2]
     chosen = sorted({trims[f]["code"] for f in frefs})
+    nb = {(f, c) for f in frefs for c in neighbour_codes(trims[f]["code"])} if neighbours else set()
+    chosen = sorted(set(chosen) | {c for _, c in nb})
     with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
         # pump_gain writes one deck name: its runs go one after another
-        pj = pool.submit(lambda: {f: pump_at(v_locks[f], vdd, f) for f in frefs})
+        pj = pool.submit(lambda: {f: pump_at(v_locks[f], vdd, f, trims[f]["code"]) for f in frefs})
         cj = {f: pool.submit(vctrl_load, trims[f]["band"], v_locks[f], vdd) for f in frefs}
         dj = pool.submit(divider_latency, trims[f_mid]["band"], v_locks[f_mid], vdd)
         lj = pool.submit(line_figures, vdd, chosen)
         sj = {f: pool.submit(line_share, vdd, trims[f]["code"], v_locks[f]) for f in frefs}
+        nj = {(f, c): pool.submit(line_share, vdd, c, v_locks[f]) for f, c in sorted(nb)}
         pump = pj.result()
         delay, kd = lj.result()
         c_var = {f: j.result() for f, j in cj.items()}
         t_div = dj.result()
         share = {f: j.result() for f, j in sj.items()}
+        share.update({k: j.result() for k, j in nj.items()})
     return delay, kd, pump, c_var, t_div, share
 
 
@@ -396,7 +411,8 @@ def at_reference(fref, tr, bands, delay, kd, pump, c_var, t_div, cfg, shares):
     kd_c, _ = trim.quad_at(PRESETS, [kd[(code, v)] for v in PRESETS], v_lock)
     d_c, slope = trim.quad_at(PRESETS, [delay[(code, v)] for v in PRESETS], v_lock)
     tau = t_div + d_c
-    share = shares[fref]             # the line's share of a vctrl step on the next edge, at the code and v_lock
+    # the line's share of a vctrl step on the next edge, at the code and v_lock (a neighbour's under (fref, code))
+    share = shares[(fref, code)] if (fref, code) in shares else shares[fref]
     lp = loop.Loop(icp=icp, c_lf=c_lf, kvco=kvco, kd=kd_c, fref=fref, n=N, tau=tau, share=share)
     pm_s, wu_s = loop.margin_sampled(lp)
     pm_c, wu_c = loop.margin_continuous(lp, latency=False)
@@ -453,7 +469,7 @@ def emit_reference(f, r, tr):
         print(f"# {tag}: the start error {r['e_worst'] * 1e12:.0f} ps has not locked within {LOCK_CYCLES} cycles")
 
 
-def measure(vdd, frefs, steps, rule, cfg, tag="model", full=True):
+def measure(vdd, frefs, steps, rule, cfg, tag="model", full=True, neighbours=False):
     """The whole measurement of a corner and the rule at each reference, as steps:
       trim      the band search (the bands it visits), then the trim by successive approximation (the rings of the
                 codes it visits), the controller's counts and the rule's band and code
@@ -471,8 +487,14 @@ def measure(vdd, frefs, steps, rule, cfg, tag="model", full=True):
     if not full:
         return out
     steps.start("blocks", "the chosen codes' line, the pump, the vctrl load, the divider's latency")
-    delay, kd, pump, c_var, t_div, share = measure_at_lock(vdd, bands, trims, v_locks)
+    delay, kd, pump, c_var, t_div, share = measure_at_lock(vdd, bands, trims, v_locks, neighbours)
     steps.end("blocks")
     out.update(delay=delay, kd=kd, pump=pump, c_var=c_var, t_div=t_div, share=share)
     out["res"] = {f: at_reference(f, trims[f], bands, delay, kd, pump, c_var, t_div, cfg, share) for f in frefs}
+    if neighbours:
+        # the loop on the rule's code's neighbours (design review D1): the same band, lock point and pump, the
+        # neighbour's line
+        out["res_nb"] = {(f, c): at_reference(f, dict(trims[f], code=c), bands, delay, kd, pump, c_var, t_div, cfg,
+                                              share)
+                         for f in frefs for c in neighbour_codes(trims[f]["code"])}
     return out

@@ -335,12 +335,12 @@ def pump(vdd, v_lock, tag="edge"):
                 f"noise v(o_ctl) vctl {SWEEP}", f"setplot noise{2 * k + 1}", f"wrdata {name}_{st}.txt onoise_spectrum"]
     deck = (f"* edge_noise: the pump's noise current into vctrl at {v_lock:.4f} V\n" + sr.preamble()
             + f"vdd vdd 0 {vdd}\nvpd pd 0 0\n"
-            + "xbias 0 pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias\n"
+            + "xbias 0 pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar csw vdd 0 bias\n"
             + bias_sc.hold_lines(bias_sc.state_for(FREF, vdd, 0.25 / FREF))
             + BIAS_LOADS + "rl_div ib_div 0 10k\nrl_buf ib_buf 0 10k\nrl_vcdl ib_vcdl 0 10k\n"
             + f"vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
             + "vs1 vsel1 0 0\nvs0 vsel0 0 0\nvhold hold 0 0\n"
-            + "xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi vsel1 vsel0 hold vctrl vdd 0 cp\n"
+            + "xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi vsel1 vsel0 hold vctrl csw vdd 0 cp\n"
             + current_output("vctrl", round(v_lock, 4), "ctl")
             + ".control\nset num_threads=1\n" + "\n".join(ctl) + "\n.endc\n.end\n")
     sr.run(deck, name)
@@ -414,8 +414,8 @@ def divider(vdd, band, v_lock, tag="edge"):
     name_tr = f"{tag}_divtr"
     state = bias_sc.state_for(FREF, vdd, 0.25 / FREF)
     head = (sr.preamble(stdcells=True) + f"vdd vdd 0 {vdd}\nvpd pd 0 0\n"
-            + "xbias 0 pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias\n"
-            + bias_sc.hold_lines(state) + BIAS_LOADS
+            + "xbias 0 pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar csw vdd 0 bias\n"
+            + bias_sc.csw_device() + bias_sc.hold_lines(state) + BIAS_LOADS
             + "rl_cp ib_cp 0 10k\nrl_buf ib_buf 0 10k\nrl_vcdl ib_vcdl 0 10k\n")
     chain = ("xdiv tankp tankn d2p d2n ib_div vdd 0 cml_div2\n"
              "xc2c d2p d2n d2 vdd 0 c2c\n"

@@ -426,27 +426,27 @@ def va_deck(band, fit, v_pre, vdd, code, ref_edges, tref, control, c_var):
     and lock voltage (design review K8)."""
     f0, k1, k2 = fit
     return (f"* loop settling run: Verilog-A oscillator, band {band}, preset {v_pre} V, code {code}\n"
-            + sr.preamble(stdcells=True)
+            + sr.preamble(stdcells=True, levels=("pfd_cp_vcdl.spice",))
             + f"vdd vdd 0 {vdd}\nvpd pd 0 0\n"
             + ref_driver(pwl_ref(ref_edges, vdd, tref))
             + "* the bias cell's clock through a kit buffer, as at the top level\nxbsc ref_sc ref vdd 0 sg13g2_buf_1\n"
-            + "xbias ref_sc pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias\n"
+            + "xbias ref_sc pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar csw vdd 0 bias\n"
             + "cvvar vvar 0 1p\n"
             + "* the oscillator and divider are the Verilog-A model here, the output buffer has no tank to load:\n"
             + "* their bias outputs end in resistors (ib_vco, 200 uA, in 2.4 kohm)\n"
             + "rl1 ib_vco 0 2.4k\nrl2 ib_div 0 10k\nrl3 ib_buf 0 10k\n"
             + "* hold: the pump's preset switch and, through the pfd's own hold pin, the detector cleared\n"
-            + "xpfd ref fbd hold up upb dn dnb near vdd 0 pfd\n"
             + f"vs1 vsel1 0 {{{VSEL[v_pre][0]}*vdd}}\nvs0 vsel0 0 {{{VSEL[v_pre][1]}*vdd}}\n"
             + f"vhold hold 0 pwl(0 {{vdd}} {VA_HOLD} {{vdd}} {VA_HOLD+50e-12} 0)\n"
-            + "xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi vsel1 vsel0 hold vctrl vdd 0 cp\n"
+            + "* the drawn block as at the top level: detector, pump with C_lf and C_sw, delay line (fbdiv -> fbd)\n"
+            + "xblk ref fbdiv fbd hold near vctrl csw ib_cp ib_vcdl vpre_lo vpre_mid vpre_hi vsel1 vsel0 t3 t2 t1 t0 ring "
+            "vdd 0 pfd_cp_vcdl\n"
             + "* the oscillator and its divide-by-32 in one model, its output the divided edge into the line\n"
             + "nosc vctrl fbdiv ox oy vcofb\n"
             + f"* the varactors' load on vctrl (blocks: the oscillator's capacitance at its DC point)\ncvar vctrl 0 {c_var:.4e}\n"
             + f".model vcofb vco_fb f0={f0:.6e} k1={k1:.6e} k2={k2:.6e} vref=0.6 n={N} vhi={vdd} m=4\n"
             + "".join(f"vt{k} t{k} 0 {{{b}*vdd}}\n" for k, b in zip((3, 2, 1, 0), bits(code)))
             + "vring ring 0 0\n"
-            + "xvcdl fbdiv fbd vctrl t3 t2 t1 t0 ring ib_vcdl vdd 0 vcdl\n"
             + "* the ring prescaler (on fbd) and the logic's clock divider (on ref), each behind its kit buffer\n"
             + "xbps fbd_ps fbd vdd 0 sg13g2_buf_1\n"
             + "xps1 fbd_ps p2 p2b vdd 0 tspc_div2\nxps2 p2 p4 p4b vdd 0 tspc_div2\n"
@@ -475,8 +475,10 @@ def va_run(band, fit, v_pre, vdd, code, tref, c_var):
     deck = va_deck(band, fit, v_pre, vdd, code, edges, tref, "", c_var)
     grid = [e + k * VA_GRID_STEP for e in edges[edge_count(VA_GRID_FROM) - 1:] for k in range(-20, 31)]
     pts = " ".join(f"{t:.6e} {i % 2}" for i, t in enumerate(grid))
-    deck = deck.replace("xpfd ref fbd", "* time-step breakpoints near the pumps' pulses (a source into its own resistor only)\n"
-                        f"vgrid grid 0 pwl(0 0 {pts})\nrgrid grid 0 1k\nxpfd ref fbd", 1)
+    if "xblk ref fbdiv" not in deck:
+        raise sr.BenchError("settling run: the drawn block's instance line is not in the deck")
+    deck = deck.replace("xblk ref fbdiv", "* time-step breakpoints near the pumps' pulses (a source into its own resistor only)\n"
+                        f"vgrid grid 0 pwl(0 0 {pts})\nrgrid grid 0 1k\nxblk ref fbdiv", 1)
     counts = list(range(VA_FIRST, VA_CYCLES, VA_CHUNK)) + [VA_CYCLES]
     record = [f"wrdata {VA_DAT} v(ref) v(fbd) v(vctrl)", "let tnow = time[length(time) - 1]"]
     # Through open_pll's solver retries: at ss its operating point failed at the bias cell's pnp (xbias.xq1,
@@ -537,7 +539,7 @@ def pll_deck(band, v_ic, vdd, code, ref_source, hold_source, ref_start, solver="
     ref_start (benches/bias_sc.py). `solver`: an option line's text (fit_at's), or none. Its .control block holds
     the settings alone: a Session runs the transient in parts."""
     return (f"* loop: every block on transistors, band {band}, code {code}, vctrl from {v_ic:.4f} V\n"
-            + sr.preamble(stdcells=True, levels=("coil.spice", "ser_load.spice", "pll.spice"))
+            + sr.preamble(stdcells=True, levels=("coil.spice", "ser_load.spice", "pfd_cp_vcdl.spice", "pll.spice"))
             + f"vdd vdd 0 {vdd}\n* the oscillator's own supply pin (design review K5), at the corner's vdd here\n"
             + f"vddv vdd_vco 0 {vdd}\nvpd pd 0 0\n"
             + ref_driver(ref_source)
@@ -779,7 +781,7 @@ def body_loop(corner, steps):
                 "load there")
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         jf = pool.submit(fit_at, band, v_pre)
-        jp = pool.submit(blocks.pump_at, v_pre, vdd, FREF)
+        jp = pool.submit(blocks.pump_at, v_pre, vdd, FREF, code)
         jc = pool.submit(blocks.vctrl_load, band, v_pre, vdd)
         js = pool.submit(blocks.line_share, vdd, code, v_pre)
         (f_pre, solver), (icp_dc, c_cp, icp, e_pump), c_var = jf.result(), jp.result(), jc.result()

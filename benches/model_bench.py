@@ -64,7 +64,7 @@ def body():
     steps = blocks.Steps()
     rule = blocks.rule_module()
     cfg = rule.DEFAULT_CFG
-    m = blocks.measure(vdd, FREFS, steps, rule, cfg, tag="model")
+    m = blocks.measure(vdd, FREFS, steps, rule, cfg, tag="model", neighbours=True)
     steps.start("model", "the loop at each reference and its lock time")
     res, trims, kd, delay, ring = m["res"], m["trims"], m["kd"], m["delay"], m["ring"]
     for f in FREFS:
@@ -88,6 +88,15 @@ def body():
         sr.emit("pm_deg", res[f]["pm_s"])
     for f in FREFS:
         sr.emit("peaking_db", res[f]["pk"])
+    # design review D1: the bandwidth on the rule's code and its two neighbours keeps 5 % from both limits
+    # (3.15-5.7 MHz), and the sampled margin on the rule's code is at least 55 degrees
+    bws = [res[f]["bw"] for f in FREFS]
+    for (f, c), r in sorted(m["res_nb"].items()):
+        sr.emit(f"bw_mhz_f{int(round(f / 1e6))}_c{c:02d}", r["bw"] / 1e6)
+        sr.emit(f"pm_deg_f{int(round(f / 1e6))}_c{c:02d}", r["pm_s"])
+        bws.append(r["bw"])
+    sr.emit("bw_codes_min_mhz", min(bws) / 1e6)
+    sr.emit("bw_codes_max_mhz", max(bws) / 1e6)
     for f in FREFS:
         # a start that never locks within the run: the run's length stands as a lower bound (it fails the row)
         t = res[f]["lock"]

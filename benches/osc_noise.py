@@ -170,7 +170,9 @@ def _loads():
 def _bias(vdd):
     """The bias cell, pd = 0, its switched-capacitor reference held at its settled state throughout (no clock)."""
     return ["vpd pd 0 0", "vref ref 0 0",
-            "xbias ref pd ib_cp ib_bias ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar_bias vdd 0 bias",
+            "xbias ref pd ib_cp ib_bias ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar_bias csw vdd 0 bias",
+            "* C_sw (drawn beside C_lf in pfd_cp_vcdl) on the bias cell's csw: the pump is not in these decks",
+            bias_sc.csw_device().rstrip("\n"),
             bias_sc.hold_lines(bias_sc.own_state(vdd), release=1.0).rstrip("\n"),
             "* ib_cp and the delay line's bias output end in 10 kohm (the pump and the line are not in these decks)",
             "rcp ib_cp 0 10k", "rvcdl ib_vcdl 0 10k"]

@@ -1,12 +1,16 @@
 """pump bench: static phase error of the detector and charge pump, the pump's current matching, the detector's
 pulses and lock window, and the hold (L1).
 
-The transistor pfd drives the transistor cp, biased by the transistor bias block (pd = 0). ref and fbd come from
-sources with finite edges (50 ps) through a series resistance (200 ohm) into a kit buffer each (sg13g2_buf_2),
-which drives the detector's input (L6); the detector is loaded by the pump in every transient deck. The detector
-has its own supply vddp, for its power. The offset is measured at the detector's pins, offset = t(fbd) - t(ref)
-at vdd/2: positive means ref leads (up is longer). vctrl is held by a source (an instrument) where charge is
-measured, and by nothing but the pump's own C_lf in the hold deck.
+The transistor pfd drives the transistor cp, biased by the transistor bias block (pd = 0). In the dc, window, hold
+and +/-1 ns decks ref and fbd come from sources with finite edges (50 ps) through a series resistance (200 ohm)
+into a kit buffer each (sg13g2_buf_2), which drives the detector's input (L6); the detector is loaded by the pump in
+every transient deck and has its own supply vddp, for its power; vctrl is held by a source (an instrument) where
+current is measured, and by nothing but the pump's own C_lf in the hold deck. The static phase error comes from the
+block decks (design review D2): the drawn block pfd_cp_vcdl (spice/pfd_cp_vcdl.spice, or its extraction in
+`pump.py drawn`) with the reference through the loop's driver (50 ohm into sg13g2_buf_2), the feedback through the
+delay line at the rule's code (CODE_AT), vctrl on C_lf with no source, and the bias cell's clock, the logic's
+divider and the prescaler beside the block. The offset is measured at the block's pins, offset = t(fbd) - t(ref)
+at vdd/2: positive means ref leads (up is longer).
 
 Decks, one ngspice run at a time:
   dc        the pump alone, switches held static: vctrl swept 0.30-0.90 V with both switches off, up on, dn on;
@@ -16,19 +20,21 @@ Decks, one ngspice run at a time:
             side: the bracket of each window edge.
   edges     2 ps steps inside each bracket; Tw is the smaller of the two edges.
   twice     near at +2 Tw and -2 Tw, two cycles each, the second read.
-  v060      vctrl 0.60 V; offsets 0, -D, +D (two cycles each, the second measured: the pump's nodes
-            settle in one) for the net charge; up and dn pulses at 0; up at +1 ns and dn at -1 ns.
-  v045, v075  the same charge cycles at 0.45 V and 0.75 V.
+  blkNNN    the block at vctrl 0.45, 0.60, 0.75 V (block_zero): a delay deck (three edges, detector held), then
+            three held edges and the charge cycles at pin offsets 0, -40, +40, 0 ps, each cycle's net charge read
+            as vctrl's change over it; the zero of the line through the four cycles; up and dn pulses in the
+            first charge cycle. blk060_r200: the same at 0.60 V with 200 ohm into the reference's driver.
+  v060_pm1  the source-driven deck at 0.60 V: up at +1 ns and dn at -1 ns (skew), the detector's power.
   hold      hold = 1, vsel1 vsel0 = 0 1 (vpre_mid), no source on vctrl: ref at 200 MHz, fbd first 1 ns late and
             10 % lower in frequency, for 20 reference cycles; the largest departure of vctrl from the preset
             (vpre_mid at the operating point, before the clocks start) (L1).
-Under a mismatch sample ($SIGNOFF_SEED set) only the dc and charge decks run, without the +/-1 ns cycles at 0.60 V:
-the samples judge spe_ps alone.
+Under a mismatch sample ($SIGNOFF_SEED set) only the dc deck and the three block decks run: the samples judge
+spe_ps alone.
 The window decks need no charge, only the flip-flops' decisions: time steps under tolerance control
-(reltol 1e-4). The charge decks keep a 20 ps ceiling.
-Net charge per cycle Q(offset) is the integral of the current into the vctrl source over one whole period;
-the static phase error is the offset where Q crosses zero (meas.wave.zero_charge_offset). spe_ps is the largest
-magnitude of the three. min_pulse_ps is the longest of up and dn at zero offset over the three charge decks.
+(reltol 1e-4). The charge decks keep a 20 ps ceiling (15 and 10 ps where ngspice stops on a step too small).
+The static phase error is the offset where the block's net charge per cycle crosses zero (meas.wave.zero_fit, a
+least-squares line). spe_ps is the largest magnitude of the three. min_pulse_ps is the longest of up and dn in the
+first charge cycle (asked offset 0) over the three block decks.
 updn_skew_ps is the up current's start less the down current's, each measured alone (at +1 ns and -1 ns, from
 the clock edge at the pin to half of Icp into vctrl): the detector's drivers are skewed on purpose (each pair of
 steering switches makes before it breaks), so up's and dn's own edges at vdd/2 are not where the currents start.
@@ -62,6 +68,40 @@ RLOAD_UNUSED = "12k"             # unused 50 uA bias outputs into 12 kohm: their
 RLOAD_VCO = "2.4k"               # ib_vco carries 200 uA: 2.4 kohm puts it near 0.5 V, as the vco's tail diode does
 DC_SWEEP = (0.30, 0.90, 0.01)    # vctrl sweep of the dc deck, V
 NARROW, WIDE = (0.45, 0.75), (0.35, 0.85)
+# The block's charge decks (design review D2): the reference through the loop's driver (a 30 ps source, R_REF into
+# sg13g2_buf_2 on its own supply: benches/loop.py's ref_driver), the feedback edge through the delay line at the
+# rule's code, vctrl on the pump's own C_lf with no source, the bias cell's clock, the logic's clock divider and the
+# ring prescaler each behind its kit buffer beside the block, as at the top level (spice/pll.spice).
+R_REF = "50"                     # the loop's driver; the D2 test moves it to R_REF_HI
+R_REF_HI = "200"
+R_FB = "50"                      # the divider's last stage drives the line: here a source and a kit buffer
+# the rule's code at 200 MHz, the code the line runs in the block's charge decks (the model and loop benches use their
+# own trim's code): 11 / 13 / 9 at tt / ss / ff from hand runs of the model bench in issue 22 with the repaired
+# detector and G_Q8 = 134 (12 / 13 / 10 in CI of 1ed5d97 with G_Q8 = 115). A constant input, not a figure: a change
+# of the rule's code moves it by hand
+CODE_AT = {"tt": 11, "ss": 13, "ff": 9}
+T0B = T0 + 6e-9                  # the block decks' first reference edge: the feedback source leads it by the line's
+                                 # delay (up to about 5.5 ns), and no edge may fall before the run's start
+# step ceilings of the block decks: 20 ps as the source-driven charge decks; 15 ps, then 10 ps, where ngspice stops on
+# a step too small (the 3-edge delay deck at tt, 0.45 V, did at 20 ps, at its last time point, on a line stage node)
+TMAX_BLOCK = ("20p", "15p", "10p")
+WARM_CYCLES = 3                  # the charge deck's cycles with hold = 1 before its charge cycles
+BLOCK_OFFSETS = (0.0, -40e-12, 40e-12, 0.0)   # asked pin offsets of the charge cycles: a zero up to 40 ps from
+                                               # the asked 0 (the row's limit) inside their span
+# The operating point of a block deck: (option, control line) in turn. The plain Newton start failed at the bias
+# cell's pnp (xbias.xq1) on the extracted block at tt (0.45 V delay deck), and so did noopiter and gmin stepping in
+# 200 steps (about 2 CPU-minutes each), and, after the detector's and pump's estimates changed, on the schematic
+# block too, with ngspice's pseudo-transient (optran 10n 2u 0.5u) as well; each deck converged as it was with the
+# other's cells (hand runs of issue 22): a matter of luck in the Newton start. rshunt = 1e12 (1 Tohm from every node
+# to ground, about 1 pA a node: 5 uV on C_lf over a deck) converged the failing tt deck in 12 s. A model bench's
+# block deck at ff failed that too, and with optran 10n 2u 0.5u or 20n 2u 0.5u, and converged with optran 5n 2u 1u,
+# with 5n 3u 1.5u, and plain with rshunt = 1e10 (hand runs): the list below, in turn (option, control line). At
+# 1e10 (the last entry) vctrl leaks about 60 pA: 0.3 fC a cycle, about 0.4 ps of the zero; the log names the entry.
+OP_RETRIES = ((" rshunt=1e12", ""), (" rshunt=1e12", "optran 0 0 0 5n 2u 1u"),
+              (" rshunt=1e12", "optran 0 0 0 5n 3u 1.5u"), (" rshunt=1e12", "optran 0 0 0 10n 2u 0.5u"),
+              (" rshunt=1e10", ""))
+DELAY_EDGES = WARM_CYCLES                  # the line's delay deck: three edges, the last one read
+T_DELAY_RUN = 6.5e-9              # the line's delay deck: from its last reference edge to the end of the run
 HOLD_CYCLES = 20
 HOLD_FB_PERIOD = 1.1 * TREF      # feedback 10 % lower in frequency
 HOLD_FB_DELAY = 1e-9             # its first edge 1 ns after the reference's
@@ -104,9 +144,9 @@ def pump_and_bias(vdd, vsel1="0", vsel0="0", hold="0", ref="ref"):
     detector's reference here; "0" in a deck with no clock, where the held state alone sets it): that reference's
     settled state at the bench's 200 MHz, with the deck's first reference edge at T0 (benches/bias_sc.py)."""
     buf = f"* the bias cell's clock through a kit buffer, as at the top level\nxbsc ref_sc {ref} vdd 0 sg13g2_buf_1\n"
-    return (f"xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi {vsel1} {vsel0} {hold} vctrl vdd 0 cp\n"
+    return (f"xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi {vsel1} {vsel0} {hold} vctrl csw vdd 0 cp\n"
             + (buf if ref != "0" else "") +
-            f"xbias {'ref_sc' if ref != '0' else '0'} 0 ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar vdd 0 bias\n"
+            f"xbias {'ref_sc' if ref != '0' else '0'} 0 ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar csw vdd 0 bias\n"
             + bias_sc.hold_lines(bias_sc.state_for(1 / TREF, vdd, T0)) +
             "cvvar vvar 0 1p\n"
             f"rl_vco ib_vco 0 {RLOAD_VCO}\n"
@@ -151,17 +191,17 @@ def window_run(title, offsets, vdd):
     return [near_after(w, k, vdd) for k in range(len(offsets))]
 
 
-def cycle_start(k):
-    return T0 + k * TREF - 1e-9        # one whole period from 1 ns before the reference edge
+def cycle_start(k, t0=T0):
+    return t0 + k * TREF - 1e-9        # one whole period from 1 ns before the reference edge
 
 
 def charge(w, k):
     return wave.integrate(w["t"], w["ictrl"], cycle_start(k), cycle_start(k) + TREF)
 
 
-def pin_offset(w, k, vdd):
+def pin_offset(w, k, vdd, t0=T0):
     """t(fbd) - t(ref) at the detector's pins in cycle k."""
-    lo, hi = cycle_start(k), cycle_start(k) + TREF
+    lo, hi = cycle_start(k, t0), cycle_start(k, t0) + TREF
     _, tr = wave.first_pulse(w["t"], w["ref"], vdd / 2, lo, hi)
     _, tf = wave.first_pulse(w["t"], w["fbd"], vdd / 2, lo, hi)
     return tf - tr
@@ -175,9 +215,9 @@ def near_after(w, k, vdd):
     return 1 if v > vdd / 2 else 0
 
 
-def pulse(w, name, k, vdd):
+def pulse(w, name, k, vdd, t0=T0):
     """Width and rising edge (from the reference edge at the pin) of the first high pulse of `name` in cycle k."""
-    lo, hi = cycle_start(k), cycle_start(k) + TREF
+    lo, hi = cycle_start(k, t0), cycle_start(k, t0) + TREF
     width, rise = wave.first_pulse(w["t"], w[name], vdd / 2, lo, hi)
     _, tr = wave.first_pulse(w["t"], w["ref"], vdd / 2, lo, hi)
     return width, rise - tr
@@ -220,6 +260,129 @@ def dc_pump(vdd):
     v, i_off, i_up, i_dn = a[:, 0], a[:, 1], a[:, 3], a[:, 5]
     # up sources current into the held node, which flows into the source's + terminal; dn draws it out
     return v, i_up - i_off, i_off - i_dn, sr.meas(log, "c_lf")
+
+
+def nearest_preset(vc):
+    """vsel1 vsel0 of the preset nearest vc (00 lo, 01 mid, 10 hi)."""
+    return min(((0.45, (0, 0)), (0.60, (0, 1)), (0.75, (1, 0))), key=lambda p: abs(p[0] - vc))[1]
+
+
+def block_deck(title, ref_edges, fb_edges, vc, vdd, code, r_ref=R_REF, release=None, drawn=False,
+               tmax=TMAX_BLOCK[0], op=""):
+    """The drawn block pfd_cp_vcdl with the bias cell, in the loop's surroundings (design review D2): vctrl starts at
+    vc (.ic) on C_lf alone, held there by the preset switch with the detector cleared (hold = 1) until `release`
+    (None: held throughout, the line's delay deck, which ends T_DELAY_RUN after its last reference edge)."""
+    tstop = ref_edges[-1] + (T_DELAY_RUN if release is None else TREF - 0.5e-9)
+    hold = (f"vhold hold 0 {vdd}\n" if release is None else
+            f"vhold hold 0 pwl(0 {vdd} {release:.6e} {vdd} {release + TEDGE:.6e} 0)\n")
+    s1, s0 = nearest_preset(vc)
+    bits = " ".join(str(vdd if (code >> b) & 1 else 0) for b in (3, 2, 1, 0))
+    # drawn: the extracted block from $SIGNOFF_NETLIST, the bias cell and the divider from EXTRA_CELLS (drawn())
+    cells = sr.preamble(stdcells=True) if drawn else sr.preamble(stdcells=True, levels=("pfd_cp_vcdl.spice",))
+    return (f"* pump bench: {title}, the drawn block in the loop's surroundings, code {code}\n" + cells +
+            f".option method=trap\nvdd vdd 0 {vdd}\nvddr vddr 0 {vdd}\n" + hold +
+            f"vs1 vsel1 0 {s1 * vdd}\nvs0 vsel0 0 {s0 * vdd}\n" +
+            "".join(f"vt{3 - j} t{3 - j} 0 {b}\n" for j, b in enumerate(bits.split())) + "vring ring 0 0\n"
+            # the reference through the loop's driver; the feedback edge through a kit buffer into the line
+            + pwl("vrsrc", "rsrc", ref_edges, vdd) + f"rrsrc rsrc rdrv {r_ref}\nxrdrv ref rdrv vddr 0 sg13g2_buf_2\n"
+            + pwl("vfsrc", "fsrc", fb_edges, vdd) + f"rfsrc fsrc fdrv {R_FB}\nxfdrv fbin fdrv vddr 0 sg13g2_buf_2\n"
+            + "xblk ref fbin fbd hold near vctrl csw ib_cp ib_vcdl vpre_lo vpre_mid vpre_hi vsel1 vsel0 t3 t2 t1 t0 ring "
+            "vdd 0 pfd_cp_vcdl\n"
+            # beside the block, as at the top level: the bias cell's clock, the logic's clock divider, the prescaler
+            + "xbsc ref_sc ref vdd 0 sg13g2_buf_1\n"
+            "xbias ref_sc 0 ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar csw vdd 0 bias\n"
+            + bias_sc.hold_lines(bias_sc.state_for(1 / TREF, vdd, ref_edges[0])) +
+            f"cvvar vvar 0 1p\nrl_vco ib_vco 0 {RLOAD_VCO}\n"
+            + "".join(f"rl_{p} ib_{p} 0 {RLOAD_UNUSED}\n" for p in ("div", "buf"))
+            + "xbck ref_ck ref vdd 0 sg13g2_buf_1\nxck ref_ck clk_dig clk_digb vdd 0 tspc_div2\n"
+            "xbps fbd_ps fbd vdd 0 sg13g2_buf_1\nxps1 fbd_ps p2 p2b vdd 0 tspc_div2\n"
+            f".ic v(vctrl)={vc}\n"
+            ".control\nset num_threads=1\n"
+            # the run ends on a stop at the first point past tstop, short of the tran's end: ending at the tran's own
+            # end, the extracted block's delay deck stopped on a 2.5e-23 s step at that last time point at every
+            # ceiling tried (20, 15, 10 ps) and end (24.3, 24.5, 25.5 ns; hand runs of issue 22 at tt), as the
+            # schematic block's did at 20 ps now and then ('stop when time =' never fired in batch)
+            + (f"{op}\n" if op else "") +
+            f"stop when time > {tstop:.6e}\n"
+            f"tran 1p {tstop + 1e-9:.6e} 0 {tmax}\n"
+            f"wrdata {title}.txt v(ref) v(fbd) v(vctrl) v(xblk.up) v(xblk.dn)\n"
+            ".endc\n.end\n")
+
+
+def block_run(title, ref_edges, fb_edges, vc, vdd, code, **kw):
+    """A block deck at the first step ceiling of TMAX_BLOCK and the first solver option of OP_RETRIES; again at the
+    next option where the operating point failed, and at the next ceiling where the transient stopped on a step too
+    small (fixed lists: a run's choice is always the same)."""
+    k_t, k_o = 0, 0
+    ops = OP_RETRIES
+    while True:
+        opt, op_line = ops[k_o]
+        deck = block_deck(title, ref_edges, fb_edges, vc, vdd, code, tmax=TMAX_BLOCK[k_t], op=op_line, **kw)
+        deck = deck.replace(".option method=trap\n", f".option method=trap{opt}\n", 1)
+        try:
+            sr.run(deck, title)
+            break
+        except sr.BenchError as exc:
+            text = str(exc).lower()
+            if any(w in text for w in ("operating point", "initial timepoint", "transient op failed")):
+                if k_o + 1 == len(ops):
+                    raise
+                k_o += 1
+                print(f"# {title}: the operating point did not converge; run again with{ops[k_o][0]} "
+                      f"{ops[k_o][1]}", flush=True)
+            elif "timestep too small" in text and k_t + 1 < len(TMAX_BLOCK):
+                k_t += 1
+                print(f"# {title}: step too small; run again at a {TMAX_BLOCK[k_t]} ceiling", flush=True)
+            else:
+                raise
+    a = sr.load(f"{title}.txt")
+    if a.shape[1] != 10:
+        raise sr.BenchError(f"{title}.txt holds {a.shape[1]} columns, not 10")
+    return {"t": a[:, 0], "ref": a[:, 1], "fbd": a[:, 3], "vctrl": a[:, 5], "up": a[:, 7], "dn": a[:, 9]}
+
+
+def block_zero(tag, vc, vdd, code, r_ref=R_REF, drawn=False):
+    """The block's zero-charge offset at vc, in two decks. The delay deck: DELAY_EDGES edges from equal sources with
+    the detector held, t(fbd) - t(ref) read on the last (the line's delay moves with its own edges after the idle
+    start: +35 ps from the first edge to the second and +16 to the third at tt, 0.45 V, code 12, hand run of issue 22).
+    The charge deck: the same WARM_CYCLES edges with hold = 1 (the line's edges as in the delay deck), then hold
+    released and the cycles at pin offsets BLOCK_OFFSETS (signs alternating, so that vctrl stays near vc), each
+    cycle's net charge read as vctrl's change over it (C_lf, which no source holds, integrates it), and the zero of the
+    least-squares line through the four cycles (meas.wave.zero_fit) against the offsets measured at the block's pins,
+    t(fbd) - t(ref). Each cycle's charge scatters by about 0.3 mV of vctrl (2.5 ps) with the cycle before it; at ff
+    the drawn block's zero lay within that of both cycles asked at 0 ps, which then disagreed in sign, and the pair
+    that brackets the zero (meas.wave.zero_between, as first built) was undecided (hand run of issue 22).
+    The line's delay moves with vctrl (about 2.4 ps a mV at tt) and with its own history, so the offsets land near,
+    not on, the asked ones: they are measured. Returns (offset s, slope V/s, the charge deck's waveforms, first
+    charge cycle's index)."""
+    edges = [T0B + k * TREF for k in range(DELAY_EDGES)]
+    w = block_run(f"{tag}_delay", edges, edges, vc, vdd, code, r_ref=r_ref, drawn=drawn)
+    lo, hi = edges[-1] - 1e-9, edges[-1] + T_DELAY_RUN
+    tr = wave.crossings(w["t"][(w["t"] > lo) & (w["t"] < hi)], w["ref"][(w["t"] > lo) & (w["t"] < hi)], vdd / 2, True)
+    tf = wave.crossings(w["t"][(w["t"] > lo) & (w["t"] < hi)], w["fbd"][(w["t"] > lo) & (w["t"] < hi)], vdd / 2, True)
+    # the last reference edge and the first feedback edge after it (at ss the line's delay is near a period, so the
+    # window also holds the previous edge's feedback)
+    tf = tf[tf > tr[0]] if tr.size else tf
+    if tr.size < 1 or tf.size < 1:
+        raise sr.BenchError(f"{tag}: no reference or feedback edge after the delay deck's last reference edge")
+    o_pre = float(tf[0] - tr[0])
+    if not 0 < o_pre < T0B - 1e-9:
+        raise sr.BenchError(f"{tag}: the line's delay {o_pre * 1e9:.3f} ns lies outside the deck's lead")
+    print(f"# {tag}: t(fbd) - t(ref) with equal sources {o_pre * 1e12:.1f} ps (edge {DELAY_EDGES})", flush=True)
+    offsets = [0.0] * WARM_CYCLES + list(BLOCK_OFFSETS)
+    ref = [T0B + k * TREF for k in range(len(offsets))]
+    fbe = [T0B + k * TREF + o - o_pre for k, o in enumerate(offsets)]
+    # hold released between the last warm-up cycle's pulses and the first charge cycle's
+    w = block_run(tag, ref, fbe, vc, vdd, code, r_ref=r_ref, drawn=drawn,
+                  release=cycle_start(WARM_CYCLES, T0B) - 0.5e-9)
+    ks = range(WARM_CYCLES, len(offsets))
+    dv = np.array([float(np.interp(cycle_start(k + 1, T0B), w["t"], w["vctrl"])
+                         - np.interp(cycle_start(k, T0B), w["t"], w["vctrl"])) for k in ks])
+    offs = np.array([pin_offset(w, k, vdd, T0B) for k in ks])
+    print(f"# {tag}: offsets " + " ".join(f"{o * 1e12:.1f}" for o in offs) + " ps, vctrl's change "
+          + " ".join(f"{d * 1e3:.3f}" for d in dv) + " mV", flush=True)
+    e0, slope = wave.zero_fit(dv, offs)
+    return e0, slope, w, WARM_CYCLES
 
 
 def hold_drift(vdd):
@@ -309,36 +472,44 @@ def window_and_hold(vdd):
     sr.emit("tw_minus_ps", tw_m * 1e12)
 
 
-def charge_figures(vdd, icp, sample=False):
-    """Net charge and static phase error at each control voltage; at 0.60 V also the pulses at +1 ns and -1 ns
-    (skew, power), which a mismatch sample leaves out (it is judged on spe_ps alone: about 2 s of 25 a sample)."""
-    base = [0.0, 0.0, -D_SPE, -D_SPE, D_SPE, D_SPE]
-    spe, pulses0 = {}, []
+def block_figures(vdd, code, drawn=False):
+    """The drawn block's zero-charge offset at each control voltage (design review D2) and its pulses at zero offset:
+    {vc: offset}, the longest pulse, and at 0.60 V up's and dn's pulses."""
+    spe, pulses0, at60 = {}, [], None
     for vc in VCTRL:
-        title = f"v{int(round(vc * 100)):03d}"
-        extra = [1e-9, -1e-9] if vc == 0.60 and not sample else []
-        w = simulate(title, base + extra, vc, vdd, TMAX_CHARGE)
-        ks = (3, 1, 5)
-        q = [charge(w, k) for k in ks]
-        offs = [pin_offset(w, k, vdd) for k in ks]
-        spe[vc], slope = wave.zero_charge_offset(q, offs)
+        tag = f"blk{int(round(vc * 100)):03d}"
+        spe[vc], slope, w, k0 = block_zero(tag, vc, vdd, code, drawn=drawn)
         sr.emit(f"spe_ps_at_{int(round(vc * 100)):03d}", spe[vc] * 1e12)
-        sr.emit(f"icp_ua_at_{int(round(vc * 100)):03d}", slope * 1e6)   # the slope at the zero
-        up0, _ = pulse(w, "up", 1, vdd)
-        dn0, _ = pulse(w, "dn", 1, vdd)
+        sr.emit(f"dv_mv_per_ps_at_{int(round(vc * 100)):03d}", slope * 1e3 * 1e-12)   # vctrl's change a cycle
+        # the pulses of the first charge cycle (asked offset 0)
+        up0, _ = pulse(w, "up", k0, vdd, T0B)
+        dn0, _ = pulse(w, "dn", k0, vdd, T0B)
         pulses0 += [up0, dn0]
-        if vc == 0.60 and not sample:
-            up60, dn60 = up0, dn0
-            skew = current_start(w, 6, +1, icp, vdd) - current_start(w, 7, -1, icp, vdd)
-            upp, _ = pulse(w, "up", 6, vdd)
-            dnm, _ = pulse(w, "dn", 7, vdd)
-            sel = (w["t"] > cycle_start(1)) & (w["t"] < cycle_start(1) + TREF)
-            pw = -float(np.mean(w["iddp"][sel])) * vdd
-
+        if vc == 0.60:
+            at60 = (up0, dn0)
     sr.emit("spe_ps", max(abs(s) for s in spe.values()) * 1e12)
     sr.emit("min_pulse_ps", max(pulses0) * 1e12)
+    return spe, at60
+
+
+def charge_figures(vdd, icp, sample=False):
+    """The block's static phase error at each control voltage and its pulses (block_figures); then, unless a
+    mismatch sample (judged on spe_ps alone), the 50 ohm / 200 ohm driver test at 0.60 V (D2), and the pulses at
+    +1 ns and -1 ns with the detector and pump alone (skew, power: the source-driven deck, vctrl on a source)."""
+    code = CODE_AT[sr.corner()["name"]]
+    print(f"# the block's charge decks: the line at code {code} (the rule's code at 200 MHz, CODE_AT)", flush=True)
+    spe, (up60, dn60) = block_figures(vdd, code)
     if sample:
         return
+    hi, _, _, _ = block_zero("blk060_r200", 0.60, vdd, code, r_ref=R_REF_HI)
+    sr.emit("spe_ps_at_060_r200", hi * 1e12)
+    sr.emit("driver_shift_ps", abs(hi - spe[0.60]) * 1e12)
+    w = simulate("v060_pm1", [0.0, 0.0, 1e-9, -1e-9], 0.60, vdd, TMAX_CHARGE)
+    skew = current_start(w, 2, +1, icp, vdd) - current_start(w, 3, -1, icp, vdd)
+    upp, _ = pulse(w, "up", 2, vdd)
+    dnm, _ = pulse(w, "dn", 3, vdd)
+    sel = (w["t"] > cycle_start(1)) & (w["t"] < cycle_start(1) + TREF)
+    pw = -float(np.mean(w["iddp"][sel])) * vdd
     sr.emit("up_pulse_ps_at_0", up60 * 1e12)
     sr.emit("dn_pulse_ps_at_0", dn60 * 1e12)
     sr.emit("updn_skew_ps", skew * 1e12)
@@ -355,5 +526,78 @@ def guarded():
         raise sr.BenchError(f"measurement undecided: {exc}") from exc
 
 
+def block_caps(vdd, schematic):
+    """The capacitance at vctrl (C_lf with the pump's output and the line's V-to-I on it) and at csw (C_sw) of the
+    block, 1 MHz AC at 0.60 V with the detector cleared (hold = 1, the preset source mid at 0.60 V) and the bias
+    currents from sources: on the extracted netlist ($SIGNOFF_NETLIST) or, with `schematic`, on the schematic level
+    (spice/pfd_cp_vcdl.spice on build/netlist's leaves, their wire-load estimates in). g = Icp Tref / C_lf with Icp
+    = C_sw V fref times fixed mirror ratios, so g moves as C_sw / C_vctrl (design review D5)."""
+    if schematic:
+        cells = (f".include {sr.header()}\n"
+                 + "".join(f".include {sr.ROOT / 'build/netlist' / c}.spice\n" for c in ("pfd", "cp", "vcdl"))
+                 + f".include {sr.kit() / 'libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}\n"
+                 + f".include {sr.ROOT / 'spice/pfd_cp_vcdl.spice'}\n")
+    else:
+        cells = sr.preamble(stdcells=True)
+    tag = "caps_sch" if schematic else "caps_ext"
+    deck = (f"* pump bench: the block's capacitance at vctrl and csw ({'schematic' if schematic else 'extracted'})\n"
+            + cells +
+            f"vdd vdd 0 {vdd}\nvhold hold 0 {vdd}\nvs1 vsel1 0 0\nvs0 vsel0 0 {vdd}\n"
+            "vlo vpre_lo 0 0.45\nvmid vpre_mid 0 0.60\nvhi vpre_hi 0 0.75\n"
+            "iicp vdd ib_cp 50u\niivc vdd ib_vcdl 50u\nvref ref 0 0\nvfb fbin 0 0\n"
+            + "".join(f"vt{k} t{k} 0 {vdd}\n" for k in (3, 2, 1, 0)) + "vring ring 0 0\n"
+            "xblk ref fbin fbd hold near vctrl csw ib_cp ib_vcdl vpre_lo vpre_mid vpre_hi vsel1 vsel0 t3 t2 t1 t0 ring "
+            "vdd 0 pfd_cp_vcdl\n"
+            "vc vctrl_s 0 dc 0.6 ac 1\nrc vctrl_s vctrl 1\nvw csw 0 dc 0 ac 1\n"
+            "{option}.control\nset num_threads=1\n{op}"
+            "ac lin 1 1meg 1meg\n"
+            "let c_vctrl = abs(imag(i(vc)) / (2*pi*1e6))\nlet c_csw = abs(imag(i(vw)) / (2*pi*1e6))\n"
+            "print c_vctrl c_csw\n.endc\n.end\n")
+    # the operating point as the block decks' (OP_RETRIES, in turn): the plain start failed on the extraction at tt
+    # ("trouble with node ib_cp", CI of 01bfb54, after 567 CPU-s); 1 Tohm a node is nothing beside C_lf's 40 kohm at
+    # 1 MHz
+    for k, (opt, op_line) in enumerate(((None, ""),) + OP_RETRIES):
+        option = f".option{opt}\n" if opt else ""
+        try:
+            log = sr.run(deck.replace("{option}", option).replace("{op}", op_line + "\n" if op_line else ""), tag)
+            break
+        except sr.BenchError as exc:
+            text = str(exc).lower()
+            if k == len(OP_RETRIES) or not any(w in text for w in ("operating point", "transient op failed")):
+                raise
+            print(f"# {tag}: the operating point did not converge; run again with{OP_RETRIES[k][0]} "
+                  f"{OP_RETRIES[k][1]}", flush=True)
+    return sr.meas(log, "c_vctrl"), sr.meas(log, "c_csw")
+
+
+def drawn():
+    """The drawn block's own configuration (signoff/pfd_cp_vcdl.toml): the block's charge decks alone on its
+    extracted netlist, the bias cell and the prescaler's divider from their schematics (build/netlist): spe_ps, the
+    row drawn_static_phase_error."""
+    c = sr.corner()
+    code = CODE_AT[c["name"]]
+    # the blocks beside the drawn block, from their schematics (make netlist): the bias cell, the prescaler's and
+    # the logic clock's divider, and cp's schematic for C_sw's size in the bias cell's state helper (bias_sc)
+    sr.EXTRA_CELLS[:] = [sr.ROOT / "build/netlist" / f"{c_}.spice" for c_ in ("bias", "tspc_div2", "cp")]
+    for path in sr.EXTRA_CELLS:
+        if not path.exists():
+            raise sr.BenchError(f"{path} is missing: run make netlist")
+    print(f"# the extracted block's charge decks: the line at code {code} (CODE_AT)", flush=True)
+    try:
+        block_figures(c["vdd"], code, drawn=True)
+    except ValueError as exc:
+        raise sr.BenchError(f"measurement undecided: {exc}") from exc
+    # design review D5: g's capacitor ratio on the extraction against the schematic's
+    cv_e, cs_e = block_caps(c["vdd"], schematic=False)
+    cv_s, cs_s = block_caps(c["vdd"], schematic=True)
+    sr.emit("c_vctrl_pf", cv_e * 1e12)
+    sr.emit("c_csw_ff", cs_e * 1e15)
+    sr.emit("c_vctrl_pf_schematic", cv_s * 1e12)
+    sr.emit("c_csw_ff_schematic", cs_s * 1e15)
+    shift = ((cs_e / cv_e) / (cs_s / cv_s) - 1) * 100
+    sr.emit("g_shift_pct_signed", shift)
+    sr.emit("g_shift_pct", abs(shift))
+
+
 if __name__ == "__main__":
-    sr.main(guarded)
+    sr.main(drawn if sys.argv[1:] == ["drawn"] else guarded)

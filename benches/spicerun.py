@@ -85,9 +85,21 @@ def header():
     return str(out)
 
 
+# Cell netlists a bench includes beside $SIGNOFF_NETLIST: the drawn block's own configuration hands over the
+# extracted block alone, and its pump bench takes the blocks around it from their schematics (benches/pump.py drawn).
+EXTRA_CELLS = []
+
+
+def cell_texts():
+    """The text of $SIGNOFF_NETLIST and of EXTRA_CELLS, as the decks see them."""
+    paths = [need_env("SIGNOFF_NETLIST")] + [str(p) for p in EXTRA_CELLS]
+    return "\n".join(pathlib.Path(p).read_text(errors="replace") for p in paths)
+
+
 def preamble(stdcells=False, levels=()):
-    """Header, cells, and optional kit standard cells and SPICE levels from spice/."""
+    """Header, cells (and EXTRA_CELLS), and optional kit standard cells and SPICE levels from spice/."""
     lines = [f".include {header()}", f".include {need_env('SIGNOFF_NETLIST')}"]
+    lines += [f".include {p}" for p in EXTRA_CELLS]
     if stdcells:
         lines.append(f".include {kit() / 'libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}")
     for lvl in levels:

@@ -46,7 +46,7 @@ Decks, at most two ngspice processes at once:
   vcdl_kick       the middle code's kick on a floating 4 pF vctrl and its supply power.
   vcdl_share_cNN  code NN at 0.60 V as in the loop (200 MHz through the kit buffer, the same loads), two copies:
                   one steps vctrl by +10 mV (25 ps time constant) as its output edge crosses vdd/2, the other is
-                  held; share = the delay change of the next edge over the settled change (four edges later),
+                  held; share = the delay change of the next edge over the settled change (five edges later),
                   each change taken against the held copy (meas/vcdl_meas.py step_share).
 Besides Kd and delay per code and preset, and the ring period of every code (ring_period_ns_cNN_lo/mid/hi), it prints
 kd_flat_pct (worst over the codes), kd_min_ns_per_v (least over codes and presets), kd_span (top code over lowest at
@@ -104,8 +104,12 @@ TOP_CODE = 15                    # least starving current: longest line, largest
 WORKERS = 2                      # ngspice processes at once (this bench's share of the machine)
 # The bias cell's ports in order: the one line to change when the cell gains a port (a new output such as vvar
 # is left open). The bench stops with a clear error when the netlist's port list differs from it.
-BIAS_PORTS = ("ref", "pd", "ib_cp", "ib_vco", "ib_div", "ib_buf", "ib_vcdl", "vpre_lo", "vpre_mid", "vpre_hi", "vvar", "vdd",
-              "vss")
+BIAS_PORTS = ("ref", "pd", "ib_cp", "ib_vco", "ib_div", "ib_buf", "ib_vcdl", "vpre_lo", "vpre_mid", "vpre_hi", "vvar", "csw",
+              "vdd", "vss")
+# C_sw of the switched-capacitor reference is drawn in the pump's block (design review D5), which this bench does not
+# hold: its csw pin gets a capacitor of C_sw's size (two 6.66 um MIM units, about 0.135 pF); ib_cp, the only output
+# it sets, ends in a resistor here
+CSW_STANDIN = "0.135p"
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_dfrbp_1", "sg13g2_inv_1", "sg13g2_nand2_1")
 T_EDGE = 30e-12                  # the source's edges
 R_SRC = "500"                    # the source's series resistance into the kit buffer
@@ -173,7 +177,7 @@ def bias(tag, supply="vdd"):
     Its reference clock `ref` is tied low: only ib_cp, into its resistor here, comes from the switched capacitor."""
     conn = {"ref": "0", "pd": "0", "vdd": supply, "vss": "0", "ib_vcdl": f"ib_{tag}"}
     nets = [conn.get(p, f"b_{tag}_{p}") for p in BIAS_PORTS]
-    d = f"xb_{tag} {' '.join(nets)} bias\n"
+    d = f"xb_{tag} {' '.join(nets)} bias\ncb_{tag}_csw b_{tag}_csw 0 {CSW_STANDIN}\n"
     for p in BIAS_PORTS:
         if p.startswith("ib_") and p not in conn:
             d += f"rb_{tag}_{p} b_{tag}_{p} 0 {'2.4k' if p == 'ib_vco' else '10k'}\n"
@@ -304,11 +308,14 @@ SHARE_V = 0.60                   # the hold voltage of res["share"] by default (
 SHARE_DV = 0.010                 # the step: 10 mV, about 10-35 ps of delay over the codes
 SHARE_TAU = 25e-12               # the step's time constant (10-90 % in 55 ps): the pump's pulse is that fast
 SHARE_K = 1                      # armed at the second input edge, which has the history it has in operation
-SHARE_SETTLE = 4                 # the settled change is read 4 edges after the trigger's (20 ns) and checked against
+SHARE_SETTLE = 5                 # the settled change is read 5 edges after the trigger's (25 ns) and checked against
                                  # the edge before it (within 2 %): the first cut's V-to-I (37 MHz at ss, code 15)
                                  # leaves about 1 % there; the split V-to-I is settled after one edge but for a slow
                                  # part: read 3 edges after (before runs' data) code 15 at tt moved 2.5 % between the
-                                 # last two edges, which the check refuses, and the shares by up to 0.5 point
+                                 # last two edges, which the check refuses, and the shares by up to 0.5 point; read 4
+                                 # after, code 15 at ss with the line's extracted estimates (design review D4) moved
+                                 # 2.2 % (35.42 -> 36.21 ps, CI of 8b09aa2), then 0.2 % to the fifth and under 0.2 %
+                                 # over the three after it (that deck run to the eighth edge by hand)
 SHARE_CODES = range(8, 16)       # the codes the rule can pick: share_min_pct is the least over them
 TMAX_SHARE = 25e-12              # step ceiling of the share decks. Halving it once: at tt, code 15, the share moved
                                  # 0.1 point (99.89 % against 100.00 %); at ff, code 8 (a 17 ps change) it moved

@@ -503,35 +503,62 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
      - the bandwidth at ff rests on the code grid's rounding (3.035 MHz against 3.0; one code step moves zeta about
        6 %, nothing trims omega_n)
      - high
-     - open: the issue on the drawn pfd_cp_vcdl raises g about 10 % (C_sw) or lowers the zeta target, so that the
-       bandwidth keeps 5 % from both limits on the rule's code and its neighbours
-     - model bench at ff on the rule's code and both neighbours at 195/200/205 MHz (to be built with that issue)
-     - open (issue: the drawn pfd_cp_vcdl); the trim by successive approximation of D9 chooses the exhaustive rule's
-       code, so it leaves this margin as it was
+     - C_sw made two units of C_lf's MIM (0.135 pF against the 0.122 pF plate): DC Icp +10.6 % at ff, g 0.424 V at
+       tt (bias_sc, hand run) after the pump's extracted wiring added 154 fF on vctrl; the rule's G_Q8 115 -> 134
+       (0.449 -> 0.523 V), the model bench's new mean of g_v (0.495-0.569 V over the corners and references, with
+       the larger C_sw and the repaired detector's charge gain, pump_factor 1.22-1.31): with 115 the rule read zeta
+       low and chose codes one step high at ff; rows bandwidth_codes_low (at least 3.15 MHz) and
+       bandwidth_codes_high (at most 5.7) over the rule's code and its neighbours, and phase_margin_design (at least
+       55 degrees)
+     - model bench: bw_mhz_fNNN_cMM and pm_deg_fNNN_cMM of the neighbours, bw_codes_min_mhz, bw_codes_max_mhz
+     - open: CI of 01bfb54 read the rule's codes at 3.07-3.55 MHz at ff (bandwidth_min met again), the neighbours
+       2.67-3.95 MHz at ff (bandwidth_codes_low missed, signoff/pending), 3.41-4.48 at tt, 4.01-5.51 at ss
+       (bandwidth_codes_high met); PM at least 57.5 degrees over the neighbours (phase_margin_design met)
    * - D2
      - the detector's two inputs are driven and loaded differently (the cause of equilibria-spread at tt)
      - medium
-     - open: one identical buffer on each detector input inside pfd_cp_vcdl; the pump bench driven as the loop drives
-     - pump bench with a 50 and a 200 ohm ref driver; the three equilibria within 3 ps (K8)
-     - open (issue: the drawn pfd_cp_vcdl; signoff/pending, equilibria-spread)
+     - ref and fbd each through an sg13g2_buf_2 inside pfd, every detector load on the buffered nodes (symmetric);
+       the bias cell's clock, the logic's divider and the prescaler take ref and fbd beside the block; the pump
+       bench's block decks drive ref through the loop's driver and the feedback through the line at the rule's
+       code, vctrl on C_lf with no source; the model and loop benches take the plant's equilibrium from the same
+       block deck
+     - row detector_driver_shift (pump bench, 50 against 200 ohm into the reference's driver, at most 1 ps); K8's
+       equilibria in the loop bench
+     - CI of 01bfb54: driver shift 0.10 / 0.08 / 0.10 ps (detector_driver_shift met); the equilibria's spread 5.17 /
+       7.01 / 3.33 ps at tt / ss / ff (signoff/pending, equilibria-spread)
    * - D3
      - the detector's reset loop has no room for its wiring (minimum pulse 234 ps at ss against 250)
      - medium
-     - open: a faster rise of the reset node and about 3 fF layout estimates on its nodes
-     - pump bench at ss with the estimates, pulse at most 215 ps
-     - open (issue: the drawn pfd_cp_vcdl)
+     - the reset node's series pull-up MRP1/MRP2 6 -> 8 um (two fingers each), estimates of about 3 fF on the seven
+       reset-loop nodes, then every estimate of pfd from the detector's extraction; the up side's output MOUP 3 -> 6
+       um (two fingers); then, when CI of 1ed5d97 found the up side's dummy switch half on at ss and ff on the
+       extraction (doc/failures.md), the pass gates that stand for q's inverter 1/2 -> 3/4 um, MU7 2 -> 6 um and
+       MODN 1.5 -> 3 um, so that every switch gate swings to its rail and the dn pulse shortens
+     - pump bench at ss
+     - CI of 01bfb54: the longest pulse at ss 233.9 ps on the schematic, 194.7 ps on the drawn block's extraction
+       (the 250 ps row met; the 215 ps target met on the extraction, not on the schematic, whose estimates lump each
+       net's coupling to ground: signoff/pending, detector-pulse-d3); the charge per ps of offset is one slope again
+       (pump_factor 1.24-1.30, doc/failures.md)
    * - D4
      - the four-times line keeps the first cut's wire estimates
      - medium
-     - open: estimates from a floor plan of the stage, then the extraction
-     - vcdl bench share_min at ff at least 90 %; model bench at ff
-     - open (issue: the drawn pfd_cp_vcdl)
+     - every estimate of vcdl from the drawn line's extraction (stage outputs 5.3-6.2 fF, vctrl 66 fF, the bias lines
+       65-598 fF)
+     - vcdl bench share_min at ff
+     - met: share_min 93.17 % at ff (90.61 before; 93.4 % in CI of 01bfb54, 86.5 % at ss there, code 15), every
+       vcdl row met; Kd at code 12, 0.60 V 2.458 -> 2.633 ns/V
+       (hand runs of issue 22)
    * - D5
      - g's capacitor ratio is split across two cells
      - medium
-     - open: C_sw drawn in pfd_cp_vcdl beside C_lf, units of the same MIM
-     - g on the extraction within 3 % of the schematic's
-     - open (issue: the drawn pfd_cp_vcdl)
+     - C_sw drawn in pfd_cp_vcdl as two of the 62 identical 6.66 um MIM units of one array, at its centre, with C_lf's
+       60; the bias cell's port csw reaches it
+     - row drawn_g_match (signoff/pfd_cp_vcdl.toml: C_sw / C_vctrl on the extraction within 3 % of the schematic's)
+     - CI of 01bfb54: +0.97 % at ss, +1.58 % at ff; at tt the capacitance deck failed its operating point (no value;
+       the deck now takes the block decks' retries, hand run +2.6 % on that CI's extraction, not yet run by CI). The
+       schematic the row compares against already carries cp's wire estimates taken from the pump part's own
+       extraction (CW48, CW49 on csw; 159 fF on vctrl), so the row shows what the top's wiring and the part's
+       remaining parasitics add, not the whole of the layout's effect
    * - D6
      - every loop deck has ideal supplies
      - medium

@@ -170,6 +170,48 @@ def zero_charge_offset(q, offs):
     return float(offs[k] - q[k] / slope), float(slope)
 
 
+def zero_between(q, offs):
+    """Offset where the net charge per cycle (or any quantity proportional to it, such as vctrl's change over the
+    cycle on a capacitor) crosses zero: the points sorted by offset, the zero interpolated between the adjacent pair
+    whose charges change sign from below to above, and that pair's slope. The charge per cycle bends at its zero
+    (the up and down currents differ), so the pair that brackets it is read, not a line through all points. Points
+    that never change sign, or a charge that falls with the offset there, are undecided (ValueError)."""
+    q, offs = _finite(q, offs)
+    if q.size < 2 or offs.size != q.size:
+        raise ValueError("zero_between needs two points or more, as many offsets as charges")
+    order = np.argsort(offs)
+    q, offs = q[order], offs[order]
+    if np.any(np.diff(offs) <= 0):
+        raise ValueError("zero_between needs offsets that differ")
+    k = np.nonzero((q[:-1] < 0) & (q[1:] >= 0))[0]
+    if k.size != 1 or np.count_nonzero(np.diff(np.sign(q)) != 0) != 1:
+        raise ValueError("the charge does not change sign once, from below to above, over the offsets")
+    k = int(k[0])
+    slope = (q[k + 1] - q[k]) / (offs[k + 1] - offs[k])
+    return float(offs[k] - q[k] / slope), float(slope)
+
+
+def zero_fit(q, offs):
+    """Offset where the net charge per cycle (or vctrl's change over the cycle on a capacitor) crosses zero, from
+    the least-squares line through all the points: (zero, slope). Each cycle's charge carries a scatter of its own
+    (the pump's and the bias's history from the cycle before), so two cycles that land within that scatter of the
+    zero may disagree in sign, where the pair that brackets the zero (zero_between) is then undecided; the line
+    weighs every cycle. Undecided (ValueError): fewer than three points, offsets that do not all differ, a charge
+    that does not rise with the offset, or a zero outside the offsets' span (an extrapolation)."""
+    q, offs = _finite(q, offs)
+    if q.size < 3 or offs.size != q.size:
+        raise ValueError("zero_fit needs three points or more, as many offsets as charges")
+    if np.unique(offs).size != offs.size:
+        raise ValueError("zero_fit needs offsets that differ")
+    slope, icpt = np.polyfit(offs, q, 1)
+    if not slope > 0:
+        raise ValueError("the charge does not rise with the offset")
+    e0 = -icpt / slope
+    if not offs.min() <= e0 <= offs.max():
+        raise ValueError(f"the line's zero {e0} lies outside the offsets {offs.min()}..{offs.max()}")
+    return float(e0), float(slope)
+
+
 def window_edge(offs, flags):
     """The last offset with flag 1 and the first with flag 0 (offsets ascending): the bracket of an edge."""
     offs, flags = _finite(offs, flags)

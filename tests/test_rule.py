@@ -333,6 +333,9 @@ def test_search_ties_to_the_lower_code(monkeypatch):
 
 
 def test_search_errors():
+    # the synthetic lines with g at 0.449 V (G_Q8 = 115, the reset value before issue 22): the search counts code 8,
+    # then 12, where the bad counts are planted
+    CFG = dict(rule.DEFAULT_CFG, G_Q8=115)
     counts = line_counts(CFG)
     # a zero or saturated count ends it at once, in the order counted
     for bad, cause in ((0, "zero"), (rule.COUNT_MAX, "saturated")):

@@ -7,8 +7,10 @@ resistor, no closed-loop zero and no ripple spike. The reference runs from 195 t
 spans 6.24 to 6.56 GHz. A SystemVerilog controller (`pll_ctrl`, `rtl/`) searches the band, then trims the delay
 line's gain by successive approximation on its ring's counts, and watches the lock; a Python phase-domain model (`model/`) fitted to each
 corner's blocks gives the loop's bandwidth, phase margin and lock time after that trim, and its noise part estimates
-the output's integrated jitter from each block's `.noise` and simulated sensitivities. The C++ bring-up driver, the
-controller's flow, the drawn `pfd_cp_vcdl` and the spur bench are not built yet: `signoff/pending` lists them.
+the output's integrated jitter from each block's `.noise` and simulated sensitivities. The detector, charge pump and
+delay line are drawn as one block, `pfd_cp_vcdl`, signed off on its own extraction; the loop's benches still run the
+schematic. The C++ bring-up driver, the controller's flow, the extracted block in the loop and the spur bench are not
+built yet: `signoff/pending` lists them.
 
 ## Block diagram
 
@@ -32,11 +34,11 @@ switch and holds the detector's flip-flops cleared, so no pump current fights th
 
 ## Results
 
-From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone of the commit 30b612b ("loop and lock
-benches: transistor decks driven through ngspice's pipe ...", issue 21, the sign-off without a cache) (CI=true, an
-empty HOME, the shared folder beside it, no simulation cache: every bench and every fault copy simulated each deck
-it read) on 2026-12-24: exit 0, `SIGNOFF OPEN` (spec 27 of 35 items; faults 10 of 10), 58 minutes (3481 s) on 8
-cores, 303.0 CPU-minutes (`.ci/run`'s own count). The table is that run's `build/signoff/woolatch/spec/table.md`,
+From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone of the commit 01bfb54 ("vcdl share decks: the settled change read five edges after the step ...", issue 22, the drawn pfd_cp_vcdl) (CI=true, an
+empty HOME, the shared folder beside it, no simulation cache) on 2026-12-24: the loop's configuration `SIGNOFF OPEN`
+(spec 30 of 39 items; faults 10 of 10); the drawn block's `SIGNOFF FAIL` (its capacitance deck at tt failed its
+operating point; see The drawn block below), so the run's exit was 2; 81 minutes (4889 s) on 8 cores, 470.3
+CPU-minutes (`.ci/run`'s own count). The table is that run's `build/signoff/woolatch/spec/table.md`,
 copied as it was written; "worst" is the worst corner, reference or mismatch sample, and "met on the schematic" means
 that no layout is extracted yet. The project's own rows (the pump's matching and capacitor, the detector's pulse,
 hold drift, the delay line's sign, flatness, span, the rising Kd_eff that the trim's search needs, pulse and ring)
@@ -48,23 +50,23 @@ lock-time-start).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency reached over all bands, control voltage over the pump's output window | at most 6.24 | 6.1653 | GHz | ss | 5.9454 | 6.1653 | met on the schematic |
+| lowest frequency reached over all bands, control voltage over the pump's output window | at most 6.24 | 6.1652 | GHz | ss | 5.9454 | 6.1652 | met on the schematic |
 | highest frequency reached over all bands, control voltage over the pump's output window | at least 6.56 | 6.6202 | GHz | ff | 6.6202 | 7.1951 | met on the schematic |
-| least overlap of adjacent bands, as a share of the lower band's tuning span | at least 10 | 15.609 | % | ff | 15.609 | 28.338 | met on the schematic |
-| closed-loop -3 dB bandwidth after trim | at least 3 | 3.0235 | MHz | ff | 3.0235 | 4.7154 | met on the schematic |
-| closed-loop -3 dB bandwidth after trim | at most 6 | 4.7154 | MHz | ss | 3.0235 | 4.7154 | met on the schematic |
-| open-loop phase margin after trim | at least 50 | 61.246 | deg | ss | 61.246 | 66.045 | met on the schematic |
+| least overlap of adjacent bands, as a share of the lower band's tuning span | at least 10 | 15.602 | % | ff | 15.602 | 28.341 | met on the schematic |
+| closed-loop -3 dB bandwidth after trim | at least 3 | 3.0653 | MHz | ff | 3.0653 | 4.9084 | met on the schematic |
+| closed-loop -3 dB bandwidth after trim | at most 6 | 4.9084 | MHz | ss | 3.0653 | 4.9084 | met on the schematic |
+| open-loop phase margin after trim | at least 50 | 60.912 | deg | ss | 60.912 | 67.35 | met on the schematic |
 | closed-loop peaking after trim | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic (stretch) |
-| from the end of band search until the detector's phase error stays within 1 % of the reference period | at most 10 | 1.4 | us | ff | 1.205 | 1.4 | met on the schematic |
-| integrated 10 kHz to 100 MHz, reference floor -150 dBc/Hz, from .noise and simulated sensitivities | at most 1.5 | 1.3711 | ps rms | ff | 0.97751 | 1.3711 | met on the schematic |
-| jitter_stretch | at most 1.1 | 1.3711 | ps rms | ff | 0.97751 | 1.3711 | missed on the schematic (stretch) |
-| magnitude of the settled phase error at the detector inputs, every block on transistors | at most 40 | 9.6038 | ps | tt | 5.5872 | 9.6038 | met on the schematic |
-| magnitude of the pump's net correction per reference cycle, as charge over pump current | at most 40 | 26.672 | ps | ff | 23.115 | 26.672 | met on the schematic |
-| magnitude of the settled phase error of the whole loop on transistors, settling from a preset band, control voltage and phase error | at most 40 | 10.313 | ps | tt | 10.313 | 10.313 | met on the schematic |
-| largest difference between model and transistors on a phase step, as a share of the step | at most 20 | 7.839 | % | ss | 3.1795 | 7.839 | met on the schematic |
-| power | at most 36 | 17.887 | mW | tt | 17.887 | 17.887 | met on the schematic |
-| magnitude of the phase offset at the detector inputs where the pump's net charge is zero | at most 40 | 10.647 | ps | tt sample 24 | 1.074 | 10.647 | met on the schematic |
-| the same offset without mismatch, at every corner | at most 40 | 4.9027 | ps | ss | 1.6312 | 4.9027 | met on the schematic |
+| from the end of band search until the detector's phase error stays within 1 % of the reference period | at most 10 | 1.3897 | us | ff | 1.205 | 1.3897 | met on the schematic |
+| integrated 10 kHz to 100 MHz, reference floor -150 dBc/Hz, from .noise and simulated sensitivities | at most 1.5 | 1.3237 | ps rms | ff | 0.9423 | 1.3237 | met on the schematic |
+| jitter_stretch | at most 1.1 | 1.3237 | ps rms | ff | 0.9423 | 1.3237 | missed on the schematic (stretch) |
+| magnitude of the settled phase error at the detector inputs, every block on transistors | at most 40 | 3.163 | ps | tt | 0.3508 | 3.163 | met on the schematic |
+| magnitude of the pump's net correction per reference cycle, as charge over pump current | at most 40 | 23.99 | ps | tt | 16.212 | 23.99 | met on the schematic |
+| magnitude of the settled phase error of the whole loop on transistors, settling from a preset band, control voltage and phase error | at most 40 | 0.81319 | ps | tt | 0.81319 | 0.81319 | met on the schematic |
+| largest difference between model and transistors on a phase step, as a share of the step | at most 20 | 5.7458 | % | ss | 4.5406 | 5.7458 | met on the schematic |
+| power | at most 36 | 18.348 | mW | tt | 18.348 | 18.348 | met on the schematic |
+| magnitude of the phase offset at the detector inputs where the pump's net charge is zero | at most 40 | 19.525 | ps | tt sample 6 | 1.6909 | 19.525 | met on the schematic |
+| the same offset without mismatch, at every corner | at most 40 | 13.443 | ps | ss | 6.7211 | 13.443 | met on the schematic |
 | ref_spur | at most -40 |  | dBc |  |  |  | not measured |
 | ref_spur_stretch | at most -45 |  | dBc |  |  |  | not measured (stretch) |
 | logic_bench | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -75,17 +77,21 @@ lock-time-start).
 | flow_drc | at most 0 |  |  |  |  |  | not measured |
 | flow_route | at most 0 |  |  |  |  |  | not measured |
 | flow_antenna | at most 0 |  |  |  |  |  | not measured |
-| largest magnitude of the pump's (Iup - Idn)/mean over 0.45-0.75 V, at the corner's own vdd (1.14 V at ss; tt and ff at 1.14 V are crossings) | at most 2 | 0.5949 | % | ss | 0.14341 | 0.5949 | met on the schematic |
-| largest magnitude of the pump's (Iup - Idn)/mean over 0.35-0.85 V, at the corner's own vdd (1.14 V at ss; tt and ff at 1.14 V are crossings) | at most 5 | 1.8776 | % | ss | 0.22677 | 1.8776 | met on the schematic |
-| the detector's minimum pulse: the longer of up and dn at zero offset, with the pump as its load | at most 250 | 234.07 | ps | ss | 121.84 | 234.07 | met on the schematic |
-| the loop capacitor as the pump holds it (four cap_cmim units and the pump's own output, 1 MHz AC at 0.60 V): the plan's 4 pF with the kit's MIM spread (3.8-4.6 pF over the corners) | at least 3.5, at most 5 | 3.7754 | pF | ff | 3.7754 | 4.6112 | met on the schematic |
-| largest departure of vctrl from the 0.60 V preset over 20 reference cycles with hold = 1 and a running detector (ref 200 MHz, feedback 1 ns late and 10 % slower), vctrl on the pump's own C_lf | at most 5 | 0.006741 | mV | ss | 0.001601 | 0.006741 | met on the schematic |
-| least delay gain over the 16 trim codes at 0.45, 0.60 and 0.75 V: positive, the line shortens as vctrl rises | at least 0.1 | 0.66344 | ns/V | ss | 0.66344 | 0.75918 | met on the schematic |
-| delay gain over 0.45-0.75 V: the largest departure from its mean, worst over the 16 trim codes | at most 20 | 16.383 | % | ss | 14.369 | 16.383 | met on the schematic |
-| delay gain at 0.60 V of the top trim code over that of the lowest | at least 3.5 | 3.7208 | ratio | tt | 3.7208 | 3.8149 | met on the schematic |
+| largest magnitude of the pump's (Iup - Idn)/mean over 0.45-0.75 V, at the corner's own vdd (1.14 V at ss; tt and ff at 1.14 V are crossings) | at most 2 | 0.75309 | % | ss | 0.13594 | 0.75309 | met on the schematic |
+| largest magnitude of the pump's (Iup - Idn)/mean over 0.35-0.85 V, at the corner's own vdd (1.14 V at ss; tt and ff at 1.14 V are crossings) | at most 5 | 1.6764 | % | ss | 0.22612 | 1.6764 | met on the schematic |
+| the detector's minimum pulse: the longer of up and dn at zero offset, with the pump as its load | at most 250 | 233.94 | ps | ss | 123.79 | 233.94 | met on the schematic |
+| the loop capacitor as the pump holds it (four cap_cmim units and the pump's own output, 1 MHz AC at 0.60 V): the plan's 4 pF with the kit's MIM spread (3.8-4.6 pF over the corners) | at least 3.5, at most 5 | 4.8144 | pF | ss | 3.9805 | 4.8144 | met on the schematic |
+| largest departure of vctrl from the 0.60 V preset over 20 reference cycles with hold = 1 and a running detector (ref 200 MHz, feedback 1 ns late and 10 % slower), vctrl on the pump's own C_lf | at most 5 | 0.26789 | mV | ff | 0.22986 | 0.26789 | met on the schematic |
+| least delay gain over the 16 trim codes at 0.45, 0.60 and 0.75 V: positive, the line shortens as vctrl rises | at least 0.1 | 0.74165 | ns/V | ss | 0.74165 | 0.8379 | met on the schematic |
+| delay gain over 0.45-0.75 V: the largest departure from its mean, worst over the 16 trim codes | at most 20 | 16.108 | % | ss | 14.215 | 16.108 | met on the schematic |
+| delay gain at 0.60 V of the top trim code over that of the lowest | at least 3.5 | 3.6744 | ratio | ss | 3.6744 | 3.812 | met on the schematic |
 | code steps over the 16 trim codes where the trim counts' Kd_eff does not rise, at each preset and band slope (0 and 450 MHz/V): the successive approximation's premise | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
 | the top trim code at 0.35 V passes every 2.5 ns pulse of a 200 MHz input whole and rail to rail | at least 1 | 1 | pass | tt | 1 | 1 | met on the schematic |
 | the ring closed while a 200 MHz input runs in the line carries one edge | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
+| the least closed-loop bandwidth over the rule's code and its two neighbours at 195, 200 and 205 MHz: 5 % above the 3 MHz limit | at least 3.15 | 2.6708 | MHz | ff | 2.6708 | 4.013 | missed on the schematic |
+| the largest closed-loop bandwidth over the rule's code and its two neighbours at 195, 200 and 205 MHz: 5 % below the 6 MHz limit | at most 5.7 | 5.5143 | MHz | ss | 3.9543 | 5.5143 | met on the schematic |
+| the sampled phase margin after trim on the rule's code, with 5 degrees above the 50 degree limit (the plan's PM row) | at least 55 | 60.912 | deg | ss | 60.912 | 67.35 | met on the schematic |
+| magnitude of the move of the block's zero-charge offset at 0.60 V between a 50 ohm and a 200 ohm source into the reference's driver | at most 1 | 0.10048 | ps | tt | 0.079589 | 0.10048 | met on the schematic |
 
 The same run's benches printed, beside their rows (each from `build/signoff/woolatch/spec/BENCH/CORNER/command.log`):
 
@@ -94,55 +100,61 @@ The same run's benches printed, beside their rows (each from `build/signoff/wool
 | vco power (mW) (`osc.vco_power_mw`) | 3.93 | 3.03 | 4.99 |
 | supply pushing (MHz/V) (`osc.pushing_mhz_per_v`) | -754 | -779 | -670 |
 | lock-voltage shift, 5 % supply step (V) (`osc.vlock_shift_v`) | 0.178 | 0.135 | 0.230 |
-| Icp (uA) (`pump.icp_ua`) | 338 | 361 | 311 |
-| C_lf (pF) (`pump.c_lf_pf`) | 4.20 | 4.61 | 3.78 |
-| static phase error without mismatch (ps) (`pump.spe_ps`) | 4.17 | 4.90 | 1.63 |
-| least share of a vctrl step on the next edge, codes the rule can pick (%) (`vcdl.share_min_pct`) | 94.1 | 94.5 | 90.6 |
-| least rise of the trim counts' Kd_eff from one code to the next (%) (`vcdl.kd_eff_step_min_pct`) | 4.5 | 5.4 | 4.0 |
-| zeta at 195 / 200 / 205 MHz after trim (`model.zeta_f195`, `_f200`, `_f205`) | 0.74 / 0.78 / 0.79 | 0.75 / 0.74 / 0.72 | 0.82 / 0.80 / 0.84 |
-| g = Icp/(fref C_lf) at 200 MHz (V) (`model.g_v_f200`) | 0.462 | 0.447 | 0.423 |
-| band and trim code at 200 MHz (`model.band_f200`, `model.code_f200`; the loop bench's `band`, `trim_code` equal) | 9, 12 (9, 12) | 11, 14 (11, 14) | 4, 11 (4, 11) |
-| codes whose rings the model bench's searches counted (`# trim:` line) | 8, 12, 13, 14 | 8, 12, 13, 14 | 8, 10, 11, 12 |
-| jitter at 195 / 200 / 205 MHz (ps rms) (`model.jitter_ps`, three lines) | 1.00 / 0.99 / 0.98 | 1.36 / 1.36 / 1.21 | 1.37 / 1.33 / 1.27 |
-| jitter share at 200 MHz: oscillator's ib_vco (ps) (`model.jit_oscillator_ib_vco_ps_f200`) | 0.56 | 0.27 | 1.14 |
-| jitter share at 200 MHz: delay line (bias and stages) (ps) (`model.jit_line_ps_f200`) | 0.66 | 1.23 | 0.50 |
+| Icp (uA) (`pump.icp_ua`) | 394 | 415 | 366 |
+| C_lf (pF) (`pump.c_lf_pf`) | 4.40 | 4.81 | 3.98 |
+| static phase error without mismatch, block decks (ps) (`pump.spe_ps`) | 6.92 | 13.44 | 6.72 |
+| the detector's longest pulse at zero offset (ps) (`pump.min_pulse_ps`) | 174.3 | 233.9 | 123.8 |
+| zero-charge offset, 50 against 200 ohm into the reference's driver (ps) (`pump.driver_shift_ps`) | 0.10 | 0.08 | 0.10 |
+| drawn block, extracted: static phase error (ps) (pfd_cp_vcdl `pump.spe_ps`) | 7.14 | 12.91 | 7.07 |
+| drawn block, extracted: longest pulse (ps) (pfd_cp_vcdl `pump.min_pulse_ps`) | 138.7 | 194.7 | 98.4 |
+| drawn block, extracted: g against the schematic's (%) (pfd_cp_vcdl `pump.g_shift_pct_signed`) |  | +0.97 | +1.58 |
+| least share of a vctrl step on the next edge, codes the rule can pick (%) (`vcdl.share_min_pct`) | 93.8 | 86.5 | 93.4 |
+| least rise of the trim counts' Kd_eff from one code to the next (%) (`vcdl.kd_eff_step_min_pct`) | 4.7 | 4.9 | 3.2 |
+| zeta at 195 / 200 / 205 MHz after trim (`model.zeta_f195`, `_f200`, `_f205`) | 0.77 / 0.81 / 0.82 | 0.75 / 0.75 / 0.74 | 0.88 / 0.79 / 0.89 |
+| the pump's charge per ps of offset over its DC current at 200 MHz (`model.pump_factor_f200`) | 1.24 | 1.29 | 1.30 |
+| g = Icp/(fref C_lf) at 200 MHz (V) (`model.g_v_f200`) | 0.526 | 0.508 | 0.537 |
+| band and trim code at 200 MHz (`model.band_f200`, `model.code_f200`; the loop bench's `band`, `trim_code`) | 9, 11 (9, 11) | 11, 13 (11, 13) | 4, 9 (4, 9) |
+| codes whose rings the model bench's searches counted (`# trim:` line) | 8, 10, 11, 12 | 8, 12, 13, 14 | 8, 9, 10, 11, 12 |
+| bandwidth over the rule's code and its neighbours, 195-205 MHz (MHz) (`model.bw_codes_min_mhz`, `_max_mhz`) | 3.41 - 4.48 | 4.01 - 5.51 | 2.67 - 3.95 |
+| jitter at 195 / 200 / 205 MHz (ps rms) (`model.jitter_ps`, three lines) | 0.97 / 0.96 / 0.94 | 1.28 / 1.28 / 1.14 | 1.32 / 1.18 / 1.23 |
+| jitter share at 200 MHz: oscillator's ib_vco (ps) (`model.jit_oscillator_ib_vco_ps_f200`) | 0.55 | 0.26 | 1.00 |
+| jitter share at 200 MHz: delay line (bias and stages) (ps) (`model.jit_line_ps_f200`) | 0.63 | 1.15 | 0.45 |
 | jitter share at 200 MHz: vdd_vco (the supply's budget) (ps) (`model.jit_vdd_vco_ps_f200`) | 0.35 | 0.35 | 0.35 |
 | preset the loop is held at and released from (V) (`loop.vpre_v`) | 0.60 | 0.60 | 0.60 |
-| settled error of the settling run, signed (ps) (`loop.va_error_ps`) | 9.60 | 6.34 | 5.59 |
-| transistor cycles' own zero-charge error (ps) (`loop.cycles_zero_charge_error_ps`) | 9.54 | 6.32 | 5.14 |
-| pump's zero-charge offset at the preset (ps) (`loop.pump_zero_ps`) | 3.68 | -3.15 | 1.63 |
-| spread of those three equilibria (ps) (`loop.equilibria_spread_ps`) | 5.92 | 9.48 | 3.96 |
-| hand-over miss (ps) (`loop.handover_miss_ps`) | -0.66 | 1.07 | -1.06 |
-| charge gain, model / cycles (mV/ps) (`loop.g_model_mv_per_ps`, `loop.g_cycles_mv_per_ps`) | 0.0916 / 0.0880 | 0.0922 / 0.0835 | 0.0897 / 0.0943 |
-| model against the cycles after the 120 ps step (%) (`loop.step_error_pct`) | 3.18 | 7.84 | 4.84 |
-| whole loop on transistors from the preset: cycles to lock (`lock.lock_cycles`) | 36 |  |  |
-| CPU-minutes of the bench (`cpu_bench_min`): osc | 9.7 | 8.3 | 8.8 |
-| CPU-minutes of the bench (`cpu_bench_min`): vcdl | 16.6 | 17.2 | 16.0 |
-| CPU-minutes of the bench (`cpu_bench_min`): pump (30 mismatch samples at tt 22.0 more) | 1.8 | 1.7 | 2.0 |
-| CPU-minutes of the bench (`cpu_bench_min`): model (trim / blocks / noise) | 12.6 (5.6 / 3.7 / 3.2) | 12.3 (4.8 / 4.1 / 3.3) | 11.9 (4.9 / 3.7 / 3.2) |
-| CPU-minutes of the bench (`cpu_bench_min`): loop (trim / settling run / cycles) | 22.2 (3.0 / 6.0 / 9.5) | 22.6 (3.1 / 7.0 / 9.2) | 21.8 (3.3 / 5.8 / 9.4) |
-| CPU-minutes of the bench (`cpu_bench_min`): lock | 24.0 |  |  |
+| settled error of the settling run, signed (ps) (`loop.va_error_ps`) | -3.16 | -2.52 | 0.35 |
+| transistor cycles' own zero-charge error (ps) (`loop.cycles_zero_charge_error_ps`) | -0.57 | -4.72 | 0.70 |
+| pump's zero-charge offset at the preset (ps) (`loop.pump_zero_ps`) | -5.74 | -9.53 | -2.63 |
+| spread of those three equilibria (ps) (`loop.equilibria_spread_ps`) | 5.17 | 7.01 | 3.33 |
+| hand-over miss (ps) (`loop.handover_miss_ps`) | -0.92 | 1.01 | -1.29 |
+| charge gain, model / cycles (mV/ps) (`loop.g_model_mv_per_ps`, `loop.g_cycles_mv_per_ps`) | 0.1044 / 0.0916 | 0.1051 / 0.0873 | 0.1110 / 0.0997 |
+| model against the cycles after the 120 ps step (%) (`loop.step_error_pct`) | 4.54 | 5.75 | 5.24 |
+| whole loop on transistors from the preset: cycles to lock (`lock.lock_cycles`) | 33 |  |  |
+| CPU-minutes of the bench (`cpu_bench_min`): osc | 9.9 | 8.6 | 8.9 |
+| CPU-minutes of the bench (`cpu_bench_min`): vcdl | 16.3 | 16.6 | 15.9 |
+| CPU-minutes of the bench (`cpu_bench_min`): pump | 5.0 | 3.8 | 4.7 |
+| CPU-minutes of the bench (`cpu_bench_min`): model | 19.8 | 18.9 | 20.5 |
+| CPU-minutes of the bench (`cpu_bench_min`): loop | 24.4 | 23.7 | 23.9 |
+| CPU-minutes of the bench (`cpu_bench_min`): lock | 24.1 |  |  |
+| CPU-minutes of the bench (`cpu_bench_min`): drawn block's pump bench | 19.2 | 16.4 | 10.6 |
 
-At ss the rule's expected lock voltage now sits exactly on the boundary between the low and middle presets (u = 64;
-it was below in CI of a65dc95, with the osc bench's 12 ns runs), so the loop is released from 0.60 V there, where it
-was 0.45 V; the ss loop rows moved with it (model against the cycles 4.36 -> 7.84 %, the equilibria's spread 12.3 ->
-9.5 ps), all within their limits. The bandwidth at ff, 3.024 MHz, sits 0.8 % above its 3 MHz limit (design review
-D1, to be mended with the drawn pfd_cp_vcdl). The jitter row (at most 1.5 ps rms) is met at every corner and
-reference; its stretch row (at most 1.1) is not, at ss and ff (signoff/pending, jitter-stretch). The three
-equilibria of the loop, which design review K8 asks within 3 ps, are 5.9 / 9.5 / 4.0 ps apart at tt / ss / ff
-(signoff/pending, equilibria-spread; design review D2 names the detector's unequal inputs). The planted faults were
-all caught: clf_triple (the loop capacitor at three times its value) at 44.8-46.1 degrees at ss, the new
-sar_bit_kept (the trim's search keeping a bit it should clear) by 26 of the logic bench's 47 cases.
+The detector was repaired after CI of 1ed5d97 found its up side's dummy switch half on (doc/failures.md): the pump's
+charge per ps of offset is again one slope (pump_factor 1.24 / 1.29 / 1.30 at tt / ss / ff at 200 MHz, against 1.77 /
+1.91 / 2.03 in that run), and the rule's g follows it (G_Q8 = 134, 0.523 V). The bandwidth at ff, 3.07 MHz, is met
+again (2.44 in CI of 1ed5d97); design review D1's margin over the neighbouring codes is not (2.67 MHz at ff against
+3.15; signoff/pending, bandwidth_codes_low). The model against the transistor cycles reads 4.5 / 5.8 / 5.2 %. The
+jitter row (at most 1.5 ps rms) is met at every corner and reference; its stretch row (at most 1.1) is not, at ss
+and ff (signoff/pending, jitter-stretch). The three equilibria of the loop, which design review K8 asks within 3 ps,
+are 5.2 / 7.0 / 3.3 ps apart (signoff/pending, equilibria-spread). The line's least share of a vctrl step on the next
+edge is 86.5 % at ss (code 15) with its extracted wire estimates (design review D4; no row reads it). The planted
+faults were all caught: clf_triple (the loop capacitor at three times its value) at 45.9-46.6 degrees at ss.
 
-`.ci/run` printed the CPU time of each bench and the ten costliest decks: the spec stage's benches 232.2 CPU-minutes
-(loop 66.5, vcdl 49.8, model 36.8, pump 27.6 with its 30 samples at 0.6-1.0 each, osc 26.8, lock 24.0, logic 0.6),
-the faults and signoff's own checks 69.5 (clf_triple's model bench at three corners 34.3, the wrong hand-over's and
-the swapped pump's loop checks 7.1 and 6.2, the C_lf-at-a-quarter fault's pump bench 5.5, the six logic faults 1.0,
-the rest signoff's clean copies and checks), pytest 1.0: 303.0 in all, over the 200 that the project aims at
-(signoff/pending, ci-cpu-budget). The costliest decks are the whole-loop transistor runs: bench lock's run (1220
-CPU-s), the loop bench's cycles (549-566) and settling runs (325-399), then the oscillator's noise kicks (83-88).
-Before this run the sign-off stood on a simulation cache shared between benches and fault copies, against the
-project's rules; without it the tree of af38a88 did not finish (design review D8, D9; doc/failures.md).
+`.ci/run` printed the CPU time of each bench and the ten costliest decks: the spec stages' benches 372.7 CPU-minutes
+(pump 94.5 with its 30 samples on the block decks, loop 72.0, model 59.2, vcdl 48.8, the drawn block's pump bench on
+its extraction 46.1, osc 27.5, lock 24.1, logic 0.5), the faults and signoff's own checks 96.1 (clf_triple's model
+bench at three corners, one at a time, 52.2), pytest 1.0: 470.3 in all, over the 200 that the project aims at, and
+81 minutes against the 60 that CI keeps to (signoff/pending, ci-cpu-budget). The costliest decks are the whole-loop
+transistor runs (lock_tr 1224 CPU-s, loop_tr 509-578, loop_va 330-360) and the drawn block's capacitance deck at tt,
+567 CPU-s to fail its operating point.
 
 Plots, from the same run: the tuning curves of every band at tt (`doc/tuning_tt.png`, written by the `osc` bench at
 tt; 0.45, 0.60 and 0.75 V on bands 0, 5, 8, 10 and 15, the window's ends on the others), the loop at tt
@@ -159,11 +171,11 @@ What is not met or not built stands in `signoff/pending`, each item with its rea
 stretch row at ss and ff, the delay line's share of the jitter, the vcdl bench at three crossings, the spread of the
 loop's equilibria (K8), the lock-voltage shift for a 5 % supply step (L5: a regulated oscillator supply), the
 controller's area against the tenth of the review's figure that the issue on its repairs asked (ctrl-area), CI's CPU
-time (303.0 CPU-minutes against 200) and `make loop`'s time (make-loop-time: 15 min 16 s from a fresh clone against
+time (470.3 CPU-minutes against 200, 81 minutes against 60) and `make loop`'s time (make-loop-time: 15 min 16 s from a fresh clone against
 15). Open finds of issue 21 stand there too: the lock row's start (lock-time-start), the ring's start kick
 (vcdl-ring-start-kick), the oscillator's lower gain for fast vctrl changes (model-fast-kvco), the settling run's
-dependence on its step pattern (settle-step-form). Not built: the drawn `pfd_cp_vcdl` and its spur bench, the bring-up
-driver and the controller's flow. The design review's findings, each with its test or run (or marked open with the
+dependence on its step pattern (settle-step-form). Not built: the extracted `pfd_cp_vcdl` in the loop and the spur
+bench, the bring-up driver and the controller's flow. The design review's findings, each with its test or run (or marked open with the
 issue that takes it), are in `doc/design_review.rst`; design failures met on the way are in `doc/failures.md`.
 
 ## Set-up and use
@@ -269,8 +281,8 @@ from the trim's last count: the trim's 12-15 ring counts (about 250-300 µs) run
 known (signoff/pending, lock-time-start). Its APB3 registers (CTRL, STATUS with W1C bits, BAND, TRIM, the chosen
 code's counts TRIM_CLO, TRIM_CMID and TRIM_CHI, KVCO_COUNT, BAND_NLO, BAND_NHI, BAND_NMID, LOCK_CFG, CAL_CFG,
 LOOP_CFG, ZETA_CFG, TIME_CFG, LOCK_TIME, ID = 0x5702, ULOCK) and its arithmetic are in doc/registers.md; its g (G_Q8 =
-115, 0.449 V) is the model bench's mean of the pump's incremental gain times Tref over the node's capacitance, which
-the switched-capacitor reference holds at 0.41-0.47 V over the corners and references. `model/rule.py` mirrors the
+134, 0.523 V) is the model bench's mean of the pump's incremental gain times Tref over the node's capacitance, which
+the switched-capacitor reference holds at 0.495-0.569 V over the corners and references (hand runs of issue 22). `model/rule.py` mirrors the
 RTL step by step (band_search, trim_setup, code_eval, trim_search), and tests/test_trim_search.py holds the search's
 code equal to the exhaustive rule's (choose_code, the best of all 16) on the recorded plants of tests/cases at tt, ss
 and ff and 195, 200 and 205 MHz; the search needs ζ to rise with the code, which the vcdl bench's row
@@ -284,6 +296,26 @@ tests/test_reset.py checks in Icarus that no output is X or Z after reset. pll_c
 tests/test_syn_timing.py maps pll_ctrl onto the kit's slow standard cells (Yosys) and times it at 10 ns with OpenSTA
 (no placement): worst slack 0.94 ns at the slow library, 4.19 ns at typical, 155,651 um^2 (211,560 with the trim
 table before; `make logic-syn`, hand run of issue 21; the OpenROAD flow's rows are not built yet).
+
+## The drawn block pfd_cp_vcdl
+
+The detector with its two input buffers, the charge pump with C_lf and the bias cell's C_sw (62 identical 6.66 um
+MIM units, C_sw's two at the array's centre) and the delay line are drawn as one block, `pfd_cp_vcdl`
+(spice/pfd_cp_vcdl.spice). `make layout` runs layout/pfd_cp_vcdl.py in KLayout with the kit's PCells and standard
+cells: it places the three parts' scripts (layout/detector.py, layout/pump.py, layout/line.py) and wires them in
+the channels on Metal4 and Metal5 at coordinates the script states, then checks its own wires against the parts'
+metal. 272.6 x 342.8 um. `signoff/pfd_cp_vcdl.toml` judges it (DRC, LVS, extraction, the pump bench's block decks on
+the extraction: drawn_static_phase_error, drawn_g_match) and a planted layout fault (tests/faults/layout_vctrl_via.patch)
+that LVS must catch. In CI of 01bfb54: DRC no violation in the kit's deck, LVS match, the extraction, the fault caught;
+the static phase error on the extraction 7.14 / 12.91 / 7.07 ps at tt / ss / ff (limit 40), the longest pulse 138.7 /
+194.7 / 98.4 ps, g against the schematic's +0.97 % at ss and +1.58 % at ff (limit 3 %). At tt the bench's capacitance
+deck failed its operating point ("trouble with node ib_cp"), so drawn_static_phase_error and drawn_g_match gave no
+value there and the configuration read `SIGNOFF FAIL`; the deck now takes the block decks' retries (OP_RETRIES), and
+with rshunt = 1e12 and optran it gave 4.515 pF on vctrl and 140.5 fF on csw (hand run of that CI's deck; not yet run
+by CI). The picture (doc/pfd_cp_vcdl_layout.png) is made
+by `make layout-png` from the GDS of that layout:
+
+![pfd_cp_vcdl layout](doc/pfd_cp_vcdl_layout.png)
 
 ## Sign-off
 

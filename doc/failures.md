@@ -739,3 +739,67 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
 - **Two ngspice runs at once cost more CPU each.** The loop bench's settling run and cycles deck side by side took
   15.7 CPU-minutes for its fit, settle and cycles against 14.5 one after the other (the same time points; about 23 %
   more CPU a time point with two runs on the machine): the wall time fell 1251 -> 1008 s at tt, the CPU did not.
+
+## the drawn pfd_cp_vcdl and the review's circuit repairs (issue 22; design review D1-D5)
+
+- **The block's charge deck read its offsets in the wrong order.** The pump bench's first block deck (design review
+  D2: ref through the loop's driver, the feedback through the line at code 12, vctrl on C_lf with no source) set
+  the feedback source from the line's delay measured on one edge after the idle start, and read the zero from three
+  cycles: "zero_charge_offset needs three points at ascending offsets" (tt, 0.45 V, bench run). Cause: the line's
+  delay moves with its own edges after the idle operating point (3155, 3190, 3206 ps over the first three edges;
+  pin offsets of -52.6, -6.8, -9.7, -1.1, +41.4, +27.5 ps where 0, 0, -20, -20, +20, +20 were asked), and vctrl,
+  which no source holds, moves the line by about 2.4 ps a mV. Fix: the delay read on the third edge, the charge deck
+  starting with the same three edges under hold, and the zero read between the two cycles whose charges bracket it
+  (meas.wave.zero_between; the measured offsets, not the asked ones).
+- **ngspice stopped on its last time point.** The three-edge delay deck at a 20 ps step ceiling stopped with
+  "Timestep too small; time = 2.8e-08" on a line stage node (xblk.xvcdl.s2) at tt, 0.45 V; at 15 ps it ran (hand
+  runs). Fix: a fixed list of step ceilings (20, 15, 10 ps), the next taken only after that message.
+- **The block deck's operating point failed at the bias cell's pnp.** With the extracted block (tt) and then with the
+  schematic block after the estimates changed (tt, then a model bench's deck at ff), the plain Newton start failed
+  ("trouble with xbias.xq1"), and so did noopiter, gmin stepping in 200 steps and optran 10n 2u 0.5u; each deck
+  converged with the other run's cells (hand runs): a matter of luck in the start. Fix: a fixed list in
+  benches/pump.py (OP_RETRIES): rshunt = 1e12, then optran 5n 2u 1u, 5n 3u 1.5u, 10n 2u 0.5u, then rshunt = 1e10.
+- **A run's last time point.** The block decks stopped on a 2.5e-23 s step exactly at the tran's end at every ceiling
+  and end tried (hand runs); `stop when time = T` never fired in batch. Fix: `stop when time > T` short of the end.
+- **The faster reset doubled the charge gain.** The reset loop's pull-up at 10 um (design review D3) gave a 206.7 ps
+  minimum pulse at ss but a 42 ps up-side pulse at tt and a charge slope of 755 uA against 374 uA of Icp (the detector
+  helper's pump bench runs); kept at 8 um (537 uA at tt). The model bench at ff read pump_factor 2.03 and bandwidth
+  2.44 MHz with it (hand run): open, signoff/pending bandwidth_min. On the extracted block the up side's pulse did
+  not reach vdd/2 at zero offset (the bench's pulse reading refused it): MOUP 3 -> 6 um let it (hand run).
+- **The up side's dummy switch never turned off on the extracted block.** CI of 1ed5d97 stopped the drawn block's pump
+  bench at ss and ff ("no whole pulse"), and the schematic loop read pump_factor 1.77 / 1.91 / 2.03 (charge per ps of
+  offset over DC Icp), bandwidth 2.44 MHz at ff and a model step error of 24.6 % at ff. On the extracted block at ss,
+  0.60 V (hand run of the zero-offset cycle): qun fell 99 ps after refi, qunt 84 ps later through the 1 um / 2 um
+  pass gate and only to 0.27 V, and up reached 0.58 V: the up side's dummy switch stayed half on while the main
+  one conducted, so the current split, and the split changed with the offset (0.246 mV/ps of vctrl on one side of
+  zero, 0.134 on the other). Cause: the pass gate that stands for q's inverter was sized against the schematic's
+  lumped estimates, not the extracted coupling on qunt (2.2 fF to qu, 2.0 fF to refi). Fix: pass gates 3 um / 4 um
+  (up then reaches 1.03 V at ss), MU7 2 -> 4 um (upb's on-time ends sooner: the zero-charge offset at ss -44 -> -12
+  ps), MODN 1.5 -> 2 um (dn 243 -> 216 ps at ss); the same cycle's slope is then 0.108-0.133 mV/ps on both sides at
+  ss, 0.120-0.131 at tt (hand runs of issue 22 on the extraction of CI of 1ed5d97 with the widths changed in it,
+  then the redrawn block). The schematic, whose estimates lump each net's coupling to ground, then read the longest
+  pulse at ss 255 ps against the 250 ps row (pump bench, hand run): MODN 2 -> 3 um (231 ps, the zero -13 -> -26
+  ps) and MU7 4 -> 6 um (236 ps, -9 ps; hand runs of variants at ss; 234 ps and -13.4 ps at ss as drawn, two 3 um fingers).
+- **The rule kept the old g.** With the repaired detector the schematic loop still read 2.68 / 3.13 / 2.75 MHz at ff
+  (195 / 200 / 205 MHz; model bench, hand run): the rule chose codes 11 / 10 / 11 and zeta came out 0.87-0.98
+  against its 0.776. Cause: the rule's g (G_Q8 = 115, 0.449 V) was the mean of the model bench's g_v before issue
+  22; C_sw at two units (design review D1) and the detector's charge gain (pump_factor 1.22-1.31) moved g_v to
+  0.495-0.569 V (mean 0.523), so the rule read zeta about 10 % low at ff and chose one code high. Fix: G_Q8 = 134
+  (0.523 V) in model/rule.py and the register's reset value: 3.07 / 3.55 / 3.17 MHz at ff, 3.93-4.02 at tt,
+  4.71-4.91 at ss, phase margin 60.7-67.2 degrees (hand runs).
+- **The share deck's settle check refused code 15 at ss.** CI of 8b09aa2 stopped the vcdl bench at ss: "vcdl_share_c15:
+  not settled: -3.542e-11 s then -3.621e-11 s" (2.2 % between the third and fourth edge after the step, against 2 %),
+  so every vcdl row at ss gave no value. Cause: with the line's estimates from its extraction (design review D4) a
+  slow part of the step settles one edge later at ss; the same deck run to the eighth edge read -31.37, -35.20,
+  -35.42, -36.21, -36.27, -36.23, -36.21, -36.19 ps. Fix: SHARE_SETTLE 4 -> 5 (the settled change read five edges
+  after the trigger's), in the vcdl and model benches alike.
+- **The drawn block's capacitance deck failed its operating point at tt.** CI of 01bfb54: caps_ext (1 MHz AC on the
+  extraction, the block's C at vctrl and csw) stopped after 567 CPU-s with "trouble with node ib_cp", so the drawn
+  block's rows at tt gave no value (it had converged in CI of 1ed5d97, on the block before the detector's repair).
+  Fix: the deck takes the block decks' operating-point retries (OP_RETRIES); rshunt = 1e12 with optran 5n 2u 1u
+  converged that deck by hand (4.515 pF, 140.5 fF). Not yet run by CI.
+- **Layout parts (helpers' runs).** The detector's first floor plan put 12-17 fF on the reset-loop nodes against
+  3 fF (track coupling): quiet tracks beside them brought 4-8 fF. Tw left the bench's ramp once cu and cd ran the
+  part's width: each delay gate beside its flip-flop. The kit deck grows buried layer under NWell strips about 3 um
+  wide (NBL.b): wells spaced 0.67 um. The pump's first LVS left every bulk floating: its tap stubs had no Via1. The
+  line's first LVS read RFB at half width: 12 of its 24 bars drawn.
