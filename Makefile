@@ -173,7 +173,8 @@ pytest: check-env netlist va venv
 # (signoff/pfd_cp_vcdl.toml: DRC, LVS, the C-only extraction and the pump bench on it). Each prints its report when
 # both have ended; the target fails when either says SIGNOFF FAIL or SIGNOFF ERROR (or prints no verdict).
 # The drawn block's runs go one at a time (-j 1): the loop's spec stage takes every core, its faults stage (each fault
-# on one core) few, and the drawn block's three corners (about 12 CPU-minutes each) end well inside the loop's run.
+# on one core) few, and the drawn block's three corners (about 7 CPU-minutes each, bench runs of issue 22) end well
+# inside the loop's run.
 SIGNOFF_CONFIGS := woolatch pfd_cp_vcdl
 signoff: check-env netlist va venv lvs-netlist layout
 	@mkdir -p build

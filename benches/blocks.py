@@ -23,7 +23,8 @@ The rule (model/rule.py, the controller's integer arithmetic) takes the band sea
 made from the visited codes' ring periods, and gives the band and code at each reference. at_reference() is the
 model at one reference.
 
-Every deck goes through spicerun.run, limited here to MAX_SIMS ngspice processes at once (one thread each).
+Every deck goes through spicerun.run, limited here to MAX_SIMS ngspice processes at once (one thread each; a bench
+may set its own number, set_places).
 Steps prints a line as each step starts and ends, with the CPU time of the ngspice runs ended in it.
 """
 import concurrent.futures
@@ -48,7 +49,7 @@ PRESETS = trim.PRESETS
 WINDOW = (0.35, 0.85)      # the pump's output window: the loop can lock anywhere in it
 DECIDE_CLKS = 27           # clk cycles from the end of the trim's last count to the preset applied in ACQUIRE: the
                            # last trial code's arithmetic and the pair's decision (rtl/pll_seq.sv, rtl/pll_code.sv)
-MAX_SIMS = 2               # ngspice processes at once
+MAX_SIMS = 4               # ngspice processes at once: 2 until issue 22 (the model bench sets its own, set_places)
 FIRST_TRIAL = 8            # the trim's first trial code (rtl/pll_code.sv: the search starts at the MSB)
 LOCK_PHASES = 16           # 32 starting errors over (-Tref, Tref)
 LOCK_CYCLES = 4000         # about 20 us: a start that has not locked by then is reported as not locked
@@ -65,7 +66,15 @@ def _run_limited(deck, name):
         return _run(deck, name)
 
 
-sr.run = _run_limited      # every deck of the bench, through whichever bench's helper, shares the two slots
+sr.run = _run_limited      # every deck of the bench, through whichever bench's helper, shares the MAX_SIMS slots
+sr.SLOTS = _SIMS           # and so does every Session (spicerun.Session), for its whole run
+
+
+def set_places(n):
+    """n ngspice places for the bench from here on (before its first deck): the model bench's own number."""
+    global _SIMS
+    _SIMS = threading.BoundedSemaphore(n)
+    sr.SLOTS = _SIMS
 
 
 class Steps:
@@ -196,7 +205,7 @@ class Bands:
 
 # ---- pump, vctrl load, divider -----------------------------------------------------------------------------------
 
-def pump_gain(v_lock, vdd, fref, name="blocks_pump"):
+def pump_gain(v_lock, vdd, fref, name=None):
     """Icp (mean of up and down currents) and C_lf on the cp cell with bias, vctrl held at v_lock; ib_cp from the
     bias cell's switched-capacitor reference at its settled state for fref (benches/bias_sc.py; the operating point
     holds it there)."""
@@ -218,7 +227,7 @@ def pump_gain(v_lock, vdd, fref, name="blocks_pump"):
             + f"alter vdn dc=0\nalter vdnb dc={vdd}\n"
             + "ac lin 1 1meg 1meg\nlet c_lf = imag(i(vm)) / (2*pi*1e6)\n"
             + "print abs(c_lf)\n.endc\n.end\n")
-    log = sr.run(deck, name)
+    log = sr.run(deck, name or f"blocks_pump_{round(v_lock * 1e4):05d}_f{fref / 1e6:.0f}")
     i_off, i_up, i_dn = (sr.meas(log, k) for k in ("i_off", "i_up", "i_dn"))
     c_lf = sr.meas(log, "abs(c_lf)")
     icp_up, icp_dn = abs(i_up - i_off), abs(i_dn - i_off)
@@ -237,7 +246,8 @@ def pump_incremental(v_lock, vdd, code):
     bench runs.) The detector's reset timing depends on the edges' separation, so the slope is not the DC current.
     The offset: the drawn block's zero-charge offset at v_lock with the line at `code`, the reference through the
     loop's driver and vctrl on C_lf (the pump bench's block decks, design review D2), the plant's equilibrium."""
-    name = f"blocks_q{int(round(v_lock * 1000)):04d}"
+    # deck names to 0.1 mV, as the decks' own vctrl: the references' pumps run side by side (measure_at_lock)
+    name = f"blocks_q{round(v_lock * 1e4):05d}"
     d = pb.D_SPE
     w = pb.simulate(name, [0.0, 0.0, -d, -d, d, d], round(v_lock, 4), vdd, pb.TMAX_CHARGE)
     ks = (3, 1, 5)
@@ -245,7 +255,7 @@ def pump_incremental(v_lock, vdd, code):
     offs = [pb.pin_offset(w, k, vdd) for k in ks]
     try:
         e_src, _ = wave.zero_charge_offset(q, offs)
-        e0, _, _, _ = pb.block_zero(f"blocks_z{int(round(v_lock * 1000)):04d}_c{code:02d}", round(v_lock, 4), vdd, code)
+        e0, *_ = pb.block_zero(f"blocks_z{round(v_lock * 1e4):05d}_c{code:02d}", round(v_lock, 4), vdd, code)
     except ValueError as exc:
         raise sr.BenchError(f"{name}: {exc}") from exc
     print(f"# pump at {v_lock:.4f} V: zero-charge offset {e0 * 1e12:.2f} ps in the block (code {code}), "
@@ -289,9 +299,16 @@ def vctrl_load(band, v, vdd):
     return c
 
 
+def div_name(band, v):
+    """The divider latency deck's name (and its record's, NAME.dat): one name a deck, as the model bench's noise decks
+    read the same deck beside the blocks step (benches/edge_noise.py tank_of)."""
+    return f"blocks_div_b{band:02d}_{round(v * 1e4):05d}"
+
+
 def divider_latency(band, v, vdd):
     """Tank crossing to the divided edge at fbdiv: cml_div2 -> c2c -> four tspc_div2, summed stage by stage
     (each stage's output edge less the latest input edge of the polarity that triggers it)."""
+    name = div_name(band, v)
     chain = ("xfd2 d4 d8 d8b vdd 0 tspc_div2\nxfd3 d8 d16 d16b vdd 0 tspc_div2\n"
              "xfd4 d16 fbdiv fbdivb vdd 0 tspc_div2\n"
              "* the line's input and the detector's fb pin\ncfb fbdiv 0 10f\n")
@@ -305,9 +322,9 @@ def divider_latency(band, v, vdd):
             + ".control\nset num_threads=1\nset wr_singlescale\n"
             + f"tran {DIV_TSTEP:.3g} {DIV_TSTOP:.4g} 0 {DIV_TSTEP:.3g}\n"
             + "let vt = v(outp) - v(outn)\nlet vd = v(dop) - v(don)\n"
-            + "wrdata blocks_div.dat vt vd v(dclk) v(d4) v(d8) v(d16) v(fbdiv)\n.endc\n.end\n")
-    sr.run(deck, "blocks_div")
-    d = sr.load("blocks_div.dat")
+            + f"wrdata {name}.dat vt vd v(dclk) v(d4) v(d8) v(d16) v(fbdiv)\n.endc\n.end\n")
+    sr.run(deck, name)
+    d = sr.load(f"{name}.dat")
     t = d[:, 0]
     vt, vd, dclk, d4, d8, d16, fb = (d[:, k] for k in range(1, 8))
     half = vdd / 2
@@ -374,15 +391,18 @@ def measure_at_lock(vdd, bands, trims, v_locks, neighbours=False):
     chosen = sorted({trims[f]["code"] for f in frefs})
     nb = {(f, c) for f in frefs for c in neighbour_codes(trims[f]["code"])} if neighbours else set()
     chosen = sorted(set(chosen) | {c for _, c in nb})
-    with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
-        # pump_gain writes one deck name: its runs go one after another
-        pj = pool.submit(lambda: {f: pump_at(v_locks[f], vdd, f, trims[f]["code"]) for f in frefs})
+    # every job at once (the bench's places bound the ngspice runs), the references' pumps first: each is a chain of four
+    # decks, the longest in this step (until issue 22 one job ran the three in turn, as their decks shared a name: the
+    # step took 268 s at tt, 140 s with a job each; model bench runs with 4 places, hand runs of issue 22)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=24) as pool:
+        pj = {f: pool.submit(pump_at, v_locks[f], vdd, f, trims[f]["code"]) for f in frefs}
         cj = {f: pool.submit(vctrl_load, trims[f]["band"], v_locks[f], vdd) for f in frefs}
-        dj = pool.submit(divider_latency, trims[f_mid]["band"], v_locks[f_mid], vdd)
+        # at the lock voltage to 0.1 mV, as the noise part's tank_of asks it (benches/edge_noise.py): one deck
+        dj = pool.submit(divider_latency, trims[f_mid]["band"], round(v_locks[f_mid], 4), vdd)
         lj = pool.submit(line_figures, vdd, chosen)
         sj = {f: pool.submit(line_share, vdd, trims[f]["code"], v_locks[f]) for f in frefs}
         nj = {(f, c): pool.submit(line_share, vdd, c, v_locks[f]) for f, c in sorted(nb)}
-        pump = pj.result()
+        pump = {f: j.result() for f, j in pj.items()}
         delay, kd = lj.result()
         c_var = {f: j.result() for f, j in cj.items()}
         t_div = dj.result()
@@ -469,13 +489,14 @@ def emit_reference(f, r, tr):
         print(f"# {tag}: the start error {r['e_worst'] * 1e12:.0f} ps has not locked within {LOCK_CYCLES} cycles")
 
 
-def measure(vdd, frefs, steps, rule, cfg, tag="model", full=True, neighbours=False):
+def measure(vdd, frefs, steps, rule, cfg, tag="model", full=True, neighbours=False, after_trim=None):
     """The whole measurement of a corner and the rule at each reference, as steps:
       trim      the band search (the bands it visits), then the trim by successive approximation (the rings of the
                 codes it visits), the controller's counts and the rule's band and code
       blocks    (full) the chosen codes' line sweeps, pump, vctrl load and divider latency at the lock points
     Returns a dict: bands, rings, ring ({(code, v): s} of the codes measured), trims, v_locks and, with full, delay,
-    kd, pump, c_var, t_div and the model's figures per reference (res)."""
+    kd, pump, c_var, t_div and the model's figures per reference (res). after_trim, if given, is called with that dict
+    as it stands after the trim step, before the blocks step starts (the model bench starts its noise decks there)."""
     bands, rings = Bands(), Rings(vdd)
     steps.start("trim", "band search, then the trim by successive approximation, at "
                 + ", ".join(f"{f / 1e6:.0f}" for f in frefs) + " MHz")
@@ -484,6 +505,8 @@ def measure(vdd, frefs, steps, rule, cfg, tag="model", full=True, neighbours=Fal
     print(f"# trim: bands simulated {bands.measured()}, codes' rings simulated {rings.measured()}", flush=True)
     steps.end("trim")
     out = {"bands": bands, "rings": rings, "ring": rings.table(), "trims": trims, "v_locks": v_locks}
+    if after_trim is not None:
+        after_trim(out)
     if not full:
         return out
     steps.start("blocks", "the chosen codes' line, the pump, the vctrl load, the divider's latency")

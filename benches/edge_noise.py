@@ -354,7 +354,8 @@ def pump(vdd, v_lock, tag="edge"):
         res[f"s_{st}"] = psd
     # the on-time in lock: the pump bench's charge deck at v_lock (the model bench's blocks_q deck), zero offset
     d = pb.D_SPE
-    w = pb.simulate(f"blocks_q{int(round(v_lock * 1000)):04d}", [0.0, 0.0, -d, -d, d, d], round(v_lock, 4), vdd,
+    # the name and deck of benches/blocks.py pump_incremental's at the same vctrl: one simulation
+    w = pb.simulate(f"blocks_q{round(v_lock * 1e4):05d}", [0.0, 0.0, -d, -d, d, d], round(v_lock, 4), vdd,
                     pb.TMAX_CHARGE)
     # the up current into vctrl flows while upb (the gate of the up switch on vctrl) is low, the down current while
     # dn is high: those are the pump's on-times (up itself drives the switch to the dummy node and ends earlier:
@@ -392,7 +393,7 @@ def tank_of(band, v_lock, vdd):
     latency deck (benches/blocks.py divider_latency: the osc bench's tank and divider; the same deck, so cached)."""
     import blocks
     blocks.divider_latency(band, round(v_lock, 4), vdd)
-    d = sr.load("blocks_div.dat")
+    d = sr.load(f"{blocks.div_name(band, round(v_lock, 4))}.dat")
     t, vt = d[:, 0], d[:, 1]
     m = t > t[-1] - 3e-9
     amp = 0.5 * (np.max(vt[m]) - np.min(vt[m]))

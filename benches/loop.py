@@ -122,12 +122,8 @@ stand beside them.
     it now goes on from where it stopped, at most 110.
 """
 import concurrent.futures
-import os
 import pathlib
-import re
-import subprocess
 import sys
-import time
 import tomllib
 
 import numpy as np
@@ -258,98 +254,7 @@ def held_sources(v_pre):
 
 # ---- a transient that the bench stops, reads and resumes ---------------------------------------------------------
 
-class Session:
-    """One ngspice process that the bench drives through its command pipe (`ngspice -p`), for a transient that must
-    stop, be read by the bench and go on: the settling run and the lock run end once the bench's own settled test on
-    their record is met, and the ten cycles' run waits at its held stop for the settled error of the settling run
-    that runs beside it. The deck (NAME.cir, its .control block holding only settings) is sourced, then each part's
-    commands run in turn; a part ends by printing the values the bench asks for into NAME.vals and touching a marker
-    file, which the bench waits for. ngspice's own stop and resume keep the integration as one run (it takes a
-    breakpoint at each stop, so the steps about it differ from a run straight through: an RC on a clock stopped
-    twice followed its straight run to 1.3e-5 of its swing, tests/test_va_loop.py). One of the bench's two ngspice
-    places (benches/blocks.py) is held from the start to the end. The end prints the run's CPU time as spicerun
-    does (`# deck NAME: N CPU-s`); a failed simulation raises there, or at the part whose values are missing."""
-
-    def __init__(self, deck, name):
-        self.name = name
-        self.dir = sr.workdir()
-        self.parts = 0
-        (self.dir / f"{name}.cir").write_text(deck)
-        for old in self.dir.glob(f"{name}.mark*"):
-            old.unlink()
-        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(sr.kit().parent))
-        blocks._SIMS.acquire()
-        try:
-            self._log = open(self.dir / f"{name}.log", "w")
-            self.proc = subprocess.Popen(["ngspice", "-p"], cwd=self.dir, env=env, stdin=subprocess.PIPE,
-                                         stdout=self._log, stderr=subprocess.STDOUT, text=True)
-        except OSError:
-            blocks._SIMS.release()
-            raise
-        self.cpu = None
-        self.part([f"source {name}.cir"])
-
-    def part(self, commands, values=()):
-        """Run commands; return {name: value} of `values` (scalars of the run) printed after them."""
-        k = self.parts
-        self.parts += 1
-        vals = self.dir / f"{self.name}.vals"
-        mark = self.dir / f"{self.name}.mark{k}"
-        vals.unlink(missing_ok=True)
-        lines = list(commands) + ([f"print {' '.join(values)} > {vals.name}"] if values else [])
-        self.proc.stdin.write("\n".join(lines + [f"shell touch {mark.name}"]) + "\n")
-        self.proc.stdin.flush()
-        while not mark.exists():
-            if self.proc.poll() is not None:
-                self.close()
-                raise sr.BenchError(f"{self.name}: ngspice ended in part {k}")
-            time.sleep(0.2)
-        mark.unlink()
-        if not values:
-            return {}
-        text = vals.read_text(errors="replace") if vals.exists() else ""
-        try:
-            return {v: sr.meas(text, v) for v in values}
-        except sr.BenchError as exc:
-            self.close()      # raises with the log's errors if the simulation failed
-            raise sr.BenchError(f"{self.name}, part {k}: {exc}") from None
-
-    def close(self):
-        """End ngspice (once) and print its CPU time; a failed simulation raises, as spicerun.run does."""
-        if self.cpu is None:
-            try:
-                self.proc.stdin.write("quit\n")
-                self.proc.stdin.close()
-            except (BrokenPipeError, ValueError):
-                pass
-            _, status, usage = os.wait4(self.proc.pid, 0)
-            self.proc.returncode = os.waitstatus_to_exitcode(status)
-            self._log.close()
-            blocks._SIMS.release()
-            sr.STATS["run"] += 1
-            self.cpu = usage.ru_utime + usage.ru_stime
-            print(f"# deck {self.name}: {self.cpu:.1f} CPU-s", flush=True)
-            print(f"# {self.name}: ran in {self.parts - 1} parts", flush=True)
-        text = (self.dir / f"{self.name}.log").read_text(errors="replace")
-        lines = [re.sub(r"^(ngspice \d+ -> )+", "", ln) for ln in text.splitlines()]     # the pipe's prompts
-        bad = [ln for ln in lines
-               if ln.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in ln.lower()
-               or "timestep too small" in ln.lower()]
-        if bad:
-            raise sr.BenchError(f"ngspice failed on {self.dir / (self.name + '.cir')}: {' | '.join(bad[:3])}")
-        return text
-
-    def abort(self):
-        """End a run the bench no longer needs (its figures are not read)."""
-        if self.cpu is None:
-            self.proc.kill()
-            _, _, usage = os.wait4(self.proc.pid, 0)
-            self._log.close()
-            blocks._SIMS.release()
-            sr.STATS["run"] += 1
-            self.cpu = usage.ru_utime + usage.ru_stime
-            print(f"# deck {self.name}: {self.cpu:.1f} CPU-s", flush=True)
-            print(f"# {self.name}: ended unread", flush=True)
+Session = sr.Session      # benches/spicerun.py: one ngspice driven through its command pipe (stop, read, resume)
 
 
 def known_case(corner):

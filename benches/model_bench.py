@@ -1,6 +1,6 @@
 """model: the phase-domain model fitted to this corner's blocks, with the controller's trim applied.
 
-Every figure comes from simulations of this run, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (at most two ngspice
+Every figure comes from simulations of this run, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (at most PLACES ngspice
 processes at once, one thread each): the blocks measured as benches/blocks.py says (the bands the band search
 visits, the rings of the codes the trim's successive approximation visits, the chosen codes' line, the pump, the
 oscillator's load on vctrl and the divider's latency); the loop and lock benches start with the same measurement in
@@ -52,6 +52,11 @@ import line_noise  # noqa: E402
 import osc_noise  # noqa: E402
 
 FREFS = (195e6, 200e6, 205e6)
+# ngspice processes at once (blocks.set_places): 2 until issue 22. Its fault copy (clf_triple) runs the bench's three
+# corners in turn in CI's faults stage, on a machine mostly idle by then: 34 minutes there at 2 (CI of 01bfb54).
+# At 4 the bench took 341 s at tt, its trim step (176 s, a chain of band and ring decks one after another) the most
+# of it (bench run of issue 22, after its blocks step's pumps ran side by side and its noise decks beside them)
+PLACES = 6
 PRESETS = trim.PRESETS
 N = blocks.N
 SUPPLY_SHARE = 0.35e-12       # the part of the jitter budget given to noise on vdd_vco, s rms (a design choice)
@@ -61,10 +66,16 @@ SPUR_DBC = -40.0              # the reference spur row's limit: the ripple on vd
 def body():
     corner = sr.corner()
     vdd = corner["vdd"]
+    blocks.set_places(PLACES)
     steps = blocks.Steps()
     rule = blocks.rule_module()
     cfg = rule.DEFAULT_CFG
-    m = blocks.measure(vdd, FREFS, steps, rule, cfg, tag="model", neighbours=True)
+    # the noise part's decks need only the trim's band, codes and lock voltage: they run beside the blocks step
+    # (PLACES bound both), so that the bench's run is shorter; their CPU counts in the step they end in
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    jobs = {}
+    m = blocks.measure(vdd, FREFS, steps, rule, cfg, tag="model", neighbours=True,
+                       after_trim=lambda out: jobs.update(src=pool.submit(noise_sources, vdd, out)))
     steps.start("model", "the loop at each reference and its lock time")
     res, trims, kd, delay, ring = m["res"], m["trims"], m["kd"], m["delay"], m["ring"]
     for f in FREFS:
@@ -102,13 +113,15 @@ def body():
         t = res[f]["lock"]
         sr.emit("lock_us", (res[f]["t_pre"] + blocks.LOCK_CYCLES / f if t is None else t) * 1e6)
     steps.end("model")
-    noise_part(corner, m, steps)
+    noise_part(corner, m, steps, jobs["src"])
+    pool.shutdown()
 
 
 def noise_sources(vdd, m):
-    """Every source's simulation, once a corner, at the 200 MHz lock point (the line at each chosen code)."""
-    tr, r = m["trims"][200e6], m["res"][200e6]
-    band, code, v = tr["band"], tr["code"], r["v_lock"]
+    """Every source's simulation, once a corner, at the 200 MHz lock point (the line at each chosen code): the trim's
+    band and code and the lock voltage on the band's curve (blocks.lock_voltages, as at_reference finds it)."""
+    tr = m["trims"][200e6]
+    band, code, v = tr["band"], tr["code"], m["v_locks"][200e6]
     codes = sorted({m["trims"][f]["code"] for f in FREFS})
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         jo = pool.submit(osc_noise.measure, vdd, band, v, "noise_osc")
@@ -145,10 +158,13 @@ def budget_at(fref, r, src, f):
     return p, noise.budget(p, f, at_det, at_osc), s_v
 
 
-def noise_part(corner, m, steps):
-    vdd = corner["vdd"]
-    steps.start("noise", "the noise part: each source's .noise and sensitivity, through each reference's loop")
-    src = noise_sources(vdd, m)
+def noise_part(corner, m, steps, src_job):
+    """The noise part on the sources' simulations (noise_sources, started after the trim step: src_job)."""
+    steps.start("noise", "the noise part: each source's .noise and sensitivity (started beside the blocks step), "
+                "through each reference's loop")
+    if abs(m["v_locks"][200e6] - m["res"][200e6]["v_lock"]) > 1e-9:
+        raise sr.BenchError("the noise decks' lock voltage is not the model's at 200 MHz")
+    src = src_job.result()
     f = noise.grid()
     o = src["osc"]
     sr.emit("osc_f0_ghz", o["f0"] / 1e9)

@@ -12,7 +12,7 @@ delay line at the rule's code (CODE_AT), vctrl on C_lf with no source, and the b
 divider and the prescaler beside the block. The offset is measured at the block's pins, offset = t(fbd) - t(ref)
 at vdd/2: positive means ref leads (up is longer).
 
-Decks, one ngspice run at a time:
+Decks, one ngspice run at a time (the block decks are Sessions, benches/spicerun.py: stopped, read, resumed):
   dc        the pump alone, switches held static: vctrl swept 0.30-0.90 V with both switches off, up on, dn on;
             Iup and Idn from the current into the vctrl source (less the idle current), the mismatch
             (Iup - Idn)/mean over 0.45-0.75 V and 0.35-0.85 V at the corner's own vdd; C_lf from a 1 MHz AC run.
@@ -20,16 +20,16 @@ Decks, one ngspice run at a time:
             side: the bracket of each window edge.
   edges     2 ps steps inside each bracket; Tw is the smaller of the two edges.
   twice     near at +2 Tw and -2 Tw, two cycles each, the second read.
-  blkNNN    the block at vctrl 0.45, 0.60, 0.75 V (block_zero): a delay deck (three edges, detector held), then
-            three held edges and the charge cycles at pin offsets 0, -40, +40, 0 ps, each cycle's net charge read
-            as vctrl's change over it; the zero of the line through the four cycles; up and dn pulses in the
-            first charge cycle. blk060_r200: the same at 0.60 V with 200 ohm into the reference's driver.
+  blkNNN    the block at vctrl 0.45, 0.60, 0.75 V (block_zero), one run in two parts: three held edges from equal
+            sources, the line's delay read on the third; then the charge cycles at pin offsets 0, -40, +40, 0 ps
+            placed by it, each cycle's net charge read as vctrl's change over it; the zero of the line through the
+            four cycles; up and dn pulses in the first charge cycle. blk060_r200: the same at 0.60 V with 200 ohm
+            into the reference's driver.
   v060_pm1  the source-driven deck at 0.60 V: up at +1 ns and dn at -1 ns (skew), the detector's power.
   hold      hold = 1, vsel1 vsel0 = 0 1 (vpre_mid), no source on vctrl: ref at 200 MHz, fbd first 1 ns late and
             10 % lower in frequency, for 20 reference cycles; the largest departure of vctrl from the preset
             (vpre_mid at the operating point, before the clocks start) (L1).
-Under a mismatch sample ($SIGNOFF_SEED set) only the dc deck and the three block decks run: the samples judge
-spe_ps alone.
+Under a mismatch sample ($SIGNOFF_SEED set) only the three block decks' pairs run: the samples judge spe_ps alone.
 The window decks need no charge, only the flip-flops' decisions: time steps under tolerance control
 (reltol 1e-4). The charge decks keep a 20 ps ceiling (15 and 10 ps where ngspice stops on a step too small).
 The static phase error is the offset where the block's net charge per cycle crosses zero (meas.wave.zero_fit, a
@@ -38,6 +38,16 @@ first charge cycle (asked offset 0) over the three block decks.
 updn_skew_ps is the up current's start less the down current's, each measured alone (at +1 ns and -1 ns, from
 the clock edge at the pin to half of Icp into vctrl): the detector's drivers are skewed on purpose (each pair of
 steering switches makes before it breaks), so up's and dn's own edges at vdd/2 are not where the currents start.
+
+Runs of issue 22's sign-off work (signoff sim signoff/woolatch.toml pump --corner C; the bench's CPU):
+  before  (each block pair a delay deck and a charge deck, rshunt = 1e12 alone first, the dc deck in samples):
+      4.68 CPU-min at tt (4 of 8 block decks failed their first operating point); spe_ps_at_045/060/075 -4.09 /
+      -5.74 / -6.92 ps.
+  interim (optran first, the preset sources, a 50 ps delay deck, no dc deck in samples): 3.64 at tt (-4.89 /
+      -5.75 / -7.22 ps), mismatch samples 1 and 2 at 1.64 / 1.75 CPU-min (7.46 / 3.30 ps).
+  after   (one Session a block pair): 3.47 at tt (-4.77 / -5.19 / -6.75 ps, min_pulse_ps 177.2, driver_shift_ps
+      0.13), 3.46 at ss (spe_ps 12.6, min_pulse_ps 234.9), 3.71 at ff (spe_ps 6.75); samples 1 and 2 at 1.48 /
+      1.45 CPU-min (7.88 / 4.66 ps). The CPU figures of runs beside others on the machine vary by about 20 %.
 """
 import os
 import pathlib
@@ -50,6 +60,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import bias_sc  # noqa: E402
 import spicerun as sr  # noqa: E402
+import vcdl  # noqa: E402
 from meas import wave  # noqa: E402
 
 TREF = 5e-9                      # 200 MHz reference
@@ -80,8 +91,10 @@ R_FB = "50"                      # the divider's last stage drives the line: her
 # detector and G_Q8 = 134 (12 / 13 / 10 in CI of 1ed5d97 with G_Q8 = 115). A constant input, not a figure: a change
 # of the rule's code moves it by hand
 CODE_AT = {"tt": 11, "ss": 13, "ff": 9}
-T0B = T0 + 6e-9                  # the block decks' first reference edge: the feedback source leads it by the line's
-                                 # delay (up to about 5.5 ns), and no edge may fall before the run's start
+T0B = T0                         # the block decks' first edges, reference and feedback alike (until issue 22's
+                                 # sign-off work 6 ns later, when the feedback source led by the line's delay); within
+                                 # the first period, as the bias cell's held state asks (benches/bias_sc.py)
+O_PRE_MAX = 2 * TREF             # the line's delay a block deck accepts (about 1.5-5 ns at the corners)
 # step ceilings of the block decks: 20 ps as the source-driven charge decks; 15 ps, then 10 ps, where ngspice stops on
 # a step too small (the 3-edge delay deck at tt, 0.45 V, did at 20 ps, at its last time point, on a line stage node)
 TMAX_BLOCK = ("20p", "15p", "10p")
@@ -95,13 +108,20 @@ BLOCK_OFFSETS = (0.0, -40e-12, 40e-12, 0.0)   # asked pin offsets of the charge 
 # other's cells (hand runs of issue 22): a matter of luck in the Newton start. rshunt = 1e12 (1 Tohm from every node
 # to ground, about 1 pA a node: 5 uV on C_lf over a deck) converged the failing tt deck in 12 s. A model bench's
 # block deck at ff failed that too, and with optran 10n 2u 0.5u or 20n 2u 0.5u, and converged with optran 5n 2u 1u,
-# with 5n 3u 1.5u, and plain with rshunt = 1e10 (hand runs): the list below, in turn (option, control line). At
-# 1e10 (the last entry) vctrl leaks about 60 pA: 0.3 fC a cycle, about 0.4 ps of the zero; the log names the entry.
-OP_RETRIES = ((" rshunt=1e12", ""), (" rshunt=1e12", "optran 0 0 0 5n 2u 1u"),
+# with 5n 3u 1.5u, and plain with rshunt = 1e10 (hand runs). rshunt = 1e12 alone then failed 6 of the 12 block decks
+# of a pump and a model bench at tt (hand runs of issue 22, each failure 9-12 CPU-s lost) and optran 5n 2u 1u
+# converged each of them, so that one comes first. optran ignores the .ic on vctrl; the preset source (PRESET_SRC)
+# holds vctrl at vc through the op and the held cycles whichever entry runs. The list, in turn (option, control
+# line); at 1e10 (the last entry) vctrl leaks about 60 pA: 0.3 fC a cycle, about 0.4 ps of the zero; the log names
+# the entry.
+OP_RETRIES = ((" rshunt=1e12", "optran 0 0 0 5n 2u 1u"), (" rshunt=1e12", ""),
               (" rshunt=1e12", "optran 0 0 0 5n 3u 1.5u"), (" rshunt=1e12", "optran 0 0 0 10n 2u 0.5u"),
               (" rshunt=1e10", ""))
-DELAY_EDGES = WARM_CYCLES                  # the line's delay deck: three edges, the last one read
-T_DELAY_RUN = 6.5e-9              # the line's delay deck: from its last reference edge to the end of the run
+# The block's preset pins in the block decks: a source each, the selected preset's at vc, the others at their own
+# values. With the bias cell's ladder on them vctrl relaxed from vc towards the preset during the held cycles: from
+# 0.563 V to 0.575 V by the release (22.5 ns; a model bench's charge deck at tt, hand run of issue 22), so a zero at
+# the lock voltage was read nearer the preset. The bias cell's own preset outputs stay on their nets.
+PRESET_SRC = {"lo": 0.45, "mid": 0.60, "hi": 0.75}
 HOLD_CYCLES = 20
 HOLD_FB_PERIOD = 1.1 * TREF      # feedback 10 % lower in frequency
 HOLD_FB_DELAY = 1e-9             # its first edge 1 ns after the reference's
@@ -109,13 +129,13 @@ TMAX_HOLD = "50p"
 T_RELEASE = 1e-9                 # hold released 1 ns before the first reference edge (T0)
 
 
-def pwl(name, node, edges, vdd):
-    """A PWL source: one rising edge at each time in edges, high for half a reference period."""
+def pwl(name, node, edges, vdd, neg="0"):
+    """A PWL source from node to neg: one rising edge at each time in edges, high for half a reference period."""
     pts = ["0 0"]
     for t in edges:
         pts += [f"{t:.6e} 0", f"{t + TEDGE:.6e} {vdd}", f"{t + TREF / 2:.6e} {vdd}",
                 f"{t + TREF / 2 + TEDGE:.6e} 0"]
-    return f"{name} {node} 0 pwl({' '.join(pts)})\n"
+    return f"{name} {node} {neg} pwl({' '.join(pts)})\n"
 
 
 def hold_released(vdd):
@@ -267,122 +287,171 @@ def nearest_preset(vc):
     return min(((0.45, (0, 0)), (0.60, (0, 1)), (0.75, (1, 0))), key=lambda p: abs(p[0] - vc))[1]
 
 
-def block_deck(title, ref_edges, fb_edges, vc, vdd, code, r_ref=R_REF, release=None, drawn=False,
-               tmax=TMAX_BLOCK[0], op=""):
-    """The drawn block pfd_cp_vcdl with the bias cell, in the loop's surroundings (design review D2): vctrl starts at
-    vc (.ic) on C_lf alone, held there by the preset switch with the detector cleared (hold = 1) until `release`
-    (None: held throughout, the line's delay deck, which ends T_DELAY_RUN after its last reference edge)."""
-    tstop = ref_edges[-1] + (T_DELAY_RUN if release is None else TREF - 0.5e-9)
-    hold = (f"vhold hold 0 {vdd}\n" if release is None else
-            f"vhold hold 0 pwl(0 {vdd} {release:.6e} {vdd} {release + TEDGE:.6e} 0)\n")
-    s1, s0 = nearest_preset(vc)
+def preset_sources(vc):
+    """The block's preset pins (PRESET_SRC): the preset nearest vc at vc, the others at their own values."""
+    sel = {(0, 0): "lo", (0, 1): "mid", (1, 0): "hi"}[nearest_preset(vc)]
+    return "".join(f"vbpre_{k} bpre_{k} 0 {vc if k == sel else v}\n" for k, v in PRESET_SRC.items())
+
+
+def fbd_counter(vdd):
+    """fbd's rising edges from T0B - 0.5 ns on, as the voltage of net cntd (one volt an edge): benches/vcdl.py's
+    edge_counter (cntf) less its value at that time (cntf_h, a latch that follows it until then). On the extracted
+    block at tt cntf came out of optran's operating point at 1.14 V with fbd low (the pseudo-transient's ramp had
+    moved it), and cntf alone stopped the held part one edge early (bench run and hand run of issue 22)."""
+    k = f"{1e-12 / vcdl.COUNT_TAU:.4e}"
+    return (vcdl.edge_counter("cntf", "fbd", vdd)
+            + f"bcntf_h 0 cntf_h i={k}*(time < {T0B - 0.5e-9:.4e} ? 1 : 0)*(v(cntf)-v(cntf_h))\n"
+            "ccntf_h cntf_h 0 1p\nrcntf_h cntf_h 0 1t\nbcntd cntd 0 v=v(cntf)-v(cntf_h)\n")
+
+
+def block_deck(title, fb_edges, vc, vdd, code, r_ref=R_REF, drawn=False):
+    """The drawn block pfd_cp_vcdl with the bias cell, in the loop's surroundings (design review D2), as one Session
+    (block_session): vctrl starts at vc on C_lf alone, held there through the preset gate by a source at vc
+    (preset_sources) with the detector cleared (hold = 1) until the bench alters vhold. The feedback source's edges
+    are fb_edges; the reference's source is the held cycles' edges (WARM_CYCLES, at the feedback's own times) in series
+    with the charge cycles' pulse, which starts once the bench alters it; fbd's rising edges are counted (fbd_counter)."""
     bits = " ".join(str(vdd if (code >> b) & 1 else 0) for b in (3, 2, 1, 0))
+    s1, s0 = nearest_preset(vc)
+    warm = [T0B + k * TREF for k in range(WARM_CYCLES)]
     # drawn: the extracted block from $SIGNOFF_NETLIST, the bias cell and the divider from EXTRA_CELLS (drawn())
     cells = sr.preamble(stdcells=True) if drawn else sr.preamble(stdcells=True, levels=("pfd_cp_vcdl.spice",))
     return (f"* pump bench: {title}, the drawn block in the loop's surroundings, code {code}\n" + cells +
-            f".option method=trap\nvdd vdd 0 {vdd}\nvddr vddr 0 {vdd}\n" + hold +
-            f"vs1 vsel1 0 {s1 * vdd}\nvs0 vsel0 0 {s0 * vdd}\n" +
+            f".option method=trap\nvdd vdd 0 {vdd}\nvddr vddr 0 {vdd}\n"
+            f"vhold hold 0 pulse({vdd} 0 1 {TEDGE:.3e} {TEDGE:.3e} 1 2)\n"
+            f"vs1 vsel1 0 {s1 * vdd}\nvs0 vsel0 0 {s0 * vdd}\n" + preset_sources(vc) +
             "".join(f"vt{3 - j} t{3 - j} 0 {b}\n" for j, b in enumerate(bits.split())) + "vring ring 0 0\n"
             # the reference through the loop's driver; the feedback edge through a kit buffer into the line
-            + pwl("vrsrc", "rsrc", ref_edges, vdd) + f"rrsrc rsrc rdrv {r_ref}\nxrdrv ref rdrv vddr 0 sg13g2_buf_2\n"
+            + pwl("vrsrc", "rsrc", warm, vdd, "rchg")
+            + f"vrchg rchg 0 pulse(0 {vdd} 1 {TEDGE:.3e} {TEDGE:.3e} {TREF / 2 - TEDGE:.6e} {TREF:.6e})\n"
+            + f"rrsrc rsrc rdrv {r_ref}\nxrdrv ref rdrv vddr 0 sg13g2_buf_2\n"
             + pwl("vfsrc", "fsrc", fb_edges, vdd) + f"rfsrc fsrc fdrv {R_FB}\nxfdrv fbin fdrv vddr 0 sg13g2_buf_2\n"
-            + "xblk ref fbin fbd hold near vctrl csw ib_cp ib_vcdl vpre_lo vpre_mid vpre_hi vsel1 vsel0 t3 t2 t1 t0 ring "
+            + "xblk ref fbin fbd hold near vctrl csw ib_cp ib_vcdl bpre_lo bpre_mid bpre_hi vsel1 vsel0 t3 t2 t1 t0 ring "
             "vdd 0 pfd_cp_vcdl\n"
             # beside the block, as at the top level: the bias cell's clock, the logic's clock divider, the prescaler
             + "xbsc ref_sc ref vdd 0 sg13g2_buf_1\n"
             "xbias ref_sc 0 ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar csw vdd 0 bias\n"
-            + bias_sc.hold_lines(bias_sc.state_for(1 / TREF, vdd, ref_edges[0])) +
+            + bias_sc.hold_lines(bias_sc.state_for(1 / TREF, vdd, warm[0])) +
             f"cvvar vvar 0 1p\nrl_vco ib_vco 0 {RLOAD_VCO}\n"
             + "".join(f"rl_{p} ib_{p} 0 {RLOAD_UNUSED}\n" for p in ("div", "buf"))
             + "xbck ref_ck ref vdd 0 sg13g2_buf_1\nxck ref_ck clk_dig clk_digb vdd 0 tspc_div2\n"
             "xbps fbd_ps fbd vdd 0 sg13g2_buf_1\nxps1 fbd_ps p2 p2b vdd 0 tspc_div2\n"
+            + fbd_counter(vdd) +
             f".ic v(vctrl)={vc}\n"
-            ".control\nset num_threads=1\n"
-            # the run ends on a stop at the first point past tstop, short of the tran's end: ending at the tran's own
-            # end, the extracted block's delay deck stopped on a 2.5e-23 s step at that last time point at every
-            # ceiling tried (20, 15, 10 ps) and end (24.3, 24.5, 25.5 ns; hand runs of issue 22 at tt), as the
-            # schematic block's did at 20 ps now and then ('stop when time =' never fired in batch)
-            + (f"{op}\n" if op else "") +
-            f"stop when time > {tstop:.6e}\n"
-            f"tran 1p {tstop + 1e-9:.6e} 0 {tmax}\n"
-            f"wrdata {title}.txt v(ref) v(fbd) v(vctrl) v(xblk.up) v(xblk.dn)\n"
-            ".endc\n.end\n")
+            ".control\nset num_threads=1\n.endc\n.end\n")
 
 
-def block_run(title, ref_edges, fb_edges, vc, vdd, code, **kw):
-    """A block deck at the first step ceiling of TMAX_BLOCK and the first solver option of OP_RETRIES; again at the
+def block_session(title, fb_edges, vc, vdd, code, opt, op_line, tmax, r_ref=R_REF, drawn=False):
+    """One block deck (block_deck) in parts: held until fbd's WARM_CYCLES-th rising edge (cntd), where the line's
+    delay with equal sources is read, o_pre = t(fbd) - t(ref) at the pins on that edge; then the reference's charge
+    cycles start at T0B + WARM_CYCLES Tref + o_pre (their edges at the feedback source's plus o_pre, so that the pin
+    offsets are the feedback source's own), hold is released 1.5 ns before the first, and the run stops 0.5 ns before
+    the reference edge after the last. Returns (o_pre, the waveforms, t0: the charge cycles' base time for
+    cycle_start). ngspice's stop takes a breakpoint, so the steps about it differ from one straight run's."""
+    h = vdd / 2
+    n = len(fb_edges) - WARM_CYCLES
+    t_bound = T0B + (WARM_CYCLES + n) * TREF + O_PRE_MAX     # bounds the run should a stop be missed
+    deck = block_deck(title, fb_edges, vc, vdd, code, r_ref=r_ref, drawn=drawn)
+    run = sr.Session(deck.replace(".option method=trap\n", f".option method=trap{opt}\n", 1), title)
+    try:
+        held = ([op_line] if op_line else []) + [
+            f"stop when v(cntd) > {WARM_CYCLES - 0.5}",
+            f"tran 1p {t_bound:.6e} 0 {tmax}",
+            f"meas tran tr_w when v(ref)={h} rise={WARM_CYCLES}",
+            f"meas tran tf_w when v(fbd)={h} rise={WARM_CYCLES}",
+            "let o_pre = tf_w - tr_w",
+            "let tnow = time[length(time) - 1]"]
+        v = run.part(held, ("tr_w", "tf_w", "o_pre", "tnow"))
+        o_pre = v["o_pre"]
+        if not 0 < o_pre < O_PRE_MAX:
+            raise sr.BenchError(f"{title}: the line's delay {o_pre * 1e9:.3f} ns lies outside 0-{O_PRE_MAX * 1e9:.0f} ns")
+        t_src = T0B + WARM_CYCLES * TREF + o_pre
+        t_rel = t_src - 1.5e-9
+        t_end = t_src + n * TREF - 0.5e-9
+        if v["tnow"] > t_rel - 0.5e-9:
+            raise sr.BenchError(f"{title}: held stop at {v['tnow'] * 1e9:.3f} ns, too late for the release at "
+                                f"{t_rel * 1e9:.3f} ns")
+        # the run ends on a stop at the first point past t_end (a run ending at its tran's own end stopped on a
+        # 2.5e-23 s step at that last point, hand runs of issue 22)
+        run.part(["delete all",
+                  f"alter @vrchg[pulse] = [ 0 {vdd} {t_src:.6e} {TEDGE:.3e} {TEDGE:.3e} {TREF / 2 - TEDGE:.6e} "
+                  f"{TREF:.6e} ]",
+                  f"alter @vhold[pulse] = [ {vdd} 0 {t_rel:.6e} {TEDGE:.3e} {TEDGE:.3e} 1 2 ]",
+                  f"stop when time > {t_end:.6e}",
+                  "resume",
+                  f"wrdata {title}.txt v(ref) v(fbd) v(vctrl) v(xblk.up) v(xblk.dn)"])
+    except BaseException:
+        run.abort()
+        raise
+    run.close()
+    a = sr.load(f"{title}.txt")
+    if a.shape[1] != 10:
+        raise sr.BenchError(f"{title}.txt holds {a.shape[1]} columns, not 10")
+    w = {"t": a[:, 0], "ref": a[:, 1], "fbd": a[:, 3], "vctrl": a[:, 5], "up": a[:, 7], "dn": a[:, 9]}
+    if w["t"][-1] < t_end:
+        raise sr.BenchError(f"{title}: the run ended at {w['t'][-1] * 1e9:.3f} ns, before {t_end * 1e9:.3f} ns")
+    return o_pre, w, T0B + o_pre
+
+
+def block_run(title, fb_edges, vc, vdd, code, **kw):
+    """block_session at the first step ceiling of TMAX_BLOCK and the first solver option of OP_RETRIES; again at the
     next option where the operating point failed, and at the next ceiling where the transient stopped on a step too
     small (fixed lists: a run's choice is always the same)."""
     k_t, k_o = 0, 0
-    ops = OP_RETRIES
     while True:
-        opt, op_line = ops[k_o]
-        deck = block_deck(title, ref_edges, fb_edges, vc, vdd, code, tmax=TMAX_BLOCK[k_t], op=op_line, **kw)
-        deck = deck.replace(".option method=trap\n", f".option method=trap{opt}\n", 1)
+        opt, op_line = OP_RETRIES[k_o]
         try:
-            sr.run(deck, title)
-            break
+            return block_session(title, fb_edges, vc, vdd, code, opt, op_line, TMAX_BLOCK[k_t], **kw)
         except sr.BenchError as exc:
             text = str(exc).lower()
             if any(w in text for w in ("operating point", "initial timepoint", "transient op failed")):
-                if k_o + 1 == len(ops):
+                if k_o + 1 == len(OP_RETRIES):
                     raise
                 k_o += 1
-                print(f"# {title}: the operating point did not converge; run again with{ops[k_o][0]} "
-                      f"{ops[k_o][1]}", flush=True)
+                print(f"# {title}: the operating point did not converge; run again with{OP_RETRIES[k_o][0]} "
+                      f"{OP_RETRIES[k_o][1]}", flush=True)
             elif "timestep too small" in text and k_t + 1 < len(TMAX_BLOCK):
                 k_t += 1
                 print(f"# {title}: step too small; run again at a {TMAX_BLOCK[k_t]} ceiling", flush=True)
             else:
                 raise
-    a = sr.load(f"{title}.txt")
-    if a.shape[1] != 10:
-        raise sr.BenchError(f"{title}.txt holds {a.shape[1]} columns, not 10")
-    return {"t": a[:, 0], "ref": a[:, 1], "fbd": a[:, 3], "vctrl": a[:, 5], "up": a[:, 7], "dn": a[:, 9]}
 
 
 def block_zero(tag, vc, vdd, code, r_ref=R_REF, drawn=False):
-    """The block's zero-charge offset at vc, in two decks. The delay deck: DELAY_EDGES edges from equal sources with
-    the detector held, t(fbd) - t(ref) read on the last (the line's delay moves with its own edges after the idle
-    start: +35 ps from the first edge to the second and +16 to the third at tt, 0.45 V, code 12, hand run of issue 22).
-    The charge deck: the same WARM_CYCLES edges with hold = 1 (the line's edges as in the delay deck), then hold
-    released and the cycles at pin offsets BLOCK_OFFSETS (signs alternating, so that vctrl stays near vc), each
-    cycle's net charge read as vctrl's change over it (C_lf, which no source holds, integrates it), and the zero of the
+    """The block's zero-charge offset at vc, in one run (block_run): WARM_CYCLES held edges from equal sources, the
+    line's delay o_pre read on the last (the line's delay moves with its own edges after the idle start: +35 ps from
+    the first edge to the second and +16 to the third at tt, 0.45 V, code 12, hand run of issue 22); then hold
+    released and the cycles at pin offsets BLOCK_OFFSETS (signs alternating, so that vctrl stays near vc; the
+    reference's edges follow the feedback source's by o_pre, the feedback source carries the offsets), each cycle's
+    net charge read as vctrl's change over it (C_lf, which no source holds, integrates it), and the zero of the
     least-squares line through the four cycles (meas.wave.zero_fit) against the offsets measured at the block's pins,
     t(fbd) - t(ref). Each cycle's charge scatters by about 0.3 mV of vctrl (2.5 ps) with the cycle before it; at ff
     the drawn block's zero lay within that of both cycles asked at 0 ps, which then disagreed in sign, and the pair
     that brackets the zero (meas.wave.zero_between, as first built) was undecided (hand run of issue 22).
     The line's delay moves with vctrl (about 2.4 ps a mV at tt) and with its own history, so the offsets land near,
-    not on, the asked ones: they are measured. Returns (offset s, slope V/s, the charge deck's waveforms, first
-    charge cycle's index)."""
-    edges = [T0B + k * TREF for k in range(DELAY_EDGES)]
-    w = block_run(f"{tag}_delay", edges, edges, vc, vdd, code, r_ref=r_ref, drawn=drawn)
-    lo, hi = edges[-1] - 1e-9, edges[-1] + T_DELAY_RUN
-    tr = wave.crossings(w["t"][(w["t"] > lo) & (w["t"] < hi)], w["ref"][(w["t"] > lo) & (w["t"] < hi)], vdd / 2, True)
-    tf = wave.crossings(w["t"][(w["t"] > lo) & (w["t"] < hi)], w["fbd"][(w["t"] > lo) & (w["t"] < hi)], vdd / 2, True)
-    # the last reference edge and the first feedback edge after it (at ss the line's delay is near a period, so the
-    # window also holds the previous edge's feedback)
-    tf = tf[tf > tr[0]] if tr.size else tf
-    if tr.size < 1 or tf.size < 1:
-        raise sr.BenchError(f"{tag}: no reference or feedback edge after the delay deck's last reference edge")
-    o_pre = float(tf[0] - tr[0])
-    if not 0 < o_pre < T0B - 1e-9:
-        raise sr.BenchError(f"{tag}: the line's delay {o_pre * 1e9:.3f} ns lies outside the deck's lead")
-    print(f"# {tag}: t(fbd) - t(ref) with equal sources {o_pre * 1e12:.1f} ps (edge {DELAY_EDGES})", flush=True)
+    not on, the asked ones: they are measured. Until issue 22's sign-off work the delay came from a deck of its own
+    before the charge deck (two runs, each with its operating point). Returns (offset s, slope V/s, the waveforms,
+    first charge cycle's index, the charge cycles' base time t0)."""
     offsets = [0.0] * WARM_CYCLES + list(BLOCK_OFFSETS)
-    ref = [T0B + k * TREF for k in range(len(offsets))]
-    fbe = [T0B + k * TREF + o - o_pre for k, o in enumerate(offsets)]
-    # hold released between the last warm-up cycle's pulses and the first charge cycle's
-    w = block_run(tag, ref, fbe, vc, vdd, code, r_ref=r_ref, drawn=drawn,
-                  release=cycle_start(WARM_CYCLES, T0B) - 0.5e-9)
+    fb_edges = [T0B + k * TREF + o for k, o in enumerate(offsets)]
+    o_pre, w, t0 = block_run(tag, fb_edges, vc, vdd, code, r_ref=r_ref, drawn=drawn)
+    # the delay again from the record, as the held part read it: its last reference edge and the first feedback
+    # edge after it
+    lo, hi = T0B + (WARM_CYCLES - 1) * TREF - 1e-9, t0 + WARM_CYCLES * TREF - 1e-9
+    sel = (w["t"] > lo) & (w["t"] < hi)
+    tr = wave.crossings(w["t"][sel], w["ref"][sel], vdd / 2, True)
+    tf = wave.crossings(w["t"][sel], w["fbd"][sel], vdd / 2, True)
+    tf = tf[tf > tr[0]] if tr.size else tf
+    if tr.size < 1 or tf.size < 1 or abs(float(tf[0] - tr[0]) - o_pre) > 1e-12:
+        raise sr.BenchError(f"{tag}: the record does not give the held part's delay {o_pre * 1e12:.2f} ps")
+    print(f"# {tag}: t(fbd) - t(ref) with equal sources {o_pre * 1e12:.1f} ps (edge {WARM_CYCLES})", flush=True)
     ks = range(WARM_CYCLES, len(offsets))
-    dv = np.array([float(np.interp(cycle_start(k + 1, T0B), w["t"], w["vctrl"])
-                         - np.interp(cycle_start(k, T0B), w["t"], w["vctrl"])) for k in ks])
-    offs = np.array([pin_offset(w, k, vdd, T0B) for k in ks])
+    dv = np.array([float(np.interp(cycle_start(k + 1, t0), w["t"], w["vctrl"])
+                         - np.interp(cycle_start(k, t0), w["t"], w["vctrl"])) for k in ks])
+    offs = np.array([pin_offset(w, k, vdd, t0) for k in ks])
     print(f"# {tag}: offsets " + " ".join(f"{o * 1e12:.1f}" for o in offs) + " ps, vctrl's change "
           + " ".join(f"{d * 1e3:.3f}" for d in dv) + " mV", flush=True)
     e0, slope = wave.zero_fit(dv, offs)
-    return e0, slope, w, WARM_CYCLES
+    return e0, slope, w, WARM_CYCLES, t0
 
 
 def hold_drift(vdd):
@@ -418,8 +487,10 @@ def body():
     c = sr.corner()
     vdd = c["vdd"]
     # a mismatch sample (signoff's samples: $SIGNOFF_SEED set) is judged on spe_ps alone (row static_phase_error):
-    # it runs the dc and charge decks, not the hold and window decks, which only the nominal corners judge
-    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    # it runs the block's charge decks alone, not the dc, hold and window decks, which only the nominal corners judge
+    if os.environ.get("SIGNOFF_SEED"):
+        charge_figures(vdd, None, sample=True)
+        return
 
     # 1. the pump's currents and C_lf, switches held
     v, i_up, i_dn, c_lf = dc_pump(vdd)
@@ -433,11 +504,10 @@ def body():
     sr.emit("icp_ua", icp * 1e6)
     sr.emit("c_lf_pf", c_lf * 1e12)
 
-    if not sample:
-        window_and_hold(vdd)
+    window_and_hold(vdd)
 
     # 4. net charge at the three control voltages; pulses at zero offset in each, the rest at 0.60 V
-    charge_figures(vdd, icp, sample)
+    charge_figures(vdd, icp)
 
 
 def window_and_hold(vdd):
@@ -478,12 +548,12 @@ def block_figures(vdd, code, drawn=False):
     spe, pulses0, at60 = {}, [], None
     for vc in VCTRL:
         tag = f"blk{int(round(vc * 100)):03d}"
-        spe[vc], slope, w, k0 = block_zero(tag, vc, vdd, code, drawn=drawn)
+        spe[vc], slope, w, k0, t0 = block_zero(tag, vc, vdd, code, drawn=drawn)
         sr.emit(f"spe_ps_at_{int(round(vc * 100)):03d}", spe[vc] * 1e12)
         sr.emit(f"dv_mv_per_ps_at_{int(round(vc * 100)):03d}", slope * 1e3 * 1e-12)   # vctrl's change a cycle
         # the pulses of the first charge cycle (asked offset 0)
-        up0, _ = pulse(w, "up", k0, vdd, T0B)
-        dn0, _ = pulse(w, "dn", k0, vdd, T0B)
+        up0, _ = pulse(w, "up", k0, vdd, t0)
+        dn0, _ = pulse(w, "dn", k0, vdd, t0)
         pulses0 += [up0, dn0]
         if vc == 0.60:
             at60 = (up0, dn0)
@@ -501,7 +571,7 @@ def charge_figures(vdd, icp, sample=False):
     spe, (up60, dn60) = block_figures(vdd, code)
     if sample:
         return
-    hi, _, _, _ = block_zero("blk060_r200", 0.60, vdd, code, r_ref=R_REF_HI)
+    hi, *_ = block_zero("blk060_r200", 0.60, vdd, code, r_ref=R_REF_HI)
     sr.emit("spe_ps_at_060_r200", hi * 1e12)
     sr.emit("driver_shift_ps", abs(hi - spe[0.60]) * 1e12)
     w = simulate("v060_pm1", [0.0, 0.0, 1e-9, -1e-9], 0.60, vdd, TMAX_CHARGE)
@@ -553,20 +623,21 @@ def block_caps(vdd, schematic):
             "ac lin 1 1meg 1meg\n"
             "let c_vctrl = abs(imag(i(vc)) / (2*pi*1e6))\nlet c_csw = abs(imag(i(vw)) / (2*pi*1e6))\n"
             "print c_vctrl c_csw\n.endc\n.end\n")
-    # the operating point as the block decks' (OP_RETRIES, in turn): the plain start failed on the extraction at tt
+    # the operating point as the block decks' (OP_RETRIES, in turn), the same list for the extraction and the schematic
+    # so that both decks' capacitances come from one kind of start: the plain start failed on the extraction at tt
     # ("trouble with node ib_cp", CI of 01bfb54, after 567 CPU-s); 1 Tohm a node is nothing beside C_lf's 40 kohm at
     # 1 MHz
-    for k, (opt, op_line) in enumerate(((None, ""),) + OP_RETRIES):
-        option = f".option{opt}\n" if opt else ""
+    for k, (opt, op_line) in enumerate(OP_RETRIES):
         try:
-            log = sr.run(deck.replace("{option}", option).replace("{op}", op_line + "\n" if op_line else ""), tag)
+            log = sr.run(deck.replace("{option}", f".option{opt}\n").replace("{op}", op_line + "\n" if op_line else ""),
+                         tag)
             break
         except sr.BenchError as exc:
             text = str(exc).lower()
-            if k == len(OP_RETRIES) or not any(w in text for w in ("operating point", "transient op failed")):
+            if k + 1 == len(OP_RETRIES) or not any(w in text for w in ("operating point", "transient op failed")):
                 raise
-            print(f"# {tag}: the operating point did not converge; run again with{OP_RETRIES[k][0]} "
-                  f"{OP_RETRIES[k][1]}", flush=True)
+            print(f"# {tag}: the operating point did not converge; run again with{OP_RETRIES[k + 1][0]} "
+                  f"{OP_RETRIES[k + 1][1]}", flush=True)
     return sr.meas(log, "c_vctrl"), sr.meas(log, "c_csw")
 
 

@@ -797,7 +797,42 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   extraction, the block's C at vctrl and csw) stopped after 567 CPU-s with "trouble with node ib_cp", so the drawn
   block's rows at tt gave no value (it had converged in CI of 1ed5d97, on the block before the detector's repair).
   Fix: the deck takes the block decks' operating-point retries (OP_RETRIES); rshunt = 1e12 with optran 5n 2u 1u
-  converged that deck by hand (4.515 pF, 140.5 fF). Not yet run by CI.
+  converged that deck by hand (4.515 pF, 140.5 fF). A bench run at tt then failed the plain start and rshunt = 1e12
+  alone as well (572 CPU-s more) before optran converged: 18.9 CPU-minutes for the bench at tt, met at 7.14 ps and
+  2.56 % (drawn block's bench run of issue 22). Fix: optran first, below.
+- **rshunt = 1e12 alone failed half the block decks' operating points.** In a pump bench and a model bench at tt on the
+  schematic (hand runs of issue 22) 6 of 12 block decks failed that first entry of OP_RETRIES, each after 9-12 CPU-s,
+  and every one converged on the next, optran 5n 2u 1u; at that rate 30 mismatch samples would lose about 15 CPU-minutes
+  to it (an estimate: no samples were run before the change). Fix: optran 5n 2u 1u first, for the block decks and both
+  capacitance decks (one kind of start for the extraction and the schematic, design review D5): the pump bench at tt ran
+  with no retry, spe -4.89 / -5.75 / -7.22 ps against -4.09 / -5.74 / -6.92 (bench runs). The same start on both sides
+  moved drawn_g_match at tt from 2.56 % to 1.36 %: the schematic's capacitance at vctrl read 4.631 pF after the plain
+  start and 4.577 pF after optran, the extraction's 4.515 pF after optran both times (drawn block's bench runs), so the
+  row had compared two operating states.
+- **The block decks' vctrl crept towards the preset.** optran ignores the .ic on vctrl, and with the bias cell's
+  ladder on the preset pins vctrl moved from 0.563 V to 0.575 V over the held cycles of a model bench deck at tt
+  (hand run): the zero at a lock voltage was read nearer the preset, by how much depending on which start had
+  converged (the model bench read the same zero at 0.6205 and 0.6304 V after optran). Fix: the block's preset pins
+  from sources in the block decks, the selected one at vc (benches/pump.py, preset_sources); the delays at 0.563,
+  0.6205 and 0.6304 V then read 3023.9, 2883.7 and 2862.8 ps (model bench run at tt).
+- **Two decks of one name ran at once.** With the noise part's decks started beside the blocks step, the model bench
+  at ss stopped: "divider latency run: 0 divided edges in 15 ns" (bench run). The noise part's tank_of asks the
+  divider latency deck at the lock voltage rounded to 0.1 mV, the blocks step at the unrounded one: two decks, both
+  named blocks_div, so one overwrote the other's files while it ran (run one after the other before, they cost a
+  simulation each). Fix: the deck named by band and voltage, asked at the rounded voltage by both, so the second
+  asker takes the first's run from the bench's memo; likewise the pump's source-driven charge deck, which the noise
+  part had asked under the old name (benches/blocks.py div_name, benches/edge_noise.py); a memo's files are written
+  back only where the folder's copy differs, since the first asker may be reading them.
+- **The merged block deck stopped its held part one edge early on the extraction.** The block decks became one run
+  each (the line's delay read in a held part, the reference's charge cycles placed by it; they were a delay deck and
+  a charge deck with two operating points). The held part stops on a count of fbd's rising edges (benches/vcdl.py's
+  edge_counter): on the extracted block at tt the counter came out of optran's operating point at 1.14 V with fbd
+  low (a hand run to 5 ns), so the stop came after the second edge and the delay's measurement found no third
+  (bench run). Fix: the count less its value at 1.5 ns, before the first edge (pump.py, fbd_counter).
+- **The references' pump chains ran one after another.** The model bench's blocks step ran the three references'
+  pump decks (Icp, the source-driven charge deck, the block's delay and charge decks) in one job because the Icp deck
+  had one name for all: 268 s of the step's wall time at tt with four ngspice places. Fix: a deck name per vctrl and
+  reference and a job per reference: 140 s (model bench runs at tt).
 - **Layout parts (helpers' runs).** The detector's first floor plan put 12-17 fF on the reset-loop nodes against
   3 fF (track coupling): quiet tracks beside them brought 4-8 fF. Tw left the bench's ramp once cu and cd ran the
   part's width: each delay gate beside its flip-flop. The kit deck grows buried layer under NWell strips about 3 um
