@@ -511,9 +511,10 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        bandwidth_codes_high (at most 5.7) over the rule's code and its neighbours, and phase_margin_design (at least
        55 degrees)
      - model bench: bw_mhz_fNNN_cMM and pm_deg_fNNN_cMM of the neighbours, bw_codes_min_mhz, bw_codes_max_mhz
-     - open: CI of 01bfb54 read the rule's codes at 3.07-3.55 MHz at ff (bandwidth_min met again), the neighbours
-       2.67-3.95 MHz at ff (bandwidth_codes_low missed, signoff/pending), 3.41-4.48 at tt, 4.01-5.51 at ss
-       (bandwidth_codes_high met); PM at least 57.5 degrees over the neighbours (phase_margin_design met)
+     - open: CI of 8656429 (as CI of 01bfb54) read the rule's codes at 3.07-3.55 MHz at ff (bandwidth_min met
+       again), the neighbours 2.67-3.95 MHz at ff (bandwidth_codes_low missed, signoff/pending), 3.41-4.48 at tt,
+       4.01-5.51 at ss (bandwidth_codes_high met); the sampled PM on the rule's code 60.9-67.4 degrees
+       (phase_margin_design met)
    * - D2
      - the detector's two inputs are driven and loaded differently (the cause of equilibria-spread at tt)
      - medium
@@ -521,11 +522,14 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        the bias cell's clock, the logic's divider and the prescaler take ref and fbd beside the block; the pump
        bench's block decks drive ref through the loop's driver and the feedback through the line at the rule's
        code, vctrl on C_lf with no source; the model and loop benches take the plant's equilibrium from the same
-       block deck
+       block deck. Each block deck is one ngspice run (issue 22's CI cut): the feedback's edges held from equal
+       sources, the line's delay read, then the reference's charge cycles placed by it and the run resumed, with
+       the block's preset pins on sources, the selected one at vctrl
      - row detector_driver_shift (pump bench, 50 against 200 ohm into the reference's driver, at most 1 ps); K8's
        equilibria in the loop bench
-     - CI of 01bfb54: driver shift 0.10 / 0.08 / 0.10 ps (detector_driver_shift met); the equilibria's spread 5.17 /
-       7.01 / 3.33 ps at tt / ss / ff (signoff/pending, equilibria-spread)
+     - CI of 8656429: driver shift 0.13 / 0.01 / 0.12 ps at tt / ss / ff (detector_driver_shift met); the
+       equilibria's spread 4.62 / 7.34 / 3.67 ps (5.17 / 7.01 / 3.33 in CI of 01bfb54, before the block decks became
+       one run; signoff/pending, equilibria-spread)
    * - D3
      - the detector's reset loop has no room for its wiring (minimum pulse 234 ps at ss against 250)
      - medium
@@ -535,7 +539,7 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        extraction (doc/failures.md), the pass gates that stand for q's inverter 1/2 -> 3/4 um, MU7 2 -> 6 um and
        MODN 1.5 -> 3 um, so that every switch gate swings to its rail and the dn pulse shortens
      - pump bench at ss
-     - CI of 01bfb54: the longest pulse at ss 233.9 ps on the schematic, 194.7 ps on the drawn block's extraction
+     - CI of 8656429: the longest pulse at ss 234.9 ps on the schematic, 196.4 ps on the drawn block's extraction
        (the 250 ps row met; the 215 ps target met on the extraction, not on the schematic, whose estimates lump each
        net's coupling to ground: signoff/pending, detector-pulse-d3); the charge per ps of offset is one slope again
        (pump_factor 1.24-1.30, doc/failures.md)
@@ -545,7 +549,7 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
      - every estimate of vcdl from the drawn line's extraction (stage outputs 5.3-6.2 fF, vctrl 66 fF, the bias lines
        65-598 fF)
      - vcdl bench share_min at ff
-     - met: share_min 93.17 % at ff (90.61 before; 93.4 % in CI of 01bfb54, 86.5 % at ss there, code 15), every
+     - met: share_min 93.17 % at ff (90.61 before; 93.4 % in CI of 01bfb54 and of 8656429, 86.5 % at ss there, code 15), every
        vcdl row met; Kd at code 12, 0.60 V 2.458 -> 2.633 ns/V
        (hand runs of issue 22)
    * - D5
@@ -554,8 +558,10 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
      - C_sw drawn in pfd_cp_vcdl as two of the 62 identical 6.66 um MIM units of one array, at its centre, with C_lf's
        60; the bias cell's port csw reaches it
      - row drawn_g_match (signoff/pfd_cp_vcdl.toml: C_sw / C_vctrl on the extraction within 3 % of the schematic's)
-     - CI of 01bfb54: +0.97 % at ss, +1.58 % at ff; at tt the capacitance deck failed its operating point (no value;
-       the deck now takes the block decks' retries, hand run +2.6 % on that CI's extraction, not yet run by CI). The
+     - CI of 8656429: +1.36 / +1.02 / +1.60 % at tt / ss / ff (drawn_g_match met, ``SIGNOFF PASS``); both capacitance
+       decks, the extraction's and the schematic's, start from the same operating-point retries (optran first): with
+       a plain start on the schematic and optran on the extraction tt read +2.56 %, two operating states (drawn
+       block's bench runs, doc/failures.md). In CI of 01bfb54 the deck at tt failed its operating point. The
        schematic the row compares against already carries cp's wire estimates taken from the pump part's own
        extraction (CW48, CW49 on csw; 159 fF on vctrl), so the row shows what the top's wiring and the part's
        remaining parasitics add, not the whole of the layout's effect
@@ -612,4 +618,13 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        cases); clf_triple caught (phase margin 46.3-48.5 degrees at tt, 44.8-46.1 at ss, 49.8-50.3 at ff, against
        at least 50); quick synthesis of pll_ctrl
        155,651 um^2 (211,560 with the table; pending: ctrl-area). ``make loop`` from a fresh clone of 30b612b with an empty HOME on an idle 8-core machine: 15 min 16 s (19.6
-       CPU-minutes; 34 min 7 s before), 16 s over the 15 minutes asked (signoff/pending, make-loop-time)
+       CPU-minutes; 34 min 7 s before), 16 s over the 15 minutes asked (signoff/pending, make-loop-time). Issue 22 added the drawn block's configuration
+       (its pump bench on the extraction at three corners) and the block decks of D2 in the pump bench's 30 samples:
+       CI of 01bfb54 took 81 minutes and 470.3 CPU-minutes. Its cuts: each block deck one ngspice run (the line's delay
+       read in a held part, the charge cycles placed by it), optran first for the operating point, no dc deck in the
+       mismatch samples, the model bench's references' pump decks side by side and its noise decks beside the blocks
+       step (six ngspice places), the capacitance decks on the block decks' starts. CI of 8656429: 55 minutes (3292 s)
+       on 8 cores, both configurations, 371.4 CPU-minutes (spec stages 284.2: loop 65.5, model 51.6, vcdl 49.0, pump
+       48.3 with its 30 samples at 1.2-1.4 each, osc 27.2, lock 22.1, the drawn block's pump bench 20.1, logic 0.4;
+       faults and signoff's checks 85.8, clf_triple 47.8; pytest 1.0); over the aim of 200 (signoff/pending,
+       ci-cpu-budget)

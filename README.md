@@ -34,11 +34,10 @@ switch and holds the detector's flip-flops cleared, so no pump current fights th
 
 ## Results
 
-From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone of the commit 01bfb54 ("vcdl share decks: the settled change read five edges after the step ...", issue 22, the drawn pfd_cp_vcdl) (CI=true, an
-empty HOME, the shared folder beside it, no simulation cache) on 2026-12-24: the loop's configuration `SIGNOFF OPEN`
-(spec 30 of 39 items; faults 10 of 10); the drawn block's `SIGNOFF FAIL` (its capacitance deck at tt failed its
-operating point; see The drawn block below), so the run's exit was 2; 81 minutes (4889 s) on 8 cores, 470.3
-CPU-minutes (`.ci/run`'s own count). The table is that run's `build/signoff/woolatch/spec/table.md`,
+From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone of the commit 8656429 ("CI time (issue 22): the pump bench's block decks one run each ...", issue 22, the drawn pfd_cp_vcdl) (CI=true, an
+empty HOME, the shared folder beside it, no simulation cache) on 2026-12-25: the loop's configuration `SIGNOFF OPEN`
+(spec 30 of 39 items; faults 10 of 10); the drawn block's `SIGNOFF PASS` (see The drawn block below); exit 0, 55
+minutes (3292 s) on 8 cores, 371.4 CPU-minutes (`.ci/run`'s own count). The table is that run's `build/signoff/woolatch/spec/table.md`,
 copied as it was written; "worst" is the worst corner, reference or mismatch sample, and "met on the schematic" means
 that no layout is extracted yet. The project's own rows (the pump's matching and capacitor, the detector's pulse,
 hold drift, the delay line's sign, flatness, span, the rising Kd_eff that the trim's search needs, pulse and ring)
@@ -63,10 +62,10 @@ lock-time-start).
 | magnitude of the settled phase error at the detector inputs, every block on transistors | at most 40 | 3.163 | ps | tt | 0.3508 | 3.163 | met on the schematic |
 | magnitude of the pump's net correction per reference cycle, as charge over pump current | at most 40 | 23.99 | ps | tt | 16.212 | 23.99 | met on the schematic |
 | magnitude of the settled phase error of the whole loop on transistors, settling from a preset band, control voltage and phase error | at most 40 | 0.81319 | ps | tt | 0.81319 | 0.81319 | met on the schematic |
-| largest difference between model and transistors on a phase step, as a share of the step | at most 20 | 5.7458 | % | ss | 4.5406 | 5.7458 | met on the schematic |
+| largest difference between model and transistors on a phase step, as a share of the step | at most 20 | 5.5548 | % | ss | 4.8969 | 5.5548 | met on the schematic |
 | power | at most 36 | 18.348 | mW | tt | 18.348 | 18.348 | met on the schematic |
-| magnitude of the phase offset at the detector inputs where the pump's net charge is zero | at most 40 | 19.525 | ps | tt sample 6 | 1.6909 | 19.525 | met on the schematic |
-| the same offset without mismatch, at every corner | at most 40 | 13.443 | ps | ss | 6.7211 | 13.443 | met on the schematic |
+| magnitude of the phase offset at the detector inputs where the pump's net charge is zero | at most 40 | 19.494 | ps | tt sample 6 | 1.8166 | 19.494 | met on the schematic |
+| the same offset without mismatch, at every corner | at most 40 | 12.615 | ps | ss | 6.7478 | 12.615 | met on the schematic |
 | ref_spur | at most -40 |  | dBc |  |  |  | not measured |
 | ref_spur_stretch | at most -45 |  | dBc |  |  |  | not measured (stretch) |
 | logic_bench | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -79,7 +78,7 @@ lock-time-start).
 | flow_antenna | at most 0 |  |  |  |  |  | not measured |
 | largest magnitude of the pump's (Iup - Idn)/mean over 0.45-0.75 V, at the corner's own vdd (1.14 V at ss; tt and ff at 1.14 V are crossings) | at most 2 | 0.75309 | % | ss | 0.13594 | 0.75309 | met on the schematic |
 | largest magnitude of the pump's (Iup - Idn)/mean over 0.35-0.85 V, at the corner's own vdd (1.14 V at ss; tt and ff at 1.14 V are crossings) | at most 5 | 1.6764 | % | ss | 0.22612 | 1.6764 | met on the schematic |
-| the detector's minimum pulse: the longer of up and dn at zero offset, with the pump as its load | at most 250 | 233.94 | ps | ss | 123.79 | 233.94 | met on the schematic |
+| the detector's minimum pulse: the longer of up and dn at zero offset, with the pump as its load | at most 250 | 234.89 | ps | ss | 128.82 | 234.89 | met on the schematic |
 | the loop capacitor as the pump holds it (four cap_cmim units and the pump's own output, 1 MHz AC at 0.60 V): the plan's 4 pF with the kit's MIM spread (3.8-4.6 pF over the corners) | at least 3.5, at most 5 | 4.8144 | pF | ss | 3.9805 | 4.8144 | met on the schematic |
 | largest departure of vctrl from the 0.60 V preset over 20 reference cycles with hold = 1 and a running detector (ref 200 MHz, feedback 1 ns late and 10 % slower), vctrl on the pump's own C_lf | at most 5 | 0.26789 | mV | ff | 0.22986 | 0.26789 | met on the schematic |
 | least delay gain over the 16 trim codes at 0.45, 0.60 and 0.75 V: positive, the line shortens as vctrl rises | at least 0.1 | 0.74165 | ns/V | ss | 0.74165 | 0.8379 | met on the schematic |
@@ -91,7 +90,7 @@ lock-time-start).
 | the least closed-loop bandwidth over the rule's code and its two neighbours at 195, 200 and 205 MHz: 5 % above the 3 MHz limit | at least 3.15 | 2.6708 | MHz | ff | 2.6708 | 4.013 | missed on the schematic |
 | the largest closed-loop bandwidth over the rule's code and its two neighbours at 195, 200 and 205 MHz: 5 % below the 6 MHz limit | at most 5.7 | 5.5143 | MHz | ss | 3.9543 | 5.5143 | met on the schematic |
 | the sampled phase margin after trim on the rule's code, with 5 degrees above the 50 degree limit (the plan's PM row) | at least 55 | 60.912 | deg | ss | 60.912 | 67.35 | met on the schematic |
-| magnitude of the move of the block's zero-charge offset at 0.60 V between a 50 ohm and a 200 ohm source into the reference's driver | at most 1 | 0.10048 | ps | tt | 0.079589 | 0.10048 | met on the schematic |
+| magnitude of the move of the block's zero-charge offset at 0.60 V between a 50 ohm and a 200 ohm source into the reference's driver | at most 1 | 0.12645 | ps | tt | 0.0070312 | 0.12645 | met on the schematic |
 
 The same run's benches printed, beside their rows (each from `build/signoff/woolatch/spec/BENCH/CORNER/command.log`):
 
@@ -102,12 +101,12 @@ The same run's benches printed, beside their rows (each from `build/signoff/wool
 | lock-voltage shift, 5 % supply step (V) (`osc.vlock_shift_v`) | 0.178 | 0.135 | 0.230 |
 | Icp (uA) (`pump.icp_ua`) | 394 | 415 | 366 |
 | C_lf (pF) (`pump.c_lf_pf`) | 4.40 | 4.81 | 3.98 |
-| static phase error without mismatch, block decks (ps) (`pump.spe_ps`) | 6.92 | 13.44 | 6.72 |
-| the detector's longest pulse at zero offset (ps) (`pump.min_pulse_ps`) | 174.3 | 233.9 | 123.8 |
-| zero-charge offset, 50 against 200 ohm into the reference's driver (ps) (`pump.driver_shift_ps`) | 0.10 | 0.08 | 0.10 |
-| drawn block, extracted: static phase error (ps) (pfd_cp_vcdl `pump.spe_ps`) | 7.14 | 12.91 | 7.07 |
-| drawn block, extracted: longest pulse (ps) (pfd_cp_vcdl `pump.min_pulse_ps`) | 138.7 | 194.7 | 98.4 |
-| drawn block, extracted: g against the schematic's (%) (pfd_cp_vcdl `pump.g_shift_pct_signed`) |  | +0.97 | +1.58 |
+| static phase error without mismatch, block decks (ps) (`pump.spe_ps`) | 6.75 | 12.62 | 6.75 |
+| the detector's longest pulse at zero offset (ps) (`pump.min_pulse_ps`) | 177.2 | 234.9 | 128.8 |
+| zero-charge offset, 50 against 200 ohm into the reference's driver (ps) (`pump.driver_shift_ps`) | 0.13 | 0.01 | 0.12 |
+| drawn block, extracted: static phase error (ps) (pfd_cp_vcdl `pump.spe_ps`) | 6.98 | 12.96 | 7.33 |
+| drawn block, extracted: longest pulse (ps) (pfd_cp_vcdl `pump.min_pulse_ps`) | 142.8 | 196.4 | 100.2 |
+| drawn block, extracted: g against the schematic's (%) (pfd_cp_vcdl `pump.g_shift_pct_signed`) | +1.36 | +1.02 | +1.60 |
 | least share of a vctrl step on the next edge, codes the rule can pick (%) (`vcdl.share_min_pct`) | 93.8 | 86.5 | 93.4 |
 | least rise of the trim counts' Kd_eff from one code to the next (%) (`vcdl.kd_eff_step_min_pct`) | 4.7 | 4.9 | 3.2 |
 | zeta at 195 / 200 / 205 MHz after trim (`model.zeta_f195`, `_f200`, `_f205`) | 0.77 / 0.81 / 0.82 | 0.75 / 0.75 / 0.74 | 0.88 / 0.79 / 0.89 |
@@ -123,38 +122,39 @@ The same run's benches printed, beside their rows (each from `build/signoff/wool
 | preset the loop is held at and released from (V) (`loop.vpre_v`) | 0.60 | 0.60 | 0.60 |
 | settled error of the settling run, signed (ps) (`loop.va_error_ps`) | -3.16 | -2.52 | 0.35 |
 | transistor cycles' own zero-charge error (ps) (`loop.cycles_zero_charge_error_ps`) | -0.57 | -4.72 | 0.70 |
-| pump's zero-charge offset at the preset (ps) (`loop.pump_zero_ps`) | -5.74 | -9.53 | -2.63 |
-| spread of those three equilibria (ps) (`loop.equilibria_spread_ps`) | 5.17 | 7.01 | 3.33 |
+| pump's zero-charge offset at the preset (ps) (`loop.pump_zero_ps`) | -5.19 | -9.86 | -2.97 |
+| spread of those three equilibria (ps) (`loop.equilibria_spread_ps`) | 4.62 | 7.34 | 3.67 |
 | hand-over miss (ps) (`loop.handover_miss_ps`) | -0.92 | 1.01 | -1.29 |
 | charge gain, model / cycles (mV/ps) (`loop.g_model_mv_per_ps`, `loop.g_cycles_mv_per_ps`) | 0.1044 / 0.0916 | 0.1051 / 0.0873 | 0.1110 / 0.0997 |
-| model against the cycles after the 120 ps step (%) (`loop.step_error_pct`) | 4.54 | 5.75 | 5.24 |
+| model against the cycles after the 120 ps step (%) (`loop.step_error_pct`) | 4.90 | 5.55 | 5.04 |
 | whole loop on transistors from the preset: cycles to lock (`lock.lock_cycles`) | 33 |  |  |
-| CPU-minutes of the bench (`cpu_bench_min`): osc | 9.9 | 8.6 | 8.9 |
-| CPU-minutes of the bench (`cpu_bench_min`): vcdl | 16.3 | 16.6 | 15.9 |
-| CPU-minutes of the bench (`cpu_bench_min`): pump | 5.0 | 3.8 | 4.7 |
-| CPU-minutes of the bench (`cpu_bench_min`): model | 19.8 | 18.9 | 20.5 |
-| CPU-minutes of the bench (`cpu_bench_min`): loop | 24.4 | 23.7 | 23.9 |
-| CPU-minutes of the bench (`cpu_bench_min`): lock | 24.1 |  |  |
-| CPU-minutes of the bench (`cpu_bench_min`): drawn block's pump bench | 19.2 | 16.4 | 10.6 |
+| CPU-minutes of the bench (`cpu_bench_min`): osc | 9.8 | 8.5 | 9.0 |
+| CPU-minutes of the bench (`cpu_bench_min`): vcdl | 16.4 | 16.6 | 16.0 |
+| CPU-minutes of the bench (`cpu_bench_min`): pump | 3.1 | 2.9 | 3.2 |
+| CPU-minutes of the bench (`cpu_bench_min`): model | 17.2 | 16.9 | 17.6 |
+| CPU-minutes of the bench (`cpu_bench_min`): loop | 21.4 | 21.9 | 22.1 |
+| CPU-minutes of the bench (`cpu_bench_min`): lock | 22.1 |  |  |
+| CPU-minutes of the bench (`cpu_bench_min`): drawn block's pump bench | 6.7 | 6.8 | 6.6 |
 
 The detector was repaired after CI of 1ed5d97 found its up side's dummy switch half on (doc/failures.md): the pump's
 charge per ps of offset is again one slope (pump_factor 1.24 / 1.29 / 1.30 at tt / ss / ff at 200 MHz, against 1.77 /
 1.91 / 2.03 in that run), and the rule's g follows it (G_Q8 = 134, 0.523 V). The bandwidth at ff, 3.07 MHz, is met
-again (2.44 in CI of 1ed5d97); design review D1's margin over the neighbouring codes is not (2.67 MHz at ff against
-3.15; signoff/pending, bandwidth_codes_low). The model against the transistor cycles reads 4.5 / 5.8 / 5.2 %. The
+(2.44 in CI of 1ed5d97); design review D1's margin over the neighbouring codes is not (2.67 MHz at ff against
+3.15; signoff/pending, bandwidth_codes_low). The model against the transistor cycles reads 4.9 / 5.6 / 5.0 %. The
 jitter row (at most 1.5 ps rms) is met at every corner and reference; its stretch row (at most 1.1) is not, at ss
 and ff (signoff/pending, jitter-stretch). The three equilibria of the loop, which design review K8 asks within 3 ps,
-are 5.2 / 7.0 / 3.3 ps apart (signoff/pending, equilibria-spread). The line's least share of a vctrl step on the next
+are 4.6 / 7.3 / 3.7 ps apart (signoff/pending, equilibria-spread). The line's least share of a vctrl step on the next
 edge is 86.5 % at ss (code 15) with its extracted wire estimates (design review D4; no row reads it). The planted
-faults were all caught: clf_triple (the loop capacitor at three times its value) at 45.9-46.6 degrees at ss.
+faults were all caught: clf_triple (the loop capacitor at three times its value) with the phase margin at 45.9 degrees
+at ss, 6 of its 9 values under the 50 degrees; the drawn block's layout fault by LVS.
 
-`.ci/run` printed the CPU time of each bench and the ten costliest decks: the spec stages' benches 372.7 CPU-minutes
-(pump 94.5 with its 30 samples on the block decks, loop 72.0, model 59.2, vcdl 48.8, the drawn block's pump bench on
-its extraction 46.1, osc 27.5, lock 24.1, logic 0.5), the faults and signoff's own checks 96.1 (clf_triple's model
-bench at three corners, one at a time, 52.2), pytest 1.0: 470.3 in all, over the 200 that the project aims at, and
-81 minutes against the 60 that CI keeps to (signoff/pending, ci-cpu-budget). The costliest decks are the whole-loop
-transistor runs (lock_tr 1224 CPU-s, loop_tr 509-578, loop_va 330-360) and the drawn block's capacitance deck at tt,
-567 CPU-s to fail its operating point.
+`.ci/run` printed the CPU time of each bench and the ten costliest decks: the spec stages' benches 284.2 CPU-minutes
+(loop 65.5, model 51.6, vcdl 49.0, pump 48.3 with its 30 samples on the block decks at 1.2-1.4 each, osc 27.2, lock
+22.1, the drawn block's pump bench on its extraction 20.1, logic 0.4), the faults and signoff's own checks 85.8
+(clf_triple's model bench at three corners, one at a time, 47.8), pytest 1.0: 371.4 in all, over the 200 that the
+project aims at (signoff/pending, ci-cpu-budget); 55 minutes, within the 60 that CI keeps to. The costliest decks are
+the whole-loop transistor runs (lock_tr 1126 CPU-s, loop_tr 500-545, loop_va 291-333) and the drawn block's block
+decks (blk060 at tt 130, blk045 and blk075 at ss 126 and 125).
 
 Plots, from the same run: the tuning curves of every band at tt (`doc/tuning_tt.png`, written by the `osc` bench at
 tt; 0.45, 0.60 and 0.75 V on bands 0, 5, 8, 10 and 15, the window's ends on the others), the loop at tt
@@ -171,7 +171,7 @@ What is not met or not built stands in `signoff/pending`, each item with its rea
 stretch row at ss and ff, the delay line's share of the jitter, the vcdl bench at three crossings, the spread of the
 loop's equilibria (K8), the lock-voltage shift for a 5 % supply step (L5: a regulated oscillator supply), the
 controller's area against the tenth of the review's figure that the issue on its repairs asked (ctrl-area), CI's CPU
-time (470.3 CPU-minutes against 200, 81 minutes against 60) and `make loop`'s time (make-loop-time: 15 min 16 s from a fresh clone against
+time (371.4 CPU-minutes against the aim of 200; 55 minutes, within the 60) and `make loop`'s time (make-loop-time: 15 min 16 s from a fresh clone against
 15). Open finds of issue 21 stand there too: the lock row's start (lock-time-start), the ring's start kick
 (vcdl-ring-start-kick), the oscillator's lower gain for fast vctrl changes (model-fast-kvco), the settling run's
 dependence on its step pattern (settle-step-form). Not built: the extracted `pfd_cp_vcdl` in the loop and the spur
@@ -306,13 +306,11 @@ cells: it places the three parts' scripts (layout/detector.py, layout/pump.py, l
 the channels on Metal4 and Metal5 at coordinates the script states, then checks its own wires against the parts'
 metal. 272.6 x 342.8 um. `signoff/pfd_cp_vcdl.toml` judges it (DRC, LVS, extraction, the pump bench's block decks on
 the extraction: drawn_static_phase_error, drawn_g_match) and a planted layout fault (tests/faults/layout_vctrl_via.patch)
-that LVS must catch. In CI of 01bfb54: DRC no violation in the kit's deck, LVS match, the extraction, the fault caught;
-the static phase error on the extraction 7.14 / 12.91 / 7.07 ps at tt / ss / ff (limit 40), the longest pulse 138.7 /
-194.7 / 98.4 ps, g against the schematic's +0.97 % at ss and +1.58 % at ff (limit 3 %). At tt the bench's capacitance
-deck failed its operating point ("trouble with node ib_cp"), so drawn_static_phase_error and drawn_g_match gave no
-value there and the configuration read `SIGNOFF FAIL`; the deck now takes the block decks' retries (OP_RETRIES), and
-with rshunt = 1e12 and optran it gave 4.515 pF on vctrl and 140.5 fF on csw (hand run of that CI's deck; not yet run
-by CI). The picture (doc/pfd_cp_vcdl_layout.png) is made
+that LVS must catch. In CI of 8656429 (`SIGNOFF PASS`): DRC no violation in the kit's deck, LVS match, the
+extraction, the fault caught; the static phase error on the extraction 6.98 / 12.96 / 7.33 ps at tt / ss / ff (limit
+40), the longest pulse 142.8 / 196.4 / 100.2 ps, g against the schematic's +1.36 / +1.02 / +1.60 % (limit 3 %). The
+capacitance decks on the extraction and on the schematic start from the same operating-point retries (OP_RETRIES,
+optran first), so the row compares one operating state (doc/failures.md). The picture (doc/pfd_cp_vcdl_layout.png) is made
 by `make layout-png` from the GDS of that layout:
 
 ![pfd_cp_vcdl layout](doc/pfd_cp_vcdl_layout.png)
