@@ -618,7 +618,8 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        cases); clf_triple caught (phase margin 46.3-48.5 degrees at tt, 44.8-46.1 at ss, 49.8-50.3 at ff, against
        at least 50); quick synthesis of pll_ctrl
        155,651 um^2 (211,560 with the table; pending: ctrl-area). ``make loop`` from a fresh clone of 30b612b with an empty HOME on an idle 8-core machine: 15 min 16 s (19.6
-       CPU-minutes; 34 min 7 s before), 16 s over the 15 minutes asked (signoff/pending, make-loop-time). Issue 22 added the drawn block's configuration
+       CPU-minutes; 34 min 7 s before), 16 s over the 15 minutes asked (signoff/pending, make-loop-time; 17 min 0 s from a fresh clone of 8656429,
+       issue 22). Issue 22 added the drawn block's configuration
        (its pump bench on the extraction at three corners) and the block decks of D2 in the pump bench's 30 samples:
        CI of 01bfb54 took 81 minutes and 470.3 CPU-minutes. Its cuts: each block deck one ngspice run (the line's delay
        read in a held part, the charge cycles placed by it), optran first for the operating point, no dc deck in the

@@ -171,7 +171,7 @@ What is not met or not built stands in `signoff/pending`, each item with its rea
 stretch row at ss and ff, the delay line's share of the jitter, the vcdl bench at three crossings, the spread of the
 loop's equilibria (K8), the lock-voltage shift for a 5 % supply step (L5: a regulated oscillator supply), the
 controller's area against the tenth of the review's figure that the issue on its repairs asked (ctrl-area), CI's CPU
-time (371.4 CPU-minutes against the aim of 200; 55 minutes, within the 60) and `make loop`'s time (make-loop-time: 15 min 16 s from a fresh clone against
+time (371.4 CPU-minutes against the aim of 200; 55 minutes, within the 60) and `make loop`'s time (make-loop-time: 17 min 0 s from a fresh clone against
 15). Open finds of issue 21 stand there too: the lock row's start (lock-time-start), the ring's start kick
 (vcdl-ring-start-kick), the oscillator's lower gain for fast vctrl changes (model-fast-kvco), the settling run's
 dependence on its step pattern (settle-step-form). Not built: the extracted `pfd_cp_vcdl` in the loop and the spur
@@ -206,9 +206,10 @@ make netlist         # xschem leaves -> build/netlist/; make va: the Verilog-A o
 
 `make loop` netlists the xschem leaves and compiles the Verilog-A oscillator, then runs the loop bench through
 `signoff sim`; while it runs it prints a line as each step starts and ends, with the step's CPU time, and at the end
-the bench's own lines. From a fresh clone of 30b612b with an empty HOME on an otherwise idle 8-core machine, `make
-loop` took 15 min 16 s (19.6 CPU-minutes; the bench 886 s, the virtual environment about 40 s), 16 s over the 15
-minutes that issue 21 asked (signoff/pending, make-loop-time); af38a88 took 34 min 7 s. The steps: `trim`, the
+the bench's own lines. From a fresh clone of 8656429 with an empty HOME on an otherwise idle 8-core machine, `make
+loop` took 17 min 0 s (23.4 CPU-minutes; the bench 986 s, the virtual environment about 30 s), 2 min over the 15
+minutes that issue 21 asked (signoff/pending, make-loop-time); 30b612b took 15 min 16 s, before the detector's
+repairs of issue 22 moved the rule's code at tt from 12 to 11, and af38a88 34 min 7 s. The steps: `trim`, the
 controller's calibration on the bench's own decks: the band search at 200 MHz (each band it visits run at 0.45 and
 0.75 V, the chosen band at 0.60 V too, from the osc bench's deck), then the trim by successive approximation on the
 chosen band's counts (the ring of each code it visits, about five, at the three presets, from the vcdl bench's ring

@@ -838,3 +838,8 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   part's width: each delay gate beside its flip-flop. The kit deck grows buried layer under NWell strips about 3 um
   wide (NBL.b): wells spaced 0.67 um. The pump's first LVS left every bulk floating: its tap stubs had no Via1. The
   line's first LVS read RFB at half width: 12 of its 24 bars drawn.
+- **`make loop` grew from 15 min 16 s to 17 min 0 s.** From a fresh clone of 8656429 (issue 22) on an idle machine the
+  loop bench took 986 s against 886 s from a fresh clone of 30b612b: trim 193 against 185 s, the settling run's end 556
+  against 526 s, the cycles after the hand-over 430 against 360 s (the bench's step lines), with the repaired detector
+  (its buffers and wider reset-loop and output devices, design review D2, D3) and the rule's code at tt 11 in place of
+  12. Not mended: signoff/pending, make-loop-time.
