@@ -1,6 +1,6 @@
 """The delay line's noise for the jitter estimate (design review K4): its bias as an equivalent noise on vctrl, and
 its own stages' edge jitter. The model bench calls bias() and stages() once a corner, at the chosen code and lock
-voltage; each runs plain ngspice decks in $SIGNOFF_DIR through benches/spicerun.py (cached by content).
+voltage; each runs plain ngspice decks in $SIGNOFF_DIR through benches/spicerun.py (a memo inside this bench's run only: nothing is kept between runs).
 
   bias(vdd, code, v_lock, tag)   -> {"f": Hz, "s_veq": V^2/Hz, "parts": {name: V^2/Hz}, ...}
   stages(vdd, code, v_lock, tag) -> {"sigma": s rms per feedback edge, ...}

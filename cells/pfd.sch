@@ -203,6 +203,7 @@ C {lab_pin.sym} 480 260 0 0 {name=l117 sig_type=std_logic lab=qdn}
 C {lab_pin.sym} 520 230 0 1 {name=l118 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 520 290 0 1 {name=l119 sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 520 260 0 1 {name=l120 sig_type=std_logic lab=vss}
+T {the dn side's twin of MRN1 (from qdn): equal 2u keeps the reset's release the same for up and dn} 440 330 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 260 0 0 {name=MRN3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 260 0 0 {name=l121 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 820 230 0 1 {name=l122 sig_type=std_logic lab=rn1}
@@ -220,7 +221,7 @@ C {lab_pin.sym} 1380 260 0 0 {name=l129 sig_type=std_logic lab=qdn}
 C {lab_pin.sym} 1420 230 0 1 {name=l130 sig_type=std_logic lab=rp1}
 C {lab_pin.sym} 1420 290 0 1 {name=l131 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 1420 260 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {in series with MRP1; 8u each (was 6u) as two 4u fingers: rst rises faster (D3); 10u shortened up to 55 ps at ss and raised spe to 10.8 ps (run /work/runs/det/a6_ss)} 1340 300 0 0 0.15 0.15 {}
+T {in series with MRP1; 8u each (was 6u) as two 4u fingers: rst rises faster (D3); 10u shortened up to 55 ps at ss and raised spe to 10.8 ps (pump bench, hand run of issue 22 at ss)} 1340 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 260 0 0 {name=MRP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 260 0 0 {name=l133 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 1720 230 0 1 {name=l134 sig_type=std_logic lab=vdd}
@@ -261,7 +262,7 @@ C {lab_pin.sym} 180 660 0 0 {name=l155 sig_type=std_logic lab=cu}
 C {lab_pin.sym} 220 630 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 690 0 1 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 660 0 1 {name=l158 sig_type=std_logic lab=vss}
-T {trim load on cu: a 1u x 0.6u gate; Tw 73 ps at tt, 101 at ss with the extracted wire loads (pump bench, runs /work/runs/det/a5_tt, a5_ss); ff not run} 140 700 0 0 0.15 0.15 {}
+T {trim load on cu: a 1u x 0.6u gate; Tw 73 ps at tt, 101 at ss with the extracted wire loads (pump bench, hand runs of issue 22 at tt and ss); ff not run} 140 700 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 800 560 0 0 {name=XWD VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 760 560 0 0 {name=l159 sig_type=std_logic lab=fbdi}
 C {lab_pin.sym} 840 560 0 1 {name=l160 sig_type=std_logic lab=cd}
@@ -291,127 +292,127 @@ C {lab_pin.sym} 1440 800 0 0 {name=l175 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 1440 840 0 0 {name=l176 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1560 820 0 1 {name=l177 sig_type=std_logic lab=near}
 T {near = both samples high; refreshed every reference cycle, the logic synchronises it} 1630 810 0 0 0.2 0.2 {}
-T {--- wire capacitance from the drawn part: signoff pex (C only) of layout/detector.py, run /work/runs/det/lay/run16; lvs_ignore=open ---} 200 930 0 0 0.25 0.25 {}
+T {--- wire capacitance from the drawn part: signoff pex (C only) of layout/detector.py alone, hand run of issue 22; lvs_ignore=open ---} 200 930 0 0 0.25 0.25 {}
 C {capa.sym} 200 1000 0 0 {name=CW1 m=1 value=1.77f lvs_ignore=open}
 C {lab_pin.sym} 200 970 0 1 {name=l178 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 200 1030 0 1 {name=l179 sig_type=std_logic lab=vss}
-T {ref: 1.77 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 220 990 0 0 0.12 0.12 {}
+T {ref: 1.77 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 220 990 0 0 0.12 0.12 {}
 C {capa.sym} 600 1000 0 0 {name=CW2 m=1 value=1.63f lvs_ignore=open}
 C {lab_pin.sym} 600 970 0 1 {name=l180 sig_type=std_logic lab=fbd}
 C {lab_pin.sym} 600 1030 0 1 {name=l181 sig_type=std_logic lab=vss}
-T {fbd: 1.63 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 620 990 0 0 0.12 0.12 {}
+T {fbd: 1.63 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 620 990 0 0 0.12 0.12 {}
 C {capa.sym} 1000 1000 0 0 {name=CW3 m=1 value=19.63f lvs_ignore=open}
 C {lab_pin.sym} 1000 970 0 1 {name=l182 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1000 1030 0 1 {name=l183 sig_type=std_logic lab=vss}
-T {hold: 19.63 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 1020 990 0 0 0.12 0.12 {}
+T {hold: 19.63 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 1020 990 0 0 0.12 0.12 {}
 C {capa.sym} 1400 1000 0 0 {name=CW4 m=1 value=5.15f lvs_ignore=open}
 C {lab_pin.sym} 1400 970 0 1 {name=l184 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1400 1030 0 1 {name=l185 sig_type=std_logic lab=vss}
-T {up: 5.15 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 1420 990 0 0 0.12 0.12 {}
+T {up: 5.15 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 1420 990 0 0 0.12 0.12 {}
 C {capa.sym} 1800 1000 0 0 {name=CW5 m=1 value=4.80f lvs_ignore=open}
 C {lab_pin.sym} 1800 970 0 1 {name=l186 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 1800 1030 0 1 {name=l187 sig_type=std_logic lab=vss}
-T {upb: 4.80 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 1820 990 0 0 0.12 0.12 {}
+T {upb: 4.80 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 1820 990 0 0 0.12 0.12 {}
 C {capa.sym} 2200 1000 0 0 {name=CW6 m=1 value=5.03f lvs_ignore=open}
 C {lab_pin.sym} 2200 970 0 1 {name=l188 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 2200 1030 0 1 {name=l189 sig_type=std_logic lab=vss}
-T {dn: 5.03 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 2220 990 0 0 0.12 0.12 {}
+T {dn: 5.03 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 2220 990 0 0 0.12 0.12 {}
 C {capa.sym} 200 1120 0 0 {name=CW7 m=1 value=5.00f lvs_ignore=open}
 C {lab_pin.sym} 200 1090 0 1 {name=l190 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 200 1150 0 1 {name=l191 sig_type=std_logic lab=vss}
-T {dnb: 5.00 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 220 1110 0 0 0.12 0.12 {}
+T {dnb: 5.00 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 220 1110 0 0 0.12 0.12 {}
 C {capa.sym} 600 1120 0 0 {name=CW8 m=1 value=1.67f lvs_ignore=open}
 C {lab_pin.sym} 600 1090 0 1 {name=l192 sig_type=std_logic lab=near}
 C {lab_pin.sym} 600 1150 0 1 {name=l193 sig_type=std_logic lab=vss}
-T {near: 1.67 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 620 1110 0 0 0.12 0.12 {}
+T {near: 1.67 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 620 1110 0 0 0.12 0.12 {}
 C {capa.sym} 1000 1120 0 0 {name=CW9 m=1 value=4.16f lvs_ignore=open}
 C {lab_pin.sym} 1000 1090 0 1 {name=l194 sig_type=std_logic lab=xu}
 C {lab_pin.sym} 1000 1150 0 1 {name=l195 sig_type=std_logic lab=vss}
-T {xu: 4.16 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 1020 1110 0 0 0.12 0.12 {}
+T {xu: 4.16 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 1020 1110 0 0 0.12 0.12 {}
 C {capa.sym} 1400 1120 0 0 {name=CW10 m=1 value=3.88f lvs_ignore=open}
 C {lab_pin.sym} 1400 1090 0 1 {name=l196 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 1400 1150 0 1 {name=l197 sig_type=std_logic lab=vss}
-T {xd: 3.88 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 1420 1110 0 0 0.12 0.12 {}
+T {xd: 3.88 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 1420 1110 0 0 0.12 0.12 {}
 C {capa.sym} 1800 1120 0 0 {name=CW11 m=1 value=2.10f lvs_ignore=open}
 C {lab_pin.sym} 1800 1090 0 1 {name=l198 sig_type=std_logic lab=xu1}
 C {lab_pin.sym} 1800 1150 0 1 {name=l199 sig_type=std_logic lab=vss}
-T {xu1: 2.10 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 1820 1110 0 0 0.12 0.12 {}
+T {xu1: 2.10 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 1820 1110 0 0 0.12 0.12 {}
 C {capa.sym} 2200 1120 0 0 {name=CW12 m=1 value=2.24f lvs_ignore=open}
 C {lab_pin.sym} 2200 1090 0 1 {name=l200 sig_type=std_logic lab=xd1}
 C {lab_pin.sym} 2200 1150 0 1 {name=l201 sig_type=std_logic lab=vss}
-T {xd1: 2.24 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 2220 1110 0 0 0.12 0.12 {}
+T {xd1: 2.24 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 2220 1110 0 0 0.12 0.12 {}
 C {capa.sym} 200 1240 0 0 {name=CW13 m=1 value=1.87f lvs_ignore=open}
 C {lab_pin.sym} 200 1210 0 1 {name=l202 sig_type=std_logic lab=yu1}
 C {lab_pin.sym} 200 1270 0 1 {name=l203 sig_type=std_logic lab=vss}
-T {yu1: 1.87 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 220 1230 0 0 0.12 0.12 {}
+T {yu1: 1.87 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 220 1230 0 0 0.12 0.12 {}
 C {capa.sym} 600 1240 0 0 {name=CW14 m=1 value=1.86f lvs_ignore=open}
 C {lab_pin.sym} 600 1210 0 1 {name=l204 sig_type=std_logic lab=yd1}
 C {lab_pin.sym} 600 1270 0 1 {name=l205 sig_type=std_logic lab=vss}
-T {yd1: 1.86 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 620 1230 0 0 0.12 0.12 {}
+T {yd1: 1.86 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 620 1230 0 0 0.12 0.12 {}
 C {capa.sym} 1000 1240 0 0 {name=CW15 m=1 value=7.55f lvs_ignore=open}
 C {lab_pin.sym} 1000 1210 0 1 {name=l206 sig_type=std_logic lab=qun}
 C {lab_pin.sym} 1000 1270 0 1 {name=l207 sig_type=std_logic lab=vss}
-T {qun: 7.55 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 1020 1230 0 0 0.12 0.12 {}
+T {qun: 7.55 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 1020 1230 0 0 0.12 0.12 {}
 C {capa.sym} 1400 1240 0 0 {name=CW16 m=1 value=7.69f lvs_ignore=open}
 C {lab_pin.sym} 1400 1210 0 1 {name=l208 sig_type=std_logic lab=qdn}
 C {lab_pin.sym} 1400 1270 0 1 {name=l209 sig_type=std_logic lab=vss}
-T {qdn: 7.69 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 1420 1230 0 0 0.12 0.12 {}
+T {qdn: 7.69 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 1420 1230 0 0 0.12 0.12 {}
 C {capa.sym} 1800 1240 0 0 {name=CW17 m=1 value=8.62f lvs_ignore=open}
 C {lab_pin.sym} 1800 1210 0 1 {name=l210 sig_type=std_logic lab=qu}
 C {lab_pin.sym} 1800 1270 0 1 {name=l211 sig_type=std_logic lab=vss}
-T {qu: 8.62 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 1820 1230 0 0 0.12 0.12 {}
+T {qu: 8.62 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 1820 1230 0 0 0.12 0.12 {}
 C {capa.sym} 2200 1240 0 0 {name=CW18 m=1 value=8.82f lvs_ignore=open}
 C {lab_pin.sym} 2200 1210 0 1 {name=l212 sig_type=std_logic lab=qd}
 C {lab_pin.sym} 2200 1270 0 1 {name=l213 sig_type=std_logic lab=vss}
-T {qd: 8.82 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 2220 1230 0 0 0.12 0.12 {}
+T {qd: 8.82 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 2220 1230 0 0 0.12 0.12 {}
 C {capa.sym} 200 1360 0 0 {name=CW19 m=1 value=8.11f lvs_ignore=open}
 C {lab_pin.sym} 200 1330 0 1 {name=l214 sig_type=std_logic lab=qunt}
 C {lab_pin.sym} 200 1390 0 1 {name=l215 sig_type=std_logic lab=vss}
-T {qunt: 8.11 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 220 1350 0 0 0.12 0.12 {}
+T {qunt: 8.11 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 220 1350 0 0 0.12 0.12 {}
 C {capa.sym} 600 1360 0 0 {name=CW20 m=1 value=8.08f lvs_ignore=open}
 C {lab_pin.sym} 600 1330 0 1 {name=l216 sig_type=std_logic lab=qdnt}
 C {lab_pin.sym} 600 1390 0 1 {name=l217 sig_type=std_logic lab=vss}
-T {qdnt: 8.08 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 620 1350 0 0 0.12 0.12 {}
+T {qdnt: 8.08 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 620 1350 0 0 0.12 0.12 {}
 C {capa.sym} 1000 1360 0 0 {name=CW21 m=1 value=3.75f lvs_ignore=open}
 C {lab_pin.sym} 1000 1330 0 1 {name=l218 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 1000 1390 0 1 {name=l219 sig_type=std_logic lab=vss}
-T {rb: 3.75 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 1020 1350 0 0 0.12 0.12 {}
+T {rb: 3.75 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 1020 1350 0 0 0.12 0.12 {}
 C {capa.sym} 1400 1360 0 0 {name=CW22 m=1 value=8.13f lvs_ignore=open}
 C {lab_pin.sym} 1400 1330 0 1 {name=l220 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 1400 1390 0 1 {name=l221 sig_type=std_logic lab=vss}
-T {rst: 8.13 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 1420 1350 0 0 0.12 0.12 {}
+T {rst: 8.13 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 1420 1350 0 0 0.12 0.12 {}
 C {capa.sym} 1800 1360 0 0 {name=CW23 m=1 value=3.60f lvs_ignore=open}
 C {lab_pin.sym} 1800 1330 0 1 {name=l222 sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 1800 1390 0 1 {name=l223 sig_type=std_logic lab=vss}
-T {rn1: 3.60 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 1820 1350 0 0 0.12 0.12 {}
+T {rn1: 3.60 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 1820 1350 0 0 0.12 0.12 {}
 C {capa.sym} 2200 1360 0 0 {name=CW24 m=1 value=4.74f lvs_ignore=open}
 C {lab_pin.sym} 2200 1330 0 1 {name=l224 sig_type=std_logic lab=rp1}
 C {lab_pin.sym} 2200 1390 0 1 {name=l225 sig_type=std_logic lab=vss}
-T {rp1: 4.74 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 2220 1350 0 0 0.12 0.12 {}
+T {rp1: 4.74 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 2220 1350 0 0 0.12 0.12 {}
 C {capa.sym} 200 1480 0 0 {name=CW25 m=1 value=5.04f lvs_ignore=open}
 C {lab_pin.sym} 200 1450 0 1 {name=l226 sig_type=std_logic lab=cu}
 C {lab_pin.sym} 200 1510 0 1 {name=l227 sig_type=std_logic lab=vss}
-T {cu: 5.04 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 220 1470 0 0 0.12 0.12 {}
+T {cu: 5.04 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 220 1470 0 0 0.12 0.12 {}
 C {capa.sym} 600 1480 0 0 {name=CW26 m=1 value=4.46f lvs_ignore=open}
 C {lab_pin.sym} 600 1450 0 1 {name=l228 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 600 1510 0 1 {name=l229 sig_type=std_logic lab=vss}
-T {cd: 4.46 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 620 1470 0 0 0.12 0.12 {}
+T {cd: 4.46 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 620 1470 0 0 0.12 0.12 {}
 C {capa.sym} 1000 1480 0 0 {name=CW27 m=1 value=20.41f lvs_ignore=open}
 C {lab_pin.sym} 1000 1450 0 1 {name=l230 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 1000 1510 0 1 {name=l231 sig_type=std_logic lab=vss}
-T {sa: 20.41 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 1020 1470 0 0 0.12 0.12 {}
+T {sa: 20.41 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 1020 1470 0 0 0.12 0.12 {}
 C {capa.sym} 1400 1480 0 0 {name=CW28 m=1 value=4.02f lvs_ignore=open}
 C {lab_pin.sym} 1400 1450 0 1 {name=l232 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1400 1510 0 1 {name=l233 sig_type=std_logic lab=vss}
-T {sb: 4.02 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 1420 1470 0 0 0.12 0.12 {}
+T {sb: 4.02 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 1420 1470 0 0 0.12 0.12 {}
 C {capa.sym} 1800 1480 0 0 {name=CW29 m=1 value=0.61f lvs_ignore=open}
 C {lab_pin.sym} 1800 1450 0 1 {name=l234 sig_type=std_logic lab=san}
 C {lab_pin.sym} 1800 1510 0 1 {name=l235 sig_type=std_logic lab=vss}
-T {san: 0.61 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 1820 1470 0 0 0.12 0.12 {}
+T {san: 0.61 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 1820 1470 0 0 0.12 0.12 {}
 C {capa.sym} 2200 1480 0 0 {name=CW30 m=1 value=0.61f lvs_ignore=open}
 C {lab_pin.sym} 2200 1450 0 1 {name=l236 sig_type=std_logic lab=sbn}
 C {lab_pin.sym} 2200 1510 0 1 {name=l237 sig_type=std_logic lab=vss}
-T {sbn: 0.61 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 2220 1470 0 0 0.12 0.12 {}
+T {sbn: 0.61 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 2220 1470 0 0 0.12 0.12 {}
 T {--- input buffers (D2): one identical kit buffer on each input, so that the detector's inner nodes see the same driver and loads on both sides ---} 200 1580 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} 240 1660 0 0 {name=XBR VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 200 1660 0 0 {name=l238 sig_type=std_logic lab=ref}
@@ -424,8 +425,8 @@ T {the twin of XBR on fbd} 340 1730 0 0 0.15 0.15 {}
 C {capa.sym} 1400 1700 0 0 {name=CW31 m=1 value=16.32f lvs_ignore=open}
 C {lab_pin.sym} 1400 1670 0 1 {name=l242 sig_type=std_logic lab=refi}
 C {lab_pin.sym} 1400 1730 0 1 {name=l243 sig_type=std_logic lab=vss}
-T {refi: 16.32 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 1420 1690 0 0 0.12 0.12 {}
+T {refi: 16.32 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 1420 1690 0 0 0.12 0.12 {}
 C {capa.sym} 1800 1700 0 0 {name=CW32 m=1 value=16.15f lvs_ignore=open}
 C {lab_pin.sym} 1800 1670 0 1 {name=l244 sig_type=std_logic lab=fbdi}
 C {lab_pin.sym} 1800 1730 0 1 {name=l245 sig_type=std_logic lab=vss}
-T {fbdi: 16.15 fF extracted (signoff pex of layout/detector.py, /work/runs/det/lay/run16)} 1820 1690 0 0 0.12 0.12 {}
+T {fbdi: 16.15 fF extracted (signoff pex of layout/detector.py alone, C only, hand run of issue 22)} 1820 1690 0 0 0.12 0.12 {}
