@@ -628,4 +628,4 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        on 8 cores, both configurations, 371.4 CPU-minutes (spec stages 284.2: loop 65.5, model 51.6, vcdl 49.0, pump
        48.3 with its 30 samples at 1.2-1.4 each, osc 27.2, lock 22.1, the drawn block's pump bench 20.1, logic 0.4;
        faults and signoff's checks 85.8, clf_triple 47.8; pytest 1.0); over the aim of 200 (signoff/pending,
-       ci-cpu-budget)
+       ci-cpu-budget); CI of db2efd6 (comments only since): the same figures, 58 minutes (3470 s), 392.9 CPU-minutes

@@ -37,7 +37,8 @@ switch and holds the detector's flip-flops cleared, so no pump current fights th
 From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone of the commit 8656429 ("CI time (issue 22): the pump bench's block decks one run each ...", issue 22, the drawn pfd_cp_vcdl) (CI=true, an
 empty HOME, the shared folder beside it, no simulation cache) on 2026-12-25: the loop's configuration `SIGNOFF OPEN`
 (spec 30 of 39 items; faults 10 of 10); the drawn block's `SIGNOFF PASS` (see The drawn block below); exit 0, 55
-minutes (3292 s) on 8 cores, 371.4 CPU-minutes (`.ci/run`'s own count). The table is that run's `build/signoff/woolatch/spec/table.md`,
+minutes (3292 s) on 8 cores, 371.4 CPU-minutes (`.ci/run`'s own count). CI of db2efd6 (comments only since) printed the same table, in 58
+minutes (3470 s) and 392.9 CPU-minutes. The table is that run's `build/signoff/woolatch/spec/table.md`,
 copied as it was written; "worst" is the worst corner, reference or mismatch sample, and "met on the schematic" means
 that no layout is extracted yet. The project's own rows (the pump's matching and capacitor, the detector's pulse,
 hold drift, the delay line's sign, flatness, span, the rising Kd_eff that the trim's search needs, pulse and ring)
