@@ -97,15 +97,77 @@ def cell_texts():
     return "\n".join(pathlib.Path(p).read_text(errors="replace") for p in paths)
 
 
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def merge_parallel(text):
+    """The netlist with each set of parallel MOS lines that are the same device (the same model, terminals and sizes,
+    no m of their own) written as one line with m = their number; every other line as it was. Magic's extraction of
+    the drawn block writes each finger of a wide device as its own line (1747 MOS lines, 537 devices once merged;
+    a device whose ad = as and pd = ps is the same with drain and source exchanged, and is merged in either order).
+    The kit's model takes m as parallel copies (mult, and the mismatch of delvto and factuo scaled by 1/sqrt(m), as
+    for separate fingers; only its dw and dl mismatch is then shared by the set). A hand deck of the extracted block
+    at tt (40 ns, 200 MHz, the line at code 11) read vctrl's end 0.5505213 V on the extraction as written and merged,
+    in 122 and 46 CPU-s (hand run of issue 23)."""
+    out, groups, order = [], {}, []
+    in_sub = False
+    for ln in _joined(text):
+        f = ln.split()
+        low = ln.lower()
+        if low.startswith(".subckt"):
+            in_sub = True
+        if in_sub and len(f) >= 6 and f[0][:1] in "xX" and f[5] in MOS and not any(w.startswith("m=") for w in f[6:]):
+            d, g, s, b = f[1:5]
+            params = dict(w.split("=", 1) for w in f[6:] if "=" in w)
+            if params.get("ad") == params.get("as") and params.get("pd") == params.get("ps") and s < d:
+                d, s = s, d
+            key = " ".join([d, g, s, b] + f[5:])
+            if key not in groups:
+                groups[key] = 0
+                order.append(key)
+            groups[key] += 1
+            continue
+        if low.startswith(".ends"):
+            out += [f"XP{i} {k}" + (f" m={groups[k]}" if groups[k] > 1 else "") for i, k in enumerate(order)]
+            groups, order, in_sub = {}, [], False
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def cells_file():
+    """$SIGNOFF_NETLIST with the drawn block's parallel fingers merged (merge_parallel), in the run folder: the file
+    every deck includes. Written whole under another name and renamed, only where it differs."""
+    src = pathlib.Path(need_env("SIGNOFF_NETLIST"))
+    text = f"* {src} with parallel MOS fingers merged (benches/spicerun.py merge_parallel)\n" + merge_parallel(
+        src.read_text(errors="replace"))
+    target = workdir() / "cells_merged.spice"
+    if not (target.exists() and target.read_text(errors="replace") == text):
+        tmp = target.with_name(f"{target.name}.{os.getpid()}.{threading.get_ident()}")
+        tmp.write_text(text)
+        os.replace(tmp, target)
+    return target
+
+
 def preamble(stdcells=False, levels=()):
-    """Header, cells (and EXTRA_CELLS), and optional kit standard cells and SPICE levels from spice/."""
-    lines = [f".include {header()}", f".include {need_env('SIGNOFF_NETLIST')}"]
+    """Header, cells (cells_file, and EXTRA_CELLS), and optional kit standard cells and SPICE levels from spice/."""
+    lines = [f".include {header()}", f".include {cells_file()}"]
     lines += [f".include {p}" for p in EXTRA_CELLS]
     if stdcells:
         lines.append(f".include {kit() / 'libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}")
     for lvl in levels:
         lines.append(f".include {ROOT / 'spice' / lvl}")
     return "\n".join(lines) + "\n"
+
+
+def solver(deck):
+    """The deck with `.option klu` after its title line, unless it holds a noise analysis (ngspice 45 has none with
+    KLU). KLU's ordering keeps the extracted block's coupling capacitors from filling the matrix: the hand deck of
+    merge_parallel took 46 CPU-s with the default solver (16 of them in factoring) and 23 with KLU, to the same vctrl;
+    the schematic's 15 and 12 (hand run of issue 23)."""
+    if re.search(r"^\s*\.?noise\b", deck, re.M | re.I):
+        return deck
+    head, _, rest = deck.partition("\n")
+    return f"{head}\n.option klu\n{rest}"
 
 
 def _ngspice(cir, log, d):
@@ -148,7 +210,7 @@ def run(deck, name):
         else:
             cir = d / f"{name}.cir"
             log = d / f"{name}.log"
-            cir.write_text(deck)
+            cir.write_text(solver(deck))
             rc, bad, text = _ngspice(cir, log, d)
             STATS["run"] += 1
             outs = re.findall(r"^\s*wrdata\s+(\S+)", deck, re.M | re.I)
@@ -254,7 +316,7 @@ class Session:
         self.name = name
         self.dir = workdir()
         self.parts = 0
-        (self.dir / f"{name}.cir").write_text(deck)
+        (self.dir / f"{name}.cir").write_text(solver(deck))
         for old in self.dir.glob(f"{name}.mark*"):
             old.unlink()
         env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit().parent))
