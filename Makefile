@@ -104,7 +104,7 @@ endef
 
 # signoff's own verdict on the bench is not this target's: it also judges rows the loop alone can't meet yet. The
 # target fails when the bench failed (a simulation, a hand-over miss over 5 ps, a wrong count or sign).
-loop: check-corner check-env netlist va venv
+loop: check-corner check-env netlist va venv lvs-netlist layout
 	$(call sim_steps,loop,$(LOOPRUN),--corner $(CORNER),$(LOOPRUN))
 	@echo "---- the loop bench's own lines ($(LOOPRUN)/command.log):"
 	@grep -E '^(# cycle|# model|[a-z_0-9]+ = )' $(LOOPRUN)/command.log
@@ -136,7 +136,7 @@ logic-syn:
 
 # Like loop: signoff's verdict is not the target's (the stretch rows). The target fails when the bench
 # failed (a simulation, a missing rule, an unstable loop) or printed none of its rows' figures.
-model: check-corner check-env netlist va venv
+model: check-corner check-env netlist va venv lvs-netlist layout
 	$(call sim_steps,model,$(MODELRUN),--corner $(CORNER),$(MODELRUN))
 	@echo "---- the model bench's own lines ($(MODELRUN)/command.log):"
 	@grep -E '^(# |[a-z_0-9]+ = )' $(MODELRUN)/command.log
@@ -157,12 +157,12 @@ endef
 
 # loop-check: the band's fit at the preset and the ten transistor cycles, with the hand-over, count and sign checks;
 # no measurement, settling run or model (bench loop_check; the wrong hand-over's own test).
-loop-check: check-env netlist va venv
+loop-check: check-env netlist va venv lvs-netlist layout
 	$(call check_steps,loop_check,build/signoff/woolatch.sim.loop_check)
 
 # loop-sign: the count and sign checks alone, with no fit: the reference at 200 MHz from the preset (bench loop_sign;
 # the swapped pump's own test).
-loop-sign: check-env netlist va venv
+loop-sign: check-env netlist va venv lvs-netlist layout
 	$(call check_steps,loop_sign,build/signoff/woolatch.sim.loop_sign)
 
 pytest: check-env netlist va venv
@@ -193,7 +193,7 @@ test: pytest signoff
 CROSSINGS := slowcold:ss:temp=-40,vdd=1.14 fasthot_lo:ff:temp=125,vdd=1.14 fasthot_hi:ff:temp=125,vdd=1.26 \
              passives_wcs:tt:passives=1 passives_bcs:tt:passives=-1
 CROSSING_BENCHES ?= osc pump vcdl
-crossings: check-env netlist va venv
+crossings: check-env netlist va venv lvs-netlist layout
 	@mkdir -p build/crossings; rm -f build/crossings/figures.txt
 	@failed=0; for x in $(CROSSINGS); do name=$${x%%:*}; rest=$${x#*:}; corner=$${rest%%:*}; ats=$${rest#*:}; \
 	  for b in $(CROSSING_BENCHES); do \

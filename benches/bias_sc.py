@@ -26,15 +26,17 @@ the three nodes stay held: the deck sees the reference's settled average and no 
 reference edge comes much later than one period after t = 0 lets xs drift while the clock is absent (about
 5 mV a ns), so give `delay` within the first period.
 
-Run as a command bench (`signoff sim signoff/woolatch.toml bias_sc`; cell = bias, cp), per corner and at fref 195,
+Run as a command bench (`signoff sim signoff/woolatch.toml bias_sc`; cell = bias, pfd_cp_vcdl: the drawn block's
+extraction holds the pump with C_lf and C_sw), per corner and at fref 195,
 200 and 205 MHz it prints:
   ib_cp_ua_fNNN        ib_cp into the pump at vctrl 0.60 V (op, reference held at its settled state)
-  icp_ua_fNNN          the pump's DC Icp, mean of up and down, at vctrl 0.60 V (as blocks.pump_gain)
+  icp_ua_fNNN          the pump's DC Icp, mean of up and down, at vctrl 0.60 V (as blocks.pump_gain), the
+                       switches set by the block's detector (pump())
   g_v_fNNN             Icp / (fref C_lf), C_lf the pump's capacitance from a 1 MHz AC run (c_lf_pf)
   ripple_gcp_mv_fNNN   peak-to-peak ripple on the output mirror's gate gcp over the settle run's last 10 cycles
   residual_pct_fNNN    ib_cp's change over the settle run's last 100 ns (how settled the state is)
 and at 200 MHz
-  settle_ns            from the helper's state, bias with cp in a transient: the end of the last one-period
+  settle_ns            from the helper's state, bias with the block in a transient: the end of the last one-period
                        window whose mean ib_cp lies more than 0.5 % from the settled ib_cp (the op value above)
   settle_optran_ns     the same with ngspice's optran before the transient
   ib_cp_ua_dc045, _dc075   ib_cp at vctrl 0.45 and 0.75 V, the ends of one .dc sweep with the held state
@@ -74,19 +76,28 @@ def ref_clock(name, node, fref, vdd, delay=0.0):
 
 
 def csw_device(net="csw", name="xcsw"):
-    """C_sw of the switched-capacitor reference, for a deck with the bias cell and no pump: C_sw is drawn in
-    pfd_cp_vcdl beside C_lf (design review D5), so the netlist holds it in cp's subckt (its XCSW line), and a deck
-    without cp places the same device on the bias cell's csw pin, with cp's wire-load estimates on csw."""
+    """C_sw of the switched-capacitor reference, for a deck with the bias cell and not the drawn block: C_sw is drawn
+    in pfd_cp_vcdl beside C_lf (design review D5), so the netlist holds it in the block's extraction (its subckt in
+    $SIGNOFF_NETLIST): each cap_cmim with a plate on csw, placed the same on the deck's net (its other plate, vss in
+    the extraction, to ground), and the extraction's wiring capacitance on csw (to vss, vdd and vctrl, DC nodes
+    here: to ground)."""
     text = sr.cell_texts()
-    m = re.search(r"^\s*\.subckt\s+cp\s.*?^\s*\.ends", text, re.M | re.S | re.I)
-    body = m.group(0) if m else ""
-    dev = re.search(r"^\s*XCSW\s+\S+\s+\S+\s+(cap_cmim\s+[^\n]*)", body, re.M | re.I)
-    if not dev:
-        raise sr.BenchError("C_sw (XCSW in cp) is not in the netlist")
-    out = f"{name} {net} 0 {dev.group(1).strip()}\n"
-    # and the wire-load estimates on csw (to vss, and to vctrl, which is a DC node here: to ground)
-    for k, (a, b, val) in enumerate(re.findall(r"^\s*C\S*\s+(\S+)\s+(\S+)\s+(\S+)", body, re.M | re.I)):
+    m = re.search(r"^\s*\.subckt\s+pfd_cp_vcdl\s.*?^\s*\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise sr.BenchError("the drawn block pfd_cp_vcdl is not in the netlist: C_sw cannot be read")
+    body = m.group(0)
+    out = ""
+    for k, (a, b, size) in enumerate(re.findall(r"^\s*X\S+\s+(\S+)\s+(\S+)\s+cap_cmim\s+([^\n]*)", body,
+                                                re.M | re.I)):
         if "csw" in (a.lower(), b.lower()):
+            other = b if a.lower() == "csw" else a
+            if other.lower() not in ("vss", "0"):
+                raise sr.BenchError(f"C_sw's other plate is {other}, not vss: the deck cannot place it")
+            out += f"{name}_{k} {net} 0 cap_cmim {size.strip()}\n"
+    if not out:
+        raise sr.BenchError("C_sw (a cap_cmim on csw in pfd_cp_vcdl) is not in the netlist")
+    for k, (a, b, val) in enumerate(re.findall(r"^\s*C\S*\s+(\S+)\s+(\S+)\s+(\S+)", body, re.M | re.I)):
+        if "csw" in (a.lower(), b.lower()) and a.lower() != b.lower():
             out += f"c{name}_w{k} {net} 0 {val}\n"
     return out
 
@@ -96,7 +107,7 @@ def hold_lines(state, inst="xbias", tag="sc", release=1e-12):
     value given as a node name of the cell (a string) holds at that node's voltage instead. A deck whose ref is
     absent for a while (the loop bench's held phase) releases just before its regular reference starts, and takes
     its state from settle() with `delay` the phase of that start."""
-    rel = (f"pwl(0 1 {release:.6g} 1 {release + 1e-12:.6g} 0)" if release > 1e-12 else "pwl(0 1 1p 0)")
+    rel = (f"pwl(0 1 {release:.12g} 1 {release + 1e-12:.12g} 0)" if release > 1e-12 else "pwl(0 1 1p 0)")
     lines = [f"* bias {inst}: switched-capacitor reference held at its settled state until {release:.3g} s "
              "(benches/bias_sc.py)",
              f"vrel_{tag} rel_{tag} 0 {rel}",
@@ -217,31 +228,71 @@ def settle(fref, vdd, delay=0.0, guess=None, name=None):
     return state
 
 
-def _pump_deck(title, state, fref, vdd, body):
+# The pump's states in pump()'s transient (its operating point, AC and .dc points have hold high: the detector
+# cleared, the pump's switches off): hold released at T_HOLD_OFF, a reference edge into the block at T_UP (up set and
+# held, no feedback edge), hold again at T_CLEAR for 2 ns, a feedback edge into the block's line at T_DN (dn set a
+# line's delay later, no reference edge). Each state's current is the mean over its window: the pump's up current
+# settles to 0.02 % in about 20 ns after its switch (hand run of issue 23), and the trapezoidal steps ring on the
+# current into the vctrl source from one time point to the next, so a point is not the current.
+T_HOLD_OFF, T_UP, T_CLEAR, T_DN = 2e-9, 10e-9, 62e-9, 68e-9
+WIN_UP = (40e-9, 60e-9)
+WIN_DN = (100e-9, 120e-9)
+T_PUMP = 121e-9
+T_HELD = 1e-5                      # the reference held this long in pump(): longer than its transient
+PRESETS = (("lo", 0.45), ("mid", 0.60), ("hi", 0.75))
+
+
+def _pump_deck(title, state, fref, vdd, body, hold=None, release=1e-12):
+    """The bias cell, its reference clocked at fref and held at `state` until `release`, into the drawn block
+    pfd_cp_vcdl (its extraction in $SIGNOFF_NETLIST): ib_cp through the current meter vib, ib_vcdl and csw (C_sw is
+    drawn in the block) on the block's pins, the block's presets on sources with vsel = 01 (mid, 0.60 V), the line at
+    code 0 with no input edge unless the deck drives fbin. The block's ref and fbin are its own (sources bref and
+    bfb): the bias cell's clock does not reach the detector. hold: the hold pin's source (default high: the detector
+    cleared, the pump's switches off, the preset switch on into the 0.60 V source)."""
+    hold = hold or f"vhold hold 0 {vdd}\n"
     return (f"* bias_sc: {title}\n" + sr.preamble() + f"vdd vdd 0 {vdd}\nvpd pd 0 0\n"
             + ref_clock("vref", "ref", fref, vdd, state["delay"])
             + "xbias ref pd ibb ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar csw vdd 0 bias\n"
-            + "vib ibb ib_cp 0\n" + RLOADS
-            + f"vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
-            + "vs1 vsel1 0 0\nvs0 vsel0 0 0\nvhold hold 0 0\n"
-            + "xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi vsel1 vsel0 hold vctrl csw vdd 0 cp\n"
-            + hold_lines(state) + body)
+            + "vib ibb ib_cp 0\n" + "rl1 ib_vco 0 2.4k\nrl2 ib_div 0 10k\nrl3 ib_buf 0 10k\ncvvar vvar 0 1p\n"
+            + "".join(f"vbpre_{k} bpre_{k} 0 {v}\n" for k, v in PRESETS)
+            + f"vs1 vsel1 0 0\nvs0 vsel0 0 {vdd}\n" + hold
+            + "".join(f"vt{b} t{b} 0 0\n" for b in (3, 2, 1, 0)) + "vring ring 0 0\n"
+            + "xblk bref bfb fbd hold near vctrl csw ib_cp ib_vcdl bpre_lo bpre_mid bpre_hi vsel1 vsel0 t3 t2 t1 t0 "
+            "ring vdd 0 pfd_cp_vcdl\n"
+            + hold_lines(state, release=release) + body)
 
 
 def pump(state, fref, vdd):
-    """ib_cp and the pump's DC Icp at 0.60 V, C_lf at 1 MHz (as blocks.pump_gain), with the held state."""
+    """ib_cp at 0.60 V (op), C_lf at 1 MHz (as blocks.pump_gain) and ib_cp at 0.45 and 0.75 V (.dc), with the held
+    state and the pump's switches off; then the pump's DC Icp at 0.60 V, the mean of up and down, from one transient
+    with the state held throughout, the pump's switches set by the block's own detector (a reference edge with no
+    feedback edge holds up on; after hold has cleared it, a feedback edge through the line with no reference edge
+    holds dn on: T_UP, T_DN), each current the mean over its window less the switches-off current of the op. Before
+    issue 23 the pump was cp's schematic alone with up and dn from sources, each current an op."""
     tag = f"f{fref / 1e6:.0f}"
-    body = (f"vm vctrl 0 dc {V_ICP} ac 1\n.control\nset num_threads=1\n"
+    e = TEDGE
+    hold = (f"vhold hold 0 pwl(0 {vdd} {T_HOLD_OFF:.4e} {vdd} {T_HOLD_OFF + e:.4e} 0 {T_CLEAR:.4e} 0 "
+            f"{T_CLEAR + e:.4e} {vdd} {T_CLEAR + 2e-9:.4e} {vdd} {T_CLEAR + 2e-9 + e:.4e} 0)\n"
+            f"vbref bref 0 pwl(0 0 {T_UP:.4e} 0 {T_UP + e:.4e} {vdd} {T_CLEAR + 1e-9:.4e} {vdd} "
+            f"{T_CLEAR + 1e-9 + e:.4e} 0)\n"
+            f"vbfb bfb 0 pwl(0 0 {T_DN:.4e} 0 {T_DN + e:.4e} {vdd})\n")
+    body = (f"vm vctrl 0 dc {V_ICP} ac 1\n.option method=trap\n.control\nset num_threads=1\n"
             + "op\nlet ibcp_op = i(vib)\nprint ibcp_op\nlet i_off = i(vm)\nprint i_off\n"
-            + f"alter vup dc={vdd}\nalter vupb dc=0\nop\nlet i_up = i(vm)\nprint i_up\n"
-            + f"alter vup dc=0\nalter vupb dc={vdd}\nalter vdn dc={vdd}\nalter vdnb dc=0\nop\nlet i_dn = i(vm)\n"
-            + f"print i_dn\nalter vdn dc=0\nalter vdnb dc={vdd}\n"
             + "ac lin 1 1meg 1meg\nlet c_lf = abs(imag(i(vm)) / (2*pi*1e6))\nprint c_lf\n"
             + "dc vm 0.45 0.75 0.15\nlet ibs = i(vib)\nlet ib_lo = ibs[0]\nlet ib_hi = ibs[2]\n"
-            + "print ib_lo\nprint ib_hi\n.endc\n.end\n")
-    log = sr.run(_pump_deck(f"pump at {V_ICP} V, {tag}", state, fref, vdd, body), f"bias_sc_pump_{tag}")
+            + "print ib_lo\nprint ib_hi\n"
+            + f"tran 1p {T_PUMP:.4e} 0 0.5n\n"
+            + f"meas tran i_up avg i(vm) from={WIN_UP[0]:.4e} to={WIN_UP[1]:.4e}\n"
+            + f"meas tran i_dn avg i(vm) from={WIN_DN[0]:.4e} to={WIN_DN[1]:.4e}\n"
+            + f"meas tran up_min min v(xblk.up) from={WIN_UP[0]:.4e} to={WIN_UP[1]:.4e}\n"
+            + f"meas tran dn_min min v(xblk.dn) from={WIN_DN[0]:.4e} to={WIN_DN[1]:.4e}\n"
+            + ".endc\n.end\n")
+    log = sr.run(_pump_deck(f"pump at {V_ICP} V, {tag}", state, fref, vdd, body, hold=hold, release=T_HELD),
+                 f"bias_sc_pump_{tag}")
     ib, i_off, i_up, i_dn, c_lf = (sr.meas(log, k) for k in ("ibcp_op", "i_off", "i_up", "i_dn", "c_lf"))
     ib_lo, ib_hi = sr.meas(log, "ib_lo"), sr.meas(log, "ib_hi")
+    if min(sr.meas(log, "up_min"), sr.meas(log, "dn_min")) < 0.8 * vdd:
+        raise sr.BenchError(f"{tag}: the detector did not hold up, then dn, on over their windows")
     icp = 0.5 * (abs(i_up - i_off) + abs(i_dn - i_off))
     if min(abs(i_up - i_off), abs(i_dn - i_off)) < 50e-6 or ib < 10e-6:
         raise sr.BenchError(f"{tag}: ib_cp {ib * 1e6:.2f} uA, up {abs(i_up - i_off) * 1e6:.1f} uA, "
@@ -251,7 +302,8 @@ def pump(state, fref, vdd):
 
 
 def demo(state, fref, vdd, ib_settled, optran=False):
-    """bias with cp from the helper's state, a transient of T_DEMO: the settling time of ib_cp to 0.5 %."""
+    """bias with the drawn block (its pump's switches off, hold high) from the helper's state, a transient of T_DEMO:
+    the settling time of ib_cp to 0.5 %."""
     tag = f"f{fref / 1e6:.0f}" + ("_optran" if optran else "")
     body = (f"vm vctrl 0 dc {V_ICP}\n.option method=trap\n.control\nset num_threads=1\nset wr_singlescale\n"
             + ("optran 0 0 0 10n 1u 0\n" if optran else "")

@@ -12,8 +12,11 @@ controller, so that only what the rule reads is simulated:
                vcdl bench's ring deck, vcdl.ring_periods, one deck a code, run once a bench however many references
                ask for it), then delay and Kd at 0.45 / 0.60 / 0.75 V of the codes the rule chose (the vcdl bench's
                sweep decks; the vcdl bench itself sweeps and rings every code)
-  pump         Icp and the pump's own capacitance at the lock voltage (pump_gain), and its incremental gain and
-               zero-charge offset there (pump_incremental, the pump bench's charge deck; design review K2)
+  pump         on the extracted block pfd_cp_vcdl (issue 23): Icp and the capacitance on vctrl at the lock voltage
+               (pump_gain: the block with its pump's switch gates on sources, as the pump bench's dc deck holds the
+               switches), and its incremental gain and zero-charge offset there (pump_incremental: the block's
+               charge cycles with vctrl held, pump.simulate, and its zero with vctrl on C_lf, pump.block_zero;
+               design review K2, D2)
   line share   the share of a vctrl step on the next feedback edge at the chosen code and lock voltage (design
                review K3)
   vctrl load   the oscillator's capacitance on vctrl at the chosen band and lock voltage (AC at its DC point)
@@ -30,6 +33,7 @@ Steps prints a line as each step starts and ends, with the CPU time of the ngspi
 import concurrent.futures
 import functools
 import os
+import re
 import sys
 import threading
 import time
@@ -205,61 +209,172 @@ class Bands:
 
 # ---- pump, vctrl load, divider -----------------------------------------------------------------------------------
 
-def pump_gain(v_lock, vdd, fref, name=None):
-    """Icp (mean of up and down currents) and C_lf on the cp cell with bias, vctrl held at v_lock; ib_cp from the
-    bias cell's switched-capacitor reference at its settled state for fref (benches/bias_sc.py; the operating point
-    holds it there)."""
-    deck = (f"* blocks: Icp and C_lf of cp at {v_lock:.3f} V, {fref / 1e6:.0f} MHz\n" + sr.preamble()
-            + f"vdd vdd 0 {vdd}\nvpd pd 0 0\n"
-            + "xbias 0 pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar csw vdd 0 bias\n"
-            + bias_sc.hold_lines(bias_sc.state_for(fref, vdd, 0.25 / fref))
+# The extracted block with its pump's switch gates as pins (switched_block): the pump decks hold the switches as the
+# pump bench's dc deck does, so that the pump is measured in each of its states at an operating point.
+SWITCHED = "pfd_cp_vcdl_sw"
+SWITCH_NETS = ("up", "upb", "dn", "dnb")
+
+
+def switched_block():
+    """A spice file in the run folder: the extracted block (spicerun.cells_file's pfd_cp_vcdl, every device and
+    coupling capacitor as extracted) as subckt pfd_cp_vcdl_sw, its nets up, upb, dn and dnb (the detector's drivers
+    into the pump's four switch gates) added to its pins. A deck drives them from sources, which take the detector's
+    own drivers' current: the pump's switches held on or off as the pump bench's dc deck holds them, the detector's
+    state of no matter. Its instance line is pfd_cp_vcdl's with `up upb dn dnb` after vss."""
+    text = sr.cells_file().read_text(errors="replace")
+    m = re.search(r"^\.subckt\s+pfd_cp_vcdl\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+    if not m:
+        raise sr.BenchError("the extracted block pfd_cp_vcdl is not in the cells")
+    ports, body = m.group(1).split(), m.group(2)
+    nets = {w.lower() for ln in body.splitlines() for w in ln.split()[1:] if "=" not in w}
+    missing = [n for n in SWITCH_NETS if n not in nets or n in ports]
+    if missing:
+        raise sr.BenchError(f"the extracted block has no inner net {', '.join(missing)} (the pump's switch gates)")
+    out = (f"* the extracted pfd_cp_vcdl with its pump's switch gates as pins (benches/blocks.py switched_block)\n"
+           f".subckt {SWITCHED} {' '.join(ports + list(SWITCH_NETS))}\n{body}.ends {SWITCHED}\n")
+    target = sr.workdir() / "pump_switched.spice"
+    if not (target.exists() and target.read_text() == out):
+        tmp = target.with_name(f"{target.name}.{os.getpid()}.{threading.get_ident()}")
+        tmp.write_text(out)
+        os.replace(tmp, target)
+    return target
+
+
+def switched_pump_lines(vdd, state, held):
+    """Deck lines: the bias cell at its switched-capacitor reference's held state (state), the extracted block with
+    its pump's switches on sources (vup vupb vdn vdnb, all off), the detector's clocks low, hold low (the preset switch
+    open, as in lock), the line at code 0 on the bias cell's ib_vcdl, and vctrl held by the deck's `held` lines."""
+    return (f".include {switched_block()}\n"
+            f"vdd vdd 0 {vdd}\nvpd pd 0 0\n"
+            "xbias 0 pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar csw vdd 0 bias\n"
+            + bias_sc.hold_lines(state)
             + "cvvar vvar 0 1p\n"
-            + "* the other blocks are not in this deck: their bias outputs end in resistors (ib_vco, 200 uA, in 2.4 kohm)\n"
-            + "rl1 ib_vco 0 2.4k\nrl2 ib_div 0 10k\nrl3 ib_buf 0 10k\nrl4 ib_vcdl 0 10k\n"
-            + "vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
-            + "vs1 vsel1 0 0\nvs0 vsel0 0 0\nvhold hold 0 0\n"
-            + f"vm vctrl 0 dc {v_lock:.4f} ac 1\n"
-            + "xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi vsel1 vsel0 hold vctrl csw vdd 0 cp\n"
-            + ".control\nset num_threads=1\n"
+            "* the other blocks are not in this deck: their bias outputs end in resistors (ib_vco, 200 uA, in 2.4 kohm)\n"
+            "rl1 ib_vco 0 2.4k\nrl2 ib_div 0 10k\nrl3 ib_buf 0 10k\n"
+            f"vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
+            "vref ref 0 0\nvfbin fbin 0 0\nvs1 vsel1 0 0\nvs0 vsel0 0 0\nvhold hold 0 0\n"
+            + "".join(f"vt{k} t{k} 0 0\n" for k in (3, 2, 1, 0)) + "vring ring 0 0\n" + held
+            + "xblk ref fbin fbd hold near vctrl csw ib_cp ib_vcdl vpre_lo vpre_mid vpre_hi vsel1 vsel0 t3 t2 t1 t0 "
+            f"ring vdd 0 up upb dn dnb {SWITCHED}\n")
+
+
+# The operating point of the pump decks (pump_gain, edge_noise's pump): rshunt = 1e12 with ngspice's plain start
+# first, then the pump bench's entries (pump.OP_RETRIES) in turn. Their first entry, the pseudo-transient (optran 0 0 0
+# 5n 2u 1u), ended at tt, 0.60 V, with 187 uA into the vctrl source with the switches off, the same deck's plain start
+# with 42 pA (the switches off and the preset switch open: no DC path to vctrl; the pseudo-transient's last point is
+# not a DC solution), and the noise is taken about the operating point (hand runs of issue 23).
+PUMP_OP = ((" rshunt=1e12", ""),) + tuple(e for e in pb.OP_RETRIES if e != (" rshunt=1e12", ""))
+I_OFF_MAX = 1e-6                 # the current into vctrl with the switches off at a DC solution: leakage, pA to nA
+
+
+def run_op_retries(deck, name):
+    """sr.run on a deck whose text holds {option} (after its title) and {op} (a control line before its first
+    analysis): PUMP_OP's entries in turn, the next where the operating point failed; the log."""
+    for k, (opt, op_line) in enumerate(PUMP_OP):
+        try:
+            return sr.run(deck.replace("{option}", f".option{opt}\n").replace("{op}", op_line + "\n" if op_line else ""),
+                          name)
+        except sr.BenchError as exc:
+            text = str(exc).lower()
+            if k + 1 == len(PUMP_OP) or not any(w in text for w in ("operating point", "transient op failed",
+                                                                     "initial timepoint", "gmin", "source stepping")):
+                raise
+            print(f"# {name}: the operating point did not converge; run again with{PUMP_OP[k + 1][0]} "
+                  f"{PUMP_OP[k + 1][1]}", flush=True)
+
+
+def pump_gain(v_lock, vdd, fref, name=None):
+    """Icp (mean of up and down currents) and C_lf of the extracted block's pump, vctrl held at v_lock: the block
+    with its switch gates on sources (switched_block), op with both off, up on, dn on (the currents into the vctrl
+    source), then C at vctrl from a 1 MHz AC run with both off and the preset switch open (C_lf, the pump's output,
+    the line's V-to-I input and their wiring as extracted); ib_cp from the bias cell's switched-capacitor reference at
+    its settled state for fref (benches/bias_sc.py; the operating point holds it there)."""
+    deck = (f"* blocks: Icp and C_lf of the extracted block's pump at {v_lock:.3f} V, {fref / 1e6:.0f} MHz\n"
+            + "{option}" + sr.preamble()
+            + switched_pump_lines(vdd, bias_sc.state_for(fref, vdd, 0.25 / fref), f"vm vctrl 0 dc {v_lock:.4f} ac 1\n")
+            + ".control\nset num_threads=1\n{op}"
             + "op\nlet i_off = i(vm)\nprint i_off\n"
             + f"alter vup dc={vdd}\nalter vupb dc=0\nop\nlet i_up = i(vm)\nprint i_up\n"
             + f"alter vup dc=0\nalter vupb dc={vdd}\nalter vdn dc={vdd}\nalter vdnb dc=0\nop\nlet i_dn = i(vm)\nprint i_dn\n"
             + f"alter vdn dc=0\nalter vdnb dc={vdd}\n"
             + "ac lin 1 1meg 1meg\nlet c_lf = imag(i(vm)) / (2*pi*1e6)\n"
             + "print abs(c_lf)\n.endc\n.end\n")
-    log = sr.run(deck, name or f"blocks_pump_{round(v_lock * 1e4):05d}_f{fref / 1e6:.0f}")
+    log = run_op_retries(deck, name or f"blocks_pump_{round(v_lock * 1e4):05d}_f{fref / 1e6:.0f}")
     i_off, i_up, i_dn = (sr.meas(log, k) for k in ("i_off", "i_up", "i_dn"))
     c_lf = sr.meas(log, "abs(c_lf)")
+    if abs(i_off) > I_OFF_MAX:
+        raise sr.BenchError(f"blocks_pump at {v_lock:.4f} V: {i_off * 1e6:.1f} uA into vctrl with the switches off: "
+                            "the operating point is not a DC solution")
     icp_up, icp_dn = abs(i_up - i_off), abs(i_dn - i_off)
     if min(icp_up, icp_dn) < 50e-6:
         raise sr.BenchError(f"pump current too small: up {icp_up*1e6:.1f} uA, down {icp_dn*1e6:.1f} uA")
     return 0.5 * (icp_up + icp_dn), c_lf
 
 
+# ---- the block's charge cycles with vctrl held -------------------------------------------------------------------
+
+CHARGE_OFFSETS = (0.0, 0.0, -pb.D_SPE, -pb.D_SPE, pb.D_SPE, pb.D_SPE)   # asked pin offsets, cycle by cycle
+CHARGE_READ = (3, 1, 5)          # the cycles read, the second of each pair: -D_SPE, 0, +D_SPE
+_CHARGE = {}
+_CHARGE_LOCK = threading.Lock()
+
+
+def detector_nets():
+    """The detector's inner nets in the extracted block (Magic names them xpfd_*): the charge deck records them for
+    edge_noise's detector ramps."""
+    text = sr.cells_file().read_text(errors="replace")
+    m = re.search(r"^\.subckt\s+pfd_cp_vcdl\s[^\n]*\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise sr.BenchError("the extracted block pfd_cp_vcdl is not in the cells")
+    nets = sorted({w.lower() for ln in m.group(1).splitlines() for w in ln.split()[1:]
+                   if "=" not in w and w.lower().startswith("xpfd_")})
+    if not nets:
+        raise sr.BenchError("the extracted block has no detector nets (xpfd_*)")
+    return nets
+
+
+def charge_cycles(v_lock, vdd, code):
+    """The extracted block with vctrl held by a source at v_lock, the reference and the feedback through the loop's
+    drivers, the feedback through the line at `code` (the pump bench's pump.simulate: WARM_CYCLES held edges, the
+    line's delay read on the last, then the cycles at pin offsets CHARGE_OFFSETS), its detector's inner nets recorded
+    too (detector_nets); once a bench process (pump_incremental and edge_noise's pump and detector ask the same):
+    the waveforms, w["t0"] the cycles' base time (pump.cycle_start)."""
+    key = (round(v_lock, 4), code)
+    with _CHARGE_LOCK:
+        slot = _CHARGE.setdefault(key, {"lock": threading.Lock()})
+    with slot["lock"]:
+        if "w" not in slot:
+            name = f"blocks_q{round(v_lock * 1e4):05d}_c{code:02d}"
+            extra = tuple((n, f"v(xblk.{n})") for n in detector_nets())
+            slot["w"] = pb.simulate(name, list(CHARGE_OFFSETS), round(v_lock, 4), vdd, pb.TMAX_CHARGE, code=code,
+                                    extra=extra)
+        return slot["w"]
+
+
 def pump_incremental(v_lock, vdd, code):
     """The pump's gain as the loop sees it (design review K2) and the plant's equilibrium: (slope, offset).
-    The slope: the detector and pump at vctrl = v_lock (the pump bench's source-driven deck: its sources and kit
-    drivers, the pump on its bias, vctrl on a source), net charge per cycle at offsets -D_SPE, 0, +D_SPE; the
-    charge's change from -D_SPE to +D_SPE over the offsets' (charge per second of offset, A): the gain about the
-    zero-charge point, which the loop's errors straddle. (The slope of the one segment on the zero's side, as first
-    built, missed the ten transistor cycles' charge gain by 6.8 % at ff, where the two segments differ by 5 %: loop
-    bench runs.) The detector's reset timing depends on the edges' separation, so the slope is not the DC current.
+    The slope: the extracted block with vctrl held at v_lock (charge_cycles: the detector and pump working, the
+    reference and the feedback through the loop's drivers, the feedback through the line at `code`), net charge per
+    cycle into the vctrl source at pin offsets near -D_SPE, 0, +D_SPE; the charge's change from -D_SPE to +D_SPE over
+    the offsets' (charge per second of offset, A): the gain about the zero-charge point, which the loop's errors
+    straddle. (The slope of the one segment on the zero's side, as first built, missed the ten transistor cycles'
+    charge gain by 6.8 % at ff, where the two segments differ by 5 %: loop bench runs.) The detector's reset timing
+    depends on the edges' separation, so the slope is not the DC current. Until issue 23 the slope came from the
+    schematic detector and pump on sources (the pump bench's source-driven deck of then).
     The offset: the drawn block's zero-charge offset at v_lock with the line at `code`, the reference through the
     loop's driver and vctrl on C_lf (the pump bench's block decks, design review D2), the plant's equilibrium."""
-    # deck names to 0.1 mV, as the decks' own vctrl: the references' pumps run side by side (measure_at_lock)
-    name = f"blocks_q{round(v_lock * 1e4):05d}"
-    d = pb.D_SPE
-    w = pb.simulate(name, [0.0, 0.0, -d, -d, d, d], round(v_lock, 4), vdd, pb.TMAX_CHARGE)
-    ks = (3, 1, 5)
-    q = [pb.charge(w, k) for k in ks]
-    offs = [pb.pin_offset(w, k, vdd) for k in ks]
+    name = f"blocks_q{round(v_lock * 1e4):05d}_c{code:02d}"
+    w = charge_cycles(v_lock, vdd, code)
+    q = [pb.charge(w, k) for k in CHARGE_READ]
+    offs = [pb.pin_offset(w, k, vdd) for k in CHARGE_READ]
     try:
         e_src, _ = wave.zero_charge_offset(q, offs)
         e0, *_ = pb.block_zero(f"blocks_z{round(v_lock * 1e4):05d}_c{code:02d}", round(v_lock, 4), vdd, code)
     except ValueError as exc:
         raise sr.BenchError(f"{name}: {exc}") from exc
     print(f"# pump at {v_lock:.4f} V: zero-charge offset {e0 * 1e12:.2f} ps in the block (code {code}), "
-          f"{e_src * 1e12:.2f} ps with the detector's sources", flush=True)
+          f"{e_src * 1e12:.2f} ps with vctrl held; read offsets " + " / ".join(f"{o * 1e12:.1f}" for o in offs)
+          + " ps", flush=True)
     return (q[2] - q[0]) / (offs[2] - offs[0]), e0
 
 
@@ -279,7 +394,12 @@ def vctrl_load(band, v, vdd):
     """The oscillator's capacitance on vctrl at its DC point (AC, 1 MHz), with its loads and bias as in osc: the osc
     bench's deck with the pump taken out (its own capacitance is pump_gain's) and the source straight on vctrl."""
     top = osc._bench_top(band, v, hold=True)
-    swaps = [("xcp 0 vdd 0 vdd ib_cp vpre_lo vpre_mid vpre_hi 0 0 0 vctrl csw vdd 0 cp\n",
+    # the osc deck's pump on vctrl (the extracted block held, or until issue 23 the cp leaf): one instance line
+    pumps = [ln for ln in top.splitlines() if re.match(r"^x\S*\s", ln, re.I) and " vctrl " in f" {ln} "
+             and ln.split()[-1].lower() in ("cp", "pump_held", "pfd_cp_vcdl")]
+    if len(pumps) != 1:
+        raise sr.BenchError(f"osc deck: {len(pumps)} pump instances on vctrl, not one")
+    swaps = [(pumps[0] + "\n",
               "* the pump is out of this deck (its capacitance is measured apart); its bias output into 10 kohm\n"
               "rcp_l ib_cp 0 10k\n* C_sw, drawn beside C_lf in the pump's block, stays on the bias cell's csw\n"
               + bias_sc.csw_device()),
@@ -309,21 +429,36 @@ def divider_latency(band, v, vdd):
     """Tank crossing to the divided edge at fbdiv: cml_div2 -> c2c -> four tspc_div2, summed stage by stage
     (each stage's output edge less the latest input edge of the polarity that triggers it)."""
     name = div_name(band, v)
-    chain = ("xfd2 d4 d8 d8b vdd 0 tspc_div2\nxfd3 d8 d16 d16b vdd 0 tspc_div2\n"
-             "xfd4 d16 fbdiv fbdivb vdd 0 tspc_div2\n"
-             "* the line's input and the detector's fb pin\ncfb fbdiv 0 10f\n")
-    top = osc._bench_top(band, v)
-    if "xfd2 d4 d8 d8b vdd 0 tspc_div2\n" not in top or "xc2c dop don dclk vdd 0 c2c" not in top:
-        raise sr.BenchError("osc deck: the divider chain (cml_div2, c2c, tspc_div2) is not where expected")
-    top = top.replace("xfd2 d4 d8 d8b vdd 0 tspc_div2\n", chain)
-    deck = (f"* blocks: divider latency, band {band}, {v:.3f} V\n" + top
-            + f".ic v(outp)={osc.KICK[0]} v(outn)={osc.KICK[1]} "
-            + bias_sc.ic_terms(bias_sc.own_state(vdd)) + "\n.option method=trap\n"
-            + ".control\nset num_threads=1\nset wr_singlescale\n"
-            + f"tran {DIV_TSTEP:.3g} {DIV_TSTOP:.4g} 0 {DIV_TSTEP:.3g}\n"
-            + "let vt = v(outp) - v(outn)\nlet vd = v(dop) - v(don)\n"
-            + f"wrdata {name}.dat vt vd v(dclk) v(d4) v(d8) v(d16) v(fbdiv)\n.endc\n.end\n")
-    sr.run(deck, name)
+    # the osc deck's solver and rshunt entries in turn (osc.SOLVER_RETRIES, Sparse 1.3): with KLU this deck's transient
+    # stopped at its initial time point on the bias cell's pnp (xbias.xq1) after its operating point had converged;
+    # with Sparse it ran, 90 CPU-s, the tank at 6.395 GHz (band 9, 0.60 V, tt; hand runs of issue 23 with the
+    # extracted block in the osc deck)
+    for k, solver in enumerate(osc.SOLVER_RETRIES):
+        top = osc._bench_top(band, v, solver=solver)
+        if "xc2c dop don dclk vdd 0 c2c" not in top or "xfd2 d4 d8 d8b vdd 0 tspc_div2\n" not in top:
+            raise sr.BenchError("osc deck: the divider chain (cml_div2, c2c, tspc_div2) is not where expected")
+        if "xfd4 d16 fbdiv fbdivb vdd 0 tspc_div2\n" not in top:
+            # an osc deck with the chain's first two tspc_div2 only (until issue 23): the last two and fbdiv's load
+            top = top.replace("xfd2 d4 d8 d8b vdd 0 tspc_div2\n",
+                              "xfd2 d4 d8 d8b vdd 0 tspc_div2\nxfd3 d8 d16 d16b vdd 0 tspc_div2\n"
+                              "xfd4 d16 fbdiv fbdivb vdd 0 tspc_div2\n"
+                              "* the line's input and the detector's fb pin\ncfb fbdiv 0 10f\n")
+        # the osc bench's start (osc.sweep_deck's): the kick and the bias cell's state as .ic, the operating point
+        # from its guess (osc.op_guess, .nodeset; the plain start failed on the extracted block in the deck, and the
+        # pseudo-transient's end is no DC point: a hand run of this deck from it read the tank at 6.86 GHz, band 9
+        # at 0.60 V, hand run of issue 23)
+        deck = (f"* blocks: divider latency, band {band}, {v:.3f} V\n" + top + osc.op_guess() + osc._kick()
+                + ".control\nset num_threads=1\nset wr_singlescale\n"
+                + f"tran {DIV_TSTEP:.3g} {DIV_TSTOP:.4g} 0 {DIV_TSTEP:.3g}\n"
+                + "let vt = v(outp) - v(outn)\nlet vd = v(dop) - v(don)\n"
+                + f"wrdata {name}.dat vt vd v(dclk) v(d4) v(d8) v(d16) v(fbdiv)\n.endc\n.end\n")
+        try:
+            sr.run(deck, name)
+            break
+        except sr.BenchError as exc:
+            if k + 1 == len(osc.SOLVER_RETRIES) or "timestep too small" not in str(exc).lower():
+                raise
+            print(f"# {name}: step too small; run again with rshunt {osc.SOLVER_RETRIES[k + 1][0]}", flush=True)
     d = sr.load(f"{name}.dat")
     t = d[:, 0]
     vt, vd, dclk, d4, d8, d16, fb = (d[:, k] for k in range(1, 8))

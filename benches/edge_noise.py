@@ -1,26 +1,30 @@
 """edge_noise: the charge pump's noise current and the divider's and detector's edge jitter, for the jitter estimate
 (Woolatch architecture, Model: noise; design review K4). Called once a corner by the model bench:
 
-  pump(vdd, v_lock, tag)            -> {"f", "s_on", "s_off", "t_on", ...}   noise current into vctrl, A^2/Hz
+  pump(vdd, v_lock, code, tag)      -> {"f", "s_on", "s_off", "t_on", ...}   noise current into vctrl, A^2/Hz
   divider(vdd, band, v_lock, tag)   -> {"sigma": s rms per feedback edge, "parts": {ramp: s}, "lf": (f, S_t)}
-  detector(vdd, tag)                -> {"sigma": s rms per reference cycle, "parts": {ramp: s}, "lf": (f, S_t)}
+  detector(vdd, v_lock, code, tag)  -> {"sigma": s rms per reference cycle, "parts": {ramp: s}, "lf": (f, S_t)}
 The arithmetic that turns them into timing noise at the detector and jitter at the output is model/noise.py's.
 
-Pump. The pump (cp with its replica amplifier, ib_cp from the bias cell with its switched-capacitor reference held at
-its settled state, benches/bias_sc.py) with its switches held static and vctrl held at v_lock. .noise has a voltage
-output only, so vctrl is held by a DC source whose current a current-controlled voltage source (H, 1 ohm, noiseless
-as every controlled source in ngspice) turns into the output voltage: v(o) = 1 ohm x the current into vctrl, so the
-output density in V/sqrt(Hz) is the current's in A/sqrt(Hz) (tests/test_edge_noise.py: a resistor's 4kT/R). Every
-element on vctrl sees the held source, so all of the pump's noise current into the node flows through it. Four
-states in one deck: up and dn both on (s_on, as during the detector's reset pulse in lock), up alone, dn alone,
-both off (s_off, the off switches' and the hold path's noise, always there). In .noise the held nodes of the
-switched-capacitor reference are AC ground: ib_cp's own noise from that reference is not in these figures (its output
-mirror and the pump's mirrors are). t_on is the on-time per cycle in lock: the longer of the up and dn pulses at
-zero offset at v_lock, from the pump bench's charge deck at v_lock (the model bench's blocks_q deck, the same deck
-text, so the simulation cache gives it): upb low (the up switch on vctrl) and dn high, at vdd/2; t_up and t_dn are
-returned as well. In lock the two currents' on-times agree (zero net charge), so both sources are on together and
-s_on, not s_up + s_dn, is the noise: s_on lies below the sum (at tt, 35 pA/rtHz at 1 MHz against 112 and 107 for
-up and dn alone) because the noise the two sources share (ib_cp's mirror, the replica loop) cancels in the net.
+Pump. The extracted block pfd_cp_vcdl (its pump with the replica amplifier, C_lf and the line's V-to-I input on
+vctrl, as drawn) with its pump's four switch gates on sources (benches/blocks.py switched_block: the nets up, upb, dn
+and dnb made pins, the detector's own drivers overridden), ib_cp from the bias cell with its switched-capacitor
+reference held at its settled state (benches/bias_sc.py), hold low (the preset switch open), vctrl held at v_lock.
+.noise has a voltage output only, so vctrl is held by a DC source whose current a current-controlled voltage source
+(H, 1 ohm, noiseless as every controlled source in ngspice) turns into the output voltage: v(o) = 1 ohm x the current
+into vctrl, so the output density in V/sqrt(Hz) is the current's in A/sqrt(Hz) (tests/test_edge_noise.py: a
+resistor's 4kT/R). Every element on vctrl sees the held source, so all of the block's noise current into the node
+flows through it. Four states in one deck: up and dn both on (s_on, as during the detector's reset pulse in lock), up
+alone, dn alone, both off (s_off, the off switches' and the hold path's noise, always there). The deck runs on
+ngspice's default solver (ngspice 45 has no .noise with KLU). In .noise the held nodes of the switched-capacitor
+reference are AC ground: ib_cp's own noise from that reference is not in these figures (its output mirror and the
+pump's mirrors are). t_on is the on-time per cycle in lock: the longer of the up and dn pulses at zero offset at
+v_lock, from the block's charge cycles at v_lock and the rule's code (blocks.charge_cycles, the deck of the model
+bench's pump_incremental, simulated once a bench): upb low (the up switch on vctrl) and dn high, at vdd/2; t_up and
+t_dn are returned as well. In lock the two currents' on-times agree (zero net charge), so both sources are on
+together and s_on, not s_up + s_dn, is the noise: s_on lies below the sum (at tt on the schematic pump, 35 pA/rtHz at
+1 MHz against 112 and 107 for up and dn alone) because the noise the two sources share (ib_cp's mirror, the replica
+loop) cancels in the net. Until issue 23 the deck held the schematic pump (cp) alone.
 
 Edges (divider and detector). Each ramp on the path of the edge that is used is one estimate:
   CMOS node   sigma^2 = S_i t_tr / (2 I^2): the node's charge noise over its ramp, (S_i / 2) t_tr as a two-sided
@@ -47,17 +51,20 @@ latency deck, benches/blocks.py divider_latency, at that band and lock voltage) 
 tspc_div2 as spice/pll.spice wires them, the last loaded by the line's input (its kit nand2 and 2 fF of wire); the
 used edge is the last rising edge at fbdiv, followed back stage by stage. (At tt, band 9, 0.598 V, the sine gives
 the divider's slopes of the tank-driven deck within 0.6 %: cml_div2's output 12.15 against 12.22 V/ns, c2c's
-output 35.40 against 35.51 V/ns; a hand comparison of the two decks' waveforms.) The detector in the pump bench's deck at
-0.60 V (its sources and kit drivers, pump and bias), two cycles at zero offset, the second read.
+output 35.40 against 35.51 V/ns; a hand comparison of the two decks' waveforms.)
+The detector in the extracted block (pfd_cp_vcdl, its nets as Magic names them: xpfd_qu for the schematic's qu),
+from the block's charge cycles at the 200 MHz lock voltage and the rule's code (blocks.charge_cycles: the reference
+and the feedback through the loop's drivers, the feedback through the line, vctrl held, the detector's inner nets
+recorded), the cycle at zero offset read; each ramp's channel-connected devices copied from the extraction (one line
+a finger, as extracted). Until issue 23 the schematic detector in the pump bench's source-driven deck at 0.60 V.
 
 Timing noise at the detector and its path to the output: model/noise.py (pump, edge, budget).
 
 Every deck prints its CPU time (# deck NAME: N CPU-s, benches/spicerun.py). Decks: TAG_pump (op and four .noise),
 TAG_divtr (a 12 ns transient of the divider), TAG_cml (op and .noise), TAG_divnoise (the ramps' devices: op and one
-.noise each), TAG_pfdtr (two reference cycles), TAG_pfdnoise.
+.noise each), TAG_pfdnoise (the detector's ramps; its transient is blocks.charge_cycles' deck, blocks_qNNNNN_cNN).
 """
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -82,9 +89,6 @@ BIAS_LOADS = ("cvvar vvar 0 1p\nrl_vco ib_vco 0 2.4k\n"
               "* the bias outputs of blocks not in a deck end in resistors, as in benches/blocks.py\n")
 DIV_TSTOP = 12e-9                  # divider transient: two 200 MHz edges at fbdiv after the chain has started
 DIV_TSTEP = 2.0e-12
-PFD_TMAX = "4p"                    # detector transient: about 5 steps on a 20 ps ramp
-PFD_VCTRL = 0.60
-PFD_TSTOP = pb.T0 + pb.TREF + 1.5e-9    # the second cycle's edges and their reset
 
 
 # ---- the current output for .noise -----------------------------------------------------------------------------
@@ -325,25 +329,27 @@ def noise_of_ramps(ramps, values_at, vdd, name):
 
 # ---- pump --------------------------------------------------------------------------------------------------------
 
-def pump(vdd, v_lock, tag="edge"):
+def pump(vdd, v_lock, code, tag="edge"):
+    import blocks
     name = f"{tag}_pump"
     states = (("on", vdd, vdd), ("up", vdd, 0.0), ("dn", 0.0, vdd), ("off", 0.0, 0.0))
     ctl = []
     for k, (st, u, d) in enumerate(states):
         ctl += [f"alter vup dc={u}", f"alter vupb dc={vdd - u}", f"alter vdn dc={d}", f"alter vdnb dc={vdd - d}",
-                "op", f"print i(vctl)",
+                "op", f"let i_{st} = i(vctl)", f"print i_{st}",
                 f"noise v(o_ctl) vctl {SWEEP}", f"setplot noise{2 * k + 1}", f"wrdata {name}_{st}.txt onoise_spectrum"]
-    deck = (f"* edge_noise: the pump's noise current into vctrl at {v_lock:.4f} V\n" + sr.preamble()
-            + f"vdd vdd 0 {vdd}\nvpd pd 0 0\n"
-            + "xbias 0 pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar csw vdd 0 bias\n"
-            + bias_sc.hold_lines(bias_sc.state_for(FREF, vdd, 0.25 / FREF))
-            + BIAS_LOADS + "rl_div ib_div 0 10k\nrl_buf ib_buf 0 10k\nrl_vcdl ib_vcdl 0 10k\n"
-            + f"vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
-            + "vs1 vsel1 0 0\nvs0 vsel0 0 0\nvhold hold 0 0\n"
-            + "xcp up upb dn dnb ib_cp vpre_lo vpre_mid vpre_hi vsel1 vsel0 hold vctrl csw vdd 0 cp\n"
-            + current_output("vctrl", round(v_lock, 4), "ctl")
-            + ".control\nset num_threads=1\n" + "\n".join(ctl) + "\n.endc\n.end\n")
-    sr.run(deck, name)
+    # the extracted block with its pump's switch gates on sources (blocks.switched_block), as blocks.pump_gain's deck;
+    # the default solver (ngspice 45 has no .noise with KLU)
+    deck = (f"* edge_noise: the extracted block's pump, its noise current into vctrl at {v_lock:.4f} V\n"
+            + "{option}" + sr.preamble()
+            + blocks.switched_pump_lines(vdd, bias_sc.state_for(FREF, vdd, 0.25 / FREF),
+                                         current_output("vctrl", round(v_lock, 4), "ctl"))
+            + ".control\nset num_threads=1\n{op}" + "\n".join(ctl) + "\n.endc\n.end\n")
+    log = blocks.run_op_retries(deck, name)
+    i_off = sr.meas(log, "i_off")
+    if abs(i_off) > blocks.I_OFF_MAX:
+        raise sr.BenchError(f"{name}: {i_off * 1e6:.1f} uA into vctrl with the switches off: the operating point is "
+                            "not a DC solution")
     res = {}
     f0 = None
     for st, _, _ in states:
@@ -352,17 +358,19 @@ def pump(vdd, v_lock, tag="edge"):
             raise sr.BenchError(f"{name}: the four spectra are not on one frequency grid")
         f0 = f
         res[f"s_{st}"] = psd
-    # the on-time in lock: the pump bench's charge deck at v_lock (the model bench's blocks_q deck), zero offset
-    d = pb.D_SPE
-    # the name and deck of benches/blocks.py pump_incremental's at the same vctrl: one simulation
-    w = pb.simulate(f"blocks_q{round(v_lock * 1e4):05d}", [0.0, 0.0, -d, -d, d, d], round(v_lock, 4), vdd,
-                    pb.TMAX_CHARGE)
+    # the on-time in lock: the block's charge cycles at v_lock and the rule's code (blocks.charge_cycles, the deck of
+    # the model bench's pump_incremental, simulated once), the cycle at zero offset
+    w = blocks.charge_cycles(v_lock, vdd, code)
+    k0 = blocks.CHARGE_READ[1]
     # the up current into vctrl flows while upb (the gate of the up switch on vctrl) is low, the down current while
     # dn is high: those are the pump's on-times (up itself drives the switch to the dummy node and ends earlier:
-    # at tt, 0.598 V, up is high for 100 ps, upb low for 168 ps, dn high for 169 ps)
-    t_up, _ = pb.pulse({"t": w["t"], "upbn": vdd - w["upb"], "ref": w["ref"]}, "upbn", 1, vdd)
-    t_dn, _ = pb.pulse(w, "dn", 1, vdd)
-    res.update(f=f0, t_on=max(t_up, t_dn), t_up=t_up, t_dn=t_dn)
+    # at tt, 0.598 V, on the schematic detector and pump, up was high for 100 ps, upb low for 168 ps, dn high for
+    # 169 ps)
+    t_up, _ = pb.pulse({"t": w["t"], "upbn": vdd - w["upb"], "ref": w["ref"], "t0": w["t0"]}, "upbn", k0, vdd)
+    t_dn, _ = pb.pulse(w, "dn", k0, vdd)
+    res.update(f=f0, t_on=max(t_up, t_dn), t_up=t_up, t_dn=t_dn, offset=pb.pin_offset(w, k0, vdd))
+    print(f"# pump on-times at {v_lock:.4f} V, code {code}: upb low {t_up * 1e12:.1f} ps, dn high {t_dn * 1e12:.1f} ps "
+          f"at a pin offset of {res['offset'] * 1e12:.1f} ps", flush=True)
     return res
 
 
@@ -488,32 +496,24 @@ def divider(vdd, band, v_lock, tag="edge"):
 
 # ---- detector ----------------------------------------------------------------------------------------------------
 
-def detector(vdd, tag="edge"):
-    conn = {"ref": "ref", "fbd": "fbd", "hold": "hold", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
-            "near": "near"}
-    vec = probes("xpfd", "pfd", conn)
-    keys = sorted(set(vec.values()))
-    name_tr = f"{tag}_pfdtr"
-    deck = pb.deck(name_tr, [0.0, 0.0], PFD_VCTRL, vdd, PFD_TMAX,
-                   probes=" ".join(f"v({k})" for k in keys))
-    # the second cycle's pulses have ended 1.5 ns after its edges: the run stops there (at the deck's own stop,
-    # 11.5 ns, a 4 ps ceiling failed at tt on its very last point: 'timestep too small', vctrl#branch)
-    deck, n = re.subn(r"^tran 1p \S+ 0 " + PFD_TMAX + "$", f"tran 1p {PFD_TSTOP:.4e} 0 {PFD_TMAX}", deck, flags=re.M)
-    if n != 1:
-        raise sr.BenchError("the pump bench's deck has no single tran line to shorten")
-    sr.run(deck, name_tr)
-    a = sr.load(f"{name_tr}.txt")
-    if a.shape[1] != 2 * len(keys):
-        raise sr.BenchError(f"{name_tr}.txt holds {a.shape[1]} columns, not {2 * len(keys)}")
-    t = a[:, 0]
-    w = {k: a[:, 2 * j + 1] for j, k in enumerate(keys)}
-    lo = pb.cycle_start(1)
+BLOCK = "pfd_cp_vcdl"
+
+
+def detector(vdd, v_lock, code, tag="edge"):
+    import blocks
+    # the extracted block's charge cycles at v_lock and the rule's code (blocks.charge_cycles: the reference and the
+    # feedback through the loop's drivers, vctrl held, the detector's inner nets recorded), the cycle at zero offset
+    w = blocks.charge_cycles(v_lock, vdd, code)
+    t = w["t"]
+    k0 = blocks.CHARGE_READ[1]
+    lo = pb.cycle_start(k0, w["t0"])
+    name_tr = f"blocks_q{round(v_lock * 1e4):05d}_c{code:02d}"
 
     def edge(key):
         tc = wave.crossings(t, w[key], vdd / 2, True)
         tc = tc[tc > lo]
         if tc.size == 0:
-            raise sr.BenchError(f"{name_tr}: no rising {key} in the second cycle")
+            raise sr.BenchError(f"{name_tr}: no rising {key} in cycle {k0}")
         return float(tc[0])
 
     t_ref, t_fbd = edge("ref"), edge("fbd")
@@ -530,28 +530,34 @@ def detector(vdd, tag="edge"):
     upb_rise = first("upb", True, upb_fall)
     dn_rise = first("dn", True, t_fbd)
     dn_fall = first("dn", False, dn_rise)
-    v = vec
+    # the detector's nodes as Magic names them in the extracted block (the schematic's qu is xpfd_qu; upb and dn, the
+    # pump's switch gates, keep their names)
+    c = BLOCK
     paths = {
-        "up start": (upb_fall, [("up start: upb", "pfd", "upb", False, "upb"),
-                                ("up start: qu", "pfd", "qu", True, v["qu"]),
-                                ("up start: qun", "pfd", "qun", False, v["qun"])]),
-        "up end": (upb_rise, [("up end: upb", "pfd", "upb", True, "upb"),
-                              ("up end: qu", "pfd", "qu", False, v["qu"]),
-                              ("up end: qun", "pfd", "qun", True, v["qun"]),
-                              ("up end: xu", "pfd", "xu", False, v["xu"])]),
-        "dn start": (dn_rise, [("dn start: dn", "pfd", "dn", True, "dn"),
-                               ("dn start: qdn", "pfd", "qdn", False, v["qdn"])]),
-        "dn end": (dn_fall, [("dn end: dn", "pfd", "dn", False, "dn"),
-                             ("dn end: qdn", "pfd", "qdn", True, v["qdn"]),
-                             ("dn end: xd", "pfd", "xd", False, v["xd"])]),
+        "up start": (upb_fall, [("up start: upb", c, "upb", False, "upb"),
+                                ("up start: qu", c, "xpfd_qu", True, "xpfd_qu"),
+                                ("up start: qun", c, "xpfd_qun", False, "xpfd_qun")]),
+        "up end": (upb_rise, [("up end: upb", c, "upb", True, "upb"),
+                              ("up end: qu", c, "xpfd_qu", False, "xpfd_qu"),
+                              ("up end: qun", c, "xpfd_qun", True, "xpfd_qun"),
+                              ("up end: xu", c, "xpfd_xu", False, "xpfd_xu")]),
+        "dn start": (dn_rise, [("dn start: dn", c, "dn", True, "dn"),
+                               ("dn start: qdn", c, "xpfd_qdn", False, "xpfd_qdn")]),
+        "dn end": (dn_fall, [("dn end: dn", c, "dn", False, "dn"),
+                             ("dn end: qdn", c, "xpfd_qdn", True, "xpfd_qdn"),
+                             ("dn end: xd", c, "xpfd_xd", False, "xpfd_xd")]),
     }
     ramps = []
     for _, (t_end, path) in paths.items():
         ramps += path_ramps(t, w, path, t_end + 1e-15)
 
+    skip = {"t", "t0", "ictrl", "iddp", "vctrl"}
+
     def values_at(label, tc):
-        vals = {n: float(np.interp(tc, t, w[k])) for n, k in vec.items()}
-        vals["vdd"] = vdd
+        # every recorded node of the block (its pins and the detector's inner nets) at the crossing; hold is low
+        # from before the cycles (pump.block_session releases it 1.5 ns before the first)
+        vals = {n: float(np.interp(tc, t, v)) for n, v in w.items() if n not in skip}
+        vals.update(vdd=vdd, hold=0.0)
         return vals
 
     rn = noise_of_ramps(ramps, values_at, vdd, f"{tag}_pfdnoise")

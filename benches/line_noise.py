@@ -6,19 +6,24 @@ voltage; each runs plain ngspice decks in $SIGNOFF_DIR through benches/spicerun.
   stages(vdd, code, v_lock, tag) -> {"sigma": s rms per feedback edge, ...}
 
 Method (all decks hold one copy of the line on its own bias cell, as the vcdl bench sets it up: benches/vcdl.py
-line()):
+line(), the line inside the extracted block held as spice/held.spice's line_held: detector cleared, pump off with
+its preset switch carrying no current, the deck's source on vctrl; the pump and detector add no noise at the output,
+vctrl being a source, and their devices' noise, if any, falls in "other"):
 
-1. Ramp (transient, `linenoise_ramp_*`): the line at the code and v_lock passes two 200 MHz pulses; on the second
-   rising input edge, each stage's output ramp is read: t_tr, the time its starving current takes to move the
-   output from the rail to vdd/2 (the 5 %-50 % interval of the ramp, extrapolated to the rail as a straight ramp:
-   ramp_time()), and the voltage on the starving devices' drains (n1..n8, p1..p8) over that interval. A rising edge
-   at `out` (the edge the detector uses) is four falling stage outputs (s1, s3, s5, s7: the NMOS starving pair sets
-   them) and four rising ones (s2 .. s8: the PMOS pair), then outb falling and out rising in the unstarved buffer.
+1. Ramp (transient, `linenoise_ramp_*`, stopped once the second pulse is through): the line at the code and v_lock
+   passes two 200 MHz pulses; on the second rising input edge, each stage's output ramp is read: t_tr, the time its
+   starving current takes to move the output from the rail to vdd/2 (the 5 %-50 % interval of the ramp,
+   extrapolated to the rail as a straight ramp: ramp_time()), and the voltage on the starving devices' drains
+   (n1..n8, p1..p8) over that interval. A rising edge at `out` (the edge the detector uses) is four falling stage
+   outputs (s1, s3, s5, s7: the NMOS starving pair sets them) and four rising ones (s2 .. s8: the PMOS pair), then
+   outb falling and out rising in the unstarved buffer.
 
 2. Gains (op and .ac at 1 kHz, `linenoise_gain_*`): replica starving devices, added in the deck (never in the cell)
-   on the cell's own gate lines, as one stage's NMOS pair (XMSN1 on vbnd, XMSNF1 on vbnf) and PMOS pair (XMSP1 on
-   vbpd, XMSPF1 on vbpf), their sizes read from the netlist (replicas()), each drain held at the ramp's mean drain voltage of its type by a source that senses its
-   current. The op gives the pairs' currents I_n, I_p; the .ac from vctrl gives their gains g_n, g_p (A/V, signed).
+   on the line's own gate lines, as one stage's NMOS pair (MSN1 on vbnd, MSNF1 on vbnf) and PMOS pair (MSP1 on
+   vbpd, MSPF1 on vbpf), each every finger of that device as the extraction draws it (replicas(): sizes and drain
+   and source areas as extracted, each stage's fingers checked equal to stage 1's), each drain held at the ramp's
+   mean drain voltage of its type by a source that senses its current. The op gives the pairs' currents I_n, I_p;
+   the .ac from vctrl gives their gains g_n, g_p (A/V, signed).
 
 3. Noise (`linenoise_noise_*`): the same deck with the four sensed currents summed into one output by noiseless
    CCVS (H elements), out = w_n (i_nd + i_nf) + w_p (i_pd + i_pf), w = c / g (weights()), where c_n, c_p are the
@@ -31,10 +36,11 @@ line()):
    The delay noise is Kd^2 s_veq with the measured Kd.
 
    Parts (ngspice's noise per device, with ptspersum = 1; each a PSD at the output, the devices' sources being
-   independent): "dc" the DC branch of the line (ib_vcdl's diode to the filtered gate lines vbnd, vbpd), "fast" the
-   fast chain (vctrl's V-to-I, its diodes, the standing current and the trim legs to vbnf, vbpf), "bias" the bias
-   cell (ib_vcdl and its core), "stage_flicker" the replica devices' own flicker, and "other" the rest of the deck
-   (its loads, the source's resistor, the line's idle gates): total minus the listed parts.
+   independent; the extraction's devices classed by the nets their channels join, PART_NETS): "dc" the DC branch of
+   the line (ib_vcdl's diode to the filtered gate lines vbnd, vbpd), "fast" the fast chain (vctrl's V-to-I, its
+   diodes, the standing current and the trim legs to vbnf, vbpf), "bias" the bias cell (ib_vcdl and its core),
+   "stage_flicker" the replica devices' own flicker, and "other" the rest of the deck (its loads, the source's
+   resistor, the line's idle devices, the held detector and pump): total minus the listed parts.
    The replica devices' own noise is not common to the stages: each of the four stages of a type has its own pair, so
    that part is scaled by 1/4 (independent stages: 4 a_1^2 S against (4 a_1)^2 S if common), and only its flicker
    (the device's noise less its white level, taken at F_WHITE) is kept here, the white part being the stages' edge
@@ -79,22 +85,45 @@ N_PER_TYPE = 4                   # stages a rising edge at `out` passes with eac
 TMAX_RAMP = 10e-12               # step ceiling of the ramp deck (ramps of 200-300 ps)
 GAIN_TOL = 0.02                  # the weighted output's gain from vctrl must be 1 within this
 
-# The replicas copy one stage's starving pairs (XMSN1/XMSNF1 on vbnd/vbnf, XMSP1/XMSPF1 on vbpd/vbpf) and the output
-# buffer's switching devices (XMNO1 for outb falling, XMPO2 for out rising), their sizes read from the netlist; every
-# stage's pair must have stage 1's sizes. The buffer's gates are held at the rail that turns them on.
-REPLICA_OF = {"nd": ("XMSN", "vbnd"), "nf": ("XMSNF", "vbnf"), "pd": ("XMSP", "vbpd"), "pf": ("XMSPF", "vbpf"),
-              "bn": ("XMNO1", "vdd"), "bp": ("XMPO2", "0")}
+# The line in the decks: vcdl.line()'s held block xl_0 (spice/held.spice line_held), its extracted block xl_0.xblk;
+# Magic names the line's inner nets by the level's instance, xvcdl_NET (NET as in cells/vcdl.sch). The line's ports
+# are the block's: in = fbin, out = fbd, and vctrl, t3..t0, ring, ib_vcdl, vdd, vss.
+LINE = "xl_0.xblk"
+NET = "xvcdl_"
+
+
+def line_node(net):
+    """The deck's name of one of the line's inner nets (cells/vcdl.sch's name), or of its output (out: fbd)."""
+    return "o_0" if net == "out" else f"{LINE}.{NET}{net}"
+
+
+# The replicas copy one stage's starving pairs (MSN1/MSNF1 on vbnd/vbnf from n1, MSP1/MSPF1 on vbpd/vbpf from p1) and
+# the output buffer's switching devices (MNO1 on s8 from outb, for outb falling; MPO2 on outb from out, for out rising),
+# as the extraction draws them: every finger of the device (model, gate, its drain net and the supply), sizes and
+# drain/source areas as extracted (replicas()); every stage's pair must have stage 1's fingers. The buffer's gates are
+# held at the rail that turns them on. key: (model, gate net, drain net with {k} for the stage, supply).
+REPLICA_OF = {"nd": ("sg13_lv_nmos", "vbnd", "n{k}", "vss"), "nf": ("sg13_lv_nmos", "vbnf", "n{k}", "vss"),
+              "pd": ("sg13_lv_pmos", "vbpd", "p{k}", "vdd"), "pf": ("sg13_lv_pmos", "vbpf", "p{k}", "vdd"),
+              "bn": ("sg13_lv_nmos", "s8", "outb", "vss"), "bp": ("sg13_lv_pmos", "outb", "out", "vdd")}
+REPLICA_GATE = {"bn": "vdd", "bp": "0"}
 W_BUFFER = 1e-3                  # V/A: the buffer replicas' weight in the noise output (read back per device;
                                  # their share of the output is about 1e-26 V^2/Hz against 1e-15 and more)
 
-# The line's devices by part (names as in cells/vcdl.sch, upper case). A device of the cell in none of these sets
-# stops the bench: a changed cell must be classed here.
-DC_BRANCH = {"XMNR", "XRNR", "XMN0", "XRN0", "XMPD", "XRPD", "XRPF", "XMPB", "XRPB", "XMNB", "XRNF", "XMNM", "XMPBD",
-             "XRPF2"} | {f"X{p}{k}" for p in ("MSW", "RT", "MPT") for k in range(4)}
-FAST_CHAIN = {"XMFA", "XRFA", "XMFB", "XRFB", "XMPF", "XMPFB", "XMNF", "XMNFM", "XMPFD", "XRSF", "XMNS", "XRNS",
-              "XMPY", "XRPY"} | {f"X{p}{k}" for p in ("MSF", "MPF") for k in range(4)}
-IDLE = ({"XMPTM", "XRPT", "XMNT", "XI1", "XI2", "XI3", "XG1", "XG2", "XG3", "XMPO1", "XMNO1", "XMPO2", "XMNO2"}
-        | {f"X{p}{k}" for p in ("MSP", "MSPF", "MP", "MN", "MSN", "MSNF") for k in range(1, 9)})
+# The line's devices by part, told by the nets their channels join (a MOS device's drain and source, a resistor's two
+# ends; the supplies and the line's input ports left out; names as in cells/vcdl.sch, out = fbd). The extraction has
+# no device names of the schematic, so the parts are its nets: "dc" the DC branch (MNR, MN0, MPD, RPF, MPB, the trim
+# legs MSWk/RTk/MPTk, MNB, RNF, MNM, MPBD, RPF2 and their resistors), "fast" the fast chain (MFA, MFB, MPF, MPFB, MNF,
+# MNFM, MPFD, RSF, MNS, MPY, the trim legs MSFk/MPFk and their resistors), "idle" the devices idle at DC (the start
+# timer MPTM/MNT, the stages, the output buffer, the kit gates at the input and the ring). A device of the line (one
+# with a terminal on a net of the line) whose channel nets lie in none of these sets, or in two, stops the bench:
+# a changed cell must be classed here.
+PART_NETS = {
+    "dc": {"nr", "n0", "vpd", "zd", "vpdf", "zb", "vbnd0", "vbnd", "vbpd0", "vbpd"} | {f"{p}{k}" for p in "yz"
+                                                                                     for k in range(4)},
+    "fast": {"vpf", "nfa", "nfb", "vbnf", "vbpf", "vbs", "ns", "zy"} | {f"yf{k}" for k in range(4)},
+    "idle": ({"vt", "zt", "outb", "out", "ringb", "na", "nb", "lin", "en", "vtb", "xg1_net1", "xg2_net1", "xg3_net1"}
+             | {f"{p}{k}" for p in "snp" for k in range(1, 9)}),
+}
 # ngspice's name of a device's total noise in the noise1 plot, by its model (kit 0.3.0, ngspice 45)
 NOISE_NAME = {"sg13_lv_nmos": "onoise_n.{p}.nsg13_lv_nmos", "sg13_lv_pmos": "onoise_n.{p}.nsg13_lv_pmos",
               "rppd": "onoise_n.{p}.nr1", "pnpmpa": "onoise_q.{p}.qpnpmpa", "cap_cmim": None}
@@ -194,26 +223,58 @@ def flicker_part(s, s_white):
 
 # ---- the decks -------------------------------------------------------------------------------------------------
 
-def _line_devices(text, cell):
-    """[(instance name upper case, model lower case)] of a subcircuit's X devices in the netlist."""
+def _subckt_lines(text, cell):
+    """The joined lines of a subcircuit in the netlist (continuations joined), header and .ends left out."""
     m = re.search(rf"^\s*\.subckt\s+{cell}\s.*?^\s*\.ends", text, re.M | re.S | re.I)
     if not m:
         raise sr.BenchError(f"cell {cell} is not in the netlist")
+    return sr._joined(m.group(0))[1:-1]
+
+
+def _line_devices(text, cell):
+    """[(instance name upper case, model lower case, nets)] of a subcircuit's X devices in the netlist."""
     out = []
-    for ln in m.group(0).splitlines()[1:]:
+    for ln in _subckt_lines(text, cell):
         toks = ln.split()
         if not toks or not toks[0][:1].lower() == "x":
             continue
-        model = [x for x in toks if "=" not in x][-1].lower()
-        out.append((toks[0].upper(), model))
+        pos = [x for x in toks if "=" not in x]
+        out.append((toks[0].upper(), pos[-1].lower(), [x.lower() for x in pos[1:-1]]))
     return out
+
+
+def _net_name(net):
+    """A block net as cells/vcdl.sch names it (xvcdl_vbnd -> vbnd, fbd -> out), or None if it is not the line's."""
+    if net.startswith(NET):
+        return net[len(NET):]
+    return "out" if net == "fbd" else None
+
+
+def line_part(model, nets):
+    """The part (PART_NETS) of one extracted device of the block, or None if it is not the line's: a device is the
+    line's when a terminal (for a MOS device its drain, gate or source) is one of the line's inner nets or out
+    (fbd) is on its channel. Raises when a device of the line has its channel in no part or in two."""
+    if model.startswith("sg13_lv_"):
+        chan, other = (nets[0], nets[2]), (nets[1],)
+    else:                                          # a resistor's or capacitor's two ends (the third a resistor's bulk)
+        chan, other = tuple(nets[:2]), ()
+    names = [_net_name(n) for n in chan]
+    if not any(n and n != "out" for n in names + [_net_name(n) for n in other]) and "out" not in names:
+        return None
+    parts = {p for n in names if n for p, nets_p in PART_NETS.items() if n in nets_p}
+    unknown = [n for n in names if n and not any(n in q for q in PART_NETS.values())]
+    if unknown or len(parts) != 1:
+        where = "no part" if not parts or unknown else "two parts"
+        raise sr.BenchError(f"line noise: a {model} of the line on {' '.join(nets)} is in {where} (PART_NETS in "
+                            "benches/line_noise.py)")
+    return parts.pop()
 
 
 def _noise_names(path, devices):
     """{instance: ngspice noise vector} of the devices that have noise (kit gates left to the rest)."""
     out = {}
-    for inst, model in devices:
-        if model.startswith("sg13g2_"):        # a kit gate (the line's idle input and ring gates): in "other"
+    for inst, model, *_ in devices:
+        if model.startswith("sg13g2_"):        # a kit gate (the bias cell's, if any): in "other"
             continue
         if model not in NOISE_NAME:
             raise sr.BenchError(f"{path}.{inst}: model {model} has no known noise vector name in benches/line_noise.py")
@@ -232,10 +293,12 @@ def ramp(vdd, code, v, tag):
     drain voltages of the starving devices over their ramps), "t_n", "t_p" (sums of t_tr by type)}."""
     name = f"linenoise_ramp_{_tag(code, v, tag)}"
     d = vcdl.head(vdd, f"line ramps, code {code}, vctrl {v} V") + vcdl.source("src", vdd, vcdl.T_FIRST, count=2)
-    d += f"vc0 vc0 0 {v}\n" + vcdl.line("0", "src", "vc0", code)
-    nodes = ["in_0"] + [f"xl_0.{p}{k}" for k in range(1, 9) for p in "snp"] + ["xl_0.outb", "o_0"]
+    d += f"vc0 vc0 0 {v}\n" + vcdl.line("0", "src", "vc0", code) + vcdl.edge_counter("cnt0", "o_0", vdd)
+    nodes = ["in_0"] + [line_node(f"{p}{k}") for k in range(1, 9) for p in "snp"] + [line_node("outb"), "o_0"]
     saves = [f"v({n})" for n in nodes]
-    vcdl.run(vcdl.control(d, "5p", vcdl.T_SWEEP, TMAX_RAMP, name, saves), name)
+    # the run ends once the second pulse is through (the output's rising edge read last), as the vcdl bench's sweep
+    # decks do; T_SWEEP bounds it
+    vcdl.run(vcdl.control(d, "5p", vcdl.T_SWEEP, TMAX_RAMP, name, saves, stop="v(cnt0) > 1.9"), name)
     col = vcdl.columns(f"{name}.dat")
     t = col["time"]
     tin = wave.crossings(t, col["v(in_0)"], vdd / 2, True)
@@ -248,15 +311,15 @@ def ramp(vdd, code, v, tag):
         for k in range(1, 9):
             rising = k % 2 == 0                # s1 falls on a rising input (lin follows in through two NANDs)
             kind = "p" if rising else "n"
-            t_tr, t5, t50 = ramp_time(t, col[f"v(xl_0.s{k})"], vdd, rising, prev)
+            t_tr, t5, t50 = ramp_time(t, col[f"v({line_node(f's{k}')})"], vdd, rising, prev)
             w = (t >= t5) & (t <= t50)
             if np.count_nonzero(w) < 3:
                 raise ValueError(f"stage {k}: {np.count_nonzero(w)} samples over its ramp")
-            out[f"v_{kind}"].append(float(np.mean(col[f"v(xl_0.{kind}{k})"][w])))
+            out[f"v_{kind}"].append(float(np.mean(col[f"v({line_node(f'{kind}{k}')})"][w])))
             out[f"t_{kind}"] += t_tr
             out["stages"].append((f"s{k}", kind, t_tr))
             prev = t50 - 0.5 * t_tr            # the next stage starts before this one has crossed
-        t_tr, _, t50 = ramp_time(t, col["v(xl_0.outb)"], vdd, False, prev)
+        t_tr, _, t50 = ramp_time(t, col[f"v({line_node('outb')})"], vdd, False, prev)
         out["stages"].append(("outb", "bn", t_tr))
         t_tr, _, _ = ramp_time(t, col["v(o_0)"], vdd, True, t50 - 0.5 * t_tr)
         out["stages"].append(("out", "bp", t_tr))
@@ -267,43 +330,83 @@ def ramp(vdd, code, v, tag):
     return out
 
 
-def replicas(text):
-    """{key: (gate net, model, size parameters)} of the replica devices from the line's netlist (REPLICA_OF)."""
-    m = re.search(r"^\s*\.subckt\s+vcdl\s.*?^\s*\.ends", text, re.M | re.S | re.I)
-    if not m:
-        raise sr.BenchError("cell vcdl is not in the netlist")
-    lines = {ln.split()[0].upper(): ln.split() for ln in m.group(0).splitlines()[1:] if ln.strip()[:1] in "xX"}
-    out = {}
-    for key, (inst, gate) in REPLICA_OF.items():
-        names = [inst] if inst[-1].isdigit() else [f"{inst}{k}" for k in range(1, 9)]
-        sizes = set()
-        for nm in names:
-            if nm not in lines:
-                raise sr.BenchError(f"line noise: device {nm} is not in the line's netlist")
-            toks = lines[nm]
-            model = [x for x in toks if "=" not in x][-1]
-            sizes.add((model, " ".join(sorted(x for x in toks if "=" in x))))
-        if len(sizes) != 1:
-            raise sr.BenchError(f"line noise: the stages' {inst} devices differ in size ({sorted(sizes)}): one replica "
-                                "cannot stand for them")
-        model, params = sizes.pop()
-        out[key] = (gate, model, params)
+def _fingers(devices, model, gate, drain, supply):
+    """The extracted MOS lines (model, gate net, channel between drain and supply; names as in cells/vcdl.sch) as
+    [(drain side first: True when the line's own drain is the drain net, params)], sorted."""
+    out = []
+    for _, mdl, nets in devices:
+        if mdl != model or len(nets) < 4 or _net_name(nets[1]) != gate and nets[1] != gate:
+            continue
+        d, s = _net_name(nets[0]) or nets[0], _net_name(nets[2]) or nets[2]
+        if {d, s} == {drain, supply} and d != s:
+            out.append((d == drain, nets[4:]))
     return out
 
 
-def _replica_deck(vdd, code, v, r, title):
-    """Head, the line at DC (input low), vctrl a source with ac 1, and the replicas with their sense sources
-    vs_KEY (drains at the ramp's mean drain voltages; the buffer's at vdd/2)."""
+def _finger_sizes(fingers):
+    """A finger set's sizes with its orientation taken out (the drain net's area and perimeter first), m counted:
+    equal for two sets that are the same device."""
+    out = []
+    for at_drain, params in fingers:
+        kv = dict(x.split("=", 1) for x in params if "=" in x)
+        if not at_drain:
+            kv["ad"], kv["as"], kv["pd"], kv["ps"] = kv.get("as"), kv.get("ad"), kv.get("ps"), kv.get("pd")
+        m = int(float(kv.pop("m", "1")))
+        out += [tuple(sorted(kv.items()))] * m
+    return sorted(out)
+
+
+def replicas(text):
+    """{key: (gate net, model, [(at drain, params)])} of the replica devices, read from the extracted block's subckt
+    pfd_cp_vcdl in the netlist text (REPLICA_OF: every finger of stage 1's device, or of the buffer's, as a line of
+    params; at drain: the line's own drain terminal is the device's drain net). Raises if a device is missing or if
+    a stage's fingers differ from stage 1's."""
+    devices = []
+    for ln in _subckt_lines(text, "pfd_cp_vcdl"):
+        toks = ln.split()
+        pos = [x for x in toks if "=" not in x]
+        if toks and toks[0][:1] in "xX" and pos[-1].lower().startswith("sg13_lv_"):
+            devices.append((toks[0], pos[-1].lower(), [x.lower() for x in pos[1:-1]] + [x for x in toks if "=" in x]))
+    out = {}
+    for key, (model, gate, drain, supply) in REPLICA_OF.items():
+        stages = range(1, 9) if "{k}" in drain else (1,)
+        first = None
+        for k in stages:
+            fing = _fingers(devices, model, gate, drain.format(k=k), supply)
+            if not fing:
+                raise sr.BenchError(f"line noise: no {model} on {gate} from {drain.format(k=k)} to {supply} in the "
+                                    "extracted block")
+            if first is None:
+                first = fing
+            elif _finger_sizes(fing) != _finger_sizes(first):
+                raise sr.BenchError(f"line noise: the {key} device of stage {k} differs from stage 1's in its fingers: "
+                                    "one replica cannot stand for them")
+        gate_net = REPLICA_GATE.get(key, gate)
+        out[key] = (gate_net, model, [(at_d, " ".join(p)) for at_d, p in first])
+    return out
+
+
+def _replica_deck(vdd, code, v, r, title, reps):
+    """Head, the line at DC (input low), vctrl a source with ac 1, and the replicas (reps, from replicas()) with
+    their sense sources vs_KEY (drains at the ramp's mean drain voltages; the buffer's at vdd/2): replica KEY is the
+    lines xr_KEY_J, one a finger line of the extraction, their drains joined on dr_KEY."""
     d = vcdl.head(vdd, title) + vcdl.source("src", vdd, 0, count=0)
     d += f"vc0 vc0 0 dc {v} ac 1\n" + vcdl.line("0", "src", "vc0", code)
     drain = {"nd": r["v_n"], "nf": r["v_n"], "pd": r["v_p"], "pf": r["v_p"], "bn": vdd / 2, "bp": vdd / 2}
-    for key, (gate, model, params) in replicas(vcdl.netlist_text()).items():
-        g = gate if gate in ("vdd", "0") else f"xl_0.{gate}"
-        bulk = "0" if "nmos" in model else "vdd"
-        src = "0" if "nmos" in model else "vdd"
-        d += f"xr_{key} dr_{key} {g} {src} {bulk} {model} {params}\n"
+    for key, (gate, model, fingers) in reps.items():
+        g = gate if gate in ("vdd", "0") else line_node(gate)
+        rail = "0" if "nmos" in model else "vdd"
+        for j, (at_d, params) in enumerate(fingers):
+            ds = f"dr_{key} {g} {rail}" if at_d else f"{rail} {g} dr_{key}"
+            d += f"xr_{key}_{j} {ds} {rail} {model} {params}\n"
         d += f"vs_{key} dr_{key} 0 dc {drain[key]:.5f}\n"
     return d
+
+
+def _block_text():
+    """The cell netlist as the decks include it (spicerun.cells_file: the extraction's parallel fingers merged), whose
+    instance names the noise vectors carry."""
+    return sr.cells_file().read_text(errors="replace")
 
 
 @functools.lru_cache(maxsize=None)
@@ -311,7 +414,8 @@ def gains(vdd, code, v, tag):
     """{key: DC current (A, into the sense source's + node)}, {key: low-frequency gain from vctrl (A/V)}."""
     r = ramp(vdd, code, v, tag)
     name = f"linenoise_gain_{_tag(code, v, tag)}"
-    d = _replica_deck(vdd, code, v, r, f"line replicas' currents and gains, code {code}, vctrl {v} V")
+    d = _replica_deck(vdd, code, v, r, f"line replicas' currents and gains, code {code}, vctrl {v} V",
+                      replicas(_block_text()))
     keys = list(REPLICA_OF)
     d += ".control\nset num_threads=1\noptran 0 0 0 10n 2u 0.5u\nop\n"
     d += "".join(f"let i_{k} = i(vs_{k})\n" for k in keys)
@@ -337,24 +441,29 @@ def _noise(vdd, code, v, tag):
         raise sr.BenchError(f"line noise, code {code}: {exc}")
     wt = {"nd": w_n, "nf": w_n, "pd": w_p, "pf": w_p, "bn": W_BUFFER, "bp": W_BUFFER}
     name = f"linenoise_noise_{_tag(code, v, tag)}"
-    d = _replica_deck(vdd, code, v, r, f"line bias noise referred to vctrl, code {code}, vctrl {v} V")
+    text = _block_text()
+    reps = replicas(text)
+    d = _replica_deck(vdd, code, v, r, f"line bias noise referred to vctrl, code {code}, vctrl {v} V", reps)
     keys = list(REPLICA_OF)
     prev = "0"
     for j, k in enumerate(keys):                 # out = sum w_k i(vs_k): noiseless CCVS in series
         node = "nout" if j == len(keys) - 1 else f"hs{j}"
         d += f"h_{k} {node} {prev} vs_{k} {wt[k]:.6e}\n"
         prev = node
-    text = vcdl.netlist_text()
     names = {}
-    for path, cell in (("xl_0", "vcdl"), ("xb_0", "bias")):
-        for inst, vec in _noise_names(path, _line_devices(text, cell)).items():
-            names[(cell, inst)] = vec
-    for k, (_, model, _) in replicas(text).items():
-        names[("replica", k)] = NOISE_NAME[model.lower()].format(p=f"xr_{k}")
-    for cell, inst in names:
-        if cell == "vcdl" and inst not in DC_BRANCH | FAST_CHAIN | IDLE:
-            raise sr.BenchError(f"line noise: device {inst} of the line is in no part (DC_BRANCH, FAST_CHAIN, IDLE "
-                                "in benches/line_noise.py)")
+    # the line's devices in the block by part (line_part; its idle devices and the detector's and pump's are left
+    # to "other"), the bias cell's by name
+    block = _line_devices(text, "pfd_cp_vcdl")
+    vecs = _noise_names(LINE, block)
+    for inst, model, nets in block:
+        part = line_part(model, nets) if inst in vecs else None
+        if part in ("dc", "fast"):
+            names[(part, inst)] = vecs[inst]
+    for inst, vec in _noise_names("xb_0", _line_devices(text, "bias")).items():
+        names[("bias", inst)] = vec
+    for k, (_, model, fingers) in reps.items():
+        for j in range(len(fingers)):
+            names[("replica", f"{k}.{j}")] = NOISE_NAME[model.lower()].format(p=f"xr_{k}_{j}")
     order = list(names)
     n_dec = int(round(np.log10(F_STOP / F_LO)))
     d += (".control\nset num_threads=1\noptran 0 0 0 10n 2u 0.5u\n"
@@ -378,8 +487,12 @@ def _noise(vdd, code, v, tag):
             fj, vals = noisefile.read(wd / f"{name}_dev{j}.dat", len(ch))
             if fj.size != f.size or not np.allclose(fj, f):
                 raise ValueError(f"{name}_dev{j}.dat: frequencies differ from the total's")
-            for c, val in zip(ch, vals):
-                dev[c] = val ** 2
+            for (cell, inst), val in zip(ch, vals):
+                if cell == "replica":                # a replica's noise: its fingers' sum (independent devices)
+                    key = ("replica", inst.split(".")[0])
+                    dev[key] = dev.get(key, 0.0) + val ** 2
+                else:
+                    dev[(cell, inst)] = val ** 2
     except ValueError as exc:
         raise sr.BenchError(str(exc))
     return {"f": f, "total": tot ** 2, "dev": dev, "w": wt, "cur": cur, "gain": gain, "kd_est": kd_est,
@@ -404,10 +517,8 @@ def bias(vdd, code, v_lock, tag):
     own = 0.0
     flick = 0.0
     for (cell, inst), s in dev.items():
-        if cell == "vcdl" and inst in DC_BRANCH:
-            parts["dc"] = parts["dc"] + s
-        elif cell == "vcdl" and inst in FAST_CHAIN:
-            parts["fast"] = parts["fast"] + s
+        if cell in ("dc", "fast"):
+            parts[cell] = parts[cell] + s
         elif cell == "bias":
             parts["bias"] = parts["bias"] + s
         elif cell == "replica":

@@ -17,7 +17,7 @@ design review R8, R11, L6, L7, P4, K7, K13, K15).
     (fit_shift_mhz: the band search's runs are shorter and at another step; they count, they need not place an edge
     to 5 ps). The pump, the varactors' load and the line's share at the preset run beside it.
  3. Settling run. The Verilog-A oscillator and divider (va/vco_fb.va: a bounded quadrature state at fout/N,
-    continuous-time only) with transistor pfd, cp, vcdl and bias settles from the rule's band, held at v_pre (hold =
+    continuous-time only) with the extracted pfd_cp_vcdl and transistor bias settles from the rule's band, held at v_pre (hold =
     1: the pump's preset switch, and the detector cleared through its own hold pin) and released. Its reference
     runs at f_fit(v_pre)/N, the loop's frequency at the preset, within 0.5 % of 200 MHz (the presets lie 0.15 V
     apart). Its step is bounded near the pumps' pulses by a grid of breakpoints (VA_GRID_STEP over -200..+300 ps
@@ -326,12 +326,12 @@ def fit_lock_voltage(fit, fref):
 # ---- step 3: the settling run --------------------------------------------------------------------------------------
 
 def va_deck(band, fit, v_pre, vdd, code, ref_edges, tref, control, c_var):
-    """The settling run: Verilog-A oscillator and divider, transistor pfd, cp, vcdl and bias. The model draws no
+    """The settling run: Verilog-A oscillator and divider, the extracted block pfd_cp_vcdl and the transistor bias. The model draws no
     current from vctrl; the varactors' load on it is c_var, the oscillator's capacitance on vctrl measured at the band
     and lock voltage (design review K8)."""
     f0, k1, k2 = fit
     return (f"* loop settling run: Verilog-A oscillator, band {band}, preset {v_pre} V, code {code}\n"
-            + sr.preamble(stdcells=True, levels=("pfd_cp_vcdl.spice",))
+            + sr.preamble(stdcells=True)
             + f"vdd vdd 0 {vdd}\nvpd pd 0 0\n"
             + ref_driver(pwl_ref(ref_edges, vdd, tref))
             + "* the bias cell's clock through a kit buffer, as at the top level\nxbsc ref_sc ref vdd 0 sg13g2_buf_1\n"
@@ -444,7 +444,7 @@ def pll_deck(band, v_ic, vdd, code, ref_source, hold_source, ref_start, solver="
     ref_start (benches/bias_sc.py). `solver`: an option line's text (fit_at's), or none. Its .control block holds
     the settings alone: a Session runs the transient in parts."""
     return (f"* loop: every block on transistors, band {band}, code {code}, vctrl from {v_ic:.4f} V\n"
-            + sr.preamble(stdcells=True, levels=("coil.spice", "ser_load.spice", "pfd_cp_vcdl.spice", "pll.spice"))
+            + sr.preamble(stdcells=True, levels=("coil.spice", "ser_load.spice", "pll.spice"))
             + f"vdd vdd 0 {vdd}\n* the oscillator's own supply pin (design review K5), at the corner's vdd here\n"
             + f"vddv vdd_vco 0 {vdd}\nvpd pd 0 0\n"
             + ref_driver(ref_source)
@@ -858,7 +858,7 @@ def plot_lock(t_fb, err, err_tr, e_a, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(6.4, 2.8), dpi=90, gridspec_kw={"width_ratios": [2, 1]})
-    ax1.plot(t_fb * 1e9, err * 1e12, ".-", ms=2, lw=0.6, label="Verilog-A oscillator, transistor pfd, cp, vcdl")
+    ax1.plot(t_fb * 1e9, err * 1e12, ".-", ms=2, lw=0.6, label="Verilog-A oscillator, extracted pfd_cp_vcdl")
     ax1.set_xlabel("time (ns)", fontsize=8)
     ax1.set_ylabel("detector error (ps)", fontsize=8)
     ax1.set_title("settling run from the preset", fontsize=8)

@@ -125,9 +125,9 @@ def noise_sources(vdd, m):
     codes = sorted({m["trims"][f]["code"] for f in FREFS})
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         jo = pool.submit(osc_noise.measure, vdd, band, v, "noise_osc")
-        jp = pool.submit(edge_noise.pump, vdd, v, "noise_cp")
+        jp = pool.submit(edge_noise.pump, vdd, v, code, "noise_cp")
         jd = pool.submit(edge_noise.divider, vdd, band, v, "noise_div")
-        jf = pool.submit(edge_noise.detector, vdd, "noise_pfd")
+        jf = pool.submit(edge_noise.detector, vdd, v, code, "noise_pfd")
         # the line's bias and stages read the same deck (benches/line_noise.py): one after the other in one job
         jl = {c: pool.submit(lambda c=c: (line_noise.bias(vdd, c, v, f"noise_line_c{c:02d}"),
                                           line_noise.stages(vdd, c, v, f"noise_line_c{c:02d}"))) for c in codes}

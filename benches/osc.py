@@ -2,10 +2,12 @@
 
 The deck (Woolatch architecture, Benches and views; design review L3, L5, L6): the vco with its coil
 (spice/coil.spice), biased by the bias cell (pd = 0; ib_vco and the varactor gate bias vvar from it), its control
-node driven through the pump's own C_lf (cp, its switches off and its hold open) by a resistive path from the
-sweep source, and each block loaded by its next stage: cml_div2 -> c2c -> two tspc_div2 (the first is the
-c2c's load, the second the first's), cml_buf -> ser_load (spice/ser_load.spice). The pump's ib_cp and presets come
-from the bias cell too; the delay line's bias output ends in 10 kohm (the line is not in this bench). The
+node driven through the pump's own C_lf (the drawn block's extraction held by spice/held.spice pump_held: its pump's
+switches off, its hold open after 100 ps, its line idle) by a resistive path from the sweep source, and each block
+loaded by its next stage: cml_div2 -> c2c -> four tspc_div2 (the feedback divider as spice/pll.spice wires it, the
+last one into the delay line's input gate), cml_buf -> ser_load (spice/ser_load.spice). The pump's ib_cp and C_sw's
+csw come from the bias cell too (pump_held's presets sit at vctrl, so the bias cell's preset outputs are open); the
+bias cell's delay-line output ends in 10 kohm (pump_held feeds its idle line from its own 50 uA). The
 divider's start-up aid is the bench's, not the cell's: DIV_IMBALANCE puts a small capacitor on one output of its
 master latch (a symmetric circuit stays at its balanced point in the simulator).
 
@@ -39,12 +41,21 @@ the tank's loss at the DC point, bands 0 and 15 at 0.60 V, the smaller), pushing
 the whole supply moved by -2.5 % and +2.5 % of the corner's vdd), vlock_shift_v (the vctrl change that keeps
 band 8 at its 0.60 V frequency after a +5 % supply step, from its Kvco; design review L5) and the divider's
 ratio over every run (div_ratio_min, div_ratio_max: fout over the divider's output frequency, and
-div_stalled, the number of runs whose divider output never toggled). Writes the
+div_stalled, the number of runs whose divider output never toggled), and div32_bands_failing (design review D7):
+the number of bands with a run whose whole chain, cml_div2 -> c2c -> four tspc_div2, does not divide the tank by 32
+all through T_CHAIN..TSTOP (divides: the last stage's clock rising every 16 tank cycles and its output toggling once a
+clock period; an undecided run counts as failing), with comment lines naming the bands that pass and each failing
+run's gaps. Writes the
 tuning table as tuning_CORNER.csv in $SIGNOFF_DIR and, at tt, the plot doc/tuning_tt.png.
 
 Under a mismatch sample (signoff's --samples: $SIGNOFF_SEED set) the bench runs only the divider check: the
 tank at bands 0 and 15 (0.60 V) drives the divider with no imbalance capacitor, and it prints div_ratio_b00,
 div_ratio_b15 and div_divides (1 when both divide by 2).
+
+Issue 23: the pump's C_lf through the extracted block (pump_held) in place of the cp leaf, and the chain's last two
+tspc_div2 with the D7 check. The block makes each 7 ns run cost about 47 CPU-s at tt (11 with the cp leaf), and its
+operating point and first time step need the start of op_guess and SOLVER_RETRIES (Sparse 1.3; KLU's runs blew up at
+their start, silently).
 
 Another bench imports sweep(band, steps, tag) (the model, loop and lock benches' band search), tune_full(band,
 vctrl_list, ...) or tune(band, vctrl_list) -> GHz list, KICK, or vco_deck() to write the same test deck. A
@@ -111,6 +122,10 @@ T_SETTLE = 5e-9                  # read from 5 ns after the kick: the amplitude 
 T_READ = 2e-9                    # about 13 cycles; 1 ns windows scatter by about 0.05 MHz and leave the divider
                                  # (3.2 GHz) three crossings
 TSTOP = T_SETTLE + T_READ        # the runs of tune_full and sweep
+T_CHAIN = 1.0e-9                 # the divider chain's read (divides): from here to TSTOP (design review D7), about
+                                 # 35 tank cycles at 5.9 GHz: two rising edges of the last stage's clock at least.
+                                 # The chain runs from about 0.6 ns after the kick (hand run of issue 23, band 8
+                                 # at 0.45 V, tt: first crossings of dclk 0.48 ns, d4 0.61 ns, d8 1.04 ns)
 TSAVE = T_SETTLE
 KICK = (0.75, 0.45)              # the tank started across 0.3 V about its common mode (the loop bench alike)
 R_SWEEP = 200                    # ohm from the sweep source into vctrl: C_lf (about 4 pF, 3 ohm at 12.8 GHz)
@@ -127,7 +142,20 @@ def _bits(band):
     return " ".join("vdd" if (band >> k) & 1 else "0" for k in (3, 2, 1, 0))
 
 
-def _bench_top(band, vc, supply=1.0, imbalance=True, hold=False):
+# The solver options of a deck with the extracted block, in turn (sweep: the next where a run deck's operating point or
+# first time step fails; every other deck the first): rshunt, 1 / ohm from each node to ground, and the solver.
+# The idle line's nodes behind open switches float at DC, and the block's first time step is fragile. With KLU
+# (spicerun's default) at rshunt 1e12: a singular matrix at the line's bias filter resistor (x1777) and the first time
+# step failed; at 1e10 and 1e9, runs of bands 1, 6 and 8 blew up in their first time steps (66 V across the tank,
+# 120 A from the vco's supply) and ran on to a wrong frequency (band 8 at 0.45 V: 6.895 GHz against 6.4039) with no
+# error from ngspice; once (band 8, 1e10) it ran right. Sparse 1.3 at 1e12 failed the operating point of bands 1
+# and 6; at 1e10 bands 1, 6 and 8 ran right (hand runs of issue 23 at tt, /work/runs/osc/hand/k1, k2; 47 CPU-s a
+# 7 ns run either way). 1e10 ohm moves the frequency by +0.13 MHz against 1e12 (band 8 at 0.45 V: the vco's 0.5 Mohm
+# filter node); 1e9 is the fallback, not tried by hand.
+SOLVER_RETRIES = (("1e10", "sparse"), ("1e9", "sparse"))
+
+
+def _bench_top(band, vc, supply=1.0, imbalance=True, hold=False, solver=SOLVER_RETRIES[0]):
     """Supplies, bias, pump, vco, coil and loads; vctrl from a dc source `vc` through R_SWEEP. `supply` scales
     the whole supply (the pushing runs). The bias cell's switched-capacitor reference runs on its own 200 MHz clock;
     `hold` holds its state through the operating point (decks of op and .ac; a transient deck takes it in its .ic
@@ -135,7 +163,7 @@ def _bench_top(band, vc, supply=1.0, imbalance=True, hold=False):
     vsrc = f"dc {vc:.4f}"
     sup = "{vdd}" if supply == 1.0 else f"{{vdd*{supply:.4f}}}"
     lines = [
-        sr.preamble(levels=("coil.spice", "ser_load.spice")).rstrip("\n"),
+        sr.preamble(stdcells=True, levels=("coil.spice", "ser_load.spice", "held.spice")).rstrip("\n"),
         f"vdd vdd 0 {sup}",
         "* the vco's own supply, to read its power apart from its loads",
         f"vddv vddv 0 {sup}",
@@ -145,18 +173,29 @@ def _bench_top(band, vc, supply=1.0, imbalance=True, hold=False):
         "xbias ref pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar csw vdd 0 bias",
         bias_sc.own_clock(sr.corner()["vdd"], supply=supply, hold=hold).rstrip("\n"),
         "rvcdl ib_vcdl 0 10k",
-        "* the pump holds C_lf on vctrl: up and dn off, hold open, vsel 00",
-        "xcp 0 vdd 0 vdd ib_cp vpre_lo vpre_mid vpre_hi 0 0 0 vctrl csw vdd 0 cp",
+        "* the drawn block (its extraction) holds C_lf on vctrl and C_sw on csw, on the bias cell's ib_cp: the pump's",
+        "* switches off, hold high for the first 100 ps only (spice/held.spice pump_held; its presets at vctrl, so the",
+        "* bias cell's preset outputs are open here)",
+        "xcp vctrl ib_cp csw vdd 0 pump_held",
+        f"* the idle line's nodes float at DC: {solver[0]} ohm from each node to ground; solver {solver[1]}"
+        " (osc.SOLVER_RETRIES)",
+        f".option rshunt={solver[0]}",
+        f".option {solver[1]}",
         "* the sweep source into the pump's output node",
         f"vc vsw 0 {vsrc}",
         f"rsw vsw vctrl {R_SWEEP}",
         f"xvco outp outn vctrl {_bits(band)} ib_vco vvar vddv 0 vco",
         "xcoil outp outn 0 coil",
-        "* the feedback divider's first stages, each loaded by the next",
+        "* the feedback divider, N = 32, as spice/pll.spice wires it, each stage loaded by the next: the last one's",
+        "* output fbdiv into the delay line's input gate (a kit nand2 whose other input the line's ring = 0 holds",
+        "* high; the block's wire on fbin is not here)",
         "xdiv outp outn dop don ib_div vdd 0 cml_div2",
         "xc2c dop don dclk vdd 0 c2c",
         "xfd1 dclk d4 d4b vdd 0 tspc_div2",
         "xfd2 d4 d8 d8b vdd 0 tspc_div2",
+        "xfd3 d8 d16 d16b vdd 0 tspc_div2",
+        "xfd4 d16 fbdiv fbdivb vdd 0 tspc_div2",
+        "xfbin fbna fbdiv vdd vdd 0 sg13g2_nand2_1",
         "* the output buffer into the serializer's clock input",
         "xbuf outp outn bop bon ib_buf vdd 0 cml_buf",
         "xser bop bon 0 ser_load",
@@ -174,9 +213,20 @@ def _kick(supply=1.0):
             + bias_sc.ic_terms(bias_sc.own_state(sr.corner()["vdd"], supply=supply)) + "\n.option method=trap\n")
 
 
+def _kick_held(supply=1.0):
+    """The same start as _kick's .ic line, held by elements for a pseudo-transient operating point (optran applies no
+    .ic): the bias cell's reference by bias_sc.hold_lines, the tank by 1 ohm switches to the kick's voltages, all
+    released at 1 ps."""
+    return (bias_sc.hold_lines(bias_sc.own_state(sr.corner()["vdd"], supply=supply))
+            + "* the tank held at the kick's voltages until 1 ps\n"
+            + f"vkick_p kick_p 0 {KICK[0]}\nvkick_n kick_n 0 {KICK[1]}\n"
+            + "skick_p outp kick_p rel_sc 0 sw_sc\nskick_n outn kick_n rel_sc 0 sw_sc\n.option method=trap\n")
+
+
 def vco_deck(band, vctrl_list, tag, tstop=TSTOP, tsave=TSAVE, tstep=TSTEP):
-    """Deck text: the vco at `band` (0..15, b3 the MSB) run once per control voltage, each run from the kick;
-    each run writes TAG_I.dat with columns time, outp - outn, current into the vco's own supply."""
+    """Deck text: the vco at `band` (0..15, b3 the MSB) run once per control voltage, each run from the kick and its
+    operating point from op_guess's guess (the plain start fails with the extracted block in the deck); each run
+    writes TAG_I.dat with columns time, outp - outn, current into the vco's own supply."""
     runs = []
     for i, vc in enumerate(vctrl_list):
         runs += [f"alter vc dc={vc:.4f}",
@@ -184,23 +234,23 @@ def vco_deck(band, vctrl_list, tag, tstop=TSTOP, tsave=TSAVE, tstep=TSTEP):
                  "let vdiff = v(outp) - v(outn)", "let ivco = 0 - i(vddv)",
                  f"wrdata {tag}_{i}.dat vdiff ivco"]
     return (f"* osc: vco band {band}, vctrl {' '.join(f'{v:.2f}' for v in vctrl_list)}\n"
-            + _bench_top(band, float(vctrl_list[0])) + _kick()
+            + _bench_top(band, float(vctrl_list[0])) + op_guess() + _kick()
             + ".control\nset num_threads=1\nset wr_singlescale\n"
             + "\n".join(runs) + "\n.endc\n.end\n")
 
 
-def sweep_deck(band, steps, tag, supply=1.0, imbalance=True, tstep=TSTEP):
+def sweep_deck(band, steps, tag, supply=1.0, imbalance=True, tstep=TSTEP, solver=SOLVER_RETRIES[0]):
     """Deck text: `band` run once per control voltage in `steps`, each run from the kick and read over
     T_SETTLE..T_SETTLE + T_READ; run I writes TAG_I.dat with columns time, outp - outn, vco supply current,
     vctrl, divider output (dop - don)."""
     runs = []
     for i, vc in enumerate(steps):
         runs += [f"alter vc dc={vc:.4f}",
-                 f"tran {tstep:.3g} {TSTOP:.5g} {T_SETTLE - 0.2e-9:.5g} {tstep:.3g}",
+                 f"tran {tstep:.3g} {TSTOP:.5g} {0:.5g} {tstep:.3g}",
                  "let vdiff = v(outp) - v(outn)", "let ivco = 0 - i(vddv)", "let vdiv = v(dop) - v(don)",
-                 f"wrdata {tag}_{i}.dat vdiff ivco v(vctrl) vdiv"]
+                 f"wrdata {tag}_{i}.dat vdiff ivco v(vctrl) vdiv v(dclk) v(d4) v(d8) v(d16) v(fbdiv)"]
     return (f"* osc: vco band {band}, vctrl {' '.join(f'{v:.2f}' for v in steps)}, supply x {supply:.4f}\n"
-            + _bench_top(band, float(steps[0]), supply, imbalance) + op_guess() + _kick(supply)
+            + _bench_top(band, float(steps[0]), supply, imbalance, solver=solver) + op_guess() + _kick(supply)
             + ".control\nset num_threads=1\nset wr_singlescale\n" + "\n".join(runs) + "\n.endc\n.end\n")
 
 
@@ -236,19 +286,44 @@ def op_table(log):
     return out
 
 
-def nodeset_lines(table, per_line=8):
-    """.nodeset lines for `table`'s nodes, except the .ic line's."""
-    items = [f"v({n})={v:.6g}" for n, v in table.items() if n not in OP_SKIP]
+HELD_NODES = ("rel_sc", "kick_p", "kick_n") + tuple(f"h_sc_{n}" for n in bias_sc.NODES)   # _kick_held's own nodes
+
+
+def nodeset_lines(table, per_line=8, skip=OP_SKIP):
+    """.nodeset lines for `table`'s nodes, except those in skip (the .ic line's)."""
+    items = [f"v({n})={v:.6g}" for n, v in table.items() if n not in skip]
     return "".join(".nodeset " + " ".join(items[i:i + per_line]) + "\n" for i in range(0, len(items), per_line))
+
+
+# The guess's own operating point, with the drawn block's extraction in the deck (pump_held), did not converge by
+# ngspice's plain start (dynamic and true gmin stepping and source stepping failed; the transient's op then stopped on
+# the bias cell's pnp), with KLU or without (hand runs of issue 23 at tt, /work/runs/osc/hand/sw2, decks e2, e5). A
+# pseudo-transient (optran, the pump bench's first OP_RETRIES entry) converges, but its end is not a DC point: the
+# vco's 2 us filter node vvf ended at 0.571 V against vvar's 0.964 V (optran 2 us; 0.113 V after 20 ns), and optran
+# applies no .ic. So the guess takes two decks: optran with the start held by elements (_kick_held) gives a rough
+# point, and from it as .nodeset a plain operating point (the .ic line as the runs have it) converges in one Newton
+# run, 7.6 CPU-s, with ngspice's Sparse 1.3 solver (_bench_top): with KLU (spicerun's default for transients) the
+# same deck went to gmin stepping on a singular matrix (node x1777.nr1#i1, the line's bias filter resistor) and
+# failed (deck e1). From that converged point as their guess the run decks converge (deck e6: band 8 at 0.45 V).
+OP_GUESS_OPTRAN = "optran 0 0 0 5n 2u 1u"
 
 
 def op_guess():
     """The .nodeset lines for a sweep deck: the operating point of band PUSH_BAND at 0.60 V at the corner's supply,
-    from a deck of one time step (spicerun's memo runs it once a bench process). A guess only: ngspice releases it
-    and converges on each run's own point (the pushing runs' too, 2.5 % of supply away)."""
+    from a deck of one time step (spicerun's memo runs it once a bench process) started from a rough point of a
+    pseudo-transient (OP_GUESS_OPTRAN). A guess only: ngspice releases it and converges on each run's own point (the
+    pushing runs' too, 2.5 % of supply away)."""
+    what = f"operating point of band {PUSH_BAND} at {STEPS[1]:.2f} V"
+    top = _bench_top(PUSH_BAND, STEPS[1])
+    tag = "osc_op_pre"
+    rough = op_table(sr.run(f"* osc: rough {what} (pseudo-transient), the guess of osc_op\n" + top + _kick_held()
+                            + f".control\nset num_threads=1\n{OP_GUESS_OPTRAN}\ntran {TSTEP:.3g} {TSTEP:.3g}\n"
+                            ".endc\n.end\n", tag))
+    if len(rough) < 50:
+        raise sr.BenchError(f"{tag}: {len(rough)} node voltages in its log's initial transient solution")
     tag = "osc_op"
-    deck = (f"* osc: operating point of band {PUSH_BAND} at {STEPS[1]:.2f} V, a guess for the sweep decks\n"
-            + _bench_top(PUSH_BAND, STEPS[1]) + _kick()
+    deck = (f"* osc: {what}, a guess for the sweep decks\n"
+            + top + nodeset_lines(rough, skip=OP_SKIP + HELD_NODES) + _kick()
             + f".control\nset num_threads=1\ntran {TSTEP:.3g} {TSTEP:.3g}\n.endc\n.end\n")
     table = op_table(sr.run(deck, tag))
     if len(table) < 50:
@@ -268,17 +343,74 @@ def _freq(t, v, lo, hi, what):
     return (tc.size - 1) / (tc[-1] - tc[0]), tc
 
 
+def divides(t, tank, clk, out, level, lo, hi, ratio=32, tol=0.5):
+    """Whether the chain divides the tank by `ratio` all through lo..hi (design review D7), read on its last stage's
+    clock `clk` (the tank divided by ratio / 2) and output `out`. The window is cut to the tank's first and last
+    rising crossings of zero in it, and tank cycles are counted by those crossings (a time's count interpolated
+    between them). clk must rise every ratio / 2 tank cycles: each gap between its rising crossings of `level` within
+    tol of ratio / 2, and the gaps from the window's start to its first rising crossing and from its last to the
+    window's end no longer than ratio / 2 + tol (a missed or extra edge of any stage before it moves a gap by a
+    cycle or more; every rising edge of clk comes through the same path, so the chain's delay is the same for each).
+    `out` must cross `level` (either way) exactly once between two rising crossings of clk, and at most once before
+    the first and after the last. (out's own rise and fall differ in delay, some tens of ps: gaps read on out alone
+    would alternate by that.) Returns (verdict, gaps of clk in tank cycles): verdict True or False, or None (undecided:
+    fewer than two rising crossings of clk in the window, so the count is not shown; the bench counts it as failing)."""
+    t = np.asarray(t, float)
+    sel = (t >= lo) & (t <= hi)
+    try:
+        tr = wave.crossings(t[sel], np.asarray(tank, float)[sel], 0.0, rising=True)
+        cr = wave.crossings(t[sel], np.asarray(clk, float)[sel], level, rising=True)
+        to = np.sort(np.concatenate([wave.crossings(t[sel], np.asarray(out, float)[sel], level, rising=r)
+                                     for r in (True, False)]))
+    except ValueError:
+        return None, []
+    if tr.size < ratio:
+        return None, []
+    cr = cr[(cr >= tr[0]) & (cr <= tr[-1])]
+    to = to[(to >= tr[0]) & (to <= tr[-1])]
+    cyc = np.interp(cr, tr, np.arange(tr.size))
+    gaps = ([float(cyc[0])] + [float(g) for g in np.diff(cyc)] + [float(tr.size - 1 - cyc[-1])] if cr.size
+            else [float(tr.size - 1)])
+    half = ratio / 2
+    if gaps[0] > half + tol or gaps[-1] > half + tol or any(abs(g - half) > tol for g in gaps[1:-1]):
+        return False, gaps
+    per = np.histogram(to, bins=np.concatenate([[tr[0]], cr, [tr[-1]]]))[0] if cr.size else np.array([to.size])
+    if per[0] > 1 or per[-1] > 1 or any(n != 1 for n in per[1:-1]):
+        return False, gaps
+    if cr.size < 2:
+        return None, gaps
+    return True, gaps
+
+
 def sweep(band, steps, tag=None, supply=1.0, imbalance=True):
     """`band` at each control voltage of `steps`, each from the kick: a list of dicts (vctrl set, vctrl read,
-    f, vco supply current, divider ratio, peak) per voltage."""
+    f, vco supply current, divider ratio, peak, div32: whether the chain divides by 32 over T_CHAIN..TSTOP, True,
+    False or None when undecided, and its gaps in tank cycles) per voltage."""
     tag = tag or f"osc_b{band:02d}"
-    sr.run(sweep_deck(band, steps, tag, supply, imbalance), tag)
+    for k, solver in enumerate(SOLVER_RETRIES):
+        try:
+            sr.run(sweep_deck(band, steps, tag, supply, imbalance, solver=solver), tag)
+            return _read_sweep(tag, steps, supply)
+        except sr.BenchError as exc:
+            text = str(exc).lower()
+            if k + 1 == len(SOLVER_RETRIES) or not any(w in text for w in ("operating point", "initial timepoint",
+                                                                             "timestep too small", "blew up")):
+                raise
+            print(f"# {tag}: the start failed ({str(exc)[-120:]}); run again with rshunt={SOLVER_RETRIES[k + 1][0]}"
+                  f" and {SOLVER_RETRIES[k + 1][1]}", flush=True)
+
+
+def _read_sweep(tag, steps, supply):
+    """sweep's figures from its deck's records."""
     out = []
     a, b = T_SETTLE, T_SETTLE + T_READ
     for i, v in enumerate(steps):
         d = sr.load(f"{tag}_{i}.dat")
         t, vd, idd, vc, vdiv = d[:, 0], d[:, 1], d[:, 2], d[:, 3], d[:, 4]
         m = (t >= a) & (t <= b)
+        if not np.max(np.abs(vd)) < 3 * sr.corner()["vdd"] * supply:
+            # no tank swings beyond three supplies: the start blew up in the solver (SOLVER_RETRIES)
+            raise sr.BenchError(f"{tag} at {v:.2f} V: the run blew up at its start (peak {np.max(np.abs(vd)):.3g} V)")
         if np.max(np.abs(vd[m])) < 0.1:
             raise sr.BenchError(f"{tag} at {v:.2f} V: no oscillation (peak {np.max(np.abs(vd[m])):.3f} V)")
         f, tc = _freq(t, vd, a, b, f"{tag} at {v:.2f} V")
@@ -288,8 +420,9 @@ def sweep(band, steps, tag=None, supply=1.0, imbalance=True):
         except sr.BenchError:
             ratio = float("inf")          # the divider's output does not toggle: no ratio
         i_mean = wave.integrate(t, idd, tc[0], tc[-1]) / (tc[-1] - tc[0])
+        div32, gaps = divides(t, vd, d[:, 8], d[:, 9], 0.5 * sr.corner()["vdd"] * supply, T_CHAIN, TSTOP)
         out.append({"v_set": v, "v_read": float(np.mean(vc[m])), "f": f, "idd": i_mean,
-                    "ratio": ratio, "peak": float(np.max(vd[m]))})
+                    "ratio": ratio, "peak": float(np.max(vd[m])), "div32": div32, "gaps": gaps})
     return out
 
 
@@ -298,7 +431,7 @@ def startup_deck(band, vc, tag):
     and the tank's differential admittance Y = 1/Z across outp-outn where its imaginary part is zero."""
     dev = {"n": "n.xvco.xmn1.nsg13_lv_nmos", "p": "n.xvco.xmp1.nsg13_lv_pmos"}
     return (f"* osc start-up: vco band {band}, vctrl {vc:.2f}, small signal at the DC point\n"
-            + _bench_top(band, vc, hold=True)
+            + _bench_top(band, vc, hold=True) + op_guess()
             + "* 1 A differential test current into outp, out of outn\n"
             + "iac outn outp dc 0 ac 1\n"
             + ".control\nset num_threads=1\nop\n"
@@ -326,6 +459,8 @@ def measure_run(tag, i, tsave):
     """Frequency (Hz) of a run and the mean current into the vco supply over its whole cycles."""
     d = sr.load(f"{tag}_{i}.dat")
     t, vd, idd = d[:, 0], d[:, 1], d[:, 2]
+    if not np.max(np.abs(vd)) < 3 * sr.corner()["vdd"]:
+        raise sr.BenchError(f"{tag} run {i}: the run blew up at its start (peak {np.max(np.abs(vd)):.3g} V)")
     if np.max(np.abs(vd)) < 0.1:
         raise sr.BenchError(f"{tag} run {i}: no oscillation (peak {np.max(np.abs(vd)):.3f} V)")
     f, tc = _freq(t, vd, tsave, t[-1], f"{tag} run {i}")
@@ -451,6 +586,22 @@ def _body(corner, d):
     push = (f_push[PUSH] - f_push[-PUSH]) / (2 * PUSH * corner["vdd"])
     sr.emit("pushing_mhz_per_v", push / 1e6)
     sr.emit("vlock_shift_v", -push * 2 * PUSH * corner["vdd"] / kvco[PUSH_BAND])
+    # design review D7: the whole chain (cml_div2, c2c, four tspc_div2) divides by 32 at each band's runs
+    failing = [b for b in BANDS if any(r["div32"] is not True for r in table[b])]
+    for b in failing:
+        for r in table[b]:
+            if r["div32"] is not True:
+                what = "undecided" if r["div32"] is None else "fails"
+                print(f"# div32 band {b} at {r['v_set']:.2f} V {what}: gaps "
+                      + " ".join(f"{g:.2f}" for g in r["gaps"]) + " tank cycles", flush=True)
+    sr.emit("div32_bands_failing", float(len(failing)))
+    inner = [abs(g - 16) for b in BANDS for r in table[b] for g in r["gaps"][1:-1]]
+    if inner:
+        print(f"# div32 largest departure of the last stage's clock from 16 tank cycles: {max(inner):.3f} cycles "
+              f"(tolerance 0.5; {len(inner)} gaps read)", flush=True)
+    print("# div32 bands passing (every run's chain divides by 32 over "
+          f"{T_CHAIN * 1e9:.1f}-{TSTOP * 1e9:.1f} ns): "
+          + (" ".join(str(b) for b in BANDS if b not in failing) or "none"), flush=True)
     ratios = [r["ratio"] for b in BANDS for r in table[b]]
     dividing = [r for r in ratios if np.isfinite(r)]
     sr.emit("div_stalled", float(len(ratios) - len(dividing)))   # runs whose divider output never toggled

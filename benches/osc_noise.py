@@ -6,7 +6,7 @@ The model bench calls, once a corner, at the lock band and lock voltage:
     f, parts = osc_noise.phase_noise(res, f)           # open-loop S_phi, rad^2/Hz one-sided, per source
 
 The oscillator is the vco with its coil (spice/coil.spice), loaded as in benches/osc.py (cml_div2 into c2c, whose
-two tspc_div2 stand here as their clock pin's 6 fF; cml_buf into ser_load; the divider's imbalance capacitor), its
+four tspc_div2 stand here as the first one's clock pin, 6 fF; cml_buf into ser_load; the divider's imbalance capacitor), its
 control voltage held by a source at v_lock,
 its supply on its own source vdd_vco (architecture, vco row; design review K5), its ib_vco and vvar from the bias
 cell. The bias cell's switched-capacitor reference (ib_cp, which no block of these decks uses) is held at its
@@ -153,10 +153,10 @@ def _tran_times(n_kicks=N_KICKS):
 
 
 def _loads():
-    """The tank's loads as in benches/osc.py, but for the two tspc_div2 after c2c: the first one's clock input (four
-    1 um / 0.13 um gates, about 6 fF) stands for both, two stages from the tank (the dividers cost about 15 % of the
-    transient's CPU time). Divider into c2c, buffer into ser_load; the divider's start-up aid."""
-    return ["* the feedback divider's first stages (as benches/osc.py; the tspc_div2 pair as its clock pin's load)",
+    """The tank's loads as in benches/osc.py, but for the four tspc_div2 after c2c: the first one's clock input (four
+    1 um / 0.13 um gates, about 6 fF) stands for them, two stages from the tank (two dividers cost about 15 % of the
+    transient's CPU time, when osc.py had two). Divider into c2c, buffer into ser_load; the divider's start-up aid."""
+    return ["* the feedback divider's first stages (as benches/osc.py; its tspc_div2 chain as its clock pin's load)",
             "xdiv outp outn dop don ib_div vdd 0 cml_div2",
             "xc2c dop don dclk vdd 0 c2c",
             "cdclk dclk 0 6f",
@@ -171,7 +171,8 @@ def _bias(vdd):
     """The bias cell, pd = 0, its switched-capacitor reference held at its settled state throughout (no clock)."""
     return ["vpd pd 0 0", "vref ref 0 0",
             "xbias ref pd ib_cp ib_bias ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar_bias csw vdd 0 bias",
-            "* C_sw (drawn beside C_lf in pfd_cp_vcdl) on the bias cell's csw: the pump is not in these decks",
+            "* C_sw on the bias cell's csw as the block's extraction draws it beside C_lf (bias_sc.csw_device: its",
+            "* cap_cmim devices and capacitances on csw): the pump is not in these decks",
             bias_sc.csw_device().rstrip("\n"),
             bias_sc.hold_lines(bias_sc.own_state(vdd), release=1.0).rstrip("\n"),
             "* ib_cp and the delay line's bias output end in 10 kohm (the pump and the line are not in these decks)",

@@ -134,12 +134,110 @@ def merge_parallel(text):
     return "\n".join(out) + "\n"
 
 
+# The drawn block's parts as the benches cut them from its flat extraction (block_parts).
+LINE_PORTS = ("fbin", "fbd", "vctrl", "t3", "t2", "t1", "t0", "ring", "ib_vcdl", "vdd", "vss")
+SUPPLIES = ("vdd", "vss")
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "rsil", "cap_cmim")
+
+
+def _device(fields):
+    """(nets, model) of an X line of the extraction, or None for a line that is no kit device."""
+    for j, w in enumerate(fields[1:], 1):
+        if w in KIT_DEVICES:
+            return fields[1:j], w
+    return None
+
+
+def block_parts(merged):
+    """Two subcircuits cut from the drawn block's flat extraction (the merged text of merge_parallel), for decks in
+    which one part of the block works and the rest holds still:
+      pfd_cp_vcdl_line fbin fbd vctrl t3 t2 t1 t0 ring ib_vcdl vdd vss: the delay line as drawn: every device with a
+        terminal (a MOS device's drain, gate or source) on a net of the line (xvcdl_*, or a line port other than vctrl
+        and the supplies; so the detector's input buffer, whose gates fbd drives, is in), and C_lf's MIM units on
+        vctrl; every extracted capacitor on the nets those devices reach (other than the supplies), the capacitors
+        from those nets to the detector's and pump's other nets taken to vss. It stands for the whole block in decks where the detector is
+        cleared and the pump is off (spice/held.spice line_held): those nets then hold still, so a capacitor to them
+        acts as one to vss. A hand deck at tt (code 11, vctrl 0.60 V stepped to 0.65 V, 200 MHz in) read the same
+        rising and falling delays on the whole held block and on this part to 0.03 ps, in 59 and 28 CPU-s (hand run
+        of issue 23).
+      pfd_cp_vcdl_load vctrl csw vss: the block's capacitance on vctrl and csw alone: its MIM units and extracted
+        capacitors with a plate on either (C_lf, C_sw and their wiring), their other plates at vss unless on vctrl or
+        csw. It stands for the block in the oscillator's decks, where the pump holds C_lf with its switches off and
+        the line is idle: a 7 ns band deck at tt read 6.403896 GHz with it and 6.403863 GHz with the whole block held
+        (spice/held.spice, pump_held's first form), in 10 and 47 CPU-s (hand run of issue 23); the idle transistors'
+        own junction and gate capacitance on vctrl is left out.
+    Where the block is its schematic level (signoff sim --schematic: instances of the leaves, no flat extraction to
+    cut), both are the whole block held in the same way (SCHEMATIC_PARTS). Empty when the netlist holds no block."""
+    lines = _joined(merged)
+    starts = [i for i, ln in enumerate(lines) if ln.lower().split()[:2] == [".subckt", "pfd_cp_vcdl"]]
+    if not starts:
+        return ""
+    i0 = starts[0]
+    i1 = next(i for i in range(i0, len(lines)) if lines[i].lower().startswith(".ends"))
+    body = [ln.split() for ln in lines[i0 + 1:i1] if ln.strip() and not ln.startswith("*")]
+    if any(f[0][:1] in "xX" and _device(f) is None for f in body):
+        return SCHEMATIC_PARTS                        # a hierarchical block (subcircuit instances): no flat cut
+    trig = set(LINE_PORTS) - {"vctrl", "vdd", "vss"}
+
+    def on_line(n):
+        return n.startswith("xvcdl_") or n in trig
+
+    line_dev, load_dev, passives = [], [], []
+    for f in body:
+        dev = _device(f) if f[0][:1] in "xX" else None
+        if dev is None:
+            passives.append(f)                        # C (and R) lines of the extraction
+            continue
+        nets, model = dev
+        ends = nets[:3] if model.startswith("sg13_") else nets[:2]
+        if any(on_line(n) for n in ends) or (model == "cap_cmim" and "vctrl" in nets[:2]):
+            line_dev.append(f)
+        if model == "cap_cmim" and ({"vctrl", "csw"} & set(nets[:2])):
+            load_dev.append(f[:1] + [n if n in ("vctrl", "csw") else "vss" for n in nets] + f[1 + len(nets):])
+
+    def part(name, ports, devices, kept):
+        out = [f".subckt {name} {' '.join(ports)}"] + [" ".join(f) for f in devices]
+        for f in passives:
+            if f[0][:1] not in "cC" or len(f) < 4:
+                continue
+            a, b = f[1], f[2]
+            if (a in kept and a not in SUPPLIES) or (b in kept and b not in SUPPLIES):
+                out.append(" ".join([f[0], a if a in kept else "vss", b if b in kept else "vss"] + f[3:]))
+        return out + [f".ends {name}"]
+
+    kept = set(LINE_PORTS)
+    for f in line_dev:
+        kept |= set(_device(f)[0])
+    text = part("pfd_cp_vcdl_line", LINE_PORTS, line_dev, kept)
+    text += part("pfd_cp_vcdl_load", ("vctrl", "csw", "vss"), load_dev, {"vctrl", "csw", "vss"})
+    return "\n".join(["* the drawn block's parts cut from its extraction (benches/spicerun.py block_parts)"] + text) + "\n"
+
+
+SCHEMATIC_PARTS = """* the drawn block's parts on its schematic level: the whole block held (benches/spicerun.py block_parts)
+.subckt pfd_cp_vcdl_line fbin fbd vctrl t3 t2 t1 t0 ring ib_vcdl vdd vss
+xblk vss fbin fbd vdd near vctrl csw ib_cp ib_vcdl vctrl vctrl vctrl vss vdd t3 t2 t1 t0 ring vdd vss pfd_cp_vcdl
+iicp vdd ib_cp 50u
+rcsw csw vss 1
+.ends pfd_cp_vcdl_line
+.subckt pfd_cp_vcdl_load vctrl csw vss
+xblk vss vss fbd hold near vctrl csw ib_cp ib_vcdl vctrl vctrl vctrl vss vss vss vss vss vss vss vdd vss pfd_cp_vcdl
+vdd vdd vss 1.2
+vhp hp vss pulse(1 0 100p 10p 10p 1 2)
+bhold hold vss v = v(vdd, vss) * v(hp, vss)
+iivc vdd ib_vcdl 50u
+iicp vdd ib_cp 50u
+.ends pfd_cp_vcdl_load
+"""
+
+
 def cells_file():
-    """$SIGNOFF_NETLIST with the drawn block's parallel fingers merged (merge_parallel), in the run folder: the file
-    every deck includes. Written whole under another name and renamed, only where it differs."""
+    """$SIGNOFF_NETLIST with the drawn block's parallel fingers merged (merge_parallel) and its parts cut from it
+    (block_parts), in the run folder: the file every deck includes. Written whole under another name and renamed,
+    only where it differs."""
     src = pathlib.Path(need_env("SIGNOFF_NETLIST"))
-    text = f"* {src} with parallel MOS fingers merged (benches/spicerun.py merge_parallel)\n" + merge_parallel(
-        src.read_text(errors="replace"))
+    merged = merge_parallel(src.read_text(errors="replace"))
+    text = (f"* {src} with parallel MOS fingers merged (benches/spicerun.py merge_parallel)\n" + merged
+            + block_parts(merged))
     target = workdir() / "cells_merged.spice"
     if not (target.exists() and target.read_text(errors="replace") == text):
         tmp = target.with_name(f"{target.name}.{os.getpid()}.{threading.get_ident()}")

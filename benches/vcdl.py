@@ -13,15 +13,24 @@ for v in PRESETS = (0.45, 0.60, 0.75), and with measure(vdd, share_codes=..., sh
                                  review K3): share() below.
     vcdl.ring_periods(vdd, code) {0.45: s, 0.60: s, 0.75: s}, one code's ring in one deck of its own (vcdl_ring_cNN),
                                  safe to call for several codes from several threads at once.
-It needs $SIGNOFF_HEADER, $SIGNOFF_NETLIST (cells vcdl, tspc_div2 and bias) and $SIGNOFF_DIR, as a signoff command
-bench has them; a failed simulation or measurement raises BenchError.
+It needs $SIGNOFF_HEADER, $SIGNOFF_NETLIST (the drawn block pfd_cp_vcdl, its C-only extraction, and the cells
+tspc_div2 and bias) and $SIGNOFF_DIR, as a signoff command bench has them; a failed simulation or measurement raises
+BenchError.
 m["extra"] holds the results of the `extra` jobs the caller passed (the bench body's edge, pulse, kick and prescaler
 decks).
 
+The line is simulated inside the extracted block: every line copy is the whole block held as spice/held.spice's
+line_held holds it (line(); the line from fbin to fbd), and the block's other parts do this in these decks: the
+detector is cleared (hold = vdd, ref low), its own input buffer on fbd is the line's load as in the loop; the pump
+is off, its preset switch on into the mux with the three presets at vctrl, so it carries no current and the deck's
+own vctrl (a source, or in the kick deck a node held through 1 Gohm) is the line's control; the pump's reference
+ib_cp is an ideal 50 uA; C_lf sits on vctrl (it matters only in the kick deck, where vctrl floats); C_sw's switched
+plate is at vss. The pump and detector are idle but simulated: about half the block's devices (266 of the 537 MOS
+lines once merged) and a large share of each deck's cost.
 Every line copy is set up as in the loop: its starving reference ib_vcdl comes from its own copy of the bias cell
 (BIAS_PORTS lists the cell's ports: one line to change when it gains one); its input comes from a kit buffer
-(sg13g2_buf_1) driven by a source with 30 ps edges through 500 ohm; its output drives a kit flip-flop's clock pin
-(sg13g2_dfrbp_1, the detector's feedback input) and a tspc_div2 (the ring prescaler's first stage). Only the
+(sg13g2_buf_1) driven by a source with 30 ps edges through 500 ohm; its output drives the detector's buffer inside
+the block and, through a kit buffer as at the top level, a tspc_div2 (the ring prescaler's first stage). Only the
 control voltages are sources: they are what the measurement sweeps.
 Each deck starts from an operating point found by a transient (ngspice's optran, see OPTRAN: supplies ramped over
 0.5-1.5 us, then 2-3 us in 5-20 ns steps, the line input and ring low), so the bias has started before the measured
@@ -34,16 +43,22 @@ rather than at a time sized for the slowest corner.
 Decks, at most two ngspice processes at once:
   vcdl_sweep_cNN_vVVVV  code NN at vctrl VVVV/10000 V, each preset +/- 50 mV, one deck a point: Kd = -(d(v+50m) -
                   d(v-50m)) / 100 mV, and the delay at v the mean of the two (its curvature over 50 mV is about
-                  5 ps); the delay is that of the second of two 200 MHz pulses, which has the history it has in
-                  operation. The run ends once the second pulse is through.
-  vcdl_ring_cNN   code NN closed into its ring once, loaded by the flip-flop and the prescaler's first stage, vctrl
+                  5 ps); the delay is that of the second of two 200 MHz pulses after the line has been idle
+                  through its operating point. The run ends once the second pulse is through. On the extracted
+                  block the line's delay keeps rising over about ten edges of a running input (code 15 at tt,
+                  0.50 V: 3958, 3990 (the edge read), 4018, 4029, 4034 ... 4037.1 ps from the eleventh edge on), so
+                  in the loop, where the input runs, the delay is longer than read here: code 15 at tt 1.04 / 0.79 %
+                  at 0.55 / 0.65 V and Kd at 0.60 V 3.477 against 3.355 ns/V (+3.6 %); code 0 about 0.14 % (hand
+                  runs of issue 23; the stepped deck at SWEEP_LINES). Reading the running line needs about 50 ns
+                  a point.
+  vcdl_ring_cNN   code NN closed into its ring once, loaded by the detector and the prescaler's first stage, vctrl
                   at 0.45, 0.60, then 0.75 V as the controller counts them (ring_periods; its windows and their
                   settling by RING_SKIP below).
   vcdl_prescaler  the fastest ring (code 0 at 0.75 V) through all four tspc_div2: its period from the prescaled
                   edges must agree with the ring's own within 0.5 %, or the bench fails.
   vcdl_edge_rN, vcdl_edge_h  the top code's ring closed on a running input (three phases) and on a held one.
   vcdl_pulse      the top code passing a 2.5 ns pulse at 0.35 V.
-  vcdl_kick       the middle code's kick on a floating 4 pF vctrl and its supply power.
+  vcdl_kick       the middle code's kick on a floating vctrl (the block's own C_lf) and the block's supply power.
   vcdl_share_cNN  code NN at 0.60 V as in the loop (200 MHz through the kit buffer, the same loads), two copies:
                   one steps vctrl by +10 mV (25 ps time constant) as its output edge crosses vdd/2, the other is
                   held; share = the delay change of the next edge over the settled change (five edges later),
@@ -77,6 +92,26 @@ Runs (signoff sim ... vcdl --corner C --samples 0 --out /work/runs/vcdl/NAME; CP
       -0.08 to +0.34 % (the window and 25 ps, RING_SKIP and TMAX_RING); prescaled_ring_period_ns_c00_hi 47.434 ->
       46.962 / 60.074 -> 59.845 ns (25 ps and the window). New: kd_eff_falls 0 / 0 / 0, kd_eff_step_min_pct 4.55 /
       5.41 / 3.98 (tt / ss / ff).
+  tt1, tt2 (issue 23: the line inside the extracted block, line_held; tt2 with the kick deck's repaired hold,
+      kick_hold): tt1 46.52 CPU-min at tt against 17.18 in CI of db2efd6 (the leaf's schematic, the figures of CI of
+      8656429): sweeps 1071 CPU-s (97 decks, one operating point run again), shares 826, rings 696, edges 90,
+      prescaler 48 (two failed operating points first), kick 32, pulse 25. Each deck holds the whole block (the idle
+      detector and pump about half its devices), about three times the leaf's cost a deck; no deck was made longer
+      or larger. Against CI of db2efd6 at tt: kd_flat_pct 14.21 -> 14.34, kd_span 3.675 -> 3.821, kd_min_ns_per_v
+      0.838 -> 0.675 (code 0 at 0.75 V), kd_eff_falls 0 -> 0 (kd_eff_step_min_pct 4.72 -> 4.26), share_min_pct
+      93.81 -> 96.39, ring_edges_running and _held 1, pulse_pass 1 (pulse_width_ns 2.199 -> 2.400). The extracted
+      line is faster and its gain lower: delay at 0.60 V of codes 0 / 8 / 15 1.810 / 2.422 / 4.411 -> 1.475 /
+      1.974 / 3.653 ns, Kd 1.075 / 1.816 / 3.950 -> 0.878 / 1.479 / 3.355 ns/V, the middle code's ring at 0.60 V
+      4.774 -> 3.876 ns (the leaf's schematic carried wire-load estimates, and its output a kit flip-flop's clock pin
+      in place of the detector's buffer). tt2: every figure as tt1's but the kick deck's, 47.28 CPU-min (sweeps
+      1120, shares 836, rings 710 CPU-s), 24 minutes on the machine with other runs beside it; with vctrl at 0.60 V
+      (kick_hold) kick_mv 0.109 (tt1 0.016 at 63 mV, CI of db2efd6 0.0078 at 5 mV) and power_uw 2528 (the block's:
+      the line and the held detector's and pump's standing currents; tt1 1810 at 63 mV, CI of db2efd6 1799 for the
+      leaf alone at 5 mV).
+  No bench run for the sweep decks' structure (issue 23, second part): one deck a code, vctrl stepped through the six
+      points on a running input after one operating point, was tried by hand at tt (codes 0 and 15) and not taken:
+      four times the CPU of the six one-point decks, and its delays those of the running line, not of the second
+      pulse (SWEEP_LINES and the sweep decks above give the figures). The bench's decks are unchanged since tt2.
 """
 import pathlib
 import re
@@ -106,11 +141,12 @@ WORKERS = 2                      # ngspice processes at once (this bench's share
 # is left open). The bench stops with a clear error when the netlist's port list differs from it.
 BIAS_PORTS = ("ref", "pd", "ib_cp", "ib_vco", "ib_div", "ib_buf", "ib_vcdl", "vpre_lo", "vpre_mid", "vpre_hi", "vvar", "csw",
               "vdd", "vss")
-# C_sw of the switched-capacitor reference is drawn in the pump's block (design review D5), which this bench does not
-# hold: its csw pin gets a capacitor of C_sw's size (two 6.66 um MIM units, about 0.135 pF); ib_cp, the only output
-# it sets, ends in a resistor here
+# C_sw of the switched-capacitor reference is drawn in the block (design review D5), whose csw pin line_held ties to
+# vss: each bias copy's csw pin gets a capacitor of C_sw's size of its own (two 6.66 um MIM units, about 0.135 pF);
+# ib_cp, the only output it sets, ends in a resistor here
 CSW_STANDIN = "0.135p"
-KIT_CELLS = ("sg13g2_buf_1", "sg13g2_dfrbp_1", "sg13g2_inv_1", "sg13g2_nand2_1")
+KIT_CELLS = ("sg13g2_buf_1",)             # the line's driver and the prescaler's isolating buffer (the line's own
+                                 # kit gates are in the block's extraction, transistor by transistor)
 T_EDGE = 30e-12                  # the source's edges
 R_SRC = "500"                    # the source's series resistance into the kit buffer
 T_FIRST = 1e-9                   # first rising input edge of a sweep
@@ -160,15 +196,26 @@ def kit_cells(text):
     return "".join(out)
 
 
+BLOCK_PORTS = ("ref", "fbin", "fbd", "hold", "near", "vctrl", "csw", "ib_cp", "ib_vcdl", "vpre_lo", "vpre_mid",
+               "vpre_hi", "vsel1", "vsel0", "t3", "t2", "t1", "t0", "ring", "vdd", "vss")
+# 1 Tohm from every node to ground (about 1 pA a node): the extracted block's operating point needs it (benches/pump.py
+# OP_RETRIES; a hand deck of line_held, issue 23)
+RSHUNT = "1e12"
+
+
 def head(vdd, title):
+    """Title, preamble (the cells with the extracted block, then spice/held.spice's line_held), the kit cells the
+    decks add, and the supply. Stops when the block's or the bias cell's ports differ from what the decks wire."""
     text = netlist_text()
     ports = subckt_ports(text, "bias")
     if ports != BIAS_PORTS:
         raise sr.BenchError(f"bias ports are now {' '.join(ports)}: update BIAS_PORTS in benches/vcdl.py")
-    for cell in ("vcdl", "tspc_div2"):
-        subckt_ports(text, cell)
-    return (f"* {title}\n" + sr.preamble() + kit_cells(text) +
-            f".option method=trap\n.param vdd={vdd}\nvdd vdd 0 {{vdd}}\n")
+    if subckt_ports(text, "pfd_cp_vcdl") != BLOCK_PORTS:
+        raise sr.BenchError("pfd_cp_vcdl's ports differ from spice/held.spice's wiring: update BLOCK_PORTS and "
+                            "line_held")
+    subckt_ports(text, "tspc_div2")
+    return (f"* {title}\n" + sr.preamble(levels=("held.spice",)) + kit_cells(text) +
+            f".option method=trap rshunt={RSHUNT}\n.param vdd={vdd}\nvdd vdd 0 {{vdd}}\n")
 
 
 def bias(tag, supply="vdd"):
@@ -200,15 +247,16 @@ def source(name, vdd, first, count=None):
     return d + f"r{name} {name}_s {name} {R_SRC}\n"
 
 
-def line(tag, src, vctrl, code, ring="0", supply="vdd", prescaler=False):
-    """Bias, kit buffer, line, and its loads: the detector's flip-flop clock pin and, through a kit buffer as at the
-    top level, a tspc_div2 (or the four of the ring prescaler). Nets and instances of copy TAG end in _TAG: o_TAG
-    is the line's output."""
+def line(tag, src, vctrl, code, ring="0", prescaler=False, held=None):
+    """Bias, kit buffer, line (the extracted block held as line_held: spice/held.spice), and its load outside the
+    block: through a kit buffer as at the top level, a tspc_div2 (or the four of the ring prescaler); the detector's
+    own input buffer on fbd is inside the block. Nets and instances of copy TAG end in _TAG: o_TAG is the line's
+    output (fbd), xl_TAG the held block (its block inside is xl_TAG.xblk, the line's nets xl_TAG.xblk.xvcdl_*).
+    held: the block's instance line in place of line_held's (kick_deck's, with the block on a supply of its own)."""
     stages = 4 if prescaler else 1
     d = bias(tag)
     d += f"xbuf_{tag} in_{tag} {src} vdd 0 sg13g2_buf_1\n"
-    d += f"xl_{tag} in_{tag} o_{tag} {vctrl} {code_bits(code)} {ring} ib_{tag} {supply} 0 vcdl\n"
-    d += f"xff_{tag} ff_{tag} ffn_{tag} o_{tag} vdd vdd vdd 0 sg13g2_dfrbp_1\n"
+    d += held or f"xl_{tag} in_{tag} o_{tag} {vctrl} {code_bits(code)} {ring} ib_{tag} vdd 0 line_held\n"
     d += f"xbp_{tag} pb_{tag} o_{tag} vdd 0 sg13g2_buf_1\n"   # the prescaler's isolating buffer (spice/pll.spice)
     prev = f"pb_{tag}"
     for j in range(stages):
@@ -227,7 +275,11 @@ def line(tag, src, vctrl, code, ring="0", supply="vdd", prescaler=False):
 # 20 ns first, every ring and slow-point deck at tt and ff failed its operating point and ran again (about 6 s of CPU a
 # ring deck at tt; hand runs of the model bench's ring deck, code 5: 10 ns converged at tt, ss and ff, 20 ns at ss
 # alone).
-OPTRAN = ("optran 0 0 0 10n 2u 0.5u", "optran 0 0 0 20n 2u 0.5u", "optran 0 0 0 5n 2u 1u", "optran 0 0 0 5n 3u 1.5u")
+# The 2 ns setting comes last: with line_held the line part cut from the extraction (spicerun.py block_parts), the
+# prescaler deck failed the first four at tt ("trouble with node in_0") and passed with it, reading the prescaled
+# period of the whole held block's run to 0.0001 ns (42.2743 ns; hand runs of issue 23).
+OPTRAN = ("optran 0 0 0 10n 2u 0.5u", "optran 0 0 0 20n 2u 0.5u", "optran 0 0 0 5n 2u 1u", "optran 0 0 0 5n 3u 1.5u",
+          "optran 0 0 0 2n 2u 0.5u")
 TMAX_SCALE = (1.0, 0.8, 0.5)
 
 
@@ -295,7 +347,18 @@ def columns(name):
 SWEEP_LINES = 1                  # lines a sweep deck (sweep_jobs). A deck's cost grows faster than its lines: at
                                  # tt, code 8, six lines in one deck cost 31-34 CPU-s at 25 ps and six decks of one 20
                                  # CPU-s; at 10 ps 55 against 28 (hand runs). About 2 CPU-s of each one-line deck come
-                                 # before its transient (0.6 loading the kit, 1.3 the operating point)
+                                 # before its transient (0.6 loading the kit, 1.3 the operating point). On the extracted
+                                 # block (line_held) at tt, code 15, 15 ps: six lines in one deck 99.5 CPU-s, six decks
+                                 # of one 89.4 (14.9 each, of them about 2.2 loading and 5 the operating point; the
+                                 # delays of the two within 0.3 ps; hand runs of issue 23). One deck a code with
+                                 # vctrl stepped through the six points on a running input (one operating point,
+                                 # the steps on the line's own edge count, 12 edges a point) cost 290 / 280 CPU-s
+                                 # (codes 15 / 0) against 71 / 67 for their six decks of one point: the transient
+                                 # costs about 1 CPU-s a ns at 15 ps, the operating point about 5, and a point needs
+                                 # 5-10 edges to settle after a step (the V-to-I; a slow part then drifts 0.1-0.2 ps
+                                 # an edge at code 15). Its delays read the running line, not the second pulse:
+                                 # 0.7-1.25 % longer at code 15, 0.14 % at code 0, Kd at 0.60 / 0.75 V +3.2 / +2.3 %
+                                 # (code 15); not taken (hand runs of issue 23; see the sweep decks above)
 
 
 def sweep_points(code):
@@ -475,9 +538,9 @@ def ring_ends():
 
 def ring_periods(vdd, code, name=None):
     """The code's ring period at each preset, {0.45: s, 0.60: s, 0.75: s}, as the controller counts it: one line
-    closed into its ring once (the line on its own bias cell; the detector's flip-flop and, through its buffer, the
-    prescaler's first tspc_div2 as loads), vctrl at 0.45 V, then 0.60 V, then 0.75 V, each moved on by the ring's
-    own edge count, the run stopped by it as well (meas/vcdl_meas.py preset_periods; the windows above).
+    closed into its ring once (the line on its own bias cell; the detector's buffer in the block and, through a kit
+    buffer, the prescaler's first tspc_div2 as loads), vctrl at 0.45 V, then 0.60 V, then 0.75 V, each moved on by
+    the ring's own edge count, the run stopped by it as well (meas/vcdl_meas.py preset_periods; the windows above).
     One deck a code, vcdl_ring_cNN (or `name`): self-contained, so it can be called for each code from several
     threads at once."""
     name = name or f"vcdl_ring_c{code:02d}"
@@ -617,13 +680,38 @@ def pulse_deck(vdd):
     return columns(f"{name}.dat")
 
 
+# The kick deck's hold on vctrl: 1 Gohm from the 0.60 V source once the transient has begun, 1 kohm before it (during
+# the operating point's pseudo-transient and the first T_KICK_HOLD). The operating point is a transient (OPTRAN): with
+# 1 Gohm alone the node never charged (4 pF: a time constant of 4 ms against the 2 us of the pseudo-transient), and
+# the kick deck ran at vctrl = 5 mV, not 0.60 V (CI of db2efd6 at tt: v(vck) 5.2 mV at the start; with the block's
+# C_lf 63 mV, the first bench run of issue 23 at tt). 1 kohm charges C_lf in about 5 ns.
+T_KICK_HOLD = 0.2e-9
+
+
+def kick_hold(src, node):
+    """A behavioural conductance from src to node: 1 mS up to T_KICK_HOLD, then 1 nS (1 Gohm) from 0.1 ns later."""
+    return (f"vhk hk 0 pwl(0 1 {T_KICK_HOLD:.4e} 1 {T_KICK_HOLD + 0.1e-9:.4e} 0)\n"
+            f"bck {src} {node} i=(v({src})-v({node}))*(1e-9+1e-3*v(hk))\n")
+
+
+def kick_block(tag, vctrl, code):
+    """The block wired as line_held wires it (spice/held.spice), on a supply of its own, vddk, with the ideal 50 uA
+    into ib_cp from the deck's main supply: the kick deck's line copy (line(held=...))."""
+    return (f"xl_{tag} 0 in_{tag} o_{tag} vddk near_{tag} {vctrl} csw_{tag} ibcp_{tag} ib_{tag} {vctrl} {vctrl} "
+            f"{vctrl} 0 vddk {code_bits(code)} 0 vddk 0 pfd_cp_vcdl\n"
+            f"iicp_{tag} vdd ibcp_{tag} 50u\nrcsw_{tag} csw_{tag} 0 1\n")
+
+
 def kick_deck(vdd):
-    """The middle code's kick on a floating 4 pF vctrl and its supply power (vcdl_kick): vctrl a 4 pF node held
-    only through 1 Gohm, the line on its own supply."""
+    """The middle code's kick on a floating vctrl and its supply power (vcdl_kick): vctrl the block's own node with
+    C_lf (about 4.5 pF, in the extraction) held only through 1 Gohm once running (kick_hold), the block on its own
+    supply vddk. The block is held as line_held holds it (spice/held.spice), written out here so that the ideal 50 uA
+    into ib_cp comes from the deck's main supply: vddk carries the line and the held detector's and pump's standing
+    currents (one supply net in the drawing), the latter without the pump's reference current."""
     name = "vcdl_kick"
     d = head(vdd, "vcdl kick and power") + source("src", vdd, T_FIRST)
-    d += "vddk vddk 0 {vdd}\nvck vck_src 0 0.6\nrck vck_src vck 1g\ncck vck 0 4p\n"
-    d += line("k", "src", "vck", MID_CODE, supply="vddk")
+    d += "vddk vddk 0 {vdd}\nvck vck_src 0 0.6\n" + kick_hold("vck_src", "vck")
+    d += line("k", "src", "vck", MID_CODE, held=kick_block("k", "vck", MID_CODE))
     run(control(d, "5p", T_PULSE_END, TMAX_EDGE, name, ["v(vck)", "i(vddk)"]), name)
     return columns(f"{name}.dat")
 

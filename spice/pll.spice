@@ -1,6 +1,7 @@
 * Woolatch top level: the whole 6.4 GHz integer-N loop, wiring the leaf cells of cells/ (netlisted into
-* build/netlist/ by `make netlist`, handed to the benches by signoff) and the drawn block's level
-* (spice/pfd_cp_vcdl.spice, which a deck includes before this file) with the coil of spice/coil.spice.
+* build/netlist/ by `make netlist`, handed to the benches by signoff) and the drawn block pfd_cp_vcdl (its layout's
+* C-only extraction, which signoff hands over with the leaves; its schematic level is spice/pfd_cp_vcdl.spice) with
+* the coil of spice/coil.spice.
 * Ports (Woolatch architecture, Blocks table, pll): ref outp outn fb_cnt clk_dig near b[3:0] t[3:0] vsel[1:0]
 * hold ring pd vdd_vco vdd vss. The serializer's clock input (spice/ser_load.spice) is the bench's load on outp/outn.
 * Signs: vctrl up raises fout and shortens the delay line; both advance the feedback edge.

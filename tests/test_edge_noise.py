@@ -164,3 +164,58 @@ def test_channel_connected_groups(tmp_path, monkeypatch):
         en.ramp_lines(0, "cel", "qb", 0.6, {"y": 1.2}, 1.2)        # an input with no transient value
     with pytest.raises(sr.BenchError):
         en.cell_devices("nocell")
+
+
+BLOCK = """* a stand-in for the extracted block: the detector's driver (1 kohm from ref) on up, up into vctrl, 1 kohm
+.subckt pfd_cp_vcdl ref fbin fbd hold near vctrl csw ib_cp ib_vcdl vpre_lo vpre_mid vpre_hi vsel1 vsel0 t3 t2 t1 t0
++ ring vdd vss
+R1 ref up 1k
+R2 up vctrl 1k
+R3 upb vss 1meg
+C1 dn vss 1f
+C2 dnb xpfd_qu 1f
+R4 xpfd_qun xpfd_qu 1meg
+.ends
+"""
+
+
+def block_env(tmp_path, monkeypatch, text=BLOCK):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / ".spiceinit").write_text("")          # spicerun.workdir copies the kit's only where there is none
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    return run
+
+
+def test_switched_block_pins(tmp_path, monkeypatch):
+    """The block with up, upb, dn and dnb as pins after vss: a source on up overrides the block's own driver, and the
+    current into vctrl is up's voltage over R2 (run in ngspice on the stand-in)."""
+    import blocks
+    run = block_env(tmp_path, monkeypatch)
+    path = blocks.switched_block()
+    text = path.read_text()
+    assert ".subckt pfd_cp_vcdl_sw ref fbin fbd hold near vctrl csw ib_cp ib_vcdl vpre_lo vpre_mid vpre_hi vsel1 " \
+           "vsel0 t3 t2 t1 t0 ring vdd vss up upb dn dnb\n" in text
+    assert "R2 up vctrl 1k" in text and text.rstrip().endswith(".ends pfd_cp_vcdl_sw")
+    assert blocks.detector_nets() == ["xpfd_qu", "xpfd_qun"]
+    deck = (f"* switched block\n.include {path}\nvref ref 0 0\nvup up 0 1\nvupb upb 0 0\nvdn dn 0 0\nvdnb dnb 0 0\n"
+            "vm vctrl 0 0\nxblk ref 0 fbd 0 near vctrl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 up upb dn dnb pfd_cp_vcdl_sw\n"
+            ".control\nop\nprint i(vm) i(vref)\n.endc\n.end\n")
+    run_ngspice(run, deck)
+    log = (run / "t.log").read_text()
+    assert sr.meas(log, "i(vm)") == pytest.approx(1e-3, rel=1e-6)      # 1 V over R2 into the vctrl source
+    assert sr.meas(log, "i(vref)") == pytest.approx(1e-3, rel=1e-6)    # the driver's current goes into the up source
+
+
+def test_switched_block_needs_the_switch_nets(tmp_path, monkeypatch):
+    import blocks
+    block_env(tmp_path, monkeypatch, BLOCK.replace("C1 dn vss 1f\n", ""))
+    with pytest.raises(sr.BenchError, match="dn"):
+        blocks.switched_block()
+    (tmp_path / "b").mkdir()
+    block_env(tmp_path / "b", monkeypatch, "* no block\n")
+    with pytest.raises(sr.BenchError):
+        blocks.switched_block()

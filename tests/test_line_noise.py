@@ -134,52 +134,96 @@ def test_flicker_part_never_negative():
     assert np.allclose(ln.flicker_part(s, 1e-24), [4.9e-23, 1e-24, 0.0, 0.0])
 
 
-NETLIST = """.subckt vcdl in out vctrl t3 t2 t1 t0 ring ib_vcdl vdd vss
-{stages}XMNO1 outb s8 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMPO2 out outb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=1
-XRNF vbnd0 vbnd vss rppd w=0.5u l=5u m=1 b=0
-XCNF vbnd vss cap_cmim w=18u l=18u m=1
-XI1 ringb ring vdd vss sg13g2_inv_1
+# An extracted block in Magic's form: each device's fingers as lines of their own, drain and source either way round,
+# the line's inner nets named xvcdl_NET; a kit NAND transistor with its gate on outb, the pump's and the detector's
+# devices, and a resistor and a capacitor of the line.
+BLOCK = """.subckt pfd_cp_vcdl ref fbin fbd hold near vctrl csw ib_cp ib_vcdl vpre_lo vpre_mid vpre_hi vsel1 vsel0
++ t3 t2 t1 t0 ring vdd vss
+{stages}X900 xvcdl_outb xvcdl_s8 vss vss sg13_lv_nmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=0.13u
+X901 vss xvcdl_s8 xvcdl_outb vss sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u m=2
+X902 vdd xvcdl_outb fbd vdd sg13_lv_pmos ad=0.51p pd=3.68u as=0.285p ps=1.88u w=1.5u l=0.13u
+X903 fbd xvcdl_outb vdd vdd sg13_lv_pmos ad=0.285p pd=1.88u as=0.285p ps=1.88u w=1.5u l=0.13u m=3
+X904 xvcdl_nb xvcdl_outb xvcdl_xg2_net1 vss sg13_lv_nmos ad=0.25p pd=2.16u as=0.14p ps=1.12u w=0.74u l=0.13u
+X905 xcp_vrep xcp_vbp vdd vdd sg13_lv_pmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.5u
+X906 xpfd_qd fbd vss vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=1u l=0.13u
+X907 vss xvcdl_nfb vss rppd l=37u w=0.5u b=0
+X908 vdd xvcdl_vpdf cap_cmim l=18u w=18u
+X909 xvcdl_vpf vctrl xvcdl_nfa vss sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.525u l=0.5u
+X910 xvcdl_vbnd0 xvcdl_vpdf xvcdl_z3 vdd sg13_lv_pmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=2u
+Cp1 xvcdl_n1 vss 1f
 .ends
 """
 
 
-def stages_text(m8=4):
+def stages_text(flip8=False, wide8=False):
+    """Each stage's starving devices as two lines: an edge finger (drain at the stage net, the larger source area)
+    and the inner fingers (m=3, written source first); stage 8's edge finger written the other way round (flip8: its
+    areas swapped as well, the same device) or wider (wide8)."""
     out = ""
     for k in range(1, 9):
-        m = m8 if k == 8 else 4
-        out += (f"XMSN{k} n{k} vbnd vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m={m}\n"
-                f"XMSNF{k} n{k} vbnf vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=4\n"
-                f"XMSP{k} p{k} vbpd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=4\n"
-                f"XMSPF{k} p{k} vbpf vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=4\n")
+        for kind, gate, w in (("n", "vbnd", 2), ("n", "vbnf", 2), ("p", "vbpd", 4), ("p", "vbpf", 4)):
+            model, rail = ("sg13_lv_nmos", "vss") if kind == "n" else ("sg13_lv_pmos", "vdd")
+            net = f"xvcdl_{kind}{k}"
+            wk = w + 1 if (wide8 and k == 8) else w
+            size = f"w={wk}u l=0.5u"
+            if flip8 and k == 8:
+                ends = f"{rail} xvcdl_{gate} {net} {rail} {model} ad=0.68p pd=4.68u as=0.38p ps=2.38u"
+            else:
+                ends = f"{net} xvcdl_{gate} {rail} {rail} {model} ad=0.38p pd=2.38u as=0.68p ps=4.68u"
+            out += f"X{k}{gate}a {ends} {size}\n"
+            out += (f"X{k}{gate}b {rail} xvcdl_{gate} {net} {rail} {model} ad=0.38p pd=2.38u as=0.38p ps=2.38u "
+                    f"w={w}u l=0.5u m=3\n")
     return out
 
 
-def test_replicas_read_from_the_netlist():
-    rep = ln.replicas(NETLIST.format(stages=stages_text()))
-    assert rep["nd"] == ("vbnd", "sg13_lv_nmos", "l=0.5u m=4 ng=1 w=2u")
-    assert rep["pf"] == ("vbpf", "sg13_lv_pmos", "l=0.5u m=4 ng=1 w=4u")
-    assert rep["bn"] == ("vdd", "sg13_lv_nmos", "l=0.13u m=1 ng=1 w=1u")
-    assert rep["bp"][0] == "0"
+def test_replicas_read_from_the_extraction():
+    rep = ln.replicas(BLOCK.format(stages=stages_text(flip8=True)))
+    gate, model, fingers = rep["nd"]
+    assert (gate, model) == ("vbnd", "sg13_lv_nmos")
+    assert fingers == [(True, "ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=0.5u"),
+                       (False, "ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.5u m=3")]
+    assert rep["pf"][:2] == ("vbpf", "sg13_lv_pmos")
+    # the buffer: its gates at the rail that turns them on; the NAND on outb (X904) is not MNO1
+    assert rep["bn"][0] == "vdd" and len(rep["bn"][2]) == 2
+    assert rep["bp"][0] == "0" and [f[0] for f in rep["bp"][2]] == [False, True]
 
 
-def test_replicas_refuse_stages_of_unequal_size_or_a_missing_device():
+def test_replicas_refuse_unequal_stages_or_a_missing_device():
     with pytest.raises(sr.BenchError):
-        ln.replicas(NETLIST.format(stages=stages_text(m8=2)))
+        ln.replicas(BLOCK.format(stages=stages_text(wide8=True)))
     with pytest.raises(sr.BenchError):
-        ln.replicas(NETLIST.format(stages=stages_text()).replace("XMPO2", "XMPOX"))
+        ln.replicas(BLOCK.format(stages=stages_text()).replace("X902 vdd xvcdl_outb fbd", "X902 vdd xvcdl_outb fbx")
+                    .replace("X903 fbd", "X903 fbx"))
     with pytest.raises(sr.BenchError):
-        ln.replicas("* no line here\n")
+        ln.replicas("* no block here\n")
+
+
+def test_line_parts_by_nets():
+    assert ln.line_part("sg13_lv_nmos", ["xvcdl_vpf", "vctrl", "xvcdl_nfa", "vss"]) == "fast"
+    assert ln.line_part("sg13_lv_pmos", ["xvcdl_vbnd0", "xvcdl_vpdf", "xvcdl_z3", "vdd"]) == "dc"
+    assert ln.line_part("rppd", ["vss", "xvcdl_nfb", "vss"]) == "fast"
+    assert ln.line_part("rppd", ["xvcdl_nr", "vss", "vss"]) == "dc"
+    assert ln.line_part("sg13_lv_pmos", ["vdd", "xvcdl_outb", "fbd", "vdd"]) == "idle"        # MPO2: out is fbd
+    assert ln.line_part("sg13_lv_nmos", ["vss", "xvcdl_vbnd", "xvcdl_n3", "vss"]) == "idle"   # a stage's starving pair
+    assert ln.line_part("sg13_lv_pmos", ["vdd", "t2", "xvcdl_yf2", "vdd"]) == "fast"          # a trim switch
+    # not the line's: the pump's devices, and the detector's buffer with its gate on fbd
+    assert ln.line_part("sg13_lv_pmos", ["xcp_vrep", "xcp_vbp", "vdd", "vdd"]) is None
+    assert ln.line_part("sg13_lv_nmos", ["xpfd_qd", "fbd", "vss", "vss"]) is None
+    with pytest.raises(sr.BenchError):        # a net of the line in no part
+        ln.line_part("sg13_lv_nmos", ["xvcdl_new", "xvcdl_vbnd", "vss", "vss"])
+    with pytest.raises(sr.BenchError):        # a channel across two parts
+        ln.line_part("sg13_lv_nmos", ["xvcdl_vpf", "xvcdl_vbnd", "xvcdl_vpd", "vss"])
 
 
 def test_noise_names_and_unknown_models():
-    devs = ln._line_devices(NETLIST.format(stages=stages_text()), "vcdl")
-    names = ln._noise_names("xl_0", devs)
-    assert names["XMSN1"] == "onoise_n.xl_0.xmsn1.nsg13_lv_nmos"
-    assert names["XRNF"] == "onoise_n.xl_0.xrnf.nr1"
-    assert "XCNF" not in names and "XI1" not in names            # a capacitor has no noise; kit gates go to "other"
+    devs = ln._line_devices(BLOCK.format(stages=stages_text()), "pfd_cp_vcdl")
+    names = ln._noise_names("xl_0.xblk", devs)
+    assert names["X909"] == "onoise_n.xl_0.xblk.x909.nsg13_lv_nmos"
+    assert names["X907"] == "onoise_n.xl_0.xblk.x907.nr1"
+    assert "X908" not in names and "CP1" not in names             # a capacitor has no noise
+    assert ln._noise_names("xb_0", [("XI1", "sg13g2_inv_1", [])]) == {}      # kit gates go to "other"
     with pytest.raises(sr.BenchError):
-        ln._noise_names("xl_0", [("XQ9", "npn13g2")])
+        ln._noise_names("xl_0", [("XQ9", "npn13g2", [])])
 
 
 def test_folded_psd_counts_the_images():

@@ -244,3 +244,28 @@ def test_preset_periods():
         vm.preset_periods(te[:11], steps, 3, 2, 1)
     with pytest.raises(ValueError):
         vm.preset_periods(te, steps, 3, 0, 1)
+
+
+def test_line_copies_hold_the_extracted_block():
+    """benches/vcdl.py's line copy is the extracted block held as spice/held.spice's line_held (the leaf vcdl is gone):
+    one instance with line_held's eleven ports in order, the code on t3..t0, and no instance of a cell vcdl."""
+    import re
+    sys.path.insert(0, str(ROOT / "benches"))
+    import vcdl
+    d = vcdl.line("0", "src", "vc0", 11, ring="ring")
+    assert [ln for ln in d.splitlines() if ln.startswith("xl_0 ")] == [
+        "xl_0 in_0 o_0 vc0 vdd 0 vdd vdd ring ib_0 vdd 0 line_held"]
+    assert not re.search(r"\svcdl\s*$", d, re.M)
+    held = (ROOT / "spice/held.spice").read_text()
+    ports = re.search(r"^\.subckt\s+line_held\s+([^\n]*)", held, re.M).group(1).split()
+    assert ports == ["in", "out", "vctrl", "t3", "t2", "t1", "t0", "ring", "ib_vcdl", "vdd", "vss"]
+    # the kick deck's own instance of the whole block: wired as the whole block held for the line
+    # (spicerun.SCHEMATIC_PARTS's pfd_cp_vcdl_line), the block's supply on vddk
+    import spicerun
+    blk = re.search(r"^xblk\s+([^\n]*)\s+pfd_cp_vcdl$", spicerun.SCHEMATIC_PARTS, re.M).group(1).split()
+    kick = vcdl.kick_block("k", "vck", 8).splitlines()[0]
+    assert kick.split()[0] == "xl_k" and kick.split()[-1] == "pfd_cp_vcdl"
+    net = {"vss": "0", "fbin": "in_k", "fbd": "o_k", "vdd": "vddk", "near": "near_k", "vctrl": "vck", "csw": "csw_k",
+           "ib_cp": "ibcp_k", "ib_vcdl": "ib_k", "t3": "vdd", "t2": "0", "t1": "0", "t0": "0", "ring": "0"}
+    assert kick.split()[1:-1] == [net[n] for n in blk]
+    assert vcdl.line("k", "src", "vck", vcdl.MID_CODE, held="x\n").count("line_held") == 0
