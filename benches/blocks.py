@@ -283,32 +283,81 @@ def run_op_retries(deck, name):
                   f"{PUMP_OP[k + 1][1]}", flush=True)
 
 
-def pump_gain(v_lock, vdd, fref, name=None):
-    """Icp (mean of up and down currents) and C_lf of the extracted block's pump, vctrl held at v_lock: the block
-    with its switch gates on sources (switched_block), op with both off, up on, dn on (the currents into the vctrl
-    source), then C at vctrl from a 1 MHz AC run with both off and the preset switch open (C_lf, the pump's output,
-    the line's V-to-I input and their wiring as extracted); ib_cp from the bias cell's switched-capacitor reference at
-    its settled state for fref (benches/bias_sc.py; the operating point holds it there)."""
+OP_BEGIN, OP_END = "@@ pump_gain: node voltages, switches off", "@@ pump_gain: end of node voltages"
+
+
+def pump_gain_log(v_lock, vdd, fref, name=None):
+    """The log of pump_gain's deck (the extracted block with its switch gates on sources, vctrl held at v_lock, ib_cp
+    from the bias cell's switched-capacitor reference at its settled state for fref): op with both switches off, up
+    on, dn on (the currents into the vctrl source), then an AC run at 1 MHz with both off. After the first op the
+    deck prints every node voltage between OP_BEGIN and OP_END (pump_nodeset reads them). Raises where the current
+    into vctrl with the switches off is above I_OFF_MAX (no DC solution)."""
     deck = (f"* blocks: Icp and C_lf of the extracted block's pump at {v_lock:.3f} V, {fref / 1e6:.0f} MHz\n"
             + "{option}" + sr.preamble()
             + switched_pump_lines(vdd, bias_sc.state_for(fref, vdd, 0.25 / fref), f"vm vctrl 0 dc {v_lock:.4f} ac 1\n")
             + ".control\nset num_threads=1\n{op}"
-            + "op\nlet i_off = i(vm)\nprint i_off\n"
+            + f"op\necho \"{OP_BEGIN}\"\nprint all\necho \"{OP_END}\"\n"
+            + "let i_off = i(vm)\nprint i_off\n"
             + f"alter vup dc={vdd}\nalter vupb dc=0\nop\nlet i_up = i(vm)\nprint i_up\n"
             + f"alter vup dc=0\nalter vupb dc={vdd}\nalter vdn dc={vdd}\nalter vdnb dc=0\nop\nlet i_dn = i(vm)\nprint i_dn\n"
             + f"alter vdn dc=0\nalter vdnb dc={vdd}\n"
             + "ac lin 1 1meg 1meg\nlet c_lf = imag(i(vm)) / (2*pi*1e6)\n"
             + "print abs(c_lf)\n.endc\n.end\n")
     log = run_op_retries(deck, name or f"blocks_pump_{round(v_lock * 1e4):05d}_f{fref / 1e6:.0f}")
-    i_off, i_up, i_dn = (sr.meas(log, k) for k in ("i_off", "i_up", "i_dn"))
-    c_lf = sr.meas(log, "abs(c_lf)")
+    i_off = sr.meas(log, "i_off")
     if abs(i_off) > I_OFF_MAX:
         raise sr.BenchError(f"blocks_pump at {v_lock:.4f} V: {i_off * 1e6:.1f} uA into vctrl with the switches off: "
                             "the operating point is not a DC solution")
+    return log
+
+
+def pump_gain(v_lock, vdd, fref, name=None):
+    """Icp (mean of up and down currents) and C_lf of the extracted block's pump, vctrl held at v_lock: the block
+    with its switch gates on sources (switched_block), op with both off, up on, dn on (the currents into the vctrl
+    source), then C at vctrl from a 1 MHz AC run with both off and the preset switch open (C_lf, the pump's output,
+    the line's V-to-I input and their wiring as extracted); ib_cp from the bias cell's switched-capacitor reference at
+    its settled state for fref (benches/bias_sc.py; the operating point holds it there). The deck: pump_gain_log."""
+    log = pump_gain_log(v_lock, vdd, fref, name)
+    i_off, i_up, i_dn = (sr.meas(log, k) for k in ("i_off", "i_up", "i_dn"))
+    c_lf = sr.meas(log, "abs(c_lf)")
     icp_up, icp_dn = abs(i_up - i_off), abs(i_dn - i_off)
     if min(icp_up, icp_dn) < 50e-6:
         raise sr.BenchError(f"pump current too small: up {icp_up*1e6:.1f} uA, down {icp_dn*1e6:.1f} uA")
     return 0.5 * (icp_up + icp_dn), c_lf
+
+
+def held_nodes(lines):
+    """The nodes of a deck's lines that a voltage source holds against ground (V, E or H lines with 0 as their
+    second node): a .nodeset on them would fight the source where the deck sets another value."""
+    held = set()
+    for ln in lines.splitlines():
+        tok = ln.split()
+        if len(tok) > 2 and tok[0][0].lower() in "veh" and tok[2] == "0":
+            held.add(tok[1].lower())
+    return held
+
+
+def pump_nodeset(log, held):
+    """.nodeset lines from the node voltages a pump_gain deck printed at its first operating point (between OP_BEGIN
+    and OP_END): every node but those in `held` and the vectors that are no node of the netlist (names with '#':
+    branch currents and the compact models' internal nodes). Raises where the print is missing or holds no node."""
+    try:
+        seg = log.split(OP_BEGIN, 1)[1].split(OP_END, 1)[0]
+    except IndexError:
+        raise sr.BenchError("pump_gain's log holds no print of its node voltages") from None
+    out = []
+    for ln in seg.splitlines():
+        m = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", ln)
+        if not m or "#" in m.group(1) or m.group(1).lower() in held:
+            continue
+        try:
+            v = float(m.group(2))
+        except ValueError:
+            raise sr.BenchError(f"pump_gain's node voltages: unparsed line {ln.strip()!r}") from None
+        out.append(f".nodeset v({m.group(1).lower()})={v:.9g}\n")
+    if not out:
+        raise sr.BenchError("pump_gain's print of its node voltages holds no node")
+    return "".join(out)
 
 
 # ---- the block's charge cycles with vctrl held -------------------------------------------------------------------

@@ -16,7 +16,17 @@ into vctrl, so the output density in V/sqrt(Hz) is the current's in A/sqrt(Hz) (
 resistor's 4kT/R). Every element on vctrl sees the held source, so all of the block's noise current into the node
 flows through it. Four states in one deck: up and dn both on (s_on, as during the detector's reset pulse in lock), up
 alone, dn alone, both off (s_off, the off switches' and the hold path's noise, always there). The deck runs on
-ngspice's default solver (ngspice 45 has no .noise with KLU). In .noise the held nodes of the switched-capacitor
+ngspice's default solver (ngspice 45 has no .noise with KLU), and every op in it (each .noise takes its own) starts
+from blocks.pump_gain's operating point at the same vctrl and reference (the same circuit with KLU, switches off), as
+.nodeset on every node that no source holds (blocks.pump_nodeset). Why: on that solver the deck's plain start failed
+at ff (dynamic and true gmin stepping and source stepping failed, then ngspice's transient op ran more than 8
+CPU-minutes and stopped on the bias cell's pnp xbias.xq1) and at ss (285 CPU-s, then the pseudo-transient's entry
+read 185 uA into vctrl with the switches off: no DC point), where pump_gain's deck with KLU had converged by dynamic
+gmin stepping (bench runs of issue 23 at ff and ss, before this start). From the .nodeset the deck ran its four states
+in 4.7 CPU-s at ff and 5.1 at ss, with the up and dn currents of pump_gain's deck to 5 digits or more (ff: 365.35 /
+-364.98 uA; ss: 412.57 / -411.29 uA) and its off current (ff 15.3 pA against 15.5; ss 2.877 nA against 2.877) (bench
+runs of issue 23 at ff and ss). The .nodeset only starts each op: the solution is the full circuit's DC point, and
+the off-state current into vctrl is still checked against blocks.I_OFF_MAX. In .noise the held nodes of the switched-capacitor
 reference are AC ground: ib_cp's own noise from that reference is not in these figures (its output mirror and the
 pump's mirrors are). t_on is the on-time per cycle in lock: the longer of the up and dn pulses at zero offset at
 v_lock, from the block's charge cycles at v_lock and the rule's code (blocks.charge_cycles, the deck of the model
@@ -339,11 +349,15 @@ def pump(vdd, v_lock, code, tag="edge"):
                 "op", f"let i_{st} = i(vctl)", f"print i_{st}",
                 f"noise v(o_ctl) vctl {SWEEP}", f"setplot noise{2 * k + 1}", f"wrdata {name}_{st}.txt onoise_spectrum"]
     # the extracted block with its pump's switch gates on sources (blocks.switched_block), as blocks.pump_gain's deck;
-    # the default solver (ngspice 45 has no .noise with KLU)
-    deck = (f"* edge_noise: the extracted block's pump, its noise current into vctrl at {v_lock:.4f} V\n"
-            + "{option}" + sr.preamble()
-            + blocks.switched_pump_lines(vdd, bias_sc.state_for(FREF, vdd, 0.25 / FREF),
+    # the default solver (ngspice 45 has no .noise with KLU), started from pump_gain's operating point at the same
+    # v_lock and reference (its deck with KLU, the switches off) as .nodeset on every node not held by a source
+    circuit = blocks.switched_pump_lines(vdd, bias_sc.state_for(FREF, vdd, 0.25 / FREF),
                                          current_output("vctrl", round(v_lock, 4), "ctl"))
+    nodeset = blocks.pump_nodeset(blocks.pump_gain_log(v_lock, vdd, FREF), blocks.held_nodes(circuit))
+    deck = (f"* edge_noise: the extracted block's pump, its noise current into vctrl at {v_lock:.4f} V\n"
+            + "{option}" + sr.preamble() + circuit
+            + "* the operating point of blocks.pump_gain's deck (KLU, switches off) as the start of every op here\n"
+            + nodeset
             + ".control\nset num_threads=1\n{op}" + "\n".join(ctl) + "\n.endc\n.end\n")
     log = blocks.run_op_retries(deck, name)
     i_off = sr.meas(log, "i_off")

@@ -74,6 +74,10 @@ missed at the stretch's -45, which the bound meets only with A1 below about 113 
 extracted block; four ring decks 39-60), the lock step 3.9 (Kvco 97.8 by osc.tune, ripple 67.3, zero 37.1, Kd 24.5,
 the bias cell's state 8.5). A hand run of the lock step alone at band 9, code 11, 0.6205 V (before the tank's
 damping was added) is in the notes of issue 23.
+Bench run of issue 23 at ss (the same tree, Kvco by osc.sweep): band 11, code 14, 0.5183 V; Kvco 337.3 MHz/V (curve
+335.3); Kd 2.684 ns/V; zero -12.97 ps; periodic after 14 cycles; A1 174.6 uV; vdd's fref component 0.578 mV;
+fm_spur_dbc -76.6, line_spur_dbc -40.5, ref_spur_dbc -40.5 dBc; CPU 13.8 minutes (trim 10.1, lock step 3.7: Kvco
+84.3, ripple 66.3, zero 36.1, Kd 26.2). ff was not run.
 """
 import concurrent.futures
 import pathlib

@@ -19,14 +19,15 @@ BenchError.
 m["extra"] holds the results of the `extra` jobs the caller passed (the bench body's edge, pulse, kick and prescaler
 decks).
 
-The line is simulated inside the extracted block: every line copy is the whole block held as spice/held.spice's
-line_held holds it (line(); the line from fbin to fbd), and the block's other parts do this in these decks: the
-detector is cleared (hold = vdd, ref low), its own input buffer on fbd is the line's load as in the loop; the pump
-is off, its preset switch on into the mux with the three presets at vctrl, so it carries no current and the deck's
-own vctrl (a source, or in the kick deck a node held through 1 Gohm) is the line's control; the pump's reference
-ib_cp is an ideal 50 uA; C_lf sits on vctrl (it matters only in the kick deck, where vctrl floats); C_sw's switched
-plate is at vss. The pump and detector are idle but simulated: about half the block's devices (266 of the 537 MOS
-lines once merged) and a large share of each deck's cost.
+The line is simulated from the extracted block: every line copy is spice/held.spice's line_held (line(); the line
+from fbin to fbd), which holds the line part that benches/spicerun.py block_parts cuts from the extraction: the
+line's devices, the detector's input buffer on fbd (the line's load as in the loop) and C_lf's units on vctrl, with
+the coupling capacitors to the detector's and pump's other nets taken to vss, as those nets hold still while the
+detector is cleared and the pump is off. The deck's own vctrl source is the line's control. The kick deck alone holds
+the whole block (kick_block: detector cleared, pump off with its preset switch on into presets at vctrl, ib_cp an
+ideal 50 uA), as its vctrl floats on the block's own C_lf and its supply power is the block's. Until the line part
+(the runs tt1 and tt2 of issue 23 below) every copy held the whole block, the idle detector and pump about
+half its devices and of each deck's cost.
 Every line copy is set up as in the loop: its starving reference ib_vcdl comes from its own copy of the bias cell
 (BIAS_PORTS lists the cell's ports: one line to change when it gains one); its input comes from a kit buffer
 (sg13g2_buf_1) driven by a source with 30 ps edges through 500 ohm; its output drives the detector's buffer inside
@@ -108,10 +109,21 @@ Runs (signoff sim ... vcdl --corner C --samples 0 --out /work/runs/vcdl/NAME; CP
       (kick_hold) kick_mv 0.109 (tt1 0.016 at 63 mV, CI of db2efd6 0.0078 at 5 mV) and power_uw 2528 (the block's:
       the line and the held detector's and pump's standing currents; tt1 1810 at 63 mV, CI of db2efd6 1799 for the
       leaf alone at 5 mV).
-  No bench run for the sweep decks' structure (issue 23, second part): one deck a code, vctrl stepped through the six
-      points on a running input after one operating point, was tried by hand at tt (codes 0 and 15) and not taken:
-      four times the CPU of the six one-point decks, and its delays those of the running line, not of the second
-      pulse (SWEEP_LINES and the sweep decks above give the figures). The bench's decks are unchanged since tt2.
+  The sweep decks' structure (issue 23): one deck a code, vctrl stepped through the six points on a running input
+      after one operating point, was tried by hand at tt (codes 0 and 15, the whole block held) and not taken: four
+      times the CPU of the six one-point decks, and its delays those of the running line, not of the second pulse
+      (SWEEP_LINES and the sweep decks above give the figures).
+  vcdl2_tt1, vcdl2_tt2 (bench runs of issue 23 at tt: line_held the line part cut from the extraction, spicerun.py
+      block_parts, in place of the whole block held; the kick deck still holds the whole block): vcdl2_tt1 stopped on
+      vcdl_prescaler, whose operating point failed all four OPTRAN settings of then; vcdl2_tt2 with the fifth (2 ns)
+      setting: 23.05 CPU-min
+      against tt2 of issue 23's 47.28 (sweeps 530 CPU-s in 96 decks against 1120, shares 400 against 836, rings 322
+      against 710, prescaler 54 in five tries against 45 in three, edges 40, kick 22, pulse 11). Every figure as
+      there within: delays 0.003 %, Kd 0.034 %, ring periods 0.007 %, the prescaled period 0.0001 ns, kick_mv and
+      power_uw unchanged; shares within 0.25 point (code 15 103.665 -> 103.414 %), share_min_pct 96.394 -> 96.580
+      (code 9); kd_flat_pct 14.343 -> 14.349, kd_span 3.8213 -> 3.8215, kd_min_ns_per_v 0.67505 -> 0.67495,
+      kd_eff_falls 0 (kd_eff_step_min_pct 4.255 both), ring_edges_running and _held 1, pulse_pass 1 (pulse_width_ns
+      2.4002 -> 2.4001).
 """
 import pathlib
 import re

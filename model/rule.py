@@ -51,11 +51,12 @@ DEFAULT_CFG = {
     "K_BAND": 15,       # band window: 2^K_BAND clk cycles (8..15); target count 2^(K_BAND-3)
     "K_LOCK": 12,       # lock monitor window: 2^K_LOCK clk cycles, expected 2^(K_LOCK-3) fb_cnt edges (6..15)
     "LOCK_TOL": 1,      # lock monitor: a window's count may miss its expected value by this much (0..15)
-    "G_Q8": 134,        # g = Icp*Tref/C in V, times 256 (134 -> 0.523 V): Icp the pump's incremental gain from
+    "G_Q8": 170,        # g = Icp*Tref/C in V, times 256 (170 -> 0.664 V): Icp the pump's incremental gain from
                         # the switched-capacitor reference, C the pump's C_lf with the varactors' load (the model
-                        # bench's g_v: 0.495-0.569 V over the corners and 195-205 MHz, mean 0.523, hand runs of
-                        # issue 22 with the drawn detector and C_sw of design review D1; 115 before, 0.449 V;
-                        # design review K6)
+                        # bench's g_v on the drawn block's extraction: 0.591-0.784 V over the corners and 195-205
+                        # MHz, mean 0.665, bench runs of issue 23: the extracted detector's charge gain is 1.54-1.61
+                        # times the pump's DC current, 1.24-1.31 on the schematic; 134 (0.523 V) on the schematic in
+                        # issue 22, 115 (0.449 V) before; design review K6, D1)
     "TDIV_Q8": 51,      # divider latency in Tref/256 (51 -> 0.199 Tref, 1.0 ns at 200 MHz)
     "ZETA2_Q8": 154,    # target zeta^2 times 256 (154 -> zeta 0.776, the middle of design review L4's 0.65-0.9: the
                         # rule's zeta reads up to 11 % above the model's at ss, Kd_eff from the ring counts)

@@ -66,7 +66,7 @@ module pll_regs (
       band_ovr_val <= 4'd0; trim_ovr_val <= 4'd0;
       lock_n <= 8'd128; lol_n <= 4'd8; k_lock <= 4'd12;
       k_trim <= 4'd8; k_band <= 4'd15; lock_tol <= 4'd1; wait16 <= 4'd4;
-      g_q8 <= 8'd134; tdiv_q8 <= 8'd51; zeta2_q8 <= 10'd154;
+      g_q8 <= 8'd170; tdiv_q8 <= 8'd51; zeta2_q8 <= 10'd154;
       bias_wait16 <= 8'd64; acq_timeout256 <= 8'd16;
       lol_q <= 1'b0; wd_clk_q <= 1'b0; wd_fb_q <= 1'b0;
     end else begin

@@ -1,7 +1,8 @@
 """Known answers for benches/edge_noise.py: the current output of a .noise deck (a resistor's 4kT/R through it, run
 in ngspice), the ramp's jitter formula against a Monte Carlo linear ramp with a known white current noise, the
-integration, the ramp finder and the channel-connected groups (the timing referrals and the loop's transfer are
-model/noise.py's, tests/test_noise.py)."""
+integration, the ramp finder, the channel-connected groups and the pump decks' start (benches/blocks.py
+pump_nodeset: a latch's printed operating point read back as .nodeset keeps its state) (the timing referrals and
+the loop's transfer are model/noise.py's, tests/test_noise.py)."""
 import pathlib
 import subprocess
 import sys
@@ -219,3 +220,52 @@ def test_switched_block_needs_the_switch_nets(tmp_path, monkeypatch):
     block_env(tmp_path / "b", monkeypatch, "* no block\n")
     with pytest.raises(sr.BenchError):
         blocks.switched_block()
+
+
+LATCH = """* two cross-coupled inverters (ngspice's level-1 devices): two stable DC points, q high or q low
+.model nm nmos level=1 vto=0.4 kp=200u
+.model pm pmos level=1 vto=-0.4 kp=100u
+vdd vdd 0 1.2
+m1 q qb 0 0 nm w=1u l=0.1u
+m2 q qb vdd vdd pm w=2u l=0.1u
+m3 qb q 0 0 nm w=1u l=0.1u
+m4 qb q vdd vdd pm w=2u l=0.1u
+rq q mid 100k
+rm mid 0 1meg
+"""
+
+
+def latch_op(tmp_path, start):
+    """The latch's op printed as blocks.pump_gain_log prints its node voltages, from `start` (.nodeset lines)."""
+    import blocks
+    deck = (LATCH + start + ".control\nop\n" + f'echo "{blocks.OP_BEGIN}"\nprint all\necho "{blocks.OP_END}"\n'
+            + ".endc\n.end\n")
+    run_ngspice(tmp_path, deck)
+    return (tmp_path / "t.log").read_text()
+
+
+def test_pump_nodeset_takes_the_printed_point(tmp_path):
+    """The .nodeset lines read from a printed operating point start a second run at the same DC point: the latch set
+    high, printed, read, and run again from the lines stays high (and set low stays low); the source-held node and the
+    branch current are left out."""
+    import blocks
+    assert blocks.held_nodes(LATCH + "hx o 0 vdd 1\nex2 p 0 q 0 1\nvf a b 0\n") == {"vdd", "o", "p"}
+    for q0, qb0 in ((1.2, 0.0), (0.0, 1.2)):
+        log = latch_op(tmp_path, f".nodeset v(q)={q0} v(qb)={qb0}\n")
+        ns = blocks.pump_nodeset(log, blocks.held_nodes(LATCH))
+        lines = sorted(ns.splitlines())
+        assert [ln.split("=")[0] for ln in lines] == [".nodeset v(mid)", ".nodeset v(q)", ".nodeset v(qb)"]
+        log2 = latch_op(tmp_path, ns)
+        assert sr.meas(log2, "q") == pytest.approx(sr.meas(log, "q"), abs=1e-6)
+        assert sr.meas(log2, "q") == pytest.approx(q0, abs=0.05)
+        assert sr.meas(log2, "mid") == pytest.approx(q0 / 1.1, abs=0.05)
+
+
+def test_pump_nodeset_needs_the_print():
+    import blocks
+    with pytest.raises(sr.BenchError, match="no print"):
+        blocks.pump_nodeset("i_off = 1e-12\n", set())
+    with pytest.raises(sr.BenchError, match="no node"):
+        blocks.pump_nodeset(f"{blocks.OP_BEGIN}\nvdd = 1.2\nv1#branch = 1e-3\n{blocks.OP_END}\n", {"vdd"})
+    with pytest.raises(sr.BenchError, match="unparsed"):
+        blocks.pump_nodeset(f"{blocks.OP_BEGIN}\nq = high\n{blocks.OP_END}\n", set())

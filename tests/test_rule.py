@@ -206,9 +206,10 @@ def test_choose_code_against_float(fref, kvco, k2, v_lock):
     zt2 = cfg["ZETA2_Q8"] / 256
     want = min(range(16), key=lambda i: abs(z[i] ** 2 - zt2) if z[i] > 0 else math.inf)
     # a half of the span holds 20-35 counts, so one count is 3-5 % of its slope and the estimate of zeta moves by up
-    # to 2-3 %: where the float's two nearest codes straddle the target (about 0.05 apart in zeta here), the rule may
-    # take the other one
-    assert abs(z[code] - math.sqrt(zt2)) <= abs(z[want] - math.sqrt(zt2)) + 0.03
+    # to 2-3 %: where the float's two nearest codes straddle the target (0.05-0.06 apart in zeta here, the more with
+    # the larger G_Q8), the rule may take the other one: the chosen code is one of the float's two nearest
+    nearest = sorted((i for i in range(16) if z[i] > 0), key=lambda i: abs(z[i] - math.sqrt(zt2)))[:2]
+    assert want in nearest and code in nearest
     for i in range(16):
         if det["zeta"][i] is not None:
             assert det["zeta"][i] == pytest.approx(z[i], rel=0.03)

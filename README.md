@@ -8,9 +8,10 @@ spans 6.24 to 6.56 GHz. A SystemVerilog controller (`pll_ctrl`, `rtl/`) searches
 line's gain by successive approximation on its ring's counts, and watches the lock; a Python phase-domain model (`model/`) fitted to each
 corner's blocks gives the loop's bandwidth, phase margin and lock time after that trim, and its noise part estimates
 the output's integrated jitter from each block's `.noise` and simulated sensitivities. The detector, charge pump and
-delay line are drawn as one block, `pfd_cp_vcdl`, signed off on its own extraction; the loop's benches still run the
-schematic. The C++ bring-up driver, the controller's flow, the extracted block in the loop and the spur bench are not
-built yet: `signoff/pending` lists them.
+delay line are drawn as one block, `pfd_cp_vcdl`, signed off on its own extraction, and every bench of the loop
+simulates that extraction (its C-only parasitics) beside the other leaves' schematics; the spur bench judges the
+reference spur on it with `vdd` through a stated supply network. The C++ bring-up driver and the controller's flow are
+not built yet: `signoff/pending` lists them.
 
 ## Block diagram
 
@@ -205,7 +206,8 @@ make crossings       # the osc, pump and vcdl benches at the crossings, outside 
 make netlist         # xschem leaves -> build/netlist/; make va: the Verilog-A oscillator (OpenVAF)
 ```
 
-`make loop` netlists the xschem leaves and compiles the Verilog-A oscillator, then runs the loop bench through
+`make loop` netlists the xschem leaves, draws the block pfd_cp_vcdl (`make layout`, `make lvs-netlist`: signoff
+extracts it) and compiles the Verilog-A oscillator, then runs the loop bench through
 `signoff sim`; while it runs it prints a line as each step starts and ends, with the step's CPU time, and at the end
 the bench's own lines. From a fresh clone of 8656429 with an empty HOME on an otherwise idle 8-core machine, `make
 loop` took 17 min 0 s (23.4 CPU-minutes; the bench 986 s, the virtual environment about 30 s), 2 min over the 15
@@ -217,7 +219,7 @@ chosen band's counts (the ring of each code it visits, about five, at the three 
 deck), with the controller's rule (`model/rule.py`), which gives the band and the trim code (`band`, `trim_code`: the
 model bench's `band_f200` and `code_f200` at the same corner); `fit`, the band's frequency at the preset that the
 controller releases vctrl from, at the loop's own time step, with the pump, the line's share and the vctrl load there;
-`settle`, the settling run (the Verilog-A oscillator with transistor pfd, cp, vcdl and bias) from that preset, run in
+`settle`, the settling run (the Verilog-A oscillator with the extracted pfd_cp_vcdl and the transistor bias) from that preset, run in
 parts until its last 48 errors have settled, whose settled error is `settled_error_ps`; `cycles`, every block on
 transistors, started beside the settling run, held at the preset by the pll's own `hold` while the tank settles, then
 (once the settling run has given its error) handed over in lock (the reference at N over the oscillator's frequency at
@@ -267,6 +269,35 @@ simulated once. The cost is held down by structure instead (design review D9): t
 controller counts (the bands its search visits, the rings of about five codes), and each deck runs only as long as
 its figure needs (benches' docstrings give the runs before and after each cut).
 
+## The drawn block in the benches, and the supply the spur is judged on
+
+Every bench that holds the detector, the pump or the delay line simulates the drawn block's C-only extraction, which
+signoff hands over with the other leaves' schematics. `benches/spicerun.py` includes it with each set of parallel
+fingers that are the same device (model, terminals, sizes) written as one line with m (exact: a hand deck read the
+same figures to seven digits), and runs transient decks with KLU (noise decks and the oscillator's decks on Sparse
+1.3: doc/failures.md). Where a deck needs one part of the block working alone, it takes a part cut from the same
+extraction (`block_parts`): the delay line as drawn, with the detector's input buffer on fbd and C_lf's units on
+vctrl, for the line's decks (vcdl bench, the trim's rings, the line's share and noise), and the block's capacitance
+on vctrl and csw for the oscillator's decks (osc bench, the band search), where the pump holds C_lf with its switches
+off; every deck of the detector and pump together (pump bench, charge and zero decks, spur, loop and lock) holds the
+whole extracted block. Each cut's rule and its hand comparison with the whole block are in `block_parts`'s docstring.
+
+The spur bench (`benches/spur.py`, rows ref_spur and ref_spur_stretch; design review D6) runs the extracted block in
+lock at the rule's band, code and lock voltage at 200 MHz with `vdd` through this network (`spice/supply.spice`),
+shared as drawn by the detector, pump and line and by the bias cell, its clock buffer, the logic's clock divider and
+the ring prescaler beside them:
+
+| element | value | reason |
+|---|---|---|
+| board decoupling | 0.4 nH, 30 mΩ | a 100 nF 0402 capacitor with its vias beside the package: its ESL and ESR at 200 MHz |
+| package lead, vdd and the vss return | 1.0 nH, 40 mΩ | a QFN lead with its land, about 0.5 nH and 20 mΩ each |
+| bond wires, vdd and vss | 2.0 nH, 120 mΩ | 1 mm of 25 µm gold each, about 1 nH/mm; 60 mΩ each at 200 MHz (skin depth 5.6 µm) |
+| on-chip decoupling | 600 pF of thin-oxide MOS (sg13_lv_nmos), half behind 2.5 Ω of rsil | 0.047 mm² of gate; the resistor damps the rail's resonance with the 3.4 nH (undamped, 300 pF alone rings at 158 MHz with a Q near 18) |
+
+Seen from the die the network peaks at about 8 Ω near 116 MHz and is 2.5 Ω at 200 MHz (hand AC run of issue 23). The
+reference's and the feedback's drivers and the feedback divider are not on it (the divider is not in the spur deck).
+The oscillator's own supply `vdd_vco` stays apart (design review K5).
+
 ## The controller
 
 `pll_ctrl` (`rtl/`, synthesisable SystemVerilog, clk = ref/2 = 100 MHz, asynchronous reset into hold = 1, ring = 0,
@@ -283,8 +314,9 @@ from the trim's last count: the trim's 12-15 ring counts (about 250-300 µs) run
 known (signoff/pending, lock-time-start). Its APB3 registers (CTRL, STATUS with W1C bits, BAND, TRIM, the chosen
 code's counts TRIM_CLO, TRIM_CMID and TRIM_CHI, KVCO_COUNT, BAND_NLO, BAND_NHI, BAND_NMID, LOCK_CFG, CAL_CFG,
 LOOP_CFG, ZETA_CFG, TIME_CFG, LOCK_TIME, ID = 0x5702, ULOCK) and its arithmetic are in doc/registers.md; its g (G_Q8 =
-134, 0.523 V) is the model bench's mean of the pump's incremental gain times Tref over the node's capacitance, which
-the switched-capacitor reference holds at 0.495-0.569 V over the corners and references (hand runs of issue 22). `model/rule.py` mirrors the
+170, 0.664 V) is the model bench's mean of the pump's incremental gain times Tref over the node's capacitance on the
+drawn block's extraction, 0.591-0.784 V over the corners and references (bench runs of issue 23; the extracted
+detector's charge gain is 1.5-1.85 times the pump's DC current, 1.24-1.31 on the schematic, whose mean gave 134). `model/rule.py` mirrors the
 RTL step by step (band_search, trim_setup, code_eval, trim_search), and tests/test_trim_search.py holds the search's
 code equal to the exhaustive rule's (choose_code, the best of all 16) on the recorded plants of tests/cases at tt, ss
 and ff and 195, 200 and 205 MHz; the search needs ζ to rise with the code, which the vcdl bench's row

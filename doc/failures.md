@@ -843,3 +843,91 @@ Each note: what failed, its cause, its fix. Written from the runs of the issue t
   against 526 s, the cycles after the hand-over 430 against 360 s (the bench's step lines), with the repaired detector
   (its buffers and wider reset-loop and output devices, design review D2, D3) and the rule's code at tt 11 in place of
   12. Not mended: signoff/pending, make-loop-time.
+
+## the extracted pfd_cp_vcdl in the loop, and the reference spur (issue 23; design review D1, D6, D7)
+
+Hand runs and bench runs of issue 23 (`signoff sim signoff/woolatch.toml BENCH --corner C --samples 0`), unless a CI
+run is named.
+- **The extraction cost eight times the schematic.** A hand deck of the block alone (40 ns at 200 MHz, the line at code
+  11, ideal bias, tt) took 122 CPU-s on the extraction as signoff writes it and 15 on the schematic. Causes: Magic
+  writes each finger of a wide device as its own line (1747 MOS lines; the line's binary trim devices alone are
+  hundreds), and the 2345 coupling capacitors filled the default solver's matrix (16 of 46 CPU-s factoring). Fix:
+  benches/spicerun.py merges parallel identical devices into one line with m (537 lines; vctrl's end 0.5505213 V
+  either way, 46 CPU-s) and runs transient decks with KLU (23 CPU-s, the same figure; the schematic's deck 15 -> 12).
+  Merging fingers of unequal drain and source areas into one multi-finger device (w summed, ng, areas summed) read
+  0.668 V against 0.551 V in the same deck: not taken.
+- **KLU went wrong without an error in the oscillator's decks.** With the whole block in the osc decks (its pump
+  holding C_lf), KLU at rshunt 1e10 and 1e9 let bands 1, 6 and 8 at tt blow up in their first steps (66 V across the
+  tank) and run on to 6.895 GHz against 6.404 with no ngspice error; at rshunt 1e12 the first step failed on a
+  singular matrix; KLU also stopped the divider latency deck and a band deck of the model bench at their first time
+  point. Fix: the osc decks run Sparse 1.3 at rshunt 1e10 (1e9 on a failed start: osc.SOLVER_RETRIES) and osc.sweep
+  refuses a record whose tank swings beyond three supplies; ngspice 45 has no .noise with KLU, so noise decks keep
+  the default solver too.
+- **The whole block in every line deck and oscillator deck tripled the benches.** With the block held (the detector
+  cleared, the pump off) in place of the vcdl leaf and the cp leaf, the vcdl bench took 47.3 CPU-minutes at tt
+  against 17.2, the osc bench 33.6 against about 9, the model bench 45.7 against 17.8: the idle detector and pump are
+  half the devices of a line deck, and in a 6.4 GHz deck the idle block's 537 devices are evaluated at every
+  picosecond step (a 7 ns band deck 47 CPU-s against 11 with the leaf). Fix: benches/spicerun.py block_parts cuts two
+  parts from the extraction: the line alone (its devices, the detector's input buffer on fbd, C_lf's units, its
+  capacitors, those to the idle nets taken to vss: the same rising and falling delays as the whole held block to
+  0.03 ps in a hand deck, 28 against 59 CPU-s) and the block's capacitance on vctrl and csw for the oscillator's
+  decks (6.403896 against 6.403863 GHz in a band deck, 10 against 47 CPU-s). The osc bench at tt then took 7.3
+  CPU-minutes with every figure as before (fmin 6.08236, fmax 6.93552 GHz, overlap 23.03 %).
+- **optran's end is not a DC point.** The pseudo-transient that starts the block's decks leaves the oscillator's 2 us
+  filter node vvf at 0.571 V against vvar's 0.964 V (a band deck then read 6.86 GHz), and the pump's decks with 187 uA
+  into vctrl with every switch off (42 pA from ngspice's plain start). Fix: in the osc decks optran is only the guess
+  of a plain operating point (osc.op_guess, two decks); the pump's gain and noise decks take the plain start first and
+  fail when the off current exceeds 1 uA (blocks.PUMP_OP, I_OFF_MAX).
+- **The pump's currents read from single time points were 6 % off.** With the detector holding up on (a reference
+  edge, no feedback edge: the pump's switches are inside the block now), single time points of i(vctrl) alternated
+  418.7 / 370.4 uA (the trapezoidal method ringing on a source into C_lf) against the forced switches' 394.5 uA; a
+  200 ns ramp of vctrl read the up current 4 % high (the replica amplifier's loop lags a moving vctrl). Fix: 50 mV
+  steps of 80 ns, the mean over each step's last 20 ns (benches/pump.py dc_pump, window_mean).
+- **C_lf read 4.75 pF with the presets tied to vctrl**, whose wiring then sits on vctrl. Fix: the presets on sources,
+  the preset switch into the 0.60 V source at the AC's operating point: 4.585 pF.
+- **The +/-1 ns skew cycles lost their pulse in the line.** Through the block the feedback's two edges came 3 ns
+  apart with 0.45 ns low between them, which the line swallowed. Fix: -1 ns first.
+- **The kick deck ran at vctrl = 5 mV (before issue 23 too).** Its 1 Gohm hold never charged vctrl in the
+  pseudo-transient (4 ms against 2 us), so CI of db2efd6 measured the line at 5 mV. Fix: 1 mS until 0.2 ns into the
+  transient, 1 Gohm after (vcdl.kick_hold): vctrl 0.5997-0.6000 V. No row reads kick_mv or power_uw.
+- **The extracted line is about 18 % faster and its Kd about 17 % lower than the schematic's** (delay at 0.60 V of
+  codes 0 / 8 / 15: 1.810 / 2.422 / 4.411 -> 1.475 / 1.974 / 3.653 ns; the schematic's wire-load estimates and its
+  kit flip-flop load against the extraction and the detector's own buffer), and **the extracted block's charge gain
+  is 1.6 times its DC current**, against 1.24 on the schematic (the extracted detector's pulses are shorter: 142.8
+  against 177.2 ps at tt; the drawn configuration's pump bench had read the same slope, 0.1414 mV/ps, in CI of
+  8656429). At tt the rule chose code 13 (11 on the schematic) and D1's lower margin was missed: the neighbour code
+  14 at 2.87 MHz against 3.15 (model bench at tt, g_v 0.622 / 0.666 / 0.643 V at 195 / 200 / 205 MHz against the
+  rule's 0.523).
+- **The faults on C_lf and the pump's wiring did not reach the extraction.** clf_triple and clf_quarter patched
+  cells/cp.sch, pump_swapped spice/pfd_cp_vcdl.spice: on the extraction they changed nothing and LVS would fail. Fix:
+  each patch draws the same error in the layout script too (layout/pump.py's unit count, layout/pfd_cp_vcdl.py's up
+  and dn wires); the block's match passes on each patched copy and the extraction holds 180 / 15 units and the
+  swapped switch gates (hand checks). clf_quarter's first layout (15 units alone) shrank the array and moved the big
+  MIMs onto the transistor rows' tracks (vrep shorted to gn); filled row by row the switches' vctrl drop found no
+  strap: the patch keeps the floor plan of 60 and fills column by column.
+- **The spur bench's oscillator started by itself.** Not kicked, the tank on vctrl still started from the simulator's
+  asymmetry (696 mV across it), the steps fell to about 6 ps and the ripple deck cost 159 CPU-s. Fix: 20 ohm across
+  the tank (the bench's; vctrl's ripple is a common mode on both varactors, which it does not load): 40 CPU-s. The
+  ripple deck's first periodic test passed while A1 still walked down with the pin offset (229 -> 165 uV): it also
+  asks vctrl's drift a cycle below 0.25 ps of the zero deck's slope.
+- **The pump's noise deck failed its operating point at ss and ff.** .noise needs ngspice's default solver, on which
+  the deck's plain start failed at ff (then 8 CPU-minutes of transient op, stopping on the bias cell's pnp) and at ss
+  (285 CPU-s, then optran's point read 185 uA into vctrl with the switches off, which the off-current check refused);
+  the same circuit converged with KLU in blocks.pump_gain. Fix: pump_gain's deck prints every node after its first
+  operating point and the noise deck starts each of its four states from those 478 .nodeset lines
+  (blocks.pump_nodeset): noise_cp_pump 4.7-5.1 CPU-s (18.7 before), its currents equal pump_gain's to 5 digits.
+- **D1's margins on the extraction with the rule's G_Q8 = 134.** The model bench at ss / tt / ff (bench runs of issue 23):
+  codes 14 / 13 / 11-12, bw_codes_min 3.34 / 2.86 / 2.31 MHz, bw_codes_max 5.76 / 4.27 / 3.86 MHz, and the locked
+  bandwidth_min itself missed at ff (2.72 and 2.80 MHz at 195 and 205 MHz): the rule read g at 0.523 V where the
+  extraction's g_v is 0.591-0.784 V (mean 0.665), so it read zeta low and chose codes high. Fix: G_Q8 = 170 (0.664 V),
+  as issue 22 moved it to the schematic's mean (model/rule.py, rtl/pll_regs.sv, doc/registers.md); the rule's test
+  against floating point (tests/test_rule.py) now asks the chosen code to be one of the float's two nearest, since
+  zeta's code step grows with g. The result is CI's (doc/design_review.rst, D1).
+- **One sweep deck a code (vctrl stepped on a running line) was not taken.** It cost 290 CPU-s against 71 for the six
+  one-point decks of code 15, and its later points read the running line, whose delay settles about 1.2 % longer than
+  the second pulse's that the bench reads (code 15 at 0.50 V: 3990.18 ps on edge 1, 4037.11 ps after about ten edges;
+  Kd at 0.60 V 3.477 against 3.355 ns/V; code 0 about 0.15 %). The bench's figures are the second pulse's, as before;
+  the running line's longer delay stands in signoff/pending (vcdl-running-delay). The vcdl bench's cut came from the
+  line part instead: 47.3 -> 23.1 CPU-minutes at tt, every row's figure within 0.03 % (shares within 0.25 point).
+  The prescaler deck's operating point then failed its four optran settings on the line part; a fifth, `optran 0 0
+  0 2n 2u 0.5u`, is appended (the others keep their order).

@@ -41,7 +41,7 @@ fields are ignored. W1C: write 1 to clear; a new event in the same cycle wins.
 | 0x20 | BAND_NHI | RO | 0x0000 | n_hi: the same at vpre_hi |
 | 0x24 | LOCK_CFG | RW | 0xC880 | [7:0] LOCK_N (128; 0 is taken as 1); [11:8] LOL_N (8; 0 as 1); [15:12] K_LOCK (12; clamped to 6..15) |
 | 0x28 | CAL_CFG | RW | 0x41F8 | [3:0] K_TRIM (8; clamped to 4..10); [7:4] K_BAND (15; clamped to 8..15); [11:8] LOCK_TOL (1); [15:12] WAIT in 16 clk cycles (4: 64 cycles; 0 as 1) |
-| 0x2C | LOOP_CFG | RW | 0x3386 | [7:0] G_Q8 = g x 256, g = Icp Tref / C, Icp the pump's incremental gain, C the pump's C_lf with the varactors' load (134: 0.523 V); [15:8] TDIV_Q8 = divider latency x fref x 256 (51: 0.199 Tref, 1.0 ns at 200 MHz) |
+| 0x2C | LOOP_CFG | RW | 0x33AA | [7:0] G_Q8 = g x 256, g = Icp Tref / C, Icp the pump's incremental gain, C the pump's C_lf with the varactors' load (170: 0.664 V, the model bench's mean on the drawn block's extraction); [15:8] TDIV_Q8 = divider latency x fref x 256 (51: 0.199 Tref, 1.0 ns at 200 MHz) |
 | 0x30 | ZETA_CFG | RW | 0x009A | [9:0] ZETA2_Q8 = target zeta^2 x 256 (154: zeta 0.776) |
 | 0x34 | TIME_CFG | RW | 0x1040 | [7:0] BIAS_WAIT in 16 clk cycles (64: 1024 cycles, 10.24 us; 0 is taken as 1: 16 cycles); [15:8] ACQ_TIMEOUT in 256 clk cycles (16: 4096 cycles, 41 us; 0 as 1: 256 cycles). A 0 written reads back as 1 |
 | 0x38 | LOCK_TIME | RO | 0x0000 | clk cycles from the end of the calibration's last count (the last trial code's count at vpre_hi) to LOCKED: that code's evaluation and the decision, ACQUIRE's WAIT and the acquisition. It does not hold the band search or the trim's counts before it (below). Without AUTO an acquisition after a loss of lock has no calibration, and it counts from the start of that acquisition (saturates at 0xFFFF) |
