@@ -509,12 +509,12 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        the larger C_sw and the repaired detector's charge gain, pump_factor 1.22-1.31): with 115 the rule read zeta
        low and chose codes one step high at ff; rows bandwidth_codes_low (at least 3.15 MHz) and
        bandwidth_codes_high (at most 5.7) over the rule's code and its neighbours, and phase_margin_design (at least
-       55 degrees)
-     - model bench: bw_mhz_fNNN_cMM and pm_deg_fNNN_cMM of the neighbours, bw_codes_min_mhz, bw_codes_max_mhz
-     - open: CI of 8656429 (as CI of 01bfb54) read the rule's codes at 3.07-3.55 MHz at ff (bandwidth_min met
-       again), the neighbours 2.67-3.95 MHz at ff (bandwidth_codes_low missed, signoff/pending), 3.41-4.48 at tt,
-       4.01-5.51 at ss (bandwidth_codes_high met); the sampled PM on the rule's code 60.9-67.4 degrees
-       (phase_margin_design met)
+       55 degrees). Issue 23, on the drawn block's extraction: its charge gain is 1.5-1.85 times the pump's DC current
+       (1.24-1.31 on the schematic), g_v 0.591-0.784 V, so G_Q8 134 -> 170 (0.664 V, the extraction's mean); the
+       trim's code step is not made finer
+     - model bench on the extraction: bw_mhz_fNNN_cMM and pm_deg_fNNN_cMM of the neighbours, bw_codes_min_mhz,
+       bw_codes_max_mhz
+     - D1_RESULT
    * - D2
      - the detector's two inputs are driven and loaded differently (the cause of equilibria-spread at tt)
      - medium
@@ -568,15 +568,24 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
    * - D6
      - every loop deck has ideal supplies
      - medium
-     - open: the spur bench feeds vdd through a stated network shared by the detector, pump and line as drawn
-     - spur bench
-     - open (issue: the extracted pfd_cp_vcdl in the loop, and the reference spur)
+     - the spur bench (benches/spur.py) runs the extracted block in lock at the rule's band, code and lock voltage with
+       vdd through spice/supply.spice (board decoupling's ESL and ESR, a QFN lead and bond wires for vdd and the vss
+       return, 600 pF of on-chip MOS decoupling, half behind 2.5 ohm), shared as drawn by the detector, pump and line
+       and by the bias cell, its clock buffer, the logic's clock divider and the ring prescaler; the oscillator's
+       varactors on vctrl; the README states the network. ref_spur_dbc adds, on power, the narrowband FM of vctrl's
+       fref ripple through Kvco and the line's modulation of the feedback edge taken as output timing at a gain of one
+       (a bound); meas/spur.py's known-answer tests (tests/test_spur_meas.py: a sine on vctrl, a modulated edge train)
+     - spur bench, rows ref_spur and ref_spur_stretch
+     - SPUR_RESULT
    * - D7
      - the divider chain is never checked where the band search takes it
      - medium
-     - open: the osc bench prints the bands that the whole chain divides by 32 at each corner
-     - osc bench
-     - open (issue: the extracted pfd_cp_vcdl in the loop, and the reference spur)
+     - the osc bench runs every band with the whole feedback divider behind the tank (cml_div2, c2c, four tspc_div2,
+       the last into the line's input gate) and counts, over each run's last 6 ns, one clock of the last stage for each
+       16 tank cycles and one output crossing a clock (osc.divides, tests/test_osc_div32.py: a missed edge, an extra
+       edge, a stopped chain, divide-by-30); it prints div32_bands_failing and the bands that pass
+     - osc bench, row divider_divides_32 (at most 0 bands)
+     - DIV_RESULT
    * - D8
      - benches shared results through a simulation cache (a folder under build/), and signoff's fault copies read the clean
        run's entries; the per-bench CPU figures were whichever bench ran a deck first
