@@ -306,6 +306,11 @@ def nodeset_lines(table, per_line=8, skip=OP_SKIP):
 # same deck went to gmin stepping on a singular matrix (node x1777.nr1#i1, the line's bias filter resistor) and
 # failed (deck e1). From that converged point as their guess the run decks converge (deck e6: band 8 at 0.45 V).
 OP_GUESS_OPTRAN = "optran 0 0 0 5n 2u 1u"
+# the next settings, in turn, where the pseudo-transient fails ("Transient op failed, timestep too small"): in CI of
+# 4efe4df the planted fault clf_triple (C_lf three times) stopped the model bench at tt there ('trouble with
+# xbias.xq1'); the same deck ran with either of these (hand runs of issue 23). A fixed list: a run's choice is always
+# the same.
+OP_GUESS_RETRIES = ("optran 0 0 0 10n 2u 0.5u", "optran 0 0 0 2n 2u 0.5u")
 
 
 def op_guess():
@@ -316,9 +321,17 @@ def op_guess():
     what = f"operating point of band {PUSH_BAND} at {STEPS[1]:.2f} V"
     top = _bench_top(PUSH_BAND, STEPS[1])
     tag = "osc_op_pre"
-    rough = op_table(sr.run(f"* osc: rough {what} (pseudo-transient), the guess of osc_op\n" + top + _kick_held()
-                            + f".control\nset num_threads=1\n{OP_GUESS_OPTRAN}\ntran {TSTEP:.3g} {TSTEP:.3g}\n"
-                            ".endc\n.end\n", tag))
+    for k, optran in enumerate((OP_GUESS_OPTRAN,) + OP_GUESS_RETRIES):
+        try:
+            log = sr.run(f"* osc: rough {what} (pseudo-transient), the guess of osc_op\n" + top + _kick_held()
+                         + f".control\nset num_threads=1\n{optran}\ntran {TSTEP:.3g} {TSTEP:.3g}\n.endc\n.end\n",
+                         tag if k == 0 else f"{tag}{k}")
+            break
+        except sr.BenchError as exc:
+            if "transient op failed" not in str(exc).lower() or k == len(OP_GUESS_RETRIES):
+                raise
+            print(f"# {tag}: the pseudo-transient failed; again with {OP_GUESS_RETRIES[k]}", flush=True)
+    rough = op_table(log)
     if len(rough) < 50:
         raise sr.BenchError(f"{tag}: {len(rough)} node voltages in its log's initial transient solution")
     tag = "osc_op"

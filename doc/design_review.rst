@@ -541,8 +541,8 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
      - pump bench at ss
      - CI of 8656429: the longest pulse at ss 234.9 ps on the schematic, 196.4 ps on the drawn block's extraction
        (the 250 ps row met; the 215 ps target met on the extraction, not on the schematic, whose estimates lump each
-       net's coupling to ground: signoff/pending, detector-pulse-d3); the charge per ps of offset is one slope again
-       (pump_factor 1.24-1.30, doc/failures.md)
+       net's coupling to ground); the charge per ps of offset is one slope again (pump_factor 1.24-1.30,
+       doc/failures.md). Issue 23: the loop's pump bench runs the extraction, D3_RESULT
    * - D4
      - the four-times line keeps the first cut's wire estimates
      - medium
