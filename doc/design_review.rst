@@ -514,7 +514,12 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        trim's code step is not made finer
      - model bench on the extraction: bw_mhz_fNNN_cMM and pm_deg_fNNN_cMM of the neighbours, bw_codes_min_mhz,
        bw_codes_max_mhz
-     - D1_RESULT
+     - not met: CI of 4efe4df (the extraction, G_Q8 = 170) read the rule's codes at 3.28-5.76 MHz (bandwidth_min and
+       bandwidth_max met) with PM 58.6-67.7 degrees (phase_margin_design met), the neighbours 3.44-4.77 MHz at tt,
+       4.27-6.32 at ss and 2.73-4.39 at ff: bandwidth_codes_low missed at ff and bandwidth_codes_high at ss
+       (signoff/pending): one code step moves the bandwidth 15-30 % on the extraction. With G_Q8 = 134 the model bench
+       on the extraction missed bandwidth_min itself at ff (2.72 MHz; bench runs of issue 23, doc/failures.md). Before:
+       CI of 8656429 on the schematic, the neighbours 2.67-3.95 MHz at ff
    * - D2
      - the detector's two inputs are driven and loaded differently (the cause of equilibria-spread at tt)
      - medium
@@ -542,7 +547,8 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
      - CI of 8656429: the longest pulse at ss 234.9 ps on the schematic, 196.4 ps on the drawn block's extraction
        (the 250 ps row met; the 215 ps target met on the extraction, not on the schematic, whose estimates lump each
        net's coupling to ground); the charge per ps of offset is one slope again (pump_factor 1.24-1.30,
-       doc/failures.md). Issue 23: the loop's pump bench runs the extraction, D3_RESULT
+       doc/failures.md). Issue 23: the loop's pump bench runs the extraction, and in CI of 4efe4df its longest pulse at zero offset read 142.8 / 196.4 / 100.1 ps at tt / ss / ff: the 215 ps target
+       met at ss on the bench the loop's rows read
    * - D4
      - the four-times line keeps the first cut's wire estimates
      - medium
@@ -576,7 +582,9 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        fref ripple through Kvco and the line's modulation of the feedback edge taken as output timing at a gain of one
        (a bound); meas/spur.py's known-answer tests (tests/test_spur_meas.py: a sine on vctrl, a modulated edge train)
      - spur bench, rows ref_spur and ref_spur_stretch
-     - SPUR_RESULT
+     - met: CI of 4efe4df read ref_spur_dbc -43.1 / -41.8 / -44.2 dBc at tt / ss / ff (ref_spur met), set by the line's
+       bound; the FM part -80.0 / -76.6 / -82.2 dBc; vctrl's fref ripple 161 / 175 / 168 uV, vdd's on the die 0.52 /
+       0.58 / 0.47 mV; the stretch row (-45 dBc) missed (signoff/pending, ref_spur_stretch)
    * - D7
      - the divider chain is never checked where the band search takes it
      - medium
@@ -585,7 +593,8 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        16 tank cycles and one output crossing a clock (osc.divides, tests/test_osc_div32.py: a missed edge, an extra
        edge, a stopped chain, divide-by-30); it prints div32_bands_failing and the bands that pass
      - osc bench, row divider_divides_32 (at most 0 bands)
-     - DIV_RESULT
+     - met: CI of 4efe4df, div32_bands_failing 0 at tt, ss and ff (all 16 bands at each; bench runs of issue 23: the last
+       stage's clock within 0.027 tank cycles of 16, 3.6 GHz into the first TSPC at ss, band 0 at 0.85 V)
    * - D8
      - benches shared results through a simulation cache (a folder under build/), and signoff's fault copies read the clean
        run's entries; the per-bench CPU figures were whichever bench ran a deck first
@@ -637,4 +646,9 @@ check that cannot fail; **low** is a figure or a piece of evidence short of the 
        on 8 cores, both configurations, 371.4 CPU-minutes (spec stages 284.2: loop 65.5, model 51.6, vcdl 49.0, pump
        48.3 with its 30 samples at 1.2-1.4 each, osc 27.2, lock 22.1, the drawn block's pump bench 20.1, logic 0.4;
        faults and signoff's checks 85.8, clf_triple 47.8; pytest 1.0); over the aim of 200 (signoff/pending,
-       ci-cpu-budget); CI of db2efd6 (comments only since): the same figures, 58 minutes (3470 s), 392.9 CPU-minutes
+       ci-cpu-budget); CI of db2efd6 (comments only since): the same figures, 58 minutes (3470 s), 392.9 CPU-minutes. Issue 23 put the
+       drawn block's extraction into every bench (merged fingers, KLU for transients, the line and the block's vctrl
+       capacitance cut from the extraction for the line's and the oscillator's decks) and added the spur bench: CI of
+       4efe4df took 69 minutes (4146 s) and 448.2 CPU-minutes (spec stages 361.0: loop 82.3, pump 73.8, vcdl 72.3,
+       model 62.9, lock 27.0, osc 20.3, spur 15.8, the drawn block's pump bench 6.3; faults and checks 86.1): not met
+       (signoff/pending, ci-cpu-budget)

@@ -35,41 +35,46 @@ switch and holds the detector's flip-flops cleared, so no pump current fights th
 
 ## Results
 
-From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone of the commit 8656429 ("CI time (issue 22): the pump bench's block decks one run each ...", issue 22, the drawn pfd_cp_vcdl) (CI=true, an
-empty HOME, the shared folder beside it, no simulation cache) on 2026-12-25: the loop's configuration `SIGNOFF OPEN`
-(spec 30 of 39 items; faults 10 of 10); the drawn block's `SIGNOFF PASS` (see The drawn block below); exit 0, 55
-minutes (3292 s) on 8 cores, 371.4 CPU-minutes (`.ci/run`'s own count). CI of db2efd6 (comments only since) printed the same table, in 58
-minutes (3470 s) and 392.9 CPU-minutes. The table is that run's `build/signoff/woolatch/spec/table.md`,
-copied as it was written; "worst" is the worst corner, reference or mismatch sample, and "met on the schematic" means
-that no layout is extracted yet. The project's own rows (the pump's matching and capacitor, the detector's pulse,
-hold drift, the delay line's sign, flatness, span, the rising Kd_eff that the trim's search needs, pulse and ring)
-follow the specification's. The loop rows (settled error, correction, model_agreement, power) are at the band and
-trim code that the controller's rule chooses from the loop bench's own measurement of the blocks, the model bench's
-at the same corner. The lock-time row's clock starts at the end of the calibration's search, the trim's last count,
-not at the end of band search as its wording says: the trim now follows the band search (signoff/pending,
-lock-time-start).
+From `signoff run signoff/woolatch.toml`, run by `.ci/run` on a clean clone of the commit 4efe4df ("Issue 23: pending for
+D1's margins on the extraction ...", issue 23, the extracted pfd_cp_vcdl in the loop) (CI=true, an empty HOME, the
+shared folder beside it, no simulation cache) on 2026-12-25: **exit 2, `SIGNOFF FAIL`**: spec 29 of 40 items, every
+failing item on `signoff/pending` but one, lock_correction at ss (50.28 ps against at most 40), and faults 8 of 10
+(clf_quarter, whose row pump_clf is missed without it, listed there; clf_triple's model bench stopped at tt on its
+oscillator deck's operating point, so its catch at ss, 43.2 degrees against 50, did not count). Both are on
+`signoff/pending` since that run, with the osc bench's operating-point retry for the second; no CI has run on them. The
+drawn block's own configuration `SIGNOFF PASS`. 69 minutes (4146 s) on 8 cores, over the 60 that CI keeps to, and
+448.2 CPU-minutes (`.ci/run`'s own count). Every bench of the loop's configuration simulated the drawn block's
+extraction (The drawn block in the benches, below). The table is that run's `build/signoff/woolatch/spec/table.md`,
+copied as it was written; "worst" is the worst corner, reference or mismatch sample, and signoff's "met on the
+schematic" names the leaves other than pfd_cp_vcdl, which have no layout yet. The project's own rows (the pump's matching and
+capacitor, the detector's pulse, hold drift, the delay line's sign, flatness, span, the rising Kd_eff that the trim's
+search needs, pulse and ring, the divider chain's division by 32) follow the specification's. The loop rows (settled
+error, correction, model_agreement, power) are at the band and trim code that the controller's rule chooses from the
+loop bench's own measurement of the blocks, the model bench's at the same corner. The lock-time row's clock starts at
+the end of the calibration's search, the trim's last count, not at the end of band search as its wording says
+(signoff/pending, lock-time-start).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency reached over all bands, control voltage over the pump's output window | at most 6.24 | 6.1652 | GHz | ss | 5.9454 | 6.1652 | met on the schematic |
-| highest frequency reached over all bands, control voltage over the pump's output window | at least 6.56 | 6.6202 | GHz | ff | 6.6202 | 7.1951 | met on the schematic |
-| least overlap of adjacent bands, as a share of the lower band's tuning span | at least 10 | 15.602 | % | ff | 15.602 | 28.341 | met on the schematic |
-| closed-loop -3 dB bandwidth after trim | at least 3 | 3.0653 | MHz | ff | 3.0653 | 4.9084 | met on the schematic |
-| closed-loop -3 dB bandwidth after trim | at most 6 | 4.9084 | MHz | ss | 3.0653 | 4.9084 | met on the schematic |
-| open-loop phase margin after trim | at least 50 | 60.912 | deg | ss | 60.912 | 67.35 | met on the schematic |
-| closed-loop peaking after trim | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic (stretch) |
-| from the end of band search until the detector's phase error stays within 1 % of the reference period | at most 10 | 1.3897 | us | ff | 1.205 | 1.3897 | met on the schematic |
-| integrated 10 kHz to 100 MHz, reference floor -150 dBc/Hz, from .noise and simulated sensitivities | at most 1.5 | 1.3237 | ps rms | ff | 0.9423 | 1.3237 | met on the schematic |
-| jitter_stretch | at most 1.1 | 1.3237 | ps rms | ff | 0.9423 | 1.3237 | missed on the schematic (stretch) |
-| magnitude of the settled phase error at the detector inputs, every block on transistors | at most 40 | 3.163 | ps | tt | 0.3508 | 3.163 | met on the schematic |
-| magnitude of the pump's net correction per reference cycle, as charge over pump current | at most 40 | 23.99 | ps | tt | 16.212 | 23.99 | met on the schematic |
-| magnitude of the settled phase error of the whole loop on transistors, settling from a preset band, control voltage and phase error | at most 40 | 0.81319 | ps | tt | 0.81319 | 0.81319 | met on the schematic |
-| largest difference between model and transistors on a phase step, as a share of the step | at most 20 | 5.5548 | % | ss | 4.8969 | 5.5548 | met on the schematic |
-| power | at most 36 | 18.348 | mW | tt | 18.348 | 18.348 | met on the schematic |
-| magnitude of the phase offset at the detector inputs where the pump's net charge is zero | at most 40 | 19.494 | ps | tt sample 6 | 1.8166 | 19.494 | met on the schematic |
-| the same offset without mismatch, at every corner | at most 40 | 12.615 | ps | ss | 6.7478 | 12.615 | met on the schematic |
-| ref_spur | at most -40 |  | dBc |  |  |  | not measured |
-| ref_spur_stretch | at most -45 |  | dBc |  |  |  | not measured (stretch) |
+| lowest frequency reached over all bands, control voltage over the pump's output window | at most 6.24 | 6.1654 | GHz | ss | 5.9455 | 6.1654 | met on the schematic |
+| highest frequency reached over all bands, control voltage over the pump's output window | at least 6.56 | 6.6203 | GHz | ff | 6.6203 | 7.1953 | met on the schematic |
+| least overlap of adjacent bands, as a share of the lower band's tuning span | at least 10 | 15.581 | % | ff | 15.581 | 28.308 | met on the schematic |
+| closed-loop -3 dB bandwidth after trim | at least 3 | 3.282 | MHz | ff | 3.282 | 5.7561 | met on the schematic |
+| closed-loop -3 dB bandwidth after trim | at most 6 | 5.7561 | MHz | ss | 3.282 | 5.7561 | met on the schematic |
+| open-loop phase margin after trim | at least 50 | 58.625 | deg | ss | 58.625 | 67.741 | met on the schematic |
+| closed-loop peaking after trim | at most 1 | 0.024476 | dB | ss | 0 | 0.024476 | met on the schematic (stretch) |
+| from the end of band search until the detector's phase error stays within 1 % of the reference period | at most 10 | 1.3744 | us | ff | 1.18 | 1.3744 | met on the schematic |
+| integrated 10 kHz to 100 MHz, reference floor -150 dBc/Hz, from .noise and simulated sensitivities | at most 1.5 | 1.2255 | ps rms | ff | 0.90639 | 1.2255 | met on the schematic |
+| jitter_stretch | at most 1.1 | 1.2255 | ps rms | ff | 0.90639 | 1.2255 | missed on the schematic (stretch) |
+| magnitude of the settled phase error at the detector inputs, every block on transistors | at most 40 | 29.274 | ps | ss | 0.13435 | 29.274 | met on the schematic |
+| magnitude of the pump's net correction per reference cycle, as charge over pump current | at most 40 | 50.283 | ps | ss | 29.975 | 50.283 | missed on the schematic |
+| magnitude of the settled phase error of the whole loop on transistors, settling from a preset band, control voltage and phase error | at most 40 | 1.146 | ps | tt | 1.146 | 1.146 | met on the schematic |
+| largest difference between model and transistors on a phase step, as a share of the step | at most 20 | 11.108 | % | ff | 7.2115 | 11.108 | met on the schematic |
+| power | at most 36 | 18.189 | mW | tt | 18.189 | 18.189 | met on the schematic |
+| magnitude of the phase offset at the detector inputs where the pump's net charge is zero | at most 40 | 13.577 | ps | tt sample 1 | 1.2578 | 13.577 | met on the schematic |
+| the same offset without mismatch, at every corner | at most 40 | 12.958 | ps | ss | 6.9812 | 12.958 | met on the schematic |
+| ref_spur | at most -40 | -41.794 | dBc | ss | -44.184 | -41.794 | met on the schematic |
+| ref_spur_stretch | at most -45 | -41.794 | dBc | ss | -44.184 | -41.794 | missed on the schematic (stretch) |
 | logic_bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | bringup | at most 0 |  |  |  |  |  | not measured |
 | from the end of band search to the lock flag, through the registers | at most 10 |  | us |  |  |  | not measured |
@@ -78,23 +83,25 @@ lock-time-start).
 | flow_drc | at most 0 |  |  |  |  |  | not measured |
 | flow_route | at most 0 |  |  |  |  |  | not measured |
 | flow_antenna | at most 0 |  |  |  |  |  | not measured |
-| largest magnitude of the pump's (Iup - Idn)/mean over 0.45-0.75 V, at the corner's own vdd (1.14 V at ss; tt and ff at 1.14 V are crossings) | at most 2 | 0.75309 | % | ss | 0.13594 | 0.75309 | met on the schematic |
-| largest magnitude of the pump's (Iup - Idn)/mean over 0.35-0.85 V, at the corner's own vdd (1.14 V at ss; tt and ff at 1.14 V are crossings) | at most 5 | 1.6764 | % | ss | 0.22612 | 1.6764 | met on the schematic |
-| the detector's minimum pulse: the longer of up and dn at zero offset, with the pump as its load | at most 250 | 234.89 | ps | ss | 128.82 | 234.89 | met on the schematic |
-| the loop capacitor as the pump holds it (four cap_cmim units and the pump's own output, 1 MHz AC at 0.60 V): the plan's 4 pF with the kit's MIM spread (3.8-4.6 pF over the corners) | at least 3.5, at most 5 | 4.8144 | pF | ss | 3.9805 | 4.8144 | met on the schematic |
-| largest departure of vctrl from the 0.60 V preset over 20 reference cycles with hold = 1 and a running detector (ref 200 MHz, feedback 1 ns late and 10 % slower), vctrl on the pump's own C_lf | at most 5 | 0.26789 | mV | ff | 0.22986 | 0.26789 | met on the schematic |
-| least delay gain over the 16 trim codes at 0.45, 0.60 and 0.75 V: positive, the line shortens as vctrl rises | at least 0.1 | 0.74165 | ns/V | ss | 0.74165 | 0.8379 | met on the schematic |
-| delay gain over 0.45-0.75 V: the largest departure from its mean, worst over the 16 trim codes | at most 20 | 16.108 | % | ss | 14.215 | 16.108 | met on the schematic |
-| delay gain at 0.60 V of the top trim code over that of the lowest | at least 3.5 | 3.6744 | ratio | ss | 3.6744 | 3.812 | met on the schematic |
+| largest magnitude of the pump's (Iup - Idn)/mean over 0.45-0.75 V, at the corner's own vdd (1.14 V at ss; tt and ff at 1.14 V are crossings) | at most 2 | 0.78652 | % | ss | 0.13637 | 0.78652 | met on the schematic |
+| largest magnitude of the pump's (Iup - Idn)/mean over 0.35-0.85 V, at the corner's own vdd (1.14 V at ss; tt and ff at 1.14 V are crossings) | at most 5 | 1.4112 | % | ss | 0.22595 | 1.4112 | met on the schematic |
+| the detector's minimum pulse: the longer of up and dn at zero offset, with the pump as its load | at most 250 | 196.4 | ps | ss | 100.15 | 196.4 | met on the schematic |
+| the loop capacitor as the pump holds it (four cap_cmim units and the pump's own output, 1 MHz AC at 0.60 V): the plan's 4 pF with the kit's MIM spread (3.8-4.6 pF over the corners) | at least 3.5, at most 5 | 5.0045 | pF | ss | 4.1799 | 5.0045 | missed on the schematic |
+| largest departure of vctrl from the 0.60 V preset over 20 reference cycles with hold = 1 and a running detector (ref 200 MHz, feedback 1 ns late and 10 % slower), vctrl on the pump's own C_lf | at most 5 | 0.2725 | mV | ff | 0.23234 | 0.2725 | met on the schematic |
+| bands whose feedback divider chain (cml_div2, c2c, four tspc_div2) does not divide the tank by 32 at every control voltage the oscillator bench runs | at most 0 | 0 | bands | tt | 0 | 0 | met on the schematic |
+| least delay gain over the 16 trim codes at 0.45, 0.60 and 0.75 V: positive, the line shortens as vctrl rises | at least 0.1 | 0.59619 | ns/V | ss | 0.59619 | 0.67495 | met on the schematic |
+| delay gain over 0.45-0.75 V: the largest departure from its mean, worst over the 16 trim codes | at most 20 | 16.37 | % | ss | 14.349 | 16.37 | met on the schematic |
+| delay gain at 0.60 V of the top trim code over that of the lowest | at least 3.5 | 3.8215 | ratio | tt | 3.8215 | 4.0106 | met on the schematic |
 | code steps over the 16 trim codes where the trim counts' Kd_eff does not rise, at each preset and band slope (0 and 450 MHz/V): the successive approximation's premise | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
 | the top trim code at 0.35 V passes every 2.5 ns pulse of a 200 MHz input whole and rail to rail | at least 1 | 1 | pass | tt | 1 | 1 | met on the schematic |
 | the ring closed while a 200 MHz input runs in the line carries one edge | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
-| the least closed-loop bandwidth over the rule's code and its two neighbours at 195, 200 and 205 MHz: 5 % above the 3 MHz limit | at least 3.15 | 2.6708 | MHz | ff | 2.6708 | 4.013 | missed on the schematic |
-| the largest closed-loop bandwidth over the rule's code and its two neighbours at 195, 200 and 205 MHz: 5 % below the 6 MHz limit | at most 5.7 | 5.5143 | MHz | ss | 3.9543 | 5.5143 | met on the schematic |
-| the sampled phase margin after trim on the rule's code, with 5 degrees above the 50 degree limit (the plan's PM row) | at least 55 | 60.912 | deg | ss | 60.912 | 67.35 | met on the schematic |
-| magnitude of the move of the block's zero-charge offset at 0.60 V between a 50 ohm and a 200 ohm source into the reference's driver | at most 1 | 0.12645 | ps | tt | 0.0070312 | 0.12645 | met on the schematic |
+| the least closed-loop bandwidth over the rule's code and its two neighbours at 195, 200 and 205 MHz: 5 % above the 3 MHz limit | at least 3.15 | 2.7329 | MHz | ff | 2.7329 | 4.2718 | missed on the schematic |
+| the largest closed-loop bandwidth over the rule's code and its two neighbours at 195, 200 and 205 MHz: 5 % below the 6 MHz limit | at most 5.7 | 6.3166 | MHz | ss | 4.3865 | 6.3166 | missed on the schematic |
+| the sampled phase margin after trim on the rule's code, with 5 degrees above the 50 degree limit (the plan's PM row) | at least 55 | 58.625 | deg | ss | 58.625 | 67.741 | met on the schematic |
+| magnitude of the move of the block's zero-charge offset at 0.60 V between a 50 ohm and a 200 ohm source into the reference's driver | at most 1 | 0.1462 | ps | ff | 0.024783 | 0.1462 | met on the schematic |
 
-The same run's benches printed, beside their rows (each from `build/signoff/woolatch/spec/BENCH/CORNER/command.log`):
+The same run's benches printed, beside their rows (each from `build/signoff/woolatch/spec/BENCH/CORNER/command.log`;
+the drawn block's rows from `build/signoff/pfd_cp_vcdl/spec/pump/CORNER/command.log`):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -102,61 +109,72 @@ The same run's benches printed, beside their rows (each from `build/signoff/wool
 | supply pushing (MHz/V) (`osc.pushing_mhz_per_v`) | -754 | -779 | -670 |
 | lock-voltage shift, 5 % supply step (V) (`osc.vlock_shift_v`) | 0.178 | 0.135 | 0.230 |
 | Icp (uA) (`pump.icp_ua`) | 394 | 415 | 366 |
-| C_lf (pF) (`pump.c_lf_pf`) | 4.40 | 4.81 | 3.98 |
-| static phase error without mismatch, block decks (ps) (`pump.spe_ps`) | 6.75 | 12.62 | 6.75 |
-| the detector's longest pulse at zero offset (ps) (`pump.min_pulse_ps`) | 177.2 | 234.9 | 128.8 |
-| zero-charge offset, 50 against 200 ohm into the reference's driver (ps) (`pump.driver_shift_ps`) | 0.13 | 0.01 | 0.12 |
+| C_lf (pF) (`pump.c_lf_pf`) | 4.59 | 5.00 | 4.18 |
+| static phase error without mismatch, block decks (ps) (`pump.spe_ps`) | 6.98 | 12.96 | 7.33 |
+| the detector's longest pulse at zero offset (ps) (`pump.min_pulse_ps`) | 142.8 | 196.4 | 100.1 |
+| zero-charge offset, 50 against 200 ohm into the reference's driver (ps) (`pump.driver_shift_ps`) | 0.02 | 0.05 | 0.15 |
 | drawn block, extracted: static phase error (ps) (pfd_cp_vcdl `pump.spe_ps`) | 6.98 | 12.96 | 7.33 |
-| drawn block, extracted: longest pulse (ps) (pfd_cp_vcdl `pump.min_pulse_ps`) | 142.8 | 196.4 | 100.2 |
+| drawn block, extracted: longest pulse (ps) (pfd_cp_vcdl `pump.min_pulse_ps`) | 142.8 | 196.4 | 100.1 |
 | drawn block, extracted: g against the schematic's (%) (pfd_cp_vcdl `pump.g_shift_pct_signed`) | +1.36 | +1.02 | +1.60 |
-| least share of a vctrl step on the next edge, codes the rule can pick (%) (`vcdl.share_min_pct`) | 93.8 | 86.5 | 93.4 |
-| least rise of the trim counts' Kd_eff from one code to the next (%) (`vcdl.kd_eff_step_min_pct`) | 4.7 | 4.9 | 3.2 |
-| zeta at 195 / 200 / 205 MHz after trim (`model.zeta_f195`, `_f200`, `_f205`) | 0.77 / 0.81 / 0.82 | 0.75 / 0.75 / 0.74 | 0.88 / 0.79 / 0.89 |
-| the pump's charge per ps of offset over its DC current at 200 MHz (`model.pump_factor_f200`) | 1.24 | 1.29 | 1.30 |
-| g = Icp/(fref C_lf) at 200 MHz (V) (`model.g_v_f200`) | 0.526 | 0.508 | 0.537 |
-| band and trim code at 200 MHz (`model.band_f200`, `model.code_f200`; the loop bench's `band`, `trim_code`) | 9, 11 (9, 11) | 11, 13 (11, 13) | 4, 9 (4, 9) |
-| codes whose rings the model bench's searches counted (`# trim:` line) | 8, 10, 11, 12 | 8, 12, 13, 14 | 8, 9, 10, 11, 12 |
-| bandwidth over the rule's code and its neighbours, 195-205 MHz (MHz) (`model.bw_codes_min_mhz`, `_max_mhz`) | 3.41 - 4.48 | 4.01 - 5.51 | 2.67 - 3.95 |
-| jitter at 195 / 200 / 205 MHz (ps rms) (`model.jitter_ps`, three lines) | 0.97 / 0.96 / 0.94 | 1.28 / 1.28 / 1.14 | 1.32 / 1.18 / 1.23 |
-| jitter share at 200 MHz: oscillator's ib_vco (ps) (`model.jit_oscillator_ib_vco_ps_f200`) | 0.55 | 0.26 | 1.00 |
-| jitter share at 200 MHz: delay line (bias and stages) (ps) (`model.jit_line_ps_f200`) | 0.63 | 1.15 | 0.45 |
+| least share of a vctrl step on the next edge, codes the rule can pick (%) (`vcdl.share_min_pct`) | 96.6 | 97.5 | 89.9 |
+| least rise of the trim counts' Kd_eff from one code to the next (%) (`vcdl.kd_eff_step_min_pct`) | 4.3 | 4.0 | 4.7 |
+| zeta at 195 / 200 / 205 MHz after trim (`model.zeta_f195`, `_f200`, `_f205`) | 0.79 / 0.84 / 0.86 | 0.68 / 0.68 / 0.76 | 0.93 / 0.83 / 0.93 |
+| the pump's charge per ps of offset over its DC current at 200 MHz (`model.pump_factor_f200`) | 1.58 | 1.51 | 1.78 |
+| g = Icp/(fref C_lf) at 200 MHz (V) (`model.g_v_f200`) | 0.651 | 0.579 | 0.713 |
+| band and trim code at 200 MHz (`model.band_f200`, `model.code_f200`; the loop bench's `band`, `trim_code`) | 9 / 12 | 11 / 13 | 4 / 10 |
+| codes whose rings the model bench's searches counted (`# trim:` line) | 8, 10, 11, 12 | 8, 12, 13, 14 | 8, 10, 11, 12 |
+| bandwidth over the rule's code and its neighbours, 195-205 MHz (MHz) (`model.bw_codes_min_mhz`, `_max_mhz`) | 3.44 / 4.77 | 4.27 / 6.32 | 2.73 / 4.39 |
+| jitter share at 200 MHz: oscillator's ib_vco (ps) (`model.jit_oscillator_ib_vco_ps_f200`) | 0.51 | 0.22 | 0.91 |
+| jitter share at 200 MHz: delay line (bias and stages) (ps) (`model.jit_line_ps_f200`) | 0.62 | 1.04 | 0.42 |
 | jitter share at 200 MHz: vdd_vco (the supply's budget) (ps) (`model.jit_vdd_vco_ps_f200`) | 0.35 | 0.35 | 0.35 |
-| preset the loop is held at and released from (V) (`loop.vpre_v`) | 0.60 | 0.60 | 0.60 |
-| settled error of the settling run, signed (ps) (`loop.va_error_ps`) | -3.16 | -2.52 | 0.35 |
-| transistor cycles' own zero-charge error (ps) (`loop.cycles_zero_charge_error_ps`) | -0.57 | -4.72 | 0.70 |
-| pump's zero-charge offset at the preset (ps) (`loop.pump_zero_ps`) | -5.19 | -9.86 | -2.97 |
-| spread of those three equilibria (ps) (`loop.equilibria_spread_ps`) | 4.62 | 7.34 | 3.67 |
-| hand-over miss (ps) (`loop.handover_miss_ps`) | -0.92 | 1.01 | -1.29 |
-| charge gain, model / cycles (mV/ps) (`loop.g_model_mv_per_ps`, `loop.g_cycles_mv_per_ps`) | 0.1044 / 0.0916 | 0.1051 / 0.0873 | 0.1110 / 0.0997 |
-| model against the cycles after the 120 ps step (%) (`loop.step_error_pct`) | 4.90 | 5.55 | 5.04 |
-| whole loop on transistors from the preset: cycles to lock (`lock.lock_cycles`) | 33 |  |  |
-| CPU-minutes of the bench (`cpu_bench_min`): osc | 9.8 | 8.5 | 9.0 |
-| CPU-minutes of the bench (`cpu_bench_min`): vcdl | 16.4 | 16.6 | 16.0 |
-| CPU-minutes of the bench (`cpu_bench_min`): pump | 3.1 | 2.9 | 3.2 |
-| CPU-minutes of the bench (`cpu_bench_min`): model | 17.2 | 16.9 | 17.6 |
-| CPU-minutes of the bench (`cpu_bench_min`): loop | 21.4 | 21.9 | 22.1 |
-| CPU-minutes of the bench (`cpu_bench_min`): lock | 22.1 |  |  |
-| CPU-minutes of the bench (`cpu_bench_min`): drawn block's pump bench | 6.7 | 6.8 | 6.6 |
+| preset the loop is held at and released from (V) (`loop.vpre_v`) | 0.60 | 0.45 | 0.60 |
+| settled error of the settling run, signed (ps) (`loop.va_error_ps`) | -5.30 | -29.27 | -0.13 |
+| transistor cycles' own zero-charge error (ps) (`loop.cycles_zero_charge_error_ps`) | -1.51 | -9.13 | 0.89 |
+| pump's zero-charge offset at the preset (ps) (`loop.pump_zero_ps`) | -6.39 | -12.96 | -4.36 |
+| spread of those three equilibria (ps) (`loop.equilibria_spread_ps`) | 4.88 | 20.15 | 5.25 |
+| hand-over miss (ps) (`loop.handover_miss_ps`) | 1.65 | 2.22 | 1.12 |
+| charge gain, model / cycles (mV/ps) (`loop.g_model_mv_per_ps`, `loop.g_cycles_mv_per_ps`) | 0.1258 / 0.1134 | 0.1123 / 0.1023 | 0.1518 / 0.1320 |
+| model against the cycles after the 120 ps step (%) (`loop.step_error_pct`) | 7.21 | 8.33 | 11.11 |
+| whole loop on transistors from the preset: cycles to lock (`lock.lock_cycles`) | 31 |  |  |
+| band and trim code of the loop bench (`loop.band`, `loop.trim_code`) | 9 / 12 | 11 / 13 | 4 / 10 |
+| bands whose divider chain does not divide by 32 (`osc.div32_bands_failing`) | 0 | 0 | 0 |
+| spur bench: band, code at 200 MHz (`spur.band`, `spur.code`) | 9 / 12 | 11 / 13 | 4 / 10 |
+| spur bench: vctrl's ripple at fref (uV) (`spur.vctrl_ripple_uv`) | 161.5 | 174.7 | 167.6 |
+| spur bench: vdd's ripple at fref on the die (mV) (`spur.vdd_ripple_mv`) | 0.516 | 0.580 | 0.469 |
+| spur bench: Kvco at the lock voltage (MHz/V) (`spur.kvco_mhz_per_v`) | 247.6 | 337.2 | 185.1 |
+| spur bench: narrowband FM sideband (dBc) (`spur.fm_spur_dbc`) | -80.0 | -76.6 | -82.2 |
+| spur bench: the line's bound (dBc) (`spur.line_spur_dbc`) | -43.1 | -41.8 | -44.2 |
+| spur bench: ref_spur_dbc (dBc) (`spur.ref_spur_dbc`) | -43.1 | -41.8 | -44.2 |
+| CPU-minutes of the bench (`cpu_bench_min`): osc | 7.2 | 6.4 | 6.7 |
+| CPU-minutes of the bench (`cpu_bench_min`): vcdl | 24.5 | 24.4 | 23.4 |
+| CPU-minutes of the bench (`cpu_bench_min`): pump | 7.0 | 6.8 | 7.6 |
+| CPU-minutes of the bench (`cpu_bench_min`): model | 20.8 | 20.1 | 22.0 |
+| CPU-minutes of the bench (`cpu_bench_min`): loop | 25.2 | 31.0 | 26.1 |
+| CPU-minutes of the bench (`cpu_bench_min`): lock | 27.0 |  |  |
+| CPU-minutes of the bench (`cpu_bench_min`): spur | 4.9 | 5.9 | 5.0 |
+| CPU-minutes of the bench (`cpu_bench_min`): drawn block's pump bench | 2.0 | 2.1 | 2.1 |
+| jitter at 195 / 200 / 205 MHz (ps rms) (`model.jitter_ps`, three lines) | 0.93 / 0.92 / 0.91 | 1.17 / 1.17 / 1.13 | 1.23 / 1.09 / 1.14 |
 
-The detector was repaired after CI of 1ed5d97 found its up side's dummy switch half on (doc/failures.md): the pump's
-charge per ps of offset is again one slope (pump_factor 1.24 / 1.29 / 1.30 at tt / ss / ff at 200 MHz, against 1.77 /
-1.91 / 2.03 in that run), and the rule's g follows it (G_Q8 = 134, 0.523 V). The bandwidth at ff, 3.07 MHz, is met
-(2.44 in CI of 1ed5d97); design review D1's margin over the neighbouring codes is not (2.67 MHz at ff against
-3.15; signoff/pending, bandwidth_codes_low). The model against the transistor cycles reads 4.9 / 5.6 / 5.0 %. The
-jitter row (at most 1.5 ps rms) is met at every corner and reference; its stretch row (at most 1.1) is not, at ss
-and ff (signoff/pending, jitter-stretch). The three equilibria of the loop, which design review K8 asks within 3 ps,
-are 4.6 / 7.3 / 3.7 ps apart (signoff/pending, equilibria-spread). The line's least share of a vctrl step on the next
-edge is 86.5 % at ss (code 15) with its extracted wire estimates (design review D4; no row reads it). The planted
-faults were all caught: clf_triple (the loop capacitor at three times its value) with the phase margin at 45.9 degrees
-at ss, 6 of its 9 values under the 50 degrees; the drawn block's layout fault by LVS.
+On the extraction the detector's pulses are shorter than the schematic's (142.8 / 196.4 / 100.1 ps at tt / ss / ff
+against 177.2 / 234.9 / 128.8) and its charge per ps of offset is 1.5-1.8 times the pump's DC current (1.24-1.30 on
+the schematic); the extracted line is about 18 % faster with about 17 % less Kd. The rule's g follows the extraction
+(G_Q8 = 170, 0.664 V): the bandwidth after trim is 3.28-5.76 MHz (both locked limits met) and the sampled PM 58.6-67.7
+degrees; design review D1's margin over the neighbouring codes is not met (2.73 MHz at ff against 3.15, 6.32 MHz at
+ss against 5.7: signoff/pending, bandwidth_codes_low and _high). At ss the controller now releases vctrl from vpre_lo
+(0.45 V), the settling run ends at -29.3 ps against the block's own -13.0 ps there, and the first transistor cycle
+after the 20 ps step corrects 50.3 ps (lock_correction, on signoff/pending since that run); the equilibria lie 4.9 /
+20.1 / 5.2 ps apart (equilibria-spread). The reference spur is met at every corner on the delay line's bound
+(-43.1 / -41.8 / -44.2 dBc; the narrowband FM of vctrl's ripple alone -80.0 / -76.6 / -82.2 dBc), its stretch row
+(-45 dBc) is not (signoff/pending, ref_spur_stretch). The divider chain divides by 32 on every band at every corner
+(design review D7). The capacitance at vctrl reads 5.004 pF at ss against the pump_clf row's 5.0 (signoff/pending).
+The jitter row is met at every corner (at most 1.23 ps, ff at 195 MHz); its stretch row is not at ss and ff.
 
-`.ci/run` printed the CPU time of each bench and the ten costliest decks: the spec stages' benches 284.2 CPU-minutes
-(loop 65.5, model 51.6, vcdl 49.0, pump 48.3 with its 30 samples on the block decks at 1.2-1.4 each, osc 27.2, lock
-22.1, the drawn block's pump bench on its extraction 20.1, logic 0.4), the faults and signoff's own checks 85.8
-(clf_triple's model bench at three corners, one at a time, 47.8), pytest 1.0: 371.4 in all, over the 200 that the
-project aims at (signoff/pending, ci-cpu-budget); 55 minutes, within the 60 that CI keeps to. The costliest decks are
-the whole-loop transistor runs (lock_tr 1126 CPU-s, loop_tr 500-545, loop_va 291-333) and the drawn block's block
-decks (blk060 at tt 130, blk045 and blk075 at ss 126 and 125).
+`.ci/run` printed the CPU time of each bench and the ten costliest decks: the spec stages' benches 361.0 CPU-minutes
+(loop 82.3, pump 73.8 with its 30 samples at 1.6-2.1 each, vcdl 72.3, model 62.9, lock 27.0, osc 20.3, spur 15.8, the
+drawn block's pump bench 6.3, logic 0.4), the faults and signoff's own checks 86.1, pytest 0.8: 448.2 in all (371.4
+in CI of 8656429 on the schematic), over the aim of 200 and, at 69 minutes, over the 60 that CI keeps to
+(signoff/pending, ci-cpu-budget). The costliest decks are the whole-loop runs: lock_tr 1402 CPU-s, loop_tr 582-643,
+loop_va 338-709, then the pump bench's window decks (98-128).
 
 Plots, from the same run: the tuning curves of every band at tt (`doc/tuning_tt.png`, written by the `osc` bench at
 tt; 0.45, 0.60 and 0.75 V on bands 0, 5, 8, 10 and 15, the window's ends on the others), the loop at tt
@@ -169,16 +187,17 @@ bench at ff as `phase_noise_ff.png` in its run folder).
 
 ![phase noise by source at ff](doc/phase_noise_ff.png)
 
-What is not met or not built stands in `signoff/pending`, each item with its reason; CI prints it. Not met: the jitter
-stretch row at ss and ff, the delay line's share of the jitter, the vcdl bench at three crossings, the spread of the
-loop's equilibria (K8), the lock-voltage shift for a 5 % supply step (L5: a regulated oscillator supply), the
-controller's area against the tenth of the review's figure that the issue on its repairs asked (ctrl-area), CI's CPU
-time (371.4 CPU-minutes against the aim of 200; 55 minutes, within the 60) and `make loop`'s time (make-loop-time: 17 min 0 s from a fresh clone against
-15). Open finds of issue 21 stand there too: the lock row's start (lock-time-start), the ring's start kick
-(vcdl-ring-start-kick), the oscillator's lower gain for fast vctrl changes (model-fast-kvco), the settling run's
-dependence on its step pattern (settle-step-form). Not built: the extracted `pfd_cp_vcdl` in the loop and the spur
-bench, the bring-up driver and the controller's flow. The design review's findings, each with its test or run (or marked open with the
-issue that takes it), are in `doc/design_review.rst`; design failures met on the way are in `doc/failures.md`.
+What is not met or not built stands in `signoff/pending`, each item with its reason; CI prints it. Not met: D1's
+margins over the neighbouring codes at ff and ss, the capacitance at vctrl at ss (pump_clf) and with it the planted
+fault clf_quarter, the correction per cycle at ss (lock_correction), the jitter and spur stretch rows, the delay
+line's share of the jitter, the vcdl bench at the crossings, the spread of the loop's equilibria (K8), the
+lock-voltage shift for a 5 % supply step (L5: a regulated oscillator supply), the controller's area (ctrl-area), CI's
+time and CPU (ci-cpu-budget: 69 minutes, 448.2 CPU-minutes) and `make loop`'s time (make-loop-time). Open finds stand
+there too: the lock row's start (lock-time-start), the ring's start kick (vcdl-ring-start-kick), the oscillator's lower
+gain for fast vctrl changes (model-fast-kvco), the settling run's dependence on its step pattern (settle-step-form),
+the running line's longer delay (vcdl-running-delay). Not built: the bring-up driver and the controller's flow. The
+design review's findings, each with its test or run, are in `doc/design_review.rst`; design failures met on the way
+are in `doc/failures.md`.
 
 ## Set-up and use
 
@@ -340,7 +359,7 @@ cells: it places the three parts' scripts (layout/detector.py, layout/pump.py, l
 the channels on Metal4 and Metal5 at coordinates the script states, then checks its own wires against the parts'
 metal. 272.6 x 342.8 um. `signoff/pfd_cp_vcdl.toml` judges it (DRC, LVS, extraction, the pump bench's block decks on
 the extraction: drawn_static_phase_error, drawn_g_match) and a planted layout fault (tests/faults/layout_vctrl_via.patch)
-that LVS must catch. In CI of 8656429 (`SIGNOFF PASS`): DRC no violation in the kit's deck, LVS match, the
+that LVS must catch. In CI of 8656429 and again in CI of 4efe4df (`SIGNOFF PASS`, the same figures): DRC no violation in the kit's deck, LVS match, the
 extraction, the fault caught; the static phase error on the extraction 6.98 / 12.96 / 7.33 ps at tt / ss / ff (limit
 40), the longest pulse 142.8 / 196.4 / 100.2 ps, g against the schematic's +1.36 / +1.02 / +1.60 % (limit 3 %). The
 capacitance decks on the extraction and on the schematic start from the same operating-point retries (OP_RETRIES,

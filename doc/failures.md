@@ -931,3 +931,15 @@ run is named.
   line part instead: 47.3 -> 23.1 CPU-minutes at tt, every row's figure within 0.03 % (shares within 0.25 point).
   The prescaler deck's operating point then failed its four optran settings on the line part; a fifth, `optran 0 0
   0 2n 2u 0.5u`, is appended (the others keep their order).
+- **CI of 4efe4df failed (exit 2, 69 minutes, 448.2 CPU-minutes).** Three causes: (1) the loop bench at ss read
+  lock_correction 50.28 ps (at most 40): the controller released vctrl from vpre_lo (0.45 V, the lock voltage 0.518 V
+  nearer it than 0.60 V on the extraction), the settling run ran its 160 cycles and passed its 5 ps test with its
+  error still wobbling between -26 and -34 ps (the block's own zero at 0.45 V is -13.0 ps), so the first transistor
+  cycle after the 20 ps step started 38 ps from the cycles' own zero; cause not found; now on signoff/pending. (2) The
+  planted clf_triple (C_lf three times, 180 units) stopped the model bench at tt on its oscillator deck's
+  pseudo-transient ('Transient op failed ... trouble with xbias.xq1'), so its catch at ss (PM 43.2 degrees) and ff
+  (50.8) did not count: fix, osc.op_guess tries two more optran settings in turn (the failed deck ran with either, hand
+  runs; the model bench at tt on a patched copy then ran through, PM 48.96 / 51.19 / 51.56 degrees at 195 / 200 /
+  205 MHz, under the 50 at 195: bench run of issue 23, not yet a CI run). (3) pump_clf missed at ss by 0.004 pF made clf_quarter unable to catch anything (signoff/pending). The time:
+  the spec stage 2877 s (the whole-loop decks lock_tr 1402 CPU-s, loop_va up to 709, loop_tr up to 643), the faults
+  stage 1203 s.
