@@ -269,18 +269,9 @@ I_OFF_MAX = 1e-6                 # the current into vctrl with the switches off 
 
 def run_op_retries(deck, name):
     """sr.run on a deck whose text holds {option} (after its title) and {op} (a control line before its first
-    analysis): PUMP_OP's entries in turn, the next where the operating point failed; the log."""
-    for k, (opt, op_line) in enumerate(PUMP_OP):
-        try:
-            return sr.run(deck.replace("{option}", f".option{opt}\n").replace("{op}", op_line + "\n" if op_line else ""),
-                          name)
-        except sr.BenchError as exc:
-            text = str(exc).lower()
-            if k + 1 == len(PUMP_OP) or not any(w in text for w in ("operating point", "transient op failed",
-                                                                     "initial timepoint", "gmin", "source stepping")):
-                raise
-            print(f"# {name}: the operating point did not converge; run again with{PUMP_OP[k + 1][0]} "
-                  f"{PUMP_OP[k + 1][1]}", flush=True)
+    analysis): PUMP_OP's entries in turn, the next where the operating point failed (its gmin or source stepping
+    too); the log (pump.run_op_retries)."""
+    return pb.run_op_retries(deck, name, PUMP_OP, pb.OP_FAILED + ("gmin", "source stepping"))
 
 
 OP_BEGIN, OP_END = "@@ pump_gain: node voltages, switches off", "@@ pump_gain: end of node voltages"

@@ -6,9 +6,9 @@ voltage; each runs plain ngspice decks in $SIGNOFF_DIR through benches/spicerun.
   stages(vdd, code, v_lock, tag) -> {"sigma": s rms per feedback edge, ...}
 
 Method (all decks hold one copy of the line on its own bias cell, as the vcdl bench sets it up: benches/vcdl.py
-line(), the line inside the extracted block held as spice/held.spice's line_held: detector cleared, pump off with
-its preset switch carrying no current, the deck's source on vctrl; the pump and detector add no noise at the output,
-vctrl being a source, and their devices' noise, if any, falls in "other"):
+line(), spice/held.spice's line_held: the line part that benches/spicerun.py block_parts cuts from the drawn block's
+extraction, with the detector's input buffer on fbd, the deck's source on vctrl; the detector's and pump's other
+devices are not in the deck, and the input buffer's noise, if any, falls in "other"):
 
 1. Ramp (transient, `linenoise_ramp_*`, stopped once the second pulse is through): the line at the code and v_lock
    passes two 200 MHz pulses; on the second rising input edge, each stage's output ramp is read: t_tr, the time its
@@ -85,7 +85,7 @@ N_PER_TYPE = 4                   # stages a rising edge at `out` passes with eac
 TMAX_RAMP = 10e-12               # step ceiling of the ramp deck (ramps of 200-300 ps)
 GAIN_TOL = 0.02                  # the weighted output's gain from vctrl must be 1 within this
 
-# The line in the decks: vcdl.line()'s held block xl_0 (spice/held.spice line_held), its extracted block xl_0.xblk;
+# The line in the decks: vcdl.line()'s held line xl_0 (spice/held.spice line_held), its extracted line part xl_0.xblk;
 # Magic names the line's inner nets by the level's instance, xvcdl_NET (NET as in cells/vcdl.sch). The line's ports
 # are the block's: in = fbin, out = fbd, and vctrl, t3..t0, ring, ib_vcdl, vdd, vss.
 LINE = "xl_0.xblk"

@@ -2,12 +2,13 @@
 
 The deck (Woolatch architecture, Benches and views; design review L3, L5, L6): the vco with its coil
 (spice/coil.spice), biased by the bias cell (pd = 0; ib_vco and the varactor gate bias vvar from it), its control
-node driven through the pump's own C_lf (the drawn block's extraction held by spice/held.spice pump_held: its pump's
-switches off, its hold open after 100 ps, its line idle) by a resistive path from the sweep source, and each block
+node driven through the pump's own C_lf (spice/held.spice pump_held: the drawn block's capacitance on vctrl and csw,
+its MIM units and extracted wiring, cut from its extraction by benches/spicerun.py block_parts; the block's idle
+transistors are not in the deck) by a resistive path from the sweep source, and each block
 loaded by its next stage: cml_div2 -> c2c -> four tspc_div2 (the feedback divider as spice/pll.spice wires it, the
-last one into the delay line's input gate), cml_buf -> ser_load (spice/ser_load.spice). The pump's ib_cp and C_sw's
-csw come from the bias cell too (pump_held's presets sit at vctrl, so the bias cell's preset outputs are open); the
-bias cell's delay-line output ends in 10 kohm (pump_held feeds its idle line from its own 50 uA). The
+last one into the delay line's input gate), cml_buf -> ser_load (spice/ser_load.spice). C_sw's plate csw comes
+from the bias cell too; the bias cell's ib_cp ends in pump_held's 10 kohm (the pump's mirror input is not in the
+part), its preset outputs are open and its delay-line output ends in 10 kohm. The
 divider's start-up aid is the bench's, not the cell's: DIV_IMBALANCE puts a small capacitor on one output of its
 master latch (a symmetric circuit stays at its balanced point in the simulator).
 
@@ -52,10 +53,12 @@ Under a mismatch sample (signoff's --samples: $SIGNOFF_SEED set) the bench runs 
 tank at bands 0 and 15 (0.60 V) drives the divider with no imbalance capacitor, and it prints div_ratio_b00,
 div_ratio_b15 and div_divides (1 when both divide by 2).
 
-Issue 23: the pump's C_lf through the extracted block (pump_held) in place of the cp leaf, and the chain's last two
-tspc_div2 with the D7 check. The block makes each 7 ns run cost about 47 CPU-s at tt (11 with the cp leaf), and its
-operating point and first time step need the start of op_guess and SOLVER_RETRIES (Sparse 1.3; KLU's runs blew up at
-their start, silently).
+Issue 23: the pump's C_lf from the drawn block's extraction (pump_held) in place of the cp leaf, and the chain's last
+two tspc_div2 with the D7 check. With the whole block held in the deck (pump_held's first form) each 7 ns run cost
+about 47 CPU-s at tt (11 with the cp leaf) and its start needed op_guess and SOLVER_RETRIES (Sparse 1.3; KLU's runs
+blew up at their start, silently); with the capacitance part a band deck took 10 CPU-s and read the same frequency
+within 0.03 MHz (hand run of issue 23), and the bench 7.2 / 6.4 / 6.7 CPU-minutes at tt / ss / ff in CI of 4efe4df.
+op_guess and SOLVER_RETRIES stay.
 
 Another bench imports sweep(band, steps, tag) (the model, loop and lock benches' band search), tune_full(band,
 vctrl_list, ...) or tune(band, vctrl_list) -> GHz list, KICK, or vco_deck() to write the same test deck. A
@@ -142,9 +145,11 @@ def _bits(band):
     return " ".join("vdd" if (band >> k) & 1 else "0" for k in (3, 2, 1, 0))
 
 
-# The solver options of a deck with the extracted block, in turn (sweep: the next where a run deck's operating point or
-# first time step fails; every other deck the first): rshunt, 1 / ohm from each node to ground, and the solver.
-# The idle line's nodes behind open switches float at DC, and the block's first time step is fragile. With KLU
+# The solver options of the osc decks, in turn (sweep: the next where a run deck's operating point or first time step
+# fails; every other deck the first): rshunt, 1 / ohm from each node to ground, and the solver. Chosen while the decks
+# held the whole extracted block (pump_held's first form; its idle line's nodes behind open switches float at DC, and
+# its first time step was fragile) and kept for the capacitance part that pump_held now is (CI of 4efe4df ran every
+# band on them). With KLU
 # (spicerun's default) at rshunt 1e12: a singular matrix at the line's bias filter resistor (x1777) and the first time
 # step failed; at 1e10 and 1e9, runs of bands 1, 6 and 8 blew up in their first time steps (66 V across the tank,
 # 120 A from the vco's supply) and ran on to a wrong frequency (band 8 at 0.45 V: 6.895 GHz against 6.4039) with no
@@ -173,11 +178,10 @@ def _bench_top(band, vc, supply=1.0, imbalance=True, hold=False, solver=SOLVER_R
         "xbias ref pd ib_cp ib_vco ib_div ib_buf ib_vcdl vpre_lo vpre_mid vpre_hi vvar csw vdd 0 bias",
         bias_sc.own_clock(sr.corner()["vdd"], supply=supply, hold=hold).rstrip("\n"),
         "rvcdl ib_vcdl 0 10k",
-        "* the drawn block (its extraction) holds C_lf on vctrl and C_sw on csw, on the bias cell's ib_cp: the pump's",
-        "* switches off, hold high for the first 100 ps only (spice/held.spice pump_held; its presets at vctrl, so the",
-        "* bias cell's preset outputs are open here)",
+        "* the drawn block's capacitance on vctrl (C_lf) and csw (C_sw) from its extraction, the bias cell's ib_cp",
+        "* into 10 kohm (spice/held.spice pump_held; the block's transistors, idle here, are not in the deck)",
         "xcp vctrl ib_cp csw vdd 0 pump_held",
-        f"* the idle line's nodes float at DC: {solver[0]} ohm from each node to ground; solver {solver[1]}"
+        f"* {solver[0]} ohm from each node to ground (nodes with no DC path); solver {solver[1]}"
         " (osc.SOLVER_RETRIES)",
         f".option rshunt={solver[0]}",
         f".option {solver[1]}",

@@ -165,20 +165,22 @@ def code_bits(code, vdd):
     return "".join(f"vt{b} t{b} 0 {vdd if (code >> b) & 1 else 0}\n" for b in (3, 2, 1, 0)) + "vring ring 0 0\n"
 
 
-def run_op_retries(deck, tag):
-    """sr.run of a deck whose `{option}` and `{op}` marks take OP_RETRIES' entries in turn, the next where the
-    operating point failed; the log of the run that converged."""
-    for k, (opt, op_line) in enumerate(OP_RETRIES):
+OP_FAILED = ("operating point", "transient op failed", "initial timepoint")
+
+
+def run_op_retries(deck, tag, retries=OP_RETRIES, failed=OP_FAILED):
+    """sr.run of a deck whose `{option}` and `{op}` marks take the entries of `retries` (OP_RETRIES) in turn, the next
+    where the run failed with one of the words `failed` (its operating point); the log of the run that converged."""
+    for k, (opt, op_line) in enumerate(retries):
         try:
             return sr.run(deck.replace("{option}", f".option{opt}\n").replace("{op}", op_line + "\n" if op_line else ""),
                           tag)
         except sr.BenchError as exc:
             text = str(exc).lower()
-            if k + 1 == len(OP_RETRIES) or not any(w in text for w in ("operating point", "transient op failed",
-                                                                      "initial timepoint")):
+            if k + 1 == len(retries) or not any(w in text for w in failed):
                 raise
-            print(f"# {tag}: the operating point did not converge; run again with{OP_RETRIES[k + 1][0]} "
-                  f"{OP_RETRIES[k + 1][1]}", flush=True)
+            print(f"# {tag}: the operating point did not converge; run again with{retries[k + 1][0]} "
+                  f"{retries[k + 1][1]}", flush=True)
 
 
 def simulate(title, offsets, vctrl, vdd, tmax=TMAX_CHARGE, opts="", code=None, extra=()):

@@ -12,8 +12,9 @@ xblk in out vctrl t3 t2 t1 t0 ring ib_vcdl vdd vss pfd_cp_vcdl_line
 .ends line_held
 
 * The pump holding C_lf on vctrl with its switches off and the line idle, as the oscillator's decks need it: the
-* block's capacitance on vctrl and on C_sw's plate csw. ib_cp, whose mirror is not in the part, ends in 10 kohm: about
-* the pump's diode-connected mirror input at the bias cell's 50 uA (0.5 V).
+* block's capacitance on vctrl and on C_sw's plate csw. ib_cp, whose mirror is not in the part, ends in 10 kohm: 0.5 V
+* at the bias cell's 50 uA, near the pump's own mirror input (ib_cp at 0.446-0.448 V in the model bench's pump decks
+* at tt, CI of 4efe4df); the bias cell's output is a current, so the load's few tens of mV do not move it.
 .subckt pump_held vctrl ib_cp csw vdd vss
 xblk vctrl csw vss pfd_cp_vcdl_load
 rib ib_cp vss 10k
