@@ -50,9 +50,9 @@ schematic" names the leaves other than pfd_cp_vcdl, which have no layout yet. Th
 capacitor, the detector's pulse, hold drift, the delay line's sign, flatness, span, the rising Kd_eff that the trim's
 search needs, pulse and ring, the divider chain's division by 32) follow the specification's. The loop rows (settled
 error, correction, model_agreement, power) are at the band and trim code that the controller's rule chooses from the
-loop bench's own measurement of the blocks, the model bench's at the same corner. The lock-time row's clock starts at
-the end of the calibration's search, the trim's last count, not at the end of band search as its wording says
-(signoff/pending, lock-time-start).
+loop bench's own measurement of the blocks, the model bench's at the same corner. The lock-time row, as the
+specification words it, is not met: lock follows the trim's counts, about 250-300 µs after the end of band search
+against 10 µs, and the table's 1.37 µs counts from the trim's last count (signoff/pending, lock-time-start).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -165,7 +165,7 @@ ss against 5.7: signoff/pending, bandwidth_codes_low and _high). At ss the contr
 after the 20 ps step corrects 50.3 ps (lock_correction, on signoff/pending since that run); the equilibria lie 4.9 /
 20.1 / 5.2 ps apart (equilibria-spread). The reference spur is met at every corner on the delay line's bound
 (-43.1 / -41.8 / -44.2 dBc; the narrowband FM of vctrl's ripple alone -80.0 / -76.6 / -82.2 dBc), its stretch row
-(-45 dBc) is not (signoff/pending, ref_spur_stretch). The divider chain divides by 32 on every band at every corner
+(-45 dBc) is not (signoff/pending, ref_spur_stretch). The divider chain divides by 32 on every band at tt, ss and ff
 (design review D7). The capacitance at vctrl reads 5.004 pF at ss against the pump_clf row's 5.0 (signoff/pending).
 The jitter row is met at every corner (at most 1.23 ps, ff at 195 MHz); its stretch row is not at ss and ff.
 
@@ -187,17 +187,17 @@ bench at ff as `phase_noise_ff.png` in its run folder).
 
 ![phase noise by source at ff](doc/phase_noise_ff.png)
 
-What is not met or not built stands in `signoff/pending`, each item with its reason; CI prints it. Not met: D1's
-margins over the neighbouring codes at ff and ss, the capacitance at vctrl at ss (pump_clf) and with it the planted
-fault clf_quarter, the correction per cycle at ss (lock_correction), the jitter and spur stretch rows, the delay
-line's share of the jitter, the vcdl bench at the crossings, the spread of the loop's equilibria (K8), the
+What is not met or not built stands in `signoff/pending`, each item with its reason; CI prints it. Not met: the
+lock-time row from the end of band search (lock-time-start), D1's margins over the neighbouring codes at ff and ss,
+the capacitance at vctrl at ss (pump_clf) and with it the planted fault clf_quarter, the correction per cycle at ss
+(lock_correction), the jitter and spur stretch rows, the delay line's share of the jitter, the vcdl bench at the
+crossings, the divider chain at slow-cold (div32-slow-cold), the spread of the loop's equilibria (K8), the
 lock-voltage shift for a 5 % supply step (L5: a regulated oscillator supply), the controller's area (ctrl-area), CI's
 time and CPU (ci-cpu-budget: 69 minutes, 448.2 CPU-minutes) and `make loop`'s time (make-loop-time). Open finds stand
-there too: the lock row's start (lock-time-start), the ring's start kick (vcdl-ring-start-kick), the oscillator's lower
-gain for fast vctrl changes (model-fast-kvco), the settling run's dependence on its step pattern (settle-step-form),
-the running line's longer delay (vcdl-running-delay). Not built: the bring-up driver and the controller's flow. The
-design review's findings, each with its test or run, are in `doc/design_review.rst`; design failures met on the way
-are in `doc/failures.md`.
+there too: the ring's start kick (vcdl-ring-start-kick), the oscillator's lower gain for fast vctrl changes
+(model-fast-kvco), the settling run's dependence on its step pattern (settle-step-form), the running line's longer
+delay (vcdl-running-delay). Not built: the bring-up driver and the controller's flow. The design review's findings,
+each with its test or run, are in `doc/design_review.rst`; design failures met on the way are in `doc/failures.md`.
 
 ## Set-up and use
 
@@ -278,7 +278,9 @@ noiseless run's jitter is quoted as random jitter.
 `make crossings` runs the osc, pump and vcdl benches once at slow-cold (ss, 1.14 V, -40 °C), fast-hot at 1.14 V and
 at 1.26 V (ff, 125 °C), and with the passives at wcs and at bcs on tt transistors. Each bench has been run at every
 crossing; doc/crossings.md has the figures (the delay line misses its flatness at slow-cold and fast-hot, listed in
-`signoff/pending`).
+`signoff/pending`). The osc bench's divide-by-32 check has not been run at the crossings, and at slow-cold the divider
+chain fails to divide by 32 in the fastest bands at the top of the pump's window (band 0 at 0.85 V fails;
+signoff/pending, div32-slow-cold).
 
 Every deck goes through `benches/spicerun.py`, which runs it in the bench's own run folder. Benches share no results
 and nothing is kept between runs (design review D8): each bench simulates every deck it reads, every time it runs,

@@ -54,6 +54,13 @@ fout_low (6.1785 GHz against 6.1681 at ss), with 11.5 MHz over the margin. The p
 bank's MIM): 6.03 GHz with cap at wcs, 6.16 GHz at bcs, while band 0 (devices and wires) stays at 6.945 GHz. No row was missed at these crossings,
 so no row with `at` was added to signoff/woolatch.toml.
 
+The divide-by-32 check (the osc bench's div32_bands_failing, design review D7) came after these runs and has not been
+run at the crossings: "divider /2 in every run" above is the CML stage alone. At slow-cold the whole chain (cml_div2,
+c2c and four tspc_div2 behind the tank, wired as in spice/pll.spice) fails to divide by 32 in the fastest bands at the
+top of the pump's window: band 0 at 0.85 V fails, the first tspc_div2 dropping edges (hand runs of issue 32). The band
+search at slow-cold does not choose those bands, so no row is missed, but a band forced with BAND_OVR can take the tank
+past what the chain divides. It stands in signoff/pending (div32-slow-cold).
+
 ## The pump bench at the crossings (issue 15)
 
 Run: `make crossings CROSSING_BENCHES=pump`, one crossing after another, on the pump bench of commit 775aea1

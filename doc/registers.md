@@ -76,9 +76,10 @@ once without).
 
 The loop cannot start before the code is chosen, so the calibration (band search and trim, about 3.9 ms) is spent
 with the loop held, and LOCK_TIME counts from the end of the calibration's last count. In version 1 it counted from
-the end of the band search, through CODE's 332 cycles; the trim's counts came before the band search there. The
-specification's "lock within 10 us of the end of band search" was written for that order; this register now counts
-from the trim's last count, after the band search and the trim's 230-350 us of counts.
+the end of the band search, through CODE's 332 cycles; the trim's counts came before the band search there. This
+register now counts from the trim's last count, after the band search and the trim's 230-350 us of counts. With the
+trim after the band search, the specification's lock_time row ("lock within 10 us of the end of band search") is not
+met (signoff/pending, lock-time-start).
 
 RESTART (with RUN = 1; with RUN = 0 the controller stays in RESET), or RUN = 0, in any state (design review K9): in
 the cycle the sequencer obeys it (BIAS, or RESET), the count in progress in `pll_meas` and the trim's work in
