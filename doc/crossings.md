@@ -57,9 +57,10 @@ so no row with `at` was added to signoff/woolatch.toml.
 The divide-by-32 check (the osc bench's div32_bands_failing, design review D7) came after these runs and has not been
 run at the crossings: "divider /2 in every run" above is the CML stage alone. At slow-cold the whole chain (cml_div2,
 c2c and four tspc_div2 behind the tank, wired as in spice/pll.spice) fails to divide by 32 in the fastest bands at the
-top of the pump's window: band 0 at 0.85 V fails, the first tspc_div2 dropping edges (hand runs of issue 32). The band
-search at slow-cold does not choose those bands, so no row is missed, but a band forced with BAND_OVR can take the tank
-past what the chain divides. It stands in signoff/pending (div32-slow-cold).
+top of the pump's window: band 0 at 0.85 V fails, and band 8 from 0.80 V, the first tspc_div2 dropping edges (hand runs
+of issue 32). Band 8 at vpre_hi, the band search's trial there, divides, and the search keeps band 8, so no row is
+missed; but band 8 above 0.80 V, or a band forced with BAND_OVR, takes the tank past what the chain divides. It stands
+in signoff/pending (div32-slow-cold).
 
 ## The pump bench at the crossings (issue 15)
 
